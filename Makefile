@@ -1,0 +1,31 @@
+# Relay-Shift: a double-height SKY130 library of level shifters and isolation cells.
+#   make        build every view of every cell from source (build/), then the library views
+#   make test   install what the tests need, run every gate (make -j), then pytest reads the reports
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PDK FLOW_HOME
+TOP   := $(abspath .)
+BUILD ?= $(TOP)/build
+NPROC := $(shell nproc)
+
+# the cells of the library (one Magic proc each in cells/<family>/<family>.tcl)
+CELLS := lsup_1
+
+.PHONY: all lib test deps check kit
+all: lib
+
+include tech/tools.mk
+include cells/cells.mk
+include signoff/signoff.mk
+include char/char.mk
+include block/block.mk
+
+# every gate's report, built in parallel before pytest reads them
+check: kit
+
+test: deps
+	$(MAKE) -k -j$(NPROC) check; \
+	python3 -m pytest -q tests -p no:cacheprovider; rc=$$?; \
+	echo "--- tests/UNMET.tsv (figures not yet met)"; cat tests/UNMET.tsv; exit $$rc

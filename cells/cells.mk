@@ -1,0 +1,1 @@
+# (owned by the layout work) builds build/cells/<cell>/<cell>.{mag,gds,lef}
