@@ -1,0 +1,56 @@
+"""Thin test runner helpers: tests call make targets and read the reports those targets write."""
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+TOP = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("BUILD", TOP / "build"))
+CASES = TOP / "tests" / "cases"
+FIXTURES = TOP / "tests" / "fixtures"
+
+
+def kit_ok():
+    """Fails with the word nokit when PDK_ROOT holds no sky130A kit we know."""
+    r = subprocess.run(["bash", str(TOP / "tech" / "kitcheck.sh")], capture_output=True, text=True)
+    if r.returncode != 0:
+        pytest.fail("nokit: " + (r.stderr.strip() or r.stdout.strip()), pytrace=False)
+
+
+def make(*targets, check=True, env=None):
+    """Runs make in the project top; returns the CompletedProcess (stdout+stderr in .stdout)."""
+    kit_ok()
+    e = dict(os.environ)
+    if env:
+        e.update(env)
+    r = subprocess.run(["make", "--no-print-directory", "-C", str(TOP), *targets],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=e)
+    if check and r.returncode != 0:
+        pytest.fail(f"make {' '.join(targets)} failed:\n{r.stdout[-4000:]}", pytrace=False)
+    return r
+
+
+def report(path):
+    """Reads a report: one 'key value...' line per figure, ending in 'RESULT PASS' or 'RESULT FAIL why'.
+    Returns (dict key->rest-of-line, result string)."""
+    p = Path(path)
+    if not p.is_absolute():
+        p = BUILD / p
+    assert p.exists(), f"no report {p}"
+    d, result = {}, None
+    for line in p.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        k, _, v = line.partition(" ") if "\t" not in line else line.partition("\t")
+        if k == "RESULT":
+            result = v.strip()
+        else:
+            d[k] = v.strip()
+    assert result is not None, f"report {p} has no RESULT line"
+    return d, result
+
+
+def passed(path):
+    d, result = report(path)
+    return result.startswith("PASS")
