@@ -1,2 +1,247 @@
+# Block: a small hd counter whose clock and enable enter through lsup_1 level shifters, placed and
+# routed by OpenROAD, timed, streamed out to GDS and signed off (Magic DRC full, KLayout deck, LVS).
+#   make block          every block step and report (build/block/...)
+#   make block-cases    the gates' edge cases (tests/cases/block_cases.tsv, block_spec_cases.tsv)
+# Reports (key value lines, last line RESULT PASS|FAIL why):
+#   build/block/pnr/pnr.rpt            placement, route DRC count, check_power_grid VDDL/VDDH/VGND
+#   build/block/sta/sta.rpt            STA at BLOCK_CORNER: arcs through lsup_1, unconstrained, slack
+#   build/block/spec_check.rpt         SDC/derates/limits/RC pair used == tech/corners.tcl
+#   build/block/gds/merge.rpt          KLayout stream-out of the routed DEF with the cells' GDS
+#   build/block/drc_magic/magic_drc.rpt, build/block/drc_klayout/klayout_drc.rpt, build/block/lvs/lvs.rpt
+#   build/block/cases/cases.rpt, build/block/cases/spec_cases.rpt   (every case as expected)
+#   build/block/time.rpt               wall time per step (s)
+BLK          := $(BUILD)/block
+BLOCK_TOP    := relay_counter
+# the Liberty corner (a key of corners::liberty in tech/corners.tcl) the block is timed at, and the
+# kit hd Liberty closest to it (tt, 25 C, 1.80 V)
+BLOCK_CORNER ?= tt_027C_1v80_0v50
+BLOCK_HD_LIB ?= $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BLOCK_THREADS ?= 4
+BLOCK_UTIL    ?= 12
+BLOCK_DENSITY ?= 0.6
+BLOCK_HOLD_MARGIN ?= 0.1
+BLOCK_CLOCK_PORT := clk_l
+BLOCK_VDDL_PORTS := clk_l en_l
+# the level shifter (views made by cells.mk / char.mk)
+LSUP_LEF ?= $(BUILD)/views/lsup_1.lef
+LSUP_GDS ?= $(BUILD)/cells/lsup_1/lsup_1.gds
+LSUP_CDL ?= cells/lsup/lsup_1.cdl
+LSUP_LIB ?= $(BUILD)/views/relay_shift__$(BLOCK_CORNER).lib
+PLATFORM_DIR := $(FLOW_HOME)/platforms/sky130hd
+BLOCK_TLEF   := $(PLATFORM_DIR)/lef/sky130_fd_sc_hd.tlef
+BLOCK_HD_LEF := $(PLATFORM_DIR)/lef/sky130_fd_sc_hd_merged.lef
+BLOCK_HD_GDS := $(HD)/gds/sky130_fd_sc_hd.gds
+BLOCK_HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+OPENROAD ?= openroad
+# wall time of each step (s) in build/block/time/<step>, summed by `make block` into build/block/time.rpt
+BLOCK_T0 = s=$$(date +%s)
+BLOCK_T1 = mkdir -p $(BLK)/time; echo $$(( $$(date +%s) - s )) > $(BLK)/time/$(1)
+
+BLOCK_REPORTS := $(BLK)/pnr/pnr.rpt $(BLK)/sta/sta.rpt $(BLK)/spec_check.rpt $(BLK)/gds/merge.rpt \
+                 $(BLK)/drc_magic/magic_drc.rpt $(BLK)/drc_klayout/klayout_drc.rpt $(BLK)/lvs/lvs.rpt
+BLOCK_CASE_REPORTS := $(BLK)/cases/cases.rpt $(BLK)/cases/spec_cases.rpt
+
+.PHONY: block block-cases block-clean block-spec-check
+block: $(BLOCK_REPORTS)
+	@cd $(BLK)/time && for f in [!c]*; do printf '%s %s\n' $$f $$(cat $$f); done | \
+	  awk '{print; t+=$$2} END {print "total " t}' > $(BLK)/time.rpt; tail -1 $(BLK)/time.rpt
+block-cases: $(BLOCK_CASE_REPORTS)
+check: $(BLOCK_REPORTS) $(BLOCK_CASE_REPORTS)
+block-clean:
+	rm -rf $(BLK)
+
+# ---- canned steps (also run on the damaged copies) -------------------------------------------------
+# $(call BLOCK_MERGE,def,out.gds,report)
+define BLOCK_MERGE
+	@mkdir -p $(dir $(2)); rm -f $(3)
+	@$(BLOCK_T0); $(KLAYOUT) -r block/merge.py -rd lyt=$(PLATFORM_DIR)/sky130hd.lyt \
+	  -rd lefs="$(BLOCK_TLEF) $(BLOCK_HD_LEF) $(BLOCK_SITE_LEF) $(abspath $(LSUP_LEF))" \
+	  -rd gds="$(BLOCK_HD_GDS) $(abspath $(LSUP_GDS))" -rd in_def=$(1) -rd top=$(BLOCK_TOP) \
+	  -rd out=$(2) -rd report=$(3) > $(3:.rpt=.log) 2>&1; rc=$$?; $(call BLOCK_T1,$(4)merge); \
+	  if [ $$rc -ne 0 ] || [ ! -s $(3) ]; then tail -20 $(3:.rpt=.log); echo "RESULT FAIL klayout exit $$rc" >> $(3); exit 1; fi
+endef
+# $(call BLOCK_MAGIC_DRC,gds,report)
+define BLOCK_MAGIC_DRC
+	@mkdir -p $(dir $(2)); rm -f $(2)
+	@cd $(dir $(2)) && $(BLOCK_T0) && GDS=$(1) TOP=$(BLOCK_TOP) REPORT=$(2) $(MAGIC) $(TOP)/block/magic_drc.tcl \
+	  > $(2:.rpt=.log) 2>&1; rc=$$?; $(call BLOCK_T1,$(3)magic_drc); \
+	  if [ ! -s $(2) ]; then tail -20 $(2:.rpt=.log); echo "RESULT FAIL magic exit $$rc" >> $(2); exit 1; fi
+endef
+# $(call BLOCK_KLAYOUT_DRC,gds,report)
+define BLOCK_KLAYOUT_DRC
+	@mkdir -p $(dir $(2)); rm -f $(2) $(2:.rpt=.lyrdb)
+	@$(BLOCK_T0); $(KLAYOUT) -r $(KIT)/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$(1) \
+	  -rd top_cell=$(BLOCK_TOP) -rd report=$(2:.rpt=.lyrdb) -rd feol=1 -rd beol=1 -rd offgrid=1 \
+	  -rd floating_met=1 -rd thr=$(BLOCK_THREADS) > $(2:.rpt=.log) 2>&1; rc=$$?; \
+	  $(call BLOCK_T1,$(3)klayout_drc); \
+	  if [ $$rc -ne 0 ] || [ ! -s $(2:.rpt=.lyrdb) ]; then tail -20 $(2:.rpt=.log); \
+	    echo "RESULT FAIL klayout exit $$rc" >> $(2); exit 1; fi
+	@tclsh block/lyrdb_report.tcl $(2:.rpt=.lyrdb) $(2)
+endef
+# $(call BLOCK_LVS,gds,powered verilog,report)
+define BLOCK_LVS
+	@mkdir -p $(dir $(3)); rm -f $(3) $(dir $(3))*.ext $(dir $(3))$(BLOCK_TOP).spice
+	@cd $(dir $(3)) && $(BLOCK_T0) && GDS=$(1) TOP=$(BLOCK_TOP) OUT=$(BLOCK_TOP).spice \
+	  $(MAGIC) $(TOP)/block/magic_ext.tcl > ext.log 2>&1; $(call BLOCK_T1,$(4)extract); \
+	  if [ ! -s $(BLOCK_TOP).spice ]; then tail -20 ext.log; echo "RESULT FAIL no extracted netlist" >> $(3); exit 1; fi
+	@cd $(dir $(3)) && $(BLOCK_T0) && LAY=$(BLOCK_TOP).spice TOP=$(BLOCK_TOP) HD_SPICE=$(BLOCK_HD_SPICE) \
+	  LS_CDL=$(BLOCK_LS_SCH) SCH_V=$(2) SETUP=$(KIT)/libs.tech/netgen/sky130A_setup.tcl OUT=netgen.log \
+	  $(NETGEN) source $(TOP)/block/netgen_lvs.tcl > netgen.out 2>&1; $(call BLOCK_T1,$(4)netgen)
+	@tclsh block/lvs_report.tcl $(dir $(3))netgen.log $(3)
+endef
+# $(call BLOCK_STA,odb,sdc,outdir)
+define BLOCK_STA
+	@mkdir -p $(3); rm -f $(3)/sta.rpt
+	@$(BLOCK_T0); CORNERS_TCL=tech/corners.tcl CORNER=$(BLOCK_CORNER) ODB=$(1) HD_LIB=$(BLOCK_HD_LIB) \
+	  RS_LIB=$(LSUP_LIB) SDC=$(2) OUT=$(3) TOPMOD=$(BLOCK_TOP) \
+	  $(OPENROAD) -no_init -exit block/sta.tcl > $(3)/sta.log 2>&1; rc=$$?; $(call BLOCK_T1,$(4)sta); \
+	  if [ $$rc -ne 0 ]; then tail -20 $(3)/sta.log; echo "RESULT FAIL openroad exit $$rc" >> $(3)/sta.rpt; exit 1; fi
+endef
+
+# ---- the double-height SITE (from tech/template.tcl when the cell LEF does not define it) ------------
+BLOCK_SITE_LEF := $(BLK)/lsup_site.lef
+$(BLOCK_SITE_LEF): tech/template.tcl $(LSUP_LEF) block/site_lef.tcl
+	@mkdir -p $(BLK)
+	tclsh block/site_lef.tcl tech/template.tcl $(LSUP_LEF) $@
+
+# ---- the level shifter's hand CDL with its MOS lines as the kit device subcircuits (for netgen) -----
+BLOCK_LS_SCH := $(BLK)/lsup_1.sch.spice
+$(BLOCK_LS_SCH): $(LSUP_CDL) block/cdl2spice.tcl
+	@mkdir -p $(BLK)
+	tclsh block/cdl2spice.tcl $(LSUP_CDL) $@
+
+# ---- SDC from the operating spec ------------------------------------------------------------------
+$(BLK)/$(BLOCK_TOP).sdc: tech/corners.tcl block/sdc.tcl
+	@mkdir -p $(BLK)
+	tclsh block/sdc.tcl tech/corners.tcl $(BLOCK_CLOCK_PORT) "$(BLOCK_VDDL_PORTS)" $@
+
+# ---- synthesis ------------------------------------------------------------------------------------
+$(BLK)/synth/$(BLOCK_TOP).v: block/relay_counter.v block/synth.tcl $(LSUP_LIB) $(BLOCK_HD_LIB)
+	@mkdir -p $(@D)
+	@$(BLOCK_T0); HD_LIB=$(BLOCK_HD_LIB) RS_LIB=$(LSUP_LIB) DONT_USE_MK=$(PLATFORM_DIR)/config.mk \
+	  SRC=block/relay_counter.v OUT=$@ TOPMOD=$(BLOCK_TOP) \
+	  yosys -q -l $(@D)/yosys.log -c block/synth.tcl > /dev/null; rc=$$?; $(call BLOCK_T1,synth); exit $$rc
+
+# ---- floorplan, power grid, placement, routing ------------------------------------------------------
+# $(call BLOCK_PNR,outdir,damage)
+define BLOCK_PNR
+	@mkdir -p $(1); rm -f $(1)/pnr.rpt $(1)/route_drc.rpt
+	@$(BLOCK_T0); PLATFORM_DIR=$(PLATFORM_DIR) BLOCK_DIR=$(TOP)/block TEMPLATE_TCL=$(TOP)/tech/template.tcl TECH_LEF=$(BLOCK_TLEF) \
+	  HD_LEF=$(BLOCK_HD_LEF) SITE_LEF=$(BLOCK_SITE_LEF) LS_LEF=$(LSUP_LEF) HD_LIB=$(BLOCK_HD_LIB) RS_LIB=$(LSUP_LIB) \
+	  NETLIST=$(BLK)/synth/$(BLOCK_TOP).v SDC=$(BLK)/$(BLOCK_TOP).sdc TOPMOD=$(BLOCK_TOP) OUT=$(1) \
+	  THREADS=$(BLOCK_THREADS) UTIL=$(BLOCK_UTIL) DENSITY=$(BLOCK_DENSITY) HOLD_MARGIN=$(BLOCK_HOLD_MARGIN) \
+	  LS_MASTER=lsup_1 DAMAGE=$(2) $(OPENROAD) -no_init -exit block/pnr.tcl > $(1)/pnr.log 2>&1; rc=$$?; \
+	  $(call BLOCK_T1,$(3)pnr); \
+	  if [ $$rc -ne 0 ]; then tail -20 $(1)/pnr.log; echo "RESULT FAIL openroad exit $$rc" >> $(1)/pnr.rpt; exit 1; fi
+endef
+BLOCK_PNR_DEPS := $(BLK)/synth/$(BLOCK_TOP).v $(BLK)/$(BLOCK_TOP).sdc block/pnr.tcl block/pdn.tcl tech/template.tcl \
+                  block/pgrid.tcl block/route_drc_count.tcl $(BLOCK_SITE_LEF) $(LSUP_LEF) $(LSUP_LIB)
+BLOCK_PNR_OUT := $(addprefix $(BLK)/pnr/,pnr.rpt $(BLOCK_TOP).odb $(BLOCK_TOP).def $(BLOCK_TOP).lvs.v)
+$(BLOCK_PNR_OUT) &: $(BLOCK_PNR_DEPS)
+	$(call BLOCK_PNR,$(BLK)/pnr,)
+	@tail -1 $(BLK)/pnr/pnr.rpt
+
+# ---- static timing at BLOCK_CORNER, RC from the rule file corners.tcl pairs with it -----------------
+$(BLK)/sta/sta.rpt: $(BLK)/pnr/$(BLOCK_TOP).odb $(BLK)/$(BLOCK_TOP).sdc block/sta.tcl tech/corners.tcl \
+                    $(LSUP_LIB) $(BLOCK_HD_LIB)
+	$(call BLOCK_STA,$<,$(BLK)/$(BLOCK_TOP).sdc,$(@D))
+	@tail -1 $@
+
+# ---- the SDC, derates, limits and RC pair used, against tech/corners.tcl ------------------------------
+BLOCK_SPEC_SDC ?= $(BLK)/$(BLOCK_TOP).sdc
+BLOCK_SPEC_STA ?= $(BLK)/sta/sta.rpt
+BLOCK_SPEC_RPT ?= $(BLK)/spec_check.rpt
+$(BLK)/spec_check.rpt: $(BLK)/$(BLOCK_TOP).sdc $(BLK)/sta/sta.rpt block/spec_check.tcl tech/corners.tcl
+	@tclsh block/spec_check.tcl tech/corners.tcl $(BLOCK_CORNER) $(BLK)/$(BLOCK_TOP).sdc $(BLK)/sta/sta.rpt $@
+	@tail -1 $@
+block-spec-check:
+	tclsh block/spec_check.tcl tech/corners.tcl $(BLOCK_CORNER) $(BLOCK_SPEC_SDC) $(BLOCK_SPEC_STA) $(BLOCK_SPEC_RPT)
+
+# ---- GDS: routed DEF + hd GDS + our cell's GDS ----------------------------------------------------------
+$(BLK)/gds/merge.rpt $(BLK)/gds/$(BLOCK_TOP).gds &: $(BLK)/pnr/$(BLOCK_TOP).def block/merge.py $(LSUP_GDS) \
+                                                $(LSUP_LEF) $(BLOCK_SITE_LEF)
+	$(call BLOCK_MERGE,$<,$(BLK)/gds/$(BLOCK_TOP).gds,$(BLK)/gds/merge.rpt)
+	@tail -1 $(BLK)/gds/merge.rpt
+
+# ---- Magic DRC (full), KLayout kit deck (every group on), LVS (real lsup_1 vs powered netlist) ---------
+$(BLK)/drc_magic/magic_drc.rpt: $(BLK)/gds/$(BLOCK_TOP).gds block/magic_drc.tcl
+	$(call BLOCK_MAGIC_DRC,$<,$@)
+	@tail -1 $@
+$(BLK)/drc_klayout/klayout_drc.rpt: $(BLK)/gds/$(BLOCK_TOP).gds block/lyrdb_report.tcl
+	$(call BLOCK_KLAYOUT_DRC,$<,$@)
+	@tail -1 $@
+$(BLK)/lvs/lvs.rpt: $(BLK)/gds/$(BLOCK_TOP).gds $(BLK)/pnr/$(BLOCK_TOP).lvs.v $(BLOCK_LS_SCH) \
+                    block/magic_ext.tcl block/netgen_lvs.tcl block/lvs_report.tcl
+	$(call BLOCK_LVS,$<,$(BLK)/pnr/$(BLOCK_TOP).lvs.v,$@)
+	@tail -1 $@
+
+# ---- edge cases of every gate: damaged copies (tests/cases/block_cases.tsv: case, gate, expected) -------
+BC := $(BLK)/cases
+BLOCK_CASES_TSV := tests/cases/block_cases.tsv
+BLOCK_CASE_GATES := $(shell awk -F'\t' 'NR>1 && $$1 !~ /^\#/ {print "$(BC)/" $$1 "/" $$2 ".rpt"}' $(BLOCK_CASES_TSV) 2>/dev/null)
+$(BC)/cases.rpt: $(BLOCK_CASE_GATES) $(BLOCK_CASES_TSV) block/cases_report.tcl
+	@tclsh block/cases_report.tcl $(BLOCK_CASES_TSV) $(BC) $@
+	@tail -1 $@
+# li1 spacing / width one grid step either side of the rule, in the empty die corner
+$(BC)/li_space_%/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r block/damage.py -rd in_gds=$< -rd out_gds=$@ -rd top=$(BLOCK_TOP) -rd mode=li_space \
+	  -rd value=$* > $(@D)/damage.log 2>&1
+$(BC)/li_width_%/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r block/damage.py -rd in_gds=$< -rd out_gds=$@ -rd top=$(BLOCK_TOP) -rd mode=li_width \
+	  -rd value=$* > $(@D)/damage.log 2>&1
+$(BC)/cell_li_space_%/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r block/damage.py -rd in_gds=$< -rd out_gds=$@ -rd top=$(BLOCK_TOP) -rd mode=cell_li_space \
+	  -rd value=$* > $(@D)/damage.log 2>&1
+# two block pins exchange their labels
+$(BC)/label_swap/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r block/damage.py -rd in_gds=$< -rd out_gds=$@ -rd top=$(BLOCK_TOP) -rd mode=label_swap \
+	  -rd value="q[0],q[1]" > $(@D)/damage.log 2>&1
+# one level shifter's VDDL via stack removed from the routed DEF, then streamed out
+$(BC)/vddl_via_cut/damaged.def: $(BLK)/pnr/$(BLOCK_TOP).def $(BLK)/pnr/pnr.rpt block/def_damage.tcl
+	@mkdir -p $(@D)
+	tclsh block/def_damage.tcl $< $@ VDDL $$(awk '$$1=="vddl_strap_x_um" {print $$2}' $(BLK)/pnr/pnr.rpt)
+$(BC)/vddl_via_cut/damaged.gds: $(BC)/vddl_via_cut/damaged.def block/merge.py $(LSUP_GDS)
+	$(call BLOCK_MERGE,$<,$@,$(@D)/merge.rpt,case_)
+# the double-height rows kept while pdngen runs (the naive flow): wrong followpin polarity
+$(BC)/keep_dh_rows/pnr.rpt: $(BLOCK_PNR_DEPS)
+	$(call BLOCK_PNR,$(@D),keep_dh_rows,case_)
+$(BC)/keep_dh_rows/damaged.gds: $(BC)/keep_dh_rows/pnr.rpt block/merge.py $(LSUP_GDS)
+	$(call BLOCK_MERGE,$(@D)/$(BLOCK_TOP).def,$@,$(@D)/merge.rpt,case_)
+$(BC)/keep_dh_rows/lvs.rpt: $(BC)/keep_dh_rows/damaged.gds $(BLOCK_LS_SCH) block/magic_ext.tcl
+	$(call BLOCK_LVS,$<,$(@D)/$(BLOCK_TOP).lvs.v,$@,case_)
+# the clock defined on the enable port: the registers are unclocked
+$(BC)/no_clock/damaged.sdc: $(BLK)/$(BLOCK_TOP).sdc
+	@mkdir -p $(@D)
+	sed 's/^set clk_port \[get_ports $(BLOCK_CLOCK_PORT)\]/set clk_port [get_ports en_l]/' $< > $@
+	@! cmp -s $< $@
+$(BC)/%/magic_drc.rpt: $(BC)/%/damaged.gds block/magic_drc.tcl
+	$(call BLOCK_MAGIC_DRC,$<,$@,case_)
+$(BC)/%/klayout_drc.rpt: $(BC)/%/damaged.gds block/lyrdb_report.tcl
+	$(call BLOCK_KLAYOUT_DRC,$<,$@,case_)
+$(BC)/%/lvs.rpt: $(BC)/%/damaged.gds $(BLK)/pnr/$(BLOCK_TOP).lvs.v $(BLOCK_LS_SCH) block/magic_ext.tcl
+	$(call BLOCK_LVS,$<,$(BLK)/pnr/$(BLOCK_TOP).lvs.v,$@,case_)
+$(BC)/%/pgrid.rpt: $(BC)/%/damaged.def block/pgrid_def.tcl block/pgrid.tcl
+	@mkdir -p $(@D)
+	TECH_LEF=$(BLOCK_TLEF) HD_LEF=$(BLOCK_HD_LEF) SITE_LEF=$(BLOCK_SITE_LEF) LS_LEF=$(LSUP_LEF) DEF=$< OUT=$(@D) \
+	  $(OPENROAD) -no_init -exit block/pgrid_def.tcl > $(@D)/pgrid.log 2>&1
+$(BC)/%/sta.rpt: $(BC)/%/damaged.sdc $(BLK)/pnr/$(BLOCK_TOP).odb block/sta.tcl
+	$(call BLOCK_STA,$(BLK)/pnr/$(BLOCK_TOP).odb,$<,$(@D),case_)
+# the route-DRC counter on a DRT report with one violation / none
+$(BC)/%/route.rpt: tests/cases/block_%.drc block/route_drc_count.tcl
+	@mkdir -p $(@D)
+	tclsh block/route_drc_count.tcl $< $@
+
+# spec check: copies of the SDC / STA report with one figure moved (tests/cases/block_spec_cases.tsv)
+$(BC)/spec_cases.rpt: $(BLK)/$(BLOCK_TOP).sdc $(BLK)/sta/sta.rpt tests/cases/block_spec_cases.tsv \
+                      block/spec_cases.tcl block/spec_check.tcl tech/corners.tcl
+	@mkdir -p $(@D)/spec
+	@tclsh block/spec_cases.tcl tests/cases/block_spec_cases.tsv tech/corners.tcl $(BLOCK_CORNER) \
+	  $(BLK)/$(BLOCK_TOP).sdc $(BLK)/sta/sta.rpt $(@D)/spec $@
+	@tail -1 $@
+
 # Block fragments: block/*.mk other than this file
 include $(filter-out block/block.mk,$(wildcard block/*.mk))

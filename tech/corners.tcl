@@ -60,10 +60,12 @@ namespace eval corners {
 
     # Block SDC numbers
     variable clk_period_ns   1000000.0  ;# 1 kHz sensor clock, entering through a level shifter
-    variable clk_uncertainty_ns 10.0
+    variable clk_uncertainty_ns 10.0        ;# setup uncertainty (jitter of a slow sensor clock)
+    variable clk_hold_uncertainty_ns 0.05   ;# hold uncertainty: launch and capture share one clock tree
     variable input_delay_frac  0.2      ;# input/output delay as a fraction of the period
     variable output_delay_frac 0.2
     variable input_transition_ns 1.0    ;# at the block's 1.8 V ports
+    variable vddl_input_transition_ns 1000.0 ;# at the block's VDDL ports (a VDDL driver at tt 0.5 V)
     variable output_load_pf 0.005
 
     # Timing derates (OCV) applied by every STA script

@@ -1,0 +1,218 @@
+# Damaged copies of a cell, made from the real .mag by Magic: each must fail LVS (and feedback_cut also sim).
+#   DMG_MAG=<cell.mag> DMG_KIND=<kind> DMG_OUT=<dir> magic -dnull -noconsole -rcfile <kit magicrc> signoff/damage.tcl
+# kinds:
+#   only_contact_poly  the first polycont (bottom-left order) that is its node's only connection poly<->li1
+#   only_contact_diff  the first ndiffc/pdiffc that is the only connection of a source/drain to li1
+#   only_contact_mcon  the first mcon that is the only connection li1<->met1 of some li1 piece
+#   tap_vddl           every ntap contact (nsubdiffcont) on net VDDL removed: the VDDL well tap has no contact
+#   pin_swap           the texts of the VDDL and VDDH port labels exchanged (geometry untouched)
+#   feedback_cut       the cross-coupled pfet pair is found from the extracted devices (P1 gate = P2 drain and
+#                      P2 gate = P1 drain); the polycont(s) joining P1's gate poly to its feedback node are removed
+#                      (P1 = the one whose gate net drives the fewest gates), so that gate floats.
+# A contact is removed by erasing the contact type and painting back both layers it joined (only the cut goes).
+# "Only contact" is proven with Magic's connectivity: after the cut, getnode on the lower and the upper layer at
+# the contact differ (the node split); a contact whose removal splits nothing is restored and the next is tried.
+# Writes <dir>/<cell>.mag and <dir>/damage.txt (kind, what was removed, node names, changed_lines N,
+# RESULT PASS when the damage was made and changed the layout, RESULT FAIL why otherwise).
+set mag [file normalize $::env(DMG_MAG)]
+set kind $::env(DMG_KIND)
+set out [file normalize $::env(DMG_OUT)]
+set cell [file rootname [file tail $mag]]
+file mkdir $out
+set rep [file join $out damage.txt]
+set R "kind $kind\nsource $mag\n"
+proc finish {ok why} {
+    global R rep
+    if {$ok} { append R "RESULT PASS\n" } else { append R "RESULT FAIL $why\n" }
+    set h [open $rep w]; puts -nonewline $h $R; close $h
+    puts -nonewline $R
+    quit -noprompt
+}
+if {![file exists $mag]} { finish 0 "no $mag" }
+file delete -force [file join $out $cell.mag]
+file copy $mag [file join $out $cell.mag]
+cd $out
+addpath [file dirname $mag]
+load [file join $out $cell]
+if {[cellname list self] ne $cell} { finish 0 "could not load $cell" }
+units internal; snap internal
+select top cell
+edit
+
+# ---- helpers (coordinates: Magic internal units, 5 nm)
+set CONTACTS {polycont {poly locali} ndiffc {ndiff locali} pdiffc {pdiff locali} nsubdiffcont {nsubdiff locali}
+              psubdiffcont {psubdiff locali} viali {locali metal1} via1 {metal1 metal2}}
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+# rects of one paint type as saved in a .mag file, sorted bottom-left first
+proc magrects {file type} {
+    set r {}; set in 0
+    foreach l [split [slurp $file] \n] {
+        if {[regexp {^<< (\S+) >>} $l - t]} { set in [expr {$t eq $type}]; continue }
+        if {$in && [lindex $l 0] eq "rect"} { lappend r [lrange $l 1 4] }
+    }
+    return [lsort -integer -index 0 [lsort -integer -index 1 $r]]
+}
+# port labels as saved: {text type x1 y1 x2 y2}
+proc maglabels {file} {
+    set r {}
+    foreach l [split [slurp $file] \n] {
+        if {[lindex $l 0] eq "rlabel"} { lappend r [list [lindex $l end] [lindex $l 1] {*}[lrange $l 2 5]] }
+        if {[lindex $l 0] eq "flabel"} { lappend r [list [lindex $l end] [lindex $l 1] {*}[lrange $l 3 6]] }
+    }
+    return $r
+}
+# node name of the paint of a layer inside rect; a layer hidden under a contact type (li1 under a stacked mcon)
+# is looked up through the contact types that carry it
+set CARRIERS {locali {viali polycont ndiffc pdiffc nsubdiffcont psubdiffcont} metal1 {via1 viali} metal2 {via1}
+              poly {polycont} ndiff {ndiffc} pdiff {pdiffc} nsubdiff {nsubdiffcont} psubdiff {psubdiffcont}}
+proc nodeat {type rect} {
+    global CARRIERS
+    set types [list $type]
+    if {[dict exists $CARRIERS $type]} { lappend types {*}[dict get $CARRIERS $type] }
+    foreach t $types {
+        box {*}$rect; select clear; select area $t
+        set n [getnode]; select clear
+        if {$n ne ""} { return $n }
+    }
+    return ""
+}
+proc cut {ctype rect} {
+    global CONTACTS
+    box {*}$rect; erase $ctype
+    foreach t [dict get $CONTACTS $ctype] { paint $t }
+}
+proc uncut {ctype rect} { box {*}$rect; paint $ctype }
+# the paint/label content of a .mag, without timestamp and checkpaint
+proc content {file} {
+    set r {}; set skip 0
+    foreach l [split [slurp $file] \n] {
+        if {[regexp {^<< (\S+) >>} $l - t]} { set skip [expr {$t eq "checkpaint"}] }
+        if {$skip || [string match timestamp* $l]} continue
+        lappend r $l
+    }
+    return [lsort $r]
+}
+# first contact of the given types whose removal splits its node
+proc only_contact {types} {
+    global CONTACTS R cell
+    foreach ct $types {
+        foreach rect [magrects $cell.mag $ct] {
+            set before [nodeat $ct $rect]
+            cut $ct $rect
+            lassign [dict get $CONTACTS $ct] lo up
+            set nlo [nodeat $lo $rect]; set nup [nodeat $up $rect]
+            if {$nlo ne "" && $nup ne "" && $nlo ne $nup} {
+                append R "removed $ct $rect\nnode_before $before\nnode_lower $nlo\nnode_upper $nup\n"
+                return 1
+            }
+            uncut $ct $rect
+        }
+    }
+    return 0
+}
+
+set ok 1; set why ""
+switch -- $kind {
+    only_contact_poly { if {![only_contact polycont]} { set ok 0; set why "no polycont is a node's only contact" } }
+    only_contact_diff { if {![only_contact {ndiffc pdiffc}]} { set ok 0; set why "no diff contact is a node's only contact" } }
+    only_contact_mcon { if {![only_contact viali]} { set ok 0; set why "no mcon is a node's only contact" } }
+    tap_vddl {
+        set n 0
+        foreach rect [magrects $cell.mag nsubdiffcont] {
+            if {[nodeat nsubdiffcont $rect] eq "VDDL"} { cut nsubdiffcont $rect; append R "removed nsubdiffcont $rect\n"; incr n }
+        }
+        append R "vddl_tap_contacts $n\n"
+        if {$n == 0} { set ok 0; set why "no ntap contact on VDDL" }
+        foreach l [split $R \n] {
+            if {[lindex $l 0] eq "removed"} {
+                set w [nodeat nsubdiff [lrange $l 2 5]]
+                append R "well_node_after $w\n"
+                if {$w eq "VDDL"} { set ok 0; set why "VDDL well still on VDDL after removing its tap contacts" }
+            }
+        }
+    }
+    pin_swap {
+        set labs [maglabels $cell.mag]
+        set n 0
+        foreach pair {{VDDL TMP_SWAP_L} {VDDH VDDL} {TMP_SWAP_L VDDH}} {
+            lassign $pair from to
+            foreach lab [maglabels $cell.mag] {
+                if {[lindex $lab 0] ne $from} continue
+                box {*}[lrange $lab 2 5]; select clear; select area labels
+                set sel [lindex [what -list] 1]
+                if {[llength $sel] != 1 || [lindex $sel 0 0] ne $from} { set ok 0; set why "label $from at [lrange $lab 2 5] not selectable alone: $sel" }
+                setlabel text $to
+                select clear
+                incr n
+            }
+            save $cell
+        }
+        append R "labels_renamed $n\n"
+        set after [maglabels $cell.mag]
+        set vl [lsort [lmap l $labs {expr {[lindex $l 0] eq "VDDL" ? [lrange $l 1 5] : [continue]}}]]
+        set vh [lsort [lmap l $labs {expr {[lindex $l 0] eq "VDDH" ? [lrange $l 1 5] : [continue]}}]]
+        set vl2 [lsort [lmap l $after {expr {[lindex $l 0] eq "VDDL" ? [lrange $l 1 5] : [continue]}}]]
+        set vh2 [lsort [lmap l $after {expr {[lindex $l 0] eq "VDDH" ? [lrange $l 1 5] : [continue]}}]]
+        append R "vddl_labels_before $vl\nvddh_labels_before $vh\n"
+        if {$vl eq {} || $vh eq {}} { set ok 0; set why "no VDDL or VDDH label" }
+        if {$vl2 ne $vh || $vh2 ne $vl} { set ok 0; set why "labels not swapped: VDDL now at {$vl2}, VDDH at {$vh2}" }
+    }
+    feedback_cut {
+        # devices of the undamaged cell
+        file mkdir ext0; extract path [file join $out ext0]; extract all
+        set devs {}
+        foreach l [split [slurp [file join ext0 $cell.ext]] \n] {
+            if {[lindex $l 0] ne "device"} continue
+            set i 7; while {[string first = [lindex $l $i]] >= 0} { incr i }
+            set terms {}
+            for {set j [expr {$i+4}]} {$j < [llength $l]} {incr j 3} { lappend terms [lindex $l $j] }
+            lappend devs [list [lindex $l 2] [lrange $l 3 6] [lindex $l [expr {$i+1}]] $terms]
+        }
+        set pf [lmap d $devs {expr {[string match *pfet* [lindex $d 0]] ? $d : [continue]}}]
+        set cands {}
+        foreach a $pf {
+            foreach b $pf {
+                lassign $a - ra ga ta; lassign $b - rb gb tb
+                if {$ga ne $gb && [lsearch -exact $tb $ga] >= 0 && [lsearch -exact $ta $gb] >= 0} {
+                    set ngates 0; foreach d $devs { if {[lindex $d 2] eq $ga} { incr ngates } }
+                    lappend cands [list $ngates [lindex $ra 1] [lindex $ra 0] $a $b]
+                }
+            }
+        }
+        if {![llength $cands]} { finish 0 "no cross-coupled pfet pair found in [llength $pf] pfets" }
+        lassign [lindex [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $cands]]] 0] ng - - P1 P2
+        lassign $P1 ptype prect g1 t1
+        append R "cross_pfet $ptype at [lrange $prect 0 1] gate $g1 terms $t1 (gate net drives $ng gates)\n"
+        append R "cross_partner [lindex $P2 0] at [lrange [lindex $P2 1] 0 1] gate [lindex $P2 2] terms [lindex $P2 3]\n"
+        # the channel tile type at the device point
+        set chan [lindex $prect 0]; set chy [lindex $prect 1]
+        set crect [list $chan $chy [expr {$chan+1}] [expr {$chy+1}]]
+        box {*}$crect; select clear; select area; set ctypes [lindex [what -list] 0]; select clear
+        set ctype [lindex [lmap t $ctypes {expr {[string match *mos* $t] || [string match *fet* $t] ? $t : [continue]}}] 0]
+        set gnode [nodeat $ctype $crect]
+        append R "gate_node_before $gnode\n"
+        set done 0
+        foreach rect [magrects $cell.mag polycont] {
+            if {[nodeat polycont $rect] ne $gnode} continue
+            cut polycont $rect
+            set gate_now [nodeat $ctype $crect]
+            set li_now [nodeat locali $rect]
+            if {$gate_now ne "" && $li_now ne "" && $gate_now ne $li_now} { append R "removed polycont $rect\nfeedback_node_after $li_now\n"; set done 1; break }
+            if {[nodeat poly $rect] eq $gate_now} {
+                append R "removed polycont $rect (one of several on this gate)\n"
+            } else { uncut polycont $rect }
+        }
+        set gafter [nodeat $ctype $crect]
+        append R "gate_node_after $gafter (floating gate of the cross pfet)\n"
+        if {!$done} { set ok 0; set why "the gate of the cross pfet could not be cut from $gnode" }
+    }
+    default { finish 0 "unknown kind $kind" }
+}
+save $cell
+set a [content $mag]; set b [content $cell.mag]
+set nd 0
+foreach l $b { if {[lsearch -exact -sorted $a $l] < 0} { incr nd } }
+foreach l $a { if {[lsearch -exact -sorted $b $l] < 0} { incr nd } }
+append R "changed_lines $nd\n"
+if {$nd == 0 && $ok} { set ok 0; set why "the damaged copy equals the original" }
+finish $ok $why

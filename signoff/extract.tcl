@@ -1,0 +1,59 @@
+# Magic extraction of one cell: an LVS netlist and a netlist with parasitic capacitance.
+#   EXT_MAG=<path/cell.mag> EXT_OUT=<dir> magic -dnull -noconsole -rcfile <kit magicrc> signoff/extract.tcl
+# Writes <dir>/<cell>.ext, <dir>/<cell>.lvs.spice (ext2spice lvs: devices and nets only) and <dir>/<cell>.spice:
+# a .subckt with the cell's ports, kit devices as X instances (sky130_fd_pr__*, w/l in um: the combined
+# model lib sets scale 1u), and every extracted capacitance (area, fringe, coupling; cthresh 0), for ngspice.
+# Notes: `extract no all` must not be used (it leaves capacitances ~100x too large on this Magic);
+# the default extract style ngspice() already does capacitance and coupling. The .mag is read from its own
+# directory, all outputs (the .ext too, by `extract path`) go to EXT_OUT.
+set mag [file normalize $::env(EXT_MAG)]
+set out [file normalize $::env(EXT_OUT)]
+set cell [file rootname [file tail $mag]]
+if {![file exists $mag]} { puts stderr "extract.tcl: no $mag"; exit 1 }
+if {[info exists ::env(EXT_CDL)] && $::env(EXT_CDL) ne ""} { set cdlpath [file normalize $::env(EXT_CDL)] }
+file mkdir $out
+addpath [file dirname $mag]
+if {[catch {load [file rootname $mag]} msg]} { puts stderr "extract.tcl: cannot load $mag: $msg"; exit 1 }
+if {[cellname list self] ne $cell} { puts stderr "extract.tcl: loaded [cellname list self], not $cell"; exit 1 }
+cd $out
+foreach f [list $cell.ext $cell.lvs.spice $cell.spice] { file delete -force $f }
+# without a path Magic writes the .ext beside the .mag (the layout's build folder)
+extract path $out
+select top cell
+extract do capacitance
+extract do coupling
+extract all
+ext2spice lvs
+ext2spice -o $cell.lvs.spice
+ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice -o $cell.spice
+foreach f [list $cell.lvs.spice $cell.spice] {
+    if {![file exists $f] || [file size $f] == 0} { puts stderr "extract.tcl: $f not written"; exit 1 }
+}
+# Optional EXT_CDL=<schematic.cdl>: put the .subckt pins in the order of the CDL's .SUBCKT line, so every user
+# instantiates the extracted cell with the schematic's pin order. Only the header is permuted (the body refers
+# to nets by name); the pin sets must be equal, or the script fails.
+if {[info exists ::env(EXT_CDL)] && $::env(EXT_CDL) ne ""} {
+    set h [open $cdlpath]; set cdl [read $h]; close $h
+    set want {}
+    foreach l [split $cdl \n] {
+        if {[string match -nocase ".subckt *" [string trim $l]] && [lindex $l 1] eq $cell} {
+            foreach p [lrange $l 2 end] { if {[string first = $p] < 0} { lappend want $p } }
+        }
+    }
+    foreach f [list $cell.lvs.spice $cell.spice] {
+        set h [open $f]; set t [read $h]; close $h
+        if {![regexp -line "^\\.subckt $cell (.*)\$" $t - have]} { puts stderr "extract.tcl: no .subckt $cell in $f"; exit 1 }
+        if {[lsort $have] ne [lsort $want]} {
+            puts stderr "extract.tcl: layout pins {$have} differ from CDL pins {$want} ($f)"; exit 1
+        }
+        regsub -line "^\\.subckt $cell .*\$" $t ".subckt $cell [join $want]" t
+        set h [open $f w]; puts -nonewline $h $t; close $h
+    }
+}
+# the make rule requires this line: a Tcl error in a Magic batch script still exits 0
+puts "extract.tcl: OK wrote $out/$cell.lvs.spice $out/$cell.spice"
+quit -noprompt

@@ -1,0 +1,583 @@
+"""LEF gates of one cell (KLayout python).
+
+  python3 signoff/lefcheck.py check <committed.lef> <built.lef> <cell.gds> <cell> <report>
+  python3 signoff/lefcheck.py cases <built.lef> <cell.gds> <cell> <outdir>
+
+check:
+ (a) lef_equal: the committed LEF equals the regenerated one, token by token (only whitespace is normalised).
+ (b) pins_on_metal: every RECT/POLYGON of every PIN of the regenerated LEF lies entirely on drawn geometry of the
+     same layer in the GDS, and that geometry belongs to the net named like the pin. Nets come from a KLayout
+     connectivity extraction of the GDS (nwell-ntap-licon-li1-mcon-met1-via-met2-via2-met3, poly and
+     source/drain through licon) named by the GDS port texts (layer purpose 5).
+ (c) vddl_inside_off_rails: every VDDL shape, in the LEF (all VDDL PIN geometry) and in the layout (every shape
+     of net VDDL), lies inside the cell (LEF SIZE box at ORIGIN), and no VDDL shape except the n-well touches or
+     overlaps a rail band (met1 bands RAIL_W wide centred at RAIL_Y; touching = closer than 1 nm).
+     The layout's rails must also stay on their own nets (no rail-band met1 on net VDDL).
+ The report has one line per figure and ends in RESULT PASS or RESULT FAIL <why>.
+
+cases: limit cases made from the regenerated LEF / GDS in <outdir> (never committed), each checked by the same
+code, summary in <outdir>/cases.rpt:
+ - lef_eq_whitespace / lef_eq_onestep: the regenerated LEF re-spaced (equal) and with one RECT coordinate moved
+   by one grid step (not equal), compared by the (a) rule.
+ - pin_<P>_<dir>_<k>: one rect of pin P (A, X, VDDL) moved in +x/-x/+y/-y by 0 nm (pass), to its metal's edge
+   (pass), one grid step (5 nm) past the edge (fail), and 1 um off (fail).
+ - vddl_lef_<k> / vddl_gds_<k>: the VDDL geometry (LEF: the VDDL PIN; layout: the VDDL met1/via/met2 shapes and
+   their texts) moved toward the nearest rail so the gap is one grid step (pass), zero (touch: fail), or it
+   overlaps the rail by 0.1 um (fail).
+ - vddl_lef_at_edge / vddl_lef_past_edge: the whole VDDL pin moved right until it reaches the cell edge (pass)
+   and one grid step further (fail).
+"""
+import os
+import re
+import sys
+import klayout.db as db
+
+# architecture numbers (tech/template.tcl: met1 rails 0.48 um, VGND centred at y=0 and 5.44, VDDH at 2.72)
+RAIL_W = 0.48
+RAIL_Y = (0.0, 2.72, 5.44)
+GRID = 0.005
+UNIT = 0.001  # integer unit (um) of the geometry below
+# LEF layer -> GDS (layer, datatype) of drawing; texts are on (layer, 5)
+GDS = {"nwell": (64, 20), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+       "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+       "via4": (71, 44), "met5": (72, 20)}
+TEXTS = {"nwell": 64, "li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
+# Which VDDL shapes may not touch a rail band: met1 (the rails' layer), mcon (lands on met1) and everything above
+# met1 (via, met2, ...: the PDN drops via stacks onto the met1 rails, so a VDDL met2 over a rail can short). FEOL
+# (nwell, diff, tap, licon, poly) and li1 cannot touch a met1 rail or anything placed on it; they are reported
+# (vddl_layout_below_m1_in_rail_band) but not gated. Every VDDL shape of every layer must lie inside the cell.
+RAIL_CHECKED = {"mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"}
+
+
+def um(x):
+    return int(round(float(x) / UNIT))
+
+
+# ---------------------------------------------------------------- LEF
+def parse_lef(path):
+    """-> dict(size=Box, origin=(x,y), pins={name: [(layer, Polygon)]})"""
+    toks = open(path).read().split()
+    macro = {"pins": {}, "size": None, "origin": (0, 0)}
+    i, pin, layer, depth = 0, None, None, []
+    while i < len(toks):
+        t = toks[i]
+        if t == "MACRO":
+            depth.append("MACRO")
+            macro["name"] = toks[i + 1]
+            i += 2
+            continue
+        if t == "SIZE" and depth == ["MACRO"]:
+            macro["size"] = (float(toks[i + 1]), float(toks[i + 3]))
+            i += 5
+            continue
+        if t == "ORIGIN" and depth == ["MACRO"]:
+            macro["origin"] = (float(toks[i + 1]), float(toks[i + 2]))
+            i += 4
+            continue
+        if t == "PIN":
+            pin = toks[i + 1]
+            macro["pins"].setdefault(pin, [])
+            depth.append("PIN")
+            i += 2
+            continue
+        if t == "OBS":
+            depth.append("OBS")
+            i += 1
+            continue
+        if t == "PORT":
+            depth.append("PORT")
+            i += 1
+            continue
+        if t == "END":
+            nxt = toks[i + 1] if i + 1 < len(toks) else ""
+            if depth and depth[-1] in ("PORT", "OBS"):
+                depth.pop()
+                layer = None
+                i += 1
+                continue
+            if depth and depth[-1] == "PIN" and nxt == pin:
+                depth.pop()
+                pin = None
+                i += 2
+                continue
+            if depth and depth[-1] == "MACRO":
+                depth.pop()
+                i += 2
+                continue
+            i += 1
+            continue
+        if t == "LAYER" and depth and depth[-1] in ("PORT", "OBS"):
+            layer = toks[i + 1]
+            i += 3
+            continue
+        if t in ("RECT", "POLYGON") and depth and depth[-1] == "PORT" and pin:
+            j = i + 1
+            if toks[j] == "MASK":
+                j += 2
+            k = j
+            while toks[k] != ";":
+                k += 1
+            v = [um(x) for x in toks[j:k]]
+            if t == "RECT":
+                poly = db.Polygon(db.Box(min(v[0], v[2]), min(v[1], v[3]), max(v[0], v[2]), max(v[1], v[3])))
+            else:
+                poly = db.Polygon([db.Point(v[m], v[m + 1]) for m in range(0, len(v), 2)])
+            macro["pins"][pin].append((layer, poly))
+            i = k + 1
+            continue
+        i += 1
+    if macro["size"] is None:
+        raise SystemExit(f"{path}: no MACRO SIZE")
+    ox, oy = macro["origin"]
+    w, h = macro["size"]
+    macro["box"] = db.Box(um(-ox), um(-oy), um(-ox + w), um(-oy + h))
+    return macro
+
+
+def lef_tokens(path):
+    return open(path).read().split()
+
+
+def write_lef_moved(src, dst, pin, rect_index, dx, dy):
+    """Copy of src with the rect_index-th RECT of PIN pin (or every RECT/POLYGON if rect_index is None) moved."""
+    lines = open(src).read().split("\n")
+    out, cur, n = [], None, -1
+    for line in lines:
+        s = line.split()
+        if s[:1] == ["PIN"]:
+            cur = s[1]
+        elif s[:1] == ["END"] and len(s) > 1 and s[1] == cur:
+            cur = None
+        if cur == pin and s[:1] in (["RECT"], ["POLYGON"]):
+            n += 1
+            if rect_index is None or n == rect_index:
+                j = 3 if len(s) > 1 and s[1] == "MASK" else 1
+                vals = s[j:s.index(";")]
+                moved = [f"{float(v) + (dx if m % 2 == 0 else dy):.3f}" for m, v in enumerate(vals)]
+                indent = line[:len(line) - len(line.lstrip())]
+                line = indent + " ".join(s[:j] + moved + [";"])
+        out.append(line)
+    open(dst, "w").write("\n".join(out))
+
+
+# ---------------------------------------------------------------- layout connectivity
+class Nets:
+    def __init__(self, gds, cell):
+        ly = db.Layout()
+        ly.read(gds)
+        top = ly.cell(cell)
+        if top is None:
+            raise SystemExit(f"no cell {cell} in {gds}")
+        self.ly, self.top = ly, top
+        self.scale = db.ICplxTrans(ly.dbu / UNIT)
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+        self.l2n = l2n
+
+        def L(name, ld, t=None):
+            return l2n.make_layer(ly.layer(*ld), name)
+        self.layer = {}
+        for name, ld in GDS.items():
+            self.layer[name] = L(name, ld)
+        diff = L("diff", (65, 20))
+        tap = L("tap", (65, 44))
+        poly = L("poly", (66, 20))
+        licon = L("licon", (66, 44))
+        sd = diff - poly
+        ntap = tap & self.layer["nwell"]
+        ptap = tap - self.layer["nwell"]
+        l2n.register(sd, "sd")
+        l2n.register(ntap, "ntap")
+        l2n.register(ptap, "ptap")
+        self.layer.update({"poly": poly, "licon": licon, "sd": sd, "ntap": ntap, "ptap": ptap})
+        for name in ("nwell", "li1", "met1", "met2", "met3", "met4", "met5"):
+            l2n.connect(self.layer[name])
+        for a in ("poly", "sd", "ntap", "ptap", "licon", "mcon", "via", "via2", "via3", "via4"):
+            l2n.connect(self.layer[a])
+        l2n.connect(self.layer["nwell"], ntap)
+        for lower in ("poly", "sd", "ntap", "ptap", "li1"):
+            l2n.connect(licon, self.layer[lower])
+        for via, a, b in (("mcon", "li1", "met1"), ("via", "met1", "met2"), ("via2", "met2", "met3"),
+                          ("via3", "met3", "met4"), ("via4", "met4", "met5")):
+            l2n.connect(self.layer[via], self.layer[a])
+            l2n.connect(self.layer[via], self.layer[b])
+        for name, lnum in TEXTS.items():
+            t = l2n.make_text_layer(ly.layer(lnum, 5), name + "_txt")
+            l2n.connect(self.layer[name], t)
+        l2n.extract_netlist()
+        self.circuit = l2n.netlist().circuit_by_name(cell) or next(l2n.netlist().each_circuit_top_down())
+
+    def region(self, name):
+        """drawn shapes of a GDS layer (flattened, merged)"""
+        r = db.Region(self.top.begin_shapes_rec(self.ly.layer(*GDS[name]))).transformed(self.scale)
+        r.merge()
+        return r
+
+    def net_at(self, lname, point):
+        if lname not in self.layer:
+            return None
+        p = db.DPoint(point.x * UNIT, point.y * UNIT)
+        return self.l2n.probe_net(self.layer[lname], p)
+
+    def net_shapes(self, net, lname):
+        return self.l2n.shapes_of_net(net, self.layer[lname], True).transformed(self.scale)
+
+    def net_by_name(self, name):
+        for n in self.circuit.each_net():
+            if name in (n.name or "").split(","):
+                return n
+        return None
+
+    @staticmethod
+    def names(net):
+        return set((net.name or "").split(",")) - {""} if net else set()
+
+
+def rail_bands(box):
+    r = db.Region()
+    for y in RAIL_Y:
+        r.insert(db.Box(box.left, um(y - RAIL_W / 2), box.right, um(y + RAIL_W / 2)))
+    return r
+
+
+def touches(region, bands):
+    return not (region.sized(1) & bands).is_empty()
+
+
+def gap_to(region, bands):
+    """Smallest distance (um) from region to bands (0 when touching/overlapping), by bbox-free edge search."""
+    if region.is_empty():
+        return None
+    if touches(region, bands):
+        return 0.0
+    best = None
+    for p in region.each_merged():
+        for b in bands.each():
+            d = p.bbox().enlarged(0, 0)
+            dy = max(b.bbox().bottom - d.top, d.bottom - b.bbox().top, 0)
+            dx = max(b.bbox().left - d.right, d.left - b.bbox().right, 0)
+            dist = (dx * dx + dy * dy) ** 0.5 * UNIT
+            best = dist if best is None else min(best, dist)
+    return best
+
+
+# ---------------------------------------------------------------- gates
+def check_pins(lef, nets):
+    """(b) -> (n_rects, list of failures)"""
+    n, fails = 0, []
+    for pin, shapes in lef["pins"].items():
+        for layer, poly in shapes:
+            n += 1
+            if layer not in GDS:
+                fails.append(f"{pin}: LEF layer {layer} unknown")
+                continue
+            pr = db.Region(poly)
+            drawn = nets.region(layer)
+            if not (pr - drawn).is_empty():
+                fails.append(f"{pin} {layer} {poly.bbox()} not on drawn {layer}")
+                continue
+            # every net touched by the rect must be the pin's net, and the rect must lie on that net's shapes
+            c = poly.bbox().center()
+            net = nets.net_at(layer, c)
+            if net is None or pin not in Nets.names(net):
+                fails.append(f"{pin} {layer} {poly.bbox()} on net {Nets.names(net) or 'none'}")
+                continue
+            if not (pr - nets.net_shapes(net, layer)).is_empty():
+                fails.append(f"{pin} {layer} {poly.bbox()} partly on other nets")
+    return n, fails
+
+
+def check_vddl_lef(lef):
+    box = lef["box"]
+    bands = rail_bands(box)
+    fails = []
+    shapes = lef["pins"].get("VDDL", [])
+    if not shapes:
+        fails.append("LEF has no VDDL pin geometry")
+    cond, hit = db.Region(), []
+    for layer, poly in shapes:
+        if not (db.Region(poly) - db.Region(box)).is_empty():
+            fails.append(f"LEF VDDL {layer} {poly.bbox()} outside the cell")
+        if layer in RAIL_CHECKED:
+            cond.insert(poly)
+            if touches(db.Region(poly), bands):
+                hit.append(f"{layer} {poly.bbox()}")
+    if touches(cond, bands):
+        fails.append("LEF VDDL touches a rail band: " + ", ".join(hit))
+    return len(shapes), gap_to(cond, bands), fails
+
+
+def check_vddl_layout(lef, nets):
+    box = lef["box"]
+    bands = rail_bands(box)
+    fails = []
+    net = nets.net_by_name("VDDL")
+    if net is None:
+        return 0, None, ["layout has no net VDDL"]
+    cond, n, hit, below = db.Region(), 0, [], []
+    for lname in nets.layer:
+        r = nets.net_shapes(net, lname)
+        n += r.count()
+        if not (r - db.Region(box)).is_empty():
+            fails.append(f"layout VDDL {lname} outside the cell")
+        if lname in RAIL_CHECKED:
+            cond += r
+            if touches(r, bands):
+                hit.append(f"{lname} {(r.sized(1) & bands).bbox()}")
+        elif touches(r, bands):
+            below.append(lname)
+    if touches(cond, bands):
+        fails.append("layout VDDL touches a rail band: " + ", ".join(hit))
+    # rails on their own nets: every met1 rail-band shape's net is not VDDL
+    for y in RAIL_Y:
+        rail = nets.net_at("met1", db.Point((box.left + box.right) // 2, um(y)))
+        if rail is not None and "VDDL" in Nets.names(rail):
+            fails.append(f"rail at y={y} is on net VDDL")
+    return n, gap_to(cond, bands), fails, below
+
+
+def run_check(committed, built, gds, cell, report):
+    lines = [f"cell {cell}", f"lef_committed {committed}", f"lef_built {built}", f"gds {gds}"]
+    fails = []
+    if not os.path.exists(committed):
+        fails.append(f"no committed LEF {committed}")
+        eq = False
+    else:
+        eq = lef_tokens(committed) == lef_tokens(built)
+    lines.append(f"lef_equal {'yes' if eq else 'no'}")
+    if not eq and os.path.exists(committed):
+        fails.append("committed LEF differs from the regenerated one")
+    fails += gates(built, gds, cell, lines)
+    write(report, lines, fails)
+
+
+def gates(lef_path, gds, cell, lines, nets=None):
+    lef = parse_lef(lef_path)
+    nets = nets or Nets(gds, cell)
+    f0 = []
+    lines.append(f"lef_macro {lef.get('name')}")
+    if lef.get("name") != cell:
+        f0.append(f"LEF MACRO is named {lef.get('name')}, not {cell}")
+    # the abstract's outline and pins agree with the layout: SIZE box = GDS prBoundary (235/4), same pin names
+    bli = nets.ly.find_layer(235, 4)
+    bnd = db.Region(nets.top.begin_shapes_rec(bli)).transformed(nets.scale).bbox() if bli is not None else None
+    lines.append(f"lef_size_um {lef['box'].width() * UNIT:.3f} {lef['box'].height() * UNIT:.3f}")
+    if bnd is None or bnd.empty():
+        f0.append("GDS has no prBoundary (235/4)")
+    elif bnd != lef["box"]:
+        f0.append(f"LEF SIZE box {lef['box']} != GDS prBoundary {bnd}")
+    ports = set()
+    for lnum in TEXTS.values():
+        li = nets.ly.find_layer(lnum, 5)
+        if li is not None:
+            ports |= {s.text.string for s in nets.top.shapes(li).each() if s.is_text()}
+    lines.append(f"lef_pins {' '.join(sorted(lef['pins']))}")
+    if set(lef["pins"]) != ports:
+        f0.append(f"LEF pins {sorted(lef['pins'])} != GDS port texts {sorted(ports)}")
+    n, f1 = check_pins(lef, nets)
+    lines.append(f"pin_rects {n}")
+    lines.append(f"pin_rects_off_metal {len(f1)}")
+    nl, gl, f2 = check_vddl_lef(lef)
+    lines.append(f"vddl_lef_shapes {nl}")
+    lines.append(f"vddl_lef_gap_to_rail_um {gl if gl is None else round(gl, 4)}")
+    ny, gy, f3, below = check_vddl_layout(lef, nets)
+    lines.append(f"vddl_layout_shapes {ny}")
+    lines.append(f"vddl_layout_gap_to_rail_um {gy if gy is None else round(gy, 4)}")
+    lines.append(f"vddl_layout_below_m1_in_rail_band {','.join(below) or 'none'}")
+    for f in f0 + f1 + f2 + f3:
+        lines.append(f"# {f}")
+    fails = list(f0)
+    if f1:
+        fails.append(f"{len(f1)} pin rects not on their net's metal")
+    if f2:
+        fails.append("LEF VDDL: " + "; ".join(f2[:3]))
+    if f3:
+        fails.append("layout VDDL: " + "; ".join(f3[:3]))
+    return fails
+
+
+def write(report, lines, fails):
+    lines.append("RESULT " + ("FAIL " + "; ".join(fails) if fails else "PASS"))
+    with open(report, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    print(lines[-1])
+
+
+# ---------------------------------------------------------------- cases
+def max_shift(poly, net_region, dx, dy, limit=2000):
+    """largest k (grid steps) such that poly moved k*(dx,dy) grid steps stays inside net_region"""
+    step = um(GRID)
+    k = 0
+    while k < limit:
+        moved = db.Region(poly.moved((k + 1) * dx * step, (k + 1) * dy * step))
+        if not (moved - net_region).is_empty():
+            return k
+        k += 1
+    return k
+
+
+def move_gds_vddl(gds, cell, out, dy_um, nets):
+    """GDS copy with every VDDL shape on met1/via/met2 and the VDDL texts moved by dy_um."""
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.cell(cell)
+    top.flatten(True)
+    net = nets.net_by_name("VDDL")
+    d = int(round(dy_um / ly.dbu))
+    for lname in ("met1", "via", "met2"):
+        li = ly.find_layer(*GDS[lname])
+        if li is None:
+            continue
+        r = db.Region(top.shapes(li))
+        sel = nets.l2n.shapes_of_net(net, nets.layer[lname], True)  # in dbu of the layout
+        keep = r - sel
+        top.shapes(li).clear()
+        top.shapes(li).insert(keep)
+        top.shapes(li).insert(sel.moved(0, d))
+    for lname in ("met1", "met2"):
+        li = ly.find_layer(TEXTS[lname], 5)
+        if li is None:
+            continue
+        for s in top.shapes(li).each():
+            if s.is_text() and s.text.string == "VDDL":
+                s.transform(db.Trans(0, d))
+    ly.write(out)
+
+
+def run_cases(lef_path, gds, cell, outdir):
+    os.makedirs(outdir, exist_ok=True)
+    lef = parse_lef(lef_path)
+    nets = Nets(gds, cell)
+    rows, bad = [], []
+
+    def case(name, expect, lefp=lef_path, gdsp=gds, use_nets=nets):
+        # judges gate (b) only: the other gates have their own cases and must not decide these
+        n, f1 = check_pins(parse_lef(lefp), use_nets)
+        lines = [f"pin_rects {n}", f"pin_rects_off_metal {len(f1)}"] + [f"# {f}" for f in f1]
+        fails = [f"{len(f1)} pin rects not on their net's metal"] if f1 else []
+        write(os.path.join(outdir, name + ".rpt"), lines, fails)
+        got = "FAIL" if fails else "PASS"
+        rows.append(f"{name} expect {expect} got {got}" + (f" ({fails[0]})" if fails else ""))
+        if got != expect:
+            bad.append(name)
+
+    # (a) equality: whitespace-only changes pass, one coordinate moved by one grid step fails
+    txt = open(lef_path).read()
+    ws = os.path.join(outdir, "lef_eq_whitespace.lef")
+    open(ws, "w").write("\n\n".join("\t" + " ".join(l.split()) + "   " for l in txt.split("\n")))
+    m = re.search(r"RECT\s+(-?[0-9.]+)", txt)
+    num = os.path.join(outdir, "lef_eq_onestep.lef")
+    open(num, "w").write(txt[:m.start(1)] + f"{float(m.group(1)) + GRID:.3f}" + txt[m.end(1):])
+    for name, path, expect in (("lef_eq_whitespace", ws, "PASS"), ("lef_eq_onestep", num, "FAIL")):
+        got = "PASS" if lef_tokens(path) == lef_tokens(lef_path) else "FAIL"
+        rows.append(f"{name} expect {expect} got {got}")
+        if got != expect:
+            bad.append(name)
+    case("unchanged", "PASS")
+    # (b) pin rect moves
+    for pin in ("A", "X", "VDDL"):
+        shapes = lef["pins"].get(pin, [])
+        # the first rect on the pin's top metal layer
+        order = ["met2", "met1", "li1"]
+        cand = [(order.index(l), i) for i, (l, p) in enumerate(shapes) if l in order]
+        if not cand:
+            bad.append(f"pin_{pin}_none")
+            rows.append(f"pin_{pin} no metal rect in LEF")
+            continue
+        _, idx = min(cand)
+        layer, poly = shapes[idx]
+        net = nets.net_at(layer, poly.bbox().center())
+        if net is None:
+            bad.append(f"pin_{pin}_nonet")
+            rows.append(f"pin_{pin} rect not on a net")
+            continue
+        nreg = nets.net_shapes(net, layer)
+        for dname, (dx, dy) in (("px", (1, 0)), ("mx", (-1, 0)), ("py", (0, 1)), ("my", (0, -1))):
+            k = max_shift(poly, nreg, dx, dy)
+            for label, steps, expect in (("0nm", 0, "PASS"), ("edge", k, "PASS"), ("edge+1", k + 1, "FAIL")):
+                p = os.path.join(outdir, f"pin_{pin}_{dname}_{label}.lef")
+                write_lef_moved(lef_path, p, pin, idx, dx * steps * GRID, dy * steps * GRID)
+                case(f"pin_{pin}_{dname}_{label}", expect, lefp=p)
+                rows[-1] += f" moved_um {steps * GRID:.3f}"
+        p = os.path.join(outdir, f"pin_{pin}_off1um.lef")
+        write_lef_moved(lef_path, p, pin, idx, 1.0, 1.0)
+        case(f"pin_{pin}_off1um", "FAIL", lefp=p)
+    # (c) VDDL toward the nearest rail: LEF
+    box = lef["box"]
+    cond = db.Region([poly for l, poly in lef["pins"].get("VDDL", []) if l in RAIL_CHECKED])
+    if cond.is_empty():
+        bad.append("vddl_lef_none")
+    else:
+        b = cond.bbox()
+        dy_up = [um(y - RAIL_W / 2) - b.top for y in RAIL_Y if um(y - RAIL_W / 2) >= b.top]
+        dy_dn = [um(y + RAIL_W / 2) - b.bottom for y in RAIL_Y if um(y + RAIL_W / 2) <= b.bottom]
+        cands = [(abs(d), d) for d in dy_up + dy_dn]
+        _, d = min(cands)
+        sgn = 1 if d > 0 else -1
+        for label, shift, expect in (("gap1", d - sgn * um(GRID), "PASS"), ("touch", d, "FAIL"),
+                                     ("overlap", d + sgn * um(0.1), "FAIL")):
+            p = os.path.join(outdir, f"vddl_lef_{label}.lef")
+            write_lef_moved(lef_path, p, "VDDL", None, 0.0, shift * UNIT)
+            # only the LEF half of (c) is judged here (the moved pin is off its metal for (b) by construction)
+            nl, gl, f2 = check_vddl_lef(parse_lef(p))
+            fails = ["LEF VDDL: " + "; ".join(f2[:3])] if f2 else []
+            write(os.path.join(outdir, f"vddl_lef_{label}.rpt"),
+                  [f"vddl_lef_shapes {nl}", f"vddl_lef_gap_to_rail_um {gl if gl is None else round(gl, 4)}"], fails)
+            got = "FAIL" if fails else "PASS"
+            rows.append(f"vddl_lef_{label} expect {expect} got {got} gap {gl}" + (f" ({fails[0]})" if fails else ""))
+            if got != expect:
+                bad.append(f"vddl_lef_{label}")
+    # (c) VDDL inside the cell: the whole VDDL pin moved right to the cell edge (pass) and one step past it (fail)
+    allv = db.Region([poly for l, poly in lef["pins"].get("VDDL", [])])
+    if not allv.is_empty():
+        dx = box.right - allv.bbox().right
+        for label, shift, expect in (("at_edge", dx, "PASS"), ("past_edge", dx + um(GRID), "FAIL")):
+            p = os.path.join(outdir, f"vddl_lef_{label}.lef")
+            write_lef_moved(lef_path, p, "VDDL", None, shift * UNIT, 0.0)
+            nl, gl, f2 = check_vddl_lef(parse_lef(p))
+            got = "FAIL" if f2 else "PASS"
+            rows.append(f"vddl_lef_{label} expect {expect} got {got}" + (f" ({f2[0]})" if f2 else ""))
+            if got != expect:
+                bad.append(f"vddl_lef_{label}")
+    # (c) VDDL toward the nearest rail: layout (met1/via/met2 of net VDDL and its texts moved)
+    vnet = nets.net_by_name("VDDL")
+    if vnet is None:
+        bad.append("vddl_gds_none")
+    else:
+        reg = db.Region()
+        for lname in ("met1", "via", "met2"):
+            reg += nets.net_shapes(vnet, lname)
+        b = reg.bbox()
+        dy_up = [um(y - RAIL_W / 2) - b.top for y in RAIL_Y if um(y - RAIL_W / 2) >= b.top]
+        dy_dn = [um(y + RAIL_W / 2) - b.bottom for y in RAIL_Y if um(y + RAIL_W / 2) <= b.bottom]
+        _, d = min((abs(x), x) for x in dy_up + dy_dn)
+        sgn = 1 if d > 0 else -1
+        for label, shift, expect in (("gap1", d - sgn * um(GRID), "PASS"), ("touch", d, "FAIL"),
+                                     ("overlap", d + sgn * um(0.1), "FAIL")):
+            g = os.path.join(outdir, f"vddl_gds_{label}.gds")
+            move_gds_vddl(gds, cell, g, shift * UNIT, nets)
+            # the LEF is not moved here: only the layout half of (c) may fail
+            lines = []
+            n2 = Nets(g, cell)
+            ny, gy, f3, _ = check_vddl_layout(lef, n2)
+            fails = ["layout VDDL: " + "; ".join(f3[:3])] if f3 else []
+            lines.append(f"vddl_layout_shapes {ny}")
+            lines.append(f"vddl_layout_gap_to_rail_um {gy if gy is None else round(gy, 4)}")
+            write(os.path.join(outdir, f"vddl_gds_{label}.rpt"), lines, fails)
+            got = "FAIL" if fails else "PASS"
+            rows.append(f"vddl_gds_{label} expect {expect} got {got} gap {gy}" + (f" ({fails[0]})" if fails else ""))
+            if got != expect:
+                bad.append(f"vddl_gds_{label}")
+    rows.append("RESULT " + ("FAIL cases not as expected: " + " ".join(bad) if bad else "PASS"))
+    with open(os.path.join(outdir, "cases.rpt"), "w") as f:
+        f.write("\n".join(rows) + "\n")
+    print(rows[-1])
+
+
+if __name__ == "__main__":
+    a = sys.argv[1:]
+    if a[:1] == ["check"] and len(a) == 6:
+        run_check(*a[1:])
+    elif a[:1] == ["cases"] and len(a) == 5:
+        run_cases(*a[1:])
+    else:
+        sys.exit(__doc__)
