@@ -1,1 +1,64 @@
-# (owned by the layout work) builds build/cells/<cell>/<cell>.{mag,gds,lef}
+# (owned by the layout work) builds build/cells/<cell>/<cell>.{mag,gds,lef,geom.tcl} from the Magic proc
+# of each cell (cells/<family>/<family>.tcl, proc <cell>), and build/views/<cell>.lef.
+# family = cell name up to the first '_' (lsup_1 -> cells/lsup/lsup.tcl, sizes cells/lsup/lsup_1.sizes.tcl)
+.PHONY: layout
+family_of = $(firstword $(subst _, ,$(1)))
+CELL_COMMON := tech/template.tcl cells/devices.tcl
+
+define CELL_RULES
+$(BUILD)/cells/$(1)/$(1).mag $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)/$(1).lef $(BUILD)/cells/$(1)/$(1).geom.tcl &: \
+		$(CELL_COMMON) cells/$(call family_of,$(1))/$(call family_of,$(1)).tcl \
+		$(wildcard cells/$(call family_of,$(1))/$(1).sizes.tcl) | $(BUILD)/kit.ok
+	@mkdir -p $(BUILD)/cells/$(1)
+	@printf '%s\n' 'units internal' 'snap internal' 'units microns' \
+	  'source $(TOP)/tech/template.tcl' 'source $(TOP)/cells/devices.tcl' \
+	  'source $(TOP)/cells/$(call family_of,$(1))/$(call family_of,$(1)).tcl' \
+	  'if {[catch {$(1) $(BUILD)/cells/$(1)} err]} { puts "LAYOUT-ERROR $$$$err"; puts $$$$::errorInfo }' \
+	  'quit -noprompt' > $(BUILD)/cells/$(1)/build.tcl
+	cd $(BUILD)/cells/$(1) && $(MAGIC) build.tcl > build.log 2>&1 < /dev/null; \
+	  if grep -q LAYOUT-ERROR build.log || [ ! -s $(1).gds ] || [ ! -s $(1).lef ]; then \
+	    grep -A5 LAYOUT-ERROR build.log; rm -f $(1).gds $(1).lef $(1).mag; exit 1; fi
+
+$(BUILD)/views/$(1).lef: $(BUILD)/cells/$(1)/$(1).lef
+	@mkdir -p $(BUILD)/views
+	cp $$< $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+layout: $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).mag $(BUILD)/cells/$(c)/$(c).gds $(BUILD)/views/$(c).lef)
+lib: layout
+
+# Layout limit cases (tests/cases/layout_limits.tsv): sizes just inside a floorplan limit build DRC clean
+# (Magic drc(full) + kit KLayout deck on the cell), one grid step past it stop with the limit's message.
+# Report build/cells/limits/<cell>.rpt: `<case> expect <e> got <g>` per case, RESULT PASS/FAIL.
+LIMIT_CASES := tests/cases/layout_limits.tsv
+define CELL_LIMIT_RULES
+$(BUILD)/cells/limits/$(1).rpt: $(LIMIT_CASES) cells/limits.tcl cells/cells.mk $(CELL_COMMON) cells/$(call family_of,$(1))/$(call family_of,$(1)).tcl \
+		$(wildcard cells/$(call family_of,$(1))/$(1).sizes.tcl) signoff/drc_magic.tcl signoff/drc_report.py | $(BUILD)/kit.ok
+	@mkdir -p $$(@D); rm -f $$@.tmp; bad=0; \
+	while IFS=$$$$'\t' read -r case expect ovr; do \
+	  case "$$$$case" in ''|\#*) continue;; esac; \
+	  d=$(BUILD)/cells/limits/$(1)/$$$$case; rm -rf $$$$d; mkdir -p $$$$d; \
+	  LIM_TOP=$(TOP) LIM_CELL=$(1) LIM_OUT=$$$$d LIM_OVR="$$$$ovr" $(MAGIC) $(TOP)/cells/limits.tcl > $$$$d/build.log 2>&1 < /dev/null; \
+	  if grep -q '^LIMIT-STOP' $$$$d/build.log; then got=stop; \
+	  elif grep -q '^LIMIT-BUILT' $$$$d/build.log && [ -s $$$$d/$(1).gds ]; then \
+	    DRC_GDS=$$$$d/$(1).gds DRC_TOP=$(1) DRC_OUT=$$$$d/cell.magic DRC_LABEL=magic_cell \
+	      $(MAGIC) $(TOP)/signoff/drc_magic.tcl > $$$$d/cell.magic.log 2>&1 < /dev/null; \
+	    $(KLAYOUT) -r $$(DRC_DECK) -rd input=$$$$d/$(1).gds -rd top_cell=$(1) -rd report=$$$$d/cell.lyrdb \
+	      $$(DRC_DECK_FLAGS) > $$$$d/cell.klayout.log 2>&1; \
+	    $(PYTHON_EXE) signoff/drc_report.py klayout $$$$d/cell.lyrdb klayout_cell $$$$d/cell.klayout; \
+	    m=$$$$(awk '$$$$1=="magic_cell_total"{print $$$$2}' $$$$d/cell.magic); \
+	    k=$$$$(awk '$$$$1=="klayout_cell_total"{print $$$$2}' $$$$d/cell.klayout); \
+	    if [ "$$$$m" = 0 ] && [ "$$$$k" = 0 ]; then got=pass; else got="drc magic=$$$$m klayout=$$$$k"; fi; \
+	  else got=broken; fi; \
+	  why=$$$$(grep -m1 '^LIMIT-STOP' $$$$d/build.log | cut -c12-); \
+	  echo "$$$$case expect $$$$expect got $$$$got $$$$why" >> $$@.tmp; \
+	  [ "$$$$got" = "$$$$expect" ] || bad=$$$$((bad+1)); \
+	done < $(LIMIT_CASES); \
+	if [ $$$$bad = 0 ]; then echo "RESULT PASS" >> $$@.tmp; else echo "RESULT FAIL $$$$bad case(s) not as expected" >> $$@.tmp; fi; \
+	mv $$@.tmp $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_LIMIT_RULES,$(c))))
+.PHONY: layout-limits
+layout-limits: $(foreach c,$(CELLS),$(BUILD)/cells/limits/$(c).rpt)
+check: $(foreach c,$(CELLS),$(BUILD)/cells/limits/$(c).rpt)

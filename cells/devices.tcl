@@ -1,0 +1,169 @@
+# Shared Magic drawing procs for Relay-Shift cells: one proc per device, contact and tap.
+# Every coordinate is in um (the caller runs `units internal; snap internal; units microns`).
+# Rule numbers come from tech/template.tcl (dict ::template rules). Transistors are drawn hd style:
+# diffusion horizontal, gates vertical poly, one li1 column per source/drain contact strip.
+namespace eval dev {
+    # kit device name -> Magic device type (sky130A.tech "active" section)
+    variable mtype [dict create \
+        nfet_01v8     nmos \
+        nfet_01v8_lvt nmoslvt \
+        pfet_01v8     pmos \
+        pfet_01v8_lvt pmoslvt \
+        pfet_01v8_hvt pmoshvt ]
+}
+
+# snap to the 5 nm grid and format for Magic
+proc dev::g {v} { set q [tpl rules grid]; return [format %.3f [expr {round($v / $q) * $q}]] }
+proc dev::r {key} { return [tpl rules $key] }
+
+# paint one rectangle (um)
+proc dev::rect {layer x1 y1 x2 y2} {
+    if {$x2 < $x1} { lassign [list $x1 $x2] x2 x1 }
+    if {$y2 < $y1} { lassign [list $y1 $y2] y2 y1 }
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# x extent of one device strip: end regions con_diff1 + con + con_gate, inner S/D regions
+# con_gate + con + con_gate, nf gates of length l
+proc dev::mos_width {l nf} {
+    set e [expr {[r con_diff1] + [r con] + [r con_gate]}]
+    set m [expr {2 * [r con_gate] + [r con]}]
+    return [expr {2 * $e + $nf * $l + ($nf - 1) * $m}]
+}
+
+# Draws a transistor: diffusion x0..x0+mos_width, y yb..yb+w, nf gates. Returns a dict:
+#   x0 x1 yb yt, cols (S/D column centres, left to right: S D S D ...), gates ({gl gr} each),
+#   pol (n|p), li ({x1 y1 x2 y2} li1 of each column). Poly is drawn over the diffusion only plus an
+#   endcap on the side(s) listed in caps (n = above, s = below); gate pads are added by dev::gate_bar.
+proc dev::mos {kind x0 yb w l nf {caps {n s}}} {
+    variable mtype
+    set t [dict get $mtype $kind]
+    set pol [string index $kind 0]
+    set diff [expr {$pol eq "n" ? "ndiff" : "pdiff"}]
+    set dc   [expr {$pol eq "n" ? "ndc" : "pdc"}]
+    set wx [mos_width $l $nf]
+    set x1 [expr {$x0 + $wx}]
+    set yt [expr {$yb + $w}]
+    if {$w < [r con] + 2 * [r con_diff]} { error "dev::mos $kind w=$w too narrow for a contact" }
+    rect $diff $x0 $yb $x1 $yt
+    set e [expr {[r con_diff1] + [r con] + [r con_gate]}]
+    set pitch [expr {$l + 2 * [r con_gate] + [r con]}]
+    set cols {}; set gates {}; set lis {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xc [expr {$x0 + [r con_diff1] + [r con] / 2.0 + $i * $pitch}]
+        lappend cols $xc
+        set cy1 [expr {$yb + [r con_diff]}]
+        set cy2 [expr {$yt - [r con_diff]}]
+        rect $dc [expr {$xc - [r con] / 2.0}] $cy1 [expr {$xc + [r con] / 2.0}] $cy2
+        set li [list [expr {$xc - [r li_w] / 2.0}] [expr {$cy1 - [r li_con1]}] \
+                     [expr {$xc + [r li_w] / 2.0}] [expr {$cy2 + [r li_con1]}]]
+        rect locali {*}$li
+        lappend lis $li
+        if {$i < $nf} {
+            set gl [expr {$x0 + $e + $i * $pitch}]
+            set gr [expr {$gl + $l}]
+            rect $t $gl $yb $gr $yt
+            lappend gates [list $gl $gr]
+            if {"n" in $caps} { rect poly $gl $yt $gr [expr {$yt + [r endcap]}] }
+            if {"s" in $caps} { rect poly $gl [expr {$yb - [r endcap]}] $gr $yb }
+        }
+    }
+    return [dict create x0 $x0 x1 $x1 yb $yb yt $yt cols $cols gates $gates pol $pol li $lis \
+                kind $kind w $w l $l nf $nf]
+}
+
+# Poly contact centred at (cx, cy): cut 0.17, poly 0.05 around (0.08 in the `pdir` direction),
+# li1 0.08 past the cut in the `ldir` direction (h or v). Returns the li1 rectangle.
+proc dev::pcon {cx cy {pdir v} {ldir h}} {
+    set h [expr {[r con] / 2.0}]
+    set px [expr {$h + ($pdir eq "h" ? [r pc_poly1] : [r pc_poly])}]
+    set py [expr {$h + ($pdir eq "v" ? [r pc_poly1] : [r pc_poly])}]
+    rect poly [expr {$cx - $px}] [expr {$cy - $py}] [expr {$cx + $px}] [expr {$cy + $py}]
+    rect pc [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+    set lx [expr {$h + ($ldir eq "h" ? [r li_con1] : 0)}]
+    set ly [expr {$h + ($ldir eq "v" ? [r li_con1] : 0)}]
+    set li [list [expr {$cx - $lx}] [expr {$cy - $ly}] [expr {$cx + $lx}] [expr {$cy + $ly}]]
+    rect locali {*}$li
+    return $li
+}
+
+# Gate bar: joins every gate of device d on side (n|s) with a poly bar and puts one poly contact
+# whose cut centre is at x = cx, `gap` um past the diffusion edge. Returns {cy li-rect}.
+proc dev::gate_bar {d side cx gap {ldir h}} {
+    set h [expr {[r con] / 2.0}]
+    if {$side eq "n"} {
+        set cy [expr {[dict get $d yt] + $gap + $h}]
+    } else {
+        set cy [expr {[dict get $d yb] - $gap - $h}]
+    }
+    set py [expr {$h + [r pc_poly1]}]
+    set bx1 [expr {$cx - $h - [r pc_poly]}]
+    set bx2 [expr {$cx + $h + [r pc_poly]}]
+    foreach gt [dict get $d gates] {
+        lassign $gt gl gr
+        set bx1 [expr {min($bx1, $gl)}]; set bx2 [expr {max($bx2, $gr)}]
+        if {$side eq "n"} {
+            rect poly $gl [dict get $d yt] $gr [expr {$cy - $py}]
+        } else {
+            rect poly $gl [expr {$cy + $py}] $gr [dict get $d yb]
+        }
+    }
+    rect poly $bx1 [expr {$cy - $py}] $bx2 [expr {$cy + $py}]
+    set li [pcon $cx $cy v $ldir]
+    return [list $cy $li]
+}
+
+# Substrate tap (p = ptap to VGND, n = ntap to a well) of size tw x th centred at (cx, cy), with one
+# contact at the centre and li1 over it (0.08 past the cut vertically). Returns the li1 rectangle.
+proc dev::tap {pol cx cy {tw ""} {th ""}} {
+    if {$tw eq ""} { set tw [r tap_w] }
+    if {$th eq ""} { set th [r tap_w] }
+    set t  [expr {$pol eq "n" ? "nsd" : "psd"}]
+    set tc [expr {$pol eq "n" ? "nsc" : "psc"}]
+    rect $t [expr {$cx - $tw / 2.0}] [expr {$cy - $th / 2.0}] [expr {$cx + $tw / 2.0}] [expr {$cy + $th / 2.0}]
+    set h [expr {[r con] / 2.0}]
+    rect $tc [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+    set li [list [expr {$cx - $h}] [expr {$cy - $h - [r li_con1]}] [expr {$cx + $h}] [expr {$cy + $h + [r li_con1]}]]
+    rect locali {*}$li
+    return $li
+}
+
+# mcon (li1 -> met1) centred at (cx, cy); the caller draws the li1 and met1 around it.
+proc dev::mcon {cx cy} {
+    set h [expr {[r mcon] / 2.0}]
+    rect mcon [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+}
+
+# via1 (met1 -> met2) centred at (cx, cy), Magic contact area 0.26 x 0.26.
+proc dev::via1 {cx cy} {
+    set h [expr {[r via1] / 2.0}]
+    rect via1 [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+}
+
+# li1 vertical wire centred at x from y1 to y2 (li_w wide)
+proc dev::li_v {x y1 y2} {
+    set h [expr {[r li_w] / 2.0}]
+    rect locali [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+# li1 horizontal wire centred at y from x1 to x2
+proc dev::li_h {y x1 x2} {
+    set h [expr {[r li_w] / 2.0}]
+    rect locali $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+# met1 horizontal track centred at y from x1 to x2 (width w)
+proc dev::m1_h {y x1 x2 w} {
+    rect metal1 $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+# li1 stub from a column at x up/down to a met1 track at y with an mcon there
+proc dev::li_mcon {x y} {
+    set h [expr {[r mcon] / 2.0}]
+    rect locali [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    mcon $x $y
+}
+# extends a column's li1 rectangle {x1 y1 x2 y2} (centred at x) to reach an mcon at (x, y)
+proc dev::col_mcon {li x y} {
+    set h [expr {[r mcon] / 2.0}]
+    li_v $x [expr {min($y - $h, [lindex $li 1])}] [expr {max($y + $h, [lindex $li 3])}]
+    mcon $x $y
+}

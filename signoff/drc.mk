@@ -1,0 +1,62 @@
+# Cell DRC (owned by the layout work). Per cell in $(CELLS):
+#   build/signoff/drc/<cell>.rpt          Magic drc(full) + kit KLayout deck on the cell, the cell between
+#                                         kit tap cells (tapctx) and a KLayout-assembled abutment array
+#   build/signoff/drc/damage/<cell>.rpt   met1 spacing one grid step under the rule fails both tools,
+#                                         exactly at the rule passes both
+# The GDS contexts are assembled by signoff/array.py from the cells' own GDS (cell-flow.md "Abutment").
+.PHONY: drc drc-damage
+DRC_DIR := $(BUILD)/signoff/drc
+HD_GDS  ?= $(HD)/gds/sky130_fd_sc_hd.gds
+DRC_DECK := $(KIT)/libs.tech/klayout/drc/sky130A_mr.drc
+DRC_DECK_FLAGS := -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=1
+# damage gaps (um): one grid step under met1.2 (must fail both tools) and exactly at it (must pass)
+DMG_CASES := tests/cases/drc_damage.tsv
+DMG_BAD := $(shell awk -F'\t' '!/^\#/ && $$3=="fail" {print $$2}' $(DMG_CASES))
+DMG_OK  := $(shell awk -F'\t' '!/^\#/ && $$3=="pass" {print $$2}' $(DMG_CASES))
+dmg_tag = $(shell awk 'BEGIN{printf "%03d", $(1)*1000+0.5}')
+
+# $(1) gds, $(2) top cell, $(3) output stem, $(4) label suffix: Magic + KLayout parts
+define DRC_RUN
+	DRC_GDS=$(1) DRC_TOP=$(2) DRC_OUT=$(3).magic DRC_LABEL=magic_$(4) \
+	  $(MAGIC) $(TOP)/signoff/drc_magic.tcl > $(3).magic.log 2>&1 < /dev/null; \
+	  [ -s $(3).magic ] || { tail -5 $(3).magic.log; exit 1; }
+	rm -f $(3).lyrdb; $(KLAYOUT) -r $(DRC_DECK) -rd input=$(1) -rd top_cell=$(2) -rd report=$(3).lyrdb \
+	  $(DRC_DECK_FLAGS) > $(3).klayout.log 2>&1; [ -s $(3).lyrdb ] || { tail -5 $(3).klayout.log; exit 1; }
+	$(PYTHON_EXE) signoff/drc_report.py klayout $(3).lyrdb klayout_$(4) $(3).klayout
+endef
+
+define DRC_CELL_RULES
+$(DRC_DIR)/$(1)/tapctx.gds: $(BUILD)/cells/$(1)/$(1).gds signoff/array.py
+	@mkdir -p $$(@D)
+	$(PYTHON_EXE) signoff/array.py tapctx $$< $(1) $(HD_GDS) $$@
+$(DRC_DIR)/$(1)/array.gds: $(BUILD)/cells/$(1)/$(1).gds signoff/array.py
+	@mkdir -p $$(@D)
+	$(PYTHON_EXE) signoff/array.py array $$< $(1) $(HD_GDS) $$@
+$(DRC_DIR)/$(1)/cell.gds: $(BUILD)/cells/$(1)/$(1).gds
+	@mkdir -p $$(@D)
+	cp $$< $$@
+$(DRC_DIR)/$(1)/cell.klayout: $(DRC_DIR)/$(1)/cell.gds signoff/drc_magic.tcl signoff/drc_report.py
+	$(call DRC_RUN,$$<,$(1),$(DRC_DIR)/$(1)/cell,cell)
+$(DRC_DIR)/$(1)/tapctx.klayout: $(DRC_DIR)/$(1)/tapctx.gds signoff/drc_magic.tcl signoff/drc_report.py
+	$(call DRC_RUN,$$<,$(1)_tapctx,$(DRC_DIR)/$(1)/tapctx,tapctx)
+$(DRC_DIR)/$(1)/array.klayout: $(DRC_DIR)/$(1)/array.gds signoff/drc_magic.tcl signoff/drc_report.py
+	$(call DRC_RUN,$$<,$(1)_array,$(DRC_DIR)/$(1)/array,array)
+$(DRC_DIR)/$(1).rpt: $(foreach k,cell tapctx array,$(DRC_DIR)/$(1)/$(k).klayout)
+	$(PYTHON_EXE) signoff/drc_report.py cell $(1) $$@ $(foreach k,cell tapctx array,$(DRC_DIR)/$(1)/$(k).magic $(DRC_DIR)/$(1)/$(k).klayout)
+
+# damage (issue item 9): a copy with the VDDL met1 track one grid step too close to QB_bot
+$(DRC_DIR)/damage/$(1)/dmg%.gds: $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)/$(1).geom.tcl signoff/array.py
+	@mkdir -p $$(@D)
+	$(PYTHON_EXE) signoff/array.py damage $$< $(1) $(BUILD)/cells/$(1)/$(1).geom.tcl $$$$(awk 'BEGIN{print $$*/1000}') $$@
+$(DRC_DIR)/damage/$(1)/dmg%.klayout: $(DRC_DIR)/damage/$(1)/dmg%.gds signoff/drc_magic.tcl signoff/drc_report.py
+	$(call DRC_RUN,$$<,$(1)_dmg$$*,$(DRC_DIR)/damage/$(1)/dmg$$*,dmg$$*)
+$(DRC_DIR)/damage/$(1).rpt: $(foreach g,$(DMG_BAD) $(DMG_OK),$(DRC_DIR)/damage/$(1)/dmg$(call dmg_tag,$(g)).klayout) $(DMG_CASES)
+	$(PYTHON_EXE) signoff/drc_report.py damage $(1) $$@ $(DMG_BAD) $(DMG_OK) \
+	  $(foreach g,$(DMG_BAD) $(DMG_OK),$(DRC_DIR)/damage/$(1)/dmg$(call dmg_tag,$(g)).magic $(DRC_DIR)/damage/$(1)/dmg$(call dmg_tag,$(g)).klayout)
+endef
+$(foreach c,$(CELLS),$(eval $(call DRC_CELL_RULES,$(c))))
+.SECONDARY: $(foreach c,$(CELLS),$(foreach g,$(DMG_BAD) $(DMG_OK),$(DRC_DIR)/damage/$(c)/dmg$(call dmg_tag,$(g)).gds))
+
+drc: $(foreach c,$(CELLS),$(DRC_DIR)/$(c).rpt)
+drc-damage: $(foreach c,$(CELLS),$(DRC_DIR)/damage/$(c).rpt)
+check: $(foreach c,$(CELLS),$(DRC_DIR)/$(c).rpt $(DRC_DIR)/damage/$(c).rpt)

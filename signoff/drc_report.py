@@ -1,0 +1,93 @@
+"""DRC report writer (kit KLayout deck and Magic drc(full) results -> short reports).
+
+  drc_report.py klayout LYRDB LABEL OUT
+      counts the items of a sky130A_mr.drc report database: `<label>_total N`, `<label>_rule N name`
+  drc_report.py cell CELL OUT PART...
+      joins the per-case parts (*.magic from signoff/drc_magic.tcl, *.klayout from above) into
+      build/signoff/drc/<cell>.rpt; PASS only when every `*_total` is 0
+  drc_report.py damage CELL OUT BAD_GAP OK_GAP PART...
+      the spacing damage: parts labelled magic_dmgNNN / klayout_dmgNNN; PASS only when, at BAD_GAP
+      (one grid step under the rule), BOTH tools report the met1 spacing rule (Magic met1.2, deck m1.2)
+      and, at OK_GAP (exactly the rule), both report 0 items in total
+"""
+import re
+import sys
+import xml.etree.ElementTree as ET
+from collections import Counter
+from pathlib import Path
+
+MAGIC_RULE = "(met1.2)"     # Magic: "Metal1 spacing < 0.14 (met1.2)"
+DECK_RULE = "m1.2"          # sky130A_mr.drc: m1.2 : min. m1 spacing : 0.14um
+
+
+def klayout(lyrdb, label, out):
+    root = ET.parse(lyrdb).getroot()
+    c = Counter()
+    for it in root.iter("item"):
+        c[it.find("category").text.strip("'")] += 1
+    with open(out, "w") as f:
+        f.write(f"{label}_total {sum(c.values())}\n")
+        for k, n in sorted(c.items()):
+            f.write(f"{label}_rule {n} {k}\n")
+
+
+def read_parts(parts):
+    lines, totals = [], {}
+    for p in parts:
+        for line in Path(p).read_text().splitlines():
+            lines.append(line)
+            k, _, v = line.partition(" ")
+            if k.endswith("_total"):
+                totals[k[:-6]] = int(v)
+    return lines, totals
+
+
+def cell(name, out, parts):
+    lines, totals = read_parts(parts)
+    bad = [k for k, v in totals.items() if v != 0]
+    with open(out, "w") as f:
+        f.write(f"# {name}: Magic drc(full) (flat + hierarchical) and the kit deck sky130A_mr.drc "
+                "(feol beol offgrid floating_met) on the cell, the cell between kit tap cells (tapctx) "
+                "and a KLayout-assembled abutment array (array)\n")
+        for line in lines:
+            f.write(line + "\n")
+        f.write("RESULT PASS\n" if not bad and totals else
+                f"RESULT FAIL {' '.join(f'{k}={totals[k]}' for k in bad) or 'no results'}\n")
+
+
+def damage(name, out, bad_gap, ok_gap, parts):
+    lines, totals = read_parts(parts)
+    bad = f"dmg{round(float(bad_gap) * 1000):03d}"
+    ok = f"dmg{round(float(ok_gap) * 1000):03d}"
+    rule = {}
+    for line in lines:
+        m = re.match(r"(\w+)_rule (\d+) (.*)$", line)
+        # Magic: the flat check's rule line (the hierarchical one repeats it)
+        if m and ((m.group(3).startswith("flat:") and MAGIC_RULE in m.group(3)) or m.group(3) == DECK_RULE):
+            rule[m.group(1)] = rule.get(m.group(1), 0) + int(m.group(2))
+    why = []
+    for tool in ("magic", "klayout"):
+        if rule.get(f"{tool}_{bad}", 0) == 0:
+            why.append(f"{tool} misses the met1 spacing at {bad_gap} um")
+        if totals.get(f"{tool}_{ok}", -1) != 0:
+            why.append(f"{tool} reports {totals.get(f'{tool}_{ok}')} items at {ok_gap} um (the rule)")
+    with open(out, "w") as f:
+        f.write(f"# {name} damaged copy: VDDL met1 track widened towards QB_bot, met1 gap {bad_gap} um "
+                f"(one grid step under met1.2 0.14) must fail both tools; gap {ok_gap} um must pass both\n")
+        for tool in ("magic", "klayout"):
+            for case in (bad, ok):
+                f.write(f"{tool}_{case}_total {totals.get(f'{tool}_{case}', 'missing')}\n")
+                f.write(f"{tool}_{case}_met1_spacing {rule.get(f'{tool}_{case}', 0)}\n")
+        f.write("RESULT PASS\n" if not why else f"RESULT FAIL {'; '.join(why)}\n")
+
+
+if __name__ == "__main__":
+    mode = sys.argv[1]
+    if mode == "klayout":
+        klayout(*sys.argv[2:5])
+    elif mode == "cell":
+        cell(sys.argv[2], sys.argv[3], sys.argv[4:])
+    elif mode == "damage":
+        damage(sys.argv[2], sys.argv[3], sys.argv[4], sys.argv[5], sys.argv[6:])
+    else:
+        sys.exit(__doc__)

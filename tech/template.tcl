@@ -1,0 +1,106 @@
+# Relay-Shift cell architecture: every number of the double-height template, named once (um).
+# Read by cells/devices.tcl, cells/<family>/<family>.tcl and the sign-off scripts (`source` it; the
+# dict is ::template, groups arch and rules; `tpl GROUP KEY` returns one number). Design-rule numbers
+# are the ones measured in ../shared/notes/cell-flow.md ("Rule numbers met") and in the kit's Magic
+# tech file (sky130A.tech, drc section). Format: one `key value ;# comment` per line.
+
+# parses `key value ;# comment` lines into ::template GROUP (comments are dropped)
+proc tpl_define {group body} {
+    foreach line [split $body "\n"] {
+        set line [string trim [lindex [split [string map {";#" "\x01"} $line] "\x01"] 0]]
+        if {$line eq ""} continue
+        dict set ::template $group [lindex $line 0] [lindex $line 1]
+    }
+}
+tpl_define arch {
+    site_name   relay_dh   ;# our own LEF SITE (CLASS CORE), two hd rows high
+    site_w      0.46       ;# site width = hd unithd width; cell widths are multiples of it
+    site_h      5.44       ;# cell height = 2 x 2.72 hd rows (bottom row R0, top row mirrored)
+    row_h       2.72       ;# one hd row
+    rail_w      0.48       ;# met1 rail width (hd), rails run the full cell width
+    vgnd_y0     0.0        ;# VGND rail centre, bottom edge (port shape abutment)
+    vddh_y      2.72       ;# VDDH rail centre (= hd VPWR of both rows)
+    vgnd_y1     5.44       ;# VGND rail centre, top edge
+    rail_li_w   0.17       ;# li1 strip under each rail (hd style), mcons on it
+    mcon_x0     0.145      ;# rail mcon grid: x = mcon_x0 + k*site_w (hd cells' rail mcons; Magic
+                           ;# reports "can't abut" when a rail mcon is off this grid, block-flow.md)
+    pin_x0      0.23       ;# hd li1 pin grid x = pin_x0 + k*site_w
+    pin_y0      0.17       ;# hd li1 pin grid y = pin_y0 + j*pin_dy
+    pin_dy      0.34       ;# hd li1 pin grid pitch in y
+    nw_y0       1.305      ;# VDDH n-well band bottom (hd inv_1 GDS: nwell 1.305..2.91 per row)
+    nw_y1       4.135      ;# VDDH n-well band top (mirror of 1.305 about 2.72)
+    nw_ovh      0.19       ;# hd n-well overhang past the cell edge (x) and past the VPWR rail (y)
+    nsdm_edge   0.19       ;# nsdm band around each VGND rail: -0.19..0.19 (hd tap cell GDS)
+    nsdm_row_top 1.015     ;# hd nsdm band top in a R0 row (-0.19..1.015)
+    psdm_row_bot 1.355     ;# hd psdm band bottom in a R0 row (1.355..2.91)
+    hvtp_row_bot 1.25      ;# hd hvtp band bottom in a R0 row (1.25..2.72)
+    ptap_edge   0.315      ;# ptap at least this far from the top/bottom cell edge (abutment, cell-flow.md)
+    ndiff_y0    0.295      ;# lowest ndiff edge: li1 of a drain column stays li_s from the rail li1 strip
+    ndiff_lvt_y0 0.37      ;# lowest lvt ndiff edge: its LVTN (gate + vt_gate) stays vt_s/2 from the
+                           ;# top/bottom edge, so rows abutting at any x offset keep LVTN 0.38 apart
+    edge_diff   0.135      ;# diff/tap at least this far from the left/right cell edge: half of diff_s
+                           ;# (hd cells keep their diffusion 0.135 from their edges too)
+    cross_x0    0.20       ;# first li1 crossing (Q/QB between the half rows) right of the VDDL well
+    cross_dx    0.40       ;# pitch of the li1 crossings (li_w + li_s + margin)
+    tap_edge    0.505      ;# a VDDH ntap's x distance from the left/right edge: its NSDM (tap + 0.125)
+                           ;# stays vt_s from the edge, clear of a kit tap cell's NSDM (nsdm 1.395..2.53)
+    pdiff_y0    1.485      ;# lowest pdiff edge in the VDDH band (nw_y0 + nw_pdiff)
+    track_w     0.23       ;# met1 signal track width (mcon 0.17 + 2 x 0.03 enclosure)
+    vddl_m2_w   0.34       ;# VDDL met2 pin width (fits via2 0.2 + 2 x 0.04..0.085 enclosure)
+    vddl_m2_h   1.50       ;# VDDL met2 pin length (room for the via2/via3 stack under a met4 strap)
+    vddl_m2_rail 0.30      ;# VDDL met2 pin keeps this far from a rail band (a rail via stack's met2
+                           ;# landing pad plus met2 spacing 0.14 fit between)
+    gate_pad_n  0.21       ;# poly-contact cut distance from an ndiff edge (licon.14 0.19, li1 0.17)
+    gate_pad_p  0.29       ;# poly-contact cut distance from a pdiff edge (licon.9 0.235, li1 0.17)
+}
+# Design rules relied on (um). cell-flow.md "Rule numbers met" and sky130A.tech drc section.
+tpl_define rules {
+    grid        0.005      ;# manufacturing grid
+    nw_w        0.84       ;# nwell.1 width
+    nw_s        1.27       ;# nwell.2a spacing (no different-potential rule: closer wells must merge)
+    nw_pdiff    0.18       ;# diff/tap.8 nwell encloses pdiff
+    nw_ntap     0.18       ;# diff/tap.10 nwell encloses ntap
+    ndiff_nw    0.34       ;# diff/tap.9 ndiff to nwell
+    ptap_nw     0.13       ;# diff/tap.11 ptap to nwell
+    tap_area    0.07011    ;# nsd/psd.10b tap area (0.17 x 0.41 fails)
+    tap_w       0.41       ;# our tap rectangle side (0.41 x 0.41 > tap_area)
+    tap_c_ovl   0.12       ;# licon.7 tap overlap of a tap contact in one direction
+    vt_gate     0.18       ;# hvtp/lvtn enclose the gate
+    vt_s        0.38       ;# hvtp/lvtn/nsdm/psdm width and spacing
+    lvt_hvt     0.74       ;# lvtn.9 lvt fet to hvt fet
+    lvt_std     0.36       ;# lvtn.3a lvt fet to non-lvt fet
+    poly_w      0.15       ;# poly.1a
+    poly_s      0.21       ;# poly.2
+    poly_diff   0.075      ;# poly.4 poly to diff
+    endcap      0.13       ;# poly.8 poly past the gate
+    diff_ext    0.25       ;# poly.7 diff past the gate
+    diff_w      0.15       ;# diff/tap.1
+    diff_s      0.27       ;# diff/tap.3 (also diff to tap)
+    con         0.17       ;# licon.1 contact size
+    con_s       0.17       ;# licon.2 contact spacing
+    con_diff    0.04       ;# licon.5a diff encloses contact
+    con_diff1   0.06       ;# licon.5c diff encloses contact in one direction
+    con_gate    0.055      ;# licon.11 contact to gate
+    pc_ndiff    0.19       ;# licon.14 poly contact to diff
+    pc_pdiff    0.235      ;# licon.9 poly contact to pdiff
+    pc_poly     0.05       ;# licon.8 poly encloses poly contact
+    pc_poly1    0.08       ;# licon.8a poly encloses poly contact in one direction
+    li_w        0.17       ;# li.1
+    li_s        0.17       ;# li.3
+    li_con1     0.08       ;# li.5 li1 encloses a contact in one direction
+    li_area     0.0561     ;# li.6
+    mcon        0.17       ;# mcon.1
+    mcon_s      0.19       ;# mcon.2
+    m1_w        0.14       ;# met1.1
+    m1_s        0.14       ;# met1.2
+    m1_mcon     0.03       ;# met1.4 met1 encloses mcon
+    m1_mcon1    0.06       ;# met1.5 met1 encloses mcon in one direction
+    via1        0.26       ;# Magic via1 contact area (cut 0.15 + 2 x 0.055)
+    via1_m1_ext 0.03       ;# met1 past that area in one direction (via.5a 0.085 - 0.055)
+    sdm_grow    0.125      ;# Magic grows NSDM/PSDM this far around diffusion and taps (cifoutput)
+    m2_w        0.14       ;# met2.1
+    m2_s        0.14       ;# met2.2
+}
+
+# Looks up one number: tpl arch site_w
+proc tpl {group key} { return [dict get $::template $group $key] }
