@@ -22,6 +22,12 @@ include signoff/signoff.mk
 include char/char.mk
 include block/block.mk
 
+# the library's site view (the double-height SITE every cell LEF names)
+$(BUILD)/views/relay_shift.tlef: tech/site_lef.tcl tech/template.tcl
+	@mkdir -p $(@D)
+	tclsh tech/site_lef.tcl tech/template.tcl $@
+lib: $(BUILD)/views/relay_shift.tlef
+
 # every gate's report, built in parallel before pytest reads them
 check: kit
 

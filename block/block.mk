@@ -99,10 +99,7 @@ define BLOCK_STA
 endef
 
 # ---- the double-height SITE (from tech/template.tcl when the cell LEF does not define it) ------------
-BLOCK_SITE_LEF := $(BLK)/lsup_site.lef
-$(BLOCK_SITE_LEF): tech/template.tcl $(LSUP_LEF) block/site_lef.tcl
-	@mkdir -p $(BLK)
-	tclsh block/site_lef.tcl tech/template.tcl $(LSUP_LEF) $@
+BLOCK_SITE_LEF := $(BUILD)/views/relay_shift.tlef
 
 # ---- the level shifter's hand CDL with its MOS lines as the kit device subcircuits (for netgen) -----
 BLOCK_LS_SCH := $(BLK)/lsup_1.sch.spice
