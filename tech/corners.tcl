@@ -1,6 +1,6 @@
 # Relay-Shift operating spec: every PVT corner, RC pairing, SDC number, derate, Liberty limit and
 # threshold, named once. Read by char/ (benches, Liberty), block/ (SDC, RC, STA) and tests/.
-# Device speeds are stated per model section as measured (tests/test_corners.py re-measures them):
+# Device speeds are stated per model section as measured (char/speeds.tcl re-measures them; tests/test_sizing.py compares):
 # the combined library's header calls `sf` "slow N / fast P", but its currents are fast nfet / slow pfet.
 namespace eval corners {
     # model sections of libs.tech/combined/sky130.lib.spice -> measured device speeds

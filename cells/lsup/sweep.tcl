@@ -1,0 +1,752 @@
+#!/usr/bin/env tclsh
+# lsup_1 sizing sweep (owner: circuit/sizing). Derives cells/lsup/lsup_1.sizes.tcl from ngspice runs.
+#   tclsh cells/lsup/sweep.tcl ?-out DIR? ?-jobs N?      (make sizing: -out build/sizing -jobs 2)
+#   tclsh cells/lsup/sweep.tcl -out DIR -cases TSV       the pass/fail judge on synthetic records
+#                                                         (tests/cases/sizing_switch_cases.tsv)
+# Method (thesis 000_9d647c86cb0bcad5.txt lines 1728-1758 and 3065-3099, recomputed for SKY130):
+#   1. per device flavour, Ion/Ioff against L (Ion at Vgs=Vds=V, Ioff at Vgs=0, Vds=V), tt 27 C, W=1 um,
+#      at VDDL (0.3 V, every flavour) and at VDDH (1.8 V, the supply of the VDDH-side devices); the knee
+#      (smallest L reaching KNEE_FRAC of the best ratio up to L_CAP) sets L of the input pair and the VDDL
+#      inverter nfet (VDDL knee) and of the output nfet (VDDH knee), and is a candidate L of the cross
+#      pfets; every grid geometry is checked for model-bin artefacts across the sections (never used).
+#   2. widths from the PUN/PDN leakage balance: the VDDL inverter's pfet (flavour, L, W) and nfet width
+#      maximise the worst-corner min(Ion_n/Ioff_p, Ion_p/Ioff_n) (the balance of the thesis taken over every
+#      section, temperature and VDDL); 2:1 pfet:nfet where the ratio is free (output inverter).
+#   3. input pair against diode + cross pfets (contention): transient search over a small candidate set at
+#      every condition; among those that switch everywhere, the lowest worst delay x worst static current.
+#   4. output pfet L by the same cost; the chosen sizes at EVERY sizing condition (tt ss ff sf fs x 27 50 C
+#      x VDDL 0.3 0.5, VDDH 1.8): delay and static current per corner into sizing.rpt; failures reported.
+# One ngspice thread per run (.spiceinit next to the decks, OMP_NUM_THREADS=1); many points per deck;
+# at most JOBS decks at once. Writes DIR/lsup_1.sizes.tcl, DIR/sizing.rpt, DIR/ionioff.tsv, decks, logs.
+
+set HERE [file dirname [file normalize [info script]]]
+set TOP  [file dirname [file dirname $HERE]]
+source [file join $TOP tech corners.tcl]
+
+# ---------------------------------------------------------------- settings (every number named once)
+set OUT  [file join $TOP build sizing]
+set JOBS 2
+foreach {k v} $argv {
+    switch -- $k {
+        -out  { set OUT [file normalize $v] }
+        -jobs { set JOBS $v }
+        -cases { set CASES [file normalize $v] }
+        default { puts stderr "usage: sweep.tcl ?-out DIR? ?-jobs N? ?-cases TSV?"; exit 2 }
+    }
+}
+if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+set LIB [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+if {![file exists $LIB]} { puts stderr "nokit: $LIB missing"; exit 1 }
+
+set VDDH      $::corners::vddh_nom
+set VDDLS     $::corners::vddl_list            ;# {0.5 0.3}
+set VDDL_LOW  $::corners::vddl_min             ;# 0.3: the low supply of the Ion/Ioff method
+set SECTIONS  $::corners::sizing_sections      ;# tt ss ff sf fs
+set TEMPS     $::corners::sizing_temps         ;# 27 50
+set T_REF     27                               ;# temperature of the L (knee) choice
+set FLAVOURS  {nfet_01v8_lvt nfet_01v8 pfet_01v8_lvt pfet_01v8 pfet_01v8_hvt}
+set LGRID     {0.15 0.18 0.25 0.35 0.5 0.75 1.0 1.5 2.0}
+set LMIN      [dict create nfet_01v8_lvt 0.15 nfet_01v8 0.15 pfet_01v8_lvt 0.35 pfet_01v8 0.15 pfet_01v8_hvt 0.15]
+set W_REF     1.0      ;# um, per-um currents of step 1
+set WMIN      0.42     ;# um, narrowest finger (kit minimum for these flavours)
+set L_CAP     1.0      ;# um, longest L considered for the knee (gate area / input capacitance bound)
+set KNEE_FRAC 0.8      ;# knee = smallest L whose Ion/Ioff reaches this fraction of the best ratio
+set I_FLOOR   1e-16    ;# A: currents below this are at the gmin floor (gmin 1e-18 S) -> not measurable
+set W_DEV_MAX 4.0      ;# um, total width of one device (keeps the cell small)
+set CLOAD     5e-15    ;# F on X
+set T_EDGE    1e-6     ;# s, ideal input edge (10-90 of the ramp = 0.8 of it)
+set T_HOLD    1e-3     ;# s, each input level is held this long (0.3 V ss 27 C delays are tens of us)
+set T_START   20e-6    ;# s, A rises here
+set MAXSTEP   1e-6     ;# s, explicit maximum step (notes/ngspice.md); 0.5 us moved delays < 2 %
+set SWING_LO  [expr {$::corners::slew_lower_pct/100.0}]   ;# X must pass both slew thresholds
+set SWING_HI  [expr {$::corners::slew_upper_pct/100.0}]
+
+file mkdir $OUT
+if {![info exists CASES]} {
+    # (the -cases mode runs no ngspice and never touches this file: make -j may run both at once)
+    set f [open [file join $OUT .spiceinit.tmp] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $f
+    file rename -force [file join $OUT .spiceinit.tmp] [file join $OUT .spiceinit]
+}
+set ::env(OMP_NUM_THREADS) 1
+
+proc fmt {x} { return [format %.4g $x] }
+proc fmtr {x {f %.4g}} { if {$x eq ""} { return floor }; return [format $f $x] }   ;# a ratio or "floor"
+
+# ---------------------------------------------------------------- ngspice runner (JOBS at once)
+# decks: list of deck file names inside OUT. Returns dict deck -> stdout text (also in deck.log).
+proc run_decks {decks} {
+    global OUT JOBS
+    set ::rd_pending $decks
+    set ::rd_out [dict create]
+    set ::rd_running 0
+    set ::rd_buf [dict create]
+    proc rd_start {} {
+        while {$::rd_running < $::JOBS && [llength $::rd_pending]} {
+            set d [lindex $::rd_pending 0]
+            set ::rd_pending [lrange $::rd_pending 1 end]
+            set ch [open "|ngspice -b [file join $::OUT $d] 2>@1" r]
+            fconfigure $ch -blocking 0
+            dict set ::rd_buf $ch [list $d ""]
+            incr ::rd_running
+            fileevent $ch readable [list rd_read $ch]
+        }
+        if {$::rd_running == 0} { set ::rd_done 1 }
+    }
+    proc rd_read {ch} {
+        lassign [dict get $::rd_buf $ch] d txt
+        append txt [read $ch]
+        dict set ::rd_buf $ch [list $d $txt]
+        if {[eof $ch]} {
+            fconfigure $ch -blocking 1
+            catch {close $ch}
+            set lf [open [file join $::OUT $d.log] w]; puts -nonewline $lf $txt; close $lf
+            dict set ::rd_out $d $txt
+            incr ::rd_running -1
+            rd_start
+        }
+    }
+    set cwd [pwd]
+    cd $OUT
+    rd_start
+    if {$::rd_running} { vwait ::rd_done }
+    cd $cwd
+    return $::rd_out
+}
+
+# parses "name = value" lines of an ngspice print/meas output between "echo" markers.
+# returns dict marker -> dict name -> value (a failed meas has no entry)
+proc parse_blocks {txt} {
+    set res [dict create]
+    set cur ""
+    foreach line [split $txt \n] {
+        if {[regexp {^@@ (.*)$} $line -> m]} { set cur [string trim $m]; dict set res $cur [dict create]; continue }
+        if {$cur eq ""} continue
+        if {[regexp {^\s*([A-Za-z_][\w().#]*)\s*=\s*([-+0-9.eE]+)} $line -> k v]} {
+            set k [string tolower $k]
+            regsub {^i\((.*)\)$} $k {\1} k
+            dict set res $cur $k $v
+        }
+    }
+    return $res
+}
+
+proc deck_head {title section} {
+    global LIB
+    return "* $title\n.lib $LIB $section\n.option gmin=1e-18 method=gear\n"
+}
+
+# ---------------------------------------------------------------- cell netlist and transient bench
+# sz: dict device -> {dev .. w .. l .. nf .. d .. g .. s .. b ..} (the lsup_1.sizes.tcl format)
+proc cell_subckt {name sz} {
+    set t ".subckt $name A VDDL VDDH VGND X\n"
+    dict for {m p} $sz {
+        set bb [dict get $p b]
+        append t "X$m [dict get $p d] [dict get $p g] [dict get $p s] $bb sky130_fd_pr__[dict get $p dev]\
+ w=[dict get $p w] l=[dict get $p l] nf=[dict get $p nf]\n"
+    }
+    append t ".ends $name\n"
+    return $t
+}
+
+# One deck per section: every variant at every VDDL as its own instance (own VDDH/VDDL sources),
+# A rises at T_START and falls T_HOLD later; run at each temperature. Measures per instance:
+#   tr/tf  A(50 % VDDL) -> X(50 % VDDH) rise / fall delay
+#   xh/xl  X at the end of the high / low hold;  ih/il  mean VDDH current over the last 10 % of the
+#   high / low hold (static, A=1 / A=0) and ih2/il2 over the 10 % before (settling check); ilh/ill VDDL
+# variants: dict vname -> sizes dict.  Returns list of instance records {k vname vddl}.
+proc cell_deck {deck section variants} {
+    global VDDH VDDLS TEMPS CLOAD T_EDGE T_HOLD T_START MAXSTEP OUT
+    set t [deck_head "lsup_1 sizing bench $section" $section]
+    set recs {}
+    set k 0
+    dict for {vn sz} $variants {
+        append t [cell_subckt lsup_$vn $sz]
+    }
+    set tr [expr {$T_EDGE/0.8}]
+    dict for {vn sz} $variants {
+        foreach vl $VDDLS {
+            incr k
+            lappend recs [list $k $vn $vl]
+            append t "vh$k vh$k 0 $VDDH\nvl$k vl$k 0 $vl\n"
+            append t "va$k a$k 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\n"
+            append t "xc$k a$k vl$k vh$k 0 x$k lsup_$vn\ncl$k x$k 0 $CLOAD\n"
+            append t ".ic v(xc$k.q)=0 v(x$k)=0\n"
+        }
+    }
+    set t1 [expr {$T_START + $tr + $T_HOLD}]   ;# A starts to fall
+    set tend [expr {$t1 + $tr + $T_HOLD}]
+    set w [expr {0.1*$T_HOLD}]
+    append t ".control\n"
+    foreach T $TEMPS {
+        append t "option temp=$T\ntran [expr {$MAXSTEP}] $tend 0 $MAXSTEP\necho @@ $section $T\n"
+        foreach r $recs {
+            lassign $r k vn vl
+            set hl [expr {$vl/2.0}]; set hh [expr {$VDDH/2.0}]
+            # targ at the LAST crossing: a start-up glitch of X must not pass for the edge
+            append t "meas tran tr_$k trig v(a$k) val=$hl rise=1 targ v(x$k) val=$hh rise=last\n"
+            append t "meas tran tf_$k trig v(a$k) val=$hl fall=1 targ v(x$k) val=$hh fall=last\n"
+            append t "meas tran xh_$k find v(x$k) at=$t1\nmeas tran xl_$k find v(x$k) at=$tend\n"
+            append t "meas tran ih_$k avg i(vh$k) from=[expr {$t1-$w}] to=$t1\n"
+            append t "meas tran ih2_$k avg i(vh$k) from=[expr {$t1-2*$w}] to=[expr {$t1-$w}]\n"
+            append t "meas tran il_$k avg i(vh$k) from=[expr {$tend-$w}] to=$tend\n"
+            append t "meas tran il2_$k avg i(vh$k) from=[expr {$tend-2*$w}] to=[expr {$tend-$w}]\n"
+            append t "meas tran ilh_$k avg i(vl$k) from=[expr {$t1-$w}] to=$t1\n"
+            append t "meas tran ill_$k avg i(vl$k) from=[expr {$tend-$w}] to=$tend\n"
+        }
+    }
+    append t ".endc\n.end\n"
+    set f [open [file join $OUT $deck] w]; puts -nonewline $f $t; close $f
+    return $recs
+}
+
+# Runs the cell benches for all sections; returns dict "vname sec T vddl" -> dict of figures
+proc cell_run {tag variants} {
+    global SECTIONS
+    set decks {}
+    foreach s $SECTIONS {
+        set recs($s) [cell_deck ${tag}_$s.sp $s $variants]
+        lappend decks ${tag}_$s.sp
+    }
+    set out [run_decks $decks]
+    set res [dict create]
+    foreach s $SECTIONS {
+        set blocks [parse_blocks [dict get $out ${tag}_$s.sp]]
+        dict for {mark vals} $blocks {
+            lassign $mark sec T
+            foreach r $recs($s) {
+                lassign $r k vn vl
+                set d [dict create]
+                foreach q {tr tf xh xl ih ih2 il il2 ilh ill} {
+                    set key [string tolower ${q}_$k]
+                    if {[dict exists $vals $key]} { dict set d $q [dict get $vals $key] }
+                }
+                dict set res [list $vn $sec $T $vl] $d
+            }
+        }
+    }
+    return $res
+}
+
+# pass/fail of one bench record: X swings past both slew thresholds at the end of each hold and
+# both delays were measured
+proc cell_ok {d} {
+    global VDDH SWING_LO SWING_HI
+    foreach q {tr tf xh xl} { if {![dict exists $d $q]} { return 0 } }
+    if {[dict get $d xh] < $SWING_HI*$VDDH} { return 0 }
+    if {[dict get $d xl] > $SWING_LO*$VDDH} { return 0 }
+    return 1
+}
+
+# ---------------------------------------------------------------- step 1: device Ion/Ioff decks
+# W configurations {w nf} simulated for every flavour and L of the grid
+set WCONF [dict create \
+    nfet_01v8_lvt {{0.42 1} {0.84 2} {1.26 3} {1.0 1} {2.0 2} {3.0 3} {4.0 4}} \
+    nfet_01v8     {{0.42 1} {0.84 2} {1.0 1}} \
+    pfet_01v8_lvt {{0.42 1} {0.84 2} {1.0 1}} \
+    pfet_01v8     {{0.42 1} {0.84 2} {1.0 1}} \
+    pfet_01v8_hvt {{0.42 1} {0.55 1} {0.84 1} {0.84 2} {1.0 1}} ]
+# Ion: Vgs = Vds = V; Ioff: Vgs = 0, Vds = V; body at the source. V = each VDDL and VDDH.
+proc dev_deck {deck section} {
+    global FLAVOURS LGRID LMIN WCONF TEMPS VDDLS VDDH OUT
+    set t [deck_head "device Ion/Ioff $section" $section]
+    append t "vdd vdd 0 $VDDH\n"
+    set n 0
+    set names {}
+    foreach fl $FLAVOURS {
+        set p [string match p* $fl]
+        foreach L $LGRID {
+            if {$L < [dict get $LMIN $fl]} continue
+            foreach wc [dict get $WCONF $fl] {
+                lassign $wc W nf
+                foreach st {on off} {
+                    incr n
+                    if {$p} {
+                        set g [expr {$st eq "on" ? 0 : "vdd"}]
+                        append t "vm$n vdd s$n 0\nxd$n 0 $g s$n vdd sky130_fd_pr__$fl w=$W l=$L nf=$nf\n"
+                    } else {
+                        set g [expr {$st eq "on" ? "vdd" : 0}]
+                        append t "vm$n vdd d$n 0\nxd$n d$n $g 0 0 sky130_fd_pr__$fl w=$W l=$L nf=$nf\n"
+                    }
+                    lappend names [list $n $fl $L $W $nf $st]
+                }
+            }
+        }
+    }
+    append t ".control\n"
+    foreach T $TEMPS {
+        append t "option temp=$T\n"
+        foreach V [concat $VDDLS $VDDH] {
+            append t "alter vdd $V\nop\necho @@ $section $T $V\n"
+            for {set i 1} {$i <= $n} {incr i 10} {
+                set l "print"
+                for {set j $i} {$j < $i+10 && $j <= $n} {incr j} { append l " i(vm$j)" }
+                append t "$l\n"
+            }
+        }
+    }
+    append t ".endc\n.end\n"
+    set f [open [file join $OUT $deck] w]; puts -nonewline $f $t; close $f
+    return $names
+}
+
+# Runs the device decks; fills the global array I(section,T,V,flavour,L,W,nf,on|off) = |current| (A)
+proc dev_run {} {
+    global SECTIONS I
+    set decks {}
+    foreach s $SECTIONS { set names($s) [dev_deck dev_$s.sp $s]; lappend decks dev_$s.sp }
+    set out [run_decks $decks]
+    foreach s $SECTIONS {
+        set blocks [parse_blocks [dict get $out dev_$s.sp]]
+        dict for {mark vals} $blocks {
+            lassign $mark sec T V
+            foreach r $names($s) {
+                lassign $r n fl L W nf st
+                if {![dict exists $vals vm$n]} { error "dev_$s: no current for vm$n at $mark" }
+                set I($sec,$T,$V,$fl,$L,$W,$nf,$st) [expr {abs([dict get $vals vm$n])}]
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------- analysis helpers
+set ART_TOL 1.5        ;# a geometry whose ss current exceeds tt (or ff falls below tt) by this factor
+                       ;# at any bias/temperature is a model-bin artefact: never used
+set INV_WMAX 2.0       ;# um, widest device of the VDDL inverter (it is also the driver-chain inverter)
+set INV_TIE  0.9       ;# inverter choices within this fraction of the best worst-corner ratio tie
+set COST_TIE 1.05      ;# cell choices within this factor of the lowest cost tie (then smallest area)
+set DELAY_MAX [expr {$T_HOLD/4.0}]   ;# s, a candidate must settle well inside the hold
+set DRIFT_MAX 0.1      ;# static current of the last 10 % of a hold within 10 % of the 10 % before (settled)
+
+proc cur {sec T V fl L W nf st} {
+    global I
+    return $I($sec,$T,$V,$fl,$L,$W,$nf,$st)
+}
+proc ratio {sec T V fl L W nf} {
+    global I_FLOOR
+    set off [cur $sec $T $V $fl $L $W $nf off]
+    if {$off < $I_FLOOR} { return "" }
+    return [expr {[cur $sec $T $V $fl $L $W $nf on]/$off}]
+}
+# geometry key list of the device grid
+proc geoms {} {
+    global FLAVOURS LGRID LMIN WCONF
+    set g {}
+    foreach fl $FLAVOURS { foreach L $LGRID {
+        if {$L < [dict get $LMIN $fl]} continue
+        foreach wc [dict get $WCONF $fl] { lappend g [concat $fl $L $wc] }
+    }}
+    return $g
+}
+# artefact check of every grid geometry; fills ::ART(fl,L,W,nf) = why (absent when clean)
+proc find_artefacts {} {
+    global TEMPS VDDLS VDDH ART_TOL I_FLOOR ART
+    foreach gk [geoms] {
+        lassign $gk fl L W nf
+        foreach T $TEMPS { foreach V [concat $VDDLS $VDDH] { foreach st {on off} {
+            set tt [expr {max([cur tt $T $V $fl $L $W $nf $st], $I_FLOOR)}]
+            set ss [expr {max([cur ss $T $V $fl $L $W $nf $st], $I_FLOOR)}]
+            set ff [expr {max([cur ff $T $V $fl $L $W $nf $st], $I_FLOOR)}]
+            if {$ss > $ART_TOL*$tt || $ff < $tt/$ART_TOL} {
+                if {![info exists ART($fl,$L,$W,$nf)]} {
+                    set ART($fl,$L,$W,$nf) "I$st ${T}C ${V}V: tt [fmt $tt] ss [fmt $ss] ff [fmt $ff] A"
+                }
+            }
+        }}}
+    }
+}
+proc clean {fl L W nf} { return [expr {![info exists ::ART($fl,$L,$W,$nf)]}] }
+
+# knee of Ion/Ioff against L at supply V (tt, T_REF, W_REF): smallest L reaching KNEE_FRAC of the best
+# measurable ratio with L <= L_CAP. Returns {L ratio best} or {} when no point is above the floor.
+proc knee {fl V} {
+    global LGRID LMIN L_CAP KNEE_FRAC T_REF W_REF
+    set pts {}
+    foreach L $LGRID {
+        if {$L < [dict get $LMIN $fl] || $L > $L_CAP} continue
+        if {![clean $fl $L $W_REF 1]} continue
+        set r [ratio tt $T_REF $V $fl $L $W_REF 1]
+        if {$r ne ""} { lappend pts $L $r }
+    }
+    if {![llength $pts]} { return {} }
+    set best 0
+    foreach {L r} $pts { if {$r > $best} { set best $r } }
+    foreach {L r} $pts { if {$r >= $KNEE_FRAC*$best} { return [list $L $r $best] } }
+}
+
+# worst-corner balance of an inverter (nfet n = {fl L W nf}, pfet p): min over sections, temperatures
+# and VDDLs of Ion_n/Ioff_p and Ion_p/Ioff_n
+proc inv_score {n p} {
+    global SECTIONS TEMPS VDDLS
+    set sc 1e99
+    foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
+        set a [expr {[cur $s $T $V {*}$n on]/[cur $s $T $V {*}$p off]}]
+        set b [expr {[cur $s $T $V {*}$p on]/[cur $s $T $V {*}$n off]}]
+        set sc [expr {min($sc,$a,$b)}]
+    }}}
+    return $sc
+}
+
+proc dev {fl L W nf d g s b} { return [dict create dev $fl w $W l $L nf $nf d $d g $g s $s b $b] }
+proc area {sz} {
+    set a 0
+    dict for {m p} $sz { set a [expr {$a + [dict get $p w]*[dict get $p l]}] }
+    return $a
+}
+# static current drift of the last window against the one before (max of both input states)
+proc drift {d} {
+    foreach q {ih ih2 il il2} { if {![dict exists $d $q]} { return 1e99 } }
+    set r 0
+    foreach {a b} {ih ih2 il il2} {
+        set x [expr {abs([dict get $d $a])}]; set y [expr {abs([dict get $d $b])}]
+        set r [expr {max($r, abs($x-$y)/max($x,1e-18))}]
+    }
+    return $r
+}
+# one condition passes when X swings past both slew thresholds, both delays are <= DELAY_MAX and the
+# static current has settled (its figure is valid)
+proc judge {d} {
+    global DELAY_MAX DRIFT_MAX
+    return [expr {[cell_ok $d] && max([dict get $d tr],[dict get $d tf]) <= $DELAY_MAX && [drift $d] <= $DRIFT_MAX}]
+}
+# worst figures of a variant over all conditions: {allpass worstdelay worststatic failed-conditions}
+proc summarise {res vn} {
+    global SECTIONS TEMPS VDDLS DELAY_MAX
+    set ok 1; set wd 0; set wi 0; set fails {}
+    foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
+        set d [dict get $res [list $vn $s $T $V]]
+        if {![judge $d]} {
+            set ok 0; lappend fails ${s}_${T}C_${V}V; continue
+        }
+        set wd [expr {max($wd,[dict get $d tr],[dict get $d tf])}]
+        set wi [expr {max($wi,abs([dict get $d ih]),abs([dict get $d il]))}]
+    }}}
+    return [list $ok $wd $wi $fails]
+}
+
+if {[info exists ::SWEEP_LIB]} return
+if {[info exists CASES]} {
+    # name tr_s tf_s xh_V xl_V ih ih2 il il2 (A) expect (NA = the measurement failed)
+    set out {}; set fails {}; set n 0
+    set f [open $CASES]
+    foreach line [split [read $f] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] name tr tf xh xl ih ih2 il il2 expect
+        set d [dict create]
+        foreach q {tr tf xh xl ih ih2 il il2} { if {[set $q] ne "NA"} { dict set d $q [set $q] } }
+        set got [expr {[judge $d] ? "PASS" : "FAIL"}]
+        incr n
+        lappend out "case_$name [expr {$got eq $expect ? "ok" : "WRONG"}] verdict $got expect $expect"
+        if {$got ne $expect} { lappend fails $name }
+    }
+    close $f
+    lappend out "# judge: X >= [fmt [expr {$SWING_HI*$VDDH}]] V after the high hold, <= [fmt [expr {$SWING_LO*$VDDH}]] V after the low hold, delays <= [fmt $DELAY_MAX] s, static drift <= [expr {int($DRIFT_MAX*100)}] %"
+    lappend out "cases $n"
+    if {$n == 0} { lappend fails "no cases" }
+    lappend out [expr {[llength $fails] ? "RESULT FAIL [join $fails ,]" : "RESULT PASS"}]
+    set f [open [file join $OUT switch_cases.rpt] w]; puts $f [join $out \n]; close $f
+    exit 0
+}
+# ================================================================ main
+set t_start [clock milliseconds]
+set rpt {}
+proc r {args} { lappend ::rpt [join $args " "] }
+
+# ---- step 1: Ion/Ioff against L, knee per flavour
+dev_run
+find_artefacts
+set tf [open [file join $OUT ionioff.tsv] w]
+puts $tf "section\ttemp_C\tV\tflavour\tL_um\tW_um\tnf\tIon_A\tIoff_A\tIon_over_Ioff\tartefact"
+foreach s $SECTIONS { foreach T $TEMPS { foreach V [concat $VDDLS $VDDH] { foreach gk [geoms] {
+    lassign $gk fl L W nf
+    set rr [ratio $s $T $V $fl $L $W $nf]
+    puts $tf [join [list $s $T $V $fl $L $W $nf [fmt [cur $s $T $V $fl $L $W $nf on]] \
+        [fmt [cur $s $T $V $fl $L $W $nf off]] [fmtr $rr] \
+        [expr {[clean $fl $L $W $nf] ? "-" : "yes"}]] \t]
+}}}}
+close $tf
+r "# lsup_1 sizing sweep: cells/lsup/sweep.tcl (thesis 000_9d647c86cb0bcad5.txt 1728-1758, 3065-3099)"
+r "# step 1: Ion/Ioff against L, tt ${T_REF} C, W=$W_REF um, Ion at Vgs=Vds=V, Ioff at Vgs=0, Vds=V, body at source;"
+r "# at VDDL=$VDDL_LOW V for every flavour (the thesis's low supply) and at VDDH=$VDDH V, the supply of the"
+r "# VDDH-side devices (MD MP MNO MPO). knee = smallest L reaching [expr {int($KNEE_FRAC*100)}] % of the best ratio for"
+r "# L <= $L_CAP um; 'floor' = Ioff under [fmt $I_FLOOR] A (gmin floor, not measurable). Full table: ionioff.tsv"
+foreach V [list $VDDL_LOW $VDDH] {
+    set vt [format "%dv%02d" [expr {int($V)}] [expr {round(fmod($V,1)*100)}]]
+    foreach fl $FLAVOURS {
+        set line "ionioff_vs_L_${vt}_$fl"
+        foreach L $LGRID {
+            if {$L < [dict get $LMIN $fl]} continue
+            set rr [ratio tt $T_REF $V $fl $L $W_REF 1]
+            append line " $L:[fmtr $rr %.3g]"
+        }
+        r $line
+        set k [knee $fl $V]
+        set KNEE($fl,$V) [lindex $k 0]
+        if {[llength $k]} {
+            r "knee_L_${vt}_$fl [lindex $k 0] ratio [format %.3g [lindex $k 1]] best [format %.3g [lindex $k 2]]\
+ Ion_nA_per_um [fmt [expr {1e9*[cur tt $T_REF $V $fl [lindex $k 0] $W_REF 1 on]}]]"
+        } else {
+            r "knee_L_${vt}_$fl none"
+        }
+    }
+}
+foreach k [lsort [array names ART]] { lassign [split $k ,] fl L W nf; r "artefact_${fl}_L${L}_W${W}_nf$nf $ART($k)" }
+# the plot: Ion/Ioff (log) against L per flavour, one SVG per supply, knees marked (build output)
+proc svg_plot {file V title} {
+    global FLAVOURS LGRID LMIN T_REF W_REF KNEE
+    set W 800; set H 400; set x0 70; set y0 30; set pw 520; set ph 320
+    set lmin [lindex $LGRID 0]; set lmax [lindex $LGRID end]
+    set pts [dict create]; set ymin 1e99; set ymax 0
+    foreach fl $FLAVOURS { foreach L $LGRID {
+        if {$L < [dict get $LMIN $fl]} continue
+        set rr [ratio tt $T_REF $V $fl $L $W_REF 1]
+        if {$rr eq ""} continue
+        dict lappend pts $fl $L $rr
+        set ymin [expr {min($ymin,$rr)}]; set ymax [expr {max($ymax,$rr)}]
+    }}
+    set ly0 [expr {int(floor(log10($ymin)))}]; set ly1 [expr {int(ceil(log10($ymax)))}]
+    if {$ly1 <= $ly0} { set ly1 [expr {$ly0+1}] }
+    set px [list apply {{L lmin lmax x0 pw} { expr {$x0 + $pw*(log($L)-log($lmin))/(log($lmax)-log($lmin))} }}]
+    set py [list apply {{r ly0 ly1 y0 ph} { expr {$y0 + $ph*(1.0-(log10($r)-$ly0)/($ly1-$ly0))} }}]
+    set t "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='DejaVu Sans' font-size='11'>\n"
+    append t "<text x='$x0' y='18' font-size='13'>$title</text>\n"
+    append t "<rect x='$x0' y='$y0' width='$pw' height='$ph' fill='none' stroke='black'/>\n"
+    for {set e $ly0} {$e <= $ly1} {incr e} {
+        set y [{*}$py [expr {pow(10,$e)}] $ly0 $ly1 $y0 $ph]
+        append t "<line x1='$x0' y1='$y' x2='[expr {$x0+$pw}]' y2='$y' stroke='#ddd'/><text x='[expr {$x0-8}]' y='[expr {$y+4}]' text-anchor='end'>1e[expr {int($e)}]</text>\n"
+    }
+    foreach L $LGRID {
+        set x [{*}$px $L $lmin $lmax $x0 $pw]
+        append t "<line x1='$x' y1='$y0' x2='$x' y2='[expr {$y0+$ph}]' stroke='#eee'/><text x='$x' y='[expr {$y0+$ph+14}]' text-anchor='middle'>$L</text>\n"
+    }
+    append t "<text x='[expr {$x0+$pw/2}]' y='[expr {$H-8}]' text-anchor='middle'>L (um), W = $W_REF um, tt $T_REF C, V = $V V</text>\n"
+    append t "<text x='[expr {$x0+$pw+10}]' y='[expr {$y0+16+14*[llength $FLAVOURS]+6}]'>large dot: knee</text>\n"
+    set col {#1f77b4 #d62728 #2ca02c #9467bd #ff7f0e}
+    set i 0
+    dict for {fl xy} $pts {
+        set c [lindex $col $i]
+        set prev {}
+        foreach {L rr} $xy {
+            set p [list [format %.2f [{*}$px $L $lmin $lmax $x0 $pw]] [format %.2f [{*}$py $rr $ly0 $ly1 $y0 $ph]]]
+            if {[llength $prev]} {
+                append t "<line x1='[lindex $prev 0]' y1='[lindex $prev 1]' x2='[lindex $p 0]' y2='[lindex $p 1]' stroke='$c' stroke-width='2'/>\n"
+            }
+            append t "<circle cx='[lindex $p 0]' cy='[lindex $p 1]' r='2' fill='$c'/>\n"
+            set prev $p
+        }
+        if {[info exists KNEE($fl,$V)] && $KNEE($fl,$V) ne ""} {
+            set kl $KNEE($fl,$V)
+            foreach {L rr} $xy { if {$L == $kl} {
+                append t "<circle cx='[{*}$px $L $lmin $lmax $x0 $pw]' cy='[{*}$py $rr $ly0 $ly1 $y0 $ph]' r='5' fill='$c'/>\n"
+            }}
+        }
+        append t "<text x='[expr {$x0+$pw+10}]' y='[expr {$y0+16+14*$i}]' fill='$c'>$fl</text>\n"
+        incr i
+    }
+    append t "</svg>\n"
+    set f [open $file w]; puts -nonewline $f $t; close $f
+}
+foreach V [list $VDDL_LOW $VDDH] {
+    set vt [format "%dv%02d" [expr {int($V)}] [expr {round(fmod($V,1)*100)}]]
+    svg_plot [file join $OUT ionioff_$vt.svg] $V "Ion/Ioff against L at $V V (cells/lsup/sweep.tcl step 1)"
+}
+r "# plots: ionioff_0v30.svg, ionioff_1v80.svg (build/sizing)"
+
+
+# ---- step 2: VDDL inverter (MNA/MPA) from the leakage balance over every corner
+set nlvt nfet_01v8_lvt
+set best 0; set cands {}
+foreach nw [dict get $WCONF $nlvt] {
+    lassign $nw W nf
+    if {$W > $INV_WMAX || ![clean $nlvt $KNEE($nlvt,$VDDL_LOW) $W $nf]} continue
+    set n [list $nlvt $KNEE($nlvt,$VDDL_LOW) $W $nf]
+    foreach pfl {pfet_01v8_lvt pfet_01v8} { foreach L $LGRID {
+        if {$L < [dict get $LMIN $pfl]} continue
+        foreach pw [dict get $WCONF $pfl] {
+            lassign $pw pW pnf
+            if {$pW > $INV_WMAX || ![clean $pfl $L $pW $pnf]} continue
+            set p [list $pfl $L $pW $pnf]
+            set sc [inv_score $n $p]
+            lappend cands [list $sc $n $p [expr {$W*$KNEE($nlvt,$VDDL_LOW) + $pW*$L}]]
+            if {$sc > $best} { set best $sc }
+        }
+    }}
+}
+set pick {}
+foreach c [lsort -real -index 3 [lsort -real -decreasing -index 0 $cands]] {
+    if {[lindex $c 0] >= $INV_TIE*$best} { set pick $c; break }
+}
+lassign $pick inv_sc inv_n inv_p
+set bal_tt [expr {[cur tt $T_REF $VDDL_LOW {*}$inv_p off]/[cur tt $T_REF $VDDL_LOW {*}$inv_n off]}]
+r "# step 2: VDDL inverter: max over candidates of min(Ion_n/Ioff_p, Ion_p/Ioff_n) at the worst of\
+ [llength $SECTIONS] sections x $TEMPS C x VDDL $VDDLS; smallest gate area within [expr {int($INV_TIE*100)}] % of the best"
+r "inverter_best_ratio [format %.1f $best]"
+r "inverter_pick nfet [join $inv_n /] pfet [join $inv_p /] worst_ratio [format %.1f $inv_sc]\
+ Ioff_p_over_Ioff_n_tt [format %.2f $bal_tt]"
+
+# ---- step 3: input pair against diode + cross pfets (contention), transient at every condition
+set MN_CONF  {{1.0 1} {2.0 2} {3.0 3}}         ;# input pair W nf (L = nfet_01v8_lvt knee at VDDL)
+set MD_CONF  {{0.55 1 1.0} {0.55 1 2.0}}        ;# diode hvt pfet W nf L (hvt knee is floor-limited)
+set MP_LS    [lsort -real -unique [list [dict get $LMIN pfet_01v8_lvt] $KNEE(pfet_01v8_lvt,$VDDH)]]
+set MP_W     0.42                               ;# cross pfets: narrowest (they only steer the latch)
+set MNO_W    $WMIN
+set MPO_W    [expr {2*$MNO_W}]                  ;# output inverter: ratio free -> 2:1 pfet:nfet
+set MPO_LS   {0.35 0.5 0.75 1.0}                ;# step 4 candidates (longest used in step 3)
+set MNO_L    $KNEE(nfet_01v8,$VDDH)
+
+proc build {n p mn md mp mno mpo} {
+    set z [dict create]
+    dict set z MNA [dev {*}$n  AB A  VGND VGND]
+    dict set z MPA [dev {*}$p  AB A  VDDL VDDL]
+    dict set z MN1 [dev {*}$mn QB A  VGND VGND]
+    dict set z MN2 [dev {*}$mn Q  AB VGND VGND]
+    dict set z MD1 [dev {*}$md N1 N1 VDDH VDDH]
+    dict set z MD2 [dev {*}$md N2 N2 VDDH VDDH]
+    dict set z MP1 [dev {*}$mp QB Q  N1 VDDH]
+    dict set z MP2 [dev {*}$mp Q  QB N2 VDDH]
+    dict set z MNO [dev {*}$mno X QB VGND VGND]
+    dict set z MPO [dev {*}$mpo X QB VDDH VDDH]
+    return $z
+}
+set mno [list nfet_01v8 $MNO_L $MNO_W 1]
+set variants [dict create]
+foreach mnc $MN_CONF { foreach mdc $MD_CONF { foreach mpl $MP_LS {
+    lassign $mnc W nf; lassign $mdc dW dnf dL
+    set mn [list $nlvt $KNEE($nlvt,$VDDL_LOW) $W $nf]
+    set md [list pfet_01v8_hvt $dL $dW $dnf]
+    set mp [list pfet_01v8_lvt $mpl $MP_W 1]
+    set mpo [list pfet_01v8_hvt [lindex $MPO_LS end] $MPO_W 1]
+    set ok 1
+    foreach d [list $mn $md $mp $mno $mpo] { if {![clean {*}$d] || [lindex $d 2] > $W_DEV_MAX} { set ok 0 } }
+    if {!$ok} continue
+    dict set variants mn${W}_md${dL}_mp${mpl} [build $inv_n $inv_p $mn $md $mp $mno $mpo]
+}}}
+set res3 [cell_run s3 $variants]
+r "# step 3: contention search ([dict size $variants] variants x [llength $SECTIONS] sections x $TEMPS C x VDDL $VDDLS,\
+ ideal [fmt [expr {$T_EDGE*1e6}]] us input edges, [fmt [expr {$CLOAD*1e15}]] fF load, hold [fmt [expr {$T_HOLD*1e6}]] us):"
+r "# pass = X past [expr {int($SWING_LO*100)}]/[expr {int($SWING_HI*100)}] % of VDDH at the end of each hold and delay <= [fmt [expr {$DELAY_MAX*1e6}]] us everywhere;"
+r "# cost = worst delay x worst static VDDH current (the charge leaked during the slowest transition, fC);"
+r "# pick the lowest cost, within [format %.0f [expr {($COST_TIE-1)*100}]] % the smallest gate area"
+dict for {vn sz} $variants {
+    lassign [summarise $res3 $vn] ok wd wi fails
+    set S($vn) [list $ok $wd $wi $fails]
+    r "candidate_$vn pass $ok worst_delay_us [fmt [expr {$wd*1e6}]] worst_static_pA [fmt [expr {$wi*1e12}]]\
+ cost_fC [fmt [expr {$wd*$wi*1e15}]] area_um2 [format %.3f [area $sz]] [expr {[llength $fails] ? "fails [join $fails ,]" : ""}]"
+}
+proc pick {vars S} {
+    upvar $S st
+    global COST_TIE
+    set best 1e99
+    foreach vn [dict keys $vars] {
+        lassign $st($vn) ok wd wi
+        if {$ok && $wd*$wi < $best} { set best [expr {$wd*$wi}] }
+    }
+    set p ""
+    foreach vn [dict keys $vars] {
+        lassign $st($vn) ok wd wi
+        if {!$ok || $wd*$wi > $COST_TIE*$best} continue
+        if {$p eq "" || [area [dict get $vars $vn]] < [area [dict get $vars $p]]} { set p $vn }
+    }
+    if {$p eq ""} {
+        # nothing passes everywhere: keep the candidate failing the fewest conditions (reported)
+        foreach vn [dict keys $vars] {
+            if {$p eq "" || [llength [lindex $st($vn) 3]] < [llength [lindex $st($p) 3]]} { set p $vn }
+        }
+    }
+    return $p
+}
+set core [pick $variants S]
+r "core_pick $core"
+
+# ---- step 4: output pfet L (static current with A=0: MPO sees QB high = VDDH - diode drop) and the
+#      full check of the chosen sizes at every condition
+set v4 [dict create]
+foreach L $MPO_LS {
+    if {![clean pfet_01v8_hvt $L $MPO_W 1]} continue
+    set z [dict get $variants $core]
+    dict set z MPO l $L
+    dict set v4 mpo$L $z
+}
+set res4 [cell_run s4 $v4]
+foreach vn [dict keys $v4] {
+    lassign [summarise $res4 $vn] ok wd wi fails
+    set S4($vn) [list $ok $wd $wi $fails]
+    r "output_candidate_$vn pass $ok worst_delay_us [fmt [expr {$wd*1e6}]] worst_static_pA [fmt [expr {$wi*1e12}]]\
+ cost_fC [fmt [expr {$wd*$wi*1e15}]] area_um2 [format %.3f [area [dict get $v4 $vn]]]"
+}
+set final [pick $v4 S4]
+set SZ [dict get $v4 $final]
+r "# step 4: MPO L by the same cost (MPO leaks with A=0: its gate QB is high at VDDH - diode drop only)"
+r "output_pick $final"
+
+# ---- chosen sizes with their Ion/Ioff (tt ${T_REF} C, at the device's own supply)
+r "# chosen devices: Ion/Ioff of the device as sized, tt $T_REF C, at VDDL=$VDDL_LOW V and at VDDH=$VDDH V"
+dict for {m p} $SZ {
+    set g [list [dict get $p dev] [dict get $p l] [dict get $p w] [dict get $p nf]]
+    set line "device_$m [dict get $p dev] w [dict get $p w] l [dict get $p l] nf [dict get $p nf]"
+    foreach V [list $VDDL_LOW $VDDH] {
+        set rr [ratio tt $T_REF $V {*}$g]
+        append line " Ion_${V}V_A [fmt [cur tt $T_REF $V {*}$g on]] Ion/Ioff_${V}V [fmtr $rr]"
+    }
+    r $line
+}
+
+# ---- per-condition figures of the chosen sizes
+r "# every sizing condition (VDDH $VDDH V, ideal input, $CLOAD F): delay A(50 %) -> X(50 %), static VDDH current"
+r "# per input state over the last 10 % of a [fmt [expr {$T_HOLD*1e6}]] us hold (drift: against the 10 % before, <= [expr {int($DRIFT_MAX*100)}] %),"
+r "# VDDL current; device speeds as measured (tech/corners.tcl, char/speeds.tcl)"
+set failed {}
+set maxd 0; set maxi 0
+foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
+    set d [dict get $res4 [list $final $s $T $V]]
+    set sp [dict get $::corners::speeds $s]
+    set name [format "%s_%03dC_%sv%02d_%sv%02d" $s $T [expr {int($VDDH)}] [expr {round(fmod($VDDH,1)*100)}] \
+        [expr {int($V)}] [expr {round(fmod($V,1)*100)}]]
+    set ok [judge $d]
+    set line "switch_$name [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet]"
+    foreach {q u k} {tr us 1e6 tf us 1e6 ih pA 1e12 il pA 1e12 ilh pA 1e12 ill pA 1e12 xh V 1 xl V 1} {
+        set lab [dict get {tr delay_rise tf delay_fall ih istat_vddh_A1 il istat_vddh_A0 ilh istat_vddl_A1 ill istat_vddl_A0 xh x_high xl x_low} $q]
+        if {[dict exists $d $q]} { append line " ${lab}_$u [fmt [expr {abs([dict get $d $q])*$k}]]" } else { append line " ${lab}_$u NA" }
+    }
+    append line " istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
+    r $line
+    if {!$ok} { lappend failed $name } else {
+        set maxd [expr {max($maxd,[dict get $d tr],[dict get $d tf])}]
+        set maxi [expr {max($maxi,abs([dict get $d ih]),abs([dict get $d il]))}]
+    }
+}}}
+r "worst_delay_us [fmt [expr {$maxd*1e6}]]"
+r "worst_static_vddh_pA [fmt [expr {$maxi*1e12}]]"
+r "cell_gate_area_um2 [format %.3f [area $SZ]]"
+set wmax 0
+dict for {m p} $SZ { set wmax [expr {max($wmax,[dict get $p w])}] }
+r "max_device_w_um $wmax limit $W_DEV_MAX"
+
+# ---- the sizes file (the committed cells/lsup/lsup_1.sizes.tcl must equal this)
+set f [open [file join $OUT lsup_1.sizes.tcl] w]
+puts $f "# lsup_1 device sizes (um). GENERATED by cells/lsup/sweep.tcl (make sizing), do not edit by hand: the sizing"
+puts $f "# test regenerates this file into build/sizing/ and compares. Why each size: cells/lsup/sizing.rpt."
+puts $f "# w is the total width, nf the number of fingers (w/nf per finger)."
+puts $f "# Circuit: VDDL inverter (MNA/MPA) makes AB; lvt input pair MN1 (gate A, drain QB) and MN2 (gate AB,"
+puts $f "# drain Q); cross-coupled pfets MP1 (gate Q, drain QB) and MP2 (gate QB, drain Q) whose sources N1/N2"
+puts $f "# are fed from VDDH through diode-connected hvt pfets MD1/MD2 that limit the contention; VDDH inverter"
+puts $f "# MNO/MPO makes X = not QB = A."
+puts $f "dict set ::sizes lsup_1 \{"
+dict for {m p} $SZ {
+    puts $f [format "    %s \{dev %-13s w %-4s l %-4s nf %s d %-2s g %-2s s %-4s b %s\}" $m [dict get $p dev] \
+        [dict get $p w] [dict get $p l] [dict get $p nf] [dict get $p d] [dict get $p g] [dict get $p s] [dict get $p b]]
+}
+puts $f "\}"
+close $f
+
+if {[llength $failed]} {
+    r "RESULT FAIL does not switch at [join $failed ,]"
+} else {
+    r "RESULT PASS"
+}
+set f [open [file join $OUT sizing.rpt] w]; puts $f [join $rpt \n]; close $f
+set f [open [file join $OUT runtime.rpt] w]
+puts $f "sweep_wall_s [format %.1f [expr {([clock milliseconds]-$t_start)/1000.0}]]\njobs $JOBS"
+close $f
+puts [join $rpt \n]

@@ -1,0 +1,211 @@
+#!/usr/bin/env tclsh
+# Proves the VDDL driver chain (char/vddl_chain.sp) switches at every sign-off condition
+# (tech/corners.tcl signoff_sections x signoff_temps x signoff_vddl, VDDH for the load cell) with
+# bounded edges. Owner: circuit/sizing.
+#   tclsh char/chain_check.tcl <outdir> ?<chain.sp>?     (make vddl-chain -> build/char/vddl_chain/chain.rpt)
+#   tclsh char/chain_check.tcl <outdir> -cases <tsv>     the judge on synthetic stage values -> chain_cases.rpt
+# The chain drives the lsup_1 schematic (from cells/lsup/lsup_1.sizes.tcl) as its load, from an ideal
+# input edge. Per condition: every one of the 20 stage outputs must end each hold within SETTLE of its
+# rail, every stage edge (slew_lower..slew_upper % of VDDL) must be <= max_transition of tech/corners.tcl,
+# and the cell under test must follow. Also checks that vddl_inv has the sizes of lsup_1's MNA/MPA.
+set HERE [file dirname [file normalize [info script]]]
+set TOP  [file dirname $HERE]
+source [file join $TOP tech corners.tcl]
+lassign $argv OUT CHAIN CASES
+if {$OUT eq ""} { puts stderr "usage: chain_check.tcl <outdir> ?<chain.sp> | -cases <tsv>?"; exit 2 }
+if {$CHAIN eq "-cases"} { set CHAIN ""; set CASES [file normalize $CASES] } else { set CASES "" }
+if {$CHAIN eq ""} { set CHAIN [file join $HERE vddl_chain.sp] }
+set OUT [file normalize $OUT]; set CHAIN [file normalize $CHAIN]
+if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+set LIB [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+if {![file exists $LIB]} { puts stderr "nokit: $LIB missing"; exit 1 }
+source [file join $TOP cells lsup lsup_1.sizes.tcl]
+
+set NSTAGE   20
+set VDDH     $::corners::vddh_nom
+set T_EDGE   1e-6          ;# s, ideal input edge into stage 1
+set T_START  10e-6         ;# s
+set T_HOLD   3e-3          ;# s per input level (0.3 V ss 27 C: the chain takes a few hundred us)
+set MAXSTEP  1e-6          ;# s
+set SETTLE   0.1           ;# a stage output must end each hold within 10 % of VDDL of its rail
+set LO [expr {$::corners::slew_lower_pct/100.0}]
+set HI [expr {$::corners::slew_upper_pct/100.0}]
+set EDGE_MAX [expr {$::corners::max_transition_ns*1e-9}]   ;# s, the Liberty's slowest input edge
+file mkdir $OUT
+set f [open [file join $OUT .spiceinit] w]
+puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+close $f
+set ::env(OMP_NUM_THREADS) 1
+proc fmt {x} { return [format %.4g $x] }
+set rpt {}
+proc r {args} { lappend ::rpt [join $args " "] }
+
+# ---- the judge of one chain at one condition: v = dict of measurements (h<k>_<i>, l<k>_<i> stage i level
+#      at the end of the high/low input hold, er/ef<k>_<i> its rise/fall edge, xh/xl<k> the cell output)
+proc judge {v k vl} {
+    global NSTAGE SETTLE EDGE_MAX HI LO VDDH
+    set ok 1; set emax 0; set why {}
+    for {set i 1} {$i <= $NSTAGE} {incr i} {
+        # input high during the first hold: odd stages low, even stages high
+        set hiend [expr {$i % 2 == 0}]
+        foreach {q want} [list h$k\_$i $hiend l$k\_$i [expr {!$hiend}]] {
+            if {![dict exists $v $q]} { set ok 0; lappend why "$q:NA"; continue }
+            set x [dict get $v $q]
+            if {($want && $x < (1-$SETTLE)*$vl) || (!$want && $x > $SETTLE*$vl)} { set ok 0; lappend why "stage$i:[fmt $x]V" }
+        }
+        foreach q [list er$k\_$i ef$k\_$i] {
+            if {![dict exists $v $q]} { set ok 0; lappend why "$q:NA"; continue }
+            set emax [expr {max($emax,[dict get $v $q])}]
+        }
+    }
+    if {$emax > $EDGE_MAX} { set ok 0; lappend why "edge [fmt $emax]s > [fmt $EDGE_MAX]s" }
+    foreach q [list xh$k xl$k] want {1 0} {
+        if {![dict exists $v $q]} { set ok 0; lappend why "$q:NA"; continue }
+        set x [dict get $v $q]
+        if {($want && $x < $HI*$VDDH) || (!$want && $x > $LO*$VDDH)} { set ok 0; lappend why "X:[fmt $x]V" }
+    }
+    return [list $ok $emax $why]
+}
+
+if {$CASES ne ""} {
+    # name vddl stage level_high level_low edge_s x_high x_low expect: every stage nominal (rails, 1 us
+    # edges) except `stage`, which ends its holds at level_high/level_low (V, the level it should be
+    # high/low at) and has edge_s edges; X at x_high/x_low
+    set fails {}; set n 0
+    set f [open $CASES]
+    foreach line [split [read $f] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] name vl st lh ll e xh xl expect
+        set v [dict create xh1 $xh xl1 $xl]
+        for {set i 1} {$i <= $NSTAGE} {incr i} {
+            set hiend [expr {$i % 2 == 0}]
+            set hv [expr {$i == $st ? $lh : $vl}]; set lv [expr {$i == $st ? $ll : 0}]
+            dict set v h1_$i [expr {$hiend ? $hv : $lv}]
+            dict set v l1_$i [expr {$hiend ? $lv : $hv}]
+            dict set v er1_$i [expr {$i == $st ? $e : 1e-6}]
+            dict set v ef1_$i [expr {$i == $st ? $e : 1e-6}]
+        }
+        lassign [judge $v 1 $vl] ok
+        set got [expr {$ok ? "PASS" : "FAIL"}]
+        incr n
+        r "case_$name [expr {$got eq $expect ? "ok" : "WRONG"}] verdict $got expect $expect"
+        if {$got ne $expect} { lappend fails $name }
+    }
+    close $f
+    r "# judge: stage ends each hold within [expr {int($SETTLE*100)}] % of VDDL of its rail, stage edges <= [fmt $EDGE_MAX] s, X past [expr {int($LO*100)}]/[expr {int($HI*100)}] % of VDDH"
+    r "cases $n"
+    if {$n == 0} { lappend fails "no cases" }
+    r [expr {[llength $fails] ? "RESULT FAIL [join $fails ,]" : "RESULT PASS"}]
+    set f [open [file join $OUT chain_cases.rpt] w]; puts $f [join $rpt \n]; close $f
+    puts [join $rpt \n]
+    exit 0
+}
+
+# ---- vddl_inv must be lsup_1's VDDL inverter (MNA/MPA)
+set ct [read [set ch [open $CHAIN]]]; close $ch
+set inv ""
+regexp -nocase {\.subckt\s+vddl_inv\s+[^\n]*\n(.*?)\.ends} $ct -> inv
+set same 1
+foreach {m pol} {MNA n MPA p} {
+    set d [dict get $::sizes lsup_1 $m]
+    set pat "sky130_fd_pr__[dict get $d dev]"
+    append pat {\s+w=(\S+)\s+l=(\S+)\s+nf=(\d+)}
+    if {![regexp -nocase $pat $inv -> w l nf] || $w != [dict get $d w] || $l != [dict get $d l] || $nf != [dict get $d nf]} {
+        set same 0
+    }
+}
+r "# VDDL driver chain check: $CHAIN, $NSTAGE stages driving the lsup_1 schematic, ideal [fmt [expr {$T_EDGE*1e6}]] us input edge"
+r "# pass: every stage ends each [fmt [expr {$T_HOLD*1e6}]] us hold within [expr {int($SETTLE*100)}] % of VDDL of its rail, every stage edge"
+r "# ([expr {int($LO*100)}]-[expr {int($HI*100)}] % of VDDL) <= max_transition [fmt [expr {$EDGE_MAX*1e6}]] us, and X follows"
+r "inv_matches_lsup_1_MNA_MPA [expr {$same ? "yes" : "no"}]"
+
+# ---- decks: one per section, one chain + cell per VDDL, every temperature
+set tr [expr {$T_EDGE/0.8}]
+set t1 [expr {$T_START + $tr + $T_HOLD}]
+set tend [expr {$t1 + $tr + $T_HOLD}]
+set decks {}
+foreach s $::corners::signoff_sections {
+    set t "* VDDL chain check $s\n.lib $LIB $s\n.option gmin=1e-18 method=gear\n.include $CHAIN\n"
+    append t ".subckt lsup_1_sch A VDDL VDDH VGND X\n"
+    dict for {m p} [dict get $::sizes lsup_1] {
+        append t "X$m [dict get $p d] [dict get $p g] [dict get $p s] [dict get $p b] sky130_fd_pr__[dict get $p dev]\
+ w=[dict get $p w] l=[dict get $p l] nf=[dict get $p nf]\n"
+    }
+    append t ".ends lsup_1_sch\n"
+    set k 0
+    foreach vl $::corners::signoff_vddl {
+        incr k
+        append t "vl$k vl$k 0 $vl\nvh$k vh$k 0 $VDDH\n"
+        append t "vin$k in$k 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\n"
+        append t "xch$k in$k a$k vl$k 0 vddl_chain20\nxc$k a$k vl$k vh$k 0 x$k lsup_1_sch\ncx$k x$k 0 5f\n"
+    }
+    append t ".control\n"
+    foreach T $::corners::signoff_temps {
+        append t "option temp=$T\ntran $MAXSTEP $tend 0 $MAXSTEP\necho @@ $s $T\n"
+        set k 0
+        foreach vl $::corners::signoff_vddl {
+            incr k
+            for {set i 1} {$i <= $NSTAGE} {incr i} {
+                set n [expr {$i == $NSTAGE ? "a$k" : "xch$k.n$i"}]
+                # stage i output level at the end of the high-input and low-input holds
+                append t "meas tran h${k}_$i find v($n) at=$t1\nmeas tran l${k}_$i find v($n) at=$tend\n"
+                # each stage switches once each way: its LAST crossings are the edges (start-up settling is not)
+                append t "meas tran er${k}_$i trig v($n) val=[expr {$LO*$vl}] rise=last targ v($n) val=[expr {$HI*$vl}] rise=last\n"
+                append t "meas tran ef${k}_$i trig v($n) val=[expr {$HI*$vl}] fall=last targ v($n) val=[expr {$LO*$vl}] fall=last\n"
+            }
+            append t "meas tran dr$k trig v(in$k) val=[expr {$vl/2}] rise=1 targ v(a$k) val=[expr {$vl/2}] rise=last\n"
+            append t "meas tran df$k trig v(in$k) val=[expr {$vl/2}] fall=1 targ v(a$k) val=[expr {$vl/2}] fall=last\n"
+            append t "meas tran xh$k find v(x$k) at=$t1\nmeas tran xl$k find v(x$k) at=$tend\n"
+        }
+    }
+    append t ".endc\n.end\n"
+    set f [open [file join $OUT chain_$s.sp] w]; puts -nonewline $f $t; close $f
+    lappend decks chain_$s.sp
+}
+
+# ---- run (two at a time, one thread each)
+set t0 [clock milliseconds]
+cd $OUT
+set chans {}
+foreach d $decks { lappend chans [open "|ngspice -b $d 2>@1" r] }
+set outs {}
+foreach ch $chans d $decks {
+    set txt [read $ch]; catch {close $ch}
+    set f [open $d.log w]; puts -nonewline $f $txt; close $f
+    lappend outs $txt
+}
+
+# ---- read and judge
+set fails {}
+foreach d $decks txt $outs {
+    set cur ""; set vals [dict create]
+    foreach line [split $txt \n] {
+        if {[regexp {^@@ (\S+) (\S+)} $line -> s T]} { set cur "$s $T"; continue }
+        if {$cur ne "" && [regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} { dict set vals $cur [string tolower $k] $v }
+    }
+    dict for {cond v} $vals {
+        lassign $cond s T
+        set k 0
+        foreach vl $::corners::signoff_vddl {
+            incr k
+            lassign [judge $v $k $vl] ok emax why
+            set get [list apply {{v q} { if {[dict exists $v $q]} { return [fmt [expr {[dict get $v $q]*1e6}]] }; return NA }}]
+            set sp [dict get $::corners::speeds $s]
+            set name [format "%s_%03dC_%sv%02d" $s $T [expr {int($vl)}] [expr {round(fmod($vl,1)*100)}]]
+            r "chain_$name [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet]\
+ delay_rise_us [{*}$get $v dr$k] delay_fall_us [{*}$get $v df$k]\
+ out_edge_rise_us [{*}$get $v er${k}_$NSTAGE] out_edge_fall_us [{*}$get $v ef${k}_$NSTAGE]\
+ max_stage_edge_us [fmt [expr {$emax*1e6}]] [expr {$ok ? "" : "why [join [lrange $why 0 5] ,]"}]"
+            if {!$ok} { lappend fails $name }
+        }
+    }
+}
+set nexp [expr {[llength $::corners::signoff_sections]*[llength $::corners::signoff_temps]*[llength $::corners::signoff_vddl]}]
+set ngot [llength [lsearch -all $rpt chain_*]]
+r "conditions [expr {$ngot}] of $nexp"
+r "wall_s [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
+if {!$same} { lappend fails "vddl_inv differs from lsup_1 MNA/MPA" }
+if {$ngot != $nexp} { lappend fails "conditions missing" }
+r [expr {[llength $fails] ? "RESULT FAIL [join $fails ,]" : "RESULT PASS"}]
+set f [open [file join $OUT chain.rpt] w]; puts $f [join $rpt \n]; close $f
+puts [join $rpt \n]
