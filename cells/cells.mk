@@ -5,15 +5,17 @@
 family_of = $(firstword $(subst _, ,$(1)))
 CELL_COMMON := tech/template.tcl cells/devices.tcl
 
+# sizes file of a cell (override SIZES_<cell>=path to try other sizes into another BUILD)
+sizes_of = $(or $(SIZES_$(1)),$(TOP)/cells/$(call family_of,$(1))/$(1).sizes.tcl)
 define CELL_RULES
 $(BUILD)/cells/$(1)/$(1).mag $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)/$(1).lef $(BUILD)/cells/$(1)/$(1).geom.tcl &: \
 		$(CELL_COMMON) cells/$(call family_of,$(1))/$(call family_of,$(1)).tcl \
-		$(wildcard cells/$(call family_of,$(1))/$(1).sizes.tcl) | $(BUILD)/kit.ok
+		$(wildcard $(call sizes_of,$(1))) | $(BUILD)/kit.ok
 	@mkdir -p $(BUILD)/cells/$(1)
 	@printf '%s\n' 'units internal' 'snap internal' 'units microns' \
 	  'source $(TOP)/tech/template.tcl' 'source $(TOP)/cells/devices.tcl' \
 	  'source $(TOP)/cells/$(call family_of,$(1))/$(call family_of,$(1)).tcl' \
-	  'if {[catch {$(1) $(BUILD)/cells/$(1)} err]} { puts "LAYOUT-ERROR $$$$err"; puts $$$$::errorInfo }' \
+	  'if {[catch {$(1) $(BUILD)/cells/$(1) $(call sizes_of,$(1))} err]} { puts "LAYOUT-ERROR $$$$err"; puts $$$$::errorInfo }' \
 	  'quit -noprompt' > $(BUILD)/cells/$(1)/build.tcl
 	cd $(BUILD)/cells/$(1) && $(MAGIC) build.tcl > build.log 2>&1 < /dev/null; \
 	  if grep -q LAYOUT-ERROR build.log || [ ! -s $(1).gds ] || [ ! -s $(1).lef ]; then \
@@ -62,3 +64,35 @@ $(foreach c,$(CELLS),$(eval $(call CELL_LIMIT_RULES,$(c))))
 .PHONY: layout-limits
 layout-limits: $(foreach c,$(CELLS),$(BUILD)/cells/limits/$(c).rpt)
 check: $(foreach c,$(CELLS),$(BUILD)/cells/limits/$(c).rpt)
+
+# Reload check (the .mag is what damage copies and merges reload): a fresh Magic loads the saved .mag by path
+# and writes GDS; it must equal the proc's GDS on every layer, implants (MASKHINTS bands) included.
+# Cases: unchanged (equal); the .mag with its MASKHINTS_* lines emptied, as Magic saved a quoted list
+# (differ); the reloaded GDS with its nsdm one grid step taller (differ: the comparison sees 5 nm).
+# Report build/cells/reload/<cell>.rpt: per case the layer areas, `<case> expect <e> got <g>`, RESULT.
+define CELL_RELOAD_RULES
+$(BUILD)/cells/reload/$(1).rpt: $(BUILD)/cells/$(1)/$(1).mag $(BUILD)/cells/$(1)/$(1).gds cells/reload.tcl cells/reload_cmp.py
+	@d=$(BUILD)/cells/reload/$(1); rm -rf $$$$d; mkdir -p $$$$d/unchanged $$$$d/hints_empty; rm -f $$@.tmp; bad=0; \
+	cp $(BUILD)/cells/$(1)/$(1).mag $$$$d/unchanged/; \
+	sed 's/^\(string MASKHINTS_[A-Z]*\) .*/\1/' $(BUILD)/cells/$(1)/$(1).mag > $$$$d/hints_empty/$(1).mag; \
+	cmp -s $$$$d/unchanged/$(1).mag $$$$d/hints_empty/$(1).mag && echo "# hints_empty: the .mag holds no MASKHINTS values" >> $$@.tmp; \
+	for c in unchanged hints_empty; do \
+	  RL_MAG=$$$$d/$$$$c/$(1).mag RL_GDS=$$$$d/$$$$c/$(1).gds $(MAGIC) $(TOP)/cells/reload.tcl > $$$$d/$$$$c/reload.log 2>&1 < /dev/null; \
+	  grep -q '^RELOAD-OK' $$$$d/$$$$c/reload.log || { echo "$$$$c reload failed" >> $$@.tmp; bad=$$$$((bad+1)); continue; }; \
+	done; \
+	$(PYTHON_EXE) cells/reload_cmp.py grow $$$$d/unchanged/$(1).gds $(1) $$$$d/grown.gds; \
+	for c in unchanged:equal hints_empty:differ grown:differ; do \
+	  n=$$$${c%%:*}; e=$$$${c##*:}; g=$$$$d/$$$$n/$(1).gds; [ $$$$n = grown ] && g=$$$$d/grown.gds; \
+	  [ -s $$$$g ] || { echo "$$$$n expect $$$$e got missing" >> $$@.tmp; bad=$$$$((bad+1)); continue; }; \
+	  $(PYTHON_EXE) cells/reload_cmp.py $(BUILD)/cells/$(1)/$(1).gds $$$$g $(1) $$$$d/$$$$n.cmp $$$$n > /dev/null; \
+	  cat $$$$d/$$$$n.cmp >> $$@.tmp; \
+	  got=$$$$(awk -v k=$$$${n}_equal '$$$$1==k {print ($$$$2=="yes") ? "equal" : "differ"}' $$$$d/$$$$n.cmp); \
+	  echo "$$$$n expect $$$$e got $$$$got" >> $$@.tmp; [ "$$$$got" = "$$$$e" ] || bad=$$$$((bad+1)); \
+	done; \
+	if [ $$$$bad = 0 ]; then echo "RESULT PASS" >> $$@.tmp; else echo "RESULT FAIL $$$$bad case(s) not as expected" >> $$@.tmp; fi; \
+	mv $$@.tmp $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RELOAD_RULES,$(c))))
+.PHONY: layout-reload
+layout-reload: $(foreach c,$(CELLS),$(BUILD)/cells/reload/$(c).rpt)
+check: $(foreach c,$(CELLS),$(BUILD)/cells/reload/$(c).rpt)

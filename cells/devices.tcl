@@ -36,7 +36,9 @@ proc dev::mos_width {l nf} {
 #   x0 x1 yb yt, cols (S/D column centres, left to right: S D S D ...), gates ({gl gr} each),
 #   pol (n|p), li ({x1 y1 x2 y2} li1 of each column). Poly is drawn over the diffusion only plus an
 #   endcap on the side(s) listed in caps (n = above, s = below); gate pads are added by dev::gate_bar.
-proc dev::mos {kind x0 yb w l nf {caps {n s}}} {
+#   ctop / cbot (optional): highest contact top / lowest contact bottom; the contact columns stop there,
+#   the diffusion goes on (a wide pfet beside a rail whose li1 strip its drain li1 must clear).
+proc dev::mos {kind x0 yb w l nf {caps {n s}} {ctop ""} {cbot ""}} {
     variable mtype
     set t [dict get $mtype $kind]
     set pol [string index $kind 0]
@@ -55,6 +57,9 @@ proc dev::mos {kind x0 yb w l nf {caps {n s}}} {
         lappend cols $xc
         set cy1 [expr {$yb + [r con_diff]}]
         set cy2 [expr {$yt - [r con_diff]}]
+        if {$ctop ne "" && $cy2 > $ctop} { set cy2 $ctop }
+        if {$cbot ne "" && $cy1 < $cbot} { set cy1 $cbot }
+        if {$cy2 - $cy1 < [r con] - 1e-9} { error "dev::mos $kind: no room for a contact between $cbot and $ctop" }
         rect $dc [expr {$xc - [r con] / 2.0}] $cy1 [expr {$xc + [r con] / 2.0}] $cy2
         set li [list [expr {$xc - [r li_w] / 2.0}] [expr {$cy1 - [r li_con1]}] \
                      [expr {$xc + [r li_w] / 2.0}] [expr {$cy2 + [r li_con1]}]]

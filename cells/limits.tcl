@@ -13,9 +13,11 @@ source $top/tech/template.tcl
 source $top/cells/devices.tcl
 source $top/cells/$fam/$fam.tcl
 source $top/cells/$fam/$cell.sizes.tcl
-set dev ""
+# overrides: DEVICE key value ...; a device name (M followed by capitals/digits, where a key is expected)
+# not in the sizes file is added (give all its keys: dev w l nf d g s b)
+set dev ""; set key ""
 foreach tok $::env(LIM_OVR) {
-    if {[dict exists $::sizes $cell $tok]} { set dev $tok; set key ""; continue }
+    if {$key eq "" && [regexp {^M[A-Z0-9]+$} $tok]} { set dev $tok; continue }
     if {$key eq ""} { set key $tok } else { dict set ::sizes $cell $dev $key $tok; set key "" }
 }
 set f [open $out/$cell.sizes.tcl w]

@@ -60,3 +60,24 @@ $(foreach c,$(CELLS),$(eval $(call DRC_CELL_RULES,$(c))))
 drc: $(foreach c,$(CELLS),$(DRC_DIR)/$(c).rpt)
 drc-damage: $(foreach c,$(CELLS),$(DRC_DIR)/damage/$(c).rpt)
 check: $(foreach c,$(CELLS),$(DRC_DIR)/$(c).rpt $(DRC_DIR)/damage/$(c).rpt)
+
+# Router access to the signal pins (signoff/pinaccess.py, on the cell's LEF: pin li1, OBS and pin met1):
+#   build/signoff/pinaccess/<cell>.rpt            every signal pin has an hd-grid point where an mcon + met1
+#                                                 pad keeps met1 spacing (DRT-0073 otherwise)
+#   build/signoff/pinaccess/cases/<cell>/cases.rpt  the pin's access point alone passes, a met1 ring exactly at
+#                                                 the spacing passes, one grid step closer fails
+.PHONY: pinaccess
+PA_DIR := $(BUILD)/signoff/pinaccess
+define PA_CELL_RULES
+$(PA_DIR)/$(1).rpt: $(BUILD)/views/$(1).lef signoff/pinaccess.py
+	@mkdir -p $(PA_DIR)
+	@$(PYTHON_EXE) signoff/pinaccess.py check $$< $$@ > /dev/null
+	@printf '%s: ' $$@; tail -1 $$@
+$(PA_DIR)/cases/$(1)/cases.rpt: $(BUILD)/views/$(1).lef signoff/pinaccess.py
+	@rm -rf $$(@D); mkdir -p $$(@D)
+	@$(PYTHON_EXE) signoff/pinaccess.py cases $$< $$(@D) > /dev/null
+	@printf '%s: ' $$@; tail -1 $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call PA_CELL_RULES,$(c))))
+pinaccess: $(foreach c,$(CELLS),$(PA_DIR)/$(c).rpt $(PA_DIR)/cases/$(c)/cases.rpt)
+check: $(foreach c,$(CELLS),$(PA_DIR)/$(c).rpt $(PA_DIR)/cases/$(c)/cases.rpt)

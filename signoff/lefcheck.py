@@ -365,11 +365,19 @@ def gates(lef_path, gds, cell, lines, nets=None):
         f0.append("GDS has no prBoundary (235/4)")
     elif bnd != lef["box"]:
         f0.append(f"LEF SIZE box {lef['box']} != GDS prBoundary {bnd}")
+    # port texts: label texts (purpose 5) standing on a pin shape (purpose 16) of their layer; plain labels
+    # of internal nets (Q, QB, ...) have no pin shape
     ports = set()
     for lnum in TEXTS.values():
         li = nets.ly.find_layer(lnum, 5)
-        if li is not None:
-            ports |= {s.text.string for s in nets.top.shapes(li).each() if s.is_text()}
+        lp = nets.ly.find_layer(lnum, 16)
+        if li is None or lp is None:
+            continue
+        pins = db.Region(nets.top.shapes(lp))
+        for s in nets.top.shapes(li).each():
+            if s.is_text() and not pins.interacting(db.Region(db.Box(s.text.x - 1, s.text.y - 1,
+                                                                       s.text.x + 1, s.text.y + 1))).is_empty():
+                ports.add(s.text.string)
     lines.append(f"lef_pins {' '.join(sorted(lef['pins']))}")
     if set(lef["pins"]) != ports:
         f0.append(f"LEF pins {sorted(lef['pins'])} != GDS port texts {sorted(ports)}")

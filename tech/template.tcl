@@ -72,6 +72,7 @@ tpl_define rules {
     poly_w      0.15       ;# poly.1a
     poly_s      0.21       ;# poly.2
     poly_diff   0.075      ;# poly.4 poly to diff
+    poly_tap    0.055      ;# poly.5 poly to tap
     endcap      0.13       ;# poly.8 poly past the gate
     diff_ext    0.25       ;# poly.7 diff past the gate
     diff_w      0.15       ;# diff/tap.1

@@ -2,7 +2,12 @@
 cell between kit tap cells and a KLayout-assembled abutment array; a met1 spacing one grid step under the
 rule fails both tools while exactly the rule passes both (tests/cases/drc_damage.tsv). Layout limits
 (cells/cells.mk layout-limits, tests/cases/layout_limits.tsv): sizes at a floorplan limit build DRC clean,
-one grid step past it stop the build with the limit's message."""
+one grid step past it stop the build with the limit's message. Pin access (signoff/drc.mk pinaccess): every
+signal pin of the LEF has an hd-grid point where an mcon + met1 pad keeps met1 spacing; a met1 ring at the
+spacing passes, one grid step closer fails; the cell is an odd number of sites wide with the VDDL met2 pin
+centred on a met2 track (one grid step off fails, one site wider fails). Reload (cells/cells.mk layout-reload): the saved .mag reloaded by
+a fresh Magic writes the same GDS (implant bands from MASKHINTS included); emptied hints and a 5 nm taller
+nsdm are seen as different."""
 import pytest
 
 from conftest import BUILD, CASES, make, report
@@ -75,3 +80,41 @@ def test_layout_limits(limits_built, cell, case, expect):
     got = d[case].split()[3]
     assert got == expect, f"{case}: expected {expect}, got {d[case]}"
     assert result == "PASS"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_pin_access(cell):
+    make("pinaccess")
+    d, result = report(BUILD / "signoff" / "pinaccess" / f"{cell}.rpt")
+    pins = [k[4:-len("_access_points")] for k in d if k.endswith("_access_points")]
+    assert set(pins) >= {"A", "X"}, f"signal pins checked: {pins}"
+    for p in pins:
+        assert int(d[f"pin_{p}_access_points"]) >= 1, f"pin {p} has no router access point"
+    assert int(d["cell_sites"]) % 2 == 1, f"cell is {d['cell_sites']} sites wide (must be odd)"
+    assert d["vddl_m2_on_track"] == "yes" and d["vddl_m2_centred"] == "yes"
+    assert result == "PASS", result
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_pin_access_cases(cell):
+    make("pinaccess")
+    d, result = report(BUILD / "signoff" / "pinaccess" / "cases" / cell / "cases.rpt")
+    for p in ("A", "X"):
+        assert "expect PASS got PASS" in d[f"{p}_only_ap"]
+        assert "expect PASS got PASS" in d[f"{p}_ring_at_rule"]
+        assert "expect FAIL got FAIL" in d[f"{p}_ring_one_step"]
+    assert "expect FAIL got FAIL" in d["vddl_m2_one_step"]
+    assert "expect FAIL got FAIL" in d["size_even_sites"]
+    assert result == "PASS", result
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_reload_same_gds(cell):
+    make("layout-reload")
+    d, result = report(BUILD / "cells" / "reload" / f"{cell}.rpt")
+    assert d["unchanged"].endswith("expect equal got equal"), d["unchanged"]
+    for layer in ("nsdm", "psdm", "hvtp", "lvtn", "npc", "areaid_std"):
+        assert float(d[f"unchanged_{layer}"]) == 0.0, f"{layer} differs after a reload"
+    assert d["hints_empty"].endswith("expect differ got differ"), d["hints_empty"]
+    assert d["grown"].endswith("expect differ got differ"), d["grown"]
+    assert result == "PASS", result

@@ -3,10 +3,17 @@
 # lef} plus OUTDIR/lsup_1.geom.tcl (named coordinates the sign-off damage cases use).
 # Needs tech/template.tcl and cells/devices.tcl sourced; reads SIZES (default cells/lsup/lsup_1.sizes.tcl
 # next to this file) every call. Sizes are never hard-coded: w per finger = w/nf, any l; the cell width
-# follows (rounded up to the site). Limits of this floorplan (the proc stops with a message naming the
-# limit; tests/cases/layout_limits.tsv holds cases at and one grid step past two of them): MPA/MNO/MPO
-# nf = 1, MD/MP nf = 1, MNA nf <= 2; MD/MP w <= 0.76; MN2 w/nf <= 1.19; MNO w <= 0.67; MPO w <= 0.94 (less when a
-# wide MNO pushes it up). Device flavours are free (kit names, see dev::mtype).
+# follows, rounded up to an ODD number of sites (the centred VDDL met2 pin then sits on a met2 track).
+# The output is one inverter MNO/MPO (QB -> X) or, when the sizes hold MNB/MPB and MNX/MPX, the buffer
+# MNO/MPO (QB -> S1) -> MNB/MPB (S1 -> S2) -> MNX/MPX (S2 -> X, the drive).
+# Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/layout_limits.tsv
+# holds cases at and one grid step past several of them): MPA nf = 1, MD/MP nf = 1, MNA nf <= 2;
+# MD/MP w <= 0.76; MN2 w/nf <= 1.19; output stages: n and p of a stage the same nf, 1 or 2; pfets hvt;
+# nfet w/nf <= 0.67 (ndiff to the VDDH well); bottom-row pfet w/nf <= 2.72 - its pdiff bottom (1.485, higher
+# when the stage's nfet is wider than 0.48: pdiff bottom = nfet top + 0.615), e.g. 1.235 / 1.16 beside a
+# 0.42 / 0.65 nfet; buffered: MNO/MPO nf = 1 (top half row), MPO w/nf <= 3.955 - 2.72 = 1.235 (a bottom pfet
+# whose endcap would meet MPO's moves right of MPO). Pfet contacts stay 0.335 off the VDDH rail centre.
+# Device flavours are free (kit names, see dev::mtype).
 #
 # Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44):
 #   L seg  (VDDH well, reaches the left edge):  top row    MD1 (hvt diode, edge side) | MP1 (lvt)
@@ -17,9 +24,18 @@
 #                                               MNA below (drain columns first: AB is one li1 column at
 #                                               the island's left; MNA's second drain goes up on its own)
 #   gap2   (p substrate, >= nw_s):              li1 crossings of Q and QB between the two half rows
-#   R seg  (VDDH well, reaches the right edge): MPO over MNO (output inverter, X), VDDH ntap, ptap
+#   R seg  (VDDH well, reaches the right edge): one stage: MPO over MNO in the bottom half row, VDDH ntap
+#                                               and VGND ptap in the top half. Buffer: MPO/MNO mirrored in
+#                                               the top half row (pfet over the rail, nfet at the top), its
+#                                               drain S1 one li1 column down through the rail band to the
+#                                               bottom half row: MNB/MPB then MNX/MPX, pfet over nfet, gate
+#                                               pads between them; VDDH ntap under MPO (or right of it),
+#                                               VGND ptap right of MNO
 # met1 tracks: bottom half QB_bot, VDDL (to the met2 pin at the cell centre), Q_bot;
 #              top half QB_top, AB, Q_top. Only li1 crosses the VDDH rail.
+# Pins: A and X have their hd-grid point where an mcon + met1 pad keeps met1 spacing (router access,
+# signoff/pinaccess.py): A below the QB_bot track in the band above the VGND rail, X on the drive's
+# drain column. Internal nets carry plain li1 labels (Q QB AB N1 N2, S1 S2).
 set ::lsup_dir [file dirname [file normalize [info script]]]
 
 namespace eval lsup {}
@@ -102,7 +118,15 @@ proc lsup_1 {outdir {sizes_file ""}} {
     catch {erase *}
 
     # ---------- devices ----------
-    foreach n {MNA MPA MN1 MN2 MD1 MD2 MP1 MP2 MNO MPO} {
+    # output stages present in the sizes: O alone (MNO/MPO drive X) or O, B, X (buffered output)
+    set stages {}; set sdev {}
+    foreach {st mn mp} {O MNO MPO B MNB MPB X MNX MPX} {
+        if {[dict exists $::sizes $cell $mn] && [dict exists $::sizes $cell $mp]} { lappend stages $st; dict set sdev $st [list $mn $mp] }
+    }
+    if {$stages ne "O" && $stages ne "O B X"} { error "lsup_1 layout supports output stages O or O B X (sizes give: $stages)" }
+    lassign [dict get $sdev [lindex $stages end]] mnL mpL   ;# the stage driving X
+    set rdevs [concat {*}[dict values $sdev]]
+    foreach n [concat {MNA MPA MN1 MN2 MD1 MD2 MP1 MP2} $rdevs] {
         lassign [lsup::dev $cell $n] kind($n) w($n) l($n) nf($n)
         set wx($n) [dev::mos_width $l($n) $nf($n)]
     }
@@ -175,26 +199,152 @@ proc lsup_1 {outdir {sizes_file ""}} {
     set xq2 [expr {$xq1 + $cross_dx}]
     if {$abR > $ab_x && abs($xq2 - $abR) < $li_w + $li_s} { set xq2 [expr {$abR + $li_w + $li_s}] }
     set xRw [expr {max($xI1 + $nw_s, $xq2 + $li_w + $li_s)}]
-    if {$nf(MPO) != 1 || $nf(MNO) != 1} { error "lsup_1 layout supports MNO/MPO nf=1" }
-    set offP [expr {$s_off + $l(MPO) + 2 * [tpl rules con_gate] + $con}]
-    set offO [expr {$s_off + $l(MNO) + 2 * [tpl rules con_gate] + $con}]
-    set x_col [expr {max($xRw + $nw_pdiff + $offP, $xI1 + $offO, [dict get $D(MNA) x1] + $diff_s + $offO, \
-                         $abR + $li_w + $li_s + $offP - $s_off)}]
-    set D(MNO) [dev::mos $kind(MNO) [expr {$x_col - $offO}] $ndiff_y0 $w(MNO) $l(MNO) $nf(MNO) {s}]
-    set R_cy0 [expr {[dict get $D(MNO) yt] + $gate_pad_n + $con / 2.0}]  ;# lowest QB pad centre
-    set mpo_yb [expr {max($pdiff_y0, $R_cy0 + $con / 2.0 + [tpl rules pc_pdiff])}]
-    set D(MPO) [dev::mos $kind(MPO) [expr {$x_col - $offP}] $mpo_yb $w(MPO) $l(MPO) $nf(MPO) {n}]
-    set mpo_top [expr {$vddh_y - $rail_li_w / 2.0 - $li_s - $li_con1 + [tpl rules con_diff]}]
-    if {[dict get $D(MPO) yt] > $mpo_top + 1e-9} {
-        error "MPO too wide: its drain li1 meets the VDDH li1 strip (w/nf <= [format %.3f [expr {$mpo_top - $mpo_yb}]])"
+    # R seg: the output stages. One stage (sizes without MNB..MPX): MNO/MPO (QB -> X) in the bottom half
+    # row. Buffer: O = MNO/MPO (QB -> S1, the current-limited first stage) in the TOP half row (mirrored: pfet
+    # above the VDDH rail, nfet at the top, fed by the QB_top track), its drain column S1 going straight
+    # down through the rail band (the VDDH li1 strip starts right of it) to the bottom half row, which holds
+    # B = MNB/MPB (S1 -> S2) and X = MNX/MPX (S2 -> X, the drive) left to right, nfet below, pfet above.
+    # A bottom stage is [source] gate [drain] (nf 2: S G D G S, one drain column in the middle); n and p
+    # drain columns share one x (xd); the gate pad sits left of the drain column between the rows, where
+    # the source columns (n down to VGND, p up to VDDH) leave room; the previous stage's drain column
+    # reaches it with one li1 row. The top stage O is [drain S1] gate [source], its pad right of the gate.
+    set y_QBb0 [expr {$pdiff_y0 - $gate_pad_p - $con / 2.0}]   ;# QB bottom track = MP2 gate pad row
+    set cg [tpl rules con_gate]
+    set ptop [expr {$vddh_y - $rail_li_w / 2.0 - $li_s - $li_con1}]  ;# highest R-seg pfet contact top
+    set pbot [expr {$vddh_y + $rail_li_w / 2.0 + $li_s + $li_con1}]  ;# lowest top-half pfet contact bottom
+    set pad_dx [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# gate pad centre off the drain column
+    foreach st $stages {
+        lassign [dict get $sdev $st] mn mp
+        if {$nf($mn) != $nf($mp) || $nf($mn) < 1 || $nf($mn) > 2} {
+            error "lsup_1 layout supports $mn/$mp with equal nf of 1 or 2 (nf=$nf($mn)/$nf($mp))"
+        }
+        if {![string match *hvt $kind($mp)]} { error "lsup_1 layout needs an hvt $mp (the R seg HVTP band covers it)" }
     }
-    if {[dict get $D(MNO) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
-        error "MNO too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$nw_y0 - $ndiff_nw - $ndiff_y0}]])"
+    set buffered [expr {$stages eq "O B X"}]
+    set prevN ""; set prevP ""
+    if {$buffered} {
+        if {$nf(MNO) != 1} { error "lsup_1 layout supports MNO/MPO nf=1 in the buffered output (top half row)" }
+        # S1 column: li_w + li_s right of every li1 vertical of gap2, MPO's pdiff inside the R well
+        set x_cross [dev::g [expr {max($xq1, $xq2, $abR) + $li_w + $li_s}]]
+        set x_cross [dev::g [expr {max($x_cross, $xRw + $nw_pdiff + $s_off)}]]
+        set D(MNO) [dev::mos $kind(MNO) [expr {$x_cross - $s_off}] [expr {$H - $ndiff_y0 - $w(MNO)}] $w(MNO) $l(MNO) 1 {n}]
+        if {[dict get $D(MNO) yb] - $ndiff_nw < $nw_y1 - 1e-9} {
+            error "MNO too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$H - $ndiff_y0 - $nw_y1 - $ndiff_nw}]])"
+        }
+        set cyO [dev::g [expr {[dict get $D(MNO) yb] - $gate_pad_n - $con / 2.0}]]
+        set ytp [expr {min($H - $pdiff_y0, $cyO - $con / 2.0 - [tpl rules pc_pdiff])}]
+        if {$ytp - $w(MPO) < $vddh_y - 1e-9} {
+            error "MPO too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
+        }
+        set D(MPO) [dev::mos $kind(MPO) [expr {$x_cross - $s_off}] [expr {$ytp - $w(MPO)}] $w(MPO) $l(MPO) 1 {s} "" $pbot]
+        dict set R O [dict create xd $x_cross cy $cyO cx [expr {$x_cross + $pad_dx}] n MNO p MPO]
+        set bstages {B X}
+    } else {
+        set bstages {O}
+    }
+    foreach st $bstages {
+        lassign [dict get $sdev $st] mn mp
+        set offN [expr {$s_off + $l($mn) + 2 * $cg + $con}]
+        set offP [expr {$s_off + $l($mp) + 2 * $cg + $con}]
+        if {$prevN eq ""} {
+            set xd [expr {max($xRw + $nw_pdiff + $offP, $xI1 + $offN, [dict get $D(MNA) x1] + $diff_s + $offN, \
+                              $abR + $li_w + $li_s + $offP - $s_off)}]
+            if {$buffered} {
+                set xd [expr {max($xd, $x_cross + $li_w + $li_s + max($offN, $offP) - $s_off)}]
+            }
+        } else {
+            set xd [expr {max([dict get $D($prevN) x1] + $diff_s + $offN, [dict get $D($prevP) x1] + $diff_s + $offP)}]
+        }
+        # rows first (they depend on the widths only): pad row above the nfet, pfet above the pad
+        set cy [expr {$ndiff_y0 + $w($mn) + $gate_pad_n + $con / 2.0}]
+        if {$st eq "O"} { set cy [expr {max($cy, $y_QBb0)}] }
+        set cy [dev::g $cy]
+        set yb [expr {max($pdiff_y0, $cy + $con / 2.0 + [tpl rules pc_pdiff])}]
+        # under the top stage MPO: this pfet's endcap must keep poly_s from MPO's, else it moves right of MPO
+        if {$buffered && [dict get $D(MPO) yb] < $yb + $w($mp) + 2 * [tpl rules endcap] + [tpl rules poly_s] - 1e-9} {
+            set xd [expr {max($xd, [dict get $D(MPO) x1] + $diff_s + $offP)}]
+        }
+        # the drive with 2 fingers has source columns right of its drain column: the X pin point can widen
+        # the drain column only a little (pitch - li_w - li_s) towards the nearest grid x; else the drain
+        # column itself goes on the pin grid
+        if {$st eq [lindex $stages end] && $nf($mn) > 1} {
+            set dmax [expr {min($offN, $offP) - $s_off - $li_w - $li_s}]
+            set gx [expr {$pin_x0 + $site_w * round(($xd - $pin_x0) / $site_w)}]
+            if {abs($gx - $xd) > $dmax + 1e-9} {
+                set xd [expr {$pin_x0 + $site_w * ceil(($xd - $pin_x0) / $site_w - 1e-9)}]
+            }
+        }
+        set xd [dev::g $xd]
+        set D($mn) [dev::mos $kind($mn) [expr {$xd - $offN}] $ndiff_y0 $w($mn) $l($mn) $nf($mn) {s}]
+        if {[dict get $D($mn) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
+            error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$nw_y0 - $ndiff_nw - $ndiff_y0}]])"
+        }
+        if {$yb + $w($mp) > $vddh_y + 1e-9} {
+            error "$mp too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$vddh_y - $yb}]])"
+        }
+        set D($mp) [dev::mos $kind($mp) [expr {$xd - $offP}] $yb $w($mp) $l($mp) $nf($mp) {n} $ptop]
+        dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp]
+        set prevN $mn; set prevP $mp
+    }
+    if {$buffered} {
+        # (check) the top MPO's endcap (below it) keeps poly_s from the endcap of any bottom pfet under it
+        set ec [tpl rules endcap]
+        foreach st $bstages {
+            set mp [dict get $R $st p]
+            if {[dict get $D($mp) x0] < [dict get $D(MPO) x1] && [dict get $D($mp) x1] > [dict get $D(MPO) x0]} {
+                set lim [expr {[dict get $D($mp) yt] + 2 * $ec + [tpl rules poly_s]}]
+                if {[dict get $D(MPO) yb] < $lim - 1e-9} {
+                    error "MPO too wide per finger: its poly meets $mp's (w/nf <= [format %.3f [expr {[dict get $D(MPO) yt] - $lim}]])"
+                }
+            }
+        }
     }
     set gR [expr {([lindex [dict get $D(MPO) gates] 0 0] + [lindex [dict get $D(MPO) gates] 0 1]) / 2.0}]
-    set xmax [expr {max([dict get $D(MPO) x1], [dict get $D(MNO) x1]) + $e}]
-    set W [expr {$site_w * ceil($xmax / $site_w - 1e-9)}]
-    set W [dev::g $W]
+    # X pin point candidates: the hd grid x nearest the X drain column, then the one at or right of it
+    # (the li1 stub from the column to it is checked below)
+    set xdL [dict get $R [lindex $stages end] xd]
+    set X_cands [lsort -unique -real [list [expr {$pin_x0 + $site_w * round(($xdL - $pin_x0) / $site_w)}] \
+                                           [expr {$pin_x0 + $site_w * ceil(($xdL - $pin_x0) / $site_w - 1e-9)}]]]
+    set xmax [expr {max([dict get $D($mpL) x1], [dict get $D($mnL) x1], [lindex $X_cands end] + $li_w / 2.0) + $e}]
+    set ntR_min [expr {$xRw + $nw_ntap + $tap_w / 2.0}]
+    if {$buffered} {
+        # R-seg VDDH ntap: under MPO (between the rail band and MPO, clear of the bottom pfets) when it
+        # fits there, else right of MPO (then tap_edge from the right edge); VGND ptap right of MNO
+        set th [expr {$tap_w / 2.0}]
+        set cands [list [expr {max($ntR_min, $x_cross + $li_w + $li_s)}]]
+        foreach st $bstages { lappend cands [expr {[dict get $D([dict get $R $st p]) x1] + $diff_s + $th}] }
+        lappend cands [expr {max([dict get $D(MPO) x1] + $diff_s + $th, [lindex $cands 0])}]
+        set ntR_cx ""
+        foreach cx [lsort -real $cands] {
+            if {$cx < [lindex $cands 0] - 1e-9} continue
+            set yb0 [expr {$ntap_y1}]
+            foreach st $bstages {
+                set d [dict get $R $st p]
+                if {[dict get $D($d) x0] - $diff_s < $cx + $th && [dict get $D($d) x1] + $diff_s > $cx - $th} {
+                    set yb0 [expr {max($yb0, [dict get $D($d) yt] + $diff_s)}]
+                }
+            }
+            set under [expr {$cx - $th < [dict get $D(MPO) x1] + $diff_s - 1e-9}]
+            if {$under && $yb0 + $tap_w > [dict get $D(MPO) yb] - max($diff_s, [tpl rules endcap] + [tpl rules poly_tap]) + 1e-9} continue
+            set ntR_cx [dev::g $cx]; set ntR_cy [dev::g [expr {$yb0 + $th}]]
+            if {!$under} { set xmax [expr {max($xmax, $cx + $th + $tap_edge)}] }
+            break
+        }
+        set ptR_cx [dev::g [expr {max($ntR_min, [dict get $D(MNO) x1] + $diff_s + $th)}]]
+        set xmax [expr {max($xmax, $ptR_cx + $th + $e)}]
+    }
+    # a bottom nfet whose nsdm (ndiff + sdm_grow) rises above the hd profile (nsdm_row_top) keeps that nsdm
+    # vt_s from the right edge: a kit tap cell's nsdm starts at 1.395 right of it
+    foreach st $bstages {
+        set n [dict get $R $st n]
+        if {[dict get $D($n) yt] + $sdm_grow > $nsdm_row_top + 1e-9} {
+            set xmax [expr {max($xmax, [dict get $D($n) x1] + $sdm_grow + [tpl rules vt_s])}]
+        }
+    }
+    # odd number of sites: the centre (VDDL met2 pin) falls on a met2 track x = pin_x0 + k site_w
+    set nsite [expr {int(ceil($xmax / $site_w - 1e-9))}]
+    if {$nsite % 2 == 0} { incr nsite }
+    set W [dev::g [expr {$site_w * $nsite}]]
     set xc [expr {$W / 2.0}]                  ;# VDDL met2 pin centre: MY mirroring keeps it in place
     set vh [expr {[tpl rules via1] / 2.0}]
 
@@ -237,6 +387,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
         set yt [expr {min([lindex [dict get $D($md) li] end 3], [lindex [dict get $D($mp) li] 0 3])}]
         dev::rect locali [expr {$mdd - $li_w / 2.0}] $yb [expr {$mps + $li_w / 2.0}] $yt
         set pcy($md) $cy
+        set nlab($md) [list [expr {($mdd + $mps) / 2.0}] [expr {($yb + $yt) / 2.0}]]
         # lvt pfet gate pad, same side
         set g0 [lindex [dict get $D($mp) gates] 0]
         set pg($mp) [expr {([lindex $g0 0] + [lindex $g0 1]) / 2.0}]
@@ -292,12 +443,23 @@ proc lsup_1 {outdir {sizes_file ""}} {
     # A pad between MNA and MPA, left of the AB column, on the shared gate bar
     set A_cx [expr {$ab_x - $pad_off}]
     lsup::pair_bar $D(MNA) $D(MPA) $A_cx $A_cy
-    # A route: MN1 pad -> A_x vertical (pin) -> island pad
-    # A pin point: the pin-grid x nearest the pad row (the row reaches it, over MN1's poly bar)
-    set A_px [expr {$pin_x0 + $site_w * round(($mn1_sr - $pin_x0) / $site_w)}]
-    dev::li_h $A_py [expr {min($mn1_sr, $A_px - $li_w / 2.0)}] [expr {max($A_x, $A_px + $li_w / 2.0)}]
-    dev::li_v $A_x $A_cy $A_py
+    # A route: MN1 pad -> A_x vertical -> island pad. The vertical goes on down into the free met1 band
+    # above the VGND rail, to the pin point (A_px, A_y) on the hd grid: a met1 pad on an mcon there
+    # (0.29 x 0.23) keeps m1_s from the rail and from the QB_bot track (router access, DRT-0073)
+    dev::li_h $A_py $mn1_sr $A_x
+    set A_y [expr {$pin_y0 + $pin_dy * ceil(($vgnd_y0 + $rh + [tpl rules m1_s] + $mcon / 2.0 + [tpl rules m1_mcon] - $pin_y0) / $pin_dy - 1e-9)}]
+    if {$A_y + $mcon / 2.0 + [tpl rules m1_mcon] + [tpl rules m1_s] > $y_QBb - $track_w / 2.0 + 1e-9} { error "no room for the A pin pad below the QB_bot track" }
+    set a_lo [expr {$mn1_sr + $li_w / 2.0 + $li_s + $li_w / 2.0}]   ;# li1 stub centre range at A_y
+    set a_hi [expr {$ab_x - $li_w / 2.0 - $li_s - $li_w / 2.0}]
+    set A_px ""
+    foreach k [list [expr {floor(($A_x - $pin_x0) / $site_w + 1e-9)}] [expr {ceil(($A_x - $pin_x0) / $site_w - 1e-9)}]] {
+        set x [expr {$pin_x0 + $k * $site_w}]
+        if {$x > $a_lo - 1e-9 && $x < $a_hi + 1e-9} { set A_px $x; break }
+    }
+    if {$A_px eq ""} { error "no hd grid x for the A pin between MN1 and MNA" }
+    dev::li_v $A_x [expr {$A_y - $li_w / 2.0}] $A_py
     dev::rect locali [expr {$A_x - $li_w / 2.0}] [expr {$A_py - $li_w / 2.0}] [expr {$A_x + $li_w / 2.0}] [expr {$A_py + $li_w / 2.0}]
+    dev::li_h $A_y [expr {min($A_x, $A_px) - $li_w / 2.0}] [expr {max($A_x, $A_px) + $li_w / 2.0}]
     dev::li_h $A_cy [expr {$A_x - $li_w / 2.0}] $A_cx
     # MNA sources (odd columns) to VGND; MNA's other drain column straight up to the AB track
     set mcols [dict get $D(MNA) cols]
@@ -323,49 +485,109 @@ proc lsup_1 {outdir {sizes_file ""}} {
     dev::mcon $xq2 $y_Qb; dev::mcon $xq2 $y_Qt
 
     # ---------- R seg wiring ----------
-    set R_cy [dev::g [expr {max($y_QBb, $R_cy0)}]]
-    # X: drains of MNO/MPO in one li1 column; the X pin point (hd grid) sits between the rows, the
-    # column widened to it when the grid misses the column; the QB pad goes left of that
-    set x_x1 [expr {min([lindex [dict get $D(MNO) li] 1 0], [lindex [dict get $D(MPO) li] 1 0])}]
-    set x_x2 [expr {max([lindex [dict get $D(MNO) li] 1 2], [lindex [dict get $D(MPO) li] 1 2])}]
-    set xcol [expr {($x_x1 + $x_x2) / 2.0}]
-    set X_x [expr {$pin_x0 + $site_w * round(($xcol - $pin_x0) / $site_w)}]
-    # X pin point: a grid y between the rows (li1 of MNO/MPO sources li_s away)
-    set xy_lo [expr {[lindex [dict get $D(MNO) li] 0 3] + $li_s + $li_w / 2.0}]
-    set xy_hi [expr {[lindex [dict get $D(MPO) li] 0 1] - $li_s - $li_w / 2.0}]
-    set X_y [expr {$pin_y0 + $pin_dy * floor(($xy_hi - $pin_y0) / $pin_dy + 1e-9)}]
-    if {$X_y < $xy_lo - 1e-9} { error "no hd grid y for the X pin between MNO and MPO" }
-    set xw1 [expr {min($X_x - $li_w / 2.0, $x_x1)}]
-    set xw2 [expr {max($X_x + $li_w / 2.0, $x_x2)}]
-    dev::rect locali $xw1 [expr {$X_y - $li_w / 2.0}] $xw2 [expr {$X_y + $li_w / 2.0}]
-    set R_cx [expr {min($x_col - $li_w / 2.0 - $li_s - $con / 2.0 - $li_con1, $xw1 - $li_s - $con / 2.0 - $li_con1)}]
-    lsup::pair_bar $D(MNO) $D(MPO) $R_cx $R_cy
+    set prev [expr {$buffered ? "O" : ""}]
+    foreach st $bstages {
+        set xd [dict get $R $st xd]; set cy [dict get $R $st cy]; set cx [dict get $R $st cx]
+        set mn [dict get $R $st n]; set mp [dict get $R $st p]
+        lsup::pair_bar $D($mn) $D($mp) $cx $cy
+        # drain column: n drain to p drain (column 1 of both)
+        set x1 [expr {min([lindex [dict get $D($mn) li] 1 0], [lindex [dict get $D($mp) li] 1 0])}]
+        set x2 [expr {max([lindex [dict get $D($mn) li] 1 2], [lindex [dict get $D($mp) li] 1 2])}]
+        dev::rect locali $x1 [lindex [dict get $D($mn) li] 1 1] $x2 [lindex [dict get $D($mp) li] 1 3]
+        # sources: n down to VGND, p up to the VDDH strip
+        for {set i 0} {$i < [llength [dict get $D($mn) cols]]} {incr i 2} {
+            dev::li_v [lindex [dict get $D($mn) cols] $i] 0 [lindex [dict get $D($mn) li] $i 3]
+            dev::li_v [lindex [dict get $D($mp) cols] $i] [lindex [dict get $D($mp) li] $i 1] [expr {$vddh_y + $lh}]
+        }
+        # input: QB by met1 (below), or the previous stage's drain column by one li1 row
+        if {$prev ne ""} { dev::li_h $cy [expr {[dict get $R $prev xd] - $li_w / 2.0}] $cx }
+        set prev $st
+    }
+    set R_cx [dict get $R O cx]; set R_cy [dict get $R O cy]
     dev::mcon $R_cx $R_cy
-    dev::li_v [lindex [dict get $D(MNO) cols] 0] 0 [lindex [dict get $D(MNO) li] 0 3]
-    set mpo_s [lindex [dict get $D(MPO) cols] 0]
-    dev::li_v $mpo_s [lindex [dict get $D(MPO) li] 0 1] [expr {$vddh_y + $lh}]
-    dev::rect locali $x_x1 [lindex [dict get $D(MNO) li] 1 1] $x_x2 [lindex [dict get $D(MPO) li] 1 3]
-    # VDDH ntap of the R seg above MPO, li1 strip to the right edge
-    set ntR_cy [expr {max([dict get $D(MPO) yt] + $diff_s, $ntap_y1) + $tap_w / 2.0}]
-    set ntR_cx [expr {max($xRw + $nw_ntap + $tap_w / 2.0, min($gR, $W - $tap_edge - $tap_w / 2.0))}]
+    if {$buffered} {
+        # top stage O: gate pad right of the gate, drain S1 (column 0) straight down to the bottom band
+        # (the S1 row to MNB/MPB's pad is drawn by the loop above), source n up to VGND, p down to VDDH
+        lsup::pair_bar $D(MPO) $D(MNO) $R_cx $R_cy
+        dev::rect locali [expr {$x_cross - $li_w / 2.0}] [expr {[dict get $R B cy] - $li_w / 2.0}] \
+            [expr {$x_cross + $li_w / 2.0}] [lindex [dict get $D(MNO) li] 0 3]
+        dev::li_v [lindex [dict get $D(MNO) cols] 1] [lindex [dict get $D(MNO) li] 1 1] $H
+        dev::li_v [lindex [dict get $D(MPO) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D(MPO) li] 1 3]
+        set strip_x1 [expr {$x_cross + $li_w / 2.0 + $li_s}]
+    } else {
+        set strip_x1 [expr {[lindex [dict get $D(MPO) cols] 0] - $li_w / 2.0}]
+    }
+    # X pin point: (X_x, X_y) on the hd grid; the drain column widened right to X_x at a grid y where
+    # that li1 stays li_s from every other li1 (nf 2: the right source columns) and a met1 pad there
+    # (0.23 tall, 0.29 wide) stays m1_s from the rails
+    set xd [dict get $R [lindex $stages end] xd]
+    set ylo [expr {$vgnd_y0 + $rh + [tpl rules m1_s] + $mcon / 2.0 + [tpl rules m1_mcon]}]
+    set yhi [expr {$vddh_y - $rh - [tpl rules m1_s] - $mcon / 2.0 - [tpl rules m1_mcon]}]
+    set cl_lo [lindex [dict get $D($mnL) li] 1 1]; set cl_hi [lindex [dict get $D($mpL) li] 1 3]
+    # li1 of other nets near the stub: the drive's source columns, its gate pad and the S2 (or QB) row to it
+    set obst {}
+    foreach m [list $mnL $mpL] {
+        for {set i 0} {$i < [llength [dict get $D($m) cols]]} {incr i 2} { lappend obst [lindex [dict get $D($m) li] $i] }
+    }
+    set dpx [dict get $R [lindex $stages end] cx]; set dpy [dict get $R [lindex $stages end] cy]
+    set px0 [expr {[llength $stages] > 1 ? [dict get $R [lindex $bstages end-1] xd] - $li_w / 2.0 : $dpx - $con / 2.0 - $li_con1}]
+    lappend obst [list $px0 [expr {$dpy - $con / 2.0}] [expr {$dpx + $con / 2.0 + $li_con1}] [expr {$dpy + $con / 2.0}]]
+    set X_y ""; set X_x ""
+    set band [expr {([dict get $D($mnL) yt] + [dict get $D($mpL) yb]) / 2.0}]
+    set cands {}
+    for {set j 0} {$pin_y0 + $j * $pin_dy < $yhi + 1e-9} {incr j} {
+        set y [expr {$pin_y0 + $j * $pin_dy}]
+        if {$y < $ylo - 1e-9 || $y - $li_w / 2.0 < $cl_lo - 1e-9 || $y + $li_w / 2.0 > $cl_hi + 1e-9} continue
+        lappend cands [list [expr {abs($y - $band)}] $y]
+    }
+    foreach gx [lsort -real -increasing -command {apply {{a b} {upvar xd xd; expr {abs($a - $xd) < abs($b - $xd) ? -1 : 1}}}} $X_cands] {
+        foreach c [lsort -real -index 0 $cands] {
+            set y [lindex $c 1]
+            set sx1 [expr {min($xd, $gx) - $li_w / 2.0}]; set sx2 [expr {max($xd, $gx) + $li_w / 2.0}]
+            set sy1 [expr {$y - $li_w / 2.0}]; set sy2 [expr {$y + $li_w / 2.0}]
+            set ok 1
+            foreach o $obst {
+                lassign $o a1 b1 a2 b2
+                set dx [expr {max(0, $a1 - $sx2, $sx1 - $a2)}]; set dy [expr {max(0, $b1 - $sy2, $sy1 - $b2)}]
+                if {hypot($dx, $dy) < $li_s - 1e-9} { set ok 0; break }
+            }
+            if {$ok} { set X_x $gx; set X_y $y; break }
+        }
+        if {$X_y ne ""} break
+    }
+    dev::rect locali [expr {$xd - $li_w / 2.0}] [expr {$X_y - $li_w / 2.0}] [expr {$X_x + $li_w / 2.0}] [expr {$X_y + $li_w / 2.0}]
+    # VDDH ntap of the R seg (one stage: above MPO, clear of every R-seg pfet), li1 strip to the right edge
+    if {!$buffered} {
+        set pyt 0
+        foreach st $bstages { set pyt [expr {max($pyt, [dict get $D([dict get $R $st p]) yt])}] }
+        set ntR_cy [expr {max($pyt + $diff_s, $ntap_y1) + $tap_w / 2.0}]
+        set ntR_cx [expr {max($ntR_min, min($gR, $W - $tap_edge - $tap_w / 2.0))}]
+        set ptR_cx $ntR_cx
+    }
     set li [dev::tap n $ntR_cx $ntR_cy]
     lappend taps [list n $ntR_cx $ntR_cy]
     dev::li_v $ntR_cx $vddh_y [lindex $li 3]
-    lsup::strip $vddh_y [expr {$mpo_s - $li_w / 2.0}] $W $W
+    lsup::strip $vddh_y $strip_x1 $W $W
     # VGND ptap of the R seg (top half row, p region)
-    set li [dev::tap p $ntR_cx $ptt_cy]
-    lappend taps [list p $ntR_cx $ptt_cy]
-    dev::li_v $ntR_cx $ptt_cy $H
+    set li [dev::tap p $ptR_cx $ptt_cy]
+    lappend taps [list p $ptR_cx $ptt_cy]
+    dev::li_v $ptR_cx $ptt_cy $H
 
     # ---------- met1 tracks ----------
     set tw $track_w
     set ext [expr {$mcon / 2.0 + $m1_mcon1}]
     dev::m1_h $y_QBb [expr {$pg(MP2) - $ext}] [expr {$xq1 + $ext}] $tw
-    # QB to the R seg pad (a jog up at the gap2 crossing when MNO pushes the pad up)
-    dev::rect metal1 [expr {$xq1 - $ext}] [expr {min($y_QBb, $R_cy) - $tw / 2.0}] \
-        [expr {$R_cx + $ext}] [expr {max($y_QBb, $R_cy) + $tw / 2.0}]
-    if {$R_cy > $y_QBb && max($xc + $vh, $mpa_s + $ext) + [tpl rules m1_s] > $xq1 - $ext \
-            && $R_cy + $tw / 2.0 + [tpl rules m1_s] > $y_VL - $tw / 2.0} { error "MNO too wide: QB jog meets the VDDL track" }
+    if {$buffered} {
+        # QB to the top stage's pad: the QB_top track runs on to it, a met1 jog up to the pad's mcon
+        dev::m1_h $y_QBt [expr {$xq1 - $ext}] [expr {$R_cx + $tw / 2.0}] $tw
+        dev::rect metal1 [expr {$R_cx - $tw / 2.0}] [expr {$y_QBt - $tw / 2.0}] [expr {$R_cx + $tw / 2.0}] [expr {$R_cy + $ext}]
+    } else {
+        # QB to the R seg pad (a jog up at the gap2 crossing when MNO pushes the pad up)
+        dev::rect metal1 [expr {$xq1 - $ext}] [expr {min($y_QBb, $R_cy) - $tw / 2.0}] \
+            [expr {$R_cx + $ext}] [expr {max($y_QBb, $R_cy) + $tw / 2.0}]
+        if {$R_cy > $y_QBb && max($xc + $vh, $mpa_s + $ext) + [tpl rules m1_s] > $xq1 - $ext \
+                && $R_cy + $tw / 2.0 + [tpl rules m1_s] > $y_VL - $tw / 2.0} { error "MNO too wide: QB jog meets the VDDL track" }
+    }
     dev::mcon $pg(MP2) $y_QBb
     set mp2_d [lindex [dict get $D(MP2) cols] end]
     dev::col_mcon [lindex [dict get $D(MP2) li] end] $mp2_d $y_Qb
@@ -405,7 +627,6 @@ proc lsup_1 {outdir {sizes_file ""}} {
         if {$shape ne ""} { magic::port shape $shape }
     }
     # pin grid points
-    set A_y $A_py
     set lb [expr {$li_w / 2.0}]
     lsup::mkport A locali [expr {$A_px - $lb}] [expr {$A_y - $lb}] [expr {$A_px + $lb}] [expr {$A_y + $lb}] 1 input signal
     lsup::mkport X locali [expr {$X_x - $lb}] [expr {$X_y - $lb}] [expr {$X_x + $lb}] [expr {$X_y + $lb}] 2 output signal
@@ -413,6 +634,17 @@ proc lsup_1 {outdir {sizes_file ""}} {
     lsup::mkport VDDH metal1 0 [expr {$vddh_y - $rh}] $W [expr {$vddh_y + $rh}] 4 inout power abutment
     lsup::mkport VGND metal1 0 [expr {$vgnd_y0 - $rh}] $W [expr {$vgnd_y0 + $rh}] 5 inout ground abutment
     lsup::mkport VGND metal1 0 [expr {$vgnd_y1 - $rh}] $W [expr {$vgnd_y1 + $rh}] 5 inout ground abutment
+    # internal nets: plain (non-port) li1 labels, so extraction keeps their names
+    set nets [list Q [list $xq2 [expr {($y_Qb + $y_Qt) / 2.0}]] QB [list $xq1 [expr {($y_QBb + $y_QBt) / 2.0}]] \
+        AB [list $ab_x $y_AB] N1 $nlab(MD1) N2 $nlab(MD2)]
+    if {$stages eq "O B X"} {
+        lappend nets S1 [list [dict get $R O xd] [dict get $R B cy]] S2 [list [dict get $R B xd] [dict get $R X cy]]
+    }
+    foreach {name pt} $nets {
+        lassign $pt x y
+        box values [dev::g $x]um [dev::g $y]um [dev::g $x]um [dev::g $y]um
+        magic::label $name c locali
+    }
 
     # ---------- implants: hd-style bands at the edges (MASKHINTS), cell-flow.md ----------
     set nd {}; set pd {}; set hv {}
@@ -446,12 +678,25 @@ proc lsup_1 {outdir {sizes_file ""}} {
     lappend nd [list [expr {[dict get $D(MN2) x0] - $g}] [expr {$H - $ndiff_lvt_y0}] \
                      [expr {[dict get $D(MN2) x1] + $g}] [expr {$H + $nsdm_edge}]]
     # R seg: logic profile at the bottom, psdm band with the ntap hole, ptap profile at the top
-    set xRd [expr {[dict get $D(MNO) x0] - $g}]
-    lappend nd [list $xRd [expr {-$nsdm_edge}] $W [expr {max($nsdm_row_top, [dict get $D(MNO) yt] + $g)}]]
+    set xRd 1e9
+    foreach st $bstages { set xRd [expr {min($xRd, [dict get $D([dict get $R $st n]) x0] - $g)}] }
+    set nyt 0
+    set nx1 0
+    foreach st $bstages {
+        set n [lindex [dict get $sdev $st] 0]
+        set nyt [expr {max($nyt, [dict get $D($n) yt])}]; set nx1 [expr {max($nx1, [dict get $D($n) x1] + $g)}]
+    }
+    # (the hd profile, top nsdm_row_top, at the right edge; taller only over the stages' own nsdm, which
+    # then keeps vt_s from the edge so a kit tap cell's nsdm at 1.395 stays vt_s away)
+    lappend nd [list $xRd [expr {-$nsdm_edge}] $W $nsdm_row_top]
+    if {$nyt + $g > $nsdm_row_top + 1e-9} {
+        if {$W - $nx1 < [tpl rules vt_s] - 1e-9} { error "R seg nfets too wide near the right edge (nsdm)" }
+        lappend nd [list $xRd [expr {-$nsdm_edge}] $nx1 [expr {$nyt + $g}]]
+    }
     lappend pd {*}[lsup::band_hole [expr {[dict get $D(MPO) x0] - $g}] $W $psdm_row_bot [expr {$H - $psdm_row_bot}] \
         [expr {$ntR_cx - $tap_w / 2.0 - $g}] [expr {$ntR_cy - $tap_w / 2.0 - $g}] \
         [expr {$ntR_cx + $tap_w / 2.0 + $g}] [expr {$ntR_cy + $tap_w / 2.0 + $g}]]
-    lappend pd [list [expr {$ntR_cx - $tap_w / 2.0 - $g}] [expr {$ptt_cy - $tap_w / 2.0 - $g}] $W [expr {$H - $nsdm_edge}]]
+    lappend pd [list [expr {$ptR_cx - $tap_w / 2.0 - $g}] [expr {$ptt_cy - $tap_w / 2.0 - $g}] $W [expr {$H - $nsdm_edge}]]
     lappend hv [list [expr {[lindex [dict get $D(MPO) gates] 0 0] - $vt_gate}] $hvtp_row_bot $W [expr {$H - $hvtp_row_bot}]]
 
     # implants Magic grows itself (diffusion/tap + 0.125; hvt gate + vt_gate)
@@ -480,10 +725,12 @@ proc lsup_1 {outdir {sizes_file ""}} {
     select top cell
     units internal     ;# FIXED_BBOX and MASKHINTS in internal units (5 nm), cell-flow.md
     property FIXED_BBOX "0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]"
-    property MASKHINTS_NSDM [lsup::mask_hint_units $nd]
-    property MASKHINTS_PSDM [lsup::mask_hint_units $pd]
-    property MASKHINTS_HVTP [lsup::mask_hint_units $hv]
-    property MASKHINTS_STDCELL "0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]"
+    # MASKHINTS: one argument per integer (a single quoted list is accepted in memory, so the GDS of this
+    # session has the bands, but it is saved EMPTY in the .mag and lost on reload)
+    property MASKHINTS_NSDM {*}[lsup::mask_hint_units $nd]
+    property MASKHINTS_PSDM {*}[lsup::mask_hint_units $pd]
+    property MASKHINTS_HVTP {*}[lsup::mask_hint_units $hv]
+    property MASKHINTS_STDCELL 0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]
     property LEFclass CORE
     property LEFsite $site_name
     property LEFsymmetry "X Y"
