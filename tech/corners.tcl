@@ -56,6 +56,9 @@ namespace eval corners {
     variable time_unit ns
     variable max_transition_ns 5000000.0   ;# 5 ms: the slowest VDDL edge the ss 0.3 V table covers
     variable max_capacitance_pf 0.05       ;# 50 fF on a level-shifter output
+    # max_transition of every sky130_fd_sc_hd input pin (default_max_transition 1.5 ns, sky130_fd_sc_hd__tt_025C_1v80.lib line 26): the
+    # slowest 20-80 % edge a level-shifter output may give the hd cells it drives, up to max_capacitance_pf
+    variable hd_max_transition_ns 1.5
     variable default_fanout_load 1.0
 
     # Block SDC numbers

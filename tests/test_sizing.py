@@ -1,6 +1,8 @@
 """lsup_1 sizing, its hand CDL, the VDDL driver chain and the device speeds of each model section.
 Thin: each test runs a make target and reads the report it wrote (cells/lsup/sizing.mk, char/drivers.mk)."""
-from conftest import BUILD, make, report
+import re
+
+from conftest import BUILD, TOP, make, report
 
 SIZING = BUILD / "sizing"
 
@@ -23,6 +25,69 @@ def test_sizing_sweep_switches_every_corner():
     assert result == "PASS", result
 
 
+def _spec(name):
+    """a number of tech/corners.tcl (`variable <name> <value>`)"""
+    m = re.search(r"^\s*variable\s+%s\s+(\S+)" % re.escape(name), (TOP / "tech" / "corners.tcl").read_text(), re.M)
+    assert m, f"tech/corners.tcl has no {name}"
+    return float(m.group(1))
+
+
+def _fields(v):
+    """'PASS nfet slow k1 v1 k2 v2 ...' -> dict k -> v (from the first key on)"""
+    w = v.split()
+    return dict(zip(w[1::2], w[2::2]))
+
+
+def test_sizing_x_transition_and_energy_every_corner():
+    # at every condition X's 20-80 % transition, at 5 fF and at corners::max_capacitance_pf, is within the hd
+    # inputs' max_transition (corners::hd_max_transition_ns), and the energy per cycle was measured at both loads
+    make(str(SIZING / "sizing.rpt"))
+    d, result = report(SIZING / "sizing.rpt")
+    lim = _spec("hd_max_transition_ns")
+    cmax_ff = _spec("max_capacitance_pf") * 1000
+    conds = {k: _fields(v) for k, v in d.items() if k.startswith("switch_")}
+    assert len(conds) == 20, sorted(conds)
+    for k, f in conds.items():
+        for load in ("5", "%g" % cmax_ff):
+            for edge in ("rise", "fall"):
+                x = f.get(f"xtran_{edge}_{load}fF_ns", "NA")
+                assert x != "NA" and float(x) <= lim, f"{k}: X {edge} transition {x} ns at {load} fF > {lim} ns"
+            e = f.get(f"energy_cycle_{load}fF_fJ", "NA")
+            assert e != "NA" and float(e) > 0, f"{k}: no energy per cycle at {load} fF"
+    assert float(d["worst_x_transition_ns"].split()[0]) <= lim
+    assert float(d["worst_x_transition_ns"].split()[2]) == lim, "the sweep did not use corners::hd_max_transition_ns"
+    assert d["layout_limits_met"] == "yes"
+    assert result == "PASS", result
+
+
+def test_sizing_charge_meter_verified():
+    # every deck's charge meter read the 10 fF reference capacitor within 0.1 %
+    make(str(SIZING / "sizing.rpt"))
+    d, _ = report(SIZING / "sizing.rpt")
+    w = d["meter_reference_fF"].split()
+    f = dict(zip(w[1::2], w[2::2]))
+    assert int(f["meter_readings"]) >= 20 and int(f["meter_failures"]) == 0, d["meter_reference_fF"]
+
+
+def test_sizing_buffer_candidates_judged_on_transition():
+    # simulated buffer sizings past the transition limit (e.g. a weaker drive at 1.6 ns) are never passed,
+    # at least one real candidate lies past it, and the pick is one that passed
+    make(str(SIZING / "sizing.rpt"))
+    d, _ = report(SIZING / "sizing.rpt")
+    lim = _spec("hd_max_transition_ns")
+    cands = {k: v.split() for k, v in d.items() if k.startswith("buffer_candidate_")}
+    assert len(cands) >= 10, sorted(cands)
+    past = 0
+    for k, w in cands.items():
+        f = dict(zip(w[0::2], w[1::2]))
+        if float(f["worst_x_transition_ns"]) > lim:
+            past += 1
+            assert f["pass"] == "0", f"{k} passed with a {f['worst_x_transition_ns']} ns transition"
+    assert past >= 1, "no simulated candidate past the transition limit"
+    for key in ("first_stage_pick", "middle_stage_pick", "drive_pick"):
+        assert cands["buffer_candidate_" + d[key]][1] == "1", f"{key} {d[key]} did not pass"
+
+
 def test_committed_sizes_are_the_sweeps():
     d = _pass(SIZING / "reproduce.rpt", str(SIZING / "reproduce.rpt"))
     assert d["sizes_equal"] == "yes"
@@ -43,10 +108,14 @@ def test_sizes_gate_cases():
 
 
 def test_switch_judge_cases():
-    # X swing thresholds (20/80 % of VDDH) and the delay limit: just inside passes, just past fails
+    # X swing thresholds (20/80 % of VDDH), the delay limit and X's transition limit (hd max_transition):
+    # just inside passes, just past fails (a 1.6 ns transition fails)
     d = _pass(SIZING / "switch_cases.rpt", str(SIZING / "switch_cases.rpt"))
     cases = {k: v for k, v in d.items() if k.startswith("case_")}
-    assert len(cases) >= 10 and all(v.startswith("ok") for v in cases.values()), cases
+    assert len(cases) >= 20 and all(v.startswith("ok") for v in cases.values()), cases
+    for c in ("xtran_rise_just_inside", "xtran_rise_just_past", "xtran_fall_just_inside", "xtran_fall_just_past",
+              "xtran_rise_1p6ns"):
+        assert "case_" + c in cases, c
 
 
 def test_vddl_chain_switches_at_every_signoff_condition():

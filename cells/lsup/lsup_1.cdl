@@ -6,7 +6,9 @@
 *   input pair (lvt)   MN1 A pulls QB down, MN2 AB pulls Q down
 *   diodes (hvt)       MD1/MD2   VDDH -> N1/N2, gate = drain: limit the contention current
 *   cross pfets (lvt)  MP1 (gate Q) N1 -> QB, MP2 (gate QB) N2 -> Q, bodies on VDDH
-*   output inverter    MNO/MPO   QB -> X
+*   output buffer      MNO/MPO   QB -> S1 (current-limited first stage: narrow long-L hvt pull-up)
+*                      MNB/MPB   S1 -> S2 (long L: bounded crowbar while S1 moves)
+*                      MNX/MPX   S2 -> X (the drive, X = A)
 .SUBCKT lsup_1 A VDDL VDDH VGND X
 *.PININFO A:I VDDL:I VDDH:I VGND:I X:O
 MMNA AB A VGND VGND nfet_01v8_lvt m=2 w=0.42 l=0.75 mult=1
@@ -17,6 +19,10 @@ MMD1 N1 N1 VDDH VDDH pfet_01v8_hvt m=1 w=0.55 l=2.0 mult=1
 MMD2 N2 N2 VDDH VDDH pfet_01v8_hvt m=1 w=0.55 l=2.0 mult=1
 MMP1 QB Q N1 VDDH pfet_01v8_lvt m=1 w=0.42 l=0.35 mult=1
 MMP2 Q QB N2 VDDH pfet_01v8_lvt m=1 w=0.42 l=0.35 mult=1
-MMNO X QB VGND VGND nfet_01v8 m=1 w=0.42 l=0.18 mult=1
-MMPO X QB VDDH VDDH pfet_01v8_hvt m=1 w=0.84 l=0.5 mult=1
+MMNO S1 QB VGND VGND nfet_01v8 m=1 w=0.42 l=0.15 mult=1
+MMPO S1 QB VDDH VDDH pfet_01v8_hvt m=1 w=0.42 l=1.0 mult=1
+MMNB S2 S1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.5 mult=1
+MMPB S2 S1 VDDH VDDH pfet_01v8_hvt m=1 w=0.84 l=0.5 mult=1
+MMNX X S2 VGND VGND nfet_01v8 m=2 w=0.58 l=0.18 mult=1
+MMPX X S2 VDDH VDDH pfet_01v8_hvt m=2 w=1.16 l=0.18 mult=1
 .ENDS lsup_1

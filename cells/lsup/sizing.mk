@@ -1,10 +1,12 @@
 # lsup_1 sizing (owner: circuit/sizing). Included by cells/cells.mk (or, until then, by char/drivers.mk).
-#   make sizing        the sweep (cells/lsup/sweep.tcl, 2 ngspice processes, one thread each) regenerates
-#                      build/sizing/lsup_1.sizes.tcl + sizing.rpt (every sizing corner switches?), then
+#   make sizing        the sweep (cells/lsup/sweep.tcl, 2 ngspice processes, one thread each, ~3 min) regenerates
+#                      build/sizing/lsup_1.sizes.tcl + sizing.rpt (every sizing corner switches, X's 20-80 %
+#                      transition <= corners::hd_max_transition_ns at 5 fF and max_capacitance_pf, energy per
+#                      cycle from verified charge meters, static current per state), then
 #                      build/sizing/reproduce.rpt (committed cells/lsup/lsup_1.sizes.tcl == regenerated),
 #                      build/sizing/cdl.rpt (hand CDL == sizes), build/sizing/cases/cases.rpt (one-step
 #                      perturbations of the sizes must fail both gates, the unchanged copy must pass),
-#                      build/sizing/switch_cases.rpt (the switching judge just inside/past each limit)
+#                      build/sizing/switch_cases.rpt (the switching + X-transition judge just inside/past each limit)
 # Reports end in RESULT PASS / RESULT FAIL <why>; recipes exit 0 once a report is written (tests read it).
 .PHONY: sizing
 SIZING_DIR := $(BUILD)/sizing

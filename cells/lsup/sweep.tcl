@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # lsup_1 sizing sweep (owner: circuit/sizing). Derives cells/lsup/lsup_1.sizes.tcl from ngspice runs.
 #   tclsh cells/lsup/sweep.tcl ?-out DIR? ?-jobs N?      (make sizing: -out build/sizing -jobs 2)
-#   tclsh cells/lsup/sweep.tcl -out DIR -cases TSV       the pass/fail judge on synthetic records
+#   tclsh cells/lsup/sweep.tcl -out DIR -cases TSV       the pass/fail judge (switching + X transition) on synthetic records
 #                                                         (tests/cases/sizing_switch_cases.tsv)
 # Method (thesis 000_9d647c86cb0bcad5.txt lines 1728-1758 and 3065-3099, recomputed for SKY130):
 #   1. per device flavour, Ion/Ioff against L (Ion at Vgs=Vds=V, Ioff at Vgs=0, Vds=V), tt 27 C, W=1 um,
@@ -13,9 +13,17 @@
 #      maximise the worst-corner min(Ion_n/Ioff_p, Ion_p/Ioff_n) (the balance of the thesis taken over every
 #      section, temperature and VDDL); 2:1 pfet:nfet where the ratio is free (output inverter).
 #   3. input pair against diode + cross pfets (contention): transient search over a small candidate set at
-#      every condition; among those that switch everywhere, the lowest worst delay x worst static current.
-#   4. output pfet L by the same cost; the chosen sizes at EVERY sizing condition (tt ss ff sf fs x 27 50 C
-#      x VDDL 0.3 0.5, VDDH 1.8): delay and static current per corner into sizing.rpt; failures reported.
+#      every condition, the core driving a reference first buffer stage; among those that switch
+#      everywhere, the lowest worst energy per cycle (charge meters), then the smallest gate area.
+#   4. the VDDH output buffer MNO/MPO (QB -> S1, current-limited first stage), MNB/MPB (S1 -> S2), MNX/MPX
+#      (S2 -> X, the drive), one stage at a time at VDDL_LOW, T_REF, every section, X loaded with
+#      corners::max_capacitance_pf: pass = switches and X's 20-80 % transition <= corners::hd_max_transition_ns;
+#      cost = worst energy per cycle; the drive's L is the VDDH knee of step 1, 2:1 pfet:nfet where free;
+#      candidates past the layout limits of cells/lsup/lsup.tcl or on a model-bin artefact are never used.
+#   5. the chosen sizes at EVERY sizing condition (tt ss ff sf fs x 27 50 C x VDDL 0.3 0.5, VDDH 1.8) with
+#      5 fF and the max load on X: delays, X transitions, energy per cycle, static current per input state
+#      into sizing.rpt; failures reported. Energy = VDDH x Q(VDDH) + VDDL x Q(VDDL) over one full input
+#      cycle from in-circuit charge meters, each deck verifying its meter on a known capacitor.
 # One ngspice thread per run (.spiceinit next to the decks, OMP_NUM_THREADS=1); many points per deck;
 # at most JOBS decks at once. Writes DIR/lsup_1.sizes.tcl, DIR/sizing.rpt, DIR/ionioff.tsv, decks, logs.
 
@@ -60,6 +68,15 @@ set T_START   20e-6    ;# s, A rises here
 set MAXSTEP   1e-6     ;# s, explicit maximum step (notes/ngspice.md); 0.5 us moved delays < 2 %
 set SWING_LO  [expr {$::corners::slew_lower_pct/100.0}]   ;# X must pass both slew thresholds
 set SWING_HI  [expr {$::corners::slew_upper_pct/100.0}]
+set CMAX      [expr {$::corners::max_capacitance_pf*1e-12}]   ;# F, the largest load X may drive (Liberty limit)
+set HD_TRAN   [expr {$::corners::hd_max_transition_ns*1e-9}]  ;# s, X's 20-80 % transition limit (hd inputs)
+set EDGE_OPTS "gmin=1e-18 method=gear chgtol=1e-20 trtol=2 reltol=1e-4 abstol=1e-14"  ;# buffer benches
+set METER_C   1e-13    ;# F, charge meter capacitor: 10 fC - 1 pC read as 0.1 - 10 V
+set CREF      10e-15   ;# F, the known capacitor every buffer deck verifies its meter on
+set T_QREF    10e-6    ;# s after the reference edge ends: the meter reading of CREF
+set METER_TOL 1e-3     ;# the meter must read CREF * VDDH within 0.1 %
+set GROUP     8        ;# at most this many variants per buffer deck (a deck loads the models in ~4 s, each
+                       ;# instance and temperature adds ~1 s)
 
 file mkdir $OUT
 if {![info exists CASES]} {
@@ -169,18 +186,22 @@ proc cell_deck {deck section variants} {
         foreach vl $VDDLS {
             incr k
             lappend recs [list $k $vn $vl]
-            append t "vh$k vh$k 0 $VDDH\nvl$k vl$k 0 $vl\n"
+            append t "vh$k hs$k 0 $VDDH\nvmh$k hs$k vh$k 0\nfqh$k 0 qh$k vmh$k 1\ncqh$k qh$k 0 $::METER_C\n"
+            append t "vl$k ls$k 0 $vl\nvml$k ls$k vl$k 0\nfql$k 0 ql$k vml$k 1\ncql$k ql$k 0 $::METER_C\n"
             append t "va$k a$k 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\n"
             append t "xc$k a$k vl$k vh$k 0 x$k lsup_$vn\ncl$k x$k 0 $CLOAD\n"
-            append t ".ic v(xc$k.q)=0 v(x$k)=0\n"
+            append t ".ic v(xc$k.q)=0 v(x$k)=0 v(qh$k)=0 v(ql$k)=0\n"
         }
     }
+    append t "vref rs 0 pulse(0 $VDDH $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\nvmr rs rr 0\n"
+    append t "fqr 0 qr vmr 1\ncqr qr 0 $::METER_C\ncref rr 0 $::CREF\n.ic v(qr)=0\n"
     set t1 [expr {$T_START + $tr + $T_HOLD}]   ;# A starts to fall
     set tend [expr {$t1 + $tr + $T_HOLD}]
     set w [expr {0.1*$T_HOLD}]
     append t ".control\n"
     foreach T $TEMPS {
         append t "option temp=$T\ntran [expr {$MAXSTEP}] $tend 0 $MAXSTEP\necho @@ $section $T\n"
+        append t "meas tran qref find v(qr) at=[expr {$T_START + $tr + $::T_QREF}]\n"
         foreach r $recs {
             lassign $r k vn vl
             set hl [expr {$vl/2.0}]; set hh [expr {$VDDH/2.0}]
@@ -194,6 +215,8 @@ proc cell_deck {deck section variants} {
             append t "meas tran il2_$k avg i(vh$k) from=[expr {$tend-2*$w}] to=[expr {$tend-$w}]\n"
             append t "meas tran ilh_$k avg i(vl$k) from=[expr {$t1-$w}] to=$t1\n"
             append t "meas tran ill_$k avg i(vl$k) from=[expr {$tend-$w}] to=$tend\n"
+            append t "meas tran qh0_$k find v(qh$k) at=$T_START\nmeas tran qh1_$k find v(qh$k) at=$tend\n"
+            append t "meas tran ql0_$k find v(ql$k) at=$T_START\nmeas tran ql1_$k find v(ql$k) at=$tend\n"
         }
     }
     append t ".endc\n.end\n"
@@ -215,12 +238,16 @@ proc cell_run {tag variants} {
         set blocks [parse_blocks [dict get $out ${tag}_$s.sp]]
         dict for {mark vals} $blocks {
             lassign $mark sec T
+            dict set res [list meter $sec $T ${tag}_$s.sp] [expr {[dict exists $vals qref] ? [dict get $vals qref]*$::METER_C : "NA"}]
             foreach r $recs($s) {
                 lassign $r k vn vl
                 set d [dict create]
-                foreach q {tr tf xh xl ih ih2 il il2 ilh ill} {
+                foreach q {tr tf xh xl ih ih2 il il2 ilh ill qh0 qh1 ql0 ql1} {
                     set key [string tolower ${q}_$k]
                     if {[dict exists $vals $key]} { dict set d $q [dict get $vals $key] }
+                }
+                if {[dict exists $d qh1] && [dict exists $d qh0] && [dict exists $d ql1] && [dict exists $d ql0]} {
+                    dict set d e [expr {$::METER_C*($::VDDH*([dict get $d qh1]-[dict get $d qh0]) + $vl*([dict get $d ql1]-[dict get $d ql0]))}]
                 }
                 dict set res [list $vn $sec $T $vl] $d
             }
@@ -239,14 +266,127 @@ proc cell_ok {d} {
     return 1
 }
 
+# ---------------------------------------------------------------- output buffer bench (steps 4-5)
+# Like cell_deck, with the figures of the VDDH output buffer: X's 20-80 % transition (last crossings) and
+# the charge each supply delivers over one full cycle, read by an in-circuit charge meter (a 0 V source in
+# series with the supply drives a unity CCCS into METER_C, v = Q / METER_C, ../shared/notes/ngspice.md).
+# The meter is verified in every deck and at every temperature on a known capacitor CREF charged to VDDH
+# through the same kind of meter (meter_ok). EDGE_OPTS: truncation-error control fine enough for sub-ns
+# X edges among microsecond core edges (the default control let X edges through in one step: a 0.97 ns
+# transition read 20 ns); these options moved every figure by < 0.3 % against reltol=1e-5.
+# variants: dict vname -> sizes; loads in F; one instance per (variant, VDDL, load). Returns the records.
+proc buf_deck {deck section variants vddls loads temps} {
+    global VDDH T_EDGE T_HOLD T_START MAXSTEP OUT LIB EDGE_OPTS METER_C CREF T_QREF
+    set t "* lsup_1 output buffer bench $section\n.lib $LIB $section\n.option $EDGE_OPTS\n"
+    set recs {}
+    set k 0
+    dict for {vn sz} $variants { append t [cell_subckt lsup_$vn $sz] }
+    set tr [expr {$T_EDGE/0.8}]
+    dict for {vn sz} $variants { foreach vl $vddls { foreach cl $loads {
+        incr k
+        lappend recs [list $k $vn $vl $cl]
+        append t "vh$k hs$k 0 $VDDH\nvmh$k hs$k vh$k 0\nfqh$k 0 qh$k vmh$k 1\ncqh$k qh$k 0 $METER_C\n"
+        append t "vl$k ls$k 0 $vl\nvml$k ls$k vl$k 0\nfql$k 0 ql$k vml$k 1\ncql$k ql$k 0 $METER_C\n"
+        append t "va$k a$k 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\n"
+        append t "xc$k a$k vl$k vh$k 0 x$k lsup_$vn\ncl$k x$k 0 $cl\n"
+        append t ".ic v(xc$k.q)=0 v(x$k)=0 v(qh$k)=0 v(ql$k)=0\n"
+    }}}
+    append t "vref rs 0 pulse(0 $VDDH $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\nvmr rs rr 0\n"
+    append t "fqr 0 qr vmr 1\ncqr qr 0 $METER_C\ncref rr 0 $CREF\n.ic v(qr)=0\n"
+    set t1 [expr {$T_START + $tr + $T_HOLD}]
+    set tend [expr {$t1 + $tr + $T_HOLD}]
+    set w [expr {0.1*$T_HOLD}]
+    set lo [expr {$::SWING_LO*$VDDH}]; set hi [expr {$::SWING_HI*$VDDH}]; set hh [expr {$VDDH/2.0}]
+    append t ".control\n"
+    foreach T $temps {
+        append t "option temp=$T\ntran $MAXSTEP $tend 0 $MAXSTEP\necho @@ $section $T\n"
+        append t "meas tran qref find v(qr) at=[expr {$T_START + $tr + $T_QREF}]\n"
+        foreach r $recs {
+            lassign $r k vn vl cl
+            set hl [expr {$vl/2.0}]
+            append t "meas tran tr_$k trig v(a$k) val=$hl rise=1 targ v(x$k) val=$hh rise=last\n"
+            append t "meas tran tf_$k trig v(a$k) val=$hl fall=1 targ v(x$k) val=$hh fall=last\n"
+            append t "meas tran sr_$k trig v(x$k) val=$lo rise=last targ v(x$k) val=$hi rise=last\n"
+            append t "meas tran sf_$k trig v(x$k) val=$hi fall=last targ v(x$k) val=$lo fall=last\n"
+            append t "meas tran xh_$k find v(x$k) at=$t1\nmeas tran xl_$k find v(x$k) at=$tend\n"
+            append t "meas tran ih_$k avg i(vh$k) from=[expr {$t1-$w}] to=$t1\n"
+            append t "meas tran ih2_$k avg i(vh$k) from=[expr {$t1-2*$w}] to=[expr {$t1-$w}]\n"
+            append t "meas tran il_$k avg i(vh$k) from=[expr {$tend-$w}] to=$tend\n"
+            append t "meas tran il2_$k avg i(vh$k) from=[expr {$tend-2*$w}] to=[expr {$tend-$w}]\n"
+            append t "meas tran ilh_$k avg i(vl$k) from=[expr {$t1-$w}] to=$t1\n"
+            append t "meas tran ill_$k avg i(vl$k) from=[expr {$tend-$w}] to=$tend\n"
+            append t "meas tran qh0_$k find v(qh$k) at=$T_START\nmeas tran qh1_$k find v(qh$k) at=$tend\n"
+            append t "meas tran ql0_$k find v(ql$k) at=$T_START\nmeas tran ql1_$k find v(ql$k) at=$tend\n"
+        }
+    }
+    append t ".endc\n.end\n"
+    set f [open [file join $OUT $deck] w]; puts -nonewline $f $t; close $f
+    return $recs
+}
+
+# Runs buffer benches: per section, the variants in decks of at most GROUP variants each. Returns dict
+# "vname sec T vddl load" -> figures (tr tf sr sf xh xl ih ih2 il il2 ilh ill e: energy per cycle, J)
+# and "meter sec T deck" -> charge the meter read on CREF (C).
+proc buf_run {tag variants vddls loads temps} {
+    global SECTIONS GROUP METER_C VDDH
+    set decks {}
+    set names [dict keys $variants]
+    foreach s $SECTIONS {
+        set n [llength $names]
+        set per [expr {int(ceil(double($n)/ceil(double($n)/$GROUP)))}]   ;# balanced decks
+        for {set i 0} {$i < $n} {incr i $per} {
+            set sub [dict create]
+            foreach vn [lrange $names $i [expr {$i+$per-1}]] { dict set sub $vn [dict get $variants $vn] }
+            set d ${tag}_${s}_[expr {$i/$per}].sp
+            set recs($d) [buf_deck $d $s $sub $vddls $loads $temps]
+            lappend decks $d
+        }
+    }
+    set out [run_decks $decks]
+    set res [dict create]
+    foreach d $decks {
+        dict for {mark vals} [parse_blocks [dict get $out $d]] {
+            lassign $mark sec T
+            dict set res [list meter $sec $T $d] [expr {[dict exists $vals qref] ? [dict get $vals qref]*$METER_C : "NA"}]
+            foreach r $recs($d) {
+                lassign $r k vn vl cl
+                set x [dict create]
+                foreach q {tr tf sr sf xh xl ih ih2 il il2 ilh ill qh0 qh1 ql0 ql1} {
+                    if {[dict exists $vals ${q}_$k]} { dict set x $q [dict get $vals ${q}_$k] }
+                }
+                if {[dict exists $x qh1] && [dict exists $x qh0] && [dict exists $x ql1] && [dict exists $x ql0]} {
+                    dict set x e [expr {$METER_C*($VDDH*([dict get $x qh1]-[dict get $x qh0]) + $vl*([dict get $x ql1]-[dict get $x ql0]))}]
+                    # switching share: the cycle's energy less 2 holds of the static power measured at their ends
+                    if {[dict exists $x ih] && [dict exists $x il] && [dict exists $x ilh] && [dict exists $x ill]} {
+                        dict set x esw [expr {[dict get $x e] - $::T_HOLD*($VDDH*(abs([dict get $x ih])+abs([dict get $x il]))\
+                            + $vl*(abs([dict get $x ilh])+abs([dict get $x ill])))}]
+                    }
+                }
+                dict set res [list $vn $sec $T $vl $cl] $x
+            }
+        }
+    }
+    return $res
+}
+# every meter of a buf_run result read CREF * VDDH within METER_TOL: returns the list of bad readings
+proc meter_bad {res} {
+    global CREF VDDH METER_TOL
+    set bad {}
+    dict for {k v} $res {
+        if {[lindex $k 0] ne "meter"} continue
+        if {$v eq "NA" || abs($v - $CREF*$VDDH) > $METER_TOL*$CREF*$VDDH} { lappend bad "[lrange $k 1 end]:$v" }
+    }
+    return $bad
+}
+
 # ---------------------------------------------------------------- step 1: device Ion/Ioff decks
 # W configurations {w nf} simulated for every flavour and L of the grid
 set WCONF [dict create \
     nfet_01v8_lvt {{0.42 1} {0.84 2} {1.26 3} {1.0 1} {2.0 2} {3.0 3} {4.0 4}} \
-    nfet_01v8     {{0.42 1} {0.84 2} {1.0 1}} \
+    nfet_01v8     {{0.42 1} {0.58 1} {0.84 2} {1.0 1} {1.16 2}} \
     pfet_01v8_lvt {{0.42 1} {0.84 2} {1.0 1}} \
     pfet_01v8     {{0.42 1} {0.84 2} {1.0 1}} \
-    pfet_01v8_hvt {{0.42 1} {0.55 1} {0.84 1} {0.84 2} {1.0 1}} ]
+    pfet_01v8_hvt {{0.42 1} {0.55 1} {0.84 1} {0.84 2} {1.0 1} {1.16 1} {1.68 2} {2.32 2}} ]
 # Ion: Vgs = Vds = V; Ioff: Vgs = 0, Vds = V; body at the source. V = each VDDL and VDDH.
 proc dev_deck {deck section} {
     global FLAVOURS LGRID LMIN WCONF TEMPS VDDLS VDDH OUT
@@ -410,38 +550,46 @@ proc judge {d} {
     global DELAY_MAX DRIFT_MAX
     return [expr {[cell_ok $d] && max([dict get $d tr],[dict get $d tf]) <= $DELAY_MAX && [drift $d] <= $DRIFT_MAX}]
 }
+# a buffered cell's condition also needs X's 20-80 % transitions measured and within HD_TRAN
+proc buf_judge {d} {
+    global HD_TRAN
+    if {![judge $d]} { return 0 }
+    foreach q {sr sf} { if {![dict exists $d $q] || [dict get $d $q] > $HD_TRAN} { return 0 } }
+    return 1
+}
 # worst figures of a variant over all conditions: {allpass worstdelay worststatic failed-conditions}
 proc summarise {res vn} {
     global SECTIONS TEMPS VDDLS DELAY_MAX
-    set ok 1; set wd 0; set wi 0; set fails {}
+    set ok 1; set wd 0; set wi 0; set we 0; set fails {}
     foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
         set d [dict get $res [list $vn $s $T $V]]
-        if {![judge $d]} {
+        if {![judge $d] || ![dict exists $d e]} {
             set ok 0; lappend fails ${s}_${T}C_${V}V; continue
         }
         set wd [expr {max($wd,[dict get $d tr],[dict get $d tf])}]
         set wi [expr {max($wi,abs([dict get $d ih]),abs([dict get $d il]))}]
+        set we [expr {max($we,[dict get $d e])}]
     }}}
-    return [list $ok $wd $wi $fails]
+    return [list $ok $wd $wi $fails $we]
 }
 
 if {[info exists ::SWEEP_LIB]} return
 if {[info exists CASES]} {
-    # name tr_s tf_s xh_V xl_V ih ih2 il il2 (A) expect (NA = the measurement failed)
+    # name tr_s tf_s xh_V xl_V ih ih2 il il2 (A) sr_s sf_s (X 20-80 % transitions) expect (NA = not measured)
     set out {}; set fails {}; set n 0
     set f [open $CASES]
     foreach line [split [read $f] \n] {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] name tr tf xh xl ih ih2 il il2 expect
+        lassign [split $line \t] name tr tf xh xl ih ih2 il il2 sr sf expect
         set d [dict create]
-        foreach q {tr tf xh xl ih ih2 il il2} { if {[set $q] ne "NA"} { dict set d $q [set $q] } }
-        set got [expr {[judge $d] ? "PASS" : "FAIL"}]
+        foreach q {tr tf xh xl ih ih2 il il2 sr sf} { if {[set $q] ne "NA"} { dict set d $q [set $q] } }
+        set got [expr {[buf_judge $d] ? "PASS" : "FAIL"}]
         incr n
         lappend out "case_$name [expr {$got eq $expect ? "ok" : "WRONG"}] verdict $got expect $expect"
         if {$got ne $expect} { lappend fails $name }
     }
     close $f
-    lappend out "# judge: X >= [fmt [expr {$SWING_HI*$VDDH}]] V after the high hold, <= [fmt [expr {$SWING_LO*$VDDH}]] V after the low hold, delays <= [fmt $DELAY_MAX] s, static drift <= [expr {int($DRIFT_MAX*100)}] %"
+    lappend out "# judge: X >= [fmt [expr {$SWING_HI*$VDDH}]] V after the high hold, <= [fmt [expr {$SWING_LO*$VDDH}]] V after the low hold, delays <= [fmt $DELAY_MAX] s, static drift <= [expr {int($DRIFT_MAX*100)}] %, X 20-80 % transitions <= [fmt $HD_TRAN] s"
     lappend out "cases $n"
     if {$n == 0} { lappend fails "no cases" }
     lappend out [expr {[llength $fails] ? "RESULT FAIL [join $fails ,]" : "RESULT PASS"}]
@@ -590,12 +738,15 @@ set MN_CONF  {{1.0 1} {2.0 2} {3.0 3}}         ;# input pair W nf (L = nfet_01v8
 set MD_CONF  {{0.55 1 1.0} {0.55 1 2.0}}        ;# diode hvt pfet W nf L (hvt knee is floor-limited)
 set MP_LS    [lsort -real -unique [list [dict get $LMIN pfet_01v8_lvt] $KNEE(pfet_01v8_lvt,$VDDH)]]
 set MP_W     0.42                               ;# cross pfets: narrowest (they only steer the latch)
-set MNO_W    $WMIN
-set MPO_W    [expr {2*$MNO_W}]                  ;# output inverter: ratio free -> 2:1 pfet:nfet
-set MPO_LS   {0.35 0.5 0.75 1.0}                ;# step 4 candidates (longest used in step 3)
-set MNO_L    $KNEE(nfet_01v8,$VDDH)
+# step 3 drives the reference first buffer stage (step 4a's reference MNO/MPO, its output S1 named X in
+# this bench): the core sees the gate load it will drive; steps 4-5 add the rest of the buffer
+set MNO_REF  [list nfet_01v8 [dict get $LMIN nfet_01v8] $WMIN 1]
+set MPO_REF  [list pfet_01v8_hvt 1.0 $WMIN 1]
 
-proc build {n p mn md mp mno mpo} {
+# the core (VDDL inverter, input pair, diodes, cross pfets) followed by output stages; stages: list of
+# {nfet pfet} device lists, the first gated by QB, the last driving X (one stage: MNO/MPO QB -> X; three:
+# MNO/MPO QB -> S1, MNB/MPB S1 -> S2, MNX/MPX S2 -> X)
+proc build {n p mn md mp stages} {
     set z [dict create]
     dict set z MNA [dev {*}$n  AB A  VGND VGND]
     dict set z MPA [dev {*}$p  AB A  VDDL VDDL]
@@ -605,47 +756,59 @@ proc build {n p mn md mp mno mpo} {
     dict set z MD2 [dev {*}$md N2 N2 VDDH VDDH]
     dict set z MP1 [dev {*}$mp QB Q  N1 VDDH]
     dict set z MP2 [dev {*}$mp Q  QB N2 VDDH]
-    dict set z MNO [dev {*}$mno X QB VGND VGND]
-    dict set z MPO [dev {*}$mpo X QB VDDH VDDH]
+    set names [expr {[llength $stages] == 1 ? {O} : {O B X}}]
+    set outs  [expr {[llength $stages] == 1 ? {X} : {S1 S2 X}}]
+    set in QB
+    foreach st $names o $outs sd $stages {
+        lassign $sd sn sp
+        dict set z MN$st [dev {*}$sn $o $in VGND VGND]
+        dict set z MP$st [dev {*}$sp $o $in VDDH VDDH]
+        set in $o
+    }
     return $z
 }
-set mno [list nfet_01v8 $MNO_L $MNO_W 1]
 set variants [dict create]
 foreach mnc $MN_CONF { foreach mdc $MD_CONF { foreach mpl $MP_LS {
     lassign $mnc W nf; lassign $mdc dW dnf dL
     set mn [list $nlvt $KNEE($nlvt,$VDDL_LOW) $W $nf]
     set md [list pfet_01v8_hvt $dL $dW $dnf]
     set mp [list pfet_01v8_lvt $mpl $MP_W 1]
-    set mpo [list pfet_01v8_hvt [lindex $MPO_LS end] $MPO_W 1]
     set ok 1
-    foreach d [list $mn $md $mp $mno $mpo] { if {![clean {*}$d] || [lindex $d 2] > $W_DEV_MAX} { set ok 0 } }
+    foreach d [list $mn $md $mp $MNO_REF $MPO_REF] { if {![clean {*}$d] || [lindex $d 2] > $W_DEV_MAX} { set ok 0 } }
     if {!$ok} continue
-    dict set variants mn${W}_md${dL}_mp${mpl} [build $inv_n $inv_p $mn $md $mp $mno $mpo]
+    dict set variants mn${W}_md${dL}_mp${mpl} [build $inv_n $inv_p $mn $md $mp [list [list $MNO_REF $MPO_REF]]]
 }}}
+set meter_fails {}
+set nmeter5 0
 set res3 [cell_run s3 $variants]
 r "# step 3: contention search ([dict size $variants] variants x [llength $SECTIONS] sections x $TEMPS C x VDDL $VDDLS,\
- ideal [fmt [expr {$T_EDGE*1e6}]] us input edges, [fmt [expr {$CLOAD*1e15}]] fF load, hold [fmt [expr {$T_HOLD*1e6}]] us):"
-r "# pass = X past [expr {int($SWING_LO*100)}]/[expr {int($SWING_HI*100)}] % of VDDH at the end of each hold and delay <= [fmt [expr {$DELAY_MAX*1e6}]] us everywhere;"
-r "# cost = worst delay x worst static VDDH current (the charge leaked during the slowest transition, fC);"
+ ideal [fmt [expr {$T_EDGE*1e6}]] us input edges, hold [fmt [expr {$T_HOLD*1e6}]] us), the core driving the reference"
+r "# first buffer stage MNO [join $MNO_REF /] MPO [join $MPO_REF /] (its output loaded with [fmt [expr {$CLOAD*1e15}]] fF):"
+r "# pass = its output past [expr {int($SWING_LO*100)}]/[expr {int($SWING_HI*100)}] % of VDDH at the end of each hold and delay <= [fmt [expr {$DELAY_MAX*1e6}]] us everywhere;"
+r "# cost = the worst energy per cycle (VDDH + VDDL charge x supply over one full input cycle, charge meter as in"
+r "# step 5): the contention charge, the first stage's crowbar while QB moves and 2 holds of static power;"
 r "# pick the lowest cost, within [format %.0f [expr {($COST_TIE-1)*100}]] % the smallest gate area"
+set bad [meter_bad $res3]
+if {[llength $bad]} { lappend meter_fails {*}$bad }
 dict for {vn sz} $variants {
-    lassign [summarise $res3 $vn] ok wd wi fails
-    set S($vn) [list $ok $wd $wi $fails]
+    if {[lindex $vn 0] eq "meter"} continue
+    lassign [summarise $res3 $vn] ok wd wi fails we
+    set S($vn) [list $ok $wd $wi $fails $we]
     r "candidate_$vn pass $ok worst_delay_us [fmt [expr {$wd*1e6}]] worst_static_pA [fmt [expr {$wi*1e12}]]\
- cost_fC [fmt [expr {$wd*$wi*1e15}]] area_um2 [format %.3f [area $sz]] [expr {[llength $fails] ? "fails [join $fails ,]" : ""}]"
+ worst_energy_cycle_fJ [fmt [expr {$we*1e15}]] area_um2 [format %.3f [area $sz]] [expr {[llength $fails] ? "fails [join $fails ,]" : ""}]"
 }
 proc pick {vars S} {
     upvar $S st
     global COST_TIE
     set best 1e99
     foreach vn [dict keys $vars] {
-        lassign $st($vn) ok wd wi
-        if {$ok && $wd*$wi < $best} { set best [expr {$wd*$wi}] }
+        lassign $st($vn) ok wd wi fails we
+        if {$ok && $we < $best} { set best $we }
     }
     set p ""
     foreach vn [dict keys $vars] {
-        lassign $st($vn) ok wd wi
-        if {!$ok || $wd*$wi > $COST_TIE*$best} continue
+        lassign $st($vn) ok wd wi fails we
+        if {!$ok || $we > $COST_TIE*$best} continue
         if {$p eq "" || [area [dict get $vars $vn]] < [area [dict get $vars $p]]} { set p $vn }
     }
     if {$p eq ""} {
@@ -658,27 +821,142 @@ proc pick {vars S} {
 }
 set core [pick $variants S]
 r "core_pick $core"
+set CORE [dict get $variants $core]
+foreach m {MNO MPO} { dict unset CORE $m }
 
-# ---- step 4: output pfet L (static current with A=0: MPO sees QB high = VDDH - diode drop) and the
-#      full check of the chosen sizes at every condition
-set v4 [dict create]
-foreach L $MPO_LS {
-    if {![clean pfet_01v8_hvt $L $MPO_W 1]} continue
-    set z [dict get $variants $core]
-    dict set z MPO l $L
-    dict set v4 mpo$L $z
+# ---- step 4: the VDDH output buffer MNO/MPO (QB -> S1) -> MNB/MPB (S1 -> S2) -> MNX/MPX (S2 -> X).
+# QB moves in microseconds at VDDL 0.3 V (nA input pair) and its high level is VDDH less a diode drop, so
+# the first stage's crowbar current, integrated over QB's slow edges, dominates the energy per cycle, and
+# its pull-up leaks while QB is high. Each stage's crowbar is bounded by its narrowest, longest device;
+# every stage sharpens the edge by its gain until the drive gives X a 20-80 % transition <= HD_TRAN.
+# Search (coordinate by coordinate, each step keeping the picks before it), at the conditions of the
+# slowest edges and the highest crowbar: VDDL = VDDL_LOW, T_REF, every section, X loaded with CMAX:
+#   4a first stage: MNO nfet_01v8 W = WMIN, L its minimum or its VDDH knee; MPO hvt (QB high is
+#      VDDH - diode drop: a standard pfet would leak), W = WMIN, long L (current limit and leakage)
+#   4b middle stage: W = WMIN, pfet 2:1 (ratio free), L from the VDDH knee up (its crowbar current
+#      while S1 moves in tens of ns)
+#   4c drive: L = VDDH knee (thesis method: largest Ion/Ioff), 2:1 pfet:nfet, 1 or 2 fingers
+# pass = switches (as step 3) and X's 20-80 % transitions <= HD_TRAN at every search condition;
+# cost = the worst energy per cycle (VDDH + VDDL charge x supply over one full input cycle, the charge
+# meter's reading); pick the lowest cost, within COST_TIE the smallest gate area. The picks are then
+# checked at EVERY sizing condition with CLOAD and CMAX (step 5).
+set nsd nfet_01v8; set phv pfet_01v8_hvt
+set LKN $KNEE($nsd,$VDDH)                        ;# nfet_01v8 knee at VDDH
+set LKP $KNEE($phv,$VDDH)                        ;# pfet_01v8_hvt knee at VDDH
+set MNO_LS [lsort -real -unique [list [dict get $LMIN $nsd] $LKN]]   ;# short: QB's load stays small
+set MPO_LS {0.75 1.0 1.5 2.0}
+set MB_LS  [lsort -real -unique [list $LKN 0.35 0.5 0.75 1.0]]
+set MB_REF 0.5                                   ;# middle-stage L used while 4a runs (middle of MB_LS)
+set DRV_CONF {{0.58 1.16 1} {0.84 1.68 2} {1.16 2.32 2}}   ;# drive nfet W, pfet W, fingers (2:1)
+set DRV_REF [lindex $DRV_CONF end]               ;# the strongest drive while 4a and 4b run
+# layout limits of the buffered output (cells/lsup/lsup.tcl header, tests/cases/layout_limits.tsv)
+set LAY_NF_MAX   2      ;# fingers of a bottom-row stage (MNO/MPO: 1, top half row)
+set LAY_WN_MAX   0.67   ;# nfet w per finger: ndiff to the VDDH well
+set LAY_PB_MIN   1.485  ;# lowest pdiff bottom of a bottom-row pfet
+set LAY_PB_NOFF  0.615  ;# pdiff bottom >= the stage nfet's top + this
+set LAY_N_Y0     0.295  ;# bottom-row nfet diff bottom
+set LAY_VDDH_Y   2.72   ;# a bottom-row pfet's top stays under the VDDH rail centre
+set LAY_MPO_TOP  3.955  ;# MPO (top half row): w <= this - max(2.72, bottom pfet top under it + 0.47)
+set LAY_MPO_GAP  0.47
+proc fits {sz} {
+    global LAY_NF_MAX LAY_WN_MAX LAY_PB_MIN LAY_PB_NOFF LAY_N_Y0 LAY_VDDH_Y LAY_MPO_TOP LAY_MPO_GAP
+    set ptop 0
+    foreach st {B X} {
+        set n [dict get $sz MN$st]; set p [dict get $sz MP$st]
+        if {[dict get $n nf] != [dict get $p nf] || [dict get $n nf] > $LAY_NF_MAX} { return 0 }
+        set wn [expr {double([dict get $n w])/[dict get $n nf]}]
+        set wp [expr {double([dict get $p w])/[dict get $p nf]}]
+        if {$wn > $LAY_WN_MAX} { return 0 }
+        set pb [expr {max($LAY_PB_MIN, $LAY_N_Y0 + $wn + $LAY_PB_NOFF)}]
+        if {$pb + $wp > $LAY_VDDH_Y + 1e-9} { return 0 }
+        set ptop [expr {max($ptop, $pb + $wp)}]
+    }
+    if {[dict get $sz MNO nf] != 1 || [dict get $sz MPO nf] != 1 || [dict get $sz MNO w] > $LAY_WN_MAX} { return 0 }
+    if {[dict get $sz MPO w] > $LAY_MPO_TOP - max($LAY_VDDH_Y, $ptop + $LAY_MPO_GAP) + 1e-9} { return 0 }
+    return 1
 }
-set res4 [cell_run s4 $v4]
-foreach vn [dict keys $v4] {
-    lassign [summarise $res4 $vn] ok wd wi fails
-    set S4($vn) [list $ok $wd $wi $fails]
-    r "output_candidate_$vn pass $ok worst_delay_us [fmt [expr {$wd*1e6}]] worst_static_pA [fmt [expr {$wi*1e12}]]\
- cost_fC [fmt [expr {$wd*$wi*1e15}]] area_um2 [format %.3f [area [dict get $v4 $vn]]]"
+proc bufcell {o b x} { return [build $::inv_n $::inv_p {*}[cell_core_devs] [list $o $b $x]] }
+# the chosen core's devices as build arguments
+proc cell_core_devs {} {
+    set g {}
+    foreach m {MN1 MD1 MP1} {
+        set p [dict get $::CORE $m]
+        lappend g [list [dict get $p dev] [dict get $p l] [dict get $p w] [dict get $p nf]]
+    }
+    return $g
 }
-set final [pick $v4 S4]
-set SZ [dict get $v4 $final]
-r "# step 4: MPO L by the same cost (MPO leaks with A=0: its gate QB is high at VDDH - diode drop only)"
-r "output_pick $final"
+proc stage {nl nw pl pw nf} { return [list [list $::nsd $nl $nw $nf] [list $::phv $pl $pw $nf]] }
+proc drv {conf} { lassign $conf wn wp nf; return [stage $::LKN $wn $::LKP $wp $nf] }
+proc usable {sz} {
+    dict for {m p} $sz { if {![clean [dict get $p dev] [dict get $p l] [dict get $p w] [dict get $p nf]]} { return 0 } }
+    return [fits $sz]
+}
+# one search step: variants -> record lines, returns the pick
+proc search5 {tag vars title} {
+    global SECTIONS T_REF VDDL_LOW CMAX COST_TIE
+    set res [buf_run $tag $vars [list $VDDL_LOW] [list $CMAX] [list $T_REF]]
+    set bad [meter_bad $res]
+    if {[llength $bad]} { lappend ::meter_fails {*}$bad }
+    foreach k [dict keys $res] { if {[lindex $k 0] eq "meter"} { incr ::nmeter5 } }
+    r "# $title ([dict size $vars] variants x [llength $SECTIONS] sections, $T_REF C, VDDL $VDDL_LOW V, X load [fmt [expr {$CMAX*1e15}]] fF)"
+    set best 1e99
+    foreach vn [dict keys $vars] {
+        set ok 1; set we 0; set ws 0; set fails {}
+        foreach s $SECTIONS {
+            set d [dict get $res [list $vn $s $T_REF $VDDL_LOW $CMAX]]
+            if {![buf_judge $d] || ![dict exists $d e]} { set ok 0; lappend fails $s }
+            if {[dict exists $d e]} { set we [expr {max($we,[dict get $d e])}] }
+            foreach q {sr sf} { if {[dict exists $d $q]} { set ws [expr {max($ws,[dict get $d $q])}] } else { set ws 1 } }
+        }
+        set st($vn) [list $ok $we $ws $fails]
+        if {$ok && $we < $best} { set best $we }
+        r "buffer_candidate_$vn pass $ok worst_energy_cycle_fJ [fmt [expr {$we*1e15}]] worst_x_transition_ns\
+ [fmt [expr {$ws*1e9}]] area_um2 [format %.3f [area [dict get $vars $vn]]] [expr {[llength $fails] ? "fails [join $fails ,]" : ""}]"
+    }
+    set p ""
+    foreach vn [dict keys $vars] {
+        lassign $st($vn) ok we
+        if {!$ok || $we > $COST_TIE*$best} continue
+        if {$p eq "" || [area [dict get $vars $vn]] < [area [dict get $vars $p]]} { set p $vn }
+    }
+    if {$p eq ""} {
+        # nothing passes: the fewest failing sections, then the fastest worst transition (reported)
+        foreach vn [dict keys $vars] {
+            if {$p eq "" || [llength [lindex $st($vn) 3]] < [llength [lindex $st($p) 3]]
+                || ([llength [lindex $st($vn) 3]] == [llength [lindex $st($p) 3]] && [lindex $st($vn) 2] < [lindex $st($p) 2])} { set p $vn }
+        }
+    }
+    return $p
+}
+# 4a: first stage
+set v5 [dict create]
+foreach nl $MNO_LS { foreach pl $MPO_LS {
+    set z [bufcell [stage $nl $WMIN $pl $WMIN 1] [stage $MB_REF $WMIN $MB_REF [expr {2*$WMIN}] 1] [drv $DRV_REF]]
+    if {[usable $z]} { dict set v5 o${nl}_$pl $z }
+}}
+set p5a [search5 s5a $v5 "step 4a: first stage MNO/MPO L (W $WMIN), middle stage L $MB_REF, drive [join $DRV_REF /] at L $LKN/$LKP"]
+r "first_stage_pick $p5a"
+set oN [dict get $v5 $p5a MNO]; set oP [dict get $v5 $p5a MPO]
+set O [stage [dict get $oN l] [dict get $oN w] [dict get $oP l] [dict get $oP w] 1]
+# 4b: middle stage
+set v5 [dict create]
+foreach bl $MB_LS {
+    set z [bufcell $O [stage $bl $WMIN $bl [expr {2*$WMIN}] 1] [drv $DRV_REF]]
+    if {[usable $z]} { dict set v5 b$bl $z }
+}
+set p5b [search5 s5b $v5 "step 4b: middle stage MNB/MPB L (W $WMIN / [expr {2*$WMIN}])"]
+r "middle_stage_pick $p5b"
+set bN [dict get $v5 $p5b MNB]; set bP [dict get $v5 $p5b MPB]
+set B [stage [dict get $bN l] [dict get $bN w] [dict get $bP l] [dict get $bP w] 1]
+# 4c: drive
+set v5 [dict create]
+foreach c $DRV_CONF {
+    set z [bufcell $O $B [drv $c]]
+    if {[usable $z]} { dict set v5 x[join $c _] $z }
+}
+set p5c [search5 s5c $v5 "step 4c: drive MNX/MPX W (nfet/pfet/fingers) at L $LKN/$LKP (VDDH knees)"]
+r "drive_pick $p5c"
+set SZ [dict get $v5 $p5c]
 
 # ---- chosen sizes with their Ion/Ioff (tt ${T_REF} C, at the device's own supply)
 r "# chosen devices: Ion/Ioff of the device as sized, tt $T_REF C, at VDDL=$VDDL_LOW V and at VDDH=$VDDH V"
@@ -692,36 +970,59 @@ dict for {m p} $SZ {
     r $line
 }
 
-# ---- per-condition figures of the chosen sizes
-r "# every sizing condition (VDDH $VDDH V, ideal input, $CLOAD F): delay A(50 %) -> X(50 %), static VDDH current"
-r "# per input state over the last 10 % of a [fmt [expr {$T_HOLD*1e6}]] us hold (drift: against the 10 % before, <= [expr {int($DRIFT_MAX*100)}] %),"
-r "# VDDL current; device speeds as measured (tech/corners.tcl, char/speeds.tcl)"
+# ---- step 5: the chosen sizes at every sizing condition, X loaded with CLOAD and with CMAX
+set res6 [buf_run s6 [dict create final $SZ] $VDDLS [list $CLOAD $CMAX] $TEMPS]
+set bad [meter_bad $res6]
+if {[llength $bad]} { lappend meter_fails {*}$bad }
+set nmeter $::nmeter5
+foreach res [list $res3 $res6] { foreach k [dict keys $res] { if {[lindex $k 0] eq "meter"} { incr nmeter } } }
+r "# step 5: every sizing condition (VDDH $VDDH V, ideal [fmt [expr {$T_EDGE*1e6}]] us input edges, X loaded with [fmt [expr {$CLOAD*1e15}]] fF and"
+r "# [fmt [expr {$CMAX*1e15}]] fF = corners::max_capacitance_pf): delay A(50 %) -> X(50 %) and static currents (at [fmt [expr {$CLOAD*1e15}]] fF; static per input state"
+r "# over the last 10 % of a [fmt [expr {$T_HOLD*1e6}]] us hold, drift against the 10 % before <= [expr {int($DRIFT_MAX*100)}] %), X 20-80 % transitions at both"
+r "# loads (limit corners::hd_max_transition_ns = [fmt [expr {$HD_TRAN*1e9}]] ns), energy per cycle at both loads = VDDH x Q(VDDH) + VDDL x Q(VDDL)"
+r "# over one full input cycle (rise, [fmt [expr {$T_HOLD*1e6}]] us high, fall, [fmt [expr {$T_HOLD*1e6}]] us low; energy_switch = that less 2 holds of static power),"
+r "# Q from an in-circuit charge meter (0 V source + unity CCCS into [fmt [expr {$METER_C*1e12}]] pF) that read a [fmt [expr {$CREF*1e15}]] fF capacitor within"
+r "# [fmt [expr {$METER_TOL*100}]] % in every deck and at every temperature ($nmeter readings, steps 3, 4, 5); device speeds as measured (tech/corners.tcl, char/speeds.tcl)"
+r "meter_reference_fF [fmt [expr {$CREF*1e15}]] meter_readings $nmeter meter_failures [llength $meter_fails]"
 set failed {}
-set maxd 0; set maxi 0
+set maxd 0; set maxi 0; set maxs 0; set maxe 0; set maxw 0
 foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
-    set d [dict get $res4 [list $final $s $T $V]]
+    set d  [dict get $res6 [list final $s $T $V $CLOAD]]
+    set dm [dict get $res6 [list final $s $T $V $CMAX]]
     set sp [dict get $::corners::speeds $s]
     set name [format "%s_%03dC_%sv%02d_%sv%02d" $s $T [expr {int($VDDH)}] [expr {round(fmod($VDDH,1)*100)}] \
         [expr {int($V)}] [expr {round(fmod($V,1)*100)}]]
-    set ok [judge $d]
+    set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
     set line "switch_$name [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet]"
-    foreach {q u k} {tr us 1e6 tf us 1e6 ih pA 1e12 il pA 1e12 ilh pA 1e12 ill pA 1e12 xh V 1 xl V 1} {
-        set lab [dict get {tr delay_rise tf delay_fall ih istat_vddh_A1 il istat_vddh_A0 ilh istat_vddl_A1 ill istat_vddl_A0 xh x_high xl x_low} $q]
-        if {[dict exists $d $q]} { append line " ${lab}_$u [fmt [expr {abs([dict get $d $q])*$k}]]" } else { append line " ${lab}_$u NA" }
+    set cl [format %g [expr {$CLOAD*1e15}]]; set cm [format %g [expr {$CMAX*1e15}]]
+    foreach {src q lab u k} [list d tr delay_rise us 1e6 d tf delay_fall us 1e6 \
+            d sr xtran_rise_${cl}fF ns 1e9 d sf xtran_fall_${cl}fF ns 1e9 dm sr xtran_rise_${cm}fF ns 1e9 dm sf xtran_fall_${cm}fF ns 1e9 \
+            d e energy_cycle_${cl}fF fJ 1e15 dm e energy_cycle_${cm}fF fJ 1e15 d esw energy_switch_${cl}fF fJ 1e15 \
+            d ih istat_vddh_A1 pA 1e12 d il istat_vddh_A0 pA 1e12 d ilh istat_vddl_A1 pA 1e12 d ill istat_vddl_A0 pA 1e12 \
+            d xh x_high V 1 d xl x_low V 1] {
+        set dd [set $src]
+        if {[dict exists $dd $q]} { append line " ${lab}_$u [fmt [expr {abs([dict get $dd $q])*$k}]]" } else { append line " ${lab}_$u NA" }
     }
     append line " istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
     r $line
     if {!$ok} { lappend failed $name } else {
         set maxd [expr {max($maxd,[dict get $d tr],[dict get $d tf])}]
         set maxi [expr {max($maxi,abs([dict get $d ih]),abs([dict get $d il]))}]
+        set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]
+        set maxe [expr {max($maxe,[dict get $d e])}]
+        set maxw [expr {max($maxw,[dict get $d esw])}]
     }
 }}}
 r "worst_delay_us [fmt [expr {$maxd*1e6}]]"
+r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$HD_TRAN*1e9}]]"
+r "worst_energy_cycle_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {$maxe*1e15}]]"
+r "worst_energy_switch_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {$maxw*1e15}]]"
 r "worst_static_vddh_pA [fmt [expr {$maxi*1e12}]]"
 r "cell_gate_area_um2 [format %.3f [area $SZ]]"
 set wmax 0
 dict for {m p} $SZ { set wmax [expr {max($wmax,[dict get $p w])}] }
 r "max_device_w_um $wmax limit $W_DEV_MAX"
+r "layout_limits_met [expr {[fits $SZ] ? "yes" : "no"}]"
 
 # ---- the sizes file (the committed cells/lsup/lsup_1.sizes.tcl must equal this)
 set f [open [file join $OUT lsup_1.sizes.tcl] w]
@@ -730,8 +1031,12 @@ puts $f "# test regenerates this file into build/sizing/ and compares. Why each 
 puts $f "# w is the total width, nf the number of fingers (w/nf per finger)."
 puts $f "# Circuit: VDDL inverter (MNA/MPA) makes AB; lvt input pair MN1 (gate A, drain QB) and MN2 (gate AB,"
 puts $f "# drain Q); cross-coupled pfets MP1 (gate Q, drain QB) and MP2 (gate QB, drain Q) whose sources N1/N2"
-puts $f "# are fed from VDDH through diode-connected hvt pfets MD1/MD2 that limit the contention; VDDH inverter"
-puts $f "# MNO/MPO makes X = not QB = A."
+puts $f "# are fed from VDDH through diode-connected hvt pfets MD1/MD2 that limit the contention. VDDH output"
+puts $f "# buffer of three inverters: MNO/MPO (gate QB, output S1) is the current-limited first stage: QB moves in"
+puts $f "# microseconds at VDDL 0.3 V and its high level is VDDH less a diode drop, so a narrow long-L hvt pull-up"
+puts $f "# bounds this stage's crowbar current and its leakage; MNB/MPB (S1 -> S2) and the drive MNX/MPX (S2 -> X)"
+puts $f "# sharpen the edge until X's 20-80 % transition is within the hd inputs' max_transition"
+puts $f "# (corners::hd_max_transition_ns) up to corners::max_capacitance_pf. X = A."
 puts $f "dict set ::sizes lsup_1 \{"
 dict for {m p} $SZ {
     puts $f [format "    %s \{dev %-13s w %-4s l %-4s nf %s d %-2s g %-2s s %-4s b %s\}" $m [dict get $p dev] \
@@ -740,8 +1045,12 @@ dict for {m p} $SZ {
 puts $f "\}"
 close $f
 
-if {[llength $failed]} {
-    r "RESULT FAIL does not switch at [join $failed ,]"
+set why {}
+if {[llength $failed]} { lappend why "fails at [join $failed ,]" }
+if {[llength $meter_fails]} { lappend why "charge meter off on the reference at [join [lrange $meter_fails 0 4] ,]" }
+if {![fits $SZ]} { lappend why "sizes past the layout limits" }
+if {[llength $why]} {
+    r "RESULT FAIL [join $why {; }]"
 } else {
     r "RESULT PASS"
 }
