@@ -1,0 +1,126 @@
+# Checks Liberty entries against the independent measurements of libcheck_run.tcl.
+# usage: tclsh libcheck_check.tcl <report> <cell> <liberty> <meas.tsv> [<liberty> <meas.tsv> ...]
+# Every entry type: cell_rise, cell_fall, rise_transition, fall_transition (4 table points per
+# corner), rise_power, fall_power (same points), pin A rise/fall/average capacitance, leakage_power per
+# state (when A, when !A) and cell_leakage_power (their mean), timing_sense and function.
+#
+# Tolerances (a value passes when |lib - measured| <= max(rel * |measured|, floor)). Noise of the
+# measurement, measured on the extracted lsup_1: pass 2 -> pass 3 (breakpoints over the output edges
+# up to 20x denser) moved delays, energies and capacitance by < 0.1 %, transitions by <= 1 %; a
+# reference run with breakpoints every 0.3 ns (tt) / 5 ns (ss) over the whole edge windows agreed
+# with the pass-3 values within 0.1 % (tt p0-p2: rise delay, transition, energy) and 0.03 % (ss p2:
+# delays, transitions, energies); holding A 60 ms instead of 20 ms before each edge moved energies
+# by < 0.6 % and the rest by < 0.01 % (the cell's slow internal nodes are at rest); the meter read
+# the 10 fF reference to 1e-9; leakage moved < 1e-6 between the last two tenths of the hold. The tolerances are 3-5x the worst noise, leaving room for
+# the differences of method the Liberty header allows (.ic vs a preroll cycle, hold lengths), and far
+# inside what must be caught: a factor of 2, rise/fall swapped (rise and fall differ by > 15 % at
+# one point at least for delay, transition and energy; the two pin capacitances differ by only
+# 0.4-1.4 %, so a swap of those is not a defect this check can see), a transposed table or another
+# corner's values (P1 and P3 sit far off the diagonal; the corners differ by orders of magnitude).
+source [file join [file dirname [info script]] libcheck_tol.tcl]
+source [file join [file dirname [info script]] sim_common.tcl]
+source [file join [file dirname [info script]] libread.tcl]
+set args [lassign $argv rpt cell]
+set o [open $rpt.tmp w]
+puts $o "# independent check of every Liberty entry type of $cell against own ngspice decks (signoff/sim/libcheck_run.tcl)"
+puts $o "# tolerance per entry type: rel [dict get $tol::rel delay] delay (floor [expr {$tol::floor_delay_frac_of_slew*100}] % of the input transition), \
+[dict get $tol::rel transition] transition (floor 2 ps), [dict get $tol::rel power] internal energy (floor 1 fJ), \
+[dict get $tol::rel capacitance] capacitance, [dict get $tol::rel leakage] leakage"
+set nbad 0; set nchk 0
+set fails {}
+proc judge {name type libv measv slew} {
+    upvar o o nbad nbad nchk nchk fails fails
+    incr nchk
+    if {![string is double -strict $libv] || ![string is double -strict $measv]} {
+        puts $o "$name lib $libv measured $measv (missing or outside the table axes) FAIL"
+        incr nbad; lappend fails $name; return
+    }
+    set lim [tol::limit $type $measv $slew]
+    set d [expr {$libv-$measv}]
+    set ok [expr {abs($d) <= $lim}]
+    set rd [expr {$measv != 0 ? $d/abs($measv)*100 : 0}]
+    puts $o [format "%s lib %.6g measured %.6g diff %+.2f %% limit %.3g %s" $name $libv $measv $rd $lim [expr {$ok ? "ok" : "FAIL"}]]
+    if {!$ok} { incr nbad; lappend fails $name }
+}
+foreach {libf measf} $args {
+    set m [sim::read_kv $measf]
+    set corner [dict get $m corner]
+    set L [lib::read $libf]
+    set lg [lindex [lib::groups [lib::kids $L] library] 0]
+    set lk [lib::kids $lg]
+    puts $o "# $corner: $libf vs $measf"
+    puts $o "$corner.devices section [dict get $m section]: [dict get $m devices], [dict get $m temp] C, VDDH [dict get $m vddh] V, VDDL [dict get $m vddl] V"
+    # units of this Liberty
+    set tu [string map {\" ""} [lib::attr $lk time_unit]]
+    set ts [dict get {1ns 1e-9 1ps 1e-12 1us 1e-6} $tu]
+    set cu [lib::attr $lk capacitive_load_unit]
+    set cs [expr {[lindex $cu 0]*[dict get {pf 1e-12 ff 1e-15} [string tolower [lindex $cu 1]]]}]
+    set lu [string map {\" ""} [lib::attr $lk leakage_power_unit]]
+    set ls [dict get {1nW 1e-9 1pW 1e-12 1uW 1e-6 1mW 1e-3} $lu]
+    set vu [string map {\" ""} [lib::attr $lk voltage_unit]]
+    set es [expr {$cs*[dict get {1V 1.0 1mV 1e-3} $vu]**2}]   ;# internal energy unit = C unit x V unit^2
+    set cg [lindex [lib::groups $lk cell $cell] 0]
+    if {$cg eq ""} { puts $o "$corner.cell FAIL no cell $cell"; incr nbad; lappend fails $corner.cell; continue }
+    set ck [lib::kids $cg]
+    set px [lindex [lib::groups $ck pin X] 0]
+    set pa [lindex [lib::groups $ck pin A] 0]
+    set tg [lindex [lib::groups [lib::kids $px] timing] 0]
+    set ip [lindex [lib::groups [lib::kids $px] internal_power] 0]
+    # function and timing sense: the Liberty says positive_unate / X = A, the simulation agrees
+    incr nchk
+    set sense [lib::attr [lib::kids $tg] timing_sense]
+    set simsense {}
+    foreach p [split [dict get $m points] " "] k {0 1 2 3} {
+        foreach e {rise fall} { lappend simsense [dict get $m p$k.$e.sense] }
+    }
+    set simpos [expr {[lsort -unique $simsense] eq "same"}]
+    set ok [expr {$sense eq "positive_unate" && $simpos && [lib::attr [lib::kids $px] function] eq "A" && [lib::attr [lib::kids $tg] related_pin] eq "A"}]
+    puts $o "$corner.timing_sense lib $sense function [lib::attr [lib::kids $px] function] measured [expr {$simpos ? "positive_unate (X follows A at every point)" : "not positive: $simsense"}] [expr {$ok ? "ok" : "FAIL"}]"
+    if {!$ok} { incr nbad; lappend fails $corner.timing_sense }
+    # tables at the measured points (bilinear in the table's own axes and variable order)
+    foreach {tn key type grp} {cell_rise rise.delay delay tg cell_fall fall.delay delay tg
+                               rise_transition rise.transition transition tg fall_transition fall.transition transition tg
+                               rise_power rise.energy power ip fall_power fall.energy power ip} {
+        set g [lindex [lib::groups [lib::kids [set $grp]] $tn] 0]
+        if {$g eq ""} { puts $o "$corner.$tn FAIL no table"; incr nbad; lappend fails $corner.$tn; continue }
+        set tab [lib::table $lk $g]
+        foreach k {0 1 2 3} {
+            set slew [dict get $m p$k.slew]; set load [dict get $m p$k.load]
+            set v [lib::interp $tab [expr {$slew/$ts}] [expr {$load/$cs}]]
+            set sc [expr {$type eq "power" ? $es : $ts}]
+            set libv [expr {$v eq "" ? "NA" : $v*$sc}]
+            judge "$corner.$tn.p$k\[[dict get $m p$k.index]\]" $type $libv [dict get $m p$k.$key] $slew
+        }
+    }
+    # pin capacitance of A (measured at the fastest slew, middle load: point p0)
+    set cr [dict get $m p0.rise.cin]; set cf [dict get $m p0.fall.cin]
+    foreach {an mv} [list rise_capacitance $cr fall_capacitance $cf capacitance [expr {($cr+$cf)/2}]] {
+        set lv [lib::attr [lib::kids $pa] $an]
+        judge "$corner.A.$an" capacitance [expr {$lv eq "" ? "NA" : $lv*$cs}] $mv 0
+    }
+    foreach e {rise fall} {
+        incr nchk
+        set cref [dict get $m p0.$e.cref]
+        set ok [expr {abs($cref/$sim::cref-1) <= 0.005}]
+        puts $o "$corner.meter_reference_$e [format %.6g $cref] on $sim::cref [expr {$ok ? "ok" : "FAIL"}]"
+        if {!$ok} { incr nbad; lappend fails $corner.meter }
+    }
+    # leakage per state and the cell's value (mean of the states)
+    set lw [dict create]
+    foreach lp [lib::groups $ck leakage_power] { dict set lw [string map {\" "" " " ""} [lib::attr [lib::kids $lp] when]] [lib::attr [lib::kids $lp] value] }
+    foreach {when st} {A 1 !A 0} {
+        set lv [expr {[dict exists $lw $when] ? [dict get $lw $when]*$ls : "NA"}]
+        judge "$corner.leakage_power\[when $when\]" leakage $lv [dict get $m leak_A${st}_W] 0
+        incr nchk
+        set dr [dict get $m leak_A${st}_drift]
+        set ok [expr {$dr <= 0.05}]
+        puts $o "$corner.leakage_settled\[A=$st\] drift [format %.3g $dr] [expr {$ok ? "ok" : "FAIL"}]"
+        if {!$ok} { incr nbad; lappend fails $corner.leak_settle }
+    }
+    set clp [lib::attr $ck cell_leakage_power]
+    judge "$corner.cell_leakage_power" leakage [expr {$clp eq "" ? "NA" : $clp*$ls}] [expr {([dict get $m leak_A1_W]+[dict get $m leak_A0_W])/2}] 0
+}
+puts $o "checks $nchk failed $nbad"
+if {$nchk == 0} { puts $o "RESULT FAIL nothing checked" } elseif {$nbad} { puts $o "RESULT FAIL [join [lrange $fails 0 9] {, }][expr {[llength $fails] > 10 ? " ..." : ""}]" } else { puts $o "RESULT PASS" }
+close $o
+file rename -force $rpt.tmp $rpt

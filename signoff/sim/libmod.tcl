@@ -1,0 +1,105 @@
+# Makes a modified copy of a Liberty file for the gate cases (text level, one cell per library).
+# usage: tclsh libmod.tcl <in.lib> <out.lib> <op> args...
+#   scale <table> <factor>                  every value of the table x factor
+#   scale_at <table> <i> <j> <factor>       one entry x factor (i = row of index_1, j = index_2)
+#   set_at <table> <i> <j> <value>          one entry set to value (Liberty units)
+#   swap <tableA> <tableB>                  values of two tables exchanged
+#   transpose <table>                       values[i][j] <- values[j][i] (square tables)
+#   attr <name> <old> <new>                 `name : old;` -> `name : new;` (first match)
+#   pin_attr <pin> <name> <value>           pin's `name : v;` set to value
+#   leak <when> <value>                     leakage_power block with this `when` set to value
+proc tables_values {text table} {
+    # returns the start and end offsets of the inside of values ( ... ) in the first group `table (...)`
+    if {![regexp -indices "\\m${table}\\s*\\(\[^)\]*\\)\\s*\\x7b" $text g]} { error "no table $table" }
+    set from [lindex $g 1]
+    if {![regexp -indices -start $from {values\s*\(} $text v]} { error "no values in $table" }
+    set s [expr {[lindex $v 1]+1}]
+    set e [string first ")" $text $s]
+    return [list $s [expr {$e-1}]]
+}
+proc rows_of {inside} {
+    set rows {}
+    foreach q [regexp -all -inline {"[^"]*"} $inside] {
+        set r {}
+        foreach x [split [string trim $q \"] ,] { set x [string trim $x]; if {$x ne ""} { lappend r $x } }
+        lappend rows $r
+    }
+    return $rows
+}
+proc emit {rows} {
+    set qs {}
+    foreach r $rows { lappend qs "\"[join [lmap x $r {format %.7g $x}] {, }]\"" }
+    return [join $qs ", \\\n                        "]
+}
+proc with_rows {text table script} {
+    lassign [tables_values $text $table] s e
+    set rows [rows_of [string range $text $s $e]]
+    set rows [apply [list rows $script] $rows]
+    return [string replace $text $s $e [emit $rows]]
+}
+set args [lassign $argv in out op]
+set f [open $in]; set text [read $f]; close $f
+switch -- $op {
+    scale {
+        lassign $args t k
+        set text [with_rows $text $t "lmap r \$rows {lmap x \$r {expr {\$x*$k}}}"]
+    }
+    scale_at {
+        lassign $args t i j k
+        set text [with_rows $text $t "lset rows $i $j \[expr {\[lindex \$rows $i $j\]*$k}\]; set rows"]
+    }
+    set_at {
+        lassign $args t i j v
+        set text [with_rows $text $t "lset rows $i $j $v; set rows"]
+    }
+    swap {
+        lassign $args a b
+        lassign [tables_values $text $a] sa ea
+        lassign [tables_values $text $b] sb eb
+        set va [string range $text $sa $ea]; set vb [string range $text $sb $eb]
+        if {$sa < $sb} {
+            set text [string replace $text $sb $eb $va]; set text [string replace $text $sa $ea $vb]
+        } else {
+            set text [string replace $text $sa $ea $vb]; set text [string replace $text $sb $eb $va]
+        }
+    }
+    transpose {
+        lassign $args t
+        set text [with_rows $text $t {
+            set n [llength $rows]; set r2 {}
+            for {set j 0} {$j < [llength [lindex $rows 0]]} {incr j} {
+                set row {}
+                for {set i 0} {$i < $n} {incr i} { lappend row [lindex $rows $i $j] }
+                lappend r2 $row
+            }
+            set r2
+        }]
+    }
+    attr {
+        lassign $args name old new
+        if {![regsub "(\\m${name}\\s*:\\s*)\"?${old}\"?(\\s*;)" $text "\\1${new}\\2" text]} { error "no $name : $old" }
+    }
+    pin_attr {
+        lassign $args pin name v
+        if {![regexp -indices "\\mpin\\s*\\(\\s*\"?${pin}\"?\\s*\\)\\s*\\x7b" $text g]} { error "no pin $pin" }
+        if {![regexp -indices -start [lindex $g 1] "\\m${name}\\s*:\\s*(\[^;\]+);" $text m vi]} { error "no $name in pin $pin" }
+        set text [string replace $text {*}$vi $v]
+    }
+    leak {
+        lassign $args when v
+        set start 0; set done 0
+        while {[regexp -indices -start $start {leakage_power\s*\(\s*\)\s*\{([^\}]*)\}} $text g body]} {
+            set b [string range $text {*}$body]
+            if {[regexp {when\s*:\s*"?([^";]+)"?\s*;} $b -> w] && [string map {" " ""} $w] eq $when} {
+                regexp -indices {value\s*:\s*([^;]+);} $b -> vi
+                set s [expr {[lindex $body 0]+[lindex $vi 0]}]; set e [expr {[lindex $body 0]+[lindex $vi 1]}]
+                set text [string replace $text $s $e $v]
+                set done 1; break
+            }
+            set start [lindex $g 1]
+        }
+        if {!$done} { error "no leakage_power when $when" }
+    }
+    default { error "unknown op $op" }
+}
+set f [open $out w]; puts -nonewline $f $text; close $f

@@ -1,0 +1,181 @@
+# Reads the waveform tables of the sign-off session (plan.tsv + <condition>.dat) and writes one
+# measurement file (`key value` per figure, SI units). No verdicts here: signoff_check.tcl judges.
+# usage: tclsh signoff_meas.tcl <workdir> <out.tsv>
+source [file join [file dirname [info script]] sim_common.tcl]
+lassign $argv workdir out
+set o [open $out.tmp w]
+puts $o "# sign-off measurements (signoff/sim/signoff_meas.tcl), SI units; digitized levels: 1 above\
+ $corners::slew_upper_pct %, 0 below $corners::slew_lower_pct % of the supply, ? between"
+set pf [open $workdir/plan.tsv]; set plan [split [string trim [read $pf]] \n]; close $pf
+proc digit {v vdd} {
+    if {$v >= $vdd*$corners::slew_upper_pct/100.0} { return 1 }
+    if {$v <= $vdd*$corners::slew_lower_pct/100.0} { return 0 }
+    return ?
+}
+# segments {value,length_s,checked} -> list of {value t0 t1 checked}
+proc seg_times {segs} {
+    set t 0.0; set r {}
+    foreach s $segs {
+        lassign [split $s ,] v n chk
+        set t1 [expr {$t + $n}]
+        lappend r [list $v $t $t1 $chk]
+        set t $t1
+    }
+    return $r
+}
+proc g {v} { if {$v eq ""} { return NA } ; return [format %.6g $v] }
+set conds {}
+foreach line $plan {
+    if {[string index $line 0] eq "#"} { continue }
+    set rest [lassign $line cond section temp vddh vddl T L hold ftmax stmax]
+    set i [lsearch $rest st]
+    set fsegs [lrange $rest 1 $i-1]; set ssegs [lrange $rest $i+1 end]
+    lappend conds $cond
+    set p "$cond."
+    puts $o "${p}section $section"
+    puts $o "${p}devices [sim::speeds $section]"
+    puts $o "${p}temp $temp\n${p}vddh $vddh\n${p}vddl $vddl\n${p}window_s $T\n${p}max_step_fn_s $ftmax\n${p}hold_s $hold\n${p}max_step_st_s $stmax"
+    set fdat $workdir/$cond.fn.dat; set sdat $workdir/$cond.st.dat
+    if {![file exists $fdat] || [file size $fdat] == 0 || ![file exists $sdat] || [file size $sdat] == 0} {
+        puts $o "${p}simulated 0"
+        continue
+    }
+    set seginfo [seg_times $fsegs]
+    set w [sim::read_wrdata $fdat]
+    set ts [dict get $w time]
+    set va [dict get $w v(a)]; set vx [dict get $w v(x)]
+    set qa [dict get $w v(qa)]; set qh [dict get $w v(qh)]; set ql [dict get $w v(ql)]; set qr [dict get $w v(qr)]
+    set tend [lindex $ts end]
+    set sinfo [seg_times $ssegs]
+    set sw [sim::read_wrdata $sdat]
+    set sts [dict get $sw time]
+    set ok [expr {$tend >= [lindex $seginfo end 2]*(1-1e-9) && [lindex $sts end] >= [lindex $sinfo end 2]*(1-1e-9)}]
+    puts $o "${p}simulated $ok\n${p}points_fn [llength $ts]\n${p}points_st [llength $sts]"
+    # chain latency from the preroll edges (0 -> 1 at window 1, 1 -> 0 at window 2)
+    set hA [expr {$vddl/2}]; set hX [expr {$vddh/2}]
+    set t1 [lindex $seginfo 1 1]; set t2 [lindex $seginfo 2 1]
+    set tr [sim::cross $ts $va $hA rise $t1 $tend]
+    set tf [expr {$tr eq "" ? "" : [sim::cross $ts $va $hA fall $tr $tend]}]
+    if {$tr eq "" || $tf eq ""} {
+        set lat ""
+    } else {
+        set lat [expr {max($tr-$t1, $tf-$t2)}]; set latmin [expr {min($tr-$t1, $tf-$t2)}]
+    }
+    puts $o "${p}chain_latency_s [g $lat]"
+    if {$lat eq "" || $lat > $L} {
+        # the chain did not switch or is slower than the window plan allows: nothing to sample
+        puts $o "${p}chain_ok 0"
+        continue
+    }
+    puts $o "${p}chain_ok 1"
+    # checked windows: A and X digitized a quarter window before the next edge reaches A (end of the
+    # window + smallest latency - T/4); settled = no 50 % crossing of X nor A in the quarter window
+    # before that sample
+    set aseq ""; set xseq ""; set bseq ""; set unsettled 0
+    set hmin ""; set lmax ""
+    set tpr {}; set tpf {}; set prev ""; set pend ""; set samples {}
+    set eps [expr {$T*1e-6}]
+    set lo [expr {$corners::slew_lower_pct/100.0}]; set hi [expr {$corners::slew_upper_pct/100.0}]
+    foreach si $seginfo {
+        lassign $si v t0 t1 chk
+        set tsmp [expr {$t1+$latmin-0.25*$T}]
+        if {$chk} {
+            lappend samples $tsmp
+            set a [sim::at $ts $va $tsmp]; set x [sim::at $ts $vx $tsmp]
+            append bseq $v; append aseq [digit $a $vddl]; append xseq [digit $x $vddh]
+            set tq [expr {$tsmp-0.25*$T}]
+            if {[sim::ncross $ts $vx $hX $tq $tsmp] || [sim::ncross $ts $va $hA $tq $tsmp]} { incr unsettled }
+            if {$v == 1} { if {$hmin eq "" || $x < $hmin} { set hmin $x } } else { if {$lmax eq "" || $x > $lmax} { set lmax $x } }
+            if {$prev ne "" && $v != $prev} {
+                # delay A(50 % VDDL) -> X(50 % VDDH) of this window's edge
+                set dir [expr {$v ? "rise" : "fall"}]
+                set ws [expr {$pend + $latmin - 0.25*$T}]
+                set tA [sim::cross $ts $va $hA $dir $ws $tsmp]
+                set tX [sim::cross $ts $vx $hX $dir $ws $tsmp]
+                set d [expr {($tA ne "" && $tX ne "") ? $tX-$tA : ""}]
+                if {$v} { lappend tpr $d } else { lappend tpf $d }
+                if {![info exists first($dir)]} {
+                    set first($dir) 1
+                    if {$v} { set l1 $lo; set l2 $hi } else { set l1 $hi; set l2 $lo }
+                    set a1 [sim::cross $ts $va [expr {$l1*$vddl}] $dir $ws $tsmp]; set a2 [sim::cross $ts $va [expr {$l2*$vddl}] $dir $ws $tsmp]
+                    set x1 [sim::cross $ts $vx [expr {$l1*$vddh}] $dir $ws $tsmp]; set x2 [sim::cross $ts $vx [expr {$l2*$vddh}] $dir $ws $tsmp]
+                    puts $o "${p}a_slew_${dir}_s [g [expr {($a1 ne "" && $a2 ne "") ? $a2-$a1 : ""}]]"
+                    puts $o "${p}x_slew_${dir}_s [g [expr {($x1 ne "" && $x2 ne "") ? $x2-$x1 : ""}]]"
+                }
+            }
+        }
+        set prev $v; set pend $t1
+    }
+    array unset first
+    puts $o "${p}bits_seq $bseq\n${p}a_seq $aseq\n${p}x_seq $xseq\n${p}unsettled_windows $unsettled"
+    puts $o "${p}x_high_min_V [g $hmin]\n${p}x_low_max_V [g $lmax]"
+    # delays: worst (largest) of the checked edges; NA when X did not cross near its edge
+    foreach {name l} [list tpd_rise_s $tpr tpd_fall_s $tpf] {
+        if {[llength $l] == 0 || [lsearch $l ""] >= 0} { set worst "" } else { set worst [tcl::mathfunc::max {*}$l] }
+        puts $o "${p}$name [g $worst]"
+        puts $o "${p}${name}_all [join [lmap d $l {g $d}] ,]"
+    }
+    # static current per input state (run 2): mean of the last 10 % of each hold; drift against the
+    # 10 % before; A and X levels at the end of each hold
+    set ih [dict get $sw i(vmh)]; set il [dict get $sw i(vml)]; set sva [dict get $sw v(a)]; set svx [dict get $sw v(x)]
+    set pstat {}
+    foreach h [lrange $sinfo end-[expr {[llength $sim::hold_bits]-1}] end] {
+        lassign $h v t0 t1
+        set len [expr {$t1-$t0}]
+        set te [expr {$t1-$len*1e-6}]
+        puts $o "${p}x_hold_A${v}_V [g [sim::at $sts $svx $te]]\n${p}a_hold_A${v}_V [g [sim::at $sts $sva $te]]"
+        set ihA [sim::mean $sts $ih [expr {$t1-0.1*$len}] $t1]; set ilA [sim::mean $sts $il [expr {$t1-0.1*$len}] $t1]
+        set ihB [sim::mean $sts $ih [expr {$t1-0.2*$len}] [expr {$t1-0.1*$len}]]; set ilB [sim::mean $sts $il [expr {$t1-0.2*$len}] [expr {$t1-0.1*$len}]]
+        set P  [expr {$vddh*$ihA + $vddl*$ilA}]; set PB [expr {$vddh*$ihB + $vddl*$ilB}]
+        puts $o "${p}istat_vddh_A${v}_A [g $ihA]\n${p}istat_vddl_A${v}_A [g $ilA]\n${p}pstat_A${v}_W [g $P]"
+        puts $o "${p}pstat_drift_A${v} [g [expr {abs($P) > 0 ? abs($P-$PB)/abs($P) : 0}]]"
+        dict set pstat $v $P
+    }
+    # slow cycle of run 2: rise at the start of the A=1 hold, fall at the start of the A=0 hold, each
+    # after a long idle; energy over both holds minus the static power of the state X is in
+    set sqh [dict get $sw v(qh)]; set sql [dict get $sw v(ql)]
+    set hs [lrange $sinfo end-[expr {[llength $sim::hold_bits]-1}] end]
+    set tXs {}
+    foreach h $hs {
+        lassign $h v t0 t1
+        set dir [expr {$v ? "rise" : "fall"}]
+        set tA [sim::cross $sts $sva $hA $dir $t0 [expr {$t0+$L+$T}]]
+        set tX [sim::cross $sts $svx $hX $dir $t0 [expr {$t0+$L+$T}]]
+        puts $o "${p}tpd_${dir}_idle_s [g [expr {($tA ne "" && $tX ne "") ? $tX-$tA : ""}]]"
+        lappend tXs $tX
+    }
+    lassign [lindex $hs 0] - e0; lassign [lindex $hs end] - - e1
+    if {[llength $hs] == 2 && [lindex $tXs 0] ne "" && [lindex $tXs 1] ne ""} {
+        lassign $tXs txr txf
+        set E [expr {($vddh*([sim::at $sts $sqh $e1]-[sim::at $sts $sqh $e0]) + $vddl*([sim::at $sts $sql $e1]-[sim::at $sts $sql $e0]))*$sim::cmeter}]
+        set Es [expr {[dict get $pstat 0]*($txr-$e0) + [dict get $pstat 1]*($txf-$txr) + [dict get $pstat 0]*($e1-$txf)}]
+        puts $o "${p}energy_cycle_idle_total_J [g $E]\n${p}energy_cycle_idle_J [g [expr {$E-$Es}]]"
+    } else {
+        puts $o "${p}energy_cycle_idle_J NA"
+    }
+    # one cycle of A (0 -> 1 -> 0): samples of checked windows cycle_at .. cycle_at+2
+    set Q {}
+    foreach k {0 1 2} {
+        set t [lindex $samples [expr {$sim::cycle_at+$k}]]
+        foreach {n l} [list qa $qa qh $qh ql $ql qr $qr va $va] { dict set Q $n$k [sim::at $ts $l $t] }
+    }
+    set cm $sim::cmeter
+    set Eh [expr {$vddh*([dict get $Q qh2]-[dict get $Q qh0])*$cm}]
+    set El [expr {$vddl*([dict get $Q ql2]-[dict get $Q ql0])*$cm}]
+    set Etot [expr {$Eh+$El}]
+    set Estat [expr {$T*([dict get $pstat 1] + [dict get $pstat 0])}]
+    puts $o "${p}energy_cycle_vddh_J [g $Eh]\n${p}energy_cycle_vddl_J [g $El]\n${p}energy_cycle_total_J [g $Etot]"
+    puts $o "${p}energy_cycle_static_J [g $Estat]\n${p}energy_cycle_J [g [expr {$Etot-$Estat}]]"
+    # input capacitance: charge into A over the rising / falling edge / swing of A; the reference
+    # capacitor on a copy of V(A), read through the same kind of meter, must give its own value
+    foreach {dn k0 k1} {rise 0 1 fall 1 2} {
+        set dV [expr {[dict get $Q va$k1]-[dict get $Q va$k0]}]
+        set cin [expr {abs($dV) > 0 ? ([dict get $Q qa$k1]-[dict get $Q qa$k0])*$cm/$dV : ""}]
+        set crf [expr {abs($dV) > 0 ? ([dict get $Q qr$k1]-[dict get $Q qr$k0])*$cm/$dV : ""}]
+        puts $o "${p}cin_${dn}_F [g $cin]\n${p}cref_${dn}_F [g $crf]"
+    }
+}
+puts $o "conditions [join $conds ,]"
+puts $o "cref_nominal_F $sim::cref"
+close $o
+file rename -force $out.tmp $out

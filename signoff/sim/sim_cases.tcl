@@ -1,0 +1,29 @@
+# Gate cases of the sign-off checker: each case overrides one figure of a synthetic passing measurement
+# (tests/cases/sim_base.tsv, one condition) and must give the expected verdict.
+# usage: tclsh sim_cases.tcl <base.tsv> <expect.tsv> <cases.tsv> <outdir>   (prints the report)
+source [file join [file dirname [info script]] sim_common.tcl]
+lassign $argv basef expf casesf outdir
+set here [file dirname [info script]]
+set base [sim::read_kv $basef]
+set cond [lindex [split [dict get $base conditions] ,] 0]
+set f [open $casesf]; set rows [split [string trim [read $f]] \n]; close $f
+puts "# sign-off sim gate cases ($casesf): figure set just past / just inside its limit"
+set bad 0; set n 0
+foreach row $rows {
+    if {[string index $row 0] eq "#" || [string trim $row] eq ""} { continue }
+    lassign [split $row \t] name key value expect
+    set d $base
+    if {$key ne "-"} { dict set d $cond.$key $value }
+    set mf $outdir/$name.tsv
+    set o [open $mf w]
+    dict for {k v} $d { puts $o "$k $v" }
+    close $o
+    exec tclsh $here/signoff_check.tcl $mf $expf $outdir/$name.rpt "case $name"
+    set r [sim::read_kv $outdir/$name.rpt]
+    set got [lindex [dict get $r RESULT] 0]
+    incr n
+    set ok [expr {$got eq $expect}]
+    if {!$ok} { incr bad }
+    puts "case $name $key=$value expect $expect got $got [expr {$ok ? "ok" : "WRONG"}]"
+}
+if {$n == 0} { puts "RESULT FAIL no cases" } elseif {$bad} { puts "RESULT FAIL $bad of $n cases gave the wrong verdict" } else { puts "RESULT PASS $n cases" }

@@ -1,0 +1,195 @@
+# Shared by the verification decks (signoff/sim/*.tcl): stimulus plan, netlist pin mapping, corners,
+# waveform reading. Written apart from the characterizer (char/): nothing here comes from char/*.tcl.
+source [file join [file dirname [info script]] .. .. tech corners.tcl]
+
+namespace eval sim {
+    # --- sign-off stimulus: bits applied at the input of the 20-inverter VDDL chain, one per window T.
+    # Run 1 (function, fine steps): preroll, checked bits, then a tail as long as the chain latency.
+    # A and X are sampled at the end of each window shifted by the chain latency L (measured on the
+    # preroll edges), so T only has to hold one edge of A plus the cell delay, not the whole chain.
+    variable preroll {0 1 0}              ;# not checked: sets the latch by its own dynamics (no .ic), gives L
+    variable bits    {1 1 0 0 1 0}        ;# checked: X == A (the Verilog model) after each window
+    variable cycle_at 3                   ;# energy/Cin cycle: bits(3..5) = 0 1 0 (rise at 4, fall at 5)
+    # Run 2 (static / idle, coarse steps): 0 1 0 preroll windows of Tp = max(T, hold/20) (the last
+    # one `hold` long), then A=1 and A=0 held for `hold` each: static current per input state from the
+    # last 10 % of each hold, and one slow cycle (rise and fall after a long idle, the state a 1 kHz
+    # block sees; the cell's slow internal nodes make delay and energy depend on the idle time) whose
+    # two edges get dense breakpoints over [bit edge, bit edge + L + T].
+    variable hold_bits {1 0}
+    # Per model section and VDDL: window T, chain latency bound L (s), static hold (s). Measured on the
+    # sizes netlist behind char/vddl_chain.sp at 27 C (50 C is faster): chain latency tt 0.5 V 1.7 us,
+    # ss 0.5 V 3.4 us, tt 0.3 V 30 us, ss 0.3 V 76 us; A edges at the cell (20-80 %) 0.28, 0.55, 3.7,
+    # 9.5 us; worst cell delay 0.43, 0.86, 14, 79 us. T is about 5x the worst delay (room for the
+    # extracted parasitics); a window too short shows up as an unsettled window (a failure), never as a
+    # silent pass.
+    variable window [dict create \
+        tt,0.5 {T 2.5e-6 L 5e-6   hold 10e-3} \
+        ss,0.5 {T 5e-6   L 10e-6  hold 10e-3} \
+        tt,0.3 {T 75e-6  L 100e-6 hold 100e-3} \
+        ss,0.3 {T 400e-6 L 250e-6 hold 100e-3} ]
+    # Max step of run 1: T/steps. Fast latch flips are not caught by ngspice's step control (measured:
+    # with a max step of T/200 the X edge took one whole step and a 100 us max step put the output
+    # edge on a step boundary); at 0.3 V ss 27 C on a 2 ms input ramp a max step of 1/1300 of the
+    # delay gave delay -0.7 % and supply charge -7 %, 1/740 of the delay 0.06 % / 0.03 % against 1/3700.
+    # T/2500 is 1/500-1/1000 of the worst delay here; T/20000 moved delays, energy and Cin by < 0.05 %
+    # against T/5000 (tt 0.5 V and ss 0.3 V, 27 C).
+    variable steps_per_window 2500
+    variable static_steps 1000            ;# run 2: max step = hold/1000 away from the slow-cycle edges
+    variable dense_steps 600              ;# run 2: breakpoints per window T over each slow-cycle edge (ngspice
+                                          ;# adds ~3 steps per breakpoint interval: ~T/2000 effective)
+    variable input_edge_frac 1e-4         ;# edge of the ideal bit source at the chain input, x T
+    # --- output load: 5 fF plus the input of one hd inv_1 on its own VDDH supply (a real receiver)
+    variable cload 5e-15
+    # --- charge meters: series 0 V source -> current-controlled current into an ideal capacitor
+    variable cmeter 1e-12                 ;# V(meter) = Q / 1 pF
+    variable cref 10e-15                  ;# reference capacitor on a copy of V(A): checks the meter
+    # ngspice options (notes/ngspice.md)
+    variable options ".option gmin=1e-18 method=gear"
+}
+
+# Section name -> device speed words from corners.tcl, e.g. "nfet typical pfet typical"
+proc sim::speeds {section} {
+    set d [dict get $::corners::speeds $section]
+    return "nfet [dict get $d nfet] pfet [dict get $d pfet]"
+}
+proc sim::speedtag {section} {
+    set s [speeds $section]
+    return "${section} (nfet [dict get $s nfet], pfet [dict get $s pfet])"
+}
+# Condition name, Liberty style: tt_027C_1v80_0v50
+proc sim::condname {section temp vddh vddl} {
+    return [format "%s_%03dC_%s_%s" $section $temp [vname $vddh] [vname $vddl]]
+}
+proc sim::vname {v} { return [string map {. v} [format %.2f $v]] }
+
+# Reads the first .subckt line of a netlist for cell; returns its pin list (continuation lines too)
+proc sim::subckt_pins {netlist cell} {
+    set f [open $netlist]; set txt [read $f]; close $f
+    set txt [regsub -all {\n\+} $txt " "]
+    foreach line [split $txt \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $line -> rest]} {
+            set pins {}
+            foreach p $rest { if {[string first = $p] < 0} { lappend pins $p } }
+            return $pins
+        }
+    }
+    error "no .subckt $cell in $netlist"
+}
+# Maps the pin list onto bench nets: map is a dict pinname(uppercase) -> net; unknown pins are errors
+proc sim::connect {pins map} {
+    set nets {}
+    foreach p $pins {
+        set k [string toupper $p]
+        if {![dict exists $map $k]} { error "pin $p of the netlist has no bench net" }
+        lappend nets [dict get $map $k]
+    }
+    return $nets
+}
+
+# Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames: returns dict
+# name -> list of values (names lowercased; "time" first)
+proc sim::read_wrdata {path} {
+    set f [open $path]; gets $f head
+    set names {}
+    foreach n $head { lappend names [string tolower $n] }
+    set cols [dict create]
+    foreach n $names { dict set cols $n {} }
+    set data [read $f]; close $f
+    set n [llength $names]
+    set i 0
+    set lists [lrepeat $n {}]
+    foreach v $data {
+        lset lists [expr {$i % $n}] end+1 $v
+        incr i
+    }
+    foreach name $names l $lists { dict set cols $name $l }
+    return $cols
+}
+
+# Linear interpolation of ys(t) at time t (ts ascending)
+proc sim::at {ts ys t} {
+    set lo 0; set hi [expr {[llength $ts]-1}]
+    if {$t <= [lindex $ts 0]} { return [lindex $ys 0] }
+    if {$t >= [lindex $ts $hi]} { return [lindex $ys $hi] }
+    while {$hi - $lo > 1} {
+        set m [expr {($lo+$hi)/2}]
+        if {[lindex $ts $m] <= $t} { set lo $m } else { set hi $m }
+    }
+    set t0 [lindex $ts $lo]; set t1 [lindex $ts $hi]
+    set y0 [lindex $ys $lo]; set y1 [lindex $ys $hi]
+    if {$t1 == $t0} { return $y1 }
+    return [expr {$y0 + ($y1-$y0)*($t-$t0)/($t1-$t0)}]
+}
+# Index of the first sample with ts >= t
+proc sim::index {ts t} {
+    set lo 0; set hi [expr {[llength $ts]-1}]
+    if {$t <= [lindex $ts 0]} { return 0 }
+    if {$t > [lindex $ts $hi]} { return [expr {$hi+1}] }
+    while {$hi - $lo > 1} {
+        set m [expr {($lo+$hi)/2}]
+        if {[lindex $ts $m] < $t} { set lo $m } else { set hi $m }
+    }
+    return $hi
+}
+# First crossing of level in direction dir (rise|fall) within [t0,t1]; "" when none
+proc sim::cross {ts ys level dir t0 t1} {
+    set i [index $ts $t0]
+    if {$i > 0} { incr i -1 }
+    set n [llength $ts]
+    for {} {$i < $n-1} {incr i} {
+        set ta [lindex $ts $i]; set tb [lindex $ts [expr {$i+1}]]
+        if {$ta > $t1} { break }
+        set ya [lindex $ys $i]; set yb [lindex $ys [expr {$i+1}]]
+        if {$dir eq "rise"} { set hit [expr {$ya < $level && $yb >= $level}] } else { set hit [expr {$ya > $level && $yb <= $level}] }
+        if {$hit} {
+            set t [expr {$ta + ($level-$ya)*($tb-$ta)/($yb-$ya)}]
+            if {$t >= $t0 && $t <= $t1} { return $t }
+        }
+    }
+    return ""
+}
+# Number of crossings of level (either direction) within [t0,t1]
+proc sim::ncross {ts ys level t0 t1} {
+    set i [index $ts $t0]; set n [llength $ts]; set c 0
+    for {} {$i < $n-1} {incr i} {
+        if {[lindex $ts [expr {$i+1}]] > $t1} { break }
+        set ya [lindex $ys $i]; set yb [lindex $ys [expr {$i+1}]]
+        if {($ya - $level)*($yb - $level) < 0} { incr c }
+    }
+    return $c
+}
+# Time average of ys over [t0,t1] (trapezoid on the samples, ends interpolated)
+proc sim::mean {ts ys t0 t1} {
+    set i0 [index $ts $t0]; set i1 [index $ts $t1]
+    set pt [list $t0]; set py [list [at $ts $ys $t0]]
+    for {set i $i0} {$i < $i1} {incr i} { lappend pt [lindex $ts $i]; lappend py [lindex $ys $i] }
+    lappend pt $t1; lappend py [at $ts $ys $t1]
+    set s 0.0
+    for {set i 0} {$i < [llength $pt]-1} {incr i} {
+        set s [expr {$s + 0.5*([lindex $py $i]+[lindex $py [expr {$i+1}]])*([lindex $pt [expr {$i+1}]]-[lindex $pt $i])}]
+    }
+    return [expr {$s/($t1-$t0)}]
+}
+# min / max of ys over [t0,t1]
+proc sim::extrema {ts ys t0 t1} {
+    set lo [at $ts $ys $t0]; set hi $lo
+    set i0 [index $ts $t0]; set i1 [index $ts $t1]
+    for {set i $i0} {$i < $i1} {incr i} {
+        set y [lindex $ys $i]
+        if {$y < $lo} { set lo $y }
+        if {$y > $hi} { set hi $y }
+    }
+    return [list $lo $hi]
+}
+
+# Reads a `key value...` report/measurement file into a dict (comments and blank lines skipped)
+proc sim::read_kv {path} {
+    set d [dict create]
+    set f [open $path]
+    foreach line [split [read $f] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
+        if {[regexp {^(\S+)\s+(.*)$} $line -> k v]} { dict set d $k [string trim $v] } else { dict set d [string trim $line] "" }
+    }
+    close $f
+    return $d
+}
