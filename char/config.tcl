@@ -1,0 +1,140 @@
+# Characterization set-up: table axes, bench timing and gate tolerances of the Liberty views.
+# Everything tech/corners.tcl names (corners, supplies, thresholds, limits, units, device speeds) is read
+# from there; this file names only what corners.tcl does not. One comment per number.
+source [file join [file dirname [info script]] .. tech corners.tcl]
+
+namespace eval char {
+    # cells characterized, and the role of each of their pins (pin order is read from each netlist's
+    # .subckt line, never assumed)
+    variable cells {lsup_1}
+    variable roles [dict create lsup_1 {A input X output VDDL vddl VDDH vddh VGND gnd}]
+    # latch state set by .nodeset with the input low (input high: every level inverted): {name spec level}.
+    # Nodes are found by structure, so the recipe works on the schematic and on an extracted netlist with
+    # unnamed nets; where the netlist does name a net `name`, it must be the one the structure finds.
+    #   {gate_of <node> [nfet|pfet]}: the gate net of the (n/p)fets with <node> on drain or source
+    #   {drain_with_gate <node> [nfet|pfet]}: the non-supply drain/source net of the (n/p)fets gated by <node>
+    # Each must resolve to one net. lsup_1: AB = VDDL inverter output (pfet gated by A), Q = drain of the
+    # input nfet gated by AB, QB = gate of the cross pfet on Q. Output buffer nodes follow QB.
+    variable ic_low [dict create lsup_1 {
+        {X  X                                                     gnd}
+        {AB {drain_with_gate A pfet}                              vddl}
+        {Q  {drain_with_gate {drain_with_gate A pfet} nfet}       gnd}
+        {QB {gate_of {drain_with_gate {drain_with_gate A pfet} nfet} pfet} vddh}
+    }]
+
+    # --- NLDM axes (7 x 7 as the hd del_1_7_7 template), geometric between the two ends, rounded to 4
+    # significant digits.
+    variable n_slews 7
+    variable n_loads 7
+    # index_1 = input transition (20-80 % of VDDL, ns) per Liberty corner. The top must reach the slews a
+    # real VDDL driver makes: a 20-inverter hd inv_1 chain at fanout 4 measured 1.48 ms rise / 0.24 ms
+    # fall at ss 0.3 V 27 C and 1.13 us / 0.23 us at tt 0.5 V 27 C (runs/char/trial, 2026-12-16).
+    # The ss top is corners::max_transition_ns (the slowest VDDL edge the ss table covers); the tt top
+    # is ~9x the tt fanout-4 edge. The bottoms are 10-100x faster than any VDDL edge at that corner.
+    variable slew_range [dict create \
+        tt_027C_1v80_0v50 {10.0 10000.0} \
+        ss_027C_1v80_0v30 {1000.0 max_transition} ]
+    # index_2 = output load (pF): from hd's smallest table load to corners::max_capacitance_pf; with 7
+    # geometric points the 4th is 0.005 pF = corners::output_load_pf.
+    variable load_min_pf 0.0005
+
+    # --- bench timing (ns): each table point is one copy with a rising and one with a falling input ramp,
+    # each starting from the DC state of its input level; after the ramp the input holds for `settle`,
+    # the window over which energy and input charge are integrated (the reader checks the output is
+    # within 1 % of its rail at the end). The edges end within ~5 us (tt) / ~1.3 ms (ss), but after an
+    # edge the diode-connected nodes keep drawing current: at tt 0.5 V the edge energy grew 0.152 ->
+    # 0.184 pJ between 10 us and 1 ms after the edge and then stopped (hand deck, runs/char/xchk); at
+    # ss 0.3 V it had settled by 2 ms. 2 ms at both corners (tt 20 us read the fall energy 30 % low).
+    variable settle_ns [dict create \
+        tt_027C_1v80_0v50 2000000.0 \
+        ss_027C_1v80_0v30 2000000.0 ]
+    # explicit maximum step = (ramp + settle) / max_step_div  (ngspice otherwise uses the print step)
+    variable max_step_div 400.0
+    # the input is held low for init_hold_frac * settle before the first (rising) ramp
+    variable init_hold_frac 0.25
+    # leakage bench: each input state held this long from its .nodeset; the mean static current over the last
+    # 10 % of the hold must differ from that over the 10 % before by under leak_settle_rel
+    variable leak_hold_ns [dict create \
+        tt_027C_1v80_0v50 2.0e7 \
+        ss_027C_1v80_0v30 2.0e8 ]
+    variable leak_settle_rel 0.005
+    # ngspice options (../shared/notes/ngspice.md): gmin 1e-18, gear. The default truncation-error control
+    # (chgtol 1e-14 C, trtol 7, reltol 1e-3) let 60-ns output edges through in one 26-us step at ss (fall
+    # transition read 15 us instead of 73 ns). With chgtol 1e-20, reltol 1e-5 and trtol 2 every table
+    # figure moved under 0.05 % against a 10x smaller maximum step (runs/char/s1r, both corners), at the
+    # same run time. abstol 1e-16 (below the pA static currents) aborted some timing decks at a ramp end
+    # (timestep too small on an input meter's branch current); timing decks use 1e-14, the leakage deck
+    # (no ramps, pA currents) 1e-16. A timing deck that still aborts is re-run once with spice_fallback
+    # added (the report counts such decks).
+    variable spice_options "gmin=1e-18 method=gear chgtol=1e-20 trtol=2 reltol=1e-5"
+    variable spice_abstol_timing 1e-14
+    variable spice_abstol_leak 1e-16
+    variable spice_fallback "reltol=1e-4 trtol=3"
+
+    # --- charge meters: a 0 V ammeter in series with the pin or supply drives a unity CCCS into a
+    # capacitor Cm, so v(meter) = Q / Cm. Cm chosen so the measured charges read 0.1-10 V.
+    variable meter_c_input  1.0e-15     ;# pin A: ~1-10 fF x 0.3-0.5 V
+    variable meter_c_supply 1.0e-13     ;# VDDH / VDDL: 10 fC - 1 pC per edge
+    # the meter is verified on a known capacitor in every timing deck: it must read within 0.1 %
+    variable cref_ff 10.0
+    variable cref_tol_rel 0.001
+    # pin capacitance of A is read at this table point (indices from 0): the fastest slew, load 0.005 pF
+    variable cap_point {0 3}
+
+    # --- Verilog specify delays: min:typ:max = fastest corner : typical corner : slowest corner, each read
+    # at one table point (indices from 0, both axes): the fastest slew of the corner's table (the cell's
+    # intrinsic delay; at real VDDL driver slews the falling delay is negative at tt, which a specify
+    # block cannot hold), and load index 3 = 0.005 pF (corners::output_load_pf).
+    variable verilog_point {0 3}
+    variable verilog_min tt_027C_1v80_0v50
+    variable verilog_typ tt_027C_1v80_0v50
+    variable verilog_max ss_027C_1v80_0v30
+
+    # --- consistency gates: committed views vs regenerated ones
+    variable lib_rel_tol 0.01           ;# every Liberty figure within 1 % ...
+    variable lib_abs_tol_ns 0.0005      ;# ... or 0.5 ps (the larger) for times
+    variable verilog_rel_tol 0.001      ;# specify delays equal the Liberty's within print precision
+}
+
+# sig4: rounds to 4 significant digits (axis values written to decks and Liberty alike)
+proc char::sig4 {x} { return [format %.4g $x] }
+
+# axis: n geometric points from lo to hi
+proc char::geom {lo hi n} {
+    set r {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend r [sig4 [expr {$lo * pow(double($hi) / $lo, double($i) / ($n - 1))}]]
+    }
+    return $r
+}
+
+proc char::slews {corner} {
+    variable slew_range; variable n_slews
+    lassign [dict get $slew_range $corner] lo hi
+    if {$hi eq "max_transition"} { set hi $::corners::max_transition_ns }
+    return [geom $lo $hi $n_slews]
+}
+
+proc char::loads {} {
+    variable load_min_pf; variable n_loads
+    return [geom $load_min_pf $::corners::max_capacitance_pf $n_loads]
+}
+
+# corner dict: section temp vddh vddl (+ speeds, from corners::speeds)
+proc char::corner {name} {
+    set c [dict get $::corners::liberty $name]
+    dict set c speeds [dict get $::corners::speeds [dict get $c section]]
+    return $c
+}
+
+# as a script: `tclsh char/config.tcl corners` lists the Liberty corners, `decks <corner>` the deck names
+if {[info exists argv0] && [file tail $argv0] eq "config.tcl"} {
+    switch [lindex $argv 0] {
+        corners { puts [dict keys $::corners::liberty] }
+        decks   {
+            set d {}
+            for {set i 0} {$i < $char::n_slews} {incr i} { lappend d t$i }
+            puts [concat $d leak]
+        }
+    }
+}

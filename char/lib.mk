@@ -1,0 +1,130 @@
+# Characterization, Liberty and Verilog views (owned by the characterization work).
+#   make liberty   build/views/relay_shift__<corner>.lib for every corner of tech/corners.tcl (liberty)
+#   make verilog   build/views/relay_shift.v (specify delays generated from the Liberty files)
+#   make views     copies build/views/relay_shift* into views/ for a release (the tests never copy)
+#   make char-check  every report below
+# Input netlist: the extracted one with parasitic C, build/signoff/ext/<cell>.spice (`make ext`).
+# CHAR_SRC=sch characterizes a schematic netlist made from cells/<family>/<cell>.sizes.tcl instead
+# (development only: never for views/).
+# Reports (one `key value` line per figure, last line RESULT PASS/FAIL):
+#   build/char/<cell>/<corner>/char.rpt   the characterization itself (meters, settling, rails, glitches)
+#   build/char/readcases/cases.rpt        edited copies of the ngspice outputs (tests/cases/char_read_cases.tsv)
+#                                         must fail the reader just past each limit, pass just inside
+#   build/char/libcmp.rpt                 committed views/*.lib vs regenerated (1 % or 0.5 ps)
+#   build/char/libcases/cases.rpt         perturbed copies from tests/cases/liberty_perturb.tsv
+#   build/char/verilog.rpt, verilog_views.rpt   specify delays vs Liberty (build/ and committed views/)
+#   build/char/vcases/cases.rpt           perturbed Verilog copies from tests/cases/verilog_perturb.tsv
+#   build/char/libcheck_<corner>.rpt      the Liberty holds every level-shifter attribute, corners.tcl numbers,
+#                                         slew axis covering the VDDL driver chain's edges (char/drivers.mk)
+#   build/char/libcheck_cases/cases.rpt   edited copies (tests/cases/libcheck_edits.tsv) must fail the content gate
+#   build/char/sta_<corner>.rpt           OpenSTA reads the Liberty (+ hd tt) and times an arc through lsup_1
+#   build/char/stacases.rpt               STA on perturbed Liberty copies: arc 1.1 % off fails, 0.9 % passes
+.PHONY: liberty verilog views char-views char-check
+
+CHAR_DIR     := $(BUILD)/char
+CHAR_SRC     ?= ext
+CHAR_CORNERS := $(shell tclsh char/config.tcl corners)
+CHAR_DECKS   := $(shell tclsh char/config.tcl decks)
+CHAR_TCL     := char/config.tcl tech/corners.tcl
+HD_TT_LIB    := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+VIEWS_DIR    := $(BUILD)/views
+sizes_of      = cells/$(firstword $(subst _, ,$(1)))/$(1).sizes.tcl
+char_net      = $(if $(filter sch,$(CHAR_SRC)),$(CHAR_DIR)/$(1).sch.spice,$(BUILD)/signoff/ext/$(1).spice)
+char_lef      = $(if $(filter sch,$(CHAR_SRC)),,$(VIEWS_DIR)/$(1).lef)
+
+# development netlist from the sizes dict
+$(CHAR_DIR)/%.sch.spice: char/netlist.tcl
+	@mkdir -p $(CHAR_DIR)
+	tclsh char/netlist.tcl $(call sizes_of,$*) $* $@
+$(foreach c,$(CELLS),$(eval $(CHAR_DIR)/$(c).sch.spice: $(call sizes_of,$(c))))
+
+# one cell at one corner: decks, ngspice runs (one per deck, parallel under make -j), reader
+define CHAR_CELL_CORNER
+$(CHAR_DIR)/$(1)/$(2)/meta.tcl $(foreach d,$(CHAR_DECKS),$(CHAR_DIR)/$(1)/$(2)/$(d).sp) &: $(call char_net,$(1)) char/bench.tcl $(CHAR_TCL)
+	@rm -rf $(CHAR_DIR)/$(1)/$(2); mkdir -p $(CHAR_DIR)/$(1)/$(2)
+	tclsh char/bench.tcl $(1) $(2) $(abspath $(call char_net,$(1))) $(SPICELIB) $(CHAR_DIR)/$(1)/$(2)
+
+$(CHAR_DIR)/$(1)/$(2)/%.out: $(CHAR_DIR)/$(1)/$(2)/%.sp
+	cd $(CHAR_DIR)/$(1)/$(2) && { $(NGSPICE) $$*.sp > $$*.out.tmp 2>&1; \
+	  if grep -q 'Timestep too small\|simulation(s) aborted' $$*.out.tmp && [ -f $$*.alt.sp ]; then \
+	    $(NGSPICE) $$*.alt.sp > $$*.out.tmp 2>&1; echo "* fallback deck $$*.alt.sp used" >> $$*.out.tmp; fi; \
+	  mv $$*.out.tmp $$*.out; }
+
+$(CHAR_DIR)/$(1)/$(2)/char.rpt $(CHAR_DIR)/$(1)/$(2)/results.tcl &: $(foreach d,$(CHAR_DECKS),$(CHAR_DIR)/$(1)/$(2)/$(d).out) char/read.tcl
+	tclsh char/read.tcl $(CHAR_DIR)/$(1)/$(2) $(CHAR_DIR)/$(1)/$(2)/results.tcl $(CHAR_DIR)/$(1)/$(2)/char.rpt; \
+	  rc=$$$$?; tail -1 $(CHAR_DIR)/$(1)/$(2)/char.rpt; exit $$$$rc
+endef
+$(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CELL_CORNER,$(c),$(k)))))
+
+# one Liberty per corner with every cell
+define CHAR_LIB
+$(VIEWS_DIR)/relay_shift__$(1).lib: $(foreach c,$(CELLS),$(CHAR_DIR)/$(c)/$(1)/results.tcl $(call char_lef,$(c))) char/liberty.tcl $(CHAR_TCL)
+	@mkdir -p $(VIEWS_DIR)
+	tclsh char/liberty.tcl $(1) $$@.tmp $(foreach c,$(CELLS),$(c) $(CHAR_DIR)/$(c)/$(1)/results.tcl) \
+	  $(foreach c,$(CELLS),$(if $(call char_lef,$(c)),-lef $(call char_lef,$(c)))) && mv $$@.tmp $$@
+
+$(CHAR_DIR)/libcheck_$(1).rpt: $(VIEWS_DIR)/relay_shift__$(1).lib $(CHAR_DIR)/vddl_chain/chain.rpt char/libcheck.tcl char/libparse.tcl $(CHAR_TCL)
+	tclsh char/libcheck.tcl $$@ $(1) $$< $(CHAR_DIR)/vddl_chain/chain.rpt; tail -1 $$@
+
+$(CHAR_DIR)/sta_$(1).rpt: $(VIEWS_DIR)/relay_shift__$(1).lib tests/cases/sta_lsup.v char/sta.tcl char/stacheck.tcl $(CHAR_TCL)
+	STA_CORNERS=tech/corners.tcl STA_HD=$(HD_TT_LIB) STA_LIB=$$< STA_NET=tests/cases/sta_lsup.v \
+	  STA_OUT=$(CHAR_DIR)/sta_$(1).paths sta -no_init -no_splash -exit char/sta.tcl > $(CHAR_DIR)/sta_$(1).log 2>&1; \
+	  tclsh char/stacheck.tcl $$@ $(CHAR_DIR)/sta_$(1).log $(CHAR_DIR)/sta_$(1).paths $$< lsup_1; tail -1 $$@
+endef
+$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_LIB,$(k))))
+
+CHAR_LIBS := $(foreach k,$(CHAR_CORNERS),$(VIEWS_DIR)/relay_shift__$(k).lib)
+liberty: $(CHAR_LIBS)
+
+$(VIEWS_DIR)/relay_shift.v: $(CHAR_LIBS) char/verilog.tcl char/libparse.tcl $(CHAR_TCL)
+	tclsh char/verilog.tcl $@.tmp $(VIEWS_DIR) && mv $@.tmp $@
+verilog: $(VIEWS_DIR)/relay_shift.v
+
+lib: liberty verilog
+
+# release copy (the lead commits views/)
+views: char-views
+char-views: $(CHAR_LIBS) $(VIEWS_DIR)/relay_shift.v
+	@if [ "$(CHAR_SRC)" != ext ]; then echo "views: refusing to release views made with CHAR_SRC=$(CHAR_SRC)"; exit 1; fi
+	@for l in $(CHAR_LIBS); do grep -q 'netlist build/signoff/ext/' $$l || { echo "views: $$l not from the extracted netlist"; exit 1; }; done
+	@mkdir -p views
+	cp $^ views/
+
+# ---- gates
+$(CHAR_DIR)/libcmp.rpt: $(CHAR_LIBS) $(wildcard views/relay_shift__*.lib) char/libcmp.tcl char/libparse.tcl $(CHAR_TCL)
+	tclsh char/libcmp.tcl gate $@ $(foreach k,$(CHAR_CORNERS),$(VIEWS_DIR)/relay_shift__$(k).lib views/relay_shift__$(k).lib); tail -1 $@
+
+$(CHAR_DIR)/libcases/cases.rpt: $(CHAR_LIBS) tests/cases/liberty_perturb.tsv char/libcmp.tcl char/libparse.tcl $(CHAR_TCL)
+	@rm -rf $(CHAR_DIR)/libcases; mkdir -p $(CHAR_DIR)/libcases
+	tclsh char/libcmp.tcl cases $@ tests/cases/liberty_perturb.tsv $(CHAR_DIR)/libcases $(CHAR_LIBS); tail -1 $@
+
+$(CHAR_DIR)/verilog.rpt: $(VIEWS_DIR)/relay_shift.v $(CHAR_LIBS) char/vcheck.tcl char/verilog.tcl $(CHAR_TCL)
+	tclsh char/vcheck.tcl gate $@ $(VIEWS_DIR)/relay_shift.v $(VIEWS_DIR); tail -1 $@
+
+$(CHAR_DIR)/verilog_views.rpt: $(wildcard views/relay_shift.v views/relay_shift__*.lib) char/vcheck.tcl char/verilog.tcl $(CHAR_TCL)
+	@mkdir -p $(CHAR_DIR)
+	tclsh char/vcheck.tcl gate $@ views/relay_shift.v views; tail -1 $@
+
+$(CHAR_DIR)/vcases/cases.rpt: $(VIEWS_DIR)/relay_shift.v $(CHAR_LIBS) tests/cases/verilog_perturb.tsv char/vcheck.tcl $(CHAR_TCL)
+	@rm -rf $(CHAR_DIR)/vcases; mkdir -p $(CHAR_DIR)/vcases
+	tclsh char/vcheck.tcl cases $@ tests/cases/verilog_perturb.tsv $(CHAR_DIR)/vcases $(VIEWS_DIR)/relay_shift.v $(VIEWS_DIR); tail -1 $@
+
+$(CHAR_DIR)/libcheck_cases/cases.rpt: $(CHAR_LIBS) tests/cases/libcheck_edits.tsv char/libcheck.tcl char/libparse.tcl $(CHAR_TCL)
+	@rm -rf $(CHAR_DIR)/libcheck_cases; mkdir -p $(CHAR_DIR)/libcheck_cases
+	tclsh char/libcheck.tcl cases $@ tests/cases/libcheck_edits.tsv $(CHAR_DIR)/libcheck_cases \
+	  $(foreach k,$(CHAR_CORNERS),$(k) $(VIEWS_DIR)/relay_shift__$(k).lib); tail -1 $@
+
+$(CHAR_DIR)/readcases/cases.rpt: $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(c)/$(k)/char.rpt)) tests/cases/char_read_cases.tsv char/readcases.tcl char/read.tcl $(CHAR_TCL)
+	@rm -rf $(CHAR_DIR)/readcases; mkdir -p $(CHAR_DIR)/readcases
+	tclsh char/readcases.tcl $@ tests/cases/char_read_cases.tsv $(CHAR_DIR)/readcases \
+	  $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(c)/$(k))); tail -1 $@
+
+$(CHAR_DIR)/stacases.rpt: $(CHAR_DIR)/libcases/cases.rpt tests/cases/sta_lsup.v char/sta.tcl char/stacheck.tcl char/stacases.tcl $(CHAR_TCL)
+	tclsh char/stacases.tcl $@ tests/cases/liberty_perturb.tsv $(CHAR_DIR)/libcases $(HD_TT_LIB) tests/cases/sta_lsup.v $(CHAR_LIBS); tail -1 $@
+
+CHAR_REPORTS := $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(c)/$(k)/char.rpt)) \
+	$(CHAR_DIR)/libcmp.rpt $(CHAR_DIR)/libcases/cases.rpt $(CHAR_DIR)/verilog.rpt \
+	$(CHAR_DIR)/verilog_views.rpt $(CHAR_DIR)/vcases/cases.rpt $(CHAR_DIR)/stacases.rpt $(CHAR_DIR)/libcheck_cases/cases.rpt $(CHAR_DIR)/readcases/cases.rpt \
+	$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/sta_$(k).rpt $(CHAR_DIR)/libcheck_$(k).rpt)
+char-check: $(CHAR_REPORTS)
+check: $(CHAR_REPORTS)

@@ -1,0 +1,182 @@
+# Characterizer, part 2: reads the ngspice outputs of one corner's decks and writes the figures.
+#   tclsh char/read.tcl <deckdir> <results.tcl> <report.rpt>
+# <deckdir> holds meta.tcl (from char/bench.tcl) and t<i>.out / leak.out (ngspice -b output).
+# results.tcl: `set results {...}` dict, SI units converted to Liberty units (ns, pF, pJ, nW):
+#   cell_rise cell_fall rise_transition fall_transition rise_power fall_power: list (slew) of list (load)
+#   cap_rise cap_fall cap (pin A, pF), leak0 leak1 (nW, A low / A high), leak_cell (mean)
+# Definitions (see char/bench.tcl for the benches):
+#   internal energy of an edge = supply energy from its ramp start to the end of its window (ramp start
+#   + ramp + settle; VDDH*dQh + VDDL*dQl) - the static power of the state before the output's 50 % crossing times the time before
+#   it - the static power of the state after it times the time after it - 1/2 C_load VDDH^2 (the load's
+#   switching energy is counted by the tools; hd splits it the same way, half per edge).
+#   pin capacitance = charge the input source delivers through its meter over a ramp / VDDL.
+# The report ends RESULT PASS only if every measurement exists, the output started (DC state) and ended
+# within 1 % of its rails, there was one output crossing per edge and none the other way, the latch
+# nodes were found, ngspice printed no error or warning, the charge meter read the
+# reference capacitor within cref_tol_rel and the leakage had settled (leak_settle_rel).
+source [file join [file dirname [info script]] config.tcl]
+lassign $argv dir resfile rptfile
+source $dir/meta.tcl
+set fails {}
+proc fail {why} { lappend ::fails $why }
+
+# measurement lines: "name = value [targ= t trig= t]"; failed ones: ".meas ... name ... failed!"
+set elapsed 0.0
+set fallbacks 0
+proc readout {file} {
+    set f [open $file]; set text [read $f]; close $f
+    set m [dict create]
+    if {[string first "* fallback deck" $text] >= 0} { incr ::fallbacks }
+    if {[regexp {Total elapsed time \(seconds\) =\s*(\S+)} $text -> s]} { set ::elapsed [expr {$::elapsed + $s}] }
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)(?:\s+targ=\s+(\S+)\s+trig=\s+(\S+))?} $line -> n v targ trig]} {
+            dict set m $n $v
+            if {$targ ne ""} { dict set m $n.targ $targ; dict set m $n.trig $trig }
+        }
+        if {[regexp {^\s*\.meas\s+tran\s+(\w+)\s.*failed!} $line -> n]} { dict set m $n FAILED }
+        # any ngspice error or warning fails, except the expected failure of the second-crossing measures
+        if {[regexp -nocase {error|warning} $line] && ![regexp {measure\s+(n2|no)_[rf]\d+\s} $line]} {
+            fail "[file tail $file]: [string trim $line]"
+        }
+    }
+    return $m
+}
+set deck ""
+proc get {m n} {
+    if {![dict exists $m $n] || [dict get $m $n] eq "FAILED"} {
+        fail "measurement $n missing in $::deck"; return 0.0
+    }
+    return [dict get $m $n]
+}
+
+set vddh [dict get $meta vddh]; set vddl [dict get $meta vddl]
+# every latch node of char::ic_low was found in the netlist (by structure)
+set want_ic [llength [dict get $char::ic_low [dict get $meta cell]]]
+foreach p [dict get $meta icproblems] { fail "latch node $p" }
+if {[llength [dict get $meta icnodes]] / 2 != $want_ic} {
+    fail "latch nodes found by structure: [dict get $meta icnodes] (want $want_ic)"
+}
+set cs [dict get $meta meter_c_supply]; set ci [dict get $meta meter_c_input]
+set slews [dict get $meta slews]; set loads [dict get $meta loads]
+
+# --- leakage per input state
+set deck leak.out
+set lm [readout $dir/leak.out]
+set hold [dict get $meta leak hold]
+foreach st {0 1} {
+    set p {}
+    foreach w {{a b} {b c}} {
+        lassign $w u v
+        set i_h [expr {([get $lm qh${v}_$st] - [get $lm qh${u}_$st]) * $cs / (0.1 * $hold)}]
+        set i_l [expr {([get $lm ql${v}_$st] - [get $lm ql${u}_$st]) * $cs / (0.1 * $hold)}]
+        lappend p [expr {$vddh * $i_h + $vddl * $i_l}]
+    }
+    lassign $p p_prev p_last
+    set leakW($st) $p_last
+    set ih($st) $i_h; set il($st) $i_l
+    set settle_rel($st) [expr {abs($p_last - $p_prev) / max(abs($p_last), 1e-30)}]
+    if {$settle_rel($st) > $char::leak_settle_rel} {
+        fail "leakage of state A=$st still moving: [format %.3g $settle_rel($st)] between the last two tenths"
+    }
+    set xv [get $lm x_$st]
+    if {($st && $xv < 0.99 * $vddh) || (!$st && $xv > 0.01 * $vddh)} { fail "leak state A=$st: X = $xv V" }
+}
+
+# --- tables
+foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { set tab($key) {} }
+set refr {}; set reff {}
+set i 0
+foreach s $slews {
+    set d [dict get $meta deck t$i]
+    set deck t$i.out
+    set m [readout $dir/t$i.out]
+    foreach key [array names tab] { set row($key) {} }
+    set t0 [dict get $d t0]; set te [dict get $d te]
+    set k 0
+    foreach l $loads {
+        set eload [expr {0.5 * $l * 1e-12 * $vddh * $vddh}]
+        # e = r (rising input; state A=0 before the output crossing, A=1 after) or f (the reverse)
+        foreach e {r f} edge {rise fall} before {0 1} after {1 0} {
+            set c $e$k
+            lappend row(cell_$edge) [expr {[get $m d_$c] * 1e9}]
+            lappend row(${edge}_transition) [expr {[get $m t_$c] * 1e9}]
+            foreach n [list n2_$c no_$c] {
+                if {[dict exists $m $n] && [dict get $m $n] ne "FAILED"} { fail "slew $s load $l: extra output crossing ($n)" }
+            }
+            set x0 [get $m x0_$c]; set x1 [get $m x1_$c]
+            if {$e eq "r" && ($x0 > 0.01 * $vddh || $x1 < 0.99 * $vddh)} { fail "slew $s load $l rising: X $x0 V at the ramp start, $x1 V at the end" }
+            if {$e eq "f" && ($x0 < 0.99 * $vddh || $x1 > 0.01 * $vddh)} { fail "slew $s load $l falling: X $x0 V at the ramp start, $x1 V at the end" }
+            set en [expr {$vddh * ([get $m qh1_$c] - [get $m qh0_$c]) * $cs + $vddl * ([get $m ql1_$c] - [get $m ql0_$c]) * $cs}]
+            set tx [expr {[dict exists $m d_$c.targ] ? [dict get $m d_$c.targ] : $t0}]
+            set en [expr {$en - $leakW($before) * ($tx - $t0) - $leakW($after) * ($te - $tx) - $eload}]
+            lappend row(${edge}_power) [expr {$en * 1e12}]
+            if {$i == [lindex $char::cap_point 0] && $k == [lindex $char::cap_point 1]} {
+                # charge into A: positive on the rising ramp, negative on the falling one
+                set cap($e) [expr {($e eq "r" ? 1 : -1) * ([get $m qa1_$c] - [get $m qa0_$c]) * $ci / $vddl * 1e12}]
+            }
+        }
+        incr k
+    }
+    lappend refr [expr {([get $m qarefr1] - [get $m qarefr0]) * $ci / $vddl * 1e15}]
+    lappend reff [expr {-([get $m qareff1] - [get $m qareff0]) * $ci / $vddl * 1e15}]
+    foreach key [array names tab] { lappend tab($key) $row($key) }
+    incr i
+}
+set capr [expr {[info exists cap(r)] ? $cap(r) : 0.0}]
+set capf [expr {[info exists cap(f)] ? $cap(f) : 0.0}]
+if {!($capr > 0 && $capf > 0)} { fail "pin capacitance of A not positive: rise $capr, fall $capf pF" }
+set cref $char::cref_ff
+foreach r [concat $refr $reff] {
+    if {abs($r - $cref) > $char::cref_tol_rel * $cref} { fail "charge meter read [format %.4f $r] fF on the $cref fF reference" }
+}
+
+# netlist named relative to the build folder (build/<...>) when it lies in one
+set net [dict get $meta netlist]
+regsub {^.*/build/} $net {build/} net
+set results [dict create corner [dict get $meta corner] cell [dict get $meta cell] netlist $net slews $slews loads $loads \
+    cap_rise $capr cap_fall $capf cap [expr {($capr + $capf) / 2.0}] \
+    leak0 [expr {$leakW(0) * 1e9}] leak1 [expr {$leakW(1) * 1e9}] \
+    leak_cell [expr {($leakW(0) + $leakW(1)) / 2.0 * 1e9}] cref_read [concat $refr $reff]]
+foreach key [array names tab] { dict set results $key $tab($key) }
+set f [open $resfile w]; puts $f "set results {$results}"; close $f
+
+# --- report
+set f [open $rptfile w]
+set c [char::corner [dict get $meta corner]]
+puts $f "# characterization of [dict get $meta cell] at [dict get $meta corner]: section [dict get $c section]\
+         ([dict get $c speeds]), [dict get $c temp] C, VDDH $vddh V, VDDL $vddl V"
+puts $f "netlist [dict get $meta netlist]"
+puts $f "decks [expr {[llength $slews] + 1}]"
+puts $f "nodeset_nodes [join [dict get $meta icnodes] ,]"
+puts $f "ngspice_elapsed_s_sum [format %.1f $elapsed]"
+puts $f "fallback_decks $fallbacks"
+puts $f "slews_ns [join $slews ,]"
+puts $f "loads_pf [join $loads ,]"
+set pt $char::verilog_point
+foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+    set flat [concat {*}$tab($key)]
+    puts $f "${key}_at_[join $pt _] [format %.6g [lindex $tab($key) {*}$pt]]"
+    puts $f "${key}_min [format %.6g [tcl::mathfunc::min {*}$flat]]"
+    puts $f "${key}_max [format %.6g [tcl::mathfunc::max {*}$flat]]"
+}
+# energy of one full cycle (rise + fall) at the Verilog table point, load switching energy included
+lassign $pt pi pk
+set ecyc [expr {[lindex $tab(rise_power) $pi $pk] + [lindex $tab(fall_power) $pi $pk] + [lindex $loads $pk] * $vddh * $vddh}]
+puts $f "energy_per_cycle_pj_at_[join $pt _] [format %.6g $ecyc]"
+puts $f "cap_A_rise_pf [format %.6g $capr]"
+puts $f "cap_A_fall_pf [format %.6g $capf]"
+puts $f "cref_read_ff [join [lmap r [concat $refr $reff] {format %.5f $r}] ,]"
+foreach st {0 1} {
+    puts $f "leak_A$st\_nw [format %.6g [expr {$leakW($st) * 1e9}]]"
+    puts $f "leak_A$st\_ivddh_a [format %.6g $ih($st)]"
+    puts $f "leak_A$st\_ivddl_a [format %.6g $il($st)]"
+    puts $f "leak_A$st\_settle_rel [format %.3g $settle_rel($st)]"
+}
+if {[llength $fails]} {
+    foreach w $fails { puts $f "# FAIL $w" }
+    puts $f "RESULT FAIL [lindex $fails 0]"
+} else {
+    puts $f "RESULT PASS"
+}
+close $f
+if {[llength $fails]} { file delete $resfile; exit 1 }

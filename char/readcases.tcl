@@ -1,0 +1,75 @@
+# Characterization gate cases: edited copies of one corner's ngspice outputs must make char/read.tcl
+# fail (or pass) as each case expects -- every limit of the reader just past and just inside.
+#   tclsh char/readcases.tcl <report> <cases.tsv> <casedir> <deckdir> [<deckdir> ...]
+# cases.tsv columns (tab separated): case, file, measure, op, value, expect
+#   op none      : unedited copy
+#   op set       : measure := value  (value may use @VDDH@ / @VDDL@, e.g. "0.989*@VDDH@")
+#   op scale     : measure := measure * value
+#   op add       : adds a line "measure = value" (a measurement that should have failed)
+#   op delete    : removes the measure's line
+#   op leakstep  : for leakage state <measure> (0/1) sets qhc = qhb + (qhb - qha) * value (VDDH charge
+#                  rate of the last tenth against the tenth before)
+#   op append    : appends the line <value> to the file (e.g. an ngspice warning)
+source [file join [file dirname [info script]] config.tcl]
+lassign $argv rpt casefile casedir
+set deckdirs [lrange $argv 3 end]
+set here [file dirname [info script]]
+set cf [open $casefile]; set lines [split [read $cf] \n]; close $cf
+set out {}; set bad {}
+
+proc getv {text n} {
+    if {[regexp -line "^$n\\s+=\\s+(\\S+)" $text -> v]} { return $v }
+    error "no measure $n"
+}
+proc setv {text n v} {
+    regsub -line "^($n\\s+=\\s+)\\S+" $text "\\1[format %.9e $v]" text
+    return $text
+}
+
+foreach dd $deckdirs {
+    set corner [file tail $dd]
+    source $dd/meta.tcl
+    set vddh [dict get $meta vddh]; set vddl [dict get $meta vddl]
+    foreach line $lines {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] cname file meas op val expect
+        set cd $casedir/$corner/$cname
+        file delete -force $cd; file mkdir $cd
+        foreach g [glob -directory $dd *.out meta.tcl] { file copy $g $cd/ }
+        if {$op ne "none"} {
+            set h [open $cd/$file]; set t [read $h]; close $h
+            set v [string map [list @VDDH@ $vddh @VDDL@ $vddl] $val]
+            switch $op {
+                set      { set t [setv $t $meas [expr $v]] }
+                scale    { set t [setv $t $meas [expr {[getv $t $meas] * $v}]] }
+                add      { append t "\n$meas = $v\n" }
+                delete   { regsub -all -line "^$meas\\s+=.*$" $t {} t }
+                leakstep {
+                    set a [getv $t qha_$meas]; set b [getv $t qhb_$meas]
+                    set t [setv $t qhc_$meas [expr {$b + ($b - $a) * $v}]]
+                }
+                append   { append t "\n$v\n" }
+            }
+            set h [open $cd/$file w]; puts -nonewline $h $t; close $h
+        }
+        catch {exec tclsh [file join $here read.tcl] $cd $cd/results.tcl $cd/char.rpt}
+        set got FAIL; set why ""
+        if {[file exists $cd/char.rpt]} {
+            set h [open $cd/char.rpt]; set r [lindex [split [string trim [read $h]] \n] end]; close $h
+            if {$r eq "RESULT PASS"} { set got PASS } else { set why $r }
+        }
+        lappend out "$corner\t$cname\t$expect\t$got\t$why"
+        if {$got ne $expect} { lappend bad "$corner $cname: expected $expect, got $got" }
+    }
+}
+set f [open $rpt.tmp w]
+puts $f "# edited copies of the characterization outputs against char/read.tcl (cases: $casefile)"
+puts $f "# columns: corner case expected got result_line"
+foreach l $out { puts $f $l }
+if {![llength $out]} { lappend bad "no cases ran" }
+if {[llength $bad]} {
+    foreach w $bad { puts $f "# FAIL $w" }
+    puts $f "RESULT FAIL [lindex $bad 0]"
+} else { puts $f "RESULT PASS" }
+close $f
+file rename -force $rpt.tmp $rpt

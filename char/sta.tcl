@@ -1,0 +1,22 @@
+# STA gate, run by OpenSTA:  STA_LIB=<our.lib> STA_HD=<hd tt .lib> STA_NET=<netlist.v> STA_OUT=<paths file>
+#   STA_CORNERS=<tech/corners.tcl>  sta -no_init -exit char/sta.tcl
+# Reads the kit's hd Liberty and one of ours, links the tiny netlist, applies the SDC numbers of
+# tech/corners.tcl and reports the rising and the falling path through lsup_1 (u0/X). char/stacheck.tcl
+# then checks the log (no error or warning) and the reported arc against the Liberty table.
+source $env(STA_CORNERS)
+read_liberty $env(STA_HD)
+read_liberty $env(STA_LIB)
+read_verilog $env(STA_NET)
+link_design sta_lsup
+set per $::corners::clk_period_ns
+create_clock -name vclk -period $per
+set_clock_uncertainty $::corners::clk_uncertainty_ns [get_clocks vclk]
+set_input_delay  [expr {$::corners::input_delay_frac * $per}]  -clock vclk [get_ports a]
+set_output_delay [expr {$::corners::output_delay_frac * $per}] -clock vclk [get_ports y]
+set_input_transition $::corners::input_transition_ns [get_ports a]
+set_load $::corners::output_load_pf [get_ports y]
+set_timing_derate -early $::corners::derate_early
+set_timing_derate -late  $::corners::derate_late
+report_checks -rise_through [get_pins u0/X] -fields {slew cap input_pins} -digits 7 > $env(STA_OUT).rise
+report_checks -fall_through [get_pins u0/X] -fields {slew cap input_pins} -digits 7 > $env(STA_OUT).fall
+puts "sta.tcl done"

@@ -1,0 +1,99 @@
+# Verilog consistency gate: the specify delays of a Verilog view equal the Liberty's table entries
+# (char/verilog.tcl states which) within char::verilog_rel_tol.
+#   tclsh char/vcheck.tcl gate  <report> <relay_shift.v> <libdir>
+#   tclsh char/vcheck.tcl cases <report> <cases.tsv> <casedir> <relay_shift.v> <libdir>
+# cases: each line (case, cell, edge rise|fall, which min|typ|max, factor, expect) writes a copy of the
+# Verilog with that one delay scaled into <casedir> and checks it; the report passes only if every case
+# gives its expected result.
+source [file join [file dirname [info script]] verilog.tcl]
+
+# specify delays per module: dict cell -> {rise {min typ max} fall {...}}
+proc vdelays {file} {
+    set f [open $file]; set t [read $f]; close $f
+    set d [dict create]
+    foreach {- mod body} [regexp -all -inline {module\s+(\w+)(.*?)endmodule} $t] {
+        if {[regexp {\(A\s*=>\s*X\)\s*=\s*\(\s*([^:,\s]+):([^:,\s]+):([^:,\s]+)\s*,\s*([^:,\s]+):([^:,\s]+):([^:,\s]+)\s*\)} \
+                $body -> r1 r2 r3 f1 f2 f3]} {
+            dict set d $mod [dict create rise [dict create min $r1 typ $r2 max $r3] fall [dict create min $f1 typ $f2 max $f3]]
+        }
+    }
+    return $d
+}
+
+proc check {vfile libdir} {
+    set got [vdelays $vfile]
+    set fails {}; set lines {}
+    foreach cell $char::cells {
+        if {![dict exists $got $cell]} { lappend fails "$cell: no (A => X) specify delays in $vfile"; continue }
+        lassign [char::verilog_delays $libdir $cell] want where
+        foreach e {rise fall} {
+            foreach w {min typ max} {
+                set v [dict get $got $cell $e $w]; set l [dict get $want $e $w]
+                set rel [expr {abs(double($v) - $l) / max(abs(double($l)), 1e-30)}]
+                lappend lines "$cell\t$e\t$w\t$v\t$l\t[format %.2e $rel]"
+                if {$rel > $char::verilog_rel_tol} { lappend fails "$cell $e $w: Verilog $v ns, Liberty $l ns" }
+            }
+        }
+    }
+    return [list $fails $lines]
+}
+
+proc endreport {f fails} {
+    if {[llength $fails]} {
+        foreach w $fails { puts $f "# FAIL $w" }
+        puts $f "RESULT FAIL [lindex $fails 0]"
+    } else { puts $f "RESULT PASS" }
+}
+
+set mode [lindex $argv 0]; set rpt [lindex $argv 1]
+set f [open $rpt.tmp w]
+if {$mode eq "gate"} {
+    lassign [lrange $argv 2 end] vfile libdir
+    puts $f "# specify delays of $vfile vs the Liberty tables (limit $char::verilog_rel_tol relative)"
+    puts $f "# columns: cell edge which verilog_ns liberty_ns rel_dev"
+    set fails {}
+    if {[catch {check $vfile $libdir} r]} { set fails [list $r] } else {
+        lassign $r fails lines
+        foreach l $lines { puts $f $l }
+    }
+    # the model must compile with and without power pins
+    foreach def {{} -DUSE_POWER_PINS} {
+        if {[catch {exec iverilog {*}$def -o /dev/null $vfile} msg] && [regexp -nocase {error} $msg]} {
+            lappend fails "iverilog $def: $msg"
+        }
+    }
+    puts $f "iverilog_compiles [expr {[llength [lsearch -all -glob $fails iverilog*]] ? "no" : "yes"}]"
+    endreport $f $fails
+} elseif {$mode eq "cases"} {
+    lassign [lrange $argv 2 end] casefile casedir vfile libdir
+    file mkdir $casedir
+    set cf [open $casefile]; set clines [split [read $cf] \n]; close $cf
+    set vf [open $vfile]; set vtext [read $vf]; close $vf
+    set orig [vdelays $vfile]
+    puts $f "# perturbed copies of $vfile (cases: $casefile)"
+    puts $f "# columns: case expected got first_problem"
+    set allfails {}
+    foreach line $clines {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] cname cell edge which factor expect
+        # rewrite the one delay in the cell's specify line
+        set d [dict get $orig $cell]
+        dict set d $edge $which [format %.6g [expr {[dict get $d $edge $which] * $factor}]]
+        set new "(A => X) = ([dict get $d rise min]:[dict get $d rise typ]:[dict get $d rise max],\
+                 [dict get $d fall min]:[dict get $d fall typ]:[dict get $d fall max]);"
+        set text $vtext
+        regexp -indices "module\\s+$cell\\M.*?endmodule" $text span
+        set body [string range $text {*}$span]
+        regsub {\(A\s*=>\s*X\)\s*=\s*\([^;]*\);} $body $new body
+        set text [string replace $text {*}$span $body]
+        set cfile $casedir/relay_shift__$cname.v
+        set o [open $cfile w]; puts -nonewline $o $text; close $o
+        lassign [check $cfile $libdir] fails lines
+        set got [expr {[llength $fails] ? "FAIL" : "PASS"}]
+        puts $f "$cname\t$expect\t$got\t[lindex $fails 0]"
+        if {$got ne $expect} { lappend allfails "$cname: expected $expect, got $got" }
+    }
+    endreport $f $allfails
+}
+close $f
+file rename -force $rpt.tmp $rpt
