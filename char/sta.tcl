@@ -10,10 +10,11 @@ read_verilog $env(STA_NET)
 link_design sta_lsup
 set per $::corners::clk_period_ns
 create_clock -name vclk -period $per
-set_clock_uncertainty $::corners::clk_uncertainty_ns [get_clocks vclk]
+set_clock_uncertainty -setup $::corners::clk_uncertainty_ns [get_clocks vclk]
+set_clock_uncertainty -hold $::corners::clk_hold_uncertainty_ns [get_clocks vclk]
 set_input_delay  [expr {$::corners::input_delay_frac * $per}]  -clock vclk [get_ports a]
 set_output_delay [expr {$::corners::output_delay_frac * $per}] -clock vclk [get_ports y]
-set_input_transition $::corners::input_transition_ns [get_ports a]
+set_input_transition $::corners::vddl_input_transition_ns [get_ports a] ;# a VDDL port
 set_load $::corners::output_load_pf [get_ports y]
 set_timing_derate -early $::corners::derate_early
 set_timing_derate -late  $::corners::derate_late
