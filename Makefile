@@ -8,7 +8,8 @@ FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT PDK FLOW_HOME
 TOP   := $(abspath .)
 BUILD ?= $(TOP)/build
-NPROC := $(shell nproc)
+# nproc obeys OMP_NUM_THREADS (set to 1 for ngspice): ask without it
+NPROC := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 # the cells of the library (one Magic proc each in cells/<family>/<family>.tcl)
 CELLS := lsup_1
