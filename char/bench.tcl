@@ -60,9 +60,7 @@ set vout [expr {$vddh * $::corners::output_threshold_pct / 100.0}]
 set vlo  [expr {$vddh * $::corners::slew_lower_pct / 100.0}]
 set vhi  [expr {$vddh * $::corners::slew_upper_pct / 100.0}]
 
-set f [open $outdir/.spiceinit w]
-puts $f "* ngspice set-up beside the decks (CI runs with an empty HOME)\nset ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-close $f
+file copy -force [file join [file dirname [info script]] .. tech spiceinit] $outdir/.spiceinit
 
 proc e {x} { return [format %.9e $x] }
 # transistors of the cell: list of {d g s b model} (X lines naming a sky130_fd_pr__ device)

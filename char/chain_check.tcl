@@ -32,9 +32,7 @@ set LO [expr {$::corners::slew_lower_pct/100.0}]
 set HI [expr {$::corners::slew_upper_pct/100.0}]
 set EDGE_MAX [expr {$::corners::max_transition_ns*1e-9}]   ;# s, the Liberty's slowest input edge
 file mkdir $OUT
-set f [open [file join $OUT .spiceinit] w]
-puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-close $f
+file copy -force [file join [file dirname [info script]] .. tech spiceinit] [file join $OUT .spiceinit]
 set ::env(OMP_NUM_THREADS) 1
 proc fmt {x} { return [format %.4g $x] }
 set rpt {}

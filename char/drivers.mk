@@ -12,13 +12,13 @@ ifeq ($(filter cells/lsup/sizing.mk,$(MAKEFILE_LIST)),)
 include cells/lsup/sizing.mk
 endif
 
-$(BUILD)/char/vddl_chain/chain.rpt: char/chain_check.tcl char/vddl_chain.sp cells/lsup/lsup_1.sizes.tcl tech/corners.tcl | $(BUILD)/kit.ok
+$(BUILD)/char/vddl_chain/chain.rpt: char/chain_check.tcl char/vddl_chain.sp cells/lsup/lsup_1.sizes.tcl tech/corners.tcl tech/spiceinit | $(BUILD)/kit.ok
 	@rm -rf $(BUILD)/char/vddl_chain; mkdir -p $(BUILD)/char/vddl_chain
 	tclsh char/chain_check.tcl $(BUILD)/char/vddl_chain > $(BUILD)/char/vddl_chain/check.log 2>&1 \
 	  || { tail -20 $(BUILD)/char/vddl_chain/check.log; exit 1; }
 	@tail -1 $@
 
-$(BUILD)/char/speeds.rpt: char/speeds.tcl tech/corners.tcl | $(BUILD)/kit.ok
+$(BUILD)/char/speeds.rpt: char/speeds.tcl tech/corners.tcl tech/spiceinit | $(BUILD)/kit.ok
 	@mkdir -p $(BUILD)/char/speeds
 	tclsh char/speeds.tcl $(BUILD)/char/speeds > $(BUILD)/char/speeds/speeds.log 2>&1 \
 	  || { tail -20 $(BUILD)/char/speeds/speeds.log; exit 1; }

@@ -64,9 +64,7 @@ if {$opt eq "-cases"} {
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 set LIB [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 if {![file exists $LIB]} { puts stderr "nokit: $LIB missing"; exit 1 }
-set f [open [file join $OUT .spiceinit] w]
-puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-close $f
+file copy -force [file join [file dirname [info script]] .. tech spiceinit] [file join $OUT .spiceinit]
 set ::env(OMP_NUM_THREADS) 1
 set VDD $::corners::vddh_nom
 

@@ -15,14 +15,14 @@ SIM_DAMAGED := $(BUILD)/signoff/damage/feedback_cut/$(SIM_CELL).spice
 SIM_CHAIN   := char/vddl_chain.sp
 SIM_VERILOG ?= $(BUILD)/views/relay_shift.v
 SIM_SRC     := signoff/sim/sim_common.tcl signoff/sim/signoff_deck.tcl signoff/sim/signoff_meas.tcl \
-               signoff/sim/signoff_check.tcl signoff/sim/verilog_expect.tcl signoff/sim/.spiceinit tech/corners.tcl
+               signoff/sim/signoff_check.tcl signoff/sim/verilog_expect.tcl tech/spiceinit tech/corners.tcl
 
 # $(1) report name, $(2) netlist, $(3) title
 define SIGNOFF_SIM_RULE
 $(SIM_DIR)/$(1).rpt: $(2) $(SIM_CHAIN) $(SIM_VERILOG) $(SIM_SRC)
 	@rm -rf $(SIM_DIR)/$(1); mkdir -p $(SIM_DIR)/$(1)
 	tclsh signoff/sim/signoff_deck.tcl $(2) $(SIM_CELL) $(SIM_CHAIN) $(SIM_DIR)/$(1)
-	cp signoff/sim/.spiceinit $(SIM_DIR)/$(1)/
+	cp tech/spiceinit $(SIM_DIR)/$(1)/.spiceinit
 	t0=$$$$(date +%s); (cd $(SIM_DIR)/$(1) && $(NGSPICE) session.sp > session.log 2>&1); \
 	  echo $$$$(( $$$$(date +%s) - t0 )) > $(SIM_DIR)/$(1)/runtime_s
 	tclsh signoff/sim/verilog_expect.tcl $(SIM_VERILOG) $(SIM_CELL) $(SIM_DIR)/$(1) $(SIM_DIR)/$(1)/expect.tsv
@@ -56,7 +56,7 @@ LC_DIR      := $(BUILD)/signoff/libcheck
 RS_DIR      := $(BUILD)/signoff/resim
 LC_CORNERS  := $(shell echo 'source tech/corners.tcl; puts [dict keys $$corners::liberty]' | tclsh)
 LC_LIB       = $(BUILD)/views/relay_shift__$(1).lib
-LC_SRC      := signoff/sim/sim_common.tcl signoff/sim/libread.tcl signoff/sim/.spiceinit tech/corners.tcl
+LC_SRC      := signoff/sim/sim_common.tcl signoff/sim/libread.tcl tech/spiceinit tech/corners.tcl
 LC_PAIRS    := $(foreach k,$(LC_CORNERS),$(call LC_LIB,$(k)) $(LC_DIR)/$(k)/meas.tsv)
 LC_TRIPLES  := $(foreach k,$(LC_CORNERS),$(k) $(call LC_LIB,$(k)) $(LC_DIR)/$(k)/meas.tsv)
 

@@ -12,7 +12,7 @@
 SIZING_DIR := $(BUILD)/sizing
 SIZING_CELL := lsup_1
 
-$(SIZING_DIR)/sizing.rpt $(SIZING_DIR)/$(SIZING_CELL).sizes.tcl &: cells/lsup/sweep.tcl tech/corners.tcl | $(BUILD)/kit.ok
+$(SIZING_DIR)/sizing.rpt $(SIZING_DIR)/$(SIZING_CELL).sizes.tcl &: cells/lsup/sweep.tcl tech/corners.tcl tech/spiceinit | $(BUILD)/kit.ok
 	@mkdir -p $(SIZING_DIR)
 	tclsh cells/lsup/sweep.tcl -out $(SIZING_DIR) -jobs 2 > $(SIZING_DIR)/sweep.log 2>&1 \
 	  || { tail -20 $(SIZING_DIR)/sweep.log; rm -f $(SIZING_DIR)/sizing.rpt; exit 1; }

@@ -81,9 +81,7 @@ set GROUP     8        ;# at most this many variants per buffer deck (a deck loa
 file mkdir $OUT
 if {![info exists CASES]} {
     # (the -cases mode runs no ngspice and never touches this file: make -j may run both at once)
-    set f [open [file join $OUT .spiceinit.tmp] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $f
+    file copy -force [file join [file dirname [info script]] .. .. tech spiceinit] [file join $OUT .spiceinit.tmp]
     file rename -force [file join $OUT .spiceinit.tmp] [file join $OUT .spiceinit]
 }
 set ::env(OMP_NUM_THREADS) 1

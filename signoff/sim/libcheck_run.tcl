@@ -172,7 +172,7 @@ proc run_session {dir name body} {
     catch {exec sh -c "cd $dir && OMP_NUM_THREADS=1 ngspice -b $name.sp > $name.log 2>&1"}
     return [expr {([clock milliseconds]-$t0)/1000.0}]
 }
-file copy -force [file join [file dirname [info script]] .spiceinit] $outdir/.spiceinit
+file copy -force [file join [file dirname [info script]] .. .. tech spiceinit] $outdir/.spiceinit
 
 # ---- leakage + pass 1
 set lt [write_leak $outdir/leak.cir]
