@@ -15,7 +15,7 @@ NPROC := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 CELLS := lsup_1
 
 .PHONY: all lib test deps check kit
-all: lib
+all: deps lib
 
 include tech/tools.mk
 include cells/cells.mk
