@@ -75,8 +75,8 @@ foreach c $conds {
         puts $o "$c.window [fmt [num $m ${p}window_s] 1e9 ns] (max step [fmt [num $m ${p}max_step_fn_s] 1e9 ns])"
         puts $o "$c.tpd_rise [fmt [num $m ${p}tpd_rise_s] 1e9 ns]"
         puts $o "$c.tpd_fall [fmt [num $m ${p}tpd_fall_s] 1e9 ns]"
-        puts $o "$c.x_slew_rise [fmt [num $m ${p}x_slew_rise_s] 1e9 ns]"
-        puts $o "$c.x_slew_fall [fmt [num $m ${p}x_slew_fall_s] 1e9 ns]"
+        # X's 20-80 % time is not reported: this session's time step (up to 30 ns at 0.3 V) does not
+        # resolve X's ns edges; the Liberty transition tables do (checked by make libcheck).
         puts $o "$c.a_slew_rise [fmt [num $m ${p}a_slew_rise_s] 1e9 ns]"
         puts $o "$c.a_slew_fall [fmt [num $m ${p}a_slew_fall_s] 1e9 ns]"
         puts $o "$c.chain_latency [fmt [num $m ${p}chain_latency_s] 1e9 ns]"
