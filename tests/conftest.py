@@ -51,6 +51,18 @@ def report(path):
     return d, result
 
 
+def built(rpt):
+    """Makes one report (its recipe writes it whether the gate passes or not) and reads it:
+    (dict key->rest-of-line, result string)."""
+    make(str(rpt), check=False)
+    return report(rpt)
+
+
+def case_rows(rpt):
+    """The case lines of a tab-separated cases report (no comment, no RESULT line), each split on tabs."""
+    return [l.split("\t") for l in Path(rpt).read_text().splitlines() if l and not l.startswith(("#", "RESULT"))]
+
+
 def passed(path):
     d, result = report(path)
     return result.startswith("PASS")

@@ -34,13 +34,14 @@ def test_drc_zero(drc_built, cell, ctx, tool):
     assert result == "PASS"
 
 
+def _tsv(name):
+    """The lines of a case table in tests/cases/ (no blank or comment line), each split on tabs."""
+    return [line.split("\t") for line in (CASES / name).read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+
+
 def _cases():
-    rows = []
-    for line in (CASES / "drc_damage.tsv").read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            case, gap, expect = line.split("\t")
-            rows.append((case, float(gap), expect))
-    return rows
+    return [(case, float(gap), expect) for case, gap, expect in _tsv("drc_damage.tsv")]
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -58,12 +59,7 @@ def test_drc_damage(drc_built, cell, case, gap, expect, tool):
 
 
 def _limit_cases():
-    rows = []
-    for line in (CASES / "layout_limits.tsv").read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            case, expect, _ = line.split("\t")
-            rows.append((case, expect))
-    return rows
+    return [(case, expect) for case, expect, _ in _tsv("layout_limits.tsv")]
 
 
 @pytest.fixture(scope="module")

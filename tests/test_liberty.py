@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from conftest import BUILD, CASES, TOP, make, report
+from conftest import BUILD, CASES, TOP, built, case_rows
 
 CELLS = ["lsup_1"]
 TYPES = ["delay", "transition", "capacitance", "power", "leakage"]
@@ -22,8 +22,7 @@ def test_characterization(cell, corner):
     """Every measurement exists, the charge meter reads its 10 fF reference, outputs reach the rails,
     one output crossing per edge, leakage settled."""
     rpt = BUILD / "char" / cell / corner / "char.rpt"
-    make(str(rpt), check=False)
-    d, result = report(rpt)
+    d, result = built(rpt)
     assert result == "PASS", result
     assert d["netlist"].endswith(f"build/signoff/ext/{cell}.spice"), f"characterized {d['netlist']}, not the extracted netlist"
     for r in d["cref_read_ff"].split(","):
@@ -37,10 +36,9 @@ def test_characterization_cases():
     charge meter 0.11 % off, leakage still moving 0.6 %, a missing measure or an ngspice warning fail the
     reader; 0.9 % / 0.09 % / 0.4 % pass."""
     rpt = BUILD / "char" / "readcases" / "cases.rpt"
-    make(str(rpt), check=False)
-    _, result = report(rpt)
+    _, result = built(rpt)
     assert result == "PASS", result
-    rows = [l.split("\t") for l in rpt.read_text().splitlines() if l and not l.startswith(("#", "RESULT"))]
+    rows = case_rows(rpt)
     assert all(r[2] == r[3] for r in rows), rows
     assert sum(r[2] == "PASS" for r in rows) >= 8 and sum(r[2] == "FAIL" for r in rows) >= 12
     assert len({r[0] for r in rows}) == len(corners())
@@ -50,8 +48,7 @@ def test_characterization_cases():
 def test_liberty_content(corner):
     """Level-shifter attributes, pg pins, thresholds/units/limits from tech/corners.tcl, device speeds named."""
     rpt = BUILD / "char" / f"libcheck_{corner}.rpt"
-    make(str(rpt), check=False)
-    d, result = report(rpt)
+    d, result = built(rpt)
     assert result == "PASS", result
     assert d["lsup_1_is_level_shifter"] == "true" and d["lsup_1_level_shifter_type"] == "LH"
     assert d["lsup_1_A_input_signal_level"] == "VDDL" and d["lsup_1_A_related_power_pin"] == "VDDL"
@@ -59,18 +56,16 @@ def test_liberty_content(corner):
 
 def test_committed_liberty_equals_regenerated():
     rpt = BUILD / "char" / "libcmp.rpt"
-    make(str(rpt), check=False)
-    _, result = report(rpt)
+    _, result = built(rpt)
     assert result == "PASS", result
 
 
 def test_liberty_gate_cases():
     """+-1.1 % fails and +-0.9 % passes for every entry type; the 0.5 ps floor likewise (+-0.6 / +-0.4 ps)."""
     rpt = BUILD / "char" / "libcases" / "cases.rpt"
-    make(str(rpt), check=False)
-    _, result = report(rpt)
+    _, result = built(rpt)
     assert result == "PASS", result
-    rows = [l.split("\t") for l in rpt.read_text().splitlines() if l and not l.startswith(("#", "RESULT"))]
+    rows = case_rows(rpt)
     seen = {(r[1], r[3], r[4]) for r in rows}
     for t in TYPES:
         for case, want in ((f"{t}_p1.1", "FAIL"), (f"{t}_m1.1", "FAIL"), (f"{t}_p0.9", "PASS"), (f"{t}_m0.9", "PASS")):
@@ -85,9 +80,8 @@ def test_liberty_gate_cases():
 def test_liberty_content_cases():
     """Each edited copy (an attribute removed or wrong) fails the content gate; the unedited copy passes."""
     rpt = BUILD / "char" / "libcheck_cases" / "cases.rpt"
-    make(str(rpt), check=False)
-    _, result = report(rpt)
+    _, result = built(rpt)
     assert result == "PASS", result
-    rows = [l.split("\t") for l in rpt.read_text().splitlines() if l and not l.startswith(("#", "RESULT"))]
+    rows = case_rows(rpt)
     assert all(r[2] == r[3] for r in rows), rows
     assert sum(r[2] == "PASS" for r in rows) >= 1 and sum(r[2] == "FAIL" for r in rows) >= 10

@@ -2,15 +2,14 @@
 (SDC numbers from tech/corners.tcl); the reported arc equals the Liberty table x the late derate."""
 import pytest
 
-from conftest import BUILD, make, report
+from conftest import BUILD, built, case_rows
 from test_liberty import corners
 
 
 @pytest.mark.parametrize("corner", corners())
 def test_sta_arc_through_lsup_1(corner):
     rpt = BUILD / "char" / f"sta_{corner}.rpt"
-    make(str(rpt), check=False)
-    d, result = report(rpt)
+    d, result = built(rpt)
     assert result == "PASS", result
     for e in ("rise", "fall"):
         assert float(d[f"{e}_arc_delay_ns"]) != 0.0
@@ -20,8 +19,7 @@ def test_sta_arc_through_lsup_1(corner):
 def test_sta_gate_cases():
     """STA on Liberty copies with every delay (or transition) 1.1 % off fails the arc check; 0.9 % passes."""
     rpt = BUILD / "char" / "stacases.rpt"
-    make(str(rpt), check=False)
-    _, result = report(rpt)
+    _, result = built(rpt)
     assert result == "PASS", result
-    rows = [l.split("\t") for l in rpt.read_text().splitlines() if l and not l.startswith(("#", "RESULT"))]
+    rows = case_rows(rpt)
     assert {r[2] for r in rows} == {"PASS", "FAIL"} and all(r[2] == r[3] for r in rows), rows
