@@ -127,6 +127,43 @@ proc char::corner {name} {
     return $c
 }
 
+# --- gate reports and case tables (shared by the char gates and their cases)
+# the lines of a tab-separated case table, blank and comment (#) lines skipped, each split on tabs
+proc char::case_rows {file} {
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set rows {}
+    foreach line $lines {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        lappend rows [split $line \t]
+    }
+    return $rows
+}
+
+# the last line of a report ("" when the report was not written)
+proc char::result_line {rpt} {
+    if {![file exists $rpt]} { return "" }
+    set h [open $rpt]; set r [lindex [split [string trim [read $h]] \n] end]; close $h
+    return $r
+}
+
+# ends an open report: a "# FAIL" line per failure, then RESULT FAIL <first failure> or RESULT PASS
+proc char::endreport {f fails} {
+    if {[llength $fails]} {
+        foreach w $fails { puts $f "# FAIL $w" }
+        puts $f "RESULT FAIL [lindex $fails 0]"
+    } else { puts $f "RESULT PASS" }
+}
+
+# writes a report whole (through <rpt>.tmp): the header lines, the figure lines, then endreport
+proc char::write_report {rpt head lines fails} {
+    set f [open $rpt.tmp w]
+    foreach l $head { puts $f $l }
+    foreach l $lines { puts $f $l }
+    endreport $f $fails
+    close $f
+    file rename -force $rpt.tmp $rpt
+}
+
 # as a script: `tclsh char/config.tcl corners` lists the Liberty corners, `decks <corner>` the deck names
 if {[info exists argv0] && [file tail $argv0] eq "config.tcl"} {
     switch [lindex $argv 0] {

@@ -135,24 +135,16 @@ foreach cell $char::cells {
 return [list $::fails $::lines]
 }
 
-proc endreport {f fails} {
-    if {[llength $fails]} {
-        foreach w $fails { puts $f "# FAIL $w" }
-        puts $f "RESULT FAIL [lindex $fails 0]"
-    } else { puts $f "RESULT PASS" }
-}
-
 if {[lindex $argv 0] eq "cases"} {
     lassign [lrange $argv 1 3] rpt casefile casedir
     file mkdir $casedir
-    set cf [open $casefile]; set clines [split [read $cf] \n]; close $cf
+    set crows [char::case_rows $casefile]
     set out {}; set bad {}
     foreach {corner lib} [lrange $argv 4 end] {
         set base [libparse::read $lib]
         set name [file rootname [file tail $lib]]
-        foreach line $clines {
-            if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-            lassign [split $line \t] cname pglob attr op val expect
+        foreach row $crows {
+            lassign $row cname pglob attr op val expect
             set val [string map [list @VDDL@ [dict get [char::corner $corner] vddl]] $val]
             set t $base; set n 1; set ::chainrpt ""
             if {$op eq "chain"} {
@@ -175,21 +167,12 @@ if {[lindex $argv 0] eq "cases"} {
             if {$got ne $expect} { lappend bad "$name $cname: expected $expect, got $got" }
         }
     }
-    set f [open $rpt.tmp w]
-    puts $f "# edited copies of the Liberty views against the content gate (cases: $casefile)"
-    puts $f "# columns: lib case expected got first_problem"
-    foreach l $out { puts $f $l }
-    endreport $f $bad
-    close $f
-    file rename -force $rpt.tmp $rpt
+    char::write_report $rpt [list \
+        "# edited copies of the Liberty views against the content gate (cases: $casefile)" \
+        "# columns: lib case expected got first_problem"] $out $bad
     exit 0
 }
 
 lassign $argv rpt corner lib chainrpt
 lassign [checklib $corner $lib] fails lines
-set f [open $rpt.tmp w]
-puts $f "# content of $lib ($corner)"
-foreach l $lines { puts $f $l }
-endreport $f $fails
-close $f
-file rename -force $rpt.tmp $rpt
+char::write_report $rpt [list "# content of $lib ($corner)"] $lines $fails

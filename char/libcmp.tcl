@@ -84,15 +84,14 @@ if {$mode eq "gate"} {
 } elseif {$mode eq "cases"} {
     lassign [lrange $argv 2 3] casefile casedir
     file mkdir $casedir
-    set cf [open $casefile]; set lines [split [read $cf] \n]; close $cf
+    set rows [char::case_rows $casefile]
     puts $f "# perturbed copies of each regenerated Liberty against the gate's rule (cases: $casefile)"
     puts $f "# columns: lib case type expected got first_problem"
     foreach regen [lrange $argv 4 end] {
         set name [file rootname [file tail $regen]]
         set base [libparse::read $regen]
-        foreach line $lines {
-            if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-            lassign [split $line \t] cname type rf ra tf ta expect
+        foreach row $rows {
+            lassign $row cname type rf ra tf ta expect
             set ref [expr {$rf == 1 && $ra == 0 ? $base : [libparse::perturb $base $type $rf $ra]}]
             set test [libparse::perturb $ref $type $tf $ta]
             libparse::write $ref $casedir/${name}__${cname}__ref.lib

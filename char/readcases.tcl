@@ -14,7 +14,7 @@ source [file join [file dirname [info script]] config.tcl]
 lassign $argv rpt casefile casedir
 set deckdirs [lrange $argv 3 end]
 set here [file dirname [info script]]
-set cf [open $casefile]; set lines [split [read $cf] \n]; close $cf
+set rows [char::case_rows $casefile]
 set out {}; set bad {}
 
 proc getv {text n} {
@@ -30,9 +30,8 @@ foreach dd $deckdirs {
     set corner [file tail $dd]
     source $dd/meta.tcl
     set vddh [dict get $meta vddh]; set vddl [dict get $meta vddl]
-    foreach line $lines {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] cname file meas op val expect
+    foreach row $rows {
+        lassign $row cname file meas op val expect
         set cd $casedir/$corner/$cname
         file delete -force $cd; file mkdir $cd
         foreach g [glob -directory $dd *.out meta.tcl] { file copy $g $cd/ }
@@ -54,22 +53,13 @@ foreach dd $deckdirs {
         }
         catch {exec tclsh [file join $here read.tcl] $cd $cd/results.tcl $cd/char.rpt}
         set got FAIL; set why ""
-        if {[file exists $cd/char.rpt]} {
-            set h [open $cd/char.rpt]; set r [lindex [split [string trim [read $h]] \n] end]; close $h
-            if {$r eq "RESULT PASS"} { set got PASS } else { set why $r }
-        }
+        set r [char::result_line $cd/char.rpt]
+        if {$r eq "RESULT PASS"} { set got PASS } else { set why $r }
         lappend out "$corner\t$cname\t$expect\t$got\t$why"
         if {$got ne $expect} { lappend bad "$corner $cname: expected $expect, got $got" }
     }
 }
-set f [open $rpt.tmp w]
-puts $f "# edited copies of the characterization outputs against char/read.tcl (cases: $casefile)"
-puts $f "# columns: corner case expected got result_line"
-foreach l $out { puts $f $l }
 if {![llength $out]} { lappend bad "no cases ran" }
-if {[llength $bad]} {
-    foreach w $bad { puts $f "# FAIL $w" }
-    puts $f "RESULT FAIL [lindex $bad 0]"
-} else { puts $f "RESULT PASS" }
-close $f
-file rename -force $rpt.tmp $rpt
+char::write_report $rpt [list \
+    "# edited copies of the characterization outputs against char/read.tcl (cases: $casefile)" \
+    "# columns: corner case expected got result_line"] $out $bad

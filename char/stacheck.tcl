@@ -49,12 +49,6 @@ foreach edge {rise fall} {
     if {abs($delay - $want) > $char::lib_rel_tol * abs($want)} { lappend fails "$edge arc delay $delay, Liberty x derate $want" }
     if {abs($slew - $wslew) > $char::lib_rel_tol * abs($wslew)} { lappend fails "$edge arc slew $slew, Liberty $wslew" }
 }
-set f [open $rpt.tmp w]
-puts $f "# OpenSTA reads $lib with the hd tt Liberty and times the tiny netlist through $cell (SDC from tech/corners.tcl)"
-foreach l $out { puts $f $l }
-if {[llength $fails]} {
-    foreach w $fails { puts $f "# FAIL $w" }
-    puts $f "RESULT FAIL [lindex $fails 0]"
-} else { puts $f "RESULT PASS" }
-close $f
-file rename -force $rpt.tmp $rpt
+char::write_report $rpt [list \
+    "# OpenSTA reads $lib with the hd tt Liberty and times the tiny netlist through $cell (SDC from tech/corners.tcl)"] \
+    $out $fails

@@ -38,13 +38,6 @@ proc check {vfile libdir} {
     return [list $fails $lines]
 }
 
-proc endreport {f fails} {
-    if {[llength $fails]} {
-        foreach w $fails { puts $f "# FAIL $w" }
-        puts $f "RESULT FAIL [lindex $fails 0]"
-    } else { puts $f "RESULT PASS" }
-}
-
 set mode [lindex $argv 0]; set rpt [lindex $argv 1]
 set f [open $rpt.tmp w]
 if {$mode eq "gate"} {
@@ -63,19 +56,18 @@ if {$mode eq "gate"} {
         }
     }
     puts $f "iverilog_compiles [expr {[llength [lsearch -all -glob $fails iverilog*]] ? "no" : "yes"}]"
-    endreport $f $fails
+    char::endreport $f $fails
 } elseif {$mode eq "cases"} {
     lassign [lrange $argv 2 end] casefile casedir vfile libdir
     file mkdir $casedir
-    set cf [open $casefile]; set clines [split [read $cf] \n]; close $cf
+    set crows [char::case_rows $casefile]
     set vf [open $vfile]; set vtext [read $vf]; close $vf
     set orig [vdelays $vfile]
     puts $f "# perturbed copies of $vfile (cases: $casefile)"
     puts $f "# columns: case expected got first_problem"
     set allfails {}
-    foreach line $clines {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] cname cell edge which factor expect
+    foreach row $crows {
+        lassign $row cname cell edge which factor expect
         # rewrite the one delay in the cell's specify line
         set d [dict get $orig $cell]
         dict set d $edge $which [format %.6g [expr {[dict get $d $edge $which] * $factor}]]
@@ -93,7 +85,7 @@ if {$mode eq "gate"} {
         puts $f "$cname\t$expect\t$got\t[lindex $fails 0]"
         if {$got ne $expect} { lappend allfails "$cname: expected $expect, got $got" }
     }
-    endreport $f $allfails
+    char::endreport $f $allfails
 }
 close $f
 file rename -force $rpt.tmp $rpt
