@@ -1,0 +1,57 @@
+# One-page datasheet per cell (char/datasheet.tcl), generated from the build's reports; no figure typed by hand.
+#   make datasheet   build/views/<cell>.datasheet.md from build/views/<cell>.lef, build/views/relay_shift__*.lib,
+#                    build/signoff/sim/<cell>.rpt, cells/<family>/<cell>.sizes.tcl, cells/<family>/sizing.rpt,
+#                    tests/UNMET.tsv and the kit's LEF and tt Liberty (side by side with hd cells)
+#   make views       also copies it to cells/<family>/<cell>.datasheet.md (committed; the tests never copy)
+# Reports (last line RESULT PASS/FAIL):
+#   build/char/datasheet/<cell>.rpt          the generation (sources found, lines, conditions, kit lines cited)
+#   build/char/datasheet/<cell>.cmp.rpt      committed cells/<family>/<cell>.datasheet.md against the regenerated
+#                                            one: every number within 1 %, every other text and line count equal
+#   build/char/datasheet/cases/cases.rpt     edited copies (tests/cases/datasheet_cases.tsv): a figure +-1.1 %
+#                                            fails, +-0.9 % passes, a changed text line fails
+# (Included by char/char.mk before lib.mk: names only its own variables.)
+.PHONY: datasheet datasheet-views datasheet-check
+
+DS_CELLS   := lsup_1
+DS_DIR     := $(BUILD)/char/datasheet
+DS_VIEWS   := $(BUILD)/views
+DS_CORNERS := $(shell tclsh char/config.tcl corners)
+DS_LIBS    := $(foreach k,$(DS_CORNERS),$(DS_VIEWS)/relay_shift__$(k).lib)
+DS_KIT_LEF := $(HD)/lef/sky130_fd_sc_hd.lef
+DS_KIT_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+ds_family   = $(firstword $(subst _, ,$(1)))
+ds_md       = $(DS_VIEWS)/$(1).datasheet.md
+ds_committed = cells/$(call ds_family,$(1))/$(1).datasheet.md
+
+define DS_CELL
+$(call ds_md,$(1)) $(DS_DIR)/$(1).rpt &: $(DS_VIEWS)/$(1).lef $(DS_LIBS) $(BUILD)/signoff/sim/$(1).rpt \
+    cells/$(call ds_family,$(1))/$(1).sizes.tcl cells/$(call ds_family,$(1))/sizing.rpt tests/UNMET.tsv \
+    char/datasheet.tcl char/libparse.tcl
+	@mkdir -p $(DS_DIR) $(DS_VIEWS)
+	tclsh char/datasheet.tcl write $(1) $(call ds_md,$(1)).tmp $(DS_DIR)/$(1).rpt $(BUILD) $(DS_VIEWS)/$(1).lef \
+	  $(BUILD)/signoff/sim/$(1).rpt cells/$(call ds_family,$(1))/$(1).sizes.tcl cells/$(call ds_family,$(1))/sizing.rpt \
+	  tests/UNMET.tsv $(DS_KIT_LEF) $(DS_KIT_LIB) $(DS_LIBS) && mv $(call ds_md,$(1)).tmp $(call ds_md,$(1))
+
+$(DS_DIR)/$(1).cmp.rpt: $(call ds_md,$(1)) $(wildcard $(call ds_committed,$(1))) char/datasheet.tcl
+	tclsh char/datasheet.tcl cmp $$@ $(call ds_committed,$(1)) $(call ds_md,$(1)); tail -1 $$@
+endef
+$(foreach c,$(DS_CELLS),$(eval $(call DS_CELL,$(c))))
+
+# gate cases on the first cell's regenerated page
+$(DS_DIR)/cases/cases.rpt: $(call ds_md,$(firstword $(DS_CELLS))) tests/cases/datasheet_cases.tsv char/datasheet.tcl
+	@rm -rf $(DS_DIR)/cases; mkdir -p $(DS_DIR)/cases
+	tclsh char/datasheet.tcl cases $@ tests/cases/datasheet_cases.tsv $(DS_DIR)/cases $<; tail -1 $@
+
+datasheet: $(foreach c,$(DS_CELLS),$(call ds_md,$(c)))
+lib: datasheet
+
+# release copy next to the cell's sources (only pages made from the extracted netlist's Liberty)
+views: datasheet-views
+datasheet-views: $(foreach c,$(DS_CELLS),$(call ds_md,$(c)))
+	@if [ "$(CHAR_SRC)" != ext ]; then echo "views: refusing to release datasheets made with CHAR_SRC=$(CHAR_SRC)"; exit 1; fi
+	@for c in $(DS_CELLS); do cp $(DS_VIEWS)/$$c.datasheet.md cells/$$(echo $$c | cut -d_ -f1)/$$c.datasheet.md; \
+	  echo "cp $(DS_VIEWS)/$$c.datasheet.md cells/$$(echo $$c | cut -d_ -f1)/$$c.datasheet.md"; done
+
+DS_REPORTS := $(foreach c,$(DS_CELLS),$(DS_DIR)/$(c).rpt $(DS_DIR)/$(c).cmp.rpt) $(DS_DIR)/cases/cases.rpt
+datasheet-check: $(DS_REPORTS)
+check: $(DS_REPORTS)

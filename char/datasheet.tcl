@@ -1,0 +1,514 @@
+# One-page datasheet of a cell, generated from the build's reports (no figure typed here: every number is
+# read from a report, a view or a committed source named in the page itself).
+#   tclsh char/datasheet.tcl write <cell> <out.md> <gen.rpt> <build-dir> <cell.lef> <signoff-sim.rpt>
+#         <sizes.tcl> <sizing.rpt> <UNMET.tsv> <kit.lef> <kit_tt.lib> <relay_shift__<corner>.lib>...
+#   tclsh char/datasheet.tcl cmp   <report> <committed.md> <regenerated.md>
+#   tclsh char/datasheet.tcl cases <report> <cases.tsv> <casedir> <regenerated.md>
+# cmp rule (char/datasheet.mk): the same number of lines; on each line the text between numbers equal and
+# every number within ds_rel_tol of the regenerated one (figures come from simulation and move in their
+# last digits). A number is a decimal literal not glued to a name (lsup_1, 0v50, nfet_01v8 are text).
+# cases: each line of <cases.tsv> (case, line regexp, edit, expect) edits a copy of the regenerated page
+# (the first number on the first matching line scaled by a factor, or a text replaced) and compares it
+# with the regenerated page; the report says PASS only if every case gives its expected result.
+source [file join [file dirname [info script]] libparse.tcl]
+
+namespace eval ds {
+    variable rel_tol 0.01   ;# every datasheet number within 1 % of the regenerated one
+    variable kit_cells {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 sky130_fd_sc_hd__buf_1}
+    variable sig 4          ;# significant digits printed
+}
+
+# ---------------------------------------------------------------- small helpers
+proc ds::g {x {n {}}} {
+    variable sig
+    if {$n eq ""} { set n $sig }
+    if {![string is double -strict $x]} { return $x }
+    return [format %.${n}g $x]
+}
+proc ds::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc ds::die {msg} { puts stderr "datasheet: $msg"; exit 2 }
+
+# children of a parsed Liberty body
+proc ds::groups {body name {pat *}} {
+    set out {}
+    foreach s $body {
+        lassign $s kind n a b
+        if {$kind eq "group" && $n eq $name && [string match $pat [join $a ,]]} { lappend out $b }
+    }
+    return $out
+}
+proc ds::group1 {body name {pat *}} {
+    set g [groups $body $name $pat]
+    if {![llength $g]} { error "no group $name ($pat)" }
+    return [lindex $g 0]
+}
+proc ds::attr {body name {default "\x00"}} {
+    foreach s $body {
+        lassign $s kind n a b
+        if {$kind eq "attr" && $n eq $name} { return $b }
+        if {$kind eq "cattr" && $n eq $name} { return [nums $a] }
+    }
+    if {$default ne "\x00"} { return $default }
+    error "no attribute $name"
+}
+proc ds::nums {args_} {
+    set v {}
+    foreach a $args_ { foreach x [split $a ,] { set x [string trim $x]; if {$x ne ""} { lappend v $x } } }
+    return $v
+}
+# the cell group of a Liberty tree
+proc ds::libcell {tree cell} {
+    foreach lib [groups $tree library] {
+        set c [groups $lib cell $cell]
+        if {[llength $c]} { return [lindex $c 0] }
+    }
+    error "no cell $cell"
+}
+# {i1 i2 rows} of table group <tname> under timing/internal_power of pin X related to A
+proc ds::table {tg} {
+    set i1 [attr $tg index_1]; set i2 [attr $tg index_2]
+    set rows {}
+    foreach r [lsearch -all -inline -index 1 $tg values] { set rows [lmap x [lindex $r 2] {nums [list $x]}] }
+    return [list $i1 $i2 $rows]
+}
+proc ds::arc {cellbody out tname} {
+    set pin [group1 $cellbody pin $out]
+    foreach grp {timing internal_power} {
+        foreach t [groups $pin $grp] {
+            set g [groups $t $tname]
+            if {[llength $g]} { return [table [lindex $g 0]] }
+        }
+    }
+    error "no table $tname on pin $out"
+}
+proc ds::at {tbl i j} { return [lindex [lindex $tbl 2] $i $j] }
+proc ds::nearest {axis v} {
+    set best 0
+    for {set k 0} {$k < [llength $axis]} {incr k} {
+        if {abs(log([lindex $axis $k] / $v)) < abs(log([lindex $axis $best] / $v))} { set best $k }
+    }
+    return $best
+}
+
+# the text of one cell group of a large Liberty (the kit's), parsed; also the line of every attribute asked
+proc ds::kitcell {libfile cell wantattrs} {
+    set h [open $libfile]
+    set n 0; set depth 0; set in 0; set text ""; set lines [dict create]
+    while {[gets $h line] >= 0} {
+        incr n
+        if {!$in} {
+            if {[regexp "^\\s*cell\\s*\\(\\s*\"?$cell\"?\\s*\\)" $line]} { set in 1; dict set lines cell $n } else continue
+        }
+        append text $line \n
+        foreach a $wantattrs {
+            if {![dict exists $lines $a] && [regexp "^\\s*$a\\s*\[(:\]" $line]} { dict set lines $a $n }
+        }
+        incr depth [expr {[regexp -all {\{} $line] - [regexp -all {\}} $line]}]
+        if {$depth == 0 && [string first "\{" $text] >= 0} break
+    }
+    close $h
+    if {!$in} { error "no cell $cell in $libfile" }
+    set libparse::toks [libparse::tokens $text]
+    set libparse::pos 0
+    set tree [libparse::stmts]
+    return [list [lindex [groups $tree cell] 0] $lines]
+}
+
+# MACRO SIZE of a LEF (and its line)
+proc ds::lefsize {leffile macro} {
+    set h [open $leffile]; set n 0; set in 0
+    while {[gets $h line] >= 0} {
+        incr n
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> m]} { set in [expr {$m eq $macro}] }
+        if {$in && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)} $line -> w ht]} { close $h; return [list $w $ht $n] }
+    }
+    close $h
+    error "no SIZE for $macro in $leffile"
+}
+# pins of a LEF macro: name -> {direction use layers}
+proc ds::lefpins {leffile macro} {
+    set pins [dict create]; set in 0; set pin ""
+    foreach line [split [slurp $leffile] \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> m]} { set in [expr {$m eq $macro}] }
+        if {!$in} continue
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} { dict set pins $pin {direction - use - layers {}}; continue }
+        if {$pin eq ""} continue
+        if {[regexp "^\\s*END\\s+$pin\\s*$" $line]} { set pin ""; continue }
+        if {[regexp {^\s*DIRECTION\s+(\S+)} $line -> d]} { dict set pins $pin direction [string tolower $d] }
+        if {[regexp {^\s*USE\s+(\S+)} $line -> u]} { dict set pins $pin use [string tolower $u] }
+        if {[regexp {^\s*LAYER\s+(\S+)} $line -> l]} {
+            set ls [dict get $pins $pin layers]
+            if {$l ni $ls} { dict set pins $pin layers [concat $ls [list $l]] }
+        }
+    }
+    return $pins
+}
+
+# ---------------------------------------------------------------- write
+proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef kitlib libs} {
+    variable kit_cells
+    set top [pwd]
+    # how a source is named in the page: build/... , $PDK_ROOT/..., or relative to the project
+    set disp [list [file normalize $build]/ build/ [file normalize $top]/ ""]
+    if {[info exists ::env(PDK_ROOT)]} { lappend disp [file normalize $::env(PDK_ROOT)]/ {$PDK_ROOT/} }
+    set nm [lambda_name $disp]
+    set L {}
+    set gen {}
+
+    # --- LEF: area and pins
+    lassign [lefsize $lef $cell] w h -
+    set area [expr {$w * $h}]
+    set lpins [lefpins $lef $cell]
+
+    # --- Liberty corners
+    set corners {}
+    foreach lib $libs {
+        set tree [libparse::read $lib]
+        set lb [lindex [groups $tree library] 0]
+        set c [libcell $tree $cell]
+        set k [lindex [attr $lb default_operating_conditions] 0]
+        lappend corners $k
+        dict set LIB $k [dict create lib $lib lb $lb c $c]
+    }
+    if {![llength $corners]} { die "no Liberty given" }
+
+    # --- sign-off simulation report
+    set sim [dict create]; set conds {}
+    foreach line [split [slurp $simrpt] \n] {
+        if {[regexp {^([A-Za-z0-9_]+)\.([A-Za-z0-9_]+) (.*)$} $line -> c k v]} {
+            if {$c ni $conds} { lappend conds $c }
+            dict set sim $c $k $v
+        }
+        if {[regexp {^RESULT (.*)$} $line -> simresult]} {}
+    }
+    if {![llength $conds]} { die "no condition in $simrpt" }
+
+    # --- title, function, symbol
+    set c0 [dict get $LIB [lindex $corners 0] c]
+    set fn [attr [group1 $c0 pin X] function]
+    set lstype [attr $c0 level_shifter_type]
+    set pinA [group1 $c0 pin A]; set pinX [group1 $c0 pin X]
+    set din [attr $pinA input_signal_level]; set dout [attr $pinX related_power_pin]
+    lappend L "# $cell: level shifter $lstype, $din -> $dout (X = $fn)"
+    lappend L "Generated by char/datasheet.tcl (\`make datasheet\`, copied here by \`make views\`) from [$nm $lef], [join [lmap l $libs {$nm $l}] {, }], [$nm $simrpt], [$nm $sizesf], [$nm $sizingrpt], [$nm $unmetf]. Do not edit."
+    lappend L ""
+    lappend L "**Function** X = $fn ([attr [group1 $pinX timing] timing_sense], is_level_shifter [attr $c0 is_level_shifter], level_shifter_type $lstype): A is a $din signal, X drives $dout logic (sky130_fd_sc_hd). Symbol:"
+    lappend L {```}
+    lappend L "   $din  $dout      A ($din domain) --|>-- X ($dout domain); VGND common"
+    lappend L "  A --\[$lstype>\]-- X"
+    lappend L {```}
+    # --- pins
+    lappend L "| pin | LEF direction, use, layers | Liberty |"
+    lappend L "|---|---|---|"
+    foreach p [dict keys $lpins] {
+        set lp [dict get $lpins $p]
+        set lib "-"
+        set pg [groups $c0 pg_pin $p]
+        if {[llength $pg]} {
+            set lib "pg_pin [attr [lindex $pg 0] pg_type], [join [lmap k $corners {format "%s V (%s)" [lindex [voltage [dict get $LIB $k lb] $p] 0] $k}] {, }]"
+        } elseif {[llength [groups $c0 pin $p]]} {
+            set pb [group1 $c0 pin $p]
+            set lib "[attr $pb direction], related_power_pin [attr $pb related_power_pin]"
+            if {[set isl [attr $pb input_signal_level {}]] ne ""} { append lib ", input_signal_level $isl" }
+        }
+        lappend L "| $p | [dict get $lp direction], [dict get $lp use], [join [dict get $lp layers] { + }] | $lib |"
+    }
+    # --- operating range and area
+    set ivr [attr $c0 input_voltage_range]; set ovr [attr $c0 output_voltage_range]
+    lappend L ""
+    set mt [join [lmap k $corners {format "%s ns (%s)" [attr [group1 [dict get $LIB $k c] pin A] max_transition] $k}] {, }]
+    lappend L "**Operating range** (Liberty): $din input_voltage_range [join $ivr { - }] V, $dout output_voltage_range [join $ovr { - }] V; A max_transition $mt; X max_capacitance [attr $pinX max_capacitance] pF. **Area** (LEF SIZE) $w x $h um = [g $area] um2, site [lefsite $lef $cell]."
+    dict set gen area_um2 [g $area]
+
+    # --- sign-off simulation table
+    lappend L "## Sign-off simulation ([$nm $simrpt], RESULT $simresult): extracted netlist behind the 20-inverter VDDL chain; delay A 50 % -> X 50 %, energy per cycle (0->1->0, VDDH + VDDL, static part removed) at the pattern's toggle rate (after a long idle: see the report)"
+    lappend L "| condition | devices | tpd rise / fall (us) | energy per cycle (fJ) | static A=0 VDDH / VDDL (pA) | static A=1 VDDH / VDDL (pA) | Cin rise / fall (fF) | X low / high (V, to 1 mV) | result |"
+    lappend L "|---|---|---|---|---|---|---|---|---|"
+    foreach c $conds {
+        set d [dict get $sim $c]
+        regexp {^section \S+: ([^,]+, [^,]+),} [dict get $d corner] -> speeds
+        set istat {}
+        foreach b {0 1} {
+            regexp {VDDH (\S+) nA VDDL (\S+) nA} [dict get $d istat_A$b] -> ih il
+            lappend istat "[g [expr {$ih * 1e3}]] / [g [expr {$il * 1e3}]]"
+        }
+        lappend L "| $c | $speeds | [g [expr {[lindex [dict get $d tpd_rise] 0] / 1e3}]] / [g [expr {[lindex [dict get $d tpd_fall] 0] / 1e3}]] | [lindex [dict get $d energy_cycle] 0] | [lindex $istat 0] | [lindex $istat 1] | [lindex [dict get $d cin_rise] 0] / [lindex [dict get $d cin_fall] 0] | [format %.3f [lindex [dict get $d x_low_max] 0]] / [format %.3f [lindex [dict get $d x_high_min] 0]] | [lindex [dict get $d result] 0] |"
+    }
+    dict set gen signoff_conditions [llength $conds]
+
+    # --- Liberty figures at one table point per corner: the point of the pin capacitance (the Liberty
+    # header names it), else the smallest slew and the largest load
+    lappend L "## Liberty ([join [lmap l $libs {$nm $l}] {, }]) at the table point of the pin capacitance"
+    lappend L "| corner | input transition (ns), load (pF) | cell_rise / cell_fall (ns) | rise / fall_transition (ns) | rise / fall_power (pJ) | A capacitance (fF) | leakage A=0 / A=1 / cell (nW) |"
+    lappend L "|---|---|---|---|---|---|---|"
+    foreach k $corners {
+        set c [dict get $LIB $k c]
+        set ct [arc $c X cell_rise]
+        set si 0; set li [expr {[llength [lindex $ct 1]] - 1}]
+        regexp {read at slew index (\d+), load index (\d+)} [slurp [dict get $LIB $k lib]] -> si li
+        dict set LIB $k point [list $si $li]
+        set v [list "[lindex $ct 0 $si], [lindex $ct 1 $li]"]
+        foreach pair {{cell_rise cell_fall} {rise_transition fall_transition} {rise_power fall_power}} {
+            lappend v [join [lmap t $pair {g [at [arc $c X $t] $si $li]}] { / }]
+        }
+        set leak {}
+        foreach when {!A A} {
+            foreach lp [groups $c leakage_power] { if {[attr $lp when] eq $when} { lappend leak [g [attr $lp value]] } }
+        }
+        lappend leak [g [attr $c cell_leakage_power]]
+        lappend L "| $k | [join $v { | }] | [g [expr {[attr [group1 $c pin A] capacitance] * 1e3}]] | [join $leak { / }] |"
+    }
+    dict set gen liberty_corners [llength $corners]
+
+    # --- schematic worst case over the sizing conditions
+    set sw [dict create]; set worst [dict create]
+    foreach line [split [slurp $sizingrpt] \n] {
+        if {[regexp {^switch_(\S+) (\S+) (.*)$} $line -> c res rest]} { dict set sw $c [dict create result $res {*}$rest] }
+        if {[regexp {^(worst_\S+) (\S+)(.*)$} $line -> k v rest]} { dict set worst $k [list $v $rest] }
+    }
+    lappend L "## Schematic worst case over the [dict size $sw] sizing conditions ([$nm $sizingrpt]; VDDH 1.8 V, ideal 1 us input edges)"
+    lappend L "| figure | worst | at |"
+    lappend L "|---|---|---|"
+    foreach {wk keys label} {
+        worst_delay_us {delay_rise_us delay_fall_us} {delay A -> X (us)}
+        worst_x_transition_ns {xtran_rise_5fF_ns xtran_fall_5fF_ns xtran_rise_50fF_ns xtran_fall_50fF_ns} {X 20-80 % transition (ns)}
+        worst_energy_cycle_5fF_fJ {energy_cycle_5fF_fJ} {energy per cycle, 5 fF (fJ)}
+        worst_static_vddh_pA {istat_vddh_A1_pA istat_vddh_A0_pA} {static VDDH current (pA)}
+    } {
+        if {![dict exists $worst $wk]} { die "$sizingrpt: no $wk" }
+        lassign [dict get $worst $wk] wv rest
+        set at ""
+        dict for {c d} $sw { foreach key $keys { if {[dict exists $d $key] && [dict get $d $key] == $wv && $at eq ""} { set at "$c, $key" } } }
+        if {$at eq ""} { die "$sizingrpt: $wk $wv found in no switch_ line" }
+        lappend L "| $label | $wv[string trimright $rest] | $at |"
+    }
+    dict set gen sizing_conditions [dict size $sw]
+
+    # --- devices
+    unset -nocomplain ::sizes
+    source $sizesf
+    set devs [dict get $::sizes $cell]
+    lappend L "## Devices ([$nm $sizesf]; W total, L in um; nf fingers; drain gate source bulk)"
+    lappend L "| device | type | W / L, nf | d g s b | device | type | W / L, nf | d g s b |"
+    lappend L "|---|---|---|---|---|---|---|---|"
+    set cells {}
+    dict for {n d} $devs {
+        lappend cells "$n | [dict get $d dev] | [dict get $d w] / [dict get $d l], nf [dict get $d nf] | [dict get $d d] [dict get $d g] [dict get $d s] [dict get $d b]"
+    }
+    for {set i 0} {$i < [llength $cells]} {incr i 2} {
+        set b [lindex $cells [expr {$i + 1}]]
+        lappend L "| [lindex $cells $i] | [expr {$b eq "" ? "| | |" : $b}] |"
+    }
+    dict set gen devices [dict size $devs]
+
+    # --- figures not yet met
+    lappend L "## Figures not yet met ([$nm $unmetf])"
+    set un 0
+    foreach line [lrange [split [slurp $unmetf] \n] 1 end] {
+        if {![string match "*$cell*" $line]} continue
+        lassign [split $line \t] fig tgt meas iss
+        lappend L "- $fig: target $tgt; measured $meas (issue $iss)"
+        incr un
+    }
+    if {!$un} { lappend L "- none" }
+    dict set gen unmet_rows $un
+
+    # --- side by side with the kit
+    set kt [lsearch -inline -glob $corners tt_*]
+    if {$kt eq ""} { set kt [lindex $corners 0] }
+    set ck [dict get $LIB $kt c]
+    set klb [file tail $kitlib]
+    set hdr "| | $cell ($kt) |"
+    set rows [dict create]
+    lassign [lefsize $lef $cell] - - lefline
+    dict set rows area "| area (LEF SIZE, um2) | $w x $h = [g $area] |"
+    dict set rows ivr "| Liberty input_voltage_range (V) | [join $ivr { - }] |"
+    dict set rows cap "| A capacitance (fF) | [g [expr {[attr [group1 $ck pin A] capacitance] * 1e3}]] |"
+    set ct [arc $ck X cell_rise]
+    lassign [dict get $LIB $kt point] si li
+    set pt "| table point: input transition (ns), load (pF) | [lindex $ct 0 $si], [lindex $ct 1 $li] |"
+    set del "| cell_rise / cell_fall (ns) | [g [at $ct $si $li]] / [g [at [arc $ck X cell_fall] $si $li]] |"
+    set pow "| rise / fall_power (pJ) | [g [at [arc $ck X rise_power] $si $li]] / [g [at [arc $ck X fall_power] $si $li]] |"
+    set lk  "| cell_leakage_power (nW) | [g [attr $ck cell_leakage_power]] |"
+    set ourload [lindex $ct 1 $li]
+    set cites {}
+    foreach kc $kit_cells {
+        lassign [lefsize $kitlef $kc] kw kh kl
+        lassign [kitcell $kitlib $kc {input_voltage_range area}] kb klines
+        append hdr " $kc |"
+        dict append rows area " $kw x $kh = [g [expr {$kw * $kh}]] |"
+        set kivr [attr $kb input_voltage_range {}]
+        if {$kc eq [lindex $kit_cells 0]} { set kivr0 $kivr }
+        if {$kivr eq ""} {
+            dict append rows ivr " none (not a level shifter: one supply) |"
+        } else {
+            dict append rows ivr " [join [lmap x $kivr {g $x}] { - }] |"
+            set ivrcite "input_voltage_range ([join $kivr {, }]) of $kc at $klb line [dict get $klines input_voltage_range]"
+        }
+        dict append rows cap " [g [expr {[attr [group1 $kb pin A] capacitance] * 1e3}]] |"
+        set kt_ [arc $kb X cell_rise]
+        set kli [nearest [lindex $kt_ 1] $ourload]
+        append pt " [g [lindex $kt_ 0 0]], [g [lindex $kt_ 1 $kli]] |"
+        append del " [g [at $kt_ 0 $kli]] / [g [at [arc $kb X cell_fall] 0 $kli]] |"
+        append pow " [g [at [arc $kb X rise_power] 0 $kli]] / [g [at [arc $kb X fall_power] 0 $kli]] |"
+        append lk " [g [attr $kb cell_leakage_power]] |"
+        lappend cites "$kl ($kc)"
+        dict set gen kit_${kc}_lef_line $kl
+        if {[dict exists $klines input_voltage_range]} { dict set gen kit_${kc}_input_voltage_range_line [dict get $klines input_voltage_range] }
+    }
+    lappend L "## Side by side with the kit ([$nm $kitlef], [$nm $kitlib]; $cell from [$nm [dict get $LIB $kt lib]])"
+    lappend L $hdr
+    lappend L "|---|---|[string repeat ---| [llength $kit_cells]]"
+    lappend L [dict get $rows area] [dict get $rows ivr] [dict get $rows cap] $pt $del $pow $lk
+    lappend L ""
+    lappend L "The kit's level shifter is not specified below [g [lindex $kivr0 0]] V: $ivrcite; $cell is characterized at $din [join $ivr { - }] V. Kit areas: SIZE at [file tail $kitlef] lines [join $cites {, }]; kit figures at its smallest table slew and the load nearest $cell's."
+
+    set f [open $out w]; puts $f [join $L \n]; close $f
+    set r [open $genrpt w]
+    puts $r "# $cell datasheet: [$nm $out] ([llength $L] lines) from the reports it names"
+    puts $r "datasheet_lines [llength $L]"
+    dict for {k v} $gen { puts $r "$k $v" }
+    puts $r "signoff_sim_result $simresult"
+    puts $r "RESULT PASS"
+    close $r
+}
+proc ds::voltage {lb p} {
+    foreach s $lb { lassign $s kind n a b; if {$kind eq "cattr" && $n eq "voltage_map" && [lindex [nums $a] 0] eq $p} { return [lrange [nums $a] 1 end] } }
+    return -
+}
+proc ds::lefsite {lef cell} {
+    set in 0
+    foreach line [split [slurp $lef] \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> m]} { set in [expr {$m eq $cell}] }
+        if {$in && [regexp {^\s*SITE\s+(\S+)} $line -> s]} { return $s }
+    }
+    return -
+}
+# a command that names a path for the page
+proc ds::lambda_name {disp} {
+    set name ::ds::nm[incr ::ds::nmc]
+    proc $name {p} "return \[string map [list $disp] \[file normalize \$p\]\]"
+    return $name
+}
+
+# ---------------------------------------------------------------- compare
+# splits a line into text and numbers: {skeleton numbers}
+proc ds::split_nums {line} {
+    # (Tcl regexps have no look-behind: a number glued to a name is found by hand)
+    set skel ""; set nums {}
+    set i 0; set n [string length $line]
+    while {$i < $n} {
+        if {[regexp -start $i -indices {\-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?} $line m]} {
+            lassign $m a b
+            set prev [expr {$a > 0 ? [string index $line [expr {$a - 1}]] : ""}]
+            set next [string index $line [expr {$b + 1}]]
+            set glued [expr {[regexp {[A-Za-z0-9_.]} $prev] || [regexp {[A-Za-z0-9_]} $next]
+                             || ($next eq "." && [regexp {[0-9]} [string index $line [expr {$b + 2}]]])}]
+            if {$glued} {
+                # text: skip to the end of this word
+                regexp -start $a -indices {[A-Za-z0-9_.\-]+} $line w
+                set e [lindex $w 1]
+                append skel [string range $line $i $e]
+                set i [expr {$e + 1}]
+                continue
+            }
+            append skel [string range $line $i [expr {$a - 1}]] "#"
+            lappend nums [string range $line $a $b]
+            set i [expr {$b + 1}]
+        } else {
+            append skel [string range $line $i end]
+            break
+        }
+    }
+    return [list $skel $nums]
+}
+# returns {ok lines numbers worst_rel worst_where fails}
+proc ds::compare {reff testf} {
+    variable rel_tol
+    set a [split [string trimright [slurp $reff] \n] \n]
+    set b [split [string trimright [slurp $testf] \n] \n]
+    set fails {}; set nn 0; set worst 0.0; set wwhere -
+    if {[llength $a] != [llength $b]} { lappend fails "[llength $b] lines instead of [llength $a]" }
+    set ln 0
+    foreach x $a y $b {
+        incr ln
+        lassign [split_nums $x] sx nx
+        lassign [split_nums $y] sy ny
+        if {$sx ne $sy || [llength $nx] != [llength $ny]} { lappend fails "line $ln text differs: '$y' (regenerated '$x')"; continue }
+        foreach u $nx v $ny {
+            incr nn
+            if {$u == 0} { set rel [expr {$v == 0 ? 0.0 : 1e99}] } else { set rel [expr {abs($v - $u) / abs($u)}] }
+            if {$rel > $worst} { set worst $rel; set wwhere "line $ln: $v vs $u" }
+            if {$rel > $rel_tol} { lappend fails "line $ln: $v is [format %.3g [expr {100 * $rel}]] % off the regenerated $u" }
+        }
+    }
+    return [list [expr {![llength $fails]}] [llength $a] $nn $worst $wwhere $fails]
+}
+
+proc ds::cmp {rpt committed regen} {
+    variable rel_tol
+    set r [open $rpt w]
+    puts $r "# committed $committed against regenerated $regen: every number within [expr {100 * $rel_tol}] %, every other text equal"
+    if {![file exists $committed]} {
+        puts $r "RESULT FAIL no committed $committed (make views copies it)"; close $r; return
+    }
+    lassign [compare $regen $committed] ok nl nn worst where fails
+    puts $r "lines $nl"
+    puts $r "numbers $nn"
+    puts $r "worst_rel_pct [format %.4g [expr {100 * $worst}]] ($where)"
+    foreach f [lrange $fails 0 19] { puts $r "mismatch $f" }
+    puts $r [expr {$ok ? "RESULT PASS" : "RESULT FAIL [llength $fails] mismatches"}]
+    close $r
+}
+
+proc ds::cases {rpt casesf dir regen} {
+    set r [open $rpt w]
+    puts $r "# datasheet gate cases ($casesf) on copies of $regen: case\texpect\tgot\twhy"
+    set bad 0; set n 0
+    set lines [split [string trimright [slurp $regen] \n] \n]
+    foreach row [split [slurp $casesf] \n] {
+        if {$row eq "" || [string match #* $row]} continue
+        lassign [split $row \t] name lre edit expect
+        incr n
+        set k [lsearch -regexp $lines $lre]
+        if {$k < 0} { puts $r "$name\t$expect\tERROR\tno line matches $lre"; incr bad; continue }
+        set line [lindex $lines $k]
+        switch [lindex $edit 0] {
+            scale {
+                lassign [split_nums $line] - nums
+                if {![llength $nums]} { puts $r "$name\t$expect\tERROR\tline $lre has no number"; incr bad; continue }
+                set v [lindex $nums 0]
+                set nv [format %.8g [expr {$v * [lindex $edit 1]}]]
+                # replace the first stand-alone occurrence of the number
+                lassign [split_nums $line] skel
+                set pos [string first # $skel]
+                set pre [string range $skel 0 [expr {$pos - 1}]]
+                set idx [string first $v $line [string length $pre]]
+                set line [string replace $line $idx [expr {$idx + [string length $v] - 1}] $nv]
+            }
+            replace { set line [string map [list [lindex $edit 1] [lindex $edit 2]] $line] }
+            none {}
+            default { puts $r "$name\t$expect\tERROR\tunknown edit $edit"; incr bad; continue }
+        }
+        set copy [file join $dir $name.md]
+        set f [open $copy w]; puts $f [join [lreplace $lines $k $k $line] \n]; close $f
+        lassign [compare $regen $copy] ok - - - - fails
+        set got [expr {$ok ? "PASS" : "FAIL"}]
+        if {$got ne $expect} { incr bad }
+        puts $r "$name\t$expect\t$got\t[expr {$ok ? "" : [lindex $fails 0]}]"
+    }
+    puts $r [expr {$bad || !$n ? "RESULT FAIL $bad of $n cases not as expected" : "RESULT PASS"}]
+    close $r
+}
+
+# ---------------------------------------------------------------- main
+set mode [lindex $argv 0]
+switch $mode {
+    write {
+        lassign $argv - cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef kitlib
+        ds::write $cell $out $genrpt $build $lef $simrpt $sizesf $sizingrpt $unmetf $kitlef $kitlib [lrange $argv 12 end]
+    }
+    cmp   { ds::cmp {*}[lrange $argv 1 3] }
+    cases { ds::cases {*}[lrange $argv 1 4] }
+    default { ds::die "usage: datasheet.tcl write|cmp|cases ..." }
+}

@@ -1,0 +1,40 @@
+"""One-page datasheet of lsup_1 (thin: make targets + their reports; char/datasheet.mk says what each holds).
+The page is generated from the build's reports; the committed cells/lsup/lsup_1.datasheet.md must match the
+regenerated one (every number within 1 %, every other line equal), and edited copies must fail that gate."""
+from conftest import BUILD, CASES, built, case_rows, make, report
+
+DS = BUILD / "char" / "datasheet"
+
+
+def test_datasheet_generated():
+    """The page is written from every source it names: all sign-off conditions, Liberty corners, sizing
+    conditions and devices, and the kit lines it cites."""
+    rpt = DS / "lsup_1.rpt"
+    make(str(BUILD / "views" / "lsup_1.datasheet.md"))
+    d, result = report(rpt)
+    assert result == "PASS", result
+    assert int(d["signoff_conditions"]) == 8
+    assert int(d["liberty_corners"]) >= 2
+    assert int(d["sizing_conditions"]) == 20
+    assert int(d["devices"]) >= 1
+    assert int(d["kit_sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4_input_voltage_range_line"]) > 0
+
+
+def test_committed_datasheet_equals_regenerated():
+    _, result = built(DS / "lsup_1.cmp.rpt")
+    assert result == "PASS", result
+
+
+def test_datasheet_gate_cases():
+    """A figure +-1.1 % off fails, +-0.9 % passes; a changed text line fails; the unedited copy passes."""
+    rpt = DS / "cases" / "cases.rpt"
+    _, result = built(rpt)
+    assert result == "PASS", result
+    rows = case_rows(rpt)
+    assert all(r[1] == r[2] for r in rows), rows
+    got = {r[0]: r[2] for r in rows}
+    for case, want in (("signoff_delay_p1.1", "FAIL"), ("signoff_delay_m1.1", "FAIL"),
+                       ("signoff_delay_p0.9", "PASS"), ("signoff_delay_m0.9", "PASS"),
+                       ("text_speeds", "FAIL"), ("unedited", "PASS")):
+        assert got.get(case) == want, f"case {case}: {got.get(case)}, expected {want}"
+    assert (CASES / "datasheet_cases.tsv").exists()
