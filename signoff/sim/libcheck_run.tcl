@@ -250,6 +250,15 @@ foreach {state t0 t1} [list 1 $th0 $th1 0 $th1 $th2] {
 set m1r [measure $outdir/pass1.dat $copies $leakP]
 
 # ---- passes 2..n: denser breakpoints over each output edge found by the pass before
+# the window of one output edge (copy k, rise|fall) found by the pass before: {a b d tx}, its X
+# crossings widened by twice the edge's breakpoint spacing d on each side, tx = the crossings' distance;
+# {} when that pass did not find the edge
+proc edge_window {prev spacing k edge} {
+    set x1 [dict get $prev p$k.$edge.t_x1]; set x2 [dict get $prev p$k.$edge.t_x2]
+    if {$x1 eq "" || $x2 eq ""} { return {} }
+    set d [dict get $spacing $k.$edge]
+    return [list [expr {min($x1,$x2)-2*$d}] [expr {max($x1,$x2)+2*$d}] $d [expr {abs($x2-$x1)}]]
+}
 set spacing [dict create]
 foreach c $copies {
     foreach edge {rise fall} { dict set spacing [dict get $c k].$edge [expr {([dict get $c tr]+$fine)/$lc::bp_pass1}] }
@@ -261,16 +270,14 @@ for {set pass 2} {$pass <= $lc::max_passes} {incr pass} {
     foreach c $copies {
         set k [dict get $c k]
         foreach edge {rise fall} {
-            set x1 [dict get $prev p$k.$edge.t_x1]; set x2 [dict get $prev p$k.$edge.t_x2]
-            if {$x1 eq "" || $x2 eq ""} { continue }
-            set d [dict get $spacing $k.$edge]
-            set tx [expr {abs($x2-$x1)}]
+            set win [edge_window $prev $spacing $k $edge]
+            if {![llength $win]} { continue }
+            lassign $win a b d tx
             # target spacing: 1/bp_edge of the output edge; refine at most `refine` x per pass, and
             # not at all where the edge is resolved already
             set target [expr {$tx/$lc::bp_edge}]
             if {$d <= 2*$target} { continue }
             set dn [expr {max($target, $d/$lc::refine)}]
-            set a [expr {min($x1,$x2)-2*$d}]; set b [expr {max($x1,$x2)+2*$d}]
             lappend regs [list $a $b [expr {int(ceil(($b-$a)/$dn))}]]
             dict set spacing $k.$edge $dn
             incr refined
@@ -284,10 +291,9 @@ for {set pass 2} {$pass <= $lc::max_passes} {incr pass} {
         foreach c $copies {
             set k [dict get $c k]
             foreach edge {rise fall} {
-                set x1 [dict get $prev p$k.$edge.t_x1]; set x2 [dict get $prev p$k.$edge.t_x2]
-                if {$x1 eq "" || $x2 eq ""} { continue }
-                set d [dict get $spacing $k.$edge]
-                set a [expr {min($x1,$x2)-2*$d}]; set b [expr {max($x1,$x2)+2*$d}]
+                set win [edge_window $prev $spacing $k $edge]
+                if {![llength $win]} { continue }
+                lassign $win a b d
                 lappend regs [list $a $b [expr {int(ceil(4*($b-$a)/$d))}]]
             }
         }
