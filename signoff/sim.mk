@@ -70,18 +70,21 @@ $(foreach k,$(LC_CORNERS),$(eval $(call LC_CORNER_RULE,$(k))))
 $(LC_DIR)/libcheck.rpt: $(LC_PAIRS) signoff/sim/libcheck_check.tcl signoff/sim/libcheck_tol.tcl $(LC_SRC)
 	tclsh signoff/sim/libcheck_check.tcl $@ $(SIM_CELL) $(LC_PAIRS)
 	@tail -1 $@
-$(LC_DIR)/cases/cases.rpt: $(LC_PAIRS) tests/cases/libcheck_cases.tsv signoff/sim/libcases.tcl signoff/sim/libmod.tcl signoff/sim/libcheck_check.tcl signoff/sim/libcheck_tol.tcl $(LC_SRC)
-	@rm -rf $(LC_DIR)/cases; mkdir -p $(LC_DIR)/cases
-	tclsh signoff/sim/libcases.tcl libcheck tests/cases/libcheck_cases.tsv $(LC_DIR)/cases $(SIM_CELL) $(LC_TRIPLES) > $@.tmp; mv $@.tmp $@
-	@tail -1 $@
 $(RS_DIR)/resim.rpt: $(LC_PAIRS) signoff/sim/resim_check.tcl $(LC_SRC)
 	@mkdir -p $(RS_DIR)
 	tclsh signoff/sim/resim_check.tcl $@ $(SIM_CELL) $(LC_PAIRS)
 	@tail -1 $@
-$(RS_DIR)/cases/cases.rpt: $(LC_PAIRS) tests/cases/resim_cases.tsv signoff/sim/libcases.tcl signoff/sim/libmod.tcl signoff/sim/resim_check.tcl signoff/sim/libcheck_tol.tcl $(LC_SRC)
-	@rm -rf $(RS_DIR)/cases; mkdir -p $(RS_DIR)/cases
-	tclsh signoff/sim/libcases.tcl resim tests/cases/resim_cases.tsv $(RS_DIR)/cases $(SIM_CELL) $(LC_TRIPLES) > $@.tmp; mv $@.tmp $@
-	@tail -1 $@
+
+# gate cases of the Liberty check and of the re-sim gate: perturbed copies (libcases.tcl <mode>) through
+# the gate's own checker. $(1) mode (libcheck|resim), $(2) report folder, $(3) the gate's checker
+define LC_CASES_RULE
+$(2)/cases/cases.rpt: $(LC_PAIRS) tests/cases/$(1)_cases.tsv signoff/sim/libcases.tcl signoff/sim/libmod.tcl signoff/sim/$(3) signoff/sim/libcheck_tol.tcl $(LC_SRC)
+	@rm -rf $(2)/cases; mkdir -p $(2)/cases
+	tclsh signoff/sim/libcases.tcl $(1) tests/cases/$(1)_cases.tsv $(2)/cases $(SIM_CELL) $(LC_TRIPLES) > $$@.tmp; mv $$@.tmp $$@
+	@tail -1 $$@
+endef
+$(eval $(call LC_CASES_RULE,libcheck,$(LC_DIR),libcheck_check.tcl))
+$(eval $(call LC_CASES_RULE,resim,$(RS_DIR),resim_check.tcl))
 
 libcheck: $(LC_DIR)/libcheck.rpt $(LC_DIR)/cases/cases.rpt
 resim: $(RS_DIR)/resim.rpt $(RS_DIR)/cases/cases.rpt
