@@ -361,7 +361,7 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
     lappend L "|---|---|[string repeat ---| [llength $kit_cells]]"
     lappend L [dict get $rows area] [dict get $rows ivr] [dict get $rows cap] $pt $del $pow $lk
     lappend L ""
-    lappend L "The kit's level shifter is not specified below [g [lindex $kivr0 0]] V: $ivrcite; $cell is characterized at $din [join $ivr { - }] V. Kit areas: SIZE at [file tail $kitlef] lines [join $cites {, }]; kit figures at its smallest table slew and the load nearest $cell's."
+    lappend L "The kit's level shifter is not specified below [g [lindex $kivr0 0]] V: $ivrcite; $cell is characterized at $din [join $ivr { - }] V. Kit areas: SIZE at [file tail $kitlef] lines [join $cites {, }]; kit figures at its smallest table slew and the load nearest $cell's. The kit's figures are its Liberty numbers, not our simulation: its leakage tables lie ~1000x above what these models simulate for its cells (../shared/notes/ngspice.md line 23), so the leakage row compares unlike things."
 
     set f [open $out w]; puts $f [join $L \n]; close $f
     set r [open $genrpt w]
