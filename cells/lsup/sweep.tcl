@@ -165,6 +165,76 @@ proc cell_subckt {name sz} {
     return $t
 }
 
+# ---- bench pieces shared by the cell bench (cell_deck) and the output buffer bench (buf_deck)
+# One instance k of lsup_<vn> at VDDL vl with cl (F) on X: own VDDH and VDDL sources, each behind a charge
+# meter (0 V source + unity CCCS into METER_C), A a pulse of full ramp tr rising at T_START and falling
+# T_HOLD later, the latch and the meters starting at 0.
+proc bench_inst {k vn vl cl tr} {
+    global VDDH T_START T_HOLD METER_C
+    set t "vh$k hs$k 0 $VDDH\nvmh$k hs$k vh$k 0\nfqh$k 0 qh$k vmh$k 1\ncqh$k qh$k 0 $METER_C\n"
+    append t "vl$k ls$k 0 $vl\nvml$k ls$k vl$k 0\nfql$k 0 ql$k vml$k 1\ncql$k ql$k 0 $METER_C\n"
+    append t "va$k a$k 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\n"
+    append t "xc$k a$k vl$k vh$k 0 x$k lsup_$vn\ncl$k x$k 0 $cl\n"
+    append t ".ic v(xc$k.q)=0 v(x$k)=0 v(qh$k)=0 v(ql$k)=0\n"
+    return $t
+}
+# the deck's meter check: CREF charged to VDDH by the same pulse through the same kind of meter
+proc bench_ref {tr} {
+    global VDDH T_START T_HOLD METER_C CREF
+    set t "vref rs 0 pulse(0 $VDDH $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\nvmr rs rr 0\n"
+    append t "fqr 0 qr vmr 1\ncqr qr 0 $METER_C\ncref rr 0 $CREF\n.ic v(qr)=0\n"
+    return $t
+}
+# {t1 tend w}: A starts to fall at t1, the cycle ends at tend, w = the static-current window (10 % of a hold)
+proc bench_times {tr} {
+    global T_START T_HOLD
+    set t1 [expr {$T_START + $tr + $T_HOLD}]
+    set tend [expr {$t1 + $tr + $T_HOLD}]
+    return [list $t1 $tend [expr {0.1*$T_HOLD}]]
+}
+# delays A(50 % VDDL) -> X(50 % VDDH) of instance k; targ at the LAST crossing: a start-up glitch of X
+# must not pass for the edge
+proc bench_delays {k vl} {
+    global VDDH
+    set hl [expr {$vl/2.0}]; set hh [expr {$VDDH/2.0}]
+    set t "meas tran tr_$k trig v(a$k) val=$hl rise=1 targ v(x$k) val=$hh rise=last\n"
+    append t "meas tran tf_$k trig v(a$k) val=$hl fall=1 targ v(x$k) val=$hh fall=last\n"
+    return $t
+}
+# X at the end of each hold, the mean supply currents over the last two windows of each hold, the
+# supply meters at the start and at the end of the cycle
+proc bench_static {k t1 tend w} {
+    global T_START
+    set t "meas tran xh_$k find v(x$k) at=$t1\nmeas tran xl_$k find v(x$k) at=$tend\n"
+    append t "meas tran ih_$k avg i(vh$k) from=[expr {$t1-$w}] to=$t1\n"
+    append t "meas tran ih2_$k avg i(vh$k) from=[expr {$t1-2*$w}] to=[expr {$t1-$w}]\n"
+    append t "meas tran il_$k avg i(vh$k) from=[expr {$tend-$w}] to=$tend\n"
+    append t "meas tran il2_$k avg i(vh$k) from=[expr {$tend-2*$w}] to=[expr {$tend-$w}]\n"
+    append t "meas tran ilh_$k avg i(vl$k) from=[expr {$t1-$w}] to=$t1\n"
+    append t "meas tran ill_$k avg i(vl$k) from=[expr {$tend-$w}] to=$tend\n"
+    append t "meas tran qh0_$k find v(qh$k) at=$T_START\nmeas tran qh1_$k find v(qh$k) at=$tend\n"
+    append t "meas tran ql0_$k find v(ql$k) at=$T_START\nmeas tran ql1_$k find v(ql$k) at=$tend\n"
+    return $t
+}
+# the charge the meter read on CREF in one echo block (C), NA when not measured
+proc meter_reading {vals} {
+    global METER_C
+    return [expr {[dict exists $vals qref] ? [dict get $vals qref]*$METER_C : "NA"}]
+}
+# the figures qs of instance k measured in one echo block (a failed meas has none), with e = the energy
+# per cycle (J) VDDH x Q(VDDH) + VDDL x Q(VDDL) from the supply meters when they were read
+proc bench_figures {vals k vl qs} {
+    global METER_C VDDH
+    set d [dict create]
+    foreach q $qs {
+        if {[dict exists $vals ${q}_$k]} { dict set d $q [dict get $vals ${q}_$k] }
+    }
+    if {[dict exists $d qh1] && [dict exists $d qh0] && [dict exists $d ql1] && [dict exists $d ql0]} {
+        dict set d e [expr {$METER_C*($VDDH*([dict get $d qh1]-[dict get $d qh0]) + $vl*([dict get $d ql1]-[dict get $d ql0]))}]
+    }
+    return $d
+}
+
 # One deck per section: every variant at every VDDL as its own instance (own VDDH/VDDL sources),
 # A rises at T_START and falls T_HOLD later; run at each temperature. Measures per instance:
 #   tr/tf  A(50 % VDDL) -> X(50 % VDDH) rise / fall delay
@@ -172,7 +242,7 @@ proc cell_subckt {name sz} {
 #   high / low hold (static, A=1 / A=0) and ih2/il2 over the 10 % before (settling check); ilh/ill VDDL
 # variants: dict vname -> sizes dict.  Returns list of instance records {k vname vddl}.
 proc cell_deck {deck section variants} {
-    global VDDH VDDLS TEMPS CLOAD T_EDGE T_HOLD T_START MAXSTEP OUT
+    global VDDLS TEMPS CLOAD T_EDGE T_START MAXSTEP OUT
     set t [deck_head "lsup_1 sizing bench $section" $section]
     set recs {}
     set k 0
@@ -184,37 +254,19 @@ proc cell_deck {deck section variants} {
         foreach vl $VDDLS {
             incr k
             lappend recs [list $k $vn $vl]
-            append t "vh$k hs$k 0 $VDDH\nvmh$k hs$k vh$k 0\nfqh$k 0 qh$k vmh$k 1\ncqh$k qh$k 0 $::METER_C\n"
-            append t "vl$k ls$k 0 $vl\nvml$k ls$k vl$k 0\nfql$k 0 ql$k vml$k 1\ncql$k ql$k 0 $::METER_C\n"
-            append t "va$k a$k 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\n"
-            append t "xc$k a$k vl$k vh$k 0 x$k lsup_$vn\ncl$k x$k 0 $CLOAD\n"
-            append t ".ic v(xc$k.q)=0 v(x$k)=0 v(qh$k)=0 v(ql$k)=0\n"
+            append t [bench_inst $k $vn $vl $CLOAD $tr]
         }
     }
-    append t "vref rs 0 pulse(0 $VDDH $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\nvmr rs rr 0\n"
-    append t "fqr 0 qr vmr 1\ncqr qr 0 $::METER_C\ncref rr 0 $::CREF\n.ic v(qr)=0\n"
-    set t1 [expr {$T_START + $tr + $T_HOLD}]   ;# A starts to fall
-    set tend [expr {$t1 + $tr + $T_HOLD}]
-    set w [expr {0.1*$T_HOLD}]
+    append t [bench_ref $tr]
+    lassign [bench_times $tr] t1 tend w
     append t ".control\n"
     foreach T $TEMPS {
         append t "option temp=$T\ntran [expr {$MAXSTEP}] $tend 0 $MAXSTEP\necho @@ $section $T\n"
         append t "meas tran qref find v(qr) at=[expr {$T_START + $tr + $::T_QREF}]\n"
         foreach r $recs {
             lassign $r k vn vl
-            set hl [expr {$vl/2.0}]; set hh [expr {$VDDH/2.0}]
-            # targ at the LAST crossing: a start-up glitch of X must not pass for the edge
-            append t "meas tran tr_$k trig v(a$k) val=$hl rise=1 targ v(x$k) val=$hh rise=last\n"
-            append t "meas tran tf_$k trig v(a$k) val=$hl fall=1 targ v(x$k) val=$hh fall=last\n"
-            append t "meas tran xh_$k find v(x$k) at=$t1\nmeas tran xl_$k find v(x$k) at=$tend\n"
-            append t "meas tran ih_$k avg i(vh$k) from=[expr {$t1-$w}] to=$t1\n"
-            append t "meas tran ih2_$k avg i(vh$k) from=[expr {$t1-2*$w}] to=[expr {$t1-$w}]\n"
-            append t "meas tran il_$k avg i(vh$k) from=[expr {$tend-$w}] to=$tend\n"
-            append t "meas tran il2_$k avg i(vh$k) from=[expr {$tend-2*$w}] to=[expr {$tend-$w}]\n"
-            append t "meas tran ilh_$k avg i(vl$k) from=[expr {$t1-$w}] to=$t1\n"
-            append t "meas tran ill_$k avg i(vl$k) from=[expr {$tend-$w}] to=$tend\n"
-            append t "meas tran qh0_$k find v(qh$k) at=$T_START\nmeas tran qh1_$k find v(qh$k) at=$tend\n"
-            append t "meas tran ql0_$k find v(ql$k) at=$T_START\nmeas tran ql1_$k find v(ql$k) at=$tend\n"
+            append t [bench_delays $k $vl]
+            append t [bench_static $k $t1 $tend $w]
         }
     }
     append t ".endc\n.end\n"
@@ -236,18 +288,10 @@ proc cell_run {tag variants} {
         set blocks [parse_blocks [dict get $out ${tag}_$s.sp]]
         dict for {mark vals} $blocks {
             lassign $mark sec T
-            dict set res [list meter $sec $T ${tag}_$s.sp] [expr {[dict exists $vals qref] ? [dict get $vals qref]*$::METER_C : "NA"}]
+            dict set res [list meter $sec $T ${tag}_$s.sp] [meter_reading $vals]
             foreach r $recs($s) {
                 lassign $r k vn vl
-                set d [dict create]
-                foreach q {tr tf xh xl ih ih2 il il2 ilh ill qh0 qh1 ql0 ql1} {
-                    set key [string tolower ${q}_$k]
-                    if {[dict exists $vals $key]} { dict set d $q [dict get $vals $key] }
-                }
-                if {[dict exists $d qh1] && [dict exists $d qh0] && [dict exists $d ql1] && [dict exists $d ql0]} {
-                    dict set d e [expr {$::METER_C*($::VDDH*([dict get $d qh1]-[dict get $d qh0]) + $vl*([dict get $d ql1]-[dict get $d ql0]))}]
-                }
-                dict set res [list $vn $sec $T $vl] $d
+                dict set res [list $vn $sec $T $vl] [bench_figures $vals $k $vl {tr tf xh xl ih ih2 il il2 ilh ill qh0 qh1 ql0 ql1}]
             }
         }
     }
@@ -274,7 +318,7 @@ proc cell_ok {d} {
 # transition read 20 ns); these options moved every figure by < 0.3 % against reltol=1e-5.
 # variants: dict vname -> sizes; loads in F; one instance per (variant, VDDL, load). Returns the records.
 proc buf_deck {deck section variants vddls loads temps} {
-    global VDDH T_EDGE T_HOLD T_START MAXSTEP OUT LIB EDGE_OPTS METER_C CREF T_QREF
+    global VDDH T_EDGE T_START MAXSTEP OUT LIB EDGE_OPTS T_QREF
     set t "* lsup_1 output buffer bench $section\n.lib $LIB $section\n.option $EDGE_OPTS\n"
     set recs {}
     set k 0
@@ -283,38 +327,21 @@ proc buf_deck {deck section variants vddls loads temps} {
     dict for {vn sz} $variants { foreach vl $vddls { foreach cl $loads {
         incr k
         lappend recs [list $k $vn $vl $cl]
-        append t "vh$k hs$k 0 $VDDH\nvmh$k hs$k vh$k 0\nfqh$k 0 qh$k vmh$k 1\ncqh$k qh$k 0 $METER_C\n"
-        append t "vl$k ls$k 0 $vl\nvml$k ls$k vl$k 0\nfql$k 0 ql$k vml$k 1\ncql$k ql$k 0 $METER_C\n"
-        append t "va$k a$k 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\n"
-        append t "xc$k a$k vl$k vh$k 0 x$k lsup_$vn\ncl$k x$k 0 $cl\n"
-        append t ".ic v(xc$k.q)=0 v(x$k)=0 v(qh$k)=0 v(ql$k)=0\n"
+        append t [bench_inst $k $vn $vl $cl $tr]
     }}}
-    append t "vref rs 0 pulse(0 $VDDH $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\nvmr rs rr 0\n"
-    append t "fqr 0 qr vmr 1\ncqr qr 0 $METER_C\ncref rr 0 $CREF\n.ic v(qr)=0\n"
-    set t1 [expr {$T_START + $tr + $T_HOLD}]
-    set tend [expr {$t1 + $tr + $T_HOLD}]
-    set w [expr {0.1*$T_HOLD}]
-    set lo [expr {$::SWING_LO*$VDDH}]; set hi [expr {$::SWING_HI*$VDDH}]; set hh [expr {$VDDH/2.0}]
+    append t [bench_ref $tr]
+    lassign [bench_times $tr] t1 tend w
+    set lo [expr {$::SWING_LO*$VDDH}]; set hi [expr {$::SWING_HI*$VDDH}]
     append t ".control\n"
     foreach T $temps {
         append t "option temp=$T\ntran $MAXSTEP $tend 0 $MAXSTEP\necho @@ $section $T\n"
         append t "meas tran qref find v(qr) at=[expr {$T_START + $tr + $T_QREF}]\n"
         foreach r $recs {
             lassign $r k vn vl cl
-            set hl [expr {$vl/2.0}]
-            append t "meas tran tr_$k trig v(a$k) val=$hl rise=1 targ v(x$k) val=$hh rise=last\n"
-            append t "meas tran tf_$k trig v(a$k) val=$hl fall=1 targ v(x$k) val=$hh fall=last\n"
+            append t [bench_delays $k $vl]
             append t "meas tran sr_$k trig v(x$k) val=$lo rise=last targ v(x$k) val=$hi rise=last\n"
             append t "meas tran sf_$k trig v(x$k) val=$hi fall=last targ v(x$k) val=$lo fall=last\n"
-            append t "meas tran xh_$k find v(x$k) at=$t1\nmeas tran xl_$k find v(x$k) at=$tend\n"
-            append t "meas tran ih_$k avg i(vh$k) from=[expr {$t1-$w}] to=$t1\n"
-            append t "meas tran ih2_$k avg i(vh$k) from=[expr {$t1-2*$w}] to=[expr {$t1-$w}]\n"
-            append t "meas tran il_$k avg i(vh$k) from=[expr {$tend-$w}] to=$tend\n"
-            append t "meas tran il2_$k avg i(vh$k) from=[expr {$tend-2*$w}] to=[expr {$tend-$w}]\n"
-            append t "meas tran ilh_$k avg i(vl$k) from=[expr {$t1-$w}] to=$t1\n"
-            append t "meas tran ill_$k avg i(vl$k) from=[expr {$tend-$w}] to=$tend\n"
-            append t "meas tran qh0_$k find v(qh$k) at=$T_START\nmeas tran qh1_$k find v(qh$k) at=$tend\n"
-            append t "meas tran ql0_$k find v(ql$k) at=$T_START\nmeas tran ql1_$k find v(ql$k) at=$tend\n"
+            append t [bench_static $k $t1 $tend $w]
         }
     }
     append t ".endc\n.end\n"
@@ -326,7 +353,7 @@ proc buf_deck {deck section variants vddls loads temps} {
 # "vname sec T vddl load" -> figures (tr tf sr sf xh xl ih ih2 il il2 ilh ill e: energy per cycle, J)
 # and "meter sec T deck" -> charge the meter read on CREF (C).
 proc buf_run {tag variants vddls loads temps} {
-    global SECTIONS GROUP METER_C VDDH
+    global SECTIONS GROUP VDDH
     set decks {}
     set names [dict keys $variants]
     foreach s $SECTIONS {
@@ -345,20 +372,14 @@ proc buf_run {tag variants vddls loads temps} {
     foreach d $decks {
         dict for {mark vals} [parse_blocks [dict get $out $d]] {
             lassign $mark sec T
-            dict set res [list meter $sec $T $d] [expr {[dict exists $vals qref] ? [dict get $vals qref]*$METER_C : "NA"}]
+            dict set res [list meter $sec $T $d] [meter_reading $vals]
             foreach r $recs($d) {
                 lassign $r k vn vl cl
-                set x [dict create]
-                foreach q {tr tf sr sf xh xl ih ih2 il il2 ilh ill qh0 qh1 ql0 ql1} {
-                    if {[dict exists $vals ${q}_$k]} { dict set x $q [dict get $vals ${q}_$k] }
-                }
-                if {[dict exists $x qh1] && [dict exists $x qh0] && [dict exists $x ql1] && [dict exists $x ql0]} {
-                    dict set x e [expr {$METER_C*($VDDH*([dict get $x qh1]-[dict get $x qh0]) + $vl*([dict get $x ql1]-[dict get $x ql0]))}]
-                    # switching share: the cycle's energy less 2 holds of the static power measured at their ends
-                    if {[dict exists $x ih] && [dict exists $x il] && [dict exists $x ilh] && [dict exists $x ill]} {
-                        dict set x esw [expr {[dict get $x e] - $::T_HOLD*($VDDH*(abs([dict get $x ih])+abs([dict get $x il]))\
-                            + $vl*(abs([dict get $x ilh])+abs([dict get $x ill])))}]
-                    }
+                set x [bench_figures $vals $k $vl {tr tf sr sf xh xl ih ih2 il il2 ilh ill qh0 qh1 ql0 ql1}]
+                # switching share: the cycle's energy less 2 holds of the static power measured at their ends
+                if {[dict exists $x e] && [dict exists $x ih] && [dict exists $x il] && [dict exists $x ilh] && [dict exists $x ill]} {
+                    dict set x esw [expr {[dict get $x e] - $::T_HOLD*($VDDH*(abs([dict get $x ih])+abs([dict get $x il]))\
+                        + $vl*(abs([dict get $x ilh])+abs([dict get $x ill])))}]
                 }
                 dict set res [list $vn $sec $T $vl $cl] $x
             }
