@@ -5,14 +5,17 @@
 # next to this file) every call. Sizes are never hard-coded: w per finger = w/nf, any l; the cell width
 # follows, rounded up to an ODD number of sites (the centred VDDL met2 pin then sits on a met2 track).
 # The output is one inverter MNO/MPO (QB -> X) or, when the sizes hold MNB/MPB and MNX/MPX, the buffer
-# MNO/MPO (QB -> S1) -> MNB/MPB (S1 -> S2) -> MNX/MPX (S2 -> X, the drive).
+# MNO/MPO (QB -> S1) -> MNB/MPB (S1 -> S2) -> MNX/MPX (S2 -> X, the drive), or, when they also hold
+# MNC/MPC and MND/MPD, the five-stage buffer MNO/MPO -> MNB/MPB -> MNC/MPC (S2 -> S3) -> MND/MPD (S3 -> S4)
+# -> MNX/MPX (S4 -> X). Any other set of output stages stops the build.
 # Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/layout_limits.tsv
 # holds cases at and one grid step past several of them): MPA nf = 1, MD/MP nf = 1, MNA nf <= 2;
 # MD/MP w <= 0.76; MN2 w/nf <= 1.19; output stages: n and p of a stage the same nf, 1 or 2; pfets hvt;
-# nfet w/nf <= 0.67 (ndiff to the VDDH well); bottom-row pfet w/nf <= 2.72 - its pdiff bottom (1.485, higher
-# when the stage's nfet is wider than 0.48: pdiff bottom = nfet top + 0.615), e.g. 1.235 / 1.16 beside a
-# 0.42 / 0.65 nfet; buffered: MNO/MPO nf = 1 (top half row), MPO w/nf <= 3.955 - 2.72 = 1.235 (a bottom pfet
-# whose endcap would meet MPO's moves right of MPO). Pfet contacts stay 0.335 off the VDDH rail centre.
+# nfet w/nf <= 0.67 (ndiff to the VDDH well); bottom-row pfet w/nf <= 2.96 - its pdiff bottom (the pdiff may
+# run under the VDDH rail up to the rail's top edge 2.72 + 0.24; pdiff bottom 1.485, higher when the stage's
+# nfet is wider than 0.48: pdiff bottom = nfet top + 0.615), e.g. 1.475 / 1.40 beside a 0.42 / 0.65 nfet;
+# buffered: MNO/MPO nf = 1 (top half row), MPO w/nf <= 3.955 - 2.72 = 1.235 (a bottom pfet whose endcap
+# would meet MPO's moves right of MPO). Pfet contacts stay 0.335 off the VDDH rail centre.
 # Device flavours are free (kit names, see dev::mtype).
 #
 # Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44):
@@ -28,14 +31,16 @@
 #                                               and VGND ptap in the top half. Buffer: MPO/MNO mirrored in
 #                                               the top half row (pfet over the rail, nfet at the top), its
 #                                               drain S1 one li1 column down through the rail band to the
-#                                               bottom half row: MNB/MPB then MNX/MPX, pfet over nfet, gate
-#                                               pads between them; VDDH ntap under MPO (or right of it),
+#                                               bottom half row: MNB/MPB (MNC/MPC, MND/MPD) then MNX/MPX,
+#                                               pfet over nfet, gate pads between them, each stage's drain
+#                                               column feeding the next one's pad by one li1 row; VDDH ntap
+#                                               under MPO (or right of it),
 #                                               VGND ptap right of MNO
 # met1 tracks: bottom half QB_bot, VDDL (to the met2 pin at the cell centre), Q_bot;
 #              top half QB_top, AB, Q_top. Only li1 crosses the VDDH rail.
 # Pins: A and X have their hd-grid point where an mcon + met1 pad keeps met1 spacing (router access,
 # signoff/pinaccess.py): A below the QB_bot track in the band above the VGND rail, X on the drive's
-# drain column. Internal nets carry plain li1 labels (Q QB AB N1 N2, S1 S2).
+# drain column. Internal nets carry plain li1 labels (Q QB AB N1 N2, S1 S2, S3 S4).
 set ::lsup_dir [file dirname [file normalize [info script]]]
 
 namespace eval lsup {}
@@ -118,12 +123,14 @@ proc lsup_1 {outdir {sizes_file ""}} {
     catch {erase *}
 
     # ---------- devices ----------
-    # output stages present in the sizes: O alone (MNO/MPO drive X) or O, B, X (buffered output)
+    # output stages present in the sizes: O alone (MNO/MPO drive X), O B X or O B C D X (buffered output)
     set stages {}; set sdev {}
-    foreach {st mn mp} {O MNO MPO B MNB MPB X MNX MPX} {
+    foreach {st mn mp} {O MNO MPO B MNB MPB C MNC MPC D MND MPD X MNX MPX} {
         if {[dict exists $::sizes $cell $mn] && [dict exists $::sizes $cell $mp]} { lappend stages $st; dict set sdev $st [list $mn $mp] }
     }
-    if {$stages ne "O" && $stages ne "O B X"} { error "lsup_1 layout supports output stages O or O B X (sizes give: $stages)" }
+    if {$stages ni {O {O B X} {O B C D X}}} {
+        error "lsup_1 layout supports output stages O, O B X or O B C D X (sizes give: $stages)"
+    }
     lassign [dict get $sdev [lindex $stages end]] mnL mpL   ;# the stage driving X
     set rdevs [concat {*}[dict values $sdev]]
     foreach n [concat {MNA MPA MN1 MN2 MD1 MD2 MP1 MP2} $rdevs] {
@@ -220,7 +227,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
         }
         if {![string match *hvt $kind($mp)]} { error "lsup_1 layout needs an hvt $mp (the R seg HVTP band covers it)" }
     }
-    set buffered [expr {$stages eq "O B X"}]
+    set buffered [expr {[llength $stages] > 1}]
     set prevN ""; set prevP ""
     if {$buffered} {
         if {$nf(MNO) != 1} { error "lsup_1 layout supports MNO/MPO nf=1 in the buffered output (top half row)" }
@@ -238,7 +245,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
         }
         set D(MPO) [dev::mos $kind(MPO) [expr {$x_cross - $s_off}] [expr {$ytp - $w(MPO)}] $w(MPO) $l(MPO) 1 {s} "" $pbot]
         dict set R O [dict create xd $x_cross cy $cyO cx [expr {$x_cross + $pad_dx}] n MNO p MPO]
-        set bstages {B X}
+        set bstages [lrange $stages 1 end]   ;# bottom half row, left to right: B (C D) X
     } else {
         set bstages {O}
     }
@@ -279,8 +286,10 @@ proc lsup_1 {outdir {sizes_file ""}} {
         if {[dict get $D($mn) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
             error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$nw_y0 - $ndiff_nw - $ndiff_y0}]])"
         }
-        if {$yb + $w($mp) > $vddh_y + 1e-9} {
-            error "$mp too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$vddh_y - $yb}]])"
+        # a bottom pfet's pdiff may run under the VDDH rail up to its top edge (its contacts stop at ptop,
+        # clear of the rail's li1 strip); a top-row MPO above it moves it right of MPO (endcap check above)
+        if {$yb + $w($mp) > $vddh_y + $rail_w / 2.0 + 1e-9} {
+            error "$mp too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f [expr {$vddh_y + $rail_w / 2.0 - $yb}]])"
         }
         set D($mp) [dev::mos $kind($mp) [expr {$xd - $offP}] $yb $w($mp) $l($mp) $nf($mp) {n} $ptop]
         dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp]
@@ -555,7 +564,8 @@ proc lsup_1 {outdir {sizes_file ""}} {
         }
         if {$X_y ne ""} break
     }
-    dev::rect locali [expr {$xd - $li_w / 2.0}] [expr {$X_y - $li_w / 2.0}] [expr {$X_x + $li_w / 2.0}] [expr {$X_y + $li_w / 2.0}]
+    dev::rect locali [expr {min($xd, $X_x) - $li_w / 2.0}] [expr {$X_y - $li_w / 2.0}] \
+        [expr {max($xd, $X_x) + $li_w / 2.0}] [expr {$X_y + $li_w / 2.0}]
     # VDDH ntap of the R seg (one stage: above MPO, clear of every R-seg pfet), li1 strip to the right edge
     if {!$buffered} {
         set pyt 0
@@ -637,8 +647,9 @@ proc lsup_1 {outdir {sizes_file ""}} {
     # internal nets: plain (non-port) li1 labels, so extraction keeps their names
     set nets [list Q [list $xq2 [expr {($y_Qb + $y_Qt) / 2.0}]] QB [list $xq1 [expr {($y_QBb + $y_QBt) / 2.0}]] \
         AB [list $ab_x $y_AB] N1 $nlab(MD1) N2 $nlab(MD2)]
-    if {$stages eq "O B X"} {
-        lappend nets S1 [list [dict get $R O xd] [dict get $R B cy]] S2 [list [dict get $R B xd] [dict get $R X cy]]
+    # S1 S2 (S3 S4): the drain column of each stage where it meets the next stage's gate pad row
+    for {set i 1} {$i < [llength $stages]} {incr i} {
+        lappend nets S$i [list [dict get $R [lindex $stages $i-1] xd] [dict get $R [lindex $stages $i] cy]]
     }
     foreach {name pt} $nets {
         lassign $pt x y
@@ -684,10 +695,12 @@ proc lsup_1 {outdir {sizes_file ""}} {
     set nx1 0
     foreach st $bstages {
         set n [lindex [dict get $sdev $st] 0]
+        if {[dict get $D($n) yt] + $g <= $nsdm_row_top + 1e-9} continue   ;# inside the hd profile
         set nyt [expr {max($nyt, [dict get $D($n) yt])}]; set nx1 [expr {max($nx1, [dict get $D($n) x1] + $g)}]
     }
-    # (the hd profile, top nsdm_row_top, at the right edge; taller only over the stages' own nsdm, which
-    # then keeps vt_s from the edge so a kit tap cell's nsdm at 1.395 stays vt_s away)
+    # (the hd profile, top nsdm_row_top, at the right edge; taller only from the R seg's left end to the
+    # rightmost nfet whose nsdm rises above it, which keeps vt_s from the edge so a kit tap cell's nsdm at
+    # 1.395 stays vt_s away)
     lappend nd [list $xRd [expr {-$nsdm_edge}] $W $nsdm_row_top]
     if {$nyt + $g > $nsdm_row_top + 1e-9} {
         if {$W - $nx1 < [tpl rules vt_s] - 1e-9} { error "R seg nfets too wide near the right edge (nsdm)" }
