@@ -38,12 +38,25 @@ def _fields(v):
     return dict(zip(w[1::2], w[2::2]))
 
 
+def _xtran_limit(d):
+    """schematic-level X transition limit of sizing.rpt: corners::hd_max_transition_ns / the sweep's extraction
+    margin (EXT_RATIO >= 2.81, the extracted/schematic ratio measured on the 3-stage extraction)"""
+    w = d["worst_x_transition_ns"].split()
+    f = dict(zip(w[1::2], w[2::2]))
+    hd = _spec("hd_max_transition_ns")
+    assert float(f["hd_limit"]) == hd, "the sweep did not use corners::hd_max_transition_ns"
+    assert float(f["ext_ratio"]) >= 2.81, f"extraction margin {f['ext_ratio']} below the measured ratio 2.81"
+    assert abs(float(f["limit"]) - hd / float(f["ext_ratio"])) < 1e-3, d["worst_x_transition_ns"]
+    return float(f["limit"])
+
+
 def test_sizing_x_transition_and_energy_every_corner():
     # at every condition X's 20-80 % transition, at 5 fF and at corners::max_capacitance_pf, is within the hd
-    # inputs' max_transition (corners::hd_max_transition_ns), and the energy per cycle was measured at both loads
+    # inputs' max_transition (corners::hd_max_transition_ns) less the extraction margin, and the energy per
+    # cycle was measured at both loads
     make(str(SIZING / "sizing.rpt"))
     d, result = report(SIZING / "sizing.rpt")
-    lim = _spec("hd_max_transition_ns")
+    lim = _xtran_limit(d)
     cmax_ff = _spec("max_capacitance_pf") * 1000
     conds = {k: _fields(v) for k, v in d.items() if k.startswith("switch_")}
     assert len(conds) == 20, sorted(conds)
@@ -55,8 +68,32 @@ def test_sizing_x_transition_and_energy_every_corner():
             e = f.get(f"energy_cycle_{load}fF_fJ", "NA")
             assert e != "NA" and float(e) > 0, f"{k}: no energy per cycle at {load} fF"
     assert float(d["worst_x_transition_ns"].split()[0]) <= lim
-    assert float(d["worst_x_transition_ns"].split()[2]) == lim, "the sweep did not use corners::hd_max_transition_ns"
     assert d["layout_limits_met"] == "yes"
+    assert result == "PASS", result
+
+
+def test_sizing_slowest_input_edge():
+    # with the slowest input edge the Liberty allows (corners::max_transition_ns, 20-80 %) at every section,
+    # 27 C, both VDDL: X switches, its transitions at 5 fF and max_capacitance_pf are within the schematic limit,
+    # each X edge was measured inside its breakpoint window (resolved) and the energy per cycle was measured
+    make(str(SIZING / "sizing.rpt"))
+    d, result = report(SIZING / "sizing.rpt")
+    lim = _xtran_limit(d)
+    assert float(d["slowslew_input_transition_ns"]) == _spec("max_transition_ns")
+    cmax_ff = _spec("max_capacitance_pf") * 1000
+    conds = {k: _fields(v) for k, v in d.items() if k.startswith("slowslew_") and k != "slowslew_input_transition_ns"}
+    assert len(conds) == 10, sorted(conds)
+    failed = sorted(k for k, v in d.items() if k in conds and not v.startswith("PASS"))
+    assert not failed, f"lsup_1 fails with the slowest input edge at {failed}"
+    for k, f in conds.items():
+        assert f["edges_in_window"] == "yes", k
+        for load in ("5", "%g" % cmax_ff):
+            for edge in ("rise", "fall"):
+                x = f.get(f"xtran_{edge}_{load}fF_ns", "NA")
+                assert x != "NA" and float(x) <= lim, f"{k}: X {edge} transition {x} ns at {load} fF > {lim} ns"
+            e = f.get(f"energy_cycle_{load}fF_fJ", "NA")
+            assert e != "NA" and float(e) > 0, f"{k}: no energy per cycle at {load} fF"
+    assert float(d["worst_x_transition_slowslew_ns"].split()[0]) <= lim
     assert result == "PASS", result
 
 
@@ -74,7 +111,7 @@ def test_sizing_buffer_candidates_judged_on_transition():
     # at least one real candidate lies past it, and the pick is one that passed
     make(str(SIZING / "sizing.rpt"))
     d, _ = report(SIZING / "sizing.rpt")
-    lim = _spec("hd_max_transition_ns")
+    lim = _xtran_limit(d)
     cands = {k: v.split() for k, v in d.items() if k.startswith("buffer_candidate_")}
     assert len(cands) >= 10, sorted(cands)
     past = 0
@@ -84,7 +121,7 @@ def test_sizing_buffer_candidates_judged_on_transition():
             past += 1
             assert f["pass"] == "0", f"{k} passed with a {f['worst_x_transition_ns']} ns transition"
     assert past >= 1, "no simulated candidate past the transition limit"
-    for key in ("first_stage_pick", "middle_stage_pick", "drive_pick"):
+    for key in ("first_stage_pick", "middle_stage_pick", "sharpen_stage_pick", "drive_pick"):
         assert cands["buffer_candidate_" + d[key]][1] == "1", f"{key} {d[key]} did not pass"
 
 
@@ -108,13 +145,15 @@ def test_sizes_gate_cases():
 
 
 def test_switch_judge_cases():
-    # X swing thresholds (20/80 % of VDDH), the delay limit and X's transition limit (hd max_transition):
-    # just inside passes, just past fails (a 1.6 ns transition fails)
+    # X swing thresholds (20/80 % of VDDH), the delay limit and X's transition limit (hd max_transition less
+    # the extraction margin), for the 1 us and the slowest input edge: just inside passes, just past fails
+    # (a 1.6 ns transition fails, and so does 1.0 ns: inside the hd limit, past the schematic one)
     d = _pass(SIZING / "switch_cases.rpt", str(SIZING / "switch_cases.rpt"))
     cases = {k: v for k, v in d.items() if k.startswith("case_")}
     assert len(cases) >= 20 and all(v.startswith("ok") for v in cases.values()), cases
     for c in ("xtran_rise_just_inside", "xtran_rise_just_past", "xtran_fall_just_inside", "xtran_fall_just_past",
-              "xtran_rise_1p6ns"):
+              "xtran_rise_1p6ns", "xtran_rise_inside_hd_past_schematic", "slow_nominal", "slow_xtran_rise_just_inside",
+              "slow_xtran_rise_just_past", "slow_xtran_fall_just_past", "slow_unresolved_282ns"):
         assert "case_" + c in cases, c
 
 

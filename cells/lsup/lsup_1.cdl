@@ -8,7 +8,9 @@
 *   cross pfets (lvt)  MP1 (gate Q) N1 -> QB, MP2 (gate QB) N2 -> Q, bodies on VDDH
 *   output buffer      MNO/MPO   QB -> S1 (current-limited first stage: narrow long-L hvt pull-up)
 *                      MNB/MPB   S1 -> S2 (long L: bounded crowbar while S1 moves)
-*                      MNX/MPX   S2 -> X (the drive, X = A)
+*                      MNC/MPC   S2 -> S3 (sharpening pair: with the slowest VDDL edge QB crosses the
+*                      MND/MPD   S3 -> S4  first stage's threshold over milliseconds; five inversions)
+*                      MNX/MPX   S4 -> X (the drive, X = A)
 .SUBCKT lsup_1 A VDDL VDDH VGND X
 *.PININFO A:I VDDL:I VDDH:I VGND:I X:O
 MMNA AB A VGND VGND nfet_01v8_lvt m=2 w=0.42 l=0.75 mult=1
@@ -23,6 +25,10 @@ MMNO S1 QB VGND VGND nfet_01v8 m=1 w=0.42 l=0.15 mult=1
 MMPO S1 QB VDDH VDDH pfet_01v8_hvt m=1 w=0.42 l=1.0 mult=1
 MMNB S2 S1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.5 mult=1
 MMPB S2 S1 VDDH VDDH pfet_01v8_hvt m=1 w=0.84 l=0.5 mult=1
-MMNX X S2 VGND VGND nfet_01v8 m=2 w=0.58 l=0.18 mult=1
-MMPX X S2 VDDH VDDH pfet_01v8_hvt m=2 w=1.16 l=0.18 mult=1
+MMNC S3 S2 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15 mult=1
+MMPC S3 S2 VDDH VDDH pfet_01v8_hvt m=1 w=0.84 l=0.15 mult=1
+MMND S4 S3 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15 mult=1
+MMPD S4 S3 VDDH VDDH pfet_01v8_hvt m=1 w=0.84 l=0.15 mult=1
+MMNX X S4 VGND VGND nfet_01v8 m=2 w=0.42 l=0.18 mult=1
+MMPX X S4 VDDH VDDH pfet_01v8_hvt m=2 w=0.84 l=0.18 mult=1
 .ENDS lsup_1

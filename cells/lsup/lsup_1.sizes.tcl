@@ -4,11 +4,12 @@
 # Circuit: VDDL inverter (MNA/MPA) makes AB; lvt input pair MN1 (gate A, drain QB) and MN2 (gate AB,
 # drain Q); cross-coupled pfets MP1 (gate Q, drain QB) and MP2 (gate QB, drain Q) whose sources N1/N2
 # are fed from VDDH through diode-connected hvt pfets MD1/MD2 that limit the contention. VDDH output
-# buffer of three inverters: MNO/MPO (gate QB, output S1) is the current-limited first stage: QB moves in
-# microseconds at VDDL 0.3 V and its high level is VDDH less a diode drop, so a narrow long-L hvt pull-up
-# bounds this stage's crowbar current and its leakage; MNB/MPB (S1 -> S2) and the drive MNX/MPX (S2 -> X)
-# sharpen the edge until X's 20-80 % transition is within the hd inputs' max_transition
-# (corners::hd_max_transition_ns) up to corners::max_capacitance_pf. X = A.
+# buffer of five inverters: MNO/MPO (gate QB, output S1) is the current-limited first stage: QB moves in
+# microseconds (milliseconds with the slowest VDDL edge) and its high level is VDDH less a diode drop, so a
+# narrow long-L hvt pull-up bounds this stage's crowbar current and its leakage; MNB/MPB (S1 -> S2),
+# MNC/MPC (S2 -> S3), MND/MPD (S3 -> S4) and the drive MNX/MPX (S4 -> X) sharpen the edge until X's 20-80 %
+# transition is within the hd inputs' max_transition (corners::hd_max_transition_ns, with the extraction
+# margin of cells/lsup/sweep.tcl EXT_RATIO) up to corners::max_capacitance_pf and corners::max_transition_ns. X = A.
 dict set ::sizes lsup_1 {
     MNA {dev nfet_01v8_lvt w 0.84 l 0.75 nf 2 d AB g A  s VGND b VGND}
     MPA {dev pfet_01v8     w 1.0  l 0.18 nf 1 d AB g A  s VDDL b VDDL}
@@ -22,6 +23,10 @@ dict set ::sizes lsup_1 {
     MPO {dev pfet_01v8_hvt w 0.42 l 1.0  nf 1 d S1 g QB s VDDH b VDDH}
     MNB {dev nfet_01v8     w 0.42 l 0.5  nf 1 d S2 g S1 s VGND b VGND}
     MPB {dev pfet_01v8_hvt w 0.84 l 0.5  nf 1 d S2 g S1 s VDDH b VDDH}
-    MNX {dev nfet_01v8     w 1.16 l 0.18 nf 2 d X  g S2 s VGND b VGND}
-    MPX {dev pfet_01v8_hvt w 2.32 l 0.18 nf 2 d X  g S2 s VDDH b VDDH}
+    MNC {dev nfet_01v8     w 0.42 l 0.15 nf 1 d S3 g S2 s VGND b VGND}
+    MPC {dev pfet_01v8_hvt w 0.84 l 0.15 nf 1 d S3 g S2 s VDDH b VDDH}
+    MND {dev nfet_01v8     w 0.42 l 0.15 nf 1 d S4 g S3 s VGND b VGND}
+    MPD {dev pfet_01v8_hvt w 0.84 l 0.15 nf 1 d S4 g S3 s VDDH b VDDH}
+    MNX {dev nfet_01v8     w 0.84 l 0.18 nf 2 d X  g S4 s VGND b VGND}
+    MPX {dev pfet_01v8_hvt w 1.68 l 0.18 nf 2 d X  g S4 s VDDH b VDDH}
 }

@@ -15,15 +15,19 @@
 #   3. input pair against diode + cross pfets (contention): transient search over a small candidate set at
 #      every condition, the core driving a reference first buffer stage; among those that switch
 #      everywhere, the lowest worst energy per cycle (charge meters), then the smallest gate area.
-#   4. the VDDH output buffer MNO/MPO (QB -> S1, current-limited first stage), MNB/MPB (S1 -> S2), MNX/MPX
-#      (S2 -> X, the drive), one stage at a time at VDDL_LOW, T_REF, every section, X loaded with
-#      corners::max_capacitance_pf: pass = switches and X's 20-80 % transition <= corners::hd_max_transition_ns;
+#   4. the VDDH output buffer of five inverters MNO/MPO (QB -> S1, current-limited first stage), MNB/MPB
+#      (S1 -> S2), MNC/MPC (S2 -> S3), MND/MPD (S3 -> S4), MNX/MPX (S4 -> X, the drive), one stage at a time
+#      at VDDL_LOW, T_REF, every section, X loaded with corners::max_capacitance_pf: pass = switches and X's
+#      20-80 % transition <= X_TRAN (corners::hd_max_transition_ns less the extraction margin EXT_RATIO);
 #      cost = worst energy per cycle; the drive's L is the VDDH knee of step 1, 2:1 pfet:nfet where free;
 #      candidates past the layout limits of cells/lsup/lsup.tcl or on a model-bin artefact are never used.
 #   5. the chosen sizes at EVERY sizing condition (tt ss ff sf fs x 27 50 C x VDDL 0.3 0.5, VDDH 1.8) with
 #      5 fF and the max load on X: delays, X transitions, energy per cycle, static current per input state
 #      into sizing.rpt; failures reported. Energy = VDDH x Q(VDDH) + VDDL x Q(VDDL) over one full input
 #      cycle from in-circuit charge meters, each deck verifying its meter on a known capacitor.
+#   6. the chosen sizes with the slowest input edge the Liberty allows (corners::max_transition_ns, 20-80 %)
+#      at every section, T_REF, both VDDL, both loads: X's transition stays <= X_TRAN (the cell is still
+#      the only thing between a millisecond VDDL edge and an hd input).
 # One ngspice thread per run (.spiceinit next to the decks, OMP_NUM_THREADS=1); many points per deck;
 # at most JOBS decks at once. Writes DIR/lsup_1.sizes.tcl, DIR/sizing.rpt, DIR/ionioff.tsv, decks, logs.
 
@@ -70,6 +74,17 @@ set SWING_LO  [expr {$::corners::slew_lower_pct/100.0}]   ;# X must pass both sl
 set SWING_HI  [expr {$::corners::slew_upper_pct/100.0}]
 set CMAX      [expr {$::corners::max_capacitance_pf*1e-12}]   ;# F, the largest load X may drive (Liberty limit)
 set HD_TRAN   [expr {$::corners::hd_max_transition_ns*1e-9}]  ;# s, X's 20-80 % transition limit (hd inputs)
+set EXT_RATIO 3.0      ;# extraction margin: the extracted lsup_1 (3-stage buffer, build/signoff/ext) gave X
+                       ;# 20-80 % transitions up to 2.81 x this bench's (tt 27 C 0.3 V fall, 0.5 fF; 1.5-2.5 x
+                       ;# elsewhere at 1 us input edges): the schematic must reach HD_TRAN / EXT_RATIO
+set X_TRAN    [expr {$HD_TRAN/$EXT_RATIO}]                   ;# s, X's transition limit at schematic level
+set T_SLOW    [expr {$::corners::max_transition_ns*1e-9}]    ;# s, slowest 20-80 % input edge (Liberty limit)
+set MAXSTEP_SLOW 10e-6 ;# s, max step of the slow-edge bench's first pass, which only locates X's edges:
+                       ;# ngspice's step control may cross a whole latch flip in one step there (sf 27 C 0.5 V:
+                       ;# QB 0.03 -> 0.83 V and X 1.8 -> 0 V in one 0.47 us step, 'transition' 282 ns)
+set BP_WIN    20e-6    ;# s, the second pass puts breakpoints (a dummy PWL source) over +- BP_WIN around each
+set BP_DT     100e-9   ;# X edge of the first pass, BP_DT apart: the flip moved by up to 11 us between passes;
+                       ;# 10 ns spacing gave the same transitions within 0.1 % (sf 27 C, both VDDL and loads)
 set EDGE_OPTS "gmin=1e-18 method=gear chgtol=1e-20 trtol=2 reltol=1e-4 abstol=1e-14"  ;# buffer benches
 set METER_C   1e-13    ;# F, charge meter capacitor: 10 fC - 1 pC read as 0.1 - 10 V
 set CREF      10e-15   ;# F, the known capacitor every buffer deck verifies its meter on
@@ -173,7 +188,7 @@ proc bench_inst {k vn vl cl tr} {
     global VDDH T_START T_HOLD METER_C
     set t "vh$k hs$k 0 $VDDH\nvmh$k hs$k vh$k 0\nfqh$k 0 qh$k vmh$k 1\ncqh$k qh$k 0 $METER_C\n"
     append t "vl$k ls$k 0 $vl\nvml$k ls$k vl$k 0\nfql$k 0 ql$k vml$k 1\ncql$k ql$k 0 $METER_C\n"
-    append t "va$k a$k 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\n"
+    append t "va$k a$k 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD+2*$tr}])\n"
     append t "xc$k a$k vl$k vh$k 0 x$k lsup_$vn\ncl$k x$k 0 $cl\n"
     append t ".ic v(xc$k.q)=0 v(x$k)=0 v(qh$k)=0 v(ql$k)=0\n"
     return $t
@@ -181,7 +196,7 @@ proc bench_inst {k vn vl cl tr} {
 # the deck's meter check: CREF charged to VDDH by the same pulse through the same kind of meter
 proc bench_ref {tr} {
     global VDDH T_START T_HOLD METER_C CREF
-    set t "vref rs 0 pulse(0 $VDDH $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\nvmr rs rr 0\n"
+    set t "vref rs 0 pulse(0 $VDDH $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD+2*$tr}])\nvmr rs rr 0\n"
     append t "fqr 0 qr vmr 1\ncqr qr 0 $METER_C\ncref rr 0 $CREF\n.ic v(qr)=0\n"
     return $t
 }
@@ -317,13 +332,16 @@ proc cell_ok {d} {
 # X edges among microsecond core edges (the default control let X edges through in one step: a 0.97 ns
 # transition read 20 ns); these options moved every figure by < 0.3 % against reltol=1e-5.
 # variants: dict vname -> sizes; loads in F; one instance per (variant, VDDL, load). Returns the records.
-proc buf_deck {deck section variants vddls loads temps} {
+# edge: full input ramp (default the ideal T_EDGE / 0.8), maxstep: the explicit maximum step (default MAXSTEP),
+# bps: breakpoint times (a dummy PWL source toggling at each: the step control cannot step over them)
+proc buf_deck {deck section variants vddls loads temps {edge ""} {maxstep ""} {bps {}}} {
     global VDDH T_EDGE T_START MAXSTEP OUT LIB EDGE_OPTS T_QREF
     set t "* lsup_1 output buffer bench $section\n.lib $LIB $section\n.option $EDGE_OPTS\n"
     set recs {}
     set k 0
     dict for {vn sz} $variants { append t [cell_subckt lsup_$vn $sz] }
-    set tr [expr {$T_EDGE/0.8}]
+    set tr [expr {$edge eq "" ? $T_EDGE/0.8 : $edge}]
+    if {$maxstep eq ""} { set maxstep $MAXSTEP }
     dict for {vn sz} $variants { foreach vl $vddls { foreach cl $loads {
         incr k
         lappend recs [list $k $vn $vl $cl]
@@ -331,16 +349,27 @@ proc buf_deck {deck section variants vddls loads temps} {
     }}}
     append t [bench_ref $tr]
     lassign [bench_times $tr] t1 tend w
-    set lo [expr {$::SWING_LO*$VDDH}]; set hi [expr {$::SWING_HI*$VDDH}]
+    set lo [expr {$::SWING_LO*$VDDH}]; set hi [expr {$::SWING_HI*$VDDH}]; set hh [expr {$VDDH/2.0}]
+    if {[llength $bps]} {
+        set line "vbp bp 0 pwl(0 0"; set v 0; set prev 0.0; set cnt 0
+        foreach b [lsort -real -unique $bps] {
+            if {$b <= $prev*(1+1e-12) || $b >= $tend} continue
+            set v [expr {1-$v}]
+            append line [format " %.12e %d" $b $v]; set prev $b
+            if {[incr cnt] % 6 == 0} { append t "$line\n"; set line "+" }
+        }
+        append t [format "%s %.12e 0)\nrbp bp 0 1k\n" $line $tend]
+    }
     append t ".control\n"
     foreach T $temps {
-        append t "option temp=$T\ntran $MAXSTEP $tend 0 $MAXSTEP\necho @@ $section $T\n"
+        append t "option temp=$T\ntran $maxstep $tend 0 $maxstep\necho @@ $section $T\n"
         append t "meas tran qref find v(qr) at=[expr {$T_START + $tr + $T_QREF}]\n"
         foreach r $recs {
             lassign $r k vn vl cl
             append t [bench_delays $k $vl]
             append t "meas tran sr_$k trig v(x$k) val=$lo rise=last targ v(x$k) val=$hi rise=last\n"
             append t "meas tran sf_$k trig v(x$k) val=$hi fall=last targ v(x$k) val=$lo fall=last\n"
+            append t "meas tran xr_$k when v(x$k)=$hh rise=last\nmeas tran xf_$k when v(x$k)=$hh fall=last\n"
             append t [bench_static $k $t1 $tend $w]
         }
     }
@@ -352,9 +381,16 @@ proc buf_deck {deck section variants vddls loads temps} {
 # Runs buffer benches: per section, the variants in decks of at most GROUP variants each. Returns dict
 # "vname sec T vddl load" -> figures (tr tf sr sf xh xl ih ih2 il il2 ilh ill e: energy per cycle, J)
 # and "meter sec T deck" -> charge the meter read on CREF (C).
-proc buf_run {tag variants vddls loads temps} {
-    global SECTIONS GROUP VDDH
-    set decks {}
+# bps: dict section -> breakpoint times of that section's decks (buf_deck)
+proc buf_run {tag variants vddls loads temps {edge ""} {maxstep ""} {bps {}}} {
+    set recs [buf_make $tag $variants $vddls $loads $temps $edge $maxstep $bps]
+    return [buf_read [run_decks [dict keys $recs]] $recs]
+}
+# buf_run in two halves, so that independent benches share one run_decks (no idle job slot between them):
+# buf_make writes the decks and returns dict deck -> records; buf_read parses run_decks' output
+proc buf_make {tag variants vddls loads temps {edge ""} {maxstep ""} {bps {}}} {
+    global SECTIONS GROUP
+    set recs [dict create]
     set names [dict keys $variants]
     foreach s $SECTIONS {
         set n [llength $names]
@@ -363,19 +399,22 @@ proc buf_run {tag variants vddls loads temps} {
             set sub [dict create]
             foreach vn [lrange $names $i [expr {$i+$per-1}]] { dict set sub $vn [dict get $variants $vn] }
             set d ${tag}_${s}_[expr {$i/$per}].sp
-            set recs($d) [buf_deck $d $s $sub $vddls $loads $temps]
-            lappend decks $d
+            dict set recs $d [buf_deck $d $s $sub $vddls $loads $temps $edge $maxstep \
+                [expr {[dict exists $bps $s] ? [dict get $bps $s] : {}}]]
         }
     }
-    set out [run_decks $decks]
+    return $recs
+}
+proc buf_read {out recs} {
+    global VDDH
     set res [dict create]
-    foreach d $decks {
+    dict for {d drecs} $recs {
         dict for {mark vals} [parse_blocks [dict get $out $d]] {
             lassign $mark sec T
             dict set res [list meter $sec $T $d] [meter_reading $vals]
-            foreach r $recs($d) {
+            foreach r $drecs {
                 lassign $r k vn vl cl
-                set x [bench_figures $vals $k $vl {tr tf sr sf xh xl ih ih2 il il2 ilh ill qh0 qh1 ql0 ql1}]
+                set x [bench_figures $vals $k $vl {tr tf sr sf xr xf xh xl ih ih2 il il2 ilh ill qh0 qh1 ql0 ql1}]
                 # switching share: the cycle's energy less 2 holds of the static power measured at their ends
                 if {[dict exists $x e] && [dict exists $x ih] && [dict exists $x il] && [dict exists $x ilh] && [dict exists $x ill]} {
                     dict set x esw [expr {[dict get $x e] - $::T_HOLD*($VDDH*(abs([dict get $x ih])+abs([dict get $x il]))\
@@ -569,11 +608,20 @@ proc judge {d} {
     global DELAY_MAX DRIFT_MAX
     return [expr {[cell_ok $d] && max([dict get $d tr],[dict get $d tf]) <= $DELAY_MAX && [drift $d] <= $DRIFT_MAX}]
 }
-# a buffered cell's condition also needs X's 20-80 % transitions measured and within HD_TRAN
+# a buffered cell's condition also needs X's 20-80 % transitions measured and within X_TRAN
 proc buf_judge {d} {
-    global HD_TRAN
+    global X_TRAN
     if {![judge $d]} { return 0 }
-    foreach q {sr sf} { if {![dict exists $d $q] || [dict get $d $q] > $HD_TRAN} { return 0 } }
+    foreach q {sr sf} { if {![dict exists $d $q] || [dict get $d $q] > $X_TRAN} { return 0 } }
+    return 1
+}
+# with the slowest input edge (step 6) the delay from A's 50 % point may be negative or longer than
+# DELAY_MAX (the latch flips wherever the ramp crosses its trip point): X must still swing past both
+# thresholds, both edges and the static currents must be measured and settled, transitions <= X_TRAN
+proc slow_judge {d} {
+    global X_TRAN DRIFT_MAX
+    if {![cell_ok $d] || [drift $d] > $DRIFT_MAX} { return 0 }
+    foreach q {sr sf} { if {![dict exists $d $q] || [dict get $d $q] > $X_TRAN} { return 0 } }
     return 1
 }
 # worst figures of a variant over all conditions: {allpass worstdelay worststatic failed-conditions}
@@ -594,21 +642,23 @@ proc summarise {res vn} {
 
 if {[info exists ::SWEEP_LIB]} return
 if {[info exists CASES]} {
-    # name tr_s tf_s xh_V xl_V ih ih2 il il2 (A) sr_s sf_s (X 20-80 % transitions) expect (NA = not measured)
+    # name tr_s tf_s xh_V xl_V ih ih2 il il2 (A) sr_s sf_s (X 20-80 % transitions) expect ?judge?
+    # (NA = not measured; judge: fast (default, 1 us input edges: buf_judge) or slow (step 6: slow_judge))
     set out {}; set fails {}; set n 0
     set f [open $CASES]
     foreach line [split [read $f] \n] {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] name tr tf xh xl ih ih2 il il2 sr sf expect
+        lassign [split $line \t] name tr tf xh xl ih ih2 il il2 sr sf expect kind
         set d [dict create]
         foreach q {tr tf xh xl ih ih2 il il2 sr sf} { if {[set $q] ne "NA"} { dict set d $q [set $q] } }
-        set got [expr {[buf_judge $d] ? "PASS" : "FAIL"}]
+        set jp [expr {$kind eq "slow" ? "slow_judge" : "buf_judge"}]
+        set got [expr {[$jp $d] ? "PASS" : "FAIL"}]
         incr n
         lappend out "case_$name [expr {$got eq $expect ? "ok" : "WRONG"}] verdict $got expect $expect"
         if {$got ne $expect} { lappend fails $name }
     }
     close $f
-    lappend out "# judge: X >= [fmt [expr {$SWING_HI*$VDDH}]] V after the high hold, <= [fmt [expr {$SWING_LO*$VDDH}]] V after the low hold, delays <= [fmt $DELAY_MAX] s, static drift <= [expr {int($DRIFT_MAX*100)}] %, X 20-80 % transitions <= [fmt $HD_TRAN] s"
+    lappend out "# judge: X >= [fmt [expr {$SWING_HI*$VDDH}]] V after the high hold, <= [fmt [expr {$SWING_LO*$VDDH}]] V after the low hold, delays <= [fmt $DELAY_MAX] s (fast judge; none in the slow judge), static drift <= [expr {int($DRIFT_MAX*100)}] %, X 20-80 % transitions <= [fmt $X_TRAN] s (corners::hd_max_transition_ns [fmt $HD_TRAN] s / EXT_RATIO $EXT_RATIO)"
     lappend out "cases $n"
     if {$n == 0} { lappend fails "no cases" }
     lappend out [expr {[llength $fails] ? "RESULT FAIL [join $fails ,]" : "RESULT PASS"}]
@@ -764,7 +814,8 @@ set MPO_REF  [list pfet_01v8_hvt 1.0 $WMIN 1]
 
 # the core (VDDL inverter, input pair, diodes, cross pfets) followed by output stages; stages: list of
 # {nfet pfet} device lists, the first gated by QB, the last driving X (one stage: MNO/MPO QB -> X; three:
-# MNO/MPO QB -> S1, MNB/MPB S1 -> S2, MNX/MPX S2 -> X)
+# MNO/MPO QB -> S1, MNB/MPB S1 -> S2, MNX/MPX S2 -> X; five: MNO/MPO QB -> S1, MNB/MPB S1 -> S2,
+# MNC/MPC S2 -> S3, MND/MPD S3 -> S4, MNX/MPX S4 -> X)
 proc build {n p mn md mp stages} {
     set z [dict create]
     dict set z MNA [dev {*}$n  AB A  VGND VGND]
@@ -775,8 +826,8 @@ proc build {n p mn md mp stages} {
     dict set z MD2 [dev {*}$md N2 N2 VDDH VDDH]
     dict set z MP1 [dev {*}$mp QB Q  N1 VDDH]
     dict set z MP2 [dev {*}$mp Q  QB N2 VDDH]
-    set names [expr {[llength $stages] == 1 ? {O} : {O B X}}]
-    set outs  [expr {[llength $stages] == 1 ? {X} : {S1 S2 X}}]
+    set names [dict get {1 {O} 3 {O B X} 5 {O B C D X}} [llength $stages]]
+    set outs  [dict get {1 {X} 3 {S1 S2 X} 5 {S1 S2 S3 S4 X}} [llength $stages]]
     set in QB
     foreach st $names o $outs sd $stages {
         lassign $sd sn sp
@@ -843,31 +894,41 @@ r "core_pick $core"
 set CORE [dict get $variants $core]
 foreach m {MNO MPO} { dict unset CORE $m }
 
-# ---- step 4: the VDDH output buffer MNO/MPO (QB -> S1) -> MNB/MPB (S1 -> S2) -> MNX/MPX (S2 -> X).
+# ---- step 4: the VDDH output buffer MNO/MPO (QB -> S1) -> MNB/MPB (S1 -> S2) -> MNC/MPC (S2 -> S3) ->
+# MND/MPD (S3 -> S4) -> MNX/MPX (S4 -> X).
 # QB moves in microseconds at VDDL 0.3 V (nA input pair) and its high level is VDDH less a diode drop, so
 # the first stage's crowbar current, integrated over QB's slow edges, dominates the energy per cycle, and
 # its pull-up leaks while QB is high. Each stage's crowbar is bounded by its narrowest, longest device;
-# every stage sharpens the edge by its gain until the drive gives X a 20-80 % transition <= HD_TRAN.
+# every stage sharpens the edge by its gain until the drive gives X a 20-80 % transition <= X_TRAN.
 # Search (coordinate by coordinate, each step keeping the picks before it), at the conditions of the
 # slowest edges and the highest crowbar: VDDL = VDDL_LOW, T_REF, every section, X loaded with CMAX:
-#   4a first stage: MNO nfet_01v8 W = WMIN, L its minimum or its VDDH knee; MPO hvt (QB high is
+#   4a first stage: MNO nfet_01v8 W = WMIN, L its minimum; MPO hvt (QB high is
 #      VDDH - diode drop: a standard pfet would leak), W = WMIN, long L (current limit and leakage)
 #   4b middle stage: W = WMIN, pfet 2:1 (ratio free), L from the VDDH knee up (its crowbar current
 #      while S1 moves in tens of ns)
-#   4c drive: L = VDDH knee (thesis method: largest Ion/Ioff), 2:1 pfet:nfet, 1 or 2 fingers
-# pass = switches (as step 3) and X's 20-80 % transitions <= HD_TRAN at every search condition;
+#   4c sharpening pair MNC/MPC (S2 -> S3) and MND/MPD (S3 -> S4), one size for both: 2:1, L from the
+#      minimum (smallest input load, fastest edge) up to 0.5 um, or wider at the minimum L. Five inversions
+#      (two more than the gain of three stages gave): with the slowest VDDL edge QB crosses the first
+#      stage's threshold over milliseconds, and three stages left X edges of up to 14.7 ns (fs 27 C, 5 ms)
+#   4d drive: L = VDDH knee (thesis method: largest Ion/Ioff), 2:1 pfet:nfet, 1 or 2 fingers
+# pass = switches (as step 3) and X's 20-80 % transitions <= X_TRAN at every search condition;
 # cost = the worst energy per cycle (VDDH + VDDL charge x supply over one full input cycle, the charge
 # meter's reading); pick the lowest cost, within COST_TIE the smallest gate area. The picks are then
 # checked at EVERY sizing condition with CLOAD and CMAX (step 5).
 set nsd nfet_01v8; set phv pfet_01v8_hvt
 set LKN $KNEE($nsd,$VDDH)                        ;# nfet_01v8 knee at VDDH
 set LKP $KNEE($phv,$VDDH)                        ;# pfet_01v8_hvt knee at VDDH
-set MNO_LS [lsort -real -unique [list [dict get $LMIN $nsd] $LKN]]   ;# short: QB's load stays small
+set MNO_LS [list [dict get $LMIN $nsd]]          ;# minimum: QB's load and MNO's share of the crowbar stay
+                                                 ;# small (its VDDH knee, 0.18, cost 5-9 % more energy per
+                                                 ;# cycle at every MPO L in rounds 2 and 3)
 set MPO_LS {0.75 1.0 1.5 2.0}
 set MB_LS  [lsort -real -unique [list $LKN 0.35 0.5 0.75 1.0]]
 set MB_REF 0.5                                   ;# middle-stage L used while 4a runs (middle of MB_LS)
 set DRV_CONF {{0.58 1.16 1} {0.84 1.68 2} {1.16 2.32 2}}   ;# drive nfet W, pfet W, fingers (2:1)
 set DRV_REF [lindex $DRV_CONF end]               ;# the strongest drive while 4a and 4b run
+set MC_LS  [lsort -real -unique [list [dict get $LMIN $nsd] $LKN 0.35 0.5]]   ;# sharpening pair L (2:1, W WMIN)
+set MC_WIDE 0.58                                 ;# sharpening pair nfet W of the wider candidate (minimum L)
+set MC_REF [dict get $LMIN $nsd]                 ;# sharpening pair L used while 4a and 4b run
 # layout limits of the buffered output (cells/lsup/lsup.tcl header, tests/cases/layout_limits.tsv)
 set LAY_NF_MAX   2      ;# fingers of a bottom-row stage (MNO/MPO: 1, top half row)
 set LAY_WN_MAX   0.67   ;# nfet w per finger: ndiff to the VDDH well
@@ -880,7 +941,8 @@ set LAY_MPO_GAP  0.47
 proc fits {sz} {
     global LAY_NF_MAX LAY_WN_MAX LAY_PB_MIN LAY_PB_NOFF LAY_N_Y0 LAY_VDDH_Y LAY_MPO_TOP LAY_MPO_GAP
     set ptop 0
-    foreach st {B X} {
+    foreach st {B C D X} {
+        if {![dict exists $sz MN$st]} continue
         set n [dict get $sz MN$st]; set p [dict get $sz MP$st]
         if {[dict get $n nf] != [dict get $p nf] || [dict get $n nf] > $LAY_NF_MAX} { return 0 }
         set wn [expr {double([dict get $n w])/[dict get $n nf]}]
@@ -894,7 +956,7 @@ proc fits {sz} {
     if {[dict get $sz MPO w] > $LAY_MPO_TOP - max($LAY_VDDH_Y, $ptop + $LAY_MPO_GAP) + 1e-9} { return 0 }
     return 1
 }
-proc bufcell {o b x} { return [build $::inv_n $::inv_p {*}[cell_core_devs] [list $o $b $x]] }
+proc bufcell {args} { return [build $::inv_n $::inv_p {*}[cell_core_devs] $args] }
 # the chosen core's devices as build arguments
 proc cell_core_devs {} {
     set g {}
@@ -948,34 +1010,50 @@ proc search5 {tag vars title} {
     return $p
 }
 # 4a: first stage
+set CREFS [stage $MC_REF $WMIN $MC_REF [expr {2*$WMIN}] 1]   ;# the reference sharpening stage (C and D)
 set v5 [dict create]
 foreach nl $MNO_LS { foreach pl $MPO_LS {
-    set z [bufcell [stage $nl $WMIN $pl $WMIN 1] [stage $MB_REF $WMIN $MB_REF [expr {2*$WMIN}] 1] [drv $DRV_REF]]
+    set z [bufcell [stage $nl $WMIN $pl $WMIN 1] [stage $MB_REF $WMIN $MB_REF [expr {2*$WMIN}] 1] $CREFS $CREFS [drv $DRV_REF]]
     if {[usable $z]} { dict set v5 o${nl}_$pl $z }
 }}
-set p5a [search5 s5a $v5 "step 4a: first stage MNO/MPO L (W $WMIN), middle stage L $MB_REF, drive [join $DRV_REF /] at L $LKN/$LKP"]
+set p5a [search5 s5a $v5 "step 4a: first stage MNO/MPO L (W $WMIN), middle stage L $MB_REF, C/D [join [lindex $CREFS 0] /], drive [join $DRV_REF /] at L $LKN/$LKP"]
 r "first_stage_pick $p5a"
 set oN [dict get $v5 $p5a MNO]; set oP [dict get $v5 $p5a MPO]
 set O [stage [dict get $oN l] [dict get $oN w] [dict get $oP l] [dict get $oP w] 1]
 # 4b: middle stage
 set v5 [dict create]
 foreach bl $MB_LS {
-    set z [bufcell $O [stage $bl $WMIN $bl [expr {2*$WMIN}] 1] [drv $DRV_REF]]
+    set z [bufcell $O [stage $bl $WMIN $bl [expr {2*$WMIN}] 1] $CREFS $CREFS [drv $DRV_REF]]
     if {[usable $z]} { dict set v5 b$bl $z }
 }
 set p5b [search5 s5b $v5 "step 4b: middle stage MNB/MPB L (W $WMIN / [expr {2*$WMIN}])"]
 r "middle_stage_pick $p5b"
 set bN [dict get $v5 $p5b MNB]; set bP [dict get $v5 $p5b MPB]
 set B [stage [dict get $bN l] [dict get $bN w] [dict get $bP l] [dict get $bP w] 1]
-# 4c: drive
+# 4c: sharpening pair (MNC/MPC = MND/MPD)
+set v5 [dict create]
+set cconf {}
+foreach cl $MC_LS { lappend cconf [list $cl $WMIN] }
+lappend cconf [list [dict get $LMIN $nsd] $MC_WIDE]
+foreach c $cconf {
+    lassign $c cl cw
+    set cs [stage $cl $cw $cl [expr {2*$cw}] 1]
+    set z [bufcell $O $B $cs $cs [drv $DRV_REF]]
+    if {[usable $z]} { dict set v5 c${cl}_$cw $z }
+}
+set p5c [search5 s5c $v5 "step 4c: sharpening pair MNC/MPC = MND/MPD L and W (2:1, 1 finger)"]
+r "sharpen_stage_pick $p5c"
+set cN [dict get $v5 $p5c MNC]; set cP [dict get $v5 $p5c MPC]
+set C [stage [dict get $cN l] [dict get $cN w] [dict get $cP l] [dict get $cP w] 1]
+# 4d: drive
 set v5 [dict create]
 foreach c $DRV_CONF {
-    set z [bufcell $O $B [drv $c]]
+    set z [bufcell $O $B $C $C [drv $c]]
     if {[usable $z]} { dict set v5 x[join $c _] $z }
 }
-set p5c [search5 s5c $v5 "step 4c: drive MNX/MPX W (nfet/pfet/fingers) at L $LKN/$LKP (VDDH knees)"]
-r "drive_pick $p5c"
-set SZ [dict get $v5 $p5c]
+set p5d [search5 s5d $v5 "step 4d: drive MNX/MPX W (nfet/pfet/fingers) at L $LKN/$LKP (VDDH knees)"]
+r "drive_pick $p5d"
+set SZ [dict get $v5 $p5d]
 
 # ---- chosen sizes with their Ion/Ioff (tt ${T_REF} C, at the device's own supply)
 r "# chosen devices: Ion/Ioff of the device as sized, tt $T_REF C, at VDDL=$VDDL_LOW V and at VDDH=$VDDH V"
@@ -990,18 +1068,49 @@ dict for {m p} $SZ {
 }
 
 # ---- step 5: the chosen sizes at every sizing condition, X loaded with CLOAD and with CMAX
-set res6 [buf_run s6 [dict create final $SZ] $VDDLS [list $CLOAD $CMAX] $TEMPS]
-set bad [meter_bad $res6]
-if {[llength $bad]} { lappend meter_fails {*}$bad }
+# ---- step 6: the slowest input edge (corners::max_transition_ns 20-80 %, full ramp / (80-20 %)), T_REF
+# pass 1 locates X's edges, pass 2 measures them among breakpoints BP_DT apart over +- BP_WIN (a pass-2
+# edge outside its window is reported unresolved). Step 5 and pass 1 run together.
+set T_SLOW_RAMP [expr {$T_SLOW/($SWING_HI-$SWING_LO)}]
+set rec6  [buf_make s6 [dict create final $SZ] $VDDLS [list $CLOAD $CMAX] $TEMPS]
+set rec7a [buf_make s7a [dict create final $SZ] $VDDLS [list $CLOAD $CMAX] [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW]
+set out67 [run_decks [concat [dict keys $rec6] [dict keys $rec7a]]]
+set res6  [buf_read $out67 $rec6]
+set res7a [buf_read $out67 $rec7a]
+set bps [dict create]
+set wins [dict create]
+dict for {key d} $res7a {
+    if {[lindex $key 0] eq "meter"} continue
+    foreach q {xr xf} {
+        if {![dict exists $d $q]} continue
+        set tx [dict get $d $q]
+        dict set wins $key $q [list [expr {$tx-$BP_WIN}] [expr {$tx+$BP_WIN}]]
+        for {set b [expr {$tx-$BP_WIN}]} {$b <= $tx+$BP_WIN} {set b [expr {$b+$BP_DT}]} { dict lappend bps [lindex $key 1] $b }
+    }
+}
+set res7 [buf_run s7 [dict create final $SZ] $VDDLS [list $CLOAD $CMAX] [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW $bps]
+# an edge is resolved when pass 2 found it inside its breakpoint window
+proc resolved {key d} {
+    foreach q {xr xf} {
+        if {![dict exists $d $q] || ![dict exists $::wins $key $q]} { return 0 }
+        lassign [dict get $::wins $key $q] a b
+        if {[dict get $d $q] < $a || [dict get $d $q] > $b} { return 0 }
+    }
+    return 1
+}
+foreach res [list $res6 $res7a $res7] {
+    set bad [meter_bad $res]
+    if {[llength $bad]} { lappend meter_fails {*}$bad }
+}
 set nmeter $::nmeter5
-foreach res [list $res3 $res6] { foreach k [dict keys $res] { if {[lindex $k 0] eq "meter"} { incr nmeter } } }
+foreach res [list $res3 $res6 $res7a $res7] { foreach k [dict keys $res] { if {[lindex $k 0] eq "meter"} { incr nmeter } } }
 r "# step 5: every sizing condition (VDDH $VDDH V, ideal [fmt [expr {$T_EDGE*1e6}]] us input edges, X loaded with [fmt [expr {$CLOAD*1e15}]] fF and"
 r "# [fmt [expr {$CMAX*1e15}]] fF = corners::max_capacitance_pf): delay A(50 %) -> X(50 %) and static currents (at [fmt [expr {$CLOAD*1e15}]] fF; static per input state"
 r "# over the last 10 % of a [fmt [expr {$T_HOLD*1e6}]] us hold, drift against the 10 % before <= [expr {int($DRIFT_MAX*100)}] %), X 20-80 % transitions at both"
-r "# loads (limit corners::hd_max_transition_ns = [fmt [expr {$HD_TRAN*1e9}]] ns), energy per cycle at both loads = VDDH x Q(VDDH) + VDDL x Q(VDDL)"
+r "# loads (limit X_TRAN = [fmt [expr {$X_TRAN*1e9}]] ns = corners::hd_max_transition_ns [fmt [expr {$HD_TRAN*1e9}]] ns / EXT_RATIO $EXT_RATIO), energy per cycle at both loads = VDDH x Q(VDDH) + VDDL x Q(VDDL)"
 r "# over one full input cycle (rise, [fmt [expr {$T_HOLD*1e6}]] us high, fall, [fmt [expr {$T_HOLD*1e6}]] us low; energy_switch = that less 2 holds of static power),"
 r "# Q from an in-circuit charge meter (0 V source + unity CCCS into [fmt [expr {$METER_C*1e12}]] pF) that read a [fmt [expr {$CREF*1e15}]] fF capacitor within"
-r "# [fmt [expr {$METER_TOL*100}]] % in every deck and at every temperature ($nmeter readings, steps 3, 4, 5); device speeds as measured (tech/corners.tcl, char/speeds.tcl)"
+r "# [fmt [expr {$METER_TOL*100}]] % in every deck and at every temperature ($nmeter readings, steps 3-6); device speeds as measured (tech/corners.tcl, char/speeds.tcl)"
 r "meter_reference_fF [fmt [expr {$CREF*1e15}]] meter_readings $nmeter meter_failures [llength $meter_fails]"
 set failed {}
 set maxd 0; set maxi 0; set maxs 0; set maxe 0; set maxw 0
@@ -1033,7 +1142,48 @@ foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
     }
 }}}
 r "worst_delay_us [fmt [expr {$maxd*1e6}]]"
-r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$HD_TRAN*1e9}]]"
+# step 6 lines: slowslew_<condition>, figures as step 5 (delays signed: with a millisecond ramp the latch may
+# flip before A's 50 % point)
+r "# step 6: the slowest input edge, corners::max_transition_ns = [fmt [expr {$T_SLOW*1e3}]] ms 20-80 % (full ramp\
+ [fmt [expr {$T_SLOW_RAMP*1e3}]] ms), every section, $T_REF C, VDDL $VDDLS, X loaded with [fmt [expr {$CLOAD*1e15}]] and\
+ [fmt [expr {$CMAX*1e15}]] fF; pass 1 (max step [fmt [expr {$MAXSTEP_SLOW*1e6}]] us) locates X's edges, pass 2 measures them among breakpoints\
+ [fmt [expr {$BP_DT*1e9}]] ns apart over +- [fmt [expr {$BP_WIN*1e6}]] us (pass1_xtran: the unrefined 50 fF rise/fall, for comparison); energy per\
+ cycle includes the first stage's crowbar over the ramp"
+r "slowslew_input_transition_ns [fmt [expr {$T_SLOW*1e9}]]"
+set maxss 0; set maxse 0
+foreach s $SECTIONS { foreach V $VDDLS {
+    set T $T_REF
+    set d  [dict get $res7 [list final $s $T $V $CLOAD]]
+    set dm [dict get $res7 [list final $s $T $V $CMAX]]
+    set sp [dict get $::corners::speeds $s]
+    set name [format "%s_%03dC_%sv%02d_%sv%02d" $s $T [expr {int($VDDH)}] [expr {round(fmod($VDDH,1)*100)}] \
+        [expr {int($V)}] [expr {round(fmod($V,1)*100)}]]
+    set ok [expr {[slow_judge $d] && [slow_judge $dm] && [dict exists $d e] && [dict exists $dm e]
+        && [resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm]}]
+    set line "slowslew_$name [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet]"
+    set cl [format %g [expr {$CLOAD*1e15}]]; set cm [format %g [expr {$CMAX*1e15}]]
+    foreach {src q lab u k} [list d tr delay_rise us 1e6 d tf delay_fall us 1e6 \
+            d sr xtran_rise_${cl}fF ns 1e9 d sf xtran_fall_${cl}fF ns 1e9 dm sr xtran_rise_${cm}fF ns 1e9 dm sf xtran_fall_${cm}fF ns 1e9 \
+            d e energy_cycle_${cl}fF fJ 1e15 dm e energy_cycle_${cm}fF fJ 1e15 d xh x_high V 1 d xl x_low V 1] {
+        set dd [set $src]
+        if {[dict exists $dd $q]} {
+            set v [expr {[dict get $dd $q]*$k}]
+            if {$q ni {tr tf}} { set v [expr {abs($v)}] }
+            append line " ${lab}_$u [fmt $v]"
+        } else { append line " ${lab}_$u NA" }
+    }
+    set p1 [dict get $res7a [list final $s $T $V $CMAX]]
+    append line " pass1_xtran_50fF_ns [expr {[dict exists $p1 sr] ? [fmt [expr {[dict get $p1 sr]*1e9}]] : "NA"}]/[expr {[dict exists $p1 sf] ? [fmt [expr {[dict get $p1 sf]*1e9}]] : "NA"}]"
+    append line " edges_in_window [expr {[resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm] ? "yes" : "no"}]"
+    r $line
+    if {!$ok} { lappend failed slowslew_$name } else {
+        set maxss [expr {max($maxss,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]
+        set maxse [expr {max($maxse,[dict get $d e])}]
+    }
+}}
+r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]] hd_limit [fmt [expr {$HD_TRAN*1e9}]] ext_ratio $EXT_RATIO"
+r "worst_x_transition_slowslew_ns [fmt [expr {$maxss*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]]"
+r "worst_energy_cycle_slowslew_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {$maxse*1e15}]]"
 r "worst_energy_cycle_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {$maxe*1e15}]]"
 r "worst_energy_switch_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {$maxw*1e15}]]"
 r "worst_static_vddh_pA [fmt [expr {$maxi*1e12}]]"
@@ -1051,11 +1201,12 @@ puts $f "# w is the total width, nf the number of fingers (w/nf per finger)."
 puts $f "# Circuit: VDDL inverter (MNA/MPA) makes AB; lvt input pair MN1 (gate A, drain QB) and MN2 (gate AB,"
 puts $f "# drain Q); cross-coupled pfets MP1 (gate Q, drain QB) and MP2 (gate QB, drain Q) whose sources N1/N2"
 puts $f "# are fed from VDDH through diode-connected hvt pfets MD1/MD2 that limit the contention. VDDH output"
-puts $f "# buffer of three inverters: MNO/MPO (gate QB, output S1) is the current-limited first stage: QB moves in"
-puts $f "# microseconds at VDDL 0.3 V and its high level is VDDH less a diode drop, so a narrow long-L hvt pull-up"
-puts $f "# bounds this stage's crowbar current and its leakage; MNB/MPB (S1 -> S2) and the drive MNX/MPX (S2 -> X)"
-puts $f "# sharpen the edge until X's 20-80 % transition is within the hd inputs' max_transition"
-puts $f "# (corners::hd_max_transition_ns) up to corners::max_capacitance_pf. X = A."
+puts $f "# buffer of five inverters: MNO/MPO (gate QB, output S1) is the current-limited first stage: QB moves in"
+puts $f "# microseconds (milliseconds with the slowest VDDL edge) and its high level is VDDH less a diode drop, so a"
+puts $f "# narrow long-L hvt pull-up bounds this stage's crowbar current and its leakage; MNB/MPB (S1 -> S2),"
+puts $f "# MNC/MPC (S2 -> S3), MND/MPD (S3 -> S4) and the drive MNX/MPX (S4 -> X) sharpen the edge until X's 20-80 %"
+puts $f "# transition is within the hd inputs' max_transition (corners::hd_max_transition_ns, with the extraction"
+puts $f "# margin of cells/lsup/sweep.tcl EXT_RATIO) up to corners::max_capacitance_pf and corners::max_transition_ns. X = A."
 puts $f "dict set ::sizes lsup_1 \{"
 dict for {m p} $SZ {
     puts $f [format "    %s \{dev %-13s w %-4s l %-4s nf %s d %-2s g %-2s s %-4s b %s\}" $m [dict get $p dev] \
