@@ -32,7 +32,7 @@ module lsup_1 (
     buf buf0 (X, A);
 
     specify
-        (A => X) = (23.2917:23.2917:50238.5, 596.317:596.317:112390);
+        (A => X) = (23.0745:23.0745:50109.8, 597.042:597.042:112395);
     endspecify
 endmodule
 `endcelldefine
