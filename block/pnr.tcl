@@ -64,41 +64,20 @@ rpt dh_rows_from_floorplan [llength $dh_rows]
 if {[llength $dh_rows] < [llength $ls_insts]} { error "too few double-height rows" }
 source $::env(PLATFORM_DIR)/make_tracks.tcl
 
-set ::env(TAP_CELL_NAME) sky130_fd_sc_hd__tapvpwrvgnd_1
-source $::env(PLATFORM_DIR)/tapcell.tcl
 
 # ---- the level-shifter column -----------------------------------------------------------------
-# stacked in consecutive double rows around the core centre, at the x nearest the centre where
-# no tap cell lies under them
+# stacked in consecutive double rows around the core centre, placed FIRM BEFORE the tap cells:
+# tapcell leaves out the taps that would fall under a placed FIRM cell (block-flow.md), which is
+# right for lsup_1: it carries its own VGND, VDDH and VDDL taps (and is wider than the tap pitch)
 set site_w [$dh_site getWidth]
 set ls_w   [$ls_master getWidth]
 set ls_h   [$ls_master getHeight]
 set nls    [llength $ls_insts]
 set mid    [expr {([llength $dh_rows] - $nls) / 2}]
 set col_rows [lrange $dh_rows $mid [expr {$mid + $nls - 1}]]
-set ylo [lindex $col_rows 0 0]
-set yhi [expr {[lindex $col_rows end 0] + $ls_h}]
-set taps {}
-foreach inst [$block getInsts] {
-    if {[[$inst getMaster] getType] eq "CORE_WELLTAP" || [string match *tap* [[$inst getMaster] getName]]} {
-        set b [$inst getBBox]
-        if {[$b yMax] > $ylo && [$b yMin] < $yhi} { lappend taps [list [$b xMin] [$b xMax]] }
-    }
-}
 set centre [expr {($cx0 + $cx1 - $ls_w) / 2}]
-set best ""
-for {set k 0} {$k < 1000} {incr k} {
-    foreach s {1 -1} {
-        set x [expr {$cx0 + (($centre - $cx0) / $site_w + $s * $k) * $site_w}]
-        if {$x < $cx0 || $x + $ls_w > $cx1} continue
-        set ok 1
-        foreach t $taps { if {[lindex $t 1] > $x && [lindex $t 0] < $x + $ls_w} { set ok 0; break } }
-        if {$ok} { set best $x; break }
-    }
-    if {$best ne ""} break
-}
-if {$best eq ""} { error "no tap-free column for $nls level shifters" }
-set col_x $best
+set col_x [expr {$cx0 + (($centre - $cx0) / $site_w) * $site_w}]
+if {$col_x < $cx0 || $col_x + $ls_w > $cx1} { error "no room for the level-shifter column" }
 set i 0
 foreach inst $ls_insts {
     lassign [lindex $col_rows $i] y orient
@@ -108,6 +87,10 @@ foreach inst $ls_insts {
     incr i
 }
 rpt column_x_um [expr {double($col_x) / $dbu}]
+
+# ---- tap cells (after the FIRM level shifters, see above) ---------------------------------------
+set ::env(TAP_CELL_NAME) sky130_fd_sc_hd__tapvpwrvgnd_1
+source $::env(PLATFORM_DIR)/tapcell.tcl
 # VDDL pin centre (x) of the placed cells: all must agree (one strap)
 # (the met2 shapes of the pin only: the LEF pin may also list its n-well)
 set vddl_x {}

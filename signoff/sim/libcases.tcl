@@ -4,6 +4,7 @@
 # usage: tclsh libcases.tcl <libcheck|resim> <cases.tsv> <outdir> <cell> <corner> <lib> <meas> [...]
 # cases.tsv (tab separated): name, corner, modification, report line key, expected verdict
 #   modifications: none | set_meas <table> <pK> <factor> (entry at point pK = measured x factor) |
+#   set_lim <table> <pK> <f> (entry at point pK = measured + f x the check's limit there, relative or floor) |
 #   pin_meas <attr> <factor> | leak_meas <A|!A> <factor> | scale_mid <table> <factor> |
 #   file <other corner> (that corner's Liberty in place of this one) | any libmod.tcl operation;
 #   prefixed by "clean " the modification applies to a clean copy whose checked entries equal the
@@ -87,6 +88,14 @@ foreach row $rows {
             set sc [expr {[string match *power $t] ? $es : $ts}]
             lassign [split [dict get $m $p.index] ,] i j
             exec tclsh $here/libmod.tcl $lib $out set_at $t $i $j [expr {$v*$k/$sc}]
+        }
+        set_lim {
+            lassign $mod - t p f
+            set v [dict get $m $p.[dict get $tabkey $t]]
+            set sc [expr {[string match *power $t] ? $es : $ts}]
+            set lim [tol::limit [dict get $tabtype $t] $v [dict get $m $p.slew]]
+            lassign [split [dict get $m $p.index] ,] i j
+            exec tclsh $here/libmod.tcl $lib $out set_at $t $i $j [expr {($v + $f*$lim)/$sc}]
         }
         pin_meas {
             lassign $mod - a k
