@@ -25,4 +25,31 @@ release (the tests compare `views/` with a fresh build; they never copy).
 | `views/` | committed LEF, Liberty, Verilog |
 | `tests/` | thin pytest files that call make targets and read their reports; `cases/` (inputs we write), `fixtures/` (inputs taken from elsewhere), `UNMET.tsv` |
 
+## The library now
+
+| cell | what | views |
+| --- | --- | --- |
+| `lsup_1` | VDDL -> VDDH up-shifter (X = A): diode-limited cross-coupled latch, five-stage VDDH buffer; 33 sites of our double-height site `relay_dh` (0.46 x 5.44 um) | `views/lsup_1.lef`, `views/relay_shift__tt_027C_1v80_0v50.lib`, `views/relay_shift__ss_027C_1v80_0v30.lib`, `views/relay_shift.v`, `views/relay_shift.tlef` (the site), `cells/lsup/lsup_1.cdl`, `cells/lsup/lsup_1.datasheet.md` |
+
+Read a block's LEFs in this order: the kit's tech LEF, `views/relay_shift.tlef`, the hd LEF, the cell LEFs.
+
+## The gates `make test` runs (each a make target writing a report that ends `RESULT PASS|FAIL`)
+
+- `sizing`, `vddl-chain`, `speeds`: the sizing sweep reproduces the committed sizes; the VDDL driver chain
+  switches at every sign-off condition; each model section's device speeds are those `tech/corners.tcl` names.
+- `layout`, `drc`, `drc-damage`, `layout-limits`, `layout-reload`, `pinaccess`: Magic drc(full) and the kit's
+  KLayout deck on the cell, between kit tap cells and in a KLayout-assembled abutment array; a spacing cut
+  one grid step below its rule fails both.
+- `ext`, `lvs`, `lvs-cases`, `damage`, `xor`, `lefcheck`: Magic extraction, netgen LVS against the hand CDL,
+  damaged copies (a node's only contact, the VDDL tap's contact, VDDL/VDDH swapped, feedback cut), XOR
+  against every hd cell, LEF equality, pins on their shapes, VDDL off the rails.
+- `liberty`, `verilog`, `char-check`, `signoff-sim`, `libcheck`, `resim`, `datasheet`: Liberty from ngspice on
+  the extraction, checked against an independent set of decks; the one-session sign-off simulation at
+  tt/ss x 27/50 C x VDDL 0.5/0.3 V behind a 20-inverter VDDL chain; re-simulation of one arc.
+- `block`, `block-cases`: an hd counter whose clock and enable enter through `lsup_1`, placed and routed by
+  OpenROAD with a VDDL pdngen strap, `check_power_grid`, STA, merged-GDS Magic DRC, KLayout DRC and LVS.
+
+Every gate has cases just past its limit on each side (in `tests/cases/`) that must fail, and just inside
+that must pass.
+
 Outputs go to `build/` (never committed, nor are GDS, .mag, extraction, waveforms or routed results).
