@@ -304,8 +304,8 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
     # --- figures not yet met
     lappend L "## Figures not yet met ([$nm $unmetf])"
     set un 0
-    foreach line [lrange [split [slurp $unmetf] \n] 1 end] {
-        if {![string match "*$cell*" $line]} continue
+    foreach line [split [slurp $unmetf] \n] {
+        if {[string match "#*" $line] || [string match "figure\t*" $line] || ![string match "*$cell*" $line]} continue
         lassign [split $line \t] fig tgt meas iss
         lappend L "- $fig: target $tgt; measured $meas (issue $iss)"
         incr un

@@ -60,13 +60,7 @@ def test_sizing_x_transition_and_energy_every_corner():
     cmax_ff = _spec("max_capacitance_pf") * 1000
     conds = {k: _fields(v) for k, v in d.items() if k.startswith("switch_")}
     assert len(conds) == 20, sorted(conds)
-    for k, f in conds.items():
-        for load in ("5", "%g" % cmax_ff):
-            for edge in ("rise", "fall"):
-                x = f.get(f"xtran_{edge}_{load}fF_ns", "NA")
-                assert x != "NA" and float(x) <= lim, f"{k}: X {edge} transition {x} ns at {load} fF > {lim} ns"
-            e = f.get(f"energy_cycle_{load}fF_fJ", "NA")
-            assert e != "NA" and float(e) > 0, f"{k}: no energy per cycle at {load} fF"
+    _check_transitions_and_energy(conds, lim, cmax_ff)
     assert float(d["worst_x_transition_ns"].split()[0]) <= lim
     assert d["layout_limits_met"] == "yes"
     assert result == "PASS", result
@@ -87,15 +81,22 @@ def test_sizing_slowest_input_edge():
     assert not failed, f"lsup_1 fails with the slowest input edge at {failed}"
     for k, f in conds.items():
         assert f["edges_in_window"] == "yes", k
+    _check_transitions_and_energy(conds, lim, cmax_ff)
+    assert float(d["worst_x_transition_slowslew_ns"].split()[0]) <= lim
+    assert result == "PASS", result
+
+
+
+def _check_transitions_and_energy(conds, lim, cmax_ff):
+    """Every condition has X's rise and fall transitions within lim (ns) and an energy per cycle, at 5 fF
+    and at max_capacitance_pf."""
+    for k, f in conds.items():
         for load in ("5", "%g" % cmax_ff):
             for edge in ("rise", "fall"):
                 x = f.get(f"xtran_{edge}_{load}fF_ns", "NA")
                 assert x != "NA" and float(x) <= lim, f"{k}: X {edge} transition {x} ns at {load} fF > {lim} ns"
             e = f.get(f"energy_cycle_{load}fF_fJ", "NA")
             assert e != "NA" and float(e) > 0, f"{k}: no energy per cycle at {load} fF"
-    assert float(d["worst_x_transition_slowslew_ns"].split()[0]) <= lim
-    assert result == "PASS", result
-
 
 def test_sizing_charge_meter_verified():
     # every deck's charge meter read the 10 fF reference capacitor within 0.1 %
