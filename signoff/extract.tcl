@@ -54,6 +54,23 @@ if {[info exists ::env(EXT_CDL)] && $::env(EXT_CDL) ne ""} {
         set h [open $f w]; puts -nonewline $h $t; close $h
     }
 }
+# Magic writes the parasitic capacitors in a different order on every run (hash order), and the order
+# moves ngspice's numerics: put them in one canonical order (each capacitor's two nets sorted, then the
+# lines sorted) and number them C0.. in that order, so every run simulates the same netlist.
+foreach f [list $cell.lvs.spice $cell.spice] {
+    set h [open $f]; set lines [split [read $h] \n]; close $h
+    set caps {}; set first -1; set out {}
+    foreach l $lines {
+        if {[regexp {^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $l - a b v]} {
+            if {$first < 0} { set first [llength $out] }
+            lappend caps [list {*}[lsort [list $a $b]] $v]
+        } else { lappend out $l }
+    }
+    if {$first < 0} continue
+    set i 0; set cl {}
+    foreach c [lsort -dictionary $caps] { lappend cl "C$i [join $c { }]"; incr i }
+    set h [open $f w]; puts -nonewline $h [join [linsert $out $first {*}$cl] \n]; close $h
+}
 # the make rule requires this line: a Tcl error in a Magic batch script still exits 0
 puts "extract.tcl: OK wrote $out/$cell.lvs.spice $out/$cell.spice"
 quit -noprompt

@@ -264,6 +264,7 @@ foreach c $copies {
     foreach edge {rise fall} { dict set spacing [dict get $c k].$edge [expr {([dict get $c tr]+$fine)/$lc::bp_pass1}] }
 }
 set prev $m1r; set mprev $m1r; set regs $regions; set nbp [list $nbp1]; set rts [list $rt1]
+set cwin [dict create]
 set checkpass 0
 for {set pass 2} {$pass <= $lc::max_passes} {incr pass} {
     set refined 0
@@ -295,6 +296,7 @@ for {set pass 2} {$pass <= $lc::max_passes} {incr pass} {
                 if {![llength $win]} { continue }
                 lassign $win a b d
                 lappend regs [list $a $b [expr {int(ceil(4*($b-$a)/$d))}]]
+                dict set cwin $k.$edge [list $a $b]
             }
         }
     }
@@ -305,6 +307,18 @@ for {set pass 2} {$pass <= $lc::max_passes} {incr pass} {
     if {$checkpass} { break }
 }
 set m2r $prev; set m1r $mprev
+# An edge the check pass found outside its dense window was not resolved by that pass (a denser pass
+# can move the edge by a few ns at 0.3 V): its figures stay those of the resolved pass before, and
+# the report says so (p<k>.<edge>.check_pass_missed 1).
+set missed {}
+dict for {ke w} $cwin {
+    lassign [split $ke .] k edge
+    lassign $w a b
+    set x1 [dict get $m2r p$k.$edge.t_x1]; set x2 [dict get $m2r p$k.$edge.t_x2]
+    if {$x1 ne "" && $x2 ne "" && min($x1,$x2) >= $a && max($x1,$x2) <= $b} continue
+    lappend missed p$k.$edge
+    dict for {key v} $m1r { if {[string match p$k.$edge.* $key]} { dict set m2r $key $v } }
+}
 # ---- write
 set o [open $outdir/meas.tsv.tmp w]
 puts $o "# independent Liberty-point measurements of $cell at $corner (signoff/sim/libcheck_run.tcl), SI units"
@@ -317,6 +331,7 @@ foreach c $copies {
     puts $o "p$k.index [dict get $c i],[dict get $c j]\np$k.slew [dict get $c slew]\np$k.load [dict get $c load]"
 }
 foreach l $leak { puts $o $l }
+foreach e $missed { puts $o "$e.check_pass_missed 1" }
 dict for {key v} $m2r {
     if {[string match *.t_x? $key]} { continue }
     set v1 [dict get $m1r $key]
