@@ -11,8 +11,8 @@ BUILD ?= $(TOP)/build
 # nproc obeys OMP_NUM_THREADS (set to 1 for ngspice): ask without it
 NPROC := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-# the cells of the library (one Magic proc each in cells/<family>/<family>.tcl)
-CELLS := lsup_1
+# the cells of the library: the one list is cells/library.tcl (each cell's own files: cells/<family>/)
+CELLS := $(shell tclsh cells/library.tcl cells)
 
 .PHONY: all lib test deps check kit
 all: deps lib

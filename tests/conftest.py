@@ -11,6 +11,22 @@ CASES = TOP / "tests" / "cases"
 FIXTURES = TOP / "tests" / "fixtures"
 
 
+def library_cells():
+    """The cells of the library: the one list, cells/library.tcl."""
+    r = subprocess.run(["tclsh", str(TOP / "cells" / "library.tcl"), "cells"], capture_output=True, text=True, check=True)
+    return r.stdout.split()
+
+
+def cell_spec(cell, key):
+    """One entry of a cell's spec (cells/<family>/spec.tcl, read through cells/library.tcl)."""
+    r = subprocess.run(["tclsh", str(TOP / "cells" / "library.tcl"), "spec", cell, key],
+                       capture_output=True, text=True, check=True)
+    return r.stdout.strip()
+
+
+CELLS = library_cells()
+
+
 def kit_ok():
     """Fails with the word nokit when PDK_ROOT holds no sky130A kit we know."""
     r = subprocess.run(["bash", str(TOP / "tech" / "kitcheck.sh")], capture_output=True, text=True)

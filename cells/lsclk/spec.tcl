@@ -1,0 +1,42 @@
+# lsclk family spec (read through cells/library.tcl): the clock up-shifter with the lightest VDDL load.
+# One `lib::def <family|cell> key value` per entry, a comment per entry; a drive's own entries
+# (lib::def lsclk_2 ...) are laid over the family's.
+# Circuit (Wilson current mirror; device names as in cells/lsclk/lsclk_1.sizes.tcl and the hand CDL):
+#   MNA/MPA  VDDL inverter A -> AB (MPA in its own VDDL well)
+#   MN1      small lvt input nfet, gate A, drain N1 (the mirror's input branch)
+#   MN2      lvt nfet, gate AB, drain Y (pulls Y down while A is low)
+#   MP2      diode-connected pfet, VDDH -> M (gate = drain = M)
+#   MP1      pfet, gate M, VDDH -> N1 (mirrors MP2's current into the input branch)
+#   MP3      pfet, gate N1, M -> Y (the Wilson feedback: once Y has switched no branch current flows)
+#   output   current-limited first VDDH stage MNO/MPO (Y -> S1), then inverters to X (X = A)
+lib::def lsclk what   {VDDL -> VDDH clock up-shifter: Wilson current mirror with a small input device, VDDH buffer}
+lib::def lsclk pins   {A VDDL VDDH VGND X}           ;# .subckt pin order of the hand CDL
+lib::def lsclk roles  {A input X output VDDL vddl VDDH vddh VGND gnd}  ;# role of each pin (benches, Liberty)
+lib::def lsclk function {X A}                        ;# Liberty function of each output
+lib::def lsclk level_shifter LH                      ;# level_shifter_type (none: not a level shifter)
+lib::def lsclk input_level {A VDDL}                  ;# input_signal_level of each input (its supply pin)
+lib::def lsclk output_power {X VDDH}                 ;# related_power_pin of each output
+lib::def lsclk differential 0                        ;# single-ended mirror: no contention_condition
+lib::def lsclk feedback {gate N1 drain Y}            ;# feedback_cut damage: the pfet whose gate is N1 and whose
+                                                     ;# drain is Y (MP3, the Wilson feedback) loses its gate contact(s)
+lib::def lsclk damages {only_contact_poly only_contact_diff only_contact_mcon tap_vddl pin_swap feedback_cut}
+                                                     ;# damaged copies made from the .mag, each must fail LVS
+                                                     ;# (feedback_cut also the sign-off sim)
+lib::def lsclk block_role clock                      ;# what the block sends through it (block/)
+lib::def lsclk ic_low {}                             ;# one stable state per input level: no .nodeset needed
+lib::def lsclk targets {
+    {cin_fF       *                 <= 2.0}
+    {static_pA    tt_027C_1v80_0v30 <= 100}
+    {static_pA    tt_027C_1v80_0v50 <= 1000}
+    {energy_fJ    tt_027C_1v80_0v30 <= 100}
+    {delay_us     tt_027C_1v80_0v30 <= 5}
+    {dcd_us       tt_027C_1v80_0v30 <= 1}
+    {kickback_pct *                 <= 5}
+    {area_um2     -                 <= 40}
+}                                                    ;# issue 5 targets on the extraction, {figure condition op
+                                                     ;# limit} (condition: a sign-off condition, * every one, - none):
+                                                     ;# Cin 2 fF (stretch 1), static current per input state from
+                                                     ;# VDDH and VDDL each, energy per cycle (stretch 50 fJ), delay and
+                                                     ;# duty-cycle distortion |tpLH - tpHL|, A's reversal while X
+                                                     ;# switches (% of VDDL, never back through 50 %), area (the kit's
+                                                     ;# lsbuf_lh_isowell_4: 40.04 um2); a miss is a row of UNMET.tsv
