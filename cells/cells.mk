@@ -30,12 +30,12 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 layout: $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).mag $(BUILD)/cells/$(c)/$(c).gds $(BUILD)/views/$(c).lef)
 lib: layout
 
-# Layout limit cases (tests/cases/layout_limits.tsv): sizes just inside a floorplan limit build DRC clean
+# Layout limit cases (tests/cases/<family>/layout_limits.tsv, the family's floorplan limits): sizes just inside a floorplan limit build DRC clean
 # (Magic drc(full) + kit KLayout deck on the cell), one grid step past it stop with the limit's message.
 # Report build/cells/limits/<cell>.rpt: `<case> expect <e> got <g>` per case, RESULT PASS/FAIL.
-LIMIT_CASES := tests/cases/layout_limits.tsv
+limit_cases = tests/cases/$(call family_of,$(1))/layout_limits.tsv
 define CELL_LIMIT_RULES
-$(BUILD)/cells/limits/$(1).rpt: $(LIMIT_CASES) cells/limits.tcl cells/cells.mk $(CELL_COMMON) cells/$(call family_of,$(1))/$(call family_of,$(1)).tcl \
+$(BUILD)/cells/limits/$(1).rpt: $(call limit_cases,$(1)) cells/limits.tcl cells/cells.mk $(CELL_COMMON) cells/$(call family_of,$(1))/$(call family_of,$(1)).tcl \
 		$(wildcard cells/$(call family_of,$(1))/$(1).sizes.tcl) signoff/drc_magic.tcl signoff/drc_report.py | $(BUILD)/kit.ok
 	@mkdir -p $$(@D); rm -f $$@.tmp; bad=0; \
 	while IFS=$$$$'\t' read -r case expect ovr; do \
@@ -56,7 +56,7 @@ $(BUILD)/cells/limits/$(1).rpt: $(LIMIT_CASES) cells/limits.tcl cells/cells.mk $
 	  why=$$$$(grep -m1 '^LIMIT-STOP' $$$$d/build.log | cut -c12-); \
 	  echo "$$$$case expect $$$$expect got $$$$got $$$$why" >> $$@.tmp; \
 	  [ "$$$$got" = "$$$$expect" ] || bad=$$$$((bad+1)); \
-	done < $(LIMIT_CASES); \
+	done < $(call limit_cases,$(1)); \
 	if [ $$$$bad = 0 ]; then echo "RESULT PASS" >> $$@.tmp; else echo "RESULT FAIL $$$$bad case(s) not as expected" >> $$@.tmp; fi; \
 	mv $$@.tmp $$@
 endef

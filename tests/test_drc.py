@@ -1,7 +1,7 @@
 """Cell DRC gates (signoff/drc.mk): Magic drc(full) and the kit KLayout deck report 0 on each cell, the
 cell between kit tap cells and a KLayout-assembled abutment array; a met1 spacing one grid step under the
 rule fails both tools while exactly the rule passes both (tests/cases/drc_damage.tsv). Layout limits
-(cells/cells.mk layout-limits, tests/cases/layout_limits.tsv): sizes at a floorplan limit build DRC clean,
+(cells/cells.mk layout-limits, tests/cases/<family>/layout_limits.tsv): sizes at a floorplan limit build DRC clean,
 one grid step past it stop the build with the limit's message. Pin access (signoff/drc.mk pinaccess): every
 signal pin of the LEF has an hd-grid point where an mcon + met1 pad keeps met1 spacing; a met1 ring at the
 spacing passes, one grid step closer fails; the cell is an odd number of sites wide with the VDDL met2 pin
@@ -10,9 +10,8 @@ a fresh Magic writes the same GDS (implant bands from MASKHINTS included); empti
 nsdm are seen as different."""
 import pytest
 
-from conftest import BUILD, CASES, make, report
+from conftest import BUILD, CASES, CELLS, make, report
 
-CELLS = ["lsup_1"]
 CONTEXTS = ["cell", "tapctx", "array"]
 
 
@@ -59,7 +58,8 @@ def test_drc_damage(drc_built, cell, case, gap, expect, tool):
 
 
 def _limit_cases():
-    return [(case, expect) for case, expect, _ in _tsv("layout_limits.tsv")]
+    return [(cell, case, expect) for cell in CELLS
+            for case, expect, _ in _tsv(f"{cell.split('_')[0]}/layout_limits.tsv")]
 
 
 @pytest.fixture(scope="module")
@@ -67,8 +67,7 @@ def limits_built():
     make("layout-limits")
 
 
-@pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.parametrize("case,expect", _limit_cases())
+@pytest.mark.parametrize("cell,case,expect", _limit_cases())
 def test_layout_limits(limits_built, cell, case, expect):
     rpt = BUILD / "cells" / "limits" / f"{cell}.rpt"
     d, result = report(rpt)
