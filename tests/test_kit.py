@@ -23,11 +23,12 @@ def test_missing_pdk_root_says_nokit(tmp_path):
 
 
 def test_unknown_kit_says_nokit(tmp_path):
-    # a folder that looks like a kit root but holds another process (ihp-sg13g2 style names)
+    # a folder that looks like a kit root but holds no kit we know; then a kit name we do not know (the
+    # made-up name nokit: no real kit is named here)
     fake = tmp_path / "pdk"
     (fake / "sky130A" / "libs.tech" / "magic").mkdir(parents=True)
     (fake / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc").write_text("# not a kit\n")
     r = _make_kit(fake, tmp=tmp_path)
     assert r.returncode != 0 and "nokit" in r.stdout
-    r = _make_kit(os.environ.get("PDK_ROOT", "/opt/pdk"), pdk="ihp-sg13g2", tmp=tmp_path)
+    r = _make_kit(os.environ.get("PDK_ROOT", "/opt/pdk"), pdk="nokit", tmp=tmp_path)
     assert r.returncode != 0 and "nokit" in r.stdout
