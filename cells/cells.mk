@@ -4,6 +4,7 @@
 .PHONY: layout
 family_of = $(firstword $(subst _, ,$(1)))
 CELL_COMMON := tech/template.tcl cells/devices.tcl
+include cells/sizing.mk
 
 # sizes file of a cell (override SIZES_<cell>=path to try other sizes into another BUILD)
 sizes_of = $(or $(SIZES_$(1)),$(TOP)/cells/$(call family_of,$(1))/$(1).sizes.tcl)

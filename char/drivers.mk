@@ -7,11 +7,6 @@
 # Reports end in RESULT PASS / RESULT FAIL <why>; recipes exit 0 once a report is written (tests read it).
 .PHONY: vddl-chain speeds
 
-# lsup_1 sizing rules live in cells/lsup/sizing.mk; include them here unless cells/cells.mk already did
-ifeq ($(filter cells/lsup/sizing.mk,$(MAKEFILE_LIST)),)
-include cells/lsup/sizing.mk
-endif
-
 $(BUILD)/char/vddl_chain/chain.rpt: char/chain_check.tcl char/vddl_chain.sp cells/lsup/lsup_1.sizes.tcl tech/corners.tcl tech/spiceinit | $(BUILD)/kit.ok
 	@rm -rf $(BUILD)/char/vddl_chain; mkdir -p $(BUILD)/char/vddl_chain
 	tclsh char/chain_check.tcl $(BUILD)/char/vddl_chain > $(BUILD)/char/vddl_chain/check.log 2>&1 \

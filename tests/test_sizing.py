@@ -1,10 +1,25 @@
-"""lsup_1 sizing, its hand CDL, the VDDL driver chain and the device speeds of each model section.
-Thin: each test runs a make target and reads the report it wrote (cells/lsup/sizing.mk, char/drivers.mk)."""
+"""Sizing of every family (its sweep), each listed cell's sizes and hand CDL, the VDDL driver chain and the
+device speeds of each model section. Thin: each test runs a make target and reads the report it wrote
+(cells/sizing.mk, char/drivers.mk)."""
 import re
 
-from conftest import BUILD, TOP, make, report
+import pytest
+
+from conftest import BUILD, CELLS, TOP, cell_spec, make, report
 
 SIZING = BUILD / "sizing"
+FAMILIES = sorted({c.split("_")[0] for c in CELLS})
+
+
+def _conditions(family):
+    """the number of sizing conditions of a family: corners::sizing_sections x the family's sizing
+    temperatures (spec sizing_temps) x corners::vddl_list"""
+    cells = [c for c in CELLS if c.startswith(family + "_")]
+    temps = cell_spec(cells[0], "sizing_temps").split()
+    corners = (TOP / "tech" / "corners.tcl").read_text()
+    secs = re.search(r"^\s*variable\s+sizing_sections\s+\{([^}]*)\}", corners, re.M).group(1).split()
+    vddl = re.search(r"^\s*variable\s+vddl_list\s+\{([^}]*)\}", corners, re.M).group(1).split()
+    return len(secs) * len(temps) * len(vddl)
 
 
 def _pass(path, target):
@@ -14,14 +29,15 @@ def _pass(path, target):
     return d
 
 
-def test_sizing_sweep_switches_every_corner():
-    # 5 sections x 2 temperatures x 2 VDDL, each must switch rail to rail within the hold
-    make(str(SIZING / "sizing.rpt"))
-    d, result = report(SIZING / "sizing.rpt")
+@pytest.mark.parametrize("family", FAMILIES)
+def test_sizing_sweep_switches_every_corner(family):
+    # 5 sections x the family's temperatures x 2 VDDL, each must switch rail to rail within the hold
+    make(str(SIZING / family / "sizing.rpt"))
+    d, result = report(SIZING / family / "sizing.rpt")
     conds = {k: v for k, v in d.items() if k.startswith("switch_")}
-    assert len(conds) == 20, sorted(conds)
+    assert len(conds) == _conditions(family), sorted(conds)
     failed = sorted(k for k, v in conds.items() if not v.startswith("PASS"))
-    assert not failed, f"lsup_1 does not switch at {failed}"
+    assert not failed, f"{family} does not switch at {failed}"
     assert result == "PASS", result
 
 
@@ -50,35 +66,37 @@ def _xtran_limit(d):
     return float(f["limit"])
 
 
-def test_sizing_x_transition_and_energy_every_corner():
+@pytest.mark.parametrize("family", FAMILIES)
+def test_sizing_x_transition_and_energy_every_corner(family):
     # at every condition X's 20-80 % transition, at 5 fF and at corners::max_capacitance_pf, is within the hd
     # inputs' max_transition (corners::hd_max_transition_ns) less the extraction margin, and the energy per
     # cycle was measured at both loads
-    make(str(SIZING / "sizing.rpt"))
-    d, result = report(SIZING / "sizing.rpt")
+    make(str(SIZING / family / "sizing.rpt"))
+    d, result = report(SIZING / family / "sizing.rpt")
     lim = _xtran_limit(d)
     cmax_ff = _spec("max_capacitance_pf") * 1000
     conds = {k: _fields(v) for k, v in d.items() if k.startswith("switch_")}
-    assert len(conds) == 20, sorted(conds)
+    assert len(conds) == _conditions(family), sorted(conds)
     _check_transitions_and_energy(conds, lim, cmax_ff)
     assert float(d["worst_x_transition_ns"].split()[0]) <= lim
     assert d["layout_limits_met"] == "yes"
     assert result == "PASS", result
 
 
-def test_sizing_slowest_input_edge():
+@pytest.mark.parametrize("family", FAMILIES)
+def test_sizing_slowest_input_edge(family):
     # with the slowest input edge the Liberty allows (corners::max_transition_ns, 20-80 %) at every section,
     # 27 C, both VDDL: X switches, its transitions at 5 fF and max_capacitance_pf are within the schematic limit,
     # each X edge was measured inside its breakpoint window (resolved) and the energy per cycle was measured
-    make(str(SIZING / "sizing.rpt"))
-    d, result = report(SIZING / "sizing.rpt")
+    make(str(SIZING / family / "sizing.rpt"))
+    d, result = report(SIZING / family / "sizing.rpt")
     lim = _xtran_limit(d)
     assert float(d["slowslew_input_transition_ns"]) == _spec("max_transition_ns")
     cmax_ff = _spec("max_capacitance_pf") * 1000
     conds = {k: _fields(v) for k, v in d.items() if k.startswith("slowslew_") and k != "slowslew_input_transition_ns"}
     assert len(conds) == 10, sorted(conds)
     failed = sorted(k for k, v in d.items() if k in conds and not v.startswith("PASS"))
-    assert not failed, f"lsup_1 fails with the slowest input edge at {failed}"
+    assert not failed, f"{family} fails with the slowest input edge at {failed}"
     for k, f in conds.items():
         assert f["edges_in_window"] == "yes", k
     _check_transitions_and_energy(conds, lim, cmax_ff)
@@ -98,20 +116,22 @@ def _check_transitions_and_energy(conds, lim, cmax_ff):
             e = f.get(f"energy_cycle_{load}fF_fJ", "NA")
             assert e != "NA" and float(e) > 0, f"{k}: no energy per cycle at {load} fF"
 
-def test_sizing_charge_meter_verified():
+@pytest.mark.parametrize("family", FAMILIES)
+def test_sizing_charge_meter_verified(family):
     # every deck's charge meter read the 10 fF reference capacitor within 0.1 %
-    make(str(SIZING / "sizing.rpt"))
-    d, _ = report(SIZING / "sizing.rpt")
+    make(str(SIZING / family / "sizing.rpt"))
+    d, _ = report(SIZING / family / "sizing.rpt")
     w = d["meter_reference_fF"].split()
     f = dict(zip(w[1::2], w[2::2]))
     assert int(f["meter_readings"]) >= 20 and int(f["meter_failures"]) == 0, d["meter_reference_fF"]
 
 
-def test_sizing_buffer_candidates_judged_on_transition():
+@pytest.mark.parametrize("family", FAMILIES)
+def test_sizing_buffer_candidates_judged_on_transition(family):
     # simulated buffer sizings past the transition limit (e.g. a weaker drive at 1.6 ns) are never passed,
     # at least one real candidate lies past it, and the pick is one that passed
-    make(str(SIZING / "sizing.rpt"))
-    d, _ = report(SIZING / "sizing.rpt")
+    make(str(SIZING / family / "sizing.rpt"))
+    d, _ = report(SIZING / family / "sizing.rpt")
     lim = _xtran_limit(d)
     cands = {k: v.split() for k, v in d.items() if k.startswith("buffer_candidate_")}
     assert len(cands) >= 10, sorted(cands)
@@ -122,34 +142,40 @@ def test_sizing_buffer_candidates_judged_on_transition():
             past += 1
             assert f["pass"] == "0", f"{k} passed with a {f['worst_x_transition_ns']} ns transition"
     assert past >= 1, "no simulated candidate past the transition limit"
-    for key in ("first_stage_pick", "middle_stage_pick", "sharpen_stage_pick", "drive_pick"):
+    picks = [k for k in d if k.endswith("_stage_pick") or k == "drive_pick"]
+    assert "first_stage_pick" in picks and "drive_pick" in picks, picks
+    for key in picks:
         assert cands["buffer_candidate_" + d[key]][1] == "1", f"{key} {d[key]} did not pass"
 
 
-def test_committed_sizes_are_the_sweeps():
-    d = _pass(SIZING / "reproduce.rpt", str(SIZING / "reproduce.rpt"))
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_sizes_are_the_sweeps(cell):
+    d = _pass(SIZING / cell / "reproduce.rpt", str(SIZING / cell / "reproduce.rpt"))
     assert d["sizes_equal"] == "yes"
 
 
-def test_hand_cdl_equals_sizes():
-    d = _pass(SIZING / "cdl.rpt", str(SIZING / "cdl.rpt"))
+@pytest.mark.parametrize("cell", CELLS)
+def test_hand_cdl_equals_sizes(cell):
+    d = _pass(SIZING / cell / "cdl.rpt", str(SIZING / cell / "cdl.rpt"))
     assert d["cdl_equals_sizes"] == "yes"
 
 
-def test_sizes_gate_cases():
+@pytest.mark.parametrize("cell", CELLS)
+def test_sizes_gate_cases(cell):
     # one 5 nm step (w, l), nf +1, a swapped flavour or net must fail both gates; the unchanged copy passes
-    d = _pass(SIZING / "cases" / "cases.rpt", str(SIZING / "cases" / "cases.rpt"))
+    d = _pass(SIZING / cell / "cases.rpt", str(SIZING / cell / "cases.rpt"))
     cases = {k: v for k, v in d.items() if k.startswith("case_")}
     assert len(cases) >= 9 and all(v.startswith("ok") for v in cases.values()), cases
     assert any(v.endswith("expect PASS") for v in cases.values())
     assert any(v.endswith("expect FAIL") for v in cases.values())
 
 
-def test_switch_judge_cases():
+@pytest.mark.parametrize("family", FAMILIES)
+def test_switch_judge_cases(family):
     # X swing thresholds (20/80 % of VDDH), the delay limit and X's transition limit (hd max_transition less
     # the extraction margin), for the 1 us and the slowest input edge: just inside passes, just past fails
     # (a 1.6 ns transition fails, and so does 1.0 ns: inside the hd limit, past the schematic one)
-    d = _pass(SIZING / "switch_cases.rpt", str(SIZING / "switch_cases.rpt"))
+    d = _pass(SIZING / family / "switch_cases.rpt", str(SIZING / family / "switch_cases.rpt"))
     cases = {k: v for k, v in d.items() if k.startswith("case_")}
     assert len(cases) >= 20 and all(v.startswith("ok") for v in cases.values()), cases
     for c in ("xtran_rise_just_inside", "xtran_rise_just_past", "xtran_fall_just_inside", "xtran_fall_just_past",

@@ -40,3 +40,6 @@ lib::def lsclk targets {
                                                      ;# duty-cycle distortion |tpLH - tpHL|, A's reversal while X
                                                      ;# switches (% of VDDL, never back through 50 %), area (the kit's
                                                      ;# lsbuf_lh_isowell_4: 40.04 um2); a miss is a row of UNMET.tsv
+lib::def lsclk sizing_temps {-40 27 50}              ;# temperatures of the sweep's every-condition check
+                                                     ;# (x corners::sizing_sections x corners::vddl_list):
+                                                     ;# issue 5 asks the clock cell to switch at -40 C too

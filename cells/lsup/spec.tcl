@@ -29,3 +29,5 @@ lib::def lsup targets {
                                                      ;# (condition: a sign-off condition, * every one, - none);
                                                      ;# area 40 um2 = the kit's lsbuf_lh_isowell_4 (4x the drive);
                                                      ;# a miss is a row of tests/UNMET.tsv (tests/test_unmet.py)
+lib::def lsup sizing_temps {27 50}                   ;# temperatures of the sweep's every-condition check
+                                                     ;# (x corners::sizing_sections x corners::vddl_list)

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Consistency gates of the lsup_1 sizes (owner: circuit/sizing). Each writes a report (key value lines,
+# Consistency gates of a cell's sizes (cells/sizing.mk). Each writes a report (key value lines,
 # last line RESULT PASS/FAIL) and exits 0 once the report is written.
 #   tclsh sizes_check.tcl cmp <committed.sizes.tcl> <regenerated.sizes.tcl> <rpt> ?<committed.rpt> <regenerated.rpt>?
 #       the committed sizes file must equal the one the sweep regenerates (text, line by line); the
