@@ -1,0 +1,54 @@
+# CPU seconds per cell per gate, from the log tech/timed.sh writes (one line per recipe line run by make:
+# `<target> <user ticks> <system ticks>`). A target is the cell's when a path component names a listed cell
+# (lsup_1, lsup_1.rpt, ...) or its family (a family's sweep is shared out over its listed cells); the gate is
+# the target's path under BUILD up to that component (signoff/drc, char, sizing, ...). Everything else is
+# `shared` (the library's Liberty checks, the block, cases on no one cell).
+#   tclsh tech/cpu_report.tcl <cpu.log> <build dir> ?<ticks per second>?
+source [file join [file dirname [info script]] .. cells library.tcl]
+lassign $argv log build hz
+if {$hz eq ""} { set hz 100 }
+set cells [lib::cells]
+set fams [dict create]
+foreach c $cells { dict lappend fams [lib::family $c] $c }
+set cpu [dict create]   ;# {owner gate} -> seconds
+proc add {owner gate s} { global cpu; dict set cpu [list $owner $gate] [expr {[expr {[dict exists $cpu [list $owner $gate]] ? [dict get $cpu [list $owner $gate]] : 0.0}] + $s}] }
+if {![file exists $log]} { puts "no CPU log $log"; exit 0 }
+set h [open $log]
+foreach line [split [read $h] \n] {
+    if {[llength $line] != 3} continue
+    lassign $line t u s
+    set sec [expr {($u + $s) / double($hz)}]
+    # only the build's own files (a phony target such as test or check would count its sub-make twice)
+    if {[string first "[file normalize $build]/" $t] != 0} continue
+    set rel [string range $t [string length "[file normalize $build]/"] end]
+    set parts [file split $rel]
+    set owner shared; set gate {}
+    foreach p [lrange $parts 0 end-1] {
+        set name [lindex [split $p .] 0]
+        if {$name in $cells} { set owner $name; break }
+        if {[dict exists $fams $name] && [llength $gate]} { set owner [dict get $fams $name]; break }
+        lappend gate $p
+    }
+    # the file itself may name the cell (signoff/lvs/lsup_1.rpt)
+    if {$owner eq "shared" && [lindex [split [lindex $parts end] .] 0] in $cells} { set owner [lindex [split [lindex $parts end] .] 0] }
+    set gate [join [lrange $gate 0 2] /]
+    if {$gate eq ""} { set gate [lindex $parts 0] }
+    if {[llength $owner] > 1} {
+        foreach c $owner { add $c $gate [expr {$sec / [llength $owner]}] }
+    } else { add $owner $gate $sec }
+}
+close $h
+set owners [lsort -unique [lmap k [dict keys $cpu] {lindex $k 0}]]
+puts "CPU-s per cell per gate (tech/timed.sh log [file normalize $log]):"
+set total 0.0
+foreach o $owners {
+    set sum 0.0; set parts {}
+    foreach k [lsort [dict keys $cpu]] {
+        if {[lindex $k 0] ne $o} continue
+        set v [dict get $cpu $k]; set sum [expr {$sum + $v}]
+        lappend parts "[lindex $k 1] [format %.0f $v]"
+    }
+    set total [expr {$total + $sum}]
+    puts [format "  %-8s %6.0f CPU-s: %s" $o $sum [join $parts ", "]]
+}
+puts [format "  total    %6.0f CPU-s" $total]
