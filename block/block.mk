@@ -1,10 +1,13 @@
-# Block: a small hd counter whose clock and enable enter through lsup_1 level shifters, placed and
-# routed by OpenROAD, timed, streamed out to GDS and signed off (Magic DRC full, KLayout deck, LVS).
+# Block: a small hd counter whose clock and enable enter through the library's level shifters (the cell
+# of each block role: cells/<family>/spec.tcl block_role clock / enable), placed and routed by OpenROAD,
+# timed, streamed out to GDS and signed off (Magic DRC full, KLayout deck, LVS). Every listed cell
+# (cells/library.tcl) is read in every step: its LEF, GDS, CDL and its cell in the one Liberty.
 #   make block          every block step and report (build/block/...)
 #   make block-cases    the gates' edge cases (tests/cases/block_cases.tsv, block_spec_cases.tsv)
 # Reports (key value lines, last line RESULT PASS|FAIL why):
 #   build/block/pnr/pnr.rpt            placement, route DRC count, check_power_grid VDDL/VDDH/VGND
-#   build/block/sta/sta.rpt            STA at BLOCK_CORNER: arcs through lsup_1, unconstrained, slack
+#   build/block/sta/sta.rpt            STA at BLOCK_CORNER: arcs through every level shifter, the clock's
+#                                      cell, each listed cell's Liberty pin limits, unconstrained, slack
 #   build/block/spec_check.rpt         SDC/derates/limits/RC pair used == tech/corners.tcl
 #   build/block/gds/merge.rpt          KLayout stream-out of the routed DEF with the cells' GDS
 #   build/block/drc_magic/magic_drc.rpt, build/block/drc_klayout/klayout_drc.rpt, build/block/lvs/lvs.rpt
@@ -16,17 +19,26 @@ BLOCK_TOP    := relay_counter
 # kit hd Liberty closest to it (tt, 25 C, 1.80 V)
 BLOCK_CORNER ?= tt_027C_1v80_0v50
 BLOCK_HD_LIB ?= $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-BLOCK_THREADS ?= 4
+BLOCK_THREADS ?= 3
 BLOCK_UTIL    ?= 12
 BLOCK_DENSITY ?= 0.6
 BLOCK_HOLD_MARGIN ?= 0.1
 BLOCK_CLOCK_PORT := clk_l
 BLOCK_VDDL_PORTS := clk_l en_l
-# the level shifter (views made by cells.mk / char.mk)
-LSUP_LEF ?= $(BUILD)/views/lsup_1.lef
-LSUP_GDS ?= $(BUILD)/cells/lsup_1/lsup_1.gds
-LSUP_CDL ?= cells/lsup/lsup_1.cdl
-LSUP_LIB ?= $(BUILD)/views/relay_shift__$(BLOCK_CORNER).lib
+# the library's cells (cells/library.tcl, via CELLS of the Makefile) and their views (cells.mk, char.mk):
+# every listed cell's LEF, GDS and hand CDL, and the one Liberty of the corner that holds every cell
+BLOCK_CELLS    := $(CELLS)
+BLOCK_LS_LEFS  := $(foreach c,$(BLOCK_CELLS),$(BUILD)/views/$(c).lef)
+BLOCK_LS_GDSS  := $(foreach c,$(BLOCK_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
+BLOCK_LS_CDLS  := $(foreach c,$(BLOCK_CELLS),cells/$(call family_of,$(c))/$(c).cdl)
+BLOCK_RS_LIB   ?= $(BUILD)/views/relay_shift__$(BLOCK_CORNER).lib
+BLOCK_SPECS    := cells/library.tcl $(foreach f,$(sort $(foreach c,$(BLOCK_CELLS),$(call family_of,$(c)))),cells/$(f)/spec.tcl)
+# the cell of each block role (spec block_role): the enable through the enable cell, the clock through the
+# clock cell; while the list holds no clock cell the clock also enters through the enable cell (the
+# block's reports name the cell each instance is, tests/test_block.py checks it against the roles)
+BLOCK_ENABLE_CELL := $(firstword $(shell tclsh cells/library.tcl where block_role enable))
+BLOCK_CLOCK_CELL  := $(or $(firstword $(shell tclsh cells/library.tcl where block_role clock)),$(BLOCK_ENABLE_CELL))
+BLOCK_CELL_MACROS := RS_CLOCK_CELL=$(BLOCK_CLOCK_CELL) RS_ENABLE_CELL=$(BLOCK_ENABLE_CELL)
 PLATFORM_DIR := $(FLOW_HOME)/platforms/sky130hd
 BLOCK_TLEF   := $(PLATFORM_DIR)/lef/sky130_fd_sc_hd.tlef
 BLOCK_HD_LEF := $(PLATFORM_DIR)/lef/sky130_fd_sc_hd_merged.lef
@@ -55,8 +67,8 @@ block-clean:
 define BLOCK_MERGE
 	@mkdir -p $(dir $(2)); rm -f $(3)
 	@$(BLOCK_T0); $(KLAYOUT) -r block/merge.py -rd lyt=$(PLATFORM_DIR)/sky130hd.lyt \
-	  -rd lefs="$(BLOCK_TLEF) $(BLOCK_HD_LEF) $(BLOCK_SITE_LEF) $(abspath $(LSUP_LEF))" \
-	  -rd gds="$(BLOCK_HD_GDS) $(abspath $(LSUP_GDS))" -rd in_def=$(1) -rd top=$(BLOCK_TOP) \
+	  -rd lefs="$(BLOCK_TLEF) $(BLOCK_HD_LEF) $(BLOCK_SITE_LEF) $(abspath $(BLOCK_LS_LEFS))" \
+	  -rd gds="$(BLOCK_HD_GDS) $(abspath $(BLOCK_LS_GDSS))" -rd in_def=$(1) -rd top=$(BLOCK_TOP) \
 	  -rd out=$(2) -rd report=$(3) > $(3:.rpt=.log) 2>&1; rc=$$?; $(call BLOCK_T1,$(4)merge); \
 	  if [ $$rc -ne 0 ] || [ ! -s $(3) ]; then tail -20 $(3:.rpt=.log); echo "RESULT FAIL klayout exit $$rc" >> $(3); exit 1; fi
 endef
@@ -93,7 +105,8 @@ endef
 define BLOCK_STA
 	@mkdir -p $(3); rm -f $(3)/sta.rpt
 	@$(BLOCK_T0); CORNERS_TCL=tech/corners.tcl CORNER=$(BLOCK_CORNER) ODB=$(1) HD_LIB=$(BLOCK_HD_LIB) \
-	  RS_LIB=$(LSUP_LIB) SDC=$(2) OUT=$(3) TOPMOD=$(BLOCK_TOP) \
+	  RS_LIB=$(BLOCK_RS_LIB) SDC=$(2) OUT=$(3) TOPMOD=$(BLOCK_TOP) LS_CELLS="$(BLOCK_CELLS)" \
+	  LIBRARY_TCL=$(TOP)/cells/library.tcl \
 	  $(OPENROAD) -no_init -exit block/sta.tcl > $(3)/sta.log 2>&1; rc=$$?; $(call BLOCK_T1,$(4)sta); \
 	  if [ $$rc -ne 0 ]; then tail -20 $(3)/sta.log; echo "RESULT FAIL openroad exit $$rc" >> $(3)/sta.rpt; exit 1; fi
 endef
@@ -101,11 +114,11 @@ endef
 # ---- the double-height SITE (from tech/template.tcl when the cell LEF does not define it) ------------
 BLOCK_SITE_LEF := $(BUILD)/views/relay_shift.tlef
 
-# ---- the level shifter's hand CDL with its MOS lines as the kit device subcircuits (for netgen) -----
-BLOCK_LS_SCH := $(BLK)/lsup_1.sch.spice
-$(BLOCK_LS_SCH): $(LSUP_CDL) block/cdl2spice.tcl
+# ---- every listed cell's hand CDL, MOS lines as the kit device subcircuits, in one file (for netgen) ---
+BLOCK_LS_SCH := $(BLK)/cells.sch.spice
+$(BLOCK_LS_SCH): $(BLOCK_LS_CDLS) block/cdl2spice.tcl cells/library.tcl
 	@mkdir -p $(BLK)
-	tclsh block/cdl2spice.tcl $(LSUP_CDL) $@
+	tclsh block/cdl2spice.tcl $@ $(BLOCK_LS_CDLS)
 
 # ---- SDC from the operating spec ------------------------------------------------------------------
 $(BLK)/$(BLOCK_TOP).sdc: tech/corners.tcl block/sdc.tcl
@@ -113,9 +126,10 @@ $(BLK)/$(BLOCK_TOP).sdc: tech/corners.tcl block/sdc.tcl
 	tclsh block/sdc.tcl tech/corners.tcl $(BLOCK_CLOCK_PORT) "$(BLOCK_VDDL_PORTS)" $@
 
 # ---- synthesis ------------------------------------------------------------------------------------
-$(BLK)/synth/$(BLOCK_TOP).v: block/relay_counter.v block/synth.tcl $(LSUP_LIB) $(BLOCK_HD_LIB)
+$(BLK)/synth/$(BLOCK_TOP).v: block/relay_counter.v block/synth.tcl $(BLOCK_RS_LIB) $(BLOCK_HD_LIB) $(BLOCK_SPECS)
 	@mkdir -p $(@D)
-	@$(BLOCK_T0); HD_LIB=$(BLOCK_HD_LIB) RS_LIB=$(LSUP_LIB) DONT_USE_MK=$(PLATFORM_DIR)/config.mk \
+	@$(BLOCK_T0); HD_LIB=$(BLOCK_HD_LIB) RS_LIB=$(BLOCK_RS_LIB) DONT_USE_MK=$(PLATFORM_DIR)/config.mk \
+	  CELL_MACROS="$(BLOCK_CELL_MACROS)" \
 	  SRC=block/relay_counter.v OUT=$@ TOPMOD=$(BLOCK_TOP) \
 	  yosys -q -l $(@D)/yosys.log -c block/synth.tcl > /dev/null; rc=$$?; $(call BLOCK_T1,synth); exit $$rc
 
@@ -124,15 +138,16 @@ $(BLK)/synth/$(BLOCK_TOP).v: block/relay_counter.v block/synth.tcl $(LSUP_LIB) $
 define BLOCK_PNR
 	@mkdir -p $(1); rm -f $(1)/pnr.rpt $(1)/route_drc.rpt
 	@$(BLOCK_T0); PLATFORM_DIR=$(PLATFORM_DIR) BLOCK_DIR=$(TOP)/block TEMPLATE_TCL=$(TOP)/tech/template.tcl TECH_LEF=$(BLOCK_TLEF) \
-	  HD_LEF=$(BLOCK_HD_LEF) SITE_LEF=$(BLOCK_SITE_LEF) LS_LEF=$(LSUP_LEF) HD_LIB=$(BLOCK_HD_LIB) RS_LIB=$(LSUP_LIB) \
+	  HD_LEF=$(BLOCK_HD_LEF) SITE_LEF=$(BLOCK_SITE_LEF) LS_LEFS="$(BLOCK_LS_LEFS)" HD_LIB=$(BLOCK_HD_LIB) \
+	  RS_LIB=$(BLOCK_RS_LIB) \
 	  NETLIST=$(BLK)/synth/$(BLOCK_TOP).v SDC=$(BLK)/$(BLOCK_TOP).sdc TOPMOD=$(BLOCK_TOP) OUT=$(1) \
 	  THREADS=$(BLOCK_THREADS) UTIL=$(BLOCK_UTIL) DENSITY=$(BLOCK_DENSITY) HOLD_MARGIN=$(BLOCK_HOLD_MARGIN) \
-	  LS_MASTER=lsup_1 DAMAGE=$(2) $(OPENROAD) -no_init -exit block/pnr.tcl > $(1)/pnr.log 2>&1; rc=$$?; \
+	  LS_MASTERS="$(BLOCK_CELLS)" DAMAGE=$(2) $(OPENROAD) -no_init -exit block/pnr.tcl > $(1)/pnr.log 2>&1; rc=$$?; \
 	  $(call BLOCK_T1,$(3)pnr); \
 	  if [ $$rc -ne 0 ]; then tail -20 $(1)/pnr.log; echo "RESULT FAIL openroad exit $$rc" >> $(1)/pnr.rpt; exit 1; fi
 endef
 BLOCK_PNR_DEPS := $(BLK)/synth/$(BLOCK_TOP).v $(BLK)/$(BLOCK_TOP).sdc block/pnr.tcl block/pdn.tcl tech/template.tcl \
-                  block/pgrid.tcl block/route_drc_count.tcl $(BLOCK_SITE_LEF) $(LSUP_LEF) $(LSUP_LIB)
+                  block/pgrid.tcl block/route_drc_count.tcl $(BLOCK_SITE_LEF) $(BLOCK_LS_LEFS) $(BLOCK_RS_LIB)
 BLOCK_PNR_OUT := $(addprefix $(BLK)/pnr/,pnr.rpt $(BLOCK_TOP).odb $(BLOCK_TOP).def $(BLOCK_TOP).lvs.v)
 $(BLOCK_PNR_OUT) &: $(BLOCK_PNR_DEPS)
 	$(call BLOCK_PNR,$(BLK)/pnr,)
@@ -140,7 +155,7 @@ $(BLOCK_PNR_OUT) &: $(BLOCK_PNR_DEPS)
 
 # ---- static timing at BLOCK_CORNER, RC from the rule file corners.tcl pairs with it -----------------
 $(BLK)/sta/sta.rpt: $(BLK)/pnr/$(BLOCK_TOP).odb $(BLK)/$(BLOCK_TOP).sdc block/sta.tcl tech/corners.tcl \
-                    $(LSUP_LIB) $(BLOCK_HD_LIB)
+                    $(BLOCK_RS_LIB) $(BLOCK_HD_LIB) $(BLOCK_SPECS)
 	$(call BLOCK_STA,$<,$(BLK)/$(BLOCK_TOP).sdc,$(@D))
 	@tail -1 $@
 
@@ -148,19 +163,19 @@ $(BLK)/sta/sta.rpt: $(BLK)/pnr/$(BLOCK_TOP).odb $(BLK)/$(BLOCK_TOP).sdc block/st
 BLOCK_SPEC_SDC ?= $(BLK)/$(BLOCK_TOP).sdc
 BLOCK_SPEC_STA ?= $(BLK)/sta/sta.rpt
 BLOCK_SPEC_RPT ?= $(BLK)/spec_check.rpt
-$(BLK)/spec_check.rpt: $(BLK)/$(BLOCK_TOP).sdc $(BLK)/sta/sta.rpt block/spec_check.tcl tech/corners.tcl
+$(BLK)/spec_check.rpt: $(BLK)/$(BLOCK_TOP).sdc $(BLK)/sta/sta.rpt block/spec_check.tcl tech/corners.tcl $(BLOCK_SPECS)
 	@tclsh block/spec_check.tcl tech/corners.tcl $(BLOCK_CORNER) $(BLK)/$(BLOCK_TOP).sdc $(BLK)/sta/sta.rpt $@
 	@tail -1 $@
 block-spec-check:
 	tclsh block/spec_check.tcl tech/corners.tcl $(BLOCK_CORNER) $(BLOCK_SPEC_SDC) $(BLOCK_SPEC_STA) $(BLOCK_SPEC_RPT)
 
-# ---- GDS: routed DEF + hd GDS + our cell's GDS ----------------------------------------------------------
-$(BLK)/gds/merge.rpt $(BLK)/gds/$(BLOCK_TOP).gds &: $(BLK)/pnr/$(BLOCK_TOP).def block/merge.py $(LSUP_GDS) \
-                                                $(LSUP_LEF) $(BLOCK_SITE_LEF)
+# ---- GDS: routed DEF + hd GDS + every listed cell's GDS ---------------------------------------------------
+$(BLK)/gds/merge.rpt $(BLK)/gds/$(BLOCK_TOP).gds &: $(BLK)/pnr/$(BLOCK_TOP).def block/merge.py $(BLOCK_LS_GDSS) \
+                                                $(BLOCK_LS_LEFS) $(BLOCK_SITE_LEF)
 	$(call BLOCK_MERGE,$<,$(BLK)/gds/$(BLOCK_TOP).gds,$(BLK)/gds/merge.rpt)
 	@tail -1 $(BLK)/gds/merge.rpt
 
-# ---- Magic DRC (full), KLayout kit deck (every group on), LVS (real lsup_1 vs powered netlist) ---------
+# ---- Magic DRC (full), KLayout kit deck (every group on), LVS (the real cells vs powered netlist) -------
 $(BLK)/drc_magic/magic_drc.rpt: $(BLK)/gds/$(BLOCK_TOP).gds block/magic_drc.tcl
 	$(call BLOCK_MAGIC_DRC,$<,$@)
 	@tail -1 $@
@@ -173,10 +188,11 @@ $(BLK)/lvs/lvs.rpt: $(BLK)/gds/$(BLOCK_TOP).gds $(BLK)/pnr/$(BLOCK_TOP).lvs.v $(
 	@tail -1 $@
 
 # ---- edge cases of every gate: damaged copies (tests/cases/block_cases.tsv: case, gate, expected) -------
+# a case named with {cell} is one case per listed cell (block/cases_list.tcl)
 BC := $(BLK)/cases
 BLOCK_CASES_TSV := tests/cases/block_cases.tsv
-BLOCK_CASE_GATES := $(shell awk -F'\t' 'NR>1 && $$1 !~ /^\#/ {print "$(BC)/" $$1 "/" $$2 ".rpt"}' $(BLOCK_CASES_TSV) 2>/dev/null)
-$(BC)/cases.rpt: $(BLOCK_CASE_GATES) $(BLOCK_CASES_TSV) block/cases_report.tcl
+BLOCK_CASE_GATES := $(shell tclsh block/cases_list.tcl $(BLOCK_CASES_TSV) $(BC))
+$(BC)/cases.rpt: $(BLOCK_CASE_GATES) $(BLOCK_CASES_TSV) block/cases_report.tcl block/cases_list.tcl $(BLOCK_SPECS)
 	@tclsh block/cases_report.tcl $(BLOCK_CASES_TSV) $(BC) $@
 	@tail -1 $@
 # li1 spacing / width one grid step either side of the rule, in the empty die corner
@@ -188,25 +204,28 @@ $(BC)/li_width_%/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r block/damage.py -rd in_gds=$< -rd out_gds=$@ -rd top=$(BLOCK_TOP) -rd mode=li_width \
 	  -rd value=$* > $(@D)/damage.log 2>&1
+# the same pair inside one listed cell: case cell_li_space_<cell>_<spacing>
 $(BC)/cell_li_space_%/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r block/damage.py -rd in_gds=$< -rd out_gds=$@ -rd top=$(BLOCK_TOP) -rd mode=cell_li_space \
-	  -rd value=$* > $(@D)/damage.log 2>&1
+	  -rd value=$(lastword $(subst _, ,$*)) -rd cell=$(patsubst %_$(lastword $(subst _, ,$*)),%,$*) \
+	  > $(@D)/damage.log 2>&1
 # two block pins exchange their labels
 $(BC)/label_swap/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r block/damage.py -rd in_gds=$< -rd out_gds=$@ -rd top=$(BLOCK_TOP) -rd mode=label_swap \
 	  -rd value="q[0],q[1]" > $(@D)/damage.log 2>&1
-# one level shifter's VDDL via stack removed from the routed DEF, then streamed out
-$(BC)/vddl_via_cut/damaged.def: $(BLK)/pnr/$(BLOCK_TOP).def $(BLK)/pnr/pnr.rpt block/def_damage.tcl
+# the VDDL via stack onto the pin of one instance of a listed cell removed from the routed DEF, then
+# streamed out: case vddl_via_cut_<cell>
+$(BC)/vddl_via_cut_%/damaged.def: $(BLK)/pnr/$(BLOCK_TOP).def $(BLK)/pnr/pnr.rpt block/def_damage.tcl
 	@mkdir -p $(@D)
-	tclsh block/def_damage.tcl $< $@ VDDL $$(awk '$$1=="vddl_strap_x_um" {print $$2}' $(BLK)/pnr/pnr.rpt)
-$(BC)/vddl_via_cut/damaged.gds: $(BC)/vddl_via_cut/damaged.def block/merge.py $(LSUP_GDS)
+	tclsh block/def_damage.tcl $< $@ VDDL $(BLK)/pnr/pnr.rpt $*
+$(BC)/vddl_via_cut_%/damaged.gds: $(BC)/vddl_via_cut_%/damaged.def block/merge.py $(BLOCK_LS_GDSS)
 	$(call BLOCK_MERGE,$<,$@,$(@D)/merge.rpt,case_)
 # the double-height rows kept while pdngen runs (the naive flow): wrong followpin polarity
 $(BC)/keep_dh_rows/pnr.rpt: $(BLOCK_PNR_DEPS)
 	$(call BLOCK_PNR,$(@D),keep_dh_rows,case_)
-$(BC)/keep_dh_rows/damaged.gds: $(BC)/keep_dh_rows/pnr.rpt block/merge.py $(LSUP_GDS)
+$(BC)/keep_dh_rows/damaged.gds: $(BC)/keep_dh_rows/pnr.rpt block/merge.py $(BLOCK_LS_GDSS)
 	$(call BLOCK_MERGE,$(@D)/$(BLOCK_TOP).def,$@,$(@D)/merge.rpt,case_)
 $(BC)/keep_dh_rows/lvs.rpt: $(BC)/keep_dh_rows/damaged.gds $(BLOCK_LS_SCH) block/magic_ext.tcl
 	$(call BLOCK_LVS,$<,$(@D)/$(BLOCK_TOP).lvs.v,$@,case_)
@@ -223,7 +242,7 @@ $(BC)/%/lvs.rpt: $(BC)/%/damaged.gds $(BLK)/pnr/$(BLOCK_TOP).lvs.v $(BLOCK_LS_SC
 	$(call BLOCK_LVS,$<,$(BLK)/pnr/$(BLOCK_TOP).lvs.v,$@,case_)
 $(BC)/%/pgrid.rpt: $(BC)/%/damaged.def block/pgrid_def.tcl block/pgrid.tcl
 	@mkdir -p $(@D)
-	TECH_LEF=$(BLOCK_TLEF) HD_LEF=$(BLOCK_HD_LEF) SITE_LEF=$(BLOCK_SITE_LEF) LS_LEF=$(LSUP_LEF) DEF=$< OUT=$(@D) \
+	TECH_LEF=$(BLOCK_TLEF) HD_LEF=$(BLOCK_HD_LEF) SITE_LEF=$(BLOCK_SITE_LEF) LS_LEFS="$(BLOCK_LS_LEFS)" DEF=$< OUT=$(@D) \
 	  $(OPENROAD) -no_init -exit block/pgrid_def.tcl > $(@D)/pgrid.log 2>&1
 $(BC)/%/sta.rpt: $(BC)/%/damaged.sdc $(BLK)/pnr/$(BLOCK_TOP).odb block/sta.tcl
 	$(call BLOCK_STA,$(BLK)/pnr/$(BLOCK_TOP).odb,$<,$(@D),case_)
@@ -234,7 +253,7 @@ $(BC)/%/route.rpt: tests/cases/block_%.drc block/route_drc_count.tcl
 
 # spec check: copies of the SDC / STA report with one figure moved (tests/cases/block_spec_cases.tsv)
 $(BC)/spec_cases.rpt: $(BLK)/$(BLOCK_TOP).sdc $(BLK)/sta/sta.rpt tests/cases/block_spec_cases.tsv \
-                      block/spec_cases.tcl block/spec_check.tcl tech/corners.tcl
+                      block/spec_cases.tcl block/spec_check.tcl tech/corners.tcl $(BLOCK_SPECS)
 	@mkdir -p $(@D)/spec
 	@tclsh block/spec_cases.tcl tests/cases/block_spec_cases.tsv tech/corners.tcl $(BLOCK_CORNER) \
 	  $(BLK)/$(BLOCK_TOP).sdc $(BLK)/sta/sta.rpt $(@D)/spec $@

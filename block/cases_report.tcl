@@ -1,13 +1,13 @@
 # tclsh block/cases_report.tcl CASES.tsv CASES_DIR REPORT
 # Every damaged case must give its gate report's expected RESULT (PASS or FAIL): one line per case
 # "case gate expected got ok|WRONG", then RESULT PASS when every case behaved as expected.
+# A case whose name holds {cell} is one case per listed cell (block/cases_list.tcl).
 lassign $argv tsv dir report
-set fh [open $tsv]; set rows [lrange [split [string trim [read $fh]] \n] 1 end]; close $fh
+source [file join [file dirname [file normalize [info script]]] cases_list.tcl]
 set out [open $report w]
 set wrong {}
-foreach row $rows {
-    if {[string match "#*" $row] || [string trim $row] eq ""} continue
-    lassign [split $row \t] name gate expect why
+foreach row [block_case_rows $tsv] {
+    lassign $row name gate expect why
     set f $dir/$name/$gate.rpt
     set got MISSING
     if {[file exists $f]} {

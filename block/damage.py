@@ -2,8 +2,9 @@
 # Damaged copies of the merged block GDS for the gates' edge cases (tests/cases/block_cases.tsv):
 #   mode=li_space value=S : two li1 squares (0.5 um) S um apart in the empty die corner
 #   mode=li_width value=W : one li1 bar W um wide, 1 um long, in the empty die corner
-#   mode=cell_li_space value=S : the same li1 pair drawn inside the level shifter cell (lsup_1), so the
-#                              checks must see into the cell as placed twice in the block
+#   mode=cell_li_space value=S cell=C : an li1 pair (0.3 um squares, li.6 area met) S um apart drawn inside
+#                              the listed cell C where the cell has no li1/licon/mcon within 0.5 um and
+#                              1 um from its edges, so the checks must see into the cell as placed
 #   mode=label_swap value=A,B : the top-level texts A and B exchange their names
 import pya
 
@@ -19,11 +20,27 @@ if mode == "li_space":                           # noqa: F821
     t.shapes(li1).insert(pya.DBox(x0 + 0.5 + s, y0, x0 + 1.0 + s, y0 + 0.5))
 elif mode == "cell_li_space":                    # noqa: F821
     s = float(v)
-    c = ly.cell("lsup_1")
-    b = c.dbbox()
-    cx, cy = b.left + 0.2, b.top - 0.9            # near the top-left corner of the cell
-    c.shapes(li1).insert(pya.DBox(cx, cy, cx + 0.2, cy + 0.2))
-    c.shapes(li1).insert(pya.DBox(cx + 0.2 + s, cy, cx + 0.4 + s, cy + 0.2))
+    c = ly.cell(cell)                            # noqa: F821 (set by -rd)
+    if c is None:
+        raise RuntimeError("no cell %s in %s" % (cell, in_gds))  # noqa: F821
+    d = ly.dbu
+    a = 0.3                                      # square side (um): 0.09 um2 > li.6 0.0561
+    w, h = int(round((2 * a + s) / d)), int(round(a / d))
+    busy = pya.Region()
+    for ln, dt in ((67, 20), (66, 44), (67, 44)):   # li1, licon, mcon
+        busy += pya.Region(c.begin_shapes_rec(ly.layer(ln, dt)))
+    free = pya.Region(c.bbox().enlarged(-int(1.0 / d), -int(1.0 / d))) - busy.sized(int(0.5 / d))
+    # centres where the pair's bounding box (w x h) fits in the free area: the free area eroded by half
+    # the box in x and y (exact for a Manhattan region)
+    fits = free.sized(-(w // 2 + 1), -(h // 2 + 1))
+    pts = sorted((pt.x, pt.y) for poly in fits.each() for pt in poly.each_point_hull())
+    if not pts:
+        raise RuntimeError("no free li1 spot in %s" % cell)  # noqa: F821
+    g = int(round(0.005 / d))
+    x, y = [(k // g) * g for k in (pts[0][0] - w // 2, pts[0][1] - h // 2)]   # lower-left, 5 nm grid
+    c.shapes(li1).insert(pya.Box(x, y, x + h, y + h))
+    c.shapes(li1).insert(pya.Box(x + w - h, y, x + w, y + h))
+    print("cell_li_space %s at (%.3f, %.3f) um" % (cell, x * d, y * d))  # noqa: F821
 elif mode == "li_width":                         # noqa: F821
     w = float(v)
     t.shapes(li1).insert(pya.DBox(x0, y0, x0 + w, y0 + 1.0))

@@ -1,7 +1,7 @@
 # magic -dnull -noconsole -rcfile $KIT/libs.tech/magic/sky130A.magicrc block/magic_drc.tcl
 # env: GDS (merged block GDS), TOP, REPORT
 # Magic DRC, style drc(full) (drc(fast) skips nwell.4 and the latch-up tap distance), on the merged
-# block GDS as read from the stream (the hd cells and lsup_1 from their own GDS).
+# block GDS as read from the stream (the hd cells and every listed cell from their own GDS).
 set rpt [open $::env(REPORT) w]
 gds readonly true
 gds read $::env(GDS)

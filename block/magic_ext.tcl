@@ -1,6 +1,6 @@
 # magic -dnull -noconsole -rcfile $KIT/libs.tech/magic/sky130A.magicrc block/magic_ext.tcl
 # env: GDS (merged block GDS), TOP, OUT (SPICE netlist; the .ext files go to the current directory)
-# LVS extraction of the merged block: every cell from its own GDS, lsup_1 included (real devices,
+# LVS extraction of the merged block: every cell from its own GDS, our level shifters included (real devices,
 # not a black box), hierarchical, ports from the stream's pin labels.
 gds readonly true
 gds read $::env(GDS)

@@ -4,9 +4,8 @@
 #   met1 followpins on the hd rails (VDDH/VGND), met4 VDDH/VGND straps, one met4 VDDL strap centred
 #   on the level shifters' VDDL pins ($vddl_cx, dbu) and a macro grid on the level-shifter instances
 #   that drops via2+via3 from the strap onto each met2 VDDL pin.
-# Strap sizes are this block's own choice (the platform's met4 width).
-set strap_w     1.6                ;# met4 strap width (um), as platforms/sky130hd/pdn.tcl
-set strap_pitch 13.6               ;# VDDH/VGND pair pitch (um)
+# Strap sizes (strap_w, strap_pitch) are set by block/pnr.tcl, which also checks every VDDL pin
+# lies under the VDDL strap.
 add_global_connection -net VDDH -inst_pattern {.*} -pin_pattern {^VPWR$} -power
 add_global_connection -net VDDH -inst_pattern {.*} -pin_pattern {^VPB$}
 add_global_connection -net VDDH -inst_pattern {.*} -pin_pattern {^VDDH$}

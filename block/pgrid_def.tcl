@@ -1,10 +1,10 @@
 # openroad -exit block/pgrid_def.tcl : the power-grid gate on a DEF (used for the damaged cases).
-# env: TECH_LEF HD_LEF SITE_LEF LS_LEF DEF OUT (directory) ; writes $OUT/pgrid.rpt
+# env: TECH_LEF HD_LEF SITE_LEF LS_LEFS (every listed cell's LEF) DEF OUT (directory) ; writes $OUT/pgrid.rpt
 source [file dirname [info script]]/pgrid.tcl
 read_lef $::env(TECH_LEF)
 read_lef $::env(HD_LEF)
 read_lef $::env(SITE_LEF)
-read_lef $::env(LS_LEF)
+foreach f $::env(LS_LEFS) { read_lef $f }
 read_def $::env(DEF)
 set rpt [open $::env(OUT)/pgrid.rpt w]
 set fails {}

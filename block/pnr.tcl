@@ -1,17 +1,19 @@
 # openroad -exit block/pnr.tcl : places and routes the relay_counter block.
-# Inputs (env): TECH_LEF HD_LEF SITE_LEF LS_LEF HD_LIB RS_LIB NETLIST SDC TOPMOD OUT THREADS PLATFORM_DIR
-#               BLOCK_DIR TEMPLATE_TCL (tech/template.tcl)
-#               UTIL (core utilization %), DENSITY (placement), HOLD_MARGIN (ns), LS_MASTER (lsup_1),
+# Inputs (env): TECH_LEF HD_LEF SITE_LEF LS_LEFS (every listed cell's LEF) HD_LIB RS_LIB NETLIST SDC
+#               TOPMOD OUT THREADS PLATFORM_DIR BLOCK_DIR TEMPLATE_TCL (tech/template.tcl)
+#               UTIL (core utilization %), DENSITY (placement), HOLD_MARGIN (ns),
+#               LS_MASTERS (the library's cells, cells/library.tcl: every double-height master),
 #               DAMAGE (empty; keep_dh_rows only for the gate's edge case in block/block.mk)
 # Outputs in $OUT: relay_counter.{odb,def}, relay_counter.pwr.v (powered netlist), relay_counter.lvs.v
 #   (powered, without the device-less tap/fill cells), pnr.rpt (key value lines), route_drc.rpt,
 #   power-grid error files.
 # The floorplan follows ../shared/notes/block-flow.md: our double-height SITE is added with
 # -additional_sites; the double-height rows are removed before tapcell and pdngen (pdngen draws wrong
-# followpin polarity while they exist) and recreated only in the column under the VDDL strap.
+# followpin polarity while they exist) and recreated only under the level shifters, which stand in one
+# column whose VDDL pins all lie under one VDDL strap.
 set out     $::env(OUT)
 set top     $::env(TOPMOD)
-set lsm     $::env(LS_MASTER)
+set lsms    $::env(LS_MASTERS)
 set_thread_count $::env(THREADS)
 source $::env(TEMPLATE_TCL)   ;# tpl arch rail_w: the met1 rail width of hd and of our cells
 
@@ -23,7 +25,7 @@ proc gate {k v ok} { global fails; rpt $k $v; if {!$ok} { lappend fails "$k $v" 
 read_lef $::env(TECH_LEF)
 read_lef $::env(HD_LEF)
 read_lef $::env(SITE_LEF)
-read_lef $::env(LS_LEF)
+foreach f $::env(LS_LEFS) { read_lef $f }
 read_liberty $::env(HD_LIB)
 read_liberty $::env(RS_LIB)
 read_verilog $::env(NETLIST)
@@ -33,14 +35,32 @@ read_sdc $::env(SDC)
 set db    [ord::get_db]
 set block [ord::get_db_block]
 set dbu   [$block getDbUnitsPerMicron]
-set ls_master [$db findMaster $lsm]
-if {$ls_master eq "NULL"} { error "no master $lsm in $::env(LS_LEF)" }
-set dh_site [$ls_master getSite]
+# every listed cell: a double-height master on one common SITE
+set dh_site ""
+foreach lsm $lsms {
+    set m [$db findMaster $lsm]
+    if {$m eq "NULL"} { error "no master $lsm in $::env(LS_LEFS)" }
+    if {$dh_site eq ""} { set dh_site [$m getSite] }
+    if {[[$m getSite] getName] ne [$dh_site getName]} {
+        error "$lsm is on SITE [[$m getSite] getName], not [$dh_site getName]"
+    }
+}
 set dh_name [$dh_site getName]
 rpt dh_site $dh_name
+# the level-shifter instances (of any listed cell), by name
 set ls_insts {}
-foreach inst [$block getInsts] { if {[[$inst getMaster] getName] eq $lsm} { lappend ls_insts $inst } }
+foreach inst [$block getInsts] { if {[[$inst getMaster] getName] in $lsms} { lappend ls_insts $inst } }
+set ls_insts [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $ls_insts]
 rpt ls_instances [llength $ls_insts]
+# per listed cell: how many instances (block.every_cell: each must be >= 1), which are absent
+set absent {}
+foreach lsm $lsms {
+    set n 0
+    foreach inst $ls_insts { if {[[$inst getMaster] getName] eq $lsm} { incr n } }
+    rpt ls_instances_$lsm $n
+    if {!$n} { lappend absent $lsm }
+}
+rpt ls_cells_absent [expr {[llength $absent] ? [join $absent ,] : "none"}]
 
 # ---- floorplan --------------------------------------------------------------------------------
 initialize_floorplan -utilization $::env(UTIL) -aspect_ratio 1 -core_space 4 \
@@ -68,65 +88,84 @@ source $::env(PLATFORM_DIR)/make_tracks.tcl
 # ---- the level-shifter column -----------------------------------------------------------------
 # stacked in consecutive double rows around the core centre, placed FIRM BEFORE the tap cells:
 # tapcell leaves out the taps that would fall under a placed FIRM cell (block-flow.md), which is
-# right for lsup_1: it carries its own VGND, VDDH and VDDL taps (and is wider than the tap pitch)
+# right for our cells: each carries its own VGND, VDDH and VDDL taps. The cells differ in width and in
+# where their VDDL pin is: each instance is placed (on the site grid) so that its VDDL met2 pin is
+# centred as near the core centre as the grid allows, so one met4 VDDL strap covers every pin.
+# VDDL met2 pin x-span of a master {lo hi} (dbu, master coordinates; the LEF pin may also list its
+# n-well: met2 only). Rows are R0/MX, which keep the master's x.
+proc vddl_span {m} {
+    set mt [$m findMTerm VDDL]
+    if {$mt eq "NULL"} { error "[$m getName] has no VDDL pin" }
+    set xs {}
+    foreach mp [$mt getMPins] {
+        foreach g [$mp getGeometry] {
+            if {[[$g getTechLayer] getName] eq "met2"} { lappend xs [$g xMin] [$g xMax] }
+        }
+    }
+    if {![llength $xs]} { error "[$m getName] VDDL pin has no met2 shape" }
+    set xs [lsort -integer $xs]
+    return [list [lindex $xs 0] [lindex $xs end]]
+}
 set site_w [$dh_site getWidth]
-set ls_w   [$ls_master getWidth]
-set ls_h   [$ls_master getHeight]
 set nls    [llength $ls_insts]
 set mid    [expr {([llength $dh_rows] - $nls) / 2}]
 set col_rows [lrange $dh_rows $mid [expr {$mid + $nls - 1}]]
-set centre [expr {($cx0 + $cx1 - $ls_w) / 2}]
-set col_x [expr {$cx0 + (($centre - $cx0) / $site_w) * $site_w}]
-if {$col_x < $cx0 || $col_x + $ls_w > $cx1} { error "no room for the level-shifter column" }
+set centre [expr {($cx0 + $cx1) / 2}]
 set i 0
+set ls_x {}
 foreach inst $ls_insts {
+    set m [$inst getMaster]
+    lassign [vddl_span $m] p0 p1
+    set x [expr {$cx0 + round(double($centre - ($p0 + $p1) / 2 - $cx0) / $site_w) * $site_w}]
+    if {$x < $cx0 || $x + [$m getWidth] > $cx1} { error "no room for [$inst getName] in the level-shifter column" }
     lassign [lindex $col_rows $i] y orient
     $inst setOrient $orient
-    $inst setLocation $col_x $y
+    $inst setLocation $x $y
     $inst setPlacementStatus FIRM
+    lappend ls_x $x
+    set b [$inst getBBox]
+    rpt ls_inst_[$inst getName] "[$m getName] [expr {double([$b xMin]) / $dbu}] [expr {double([$b yMin]) / $dbu}]\
+ [expr {double([$b xMax]) / $dbu}] [expr {double([$b yMax]) / $dbu}] $orient"
     incr i
 }
-rpt column_x_um [expr {double($col_x) / $dbu}]
+rpt column_x_um [join [lmap x $ls_x {expr {double($x) / $dbu}}] ,]
 
 # ---- tap cells (after the FIRM level shifters, see above) ---------------------------------------
 set ::env(TAP_CELL_NAME) sky130_fd_sc_hd__tapvpwrvgnd_1
 source $::env(PLATFORM_DIR)/tapcell.tcl
-# VDDL pin centre (x) of the placed cells: all must agree (one strap)
-# (the met2 shapes of the pin only: the LEF pin may also list its n-well)
-set vddl_x {}
+# the VDDL strap: centred between the outermost placed VDDL pins; every pin's met2 span must lie
+# inside the strap (pdn.tcl strap_w), so pdngen can drop a via2+via3 stack onto each
+set strap_w     1.6                ;# met4 strap width (um), as platforms/sky130hd/pdn.tcl (used by pdn.tcl)
+set strap_pitch 13.6               ;# VDDH/VGND pair pitch (um) (pdn.tcl)
+set mg [[$db getTech] getManufacturingGrid]
+set spans {}
 foreach inst $ls_insts {
-    set mt [$ls_master findMTerm VDDL]
-    if {$mt eq "NULL"} { error "$lsm has no VDDL pin" }
-    set xs {}
-    foreach mp [$mt getMPins] {
-        foreach g [$mp getGeometry] {
-            if {[[$g getTechLayer] getName] ne "met2"} continue
-            # x in the block: R0/MX keep the master's x, MY/R180 mirror it
-            set lx [[$inst getBBox] xMin]
-            if {[$inst getOrient] in {R0 MX}} {
-                lappend xs [expr {$lx + [$g xMin]}] [expr {$lx + [$g xMax]}]
-            } else {
-                lappend xs [expr {$lx + $ls_w - [$g xMax]}] [expr {$lx + $ls_w - [$g xMin]}]
-            }
-        }
-    }
-    if {![llength $xs]} { error "$lsm VDDL pin has no met2 shape" }
-    set xs [lsort -integer $xs]
-    lappend vddl_x [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
+    lassign [vddl_span [$inst getMaster]] p0 p1
+    set lx [[$inst getBBox] xMin]
+    lappend spans [list [expr {$lx + $p0}] [expr {$lx + $p1}]]
+    rpt vddl_pin_x_um_[$inst getName] "[expr {double($lx + $p0) / $dbu}] [expr {double($lx + $p1) / $dbu}]"
 }
-if {[llength [lsort -unique $vddl_x]] != 1} { error "VDDL pins not in one column: $vddl_x" }
-set vddl_cx [lindex $vddl_x 0]
+set lo [tcl::mathfunc::min {*}[lmap sp $spans {lindex $sp 0}]]
+set hi [tcl::mathfunc::max {*}[lmap sp $spans {lindex $sp 1}]]
+set vddl_cx [expr {(($lo + $hi) / 2 / $mg) * $mg}]
+set half [expr {round($strap_w * $dbu) / 2}]
+set outside 0
+foreach sp $spans {
+    if {[lindex $sp 0] < $vddl_cx - $half || [lindex $sp 1] > $vddl_cx + $half} { incr outside }
+}
 rpt vddl_strap_x_um [expr {double($vddl_cx) / $dbu}]
+rpt vddl_strap_span_um "[expr {double($vddl_cx - $half) / $dbu}] [expr {double($vddl_cx + $half) / $dbu}]"
+gate vddl_pins_outside_strap $outside [expr {$outside == 0}]
 
 # ---- power grid (double-height rows absent) ----------------------------------------------------
 source $::env(BLOCK_DIR)/pdn.tcl
 pdngen
 # recreate the double-height rows under the column only
 set i 0
-if {$damage eq "keep_dh_rows"} { set col_rows {} }
-foreach r $col_rows {
-    lassign $r y orient
-    odb::dbRow_create $block DH_ROW_$i $dh_site $col_x $y $orient HORIZONTAL [expr {$ls_w / $site_w}] $site_w
+foreach inst [expr {$damage eq "keep_dh_rows" ? {} : $ls_insts}] {
+    lassign [$inst getLocation] x y
+    set w [[$inst getMaster] getWidth]
+    odb::dbRow_create $block DH_ROW_$i $dh_site $x $y [$inst getOrient] HORIZONTAL [expr {$w / $site_w}] $site_w
     incr i
 }
 set ndh 0
@@ -172,7 +211,7 @@ set pfail [catch {check_placement -verbose} msg]
 gate check_placement_filled [expr {$pfail ? "FAIL" : "PASS"}] [expr {!$pfail}]
 # the level shifters did not move
 set moved 0
-foreach inst $ls_insts { if {[lindex [$inst getLocation] 0] != $col_x} { incr moved } }
+foreach inst $ls_insts x $ls_x { if {[lindex [$inst getLocation] 0] != $x || [$inst getPlacementStatus] ne "FIRM"} { incr moved } }
 gate ls_moved $moved [expr {$moved == 0}]
 
 # ---- routing ------------------------------------------------------------------------------------

@@ -1,6 +1,10 @@
 // Relay-Shift test block: a small counter in the VDDH (1.8 V) domain whose clock and count enable
-// arrive from the VDDL domain (ports clk_l, en_l) through lsup_1 level shifters.
-// The lsup_1 instances are the only cells that see VDDL; every other port is at VDDH level.
+// arrive from the VDDL domain (ports clk_l, en_l) through level shifters of the library.
+// Which cell carries which signal is the library's choice, by role (cells/<family>/spec.tcl
+// `block_role`): RS_CLOCK_CELL is the listed cell whose block_role is clock (lsclk_1), RS_ENABLE_CELL
+// the one whose block_role is enable (lsup_1); block/block.mk resolves the roles from cells/library.tcl
+// and block/synth.tcl defines the two macros. The level shifters are the only cells that see VDDL;
+// every other port is at VDDH level.
 module relay_counter #(parameter WIDTH = 4) (
     input  wire             clk_l,   // VDDL-level clock
     input  wire             en_l,    // VDDL-level count enable
@@ -8,8 +12,8 @@ module relay_counter #(parameter WIDTH = 4) (
     output reg  [WIDTH-1:0] q
 );
     wire clk, en;
-    lsup_1 u_ls_clk (.A(clk_l), .X(clk));
-    lsup_1 u_ls_en  (.A(en_l),  .X(en));
+    `RS_CLOCK_CELL  u_ls_clk (.A(clk_l), .X(clk));
+    `RS_ENABLE_CELL u_ls_en  (.A(en_l),  .X(en));
 
     always @(posedge clk or negedge rst_n)
         if (!rst_n)  q <= {WIDTH{1'b0}};

@@ -1,7 +1,7 @@
 # tclsh block/sdc.tcl CORNERS_TCL CLOCK_PORT "VDDL_PORTS" OUT.sdc
 # Writes the block SDC from the operating spec tech/corners.tcl (namespace corners); no number is
 # written here: every value comes from corners.tcl.
-#   clock on CLOCK_PORT (it enters through an lsup_1 level shifter, propagated through it),
+#   clock on CLOCK_PORT (it enters through a level shifter, the clock-role cell, propagated through it),
 #   uncertainty, input/output delays as fractions of the period, input transition at the 1.8 V
 #   input ports and, with its own number, at the VDDL ports, output load,
 #   OCV derates (early/late).

@@ -4,12 +4,32 @@
 # expected). Actions: scale:F (the captured number times F), spec:VAR:F (corners::VAR times F),
 # replace:A=>B (in the captured text),
 # drop (the matching line removed), dup (the matching line written twice), none.
+# A row naming {cell} is one case per listed cell (cells/library.tcl), and within it {input} / {output}
+# one case per input / output pin of the cell (its spec's pin roles): every cell's pin limits are moved.
 lassign $argv tsv corners corner sdc sta work report
 set here [file dirname [info script]]
 source $corners
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 set src(sdc) [slurp $sdc]; set src(sta) [slurp $sta]
-set rows [lrange [split [string trim [slurp $tsv]] \n] 1 end]
+source [file join $here .. cells library.tcl]
+set rows {}
+foreach row [lrange [split [string trim [slurp $tsv]] \n] 1 end] {
+    if {[string first "\{cell\}" $row] < 0} { lappend rows $row; continue }
+    foreach c [lib::cells] {
+        set ins {}; set outs {}
+        foreach {pin role} [lib::spec $c roles] {
+            if {$role eq "input"} { lappend ins $pin }
+            if {$role eq "output"} { lappend outs $pin }
+        }
+        set r1 [string map [list "\{cell\}" $c] $row]
+        set exp [list $r1]
+        foreach {key pins} [list input $ins output $outs] {
+            if {[string first "\{$key\}" $r1] < 0} continue
+            set exp [lmap p $pins {string map [list "\{$key\}" $p] $r1}]
+        }
+        lappend rows {*}$exp
+    }
+}
 set out [open $report w]
 set wrong {}
 foreach row $rows {

@@ -3,11 +3,14 @@
 #   the SDC the P&R and STA read (clock period, uncertainty, input/output delays, input transition,
 #   output load, early/late derates: each command exactly once), and the STA report (the corner's
 #   model section, the RC rule file paired with it, the clock period the timer saw, the Liberty file
-#   of the corner, its library limits (== spec) and the lsup_1 pin limits the timer uses (<= spec)).
+#   of the corner, its library limits (== spec) and, for every listed cell (cells/library.tcl), the
+#   pin limits the timer uses (<= spec): max_transition of each input pin, max_capacitance of each
+#   output pin (pin roles from the cell's spec); a listed cell's limit absent from the report fails.
 # A number matches when |used - spec| <= 1e-6 * |spec| (the SDC prints 12 digits; the timer keeps
 # single-precision floats, 6e-8 relative); strings match exactly.
 lassign $argv corners_tcl corner sdc sta report
 source $corners_tcl
+source [file join [file dirname [file normalize [info script]]] .. cells library.tcl]
 set rel 1e-6
 set fails {}
 set lines {}
@@ -79,8 +82,14 @@ cmp sta_clock_period_ns $cp $p
 # the Liberty's library limits are the spec's; a pin limit the timer uses may be tighter, never looser
 cmp sta_lib_default_max_transition_ns [rv lib_default_max_transition] $corners::max_transition_ns
 cmp sta_lib_default_max_capacitance_pf [rv lib_default_max_capacitance] $corners::max_capacitance_pf
-cmple sta_lib_lsup_1_A_max_transition_ns [rv lib_lsup_1_A_max_transition] $corners::max_transition_ns
-cmple sta_lib_lsup_1_X_max_capacitance_pf [rv lib_lsup_1_X_max_capacitance] $corners::max_capacitance_pf
+foreach c [lib::cells] {
+    foreach {pin role} [lib::spec $c roles] {
+        switch -- $role {
+            input  { cmple sta_lib_${c}_${pin}_max_transition_ns [rv lib_${c}_${pin}_max_transition] $corners::max_transition_ns }
+            output { cmple sta_lib_${c}_${pin}_max_capacitance_pf [rv lib_${c}_${pin}_max_capacitance] $corners::max_capacitance_pf }
+        }
+    }
+}
 
 set out [open $report w]
 puts $out "corner $corner"

@@ -1,9 +1,12 @@
 # openroad -exit block/sta.tcl : static timing of the routed relay_counter block at one Liberty corner.
-# env: CORNERS_TCL, CORNER (a key of corners::liberty), ODB, HD_LIB, RS_LIB, SDC, OUT, TOPMOD
+# env: CORNERS_TCL, CORNER (a key of corners::liberty), ODB, HD_LIB, RS_LIB, SDC, OUT, TOPMOD,
+#      LS_CELLS (the library's cells), LIBRARY_TCL (cells/library.tcl: each cell's pin roles)
 # The RC rule file is the one tech/corners.tcl pairs with the corner's model section; the SDC
 # (clock, delays, transition, load, derates) is generated from corners.tcl by block/sdc.tcl.
 # Writes $OUT/sta.rpt (key value lines, RESULT line), $OUT/sta_paths.rpt, $OUT/$TOPMOD.spef.
 source $::env(CORNERS_TCL)
+source $::env(LIBRARY_TCL)
+set ls_cells $::env(LS_CELLS)
 set corner $::env(CORNER)
 set out    $::env(OUT)
 set top    $::env(TOPMOD)
@@ -38,9 +41,16 @@ if {$unann} { lappend fails "$unann drivers without extracted parasitics" }
 foreach clk [all_clocks] {
     rpt clock "[get_name $clk] period [get_property $clk period] sources [get_full_name [get_property $clk sources]]"
 }
-set ls_insts [get_cells -filter "ref_name == lsup_1" *]
+set ls_insts {}
+foreach c $ls_cells {
+    set ci [get_cells -quiet -filter "ref_name == $c" *]
+    rpt ls_instances_$c [llength $ci]
+    foreach i $ci { lappend ls_insts $i; rpt cell_of_[get_full_name $i] $c }
+}
 rpt ls_instances [llength $ls_insts]
-# Liberty limits of lsup_1 in the Liberty file the timer read (pin value, else library default)
+# Liberty limits of every listed cell in the Liberty file the timer read (pin value, else library
+# default): max_transition of each input pin, max_capacitance of each output pin (pin roles from the
+# cell's spec); a cell or pin absent from the Liberty is reported "missing" (spec_check fails it)
 proc lib_group {text kind name} {
     # body of the first group "kind (name) { ... }" in a Liberty text
     set re [string map [list KIND $kind NAME $name] {KIND\s*\(\s*"?NAME"?\s*\)\s*\{}]
@@ -57,16 +67,23 @@ proc lib_attr {text attr} {
     return ""
 }
 set fh [open $::env(RS_LIB)]; set lib [read $fh]; close $fh
-set cell [lib_group $lib cell lsup_1]
-set pa [lib_group $cell pin A]; set px [lib_group $cell pin X]
 set dmt [lib_attr $lib default_max_transition]
 set dmc [lib_attr $lib default_max_capacitance]
-set mt [lib_attr $pa max_transition]; if {$mt eq ""} { set mt $dmt }
-set mc [lib_attr $px max_capacitance]; if {$mc eq ""} { set mc $dmc }
 rpt lib_default_max_transition $dmt
 rpt lib_default_max_capacitance $dmc
-rpt lib_lsup_1_A_max_transition $mt
-rpt lib_lsup_1_X_max_capacitance $mc
+foreach c $ls_cells {
+    set cell [lib_group $lib cell $c]
+    foreach {pin role} [lib::spec $c roles] {
+        switch -- $role {
+            input  { set attr max_transition;  set def $dmt }
+            output { set attr max_capacitance; set def $dmc }
+            default { continue }
+        }
+        set pg [expr {$cell eq "" ? "" : [lib_group $cell pin $pin]}]
+        if {$pg eq ""} { set v missing } else { set v [lib_attr $pg $attr]; if {$v eq ""} { set v $def } }
+        rpt lib_${c}_${pin}_$attr $v
+    }
+}
 report_check_types -max_capacitance -max_slew -verbose > $out/sta_limits.rpt
 
 # timing paths and the arcs through the level shifters
@@ -94,6 +111,26 @@ foreach inst $ls_insts {
     set n [get_full_name $inst]
     if {[string match "*$n/X*" $v3]} { rpt clock_path_through $n }
 }
+# the level shifter the clock enters through: its input pin is on the clock's source port net
+set clk_in {}
+foreach clk [all_clocks] {
+    foreach src [get_property $clk sources] {
+        # the top-level net of the port carries the port's name
+        set pnet [get_full_name $src]
+        foreach inst $ls_insts {
+            foreach {pin role} [lib::spec [get_property $inst ref_name] roles] {
+                if {$role ne "input"} continue
+                set ipin [get_pins -quiet [get_full_name $inst]/$pin]
+                if {$ipin ne "" && [get_full_name [get_nets -quiet -of_objects $ipin]] eq $pnet} {
+                    lappend clk_in [get_full_name $inst] [get_property $inst ref_name]
+                }
+            }
+        }
+    }
+}
+rpt clock_instance [expr {[llength $clk_in] ? [lindex $clk_in 0] : "none"}]
+rpt clock_cell [expr {[llength $clk_in] ? [lindex $clk_in 1] : "none"}]
+if {[llength $clk_in] != 2} { lappend fails "the clock enters through [expr {[llength $clk_in] / 2}] level shifters, not one" }
 
 # constraint completeness
 set chk [sta::with_output_to_variable v4 { check_setup -verbose -no_clock -unconstrained_endpoints -no_input_delay -no_output_delay -multiple_clock -loops -generated_clocks }]

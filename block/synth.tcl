@@ -1,7 +1,9 @@
 # yosys -c block/synth.tcl : maps block/relay_counter.v onto sky130_fd_sc_hd (tt Liberty) with the
 # flow's don't-use list (platforms/sky130hd/config.mk DONT_USE_CELLS: no lpflow, no probe cells);
-# lsup_1 stays a black box taken from our Liberty.
-# env: HD_LIB (hd Liberty), RS_LIB (our Liberty), DONT_USE_MK (platform config.mk), SRC, OUT, TOPMOD
+# our level shifters stay black boxes taken from our Liberty (every listed cell is in it).
+# env: HD_LIB (hd Liberty), RS_LIB (our Liberty), DONT_USE_MK (platform config.mk), SRC, OUT, TOPMOD,
+#      CELL_MACROS ("NAME=cell ...": Verilog macros naming the cell of each block role, defined for SRC,
+#      e.g. RS_CLOCK_CELL=lsclk_1 RS_ENABLE_CELL=lsup_1; block/block.mk resolves them from cells/library.tcl)
 yosys -import
 set hd  $::env(HD_LIB)
 set rs  $::env(RS_LIB)
@@ -23,7 +25,13 @@ puts "DONT_USE [llength $dont_use] cells"
 
 read_liberty -lib -ignore_miss_dir -setattr blackbox $hd
 read_liberty -lib -ignore_miss_dir -setattr blackbox $rs
-read_verilog $::env(SRC)
+set defs {}
+foreach m $::env(CELL_MACROS) {
+    if {![regexp {^[A-Z_]+=[A-Za-z0-9_]+$} $m]} { error "bad CELL_MACROS entry '$m'" }
+    lappend defs -D$m
+}
+puts "CELL_MACROS $::env(CELL_MACROS)"
+read_verilog {*}$defs $::env(SRC)
 hierarchy -check -top $::env(TOPMOD)
 synth -top $::env(TOPMOD) -flatten
 dfflibmap -liberty $hd {*}$du

@@ -1,8 +1,13 @@
-"""Block gates (block/block.mk): a small hd counter with lsup_1 level shifters on clock and enable,
-placed and routed by OpenROAD, timed, streamed out and signed off. Each test builds its report with
-make and reads it; the edge cases of every gate are in tests/cases/block_cases.tsv and
-tests/cases/block_spec_cases.tsv."""
-from conftest import BUILD, make, report
+"""Block gates (block/block.mk): a small hd counter whose clock and enable enter through the library's
+level shifters (the cell of each block role, cells/<family>/spec.tcl block_role), placed and routed by
+OpenROAD, timed, streamed out and signed off, every listed cell (cells/library.tcl) read in every step.
+Each test builds its report with make and reads it; the edge cases of every gate are in
+tests/cases/block_cases.tsv and tests/cases/block_spec_cases.tsv (a {cell} row: one case per cell)."""
+import subprocess
+
+import pytest
+
+from conftest import BUILD, CELLS, TOP, cell_spec, make, report
 
 BLK = BUILD / "block"
 
@@ -18,6 +23,13 @@ def wrong(rel):
     return [l for l in (BLK / rel).read_text().splitlines() if l.endswith("WRONG")]
 
 
+def role_cells(role):
+    """The listed cells whose spec block_role is `role` (cells/library.tcl where)."""
+    r = subprocess.run(["tclsh", str(TOP / "cells" / "library.tcl"), "where", "block_role", role],
+                       capture_output=True, text=True, check=True)
+    return r.stdout.split()
+
+
 def test_block_placement_and_route_drc():
     d, r = gate("pnr/pnr.rpt")
     assert d["check_placement"] == "PASS", d
@@ -25,6 +37,22 @@ def test_block_placement_and_route_drc():
     assert int(d["ls_instances"]) == 2, d
     assert int(d["route_drc_violations"]) == 0, d
     assert r == "PASS", r
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_block_every_cell_placed(cell):
+    """Every listed cell is in the block (block.every_cell), placed FIRM in the level-shifter column with
+    its VDDL pin under the one VDDL strap."""
+    d, r = gate("pnr/pnr.rpt")
+    assert int(d[f"ls_instances_{cell}"]) >= 1, d
+    insts = [k[len("ls_inst_"):] for k, v in d.items() if k.startswith("ls_inst_") and v.split()[0] == cell]
+    assert insts, d
+    lo, hi = map(float, d["vddl_strap_span_um"].split())
+    for i in insts:
+        p0, p1 = map(float, d[f"vddl_pin_x_um_{i}"].split())
+        assert lo <= p0 < p1 <= hi, (i, d)
+    assert int(d["vddl_pins_outside_strap"]) == 0, d
+    assert int(d["ls_moved"]) == 0, d
 
 
 def test_block_power_grid():
@@ -43,6 +71,37 @@ def test_block_sta():
     assert r == "PASS", r
 
 
+def test_block_roles():
+    """The clock enters through the listed cell whose block_role is clock (while the list holds none,
+    through the enable cell), the enable through the enable cell."""
+    d, r = gate("sta/sta.rpt")
+    enable = role_cells("enable")
+    assert enable, "no listed cell has block_role enable"
+    clock = role_cells("clock") or enable
+    assert d["clock_instance"] == "u_ls_clk", d
+    assert d["clock_cell"] == clock[0], d
+    assert d["cell_of_u_ls_clk"] == clock[0], d
+    assert d["cell_of_u_ls_en"] == enable[0], d
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_block_cell_arcs_and_limits(cell):
+    """STA times an arc through every instance of every listed cell, and the cell's Liberty pin limits
+    the timer uses are within the spec (tech/corners.tcl)."""
+    d, r = gate("sta/sta.rpt")
+    insts = [k[len("cell_of_"):] for k, v in d.items() if k.startswith("cell_of_") and v == cell]
+    assert insts, d
+    for i in insts:
+        assert d[f"arc_through_{i}"] == "A->X", (i, d)
+    s, sr = gate("spec_check.rpt")
+    roles = cell_spec(cell, "roles").split()
+    pins = dict(zip(roles[0::2], roles[1::2]))
+    for pin, role in pins.items():
+        key = {"input": "max_transition_ns", "output": "max_capacitance_pf"}.get(role)
+        if key:
+            assert s[f"sta_lib_{cell}_{pin}_{key}"].endswith(" ok"), (pin, s)
+
+
 def test_block_spec_matches_corners():
     """SDC numbers, derates, Liberty limits and the corner-RC pair used == tech/corners.tcl."""
     d, r = gate("spec_check.rpt")
@@ -55,6 +114,10 @@ def test_block_spec_cases():
     d, r = gate("cases/spec_cases.rpt")
     assert sum(1 for v in d.values() if "expected=FAIL" in v) >= 30, d
     assert sum(1 for v in d.values() if "expected=PASS" in v) >= 10, d
+    for cell in CELLS:
+        mine = [k for k in d if k.startswith(f"{cell}_pin_")]
+        assert any("expected=FAIL" in d[k] for k in mine), (cell, d)
+        assert any("expected=PASS" in d[k] for k in mine), (cell, d)
     assert r == "PASS", (r, wrong("cases/spec_cases.rpt"))
 
 
@@ -88,3 +151,16 @@ def test_block_damaged_cases():
     cut, power grid via cut, STA without a clock, route-DRC counter)."""
     d, r = gate("cases/cases.rpt")
     assert r == "PASS", (r, wrong("cases/cases.rpt"))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_block_damaged_cases_per_cell(cell):
+    """The per-cell cases (an li1 pair inside the cell one step under / at 0.17 for Magic and KLayout, the
+    VDDL via stack onto one of its instances cut for LVS and check_power_grid) ran and came out as
+    expected."""
+    make(str(BLK / "cases" / "cases.rpt"))
+    lines = [l for l in (BLK / "cases" / "cases.rpt").read_text().splitlines()
+             if l.startswith((f"cell_li_space_{cell}_", f"vddl_via_cut_{cell} "))]
+    assert len(lines) >= 6, lines
+    assert any("expected=FAIL" in l for l in lines) and any("expected=PASS" in l for l in lines), lines
+    assert all(l.endswith(" ok") for l in lines), lines
