@@ -229,6 +229,9 @@ $(BC)/keep_dh_rows/damaged.gds: $(BC)/keep_dh_rows/pnr.rpt block/merge.py $(BLOC
 	$(call BLOCK_MERGE,$(@D)/$(BLOCK_TOP).def,$@,$(@D)/merge.rpt,case_)
 $(BC)/keep_dh_rows/lvs.rpt: $(BC)/keep_dh_rows/damaged.gds $(BLOCK_LS_SCH) block/magic_ext.tcl
 	$(call BLOCK_LVS,$<,$(@D)/$(BLOCK_TOP).lvs.v,$@,case_)
+# one level shifter moved n sites off its VDDL-aligned place: its pin still under the strap (n=2) or not (n=3)
+$(BC)/ls_shift_%/pnr.rpt: $(BLOCK_PNR_DEPS)
+	$(call BLOCK_PNR,$(@D),ls_shift_$*,case_)
 # the clock defined on the enable port: the registers are unclocked
 $(BC)/no_clock/damaged.sdc: $(BLK)/$(BLOCK_TOP).sdc
 	@mkdir -p $(@D)

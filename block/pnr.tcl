@@ -3,7 +3,8 @@
 #               TOPMOD OUT THREADS PLATFORM_DIR BLOCK_DIR TEMPLATE_TCL (tech/template.tcl)
 #               UTIL (core utilization %), DENSITY (placement), HOLD_MARGIN (ns),
 #               LS_MASTERS (the library's cells, cells/library.tcl: every double-height master),
-#               DAMAGE (empty; keep_dh_rows only for the gate's edge case in block/block.mk)
+#               DAMAGE (empty; for the gates' edge cases in block/block.mk only: keep_dh_rows, or
+#               ls_shift_<n>: the last level shifter placed n sites right of its VDDL-aligned place)
 # Outputs in $OUT: relay_counter.{odb,def}, relay_counter.pwr.v (powered netlist), relay_counter.lvs.v
 #   (powered, without the device-less tap/fill cells), pnr.rpt (key value lines), route_drc.rpt,
 #   power-grid error files.
@@ -118,6 +119,9 @@ foreach inst $ls_insts {
     lassign [vddl_span $m] p0 p1
     set x [expr {$cx0 + round(double($centre - ($p0 + $p1) / 2 - $cx0) / $site_w) * $site_w}]
     if {$x < $cx0 || $x + [$m getWidth] > $cx1} { error "no room for [$inst getName] in the level-shifter column" }
+    if {[regexp {^ls_shift_(\d+)$} $damage -> nsh] && $inst eq [lindex $ls_insts end]} {
+        set x [expr {$x + $nsh * $site_w}]
+    }
     lassign [lindex $col_rows $i] y orient
     $inst setOrient $orient
     $inst setLocation $x $y
@@ -156,6 +160,12 @@ foreach sp $spans {
 rpt vddl_strap_x_um [expr {double($vddl_cx) / $dbu}]
 rpt vddl_strap_span_um "[expr {double($vddl_cx - $half) / $dbu}] [expr {double($vddl_cx + $half) / $dbu}]"
 gate vddl_pins_outside_strap $outside [expr {$outside == 0}]
+if {$outside} {
+    # pdngen would stop (PDN-0233) or leave a pin unconnected: no block
+    puts $rpt "RESULT FAIL [join $fails {; }]"
+    close $rpt
+    exit 0
+}
 
 # ---- power grid (double-height rows absent) ----------------------------------------------------
 source $::env(BLOCK_DIR)/pdn.tcl
