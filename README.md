@@ -9,7 +9,10 @@ logic (VDDH) and gets results back.
     make          # builds the library: every view of every cell from source, into build/
     make test     # installs what the tests use, runs every gate in parallel, then pytest reads the reports
 
-`make test` ends by printing `tests/UNMET.tsv`, the one list of figures not yet met.
+`make test` ends by printing the CPU seconds each cell cost per gate (`tech/timed.sh` logs every recipe line,
+`tech/cpu_report.tcl` adds them up) and `tests/UNMET.tsv`, the one list of what is not yet met: every id of
+the brief (`tests/fixtures/brief.tsv`, a copy of `../shared/brief.tsv`) not yet built and proven, and every
+figure target a cell's spec sets that the build misses. `tests/met.tsv` names the test(s) proving each met id.
 `.ci/run` calls `make test`. `make views` copies the rebuilt LEF/Liberty/Verilog into `views/` for a
 release (the tests compare `views/` with a fresh build; they never copy).
 
@@ -18,12 +21,13 @@ release (the tests compare `views/` with a fresh build; they never copy).
 | folder | what |
 | --- | --- |
 | `tech/` | `template.tcl` (the cell architecture and the rule numbers it relies on, one named number each), `corners.tcl` (operating spec: PVT corners with device speeds, RC pairs, SDC, derates, Liberty limits and thresholds), tool set-up |
-| `cells/<family>/` | the Magic Tcl proc that draws each cell, its hand-written CDL, its sizes and sizing sweep, its datasheet |
+| `cells/library.tcl` | the library: the one list of cells every gate runs for (`tclsh cells/library.tcl cells`) |
+| `cells/<family>/` | `spec.tcl` (pins, function, roles, feedback node, damages, figure targets, block role), the Magic Tcl proc that draws each cell (`<family>.tcl`), each drive's hand-written CDL and sizes, the family's sizing sweep and report, each drive's datasheet. A new drive is a sizes file, a CDL and a list entry |
 | `char/` | ngspice benches, the Liberty and Verilog writers, the VDDL driver chain |
 | `signoff/` | DRC (Magic full + the kit's KLayout deck, on the cell and on a KLayout-assembled abutment array), LVS (Magic + netgen), extraction, XOR against every hd cell, damaged copies, sign-off simulation and independent checks |
 | `block/` | the routed block (hd counter whose clock and enable enter through level shifters) |
 | `views/` | committed LEF, Liberty, Verilog |
-| `tests/` | thin pytest files that call make targets and read their reports; `cases/` (inputs we write), `fixtures/` (inputs taken from elsewhere), `UNMET.tsv` |
+| `tests/` | thin pytest files that call make targets and read their reports; `cases/` (inputs we write; a family's own cases in `cases/<family>/`), `fixtures/` (inputs taken from elsewhere), `UNMET.tsv`, `met.tsv` |
 
 ## The library now
 
