@@ -172,3 +172,89 @@ proc dev::col_mcon {li x y} {
     li_v $x [expr {min($y - $h, [lindex $li 1])}] [expr {max($y + $h, [lindex $li 3])}]
     mcon $x $y
 }
+
+# ---------- cell-level helpers shared by the families (moved from cells/lsup/lsup.tcl) ----------
+
+# One poly bar between an nfet (below) and a pfet (above) joining all their gates, with a poly contact
+# at (cx, cy); gates are extended to the bar. Returns the pad's li1 rectangle. (Either order of the two
+# devices: the first one's gates run up from its top edge, the second one's down from its bottom edge.)
+proc dev::pair_bar {dn dp cx cy} {
+    set h [expr {[r con] / 2.0 + [r pc_poly1]}]
+    set x1 [expr {$cx - [r con] / 2.0 - [r pc_poly]}]
+    set x2 [expr {$cx + [r con] / 2.0 + [r pc_poly]}]
+    foreach g [dict get $dn gates] {
+        rect poly [lindex $g 0] [dict get $dn yt] [lindex $g 1] [expr {$cy - $h}]
+        set x1 [expr {min($x1, [lindex $g 0])}]; set x2 [expr {max($x2, [lindex $g 1])}]
+    }
+    foreach g [dict get $dp gates] {
+        rect poly [lindex $g 0] [expr {$cy + $h}] [lindex $g 1] [dict get $dp yb]
+        set x1 [expr {min($x1, [lindex $g 0])}]; set x2 [expr {max($x2, [lindex $g 1])}]
+    }
+    rect poly $x1 [expr {$cy - $h}] $x2 [expr {$cy + $h}]
+    return [pcon $cx $cy v h]
+}
+
+# MASKHINTS values: separate integers in internal units (5 nm), cell-flow.md
+proc dev::mask_hint_units {rects} {
+    set out {}
+    foreach rc $rects { foreach v $rc { lappend out [expr {round($v / [r grid])}] } }
+    return [join $out " "]
+}
+
+# Magic ORs MASKHINTS rectangles after its own implant generation (which bridges gaps < 0.38 between
+# the implants it grows around diffusions and taps, but not between those and a hint). This stretches a
+# hint rectangle to touch any generated implant (or other hint) that lies closer than vt_s beside it.
+proc dev::bridge_hints {hints autos} {
+    set s [r vt_s]
+    set out {}
+    foreach h $hints {
+        lassign $h x1 y1 x2 y2
+        foreach a [concat $autos $hints] {
+            lassign $a ax1 ay1 ax2 ay2
+            if {$ay1 < $y2 && $ay2 > $y1} {
+                if {$ax2 <= $x1 && $x1 - $ax2 < $s} { set x1 $ax2 }
+                if {$ax1 >= $x2 && $ax1 - $x2 < $s} { set x2 $ax1 }
+            }
+            if {$ax1 < $x2 && $ax2 > $x1} {
+                if {$ay2 <= $y1 && $y1 - $ay2 < $s} { set y1 $ay2 }
+                if {$ay1 >= $y2 && $ay1 - $y2 < $s} { set y2 $ay1 }
+            }
+        }
+        lappend out [list $x1 $y1 $x2 $y2]
+    }
+    return $out
+}
+
+# A rail's li1 strip (rail_li_w tall, centred at y) from x1 to x2 with mcons on the hd rail grid
+# (x = mcon_x0 + k site_w) wherever one fits inside the strip; W is the cell width.
+proc dev::strip {y x1 x2 W} {
+    set T [dict get $::template arch]
+    set h [expr {[dict get $T rail_li_w] / 2.0}]
+    rect locali $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    set m [r mcon]
+    for {set x [dict get $T mcon_x0]} {$x + $m <= $W + 1e-9} {set x [expr {$x + [dict get $T site_w]}]} {
+        if {$x >= $x1 - 1e-9 && $x + $m <= $x2 + 1e-9} { mcon [expr {$x + $m / 2.0}] $y }
+    }
+}
+
+# A port: label NAME on layer over the rectangle, port index, class, use (and shape, e.g. abutment)
+proc dev::mkport {name layer x1 y1 x2 y2 idx class use {shape {}}} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    magic::label $name c $layer
+    magic::select area label
+    magic::port make $idx
+    magic::port class $class
+    magic::port use $use
+    if {$shape ne ""} { magic::port shape $shape }
+}
+
+# An implant band x1..x2, y1..y2 with a hole hx1..hx2, hy1..hy2 (a tap's own implant); a side piece
+# narrower than vt_s is dropped (the hole then opens to that side). Returns the rectangles.
+proc dev::band_hole {x1 x2 y1 y2 hx1 hy1 hx2 hy2} {
+    set s [r vt_s]
+    set out {}
+    if {$hx1 - $x1 >= $s} { lappend out [list $x1 $y1 $hx1 $y2] } else { set hx1 $x1 }
+    if {$x2 - $hx2 >= $s} { lappend out [list $hx2 $y1 $x2 $y2] } else { set hx2 $x2 }
+    lappend out [list $hx1 $y1 $hx2 $hy1] [list $hx1 $hy2 $hx2 $y2]
+    return $out
+}

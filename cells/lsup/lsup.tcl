@@ -52,54 +52,8 @@ proc lsup::dev {cell name} {
     return [list [dict get $d dev] [expr {double([dict get $d w]) / $nf}] [dict get $d l] $nf]
 }
 
-proc lsup::mask_hint_units {rects} {
-    # MASKHINTS values: separate integers in internal units (5 nm), cell-flow.md
-    set out {}
-    foreach r $rects { foreach v $r { lappend out [expr {round($v / [tpl rules grid])}] } }
-    return [join $out " "]
-}
 
-# Magic ORs MASKHINTS rectangles after its own implant generation (which bridges gaps < 0.38 between
-# the implants it grows around diffusions and taps, but not between those and a hint). This stretches a
-# hint rectangle to touch any generated implant (or other hint) that lies closer than vt_s beside it.
-proc lsup::bridge_hints {hints autos} {
-    set s [tpl rules vt_s]
-    set out {}
-    foreach h $hints {
-        lassign $h x1 y1 x2 y2
-        foreach a [concat $autos $hints] {
-            lassign $a ax1 ay1 ax2 ay2
-            if {$ay1 < $y2 && $ay2 > $y1} {
-                if {$ax2 <= $x1 && $x1 - $ax2 < $s} { set x1 $ax2 }
-                if {$ax1 >= $x2 && $ax1 - $x2 < $s} { set x2 $ax1 }
-            }
-            if {$ax1 < $x2 && $ax2 > $x1} {
-                if {$ay2 <= $y1 && $y1 - $ay2 < $s} { set y1 $ay2 }
-                if {$ay1 >= $y2 && $ay1 - $y2 < $s} { set y2 $ay1 }
-            }
-        }
-        lappend out [list $x1 $y1 $x2 $y2]
-    }
-    return $out
-}
 
-# One poly bar between an nfet (below) and a pfet (above) joining all their gates, with a poly contact
-# at (cx, cy); gates are extended to the bar. Returns the pad's li1 rectangle.
-proc lsup::pair_bar {dn dp cx cy} {
-    set h [expr {[tpl rules con] / 2.0 + [tpl rules pc_poly1]}]
-    set x1 [expr {$cx - [tpl rules con] / 2.0 - [tpl rules pc_poly]}]
-    set x2 [expr {$cx + [tpl rules con] / 2.0 + [tpl rules pc_poly]}]
-    foreach g [dict get $dn gates] {
-        dev::rect poly [lindex $g 0] [dict get $dn yt] [lindex $g 1] [expr {$cy - $h}]
-        set x1 [expr {min($x1, [lindex $g 0])}]; set x2 [expr {max($x2, [lindex $g 1])}]
-    }
-    foreach g [dict get $dp gates] {
-        dev::rect poly [lindex $g 0] [expr {$cy + $h}] [lindex $g 1] [dict get $dp yb]
-        set x1 [expr {min($x1, [lindex $g 0])}]; set x2 [expr {max($x2, [lindex $g 1])}]
-    }
-    dev::rect poly $x1 [expr {$cy - $h}] $x2 [expr {$cy + $h}]
-    return [dev::pcon $cx $cy v h]
-}
 
 proc lsup_1 {outdir {sizes_file ""}} {
     set cell lsup_1
@@ -361,17 +315,8 @@ proc lsup_1 {outdir {sizes_file ""}} {
     set rh [expr {$rail_w / 2.0}]
     set lh [expr {$rail_li_w / 2.0}]
     foreach y [list $vgnd_y0 $vgnd_y1 $vddh_y] { dev::rect metal1 0 [expr {$y - $rh}] $W [expr {$y + $rh}] }
-    proc ::lsup::strip {y x1 x2 W} {
-        set T [dict get $::template arch]
-        set h [expr {[dict get $T rail_li_w] / 2.0}]
-        dev::rect locali $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-        set m [tpl rules mcon]
-        for {set x [dict get $T mcon_x0]} {$x + $m <= $W + 1e-9} {set x [expr {$x + [dict get $T site_w]}]} {
-            if {$x >= $x1 - 1e-9 && $x + $m <= $x2 + 1e-9} { dev::mcon [expr {$x + $m / 2.0}] $y }
-        }
-    }
-    lsup::strip $vgnd_y0 0 $W $W
-    lsup::strip $vgnd_y1 0 $W $W
+    dev::strip $vgnd_y0 0 $W $W
+    dev::strip $vgnd_y1 0 $W $W
 
     # ---------- L seg wiring ----------
     # VDDH ntap on the rail at the MD source columns; li1 strip from the left edge
@@ -380,7 +325,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
     dev::tap n $ntL_cx $vddh_y
     lappend taps [list n $ntL_cx $vddh_y]
     dev::li_v $md_s [lindex [dict get $D(MD2) li] 0 1] [lindex [dict get $D(MD1) li] 0 3]
-    lsup::strip $vddh_y 0 [expr {$tap_edge + $tap_w}] $W
+    dev::strip $vddh_y 0 [expr {$tap_edge + $tap_w}] $W
     # diodes: gate pads facing away from the rail, tied to the drain (N1, N2)
     foreach {md mp side} {MD1 MP1 n MD2 MP2 s} {
         set g0 [lindex [dict get $D($md) gates] 0]
@@ -451,7 +396,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
     # ---------- island wiring ----------
     # A pad between MNA and MPA, left of the AB column, on the shared gate bar
     set A_cx [expr {$ab_x - $pad_off}]
-    lsup::pair_bar $D(MNA) $D(MPA) $A_cx $A_cy
+    dev::pair_bar $D(MNA) $D(MPA) $A_cx $A_cy
     # A route: MN1 pad -> A_x vertical -> island pad. The vertical goes on down into the free met1 band
     # above the VGND rail, to the pin point (A_px, A_y) on the hd grid: a met1 pad on an mcon there
     # (0.29 x 0.23) keeps m1_s from the rail and from the QB_bot track (router access, DRT-0073)
@@ -498,7 +443,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
     foreach st $bstages {
         set xd [dict get $R $st xd]; set cy [dict get $R $st cy]; set cx [dict get $R $st cx]
         set mn [dict get $R $st n]; set mp [dict get $R $st p]
-        lsup::pair_bar $D($mn) $D($mp) $cx $cy
+        dev::pair_bar $D($mn) $D($mp) $cx $cy
         # drain column: n drain to p drain (column 1 of both)
         set x1 [expr {min([lindex [dict get $D($mn) li] 1 0], [lindex [dict get $D($mp) li] 1 0])}]
         set x2 [expr {max([lindex [dict get $D($mn) li] 1 2], [lindex [dict get $D($mp) li] 1 2])}]
@@ -517,7 +462,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
     if {$buffered} {
         # top stage O: gate pad right of the gate, drain S1 (column 0) straight down to the bottom band
         # (the S1 row to MNB/MPB's pad is drawn by the loop above), source n up to VGND, p down to VDDH
-        lsup::pair_bar $D(MPO) $D(MNO) $R_cx $R_cy
+        dev::pair_bar $D(MPO) $D(MNO) $R_cx $R_cy
         dev::rect locali [expr {$x_cross - $li_w / 2.0}] [expr {[dict get $R B cy] - $li_w / 2.0}] \
             [expr {$x_cross + $li_w / 2.0}] [lindex [dict get $D(MNO) li] 0 3]
         dev::li_v [lindex [dict get $D(MNO) cols] 1] [lindex [dict get $D(MNO) li] 1 1] $H
@@ -577,7 +522,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
     set li [dev::tap n $ntR_cx $ntR_cy]
     lappend taps [list n $ntR_cx $ntR_cy]
     dev::li_v $ntR_cx $vddh_y [lindex $li 3]
-    lsup::strip $vddh_y $strip_x1 $W $W
+    dev::strip $vddh_y $strip_x1 $W $W
     # VGND ptap of the R seg (top half row, p region)
     set li [dev::tap p $ptR_cx $ptt_cy]
     lappend taps [list p $ptR_cx $ptt_cy]
@@ -627,23 +572,14 @@ proc lsup_1 {outdir {sizes_file ""}} {
     dev::rect nwell $xI0 [expr {max($nw_y0, [dict get $D(MNA) yt] + $ndiff_nw)}] $xI1 $yI1
 
     # ---------- labels and ports ----------
-    proc ::lsup::mkport {name layer x1 y1 x2 y2 idx class use {shape {}}} {
-        box values [dev::g $x1]um [dev::g $y1]um [dev::g $x2]um [dev::g $y2]um
-        magic::label $name c $layer
-        magic::select area label
-        magic::port make $idx
-        magic::port class $class
-        magic::port use $use
-        if {$shape ne ""} { magic::port shape $shape }
-    }
     # pin grid points
     set lb [expr {$li_w / 2.0}]
-    lsup::mkport A locali [expr {$A_px - $lb}] [expr {$A_y - $lb}] [expr {$A_px + $lb}] [expr {$A_y + $lb}] 1 input signal
-    lsup::mkport X locali [expr {$X_x - $lb}] [expr {$X_y - $lb}] [expr {$X_x + $lb}] [expr {$X_y + $lb}] 2 output signal
-    lsup::mkport VDDL metal2 [expr {$xc - $m2h}] $m2y1 [expr {$xc + $m2h}] [expr {$m2y1 + $vddl_m2_h}] 3 inout power
-    lsup::mkport VDDH metal1 0 [expr {$vddh_y - $rh}] $W [expr {$vddh_y + $rh}] 4 inout power abutment
-    lsup::mkport VGND metal1 0 [expr {$vgnd_y0 - $rh}] $W [expr {$vgnd_y0 + $rh}] 5 inout ground abutment
-    lsup::mkport VGND metal1 0 [expr {$vgnd_y1 - $rh}] $W [expr {$vgnd_y1 + $rh}] 5 inout ground abutment
+    dev::mkport A locali [expr {$A_px - $lb}] [expr {$A_y - $lb}] [expr {$A_px + $lb}] [expr {$A_y + $lb}] 1 input signal
+    dev::mkport X locali [expr {$X_x - $lb}] [expr {$X_y - $lb}] [expr {$X_x + $lb}] [expr {$X_y + $lb}] 2 output signal
+    dev::mkport VDDL metal2 [expr {$xc - $m2h}] $m2y1 [expr {$xc + $m2h}] [expr {$m2y1 + $vddl_m2_h}] 3 inout power
+    dev::mkport VDDH metal1 0 [expr {$vddh_y - $rh}] $W [expr {$vddh_y + $rh}] 4 inout power abutment
+    dev::mkport VGND metal1 0 [expr {$vgnd_y0 - $rh}] $W [expr {$vgnd_y0 + $rh}] 5 inout ground abutment
+    dev::mkport VGND metal1 0 [expr {$vgnd_y1 - $rh}] $W [expr {$vgnd_y1 + $rh}] 5 inout ground abutment
     # internal nets: plain (non-port) li1 labels, so extraction keeps their names
     set nets [list Q [list $xq2 [expr {($y_Qb + $y_Qt) / 2.0}]] QB [list $xq1 [expr {($y_QBb + $y_QBt) / 2.0}]] \
         AB [list $ab_x $y_AB] N1 $nlab(MD1) N2 $nlab(MD2)]
@@ -664,20 +600,12 @@ proc lsup_1 {outdir {sizes_file ""}} {
     lappend nd [list 0 [expr {$H - $nsdm_edge}] $W [expr {$H + $nsdm_edge}]]
     # psdm band 1.355..4.085 (hd logic profile at the edge) with a hole for an ntap's own nsdm
     # (a side piece narrower than vt_s is dropped: the hole then opens to that side)
-    proc ::lsup::band_hole {x1 x2 y1 y2 hx1 hy1 hx2 hy2} {
-        set s [tpl rules vt_s]
-        set out {}
-        if {$hx1 - $x1 >= $s} { lappend out [list $x1 $y1 $hx1 $y2] } else { set hx1 $x1 }
-        if {$x2 - $hx2 >= $s} { lappend out [list $hx2 $y1 $x2 $y2] } else { set hx2 $x2 }
-        lappend out [list $hx1 $y1 $hx2 $hy1] [list $hx1 $hy2 $hx2 $y2]
-        return $out
-    }
     set tL2 [expr {$e + $tap_w + $g}]
     # L seg: tap-cell profile (psdm around the VGND ptaps) at the bottom/top
     lappend pd [list 0 $nsdm_edge $tL2 [expr {$ptb_cy + $tap_w / 2.0 + $g}]]
     lappend pd [list 0 [expr {$ptt_cy - $tap_w / 2.0 - $g}] $tL2 [expr {$H - $nsdm_edge}]]
     set pL2 [expr {$xLw - $nw_pdiff + $g}]
-    lappend pd {*}[lsup::band_hole 0 $pL2 $psdm_row_bot [expr {$H - $psdm_row_bot}] \
+    lappend pd {*}[dev::band_hole 0 $pL2 $psdm_row_bot [expr {$H - $psdm_row_bot}] \
         [expr {$ntL_cx - $tap_w / 2.0 - $g}] [expr {$vddh_y - $tap_w / 2.0 - $g}] \
         [expr {$ntL_cx + $tap_w / 2.0 + $g}] [expr {$vddh_y + $tap_w / 2.0 + $g}]]
     set hvL [expr {max([lindex [dict get $D(MD1) gates] end 1], [lindex [dict get $D(MD2) gates] end 1]) + $vt_gate}]
@@ -706,7 +634,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
         if {$W - $nx1 < [tpl rules vt_s] - 1e-9} { error "R seg nfets too wide near the right edge (nsdm)" }
         lappend nd [list $xRd [expr {-$nsdm_edge}] $nx1 [expr {$nyt + $g}]]
     }
-    lappend pd {*}[lsup::band_hole [expr {[dict get $D(MPO) x0] - $g}] $W $psdm_row_bot [expr {$H - $psdm_row_bot}] \
+    lappend pd {*}[dev::band_hole [expr {[dict get $D(MPO) x0] - $g}] $W $psdm_row_bot [expr {$H - $psdm_row_bot}] \
         [expr {$ntR_cx - $tap_w / 2.0 - $g}] [expr {$ntR_cy - $tap_w / 2.0 - $g}] \
         [expr {$ntR_cx + $tap_w / 2.0 + $g}] [expr {$ntR_cy + $tap_w / 2.0 + $g}]]
     lappend pd [list [expr {$ptR_cx - $tap_w / 2.0 - $g}] [expr {$ptt_cy - $tap_w / 2.0 - $g}] $W [expr {$H - $nsdm_edge}]]
@@ -731,18 +659,18 @@ proc lsup_1 {outdir {sizes_file ""}} {
                     [expr {$cx + $tap_w / 2.0 + $g}] [expr {$cy + $tap_w / 2.0 + $g}]]
         if {$pol eq "n"} { lappend an $r } else { lappend ap $r }
     }
-    set nd [lsup::bridge_hints $nd $an]
-    set pd [lsup::bridge_hints $pd $ap]
-    set hv [lsup::bridge_hints $hv $ah]
+    set nd [dev::bridge_hints $nd $an]
+    set pd [dev::bridge_hints $pd $ap]
+    set hv [dev::bridge_hints $hv $ah]
 
     select top cell
     units internal     ;# FIXED_BBOX and MASKHINTS in internal units (5 nm), cell-flow.md
     property FIXED_BBOX "0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]"
     # MASKHINTS: one argument per integer (a single quoted list is accepted in memory, so the GDS of this
     # session has the bands, but it is saved EMPTY in the .mag and lost on reload)
-    property MASKHINTS_NSDM {*}[lsup::mask_hint_units $nd]
-    property MASKHINTS_PSDM {*}[lsup::mask_hint_units $pd]
-    property MASKHINTS_HVTP {*}[lsup::mask_hint_units $hv]
+    property MASKHINTS_NSDM {*}[dev::mask_hint_units $nd]
+    property MASKHINTS_PSDM {*}[dev::mask_hint_units $pd]
+    property MASKHINTS_HVTP {*}[dev::mask_hint_units $hv]
     property MASKHINTS_STDCELL 0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]
     property LEFclass CORE
     property LEFsite $site_name
