@@ -1,0 +1,744 @@
+# lsclk family: Wilson current-mirror clock up-shifter (VDDL 0.3-0.5 V in, VDDH 1.8 V out), the lightest
+# load on the VDDL clock net. One Magic Tcl proc per cell. `lsclk_1 OUTDIR ?SIZES?` paints, labels and writes
+# OUTDIR/lsclk_1.{mag,gds,lef} plus OUTDIR/lsclk_1.geom.tcl (named coordinates the sign-off damage cases use).
+# Needs tech/template.tcl and cells/devices.tcl sourced; reads SIZES (default cells/lsclk/lsclk_1.sizes.tcl
+# next to this file) every call. Sizes are never hard-coded: w per finger = w/nf, any l; the cell width
+# follows, rounded up to an ODD number of sites (the centred VDDL met2 pin then sits on a met2 track).
+# Circuit and net names: cells/lsclk/spec.tcl. Output: MNO/MPO (Y -> S1), then any of MNB/MPB, MNC/MPC,
+# MND/MPD in that order, then the drive MNX/MPX (-> X).
+# Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/lsclk/layout_limits.tsv
+# holds cases just inside and one grid step past several of them): MP1, MP3 nf = 1, MP2 nf <= 2, MPA nf = 1,
+# MNA nf <= 2; MP1 MP2 MP3 one flavour (standard, lvt or hvt); MP1 w <= 0.52 (its gate pad M sits between it and the
+# VDDH rail's li1 strip); MP2 w/nf: pdiff up to the rail's top edge and its endcap poly_s from MP1's gate
+# bar; MN2 w/nf (its gate pad row above the Y track); output stages as in cells/lsup/lsup.tcl (n and p of
+# a stage the same nf, 1 or 2; pfets hvt; bottom nfet w/nf <= 0.67; bottom pfet up to the rail's top edge;
+# MNO/MPO nf = 1 and MPO w/nf <= 1.235 when buffered).
+#
+# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44):
+#   L seg  (VDDH well, reaches the left edge; the Wilson mirror):
+#                 top row    MP1 [VDDH | M | N1]  MP3 [M | N1 | Y]   (pfets above the VDDH rail)
+#                 bottom row MP2 [VDDH | M | M (| M | VDDH)] (diode)  VDDH ntap on the rail right of MP2
+#                 M: MP2's drain column rises through the rail band to one li1 row under the top pfets (MP1's
+#                 gate pad, MP3's source column); N1: one li1 row above the top pfets (MP1's drain column,
+#                 MP3's gate pad = the feedback polycont); lvt pfets keep their LVTN vt_s from the left edge
+#                 (an hd neighbour's HVTP), VGND ptaps above/below
+#   gap1   (p substrate, >= nw_s):   MN1 (bottom, gate A, drain N1), MN2 (top, gate AB, drain Y)
+#   island (own VDDL well, >= nw_s from every VDDH well): MPA (VDDL pfet) with the single VDDL ntap above it;
+#                                    MNA below (AB one li1 column at the island's left)
+#   gap2   (p substrate, >= nw_s):   the N1 li1 crossing between the half rows
+#   R seg  (VDDH well, reaches the right edge): the output stages as in lsup_1 (buffered: MPO/MNO mirrored in
+#                                    the top half row fed by the Y track, then B (C D) X in the bottom half row)
+# met1 tracks: bottom half N1_bot (MN1 drains -> crossing), VDDL (MPA source -> met2 pin at the cell centre);
+#              top half Y (MP3 drain, MN2 drains, the first output stage's pad), AB, N1_top (MP3's pad ->
+#              crossing). Only li1 crosses the VDDH rail.
+# Pins: A and X on the hd li1 grid with router access (signoff/pinaccess.py), VDDL met2 inside the cell, VDDH
+# and VGND the met1 rails. Internal nets carry plain li1 labels (N1 M Y AB, S1 S2 ...).
+set ::lsclk_dir [file dirname [file normalize [info script]]]
+
+namespace eval lsclk {}
+
+# size lookup: device -> {kind w(per finger) l nf}
+proc lsclk::dev {cell name} {
+    if {![dict exists $::sizes $cell $name]} { error "lsclk_1 layout: no size for $name in the sizes file" }
+    set d [dict get $::sizes $cell $name]
+    set nf [dict get $d nf]
+    return [list [dict get $d dev] [expr {double([dict get $d w]) / $nf}] [dict get $d l] $nf]
+}
+# threshold flavour of a kit device name: lvt, hvt or std
+proc lsclk::vt {kind} {
+    if {[string match *lvt $kind]} { return lvt }
+    if {[string match *hvt $kind]} { return hvt }
+    return std
+}
+# columns of a device that are sources (the rightmost column is always a source: nf 1 [D S], nf 2 [S D S])
+proc lsclk::is_src {d i} { return [expr {([llength [dict get $d cols]] - 1 - $i) % 2 == 0}] }
+
+proc lsclk_1 {outdir {sizes_file ""}} {
+    set cell lsclk_1
+    if {$sizes_file eq ""} { set sizes_file [file join $::lsclk_dir $cell.sizes.tcl] }
+    source $sizes_file
+    set T [dict get $::template arch]
+    foreach k [dict keys $T] { set $k [dict get $T $k] }
+    foreach k {nw_s nw_pdiff nw_ntap ndiff_nw diff_s con li_w li_s li_con1 vt_gate mcon m1_mcon1 tap_w sdm_grow} {
+        set $k [tpl rules $k]
+    }
+    set H $site_h
+    set e $edge_diff
+    set ntap_y1 [expr {$vddh_y - $tap_w / 2.0}]  ;# bottom of a VDDH ntap centred on the VDDH rail
+    set th [expr {$tap_w / 2.0}]
+
+    set taps {}
+    file mkdir $outdir
+    file delete -force $outdir/$cell.mag
+    load $cell -silent
+    box values 0 0 0 0
+    select top cell
+    catch {erase *}
+
+    # ---------- devices ----------
+    # output stages present in the sizes: O alone (MNO/MPO drive X), or O, then B C D (any, in order), X
+    set stages {}; set sdev {}
+    foreach {st mn mp} {O MNO MPO B MNB MPB C MNC MPC D MND MPD X MNX MPX} {
+        set hn [dict exists $::sizes $cell $mn]; set hp [dict exists $::sizes $cell $mp]
+        if {$hn != $hp} { error "lsclk_1 layout: $mn and $mp come as a pair (sizes give only one)" }
+        if {$hn} { lappend stages $st; dict set sdev $st [list $mn $mp] }
+    }
+    if {[lindex $stages 0] ne "O" || [llength $stages] < 2 || [lindex $stages end] ne "X"} {
+        error "lsclk_1 layout supports the buffered output O (B C D) X (sizes give: $stages)"
+    }
+    lassign [dict get $sdev [lindex $stages end]] mnL mpL   ;# the stage driving X
+    set rdevs [concat {*}[dict values $sdev]]
+    foreach n [concat {MNA MPA MN1 MN2 MP1 MP2 MP3} $rdevs] {
+        lassign [lsclk::dev $cell $n] kind($n) w($n) l($n) nf($n)
+        set wx($n) [dev::mos_width $l($n) $nf($n)]
+    }
+    set pt_top [expr {$H - $pdiff_y0}]       ;# top-row pdiff top (mirror of pdiff_y0)
+    set nt_top [expr {$H - $ndiff_y0}]       ;# top-row ndiff top
+    set s_off [expr {[tpl rules con_diff1] + $con / 2.0}]            ;# column centre from the diffusion edge
+    set g_off [expr {[tpl rules con_diff1] + $con + [tpl rules con_gate]}]  ;# first gate from the diffusion edge
+    set ptop [expr {$vddh_y - $rail_li_w / 2.0 - $li_s - $li_con1}]  ;# highest bottom-row pfet contact top
+    set pbot [expr {$vddh_y + $rail_li_w / 2.0 + $li_s + $li_con1}]  ;# lowest top-row pfet contact bottom
+    set pc_h [expr {$con / 2.0 + [tpl rules pc_poly1]}]              ;# gate bar half height
+    set ec [tpl rules endcap]; set ps [tpl rules poly_s]
+
+    # ---------- L seg: the Wilson mirror ----------
+    foreach n {MP1 MP3 MPA} { if {$nf($n) != 1} { error "lsclk_1 layout supports $n nf=1 (nf=$nf($n))" } }
+    if {$nf(MP2) > 2} { error "lsclk_1 layout supports MP2 nf<=2 (nf=$nf(MP2))" }
+    set fl [lsort -unique [list [lsclk::vt $kind(MP1)] [lsclk::vt $kind(MP2)] [lsclk::vt $kind(MP3)]]]
+    if {[llength $fl] != 1} {
+        error "lsclk_1 layout needs MP1 MP2 MP3 of one flavour (sizes give: $kind(MP1) $kind(MP2) $kind(MP3))"
+    }
+    # lvt: the LVTN (gate + vt_gate) stays vt_s from the left edge (an hd neighbour's HVTP abuts there);
+    # hvt: an HVTP band to the left edge like the hd cells'; standard: the gates sit g_off (> the 0.18
+    # HVTP-to-gate spacing) inside the edge
+    set xL0 [expr {$fl eq "lvt" ? [tpl rules vt_s] + $vt_gate - $g_off : $e}]
+    # MP1's gate pad (M) under it keeps li_s from the VDDH rail's li1 strip
+    set mp1_max [expr {$pt_top - ($vddh_y + $rail_li_w / 2.0 + $li_s + $con / 2.0 + $gate_pad_p + $con / 2.0)}]
+    if {$w(MP1) > $mp1_max + 1e-9} {
+        error "MP1 too wide: its gate pad (M) under it meets the VDDH rail strip (w/nf <= [format %.3f $mp1_max])"
+    }
+    set D(MP1) [dev::mos $kind(MP1) $xL0 [expr {$pt_top - $w(MP1)}] $w(MP1) $l(MP1) 1 {n}]
+    set D(MP3) [dev::mos $kind(MP3) [expr {[dict get $D(MP1) x1] + $diff_s}] [expr {$pt_top - $w(MP3)}] \
+                    $w(MP3) $l(MP3) 1 {s} "" $pbot]
+    if {[dict get $D(MP3) yb] < $vddh_y - $rail_w / 2.0 - 1e-9} {
+        error "MP3 too wide: pdiff past the VDDH rail bottom edge (w/nf <= [format %.3f [expr {$pt_top - $vddh_y + $rail_w / 2.0}]])"
+    }
+    # MP1 gate pad: under MP1, right of its VDDH column (li_s clear of it)
+    set pad_dx [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# gate pad centre off a column
+    set mp1_v [lindex [dict get $D(MP1) cols] 0]
+    set mp1_g [lindex [dict get $D(MP1) gates] 0]
+    set M_cx [expr {max(([lindex $mp1_g 0] + [lindex $mp1_g 1]) / 2.0, $mp1_v + $pad_dx)}]
+    set y_M [dev::g [expr {[dict get $D(MP1) yb] - $gate_pad_p - $con / 2.0}]]
+    # bottom row: MP2 from xL0, contacts below ptop; its endcap keeps poly_s from MP1's gate bar and
+    # diff_s / 2 endcap + poly_s from MP3
+    set mp2_max [expr {min($vddh_y + $rail_w / 2.0, $y_M - $pc_h - $ps - $ec, \
+                          [dict get $D(MP3) yb] - max($diff_s, 2 * $ec + $ps)) - $pdiff_y0}]
+    if {$w(MP2) > $mp2_max + 1e-9} {
+        error "MP2 too wide per finger: pdiff/endcap meets the top row or the rail edge (w/nf <= [format %.3f $mp2_max])"
+    }
+    set D(MP2) [dev::mos $kind(MP2) $xL0 $pdiff_y0 $w(MP2) $l(MP2) $nf(MP2) {n} $ptop]
+    set mp2_m [lindex [dict get $D(MP2) cols] 1]
+    set mp3_m [lindex [dict get $D(MP3) cols] 0]
+    if {$mp2_m - $li_w / 2.0 - $li_s < $mp1_v + $li_w / 2.0 - 1e-9} { error "MP2 l too short: its M column meets MP1's VDDH column" }
+    if {$mp2_m > $mp3_m + 1e-9} { error "MP2 l too long: its M column passes MP3's source column" }
+    # VDDH ntap on the rail right of MP2, clear (diff_s) of every top-row pfet it would meet
+    set ntL_cx [expr {[dict get $D(MP2) x1] + $diff_s + $th}]
+    foreach n {MP1 MP3} {
+        if {[dict get $D($n) x0] - $diff_s < $ntL_cx + $th && [dict get $D($n) x1] + $diff_s > $ntL_cx - $th \
+                && [dict get $D($n) yb] < $ntap_y1 + $tap_w + $diff_s - 1e-9} {
+            set ntL_cx [expr {[dict get $D($n) x1] + $diff_s + $th}]
+        }
+    }
+    set ntL_cx [dev::g $ntL_cx]
+    set xLw [expr {max([dict get $D(MP1) x1], [dict get $D(MP2) x1], [dict get $D(MP3) x1]) + $nw_pdiff}]
+    set xLw [expr {max($xLw, $ntL_cx + $th + $nw_ntap)}]
+    set pg(MP3) [expr {([lindex [dict get $D(MP3) gates] 0 0] + [lindex [dict get $D(MP3) gates] 0 1]) / 2.0}]
+
+    # gap1: MN1 bottom, MN2 top
+    set xg1 [expr {$xLw + $ndiff_nw}]
+    set D(MN1) [dev::mos $kind(MN1) $xg1 $ndiff_lvt_y0 $w(MN1) $l(MN1) $nf(MN1) {s}]
+    set D(MN2) [dev::mos $kind(MN2) $xg1 [expr {$H - $ndiff_lvt_y0 - $w(MN2)}] $w(MN2) $l(MN2) $nf(MN2) {n}]
+    # A: MN1 gate pad on its right source column, then an li1 vertical on the pin grid
+    set mn1_sr [lindex [dict get $D(MN1) cols] end]
+    set A_x [expr {$mn1_sr + $li_w + $li_s}]   ;# A vertical, li_s clear of MN1's source column
+    # MN1 gate pad centred on a pin-grid y (the A pin point sits on the pad's li1 row)
+    set A_py [expr {$pin_y0 + $pin_dy * ceil(([dict get $D(MN1) yt] + $gate_pad_n + $con / 2.0 - $pin_y0) / $pin_dy - 1e-9)}]
+    set xI0 [expr {max($xLw + $nw_s, [dict get $D(MN1) x1] + $ndiff_nw, [dict get $D(MN2) x1] + $ndiff_nw)}]
+
+    # island: MPA (VDDL pfet, one finger) with the VDDL ntap above it; MNA below it. Both start with a
+    # drain column (AB) on one x: AB is one straight li1 column at the island's left side, sources to
+    # the right (MNA: D S D ..., MPA: D S). One poly bar between the rows joins every gate of both (A),
+    # its contact left of the AB column.
+    if {$nf(MPA) != 1} { error "lsclk_1 layout supports MPA nf=1 (nf=$nf(MPA))" }
+    if {$nf(MNA) > 2} { error "lsclk_1 layout supports MNA nf<=2 (nf=$nf(MNA))" }
+    set s_off [expr {[tpl rules con_diff1] + $con / 2.0}]
+    set pad_off [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# A pad centre left of the AB column
+    # (the A pad's poly stays poly_s clear of MN1's gate-pad poly: + con + 2 pc_poly + poly_s)
+    set ab_x [expr {max($mn1_sr + $pad_off + $con + 2 * [tpl rules pc_poly] + [tpl rules poly_s], \
+                        [dict get $D(MN1) x1] + $diff_s + $s_off, \
+                        $xI0 + $nw_pdiff + $s_off)}]
+    set D(MNA) [dev::mos $kind(MNA) [expr {$ab_x - $s_off}] $ndiff_lvt_y0 $w(MNA) $l(MNA) $nf(MNA) {s}]
+    # A pad between the rows; MPA moves up when MNA leaves no room for it (licon.9)
+    set A_cy [expr {[dict get $D(MNA) yt] + $gate_pad_n + $con / 2.0}]
+    set mpa_yb [expr {max($pdiff_y0, $A_cy + $con / 2.0 + [tpl rules pc_pdiff])}]
+    set D(MPA) [dev::mos $kind(MPA) [expr {$ab_x - $s_off}] $mpa_yb $w(MPA) $l(MPA) $nf(MPA) {n}]
+    set xI0 [expr {[dict get $D(MPA) x0] - $nw_pdiff}]
+    set xI1 [expr {[dict get $D(MPA) x1] + $nw_pdiff}]
+    # VDDL ntap above MPA
+    set mpa_s [lindex [dict get $D(MPA) cols] 1]
+    set vt_cx [expr {min(max($mpa_s, $xI0 + $nw_ntap + $tap_w / 2.0), $xI1 - $nw_ntap - $tap_w / 2.0)}]
+    set vt_cy [expr {max([dict get $D(MPA) yt] + $diff_s, $ntap_y1) + $tap_w / 2.0}]
+    set vt_li [dev::tap n $vt_cx $vt_cy]
+    lappend taps [list n $vt_cx $vt_cy]
+    set yI1 [expr {$vt_cy + $tap_w / 2.0 + $nw_ntap}]
+
+    # gap2 crossings (right of every island/MNA li1 vertical), R seg
+    set abR [lindex [dict get $D(MNA) cols] [expr {[llength [dict get $D(MNA) cols]] > 2 ? 2 : 0}]]
+    # the second MNA drain column must clear the MPA source column and the VDDL ntap's li1
+    if {$abR > $ab_x && $abR - $li_w / 2.0 - $li_s < max([lindex [dict get $D(MPA) li] 1 2], $vt_cx + $con / 2.0)} {
+        error "MNA l too short for its second drain column beside MPA"
+    }
+    # the N1 li1 crossing right of the island, li_w + li_s clear of the second MNA drain column
+    set xq1 [expr {$xI1 + $cross_x0}]
+    if {$abR > $ab_x && abs($xq1 - $abR) < $li_w + $li_s} { set xq1 [expr {$abR + $li_w + $li_s}] }
+    set xRw [expr {max($xI1 + $nw_s, $xq1 + $li_w + $li_s)}]
+    # R seg: the output stages. O = MNO/MPO (Y -> S1, the current-limited first stage) in the TOP half row
+    # (mirrored: pfet above the VDDH rail, nfet at the top, fed by the Y track), its drain column S1 going straight
+    # down through the rail band (the VDDH li1 strip starts right of it) to the bottom half row, which holds
+    # B C D (those present) and X = MNX/MPX (the drive) left to right, nfet below, pfet above.
+    # A bottom stage is [source] gate [drain] (nf 2: S G D G S, one drain column in the middle); n and p
+    # drain columns share one x (xd); the gate pad sits left of the drain column between the rows, where
+    # the source columns (n down to VGND, p up to VDDH) leave room; the previous stage's drain column
+    # reaches it with one li1 row. The top stage O is [drain S1] gate [source], its pad right of the gate.
+    set cg [tpl rules con_gate]
+    foreach st $stages {
+        lassign [dict get $sdev $st] mn mp
+        if {$nf($mn) != $nf($mp) || $nf($mn) < 1 || $nf($mn) > 2} {
+            error "lsclk_1 layout supports $mn/$mp with equal nf of 1 or 2 (nf=$nf($mn)/$nf($mp))"
+        }
+        if {![string match *hvt $kind($mp)]} { error "lsclk_1 layout needs an hvt $mp (the R seg HVTP band covers it)" }
+    }
+    set buffered [expr {[llength $stages] > 1}]
+    set prevN ""; set prevP ""
+    if {$buffered} {
+        if {$nf(MNO) != 1} { error "lsclk_1 layout supports MNO/MPO nf=1 in the buffered output (top half row)" }
+        # S1 column: li_w + li_s right of every li1 vertical of gap2, MPO's pdiff inside the R well
+        set x_cross [dev::g [expr {max($xq1, $abR) + $li_w + $li_s}]]
+        set x_cross [dev::g [expr {max($x_cross, $xRw + $nw_pdiff + $s_off)}]]
+        set D(MNO) [dev::mos $kind(MNO) [expr {$x_cross - $s_off}] [expr {$H - $ndiff_y0 - $w(MNO)}] $w(MNO) $l(MNO) 1 {n}]
+        if {[dict get $D(MNO) yb] - $ndiff_nw < $nw_y1 - 1e-9} {
+            error "MNO too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$H - $ndiff_y0 - $nw_y1 - $ndiff_nw}]])"
+        }
+        set cyO [dev::g [expr {[dict get $D(MNO) yb] - $gate_pad_n - $con / 2.0}]]
+        set ytp [expr {min($H - $pdiff_y0, $cyO - $con / 2.0 - [tpl rules pc_pdiff])}]
+        if {$ytp - $w(MPO) < $vddh_y - 1e-9} {
+            error "MPO too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
+        }
+        set D(MPO) [dev::mos $kind(MPO) [expr {$x_cross - $s_off}] [expr {$ytp - $w(MPO)}] $w(MPO) $l(MPO) 1 {s} "" $pbot]
+        dict set R O [dict create xd $x_cross cy $cyO cx [expr {$x_cross + $pad_dx}] n MNO p MPO]
+        set bstages [lrange $stages 1 end]   ;# bottom half row, left to right: B (C D) X
+    } else {
+        set bstages {O}
+    }
+    foreach st $bstages {
+        lassign [dict get $sdev $st] mn mp
+        set offN [expr {$s_off + $l($mn) + 2 * $cg + $con}]
+        set offP [expr {$s_off + $l($mp) + 2 * $cg + $con}]
+        if {$prevN eq ""} {
+            set xd [expr {max($xRw + $nw_pdiff + $offP, $xI1 + $offN, [dict get $D(MNA) x1] + $diff_s + $offN, \
+                              $abR + $li_w + $li_s + $offP - $s_off)}]
+            if {$buffered} {
+                set xd [expr {max($xd, $x_cross + $li_w + $li_s + max($offN, $offP) - $s_off)}]
+            }
+        } else {
+            set xd [expr {max([dict get $D($prevN) x1] + $diff_s + $offN, [dict get $D($prevP) x1] + $diff_s + $offP)}]
+        }
+        # rows first (they depend on the widths only): pad row above the nfet, pfet above the pad
+        set cy [expr {$ndiff_y0 + $w($mn) + $gate_pad_n + $con / 2.0}]
+        set cy [dev::g $cy]
+        set yb [expr {max($pdiff_y0, $cy + $con / 2.0 + [tpl rules pc_pdiff])}]
+        # under the top stage MPO: this pfet's endcap must keep poly_s from MPO's, else it moves right of MPO
+        if {$buffered && [dict get $D(MPO) yb] < $yb + $w($mp) + 2 * [tpl rules endcap] + [tpl rules poly_s] - 1e-9} {
+            set xd [expr {max($xd, [dict get $D(MPO) x1] + $diff_s + $offP)}]
+        }
+        # the drive with 2 fingers has source columns right of its drain column: the X pin point can widen
+        # the drain column only a little (pitch - li_w - li_s) towards the nearest grid x; else the drain
+        # column itself goes on the pin grid
+        if {$st eq [lindex $stages end] && $nf($mn) > 1} {
+            set dmax [expr {min($offN, $offP) - $s_off - $li_w - $li_s}]
+            set gx [expr {$pin_x0 + $site_w * round(($xd - $pin_x0) / $site_w)}]
+            if {abs($gx - $xd) > $dmax + 1e-9} {
+                set xd [expr {$pin_x0 + $site_w * ceil(($xd - $pin_x0) / $site_w - 1e-9)}]
+            }
+        }
+        set xd [dev::g $xd]
+        set D($mn) [dev::mos $kind($mn) [expr {$xd - $offN}] $ndiff_y0 $w($mn) $l($mn) $nf($mn) {s}]
+        if {[dict get $D($mn) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
+            error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$nw_y0 - $ndiff_nw - $ndiff_y0}]])"
+        }
+        # a bottom pfet's pdiff may run under the VDDH rail up to its top edge (its contacts stop at ptop,
+        # clear of the rail's li1 strip); a top-row MPO above it moves it right of MPO (endcap check above)
+        if {$yb + $w($mp) > $vddh_y + $rail_w / 2.0 + 1e-9} {
+            error "$mp too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f [expr {$vddh_y + $rail_w / 2.0 - $yb}]])"
+        }
+        set D($mp) [dev::mos $kind($mp) [expr {$xd - $offP}] $yb $w($mp) $l($mp) $nf($mp) {n} $ptop]
+        dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp]
+        set prevN $mn; set prevP $mp
+    }
+    if {$buffered} {
+        # (check) the top MPO's endcap (below it) keeps poly_s from the endcap of any bottom pfet under it
+        set ec [tpl rules endcap]
+        foreach st $bstages {
+            set mp [dict get $R $st p]
+            if {[dict get $D($mp) x0] < [dict get $D(MPO) x1] && [dict get $D($mp) x1] > [dict get $D(MPO) x0]} {
+                set lim [expr {[dict get $D($mp) yt] + 2 * $ec + [tpl rules poly_s]}]
+                if {[dict get $D(MPO) yb] < $lim - 1e-9} {
+                    error "MPO too wide per finger: its poly meets $mp's (w/nf <= [format %.3f [expr {[dict get $D(MPO) yt] - $lim}]])"
+                }
+            }
+        }
+    }
+    set gR [expr {([lindex [dict get $D(MPO) gates] 0 0] + [lindex [dict get $D(MPO) gates] 0 1]) / 2.0}]
+    # X pin point candidates: the hd grid x nearest the X drain column, then the one at or right of it
+    # (the li1 stub from the column to it is checked below)
+    set xdL [dict get $R [lindex $stages end] xd]
+    set X_cands [lsort -unique -real [list [expr {$pin_x0 + $site_w * round(($xdL - $pin_x0) / $site_w)}] \
+                                           [expr {$pin_x0 + $site_w * ceil(($xdL - $pin_x0) / $site_w - 1e-9)}]]]
+    set xmax [expr {max([dict get $D($mpL) x1], [dict get $D($mnL) x1], [lindex $X_cands end] + $li_w / 2.0) + $e}]
+    set ntR_min [expr {$xRw + $nw_ntap + $tap_w / 2.0}]
+    if {$buffered} {
+        # R-seg VDDH ntap: under MPO (between the rail band and MPO, clear of the bottom pfets) when it
+        # fits there, else right of MPO (then tap_edge from the right edge); VGND ptap right of MNO
+        set th [expr {$tap_w / 2.0}]
+        set cands [list [expr {max($ntR_min, $x_cross + $li_w + $li_s)}]]
+        foreach st $bstages { lappend cands [expr {[dict get $D([dict get $R $st p]) x1] + $diff_s + $th}] }
+        lappend cands [expr {max([dict get $D(MPO) x1] + $diff_s + $th, [lindex $cands 0])}]
+        set ntR_cx ""
+        foreach cx [lsort -real $cands] {
+            if {$cx < [lindex $cands 0] - 1e-9} continue
+            set yb0 [expr {$ntap_y1}]
+            foreach st $bstages {
+                set d [dict get $R $st p]
+                if {[dict get $D($d) x0] - $diff_s < $cx + $th && [dict get $D($d) x1] + $diff_s > $cx - $th} {
+                    set yb0 [expr {max($yb0, [dict get $D($d) yt] + $diff_s)}]
+                }
+            }
+            set under [expr {$cx - $th < [dict get $D(MPO) x1] + $diff_s - 1e-9}]
+            if {$under && $yb0 + $tap_w > [dict get $D(MPO) yb] - max($diff_s, [tpl rules endcap] + [tpl rules poly_tap]) + 1e-9} continue
+            set ntR_cx [dev::g $cx]; set ntR_cy [dev::g [expr {$yb0 + $th}]]
+            if {!$under} { set xmax [expr {max($xmax, $cx + $th + $tap_edge)}] }
+            break
+        }
+        set ptR_cx [dev::g [expr {max($ntR_min, [dict get $D(MNO) x1] + $diff_s + $th)}]]
+        set xmax [expr {max($xmax, $ptR_cx + $th + $e)}]
+    }
+    # a bottom nfet whose nsdm (ndiff + sdm_grow) rises above the hd profile (nsdm_row_top) keeps that nsdm
+    # vt_s from the right edge: a kit tap cell's nsdm starts at 1.395 right of it
+    foreach st $bstages {
+        set n [dict get $R $st n]
+        if {[dict get $D($n) yt] + $sdm_grow > $nsdm_row_top + 1e-9} {
+            set xmax [expr {max($xmax, [dict get $D($n) x1] + $sdm_grow + [tpl rules vt_s])}]
+        }
+    }
+    # odd number of sites: the centre (VDDL met2 pin) falls on a met2 track x = pin_x0 + k site_w
+    set nsite [expr {int(ceil($xmax / $site_w - 1e-9))}]
+    if {$nsite % 2 == 0} { incr nsite }
+    set W [dev::g [expr {$site_w * $nsite}]]
+    set xc [expr {$W / 2.0}]                  ;# VDDL met2 pin centre: MY mirroring keeps it in place
+    set vh [expr {[tpl rules via1] / 2.0}]
+
+    # ---------- rails (met1) and their li1 strips, mcons on the hd grid ----------
+    set rh [expr {$rail_w / 2.0}]
+    set lh [expr {$rail_li_w / 2.0}]
+    foreach y [list $vgnd_y0 $vgnd_y1 $vddh_y] { dev::rect metal1 0 [expr {$y - $rh}] $W [expr {$y + $rh}] }
+    dev::strip $vgnd_y0 0 $W $W
+    dev::strip $vgnd_y1 0 $W $W
+
+
+    # ---------- met1 track heights ----------
+    set rh [expr {$rail_w / 2.0}]
+    set tr_s  [expr {$track_w + [tpl rules m1_s]}]   ;# met1 track pitch
+    set y_N1b [dev::g [expr {$pdiff_y0 - $gate_pad_p - $con / 2.0}]]   ;# N1 bottom (MN1 drains -> crossing)
+    set y_Yt  [expr {$vddh_y + $rh + [tpl rules m1_s] + $track_w / 2.0}] ;# Y: just above the VDDH rail
+    set y_bhi [expr {$vddh_y - $rh - [tpl rules m1_s] - $track_w / 2.0}] ;# highest bottom-half track
+    # VDDL track above N1_bot, its mcon on the MPA source li_s above the A pad's li1
+    set y_VL  [dev::g [expr {max(($y_N1b + $y_bhi) / 2.0, $A_cy + $con / 2.0 + $li_s + $mcon / 2.0)}]]
+    if {$y_VL < $y_N1b + $tr_s - 1e-9 || $y_VL > $y_bhi + 1e-9} { error "MNA too wide: no room for the VDDL track" }
+    # N1 top: the row of MP3's gate pad (above the top pfets)
+    set y_N1t [dev::g [expr {$pt_top + $gate_pad_p + $con / 2.0}]]
+    set ptb_cy [expr {$ptap_edge + $tap_w / 2.0}]
+    set ptt_cy [expr {$H - $ptb_cy}]
+
+    # ---------- L seg wiring ----------
+    # VDDH ntap on the rail right of MP2; the rail's li1 strip in two pieces, split where M rises: left
+    # (MP1's and MP2's source column) and right (MP2's second source column, the ntap), each with rail mcons
+    set li [dev::tap n $ntL_cx $vddh_y]
+    lappend taps [list n $ntL_cx $vddh_y]
+    set sL1 [expr {$mp2_m - $li_w / 2.0 - $li_s}]
+    set sR0 [expr {$mp2_m + $li_w / 2.0 + $li_s}]
+    set sR1 [expr {$ntL_cx + $con / 2.0}]
+    # the right piece reaches at least one rail mcon position (x = mcon_x0 + k site_w)
+    set k [expr {ceil(($sR0 - $mcon_x0) / $site_w - 1e-9)}]
+    set sR1 [expr {max($sR1, $mcon_x0 + $k * $site_w + $mcon)}]
+    if {$sR1 + $li_s > $ab_x - $li_w / 2.0 - 1e-9 || $sR1 + $li_s > $A_x - $li_w / 2.0 - 1e-9} { error "lsclk_1 layout: the L seg's right rail strip meets gap1's li1" }
+    if {$sL1 < $mp1_v + $li_w / 2.0 - 1e-9} { error "MP2 l too short: no left rail strip beside its M column" }
+    dev::strip $vddh_y 0 $sL1 $W
+    dev::strip $vddh_y $sR0 $sR1 $W
+    # source columns: MP1's down, MP2's up to the strip
+    dev::li_v $mp1_v $vddh_y [lindex [dict get $D(MP1) li] 0 3]
+    for {set i 0} {$i < [llength [dict get $D(MP2) cols]]} {incr i 2} {
+        dev::li_v [lindex [dict get $D(MP2) cols] $i] [lindex [dict get $D(MP2) li] $i 1] $vddh_y
+    }
+    # M: MP2's gate pad (the diode) under its M column, the column up through the rail band to the M row
+    # under the top pfets: MP1's gate pad (right of MP1's source column) and MP3's source column
+    lassign [dev::gate_bar $D(MP2) s $mp2_m $gate_pad_p v] cyM2 li
+    dev::li_v $mp2_m $cyM2 [expr {$y_M + $li_w / 2.0}]
+    lassign [dev::gate_bar $D(MP1) s $M_cx $gate_pad_p h] y_M li
+    dev::rect locali [expr {min([lindex $li 0], $mp2_m - $li_w / 2.0)}] [expr {$y_M - $li_w / 2.0}] \
+        [expr {max($mp3_m, $mp2_m) + $li_w / 2.0}] [expr {$y_M + $li_w / 2.0}]
+    dev::li_v $mp3_m [expr {$y_M - $li_w / 2.0}] [lindex [dict get $D(MP3) li] 0 3]
+    # N1: MP3's gate pad above it (the feedback polycont), one li1 row to MP1's drain column (N1)
+    lassign [dev::gate_bar $D(MP3) n $pg(MP3) $gate_pad_p h] cyN li
+    set mp1_n [lindex [dict get $D(MP1) cols] 1]
+    dev::li_v $mp1_n [lindex [dict get $D(MP1) li] 1 1] [expr {$cyN + $li_w / 2.0}]
+    dev::li_h $cyN [expr {$mp1_n - $li_w / 2.0}] $pg(MP3)
+    set mp3_y [lindex [dict get $D(MP3) cols] 1]
+    # VGND ptaps of the L seg, ptap_edge from the top/bottom edges
+    set ptL_cx [expr {$e + $tap_w / 2.0}]
+    foreach cy [list $ptb_cy $ptt_cy] {
+        set li [dev::tap p $ptL_cx $cy]
+        lappend taps [list p $ptL_cx $cy]
+        if {$cy < $vddh_y} { dev::li_v $ptL_cx 0 $cy } else { dev::li_v $ptL_cx $cy $H }
+    }
+
+    # ---------- gap1 wiring ----------
+    # sources (the rightmost column and every second one leftwards) to VGND: MN1 down, MN2 up
+    foreach n {MN1 MN2} {
+        set cols [dict get $D($n) cols]
+        for {set i 0} {$i < [llength $cols]} {incr i} {
+            if {![lsclk::is_src $D($n) $i]} continue
+            set x [lindex $cols $i]
+            if {$n eq "MN1"} { dev::li_v $x 0 [lindex [dict get $D($n) li] $i 3] } \
+            else             { dev::li_v $x [lindex [dict get $D($n) li] $i 1] $H }
+        }
+    }
+    lassign [dev::gate_bar $D(MN1) n $mn1_sr [expr {$A_py - $con / 2.0 - [dict get $D(MN1) yt]}]] A_py li
+    set mn2_sr [lindex [dict get $D(MN2) cols] end]
+    lassign [dev::gate_bar $D(MN2) s $mn2_sr $gate_pad_n] ab_py li
+    set y_AB [dev::g [expr {min($ab_py, $y_N1t - $tr_s)}]]
+    if {$y_AB < $y_Yt + $tr_s - 1e-9} {
+        error "MN2 too wide per finger: its gate pad meets the Y track (w/nf <= [format %.3f [expr {$H - $ndiff_lvt_y0 - $y_Yt - $tr_s - $gate_pad_n - $con / 2.0}]])"
+    }
+    if {$ab_py > $y_AB} { dev::li_v $mn2_sr [expr {$y_AB - $mcon / 2.0}] $ab_py }
+    # MN1 drains (N1) and MN2 drains (Y) to their tracks
+    set mn1_dl ""; set mn2_dl ""
+    for {set i 0} {$i < [llength [dict get $D(MN1) cols]]} {incr i} {
+        if {[lsclk::is_src $D(MN1) $i]} continue
+        set x [lindex [dict get $D(MN1) cols] $i]
+        if {$mn1_dl eq ""} { set mn1_dl $x }
+        dev::col_mcon [lindex [dict get $D(MN1) li] $i] $x $y_N1b
+    }
+    for {set i 0} {$i < [llength [dict get $D(MN2) cols]]} {incr i} {
+        if {[lsclk::is_src $D(MN2) $i]} continue
+        set x [lindex [dict get $D(MN2) cols] $i]
+        if {$mn2_dl eq ""} { set mn2_dl $x }
+        dev::col_mcon [lindex [dict get $D(MN2) li] $i] $x $y_Yt
+    }
+    # ---------- island wiring ----------
+    # A pad between MNA and MPA, left of the AB column, on the shared gate bar
+    set A_cx [expr {$ab_x - $pad_off}]
+    dev::pair_bar $D(MNA) $D(MPA) $A_cx $A_cy
+    # A route: MN1 pad -> A_x vertical -> island pad. The vertical goes on down into the free met1 band
+    # above the VGND rail, to the pin point (A_px, A_y) on the hd grid: a met1 pad on an mcon there
+    # (0.29 x 0.23) keeps m1_s from the rail and from the N1_bot track (router access, DRT-0073)
+    dev::li_h $A_py $mn1_sr $A_x
+    set A_y [expr {$pin_y0 + $pin_dy * ceil(($vgnd_y0 + $rh + [tpl rules m1_s] + $mcon / 2.0 + [tpl rules m1_mcon] - $pin_y0) / $pin_dy - 1e-9)}]
+    if {$A_y + $mcon / 2.0 + [tpl rules m1_mcon] + [tpl rules m1_s] > $y_N1b - $track_w / 2.0 + 1e-9} { error "no room for the A pin pad below the N1_bot track" }
+    set a_lo [expr {$mn1_sr + $li_w / 2.0 + $li_s + $li_w / 2.0}]   ;# li1 stub centre range at A_y
+    set a_hi [expr {$ab_x - $li_w / 2.0 - $li_s - $li_w / 2.0}]
+    set A_px ""
+    foreach k [list [expr {floor(($A_x - $pin_x0) / $site_w + 1e-9)}] [expr {ceil(($A_x - $pin_x0) / $site_w - 1e-9)}]] {
+        set x [expr {$pin_x0 + $k * $site_w}]
+        if {$x > $a_lo - 1e-9 && $x < $a_hi + 1e-9} { set A_px $x; break }
+    }
+    if {$A_px eq ""} { error "no hd grid x for the A pin between MN1 and MNA" }
+    dev::li_v $A_x [expr {$A_y - $li_w / 2.0}] $A_py
+    dev::rect locali [expr {$A_x - $li_w / 2.0}] [expr {$A_py - $li_w / 2.0}] [expr {$A_x + $li_w / 2.0}] [expr {$A_py + $li_w / 2.0}]
+    dev::li_h $A_y [expr {min($A_x, $A_px) - $li_w / 2.0}] [expr {max($A_x, $A_px) + $li_w / 2.0}]
+    dev::li_h $A_cy [expr {$A_x - $li_w / 2.0}] $A_cx
+    # MNA sources (odd columns) to VGND; MNA's other drain column straight up to the AB track
+    set mcols [dict get $D(MNA) cols]
+    for {set i 1} {$i < [llength $mcols]} {incr i 2} { dev::li_v [lindex $mcols $i] 0 [lindex [dict get $D(MNA) li] $i 3] }
+    if {$abR > $ab_x} {
+        dev::li_v $abR [lindex [dict get $D(MNA) li] 2 1] [expr {$y_AB + $mcon / 2.0}]
+        dev::mcon $abR $y_AB
+    }
+    # MPA source (VDDL) to the VDDL ntap above and the VDDL track
+    dev::li_v $mpa_s [lindex [dict get $D(MPA) li] 1 1] [lindex $vt_li 3]
+    dev::rect locali [expr {min($mpa_s - $li_w / 2.0, [lindex $vt_li 0])}] [lindex $vt_li 1] \
+        [expr {max($mpa_s + $li_w / 2.0, [lindex $vt_li 2])}] [lindex $vt_li 3]
+    dev::col_mcon [lindex [dict get $D(MPA) li] 1] $mpa_s $y_VL
+    # AB: one straight li1 column joining the MNA and MPA drains, up to the AB track
+    dev::li_v $ab_x [lindex [dict get $D(MNA) li] 0 1] [expr {$y_AB + $mcon / 2.0}]
+    dev::mcon $ab_x $y_AB
+    dev::li_mcon $mn2_sr $y_AB
+
+
+    # ---------- gap2 crossing (N1) ----------
+    dev::li_v $xq1 [expr {$y_N1b - $mcon / 2.0}] [expr {$y_N1t + $mcon / 2.0}]
+    dev::mcon $xq1 $y_N1b; dev::mcon $xq1 $y_N1t
+
+    # ---------- R seg wiring ----------
+    set prev [expr {$buffered ? "O" : ""}]
+    foreach st $bstages {
+        set xd [dict get $R $st xd]; set cy [dict get $R $st cy]; set cx [dict get $R $st cx]
+        set mn [dict get $R $st n]; set mp [dict get $R $st p]
+        dev::pair_bar $D($mn) $D($mp) $cx $cy
+        # drain column: n drain to p drain (column 1 of both)
+        set x1 [expr {min([lindex [dict get $D($mn) li] 1 0], [lindex [dict get $D($mp) li] 1 0])}]
+        set x2 [expr {max([lindex [dict get $D($mn) li] 1 2], [lindex [dict get $D($mp) li] 1 2])}]
+        dev::rect locali $x1 [lindex [dict get $D($mn) li] 1 1] $x2 [lindex [dict get $D($mp) li] 1 3]
+        # sources: n down to VGND, p up to the VDDH strip
+        for {set i 0} {$i < [llength [dict get $D($mn) cols]]} {incr i 2} {
+            dev::li_v [lindex [dict get $D($mn) cols] $i] 0 [lindex [dict get $D($mn) li] $i 3]
+            dev::li_v [lindex [dict get $D($mp) cols] $i] [lindex [dict get $D($mp) li] $i 1] [expr {$vddh_y + $lh}]
+        }
+        # input: Y by met1 (top stage O), or the previous stage's drain column by one li1 row
+        if {$prev ne ""} { dev::li_h $cy [expr {[dict get $R $prev xd] - $li_w / 2.0}] $cx }
+        set prev $st
+    }
+    set R_cx [dict get $R O cx]; set R_cy [dict get $R O cy]
+    dev::mcon $R_cx $R_cy
+    if {$buffered} {
+        # top stage O: gate pad right of the gate, drain S1 (column 0) straight down to the bottom band
+        # (the S1 row to MNB/MPB's pad is drawn by the loop above), source n up to VGND, p down to VDDH
+        dev::pair_bar $D(MPO) $D(MNO) $R_cx $R_cy
+        dev::rect locali [expr {$x_cross - $li_w / 2.0}] [expr {[dict get $R B cy] - $li_w / 2.0}] \
+            [expr {$x_cross + $li_w / 2.0}] [lindex [dict get $D(MNO) li] 0 3]
+        dev::li_v [lindex [dict get $D(MNO) cols] 1] [lindex [dict get $D(MNO) li] 1 1] $H
+        dev::li_v [lindex [dict get $D(MPO) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D(MPO) li] 1 3]
+        set strip_x1 [expr {$x_cross + $li_w / 2.0 + $li_s}]
+    } else {
+        set strip_x1 [expr {[lindex [dict get $D(MPO) cols] 0] - $li_w / 2.0}]
+    }
+    # X pin point: (X_x, X_y) on the hd grid; the drain column widened right to X_x at a grid y where
+    # that li1 stays li_s from every other li1 (nf 2: the right source columns) and a met1 pad there
+    # (0.23 tall, 0.29 wide) stays m1_s from the rails
+    set xd [dict get $R [lindex $stages end] xd]
+    set ylo [expr {$vgnd_y0 + $rh + [tpl rules m1_s] + $mcon / 2.0 + [tpl rules m1_mcon]}]
+    set yhi [expr {$vddh_y - $rh - [tpl rules m1_s] - $mcon / 2.0 - [tpl rules m1_mcon]}]
+    set cl_lo [lindex [dict get $D($mnL) li] 1 1]; set cl_hi [lindex [dict get $D($mpL) li] 1 3]
+    # li1 of other nets near the stub: the drive's source columns, its gate pad and the previous stage row to it
+    set obst {}
+    foreach m [list $mnL $mpL] {
+        for {set i 0} {$i < [llength [dict get $D($m) cols]]} {incr i 2} { lappend obst [lindex [dict get $D($m) li] $i] }
+    }
+    set dpx [dict get $R [lindex $stages end] cx]; set dpy [dict get $R [lindex $stages end] cy]
+    set px0 [expr {[llength $stages] > 1 ? [dict get $R [lindex $bstages end-1] xd] - $li_w / 2.0 : $dpx - $con / 2.0 - $li_con1}]
+    lappend obst [list $px0 [expr {$dpy - $con / 2.0}] [expr {$dpx + $con / 2.0 + $li_con1}] [expr {$dpy + $con / 2.0}]]
+    set X_y ""; set X_x ""
+    set band [expr {([dict get $D($mnL) yt] + [dict get $D($mpL) yb]) / 2.0}]
+    set cands {}
+    for {set j 0} {$pin_y0 + $j * $pin_dy < $yhi + 1e-9} {incr j} {
+        set y [expr {$pin_y0 + $j * $pin_dy}]
+        if {$y < $ylo - 1e-9 || $y - $li_w / 2.0 < $cl_lo - 1e-9 || $y + $li_w / 2.0 > $cl_hi + 1e-9} continue
+        lappend cands [list [expr {abs($y - $band)}] $y]
+    }
+    foreach gx [lsort -real -increasing -command {apply {{a b} {upvar xd xd; expr {abs($a - $xd) < abs($b - $xd) ? -1 : 1}}}} $X_cands] {
+        foreach c [lsort -real -index 0 $cands] {
+            set y [lindex $c 1]
+            set sx1 [expr {min($xd, $gx) - $li_w / 2.0}]; set sx2 [expr {max($xd, $gx) + $li_w / 2.0}]
+            set sy1 [expr {$y - $li_w / 2.0}]; set sy2 [expr {$y + $li_w / 2.0}]
+            set ok 1
+            foreach o $obst {
+                lassign $o a1 b1 a2 b2
+                set dx [expr {max(0, $a1 - $sx2, $sx1 - $a2)}]; set dy [expr {max(0, $b1 - $sy2, $sy1 - $b2)}]
+                if {hypot($dx, $dy) < $li_s - 1e-9} { set ok 0; break }
+            }
+            if {$ok} { set X_x $gx; set X_y $y; break }
+        }
+        if {$X_y ne ""} break
+    }
+    dev::rect locali [expr {min($xd, $X_x) - $li_w / 2.0}] [expr {$X_y - $li_w / 2.0}] \
+        [expr {max($xd, $X_x) + $li_w / 2.0}] [expr {$X_y + $li_w / 2.0}]
+    # VDDH ntap of the R seg (one stage: above MPO, clear of every R-seg pfet), li1 strip to the right edge
+    if {!$buffered} {
+        set pyt 0
+        foreach st $bstages { set pyt [expr {max($pyt, [dict get $D([dict get $R $st p]) yt])}] }
+        set ntR_cy [expr {max($pyt + $diff_s, $ntap_y1) + $tap_w / 2.0}]
+        set ntR_cx [expr {max($ntR_min, min($gR, $W - $tap_edge - $tap_w / 2.0))}]
+        set ptR_cx $ntR_cx
+    }
+    set li [dev::tap n $ntR_cx $ntR_cy]
+    lappend taps [list n $ntR_cx $ntR_cy]
+    dev::li_v $ntR_cx $vddh_y [lindex $li 3]
+    dev::strip $vddh_y $strip_x1 $W $W
+    # VGND ptap of the R seg (top half row, p region)
+    set li [dev::tap p $ptR_cx $ptt_cy]
+    lappend taps [list p $ptR_cx $ptt_cy]
+    dev::li_v $ptR_cx $ptt_cy $H
+
+
+    # ---------- met1 tracks ----------
+    set tw $track_w
+    set ext [expr {$mcon / 2.0 + $m1_mcon1}]
+    # N1: bottom track MN1 drains -> crossing; top track MP3's gate pad -> crossing
+    dev::m1_h $y_N1b [expr {$mn1_dl - $ext}] [expr {$xq1 + $ext}] $tw
+    dev::mcon $pg(MP3) $y_N1t
+    dev::m1_h $y_N1t [expr {$pg(MP3) - $ext}] [expr {$xq1 + $ext}] $tw
+    # Y: MP3's drain column, MN2's drains, on to the top stage's pad (a met1 jog up to its mcon)
+    dev::col_mcon [lindex [dict get $D(MP3) li] 1] $mp3_y $y_Yt
+    dev::m1_h $y_Yt [expr {$mp3_y - $ext}] [expr {$R_cx + $tw / 2.0}] $tw
+    dev::rect metal1 [expr {$R_cx - $tw / 2.0}] [expr {$y_Yt - $tw / 2.0}] [expr {$R_cx + $tw / 2.0}] [expr {$R_cy + $ext}]
+    # AB: the island's AB column(s) -> MN2's gate pad
+    dev::m1_h $y_AB [expr {$mn2_sr - $ext}] [expr {$abR + $ext}] $tw
+    # VDDL: track from the MPA source to the cell centre, via1 to the met2 pin
+    dev::m1_h $y_VL [expr {min($xc - $vh, $mpa_s - $ext)}] [expr {max($xc + $vh, $mpa_s + $ext)}] $tw
+    set ve [tpl rules via1_m1_ext]
+    dev::rect metal1 [expr {$xc - $vh - $ve}] [expr {$y_VL - $vh}] [expr {$xc + $vh + $ve}] [expr {$y_VL + $vh}]
+    dev::via1 $xc $y_VL
+    set m2h [expr {$vddl_m2_w / 2.0}]
+    set m2lo [expr {$vgnd_y0 + $rh + $vddl_m2_rail}]
+    set m2hi [expr {$vddh_y - $rh - $vddl_m2_rail}]
+    if {$m2hi - $m2lo < $vddl_m2_h} { error "no room for the VDDL met2 pin" }
+    set m2y1 [expr {min(max($y_VL - $vddl_m2_h / 2.0, $m2lo), $m2hi - $vddl_m2_h)}]
+    dev::rect metal2 [expr {$xc - $m2h}] $m2y1 [expr {$xc + $m2h}] [expr {$m2y1 + $vddl_m2_h}]
+
+    # ---------- wells ----------
+    dev::rect nwell [expr {-$nw_ovh}] $nw_y0 $xLw $nw_y1
+    dev::rect nwell $xRw $nw_y0 [expr {$W + $nw_ovh}] $nw_y1
+    dev::rect nwell $xI0 [expr {max($nw_y0, [dict get $D(MNA) yt] + $ndiff_nw)}] $xI1 $yI1
+
+    # ---------- labels and ports ----------
+    # pin grid points
+    set lb [expr {$li_w / 2.0}]
+    dev::mkport A locali [expr {$A_px - $lb}] [expr {$A_y - $lb}] [expr {$A_px + $lb}] [expr {$A_y + $lb}] 1 input signal
+    dev::mkport X locali [expr {$X_x - $lb}] [expr {$X_y - $lb}] [expr {$X_x + $lb}] [expr {$X_y + $lb}] 2 output signal
+    dev::mkport VDDL metal2 [expr {$xc - $m2h}] $m2y1 [expr {$xc + $m2h}] [expr {$m2y1 + $vddl_m2_h}] 3 inout power
+    dev::mkport VDDH metal1 0 [expr {$vddh_y - $rh}] $W [expr {$vddh_y + $rh}] 4 inout power abutment
+    dev::mkport VGND metal1 0 [expr {$vgnd_y0 - $rh}] $W [expr {$vgnd_y0 + $rh}] 5 inout ground abutment
+    dev::mkport VGND metal1 0 [expr {$vgnd_y1 - $rh}] $W [expr {$vgnd_y1 + $rh}] 5 inout ground abutment
+    # internal nets: plain (non-port) li1 labels, so extraction keeps their names
+    set nets [list N1 [list $xq1 [expr {($y_N1b + $y_N1t) / 2.0}]] M [list $mp2_m $vddh_y] \
+        Y [list $mn2_dl [expr {($y_Yt + [lindex [dict get $D(MN2) li] 1 1]) / 2.0}]] AB [list $ab_x $y_AB]]
+    # S1 S2 (S3 S4): the drain column of each stage where it meets the next stage's gate pad row
+    for {set i 1} {$i < [llength $stages]} {incr i} {
+        lappend nets S$i [list [dict get $R [lindex $stages $i-1] xd] [dict get $R [lindex $stages $i] cy]]
+    }
+    foreach {name pt} $nets {
+        lassign $pt x y
+        box values [dev::g $x]um [dev::g $y]um [dev::g $x]um [dev::g $y]um
+        magic::label $name c locali
+    }
+
+    # ---------- implants: hd-style bands at the edges (MASKHINTS), cell-flow.md ----------
+    set nd {}; set pd {}; set hv {}
+    set g $sdm_grow                             ;# Magic's own tap/diff implant growth
+    lappend nd [list 0 [expr {-$nsdm_edge}] $W $nsdm_edge]
+    lappend nd [list 0 [expr {$H - $nsdm_edge}] $W [expr {$H + $nsdm_edge}]]
+    # psdm band 1.355..4.085 (hd logic profile at the edge) with a hole for an ntap's own nsdm
+    # (a side piece narrower than vt_s is dropped: the hole then opens to that side)
+    set tL2 [expr {$e + $tap_w + $g}]
+    # L seg: tap-cell profile (psdm around the VGND ptaps) at the bottom/top
+    lappend pd [list 0 $nsdm_edge $tL2 [expr {$ptb_cy + $tap_w / 2.0 + $g}]]
+    lappend pd [list 0 [expr {$ptt_cy - $tap_w / 2.0 - $g}] $tL2 [expr {$H - $nsdm_edge}]]
+    set pL2 [expr {$xLw - $nw_pdiff + $g}]
+    lappend pd {*}[dev::band_hole 0 $pL2 $psdm_row_bot [expr {$H - $psdm_row_bot}] \
+        [expr {$ntL_cx - $tap_w / 2.0 - $g}] [expr {$vddh_y - $tap_w / 2.0 - $g}] \
+        [expr {$ntL_cx + $tap_w / 2.0 + $g}] [expr {$vddh_y + $tap_w / 2.0 + $g}]]
+    # L seg HVTP band to the left edge when the mirror is hvt (an lvt mirror keeps its LVTN vt_s from the edge)
+    if {$fl eq "hvt"} {
+        set hvL 0
+        foreach n {MP1 MP2 MP3} { set hvL [expr {max($hvL, [lindex [dict get $D($n) gates] end 1] + $vt_gate)}] }
+        lappend hv [list 0 $hvtp_row_bot $hvL [expr {$H - $hvtp_row_bot}]]
+    }
+    # lvt nfets sit ndiff_lvt_y0 from the edge: their nsdm joins the edge band
+    # (one rectangle over MN1 and MNA: their diffusions are only diff_s apart)
+    lappend nd [list [expr {[dict get $D(MN1) x0] - $g}] [expr {-$nsdm_edge}] \
+                     [expr {[dict get $D(MNA) x1] + $g}] $ndiff_lvt_y0]
+    lappend nd [list [expr {[dict get $D(MN2) x0] - $g}] [expr {$H - $ndiff_lvt_y0}] \
+                     [expr {[dict get $D(MN2) x1] + $g}] [expr {$H + $nsdm_edge}]]
+    # R seg: logic profile at the bottom, psdm band with the ntap hole, ptap profile at the top
+    set xRd 1e9
+    foreach st $bstages { set xRd [expr {min($xRd, [dict get $D([dict get $R $st n]) x0] - $g)}] }
+    set nyt 0
+    set nx1 0
+    foreach st $bstages {
+        set n [lindex [dict get $sdev $st] 0]
+        if {[dict get $D($n) yt] + $g <= $nsdm_row_top + 1e-9} continue   ;# inside the hd profile
+        set nyt [expr {max($nyt, [dict get $D($n) yt])}]; set nx1 [expr {max($nx1, [dict get $D($n) x1] + $g)}]
+    }
+    # (the hd profile, top nsdm_row_top, at the right edge; taller only from the R seg's left end to the
+    # rightmost nfet whose nsdm rises above it, which keeps vt_s from the edge so a kit tap cell's nsdm at
+    # 1.395 stays vt_s away)
+    lappend nd [list $xRd [expr {-$nsdm_edge}] $W $nsdm_row_top]
+    if {$nyt + $g > $nsdm_row_top + 1e-9} {
+        if {$W - $nx1 < [tpl rules vt_s] - 1e-9} { error "R seg nfets too wide near the right edge (nsdm)" }
+        lappend nd [list $xRd [expr {-$nsdm_edge}] $nx1 [expr {$nyt + $g}]]
+    }
+    lappend pd {*}[dev::band_hole [expr {[dict get $D(MPO) x0] - $g}] $W $psdm_row_bot [expr {$H - $psdm_row_bot}] \
+        [expr {$ntR_cx - $tap_w / 2.0 - $g}] [expr {$ntR_cy - $tap_w / 2.0 - $g}] \
+        [expr {$ntR_cx + $tap_w / 2.0 + $g}] [expr {$ntR_cy + $tap_w / 2.0 + $g}]]
+    lappend pd [list [expr {$ptR_cx - $tap_w / 2.0 - $g}] [expr {$ptt_cy - $tap_w / 2.0 - $g}] $W [expr {$H - $nsdm_edge}]]
+    lappend hv [list [expr {[lindex [dict get $D(MPO) gates] 0 0] - $vt_gate}] $hvtp_row_bot $W [expr {$H - $hvtp_row_bot}]]
+
+    # implants Magic grows itself (diffusion/tap + 0.125; hvt gate + vt_gate)
+    set an {}; set ap {}; set ah {}
+    foreach n [array names D] {
+        set r [list [expr {[dict get $D($n) x0] - $g}] [expr {[dict get $D($n) yb] - $g}] \
+                    [expr {[dict get $D($n) x1] + $g}] [expr {[dict get $D($n) yt] + $g}]]
+        if {[dict get $D($n) pol] eq "n"} { lappend an $r } else { lappend ap $r }
+        if {[string match *hvt [dict get $D($n) kind]]} {
+            foreach gt [dict get $D($n) gates] {
+                lappend ah [list [expr {[lindex $gt 0] - $vt_gate}] [expr {[dict get $D($n) yb] - $vt_gate}] \
+                                 [expr {[lindex $gt 1] + $vt_gate}] [expr {[dict get $D($n) yt] + $vt_gate}]]
+            }
+        }
+    }
+    foreach t $taps {
+        lassign $t pol cx cy
+        set r [list [expr {$cx - $tap_w / 2.0 - $g}] [expr {$cy - $tap_w / 2.0 - $g}] \
+                    [expr {$cx + $tap_w / 2.0 + $g}] [expr {$cy + $tap_w / 2.0 + $g}]]
+        if {$pol eq "n"} { lappend an $r } else { lappend ap $r }
+    }
+    set nd [dev::bridge_hints $nd $an]
+    set pd [dev::bridge_hints $pd $ap]
+    set hv [dev::bridge_hints $hv $ah]
+
+    select top cell
+    units internal     ;# FIXED_BBOX and MASKHINTS in internal units (5 nm), cell-flow.md
+    property FIXED_BBOX "0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]"
+    # MASKHINTS: one argument per integer (a single quoted list is accepted in memory, so the GDS of this
+    # session has the bands, but it is saved EMPTY in the .mag and lost on reload)
+    property MASKHINTS_NSDM {*}[dev::mask_hint_units $nd]
+    property MASKHINTS_PSDM {*}[dev::mask_hint_units $pd]
+    property MASKHINTS_HVTP {*}[dev::mask_hint_units $hv]
+    property MASKHINTS_STDCELL 0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]
+    property LEFclass CORE
+    property LEFsite $site_name
+    property LEFsymmetry "X Y"
+    units microns
+
+    # ---------- geometry record for sign-off damage cases ----------
+    # y_QBb: centre of the met1 track right below the VDDL track (here N1_bot), the DRC damage case's key
+    set y_QBb $y_N1b
+    set f [open $outdir/$cell.geom.tcl w]
+    puts $f "# written by lsclk_1 (cells/lsclk/lsclk.tcl): named coordinates (um)"
+    foreach k {W H xLw xI0 xI1 xRw y_QBb y_N1b y_VL y_Yt y_AB y_N1t xc xq1 A_x A_px A_y X_x X_y track_w} {
+        puts $f "dict set ::geom $cell $k [set $k]"
+    }
+    foreach k [lsort [array names D]] {
+        puts $f "dict set ::geom $cell dev $k {[dict remove $D($k) li]}"
+    }
+    close $f
+
+    # ---------- write ----------
+    select clear
+    set here [pwd]
+    cd $outdir
+    save $cell
+    gds write $cell.gds
+    lef write $cell.lef -toplayer
+    cd $here
+    return [list $W $H]
+}
