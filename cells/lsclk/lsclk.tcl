@@ -154,16 +154,34 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set xLw [expr {max($xLw, $ntL_cx + $th + $nw_ntap)}]
     set pg(MP3) [expr {([lindex [dict get $D(MP3) gates] 0 0] + [lindex [dict get $D(MP3) gates] 0 1]) / 2.0}]
 
-    # gap1: MN1 bottom, MN2 top
+    # gap1: MN1 bottom, MN2 top. MN2 keeps ndiff_nw from the L seg well. MN1 (bottom row) may tuck under
+    # the L seg when its ndiff is ndiff_nw below the well and the mirror is standard-Vt (an lvt or hvt
+    # mirror's implant would come within vt_s of MN1's LVTN): its gate poly then keeps poly_s from MP2's
+    # gate bar, its drain column li_s from MP2's gate pad, its diffusion diff_s from the L seg's ptap.
     set xg1 [expr {$xLw + $ndiff_nw}]
-    set D(MN1) [dev::mos $kind(MN1) $xg1 $ndiff_lvt_y0 $w(MN1) $l(MN1) $nf(MN1) {s}]
+    set xn1 $xg1
+    if {$fl eq "std" && $ndiff_lvt_y0 + $w(MN1) + $ndiff_nw <= $nw_y0 + 1e-9} {
+        set bar_r [expr {max($mp2_m + $con / 2.0 + [tpl rules pc_poly], [lindex [dict get $D(MP2) gates] end 1])}]
+        set xn1 [expr {max($e + $tap_w + $diff_s, $bar_r + $ps - $g_off, \
+                           $mp2_m + $li_w / 2.0 + $li_s + $li_w / 2.0 - $s_off)}]
+        set xn1 [dev::g [expr {min($xn1, $xg1)}]]
+    }
+    set D(MN1) [dev::mos $kind(MN1) $xn1 $ndiff_lvt_y0 $w(MN1) $l(MN1) $nf(MN1) {s}]
     set D(MN2) [dev::mos $kind(MN2) $xg1 [expr {$H - $ndiff_lvt_y0 - $w(MN2)}] $w(MN2) $l(MN2) $nf(MN2) {n}]
     # A: MN1 gate pad on its right source column, then an li1 vertical on the pin grid
     set mn1_sr [lindex [dict get $D(MN1) cols] end]
     set A_x [expr {$mn1_sr + $li_w + $li_s}]   ;# A vertical, li_s clear of MN1's source column
     # MN1 gate pad centred on a pin-grid y (the A pin point sits on the pad's li1 row)
     set A_py [expr {$pin_y0 + $pin_dy * ceil(([dict get $D(MN1) yt] + $gate_pad_n + $con / 2.0 - $pin_y0) / $pin_dy - 1e-9)}]
-    set xI0 [expr {max($xLw + $nw_s, [dict get $D(MN1) x1] + $ndiff_nw, [dict get $D(MN2) x1] + $ndiff_nw)}]
+    # the island well keeps nw_s from the L seg well; MN1 / MN2 push it right only when their ndiff is not
+    # ndiff_nw below / above it (MN2 is checked against the island's top once that is known)
+    set xI0 [expr {$xLw + $nw_s}]
+    if {[dict get $D(MN1) yt] + $ndiff_nw > $nw_y0 + 1e-9} { set xI0 [expr {max($xI0, [dict get $D(MN1) x1] + $ndiff_nw)}] }
+    # MN2's drain columns run down to the Y track beside the island: they stay li_w + li_s left of AB
+    set mn2_dr 0
+    for {set i 0} {$i < [llength [dict get $D(MN2) cols]]} {incr i} {
+        if {![lsclk::is_src $D(MN2) $i]} { set mn2_dr [expr {max($mn2_dr, [lindex [dict get $D(MN2) cols] $i])}] }
+    }
 
     # island: MPA (VDDL pfet, one finger) with the VDDL ntap above it; MNA below it. Both start with a
     # drain column (AB) on one x: AB is one straight li1 column at the island's left side, sources to
@@ -176,7 +194,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # (the A pad's poly stays poly_s clear of MN1's gate-pad poly: + con + 2 pc_poly + poly_s)
     set ab_x [expr {max($mn1_sr + $pad_off + $con + 2 * [tpl rules pc_poly] + [tpl rules poly_s], \
                         [dict get $D(MN1) x1] + $diff_s + $s_off, \
-                        $xI0 + $nw_pdiff + $s_off)}]
+                        $xI0 + $nw_pdiff + $s_off, $mn2_dr + $li_w + $li_s)}]
     set D(MNA) [dev::mos $kind(MNA) [expr {$ab_x - $s_off}] $ndiff_lvt_y0 $w(MNA) $l(MNA) $nf(MNA) {s}]
     # A pad between the rows; MPA moves up when MNA leaves no room for it (licon.9)
     set A_cy [expr {[dict get $D(MNA) yt] + $gate_pad_n + $con / 2.0}]
@@ -191,6 +209,9 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set vt_li [dev::tap n $vt_cx $vt_cy]
     lappend taps [list n $vt_cx $vt_cy]
     set yI1 [expr {$vt_cy + $tap_w / 2.0 + $nw_ntap}]
+    if {[dict get $D(MN2) yb] - $ndiff_nw < $yI1 - 1e-9 && [dict get $D(MN2) x1] + $ndiff_nw > $xI0 + 1e-9} {
+        error "MN2 too wide per finger: its ndiff meets the VDDL well (w/nf <= [format %.3f [expr {$H - $ndiff_lvt_y0 - $yI1 - $ndiff_nw}]])"
+    }
 
     # gap2 crossings (right of every island/MNA li1 vertical), R seg
     set abR [lindex [dict get $D(MNA) cols] [expr {[llength [dict get $D(MNA) cols]] > 2 ? 2 : 0}]]
@@ -201,6 +222,8 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # the N1 li1 crossing right of the island, li_w + li_s clear of the second MNA drain column
     set xq1 [expr {$xI1 + $cross_x0}]
     if {$abR > $ab_x && abs($xq1 - $abR) < $li_w + $li_s} { set xq1 [expr {$abR + $li_w + $li_s}] }
+    # (clear of MN2's columns too: the crossing rises to the N1 top track, beside MN2's diffusion)
+    set xq1 [expr {max($xq1, [lindex [dict get $D(MN2) cols] end] + $li_w + $li_s)}]
     set xRw [expr {max($xI1 + $nw_s, $xq1 + $li_w + $li_s)}]
     # R seg: the output stages. O = MNO/MPO (Y -> S1, the current-limited first stage) in the TOP half row
     # (mirrored: pfet above the VDDH rail, nfet at the top, fed by the Y track), its drain column S1 going straight
@@ -380,7 +403,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # the right piece reaches at least one rail mcon position (x = mcon_x0 + k site_w)
     set k [expr {ceil(($sR0 - $mcon_x0) / $site_w - 1e-9)}]
     set sR1 [expr {max($sR1, $mcon_x0 + $k * $site_w + $mcon)}]
-    if {$sR1 + $li_s > $ab_x - $li_w / 2.0 - 1e-9 || $sR1 + $li_s > $A_x - $li_w / 2.0 - 1e-9} { error "lsclk_1 layout: the L seg's right rail strip meets gap1's li1" }
+    if {$sR1 + $li_s > $ab_x - $li_w / 2.0 - 1e-9} { error "lsclk_1 layout: the L seg's right rail strip meets gap1's li1" }
     if {$sL1 < $mp1_v + $li_w / 2.0 - 1e-9} { error "MP2 l too short: no left rail strip beside its M column" }
     dev::strip $vddh_y 0 $sL1 $W
     dev::strip $vddh_y $sR0 $sR1 $W
@@ -591,7 +614,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     dev::m1_h $y_Yt [expr {$mp3_y - $ext}] [expr {$R_cx + $tw / 2.0}] $tw
     dev::rect metal1 [expr {$R_cx - $tw / 2.0}] [expr {$y_Yt - $tw / 2.0}] [expr {$R_cx + $tw / 2.0}] [expr {$R_cy + $ext}]
     # AB: the island's AB column(s) -> MN2's gate pad
-    dev::m1_h $y_AB [expr {$mn2_sr - $ext}] [expr {$abR + $ext}] $tw
+    dev::m1_h $y_AB [expr {min($mn2_sr, $ab_x, $abR) - $ext}] [expr {max($mn2_sr, $ab_x, $abR) + $ext}] $tw
     # VDDL: track from the MPA source to the cell centre, via1 to the met2 pin
     dev::m1_h $y_VL [expr {min($xc - $vh, $mpa_s - $ext)}] [expr {max($xc + $vh, $mpa_s + $ext)}] $tw
     set ve [tpl rules via1_m1_ext]
