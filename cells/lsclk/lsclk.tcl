@@ -129,14 +129,17 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set mp1_g [lindex [dict get $D(MP1) gates] 0]
     set M_cx [expr {max(([lindex $mp1_g 0] + [lindex $mp1_g 1]) / 2.0, $mp1_v + $pad_dx)}]
     set y_M [dev::g [expr {[dict get $D(MP1) yb] - $gate_pad_p - $con / 2.0}]]
-    # bottom row: MP2 from xL0, contacts below ptop; its endcap keeps poly_s from MP1's gate bar and
-    # diff_s / 2 endcap + poly_s from MP3
-    set mp2_max [expr {min($vddh_y + $rail_w / 2.0, $y_M - $pc_h - $ps - $ec, \
-                          [dict get $D(MP3) yb] - max($diff_s, 2 * $ec + $ps)) - $pdiff_y0}]
+    # bottom row: MP2 from xL0, contacts below ptop; pdiff up to the rail's top edge, its endcap poly_s
+    # from MP1's gate bar, and (where they overlap in x) 2 endcaps + poly_s from MP3's pdiff
+    set mp2_max [expr {min($vddh_y + $rail_w / 2.0, $y_M - $pc_h - $ps - $ec) - $pdiff_y0}]
     if {$w(MP2) > $mp2_max + 1e-9} {
-        error "MP2 too wide per finger: pdiff/endcap meets the top row or the rail edge (w/nf <= [format %.3f $mp2_max])"
+        error "MP2 too wide per finger: pdiff past the VDDH rail top edge or its endcap meets MP1's gate bar (w/nf <= [format %.3f $mp2_max])"
     }
     set D(MP2) [dev::mos $kind(MP2) $xL0 $pdiff_y0 $w(MP2) $l(MP2) $nf(MP2) {n} $ptop]
+    set sep [expr {max($diff_s, 2 * $ec + $ps)}]
+    if {[dict get $D(MP2) x1] + $diff_s > [dict get $D(MP3) x0] && $pdiff_y0 + $w(MP2) + $sep > [dict get $D(MP3) yb] + 1e-9} {
+        error "MP3 too wide against MP2: their endcaps meet (MP2 w/nf + MP3 w <= [format %.3f [expr {$pt_top - $pdiff_y0 - $sep}]])"
+    }
     set mp2_m [lindex [dict get $D(MP2) cols] 1]
     set mp3_m [lindex [dict get $D(MP3) cols] 0]
     if {$mp2_m - $li_w / 2.0 - $li_s < $mp1_v + $li_w / 2.0 - 1e-9} { error "MP2 l too short: its M column meets MP1's VDDH column" }
