@@ -118,9 +118,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         error "MP1 too wide: its gate pad (M) under it meets the VDDH rail strip (w/nf <= [format %.3f $mp1_max])"
     }
     set D(MP1) [dev::mos $kind(MP1) $xL0 [expr {$pt_top - $w(MP1)}] $w(MP1) $l(MP1) 1 {n}]
-    set D(MP3) [dev::mos $kind(MP3) [expr {[dict get $D(MP1) x1] + $diff_s}] [expr {$pt_top - $w(MP3)}] \
-                    $w(MP3) $l(MP3) 1 {s} "" $pbot]
-    if {[dict get $D(MP3) yb] < $vddh_y - $rail_w / 2.0 - 1e-9} {
+    if {$pt_top - $w(MP3) < $vddh_y - $rail_w / 2.0 - 1e-9} {
         error "MP3 too wide: pdiff past the VDDH rail bottom edge (w/nf <= [format %.3f [expr {$pt_top - $vddh_y + $rail_w / 2.0}]])"
     }
     # MP1 gate pad: under MP1, right of its VDDH column (li_s clear of it)
@@ -136,14 +134,16 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         error "MP2 too wide per finger: pdiff past the VDDH rail top edge or its endcap meets MP1's gate bar (w/nf <= [format %.3f $mp2_max])"
     }
     set D(MP2) [dev::mos $kind(MP2) $xL0 $pdiff_y0 $w(MP2) $l(MP2) $nf(MP2) {n} $ptop]
+    set mp2_m [lindex [dict get $D(MP2) cols] 1]
+    # top row: MP3 right of MP1, its source column (M) not left of MP2's M column (the M row runs between)
+    set D(MP3) [dev::mos $kind(MP3) [dev::g [expr {max([dict get $D(MP1) x1] + $diff_s, $mp2_m - $s_off)}]] \
+                    [expr {$pt_top - $w(MP3)}] $w(MP3) $l(MP3) 1 {s} "" $pbot]
     set sep [expr {max($diff_s, 2 * $ec + $ps)}]
     if {[dict get $D(MP2) x1] + $diff_s > [dict get $D(MP3) x0] && $pdiff_y0 + $w(MP2) + $sep > [dict get $D(MP3) yb] + 1e-9} {
         error "MP3 too wide against MP2: their endcaps meet (MP2 w/nf + MP3 w <= [format %.3f [expr {$pt_top - $pdiff_y0 - $sep}]])"
     }
-    set mp2_m [lindex [dict get $D(MP2) cols] 1]
     set mp3_m [lindex [dict get $D(MP3) cols] 0]
     if {$mp2_m - $li_w / 2.0 - $li_s < $mp1_v + $li_w / 2.0 - 1e-9} { error "MP2 l too short: its M column meets MP1's VDDH column" }
-    if {$mp2_m > $mp3_m + 1e-9} { error "MP2 l too long: its M column passes MP3's source column" }
     # VDDH ntap on the rail right of MP2, clear (diff_s) of every top-row pfet it would meet
     set ntL_cx [expr {[dict get $D(MP2) x1] + $diff_s + $th}]
     foreach n {MP1 MP3} {
@@ -195,7 +195,9 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set s_off [expr {[tpl rules con_diff1] + $con / 2.0}]
     set pad_off [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# A pad centre left of the AB column
     # (the A pad's poly stays poly_s clear of MN1's gate-pad poly: + con + 2 pc_poly + poly_s)
-    set ab_x [expr {max($mn1_sr + $pad_off + $con + 2 * [tpl rules pc_poly] + [tpl rules poly_s], \
+    # the A pin's hd grid x: the first one li_w + li_s right of MN1's source column; AB li_w + li_s right of it
+    set A_px0 [expr {$pin_x0 + $site_w * ceil(($mn1_sr + $li_w + $li_s - $pin_x0) / $site_w - 1e-9)}]
+    set ab_x [expr {max($mn1_sr + $pad_off + $con + 2 * [tpl rules pc_poly] + [tpl rules poly_s], $A_px0 + $li_w + $li_s, \
                         [dict get $D(MN1) x1] + $diff_s + $s_off, \
                         $xI0 + $nw_pdiff + $s_off, $mn2_dr + $li_w + $li_s)}]
     set D(MNA) [dev::mos $kind(MNA) [expr {$ab_x - $s_off}] $ndiff_lvt_y0 $w(MNA) $l(MNA) $nf(MNA) {s}]
@@ -212,8 +214,16 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set vt_li [dev::tap n $vt_cx $vt_cy]
     lappend taps [list n $vt_cx $vt_cy]
     set yI1 [expr {$vt_cy + $tap_w / 2.0 + $nw_ntap}]
-    if {[dict get $D(MN2) yb] - $ndiff_nw < $yI1 - 1e-9 && [dict get $D(MN2) x1] + $ndiff_nw > $xI0 + 1e-9} {
-        error "MN2 too wide per finger: its ndiff meets the VDDL well (w/nf <= [format %.3f [expr {$H - $ndiff_lvt_y0 - $yI1 - $ndiff_nw}]])"
+    # MN2 (top row) over the island: its ndiff ndiff_nw above the VDDL well, its gate pad's contact (at its
+    # rightmost column, gate_pad_n under its ndiff) pc_ndiff above the VDDL ntap
+    set mn2_lim 1e9
+    if {[dict get $D(MN2) x1] + $ndiff_nw > $xI0 + 1e-9} { set mn2_lim [expr {$H - $ndiff_lvt_y0 - $yI1 - $ndiff_nw}] }
+    set mn2_pc [lindex [dict get $D(MN2) cols] end]
+    if {abs($mn2_pc - $vt_cx) < $con / 2.0 + $tap_w / 2.0 + [tpl rules pc_ndiff] - 1e-9} {
+        set mn2_lim [expr {min($mn2_lim, $H - $ndiff_lvt_y0 - ($vt_cy + $tap_w / 2.0 + [tpl rules pc_ndiff] + $con + $gate_pad_n))}]
+    }
+    if {$w(MN2) > $mn2_lim + 1e-9} {
+        error "MN2 too wide per finger: its ndiff meets the VDDL well or its gate pad the VDDL ntap (w/nf <= [format %.3f $mn2_lim])"
     }
 
     # gap2 crossings (right of every island/MNA li1 vertical), R seg
@@ -226,7 +236,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set xq1 [expr {$xI1 + $cross_x0}]
     if {$abR > $ab_x && abs($xq1 - $abR) < $li_w + $li_s} { set xq1 [expr {$abR + $li_w + $li_s}] }
     # (clear of MN2's columns too: the crossing rises to the N1 top track, beside MN2's diffusion)
-    set xq1 [expr {max($xq1, [lindex [dict get $D(MN2) cols] end] + $li_w + $li_s)}]
+    set xq1 [expr {max($xq1, [lindex [dict get $D(MN2) cols] end] + $pad_dx)}]
     set xRw [expr {max($xI1 + $nw_s, $xq1 + $li_w + $li_s)}]
     # R seg: the output stages. O = MNO/MPO (Y -> S1, the current-limited first stage) in the TOP half row
     # (mirrored: pfet above the VDDH rail, nfet at the top, fed by the Y track), its drain column S1 going straight
@@ -249,9 +259,13 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     if {$buffered} {
         if {$nf(MNO) != 1} { error "lsclk_1 layout supports MNO/MPO nf=1 in the buffered output (top half row)" }
         # S1 column: li_w + li_s right of every li1 vertical of gap2, MPO's pdiff inside the R well
-        set x_cross [dev::g [expr {max($xq1, $abR) + $li_w + $li_s}]]
-        set x_cross [dev::g [expr {max($x_cross, $xRw + $nw_pdiff + $s_off)}]]
-        set D(MNO) [dev::mos $kind(MNO) [expr {$x_cross - $s_off}] [expr {$H - $ndiff_y0 - $w(MNO)}] $w(MNO) $l(MNO) 1 {n}]
+        # S1: O's drain column (xO, its pdiff inside the R well) joins, by one li1 row just above the rail
+        # band's li1 strip, an li1 drop at x_drop (li_w + li_s right of gap2's li1 verticals, in gap2 when it
+        # has room) down to the first bottom stage's pad row: the bottom row starts right at the R well edge
+        set x_drop [dev::g [expr {max($xq1, $abR) + $li_w + $li_s}]]
+        set xO [dev::g [expr {max($x_drop, $xRw + $nw_pdiff + $s_off)}]]
+        set y_S1t [expr {$pbot - $li_con1 + $li_w / 2.0}]
+        set D(MNO) [dev::mos $kind(MNO) [expr {$xO - $s_off}] [expr {$H - $ndiff_y0 - $w(MNO)}] $w(MNO) $l(MNO) 1 {n}]
         if {[dict get $D(MNO) yb] - $ndiff_nw < $nw_y1 - 1e-9} {
             error "MNO too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$H - $ndiff_y0 - $nw_y1 - $ndiff_nw}]])"
         }
@@ -260,8 +274,8 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         if {$ytp - $w(MPO) < $vddh_y - 1e-9} {
             error "MPO too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
         }
-        set D(MPO) [dev::mos $kind(MPO) [expr {$x_cross - $s_off}] [expr {$ytp - $w(MPO)}] $w(MPO) $l(MPO) 1 {s} "" $pbot]
-        dict set R O [dict create xd $x_cross cy $cyO cx [expr {$x_cross + $pad_dx}] n MNO p MPO]
+        set D(MPO) [dev::mos $kind(MPO) [expr {$xO - $s_off}] [expr {$ytp - $w(MPO)}] $w(MPO) $l(MPO) 1 {s} "" $pbot]
+        dict set R O [dict create xd $x_drop cy $cyO cx [expr {$xO + $pad_dx}] n MNO p MPO]
         set bstages [lrange $stages 1 end]   ;# bottom half row, left to right: B (C D) X
     } else {
         set bstages {O}
@@ -274,7 +288,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
             set xd [expr {max($xRw + $nw_pdiff + $offP, $xI1 + $offN, [dict get $D(MNA) x1] + $diff_s + $offN, \
                               $abR + $li_w + $li_s + $offP - $s_off)}]
             if {$buffered} {
-                set xd [expr {max($xd, $x_cross + $li_w + $li_s + max($offN, $offP) - $s_off)}]
+                set xd [expr {max($xd, $x_drop + $li_w + $li_s + max($offN, $offP) - $s_off)}]
             }
         } else {
             set xd [expr {max([dict get $D($prevN) x1] + $diff_s + $offN, [dict get $D($prevP) x1] + $diff_s + $offP)}]
@@ -336,7 +350,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         # R-seg VDDH ntap: under MPO (between the rail band and MPO, clear of the bottom pfets) when it
         # fits there, else right of MPO (then tap_edge from the right edge); VGND ptap right of MNO
         set th [expr {$tap_w / 2.0}]
-        set cands [list [expr {max($ntR_min, $x_cross + $li_w + $li_s)}]]
+        set cands [list [expr {max($ntR_min, $xO + $li_w + $li_s)}]]
         foreach st $bstages { lappend cands [expr {[dict get $D([dict get $R $st p]) x1] + $diff_s + $th}] }
         lappend cands [expr {max([dict get $D(MPO) x1] + $diff_s + $th, [lindex $cands 0])}]
         set ntR_cx ""
@@ -451,11 +465,13 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     lassign [dev::gate_bar $D(MN1) n $mn1_sr [expr {$A_py - $con / 2.0 - [dict get $D(MN1) yt]}]] A_py li
     set mn2_sr [lindex [dict get $D(MN2) cols] end]
     lassign [dev::gate_bar $D(MN2) s $mn2_sr $gate_pad_n] ab_py li
-    set y_AB [dev::g [expr {min($ab_py, $y_N1t - $tr_s)}]]
-    if {$y_AB < $y_Yt + $tr_s - 1e-9} {
-        error "MN2 too wide per finger: its gate pad meets the Y track (w/nf <= [format %.3f [expr {$H - $ndiff_lvt_y0 - $y_Yt - $tr_s - $gate_pad_n - $con / 2.0}]])"
+    # AB: one li1 row on MN2's gate pad row joins the pad and the island's AB column(s) (MN2's drain columns
+    # stay li_w + li_s left of AB, its source columns run up); it keeps li_s from the VDDL ntap's li1
+    set y_AB $ab_py
+    set ab_x1 [expr {min($ab_x, $mn2_sr) - $li_w / 2.0}]; set ab_x2 [expr {max($ab_x, $abR, $mn2_sr) + $li_w / 2.0}]
+    if {[lindex $vt_li 0] < $ab_x2 && [lindex $vt_li 2] > $ab_x1 && [lindex $vt_li 3] + $li_s > $y_AB - $li_w / 2.0 + 1e-9} {
+        error "MPA too wide: the VDDL ntap's li1 meets the AB row"
     }
-    if {$ab_py > $y_AB} { dev::li_v $mn2_sr [expr {$y_AB - $mcon / 2.0}] $ab_py }
     # MN1 drains (N1) and MN2 drains (Y) to their tracks
     set mn1_dl ""; set mn2_dl ""
     for {set i 0} {$i < [llength [dict get $D(MN1) cols]]} {incr i} {
@@ -496,8 +512,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set mcols [dict get $D(MNA) cols]
     for {set i 1} {$i < [llength $mcols]} {incr i 2} { dev::li_v [lindex $mcols $i] 0 [lindex [dict get $D(MNA) li] $i 3] }
     if {$abR > $ab_x} {
-        dev::li_v $abR [lindex [dict get $D(MNA) li] 2 1] [expr {$y_AB + $mcon / 2.0}]
-        dev::mcon $abR $y_AB
+        dev::li_v $abR [lindex [dict get $D(MNA) li] 2 1] [expr {$y_AB + $li_w / 2.0}]
     }
     # MPA source (VDDL) to the VDDL ntap above and the VDDL track
     dev::li_v $mpa_s [lindex [dict get $D(MPA) li] 1 1] [lindex $vt_li 3]
@@ -505,9 +520,8 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         [expr {max($mpa_s + $li_w / 2.0, [lindex $vt_li 2])}] [lindex $vt_li 3]
     dev::col_mcon [lindex [dict get $D(MPA) li] 1] $mpa_s $y_VL
     # AB: one straight li1 column joining the MNA and MPA drains, up to the AB track
-    dev::li_v $ab_x [lindex [dict get $D(MNA) li] 0 1] [expr {$y_AB + $mcon / 2.0}]
-    dev::mcon $ab_x $y_AB
-    dev::li_mcon $mn2_sr $y_AB
+    dev::li_v $ab_x [lindex [dict get $D(MNA) li] 0 1] [expr {$y_AB + $li_w / 2.0}]
+    dev::li_h $y_AB $ab_x1 $ab_x2
 
 
     # ---------- gap2 crossing (N1) ----------
@@ -539,11 +553,14 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         # top stage O: gate pad right of the gate, drain S1 (column 0) straight down to the bottom band
         # (the S1 row to MNB/MPB's pad is drawn by the loop above), source n up to VGND, p down to VDDH
         dev::pair_bar $D(MPO) $D(MNO) $R_cx $R_cy
-        dev::rect locali [expr {$x_cross - $li_w / 2.0}] [expr {[dict get $R B cy] - $li_w / 2.0}] \
-            [expr {$x_cross + $li_w / 2.0}] [lindex [dict get $D(MNO) li] 0 3]
+        dev::rect locali [expr {$xO - $li_w / 2.0}] [expr {$y_S1t - $li_w / 2.0}] \
+            [expr {$xO + $li_w / 2.0}] [lindex [dict get $D(MNO) li] 0 3]
+        dev::rect locali [expr {$x_drop - $li_w / 2.0}] [expr {[dict get $R [lindex $bstages 0] cy] - $li_w / 2.0}] \
+            [expr {$x_drop + $li_w / 2.0}] [expr {$y_S1t + $li_w / 2.0}]
+        dev::li_h $y_S1t [expr {$x_drop - $li_w / 2.0}] [expr {$xO + $li_w / 2.0}]
         dev::li_v [lindex [dict get $D(MNO) cols] 1] [lindex [dict get $D(MNO) li] 1 1] $H
         dev::li_v [lindex [dict get $D(MPO) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D(MPO) li] 1 3]
-        set strip_x1 [expr {$x_cross + $li_w / 2.0 + $li_s}]
+        set strip_x1 [expr {$x_drop + $li_w / 2.0 + $li_s}]
     } else {
         set strip_x1 [expr {[lindex [dict get $D(MPO) cols] 0] - $li_w / 2.0}]
     }
@@ -560,7 +577,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         for {set i 0} {$i < [llength [dict get $D($m) cols]]} {incr i 2} { lappend obst [lindex [dict get $D($m) li] $i] }
     }
     set dpx [dict get $R [lindex $stages end] cx]; set dpy [dict get $R [lindex $stages end] cy]
-    set px0 [expr {[llength $stages] > 1 ? [dict get $R [lindex $bstages end-1] xd] - $li_w / 2.0 : $dpx - $con / 2.0 - $li_con1}]
+    set px0 [expr {[dict get $R [lindex $stages end-1] xd] - $li_w / 2.0}]
     lappend obst [list $px0 [expr {$dpy - $con / 2.0}] [expr {$dpx + $con / 2.0 + $li_con1}] [expr {$dpy + $con / 2.0}]]
     set X_y ""; set X_x ""
     set band [expr {([dict get $D($mnL) yt] + [dict get $D($mpL) yb]) / 2.0}]
@@ -616,8 +633,6 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     dev::col_mcon [lindex [dict get $D(MP3) li] 1] $mp3_y $y_Yt
     dev::m1_h $y_Yt [expr {$mp3_y - $ext}] [expr {$R_cx + $tw / 2.0}] $tw
     dev::rect metal1 [expr {$R_cx - $tw / 2.0}] [expr {$y_Yt - $tw / 2.0}] [expr {$R_cx + $tw / 2.0}] [expr {$R_cy + $ext}]
-    # AB: the island's AB column(s) -> MN2's gate pad
-    dev::m1_h $y_AB [expr {min($mn2_sr, $ab_x, $abR) - $ext}] [expr {max($mn2_sr, $ab_x, $abR) + $ext}] $tw
     # VDDL: track from the MPA source to the cell centre, via1 to the met2 pin
     dev::m1_h $y_VL [expr {min($xc - $vh, $mpa_s - $ext)}] [expr {max($xc + $vh, $mpa_s + $ext)}] $tw
     set ve [tpl rules via1_m1_ext]
