@@ -258,3 +258,21 @@ proc dev::band_hole {x1 x2 y1 y2 hx1 hy1 hx2 hy2} {
     lappend out [list $hx1 $y1 $hx2 $hy1] [list $hx1 $hy2 $hx2 $y2]
     return $out
 }
+
+# Rectangles {x1 y1 x2 y2} minus one rectangle hole: each rectangle that overlaps the hole is split into the
+# (up to four) pieces around it. (Keeps an ntap's own implant hole open after dev::bridge_hints stretched
+# a band piece across it.)
+proc dev::rects_minus {rects hole} {
+    lassign $hole hx1 hy1 hx2 hy2
+    set out {}
+    foreach rc $rects {
+        lassign $rc x1 y1 x2 y2
+        if {$x2 <= $hx1 || $x1 >= $hx2 || $y2 <= $hy1 || $y1 >= $hy2} { lappend out $rc; continue }
+        if {$y1 < $hy1} { lappend out [list $x1 $y1 $x2 $hy1] }
+        if {$y2 > $hy2} { lappend out [list $x1 $hy2 $x2 $y2] }
+        set cy1 [expr {max($y1, $hy1)}]; set cy2 [expr {min($y2, $hy2)}]
+        if {$x1 < $hx1} { lappend out [list $x1 $cy1 $hx1 $cy2] }
+        if {$x2 > $hx2} { lappend out [list $hx2 $cy1 $x2 $cy2] }
+    }
+    return $out
+}

@@ -144,12 +144,30 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     }
     set mp3_m [lindex [dict get $D(MP3) cols] 0]
     if {$mp2_m - $li_w / 2.0 - $li_s < $mp1_v + $li_w / 2.0 - 1e-9} { error "MP2 l too short: its M column meets MP1's VDDH column" }
-    # VDDH ntap on the rail right of MP2, clear (diff_s) of every top-row pfet it would meet
-    set ntL_cx [expr {[dict get $D(MP2) x1] + $diff_s + $th}]
+    # VDDH ntap: over MP2 (diff_s above its pdiff, its contact li_s under the M row, li_w + li_s right of
+    # MP2's M column, poly_tap clear of MP1's gate bar) when it fits there; else on the rail right of MP2,
+    # clear (diff_s) of every top-row pfet it would meet
+    set ptap_s [tpl rules poly_tap]
+    set ntL_cy [dev::g [expr {max($vddh_y, [dict get $D(MP2) yt] + $diff_s + $th)}]]
+    set ntL_cx [expr {$mp2_m + $pad_dx}]
+    set bar1_r [expr {max($M_cx + $con / 2.0 + [tpl rules pc_poly], [lindex [dict get $D(MP1) gates] 0 1])}]
+    if {$ntL_cx - $th < $bar1_r + $ptap_s && $ntL_cy + $th > $y_M - $pc_h - $ptap_s} { set ntL_cx [expr {$bar1_r + $ptap_s + $th}] }
+    # (and pc_ndiff from MP1's gate pad contact, licon.14)
+    set pcn [tpl rules pc_ndiff]
+    if {$ntL_cy + $th > $y_M - $con / 2.0 - $pcn} { set ntL_cx [expr {max($ntL_cx, $M_cx + $con / 2.0 + $pcn + $th)}] }
+    set fits [expr {$ntL_cy + $con / 2.0 + $li_s <= $y_M - $li_w / 2.0 + 1e-9}]
     foreach n {MP1 MP3} {
         if {[dict get $D($n) x0] - $diff_s < $ntL_cx + $th && [dict get $D($n) x1] + $diff_s > $ntL_cx - $th \
-                && [dict get $D($n) yb] < $ntap_y1 + $tap_w + $diff_s - 1e-9} {
-            set ntL_cx [expr {[dict get $D($n) x1] + $diff_s + $th}]
+                && [dict get $D($n) yb] < $ntL_cy + $th + $diff_s - 1e-9} { set fits 0 }
+    }
+    if {!$fits} {
+        set ntL_cy $vddh_y
+        set ntL_cx [expr {[dict get $D(MP2) x1] + $diff_s + $th}]
+        foreach n {MP1 MP3} {
+            if {[dict get $D($n) x0] - $diff_s < $ntL_cx + $th && [dict get $D($n) x1] + $diff_s > $ntL_cx - $th \
+                    && [dict get $D($n) yb] < $ntap_y1 + $tap_w + $diff_s - 1e-9} {
+                set ntL_cx [expr {[dict get $D($n) x1] + $diff_s + $th}]
+            }
         }
     }
     set ntL_cx [dev::g $ntL_cx]
@@ -254,32 +272,43 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         }
         if {![string match *hvt $kind($mp)]} { error "lsclk_1 layout needs an hvt $mp (the R seg HVTP band covers it)" }
     }
-    set buffered [expr {[llength $stages] > 1}]
+    set buffered 1
     set prevN ""; set prevP ""
-    if {$buffered} {
-        if {$nf(MNO) != 1} { error "lsclk_1 layout supports MNO/MPO nf=1 in the buffered output (top half row)" }
-        # S1 column: li_w + li_s right of every li1 vertical of gap2, MPO's pdiff inside the R well
-        # S1: O's drain column (xO, its pdiff inside the R well) joins, by one li1 row just above the rail
-        # band's li1 strip, an li1 drop at x_drop (li_w + li_s right of gap2's li1 verticals, in gap2 when it
-        # has room) down to the first bottom stage's pad row: the bottom row starts right at the R well edge
-        set x_drop [dev::g [expr {max($xq1, $abR) + $li_w + $li_s}]]
-        set xO [dev::g [expr {max($x_drop, $xRw + $nw_pdiff + $s_off)}]]
-        set y_S1t [expr {$pbot - $li_con1 + $li_w / 2.0}]
-        set D(MNO) [dev::mos $kind(MNO) [expr {$xO - $s_off}] [expr {$H - $ndiff_y0 - $w(MNO)}] $w(MNO) $l(MNO) 1 {n}]
-        if {[dict get $D(MNO) yb] - $ndiff_nw < $nw_y1 - 1e-9} {
-            error "MNO too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$H - $ndiff_y0 - $nw_y1 - $ndiff_nw}]])"
+    # top half row: O, and B too when the output has four or more stages and B one finger (the two half rows
+    # then carry about the same length), placed right to left: O at the right, B left of it. Each top stage is
+    # [drain] gate [source] (one finger: pfet above the VDDH rail, nfet at the top, gate pad right of the gate
+    # between them); O's pad takes Y from the Y track, O's drain column feeds B's pad by one li1 row. The
+    # leftmost top stage's drain (xT) joins, by one li1 row just above the rail band's li1 strip, an li1 drop
+    # at x_drop (li_w + li_s right of gap2's li1 verticals, in gap2 when it has room) down to the first bottom
+    # stage's pad row: the bottom row starts right at the R well edge.
+    set tstages {O}
+    if {[llength $stages] >= 4 && $nf([lindex [dict get $sdev B] 0]) == 1} { set tstages {O B} }
+    set x_drop [dev::g [expr {max($xq1, $abR) + $li_w + $li_s}]]
+    set y_S1t [expr {$pbot - $li_con1 + $li_w / 2.0}]
+    set xT [dev::g [expr {max($x_drop, $xRw + $nw_pdiff + $s_off)}]]
+    set xdt $xT
+    set top_p {}
+    foreach st [lreverse $tstages] {
+        lassign [dict get $sdev $st] mn mp
+        if {$nf($mn) != 1} { error "lsclk_1 layout supports $mn/$mp nf=1 in the top half row" }
+        set D($mn) [dev::mos $kind($mn) [expr {$xdt - $s_off}] [expr {$H - $ndiff_y0 - $w($mn)}] $w($mn) $l($mn) 1 {n}]
+        if {[dict get $D($mn) yb] - $ndiff_nw < $nw_y1 - 1e-9} {
+            error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$H - $ndiff_y0 - $nw_y1 - $ndiff_nw}]])"
         }
-        set cyO [dev::g [expr {[dict get $D(MNO) yb] - $gate_pad_n - $con / 2.0}]]
-        set ytp [expr {min($H - $pdiff_y0, $cyO - $con / 2.0 - [tpl rules pc_pdiff])}]
-        if {$ytp - $w(MPO) < $vddh_y - 1e-9} {
-            error "MPO too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
+        set cyT [dev::g [expr {[dict get $D($mn) yb] - $gate_pad_n - $con / 2.0}]]
+        set ytp [expr {min($H - $pdiff_y0, $cyT - $con / 2.0 - [tpl rules pc_pdiff])}]
+        if {$ytp - $w($mp) < $vddh_y - 1e-9} {
+            error "$mp too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
         }
-        set D(MPO) [dev::mos $kind(MPO) [expr {$xO - $s_off}] [expr {$ytp - $w(MPO)}] $w(MPO) $l(MPO) 1 {s} "" $pbot]
-        dict set R O [dict create xd $x_drop cy $cyO cx [expr {$xO + $pad_dx}] n MNO p MPO]
-        set bstages [lrange $stages 1 end]   ;# bottom half row, left to right: B (C D) X
-    } else {
-        set bstages {O}
+        set D($mp) [dev::mos $kind($mp) [expr {$xdt - $s_off}] [expr {$ytp - $w($mp)}] $w($mp) $l($mp) 1 {s} "" $pbot]
+        dict set R $st [dict create xd $xdt cy $cyT cx [expr {$xdt + $pad_dx}] n $mn p $mp]
+        lappend top_p $mp
+        set xdt [dev::g [expr {max([dict get $D($mn) x1], [dict get $D($mp) x1]) + $diff_s + $s_off}]]
     }
+    set xO [dict get $R O xd]
+    # the leftmost top stage hands its output to the bottom row at x_drop
+    dict set R [lindex $tstages end] xd $x_drop
+    set bstages [lrange $stages [llength $tstages] end]   ;# bottom half row, left to right: (B) (C D) X
     foreach st $bstages {
         lassign [dict get $sdev $st] mn mp
         set offN [expr {$s_off + $l($mn) + 2 * $cg + $con}]
@@ -297,9 +326,11 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set cy [expr {$ndiff_y0 + $w($mn) + $gate_pad_n + $con / 2.0}]
         set cy [dev::g $cy]
         set yb [expr {max($pdiff_y0, $cy + $con / 2.0 + [tpl rules pc_pdiff])}]
-        # under the top stage MPO: this pfet's endcap must keep poly_s from MPO's, else it moves right of MPO
-        if {$buffered && [dict get $D(MPO) yb] < $yb + $w($mp) + 2 * [tpl rules endcap] + [tpl rules poly_s] - 1e-9} {
-            set xd [expr {max($xd, [dict get $D(MPO) x1] + $diff_s + $offP)}]
+        # under a top-row pfet: this pfet's endcap must keep poly_s from its endcap, else it moves right of it
+        foreach tp $top_p {
+            if {[dict get $D($tp) yb] < $yb + $w($mp) + 2 * [tpl rules endcap] + [tpl rules poly_s] - 1e-9} {
+                set xd [expr {max($xd, [dict get $D($tp) x1] + $diff_s + $offP)}]
+            }
         }
         # the drive with 2 fingers has source columns right of its drain column: the X pin point can widen
         # the drain column only a little (pitch - li_w - li_s) towards the nearest grid x; else the drain
@@ -326,14 +357,16 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set prevN $mn; set prevP $mp
     }
     if {$buffered} {
-        # (check) the top MPO's endcap (below it) keeps poly_s from the endcap of any bottom pfet under it
+        # (check) a top pfet's endcap (below it) keeps poly_s from the endcap of any bottom pfet under it
         set ec [tpl rules endcap]
-        foreach st $bstages {
-            set mp [dict get $R $st p]
-            if {[dict get $D($mp) x0] < [dict get $D(MPO) x1] && [dict get $D($mp) x1] > [dict get $D(MPO) x0]} {
-                set lim [expr {[dict get $D($mp) yt] + 2 * $ec + [tpl rules poly_s]}]
-                if {[dict get $D(MPO) yb] < $lim - 1e-9} {
-                    error "MPO too wide per finger: its poly meets $mp's (w/nf <= [format %.3f [expr {[dict get $D(MPO) yt] - $lim}]])"
+        foreach tp $top_p {
+            foreach st $bstages {
+                set mp [dict get $R $st p]
+                if {[dict get $D($mp) x0] < [dict get $D($tp) x1] && [dict get $D($mp) x1] > [dict get $D($tp) x0]} {
+                    set lim [expr {[dict get $D($mp) yt] + 2 * $ec + [tpl rules poly_s]}]
+                    if {[dict get $D($tp) yb] < $lim - 1e-9} {
+                        error "$tp too wide per finger: its poly meets $mp's (w/nf <= [format %.3f [expr {[dict get $D($tp) yt] - $lim}]])"
+                    }
                 }
             }
         }
@@ -345,6 +378,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set X_cands [lsort -unique -real [list [expr {$pin_x0 + $site_w * round(($xdL - $pin_x0) / $site_w)}] \
                                            [expr {$pin_x0 + $site_w * ceil(($xdL - $pin_x0) / $site_w - 1e-9)}]]]
     set xmax [expr {max([dict get $D($mpL) x1], [dict get $D($mnL) x1], [lindex $X_cands end] + $li_w / 2.0) + $e}]
+    foreach st $tstages { foreach m [list [dict get $R $st n] [dict get $R $st p]] { set xmax [expr {max($xmax, [dict get $D($m) x1] + $e)}] } }
     set ntR_min [expr {$xRw + $nw_ntap + $tap_w / 2.0}]
     if {$buffered} {
         # R-seg VDDH ntap: under MPO (between the rail band and MPO, clear of the bottom pfets) when it
@@ -353,9 +387,17 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set cands [list [expr {max($ntR_min, $xO + $li_w + $li_s)}]]
         foreach st $bstages { lappend cands [expr {[dict get $D([dict get $R $st p]) x1] + $diff_s + $th}] }
         lappend cands [expr {max([dict get $D(MPO) x1] + $diff_s + $th, [lindex $cands 0])}]
+        # (the top pfets' source columns run down to the rail strip: the ntap's li1 merges with one of them
+        # or keeps li_w + li_s from it)
+        set scols {}
+        foreach tp $top_p { lappend scols [lindex [dict get $D($tp) cols] 1] }
+        foreach sc $scols { lappend cands $sc }
         set ntR_cx ""
         foreach cx [lsort -real $cands] {
             if {$cx < [lindex $cands 0] - 1e-9} continue
+            set clash 0
+            foreach sc $scols { if {abs($cx - $sc) > 1e-9 && abs($cx - $sc) < $li_w + $li_s - 1e-9} { set clash 1 } }
+            if {$clash} continue
             set yb0 [expr {$ntap_y1}]
             foreach st $bstages {
                 set d [dict get $R $st p]
@@ -366,7 +408,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
             set under [expr {$cx - $th < [dict get $D(MPO) x1] + $diff_s - 1e-9}]
             if {$under && $yb0 + $tap_w > [dict get $D(MPO) yb] - max($diff_s, [tpl rules endcap] + [tpl rules poly_tap]) + 1e-9} continue
             set ntR_cx [dev::g $cx]; set ntR_cy [dev::g [expr {$yb0 + $th}]]
-            if {!$under} { set xmax [expr {max($xmax, $cx + $th + $tap_edge)}] }
+            set xmax [expr {max($xmax, $cx + $th + $tap_edge)}]
             break
         }
         set ptR_cx [dev::g [expr {max($ntR_min, [dict get $D(MNO) x1] + $diff_s + $th)}]]
@@ -412,11 +454,20 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # ---------- L seg wiring ----------
     # VDDH ntap on the rail right of MP2; the rail's li1 strip in two pieces, split where M rises: left
     # (MP1's and MP2's source column) and right (MP2's second source column, the ntap), each with rail mcons
-    set li [dev::tap n $ntL_cx $vddh_y]
-    lappend taps [list n $ntL_cx $vddh_y]
+    if {$ntL_cy == $vddh_y} {
+        dev::tap n $ntL_cx $vddh_y
+    } else {
+        # above the rail: its li1 runs from the contact down to the strip only and li_con1 past it left and
+        # right (li.5: two opposite sides), clear of the M row above
+        dev::rect nsd [expr {$ntL_cx - $th}] [expr {$ntL_cy - $th}] [expr {$ntL_cx + $th}] [expr {$ntL_cy + $th}]
+        dev::rect nsc [expr {$ntL_cx - $con / 2.0}] [expr {$ntL_cy - $con / 2.0}] [expr {$ntL_cx + $con / 2.0}] [expr {$ntL_cy + $con / 2.0}]
+        dev::rect locali [expr {$ntL_cx - $con / 2.0 - $li_con1}] [expr {$vddh_y - $rail_li_w / 2.0}] \
+            [expr {$ntL_cx + $con / 2.0 + $li_con1}] [expr {$ntL_cy + $con / 2.0}]
+    }
+    lappend taps [list n $ntL_cx $ntL_cy]
     set sL1 [expr {$mp2_m - $li_w / 2.0 - $li_s}]
     set sR0 [expr {$mp2_m + $li_w / 2.0 + $li_s}]
-    set sR1 [expr {$ntL_cx + $con / 2.0}]
+    set sR1 [expr {max($ntL_cx + $con / 2.0, [lindex [dict get $D(MP2) cols] end] + $li_w / 2.0)}]
     # the right piece reaches at least one rail mcon position (x = mcon_x0 + k site_w)
     set k [expr {ceil(($sR0 - $mcon_x0) / $site_w - 1e-9)}]
     set sR1 [expr {max($sR1, $mcon_x0 + $k * $site_w + $mcon)}]
@@ -529,7 +580,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     dev::mcon $xq1 $y_N1b; dev::mcon $xq1 $y_N1t
 
     # ---------- R seg wiring ----------
-    set prev [expr {$buffered ? "O" : ""}]
+    set prev [lindex $tstages end]
     foreach st $bstages {
         set xd [dict get $R $st xd]; set cy [dict get $R $st cy]; set cx [dict get $R $st cx]
         set mn [dict get $R $st n]; set mp [dict get $R $st p]
@@ -550,16 +601,29 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set R_cx [dict get $R O cx]; set R_cy [dict get $R O cy]
     dev::mcon $R_cx $R_cy
     if {$buffered} {
-        # top stage O: gate pad right of the gate, drain S1 (column 0) straight down to the bottom band
-        # (the S1 row to MNB/MPB's pad is drawn by the loop above), source n up to VGND, p down to VDDH
-        dev::pair_bar $D(MPO) $D(MNO) $R_cx $R_cy
-        dev::rect locali [expr {$xO - $li_w / 2.0}] [expr {$y_S1t - $li_w / 2.0}] \
-            [expr {$xO + $li_w / 2.0}] [lindex [dict get $D(MNO) li] 0 3]
-        dev::rect locali [expr {$x_drop - $li_w / 2.0}] [expr {[dict get $R [lindex $bstages 0] cy] - $li_w / 2.0}] \
-            [expr {$x_drop + $li_w / 2.0}] [expr {$y_S1t + $li_w / 2.0}]
-        dev::li_h $y_S1t [expr {$x_drop - $li_w / 2.0}] [expr {$xO + $li_w / 2.0}]
-        dev::li_v [lindex [dict get $D(MNO) cols] 1] [lindex [dict get $D(MNO) li] 1 1] $H
-        dev::li_v [lindex [dict get $D(MPO) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D(MPO) li] 1 3]
+        # top stages: gate pad right of the gate; drain (column 0) from the next stage's input row (or the
+        # y_S1t row of the leftmost one) up to the nfet's drain; source n up to VGND, p down to VDDH; the
+        # leftmost one's output runs along y_S1t to x_drop and down to the first bottom stage's pad row
+        for {set i 0} {$i < [llength $tstages]} {incr i} {
+            set st [lindex $tstages $i]
+            set mn [dict get $R $st n]; set mp [dict get $R $st p]
+            set xdt [lindex [dict get $D($mn) cols] 0]
+            dev::pair_bar $D($mp) $D($mn) [dict get $R $st cx] [dict get $R $st cy]
+            if {$i + 1 < [llength $tstages]} {
+                set nx [lindex $tstages $i+1]
+                set ylo [expr {[dict get $R $nx cy] - $li_w / 2.0}]
+                dev::li_h [dict get $R $nx cy] [dict get $R $nx cx] [expr {$xdt + $li_w / 2.0}]
+            } else {
+                set ylo [expr {$y_S1t - $li_w / 2.0}]
+                dev::rect locali [expr {$x_drop - $li_w / 2.0}] [expr {[dict get $R [lindex $bstages 0] cy] - $li_w / 2.0}] \
+                    [expr {$x_drop + $li_w / 2.0}] [expr {$y_S1t + $li_w / 2.0}]
+                dev::li_h $y_S1t [expr {$x_drop - $li_w / 2.0}] [expr {$xdt + $li_w / 2.0}]
+            }
+            dev::rect locali [expr {$xdt - $li_w / 2.0}] [expr {min($ylo, [lindex [dict get $D($mp) li] 0 1])}] \
+                [expr {$xdt + $li_w / 2.0}] [lindex [dict get $D($mn) li] 0 3]
+            dev::li_v [lindex [dict get $D($mn) cols] 1] [lindex [dict get $D($mn) li] 1 1] $H
+            dev::li_v [lindex [dict get $D($mp) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D($mp) li] 1 3]
+        }
         set strip_x1 [expr {$x_drop + $li_w / 2.0 + $li_s}]
     } else {
         set strip_x1 [expr {[lindex [dict get $D(MPO) cols] 0] - $li_w / 2.0}]
@@ -685,8 +749,8 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     lappend pd [list 0 [expr {$ptt_cy - $tap_w / 2.0 - $g}] $tL2 [expr {$H - $nsdm_edge}]]
     set pL2 [expr {$xLw - $nw_pdiff + $g}]
     lappend pd {*}[dev::band_hole 0 $pL2 $psdm_row_bot [expr {$H - $psdm_row_bot}] \
-        [expr {$ntL_cx - $tap_w / 2.0 - $g}] [expr {$vddh_y - $tap_w / 2.0 - $g}] \
-        [expr {$ntL_cx + $tap_w / 2.0 + $g}] [expr {$vddh_y + $tap_w / 2.0 + $g}]]
+        [expr {$ntL_cx - $tap_w / 2.0 - $g}] [expr {$ntL_cy - $tap_w / 2.0 - $g}] \
+        [expr {$ntL_cx + $tap_w / 2.0 + $g}] [expr {$ntL_cy + $tap_w / 2.0 + $g}]]
     # L seg HVTP band to the left edge when the mirror is hvt (an lvt mirror keeps its LVTN vt_s from the edge)
     if {$fl eq "hvt"} {
         set hvL 0
@@ -717,11 +781,17 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         if {$W - $nx1 < [tpl rules vt_s] - 1e-9} { error "R seg nfets too wide near the right edge (nsdm)" }
         lappend nd [list $xRd [expr {-$nsdm_edge}] $nx1 [expr {$nyt + $g}]]
     }
-    lappend pd {*}[dev::band_hole [expr {[dict get $D(MPO) x0] - $g}] $W $psdm_row_bot [expr {$H - $psdm_row_bot}] \
+    # R seg bands start at its leftmost pfet (top or bottom row)
+    set xRp 1e9; set xRg 1e9
+    foreach st $stages {
+        set mp [dict get $R $st p]
+        set xRp [expr {min($xRp, [dict get $D($mp) x0])}]; set xRg [expr {min($xRg, [lindex [dict get $D($mp) gates] 0 0])}]
+    }
+    lappend pd {*}[dev::band_hole [expr {$xRp - $g}] $W $psdm_row_bot [expr {$H - $psdm_row_bot}] \
         [expr {$ntR_cx - $tap_w / 2.0 - $g}] [expr {$ntR_cy - $tap_w / 2.0 - $g}] \
         [expr {$ntR_cx + $tap_w / 2.0 + $g}] [expr {$ntR_cy + $tap_w / 2.0 + $g}]]
     lappend pd [list [expr {$ptR_cx - $tap_w / 2.0 - $g}] [expr {$ptt_cy - $tap_w / 2.0 - $g}] $W [expr {$H - $nsdm_edge}]]
-    lappend hv [list [expr {[lindex [dict get $D(MPO) gates] 0 0] - $vt_gate}] $hvtp_row_bot $W [expr {$H - $hvtp_row_bot}]]
+    lappend hv [list [expr {$xRg - $vt_gate}] $hvtp_row_bot $W [expr {$H - $hvtp_row_bot}]]
 
     # implants Magic grows itself (diffusion/tap + 0.125; hvt gate + vt_gate)
     set an {}; set ap {}; set ah {}
@@ -744,6 +814,13 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     }
     set nd [dev::bridge_hints $nd $an]
     set pd [dev::bridge_hints $pd $ap]
+    # (bridging may stretch a band piece across an ntap's hole: keep every ntap's own nsdm free of psdm)
+    foreach tp $taps {
+        lassign $tp pol cx cy
+        if {$pol ne "n"} continue
+        set pd [dev::rects_minus $pd [list [expr {$cx - $tap_w / 2.0 - $g}] [expr {$cy - $tap_w / 2.0 - $g}] \
+                                        [expr {$cx + $tap_w / 2.0 + $g}] [expr {$cy + $tap_w / 2.0 + $g}]]]
+    }
     set hv [dev::bridge_hints $hv $ah]
 
     select top cell
