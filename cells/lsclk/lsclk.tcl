@@ -724,7 +724,8 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     dev::mkport VGND metal1 0 [expr {$vgnd_y0 - $rh}] $W [expr {$vgnd_y0 + $rh}] 5 inout ground abutment
     dev::mkport VGND metal1 0 [expr {$vgnd_y1 - $rh}] $W [expr {$vgnd_y1 + $rh}] 5 inout ground abutment
     # internal nets: plain (non-port) li1 labels, so extraction keeps their names
-    set nets [list N1 [list $xq1 [expr {($y_N1b + $y_N1t) / 2.0}]] M [list $mp2_m $vddh_y] \
+    # (off the rail bands: a port label's box must select that label alone, signoff/damage.tcl pin_swap)
+    set nets [list N1 [list $xq1 [expr {($y_N1t + $y_Yt) / 2.0}]] M [list $mp2_m $y_M] \
         Y [list $mn2_dl [expr {($y_Yt + [lindex [dict get $D(MN2) li] 1 1]) / 2.0}]] AB [list $ab_x $y_AB]]
     # S1 S2 (S3 S4): the drain column of each stage where it meets the next stage's gate pad row
     for {set i 1} {$i < [llength $stages]} {incr i} {
