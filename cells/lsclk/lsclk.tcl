@@ -7,32 +7,51 @@
 # Circuit and net names: cells/lsclk/spec.tcl. Output: MNO/MPO (Y -> S1), then any of MNB/MPB, MNC/MPC,
 # MND/MPD in that order, then the drive MNX/MPX (-> X).
 # Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/lsclk/layout_limits.tsv
-# holds cases just inside and one grid step past several of them): MP1, MP3 nf = 1, MP2 nf <= 2, MPA nf = 1,
-# MNA nf <= 2; MP1 MP2 MP3 one flavour (standard, lvt or hvt); MP1 w <= 0.52 (its gate pad M sits between it and the
-# VDDH rail's li1 strip); MP2 w/nf: pdiff up to the rail's top edge and its endcap poly_s from MP1's gate
-# bar; MN2 w/nf (its gate pad row above the Y track); output stages as in cells/lsup/lsup.tcl (n and p of
-# a stage the same nf, 1 or 2; pfets hvt; bottom nfet w/nf <= 0.67; bottom pfet up to the rail's top edge;
-# MNO/MPO nf = 1 and MPO w/nf <= 1.235 when buffered).
+# holds cases just inside and one grid step past several of them): MP1, MP3, MPA nf = 1, MP2 and MNA nf <= 2;
+# MP1 MP2 MP3 one flavour (standard, lvt or hvt); MP1 w <= 0.52 (its gate pad M sits between it and the VDDH
+# rail's li1 strip); MP2 w/nf up to the rail's top edge with its endcap poly_s from MP1's gate bar (1.17 beside
+# a 0.42 MP1); MP2 w/nf + MP3 w <= 2.0 (their endcaps); MP3 w <= 1.475 (pdiff to the rail's bottom edge);
+# MN2 w/nf: its ndiff ndiff_nw above the VDDL well and its gate-pad contact licon.14 above the VDDL ntap
+# (1.495 beside a 0.84 MPA); output stages (n and p of a stage the same nf, 1 or 2; pfets hvt): bottom nfet
+# w/nf <= 0.67, bottom pfet pdiff up to the rail's top edge, top-row stages (O, and B with four or more
+# stages) nf = 1, top nfet w/nf <= 0.67, top pfet w/nf <= 1.235.
 #
-# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44):
+# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44), 21 sites with the sizes of
+# cells/lsclk/lsclk_1.sizes.tcl (W 9.66):
+#
+#   y 5.44 ===================================== VGND =====================================================
+#          ptap          MN2 (lvt, g AB, d Y)                                      MNB     MNO     ptap
+#          MP1   MP3    |                    |                         |        MPB     MPO            |
+#   y 2.72 ===================================== VDDH =====================================================
+#          MP2 (diode) ntap|                 | MPA + VDDL ntap         |        MPC    MPX (drive)     |
+#          ptap    MN1 (lvt, g A, d N1)      | MNA (g A, d AB)         |        MNC    MNX             |
+#   y 0    ===================================== VGND =====================================================
+#          |<-- L seg (VDDH well) -->|<gap1>|<-- island (VDDL well) -->|<gap2>|<-- R seg (VDDH well) ---->|
+#
 #   L seg  (VDDH well, reaches the left edge; the Wilson mirror):
 #                 top row    MP1 [VDDH | M | N1]  MP3 [M | N1 | Y]   (pfets above the VDDH rail)
-#                 bottom row MP2 [VDDH | M | M (| M | VDDH)] (diode)  VDDH ntap on the rail right of MP2
+#                 bottom row MP2 [VDDH | M | M (| M | VDDH)] (the diode); the VDDH ntap diff_s above MP2
+#                 (under the M row) or, when MP2 is too wide for that, on the rail right of MP2
 #                 M: MP2's drain column rises through the rail band to one li1 row under the top pfets (MP1's
 #                 gate pad, MP3's source column); N1: one li1 row above the top pfets (MP1's drain column,
-#                 MP3's gate pad = the feedback polycont); lvt pfets keep their LVTN vt_s from the left edge
-#                 (an hd neighbour's HVTP), VGND ptaps above/below
-#   gap1   (p substrate, >= nw_s):   MN1 (bottom, gate A, drain N1), MN2 (top, gate AB, drain Y)
-#   island (own VDDL well, >= nw_s from every VDDH well): MPA (VDDL pfet) with the single VDDL ntap above it;
-#                                    MNA below (AB one li1 column at the island's left)
-#   gap2   (p substrate, >= nw_s):   the N1 li1 crossing between the half rows
-#   R seg  (VDDH well, reaches the right edge): the output stages as in lsup_1 (buffered: MPO/MNO mirrored in
-#                                    the top half row fed by the Y track, then B (C D) X in the bottom half row)
+#                 MP3's gate pad = the feedback polycont, the only one joining MP3's gate to N1); lvt pfets keep
+#                 their LVTN vt_s from the left edge (an hd neighbour's HVTP), VGND ptaps above/below
+#   gap1   (p substrate, >= nw_s):   MN1 (bottom, gate A, drain N1; under the L seg when the mirror is
+#                                    standard-Vt), MN2 (top, gate AB, drain Y)
+#   island (own VDDL well, >= nw_s from every VDDH well): MPA (VDDL pfet) with the single VDDL ntap above it
+#                                    (its contact the well's only tie); MNA below (AB one li1 column at the
+#                                    island's left, up to MN2's gate pad row)
+#   gap2   (p substrate, >= nw_s):   the N1 li1 crossing between the half rows; the li1 drop of the top
+#                                    row's output to the bottom row
+#   R seg  (VDDH well, reaches the right edge): the output stages. Top half row (mirrored: pfet above the
+#                                    rail, nfet at the top), right to left: O (fed by the Y track) and, with
+#                                    four or more stages, B; bottom half row, left to right: the rest, the
+#                                    drive MNX/MPX last. VDDH ntap under MPO, VGND ptap right of MNO.
 # met1 tracks: bottom half N1_bot (MN1 drains -> crossing), VDDL (MPA source -> met2 pin at the cell centre);
-#              top half Y (MP3 drain, MN2 drains, the first output stage's pad), AB, N1_top (MP3's pad ->
-#              crossing). Only li1 crosses the VDDH rail.
+#              top half Y (MP3 drain, MN2 drains, O's pad) and N1_top (MP3's pad -> crossing). AB is li1.
+#              Only li1 crosses the VDDH rail.
 # Pins: A and X on the hd li1 grid with router access (signoff/pinaccess.py), VDDL met2 inside the cell, VDDH
-# and VGND the met1 rails. Internal nets carry plain li1 labels (N1 M Y AB, S1 S2 ...).
+# and VGND the met1 rails. Internal nets carry plain li1 labels (N1 M Y AB, S1 S2 ...), off the rail bands.
 set ::lsclk_dir [file dirname [file normalize [info script]]]
 
 namespace eval lsclk {}
