@@ -69,6 +69,12 @@ proc lsclk::vt {kind} {
     if {[string match *hvt $kind]} { return hvt }
     return std
 }
+# Euclidean distance between two rectangles {x1 y1 x2 y2} (0 when they touch or overlap)
+proc lsclk::rdist {a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    set dx [expr {max(0.0, $bx1 - $ax2, $ax1 - $bx2)}]; set dy [expr {max(0.0, $by1 - $ay2, $ay1 - $by2)}]
+    return [expr {hypot($dx, $dy)}]
+}
 # columns of a device that are sources (the rightmost column is always a source: nf 1 [D S], nf 2 [S D S])
 proc lsclk::is_src {d i} { return [expr {([llength [dict get $d cols]] - 1 - $i) % 2 == 0}] }
 
@@ -163,32 +169,50 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     }
     set mp3_m [lindex [dict get $D(MP3) cols] 0]
     if {$mp2_m - $li_w / 2.0 - $li_s < $mp1_v + $li_w / 2.0 - 1e-9} { error "MP2 l too short: its M column meets MP1's VDDH column" }
-    # VDDH ntap: over MP2 (diff_s above its pdiff, its contact li_s under the M row, li_w + li_s right of
-    # MP2's M column, poly_tap clear of MP1's gate bar) when it fits there; else on the rail right of MP2,
-    # clear (diff_s) of every top-row pfet it would meet
-    set ptap_s [tpl rules poly_tap]
-    set ntL_cy [dev::g [expr {max($vddh_y, [dict get $D(MP2) yt] + $diff_s + $th)}]]
-    set ntL_cx [expr {$mp2_m + $pad_dx}]
+    # VDDH ntap: diff_s over MP2 (under the M row) or on the rail beside MP2, at the smallest x where its
+    # diffusion keeps diff_s from the pfets, poly_tap from their poly, pc_ndiff from MP1's gate contact and
+    # its li1 (contact height, li_con1 past the contact left and right, down to the rail's strip) li_s from
+    # the li1 of other nets (M row and column, MP3's Y column); the placement with the smaller well wins
+    set ptap_s [tpl rules poly_tap]; set pcn [tpl rules pc_ndiff]
     set bar1_r [expr {max($M_cx + $con / 2.0 + [tpl rules pc_poly], [lindex [dict get $D(MP1) gates] 0 1])}]
-    if {$ntL_cx - $th < $bar1_r + $ptap_s && $ntL_cy + $th > $y_M - $pc_h - $ptap_s} { set ntL_cx [expr {$bar1_r + $ptap_s + $th}] }
-    # (and pc_ndiff from MP1's gate pad contact, licon.14)
-    set pcn [tpl rules pc_ndiff]
-    if {$ntL_cy + $th > $y_M - $con / 2.0 - $pcn} { set ntL_cx [expr {max($ntL_cx, $M_cx + $con / 2.0 + $pcn + $th)}] }
-    set fits [expr {$ntL_cy + $con / 2.0 + $li_s <= $y_M - $li_w / 2.0 + 1e-9}]
-    foreach n {MP1 MP3} {
-        if {[dict get $D($n) x0] - $diff_s < $ntL_cx + $th && [dict get $D($n) x1] + $diff_s > $ntL_cx - $th \
-                && [dict get $D($n) yb] < $ntL_cy + $th + $diff_s - 1e-9} { set fits 0 }
+    set bar1_l [expr {min($M_cx - $con / 2.0 - [tpl rules pc_poly], [lindex [dict get $D(MP1) gates] 0 0])}]
+    set mp3_y [lindex [dict get $D(MP3) cols] 1]
+    set y_Yt0 [expr {$vddh_y + $rail_w / 2.0 + [tpl rules m1_s] + $track_w / 2.0}]
+    set keep {}
+    foreach n {MP1 MP2 MP3} {
+        lappend keep [list d [list [dict get $D($n) x0] [dict get $D($n) yb] [dict get $D($n) x1] [dict get $D($n) yt]] $diff_s]
     }
-    if {!$fits} {
-        set ntL_cy $vddh_y
-        set ntL_cx [expr {[dict get $D(MP2) x1] + $diff_s + $th}]
-        foreach n {MP1 MP3} {
-            if {[dict get $D($n) x0] - $diff_s < $ntL_cx + $th && [dict get $D($n) x1] + $diff_s > $ntL_cx - $th \
-                    && [dict get $D($n) yb] < $ntap_y1 + $tap_w + $diff_s - 1e-9} {
-                set ntL_cx [expr {[dict get $D($n) x1] + $diff_s + $th}]
+    foreach gt [dict get $D(MP2) gates] { lappend keep [list d [list [lindex $gt 0] [dict get $D(MP2) yb] [lindex $gt 1] [expr {[dict get $D(MP2) yt] + $ec}]] $ptap_s] }
+    set g3 [lindex [dict get $D(MP3) gates] 0]
+    lappend keep [list d [list [lindex $g3 0] [expr {[dict get $D(MP3) yb] - $ec}] [lindex $g3 1] [dict get $D(MP3) yt]] $ptap_s]
+    lappend keep [list d [list $bar1_l [expr {$y_M - $pc_h}] $bar1_r [dict get $D(MP1) yb]] $ptap_s]
+    lappend keep [list d [list [expr {$M_cx - $con / 2.0}] [expr {$y_M - $con / 2.0}] [expr {$M_cx + $con / 2.0}] [expr {$y_M + $con / 2.0}]] $pcn]
+    set row_l [expr {min($M_cx - $con / 2.0 - $li_con1, $mp2_m - $li_w / 2.0)}]
+    set row_r [expr {max($mp3_m, $mp2_m) + $li_w / 2.0}]
+    lappend keep [list l [list $row_l [expr {$y_M - $li_w / 2.0}] $row_r [expr {$y_M + $li_w / 2.0}]] $li_s]
+    lappend keep [list l [list [expr {$mp2_m - $li_w / 2.0}] [expr {$pdiff_y0 - $gate_pad_p - $con}] [expr {$mp2_m + $li_w / 2.0}] $y_M] $li_s]
+    lappend keep [list l [list [expr {$mp3_y - $li_w / 2.0}] [expr {$y_Yt0 - $mcon / 2.0}] [expr {$mp3_y + $li_w / 2.0}] [dict get $D(MP3) yt]] $li_s]
+    set best ""
+    foreach cy0 [list [expr {max($vddh_y, [dict get $D(MP2) yt] + $diff_s + $th)}] $vddh_y] {
+        set cy [dev::g $cy0]
+        for {set cx [expr {$mp2_m + $pad_dx}]} {$cx < $mp2_m + 6.0} {set cx [expr {$cx + [tpl rules grid]}]} {
+            set td [list [expr {$cx - $th}] [expr {$cy - $th}] [expr {$cx + $th}] [expr {$cy + $th}]]
+            set tl [list [expr {$cx - $con / 2.0 - $li_con1}] [expr {$vddh_y - $rail_li_w / 2.0}] \
+                         [expr {$cx + $con / 2.0 + $li_con1}] [expr {$cy + $con / 2.0}]]
+            set ok 1
+            foreach k $keep {
+                lassign $k kk rc s
+                set me [expr {$kk eq "d" ? $td : $tl}]
+                if {[lsclk::rdist $me $rc] < $s - 1e-9} { set ok 0; break }
             }
+            if {$ok} break
         }
+        if {!$ok} continue
+        set wl [expr {$cx + $th + $nw_ntap}]
+        if {$best eq "" || $wl < [lindex $best 0] - 1e-9} { set best [list $wl $cx $cy] }
     }
+    if {$best eq ""} { error "lsclk_1 layout: no place for the L seg's VDDH ntap" }
+    lassign $best - ntL_cx ntL_cy
     set ntL_cx [dev::g $ntL_cx]
     set xLw [expr {max([dict get $D(MP1) x1], [dict get $D(MP2) x1], [dict get $D(MP3) x1]) + $nw_pdiff}]
     set xLw [expr {max($xLw, $ntL_cx + $th + $nw_ntap)}]
@@ -196,15 +220,43 @@ proc lsclk_1 {outdir {sizes_file ""}} {
 
     # gap1: MN1 bottom, MN2 top. MN2 keeps ndiff_nw from the L seg well. MN1 (bottom row) may tuck under
     # the L seg when its ndiff is ndiff_nw below the well and the mirror is standard-Vt (an lvt or hvt
-    # mirror's implant would come within vt_s of MN1's LVTN): its gate poly then keeps poly_s from MP2's
-    # gate bar, its drain column li_s from MP2's gate pad, its diffusion diff_s from the L seg's ptap.
+    # mirror's implant would come within vt_s of MN1's LVTN): at the smallest x where its diffusion, gate
+    # poly (up to its gate pad at the A row), pad contact and li1 keep their spacings from MP2 (pdiff, gate
+    # bar, pad contact, pad and M column li1) and from the L seg's bottom ptap
     set xg1 [expr {$xLw + $ndiff_nw}]
     set xn1 $xg1
     if {$fl eq "std" && $ndiff_lvt_y0 + $w(MN1) + $ndiff_nw <= $nw_y0 + 1e-9} {
-        set bar_r [expr {max($mp2_m + $con / 2.0 + [tpl rules pc_poly], [lindex [dict get $D(MP2) gates] end 1])}]
-        set xn1 [expr {max($e + $tap_w + $diff_s, $bar_r + $ps - $g_off, \
-                           $mp2_m + $li_w / 2.0 + $li_s + $li_w / 2.0 - $s_off)}]
-        set xn1 [dev::g [expr {min($xn1, $xg1)}]]
+        set yt1 [expr {$ndiff_lvt_y0 + $w(MN1)}]
+        set apy [expr {$pin_y0 + $pin_dy * ceil(($yt1 + $gate_pad_n + $con / 2.0 - $pin_y0) / $pin_dy - 1e-9)}]
+        set cy2 [expr {$pdiff_y0 - $gate_pad_p - $con / 2.0}]   ;# MP2's gate pad row (dev::gate_bar)
+        set bar2_l [expr {min($mp2_m - $con / 2.0 - [tpl rules pc_poly], [lindex [dict get $D(MP2) gates] 0 0])}]
+        set bar2_r [expr {max($mp2_m + $con / 2.0 + [tpl rules pc_poly], [lindex [dict get $D(MP2) gates] end 1])}]
+        set ptb [expr {$ptap_edge + $tap_w / 2.0}]
+        set k2 {}
+        lappend k2 [list d [list [dict get $D(MP2) x0] [dict get $D(MP2) yb] [dict get $D(MP2) x1] [dict get $D(MP2) yt]] $diff_s]
+        lappend k2 [list d [list $bar2_l [expr {$cy2 - $pc_h}] $bar2_r [dict get $D(MP2) yb]] [tpl rules poly_diff]]
+        lappend k2 [list d [list [expr {$mp2_m - $con / 2.0}] [expr {$cy2 - $con / 2.0}] [expr {$mp2_m + $con / 2.0}] [expr {$cy2 + $con / 2.0}]] [tpl rules pc_ndiff]]
+        lappend k2 [list d [list $e [expr {$ptb - $th}] [expr {$e + $tap_w}] [expr {$ptb + $th}]] $diff_s]
+        lappend k2 [list p [list [dict get $D(MP2) x0] [dict get $D(MP2) yb] [dict get $D(MP2) x1] [dict get $D(MP2) yt]] [tpl rules poly_diff]]
+        lappend k2 [list p [list $bar2_l [expr {$cy2 - $pc_h}] $bar2_r [dict get $D(MP2) yb]] $ps]
+        lappend k2 [list c [list [dict get $D(MP2) x0] [dict get $D(MP2) yb] [dict get $D(MP2) x1] [dict get $D(MP2) yt]] [tpl rules pc_pdiff]]
+        lappend k2 [list l [list [expr {$mp2_m - $li_w / 2.0}] [expr {$cy2 - $con / 2.0 - $li_con1}] [expr {$mp2_m + $li_w / 2.0}] $vddh_y] $li_s]
+        lappend k2 [list l [list [expr {$e + $th - $con / 2.0}] 0 [expr {$e + $th + $con / 2.0}] [expr {$ptb + $con / 2.0 + $li_con1}]] $li_s]
+        set wx1 [dev::mos_width $l(MN1) $nf(MN1)]
+        for {set x [expr {$e + $tap_w + $diff_s}]} {$x < $xg1} {set x [expr {$x + [tpl rules grid]}]} {
+            set sr [expr {$x + $wx1 - $s_off}]                ;# MN1's right (source) column: its gate pad
+            set nd [list $x $ndiff_lvt_y0 [expr {$x + $wx1}] $yt1]
+            set po [list [expr {$x + $g_off}] $yt1 [expr {$sr + $con / 2.0 + [tpl rules pc_poly]}] [expr {$apy + $pc_h}]]
+            set pc [list [expr {$sr - $con / 2.0}] [expr {$apy - $con / 2.0}] [expr {$sr + $con / 2.0}] [expr {$apy + $con / 2.0}]]
+            set li [list [expr {$x + $s_off - $li_w / 2.0}] 0 [expr {$sr + $con / 2.0 + $li_con1}] [expr {max($apy, $cy2) + $con / 2.0 + $li_con1}]]
+            set ok 1
+            foreach k $k2 {
+                lassign $k kk rc s
+                set me [dict get [dict create d $nd p $po c $pc l $li] $kk]
+                if {[lsclk::rdist $me $rc] < $s - 1e-9} { set ok 0; break }
+            }
+            if {$ok} { set xn1 [dev::g $x]; break }
+        }
     }
     set D(MN1) [dev::mos $kind(MN1) $xn1 $ndiff_lvt_y0 $w(MN1) $l(MN1) $nf(MN1) {s}]
     set D(MN2) [dev::mos $kind(MN2) $xg1 [expr {$H - $ndiff_lvt_y0 - $w(MN2)}] $w(MN2) $l(MN2) $nf(MN2) {n}]
@@ -272,8 +324,9 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # the N1 li1 crossing right of the island, li_w + li_s clear of the second MNA drain column
     set xq1 [expr {$xI1 + $cross_x0}]
     if {$abR > $ab_x && abs($xq1 - $abR) < $li_w + $li_s} { set xq1 [expr {$abR + $li_w + $li_s}] }
-    # (clear of MN2's columns too: the crossing rises to the N1 top track, beside MN2's diffusion)
-    set xq1 [expr {max($xq1, [lindex [dict get $D(MN2) cols] end] + $pad_dx)}]
+    # (clear of MN2's columns too: the crossing rises to the N1 top track, beside MN2's diffusion; and of
+    # MNA's columns: its lower end, the N1 bottom track's mcon, sits just above MNA)
+    set xq1 [expr {max($xq1, [lindex [dict get $D(MN2) cols] end] + $pad_dx, [lindex [dict get $D(MNA) cols] end] + $li_w + $li_s)}]
     set xRw [expr {max($xI1 + $nw_s, $xq1 + $li_w + $li_s)}]
     # R seg: the output stages. O = MNO/MPO (Y -> S1, the current-limited first stage) in the TOP half row
     # (mirrored: pfet above the VDDH rail, nfet at the top, fed by the Y track), its drain column S1 going straight
@@ -341,8 +394,16 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         } else {
             set xd [expr {max([dict get $D($prevN) x1] + $diff_s + $offN, [dict get $D($prevP) x1] + $diff_s + $offP)}]
         }
-        # rows first (they depend on the widths only): pad row above the nfet, pfet above the pad
+        # rows first (they depend on the widths only): pad row above the nfet, pfet above the pad; the row
+        # from the previous stage's drain column to this pad passes over that stage's right source columns
+        # (nf 2): it keeps li_s from their li1 (gate_pad_n over its nfet, gate_pad_p under its pfet)
         set cy [expr {$ndiff_y0 + $w($mn) + $gate_pad_n + $con / 2.0}]
+        if {$prevN ne "" && $nf($prevN) > 1} {
+            set cy [expr {max($cy, [dict get $D($prevN) yt] + $gate_pad_n + $con / 2.0)}]
+            if {$cy > [dict get $D($prevP) yb] + [tpl rules con_diff] - $li_con1 - $li_s - $li_w / 2.0 + 1e-9} {
+                error "$mn too wide against $prevN/$prevP: its gate pad row meets $prevP's source column"
+            }
+        }
         set cy [dev::g $cy]
         set yb [expr {max($pdiff_y0, $cy + $con / 2.0 + [tpl rules pc_pdiff])}]
         # under a top-row pfet: this pfet's endcap must keep poly_s from its endcap, else it moves right of it
@@ -406,10 +467,14 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set cands [list [expr {max($ntR_min, $xO + $li_w + $li_s)}]]
         foreach st $bstages { lappend cands [expr {[dict get $D([dict get $R $st p]) x1] + $diff_s + $th}] }
         lappend cands [expr {max([dict get $D(MPO) x1] + $diff_s + $th, [lindex $cands 0])}]
-        # (the top pfets' source columns run down to the rail strip: the ntap's li1 merges with one of them
-        # or keeps li_w + li_s from it)
+        # (the top pfets' source columns run down to the rail strip, the bottom ones' up to it: the ntap's
+        # li1 merges with one of them or keeps li_w + li_s from it)
         set scols {}
         foreach tp $top_p { lappend scols [lindex [dict get $D($tp) cols] 1] }
+        foreach st $bstages {
+            set bp [dict get $R $st p]
+            for {set i 0} {$i < [llength [dict get $D($bp) cols]]} {incr i 2} { lappend scols [lindex [dict get $D($bp) cols] $i] }
+        }
         foreach sc $scols { lappend cands $sc }
         set ntR_cx ""
         foreach cx [lsort -real $cands] {
@@ -473,11 +538,9 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # ---------- L seg wiring ----------
     # VDDH ntap on the rail right of MP2; the rail's li1 strip in two pieces, split where M rises: left
     # (MP1's and MP2's source column) and right (MP2's second source column, the ntap), each with rail mcons
-    if {$ntL_cy == $vddh_y} {
-        dev::tap n $ntL_cx $vddh_y
-    } else {
-        # above the rail: its li1 runs from the contact down to the strip only and li_con1 past it left and
-        # right (li.5: two opposite sides), clear of the M row above
+    if {1} {
+        # its li1 runs from the contact down to the strip only and li_con1 past it left and right (li.5:
+        # two opposite sides), clear of the M row above
         dev::rect nsd [expr {$ntL_cx - $th}] [expr {$ntL_cy - $th}] [expr {$ntL_cx + $th}] [expr {$ntL_cy + $th}]
         dev::rect nsc [expr {$ntL_cx - $con / 2.0}] [expr {$ntL_cy - $con / 2.0}] [expr {$ntL_cx + $con / 2.0}] [expr {$ntL_cy + $con / 2.0}]
         dev::rect locali [expr {$ntL_cx - $con / 2.0 - $li_con1}] [expr {$vddh_y - $rail_li_w / 2.0}] \
@@ -574,7 +637,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         if {$x > $a_lo - 1e-9 && $x < $a_hi + 1e-9} { set A_px $x; break }
     }
     if {$A_px eq ""} { error "no hd grid x for the A pin between MN1 and MNA" }
-    dev::li_v $A_x [expr {$A_y - $li_w / 2.0}] $A_py
+    dev::li_v $A_x [expr {$A_y - $li_w / 2.0}] [expr {max($A_py, $A_cy)}]
     dev::rect locali [expr {$A_x - $li_w / 2.0}] [expr {$A_py - $li_w / 2.0}] [expr {$A_x + $li_w / 2.0}] [expr {$A_py + $li_w / 2.0}]
     dev::li_h $A_y [expr {min($A_x, $A_px) - $li_w / 2.0}] [expr {max($A_x, $A_px) + $li_w / 2.0}]
     dev::li_h $A_cy [expr {$A_x - $li_w / 2.0}] $A_cx
