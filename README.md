@@ -25,7 +25,7 @@ release (the tests compare `views/` with a fresh build; they never copy).
 | `cells/<family>/` | `spec.tcl` (pins, function, roles, feedback node, damages, figure targets, block role), the Magic Tcl proc that draws each cell (`<family>.tcl`), each drive's hand-written CDL and sizes, the family's sizing sweep and report, each drive's datasheet. A new drive is a sizes file, a CDL and a list entry |
 | `char/` | ngspice benches, the Liberty and Verilog writers, the VDDL driver chain |
 | `signoff/` | DRC (Magic full + the kit's KLayout deck, on the cell and on a KLayout-assembled abutment array), LVS (Magic + netgen), extraction, XOR against every hd cell, damaged copies, sign-off simulation and independent checks |
-| `block/` | the routed block (hd counter whose clock and enable enter through level shifters) |
+| `block/` | the routed block (hd counter whose clock and enable enter through level shifters chosen by their spec's `block_role`) |
 | `views/` | committed LEF, Liberty, Verilog |
 | `tests/` | thin pytest files that call make targets and read their reports; `cases/` (inputs we write; a family's own cases in `cases/<family>/`), `fixtures/` (inputs taken from elsewhere), `UNMET.tsv`, `met.tsv` |
 
@@ -50,8 +50,10 @@ Read a block's LEFs in this order: the kit's tech LEF, `views/relay_shift.tlef`,
 - `liberty`, `verilog`, `char-check`, `signoff-sim`, `libcheck`, `resim`, `datasheet`: Liberty from ngspice on
   the extraction, checked against an independent set of decks; the one-session sign-off simulation at
   tt/ss x 27/50 C x VDDL 0.5/0.3 V behind a 20-inverter VDDL chain; re-simulation of one arc.
-- `block`, `block-cases`: an hd counter whose clock and enable enter through `lsup_1`, placed and routed by
-  OpenROAD with a VDDL pdngen strap, `check_power_grid`, STA, merged-GDS Magic DRC, KLayout DRC and LVS.
+- `block`, `block-cases`: an hd counter whose clock enters through the listed cell whose spec `block_role` is
+  clock (`lsclk_1`) and whose enable through the enable cell (`lsup_1`), placed and routed by OpenROAD: every
+  listed cell FIRM in one double-height column, each VDDL pin under one pdngen VDDL strap; `check_power_grid`,
+  STA (arcs and Liberty pin limits per cell), merged-GDS Magic DRC, KLayout DRC and LVS with the real cells.
 
 Every gate has cases just past its limit on each side (in `tests/cases/`) that must fail, and just inside
 that must pass.
