@@ -41,10 +41,14 @@ set roles [dict get $char::roles $cell]
 foreach p $pins {
     set ok 0
     dict for {n r} $roles { if {[string equal -nocase $n $p]} { set ok 1 } }
-    if {!$ok} { error "pin $p of $netlist has no role in char/config.tcl" }
+    if {!$ok} { error "pin $p of $netlist has no role in the spec of $cell (cells/<family>/spec.tcl roles)" }
 }
 dict for {n r} $roles {
     if {[lsearch -nocase $pins $n] < 0} { error "netlist $netlist lacks pin $n" }
+}
+# the benches drive one input and load one output
+foreach r {input output vddl vddh gnd} {
+    if {[llength [char::pins_of $cell $r]] != 1} { error "$cell: the benches need exactly one pin of role $r (spec roles: $roles)" }
 }
 proc role {p} {
     dict for {n r} $::roles { if {[string equal -nocase $n $p]} { return $r } }

@@ -4,13 +4,17 @@
 # bounded edges. Owner: circuit/sizing.
 #   tclsh char/chain_check.tcl <outdir> ?<chain.sp>?     (make vddl-chain -> build/char/vddl_chain/chain.rpt)
 #   tclsh char/chain_check.tcl <outdir> -cases <tsv>     the judge on synthetic stage values -> chain_cases.rpt
-# The chain drives the lsup_1 schematic (from cells/lsup/lsup_1.sizes.tcl) as its load, from an ideal
-# input edge. Per condition: every one of the 20 stage outputs must end each hold within SETTLE of its
-# rail, every stage edge (slew_lower..slew_upper % of VDDL) must be <= max_transition of tech/corners.tcl,
-# and the cell under test must follow. Also checks that vddl_inv has the sizes of lsup_1's MNA/MPA.
+# One chain drives the schematic of each cell of the library list (cells/library.tcl; netlist from
+# cells/<family>/<cell>.sizes.tcl, pins by their spec roles) as its load, from an ideal input edge. Per
+# condition and cell: every one of the 20 stage outputs must end each hold within SETTLE of its rail, every
+# stage edge (slew_lower..slew_upper % of VDDL) must be <= max_transition of tech/corners.tcl, and the
+# cell under test must follow (load_<cell>_<condition> lines); chain_<condition> passes when every cell's
+# chain does and reports the worst of them. Also checks that vddl_inv has the sizes of the VDDL inverter it
+# copies: the chain file names it (`* inverter_of: <cell> <nfet> <pfet>`, a listed cell and two of its devices).
 set HERE [file dirname [file normalize [info script]]]
 set TOP  [file dirname $HERE]
-source [file join $TOP tech corners.tcl]
+source [file join $TOP char config.tcl]
+source [file join $TOP char libspec.tcl]
 lassign $argv OUT CHAIN CASES
 if {$OUT eq ""} { puts stderr "usage: chain_check.tcl <outdir> ?<chain.sp> | -cases <tsv>?"; exit 2 }
 if {$CHAIN eq "-cases"} { set CHAIN ""; set CASES [file normalize $CASES] } else { set CASES "" }
@@ -19,7 +23,7 @@ set OUT [file normalize $OUT]; set CHAIN [file normalize $CHAIN]
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 set LIB [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 if {![file exists $LIB]} { puts stderr "nokit: $LIB missing"; exit 1 }
-source [file join $TOP cells lsup lsup_1.sizes.tcl]
+foreach c $char::cells { source [file join $TOP cells [lib::family $c] $c.sizes.tcl] }
 
 set NSTAGE   20
 set VDDH     $::corners::vddh_nom
@@ -99,61 +103,93 @@ if {$CASES ne ""} {
     exit 0
 }
 
-# ---- vddl_inv must be lsup_1's VDDL inverter (MNA/MPA)
+# ---- vddl_inv must be the VDDL inverter the chain file names (`* inverter_of: <cell> <nfet> <pfet>`)
 set ct [read [set ch [open $CHAIN]]]; close $ch
 set inv ""
 regexp -nocase {\.subckt\s+vddl_inv\s+[^\n]*\n(.*?)\.ends} $ct -> inv
-set same 1
-foreach {m pol} {MNA n MPA p} {
-    set d [dict get $::sizes lsup_1 $m]
-    set pat "sky130_fd_pr__[dict get $d dev]"
-    append pat {\s+w=(\S+)\s+l=(\S+)\s+nf=(\d+)}
-    if {![regexp -nocase $pat $inv -> w l nf] || $w != [dict get $d w] || $l != [dict get $d l] || $nf != [dict get $d nf]} {
-        set same 0
+set same 0; set ref {}
+if {[regexp -line {^\*\s*inverter_of:\s*(\S+)\s+(\S+)\s+(\S+)\s*$} $ct -> refcell mn mp]} {
+    set ref [list $refcell $mn $mp]
+    if {$refcell in $char::cells && [dict exists $::sizes $refcell $mn] && [dict exists $::sizes $refcell $mp]} {
+        set same 1
+        foreach m [list $mn $mp] {
+            set d [dict get $::sizes $refcell $m]
+            set pat "sky130_fd_pr__[dict get $d dev]"
+            append pat {\s+w=(\S+)\s+l=(\S+)\s+nf=(\d+)}
+            if {![regexp -nocase $pat $inv -> w l nf] || $w != [dict get $d w] || $l != [dict get $d l] || $nf != [dict get $d nf]} {
+                set same 0
+            }
+        }
     }
 }
-r "# VDDL driver chain check: $CHAIN, $NSTAGE stages driving the lsup_1 schematic, ideal [fmt [expr {$T_EDGE*1e6}]] us input edge"
+set invkey [expr {[llength $ref] ? "inv_matches_[join $ref _]" : "inv_matches_named_inverter"}]
+r "# VDDL driver chain check: $CHAIN, $NSTAGE stages driving the schematic of each listed cell ([join $char::cells {, }]), ideal [fmt [expr {$T_EDGE*1e6}]] us input edge"
 r "# pass: every stage ends each [fmt [expr {$T_HOLD*1e6}]] us hold within [expr {int($SETTLE*100)}] % of VDDL of its rail, every stage edge"
-r "# ([expr {int($LO*100)}]-[expr {int($HI*100)}] % of VDDL) <= max_transition [fmt [expr {$EDGE_MAX*1e6}]] us, and X follows"
-r "inv_matches_lsup_1_MNA_MPA [expr {$same ? "yes" : "no"}]"
+r "# ([expr {int($LO*100)}]-[expr {int($HI*100)}] % of VDDL) <= max_transition [fmt [expr {$EDGE_MAX*1e6}]] us, and the cell's output follows"
+r "$invkey [expr {$same ? "yes" : "no"}]"
 
-# ---- decks: one per section, one chain + cell per VDDL, every temperature
+# ---- decks: one per section; per listed cell j and VDDL k one chain + the cell's schematic, every temperature
 set tr [expr {$T_EDGE/0.8}]
 set t1 [expr {$T_START + $tr + $T_HOLD}]
 set tend [expr {$t1 + $tr + $T_HOLD}]
 set decks {}
-foreach s $::corners::signoff_sections {
-    set t "* VDDL chain check $s\n.lib $LIB $s\n.option gmin=1e-18 method=gear\n.include $CHAIN\n"
-    append t ".subckt lsup_1_sch A VDDL VDDH VGND X\n"
-    dict for {m p} [dict get $::sizes lsup_1] {
+# the schematic subckt of a cell (pins in its spec order) and the nets of its instance by role
+proc cell_sch {cell} {
+    set t ".subckt ${cell}_sch [lib::spec $cell pins]\n"
+    dict for {m p} [dict get $::sizes $cell] {
         append t "X$m [dict get $p d] [dict get $p g] [dict get $p s] [dict get $p b] sky130_fd_pr__[dict get $p dev]\
  w=[dict get $p w] l=[dict get $p l] nf=[dict get $p nf]\n"
     }
-    append t ".ends lsup_1_sch\n"
-    set k 0
-    foreach vl $::corners::signoff_vddl {
-        incr k
-        append t "vl$k vl$k 0 $vl\nvh$k vh$k 0 $VDDH\n"
-        append t "vin$k in$k 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\n"
-        append t "xch$k in$k a$k vl$k 0 vddl_chain20\nxc$k a$k vl$k vh$k 0 x$k lsup_1_sch\ncx$k x$k 0 5f\n"
+    return "$t.ends ${cell}_sch\n"
+}
+proc cell_inst {cell id} {
+    set conn {}
+    foreach p [lib::spec $cell pins] {
+        set r [dict get $char::roles $cell $p]
+        lappend conn [dict get [dict create input a$id output x$id vddl vl$id vddh vh$id gnd 0] $r]
+    }
+    return "xc$id [join $conn] ${cell}_sch"
+}
+# the ids of the chains: c<j>v<k> (cell index j, VDDL index k)
+set ids {}
+foreach s $::corners::signoff_sections {
+    set t "* VDDL chain check $s\n.lib $LIB $s\n.option gmin=1e-18 method=gear\n.include $CHAIN\n"
+    foreach c $char::cells { append t [cell_sch $c] }
+    set j 0
+    foreach c $char::cells {
+        incr j
+        set k 0
+        foreach vl $::corners::signoff_vddl {
+            incr k
+            set id c${j}v$k
+            append t "vl$id vl$id 0 $vl\nvh$id vh$id 0 $VDDH\n"
+            append t "vin$id in$id 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\n"
+            append t "xch$id in$id a$id vl$id 0 vddl_chain20\n[cell_inst $c $id]\ncx$id x$id 0 5f\n"
+        }
     }
     append t ".control\n"
     foreach T $::corners::signoff_temps {
         append t "option temp=$T\ntran $MAXSTEP $tend 0 $MAXSTEP\necho @@ $s $T\n"
-        set k 0
-        foreach vl $::corners::signoff_vddl {
-            incr k
-            for {set i 1} {$i <= $NSTAGE} {incr i} {
-                set n [expr {$i == $NSTAGE ? "a$k" : "xch$k.n$i"}]
-                # stage i output level at the end of the high-input and low-input holds
-                append t "meas tran h${k}_$i find v($n) at=$t1\nmeas tran l${k}_$i find v($n) at=$tend\n"
-                # each stage switches once each way: its LAST crossings are the edges (start-up settling is not)
-                append t "meas tran er${k}_$i trig v($n) val=[expr {$LO*$vl}] rise=last targ v($n) val=[expr {$HI*$vl}] rise=last\n"
-                append t "meas tran ef${k}_$i trig v($n) val=[expr {$HI*$vl}] fall=last targ v($n) val=[expr {$LO*$vl}] fall=last\n"
+        set j 0
+        foreach c $char::cells {
+            incr j
+            set k 0
+            foreach vl $::corners::signoff_vddl {
+                incr k
+                set id c${j}v$k
+                for {set i 1} {$i <= $NSTAGE} {incr i} {
+                    set n [expr {$i == $NSTAGE ? "a$id" : "xch$id.n$i"}]
+                    # stage i output level at the end of the high-input and low-input holds
+                    append t "meas tran h${id}_$i find v($n) at=$t1\nmeas tran l${id}_$i find v($n) at=$tend\n"
+                    # each stage switches once each way: its LAST crossings are the edges (start-up settling is not)
+                    append t "meas tran er${id}_$i trig v($n) val=[expr {$LO*$vl}] rise=last targ v($n) val=[expr {$HI*$vl}] rise=last\n"
+                    append t "meas tran ef${id}_$i trig v($n) val=[expr {$HI*$vl}] fall=last targ v($n) val=[expr {$LO*$vl}] fall=last\n"
+                }
+                append t "meas tran dr$id trig v(in$id) val=[expr {$vl/2}] rise=1 targ v(a$id) val=[expr {$vl/2}] rise=last\n"
+                append t "meas tran df$id trig v(in$id) val=[expr {$vl/2}] fall=1 targ v(a$id) val=[expr {$vl/2}] fall=last\n"
+                # the cell's output at the end of the high-input and low-input holds
+                append t "meas tran xh$id find v(x$id) at=$t1\nmeas tran xl$id find v(x$id) at=$tend\n"
             }
-            append t "meas tran dr$k trig v(in$k) val=[expr {$vl/2}] rise=1 targ v(a$k) val=[expr {$vl/2}] rise=last\n"
-            append t "meas tran df$k trig v(in$k) val=[expr {$vl/2}] fall=1 targ v(a$k) val=[expr {$vl/2}] fall=last\n"
-            append t "meas tran xh$k find v(x$k) at=$t1\nmeas tran xl$k find v(x$k) at=$tend\n"
         }
     }
     append t ".endc\n.end\n"
@@ -186,15 +222,31 @@ foreach d $decks txt $outs {
         set k 0
         foreach vl $::corners::signoff_vddl {
             incr k
-            lassign [judge $v $k $vl] ok emax why
-            set get [list apply {{v q} { if {[dict exists $v $q]} { return [fmt [expr {[dict get $v $q]*1e6}]] }; return NA }}]
             set sp [dict get $::corners::speeds $s]
             set name [format "%s_%03dC_%sv%02d" $s $T [expr {int($vl)}] [expr {round(fmod($vl,1)*100)}]]
-            r "chain_$name [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet]\
- delay_rise_us [{*}$get $v dr$k] delay_fall_us [{*}$get $v df$k]\
- out_edge_rise_us [{*}$get $v er${k}_$NSTAGE] out_edge_fall_us [{*}$get $v ef${k}_$NSTAGE]\
- max_stage_edge_us [fmt [expr {$emax*1e6}]] [expr {$ok ? "" : "why [join [lrange $why 0 5] ,]"}]"
-            if {!$ok} { lappend fails $name }
+            set get [list apply {{v q} { if {[dict exists $v $q]} { return [fmt [expr {[dict get $v $q]*1e6}]] }; return NA }}]
+            # one line per cell's chain; the condition's line: every cell's chain passed, the worst figures
+            set allok 1; set worst [dict create]; set whys {}
+            set j 0
+            foreach c $char::cells {
+                incr j
+                set id c${j}v$k
+                # an inverting cell's output is low at the end of the high-input hold: judge its complement
+                if {[dict get [char::libspec $c] sense] ne "positive_unate"} {
+                    foreach q [list xh$id xl$id] { if {[dict exists $v $q]} { dict set v $q [expr {$VDDH - [dict get $v $q]}] } }
+                }
+                lassign [judge $v $id $vl] ok emax why
+                set figs [list delay_rise_us [{*}$get $v dr$id] delay_fall_us [{*}$get $v df$id] \
+                    out_edge_rise_us [{*}$get $v er${id}_$NSTAGE] out_edge_fall_us [{*}$get $v ef${id}_$NSTAGE] \
+                    max_stage_edge_us [fmt [expr {$emax*1e6}]]]
+                r "load_${c}_$name [expr {$ok ? "PASS" : "FAIL"}] [join $figs] [expr {$ok ? "" : "why [join [lrange $why 0 5] ,]"}]"
+                if {!$ok} { set allok 0; lappend whys "$c: [join [lrange $why 0 2] ,]"; lappend fails "${name}_$c" }
+                foreach {fk fv} $figs {
+                    if {![dict exists $worst $fk] || ($fv ne "NA" && ([dict get $worst $fk] eq "NA" || $fv > [dict get $worst $fk]))} { dict set worst $fk $fv }
+                }
+            }
+            r "chain_$name [expr {$allok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet]\
+ [join $worst] [expr {$allok ? "" : "why [join $whys {; }]"}]"
         }
     }
 }
@@ -202,7 +254,7 @@ set nexp [expr {[llength $::corners::signoff_sections]*[llength $::corners::sign
 set ngot [llength [lsearch -all $rpt chain_*]]
 r "conditions [expr {$ngot}] of $nexp"
 r "wall_s [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]"
-if {!$same} { lappend fails "vddl_inv differs from lsup_1 MNA/MPA" }
+if {!$same} { lappend fails "vddl_inv differs from the inverter it names ([expr {[llength $ref] ? [join $ref] : "no inverter_of line"}])" }
 if {$ngot != $nexp} { lappend fails "conditions missing" }
 r [expr {[llength $fails] ? "RESULT FAIL [join $fails ,]" : "RESULT PASS"}]
 set f [open [file join $OUT chain.rpt] w]; puts $f [join $rpt \n]; close $f

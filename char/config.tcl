@@ -3,24 +3,28 @@
 # from there; this file names only what corners.tcl does not. One comment per number.
 source [file join [file dirname [info script]] .. tech corners.tcl]
 
+# the library's cells and what differs per cell: the one list (cells/library.tcl) and each family's spec
+source [file join [file dirname [info script]] .. cells library.tcl]
+
 namespace eval char {
-    # cells characterized, and the role of each of their pins (pin order is read from each netlist's
-    # .subckt line, never assumed)
-    variable cells {lsup_1}
-    variable roles [dict create lsup_1 {A input X output VDDL vddl VDDH vddh VGND gnd}]
-    # latch state set by .nodeset with the input low (input high: every level inverted): {name spec level}.
-    # Nodes are found by structure, so the recipe works on the schematic and on an extracted netlist with
-    # unnamed nets; where the netlist does name a net `name`, it must be the one the structure finds.
+    # cells characterized: every cell of the library list. The role of each pin (pin order is read from
+    # each netlist's .subckt line, never assumed) and the latch state with the input low (ic_low) come from
+    # the cell's spec (cells/<family>/spec.tcl: roles, ic_low).
+    # ic_low entries {name spec level} are set by .nodeset with the input low (input high: every level
+    # inverted); a cell with one stable state per input level has none. Nodes are found by structure, so the
+    # recipe works on the schematic and on an extracted netlist with unnamed nets; where the netlist does name
+    # a net `name`, it must be the one the structure finds.
     #   {gate_of <node> [nfet|pfet]}: the gate net of the (n/p)fets with <node> on drain or source
     #   {drain_with_gate <node> [nfet|pfet]}: the non-supply drain/source net of the (n/p)fets gated by <node>
-    # Each must resolve to one net. lsup_1: AB = VDDL inverter output (pfet gated by A), Q = drain of the
-    # input nfet gated by AB, QB = gate of the cross pfet on Q. Output buffer nodes follow QB.
-    variable ic_low [dict create lsup_1 {
-        {X  X                                                     gnd}
-        {AB {drain_with_gate A pfet}                              vddl}
-        {Q  {drain_with_gate {drain_with_gate A pfet} nfet}       gnd}
-        {QB {gate_of {drain_with_gate {drain_with_gate A pfet} nfet} pfet} vddh}
-    }]
+    # Each must resolve to one net.
+    variable cells [lib::cells]
+    variable roles [dict create]
+    variable ic_low [dict create]
+    foreach c $cells {
+        dict set roles $c [lib::spec $c roles]
+        dict set ic_low $c [expr {[lib::has $c ic_low] ? [lib::spec $c ic_low] : {}}]
+    }
+    unset c
 
     # --- NLDM axes (7 x 7 as the hd del_1_7_7 template), geometric between the two ends, rounded to 4
     # significant digits.
@@ -120,6 +124,20 @@ proc char::loads {} {
     return [geom $load_min_pf $::corners::max_capacitance_pf $n_loads]
 }
 
+# the pin of a cell with role <role> (input, output, vddl, vddh, gnd): the first one, "" if none
+proc char::pin_of {cell role} {
+    variable roles
+    dict for {p r} [dict get $roles $cell] { if {$r eq $role} { return $p } }
+    return ""
+}
+# every pin of a cell with role <role>
+proc char::pins_of {cell role} {
+    variable roles
+    set out {}
+    dict for {p r} [dict get $roles $cell] { if {$r eq $role} { lappend out $p } }
+    return $out
+}
+
 # corner dict: section temp vddh vddl (+ speeds, from corners::speeds)
 proc char::corner {name} {
     set c [dict get $::corners::liberty $name]
@@ -164,10 +182,13 @@ proc char::write_report {rpt head lines fails} {
     file rename -force $rpt.tmp $rpt
 }
 
-# as a script: `tclsh char/config.tcl corners` lists the Liberty corners, `decks <corner>` the deck names
+# as a script: `tclsh char/config.tcl corners` lists the Liberty corners, `decks <corner>` the deck names,
+# `cells` the characterized cells, `pin <cell> <role>` the cell's pin of that role
 if {[info exists argv0] && [file tail $argv0] eq "config.tcl"} {
     switch [lindex $argv 0] {
         corners { puts [dict keys $::corners::liberty] }
+        cells   { puts $char::cells }
+        pin     { puts [char::pin_of [lindex $argv 1] [lindex $argv 2]] }
         decks   {
             set d {}
             for {set i 0} {$i < $char::n_slews} {incr i} { lappend d t$i }

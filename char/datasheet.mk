@@ -1,4 +1,5 @@
-# One-page datasheet per cell (char/datasheet.tcl), generated from the build's reports; no figure typed by hand.
+# One-page datasheet per cell of the library list (char/datasheet.tcl), generated from the build's reports; no
+# figure typed by hand.
 #   make datasheet   build/views/<cell>.datasheet.md from build/views/<cell>.lef, build/views/relay_shift__*.lib,
 #                    build/signoff/sim/<cell>.rpt, cells/<family>/<cell>.sizes.tcl, cells/<family>/sizing.rpt,
 #                    tests/UNMET.tsv and the kit's LEF and tt Liberty (side by side with hd cells)
@@ -12,7 +13,7 @@
 # (Included by char/char.mk before lib.mk: names only its own variables.)
 .PHONY: datasheet datasheet-views datasheet-check
 
-DS_CELLS   := lsup_1
+DS_CELLS   := $(CELLS)
 DS_DIR     := $(BUILD)/char/datasheet
 DS_VIEWS   := $(BUILD)/views
 DS_CORNERS := $(shell tclsh char/config.tcl corners)
@@ -26,7 +27,7 @@ ds_committed = cells/$(call ds_family,$(1))/$(1).datasheet.md
 define DS_CELL
 $(call ds_md,$(1)) $(DS_DIR)/$(1).rpt &: $(DS_VIEWS)/$(1).lef $(DS_LIBS) $(BUILD)/signoff/sim/$(1).rpt \
     cells/$(call ds_family,$(1))/$(1).sizes.tcl cells/$(call ds_family,$(1))/sizing.rpt tests/UNMET.tsv \
-    char/datasheet.tcl char/libparse.tcl
+    char/datasheet.tcl char/libparse.tcl char/libspec.tcl char/config.tcl cells/library.tcl
 	@mkdir -p $(DS_DIR) $(DS_VIEWS)
 	tclsh char/datasheet.tcl write $(1) $(call ds_md,$(1)).tmp $(DS_DIR)/$(1).rpt $(BUILD) $(DS_VIEWS)/$(1).lef \
 	  $(BUILD)/signoff/sim/$(1).rpt cells/$(call ds_family,$(1))/$(1).sizes.tcl cells/$(call ds_family,$(1))/sizing.rpt \

@@ -1,18 +1,24 @@
 # VDDL driver chain and device speeds (owner: circuit/sizing); included by char/char.mk.
 #   make vddl-chain   build/char/vddl_chain/chain.rpt: the 20-inverter VDDL chain (char/vddl_chain.sp) switches
-#                     at every sign-off condition with bounded edges, driving lsup_1 (char/chain_check.tcl);
+#                     at every sign-off condition with bounded edges, driving each listed cell's schematic
+#                     (char/chain_check.tcl);
 #                     build/char/vddl_chain_cases/chain_cases.rpt: its judge just inside/past each limit
 #   make speeds       build/char/speeds.rpt: measured nfet/pfet speed of each model section against
 #                     tech/corners.tcl; build/char/speeds_cases/speeds_cases.rpt: classifier edge cases
 # Reports end in RESULT PASS / RESULT FAIL <why>; recipes exit 0 once a report is written (tests read it).
 .PHONY: vddl-chain speeds
 
-# lsup_1 sizing rules live in cells/lsup/sizing.mk; include them here unless cells/cells.mk already did
-ifeq ($(filter cells/lsup/sizing.mk,$(MAKEFILE_LIST)),)
-include cells/lsup/sizing.mk
+# each listed family's sizing rules live in cells/<family>/sizing.mk; include them here unless already included
+DRV_FAMILIES := $(sort $(foreach c,$(CELLS),$(firstword $(subst _, ,$(c)))))
+DRV_SIZING_MK := $(filter-out $(MAKEFILE_LIST),$(wildcard $(foreach f,$(DRV_FAMILIES),cells/$(f)/sizing.mk)))
+ifneq ($(DRV_SIZING_MK),)
+include $(DRV_SIZING_MK)
 endif
+# what the chain check reads of each listed cell: its sizes (schematic load), its spec (pins, roles)
+DRV_CELL_SRC := cells/library.tcl char/config.tcl char/libspec.tcl \
+	$(foreach c,$(CELLS),cells/$(firstword $(subst _, ,$(c)))/$(c).sizes.tcl cells/$(firstword $(subst _, ,$(c)))/spec.tcl)
 
-$(BUILD)/char/vddl_chain/chain.rpt: char/chain_check.tcl char/vddl_chain.sp cells/lsup/lsup_1.sizes.tcl tech/corners.tcl tech/spiceinit | $(BUILD)/kit.ok
+$(BUILD)/char/vddl_chain/chain.rpt: char/chain_check.tcl char/vddl_chain.sp $(DRV_CELL_SRC) tech/corners.tcl tech/spiceinit | $(BUILD)/kit.ok
 	@rm -rf $(BUILD)/char/vddl_chain; mkdir -p $(BUILD)/char/vddl_chain
 	tclsh char/chain_check.tcl $(BUILD)/char/vddl_chain > $(BUILD)/char/vddl_chain/check.log 2>&1 \
 	  || { tail -20 $(BUILD)/char/vddl_chain/check.log; exit 1; }
@@ -30,7 +36,7 @@ $(BUILD)/char/speeds_cases/speeds_cases.rpt: char/speeds.tcl tests/cases/speeds_
 	tclsh char/speeds.tcl $(BUILD)/char/speeds_cases -cases tests/cases/speeds_cases.tsv > /dev/null
 	@tail -1 $@
 
-$(BUILD)/char/vddl_chain_cases/chain_cases.rpt: char/chain_check.tcl tests/cases/chain_cases.tsv tech/corners.tcl | $(BUILD)/kit.ok
+$(BUILD)/char/vddl_chain_cases/chain_cases.rpt: char/chain_check.tcl tests/cases/chain_cases.tsv $(DRV_CELL_SRC) tech/corners.tcl | $(BUILD)/kit.ok
 	@mkdir -p $(BUILD)/char/vddl_chain_cases
 	tclsh char/chain_check.tcl $(BUILD)/char/vddl_chain_cases -cases tests/cases/chain_cases.tsv > /dev/null
 	@tail -1 $@

@@ -17,15 +17,16 @@
 #   build/char/libcheck_<corner>.rpt      the Liberty holds every level-shifter attribute, corners.tcl numbers,
 #                                         slew axis covering the VDDL driver chain's edges (char/drivers.mk)
 #   build/char/libcheck_cases/cases.rpt   edited copies (tests/cases/libcheck_edits.tsv) must fail the content gate
-#   build/char/sta_<corner>.rpt           OpenSTA reads the Liberty (+ hd tt) and times an arc through lsup_1
-#   build/char/stacases.rpt               STA on perturbed Liberty copies: arc 1.1 % off fails, 0.9 % passes
+#   build/char/sta/<cell>_<corner>.rpt    OpenSTA reads the Liberty (+ hd tt) without an error or warning and
+#                                         times an arc through the cell (netlist build/char/sta/<cell>.v)
+#   build/char/stacases.rpt               STA on perturbed Liberty copies, every cell: arc 1.1 % off fails, 0.9 % passes
 .PHONY: liberty verilog views char-views char-check
 
 CHAR_DIR     := $(BUILD)/char
 CHAR_SRC     ?= ext
 CHAR_CORNERS := $(shell tclsh char/config.tcl corners)
 CHAR_DECKS   := $(shell tclsh char/config.tcl decks)
-CHAR_TCL     := char/config.tcl tech/corners.tcl tech/spiceinit
+CHAR_TCL     := char/config.tcl tech/corners.tcl tech/spiceinit cells/library.tcl $(sort $(foreach c,$(CELLS),cells/$(firstword $(subst _, ,$(c)))/spec.tcl))
 HD_TT_LIB    := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 VIEWS_DIR    := $(BUILD)/views
 sizes_of      = cells/$(firstword $(subst _, ,$(1)))/$(1).sizes.tcl
@@ -58,25 +59,38 @@ $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CELL_CORNER,
 
 # one Liberty per corner with every cell
 define CHAR_LIB
-$(VIEWS_DIR)/relay_shift__$(1).lib: $(foreach c,$(CELLS),$(CHAR_DIR)/$(c)/$(1)/results.tcl $(call char_lef,$(c))) char/liberty.tcl $(CHAR_TCL)
+$(VIEWS_DIR)/relay_shift__$(1).lib: $(foreach c,$(CELLS),$(CHAR_DIR)/$(c)/$(1)/results.tcl $(call char_lef,$(c))) char/liberty.tcl char/libspec.tcl $(CHAR_TCL)
 	@mkdir -p $(VIEWS_DIR)
 	tclsh char/liberty.tcl $(1) $$@.tmp $(foreach c,$(CELLS),$(c) $(CHAR_DIR)/$(c)/$(1)/results.tcl) \
 	  $(foreach c,$(CELLS),$(if $(call char_lef,$(c)),-lef $(call char_lef,$(c)))) && mv $$@.tmp $$@
 
-$(CHAR_DIR)/libcheck_$(1).rpt: $(VIEWS_DIR)/relay_shift__$(1).lib $(CHAR_DIR)/vddl_chain/chain.rpt char/libcheck.tcl char/libparse.tcl $(CHAR_TCL)
+$(CHAR_DIR)/libcheck_$(1).rpt: $(VIEWS_DIR)/relay_shift__$(1).lib $(CHAR_DIR)/vddl_chain/chain.rpt char/libcheck.tcl char/libparse.tcl char/libspec.tcl $(CHAR_TCL)
 	tclsh char/libcheck.tcl $$@ $(1) $$< $(CHAR_DIR)/vddl_chain/chain.rpt; tail -1 $$@
 
-$(CHAR_DIR)/sta_$(1).rpt: $(VIEWS_DIR)/relay_shift__$(1).lib tests/cases/sta_lsup.v char/sta.tcl char/stacheck.tcl $(CHAR_TCL)
-	STA_CORNERS=tech/corners.tcl STA_HD=$(HD_TT_LIB) STA_LIB=$$< STA_NET=tests/cases/sta_lsup.v \
-	  STA_OUT=$(CHAR_DIR)/sta_$(1).paths sta -no_init -no_splash -exit char/sta.tcl > $(CHAR_DIR)/sta_$(1).log 2>&1; \
-	  tclsh char/stacheck.tcl $$@ $(CHAR_DIR)/sta_$(1).log $(CHAR_DIR)/sta_$(1).paths $$< lsup_1; tail -1 $$@
 endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_LIB,$(k))))
+
+# STA gate: each cell's tiny netlist (char/stanet.tcl) timed with each corner's Liberty
+STA_DIR := $(CHAR_DIR)/sta
+$(STA_DIR)/%.v: char/stanet.tcl char/libspec.tcl $(CHAR_TCL)
+	@mkdir -p $(STA_DIR)
+	tclsh char/stanet.tcl $* $@
+define CHAR_STA
+$(STA_DIR)/$(1)_$(2).rpt: $(VIEWS_DIR)/relay_shift__$(2).lib $(STA_DIR)/$(1).v char/sta.tcl char/stacheck.tcl char/libspec.tcl $(CHAR_TCL)
+	STA_CORNERS=tech/corners.tcl STA_HD=$(HD_TT_LIB) STA_LIB=$$< STA_NET=$(STA_DIR)/$(1).v STA_TOP=sta_$(1) \
+	  STA_PIN=$$$$(tclsh char/config.tcl pin $(1) output) STA_OUT=$(STA_DIR)/$(1)_$(2).paths \
+	  sta -no_init -no_splash -exit char/sta.tcl > $(STA_DIR)/$(1)_$(2).log 2>&1; \
+	  tclsh char/stacheck.tcl $$@ $(STA_DIR)/$(1)_$(2).log $(STA_DIR)/$(1)_$(2).paths $$< $(1); tail -1 $$@
+endef
+$(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_STA,$(c),$(k)))))
+STA_REPORTS := $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(STA_DIR)/$(c)_$(k).rpt))
+.PHONY: sta-check
+sta-check: $(STA_REPORTS) $(CHAR_DIR)/stacases.rpt
 
 CHAR_LIBS := $(foreach k,$(CHAR_CORNERS),$(VIEWS_DIR)/relay_shift__$(k).lib)
 liberty: $(CHAR_LIBS)
 
-$(VIEWS_DIR)/relay_shift.v: $(CHAR_LIBS) char/verilog.tcl char/libparse.tcl $(CHAR_TCL)
+$(VIEWS_DIR)/relay_shift.v: $(CHAR_LIBS) char/verilog.tcl char/libparse.tcl char/libspec.tcl $(CHAR_TCL)
 	tclsh char/verilog.tcl $@.tmp $(VIEWS_DIR) && mv $@.tmp $@
 verilog: $(VIEWS_DIR)/relay_shift.v
 
@@ -98,18 +112,18 @@ $(CHAR_DIR)/libcases/cases.rpt: $(CHAR_LIBS) tests/cases/liberty_perturb.tsv cha
 	@rm -rf $(CHAR_DIR)/libcases; mkdir -p $(CHAR_DIR)/libcases
 	tclsh char/libcmp.tcl cases $@ tests/cases/liberty_perturb.tsv $(CHAR_DIR)/libcases $(CHAR_LIBS); tail -1 $@
 
-$(CHAR_DIR)/verilog.rpt: $(VIEWS_DIR)/relay_shift.v $(CHAR_LIBS) char/vcheck.tcl char/verilog.tcl $(CHAR_TCL)
+$(CHAR_DIR)/verilog.rpt: $(VIEWS_DIR)/relay_shift.v $(CHAR_LIBS) char/vcheck.tcl char/verilog.tcl char/libspec.tcl $(CHAR_TCL)
 	tclsh char/vcheck.tcl gate $@ $(VIEWS_DIR)/relay_shift.v $(VIEWS_DIR); tail -1 $@
 
-$(CHAR_DIR)/verilog_views.rpt: $(wildcard views/relay_shift.v views/relay_shift__*.lib) char/vcheck.tcl char/verilog.tcl $(CHAR_TCL)
+$(CHAR_DIR)/verilog_views.rpt: $(wildcard views/relay_shift.v views/relay_shift__*.lib) char/vcheck.tcl char/verilog.tcl char/libspec.tcl $(CHAR_TCL)
 	@mkdir -p $(CHAR_DIR)
 	tclsh char/vcheck.tcl gate $@ views/relay_shift.v views; tail -1 $@
 
-$(CHAR_DIR)/vcases/cases.rpt: $(VIEWS_DIR)/relay_shift.v $(CHAR_LIBS) tests/cases/verilog_perturb.tsv char/vcheck.tcl $(CHAR_TCL)
+$(CHAR_DIR)/vcases/cases.rpt: $(VIEWS_DIR)/relay_shift.v $(CHAR_LIBS) tests/cases/verilog_perturb.tsv char/vcheck.tcl char/verilog.tcl char/libspec.tcl $(CHAR_TCL)
 	@rm -rf $(CHAR_DIR)/vcases; mkdir -p $(CHAR_DIR)/vcases
 	tclsh char/vcheck.tcl cases $@ tests/cases/verilog_perturb.tsv $(CHAR_DIR)/vcases $(VIEWS_DIR)/relay_shift.v $(VIEWS_DIR); tail -1 $@
 
-$(CHAR_DIR)/libcheck_cases/cases.rpt: $(CHAR_LIBS) tests/cases/libcheck_edits.tsv char/libcheck.tcl char/libparse.tcl $(CHAR_TCL)
+$(CHAR_DIR)/libcheck_cases/cases.rpt: $(CHAR_LIBS) tests/cases/libcheck_edits.tsv char/libcheck.tcl char/libparse.tcl char/libspec.tcl $(CHAR_TCL)
 	@rm -rf $(CHAR_DIR)/libcheck_cases; mkdir -p $(CHAR_DIR)/libcheck_cases
 	tclsh char/libcheck.tcl cases $@ tests/cases/libcheck_edits.tsv $(CHAR_DIR)/libcheck_cases \
 	  $(foreach k,$(CHAR_CORNERS),$(k) $(VIEWS_DIR)/relay_shift__$(k).lib); tail -1 $@
@@ -119,12 +133,12 @@ $(CHAR_DIR)/readcases/cases.rpt: $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS
 	tclsh char/readcases.tcl $@ tests/cases/char_read_cases.tsv $(CHAR_DIR)/readcases \
 	  $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(c)/$(k))); tail -1 $@
 
-$(CHAR_DIR)/stacases.rpt: $(CHAR_DIR)/libcases/cases.rpt tests/cases/sta_lsup.v char/sta.tcl char/stacheck.tcl char/stacases.tcl $(CHAR_TCL)
-	tclsh char/stacases.tcl $@ tests/cases/liberty_perturb.tsv $(CHAR_DIR)/libcases $(HD_TT_LIB) tests/cases/sta_lsup.v $(CHAR_LIBS); tail -1 $@
+$(CHAR_DIR)/stacases.rpt: $(CHAR_DIR)/libcases/cases.rpt $(foreach c,$(CELLS),$(STA_DIR)/$(c).v) char/sta.tcl char/stacheck.tcl char/stacases.tcl char/libspec.tcl $(CHAR_TCL)
+	tclsh char/stacases.tcl $@ tests/cases/liberty_perturb.tsv $(CHAR_DIR)/libcases $(HD_TT_LIB) $(STA_DIR) $(CHAR_LIBS); tail -1 $@
 
 CHAR_REPORTS := $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(c)/$(k)/char.rpt)) \
 	$(CHAR_DIR)/libcmp.rpt $(CHAR_DIR)/libcases/cases.rpt $(CHAR_DIR)/verilog.rpt \
 	$(CHAR_DIR)/verilog_views.rpt $(CHAR_DIR)/vcases/cases.rpt $(CHAR_DIR)/stacases.rpt $(CHAR_DIR)/libcheck_cases/cases.rpt $(CHAR_DIR)/readcases/cases.rpt \
-	$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/sta_$(k).rpt $(CHAR_DIR)/libcheck_$(k).rpt)
+	$(STA_REPORTS) $(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/libcheck_$(k).rpt)
 char-check: $(CHAR_REPORTS)
 check: $(CHAR_REPORTS)

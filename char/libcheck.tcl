@@ -8,6 +8,7 @@
 # (libparse::edit) and runs the same check; the report passes only if each gives its expected result.
 source [file join [file dirname [info script]] config.tcl]
 source [file join [file dirname [info script]] libparse.tcl]
+source [file join [file dirname [info script]] libspec.tcl]
 set chainrpt ""
 
 proc checklib {corner lib} {
@@ -64,29 +65,66 @@ if {[string first $stxt $text] < 0 || [string first $stxt [get $L comment]] < 0}
 
 foreach cell $char::cells {
     set C "$L/cell($cell)"
-    want ${cell}_is_level_shifter [get $C is_level_shifter] true
-    want ${cell}_level_shifter_type [get $C level_shifter_type] LH
-    want ${cell}_input_voltage_range [get $C input_voltage_range] [list $::corners::vddl_min $::corners::vddl_max]
-    want ${cell}_output_voltage_range [get $C output_voltage_range] [list $::corners::vddh_nom $::corners::vddh_nom]
-    foreach pg {VDDH VDDL VGND} t {primary_power primary_power primary_ground} {
-        want ${cell}_pg_pin_$pg [get "$C/pg_pin($pg)" pg_type] $t
+    set sp [char::libspec $cell]
+    set in [dict get $sp in]; set out [dict get $sp out]; set lstype [dict get $sp lstype]
+    if {$lstype ne "none"} {
+        want ${cell}_is_level_shifter [get $C is_level_shifter] true
+        want ${cell}_level_shifter_type [get $C level_shifter_type] $lstype
+        want ${cell}_input_voltage_range [get $C input_voltage_range] [list $::corners::vddl_min $::corners::vddl_max]
+        want ${cell}_output_voltage_range [get $C output_voltage_range] [list $::corners::vddh_nom $::corners::vddh_nom]
+    } else {
+        want ${cell}_is_level_shifter [get $C is_level_shifter] <none>
     }
-    want ${cell}_A_direction [get "$C/pin(A)" direction] input
-    want ${cell}_A_input_signal_level [get "$C/pin(A)" input_signal_level] VDDL
-    want ${cell}_A_related_power_pin [get "$C/pin(A)" related_power_pin] VDDL
-    want ${cell}_A_level_shifter_data_pin [get "$C/pin(A)" level_shifter_data_pin] true
-    want ${cell}_X_related_power_pin [get "$C/pin(X)" related_power_pin] VDDH
-    want ${cell}_X_function [get "$C/pin(X)" function] A
-    want ${cell}_X_timing_related_pin [get "$C/pin(X)/timing()" related_pin] A
-    want ${cell}_X_timing_sense [get "$C/pin(X)/timing()" timing_sense] positive_unate
-    want ${cell}_X_power_related_pin [get "$C/pin(X)/internal_power()" related_pin] A
+    foreach {pg t} [dict get $sp pg] {
+        want ${cell}_pg_pin_$pg [get "$C/pg_pin($pg)" pg_type] $t
+        # std_cell_main_rail : true on the level shifter's pg_pin on the row's rail, on no other pg_pin
+        set mr [lmap it $flat {if {[lindex $it 1] eq "std_cell_main_rail" && [join [lindex $it 0] /] eq "$C/pg_pin($pg)"} {lindex $it 2} else continue}]
+        set wmr [expr {$lstype ne "none" && $pg eq [dict get $sp main_rail] ? "true" : ""}]
+        want ${cell}_pg_pin_${pg}_std_cell_main_rail $mr $wmr
+    }
+    lappend ::lines "${cell}_main_rail [dict get $sp main_rail]"
+    # contention_condition: one on a differential (cross-coupled) cell, none on another; it must be true
+    # exactly while the output differs from its function (char/libspec.tcl), checked on its truth table
+    set cc [lmap it $flat {if {[lindex $it 1] eq "contention_condition" && [join [lindex $it 0] /] eq $C} {lindex $it 2} else continue}]
+    if {[dict get $sp differential]} {
+        if {[llength $cc] != 1} {
+            lappend ::fails "${cell}: [llength $cc] contention_condition attributes on a differential cell (want 1)"
+        } else {
+            set ex [lindex $cc 0 0]
+            set bad {}
+            foreach a {0 1} { foreach x {0 1} {
+                if {[catch {
+                    set f [char::bool_eval [dict get $sp fn] [dict create $in $a]]
+                    set got [char::bool_eval $ex [dict create $in $a $out $x]]
+                    if {$got != ($x != $f)} { lappend bad "$in=$a $out=$x gives $got" }
+                } err]} { lappend bad $err }
+            } }
+            if {[llength $bad]} { lappend ::fails "${cell}: contention_condition '$ex' is not '$out differs from [dict get $sp fn]': [join $bad {; }]" }
+        }
+        lappend ::lines "${cell}_contention_condition [join [lmap v $cc {lindex $v 0}] ,]"
+    } elseif {[llength $cc]} {
+        lappend ::fails "${cell}: contention_condition on a cell whose spec says differential 0"
+    }
+    want ${cell}_${in}_direction [get "$C/pin($in)" direction] input
+    if {$lstype ne "none"} {
+        want ${cell}_${in}_input_signal_level [get "$C/pin($in)" input_signal_level] [dict get $sp in_level]
+        want ${cell}_${in}_level_shifter_data_pin [get "$C/pin($in)" level_shifter_data_pin] true
+    }
+    want ${cell}_${in}_related_power_pin [get "$C/pin($in)" related_power_pin] [dict get $sp in_level]
+    want ${cell}_${in}_related_ground_pin [get "$C/pin($in)" related_ground_pin] [dict get $sp gnd]
+    want ${cell}_${out}_related_power_pin [get "$C/pin($out)" related_power_pin] [dict get $sp out_power]
+    want ${cell}_${out}_related_ground_pin [get "$C/pin($out)" related_ground_pin] [dict get $sp gnd]
+    want ${cell}_${out}_function [get "$C/pin($out)" function] [dict get $sp fn]
+    want ${cell}_${out}_timing_related_pin [get "$C/pin($out)/timing()" related_pin] $in
+    want ${cell}_${out}_timing_sense [get "$C/pin($out)/timing()" timing_sense] [dict get $sp sense]
+    want ${cell}_${out}_power_related_pin [get "$C/pin($out)/internal_power()" related_pin] $in
     set whens [lmap it $flat {if {[lindex $it 1] eq "when" && [string match "$C/leakage_power*" [join [lindex $it 0] /]]} {lindex $it 2} else continue}]
-    want ${cell}_leakage_states [lsort $whens] [lsort {A !A}]
+    want ${cell}_leakage_states [lsort $whens] [lsort [list $in !$in]]
     set lk [lmap it $flat {if {[lindex $it 1] eq "value" && [string match "$C/leakage_power*" [join [lindex $it 0] /]]} {lindex $it 2} else continue}]
     set cl [get $C cell_leakage_power]
     lappend ::lines "${cell}_leakage_nw [join $lk ,] cell $cl"
     if {[llength $lk] == 2 && abs($cl - ([lindex $lk 0] + [lindex $lk 1]) / 2.0) > 1e-6 * abs($cl)} { lappend ::fails "cell_leakage_power $cl is not the mean of the states" }
-    foreach v [concat $lk $cl [get "$C/pin(A)" capacitance]] { if {!($v > 0)} { lappend ::fails "$cell: non-positive leakage or capacitance $v" } }
+    foreach v [concat $lk $cl [get "$C/pin($in)" capacitance]] { if {!($v > 0)} { lappend ::fails "$cell: non-positive leakage or capacitance $v" } }
     foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
         if {[catch {libparse::table $tree $cell $t} tab]} { lappend ::fails "$cell: $t missing"; continue }
         lassign $tab i1 i2 rows
@@ -103,7 +141,7 @@ foreach cell $char::cells {
     }
     # the slew axis covers the max transition the library allows on A
     set top [lindex [char::slews $corner] end]
-    want ${cell}_A_max_transition [get "$C/pin(A)" max_transition] $top
+    want ${cell}_${in}_max_transition [get "$C/pin($in)" max_transition] $top
     if {[dict get $c vddl] == $::corners::vddl_min && $top < $::corners::max_transition_ns} {
         lappend ::fails "slew axis top $top below corners::max_transition_ns at the lowest VDDL"
     }
@@ -145,26 +183,44 @@ if {[lindex $argv 0] eq "cases"} {
         set name [file rootname [file tail $lib]]
         foreach row $crows {
             lassign $row cname pglob attr op val expect
-            set val [string map [list @VDDL@ [dict get [char::corner $corner] vddl]] $val]
-            set t $base; set n 1; set ::chainrpt ""
-            if {$op eq "chain"} {
-                # a VDDL driver report whose edge is <end>:<factor> of the slew axis end (lo or hi)
-                lassign [split $val :] end fac
-                set ax [char::slews $corner]
-                set ref [expr {$end eq "lo" ? [lindex $ax 0] : [lindex $ax end]}]
-                lassign [split $corner _] sec tC - vl
-                set ::chainrpt $casedir/${name}__$cname.chain.rpt
-                set h [open $::chainrpt w]
-                puts $h "chain_${sec}_${tC}_$vl PASS max_stage_edge_us [expr {$ref * $fac / 1000.0}]\nRESULT PASS"
-                close $h
-            } elseif {$op ne "none"} { lassign [libparse::edit $base $pglob $attr $op $val] t n }
-            set cfile $casedir/${name}__$cname.lib
-            libparse::write $t $cfile
-            lassign [checklib $corner $cfile] fails lines
-            set got [expr {[llength $fails] ? "FAIL" : "PASS"}]
-            if {$n == 0} { set got "NOEDIT" }
-            lappend out "$name\t$cname\t$expect\t$got\t[lindex $fails 0]"
-            if {$got ne $expect} { lappend bad "$name $cname: expected $expect, got $got" }
+            # a row naming @CELL@ (and the cell's pins @IN@ @OUT@, its main-rail pg_pin @MAIN@ and its input
+            # supply @INSUP@, from the spec) runs once per listed cell; an edit that finds nothing to edit in a
+            # cell (e.g. the contention_condition of a single-ended cell) does not apply to that cell
+            set percell [expr {[string first @CELL@ $pglob$val] >= 0}]
+            set applied 0
+            foreach cell [expr {$percell ? $char::cells : {-}}] {
+                set map [list @VDDL@ [dict get [char::corner $corner] vddl]]
+                set cn $cname
+                if {$percell} {
+                    set sp [char::libspec $cell]
+                    lappend map @CELL@ $cell @IN@ [dict get $sp in] @OUT@ [dict get $sp out] \
+                        @MAIN@ [dict get $sp main_rail] @INSUP@ [dict get $sp in_level]
+                    set cn $cname@$cell
+                }
+                set g [string map $map $pglob]; set v [string map $map $val]
+                set t $base; set n 1; set ::chainrpt ""
+                if {$op eq "chain"} {
+                    # a VDDL driver report whose edge is <end>:<factor> of the slew axis end (lo or hi)
+                    lassign [split $v :] end fac
+                    set ax [char::slews $corner]
+                    set ref [expr {$end eq "lo" ? [lindex $ax 0] : [lindex $ax end]}]
+                    lassign [split $corner _] sec tC - vl
+                    set ::chainrpt $casedir/${name}__$cn.chain.rpt
+                    set h [open $::chainrpt w]
+                    puts $h "chain_${sec}_${tC}_$vl PASS max_stage_edge_us [expr {$ref * $fac / 1000.0}]\nRESULT PASS"
+                    close $h
+                } elseif {$op ne "none"} { lassign [libparse::edit $base $g $attr $op $v] t n }
+                if {$n == 0 && $percell} continue
+                incr applied
+                set cfile $casedir/${name}__$cn.lib
+                libparse::write $t $cfile
+                lassign [checklib $corner $cfile] fails lines
+                set got [expr {[llength $fails] ? "FAIL" : "PASS"}]
+                if {$n == 0} { set got "NOEDIT" }
+                lappend out "$name\t$cn\t$expect\t$got\t[lindex $fails 0]"
+                if {$got ne $expect} { lappend bad "$name $cn: expected $expect, got $got" }
+            }
+            if {!$applied} { lappend bad "$name $cname: the edit applies to no cell" }
         }
     }
     char::write_report $rpt [list \

@@ -188,12 +188,13 @@ proc libparse::table {tree cell tname} {
 }
 
 # edits attribute `attr` in every group whose joined path matches `pathglob`: op set (to `val`; a
-# complex attribute takes `val` as its argument list) or del (removes it); returns {tree count}
+# complex attribute takes `val` as its argument list) or del (removes it), or op add (a new simple
+# attribute `attr : val` in every group whose own joined path matches); returns {tree count}
 proc libparse::edit {tree pathglob attr op {val {}} {path {}}} {
     set out {}; set count 0
     foreach s $tree {
         lassign $s kind name args body
-        if {$kind ne "group" && $name eq $attr && [string match $pathglob [join $path /]]} {
+        if {$op ne "add" && $kind ne "group" && $name eq $attr && [string match $pathglob [join $path /]]} {
             incr count
             if {$op eq "del"} continue
             if {$kind eq "attr"} { set body $val } else { set args $val }
@@ -201,8 +202,14 @@ proc libparse::edit {tree pathglob attr op {val {}} {path {}}} {
             continue
         }
         if {$kind eq "group"} {
-            lassign [edit $body $pathglob $attr $op $val [concat $path [list "$name\([join $args ,]\)"]]] body n
+            set gp [concat $path [list "$name\([join $args ,]\)"]]
+            lassign [edit $body $pathglob $attr $op $val $gp] body n
             incr count $n
+            # op add: a new attribute `attr : val` at the end of every group whose own path matches
+            if {$op eq "add" && [string match $pathglob [join $gp /]]} {
+                lappend body [list attr $attr {} $val]
+                incr count
+            }
         }
         lappend out [list $kind $name $args $body]
     }

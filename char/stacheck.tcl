@@ -1,4 +1,5 @@
-# STA gate, part 2: checks an OpenSTA run of char/sta.tcl and writes its report.
+# STA gate, part 2: checks an OpenSTA run of char/sta.tcl and writes its report (sta_log_warnings and
+# sta_log_errors count the log lines naming a warning or an error: each fails the gate).
 #   tclsh char/stacheck.tcl <report> <sta log> <paths prefix> <our.lib> <cell>
 # PASS when: the log holds no error or warning and ends with sta.tcl's last line; the rising and the
 # falling path each go through <cell> (instance u0); and each reported arc delay equals the late derate
@@ -7,8 +8,11 @@
 # output slew equals the transition table likewise.
 source [file join [file dirname [info script]] config.tcl]
 source [file join [file dirname [info script]] libparse.tcl]
+source [file join [file dirname [info script]] libspec.tcl]
 lassign $argv rpt log paths lib cell
 set fails {}
+set sp [char::libspec $cell]
+set pin_in [dict get $sp in]; set pin_out [dict get $sp out]
 
 proc seg {axis x} {
     set n [llength $axis]
@@ -25,7 +29,10 @@ proc interp {tab x y} {
 }
 
 set f [open $log]; set logtext [read $f]; close $f
+set nwarn 0; set nerr 0
 foreach line [split $logtext \n] {
+    if {[regexp -nocase {warning} $line]} { incr nwarn }
+    if {[regexp -nocase {error} $line]} { incr nerr }
     if {[regexp -nocase {error|warning} $line]} { lappend fails "sta: $line" }
 }
 if {[string first "sta.tcl done" $logtext] < 0} { lappend fails "sta did not finish char/sta.tcl" }
@@ -37,8 +44,8 @@ foreach edge {rise fall} {
     set f [open $paths.$edge]; set t [read $f]; close $f
     set sin ""; set got ""
     foreach line [split $t \n] {
-        if {[regexp "^\\s+(\\S+)\\s+(\\S+)\\s+\\S+\\s+\[v^\]\\s+u0/A \\($cell\\)" $line -> sin]} {}
-        if {[regexp "^\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+\\S+\\s+\[v^\]\\s+u0/X \\($cell\\)" $line -> cap slew delay]} { set got 1 }
+        if {[regexp "^\\s+(\\S+)\\s+(\\S+)\\s+\\S+\\s+\[v^\]\\s+u0/$pin_in \\($cell\\)" $line -> sin]} {}
+        if {[regexp "^\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+\\S+\\s+\[v^\]\\s+u0/$pin_out \\($cell\\)" $line -> cap slew delay]} { set got 1 }
     }
     if {$got eq "" || $sin eq ""} { lappend fails "$edge path does not go through u0 ($cell)"; continue }
     set want [expr {$::corners::derate_late * [interp [libparse::table $tree $cell cell_$edge] $sin $cap]}]
@@ -49,6 +56,7 @@ foreach edge {rise fall} {
     if {abs($delay - $want) > $char::lib_rel_tol * abs($want)} { lappend fails "$edge arc delay $delay, Liberty x derate $want" }
     if {abs($slew - $wslew) > $char::lib_rel_tol * abs($wslew)} { lappend fails "$edge arc slew $slew, Liberty $wslew" }
 }
+set out [linsert $out 0 "sta_log_warnings $nwarn" "sta_log_errors $nerr"]
 char::write_report $rpt [list \
     "# OpenSTA reads $lib with the hd tt Liberty and times the tiny netlist through $cell (SDC from tech/corners.tcl)"] \
     $out $fails

@@ -7,24 +7,32 @@
 # gives its expected result.
 source [file join [file dirname [info script]] verilog.tcl]
 
-# specify delays per module: dict cell -> {rise {min typ max} fall {...}}
+# specify delays per module: dict cell -> {rise {min typ max} fall {...}} (the arc input -> output of each
+# listed cell's spec)
 proc vdelays {file} {
     set f [open $file]; set t [read $f]; close $f
     set d [dict create]
-    foreach {- mod body} [regexp -all -inline {module\s+(\w+)(.*?)endmodule} $t] {
-        if {[regexp {\(A\s*=>\s*X\)\s*=\s*\(\s*([^:,\s]+):([^:,\s]+):([^:,\s]+)\s*,\s*([^:,\s]+):([^:,\s]+):([^:,\s]+)\s*\)} \
-                $body -> r1 r2 r3 f1 f2 f3]} {
+    foreach {- mod body} [regexp -all -inline {(?:^|\n)module\s+(\w+)(.*?)endmodule} $t] {
+        if {$mod ni $char::cells} continue
+        set re [specify_re $mod]
+        append re {\s*\(\s*([^:,\s]+):([^:,\s]+):([^:,\s]+)\s*,\s*([^:,\s]+):([^:,\s]+):([^:,\s]+)\s*\)}
+        if {[regexp $re $body -> r1 r2 r3 f1 f2 f3]} {
             dict set d $mod [dict create rise [dict create min $r1 typ $r2 max $r3] fall [dict create min $f1 typ $f2 max $f3]]
         }
     }
     return $d
+}
+# the start of a cell's specify line: (<in> => <out>) =
+proc specify_re {cell} {
+    set sp [char::libspec $cell]
+    return "\\([dict get $sp in]\\s*=>\\s*[dict get $sp out]\\)\\s*="
 }
 
 proc check {vfile libdir} {
     set got [vdelays $vfile]
     set fails {}; set lines {}
     foreach cell $char::cells {
-        if {![dict exists $got $cell]} { lappend fails "$cell: no (A => X) specify delays in $vfile"; continue }
+        if {![dict exists $got $cell]} { lappend fails "$cell: no specify delays of its arc in $vfile"; continue }
         lassign [char::verilog_delays $libdir $cell] want where
         foreach e {rise fall} {
             foreach w {min typ max} {
@@ -67,23 +75,29 @@ if {$mode eq "gate"} {
     puts $f "# columns: case expected got first_problem"
     set allfails {}
     foreach row $crows {
-        lassign $row cname cell edge which factor expect
-        # rewrite the one delay in the cell's specify line
-        set d [dict get $orig $cell]
-        dict set d $edge $which [format %.6g [expr {[dict get $d $edge $which] * $factor}]]
-        set new "(A => X) = ([dict get $d rise min]:[dict get $d rise typ]:[dict get $d rise max],\
-                 [dict get $d fall min]:[dict get $d fall typ]:[dict get $d fall max]);"
-        set text $vtext
-        regexp -indices "module\\s+$cell\\M.*?endmodule" $text span
-        set body [string range $text {*}$span]
-        regsub {\(A\s*=>\s*X\)\s*=\s*\([^;]*\);} $body $new body
-        set text [string replace $text {*}$span $body]
-        set cfile $casedir/relay_shift__$cname.v
-        set o [open $cfile w]; puts -nonewline $o $text; close $o
-        lassign [check $cfile $libdir] fails lines
-        set got [expr {[llength $fails] ? "FAIL" : "PASS"}]
-        puts $f "$cname\t$expect\t$got\t[lindex $fails 0]"
-        if {$got ne $expect} { lappend allfails "$cname: expected $expect, got $got" }
+        lassign $row cname cellcol edge which factor expect
+        # a row for @CELL@ runs once per listed cell
+        foreach cell [expr {$cellcol eq "@CELL@" ? $char::cells : [list $cellcol]}] {
+            set cn [expr {$cellcol eq "@CELL@" ? "$cname@$cell" : $cname}]
+            if {![dict exists $orig $cell]} { lappend allfails "$cn: no specify delays of $cell in $vfile"; continue }
+            # rewrite the one delay in the cell's specify line
+            set d [dict get $orig $cell]
+            dict set d $edge $which [format %.6g [expr {[dict get $d $edge $which] * $factor}]]
+            set sp [char::libspec $cell]
+            set new "([dict get $sp in] => [dict get $sp out]) = ([dict get $d rise min]:[dict get $d rise typ]:[dict get $d rise max],\
+                     [dict get $d fall min]:[dict get $d fall typ]:[dict get $d fall max]);"
+            set text $vtext
+            regexp -indices "module\\s+$cell\\M.*?endmodule" $text span
+            set body [string range $text {*}$span]
+            regsub "[specify_re $cell]\\s*\\(\[^;\]*\\);" $body $new body
+            set text [string replace $text {*}$span $body]
+            set cfile $casedir/relay_shift__$cn.v
+            set o [open $cfile w]; puts -nonewline $o $text; close $o
+            lassign [check $cfile $libdir] fails lines
+            set got [expr {[llength $fails] ? "FAIL" : "PASS"}]
+            puts $f "$cn\t$expect\t$got\t[lindex $fails 0]"
+            if {$got ne $expect} { lappend allfails "$cn: expected $expect, got $got" }
+        }
     }
     char::endreport $f $allfails
 }

@@ -6,6 +6,8 @@
 * does not switch at 0.3 V in ss or fs (../shared/notes/circuits.md).
 * `make vddl-chain` proves it switches at every sign-off condition with bounded edges
 * (build/char/vddl_chain/chain.rpt); the check also fails if these sizes drift from MNA/MPA.
+* The inverter it copies (char/chain_check.tcl checks vddl_inv against these devices of that cell's sizes):
+* inverter_of: lsup_1 MNA MPA
 * Needs the sky130 models: .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <section>
 * (scale 1u: w and l below are in um; w is the total width of nf fingers).
 

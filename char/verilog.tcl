@@ -1,12 +1,14 @@
 # Verilog writer: behavioural models of the cells with specify delays GENERATED from the Liberty views.
 #   tclsh char/verilog.tcl <out.v> <libdir>
 # <libdir> holds relay_shift__<corner>.lib for every corner of tech/corners.tcl.
-# (A => X) = (rise min:typ:max, fall min:typ:max) in ns, min/typ/max = the Liberty corners named by
+# (<in> => <out>) = (rise min:typ:max, fall min:typ:max) in ns (pins, function and supplies from each cell's
+# spec, cells/<family>/spec.tcl, through char/libspec.tcl), min/typ/max = the Liberty corners named by
 # char::verilog_min/typ/max, each value the cell_rise / cell_fall table entry at index pair
 # char::verilog_point (slew index, load index; from 0) of that corner's table.
 # Power pins (VDDL, VDDH, VGND) appear under `ifdef USE_POWER_PINS`, as in the kit's Verilog.
 source [file join [file dirname [info script]] config.tcl]
 source [file join [file dirname [info script]] libparse.tcl]
+source [file join [file dirname [info script]] libspec.tcl]
 
 # delays {rise {min typ max} fall {...}} and the point descriptions, from the Liberty files
 proc char::verilog_delays {libdir cell} {
@@ -36,10 +38,13 @@ if {[info exists argv0] && [file tail $argv0] eq "verilog.tcl"} {
         lassign [char::verilog_delays $libdir $cell] d where
         if {$first} { foreach w $where { puts $f "//   $w" }; set first 0 }
     }
-    puts $f "// Power pins under `ifdef USE_POWER_PINS as in sky130_fd_sc_hd; VDDL powers input A, VDDH output X."
+    puts $f "// Power pins under `ifdef USE_POWER_PINS as in sky130_fd_sc_hd (the comment in each cell says which supply powers which pin)."
     puts $f ""
     puts $f "`timescale 1ns / 1ps"
     foreach cell $char::cells {
+        set sp [char::libspec $cell]
+        set in [dict get $sp in]; set out [dict get $sp out]
+        set pwr [concat [char::pins_of $cell vddl] [char::pins_of $cell vddh] [char::pins_of $cell gnd]]
         lassign [char::verilog_delays $libdir $cell] d where
         foreach e {rise fall} {
             foreach w {min typ max} {
@@ -51,28 +56,29 @@ if {[info exists argv0] && [file tail $argv0] eq "verilog.tcl"} {
         puts $f ""
         puts $f "`celldefine"
         puts $f "module $cell ("
-        puts $f "    X,"
-        puts $f "    A"
+        puts $f "    $out,"
+        puts $f "    $in"
         puts $f "`ifdef USE_POWER_PINS"
         puts $f "    ,"
-        puts $f "    VDDL,"
-        puts $f "    VDDH,"
-        puts $f "    VGND"
+        puts $f "    [join $pwr ",\n    "]"
         puts $f "`endif"
         puts $f ");"
-        puts $f "    output X;"
-        puts $f "    input  A;"
+        puts $f "    output $out;"
+        puts $f "    input  $in;"
         puts $f "`ifdef USE_POWER_PINS"
-        puts $f "    input  VDDL;"
-        puts $f "    input  VDDH;"
-        puts $f "    input  VGND;"
+        foreach p $pwr { puts $f "    input  $p;" }
         puts $f "`endif"
         puts $f ""
-        puts $f "    // level shifter LH: X = A"
-        puts $f "    buf buf0 (X, A);"
+        set lst [dict get $sp lstype]
+        puts $f "    // [expr {$lst ne "none" ? "level shifter $lst, " : ""}]$out = [dict get $sp fn]; [dict get $sp in_level] powers $in, [dict get $sp out_power] powers $out"
+        if {[dict get $sp sense] eq "positive_unate"} {
+            puts $f "    buf buf0 ($out, $in);"
+        } else {
+            puts $f "    not not0 ($out, $in);"
+        }
         puts $f ""
         puts $f "    specify"
-        puts $f "        (A => X) = ($s(rise,min):$s(rise,typ):$s(rise,max), $s(fall,min):$s(fall,typ):$s(fall,max));"
+        puts $f "        ($in => $out) = ($s(rise,min):$s(rise,typ):$s(rise,max), $s(fall,min):$s(fall,typ):$s(fall,max));"
         puts $f "    endspecify"
         puts $f "endmodule"
         puts $f "`endcelldefine"

@@ -1,16 +1,20 @@
-"""One-page datasheet of lsup_1 (thin: make targets + their reports; char/datasheet.mk says what each holds).
-The page is generated from the build's reports; the committed cells/lsup/lsup_1.datasheet.md must match the
-regenerated one (every number within 1 %, every other line equal), and edited copies must fail that gate."""
-from conftest import BUILD, CASES, built, case_rows, make, report
+"""One-page datasheet of each listed cell (thin: make targets + their reports; char/datasheet.mk says what each
+holds). The page is generated from the build's reports; the committed cells/<family>/<cell>.datasheet.md must
+match the regenerated one (every number within 1 %, every other line equal), and edited copies must fail that
+gate."""
+import pytest
+
+from conftest import BUILD, CASES, CELLS, TOP, built, case_rows, make, report
 
 DS = BUILD / "char" / "datasheet"
 
 
-def test_datasheet_generated():
+@pytest.mark.parametrize("cell", CELLS)
+def test_datasheet_generated(cell):
     """The page is written from every source it names: all sign-off conditions, Liberty corners, sizing
     conditions and devices, and the kit lines it cites."""
-    rpt = DS / "lsup_1.rpt"
-    make(str(BUILD / "views" / "lsup_1.datasheet.md"))
+    rpt = DS / f"{cell}.rpt"
+    make(str(BUILD / "views" / f"{cell}.datasheet.md"))
     d, result = report(rpt)
     assert result == "PASS", result
     assert int(d["signoff_conditions"]) == 8
@@ -20,8 +24,10 @@ def test_datasheet_generated():
     assert int(d["kit_sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4_input_voltage_range_line"]) > 0
 
 
-def test_committed_datasheet_equals_regenerated():
-    _, result = built(DS / "lsup_1.cmp.rpt")
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_datasheet_equals_regenerated(cell):
+    assert (TOP / "cells" / cell.split("_")[0] / f"{cell}.datasheet.md").exists()
+    _, result = built(DS / f"{cell}.cmp.rpt")
     assert result == "PASS", result
 
 

@@ -5,10 +5,15 @@ import subprocess
 
 import pytest
 
-from conftest import BUILD, CASES, TOP, built, case_rows
+from conftest import BUILD, CASES, CELLS, TOP, built, case_rows, cell_spec
 
-CELLS = ["lsup_1"]
 TYPES = ["delay", "transition", "capacitance", "power", "leakage"]
+
+
+def pin_of(cell, role):
+    """The cell's pin of a role (its spec's roles: pin role pin role ...)."""
+    r = cell_spec(cell, "roles").split()
+    return next(p for p, rl in zip(r[0::2], r[1::2]) if rl == role)
 
 
 def corners():
@@ -45,13 +50,28 @@ def test_characterization_cases():
 
 
 @pytest.mark.parametrize("corner", corners())
-def test_liberty_content(corner):
-    """Level-shifter attributes, pg pins, thresholds/units/limits from tech/corners.tcl, device speeds named."""
+@pytest.mark.parametrize("cell", CELLS)
+def test_liberty_content(cell, corner):
+    """Level-shifter attributes, pg pins, thresholds/units/limits from tech/corners.tcl, device speeds named;
+    std_cell_main_rail on the pg_pin on the row's rail only; a differential cell's contention_condition."""
     rpt = BUILD / "char" / f"libcheck_{corner}.rpt"
     d, result = built(rpt)
     assert result == "PASS", result
-    assert d["lsup_1_is_level_shifter"] == "true" and d["lsup_1_level_shifter_type"] == "LH"
-    assert d["lsup_1_A_input_signal_level"] == "VDDL" and d["lsup_1_A_related_power_pin"] == "VDDL"
+    a, x = pin_of(cell, "input"), pin_of(cell, "output")
+    lstype = cell_spec(cell, "level_shifter")
+    if lstype != "none":
+        assert d[f"{cell}_is_level_shifter"] == "true" and d[f"{cell}_level_shifter_type"] == lstype
+        level = dict(zip(*[iter(cell_spec(cell, "input_level").split())] * 2))[a]
+        assert d[f"{cell}_{a}_input_signal_level"] == level and d[f"{cell}_{a}_related_power_pin"] == level
+        main = pin_of(cell, "vddh")
+        assert d[f"{cell}_main_rail"] == main and d[f"{cell}_pg_pin_{main}_std_cell_main_rail"] == "true"
+        for p in cell_spec(cell, "pins").split():
+            if p != main and f"{cell}_pg_pin_{p}_std_cell_main_rail" in d:
+                assert d[f"{cell}_pg_pin_{p}_std_cell_main_rail"] == ""
+    if cell_spec(cell, "differential") == "1":
+        assert d[f"{cell}_contention_condition"], "no contention_condition on a differential cell"
+    else:
+        assert f"{cell}_contention_condition" not in d
 
 
 def test_committed_liberty_equals_regenerated():
@@ -78,10 +98,24 @@ def test_liberty_gate_cases():
 
 
 def test_liberty_content_cases():
-    """Each edited copy (an attribute removed or wrong) fails the content gate; the unedited copy passes."""
+    """Each edited copy (an attribute removed, wrong or added) fails the content gate; the unedited copy
+    passes. std_cell_main_rail removed, false or also on the input supply fails; a differential cell's
+    contention_condition removed, halved, inverted or doubled fails, the same condition as an XOR passes."""
     rpt = BUILD / "char" / "libcheck_cases" / "cases.rpt"
     _, result = built(rpt)
     assert result == "PASS", result
     rows = case_rows(rpt)
     assert all(r[2] == r[3] for r in rows), rows
     assert sum(r[2] == "PASS" for r in rows) >= 1 and sum(r[2] == "FAIL" for r in rows) >= 10
+    got = {(r[0], r[1]): r[3] for r in rows}
+    for corner in corners():
+        lib = f"relay_shift__{corner}"
+        for cell in CELLS:
+            if cell_spec(cell, "level_shifter") != "none":
+                for case in ("no_main_rail", "main_rail_false", "main_rail_on_input_supply"):
+                    assert got.get((lib, f"{case}@{cell}")) == "FAIL", (lib, case, cell)
+            if cell_spec(cell, "differential") == "1":
+                for case in ("no_contention", "contention_half", "contention_inverted", "contention_added"):
+                    assert got.get((lib, f"{case}@{cell}")) == "FAIL", (lib, case, cell)
+                assert got.get((lib, f"contention_as_xor@{cell}")) == "PASS", (lib, cell)
+        assert got.get((lib, "unedited")) == "PASS"

@@ -1,5 +1,7 @@
-"""Verilog view: specify delays generated from the Liberty (thin: make targets + reports)."""
-from conftest import BUILD, built, case_rows
+"""Verilog view: specify delays generated from the Liberty (thin: make targets + reports), every listed cell."""
+import pytest
+
+from conftest import BUILD, CELLS, built, case_rows
 
 
 def test_verilog_delays_are_liberty():
@@ -9,6 +11,16 @@ def test_verilog_delays_are_liberty():
     assert d["iverilog_compiles"] == "yes"
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_verilog_delays_of_cell(cell):
+    """Each listed cell's six specify delays (rise/fall x min/typ/max) were compared with its Liberty."""
+    rpt = BUILD / "char" / "verilog.rpt"
+    _, result = built(rpt)
+    assert result == "PASS", result
+    rows = [r for r in case_rows(rpt) if r[0] == cell]
+    assert len(rows) == 6, rows
+
+
 def test_committed_verilog_delays_are_committed_liberty():
     rpt = BUILD / "char" / "verilog_views.rpt"
     _, result = built(rpt)
@@ -16,7 +28,8 @@ def test_committed_verilog_delays_are_committed_liberty():
 
 
 def test_verilog_gate_cases():
-    """One delay +-0.11 % off fails, +-0.09 % passes (rise/fall, min/max); a halved or doubled delay fails."""
+    """One delay +-0.11 % off fails, +-0.09 % passes (rise/fall, min/max); a halved or doubled delay fails;
+    every listed cell."""
     rpt = BUILD / "char" / "vcases" / "cases.rpt"
     _, result = built(rpt)
     assert result == "PASS", result
@@ -24,3 +37,4 @@ def test_verilog_gate_cases():
     assert {r[1] for r in rows} == {"PASS", "FAIL"}
     assert all(r[1] == r[2] for r in rows), rows
     assert sum(r[1] == "FAIL" for r in rows) >= 8 and sum(r[1] == "PASS" for r in rows) >= 8
+    assert {r[0].split("@")[-1] for r in rows} == set(CELLS)

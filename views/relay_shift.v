@@ -5,7 +5,7 @@
 //   min = tt_027C_1v80_0v50 at input transition 10 ns, load 0.005 pF
 //   typ = tt_027C_1v80_0v50 at input transition 10 ns, load 0.005 pF
 //   max = ss_027C_1v80_0v30 at input transition 1000 ns, load 0.005 pF
-// Power pins under `ifdef USE_POWER_PINS as in sky130_fd_sc_hd; VDDL powers input A, VDDH output X.
+// Power pins under `ifdef USE_POWER_PINS as in sky130_fd_sc_hd (the comment in each cell says which supply powers which pin).
 
 `timescale 1ns / 1ps
 
@@ -28,11 +28,11 @@ module lsup_1 (
     input  VGND;
 `endif
 
-    // level shifter LH: X = A
+    // level shifter LH, X = A; VDDL powers A, VDDH powers X
     buf buf0 (X, A);
 
     specify
-        (A => X) = (23.0745:23.0745:50109.8, 597.042:597.042:112395);
+        (A => X) = (23.0745:23.0745:50109.7, 597.043:597.043:112396);
     endspecify
 endmodule
 `endcelldefine
