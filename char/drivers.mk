@@ -8,12 +8,6 @@
 # Reports end in RESULT PASS / RESULT FAIL <why>; recipes exit 0 once a report is written (tests read it).
 .PHONY: vddl-chain speeds
 
-# each listed family's sizing rules live in cells/<family>/sizing.mk; include them here unless already included
-DRV_FAMILIES := $(sort $(foreach c,$(CELLS),$(firstword $(subst _, ,$(c)))))
-DRV_SIZING_MK := $(filter-out $(MAKEFILE_LIST),$(wildcard $(foreach f,$(DRV_FAMILIES),cells/$(f)/sizing.mk)))
-ifneq ($(DRV_SIZING_MK),)
-include $(DRV_SIZING_MK)
-endif
 # what the chain check reads of each listed cell: its sizes (schematic load), its spec (pins, roles)
 DRV_CELL_SRC := cells/library.tcl char/config.tcl char/libspec.tcl \
 	$(foreach c,$(CELLS),cells/$(firstword $(subst _, ,$(c)))/$(c).sizes.tcl cells/$(firstword $(subst _, ,$(c)))/spec.tcl)
