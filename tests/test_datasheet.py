@@ -2,11 +2,22 @@
 holds). The page is generated from the build's reports; the committed cells/<family>/<cell>.datasheet.md must
 match the regenerated one (every number within 1 %, every other line equal), and edited copies must fail that
 gate."""
+import subprocess
+
 import pytest
 
 from conftest import BUILD, CASES, CELLS, TOP, built, case_rows, make, report
 
 DS = BUILD / "char" / "datasheet"
+
+
+def sizing_conditions(cell):
+    """The sizing sweep's every-condition check: corners.tcl sizing_sections x the cell's spec sizing_temps
+    x corners.tcl vddl_list (20 for lsup_1)."""
+    tcl = ("source tech/corners.tcl; source cells/library.tcl; puts [expr {[llength $corners::sizing_sections] * "
+           f"[llength [lib::spec {cell} sizing_temps]] * [llength $corners::vddl_list]}}]")
+    r = subprocess.run(["tclsh"], input=tcl, capture_output=True, text=True, cwd=TOP, check=True)
+    return int(r.stdout)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -19,7 +30,7 @@ def test_datasheet_generated(cell):
     assert result == "PASS", result
     assert int(d["signoff_conditions"]) == 8
     assert int(d["liberty_corners"]) >= 2
-    assert int(d["sizing_conditions"]) == 20
+    assert int(d["sizing_conditions"]) == sizing_conditions(cell)
     assert int(d["devices"]) >= 1
     assert int(d["kit_sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4_input_voltage_range_line"]) > 0
 
