@@ -48,7 +48,7 @@ puts $f " *   index_1 = input transition, 20-80 % of VDDL, ns (full ramp 0-100 %
 puts $f " *   bench: one ngspice deck per slew; per load one cell copy with a rising and one with a falling"
 puts $f " *     input, each starting from the DC state of its input level, holding [n $char::init_hold_frac] x settle, ramping,"
 puts $f " *     then settling for settle = [n [dict get $char::settle_ns $corner]] ns (the window of the edge);"
-puts $f " *     maximum step (ramp + settle) / [n $char::max_step_div]; latch nodes (found by structure, char/config.tcl ic_low) set by .nodeset, so the"
+puts $f " *     maximum step (ramp + settle) / [n $char::max_step_div]; latch nodes (found by structure, the cell spec's ic_low) set by .nodeset, so the"
 puts $f " *     initial operating point is the settled state of the input level; charge meters start at 0 by .ic."
 puts $f " *   cell_rise/cell_fall: the input at $::corners::input_threshold_pct % of VDDL -> X at $::corners::output_threshold_pct % of VDDH"
 puts $f " *     (negative where X switches before A reaches its threshold at slow input ramps)."
