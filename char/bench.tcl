@@ -2,7 +2,8 @@
 #   tclsh char/bench.tcl <cell> <corner> <netlist.spice> <spicelib> <outdir>
 # Writes <outdir>/.spiceinit, <cell>.spice (snapshot of the netlist), t<i>.sp (one deck per input slew
 # index i: per table load one copy with a rising and one with a falling input, plus a reference
-# capacitor on each input), leak.sp (one copy per input state) and meta.tcl (exact axes, times, levels).
+# capacitor on each input), leak.sp (one copy per input state), cap.sp (the input's settled charge of a
+# rising and a falling edge) and meta.tcl (exact axes, times, levels).
 # Methods (so an independent deck can reproduce every figure):
 #  - input A: ideal PWL ramp 0 -> VDDL (rising copies) or VDDL -> 0 (falling copies); its 20-80 % time
 #    is the table slew (ramp 0-100 % = slew / 0.6). Each copy starts from the DC operating point of its
@@ -282,6 +283,50 @@ foreach st {0 1} {
 }
 puts $f ".end"
 close $f
+
+# --- pin capacitance deck: copy r ramps the input up from the DC state of the low level, copy f down from
+# the high one (ramp and load of char::cap_point), each holding cap_hold; a reference capacitor on each ramp
+# through the same kind of meter. The input's charge is read at the ramp start, half way through the hold and
+# at its end (char/read.tcl checks it settled over the second half).
+lassign $char::cap_point ci_slew ci_load
+set ramp [expr {[lindex $slews $ci_slew] * 1e-9 / $frac}]
+set chold [expr {[dict get $char::cap_hold_ns $corner] * 1e-9}]
+set t0 [expr {$settle * $char::init_hold_frac}]
+set th [expr {$t0 + $ramp + 0.5 * $chold}]
+set te [expr {$t0 + $ramp + $chold}]
+# the timing decks' maximum step at this slew (a step of hold / max_step_div aborted lsup_1 at ss on a meter branch)
+set tmax [expr {($ramp + $settle) / $char::max_step_div}]
+dict set meta cap [dict create slew [lindex $slews $ci_slew] load [lindex $loads $ci_load] ramp $ramp hold $chold t0 $t0 th $th te $te tmax $tmax]
+foreach {name extra} [list cap {} cap.alt $char::spice_fallback] {
+set f [open $outdir/$name.sp w]
+header $f "input pin capacitance: settled charge of one edge, input slew [lindex $slews $ci_slew] ns, load [lindex $loads $ci_load] pF, hold [e $chold] s" $char::spice_abstol_timing $extra
+puts $f "va_r a_r 0 pwl(0 0 [e $t0] 0 [e [expr {$t0 + $ramp}]] $vddl)"
+puts $f "va_f a_f 0 pwl(0 $vddl [e $t0] $vddl [e [expr {$t0 + $ramp}]] 0)"
+set ics {}; set nsets {}; set saves {}
+foreach e {r f} st {0 1} {
+    meters $f c$e a_$e
+    puts $f [inst c$e $st]
+    puts $f "cl_c$e x_c$e 0 [lindex $loads $ci_load]p"
+    lappend ics v(qh_c$e)=0 v(ql_c$e)=0 v(qa_c$e)=0
+    lappend nsets {*}[ic_lines c$e $st]
+    lappend saves v(x_c$e) v(qa_c$e)
+    puts $f "vma_ref$e a_$e a_ref$e 0\nfqa_ref$e 0 qa_ref$e vma_ref$e 1\ncqa_ref$e qa_ref$e 0 $char::meter_c_input\ncref$e a_ref$e 0 ${char::cref_ff}f"
+    lappend ics v(qa_ref$e)=0; lappend saves v(qa_ref$e)
+}
+puts $f ".ic [join $ics]"
+if {[llength $nsets]} { puts $f ".nodeset [join $nsets]" }
+puts $f ".save [join $saves]"
+puts $f ".tran [e $tmax] [e [expr {$te + $tmax}]] 0 [e $tmax]"
+foreach e {r f} {
+    foreach {tag t} [list 0 $t0 h $th 1 $te] {
+        puts $f ".meas tran qa${tag}_c$e find v(qa_c$e) at=[e $t]"
+        puts $f ".meas tran qaref${tag}_c$e find v(qa_ref$e) at=[e $t]"
+    }
+    puts $f ".meas tran x1_c$e find v(x_c$e) at=[e $te]"
+}
+puts $f ".end"
+close $f
+}
 
 set f [open $outdir/meta.tcl w]
 puts $f "set meta {$meta}"

@@ -82,8 +82,19 @@ namespace eval char {
     # the meter is verified on a known capacitor in every timing deck: it must read within 0.1 %
     variable cref_ff 10.0
     variable cref_tol_rel 0.001
-    # pin capacitance of A is read at this table point (indices from 0): the fastest slew, load 0.005 pF
+    # pin capacitance of the input is read in its own deck (cap.sp) with the ramp and the load of this table
+    # point (indices from 0): the fastest slew, load 0.005 pF. Each copy starts from the DC state of its input
+    # level, ramps, and holds for cap_hold_ns; the charge is read at the end of the hold, and must have moved
+    # by under cap_settle_rel of the edge's charge over its second half (settled: the charge of an edge is then
+    # the difference of two DC states). The timing decks' 2 ms window was too short for it: lsclk_1's input at
+    # ss 0.3 V drew 2.7 % more charge 2 ms after a falling edge than settled, and gave it back over ~20 ms
+    # (the Cin gate, signoff/cin, caught it); with 60 ms its charge at half and at the end of the hold agree
+    # within 0.02 % at both corners (lsup_1 and lsclk_1).
     variable cap_point {0 3}
+    variable cap_hold_ns [dict create \
+        tt_027C_1v80_0v50 6.0e7 \
+        ss_027C_1v80_0v30 6.0e7 ]
+    variable cap_settle_rel 0.002
 
     # --- Verilog specify delays: min:typ:max = fastest corner : typical corner : slowest corner, each read
     # at one table point (indices from 0, both axes): the fastest slew of the corner's table (the cell's
@@ -192,7 +203,7 @@ if {[info exists argv0] && [file tail $argv0] eq "config.tcl"} {
         decks   {
             set d {}
             for {set i 0} {$i < $char::n_slews} {incr i} { lappend d t$i }
-            puts [concat $d leak]
+            puts [concat $d leak cap]
         }
     }
 }

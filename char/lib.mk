@@ -26,7 +26,11 @@ CHAR_DIR     := $(BUILD)/char
 CHAR_SRC     ?= ext
 CHAR_CORNERS := $(shell tclsh char/config.tcl corners)
 CHAR_DECKS   := $(shell tclsh char/config.tcl decks)
-CHAR_TCL     := char/config.tcl tech/corners.tcl tech/spiceinit cells/library.tcl $(sort $(foreach c,$(CELLS),cells/$(firstword $(subst _, ,$(c)))/spec.tcl))
+# each cell's own spec (its decks depend on it and on no other cell's)
+char_spec     = cells/$(firstword $(subst _, ,$(1)))/spec.tcl
+CHAR_SPECS   := $(sort $(foreach c,$(CELLS),$(call char_spec,$(c))))
+CHAR_TCL     := char/config.tcl tech/corners.tcl tech/spiceinit cells/library.tcl $(CHAR_SPECS)
+CHAR_CELL_TCL := char/config.tcl tech/corners.tcl tech/spiceinit
 HD_TT_LIB    := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 VIEWS_DIR    := $(BUILD)/views
 sizes_of      = cells/$(firstword $(subst _, ,$(1)))/$(1).sizes.tcl
@@ -41,7 +45,7 @@ $(foreach c,$(CELLS),$(eval $(CHAR_DIR)/$(c).sch.spice: $(call sizes_of,$(c))))
 
 # one cell at one corner: decks, ngspice runs (one per deck, parallel under make -j), reader
 define CHAR_CELL_CORNER
-$(CHAR_DIR)/$(1)/$(2)/meta.tcl $(foreach d,$(CHAR_DECKS),$(CHAR_DIR)/$(1)/$(2)/$(d).sp) &: $(call char_net,$(1)) char/bench.tcl $(CHAR_TCL)
+$(CHAR_DIR)/$(1)/$(2)/meta.tcl $(foreach d,$(CHAR_DECKS),$(CHAR_DIR)/$(1)/$(2)/$(d).sp) &: $(call char_net,$(1)) char/bench.tcl $(CHAR_CELL_TCL) $(call char_spec,$(1))
 	@rm -rf $(CHAR_DIR)/$(1)/$(2); mkdir -p $(CHAR_DIR)/$(1)/$(2)
 	tclsh char/bench.tcl $(1) $(2) $(abspath $(call char_net,$(1))) $(SPICELIB) $(CHAR_DIR)/$(1)/$(2)
 

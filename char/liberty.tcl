@@ -56,8 +56,10 @@ puts $f " *   rise/fall_transition: X from $::corners::slew_lower_pct to $::corn
 puts $f " *   rise/fall_power: energy per edge in pJ drawn from VDDH and VDDL together over the edge's window,"
 puts $f " *     minus the static power of the state before/after X's 50 % crossing times"
 puts $f " *     the time spent in it, minus C_load*VDDH^2/2 (hd's split of the load's switching energy)."
-puts $f " *   pin capacitance of the input: charge the input source delivers over the window / VDDL (rise_ from the rising,\n *     fall_ from the falling copy; capacitance = their mean), by an in-circuit"
-puts $f " *     charge meter (0 V source + unity CCCS into a capacitor), which read $char::cref_ff fF on a $char::cref_ff fF"
+puts $f " *   pin capacitance of the input: charge the input source delivers over one edge / VDDL, from the DC state of"
+puts $f " *     one input level through the ramp and a hold of [format %g [expr {[dict get $char::cap_hold_ns $corner] * 1e-6}]] ms (settled: the charge moved by under $char::cap_settle_rel of it"
+puts $f " *     over the hold's second half); rise_ from the rising, fall_ from the falling copy, capacitance = their mean; by an"
+puts $f " *     in-circuit charge meter (0 V source + unity CCCS into a capacitor), which read $char::cref_ff fF on a $char::cref_ff fF"
 puts $f " *     reference capacitor in every deck; read at slew index [lindex $char::cap_point 0], load index [lindex $char::cap_point 1]."
 puts $f " *   leakage_power: VDDH and VDDL static power with A held low / high for\
              [format %g [expr {[dict get $char::leak_hold_ns $corner] * 1e-6}]] ms from the latch's .nodeset;"

@@ -9,7 +9,8 @@
 #   + ramp + settle; VDDH*dQh + VDDL*dQl) - the static power of the state before the output's 50 % crossing times the time before
 #   it - the static power of the state after it times the time after it - 1/2 C_load VDDH^2 (the load's
 #   switching energy is counted by the tools; hd splits it the same way, half per edge).
-#   pin capacitance = charge the input source delivers through its meter over a ramp / VDDL.
+#   pin capacitance = charge the input source delivers through its meter over one edge, from the DC state of
+#   one input level to the settled state of the other (cap.out; char::cap_hold_ns, cap_settle_rel) / VDDL.
 # The report ends RESULT PASS only if every measurement exists, the output started (DC state) and ended
 # within 1 % of its rails, there was one output crossing per edge and none the other way, the latch
 # nodes were found, ngspice printed no error or warning, the charge meter read the
@@ -84,7 +85,7 @@ foreach st {0 1} {
 
 # --- tables
 foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { set tab($key) {} }
-set refr {}; set reff {}
+set refr {}; set reff {}; set crefc {}
 set i 0
 foreach s $slews {
     set d [dict get $meta deck t$i]
@@ -122,11 +123,28 @@ foreach s $slews {
     foreach key [array names tab] { lappend tab($key) $row($key) }
     incr i
 }
-set capr [expr {[info exists cap(r)] ? $cap(r) : 0.0}]
-set capf [expr {[info exists cap(f)] ? $cap(f) : 0.0}]
+# the timing deck's window charge (ramp + settle) at the capacitance point: reported, not the Liberty figure
+set capwr [expr {[info exists cap(r)] ? $cap(r) : 0.0}]
+set capwf [expr {[info exists cap(f)] ? $cap(f) : 0.0}]
+# --- pin capacitance: the settled charge of each edge in cap.out (char/bench.tcl), checked for settling, the
+# output's rails and the reference capacitor
+set deck cap.out
+set cm [readout $dir/cap.out]
+foreach e {r f} sgn {1 -1} {
+    set q0 [get $cm qa0_c$e]; set qh [get $cm qah_c$e]; set q1 [get $cm qa1_c$e]
+    set cset($e) [expr {$sgn * ($q1 - $q0) * $ci / $vddl * 1e12}]
+    set crel($e) [expr {abs($q1 - $q0) > 0 ? abs($q1 - $qh) / abs($q1 - $q0) : 1.0}]
+    if {$crel($e) > $char::cap_settle_rel} {
+        fail "input charge of the [expr {$e eq "r" ? "rising" : "falling"}] edge still moving: [format %.3g $crel($e)] of it over the second half of the hold"
+    }
+    lappend crefc [expr {$sgn * ([get $cm qaref1_c$e] - [get $cm qaref0_c$e]) * $ci / $vddl * 1e15}]
+    set x1 [get $cm x1_c$e]
+    if {($e eq "r" && $x1 < 0.99 * $vddh) || ($e eq "f" && $x1 > 0.01 * $vddh)} { fail "capacitance deck, [expr {$e eq "r" ? "rising" : "falling"}] input: X $x1 V at the end" }
+}
+set capr $cset(r); set capf $cset(f)
 if {!($capr > 0 && $capf > 0)} { fail "pin capacitance of A not positive: rise $capr, fall $capf pF" }
 set cref $char::cref_ff
-foreach r [concat $refr $reff] {
+foreach r [concat $refr $reff $crefc] {
     if {abs($r - $cref) > $char::cref_tol_rel * $cref} { fail "charge meter read [format %.4f $r] fF on the $cref fF reference" }
 }
 
@@ -136,7 +154,7 @@ regsub {^.*/build/} $net {build/} net
 set results [dict create corner [dict get $meta corner] cell [dict get $meta cell] netlist $net slews $slews loads $loads \
     cap_rise $capr cap_fall $capf cap [expr {($capr + $capf) / 2.0}] \
     leak0 [expr {$leakW(0) * 1e9}] leak1 [expr {$leakW(1) * 1e9}] \
-    leak_cell [expr {($leakW(0) + $leakW(1)) / 2.0 * 1e9}] cref_read [concat $refr $reff]]
+    leak_cell [expr {($leakW(0) + $leakW(1)) / 2.0 * 1e9}] cref_read [concat $refr $reff $crefc]]
 foreach key [array names tab] { dict set results $key $tab($key) }
 set f [open $resfile w]; puts $f "set results {$results}"; close $f
 
@@ -146,7 +164,7 @@ set c [char::corner [dict get $meta corner]]
 puts $f "# characterization of [dict get $meta cell] at [dict get $meta corner]: section [dict get $c section]\
          ([dict get $c speeds]), [dict get $c temp] C, VDDH $vddh V, VDDL $vddl V"
 puts $f "netlist [dict get $meta netlist]"
-puts $f "decks [expr {[llength $slews] + 1}]"
+puts $f "decks [expr {[llength $slews] + 2}]"
 puts $f "nodeset_nodes [join [dict get $meta icnodes] ,]"
 puts $f "ngspice_elapsed_s_sum [format %.1f $elapsed]"
 puts $f "fallback_decks $fallbacks"
@@ -165,7 +183,10 @@ set ecyc [expr {[lindex $tab(rise_power) $pi $pk] + [lindex $tab(fall_power) $pi
 puts $f "energy_per_cycle_pj_at_[join $pt _] [format %.6g $ecyc]"
 puts $f "cap_A_rise_pf [format %.6g $capr]"
 puts $f "cap_A_fall_pf [format %.6g $capf]"
-puts $f "cref_read_ff [join [lmap r [concat $refr $reff] {format %.5f $r}] ,]"
+puts $f "cap_A_settle_rel [format %.3g $crel(r)],[format %.3g $crel(f)]"
+puts $f "cap_A_window_rise_pf [format %.6g $capwr]"
+puts $f "cap_A_window_fall_pf [format %.6g $capwf]"
+puts $f "cref_read_ff [join [lmap r [concat $refr $reff $crefc] {format %.5f $r}] ,]"
 foreach st {0 1} {
     puts $f "leak_A$st\_nw [format %.6g [expr {$leakW($st) * 1e9}]]"
     puts $f "leak_A$st\_ivddh_a [format %.6g $ih($st)]"

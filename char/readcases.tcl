@@ -10,6 +10,8 @@
 #   op leakstep  : for leakage state <measure> (0/1) sets qhc = qhb + (qhb - qha) * value (VDDH charge
 #                  rate of the last tenth against the tenth before)
 #   op append    : appends the line <value> to the file (e.g. an ngspice warning)
+#   op capstep   : capacitance deck copy <measure> (r/f): its input charge moves by <value> of the edge's
+#                  charge over the second half of the hold
 source [file join [file dirname [info script]] config.tcl]
 lassign $argv rpt casefile casedir
 set deckdirs [lrange $argv 3 end]
@@ -48,6 +50,12 @@ foreach dd $deckdirs {
                     set t [setv $t qhc_$meas [expr {$b + ($b - $a) * $v}]]
                 }
                 append   { append t "\n$v\n" }
+                capstep  {
+                    # capacitance deck copy <measure> (r/f): the charge at half the hold set so that the
+                    # second half moves by <value> of the edge's charge
+                    set q0 [getv $t qa0_c$meas]; set q1 [getv $t qa1_c$meas]
+                    set t [setv $t qah_c$meas [expr {$q1 - ($q1 - $q0) * $v}]]
+                }
             }
             set h [open $cd/$file w]; puts -nonewline $h $t; close $h
         }

@@ -12,7 +12,10 @@ source [file join [file dirname [info script]] verilog.tcl]
 proc vdelays {file} {
     set f [open $file]; set t [read $f]; close $f
     set d [dict create]
-    foreach {- mod body} [regexp -all -inline {(?:^|\n)module\s+(\w+)(.*?)endmodule} $t] {
+    # one chunk per module (a regexp mixing greedy and lazy quantifiers would run to the last endmodule)
+    foreach chunk [split [string map [list endmodule \x01] $t] \x01] {
+        if {![regexp {(?:^|\n)module\s+(\w+)} $chunk -> mod]} continue
+        set body $chunk
         if {$mod ni $char::cells} continue
         set re [specify_re $mod]
         append re {\s*\(\s*([^:,\s]+):([^:,\s]+):([^:,\s]+)\s*,\s*([^:,\s]+):([^:,\s]+):([^:,\s]+)\s*\)}
@@ -87,7 +90,8 @@ if {$mode eq "gate"} {
             set new "([dict get $sp in] => [dict get $sp out]) = ([dict get $d rise min]:[dict get $d rise typ]:[dict get $d rise max],\
                      [dict get $d fall min]:[dict get $d fall typ]:[dict get $d fall max]);"
             set text $vtext
-            regexp -indices "module\\s+$cell\\M.*?endmodule" $text span
+            regexp -indices "(?:^|\\n)module\\s+$cell\\M" $text span
+            set span [list [lindex $span 0] [expr {[string first endmodule $text [lindex $span 0]] + [string length endmodule] - 1}]]
             set body [string range $text {*}$span]
             regsub "[specify_re $cell]\\s*\\(\[^;\]*\\);" $body $new body
             set text [string replace $text {*}$span $body]

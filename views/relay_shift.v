@@ -36,3 +36,31 @@ module lsup_1 (
     endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module lsclk_1 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VDDL,
+    VDDH,
+    VGND
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    input  VDDL;
+    input  VDDH;
+    input  VGND;
+`endif
+
+    // level shifter LH, X = A; VDDL powers A, VDDH powers X
+    buf buf0 (X, A);
+
+    specify
+        (A => X) = (92.2713:92.2713:17297.4, 307.608:307.608:16909.5);
+    endspecify
+endmodule
+`endcelldefine

@@ -4,13 +4,13 @@
 #   tclsh signoff/cin/cin_check.tcl cases <report> <cases.tsv> <casedir> <cell> {<corner> <deckdir> <lib>}...
 # gate: per corner, the meter's reading of the reference capacitor (must be within cref_read_tol), the
 # calibrated rise and fall capacitance (charge of the settled edge x cref / reference reading / VDDL), their
-# settling over the last 10 % of each hold, the output following the input, and the deviation of the Liberty
+# settling over the second half of each hold, the output following the input, and the deviation of the Liberty
 # rise_capacitance, fall_capacitance and capacitance of the input pin from the rise, fall and mean measured
 # (relative to the measurement): each within cin::tol_rel. RESULT PASS or RESULT FAIL <first problem>.
 # cases: each row (case, edit, value, expect) edits, for every corner, a copy of the Liberty (edit lib: the
 # cell's input pin capacitance, rise_capacitance and fall_capacitance x value) or of the measurement (edit
 # cref_read: the reference meter's reading x value; settle: the rising edge's meter moving by value x its
-# charge over the last 10 % of its hold; out_high / out_low: the output at value x VDDH at the end of the
+# charge over the second half of its hold; out_high / out_low: the output at value x VDDH at the end of the
 # high / low hold) in <casedir> and runs the same gate; the report passes only if every case gives its
 # expected result.
 source [file join [file dirname [info script]] cin_config.tcl]
@@ -78,7 +78,7 @@ proc cin::measure {cell deckdir} {
         if {[regexp -nocase {error|warning|failed} $line]} { lappend problems "ngspice: [string trim $line]" }
     }
     if {[regexp {Total elapsed time \(seconds\) =\s*(\S+)} $out -> el]} { dict set m elapsed $el } else { dict set m elapsed 0 }
-    foreach n {qc_r0 qc_r9 qc_r1 qc_f9 qc_f1 qr_r0 qr_r1 qr_f1 x_r1 x_f1} {
+    foreach n {qc_r0 qc_rh qc_r1 qc_fh qc_f1 qr_r0 qr_r1 qr_f1 x_r1 x_f1} {
         if {![dict exists $m $n]} { lappend problems "measurement $n missing"; dict set m $n 0.0 }
     }
     set vddl [dict get $meta vddl]; set vddh [dict get $meta vddh]
@@ -98,12 +98,12 @@ proc cin::measure {cell deckdir} {
         dict set r raw_$e [expr {$q / $vddl * 1e15}]
         dict set r cin_$e [expr {$cref_read > 0 ? $q / $vddl * $cref / $cref_read * 1e15 : 0.0}]
     }
-    # settled: the meter moved by under settle_rel of the edge's charge over the last 10 % of each hold
-    foreach e {r f} a {qc_r9 qc_f9} b {qc_r1 qc_f1} q [list $qc_r $qc_f] {
+    # settled: the meter moved by under settle_rel of the edge's charge over the second half of each hold
+    foreach e {r f} a {qc_rh qc_fh} b {qc_r1 qc_f1} q [list $qc_r $qc_f] {
         set mv [expr {abs([dict get $m $b] - [dict get $m $a]) * $cm}]
         set rel [expr {abs($q) > 0 ? $mv / abs($q) : 1.0}]
         dict set r settle_rel_$e $rel
-        if {$rel > $cin::settle_rel} { lappend problems "edge $e not settled: [format %.3g $rel] of its charge in the last 10 % of the hold" }
+        if {$rel > $cin::settle_rel} { lappend problems "edge $e not settled: [format %.3g $rel] of its charge over the second half of the hold" }
     }
     # the output followed the input (an inverting function: the other way round)
     set out_pin [cin::pin $cell output]
@@ -220,8 +220,8 @@ if {$mode eq "gate"} {
                         set new [dict create qr_r1 $n1 qr_f1 [expr {$n1 - ($r1 - $f1) * $value}]]
                     }
                     settle {
-                        # the rising edge's meter moves by value x its charge over the last 10 % of the hold
-                        set new [dict create qc_r9 [expr {[dict get $m qc_r1] - $value * ([dict get $m qc_r1] - [dict get $m qc_r0])}]]
+                        # the rising edge's meter moves by value x its charge over the second half of the hold
+                        set new [dict create qc_rh [expr {[dict get $m qc_r1] - $value * ([dict get $m qc_r1] - [dict get $m qc_r0])}]]
                     }
                     out_high { set new [dict create x_r1 [expr {$value * $vddh}]] }
                     out_low  { set new [dict create x_f1 [expr {$value * $vddh}]] }

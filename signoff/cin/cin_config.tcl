@@ -18,14 +18,16 @@ namespace eval cin {
     # settled charge does not depend on the ramp, so one ramp serves every corner.
     variable ramp_s 1.0e-6
     # each input level is held this long (s) after its ramp: the edge's charge is read at the end of the hold.
-    # At VDDL 0.3 V ss the cell's output and internal nodes settle within ~1.3 ms of a 1 us ramp; 3 ms holds.
-    # The reader checks that the meter moved by under settle_rel of the edge's charge over the last 10 %.
-    variable hold_s 3.0e-3
+    # After a falling edge at VDDL 0.3 V ss, lsclk_1's input first gives 3 % of the edge's charge back and takes
+    # it again over ~20 ms (slow internal nodes coupling into A); a 3 ms hold read 3 % high. With 60 ms the
+    # charge at half and at the end of the hold agree within 0.02 % (both cells, both corners). The reader
+    # checks that the meter moved by under settle_rel of the edge's charge over the second half of each hold.
+    variable hold_s 60.0e-3
     variable settle_rel 0.002
     # one full input cycle precedes the measured one, so the measured edges start from states the cell reached
     # by switching (a latch's DC operating point is not trusted to pick the state of the input level)
     variable pre_cycles 1
-    # maximum time step (s): 1/50 of the ramp during ramps is set by breakpoints; over holds hold_s / 3000
+    # maximum time step (s): hold_s / 3000 (the ramp's corners are breakpoints)
     variable max_step_div 3000.0
     # charge meter: a 0 V source in series with the driven pin drives a unity CCCS into meter_c (F), so
     # v(meter) = Q / meter_c; 1 fF reads 1-10 fF x 0.3-0.5 V as 0.3-5 V

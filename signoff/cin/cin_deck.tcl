@@ -4,8 +4,8 @@
 # The extracted netlist's input is driven by a RAMP 0 <-> VDDL (signoff/cin/cin_config.tcl ramp_s) through an
 # in-circuit charge meter (0 V source -> unity CCCS -> capacitor); a reference capacitor hangs on the same
 # ramp through its own meter in the same run (the calibration). One full input cycle precedes the measured
-# rising and falling edges; each edge's charge is read at the end of its hold (and at 90 % of it, to prove it
-# settled). Supplies by the cell's spec roles; the output carries corners::output_load_pf.
+# rising and falling edges; each edge's charge is read at the end of its hold (and half way through it, to
+# prove it settled). Supplies by the cell's spec roles; the output carries corners::output_load_pf.
 source [file join [file dirname [info script]] cin_config.tcl]
 lassign $argv cell corner netlist spicelib outdir
 file mkdir $outdir
@@ -81,8 +81,8 @@ puts $f ".ic v(qc)=0 v(qr)=0"
 puts $f ".save v(in) v(x) v(qc) v(qr)"
 puts $f ".tran [e $tmax] [e [expr {$t_end + $tmax}]] 0 [e $tmax]"
 # the measured rising edge: from t_r (ramp start) to t_f (end of its hold); falling: t_f to t_end
-foreach {tag t} [list r0 $t_r r9 [expr {$t_r + $ramp + 0.9 * $hold}] r1 $t_f \
-                      f9 [expr {$t_f + $ramp + 0.9 * $hold}] f1 $t_end] {
+foreach {tag t} [list r0 $t_r rh [expr {$t_r + $ramp + 0.5 * $hold}] r1 $t_f \
+                      fh [expr {$t_f + $ramp + 0.5 * $hold}] f1 $t_end] {
     puts $f ".meas tran qc_$tag find v(qc) at=[e $t]"
     puts $f ".meas tran qr_$tag find v(qr) at=[e $t]"
     puts $f ".meas tran x_$tag find v(x) at=[e $t]"
