@@ -5,7 +5,9 @@
 #                    tests/UNMET.tsv and the kit's LEF and tt Liberty (side by side with hd cells)
 #   make views       also copies it to cells/<family>/<cell>.datasheet.md (committed; the tests never copy)
 # Reports (last line RESULT PASS/FAIL):
-#   build/char/datasheet/<cell>.rpt          the generation (sources found, lines, conditions, kit lines cited)
+#   build/char/datasheet/<cell>.rpt          the generation (sources found, lines, conditions, kit lines cited);
+#                                            FAIL when the sign-off sim report or the family's sizing.rpt is
+#                                            missing (the page is still written and says which part is not built)
 #   build/char/datasheet/<cell>.cmp.rpt      committed cells/<family>/<cell>.datasheet.md against the regenerated
 #                                            one: every number within 1 %, every other text and line count equal
 #   build/char/datasheet/cases/cases.rpt     edited copies (tests/cases/datasheet_cases.tsv): a figure +-1.1 %
@@ -23,10 +25,13 @@ DS_KIT_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 ds_family   = $(firstword $(subst _, ,$(1)))
 ds_md       = $(DS_VIEWS)/$(1).datasheet.md
 ds_committed = cells/$(call ds_family,$(1))/$(1).datasheet.md
+# the sign-off sim report of a cell, when signoff/sim.mk simulates it (SIM_CELL / SIM_CELLS); a cell it does not
+# simulate (yet) gets a page that says so, and a generation report that fails
+ds_sim      = $(if $(filter $(1),$(SIM_CELL) $(SIM_CELLS)),$(BUILD)/signoff/sim/$(1).rpt)
 
 define DS_CELL
-$(call ds_md,$(1)) $(DS_DIR)/$(1).rpt &: $(DS_VIEWS)/$(1).lef $(DS_LIBS) $(BUILD)/signoff/sim/$(1).rpt \
-    cells/$(call ds_family,$(1))/$(1).sizes.tcl cells/$(call ds_family,$(1))/sizing.rpt tests/UNMET.tsv \
+$(call ds_md,$(1)) $(DS_DIR)/$(1).rpt &: $(DS_VIEWS)/$(1).lef $(DS_LIBS) $(call ds_sim,$(1)) \
+    cells/$(call ds_family,$(1))/$(1).sizes.tcl $(wildcard cells/$(call ds_family,$(1))/sizing.rpt) tests/UNMET.tsv \
     char/datasheet.tcl char/libparse.tcl char/libspec.tcl char/config.tcl cells/library.tcl
 	@mkdir -p $(DS_DIR) $(DS_VIEWS)
 	tclsh char/datasheet.tcl write $(1) $(call ds_md,$(1)).tmp $(DS_DIR)/$(1).rpt $(BUILD) $(DS_VIEWS)/$(1).lef \

@@ -176,15 +176,17 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
     if {![llength $corners]} { die "no Liberty given" }
 
     # --- sign-off simulation report
-    set sim [dict create]; set conds {}
-    foreach line [split [slurp $simrpt] \n] {
+    set sim [dict create]; set conds {}; set missing {}
+    set simresult "not run"
+    if {![file exists $simrpt]} { lappend missing "sign-off simulation report [$nm $simrpt]" }
+    foreach line [expr {[file exists $simrpt] ? [split [slurp $simrpt] \n] : {}}] {
         if {[regexp {^([A-Za-z0-9_]+)\.([A-Za-z0-9_]+) (.*)$} $line -> c k v]} {
             if {$c ni $conds} { lappend conds $c }
             dict set sim $c $k $v
         }
         if {[regexp {^RESULT (.*)$} $line -> simresult]} {}
     }
-    if {![llength $conds]} { die "no condition in $simrpt" }
+    if {![llength $conds] && [file exists $simrpt]} { die "no condition in $simrpt" }
 
     # --- title, function, symbol
     set c0 [dict get $LIB [lindex $corners 0] c]
@@ -226,6 +228,9 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
     dict set gen area_um2 [g $area]
 
     # --- sign-off simulation table
+    if {![file exists $simrpt]} {
+        lappend L "## Sign-off simulation: not run yet ([$nm $simrpt] does not exist)"
+    } else {
     lappend L "## Sign-off simulation ([$nm $simrpt], RESULT $simresult): extracted netlist behind the 20-inverter VDDL chain; delay A 50 % -> X 50 %, energy per cycle (0->1->0, VDDH + VDDL, static part removed) at the pattern's toggle rate (after a long idle: see the report)"
     lappend L "| condition | devices | tpd rise / fall (us) | energy per cycle (fJ) | static $pin_in=0 VDDH / VDDL (pA) | static $pin_in=1 VDDH / VDDL (pA) | Cin rise / fall (fF) | $pin_out low / high (V, to 1 mV) | result |"
     lappend L "|---|---|---|---|---|---|---|---|---|"
@@ -238,6 +243,7 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
             lappend istat "[g [expr {$ih * 1e3}]] / [g [expr {$il * 1e3}]]"
         }
         lappend L "| $c | $speeds | [g [expr {[lindex [dict get $d tpd_rise] 0] / 1e3}]] / [g [expr {[lindex [dict get $d tpd_fall] 0] / 1e3}]] | [lindex [dict get $d energy_cycle] 0] | [lindex $istat 0] | [lindex $istat 1] | [lindex [dict get $d cin_rise] 0] / [lindex [dict get $d cin_fall] 0] | [format %.3f [lindex [dict get $d x_low_max] 0]] / [format %.3f [lindex [dict get $d x_high_min] 0]] | [lindex [dict get $d result] 0] |"
+    }
     }
     dict set gen signoff_conditions [llength $conds]
 
@@ -267,6 +273,10 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
 
     # --- schematic worst case over the sizing conditions
     set sw [dict create]; set worst [dict create]
+    if {![file exists $sizingrpt]} {
+        lappend missing "sizing report [$nm $sizingrpt]"
+        lappend L "## Schematic worst case over the sizing conditions: not built yet ([$nm $sizingrpt] does not exist)"
+    } else {
     foreach line [split [slurp $sizingrpt] \n] {
         if {[regexp {^switch_(\S+) (\S+) (.*)$} $line -> c res rest]} { dict set sw $c [dict create result $res {*}$rest] }
         if {[regexp {^(worst_\S+) (\S+)(.*)$} $line -> k v rest]} { dict set worst $k [list $v $rest] }
@@ -286,6 +296,7 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
         dict for {c d} $sw { foreach key $keys { if {[dict exists $d $key] && [dict get $d $key] == $wv && $at eq ""} { set at "$c, $key" } } }
         if {$at eq ""} { die "$sizingrpt: $wk $wv found in no switch_ line" }
         lappend L "| $label | $wv[string trimright $rest] | $at |"
+    }
     }
     dict set gen sizing_conditions [dict size $sw]
 
@@ -373,8 +384,9 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
     puts $r "# $cell datasheet: [$nm $out] ([llength $L] lines) from the reports it names"
     puts $r "datasheet_lines [llength $L]"
     dict for {k v} $gen { puts $r "$k $v" }
-    puts $r "signoff_sim_result $simresult"
-    puts $r "RESULT PASS"
+    puts $r "signoff_sim_result [string map {{ } _} $simresult]"
+    foreach m $missing { puts $r "# missing $m" }
+    puts $r [expr {[llength $missing] ? "RESULT FAIL page written without its [join $missing { and }]" : "RESULT PASS"}]
     close $r
 }
 proc ds::voltage {lb p} {
