@@ -1,0 +1,916 @@
+#!/usr/bin/env tclsh
+# lsclk_1 sizing sweep (owner: circuit/sizing). Derives cells/lsclk/lsclk_1.sizes.tcl from ngspice runs.
+#   tclsh cells/lsclk/sweep.tcl ?-out DIR? ?-jobs N?      writes DIR/sizing.rpt, DIR/lsclk_1.sizes.tcl
+#   tclsh cells/lsclk/sweep.tcl -out DIR -cases TSV       the pass/fail judges on synthetic records
+#                                                         (tests/cases/lsclk/sizing_switch_cases.tsv)
+# The same CLI as cells/lsup/sweep.tcl, whose procedures this sweep reuses: it sources that file in
+# library mode (::SWEEP_LIB set: settings, ngspice runner, parsers, Ion/Ioff decks, charge-metered
+# benches and judges, nothing run) and lays the lsclk benches over it.
+# Circuit (cells/lsclk/spec.tcl; device names fixed, the layout is drawn from them): VDDL inverter MNA/MPA
+# (A -> AB), lvt input nfet MN1 (gate A, drain N1), lvt MN2 (gate AB, drain Y), Wilson mirror MP2 (diode
+# VDDH -> M), MP1 (gate M, VDDH -> N1), MP3 (gate N1, M -> Y); VDDH buffer of four inverters MNO/MPO
+# (Y -> S1, current-limited first stage), MNB/MPB (S1 -> S2), MNC/MPC (S2 -> S3), MNX/MPX (S3 -> X). X = A.
+# Method (thesis 000_9d647c86cb0bcad5.txt lines 1728-1758 and 3065-3099, recomputed for SKY130):
+#   1. per device flavour, Ion/Ioff against L at VDDL 0.3 V and VDDH 1.8 V (tt 27 C, W 1 um; the cells/lsup
+#      deck and knee rule); every grid geometry checked for model-bin artefacts across the sections.
+#   2. the VDDL inverter MNA/MPA from the PUN/PDN leakage balance: worst-corner min(Ion_n/Ioff_p, Ion_p/Ioff_n)
+#      over every section, 27/50 C, VDDL 0.3/0.5 V; the candidates reaching INV_MIN_RATIO go on, smallest
+#      gate area first (they are most of A's capacitance).
+#   3. transient search over a small candidate set, coordinate by coordinate, at the target condition
+#      (tt 27 C, VDDL 0.3 V; 0.5 V for the static target): 3a the input side (inverter candidates x MN1 L)
+#      with A driven by the VDDL chain (char/vddl_chain.sp) for Cin; 3b the mirror (ratio K = MP2/MP1 by
+#      MP1's L, MP3 flavour, MN2 width); 3c the first VDDH stage's pull-up L. A candidate must switch; it
+#      is ranked by the issue-5 targets it misses (cells/lsclk/spec.tcl: Cin, static current, delay, duty-
+#      cycle distortion), then by the energy per cycle (charge meters; the first stage's crowbar while Y
+#      moves at nA dominates it), then by gate area.
+#   4. the pick at EVERY sizing condition (tt ss ff sf fs x 27 50 C x VDDL 0.3 0.5, 1 us input edges, X
+#      loaded with 5 fF and corners::max_capacitance_pf): switching, X 20-80 % transition <= X_TRAN, delays,
+#      energy, static current per input state; at COLD_TEMP (-40 C, milliseconds at 0.3 V) switching with
+#      a hold COLD_HOLD; with the slowest input edge corners::max_transition_ns at 27 C (two passes, as
+#      cells/lsup step 6); and behind the VDDL driver chain (20 x char/vddl_chain.sp inverters, load 5 fF
+#      + hd inv_1) at all 30 conditions: Cin, kickback (A's reversal while X switches, % of VDDL, and
+#      whether A recrosses 50 %), delays, duty-cycle distortion, energy per cycle.
+# One ngspice thread per run (.spiceinit next to the decks, OMP_NUM_THREADS=1); at most JOBS decks at once.
+
+set LSCLK_DIR [file dirname [file normalize [info script]]]
+set ::SWEEP_LIB 1
+source [file join $LSCLK_DIR .. lsup sweep.tcl]
+set HERE $LSCLK_DIR
+source [file join $TOP cells library.tcl]
+
+# ---------------------------------------------------------------- lsclk settings (every number named once)
+set CELL      lsclk_1
+set TARGETS   [lib::spec $CELL targets]       ;# {figure condition op limit} of issue 5
+set COLD_TEMP -40      ;# C, the schematic-only cold condition of issue 5
+set COLD_HOLD 40e-3    ;# s, hold at COLD_TEMP: 0.3 V fall delays reach 7.7 ms (sf: the VDDL pfet slow)
+set COLD_MAXSTEP 20e-6 ;# s, max step at COLD_TEMP (EDGE_OPTS still resolve X's ns edges)
+set T_HOLD    1e-3     ;# s, hold at 27/50 C (as cells/lsup: static currents settle)
+set DELAY_MAX [expr {$T_HOLD/4.0}]
+set CHAIN_SP  [file join $TOP char vddl_chain.sp]
+set HD_SPICE  [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set CHAIN_IN_EDGE 1e-6 ;# s, full ramp of the ideal edge into the chain's first inverter
+set CHAIN_HOLD 1e-3    ;# s, chain bench hold at 27/50 C: the chain's delay is 30 us (tt 27 C 0.3 V) to 80 us (ss)
+set CHAIN_COLD_HOLD 200e-3 ;# s, at COLD_TEMP: the chain takes 23 ms (ss) to 54 ms (sf) at 0.3 V
+set CHAIN_GROUP 2      ;# variants per chain deck
+set CHAIN_STEPS 2000   ;# max step = hold / CHAIN_STEPS (A's reversal is read from these samples)
+set CHAIN_OPTS "gmin=1e-18 method=gear" ;# the chain decks (no sub-ns figure read there; EDGE_OPTS stopped a
+                       ;# deck of 18 chains with 'timestep too small' at an X edge)
+set KICK_START 0.1     ;# A's reversal counts from its 10 % (rise) / 90 % (fall) crossing: the dip before it
+                       ;# is the chain's own inverter (its input's Miller charge), not the cell's kickback
+set CIN_REF   2e-15    ;# F, the known capacitor of the chain deck: a copy of V(A) charges it through the
+                       ;# same kind of meter (Cin's meter verified at A's own waveform, within METER_TOL)
+set WMIN      0.42
+set GROUP     4        ;# variants per search deck (decks of many instances cost more than their load time)
+set LGRID {0.15 0.18 0.2 0.25 0.35 0.5 0.75 1.0 1.25 1.5 2.0}   ;# the cells/lsup grid with 0.2 and 1.25 (candidates here)
+set LAY_NF_MAX 2        ;# fingers per device (the layout's half rows, 2.7 um tall)
+set LAY_WF_MAX 1.26      ;# um per finger
+# extra device geometries of step 1 (the lsup grid plus the small VDDL devices of this cell)
+dict set WCONF pfet_01v8 {{0.42 1} {0.55 1} {0.84 1} {0.84 2} {1.0 1}}
+dict set WCONF nfet_01v8_lvt {{0.42 1} {0.84 2} {1.0 1} {1.68 2} {2.0 2} {2.52 2} {3.36 2}}
+dict set WCONF pfet_01v8_hvt {{0.42 1} {0.55 1} {0.84 1} {0.84 2} {1.0 1} {1.68 2} {2.32 2}}
+set INV_MIN_RATIO 2.0  ;# worst-corner min(Ion_n/Ioff_p, Ion_p/Ioff_n) an inverter candidate must reach (step 2)
+
+# ---- the lsup benches under lsclk names; the Wilson mirror has one state per input level: no .ic but
+# X and the meters
+foreach p {buf_deck cell_deck buf_read} {
+    set args {}
+    foreach a [info args $p] {
+        if {[info default $p $a d]} { lappend args [list $a $d] } else { lappend args $a }
+    }
+    proc $p $args [string map {lsup_1 lsclk_1 lsup_ lsclk_ "ql0 ql1\}" "ql0 ql1 qa0 qa1 qa2\}"} [info body $p]]
+}
+proc bench_inst {k vn vl cl tr} {
+    global VDDH T_START T_HOLD METER_C
+    set t "vh$k hs$k 0 $VDDH\nvmh$k hs$k vh$k 0\nfqh$k 0 qh$k vmh$k 1\ncqh$k qh$k 0 $METER_C\n"
+    append t "vl$k ls$k 0 $vl\nvml$k ls$k vl$k 0\nfql$k 0 ql$k vml$k 1\ncql$k ql$k 0 $METER_C\n"
+    append t "va$k as$k 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD+2*$tr}])\n"
+    append t "vma$k as$k a$k 0\nfqa$k 0 qa$k vma$k 1\ncqa$k qa$k 0 $METER_C\n"
+    append t "xc$k a$k vl$k vh$k 0 x$k lsclk_$vn\ncl$k x$k 0 $cl\n"
+    append t ".ic v(x$k)=0 v(qh$k)=0 v(ql$k)=0 v(qa$k)=0\n"
+    return $t
+}
+# the cells/lsup static measures plus A's meter at the window borders (Cin with the ideal ramp: steps 3)
+rename bench_static bench_static_lsup
+proc bench_static {k t1 tend w} {
+    global T_START
+    set t [bench_static_lsup $k $t1 $tend $w]
+    append t "meas tran qa0_$k find v(qa$k) at=$T_START\nmeas tran qa1_$k find v(qa$k) at=$t1\nmeas tran qa2_$k find v(qa$k) at=$tend\n"
+    return $t
+}
+proc cname {s T V} {
+    global VDDH
+    if {$T < 0} { set tp m[format %02d [expr {-$T}]] } else { set tp [format %03d $T] }   ;# (not expr: "027" is octal there)
+    return [format "%s_%sC_%sv%02d_%sv%02d" $s $tp [expr {int($VDDH)}] [expr {round(fmod($VDDH,1)*100)}] \
+        [expr {int($V)}] [expr {round(fmod($V,1)*100)}]]
+}
+proc fm {x {k 1}} { if {$x eq "" || $x eq "NA"} { return NA }; return [format %.4g [expr {$x*$k}]] }
+
+# ---------------------------------------------------------------- targets (cells/lsclk/spec.tcl)
+# the limit of figure fig at condition cond (a sign-off condition name like tt_027C_1v80_0v30): {op limit}
+# of the first target row whose condition is cond or *, {} when none applies
+proc target_of {fig cond} {
+    foreach t $::TARGETS {
+        lassign $t f c op lim
+        if {$f eq $fig && ($c eq "*" || $c eq $cond)} { return [list $op $lim] }
+    }
+    return {}
+}
+# 1 = value meets the target (or no target applies), 0 = missed; value NA misses
+proc target_ok {fig cond value} {
+    set t [target_of $fig $cond]
+    if {![llength $t]} { return 1 }
+    if {$value eq "NA" || $value eq ""} { return 0 }
+    lassign $t op lim
+    switch -- $op {
+        <= { return [expr {$value <= $lim}] }
+        >= { return [expr {$value >= $lim}] }
+        default { error "target op $op" }
+    }
+}
+
+# ---------------------------------------------------------------- chain bench (Cin, kickback, delays, energy)
+# One deck per section; one instance per (variant, VDDL), run at each temperature of temps (one hold): an ideal edge into 20 VDDL inverters (char/vddl_chain.sp, own VDDL source), their
+# output through the A meter (0 V source into a unity CCCS integrating on METER_C) into the cell; the cell's
+# VDDH/VDDL behind charge meters; X loaded with CLOAD and one hd inv_1 on its own VDDH. The reference: a VCVS
+# copy of V(A) charging CIN_REF through the same kind of meter. A rises after the chain's delay, falls one hold
+# later; windows: T_START, one hold later, the end (2 holds).
+proc chain_deck {deck section variants vddls temps hold steps} {
+    global VDDH T_START METER_C OUT LIB CHAIN_OPTS CHAIN_SP HD_SPICE CLOAD CIN_REF CHAIN_IN_EDGE
+    set t "* lsclk_1 chain bench $section [join $temps /] C\n.lib $LIB $section\n.option $CHAIN_OPTS\n"
+    append t ".include $CHAIN_SP\n.include $HD_SPICE\n"
+    dict for {vn sz} $variants { append t [cell_subckt lsclk_$vn $sz] }
+    append t "vhr hr 0 $VDDH\n"
+    set recs {}; set k 0
+    set tend [expr {$T_START + 2*$hold + 2*$CHAIN_IN_EDGE}]
+    dict for {vn sz} $variants { foreach vl $vddls {
+        incr k
+        lappend recs [list $k $vn $vl]
+        append t "vc$k lc$k 0 $vl\nvi$k in$k 0 pulse(0 $vl $T_START $CHAIN_IN_EDGE $CHAIN_IN_EDGE $hold [expr {4*$hold}])\n"
+        append t "xch$k in$k ad$k lc$k 0 vddl_chain20\n"
+        append t "vma$k ad$k a$k 0\nfqa$k 0 qa$k vma$k 1\ncqa$k qa$k 0 $METER_C\n"
+        append t "er$k ar$k 0 a$k 0 1\nvmr$k ar$k rr$k 0\nfqr$k 0 qr$k vmr$k 1\ncqr$k qr$k 0 $METER_C\ncr$k rr$k 0 $CIN_REF\n"
+        append t "vh$k hs$k 0 $VDDH\nvmh$k hs$k vh$k 0\nfqh$k 0 qh$k vmh$k 1\ncqh$k qh$k 0 $METER_C\n"
+        append t "vl$k ls$k 0 $vl\nvml$k ls$k vl$k 0\nfql$k 0 ql$k vml$k 1\ncql$k ql$k 0 $METER_C\n"
+        append t "xc$k a$k vl$k vh$k 0 x$k lsclk_$vn\ncl$k x$k 0 $CLOAD\n"
+        append t "xr$k x$k 0 0 hr hr xo$k sky130_fd_sc_hd__inv_1\n"
+        append t ".ic v(x$k)=0 v(qa$k)=0 v(qr$k)=0 v(qh$k)=0 v(ql$k)=0\n"
+    }}
+    set ms [expr {$hold/$steps}]
+    set b1 [expr {$T_START + $CHAIN_IN_EDGE + $hold}]
+    set w [expr {0.1*$hold}]
+    append t ".control\n"
+    foreach T $temps {
+        append t "option temp=$T\ntran $ms $tend 0 $ms\necho @@ $section $T\n"
+        set vecs {}
+        foreach r $recs {
+            lassign $r k vn vl
+            set hl [expr {$vl/2.0}]; set hh [expr {$VDDH/2.0}]
+            append t "meas tran ta_$k when v(a$k)=$hl rise=1\nmeas tran tfa_$k when v(a$k)=$hl fall=1\n"
+            append t "meas tran tr_$k trig v(a$k) val=$hl rise=1 targ v(x$k) val=$hh rise=last\n"
+            append t "meas tran tf_$k trig v(a$k) val=$hl fall=1 targ v(x$k) val=$hh fall=last\n"
+            append t "meas tran xh_$k find v(x$k) at=$b1\nmeas tran xl_$k find v(x$k) at=$tend\n"
+            foreach {q at} [list 0 $T_START 1 $b1 2 $tend] {
+                foreach m {qa qr qh ql} { append t "meas tran ${m}${q}_$k find v(${m}$k) at=$at\n" }
+                append t "meas tran va${q}_$k find v(a$k) at=$at\n"
+            }
+            append t "meas tran ih_$k avg i(vh$k) from=[expr {$b1-$w}] to=$b1\nmeas tran il_$k avg i(vh$k) from=[expr {$tend-$w}] to=$tend\n"
+            append t "meas tran ilh_$k avg i(vl$k) from=[expr {$b1-$w}] to=$b1\nmeas tran ill_$k avg i(vl$k) from=[expr {$tend-$w}] to=$tend\n"
+            lappend vecs v(a$k)
+        }
+        append t "wrdata [file rootname $deck]_[string map {- m} $T].dat [join $vecs { }]\n"
+    }
+    append t ".endc\n.end\n"
+    set f [open [file join $OUT $deck] w]; puts -nonewline $f $t; close $f
+    return [list $recs $tend]
+}
+# A's reversal from the samples: for a rise from A's KICK_START crossing (10 %) on, the largest drop below
+# A's running maximum; the edge recrosses when A falls back below 50 % after having crossed it (fall mirrored).
+# Windows: the rise from T_START to half a hold after A's 50 % crossing (A settled, its fall not begun), the fall
+# from there to the end.
+# t, a: sample lists; t0..t1 the window; returns {reversal_V recrossed}
+proc reversal {t a t0 t1 vl up} {
+    global KICK_START
+    set s [expr {$up ? 1.0 : -1.0}]
+    set start [expr {$up ? $KICK_START*$vl : (1.0-$KICK_START)*$vl}]
+    set half [expr {$vl/2.0}]
+    set on 0; set m 0; set r 0; set crossed 0; set rx 0
+    foreach ti $t ai $a {
+        if {$ti < $t0 || $ti > $t1} continue
+        if {!$on} {
+            if {($up && $ai >= $start) || (!$up && $ai <= $start)} { set on 1; set m [expr {$s*$ai}] }
+            continue
+        }
+        set v [expr {$s*$ai}]
+        if {$v > $m} { set m $v }
+        if {$m - $v > $r} { set r [expr {$m - $v}] }
+        set past [expr {$up ? $ai > $half : $ai < $half}]
+        if {$past} { set crossed 1 } elseif {$crossed} { set rx 1 }
+    }
+    return [list $r $rx]
+}
+# chain decks of every section (per section one deck, temps looped) written; returns dict deck -> info
+# (at most CHAIN_GROUP variants per deck: every instance's edges set the time steps of the whole deck)
+proc chain_make {tag variants vddls temps hold steps} {
+    global SECTIONS CHAIN_GROUP
+    set info [dict create]
+    set names [dict keys $variants]
+    foreach s $SECTIONS {
+        for {set i 0} {$i < [llength $names]} {incr i $CHAIN_GROUP} {
+            set sub [dict create]
+            foreach vn [lrange $names $i [expr {$i+$CHAIN_GROUP-1}]] { dict set sub $vn [dict get $variants $vn] }
+            set d ${tag}_${s}_[expr {$i/$CHAIN_GROUP}].sp
+            dict set info $d [list $s $temps $hold {*}[chain_deck $d $s $sub $vddls $temps $hold $steps]]
+        }
+    }
+    return $info
+}
+# parses chain decks: dict "vn sec T vl" -> figures: tr tf (s) cin_r cin_f (F) cref_r cref_f (F, the reference's
+# reading) kick_r kick_f (fraction of VDDL) rx_r rx_f (0/1) e esw (J) ih il ilh ill (A) xh xl (V)
+proc chain_read {out info} {
+    global OUT METER_C VDDH T_START
+    set res [dict create]
+    dict for {d inf} $info {
+        lassign $inf s temps hold recs tend
+        set blocks [parse_blocks [dict get $out $d]]
+        foreach T $temps {
+            set vals [expr {[dict exists $blocks "$s $T"] ? [dict get $blocks "$s $T"] : {}}]
+            set tt {}; set av [dict create]
+            set df [file join $OUT [file rootname $d]_[string map {- m} $T].dat]
+            if {[file exists $df]} {
+                set f [open $df]; set txt [read $f]; close $f
+                foreach line [split $txt \n] {
+                    set w [regexp -all -inline {\S+} $line]
+                    if {[llength $w] < 2} continue
+                    lappend tt [lindex $w 0]
+                    set i 0
+                    foreach {ti vi} $w { dict lappend av $i $vi; incr i }
+                }
+                if {![info exists ::KEEP_DAT]} { file delete $df }
+            }
+            set i 0
+            foreach r $recs {
+                lassign $r k vn vl
+                set x [dict create]
+                foreach q {ta tfa tr tf xh xl ih il ilh ill} { if {[dict exists $vals ${q}_$k]} { dict set x $q [dict get $vals ${q}_$k] } }
+                set have 1
+                foreach q {qa0 qa1 qa2 qr0 qr1 qr2 qh0 qh2 ql0 ql2 va0 va1 va2} {
+                    if {[dict exists $vals ${q}_$k]} { dict set x $q [dict get $vals ${q}_$k] } else { set have 0 }
+                }
+                if {$have} {
+                    set dv1 [expr {[dict get $x va1]-[dict get $x va0]}]; set dv2 [expr {[dict get $x va2]-[dict get $x va1]}]
+                    if {abs($dv1) > 0.5*$vl && abs($dv2) > 0.5*$vl} {
+                        foreach {n q0 q1 dv} [list cin_r qa0 qa1 $dv1 cin_f qa1 qa2 $dv2 cref_r qr0 qr1 $dv1 cref_f qr1 qr2 $dv2] {
+                            dict set x $n [expr {([dict get $x $q1]-[dict get $x $q0])*$METER_C/$dv}]
+                        }
+                    }
+                    dict set x e [expr {$METER_C*($VDDH*([dict get $x qh2]-[dict get $x qh0]) + $vl*([dict get $x ql2]-[dict get $x ql0]))}]
+                    if {[dict exists $x ih] && [dict exists $x il] && [dict exists $x ilh] && [dict exists $x ill]} {
+                        dict set x esw [expr {[dict get $x e] - $hold*($VDDH*(abs([dict get $x ih])+abs([dict get $x il]))\
+                            + $vl*(abs([dict get $x ilh])+abs([dict get $x ill])))}]
+                    }
+                }
+                if {[dict exists $av $i] && [dict exists $x ta] && [dict exists $x tfa]} {
+                    set a [dict get $av $i]
+                    lassign [reversal $tt $a $T_START [expr {[dict get $x ta]+$hold/2}] $vl 1] kr rxr
+                    lassign [reversal $tt $a [expr {[dict get $x ta]+$hold/2}] $tend $vl 0] kf rxf
+                    dict set x kick_r [expr {$kr/$vl}]; dict set x rx_r $rxr
+                    dict set x kick_f [expr {$kf/$vl}]; dict set x rx_f $rxf
+                }
+                dict set res [list $vn $s $T $vl] $x
+                incr i
+            }
+        }
+    }
+    return $res
+}
+# the chain deck's reference reading is CIN_REF within METER_TOL on both edges: list of bad readings
+proc chain_meter_bad {res} {
+    global CIN_REF METER_TOL
+    set bad {}
+    dict for {k x} $res {
+        foreach q {cref_r cref_f} {
+            if {![dict exists $x $q] || abs([dict get $x $q]-$CIN_REF) > $METER_TOL*$CIN_REF} {
+                lappend bad "[join $k _]:$q=[expr {[dict exists $x $q] ? [dict get $x $q] : "NA"}]"
+            }
+        }
+    }
+    return $bad
+}
+# chain record judge: X switched (levels at the end of each hold), both delays and both Cin measured
+proc chain_ok {d} {
+    global VDDH SWING_LO SWING_HI
+    foreach q {tr tf xh xl cin_r cin_f kick_r kick_f} { if {![dict exists $d $q]} { return 0 } }
+    return [expr {[dict get $d xh] >= $SWING_HI*$VDDH && [dict get $d xl] <= $SWING_LO*$VDDH}]
+}
+
+# ---------------------------------------------------------------- the -cases mode: every judge on synthetic records
+# TSV: name judge fields expect; judge = fast (buf_judge: 1 us edges at 27/50 C), slow (slow_judge: the slowest
+# input edge), cold (judge: switching at COLD_TEMP, no X transition limit), chain (chain_ok), or
+# target:<figure>:<condition> (the issue-5 target of cells/lsclk/spec.tcl; fields: value, and rx for kickback);
+# fields = k=v pairs separated by spaces (NA = not measured)
+if {[info exists CASES]} {
+    set DELAY_MAX_COLD [expr {$COLD_HOLD/4.0}]
+    set out {}; set fails {}; set n 0
+    set f [open $CASES]
+    foreach line [split [read $f] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] name jd fields expect
+        set d [dict create]
+        foreach kv $fields { lassign [split $kv =] k v; if {$v ne "NA"} { dict set d $k $v } }
+        switch -glob -- $jd {
+            fast  { set ok [buf_judge $d] }
+            slow  { set ok [slow_judge $d] }
+            cold  { set DELAY_MAX $DELAY_MAX_COLD; set ok [judge $d]; set DELAY_MAX [expr {$T_HOLD/4.0}] }
+            chain { set ok [chain_ok $d] }
+            target:* {
+                lassign [split $jd :] - fig cond
+                set v [expr {[dict exists $d value] ? [dict get $d value] : "NA"}]
+                set ok [target_ok $fig $cond $v]
+                if {$fig eq "kickback_pct" && (![dict exists $d rx] || [dict get $d rx])} { set ok 0 }
+            }
+            default { error "case $name: judge $jd" }
+        }
+        set got [expr {$ok ? "PASS" : "FAIL"}]
+        incr n
+        lappend out "case_$name [expr {$got eq $expect ? "ok" : "WRONG"}] judge $jd verdict $got expect $expect"
+        if {$got ne $expect} { lappend fails $name }
+    }
+    close $f
+    lappend out "# judges: X >= [fmt [expr {$SWING_HI*$VDDH}]] V after the high hold, <= [fmt [expr {$SWING_LO*$VDDH}]] V after the low hold;\
+ delays <= [fmt $DELAY_MAX] s (fast), <= [fmt $DELAY_MAX_COLD] s (cold), none (slow); static drift <= [expr {int($DRIFT_MAX*100)}] %;\
+ X 20-80 % transitions <= [fmt $X_TRAN] s (fast, slow); chain: X switched, delays, Cin and A's reversal measured;\
+ targets: cells/lsclk/spec.tcl [join $TARGETS {; }] (kickback also: A never recrosses 50 %)"
+    lappend out "cases $n"
+    if {$n == 0} { lappend fails "no cases" }
+    lappend out [expr {[llength $fails] ? "RESULT FAIL [join $fails ,]" : "RESULT PASS"}]
+    set f [open [file join $OUT switch_cases.rpt] w]; puts $f [join $out \n]; close $f
+    exit 0
+}
+
+# ================================================================ main
+if {[lsearch -exact $argv -out] < 0} { set OUT [file join $TOP build sizing_lsclk]; file mkdir $OUT
+    file copy -force [file join $TOP tech spiceinit] [file join $OUT .spiceinit] }
+set t_start [clock milliseconds]
+set rpt {}
+proc r {args} { lappend ::rpt [join $args " "]; set f [open [file join $::OUT sizing.rpt.partial] a]; puts $f [join $args " "]; close $f }
+file delete [file join $OUT sizing.rpt.partial]
+set meter_fails {}
+set nmeter 0
+proc meters {res} {
+    set bad [meter_bad $res]
+    if {[llength $bad]} { lappend ::meter_fails {*}$bad }
+    foreach k [dict keys $res] { if {[lindex $k 0] eq "meter"} { incr ::nmeter } }
+}
+
+# ---- step 1: Ion/Ioff against L, knee per flavour (the cells/lsup decks, this cell's geometries)
+dev_run
+find_artefacts
+set tf [open [file join $OUT ionioff.tsv] w]
+puts $tf "section\ttemp_C\tV\tflavour\tL_um\tW_um\tnf\tIon_A\tIoff_A\tIon_over_Ioff\tartefact"
+foreach s $SECTIONS { foreach T $TEMPS { foreach V [concat $VDDLS $VDDH] { foreach gk [geoms] {
+    lassign $gk fl L W nf
+    puts $tf [join [list $s $T $V $fl $L $W $nf [fmt [cur $s $T $V $fl $L $W $nf on]] \
+        [fmt [cur $s $T $V $fl $L $W $nf off]] [fmtr [ratio $s $T $V $fl $L $W $nf]] \
+        [expr {[clean $fl $L $W $nf] ? "-" : "yes"}]] \t]
+}}}}
+close $tf
+r "# lsclk_1 sizing sweep: cells/lsclk/sweep.tcl (thesis 000_9d647c86cb0bcad5.txt 1728-1758, 3065-3099)"
+r "# step 1: Ion/Ioff against L, tt ${T_REF} C, W=$W_REF um, Ion at Vgs=Vds=V, Ioff at Vgs=0, Vds=V, body at source;"
+r "# knee = smallest L reaching [expr {int($KNEE_FRAC*100)}] % of the best ratio for L <= $L_CAP um; 'floor' = Ioff under\
+ [fmt $I_FLOOR] A (gmin floor). Full table: ionioff.tsv"
+foreach V [list $VDDL_LOW $VDDH] {
+    set vt [format "%dv%02d" [expr {int($V)}] [expr {round(fmod($V,1)*100)}]]
+    foreach fl $FLAVOURS {
+        set line "ionioff_vs_L_${vt}_$fl"
+        foreach L $LGRID {
+            if {$L < [dict get $LMIN $fl]} continue
+            append line " $L:[fmtr [ratio tt $T_REF $V $fl $L $W_REF 1] %.3g]"
+        }
+        r $line
+        set k [knee $fl $V]
+        set KNEE($fl,$V) [lindex $k 0]
+        if {[llength $k]} {
+            r "knee_L_${vt}_$fl [lindex $k 0] ratio [format %.3g [lindex $k 1]] best [format %.3g [lindex $k 2]]\
+ Ion_nA_per_um [fmt [expr {1e9*[cur tt $T_REF $V $fl [lindex $k 0] $W_REF 1 on]}]]"
+        } else { r "knee_L_${vt}_$fl none" }
+    }
+}
+foreach k [lsort [array names ART]] { lassign [split $k ,] fl L W nf; r "artefact_${fl}_L${L}_W${W}_nf$nf $ART($k)" }
+
+# ---- step 2: VDDL inverter candidates (MNA lvt nfet, MPA standard-Vt pfet) from the leakage balance
+set INV_NL {0.15 0.18 0.25 0.35 0.5 0.75}        ;# MNA L (W = WMIN): up to the lvt 0.3 V knee
+set INV_PC {{0.42 1} {0.84 1} {0.84 2}}           ;# MPA W nf
+set INV_PL {0.15 0.18}                           ;# MPA L: pfet_01v8 at 0.3 V gives 0.3-2 nA at 0.15-0.18, < 0.16 nA
+                                                 ;# from 0.25 on (step 1): AB, MN2's gate, would rise over microseconds
+set ncand 0
+set INVS {}
+foreach pc $INV_PC { foreach pL $INV_PL {
+    lassign $pc pW pnf
+    set p [list pfet_01v8 $pL $pW $pnf]
+    if {![clean {*}$p]} continue
+    foreach nL $INV_NL {
+        set n [list nfet_01v8_lvt $nL $WMIN 1]
+        if {![clean {*}$n]} continue
+        incr ncand
+        set sc [inv_score $n $p]
+        if {$sc >= $INV_MIN_RATIO} { lappend INVS [list $sc $n $p [expr {$WMIN*$nL + $pW*$pL}]]; break }
+    }
+}}
+set INVS [lsort -real -index 3 $INVS]
+r "# step 2: VDDL inverter: min(Ion_n/Ioff_p, Ion_p/Ioff_n) at the worst of [llength $SECTIONS] sections x $TEMPS C x VDDL $VDDLS\
+ ($ncand clean pairs: MNA nfet_01v8_lvt W $WMIN L $INV_NL, MPA pfet_01v8 W/nf [join $INV_PC ,] L $INV_PL);"
+r "# the on device holds the output within kT/q ln(ratio/(ratio-1)) of its rail against the off one: ratio >= $INV_MIN_RATIO keeps AB"
+r "# within 19 mV (50 C) of VDDL or ground; per MPA geometry the shortest MNA reaching it (the smallest gate area)"
+foreach c $INVS {
+    lassign $c sc n p a
+    r "inverter_candidate nfet [join $n /] pfet [join $p /] worst_ratio [format %.2f $sc] gate_area_um2 [format %.4f $a]\
+ Ion_p_nA_tt_0.3V [fmt [expr {1e9*[cur tt $T_REF $VDDL_LOW {*}$p on]}]]"
+}
+
+# ---- step 3: transient search (tt 27 C; the cell at VDDL 0.3 and 0.5 V, 1 us input edges, and behind the chain)
+# devices of the cell: {flavour L W nf} each; outputs: the buffer stages {nfet pfet} O B C X
+proc lsclk_build {n p mn1 mn2 mp2 mp1 mp3 stages} {
+    set z [dict create]
+    dict set z MNA [dev {*}$n   AB A  VGND VGND]
+    dict set z MPA [dev {*}$p   AB A  VDDL VDDL]
+    dict set z MN1 [dev {*}$mn1 N1 A  VGND VGND]
+    dict set z MN2 [dev {*}$mn2 Y  AB VGND VGND]
+    dict set z MP2 [dev {*}$mp2 M  M  VDDH VDDH]
+    dict set z MP1 [dev {*}$mp1 N1 M  VDDH VDDH]
+    dict set z MP3 [dev {*}$mp3 Y  N1 M    VDDH]
+    set in Y
+    foreach st {O B C X} o {S1 S2 S3 X} sd $stages {
+        lassign $sd sn sp
+        dict set z MN$st [dev {*}$sn $o $in VGND VGND]
+        dict set z MP$st [dev {*}$sp $o $in VDDH VDDH]
+        set in $o
+    }
+    return $z
+}
+set nsd nfet_01v8; set phv pfet_01v8_hvt; set pst pfet_01v8; set nlvt nfet_01v8_lvt
+set LKN $KNEE($nsd,$VDDH); set LKP $KNEE($phv,$VDDH)
+# the VDDH buffer: the first stage's L by step 3c; B, C and the drive as cells/lsup's buffer search found them
+# (cells/lsup/sizing.rpt steps 4b-4d: middle stage L 0.5, sharpening stage at the minimum L, the drive at the
+# VDDH knees, 2:1 pfet:nfet); one sharpening stage fewer (Y = A: four inversions)
+set MB_L 0.5
+# buffer configurations {C-stage L, nfet W, nf; drive nfet W, nf} (2:1 pfet:nfet): the cells/lsup sharpening stage at
+# its minimum L, at L 0.5, and at L 0.5 doubled with a stronger drive (step 3d)
+set BUFS [dict create \
+    c0.15 [list [dict get $LMIN $nsd] $WMIN 1 0.84 2] \
+    c0.5  [list 0.5 $WMIN 1 0.84 2] \
+    c0.5w [list 0.5 0.84 2 1.16 2] ]
+set BUF [dict get $BUFS c0.15]                   ;# reference while steps 3a runs
+set SLOW_SECTIONS {ss sf}                        ;# the slowest X edges with the slowest input edge (hand runs)
+set FAST_SECTIONS {ss fs}                        ;# the slowest X edges with 1 us input edges at VDDL_LOW (step 3b)
+set CIN_SECTIONS {ff fs}; set CIN_TEMP 50; set CIN_HOLD 100e-6   ;# step 3a: where A's capacitance peaked (the fast pfet)
+proc stages {mpo_l} {
+    global nsd phv WMIN MB_L BUF LKN LKP LMIN
+    lassign $BUF cl cw cnf xw xnf
+    return [list \
+        [list [list $nsd [dict get $LMIN $nsd] $WMIN 1] [list $phv $mpo_l $WMIN 1]] \
+        [list [list $nsd $MB_L $WMIN 1] [list $phv $MB_L [expr {2*$WMIN}] 1]] \
+        [list [list $nsd $cl $cw $cnf] [list $phv $cl [expr {2*$cw}] $cnf]] \
+        [list [list $nsd $LKN $xw $xnf] [list $phv $LKP [expr {2*$xw}] $xnf]]]
+}
+# reference mirror and first stage while the input side is searched (3a): K = 8, hvt MP3, MN2 3.36 um
+set MPO_REF 1.5
+set MN1_LS  {0.15 0.2 0.25 0.35}                  ;# MN1 L, W = WMIN: A's load; the lvt 0.3 V current falls at
+                                                 ;# shorter L (halo: 0.33 nA at 0.15, 1.2 nA at 0.35), longer L adds gate area
+set MP2_REF [list $pst 0.5 1.68 2]
+set MP1_LS  {1.0 1.25 1.5}                     ;# MP1 L (W WMIN): K = MP2/MP1 = 8, 10, 12 (4 was slower and costlier, 16
+                                                 ;# slowed the fall: N1 charges at 1/K of MN2's current)
+set MP3_CONF [list [list $pst 0.5 $WMIN 1] [list $phv 0.75 $WMIN 1]]   ;# (hvt W 0.42 at L 0.35-0.5: bin artefacts)
+set MN2_CONF {{1.68 2}}                          ;# MN2 W nf at L 0.5 (2.52/2 was slower: AB, its gate, is driven by nA)
+set MN2_L   0.5
+set REF_MIRROR [list [list $nlvt $MN2_L 1.68 2] $MP2_REF [list $pst 1.0 $WMIN 1] [list $phv 0.75 $WMIN 1]]
+set MPO_LS  {1.0 1.5}
+set COND0 [cname tt $T_REF $VDDL_LOW]             ;# the target condition
+set COND1 [cname tt $T_REF [lindex $VDDLS 0]]
+# the search benches at tt T_REF, both VDDL: ideal edges (3a: energy, static, Cin from A's meter over the ramp) or
+# the VDDL chain (3b, 3c: the targets' own bench: Cin, static, delays, DCD, kickback, energy)
+proc search_run {tag vars chain} {
+    global SECTIONS VDDLS CLOAD T_REF CHAIN_HOLD CHAIN_STEPS
+    set keep $SECTIONS; set SECTIONS {tt}
+    if {$chain} {
+        set info [chain_make $tag $vars [list $::VDDL_LOW] [list $T_REF] $CHAIN_HOLD $CHAIN_STEPS]
+        set res [chain_read [run_decks [dict keys $info]] $info]
+        set bad [chain_meter_bad $res]
+        if {[llength $bad]} { lappend ::cmeter_fails {*}$bad }
+        incr ::ncmeter [expr {2*[dict size $res]}]
+    } else {
+        set res [buf_run $tag $vars $VDDLS [list $CLOAD] [list $T_REF]]
+        meters $res
+        # A's capacitance also where it is largest (fast devices, 50 C: step 4d of earlier runs), short holds
+        global CIN_SECTIONS CIN_TEMP CIN_HOLD T_HOLD
+        set SECTIONS $CIN_SECTIONS
+        set keep_hold $T_HOLD; set T_HOLD $CIN_HOLD
+        set rc [buf_run ${tag}cin $vars $VDDLS [list $CLOAD] [list $CIN_TEMP]]
+        set T_HOLD $keep_hold
+        meters $rc
+        set res [dict merge $res $rc]
+    }
+    set SECTIONS $keep
+    return $res
+}
+# the figures of a variant at the target conditions and its target misses: {ok misses energy_J line}
+# (ok = switched at both VDDL); ideal-edge records: Cin over the ramp, static, energy; chain records: all targets
+proc search_eval {vn res chain} {
+    global T_REF VDDL_LOW VDDLS CLOAD METER_C
+    set ok 1; set miss {}; set line ""; set E 1e99
+    foreach V [expr {$chain ? $VDDL_LOW : $VDDLS}] {
+        set c [cname tt $T_REF $V]
+        if {$chain} {
+            set d [dict get $res [list $vn tt $T_REF $V]]
+            if {![chain_ok $d] || ![dict exists $d esw]} { set ok 0; append line " switch_${V}V no"; continue }
+            set cin [expr {max([dict get $d cin_r],[dict get $d cin_f])*1e15}]
+            set kk [expr {100*max([dict get $d kick_r],[dict get $d kick_f])}]
+            if {![target_ok kickback_pct $c $kk] || [dict get $d rx_r] || [dict get $d rx_f]} { lappend miss kick_$V }
+            append line " kickback_${V}V_pct [fm $kk]"
+        } else {
+            set d [dict get $res [list $vn tt $T_REF $V $CLOAD]]
+            if {![judge $d] || ![dict exists $d esw] || ![dict exists $d qa2]} { set ok 0; append line " switch_${V}V no"; continue }
+            set cin [expr {1e15*$METER_C*max([dict get $d qa1]-[dict get $d qa0],[dict get $d qa1]-[dict get $d qa2])/$V}]
+            foreach s $::CIN_SECTIONS {
+                set dc [dict get $res [list $vn $s $::CIN_TEMP $V $CLOAD]]
+                if {![dict exists $dc qa2]} { set ok 0; continue }
+                set cin [expr {max($cin,1e15*$METER_C*max([dict get $dc qa1]-[dict get $dc qa0],[dict get $dc qa1]-[dict get $dc qa2])/$V)}]
+            }
+        }
+        if {![target_ok cin_fF $c $cin]} { lappend miss cin_$V }
+        set st [expr {max(abs([dict get $d ih]),abs([dict get $d il]),abs([dict get $d ilh]),abs([dict get $d ill]))*1e12}]
+        if {![target_ok static_pA $c $st]} { lappend miss static_$V }
+        append line " cin_${V}V_fF [fm $cin] static_max_${V}V_pA [fm $st]"
+        if {$V == $VDDL_LOW} {
+            set E [expr {[dict get $d esw]*1e15}]
+            set dl [expr {max([dict get $d tr],[dict get $d tf])*1e6}]
+            set dcd [expr {abs([dict get $d tr]-[dict get $d tf])*1e6}]
+            set fl [list energy_fJ $E]
+            if {$chain} { lappend fl delay_us $dl dcd_us $dcd }
+            foreach {f v} $fl { if {![target_ok $f $c $v]} { lappend miss $f } }
+            append line " delay_rise_us [fm [dict get $d tr] 1e6] delay_fall_us [fm [dict get $d tf] 1e6] energy_switch_fJ [fm $E]"
+        }
+    }
+    if {!$ok} { set E 1e99 }
+    return [list $ok $miss $E $line]
+}
+# runs and reports one search step: rows {vn ok nmisses energy_fJ area}; extra: dict vn -> misses found before
+# (added to the count); variants with a device on a model-bin artefact (step 1) are never used
+proc search_rows {tag title vars chain {extra {}}} {
+    set use [dict create]
+    dict for {vn sz} $vars {
+        set c 1
+        dict for {m p} $sz { if {![clean [dict get $p dev] [dict get $p l] [dict get $p w] [dict get $p nf]]} { set c 0 } }
+        if {$c} { dict set use $vn $sz } else { r "candidate_$vn skipped: a device on a model-bin artefact" }
+    }
+    set res [search_run $tag $use $chain]
+    r "# $title ([dict size $use] variants)"
+    set rows {}
+    dict for {vn sz} $use {
+        lassign [search_eval $vn $res $chain] ok miss E line
+        if {[dict exists $extra $vn]} { set miss [concat [dict get $extra $vn] $miss] }
+        r "candidate_$vn switched [expr {$ok ? "yes" : "no"}] misses [expr {[llength $miss] ? [join $miss ,] : "none"}]$line gate_area_um2 [format %.3f [area $sz]]"
+        lappend rows [list $vn $ok [llength $miss] $E [area $sz] $miss]
+    }
+    return $rows
+}
+# pick: switched, fewest target misses, lowest energy (within COST_TIE the smallest gate area)
+proc choose {rows} {
+    global COST_TIE
+    set best ""
+    foreach row [lsort -integer -decreasing -index 1 [lsort -integer -index 2 [lsort -real -index 3 $rows]]] {
+        lassign $row vn ok nm E a
+        if {$best eq ""} { set best $row; continue }
+        lassign $best bvn bok bnm bE ba
+        if {$ok == $bok && $nm == $bnm && $E <= $COST_TIE*$bE && $a < $ba} { set best $row }
+    }
+    return [lindex $best 0]
+}
+proc search_pick {tag title vars chain} { return [choose [search_rows $tag $title $vars $chain]] }
+# 3a: the input side (inverter x MN1 L), the reference mirror and first stage
+set vars [dict create]
+set i 0
+foreach c $INVS {
+    lassign $c sc n p
+    incr i
+    foreach l $MN1_LS {
+        dict set vars inv${i}_mn1L$l [lsclk_build $n $p [list $nlvt $l $WMIN 1] {*}$REF_MIRROR [stages $MPO_REF]]
+    }
+}
+set ncmeter 0; set cmeter_fails {}
+set rows [search_rows s3a "step 3a (1): input side: inverter candidate x MN1 (nfet_01v8_lvt W $WMIN, L $MN1_LS), reference mirror\
+ MN2 [join [lindex $REF_MIRROR 0] /] MP2 [join [lindex $REF_MIRROR 1] /] MP1 [join [lindex $REF_MIRROR 2] /] MP3 [join [lindex $REF_MIRROR 3] /],\
+ first stage MPO L $MPO_REF; tt $T_REF C, VDDL $VDDLS, ideal [fmt [expr {$T_EDGE*1e6}]] us edges; Cin = A's charge over the 1 us ramp / VDDL,\
+ the largest of tt $T_REF C and $CIN_SECTIONS $CIN_TEMP C (hold [fmt [expr {$CIN_HOLD*1e6}]] us); misses counted on Cin and static current" $vars 0]
+# (2): the variants with the fewest misses of (1) behind the VDDL chain (delay, DCD, kickback, energy: the chain's edges)
+set nmin 1000
+foreach row $rows { lassign $row vn ok nm; if {$ok && $nm < $nmin} { set nmin $nm } }
+set vars2 [dict create]; set extra [dict create]
+foreach row $rows {
+    lassign $row vn ok nm E a miss
+    if {$ok && $nm == $nmin} { dict set vars2 $vn [dict get $vars $vn]; dict set extra $vn [lsearch -all -inline -not $miss energy_fJ] }
+}
+set p3a [choose [search_rows s3a2 "step 3a (2): those with the fewest misses of (1) behind the VDDL chain, tt $T_REF C, VDDL $VDDL_LOW V\
+ (misses of (1) carried)" $vars2 1 $extra]]
+r "input_pick $p3a"
+set Z [dict get $vars $p3a]
+proc devof {m} { set p [dict get $::Z $m]; return [list [dict get $p dev] [dict get $p l] [dict get $p w] [dict get $p nf]] }
+# 3b (first): the sharpening stage and the drive for the slowest input edge: with a 5 ms ramp Y crosses the first stage's threshold at
+# V/tau (tau = n kT/q / (dA/dt), ~1 ms), a thousand times slower than with 1 us edges; four inversions must sharpen that
+# into X's edge (cells/lsup needed five). Cost: the worst X 20-80 % transition at SLOW_SECTIONS, T_REF, VDDL_LOW, CMAX
+set vars [dict create]
+dict for {bn b} $BUFS {
+    set BUF $b
+    dict set vars $bn [lsclk_build [devof MNA] [devof MPA] [devof MN1] [devof MN2] [devof MP2] [devof MP1] [devof MP3] [stages $MPO_REF]]
+}
+set keep $SECTIONS; set SECTIONS $SLOW_SECTIONS
+set res [buf_run s3b0 $vars [list $VDDL_LOW] [list $CMAX] [list $T_REF] [expr {$T_SLOW/($SWING_HI-$SWING_LO)}] $MAXSTEP_SLOW]
+set SECTIONS $keep
+meters $res
+r "# step 3b: sharpening stage MNC/MPC and drive MNX/MPX: {C L, nfet W, nf, drive nfet W, nf} [join [lmap {k v} $BUFS {list $k: $v}] {, }] with the slowest input edge ([fmt [expr {$T_SLOW*1e3}]] ms 20-80 %),\
+ $SLOW_SECTIONS, $T_REF C, VDDL $VDDL_LOW V, X load [fmt [expr {$CMAX*1e15}]] fF, one pass (max step [fmt [expr {$MAXSTEP_SLOW*1e6}]] us)"
+set best ""; set bw 1e99
+dict for {vn sz} $vars {
+    set w 0
+    foreach s $SLOW_SECTIONS {
+        set d [dict get $res [list $vn $s $T_REF $VDDL_LOW $CMAX]]
+        foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
+    }
+    r "candidate_$vn worst_x_transition_ns [fmt [expr {$w*1e9}]]"
+    if {$w < $bw} { set bw $w; set best $vn }
+}
+r "buffer_pick $best"
+set BUF [dict get $BUFS $best]
+# 3b: the mirror
+set vars [dict create]
+foreach l1 $MP1_LS { foreach m3 $MP3_CONF { foreach m2 $MN2_CONF {
+    set mp1 [list $pst $l1 $WMIN 1]
+    set mn2 [list $nlvt $MN2_L {*}$m2]
+    set vn k[format %.0f [expr {[lindex $MP2_REF 2]/[lindex $MP2_REF 1]/($WMIN/$l1)}]]_mp3[lindex [split [lindex $m3 0] _] end]_mn2w[lindex $m2 0]
+    dict set vars $vn [lsclk_build [devof MNA] [devof MPA] [devof MN1] $mn2 $MP2_REF $mp1 $m3 [stages $MPO_REF]]
+}}}
+# the mirror sets how fast Y moves at the slow sections, hence X's edge: X's 20-80 % transition with 1 us input edges at
+# FAST_SECTIONS, T_REF, VDDL_LOW, CMAX must be within X_TRAN (the step-4a limit) or the variant counts as not switched
+set keep $SECTIONS; set SECTIONS $FAST_SECTIONS
+set resx [buf_run s3bx $vars [list $VDDL_LOW] [list $CMAX] [list $T_REF]]
+set SECTIONS $keep
+meters $resx
+set xbad [dict create]
+dict for {vn sz} $vars {
+    set w 0
+    foreach s $FAST_SECTIONS {
+        set d [dict get $resx [list $vn $s $T_REF $VDDL_LOW $CMAX]]
+        if {![buf_judge $d]} { dict set xbad $vn 1 }
+        foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
+    }
+    r "candidate_${vn}_fast_edges worst_x_transition_ns [fmt [expr {$w*1e9}]] at $FAST_SECTIONS $T_REF C $VDDL_LOW V [fmt [expr {$CMAX*1e15}]] fF\
+ [expr {[dict exists $xbad $vn] ? "FAIL" : "PASS"}]"
+}
+set rows [search_rows s3b "step 3b: Wilson mirror: MP2 [join $MP2_REF /] diode, MP1 ($pst W $WMIN) L $MP1_LS (K = MP2/MP1 W/L),\
+ MP3 [join [lmap m $MP3_CONF {join $m /}] { or }], MN2 ($nlvt L $MN2_L) W/nf [join [lmap m $MN2_CONF {join $m /}] { or }]; behind the VDDL chain at tt $T_REF C\
+ VDDL $VDDL_LOW V (every target's bench); not switched = X's transition past X_TRAN with 1 us edges (above)" $vars 1]
+set rows [lmap row $rows { lassign $row vn ok; if {[dict exists $xbad $vn]} { lset row 1 0 }; set row }]
+set p3b [choose $rows]
+r "mirror_pick $p3b"
+set Z [dict get $vars $p3b]
+# 3c: the first VDDH stage's pull-up L (MNO at its minimum L: its nfet_01v8 threshold is highest there,
+# narrowing the window in which both conduct)
+set vars [dict create]
+foreach l $MPO_LS {
+    dict set vars mpoL$l [lsclk_build [devof MNA] [devof MPA] [devof MN1] [devof MN2] [devof MP2] [devof MP1] [devof MP3] [stages $l]]
+}
+set p3c [search_pick s3c "step 3c: first stage MNO [join [lindex [stages 1] 0 0] /] / MPO ($phv W $WMIN) L $MPO_LS; behind the VDDL chain" $vars 1]
+r "first_stage_pick $p3c"
+set SZ [dict get $vars $p3c]
+
+
+# ---- the chosen devices with their Ion/Ioff (tt T_REF C, at VDDL_LOW and VDDH)
+r "# chosen devices: Ion/Ioff of the device as sized, tt $T_REF C, at VDDL=$VDDL_LOW V and at VDDH=$VDDH V"
+dict for {m p} $SZ {
+    set g [list [dict get $p dev] [dict get $p l] [dict get $p w] [dict get $p nf]]
+    set line "device_$m [dict get $p dev] w [dict get $p w] l [dict get $p l] nf [dict get $p nf]"
+    foreach V [list $VDDL_LOW $VDDH] {
+        if {[info exists I(tt,$T_REF,$V,[join $g ,],on)]} {
+            append line " Ion_${V}V_A [fmt [cur tt $T_REF $V {*}$g on]] Ion/Ioff_${V}V [fmtr [ratio tt $T_REF $V {*}$g]]"
+        }
+    }
+    r $line
+}
+
+# ---- step 4: the pick at every condition. All decks written first, run together (JOBS at once):
+# 4a ideal edges at 27/50 C, 4b the same at COLD_TEMP (hold COLD_HOLD), 4c the slowest input edge pass 1,
+# 4d the VDDL chain at 27/50 C and at COLD_TEMP
+set FINAL [dict create final $SZ]
+set LOADS [list $CLOAD $CMAX]
+set T_SLOW_RAMP [expr {$T_SLOW/($SWING_HI-$SWING_LO)}]
+set rec4a [buf_make s4a $FINAL $VDDLS $LOADS $TEMPS]
+set keep_hold $T_HOLD; set T_HOLD $COLD_HOLD
+set rec4b [buf_make s4b $FINAL $VDDLS $LOADS [list $COLD_TEMP] "" $COLD_MAXSTEP]
+set T_HOLD $keep_hold
+set rec4c [buf_make s4c $FINAL $VDDLS $LOADS [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW]
+set inf4d [chain_make s4d $FINAL $VDDLS $TEMPS $CHAIN_HOLD $CHAIN_STEPS]
+set inf4e [chain_make s4e $FINAL $VDDLS [list $COLD_TEMP] $CHAIN_COLD_HOLD $CHAIN_STEPS]
+set out4 [run_decks [concat [dict keys $rec4a] [dict keys $rec4b] [dict keys $rec4c] [dict keys $inf4d] [dict keys $inf4e]]]
+set res4a [buf_read $out4 $rec4a]
+set T_HOLD $COLD_HOLD
+set res4b [buf_read $out4 $rec4b]
+set T_HOLD $keep_hold
+set res4c [buf_read $out4 $rec4c]
+set res4d [chain_read $out4 $inf4d]
+set res4e [chain_read $out4 $inf4e]
+# slowest edge, pass 2: breakpoints BP_DT apart over +- BP_WIN around each X edge of pass 1
+set bps [dict create]; set wins [dict create]
+dict for {key d} $res4c {
+    if {[lindex $key 0] eq "meter"} continue
+    foreach q {xr xf} {
+        if {![dict exists $d $q]} continue
+        set tx [dict get $d $q]
+        dict set wins $key $q [list [expr {$tx-$BP_WIN}] [expr {$tx+$BP_WIN}]]
+        for {set b [expr {$tx-$BP_WIN}]} {$b <= $tx+$BP_WIN} {set b [expr {$b+$BP_DT}]} { dict lappend bps [lindex $key 1] $b }
+    }
+}
+set res4f [buf_run s4f $FINAL $VDDLS $LOADS [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW $bps]
+proc resolved {key d} {
+    foreach q {xr xf} {
+        if {![dict exists $d $q] || ![dict exists $::wins $key $q]} { return 0 }
+        lassign [dict get $::wins $key $q] a b
+        if {[dict get $d $q] < $a || [dict get $d $q] > $b} { return 0 }
+    }
+    return 1
+}
+foreach res [list $res4a $res4b $res4c $res4f] { meters $res }
+set cbad [concat $cmeter_fails [chain_meter_bad $res4d] [chain_meter_bad $res4e]]
+incr ncmeter [expr {2*([dict size $res4d] + [dict size $res4e])}]
+
+set failed {}
+set cl [format %g [expr {$CLOAD*1e15}]]; set cm [format %g [expr {$CMAX*1e15}]]
+# one condition's line of ideal-edge figures (the cells/lsup step-5 format)
+proc figline {d dm} {
+    global cl cm
+    set line ""
+    foreach {src q lab u k} [list d tr delay_rise us 1e6 d tf delay_fall us 1e6 \
+            d sr xtran_rise_${cl}fF ns 1e9 d sf xtran_fall_${cl}fF ns 1e9 dm sr xtran_rise_${cm}fF ns 1e9 dm sf xtran_fall_${cm}fF ns 1e9 \
+            d e energy_cycle_${cl}fF fJ 1e15 dm e energy_cycle_${cm}fF fJ 1e15 d esw energy_switch_${cl}fF fJ 1e15 \
+            d ih istat_vddh_A1 pA 1e12 d il istat_vddh_A0 pA 1e12 d ilh istat_vddl_A1 pA 1e12 d ill istat_vddl_A0 pA 1e12 \
+            d xh x_high V 1 d xl x_low V 1] {
+        set dd [set $src]
+        if {[dict exists $dd $q]} {
+            set v [expr {[dict get $dd $q]*$k}]
+            if {$q ni {tr tf}} { set v [expr {abs($v)}] }
+            append line " ${lab}_$u [fmt $v]"
+        } else { append line " ${lab}_$u NA" }
+    }
+    return $line
+}
+r "# step 4a: every sizing condition (VDDH $VDDH V, ideal [fmt [expr {$T_EDGE*1e6}]] us input edges, X loaded with $cl fF and $cm fF ="
+r "# corners::max_capacitance_pf): delay A(50 %) -> X(50 %), static current per input state (last 10 % of a [fmt [expr {$T_HOLD*1e6}]] us hold,"
+r "# drift against the 10 % before <= [expr {int($DRIFT_MAX*100)}] %), X 20-80 % transitions (limit X_TRAN = [fmt [expr {$X_TRAN*1e9}]] ns = corners::hd_max_transition_ns"
+r "# [fmt [expr {$HD_TRAN*1e9}]] ns / EXT_RATIO $EXT_RATIO, the cells/lsup extraction margin), energy per cycle = VDDH x Q(VDDH) + VDDL x Q(VDDL) over"
+r "# rise, hold, fall, hold (energy_switch = that less 2 holds of static power) from in-circuit charge meters (0 V source + unity"
+r "# CCCS into [fmt [expr {$METER_C*1e12}]] pF) that read a [fmt [expr {$CREF*1e15}]] fF capacitor within [fmt [expr {$METER_TOL*100}]] % in every deck and at every temperature"
+set maxs 0
+foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
+    set d  [dict get $res4a [list final $s $T $V $CLOAD]]
+    set dm [dict get $res4a [list final $s $T $V $CMAX]]
+    set sp [dict get $::corners::speeds $s]
+    set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
+    r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
+    if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}] }
+}}}
+r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]] hd_limit [fmt [expr {$HD_TRAN*1e9}]] ext_ratio $EXT_RATIO"
+r "# step 4b: $COLD_TEMP C (schematic only; 0.3 V edges take milliseconds): hold [fmt [expr {$COLD_HOLD*1e3}]] ms, max step\
+ [fmt [expr {$COLD_MAXSTEP*1e6}]] us; pass = X switches past both slew thresholds, delays <= a quarter hold, static settled"
+r "# (the X transition limit applies at the sizing and sign-off temperatures $TEMPS C; the cold transitions are reported)"
+set DELAY_MAX [expr {$COLD_HOLD/4.0}]
+set T_HOLD $COLD_HOLD
+foreach s $SECTIONS { foreach V $VDDLS {
+    set T $COLD_TEMP
+    set d  [dict get $res4b [list final $s $T $V $CLOAD]]
+    set dm [dict get $res4b [list final $s $T $V $CMAX]]
+    set sp [dict get $::corners::speeds $s]
+    set ok [expr {[judge $d] && [judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
+    r "cold_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
+    if {!$ok} { lappend failed cold_[cname $s $T $V] }
+}}
+set T_HOLD $keep_hold
+set DELAY_MAX [expr {$T_HOLD/4.0}]
+r "# step 4c: the slowest input edge, corners::max_transition_ns = [fmt [expr {$T_SLOW*1e3}]] ms 20-80 % (full ramp\
+ [fmt [expr {$T_SLOW_RAMP*1e3}]] ms), every section, $T_REF C, VDDL $VDDLS, X loaded with $cl and $cm fF; pass 1 (max step\
+ [fmt [expr {$MAXSTEP_SLOW*1e6}]] us) locates X's edges, pass 2 measures them among breakpoints [fmt [expr {$BP_DT*1e9}]] ns apart over +-\
+ [fmt [expr {$BP_WIN*1e6}]] us (the cells/lsup step-6 method); delays signed"
+r "slowslew_input_transition_ns [fmt [expr {$T_SLOW*1e9}]]"
+set maxss 0
+foreach s $SECTIONS { foreach V $VDDLS {
+    set T $T_REF
+    set d  [dict get $res4f [list final $s $T $V $CLOAD]]
+    set dm [dict get $res4f [list final $s $T $V $CMAX]]
+    set sp [dict get $::corners::speeds $s]
+    set rs [expr {[resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm]}]
+    set ok [expr {[slow_judge $d] && [slow_judge $dm] && [dict exists $d e] && [dict exists $dm e] && $rs}]
+    r "slowslew_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] edges_in_window [expr {$rs ? "yes" : "no"}]"
+    if {!$ok} { lappend failed slowslew_[cname $s $T $V] } else { set maxss [expr {max($maxss,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}] }
+}}
+r "worst_x_transition_slowslew_ns [fmt [expr {$maxss*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]]"
+r "# step 4d: behind the VDDL driver chain (char/vddl_chain.sp: an ideal [fmt [expr {$CHAIN_IN_EDGE*1e6}]] us edge into 20 inverters on their own VDDL),"
+r "# X loaded with $cl fF + one sky130_fd_sc_hd__inv_1; hold [fmt [expr {$CHAIN_HOLD*1e3}]] ms at $TEMPS C, [fmt [expr {$CHAIN_COLD_HOLD*1e3}]] ms at $COLD_TEMP C, max step hold/$CHAIN_STEPS."
+r "# cin = charge into A over A's edge / A's swing (A's meter; a copy of V(A) read [fmt [expr {$CIN_REF*1e15}]] fF through the same kind of meter within"
+r "# [fmt [expr {$METER_TOL*100}]] %: $ncmeter readings, [llength $cbad] off); kickback = A's largest reversal after its [expr {int($KICK_START*100)}] % crossing, % of VDDL;"
+r "# recross = A back through 50 % after crossing it; energy as step 4a (energy_switch less 2 holds of static power; at $COLD_TEMP C"
+r "# the static current has not settled within the [fmt [expr {$CHAIN_COLD_HOLD*1e3}]] ms hold, so energy_switch there is indicative only)"
+set CH {}
+foreach s $SECTIONS { foreach T [concat $TEMPS $COLD_TEMP] { foreach V $VDDLS {
+    set x [dict get [expr {$T == $COLD_TEMP ? $res4e : $res4d}] [list final $s $T $V]]
+    set ok [chain_ok $x]
+    set line "chain_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}]"
+    foreach {q lab k} {cin_r cin_rise_fF 1e15 cin_f cin_fall_fF 1e15 kick_r kickback_rise_pct 100 kick_f kickback_fall_pct 100 \
+            tr delay_rise_us 1e6 tf delay_fall_us 1e6 e energy_cycle_fJ 1e15 esw energy_switch_fJ 1e15} {
+        append line " $lab [expr {[dict exists $x $q] ? [fmt [expr {[dict get $x $q]*$k}]] : "NA"}]"
+    }
+    append line " dcd_us [expr {[dict exists $x tr] && [dict exists $x tf] ? [fmt [expr {abs([dict get $x tr]-[dict get $x tf])*1e6}]] : "NA"}]"
+    append line " recross [expr {[dict exists $x rx_r] && [dict exists $x rx_f] ? ([dict get $x rx_r] || [dict get $x rx_f] ? "yes" : "no") : "NA"}]"
+    r $line
+    dict set CH [cname $s $T $V] $x
+    if {!$ok} { lappend failed chain_[cname $s $T $V] }
+}}}
+
+# ---- the issue-5 targets (cells/lsclk/spec.tcl) on these schematic figures: the worst over the conditions each
+# applies to (* = every condition of step 4d); cin, kickback, delay, dcd and energy behind the chain, static from step 4a
+r "# targets of cells/lsclk/spec.tcl on the schematic (the sign-off sim measures them again on the extraction): worst value"
+r "# over the conditions a target names (* = all [dict size $CH] chain conditions); static current = the largest of VDDH/VDDL x A=0/1"
+set misses {}
+foreach tg $TARGETS {
+    lassign $tg fig cond op lim
+    if {$cond eq "-"} { r "target_$fig - not a schematic figure (layout)"; continue }
+    set worst ""; set wc ""
+    dict for {c x} $CH {
+        if {$cond ne "*" && $c ne $cond} continue
+        lassign [split $c _] s tp
+        set v NA
+        switch -- $fig {
+            cin_fF { if {[dict exists $x cin_r] && [dict exists $x cin_f]} { set v [expr {max([dict get $x cin_r],[dict get $x cin_f])*1e15}] } }
+            kickback_pct { if {[dict exists $x kick_r] && [dict exists $x kick_f]} {
+                set v [expr {100*max([dict get $x kick_r],[dict get $x kick_f])}]
+                if {[dict get $x rx_r] || [dict get $x rx_f]} { set v 1e9 } } }
+            delay_us { if {[dict exists $x tr] && [dict exists $x tf]} { set v [expr {max([dict get $x tr],[dict get $x tf])*1e6}] } }
+            dcd_us { if {[dict exists $x tr] && [dict exists $x tf]} { set v [expr {abs([dict get $x tr]-[dict get $x tf])*1e6}] } }
+            energy_fJ { if {[dict exists $x esw]} { set v [expr {[dict get $x esw]*1e15}] } }
+            static_pA {
+                regexp {^(\w+)_(\d+)C_1v80_(\d)v(\d+)$} $c -> s3 t3 v1 v2
+                set d [dict get $res4a [list final $s3 [scan $t3 %d] [expr {$v1 + $v2/100.0}] $CLOAD]]
+                if {[dict exists $d ih] && [dict exists $d il] && [dict exists $d ilh] && [dict exists $d ill]} {
+                    set v [expr {1e12*max(abs([dict get $d ih]),abs([dict get $d il]),abs([dict get $d ilh]),abs([dict get $d ill]))}] }
+            }
+        }
+        if {$v eq "NA"} { set worst NA; set wc $c; break }
+        if {$worst eq "" || $v > $worst} { set worst $v; set wc $c }
+    }
+    if {$worst eq ""} { set worst NA; set wc none }
+    set met [target_ok $fig $cond $worst]
+    r "target_$fig [expr {$met ? "met" : "MISSED"}] worst [expr {$worst eq "NA" ? "NA" : ($worst >= 1e9 ? "recrossed" : [fmt $worst])}] at $wc limit $op $lim"
+    if {!$met} { lappend misses $fig }
+}
+r "targets_missed [expr {[llength $misses] ? [join $misses ,] : "none"}]"
+r "meter_reference_fF [fmt [expr {$CREF*1e15}]] meter_readings $nmeter meter_failures [llength $meter_fails] chain_meter_readings $ncmeter chain_meter_failures [llength $cbad]"
+r "cell_gate_area_um2 [format %.3f [area $SZ]]"
+set wmax 0; set fits 1
+dict for {m p} $SZ {
+    set wmax [expr {max($wmax,[dict get $p w])}]
+    if {[dict get $p nf] > $LAY_NF_MAX || [dict get $p w]/double([dict get $p nf]) > $LAY_WF_MAX + 1e-9} { set fits 0 }
+}
+r "max_device_w_um $wmax"
+r "layout_limits_met [expr {$fits ? "yes" : "no"}] nf_max $LAY_NF_MAX w_per_finger_max $LAY_WF_MAX"
+
+# ---- the sizes file (the committed cells/lsclk/lsclk_1.sizes.tcl must equal this)
+set f [open [file join $OUT lsclk_1.sizes.tcl] w]
+puts $f "# lsclk_1 device sizes (um). GENERATED by cells/lsclk/sweep.tcl (make sizing), do not edit by hand: the sizing"
+puts $f "# test regenerates this file and compares. Why each size: cells/lsclk/sizing.rpt."
+puts $f "# w is the total width, nf the number of fingers (w/nf per finger)."
+set K [expr {([dict get $SZ MP2 w]/[dict get $SZ MP2 l])/([dict get $SZ MP1 w]/[dict get $SZ MP1 l])}]
+puts $f "# Circuit (Wilson current mirror, cells/lsclk/spec.tcl): VDDL inverter MNA/MPA makes AB (MPA in its own VDDL"
+puts $f "# well); small lvt input nfet MN1 (gate A) pulls N1; lvt MN2 (gate AB) pulls Y down; MP2 diode VDDH -> M, MP1 (gate"
+puts $f "# M) mirrors it into N1, MP3 (gate N1) M -> Y: once Y has switched no branch current flows (static = leakage)."
+puts $f "# The inverter candidates from the leakage balance (step 2); the input side with A's capacitance within its target"
+puts $f "# at the fast corners, then delay, DCD and energy behind the VDDL chain (step 3a); MP2/MP1 = K = [format %.3g $K]:"
+puts $f "# Y charges at K x MN1's current, N1 at 1/K of MN2's (step 3b); standard-Vt mirror pfets (lvt ones leaked past"
+puts $f "# MN2 at fs 0.3 V). Output: four inverters, MNO/MPO (Y -> S1) the current-limited first stage (Y moves at nA:"
+puts $f "# its crowbar is most of the energy; narrow long-L hvt pull-up, minimum-L nfet, step 3c), MNB/MPB (S1 -> S2),"
+puts $f "# MNC/MPC (S2 -> S3) and the drive MNX/MPX (S3 -> X) for the slowest input edge (step 3b). X = A."
+puts $f "dict set ::sizes lsclk_1 \{"
+dict for {m p} $SZ {
+    puts $f [format "    %s \{dev %-13s w %-4s l %-4s nf %s d %-2s g %-2s s %-4s b %s\}" $m [dict get $p dev] \
+        [dict get $p w] [dict get $p l] [dict get $p nf] [dict get $p d] [dict get $p g] [dict get $p s] [dict get $p b]]
+}
+puts $f "\}"
+close $f
+
+set why {}
+if {[llength $failed]} { lappend why "fails at [join $failed ,]" }
+if {[llength $meter_fails]} { lappend why "charge meter off on the reference at [join [lrange $meter_fails 0 4] ,]" }
+if {[llength $cbad]} { lappend why "chain charge meter off on the reference at [join [lrange $cbad 0 4] ,]" }
+if {!$fits} { lappend why "sizes past the layout limits" }
+r [expr {[llength $why] ? "RESULT FAIL [join $why {; }]" : "RESULT PASS"}]
+file delete [file join $OUT sizing.rpt.partial]
+set f [open [file join $OUT sizing.rpt] w]; puts $f [join $rpt \n]; close $f
+set f [open [file join $OUT runtime.rpt] w]
+puts $f "sweep_wall_s [format %.1f [expr {([clock milliseconds]-$t_start)/1000.0}]]\njobs $JOBS"
+close $f
+puts [join $rpt \n]
