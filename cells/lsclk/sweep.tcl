@@ -14,15 +14,18 @@
 #   1. per device flavour, Ion/Ioff against L at VDDL 0.3 V and VDDH 1.8 V (tt 27 C, W 1 um; the cells/lsup
 #      deck and knee rule); every grid geometry checked for model-bin artefacts across the sections.
 #   2. the VDDL inverter MNA/MPA from the PUN/PDN leakage balance: worst-corner min(Ion_n/Ioff_p, Ion_p/Ioff_n)
-#      over every section, 27/50 C, VDDL 0.3/0.5 V; the candidates reaching INV_MIN_RATIO go on, smallest
-#      gate area first (they are most of A's capacitance).
-#   3. transient search over a small candidate set, coordinate by coordinate, at the target condition
-#      (tt 27 C, VDDL 0.3 V; 0.5 V for the static target): 3a the input side (inverter candidates x MN1 L)
-#      with A driven by the VDDL chain (char/vddl_chain.sp) for Cin; 3b the mirror (ratio K = MP2/MP1 by
-#      MP1's L, MP3 flavour, MN2 width); 3c the first VDDH stage's pull-up L. A candidate must switch; it
-#      is ranked by the issue-5 targets it misses (cells/lsclk/spec.tcl: Cin, static current, delay, duty-
-#      cycle distortion), then by the energy per cycle (charge meters; the first stage's crowbar while Y
-#      moves at nA dominates it), then by gate area.
+#      over every section, 27/50 C, VDDL 0.3/0.5 V; per MPA geometry the shortest MNA reaching INV_MIN_RATIO
+#      (the smallest gate area: the inverter is most of A's capacitance) goes on to step 3.
+#   3. transient search over a small candidate set, coordinate by coordinate, at the target condition (tt 27 C,
+#      VDDL 0.3 V; 0.5 V for the static and Cin targets). A candidate must switch; it is ranked by the issue-5 targets
+#      it misses (cells/lsclk/spec.tcl: Cin, static current, delay, duty-cycle distortion, kickback), then by the
+#      energy per cycle (charge meters; the first stage's crowbar while Y moves at nA dominates it), then gate area.
+#      3a the input side (inverter candidates x MN1 L): (1) 1 us ramps: static current, Cin from A's charge meter at
+#      tt 27 C and where Cin peaks (ff/fs 50 C); (2) those with the fewest misses behind the VDDL chain
+#      (char/vddl_chain.sp: delay, DCD, kickback, energy with a real VDDL edge). 3b the sharpening stage and drive
+#      (the worst X transition with the slowest input edge), then the mirror (K = MP2/MP1 by MP1's L, MP3 flavour)
+#      behind the chain, a variant whose X transition exceeds X_TRAN with 1 us edges at ss/fs 0.3 V counting as not
+#      switched. 3c the first VDDH stage's pull-up L behind the chain.
 #   4. the pick at EVERY sizing condition (tt ss ff sf fs x 27 50 C x VDDL 0.3 0.5, 1 us input edges, X
 #      loaded with 5 fF and corners::max_capacitance_pf): switching, X 20-80 % transition <= X_TRAN, delays,
 #      energy, static current per input state; at COLD_TEMP (-40 C, milliseconds at 0.3 V) switching with
@@ -62,8 +65,8 @@ set CIN_REF   2e-15    ;# F, the known capacitor of the chain deck: a copy of V(
 set WMIN      0.42
 set GROUP     4        ;# variants per search deck (decks of many instances cost more than their load time)
 set LGRID {0.15 0.18 0.2 0.25 0.35 0.5 0.75 1.0 1.25 1.5 2.0}   ;# the cells/lsup grid with 0.2 and 1.25 (candidates here)
-set LAY_NF_MAX 2        ;# fingers per device (the layout's half rows, 2.7 um tall)
-set LAY_WF_MAX 1.26      ;# um per finger
+set LAY_NF_MAX 2        ;# fingers per device (the layout engineer's brief: nf 1 or 2; half rows 2.7 um tall)
+set LAY_WF_MAX 1.26      ;# um per finger (an assumption of this sweep, no lsclk floorplan limit was given)
 # extra device geometries of step 1 (the lsup grid plus the small VDDL devices of this cell)
 dict set WCONF pfet_01v8 {{0.42 1} {0.55 1} {0.84 1} {0.84 2} {1.0 1}}
 dict set WCONF nfet_01v8_lvt {{0.42 1} {0.84 2} {1.0 1} {1.68 2} {2.0 2} {2.52 2} {3.36 2}}
