@@ -466,6 +466,8 @@ set BUF [dict get $BUFS c0.15]                   ;# reference while steps 3a run
 set SLOW_SECTIONS {ss sf}                        ;# the slowest X edges with the slowest input edge (hand runs)
 set FAST_SECTIONS {ss fs}                        ;# the slowest X edges with 1 us input edges at VDDL_LOW (step 3b)
 set CIN_SECTIONS {ff fs}; set CIN_TEMP 50; set CIN_HOLD 100e-6   ;# step 3a: where A's capacitance peaked (the fast pfet)
+set CIN_OPTS "gmin=1e-18 method=gear reltol=1e-4" ;# those Cin runs read no sub-ns edge: A's charge moved < 1e-5 against EDGE_OPTS
+set CIN_GROUP 12                                 ;# variants per Cin deck (its 100 us runs cost less than loading the models)
 proc stages {mpo_l} {
     global nsd phv WMIN MB_L BUF LKN LKP LMIN
     lassign $BUF cl cw cnf xw xnf
@@ -504,11 +506,12 @@ proc search_run {tag vars chain} {
         set res [buf_run $tag $vars $VDDLS [list $CLOAD] [list $T_REF]]
         meters $res
         # A's capacitance also where it is largest (fast devices, 50 C: step 4d of earlier runs), short holds
-        global CIN_SECTIONS CIN_TEMP CIN_HOLD T_HOLD
+        global CIN_SECTIONS CIN_TEMP CIN_HOLD T_HOLD EDGE_OPTS CIN_OPTS GROUP CIN_GROUP
         set SECTIONS $CIN_SECTIONS
-        set keep_hold $T_HOLD; set T_HOLD $CIN_HOLD
+        set keepc [list $T_HOLD $EDGE_OPTS $GROUP]
+        set T_HOLD $CIN_HOLD; set EDGE_OPTS $CIN_OPTS; set GROUP $CIN_GROUP
         set rc [buf_run ${tag}cin $vars $VDDLS [list $CLOAD] [list $CIN_TEMP]]
-        set T_HOLD $keep_hold
+        lassign $keepc T_HOLD EDGE_OPTS GROUP
         meters $rc
         set res [dict merge $res $rc]
     }
