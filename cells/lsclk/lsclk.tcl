@@ -7,7 +7,7 @@
 # Circuit and net names: cells/lsclk/spec.tcl. Output: MNO/MPO (Y -> S1), then any of MNB/MPB, MNC/MPC,
 # MND/MPD in that order, then the drive MNX/MPX (-> X).
 # Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/lsclk/layout_limits.tsv
-# holds cases just inside and one grid step past several of them): MP1, MP3, MPA nf = 1, MP2 and MNA nf <= 2;
+# holds cases just inside and one grid step past several of them): MP1, MP3, MPA nf = 1, MNA nf <= 2, MP2 nf <= 4;
 # MP1 MP2 MP3 one flavour (standard, lvt or hvt); MP1 w <= 0.52 (its gate pad M sits between it and the VDDH
 # rail's li1 strip); MP2 w/nf up to the rail's top edge with its endcap poly_s from MP1's gate bar (1.17 beside
 # a 0.42 MP1); MP2 w/nf + MP3 w <= 2.0 (their endcaps); MP3 w <= 1.475 (pdiff to the rail's bottom edge);
@@ -30,7 +30,7 @@
 #
 #   L seg  (VDDH well, reaches the left edge; the Wilson mirror):
 #                 top row    MP1 [VDDH | M | N1]  MP3 [M | N1 | Y]   (pfets above the VDDH rail)
-#                 bottom row MP2 [VDDH | M | M (| M | VDDH)] (the diode); the VDDH ntap diff_s above MP2
+#                 bottom row MP2 [VDDH | M | M (| M | VDDH ...)] (the diode, its M columns joined under it); the VDDH ntap diff_s above MP2
 #                 (under the M row) or, when MP2 is too wide for that, on the rail right of MP2
 #                 M: MP2's drain column rises through the rail band to one li1 row under the top pfets (MP1's
 #                 gate pad, MP3's source column); N1: one li1 row above the top pfets (MP1's drain column,
@@ -128,7 +128,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
 
     # ---------- L seg: the Wilson mirror ----------
     foreach n {MP1 MP3 MPA} { if {$nf($n) != 1} { error "lsclk_1 layout supports $n nf=1 (nf=$nf($n))" } }
-    if {$nf(MP2) > 2} { error "lsclk_1 layout supports MP2 nf<=2 (nf=$nf(MP2))" }
+    if {$nf(MP2) > 4} { error "lsclk_1 layout supports MP2 nf<=4 (nf=$nf(MP2))" }
     set fl [lsort -unique [list [lsclk::vt $kind(MP1)] [lsclk::vt $kind(MP2)] [lsclk::vt $kind(MP3)]]]
     if {[llength $fl] != 1} {
         error "lsclk_1 layout needs MP1 MP2 MP3 of one flavour (sizes give: $kind(MP1) $kind(MP2) $kind(MP3))"
@@ -240,7 +240,8 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         lappend k2 [list p [list [dict get $D(MP2) x0] [dict get $D(MP2) yb] [dict get $D(MP2) x1] [dict get $D(MP2) yt]] [tpl rules poly_diff]]
         lappend k2 [list p [list $bar2_l [expr {$cy2 - $pc_h}] $bar2_r [dict get $D(MP2) yb]] $ps]
         lappend k2 [list c [list [dict get $D(MP2) x0] [dict get $D(MP2) yb] [dict get $D(MP2) x1] [dict get $D(MP2) yt]] [tpl rules pc_pdiff]]
-        lappend k2 [list l [list [expr {$mp2_m - $li_w / 2.0}] [expr {$cy2 - $con / 2.0 - $li_con1}] [expr {$mp2_m + $li_w / 2.0}] $vddh_y] $li_s]
+        set mp2_mr [lindex [dict get $D(MP2) cols] [expr {[llength [dict get $D(MP2) cols]] >= 4 ? 3 : 1}]]
+        lappend k2 [list l [list [expr {$mp2_m - $li_w / 2.0}] [expr {$cy2 - $con / 2.0 - $li_con1}] [expr {$mp2_mr + $li_w / 2.0}] $vddh_y] $li_s]
         lappend k2 [list l [list [expr {$e + $th - $con / 2.0}] 0 [expr {$e + $th + $con / 2.0}] [expr {$ptb + $con / 2.0 + $li_con1}]] $li_s]
         set wx1 [dev::mos_width $l(MN1) $nf(MN1)]
         for {set x [expr {$e + $tap_w + $diff_s}]} {$x < $xg1} {set x [expr {$x + [tpl rules grid]}]} {
@@ -566,6 +567,14 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # under the top pfets: MP1's gate pad (right of MP1's source column) and MP3's source column
     lassign [dev::gate_bar $D(MP2) s $mp2_m $gate_pad_p v] cyM2 li
     dev::li_v $mp2_m $cyM2 [expr {$y_M + $li_w / 2.0}]
+    # (nf 3, 4: MP2's other M columns down to one li1 row on the pad row, under its source columns)
+    set mp2_mr $mp2_m
+    for {set i 3} {$i < [llength [dict get $D(MP2) cols]]} {incr i 2} {
+        set x [lindex [dict get $D(MP2) cols] $i]
+        dev::li_v $x $cyM2 [lindex [dict get $D(MP2) li] $i 3]
+        set mp2_mr $x
+    }
+    if {$mp2_mr > $mp2_m} { dev::li_h $cyM2 $mp2_m [expr {$mp2_mr + $li_w / 2.0}] }
     lassign [dev::gate_bar $D(MP1) s $M_cx $gate_pad_p h] y_M li
     dev::rect locali [expr {min([lindex $li 0], $mp2_m - $li_w / 2.0)}] [expr {$y_M - $li_w / 2.0}] \
         [expr {max($mp3_m, $mp2_m) + $li_w / 2.0}] [expr {$y_M + $li_w / 2.0}]
