@@ -8,9 +8,10 @@
 # MND/MPD in that order, then the drive MNX/MPX (-> X).
 # Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/lsclk/layout_limits.tsv
 # holds cases just inside and one grid step past several of them): MP1, MP3, MPA nf = 1, MNA nf <= 2, MP2 nf <= 4;
-# MP1 MP2 MP3 one flavour (standard, lvt or hvt); MP1 w <= 0.52 (its gate pad M sits between it and the VDDH
-# rail's li1 strip); MP2 w/nf up to the rail's top edge with its endcap poly_s from MP1's gate bar (1.17 beside
-# a 0.42 MP1); MP2 w/nf + MP3 w <= 2.0 (their endcaps); MP3 w <= 1.475 (pdiff to the rail's bottom edge);
+# MP1 MP2 MP3 one flavour (standard, lvt or hvt); MP1 in the top row up to w 0.52 (its gate pad M sits between
+# it and the VDDH rail's li1 strip), wider in the bottom row (low mode) up to 1.475 (pdiff to the rail's top
+# edge); MP2 w/nf up to the rail's top edge with its endcap poly_s from MP1's gate bar (1.17 beside a 0.42
+# MP1); bottom-row MP1/MP2 w/nf + MP3 w <= 2.0 where they overlap (endcaps); MP3 w <= 1.475;
 # MN2 w/nf: its ndiff ndiff_nw above the VDDL well and its gate-pad contact licon.14 above the VDDL ntap
 # (1.495 beside a 0.84 MPA); output stages (n and p of a stage the same nf, 1 or 2; pfets hvt): bottom nfet
 # w/nf <= 0.67, bottom pfet pdiff up to the rail's top edge, top-row stages (O, and B with four or more
@@ -29,7 +30,9 @@
 #          |<-- L seg (VDDH well) -->|<gap1>|<-- island (VDDL well) -->|<gap2>|<-- R seg (VDDH well) ---->|
 #
 #   L seg  (VDDH well, reaches the left edge; the Wilson mirror):
-#                 top row    MP1 [VDDH | M | N1]  MP3 [M | N1 | Y]   (pfets above the VDDH rail)
+#                 top row    MP1 [VDDH | M | N1]  MP3 [M | N1 | Y]   (pfets above the VDDH rail; a MP1 wider than
+#                            0.52 goes to the bottom row instead, [N1 | M | VDDH] left of MP2, its gate on the
+#                            diode's gate bar, its drain down to the N1 bottom track, the M row on the rail band)
 #                 bottom row MP2 [VDDH | M | M (| M | VDDH ...)] (the diode, its M columns joined under it); the VDDH ntap diff_s above MP2
 #                 (under the M row) or, when MP2 is too wide for that, on the rail right of MP2
 #                 M: MP2's drain column rises through the rail band to one li1 row under the top pfets (MP1's
@@ -137,35 +140,56 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # hvt: an HVTP band to the left edge like the hd cells'; standard: the gates sit g_off (> the 0.18
     # HVTP-to-gate spacing) inside the edge
     set xL0 [expr {$fl eq "lvt" ? [tpl rules vt_s] + $vt_gate - $g_off : $e}]
-    # MP1's gate pad (M) under it keeps li_s from the VDDH rail's li1 strip
+    # MP1's gate pad (M) under it keeps li_s from the VDDH rail's li1 strip: MP1 up to mp1_max sits in the top
+    # row beside MP3 (its pad row is the M row); a wider MP1 goes to the bottom row, left of MP2, [N1 | M |
+    # VDDH], its gate on the diode's gate bar (one pad for both), its drain column down to the N1 bottom
+    # track, and the M row runs just above the rail's strip (low mode)
     set mp1_max [expr {$pt_top - ($vddh_y + $rail_li_w / 2.0 + $li_s + $con / 2.0 + $gate_pad_p + $con / 2.0)}]
-    if {$w(MP1) > $mp1_max + 1e-9} {
-        error "MP1 too wide: its gate pad (M) under it meets the VDDH rail strip (w/nf <= [format %.3f $mp1_max])"
-    }
-    set D(MP1) [dev::mos $kind(MP1) $xL0 [expr {$pt_top - $w(MP1)}] $w(MP1) $l(MP1) 1 {n}]
+    set low [expr {$w(MP1) > $mp1_max + 1e-9}]
     if {$pt_top - $w(MP3) < $vddh_y - $rail_w / 2.0 - 1e-9} {
         error "MP3 too wide: pdiff past the VDDH rail bottom edge (w/nf <= [format %.3f [expr {$pt_top - $vddh_y + $rail_w / 2.0}]])"
     }
-    # MP1 gate pad: under MP1, right of its VDDH column (li_s clear of it)
     set pad_dx [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# gate pad centre off a column
-    set mp1_v [lindex [dict get $D(MP1) cols] 0]
-    set mp1_g [lindex [dict get $D(MP1) gates] 0]
-    set M_cx [expr {max(([lindex $mp1_g 0] + [lindex $mp1_g 1]) / 2.0, $mp1_v + $pad_dx)}]
-    set y_M [dev::g [expr {[dict get $D(MP1) yb] - $gate_pad_p - $con / 2.0}]]
-    # bottom row: MP2 from xL0, contacts below ptop; pdiff up to the rail's top edge, its endcap poly_s
-    # from MP1's gate bar, and (where they overlap in x) 2 endcaps + poly_s from MP3's pdiff
-    set mp2_max [expr {min($vddh_y + $rail_w / 2.0, $y_M - $pc_h - $ps - $ec) - $pdiff_y0}]
-    if {$w(MP2) > $mp2_max + 1e-9} {
-        error "MP2 too wide per finger: pdiff past the VDDH rail top edge or its endcap meets MP1's gate bar (w/nf <= [format %.3f $mp2_max])"
+    set bot_max [expr {$vddh_y + $rail_w / 2.0 - $pdiff_y0}]          ;# bottom-row pfet: pdiff to the rail's top edge
+    if {!$low} {
+        set D(MP1) [dev::mos $kind(MP1) $xL0 [expr {$pt_top - $w(MP1)}] $w(MP1) $l(MP1) 1 {n}]
+        # MP1 gate pad: under MP1, right of its VDDH column (li_s clear of it)
+        set mp1_v [lindex [dict get $D(MP1) cols] 0]
+        set mp1_g [lindex [dict get $D(MP1) gates] 0]
+        set M_cx [expr {max(([lindex $mp1_g 0] + [lindex $mp1_g 1]) / 2.0, $mp1_v + $pad_dx)}]
+        set y_M [dev::g [expr {[dict get $D(MP1) yb] - $gate_pad_p - $con / 2.0}]]
+        # bottom row: MP2 from xL0, contacts below ptop; pdiff up to the rail's top edge, its endcap poly_s
+        # from MP1's gate bar, and (where they overlap in x) 2 endcaps + poly_s from MP3's pdiff
+        set mp2_max [expr {min($vddh_y + $rail_w / 2.0, $y_M - $pc_h - $ps - $ec) - $pdiff_y0}]
+        if {$w(MP2) > $mp2_max + 1e-9} {
+            error "MP2 too wide per finger: pdiff past the VDDH rail top edge or its endcap meets MP1's gate bar (w/nf <= [format %.3f $mp2_max])"
+        }
+        set D(MP2) [dev::mos $kind(MP2) $xL0 $pdiff_y0 $w(MP2) $l(MP2) $nf(MP2) {n} $ptop]
+        set mp2_m [lindex [dict get $D(MP2) cols] 1]
+        set x3 [expr {[dict get $D(MP1) x1] + $diff_s}]
+    } else {
+        if {$w(MP1) > $bot_max + 1e-9} { error "MP1 too wide: pdiff past the VDDH rail top edge (w/nf <= [format %.3f $bot_max])" }
+        set D(MP1) [dev::mos $kind(MP1) $xL0 $pdiff_y0 $w(MP1) $l(MP1) 1 {n} $ptop]
+        set mp1_v [lindex [dict get $D(MP1) cols] 1]
+        set y_M [dev::g [expr {$vddh_y + $rail_li_w / 2.0 + $li_s + $li_w / 2.0}]]
+        if {$w(MP2) > $bot_max + 1e-9} {
+            error "MP2 too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f $bot_max])"
+        }
+        set D(MP2) [dev::mos $kind(MP2) [expr {[dict get $D(MP1) x1] + $diff_s}] $pdiff_y0 $w(MP2) $l(MP2) $nf(MP2) {n} $ptop]
+        set mp2_m [lindex [dict get $D(MP2) cols] 1]
+        set M_cx $mp2_m
+        set x3 $xL0
     }
-    set D(MP2) [dev::mos $kind(MP2) $xL0 $pdiff_y0 $w(MP2) $l(MP2) $nf(MP2) {n} $ptop]
-    set mp2_m [lindex [dict get $D(MP2) cols] 1]
-    # top row: MP3 right of MP1, its source column (M) not left of MP2's M column (the M row runs between)
-    set D(MP3) [dev::mos $kind(MP3) [dev::g [expr {max([dict get $D(MP1) x1] + $diff_s, $mp2_m - $s_off)}]] \
+    # top row: MP3 (right of MP1 when MP1 is there), its source column (M) not left of MP2's M column (the
+    # M row runs between)
+    set D(MP3) [dev::mos $kind(MP3) [dev::g [expr {max($x3, $mp2_m - $s_off)}]] \
                     [expr {$pt_top - $w(MP3)}] $w(MP3) $l(MP3) 1 {s} "" $pbot]
     set sep [expr {max($diff_s, 2 * $ec + $ps)}]
-    if {[dict get $D(MP2) x1] + $diff_s > [dict get $D(MP3) x0] && $pdiff_y0 + $w(MP2) + $sep > [dict get $D(MP3) yb] + 1e-9} {
-        error "MP3 too wide against MP2: their endcaps meet (MP2 w/nf + MP3 w <= [format %.3f [expr {$pt_top - $pdiff_y0 - $sep}]])"
+    foreach n [expr {$low ? {MP1 MP2} : {MP2}}] {
+        if {[dict get $D($n) x1] + $diff_s > [dict get $D(MP3) x0] && [dict get $D($n) x0] - $diff_s < [dict get $D(MP3) x1] \
+                && $pdiff_y0 + $w($n) + $sep > [dict get $D(MP3) yb] + 1e-9} {
+            error "MP3 too wide against $n: their endcaps meet ($n w/nf + MP3 w <= [format %.3f [expr {$pt_top - $pdiff_y0 - $sep}]])"
+        }
     }
     set mp3_m [lindex [dict get $D(MP3) cols] 0]
     if {$mp2_m - $li_w / 2.0 - $li_s < $mp1_v + $li_w / 2.0 - 1e-9} { error "MP2 l too short: its M column meets MP1's VDDH column" }
@@ -182,11 +206,15 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     foreach n {MP1 MP2 MP3} {
         lappend keep [list d [list [dict get $D($n) x0] [dict get $D($n) yb] [dict get $D($n) x1] [dict get $D($n) yt]] $diff_s]
     }
-    foreach gt [dict get $D(MP2) gates] { lappend keep [list d [list [lindex $gt 0] [dict get $D(MP2) yb] [lindex $gt 1] [expr {[dict get $D(MP2) yt] + $ec}]] $ptap_s] }
+    foreach n [expr {$low ? {MP1 MP2} : {MP2}}] {
+        foreach gt [dict get $D($n) gates] { lappend keep [list d [list [lindex $gt 0] [dict get $D($n) yb] [lindex $gt 1] [expr {[dict get $D($n) yt] + $ec}]] $ptap_s] }
+    }
     set g3 [lindex [dict get $D(MP3) gates] 0]
     lappend keep [list d [list [lindex $g3 0] [expr {[dict get $D(MP3) yb] - $ec}] [lindex $g3 1] [dict get $D(MP3) yt]] $ptap_s]
-    lappend keep [list d [list $bar1_l [expr {$y_M - $pc_h}] $bar1_r [dict get $D(MP1) yb]] $ptap_s]
-    lappend keep [list d [list [expr {$M_cx - $con / 2.0}] [expr {$y_M - $con / 2.0}] [expr {$M_cx + $con / 2.0}] [expr {$y_M + $con / 2.0}]] $pcn]
+    if {!$low} {
+        lappend keep [list d [list $bar1_l [expr {$y_M - $pc_h}] $bar1_r [dict get $D(MP1) yb]] $ptap_s]
+        lappend keep [list d [list [expr {$M_cx - $con / 2.0}] [expr {$y_M - $con / 2.0}] [expr {$M_cx + $con / 2.0}] [expr {$y_M + $con / 2.0}]] $pcn]
+    }
     set row_l [expr {min($M_cx - $con / 2.0 - $li_con1, $mp2_m - $li_w / 2.0)}]
     set row_r [expr {max($mp3_m, $mp2_m) + $li_w / 2.0}]
     lappend keep [list l [list $row_l [expr {$y_M - $li_w / 2.0}] $row_r [expr {$y_M + $li_w / 2.0}]] $li_s]
@@ -229,11 +257,17 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set yt1 [expr {$ndiff_lvt_y0 + $w(MN1)}]
         set apy [expr {$pin_y0 + $pin_dy * ceil(($yt1 + $gate_pad_n + $con / 2.0 - $pin_y0) / $pin_dy - 1e-9)}]
         set cy2 [expr {$pdiff_y0 - $gate_pad_p - $con / 2.0}]   ;# MP2's gate pad row (dev::gate_bar)
-        set bar2_l [expr {min($mp2_m - $con / 2.0 - [tpl rules pc_poly], [lindex [dict get $D(MP2) gates] 0 0])}]
+        set bar2_l [expr {min($mp2_m - $con / 2.0 - [tpl rules pc_poly], [lindex [dict get $D([expr {$low ? "MP1" : "MP2"}]) gates] 0 0])}]
         set bar2_r [expr {max($mp2_m + $con / 2.0 + [tpl rules pc_poly], [lindex [dict get $D(MP2) gates] end 1])}]
         set ptb [expr {$ptap_edge + $tap_w / 2.0}]
         set k2 {}
         lappend k2 [list d [list [dict get $D(MP2) x0] [dict get $D(MP2) yb] [dict get $D(MP2) x1] [dict get $D(MP2) yt]] $diff_s]
+        if {$low} {
+            set r1 [list [dict get $D(MP1) x0] [dict get $D(MP1) yb] [dict get $D(MP1) x1] [dict get $D(MP1) yt]]
+            set n1c [lindex [dict get $D(MP1) cols] 0]
+            lappend k2 [list d $r1 $diff_s] [list p $r1 [tpl rules poly_diff]] [list c $r1 [tpl rules pc_pdiff]]
+            lappend k2 [list l [list [expr {$n1c - $li_w / 2.0}] [expr {$cy2 - $mcon / 2.0}] [expr {$n1c + $li_w / 2.0}] $vddh_y] $li_s]
+        }
         lappend k2 [list d [list $bar2_l [expr {$cy2 - $pc_h}] $bar2_r [dict get $D(MP2) yb]] [tpl rules poly_diff]]
         lappend k2 [list d [list [expr {$mp2_m - $con / 2.0}] [expr {$cy2 - $con / 2.0}] [expr {$mp2_m + $con / 2.0}] [expr {$cy2 + $con / 2.0}]] [tpl rules pc_ndiff]]
         lappend k2 [list d [list $e [expr {$ptb - $th}] [expr {$e + $tap_w}] [expr {$ptb + $th}]] $diff_s]
@@ -558,14 +592,17 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     if {$sL1 < $mp1_v + $li_w / 2.0 - 1e-9} { error "MP2 l too short: no left rail strip beside its M column" }
     dev::strip $vddh_y 0 $sL1 $W
     dev::strip $vddh_y $sR0 $sR1 $W
-    # source columns: MP1's down, MP2's up to the strip
-    dev::li_v $mp1_v $vddh_y [lindex [dict get $D(MP1) li] 0 3]
+    # source columns: MP1's down (up in low mode), MP2's up to the strip
+    if {!$low} { dev::li_v $mp1_v $vddh_y [lindex [dict get $D(MP1) li] 0 3] } \
+    else       { dev::li_v $mp1_v [lindex [dict get $D(MP1) li] 1 1] $vddh_y }
     for {set i 0} {$i < [llength [dict get $D(MP2) cols]]} {incr i 2} {
         dev::li_v [lindex [dict get $D(MP2) cols] $i] [lindex [dict get $D(MP2) li] $i 1] $vddh_y
     }
     # M: MP2's gate pad (the diode) under its M column, the column up through the rail band to the M row
     # under the top pfets: MP1's gate pad (right of MP1's source column) and MP3's source column
-    lassign [dev::gate_bar $D(MP2) s $mp2_m $gate_pad_p v] cyM2 li
+    set dbar $D(MP2)
+    if {$low} { dict set dbar gates [concat [dict get $D(MP1) gates] [dict get $D(MP2) gates]] }
+    lassign [dev::gate_bar $dbar s $mp2_m $gate_pad_p v] cyM2 li
     dev::li_v $mp2_m $cyM2 [expr {$y_M + $li_w / 2.0}]
     # (nf 3, 4: MP2's other M columns down to one li1 row on the pad row, under its source columns)
     set mp2_mr $mp2_m
@@ -575,15 +612,26 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set mp2_mr $x
     }
     if {$mp2_mr > $mp2_m} { dev::li_h $cyM2 $mp2_m [expr {$mp2_mr + $li_w / 2.0}] }
-    lassign [dev::gate_bar $D(MP1) s $M_cx $gate_pad_p h] y_M li
-    dev::rect locali [expr {min([lindex $li 0], $mp2_m - $li_w / 2.0)}] [expr {$y_M - $li_w / 2.0}] \
+    if {!$low} {
+        lassign [dev::gate_bar $D(MP1) s $M_cx $gate_pad_p h] y_M li
+        set mrow_l [lindex $li 0]
+    } else {
+        set mrow_l [expr {$mp2_m - $li_w / 2.0}]
+    }
+    dev::rect locali [expr {min($mrow_l, $mp2_m - $li_w / 2.0)}] [expr {$y_M - $li_w / 2.0}] \
         [expr {max($mp3_m, $mp2_m) + $li_w / 2.0}] [expr {$y_M + $li_w / 2.0}]
     dev::li_v $mp3_m [expr {$y_M - $li_w / 2.0}] [lindex [dict get $D(MP3) li] 0 3]
-    # N1: MP3's gate pad above it (the feedback polycont), one li1 row to MP1's drain column (N1)
+    # N1: MP3's gate pad above it (the feedback polycont, its mcon on the N1 top track); MP1's drain column
+    # by one li1 row to it (MP1 in the top row) or down to the N1 bottom track (low mode)
     lassign [dev::gate_bar $D(MP3) n $pg(MP3) $gate_pad_p h] cyN li
-    set mp1_n [lindex [dict get $D(MP1) cols] 1]
-    dev::li_v $mp1_n [lindex [dict get $D(MP1) li] 1 1] [expr {$cyN + $li_w / 2.0}]
-    dev::li_h $cyN [expr {$mp1_n - $li_w / 2.0}] $pg(MP3)
+    if {!$low} {
+        set mp1_n [lindex [dict get $D(MP1) cols] 1]
+        dev::li_v $mp1_n [lindex [dict get $D(MP1) li] 1 1] [expr {$cyN + $li_w / 2.0}]
+        dev::li_h $cyN [expr {$mp1_n - $li_w / 2.0}] $pg(MP3)
+    } else {
+        set mp1_n [lindex [dict get $D(MP1) cols] 0]
+        dev::col_mcon [lindex [dict get $D(MP1) li] 0] $mp1_n $y_N1b
+    }
     set mp3_y [lindex [dict get $D(MP3) cols] 1]
     # VGND ptaps of the L seg, ptap_edge from the top/bottom edges
     set ptL_cx [expr {$e + $tap_w / 2.0}]
@@ -781,7 +829,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set tw $track_w
     set ext [expr {$mcon / 2.0 + $m1_mcon1}]
     # N1: bottom track MN1 drains -> crossing; top track MP3's gate pad -> crossing
-    dev::m1_h $y_N1b [expr {$mn1_dl - $ext}] [expr {$xq1 + $ext}] $tw
+    dev::m1_h $y_N1b [expr {($low ? min($mn1_dl, $mp1_n) : $mn1_dl) - $ext}] [expr {$xq1 + $ext}] $tw
     dev::mcon $pg(MP3) $y_N1t
     dev::m1_h $y_N1t [expr {$pg(MP3) - $ext}] [expr {$xq1 + $ext}] $tw
     # Y: MP3's drain column, MN2's drains, on to the top stage's pad (a met1 jog up to its mcon)
