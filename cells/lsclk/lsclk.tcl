@@ -353,12 +353,12 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # gap2 crossings (right of every island/MNA li1 vertical), R seg
     set abR [lindex [dict get $D(MNA) cols] [expr {[llength [dict get $D(MNA) cols]] > 2 ? 2 : 0}]]
     # the second MNA drain column must clear the MPA source column and the VDDL ntap's li1
-    if {$abR > $ab_x && $abR - $li_w / 2.0 - $li_s < max([lindex [dict get $D(MPA) li] 1 2], $vt_cx + $con / 2.0)} {
+    if {$abR > $ab_x + 1e-6 && $abR - $li_w / 2.0 - $li_s < max([lindex [dict get $D(MPA) li] 1 2], $vt_cx + $con / 2.0)} {
         error "MNA l too short for its second drain column beside MPA"
     }
     # the N1 li1 crossing right of the island, li_w + li_s clear of the second MNA drain column
     set xq1 [expr {$xI1 + $cross_x0}]
-    if {$abR > $ab_x && abs($xq1 - $abR) < $li_w + $li_s} { set xq1 [expr {$abR + $li_w + $li_s}] }
+    if {$abR > $ab_x + 1e-6 && abs($xq1 - $abR) < $li_w + $li_s} { set xq1 [expr {$abR + $li_w + $li_s}] }
     # (clear of MN2's columns too: the crossing rises to the N1 top track, beside MN2's diffusion; and of
     # MNA's columns: its lower end, the N1 bottom track's mcon, sits just above MNA)
     set xq1 [expr {max($xq1, [lindex [dict get $D(MN2) cols] end] + $pad_dx, [lindex [dict get $D(MNA) cols] end] + $li_w + $li_s)}]
@@ -701,7 +701,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # MNA sources (odd columns) to VGND; MNA's other drain column straight up to the AB track
     set mcols [dict get $D(MNA) cols]
     for {set i 1} {$i < [llength $mcols]} {incr i 2} { dev::li_v [lindex $mcols $i] 0 [lindex [dict get $D(MNA) li] $i 3] }
-    if {$abR > $ab_x} {
+    if {$abR > $ab_x + 1e-6} {
         dev::li_v $abR [lindex [dict get $D(MNA) li] 2 1] [expr {$y_AB + $li_w / 2.0}]
     }
     # MPA source (VDDL) to the VDDL ntap above and the VDDL track
