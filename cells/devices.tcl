@@ -249,13 +249,15 @@ proc dev::mkport {name layer x1 y1 x2 y2 idx class use {shape {}}} {
 }
 
 # An implant band x1..x2, y1..y2 with a hole hx1..hx2, hy1..hy2 (a tap's own implant); a side piece
-# narrower than vt_s is dropped (the hole then opens to that side). Returns the rectangles.
-proc dev::band_hole {x1 x2 y1 y2 hx1 hy1 hx2 hy2} {
+# narrower than vt_s is dropped (the hole then opens to that side); with open_ends 1 the piece above or
+# below the hole is dropped too when it is thinner than vt_s. Returns the rectangles.
+proc dev::band_hole {x1 x2 y1 y2 hx1 hy1 hx2 hy2 {open_ends 0}} {
     set s [r vt_s]
     set out {}
     if {$hx1 - $x1 >= $s} { lappend out [list $x1 $y1 $hx1 $y2] } else { set hx1 $x1 }
     if {$x2 - $hx2 >= $s} { lappend out [list $hx2 $y1 $x2 $y2] } else { set hx2 $x2 }
-    lappend out [list $hx1 $y1 $hx2 $hy1] [list $hx1 $hy2 $hx2 $y2]
+    if {!$open_ends || $hy1 - $y1 >= $s} { lappend out [list $hx1 $y1 $hx2 $hy1] }
+    if {!$open_ends || $y2 - $hy2 >= $s} { lappend out [list $hx1 $hy2 $hx2 $y2] }
     return $out
 }
 

@@ -7,7 +7,7 @@
 # Circuit and net names: cells/lsclk/spec.tcl. Output: MNO/MPO (Y -> S1), then any of MNB/MPB, MNC/MPC,
 # MND/MPD in that order, then the drive MNX/MPX (-> X).
 # Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/lsclk/layout_limits.tsv
-# holds cases just inside and one grid step past several of them): MP1, MP3, MPA nf = 1, MNA nf <= 2, MP2 nf <= 4;
+# holds cases just inside and one grid step past several of them): MP1, MP3 nf = 1, MPA and MNA nf <= 2, MP2 nf <= 4;
 # MP1 MP2 MP3 one flavour (standard, lvt or hvt); MP1 in the top row up to w 0.52 (its gate pad M sits between
 # it and the VDDH rail's li1 strip), wider in the bottom row (low mode) up to 1.475 (pdiff to the rail's top
 # edge); MP2 w/nf up to the rail's top edge with its endcap poly_s from MP1's gate bar (1.17 beside a 0.42
@@ -130,7 +130,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set ec [tpl rules endcap]; set ps [tpl rules poly_s]
 
     # ---------- L seg: the Wilson mirror ----------
-    foreach n {MP1 MP3 MPA} { if {$nf($n) != 1} { error "lsclk_1 layout supports $n nf=1 (nf=$nf($n))" } }
+    foreach n {MP1 MP3} { if {$nf($n) != 1} { error "lsclk_1 layout supports $n nf=1 (nf=$nf($n))" } }
     if {$nf(MP2) > 4} { error "lsclk_1 layout supports MP2 nf<=4 (nf=$nf(MP2))" }
     set fl [lsort -unique [list [lsclk::vt $kind(MP1)] [lsclk::vt $kind(MP2)] [lsclk::vt $kind(MP3)]]]
     if {[llength $fl] != 1} {
@@ -314,7 +314,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # drain column (AB) on one x: AB is one straight li1 column at the island's left side, sources to
     # the right (MNA: D S D ..., MPA: D S). One poly bar between the rows joins every gate of both (A),
     # its contact left of the AB column.
-    if {$nf(MPA) != 1} { error "lsclk_1 layout supports MPA nf=1 (nf=$nf(MPA))" }
+    if {$nf(MPA) > 2} { error "lsclk_1 layout supports MPA nf<=2 (nf=$nf(MPA))" }
     if {$nf(MNA) > 2} { error "lsclk_1 layout supports MNA nf<=2 (nf=$nf(MNA))" }
     set s_off [expr {[tpl rules con_diff1] + $con / 2.0}]
     set pad_off [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# A pad centre left of the AB column
@@ -441,6 +441,14 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         }
         set cy [dev::g $cy]
         set yb [expr {max($pdiff_y0, $cy + $con / 2.0 + [tpl rules pc_pdiff])}]
+        # (nf 2 with a next stage: the next pad row passes over this stage's right source columns, so this
+        # pfet sits high enough above that row: gate_pad_n over the taller nfet, li_s under this pfet's li1)
+        set bi [lsearch $bstages $st]
+        if {$nf($mn) > 1 && $bi + 1 < [llength $bstages]} {
+            set nxn [lindex [dict get $sdev [lindex $bstages $bi+1]] 0]
+            set cyn [expr {$ndiff_y0 + max($w($nxn), $w($mn)) + $gate_pad_n + $con / 2.0}]
+            set yb [expr {max($yb, $cyn + $li_w / 2.0 + $li_s + $li_con1 - [tpl rules con_diff])}]
+        }
         # under a top-row pfet: this pfet's endcap must keep poly_s from its endcap, else it moves right of it
         foreach tp $top_p {
             if {[dict get $D($tp) yb] < $yb + $w($mp) + 2 * [tpl rules endcap] + [tpl rules poly_s] - 1e-9} {
@@ -658,7 +666,9 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # AB: one li1 row on MN2's gate pad row joins the pad and the island's AB column(s) (MN2's drain columns
     # stay li_w + li_s left of AB, its source columns run up); it keeps li_s from the VDDL ntap's li1
     set y_AB $ab_py
-    set ab_x1 [expr {min($ab_x, $mn2_sr) - $li_w / 2.0}]; set ab_x2 [expr {max($ab_x, $abR, $mn2_sr) + $li_w / 2.0}]
+    # (MPA with two fingers [AB | VDDL | AB]: its second drain column rises straight to the AB row too)
+    set abP [lindex [dict get $D(MPA) cols] [expr {$nf(MPA) > 1 ? 2 : 0}]]
+    set ab_x1 [expr {min($ab_x, $mn2_sr) - $li_w / 2.0}]; set ab_x2 [expr {max($ab_x, $abR, $abP, $mn2_sr) + $li_w / 2.0}]
     if {[lindex $vt_li 0] < $ab_x2 && [lindex $vt_li 2] > $ab_x1 && [lindex $vt_li 3] + $li_s > $y_AB - $li_w / 2.0 + 1e-9} {
         error "MPA too wide: the VDDL ntap's li1 meets the AB row"
     }
@@ -711,6 +721,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     dev::col_mcon [lindex [dict get $D(MPA) li] 1] $mpa_s $y_VL
     # AB: one straight li1 column joining the MNA and MPA drains, up to the AB track
     dev::li_v $ab_x [lindex [dict get $D(MNA) li] 0 1] [expr {$y_AB + $li_w / 2.0}]
+    if {$abP > $ab_x + 1e-6} { dev::li_v $abP [lindex [dict get $D(MPA) li] 2 1] [expr {$y_AB + $li_w / 2.0}] }
     dev::li_h $y_AB $ab_x1 $ab_x2
 
 
@@ -890,7 +901,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set pL2 [expr {$xLw - $nw_pdiff + $g}]
     lappend pd {*}[dev::band_hole 0 $pL2 $psdm_row_bot [expr {$H - $psdm_row_bot}] \
         [expr {$ntL_cx - $tap_w / 2.0 - $g}] [expr {$ntL_cy - $tap_w / 2.0 - $g}] \
-        [expr {$ntL_cx + $tap_w / 2.0 + $g}] [expr {$ntL_cy + $tap_w / 2.0 + $g}]]
+        [expr {$ntL_cx + $tap_w / 2.0 + $g}] [expr {$ntL_cy + $tap_w / 2.0 + $g}] 1]
     # L seg HVTP band to the left edge when the mirror is hvt (an lvt mirror keeps its LVTN vt_s from the edge)
     if {$fl eq "hvt"} {
         set hvL 0
@@ -929,7 +940,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     }
     lappend pd {*}[dev::band_hole [expr {$xRp - $g}] $W $psdm_row_bot [expr {$H - $psdm_row_bot}] \
         [expr {$ntR_cx - $tap_w / 2.0 - $g}] [expr {$ntR_cy - $tap_w / 2.0 - $g}] \
-        [expr {$ntR_cx + $tap_w / 2.0 + $g}] [expr {$ntR_cy + $tap_w / 2.0 + $g}]]
+        [expr {$ntR_cx + $tap_w / 2.0 + $g}] [expr {$ntR_cy + $tap_w / 2.0 + $g}] 1]
     lappend pd [list [expr {$ptR_cx - $tap_w / 2.0 - $g}] [expr {$ptt_cy - $tap_w / 2.0 - $g}] $W [expr {$H - $nsdm_edge}]]
     lappend hv [list [expr {$xRg - $vt_gate}] $hvtp_row_bot $W [expr {$H - $hvtp_row_bot}]]
 
@@ -961,6 +972,8 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set pd [dev::rects_minus $pd [list [expr {$cx - $tap_w / 2.0 - $g}] [expr {$cy - $tap_w / 2.0 - $g}] \
                                         [expr {$cx + $tap_w / 2.0 + $g}] [expr {$cy + $tap_w / 2.0 + $g}]]]
     }
+    # (a piece left thinner than vt_s by that cut is dropped: the hole opens to that side)
+    set pd [lmap rc $pd {expr {[lindex $rc 2] - [lindex $rc 0] < [tpl rules vt_s] - 1e-9 || [lindex $rc 3] - [lindex $rc 1] < [tpl rules vt_s] - 1e-9 ? [continue] : $rc}}]
     set hv [dev::bridge_hints $hv $ah]
 
     select top cell

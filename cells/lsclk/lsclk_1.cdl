@@ -14,19 +14,19 @@
 *                        MNX/MPX   S3 -> X (the drive, X = A)
 .SUBCKT lsclk_1 A VDDL VDDH VGND X
 *.PININFO A:I VDDL:I VDDH:I VGND:I X:O
-MMNA AB A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.5 mult=1
-MMPA AB A VDDL VDDL pfet_01v8 m=1 w=0.84 l=0.18 mult=1
-MMN1 N1 A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.35 mult=1
+MMNA AB A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.25 mult=1
+MMPA AB A VDDL VDDL pfet_01v8 m=2 w=0.42 l=0.18 mult=1
+MMN1 N1 A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.2 mult=1
 MMN2 Y AB VGND VGND nfet_01v8_lvt m=2 w=0.84 l=0.5 mult=1
 MMP2 M M VDDH VDDH pfet_01v8 m=2 w=0.84 l=0.5 mult=1
-MMP1 N1 M VDDH VDDH pfet_01v8 m=1 w=0.42 l=0.5 mult=1
+MMP1 N1 M VDDH VDDH pfet_01v8 m=1 w=0.42 l=1.25 mult=1
 MMP3 Y N1 M VDDH pfet_01v8 m=1 w=0.42 l=0.5 mult=1
 MMNO S1 Y VGND VGND nfet_01v8 m=1 w=0.42 l=0.15 mult=1
 MMPO S1 Y VDDH VDDH pfet_01v8_hvt m=1 w=0.42 l=1.0 mult=1
 MMNB S2 S1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.5 mult=1
 MMPB S2 S1 VDDH VDDH pfet_01v8_hvt m=1 w=0.84 l=0.5 mult=1
-MMNC S3 S2 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15 mult=1
-MMPC S3 S2 VDDH VDDH pfet_01v8_hvt m=1 w=0.84 l=0.15 mult=1
-MMNX X S3 VGND VGND nfet_01v8 m=2 w=0.42 l=0.18 mult=1
-MMPX X S3 VDDH VDDH pfet_01v8_hvt m=2 w=0.84 l=0.18 mult=1
+MMNC S3 S2 VGND VGND nfet_01v8 m=2 w=0.42 l=0.5 mult=1
+MMPC S3 S2 VDDH VDDH pfet_01v8_hvt m=2 w=0.84 l=0.5 mult=1
+MMNX X S3 VGND VGND nfet_01v8 m=2 w=0.58 l=0.18 mult=1
+MMPX X S3 VDDH VDDH pfet_01v8_hvt m=2 w=1.16 l=0.2 mult=1
 .ENDS lsclk_1
