@@ -16,8 +16,9 @@ namespace eval dev {
 proc dev::g {v} { set q [tpl rules grid]; return [format %.3f [expr {round($v / $q) * $q}]] }
 proc dev::r {key} { return [tpl rules $key] }
 
-# paint one rectangle (um)
+# paint one rectangle (um); nothing while ::dev::dry is set (a family proc's trial placement)
 proc dev::rect {layer x1 y1 x2 y2} {
+    if {[info exists ::dev::dry] && $::dev::dry} return
     if {$x2 < $x1} { lassign [list $x1 $x2] x2 x1 }
     if {$y2 < $y1} { lassign [list $y1 $y2] y2 y1 }
     box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um

@@ -379,176 +379,227 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         }
         if {![string match *hvt $kind($mp)]} { error "lsclk_1 layout needs an hvt $mp (the R seg HVTP band covers it)" }
     }
-    set buffered 1
-    set prevN ""; set prevP ""
-    # top half row: O, and B too when the output has four or more stages and B one finger (the two half rows
-    # then carry about the same length), placed right to left: O at the right, B left of it. Each top stage is
-    # [drain] gate [source] (one finger: pfet above the VDDH rail, nfet at the top, gate pad right of the gate
-    # between them); O's pad takes Y from the Y track, O's drain column feeds B's pad by one li1 row. The
-    # leftmost top stage's drain (xT) joins, by one li1 row just above the rail band's li1 strip, an li1 drop
-    # at x_drop (li_w + li_s right of gap2's li1 verticals, in gap2 when it has room) down to the first bottom
-    # stage's pad row: the bottom row starts right at the R well edge.
-    set tstages {O}
-    if {[llength $stages] >= 4 && $nf([lindex [dict get $sdev B] 0]) == 1} { set tstages {O B} }
-    set x_drop [dev::g [expr {max($xq1, $abR) + $li_w + $li_s}]]
-    set y_S1t [expr {$pbot - $li_con1 + $li_w / 2.0}]
-    set xT [dev::g [expr {max($x_drop, $xRw + $nw_pdiff + $s_off)}]]
-    set xdt $xT
-    set top_p {}
-    foreach st [lreverse $tstages] {
-        lassign [dict get $sdev $st] mn mp
-        if {$nf($mn) != 1} { error "lsclk_1 layout supports $mn/$mp nf=1 in the top half row" }
-        set D($mn) [dev::mos $kind($mn) [expr {$xdt - $s_off}] [expr {$H - $ndiff_y0 - $w($mn)}] $w($mn) $l($mn) 1 {n}]
-        if {[dict get $D($mn) yb] - $ndiff_nw < $nw_y1 - 1e-9} {
-            error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$H - $ndiff_y0 - $nw_y1 - $ndiff_nw}]])"
-        }
-        set cyT [dev::g [expr {[dict get $D($mn) yb] - $gate_pad_n - $con / 2.0}]]
-        set ytp [expr {min($H - $pdiff_y0, $cyT - $con / 2.0 - [tpl rules pc_pdiff])}]
-        if {$ytp - $w($mp) < $vddh_y - 1e-9} {
-            error "$mp too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
-        }
-        set D($mp) [dev::mos $kind($mp) [expr {$xdt - $s_off}] [expr {$ytp - $w($mp)}] $w($mp) $l($mp) 1 {s} "" $pbot]
-        dict set R $st [dict create xd $xdt cy $cyT cx [expr {$xdt + $pad_dx}] n $mn p $mp]
-        lappend top_p $mp
-        set xdt [dev::g [expr {max([dict get $D($mn) x1], [dict get $D($mp) x1]) + $diff_s + $s_off}]]
+    # The R seg is placed in trial passes (nothing painted, ::dev::dry): with two top-row stages the VDDH
+    # ntap may sit in a gap between B and O (tgap, O moves right) instead of under or beside MPO; the pass
+    # with the fewest sites wins (ties: no gap), then the R seg is placed for real.
+    set tg_opts {0}
+    if {[llength $stages] >= 4 && $nf([lindex [dict get $sdev B] 0]) == 1} {
+        set tg_opts [list 0 [expr {$tap_w + $diff_s}] [expr {$tap_w + $diff_s + 0.08}] [expr {$tap_w + $diff_s + 0.16}] \
+                         [expr {$tap_w + $diff_s + 0.24}] [expr {$tap_w + $diff_s + 0.32}]]
     }
-    set xO [dict get $R O xd]
-    # the leftmost top stage hands its output to the bottom row at x_drop
-    dict set R [lindex $tstages end] xd $x_drop
-    set bstages [lrange $stages [llength $tstages] end]   ;# bottom half row, left to right: (B) (C D) X
-    foreach st $bstages {
-        lassign [dict get $sdev $st] mn mp
-        set offN [expr {$s_off + $l($mn) + 2 * $cg + $con}]
-        set offP [expr {$s_off + $l($mp) + 2 * $cg + $con}]
-        if {$prevN eq ""} {
-            set xd [expr {max($xRw + $nw_pdiff + $offP, $xI1 + $offN, [dict get $D(MNA) x1] + $diff_s + $offN, \
-                              $abR + $li_w + $li_s + $offP - $s_off)}]
-            if {$buffered} {
-                set xd [expr {max($xd, $x_drop + $li_w + $li_s + max($offN, $offP) - $s_off)}]
+    set best_tg 0; set best_ns 1e9
+    foreach pass [concat $tg_opts final] {
+    if {$pass eq "final"} { set tgap $best_tg; set ::dev::dry 0 } else { set tgap $pass; set ::dev::dry 1 }
+    if {[catch {
+        set buffered 1
+        set prevN ""; set prevP ""
+        # top half row: O, and B too when the output has four or more stages and B one finger (the two half rows
+        # then carry about the same length), placed right to left: O at the right, B left of it. Each top stage is
+        # [drain] gate [source] (one finger: pfet above the VDDH rail, nfet at the top, gate pad right of the gate
+        # between them); O's pad takes Y from the Y track, O's drain column feeds B's pad by one li1 row. The
+        # leftmost top stage's drain (xT) joins, by one li1 row just above the rail band's li1 strip, an li1 drop
+        # at x_drop (li_w + li_s right of gap2's li1 verticals, in gap2 when it has room) down to the first bottom
+        # stage's pad row: the bottom row starts right at the R well edge.
+        set tstages {O}
+        if {[llength $stages] >= 4 && $nf([lindex [dict get $sdev B] 0]) == 1} { set tstages {O B} }
+        set x_drop [dev::g [expr {max($xq1, $abR) + $li_w + $li_s}]]
+        set y_S1t [expr {$pbot - $li_con1 + $li_w / 2.0}]
+        set xT [dev::g [expr {max($x_drop, $xRw + $nw_pdiff + $s_off)}]]
+        set xdt $xT
+        set top_p {}
+        foreach st [lreverse $tstages] {
+            lassign [dict get $sdev $st] mn mp
+            if {$nf($mn) != 1} { error "lsclk_1 layout supports $mn/$mp nf=1 in the top half row" }
+            set D($mn) [dev::mos $kind($mn) [expr {$xdt - $s_off}] [expr {$H - $ndiff_y0 - $w($mn)}] $w($mn) $l($mn) 1 {n}]
+            if {[dict get $D($mn) yb] - $ndiff_nw < $nw_y1 - 1e-9} {
+                error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$H - $ndiff_y0 - $nw_y1 - $ndiff_nw}]])"
             }
-        } else {
-            set xd [expr {max([dict get $D($prevN) x1] + $diff_s + $offN, [dict get $D($prevP) x1] + $diff_s + $offP)}]
-        }
-        # rows first (they depend on the widths only): pad row above the nfet, pfet above the pad; the row
-        # from the previous stage's drain column to this pad passes over that stage's right source columns
-        # (nf 2): it keeps li_s from their li1 (gate_pad_n over its nfet, gate_pad_p under its pfet)
-        set cy [expr {$ndiff_y0 + $w($mn) + $gate_pad_n + $con / 2.0}]
-        if {$prevN ne "" && $nf($prevN) > 1} {
-            set cy [expr {max($cy, [dict get $D($prevN) yt] + $gate_pad_n + $con / 2.0)}]
-            if {$cy > [dict get $D($prevP) yb] + [tpl rules con_diff] - $li_con1 - $li_s - $li_w / 2.0 + 1e-9} {
-                error "$mn too wide against $prevN/$prevP: its gate pad row meets $prevP's source column"
+            set cyT [dev::g [expr {[dict get $D($mn) yb] - $gate_pad_n - $con / 2.0}]]
+            set ytp [expr {min($H - $pdiff_y0, $cyT - $con / 2.0 - [tpl rules pc_pdiff])}]
+            if {$ytp - $w($mp) < $vddh_y - 1e-9} {
+                error "$mp too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
             }
+            set D($mp) [dev::mos $kind($mp) [expr {$xdt - $s_off}] [expr {$ytp - $w($mp)}] $w($mp) $l($mp) 1 {s} "" $pbot]
+            dict set R $st [dict create xd $xdt cy $cyT cx [expr {$xdt + $pad_dx}] n $mn p $mp]
+            lappend top_p $mp
+            set xdt [dev::g [expr {max([dict get $D($mn) x1], [dict get $D($mp) x1]) + $diff_s + $s_off + $tgap}]]
         }
-        set cy [dev::g $cy]
-        set yb [expr {max($pdiff_y0, $cy + $con / 2.0 + [tpl rules pc_pdiff])}]
-        # (nf 2 with a next stage: the next pad row passes over this stage's right source columns, so this
-        # pfet sits high enough above that row: gate_pad_n over the taller nfet, li_s under this pfet's li1)
-        set bi [lsearch $bstages $st]
-        if {$nf($mn) > 1 && $bi + 1 < [llength $bstages]} {
-            set nxn [lindex [dict get $sdev [lindex $bstages $bi+1]] 0]
-            set cyn [expr {$ndiff_y0 + max($w($nxn), $w($mn)) + $gate_pad_n + $con / 2.0}]
-            set yb [expr {max($yb, $cyn + $li_w / 2.0 + $li_s + $li_con1 - [tpl rules con_diff])}]
-        }
-        # under a top-row pfet: this pfet's endcap must keep poly_s from its endcap, else it moves right of it
-        foreach tp $top_p {
-            if {[dict get $D($tp) yb] < $yb + $w($mp) + 2 * [tpl rules endcap] + [tpl rules poly_s] - 1e-9} {
-                set xd [expr {max($xd, [dict get $D($tp) x1] + $diff_s + $offP)}]
+        set xO [dict get $R O xd]
+        # the leftmost top stage hands its output to the bottom row at x_drop
+        dict set R [lindex $tstages end] xd $x_drop
+        set bstages [lrange $stages [llength $tstages] end]   ;# bottom half row, left to right: (B) (C D) X
+        foreach st $bstages {
+            lassign [dict get $sdev $st] mn mp
+            set offN [expr {$s_off + $l($mn) + 2 * $cg + $con}]
+            set offP [expr {$s_off + $l($mp) + 2 * $cg + $con}]
+            if {$prevN eq ""} {
+                set xd [expr {max($xRw + $nw_pdiff + $offP, $xI1 + $offN, [dict get $D(MNA) x1] + $diff_s + $offN, \
+                                  $abR + $li_w + $li_s + $offP - $s_off)}]
+                if {$buffered} {
+                    set xd [expr {max($xd, $x_drop + $li_w + $li_s + max($offN, $offP) - $s_off)}]
+                }
+            } else {
+                set xd [expr {max([dict get $D($prevN) x1] + $diff_s + $offN, [dict get $D($prevP) x1] + $diff_s + $offP)}]
             }
-        }
-        # the drive with 2 fingers has source columns right of its drain column: the X pin point can widen
-        # the drain column only a little (pitch - li_w - li_s) towards the nearest grid x; else the drain
-        # column itself goes on the pin grid
-        if {$st eq [lindex $stages end] && $nf($mn) > 1} {
-            set dmax [expr {min($offN, $offP) - $s_off - $li_w - $li_s}]
-            set gx [expr {$pin_x0 + $site_w * round(($xd - $pin_x0) / $site_w)}]
-            if {abs($gx - $xd) > $dmax + 1e-9} {
-                set xd [expr {$pin_x0 + $site_w * ceil(($xd - $pin_x0) / $site_w - 1e-9)}]
+            # rows first (they depend on the widths only): pad row above the nfet, pfet above the pad; the row
+            # from the previous stage's drain column to this pad passes over that stage's right source columns
+            # (nf 2): it keeps li_s from their li1 (gate_pad_n over its nfet, gate_pad_p under its pfet)
+            set cy [expr {$ndiff_y0 + $w($mn) + $gate_pad_n + $con / 2.0}]
+            if {$prevN ne "" && $nf($prevN) > 1} {
+                set cy [expr {max($cy, [dict get $D($prevN) yt] + $gate_pad_n + $con / 2.0)}]
+                if {$cy > [dict get $D($prevP) yb] + [tpl rules con_diff] - $li_con1 - $li_s - $li_w / 2.0 + 1e-9} {
+                    error "$mn too wide against $prevN/$prevP: its gate pad row meets $prevP's source column"
+                }
             }
+            set cy [dev::g $cy]
+            set yb [expr {max($pdiff_y0, $cy + $con / 2.0 + [tpl rules pc_pdiff])}]
+            # (nf 2 with a next stage: the next pad row passes over this stage's right source columns, so this
+            # pfet sits high enough above that row: gate_pad_n over the taller nfet, li_s under this pfet's li1)
+            set bi [lsearch $bstages $st]
+            if {$nf($mn) > 1 && $bi + 1 < [llength $bstages]} {
+                set nxn [lindex [dict get $sdev [lindex $bstages $bi+1]] 0]
+                set cyn [expr {$ndiff_y0 + max($w($nxn), $w($mn)) + $gate_pad_n + $con / 2.0}]
+                set yb [expr {max($yb, $cyn + $li_w / 2.0 + $li_s + $li_con1 - [tpl rules con_diff])}]
+            }
+            # under a top-row pfet: this pfet's endcap must keep poly_s from its endcap, else it moves right of it
+            foreach tp $top_p {
+                if {[dict get $D($tp) yb] < $yb + $w($mp) + 2 * [tpl rules endcap] + [tpl rules poly_s] - 1e-9} {
+                    set xd [expr {max($xd, [dict get $D($tp) x1] + $diff_s + $offP)}]
+                }
+            }
+            # the drive with 2 fingers has source columns right of its drain column: the X pin point can widen
+            # the drain column only a little (pitch - li_w - li_s) towards the nearest grid x; else the drain
+            # column itself goes on the pin grid
+            if {$st eq [lindex $stages end] && $nf($mn) > 1} {
+                set dmax [expr {min($offN, $offP) - $s_off - $li_w - $li_s}]
+                set gx [expr {$pin_x0 + $site_w * round(($xd - $pin_x0) / $site_w)}]
+                # (no push when a pin-grid y lies between its nfet's and pfet's contacts, where no source column
+                # runs: the stub then goes right from the drain column to the next grid x at that y)
+                set wlo [expr {$ndiff_y0 + $w($mn) - [tpl rules con_diff] + $li_con1 + $li_s + $li_w / 2.0}]
+                set whi [expr {$yb + [tpl rules con_diff] - $li_con1 - $li_s - $li_w / 2.0}]
+                set gy [expr {$pin_y0 + $pin_dy * ceil(($wlo - $pin_y0) / $pin_dy - 1e-9)}]
+                set between [expr {$gy < $whi + 1e-9 && $gy > $vgnd_y0 + $rail_w / 2.0 + [tpl rules m1_s] + $mcon / 2.0 + [tpl rules m1_mcon] - 1e-9 \
+                                   && $gy < $vddh_y - $rail_w / 2.0 - [tpl rules m1_s] - $mcon / 2.0 - [tpl rules m1_mcon] + 1e-9}]
+                if {abs($gx - $xd) > $dmax + 1e-9 && !$between} {
+                    set xd [expr {$pin_x0 + $site_w * ceil(($xd - $pin_x0) / $site_w - 1e-9)}]
+                }
+            }
+            set xd [dev::g $xd]
+            set D($mn) [dev::mos $kind($mn) [expr {$xd - $offN}] $ndiff_y0 $w($mn) $l($mn) $nf($mn) {s}]
+            if {[dict get $D($mn) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
+                error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$nw_y0 - $ndiff_nw - $ndiff_y0}]])"
+            }
+            # a bottom pfet's pdiff may run under the VDDH rail up to its top edge (its contacts stop at ptop,
+            # clear of the rail's li1 strip); a top-row MPO above it moves it right of MPO (endcap check above)
+            if {$yb + $w($mp) > $vddh_y + $rail_w / 2.0 + 1e-9} {
+                error "$mp too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f [expr {$vddh_y + $rail_w / 2.0 - $yb}]])"
+            }
+            set D($mp) [dev::mos $kind($mp) [expr {$xd - $offP}] $yb $w($mp) $l($mp) $nf($mp) {n} $ptop]
+            dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp]
+            set prevN $mn; set prevP $mp
         }
-        set xd [dev::g $xd]
-        set D($mn) [dev::mos $kind($mn) [expr {$xd - $offN}] $ndiff_y0 $w($mn) $l($mn) $nf($mn) {s}]
-        if {[dict get $D($mn) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
-            error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$nw_y0 - $ndiff_nw - $ndiff_y0}]])"
-        }
-        # a bottom pfet's pdiff may run under the VDDH rail up to its top edge (its contacts stop at ptop,
-        # clear of the rail's li1 strip); a top-row MPO above it moves it right of MPO (endcap check above)
-        if {$yb + $w($mp) > $vddh_y + $rail_w / 2.0 + 1e-9} {
-            error "$mp too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f [expr {$vddh_y + $rail_w / 2.0 - $yb}]])"
-        }
-        set D($mp) [dev::mos $kind($mp) [expr {$xd - $offP}] $yb $w($mp) $l($mp) $nf($mp) {n} $ptop]
-        dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp]
-        set prevN $mn; set prevP $mp
-    }
-    if {$buffered} {
-        # (check) a top pfet's endcap (below it) keeps poly_s from the endcap of any bottom pfet under it
-        set ec [tpl rules endcap]
-        foreach tp $top_p {
-            foreach st $bstages {
-                set mp [dict get $R $st p]
-                if {[dict get $D($mp) x0] < [dict get $D($tp) x1] && [dict get $D($mp) x1] > [dict get $D($tp) x0]} {
-                    set lim [expr {[dict get $D($mp) yt] + 2 * $ec + [tpl rules poly_s]}]
-                    if {[dict get $D($tp) yb] < $lim - 1e-9} {
-                        error "$tp too wide per finger: its poly meets $mp's (w/nf <= [format %.3f [expr {[dict get $D($tp) yt] - $lim}]])"
+        if {$buffered} {
+            # (check) a top pfet's endcap (below it) keeps poly_s from the endcap of any bottom pfet under it
+            set ec [tpl rules endcap]
+            foreach tp $top_p {
+                foreach st $bstages {
+                    set mp [dict get $R $st p]
+                    if {[dict get $D($mp) x0] < [dict get $D($tp) x1] && [dict get $D($mp) x1] > [dict get $D($tp) x0]} {
+                        set lim [expr {[dict get $D($mp) yt] + 2 * $ec + [tpl rules poly_s]}]
+                        if {[dict get $D($tp) yb] < $lim - 1e-9} {
+                            error "$tp too wide per finger: its poly meets $mp's (w/nf <= [format %.3f [expr {[dict get $D($tp) yt] - $lim}]])"
+                        }
                     }
                 }
             }
         }
-    }
-    set gR [expr {([lindex [dict get $D(MPO) gates] 0 0] + [lindex [dict get $D(MPO) gates] 0 1]) / 2.0}]
-    # X pin point candidates: the hd grid x nearest the X drain column, then the one at or right of it
-    # (the li1 stub from the column to it is checked below)
-    set xdL [dict get $R [lindex $stages end] xd]
-    set X_cands [lsort -unique -real [list [expr {$pin_x0 + $site_w * round(($xdL - $pin_x0) / $site_w)}] \
-                                           [expr {$pin_x0 + $site_w * ceil(($xdL - $pin_x0) / $site_w - 1e-9)}]]]
-    set xmax [expr {max([dict get $D($mpL) x1], [dict get $D($mnL) x1], [lindex $X_cands end] + $li_w / 2.0) + $e}]
-    foreach st $tstages { foreach m [list [dict get $R $st n] [dict get $R $st p]] { set xmax [expr {max($xmax, [dict get $D($m) x1] + $e)}] } }
-    set ntR_min [expr {$xRw + $nw_ntap + $tap_w / 2.0}]
-    if {$buffered} {
-        # R-seg VDDH ntap: under MPO (between the rail band and MPO, clear of the bottom pfets) when it
-        # fits there, else right of MPO (then tap_edge from the right edge); VGND ptap right of MNO
-        set th [expr {$tap_w / 2.0}]
-        set cands [list [expr {max($ntR_min, $xO + $li_w + $li_s)}]]
-        foreach st $bstages { lappend cands [expr {[dict get $D([dict get $R $st p]) x1] + $diff_s + $th}] }
-        lappend cands [expr {max([dict get $D(MPO) x1] + $diff_s + $th, [lindex $cands 0])}]
-        # (the top pfets' source columns run down to the rail strip, the bottom ones' up to it: the ntap's
-        # li1 merges with one of them or keeps li_w + li_s from it)
-        set scols {}
-        foreach tp $top_p { lappend scols [lindex [dict get $D($tp) cols] 1] }
-        foreach st $bstages {
-            set bp [dict get $R $st p]
-            for {set i 0} {$i < [llength [dict get $D($bp) cols]]} {incr i 2} { lappend scols [lindex [dict get $D($bp) cols] $i] }
-        }
-        foreach sc $scols { lappend cands $sc }
-        set ntR_cx ""
-        foreach cx [lsort -real $cands] {
-            if {$cx < [lindex $cands 0] - 1e-9} continue
-            set clash 0
-            foreach sc $scols { if {abs($cx - $sc) > 1e-9 && abs($cx - $sc) < $li_w + $li_s - 1e-9} { set clash 1 } }
-            if {$clash} continue
-            set yb0 [expr {$ntap_y1}]
+        set gR [expr {([lindex [dict get $D(MPO) gates] 0 0] + [lindex [dict get $D(MPO) gates] 0 1]) / 2.0}]
+        # X pin point candidates: the hd grid x nearest the X drain column, then the one at or right of it
+        # (the li1 stub from the column to it is checked below)
+        set xdL [dict get $R [lindex $stages end] xd]
+        set X_cands [lsort -unique -real [list [expr {$pin_x0 + $site_w * round(($xdL - $pin_x0) / $site_w)}] \
+                                               [expr {$pin_x0 + $site_w * ceil(($xdL - $pin_x0) / $site_w - 1e-9)}]]]
+        set xmax [expr {max([dict get $D($mpL) x1], [dict get $D($mnL) x1], [lindex $X_cands end] + $li_w / 2.0) + $e}]
+        foreach st $tstages { foreach m [list [dict get $R $st n] [dict get $R $st p]] { set xmax [expr {max($xmax, [dict get $D($m) x1] + $e)}] } }
+        set ntR_min [expr {$xRw + $nw_ntap + $tap_w / 2.0}]
+        if {$buffered} {
+            # R-seg VDDH ntap: under MPO (between the rail band and MPO, clear of the bottom pfets) when it
+            # fits there, else right of MPO (then tap_edge from the right edge); VGND ptap right of MNO
+            set th [expr {$tap_w / 2.0}]
+            set cands [list [expr {max($ntR_min, $xO + $li_w + $li_s)}]]
+            foreach st $bstages { lappend cands [expr {[dict get $D([dict get $R $st p]) x1] + $diff_s + $th}] }
+            lappend cands [expr {max([dict get $D(MPO) x1] + $diff_s + $th, [lindex $cands 0])}]
+            # (the top pfets' source columns run down to the rail strip, the bottom ones' up to it: the ntap's
+            # li1 merges with one of them or keeps li_w + li_s from it)
+            set scols {}
+            foreach tp $top_p { lappend scols [lindex [dict get $D($tp) cols] 1] }
             foreach st $bstages {
-                set d [dict get $R $st p]
-                if {[dict get $D($d) x0] - $diff_s < $cx + $th && [dict get $D($d) x1] + $diff_s > $cx - $th} {
-                    set yb0 [expr {max($yb0, [dict get $D($d) yt] + $diff_s)}]
-                }
+                set bp [dict get $R $st p]
+                for {set i 0} {$i < [llength [dict get $D($bp) cols]]} {incr i 2} { lappend scols [lindex [dict get $D($bp) cols] $i] }
             }
-            set under [expr {$cx - $th < [dict get $D(MPO) x1] + $diff_s - 1e-9}]
-            if {$under && $yb0 + $tap_w > [dict get $D(MPO) yb] - max($diff_s, [tpl rules endcap] + [tpl rules poly_tap]) + 1e-9} continue
-            set ntR_cx [dev::g $cx]; set ntR_cy [dev::g [expr {$yb0 + $th}]]
-            set xmax [expr {max($xmax, $cx + $th + $tap_edge)}]
-            break
+            foreach sc $scols { lappend cands $sc }
+            # (a gap left for it in the top row between B and O: every position there, and merges)
+            set gapc {}
+            if {$tgap > 0} {
+                set tl [lindex $tstages end]
+                set g0 [expr {max([dict get $D([dict get $R $tl n]) x1], [dict get $D([dict get $R $tl p]) x1]) + $diff_s + $th}]
+                set g1 [expr {min([dict get $D(MNO) x0], [dict get $D(MPO) x0]) - $diff_s - $th}]
+                for {set gx $g0} {$gx < $g1 + 1e-9} {set gx [expr {$gx + 0.01}]} { lappend gapc $gx }
+                foreach sc $scols { if {$sc > $g0 - 1e-9 && $sc < $g1 + 1e-9} { lappend gapc $sc } }
+            }
+            set ntR_cx ""
+            foreach cx [concat [lsort -real $gapc] [lsort -real $cands]] {
+                if {$cx < [lindex $cands 0] - 1e-9 && [lsearch -real $gapc $cx] < 0} continue
+                set clash 0
+                # (its li1 is con + 2 li_con1 wide: it merges with a column within con/2 + li_con1 + li_w/2 of
+                # its centre, else keeps li_s from it)
+                set lw2 [expr {$con / 2.0 + $li_con1}]
+                foreach sc $scols {
+                    set dx [expr {abs($cx - $sc)}]
+                    if {$dx > $lw2 + $li_w / 2.0 - 1e-9 && $dx < $lw2 + $li_s + $li_w / 2.0 - 1e-9} { set clash 1 }
+                }
+                if {$clash} continue
+                set yb0 [expr {$ntap_y1}]
+                foreach st $bstages {
+                    set d [dict get $R $st p]
+                    if {[dict get $D($d) x0] - $diff_s < $cx + $th && [dict get $D($d) x1] + $diff_s > $cx - $th} {
+                        set yb0 [expr {max($yb0, [dict get $D($d) yt] + $diff_s)}]
+                    }
+                }
+                set blocked 0
+                foreach tp $top_p {
+                    if {[dict get $D($tp) x0] - $diff_s < $cx + $th && [dict get $D($tp) x1] + $diff_s > $cx - $th \
+                            && $yb0 + $tap_w > [dict get $D($tp) yb] - max($diff_s, [tpl rules endcap] + [tpl rules poly_tap]) + 1e-9} { set blocked 1 }
+                }
+                if {$blocked} continue
+                set ntR_cx [dev::g $cx]; set ntR_cy [dev::g [expr {$yb0 + $th}]]
+                set xmax [expr {max($xmax, $cx + $th + $tap_edge)}]
+                break
+            }
+            set ptR_cx [dev::g [expr {max($ntR_min, [dict get $D(MNO) x1] + $diff_s + $th)}]]
+            set xmax [expr {max($xmax, $ptR_cx + $th + $e)}]
         }
-        set ptR_cx [dev::g [expr {max($ntR_min, [dict get $D(MNO) x1] + $diff_s + $th)}]]
-        set xmax [expr {max($xmax, $ptR_cx + $th + $e)}]
-    }
-    # a bottom nfet whose nsdm (ndiff + sdm_grow) rises above the hd profile (nsdm_row_top) keeps that nsdm
-    # vt_s from the right edge: a kit tap cell's nsdm starts at 1.395 right of it
-    foreach st $bstages {
-        set n [dict get $R $st n]
-        if {[dict get $D($n) yt] + $sdm_grow > $nsdm_row_top + 1e-9} {
-            set xmax [expr {max($xmax, [dict get $D($n) x1] + $sdm_grow + [tpl rules vt_s])}]
+        # a bottom nfet whose nsdm (ndiff + sdm_grow) rises above the hd profile (nsdm_row_top) keeps that nsdm
+        # vt_s from the right edge: a kit tap cell's nsdm starts at 1.395 right of it
+        foreach st $bstages {
+            set n [dict get $R $st n]
+            if {[dict get $D($n) yt] + $sdm_grow > $nsdm_row_top + 1e-9} {
+                set xmax [expr {max($xmax, [dict get $D($n) x1] + $sdm_grow + [tpl rules vt_s])}]
+            }
         }
+
+    } perr]} {
+        set ::dev::dry 0
+        if {$pass eq "final" || $pass == 0} { error $perr $::errorInfo }
+        continue
     }
+    if {$pass ne "final"} {
+        set ns [expr {int(ceil($xmax / $site_w - 1e-9))}]
+        if {$ns % 2 == 0} { incr ns }
+        if {$ns < $best_ns} { set best_ns $ns; set best_tg $tgap }
+    }
+    }
+    set ::dev::dry 0
     # odd number of sites: the centre (VDDL met2 pin) falls on a met2 track x = pin_x0 + k site_w
     set nsite [expr {int(ceil($xmax / $site_w - 1e-9))}]
     if {$nsite % 2 == 0} { incr nsite }
@@ -826,9 +877,12 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set ntR_cx [expr {max($ntR_min, min($gR, $W - $tap_edge - $tap_w / 2.0))}]
         set ptR_cx $ntR_cx
     }
-    set li [dev::tap n $ntR_cx $ntR_cy]
+    # (its li1: contact height, li_con1 past the contact left and right, down to the rail strip)
+    dev::rect nsd [expr {$ntR_cx - $th}] [expr {$ntR_cy - $th}] [expr {$ntR_cx + $th}] [expr {$ntR_cy + $th}]
+    dev::rect nsc [expr {$ntR_cx - $con / 2.0}] [expr {$ntR_cy - $con / 2.0}] [expr {$ntR_cx + $con / 2.0}] [expr {$ntR_cy + $con / 2.0}]
+    dev::rect locali [expr {$ntR_cx - $con / 2.0 - $li_con1}] [expr {$vddh_y - $rail_li_w / 2.0}] \
+        [expr {$ntR_cx + $con / 2.0 + $li_con1}] [expr {max($vddh_y + $rail_li_w / 2.0, $ntR_cy + $con / 2.0)}]
     lappend taps [list n $ntR_cx $ntR_cy]
-    dev::li_v $ntR_cx $vddh_y [lindex $li 3]
     dev::strip $vddh_y $strip_x1 $W $W
     # VGND ptap of the R seg (top half row, p region)
     set li [dev::tap p $ptR_cx $ptt_cy]
