@@ -7,10 +7,11 @@
 # Circuit and net names: cells/lsclk/spec.tcl. Output: MNO/MPO (Y -> S1), then any of MNB/MPB, MNC/MPC,
 # MND/MPD in that order, then the drive MNX/MPX (-> X).
 # Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/lsclk/layout_limits.tsv
-# holds cases just inside and one grid step past several of them): MP1, MP3, MPA nf = 1, MP2 and MNA nf <= 2;
-# MP1 MP2 MP3 one flavour (standard, lvt or hvt); MP1 w <= 0.52 (its gate pad M sits between it and the VDDH
-# rail's li1 strip); MP2 w/nf up to the rail's top edge with its endcap poly_s from MP1's gate bar (1.17 beside
-# a 0.42 MP1); MP2 w/nf + MP3 w <= 2.0 (their endcaps); MP3 w <= 1.475 (pdiff to the rail's bottom edge);
+# holds cases just inside and one grid step past several of them): MP1, MP3 nf = 1, MPA and MNA nf <= 2, MP2 nf <= 4;
+# MP1 MP2 MP3 one flavour (standard, lvt or hvt); MP1 in the top row up to w 0.52 (its gate pad M sits between
+# it and the VDDH rail's li1 strip), wider in the bottom row (low mode) up to 1.475 (pdiff to the rail's top
+# edge); MP2 w/nf up to the rail's top edge with its endcap poly_s from MP1's gate bar (1.17 beside a 0.42
+# MP1); bottom-row MP1/MP2 w/nf + MP3 w <= 2.0 where they overlap (endcaps); MP3 w <= 1.475;
 # MN2 w/nf: its ndiff ndiff_nw above the VDDL well and its gate-pad contact licon.14 above the VDDL ntap
 # (1.495 beside a 0.84 MPA); output stages (n and p of a stage the same nf, 1 or 2; pfets hvt): bottom nfet
 # w/nf <= 0.67, bottom pfet pdiff up to the rail's top edge, top-row stages (O, and B with four or more
@@ -29,8 +30,10 @@
 #          |<-- L seg (VDDH well) -->|<gap1>|<-- island (VDDL well) -->|<gap2>|<-- R seg (VDDH well) ---->|
 #
 #   L seg  (VDDH well, reaches the left edge; the Wilson mirror):
-#                 top row    MP1 [VDDH | M | N1]  MP3 [M | N1 | Y]   (pfets above the VDDH rail)
-#                 bottom row MP2 [VDDH | M | M (| M | VDDH)] (the diode); the VDDH ntap diff_s above MP2
+#                 top row    MP1 [VDDH | M | N1]  MP3 [M | N1 | Y]   (pfets above the VDDH rail; a MP1 wider than
+#                            0.52 goes to the bottom row instead, [N1 | M | VDDH] left of MP2, its gate on the
+#                            diode's gate bar, its drain down to the N1 bottom track, the M row on the rail band)
+#                 bottom row MP2 [VDDH | M | M (| M | VDDH ...)] (the diode, its M columns joined under it); the VDDH ntap diff_s above MP2
 #                 (under the M row) or, when MP2 is too wide for that, on the rail right of MP2
 #                 M: MP2's drain column rises through the rail band to one li1 row under the top pfets (MP1's
 #                 gate pad, MP3's source column); N1: one li1 row above the top pfets (MP1's drain column,
@@ -127,8 +130,8 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set ec [tpl rules endcap]; set ps [tpl rules poly_s]
 
     # ---------- L seg: the Wilson mirror ----------
-    foreach n {MP1 MP3 MPA} { if {$nf($n) != 1} { error "lsclk_1 layout supports $n nf=1 (nf=$nf($n))" } }
-    if {$nf(MP2) > 2} { error "lsclk_1 layout supports MP2 nf<=2 (nf=$nf(MP2))" }
+    foreach n {MP1 MP3} { if {$nf($n) != 1} { error "lsclk_1 layout supports $n nf=1 (nf=$nf($n))" } }
+    if {$nf(MP2) > 4} { error "lsclk_1 layout supports MP2 nf<=4 (nf=$nf(MP2))" }
     set fl [lsort -unique [list [lsclk::vt $kind(MP1)] [lsclk::vt $kind(MP2)] [lsclk::vt $kind(MP3)]]]
     if {[llength $fl] != 1} {
         error "lsclk_1 layout needs MP1 MP2 MP3 of one flavour (sizes give: $kind(MP1) $kind(MP2) $kind(MP3))"
@@ -137,35 +140,56 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # hvt: an HVTP band to the left edge like the hd cells'; standard: the gates sit g_off (> the 0.18
     # HVTP-to-gate spacing) inside the edge
     set xL0 [expr {$fl eq "lvt" ? [tpl rules vt_s] + $vt_gate - $g_off : $e}]
-    # MP1's gate pad (M) under it keeps li_s from the VDDH rail's li1 strip
+    # MP1's gate pad (M) under it keeps li_s from the VDDH rail's li1 strip: MP1 up to mp1_max sits in the top
+    # row beside MP3 (its pad row is the M row); a wider MP1 goes to the bottom row, left of MP2, [N1 | M |
+    # VDDH], its gate on the diode's gate bar (one pad for both), its drain column down to the N1 bottom
+    # track, and the M row runs just above the rail's strip (low mode)
     set mp1_max [expr {$pt_top - ($vddh_y + $rail_li_w / 2.0 + $li_s + $con / 2.0 + $gate_pad_p + $con / 2.0)}]
-    if {$w(MP1) > $mp1_max + 1e-9} {
-        error "MP1 too wide: its gate pad (M) under it meets the VDDH rail strip (w/nf <= [format %.3f $mp1_max])"
-    }
-    set D(MP1) [dev::mos $kind(MP1) $xL0 [expr {$pt_top - $w(MP1)}] $w(MP1) $l(MP1) 1 {n}]
+    set low [expr {$w(MP1) > $mp1_max + 1e-9}]
     if {$pt_top - $w(MP3) < $vddh_y - $rail_w / 2.0 - 1e-9} {
         error "MP3 too wide: pdiff past the VDDH rail bottom edge (w/nf <= [format %.3f [expr {$pt_top - $vddh_y + $rail_w / 2.0}]])"
     }
-    # MP1 gate pad: under MP1, right of its VDDH column (li_s clear of it)
     set pad_dx [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# gate pad centre off a column
-    set mp1_v [lindex [dict get $D(MP1) cols] 0]
-    set mp1_g [lindex [dict get $D(MP1) gates] 0]
-    set M_cx [expr {max(([lindex $mp1_g 0] + [lindex $mp1_g 1]) / 2.0, $mp1_v + $pad_dx)}]
-    set y_M [dev::g [expr {[dict get $D(MP1) yb] - $gate_pad_p - $con / 2.0}]]
-    # bottom row: MP2 from xL0, contacts below ptop; pdiff up to the rail's top edge, its endcap poly_s
-    # from MP1's gate bar, and (where they overlap in x) 2 endcaps + poly_s from MP3's pdiff
-    set mp2_max [expr {min($vddh_y + $rail_w / 2.0, $y_M - $pc_h - $ps - $ec) - $pdiff_y0}]
-    if {$w(MP2) > $mp2_max + 1e-9} {
-        error "MP2 too wide per finger: pdiff past the VDDH rail top edge or its endcap meets MP1's gate bar (w/nf <= [format %.3f $mp2_max])"
+    set bot_max [expr {$vddh_y + $rail_w / 2.0 - $pdiff_y0}]          ;# bottom-row pfet: pdiff to the rail's top edge
+    if {!$low} {
+        set D(MP1) [dev::mos $kind(MP1) $xL0 [expr {$pt_top - $w(MP1)}] $w(MP1) $l(MP1) 1 {n}]
+        # MP1 gate pad: under MP1, right of its VDDH column (li_s clear of it)
+        set mp1_v [lindex [dict get $D(MP1) cols] 0]
+        set mp1_g [lindex [dict get $D(MP1) gates] 0]
+        set M_cx [expr {max(([lindex $mp1_g 0] + [lindex $mp1_g 1]) / 2.0, $mp1_v + $pad_dx)}]
+        set y_M [dev::g [expr {[dict get $D(MP1) yb] - $gate_pad_p - $con / 2.0}]]
+        # bottom row: MP2 from xL0, contacts below ptop; pdiff up to the rail's top edge, its endcap poly_s
+        # from MP1's gate bar, and (where they overlap in x) 2 endcaps + poly_s from MP3's pdiff
+        set mp2_max [expr {min($vddh_y + $rail_w / 2.0, $y_M - $pc_h - $ps - $ec) - $pdiff_y0}]
+        if {$w(MP2) > $mp2_max + 1e-9} {
+            error "MP2 too wide per finger: pdiff past the VDDH rail top edge or its endcap meets MP1's gate bar (w/nf <= [format %.3f $mp2_max])"
+        }
+        set D(MP2) [dev::mos $kind(MP2) $xL0 $pdiff_y0 $w(MP2) $l(MP2) $nf(MP2) {n} $ptop]
+        set mp2_m [lindex [dict get $D(MP2) cols] 1]
+        set x3 [expr {[dict get $D(MP1) x1] + $diff_s}]
+    } else {
+        if {$w(MP1) > $bot_max + 1e-9} { error "MP1 too wide: pdiff past the VDDH rail top edge (w/nf <= [format %.3f $bot_max])" }
+        set D(MP1) [dev::mos $kind(MP1) $xL0 $pdiff_y0 $w(MP1) $l(MP1) 1 {n} $ptop]
+        set mp1_v [lindex [dict get $D(MP1) cols] 1]
+        set y_M [dev::g [expr {$vddh_y + $rail_li_w / 2.0 + $li_s + $li_w / 2.0}]]
+        if {$w(MP2) > $bot_max + 1e-9} {
+            error "MP2 too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f $bot_max])"
+        }
+        set D(MP2) [dev::mos $kind(MP2) [expr {[dict get $D(MP1) x1] + $diff_s}] $pdiff_y0 $w(MP2) $l(MP2) $nf(MP2) {n} $ptop]
+        set mp2_m [lindex [dict get $D(MP2) cols] 1]
+        set M_cx $mp2_m
+        set x3 $xL0
     }
-    set D(MP2) [dev::mos $kind(MP2) $xL0 $pdiff_y0 $w(MP2) $l(MP2) $nf(MP2) {n} $ptop]
-    set mp2_m [lindex [dict get $D(MP2) cols] 1]
-    # top row: MP3 right of MP1, its source column (M) not left of MP2's M column (the M row runs between)
-    set D(MP3) [dev::mos $kind(MP3) [dev::g [expr {max([dict get $D(MP1) x1] + $diff_s, $mp2_m - $s_off)}]] \
+    # top row: MP3 (right of MP1 when MP1 is there), its source column (M) not left of MP2's M column (the
+    # M row runs between)
+    set D(MP3) [dev::mos $kind(MP3) [dev::g [expr {max($x3, $mp2_m - $s_off)}]] \
                     [expr {$pt_top - $w(MP3)}] $w(MP3) $l(MP3) 1 {s} "" $pbot]
     set sep [expr {max($diff_s, 2 * $ec + $ps)}]
-    if {[dict get $D(MP2) x1] + $diff_s > [dict get $D(MP3) x0] && $pdiff_y0 + $w(MP2) + $sep > [dict get $D(MP3) yb] + 1e-9} {
-        error "MP3 too wide against MP2: their endcaps meet (MP2 w/nf + MP3 w <= [format %.3f [expr {$pt_top - $pdiff_y0 - $sep}]])"
+    foreach n [expr {$low ? {MP1 MP2} : {MP2}}] {
+        if {[dict get $D($n) x1] + $diff_s > [dict get $D(MP3) x0] && [dict get $D($n) x0] - $diff_s < [dict get $D(MP3) x1] \
+                && $pdiff_y0 + $w($n) + $sep > [dict get $D(MP3) yb] + 1e-9} {
+            error "MP3 too wide against $n: their endcaps meet ($n w/nf + MP3 w <= [format %.3f [expr {$pt_top - $pdiff_y0 - $sep}]])"
+        }
     }
     set mp3_m [lindex [dict get $D(MP3) cols] 0]
     if {$mp2_m - $li_w / 2.0 - $li_s < $mp1_v + $li_w / 2.0 - 1e-9} { error "MP2 l too short: its M column meets MP1's VDDH column" }
@@ -182,11 +206,15 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     foreach n {MP1 MP2 MP3} {
         lappend keep [list d [list [dict get $D($n) x0] [dict get $D($n) yb] [dict get $D($n) x1] [dict get $D($n) yt]] $diff_s]
     }
-    foreach gt [dict get $D(MP2) gates] { lappend keep [list d [list [lindex $gt 0] [dict get $D(MP2) yb] [lindex $gt 1] [expr {[dict get $D(MP2) yt] + $ec}]] $ptap_s] }
+    foreach n [expr {$low ? {MP1 MP2} : {MP2}}] {
+        foreach gt [dict get $D($n) gates] { lappend keep [list d [list [lindex $gt 0] [dict get $D($n) yb] [lindex $gt 1] [expr {[dict get $D($n) yt] + $ec}]] $ptap_s] }
+    }
     set g3 [lindex [dict get $D(MP3) gates] 0]
     lappend keep [list d [list [lindex $g3 0] [expr {[dict get $D(MP3) yb] - $ec}] [lindex $g3 1] [dict get $D(MP3) yt]] $ptap_s]
-    lappend keep [list d [list $bar1_l [expr {$y_M - $pc_h}] $bar1_r [dict get $D(MP1) yb]] $ptap_s]
-    lappend keep [list d [list [expr {$M_cx - $con / 2.0}] [expr {$y_M - $con / 2.0}] [expr {$M_cx + $con / 2.0}] [expr {$y_M + $con / 2.0}]] $pcn]
+    if {!$low} {
+        lappend keep [list d [list $bar1_l [expr {$y_M - $pc_h}] $bar1_r [dict get $D(MP1) yb]] $ptap_s]
+        lappend keep [list d [list [expr {$M_cx - $con / 2.0}] [expr {$y_M - $con / 2.0}] [expr {$M_cx + $con / 2.0}] [expr {$y_M + $con / 2.0}]] $pcn]
+    }
     set row_l [expr {min($M_cx - $con / 2.0 - $li_con1, $mp2_m - $li_w / 2.0)}]
     set row_r [expr {max($mp3_m, $mp2_m) + $li_w / 2.0}]
     lappend keep [list l [list $row_l [expr {$y_M - $li_w / 2.0}] $row_r [expr {$y_M + $li_w / 2.0}]] $li_s]
@@ -229,18 +257,25 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set yt1 [expr {$ndiff_lvt_y0 + $w(MN1)}]
         set apy [expr {$pin_y0 + $pin_dy * ceil(($yt1 + $gate_pad_n + $con / 2.0 - $pin_y0) / $pin_dy - 1e-9)}]
         set cy2 [expr {$pdiff_y0 - $gate_pad_p - $con / 2.0}]   ;# MP2's gate pad row (dev::gate_bar)
-        set bar2_l [expr {min($mp2_m - $con / 2.0 - [tpl rules pc_poly], [lindex [dict get $D(MP2) gates] 0 0])}]
+        set bar2_l [expr {min($mp2_m - $con / 2.0 - [tpl rules pc_poly], [lindex [dict get $D([expr {$low ? "MP1" : "MP2"}]) gates] 0 0])}]
         set bar2_r [expr {max($mp2_m + $con / 2.0 + [tpl rules pc_poly], [lindex [dict get $D(MP2) gates] end 1])}]
         set ptb [expr {$ptap_edge + $tap_w / 2.0}]
         set k2 {}
         lappend k2 [list d [list [dict get $D(MP2) x0] [dict get $D(MP2) yb] [dict get $D(MP2) x1] [dict get $D(MP2) yt]] $diff_s]
+        if {$low} {
+            set r1 [list [dict get $D(MP1) x0] [dict get $D(MP1) yb] [dict get $D(MP1) x1] [dict get $D(MP1) yt]]
+            set n1c [lindex [dict get $D(MP1) cols] 0]
+            lappend k2 [list d $r1 $diff_s] [list p $r1 [tpl rules poly_diff]] [list c $r1 [tpl rules pc_pdiff]]
+            lappend k2 [list l [list [expr {$n1c - $li_w / 2.0}] [expr {$cy2 - $mcon / 2.0}] [expr {$n1c + $li_w / 2.0}] $vddh_y] $li_s]
+        }
         lappend k2 [list d [list $bar2_l [expr {$cy2 - $pc_h}] $bar2_r [dict get $D(MP2) yb]] [tpl rules poly_diff]]
         lappend k2 [list d [list [expr {$mp2_m - $con / 2.0}] [expr {$cy2 - $con / 2.0}] [expr {$mp2_m + $con / 2.0}] [expr {$cy2 + $con / 2.0}]] [tpl rules pc_ndiff]]
         lappend k2 [list d [list $e [expr {$ptb - $th}] [expr {$e + $tap_w}] [expr {$ptb + $th}]] $diff_s]
         lappend k2 [list p [list [dict get $D(MP2) x0] [dict get $D(MP2) yb] [dict get $D(MP2) x1] [dict get $D(MP2) yt]] [tpl rules poly_diff]]
         lappend k2 [list p [list $bar2_l [expr {$cy2 - $pc_h}] $bar2_r [dict get $D(MP2) yb]] $ps]
         lappend k2 [list c [list [dict get $D(MP2) x0] [dict get $D(MP2) yb] [dict get $D(MP2) x1] [dict get $D(MP2) yt]] [tpl rules pc_pdiff]]
-        lappend k2 [list l [list [expr {$mp2_m - $li_w / 2.0}] [expr {$cy2 - $con / 2.0 - $li_con1}] [expr {$mp2_m + $li_w / 2.0}] $vddh_y] $li_s]
+        set mp2_mr [lindex [dict get $D(MP2) cols] [expr {[llength [dict get $D(MP2) cols]] >= 4 ? 3 : 1}]]
+        lappend k2 [list l [list [expr {$mp2_m - $li_w / 2.0}] [expr {$cy2 - $con / 2.0 - $li_con1}] [expr {$mp2_mr + $li_w / 2.0}] $vddh_y] $li_s]
         lappend k2 [list l [list [expr {$e + $th - $con / 2.0}] 0 [expr {$e + $th + $con / 2.0}] [expr {$ptb + $con / 2.0 + $li_con1}]] $li_s]
         set wx1 [dev::mos_width $l(MN1) $nf(MN1)]
         for {set x [expr {$e + $tap_w + $diff_s}]} {$x < $xg1} {set x [expr {$x + [tpl rules grid]}]} {
@@ -279,7 +314,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # drain column (AB) on one x: AB is one straight li1 column at the island's left side, sources to
     # the right (MNA: D S D ..., MPA: D S). One poly bar between the rows joins every gate of both (A),
     # its contact left of the AB column.
-    if {$nf(MPA) != 1} { error "lsclk_1 layout supports MPA nf=1 (nf=$nf(MPA))" }
+    if {$nf(MPA) > 2} { error "lsclk_1 layout supports MPA nf<=2 (nf=$nf(MPA))" }
     if {$nf(MNA) > 2} { error "lsclk_1 layout supports MNA nf<=2 (nf=$nf(MNA))" }
     set s_off [expr {[tpl rules con_diff1] + $con / 2.0}]
     set pad_off [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# A pad centre left of the AB column
@@ -318,12 +353,12 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # gap2 crossings (right of every island/MNA li1 vertical), R seg
     set abR [lindex [dict get $D(MNA) cols] [expr {[llength [dict get $D(MNA) cols]] > 2 ? 2 : 0}]]
     # the second MNA drain column must clear the MPA source column and the VDDL ntap's li1
-    if {$abR > $ab_x && $abR - $li_w / 2.0 - $li_s < max([lindex [dict get $D(MPA) li] 1 2], $vt_cx + $con / 2.0)} {
+    if {$abR > $ab_x + 1e-6 && $abR - $li_w / 2.0 - $li_s < max([lindex [dict get $D(MPA) li] 1 2], $vt_cx + $con / 2.0)} {
         error "MNA l too short for its second drain column beside MPA"
     }
     # the N1 li1 crossing right of the island, li_w + li_s clear of the second MNA drain column
     set xq1 [expr {$xI1 + $cross_x0}]
-    if {$abR > $ab_x && abs($xq1 - $abR) < $li_w + $li_s} { set xq1 [expr {$abR + $li_w + $li_s}] }
+    if {$abR > $ab_x + 1e-6 && abs($xq1 - $abR) < $li_w + $li_s} { set xq1 [expr {$abR + $li_w + $li_s}] }
     # (clear of MN2's columns too: the crossing rises to the N1 top track, beside MN2's diffusion; and of
     # MNA's columns: its lower end, the N1 bottom track's mcon, sits just above MNA)
     set xq1 [expr {max($xq1, [lindex [dict get $D(MN2) cols] end] + $pad_dx, [lindex [dict get $D(MNA) cols] end] + $li_w + $li_s)}]
@@ -344,168 +379,227 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         }
         if {![string match *hvt $kind($mp)]} { error "lsclk_1 layout needs an hvt $mp (the R seg HVTP band covers it)" }
     }
-    set buffered 1
-    set prevN ""; set prevP ""
-    # top half row: O, and B too when the output has four or more stages and B one finger (the two half rows
-    # then carry about the same length), placed right to left: O at the right, B left of it. Each top stage is
-    # [drain] gate [source] (one finger: pfet above the VDDH rail, nfet at the top, gate pad right of the gate
-    # between them); O's pad takes Y from the Y track, O's drain column feeds B's pad by one li1 row. The
-    # leftmost top stage's drain (xT) joins, by one li1 row just above the rail band's li1 strip, an li1 drop
-    # at x_drop (li_w + li_s right of gap2's li1 verticals, in gap2 when it has room) down to the first bottom
-    # stage's pad row: the bottom row starts right at the R well edge.
-    set tstages {O}
-    if {[llength $stages] >= 4 && $nf([lindex [dict get $sdev B] 0]) == 1} { set tstages {O B} }
-    set x_drop [dev::g [expr {max($xq1, $abR) + $li_w + $li_s}]]
-    set y_S1t [expr {$pbot - $li_con1 + $li_w / 2.0}]
-    set xT [dev::g [expr {max($x_drop, $xRw + $nw_pdiff + $s_off)}]]
-    set xdt $xT
-    set top_p {}
-    foreach st [lreverse $tstages] {
-        lassign [dict get $sdev $st] mn mp
-        if {$nf($mn) != 1} { error "lsclk_1 layout supports $mn/$mp nf=1 in the top half row" }
-        set D($mn) [dev::mos $kind($mn) [expr {$xdt - $s_off}] [expr {$H - $ndiff_y0 - $w($mn)}] $w($mn) $l($mn) 1 {n}]
-        if {[dict get $D($mn) yb] - $ndiff_nw < $nw_y1 - 1e-9} {
-            error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$H - $ndiff_y0 - $nw_y1 - $ndiff_nw}]])"
-        }
-        set cyT [dev::g [expr {[dict get $D($mn) yb] - $gate_pad_n - $con / 2.0}]]
-        set ytp [expr {min($H - $pdiff_y0, $cyT - $con / 2.0 - [tpl rules pc_pdiff])}]
-        if {$ytp - $w($mp) < $vddh_y - 1e-9} {
-            error "$mp too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
-        }
-        set D($mp) [dev::mos $kind($mp) [expr {$xdt - $s_off}] [expr {$ytp - $w($mp)}] $w($mp) $l($mp) 1 {s} "" $pbot]
-        dict set R $st [dict create xd $xdt cy $cyT cx [expr {$xdt + $pad_dx}] n $mn p $mp]
-        lappend top_p $mp
-        set xdt [dev::g [expr {max([dict get $D($mn) x1], [dict get $D($mp) x1]) + $diff_s + $s_off}]]
+    # The R seg is placed in trial passes (nothing painted, ::dev::dry): with two top-row stages the VDDH
+    # ntap may sit in a gap between B and O (tgap, O moves right) instead of under or beside MPO; the pass
+    # with the fewest sites wins (ties: no gap), then the R seg is placed for real.
+    set tg_opts {0}
+    if {[llength $stages] >= 4 && $nf([lindex [dict get $sdev B] 0]) == 1} {
+        set tg_opts [list 0 [expr {$tap_w + $diff_s}] [expr {$tap_w + $diff_s + 0.08}] [expr {$tap_w + $diff_s + 0.16}] \
+                         [expr {$tap_w + $diff_s + 0.24}] [expr {$tap_w + $diff_s + 0.32}]]
     }
-    set xO [dict get $R O xd]
-    # the leftmost top stage hands its output to the bottom row at x_drop
-    dict set R [lindex $tstages end] xd $x_drop
-    set bstages [lrange $stages [llength $tstages] end]   ;# bottom half row, left to right: (B) (C D) X
-    foreach st $bstages {
-        lassign [dict get $sdev $st] mn mp
-        set offN [expr {$s_off + $l($mn) + 2 * $cg + $con}]
-        set offP [expr {$s_off + $l($mp) + 2 * $cg + $con}]
-        if {$prevN eq ""} {
-            set xd [expr {max($xRw + $nw_pdiff + $offP, $xI1 + $offN, [dict get $D(MNA) x1] + $diff_s + $offN, \
-                              $abR + $li_w + $li_s + $offP - $s_off)}]
-            if {$buffered} {
-                set xd [expr {max($xd, $x_drop + $li_w + $li_s + max($offN, $offP) - $s_off)}]
+    set best_tg 0; set best_ns 1e9
+    foreach pass [concat $tg_opts final] {
+    if {$pass eq "final"} { set tgap $best_tg; set ::dev::dry 0 } else { set tgap $pass; set ::dev::dry 1 }
+    if {[catch {
+        set buffered 1
+        set prevN ""; set prevP ""
+        # top half row: O, and B too when the output has four or more stages and B one finger (the two half rows
+        # then carry about the same length), placed right to left: O at the right, B left of it. Each top stage is
+        # [drain] gate [source] (one finger: pfet above the VDDH rail, nfet at the top, gate pad right of the gate
+        # between them); O's pad takes Y from the Y track, O's drain column feeds B's pad by one li1 row. The
+        # leftmost top stage's drain (xT) joins, by one li1 row just above the rail band's li1 strip, an li1 drop
+        # at x_drop (li_w + li_s right of gap2's li1 verticals, in gap2 when it has room) down to the first bottom
+        # stage's pad row: the bottom row starts right at the R well edge.
+        set tstages {O}
+        if {[llength $stages] >= 4 && $nf([lindex [dict get $sdev B] 0]) == 1} { set tstages {O B} }
+        set x_drop [dev::g [expr {max($xq1, $abR) + $li_w + $li_s}]]
+        set y_S1t [expr {$pbot - $li_con1 + $li_w / 2.0}]
+        set xT [dev::g [expr {max($x_drop, $xRw + $nw_pdiff + $s_off)}]]
+        set xdt $xT
+        set top_p {}
+        foreach st [lreverse $tstages] {
+            lassign [dict get $sdev $st] mn mp
+            if {$nf($mn) != 1} { error "lsclk_1 layout supports $mn/$mp nf=1 in the top half row" }
+            set D($mn) [dev::mos $kind($mn) [expr {$xdt - $s_off}] [expr {$H - $ndiff_y0 - $w($mn)}] $w($mn) $l($mn) 1 {n}]
+            if {[dict get $D($mn) yb] - $ndiff_nw < $nw_y1 - 1e-9} {
+                error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$H - $ndiff_y0 - $nw_y1 - $ndiff_nw}]])"
             }
-        } else {
-            set xd [expr {max([dict get $D($prevN) x1] + $diff_s + $offN, [dict get $D($prevP) x1] + $diff_s + $offP)}]
-        }
-        # rows first (they depend on the widths only): pad row above the nfet, pfet above the pad; the row
-        # from the previous stage's drain column to this pad passes over that stage's right source columns
-        # (nf 2): it keeps li_s from their li1 (gate_pad_n over its nfet, gate_pad_p under its pfet)
-        set cy [expr {$ndiff_y0 + $w($mn) + $gate_pad_n + $con / 2.0}]
-        if {$prevN ne "" && $nf($prevN) > 1} {
-            set cy [expr {max($cy, [dict get $D($prevN) yt] + $gate_pad_n + $con / 2.0)}]
-            if {$cy > [dict get $D($prevP) yb] + [tpl rules con_diff] - $li_con1 - $li_s - $li_w / 2.0 + 1e-9} {
-                error "$mn too wide against $prevN/$prevP: its gate pad row meets $prevP's source column"
+            set cyT [dev::g [expr {[dict get $D($mn) yb] - $gate_pad_n - $con / 2.0}]]
+            set ytp [expr {min($H - $pdiff_y0, $cyT - $con / 2.0 - [tpl rules pc_pdiff])}]
+            if {$ytp - $w($mp) < $vddh_y - 1e-9} {
+                error "$mp too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
             }
+            set D($mp) [dev::mos $kind($mp) [expr {$xdt - $s_off}] [expr {$ytp - $w($mp)}] $w($mp) $l($mp) 1 {s} "" $pbot]
+            dict set R $st [dict create xd $xdt cy $cyT cx [expr {$xdt + $pad_dx}] n $mn p $mp]
+            lappend top_p $mp
+            set xdt [dev::g [expr {max([dict get $D($mn) x1], [dict get $D($mp) x1]) + $diff_s + $s_off + $tgap}]]
         }
-        set cy [dev::g $cy]
-        set yb [expr {max($pdiff_y0, $cy + $con / 2.0 + [tpl rules pc_pdiff])}]
-        # under a top-row pfet: this pfet's endcap must keep poly_s from its endcap, else it moves right of it
-        foreach tp $top_p {
-            if {[dict get $D($tp) yb] < $yb + $w($mp) + 2 * [tpl rules endcap] + [tpl rules poly_s] - 1e-9} {
-                set xd [expr {max($xd, [dict get $D($tp) x1] + $diff_s + $offP)}]
+        set xO [dict get $R O xd]
+        # the leftmost top stage hands its output to the bottom row at x_drop
+        dict set R [lindex $tstages end] xd $x_drop
+        set bstages [lrange $stages [llength $tstages] end]   ;# bottom half row, left to right: (B) (C D) X
+        foreach st $bstages {
+            lassign [dict get $sdev $st] mn mp
+            set offN [expr {$s_off + $l($mn) + 2 * $cg + $con}]
+            set offP [expr {$s_off + $l($mp) + 2 * $cg + $con}]
+            if {$prevN eq ""} {
+                set xd [expr {max($xRw + $nw_pdiff + $offP, $xI1 + $offN, [dict get $D(MNA) x1] + $diff_s + $offN, \
+                                  $abR + $li_w + $li_s + $offP - $s_off)}]
+                if {$buffered} {
+                    set xd [expr {max($xd, $x_drop + $li_w + $li_s + max($offN, $offP) - $s_off)}]
+                }
+            } else {
+                set xd [expr {max([dict get $D($prevN) x1] + $diff_s + $offN, [dict get $D($prevP) x1] + $diff_s + $offP)}]
             }
-        }
-        # the drive with 2 fingers has source columns right of its drain column: the X pin point can widen
-        # the drain column only a little (pitch - li_w - li_s) towards the nearest grid x; else the drain
-        # column itself goes on the pin grid
-        if {$st eq [lindex $stages end] && $nf($mn) > 1} {
-            set dmax [expr {min($offN, $offP) - $s_off - $li_w - $li_s}]
-            set gx [expr {$pin_x0 + $site_w * round(($xd - $pin_x0) / $site_w)}]
-            if {abs($gx - $xd) > $dmax + 1e-9} {
-                set xd [expr {$pin_x0 + $site_w * ceil(($xd - $pin_x0) / $site_w - 1e-9)}]
+            # rows first (they depend on the widths only): pad row above the nfet, pfet above the pad; the row
+            # from the previous stage's drain column to this pad passes over that stage's right source columns
+            # (nf 2): it keeps li_s from their li1 (gate_pad_n over its nfet, gate_pad_p under its pfet)
+            set cy [expr {$ndiff_y0 + $w($mn) + $gate_pad_n + $con / 2.0}]
+            if {$prevN ne "" && $nf($prevN) > 1} {
+                set cy [expr {max($cy, [dict get $D($prevN) yt] + $gate_pad_n + $con / 2.0)}]
+                if {$cy > [dict get $D($prevP) yb] + [tpl rules con_diff] - $li_con1 - $li_s - $li_w / 2.0 + 1e-9} {
+                    error "$mn too wide against $prevN/$prevP: its gate pad row meets $prevP's source column"
+                }
             }
+            set cy [dev::g $cy]
+            set yb [expr {max($pdiff_y0, $cy + $con / 2.0 + [tpl rules pc_pdiff])}]
+            # (nf 2 with a next stage: the next pad row passes over this stage's right source columns, so this
+            # pfet sits high enough above that row: gate_pad_n over the taller nfet, li_s under this pfet's li1)
+            set bi [lsearch $bstages $st]
+            if {$nf($mn) > 1 && $bi + 1 < [llength $bstages]} {
+                set nxn [lindex [dict get $sdev [lindex $bstages $bi+1]] 0]
+                set cyn [expr {$ndiff_y0 + max($w($nxn), $w($mn)) + $gate_pad_n + $con / 2.0}]
+                set yb [expr {max($yb, $cyn + $li_w / 2.0 + $li_s + $li_con1 - [tpl rules con_diff])}]
+            }
+            # under a top-row pfet: this pfet's endcap must keep poly_s from its endcap, else it moves right of it
+            foreach tp $top_p {
+                if {[dict get $D($tp) yb] < $yb + $w($mp) + 2 * [tpl rules endcap] + [tpl rules poly_s] - 1e-9} {
+                    set xd [expr {max($xd, [dict get $D($tp) x1] + $diff_s + $offP)}]
+                }
+            }
+            # the drive with 2 fingers has source columns right of its drain column: the X pin point can widen
+            # the drain column only a little (pitch - li_w - li_s) towards the nearest grid x; else the drain
+            # column itself goes on the pin grid
+            if {$st eq [lindex $stages end] && $nf($mn) > 1} {
+                set dmax [expr {min($offN, $offP) - $s_off - $li_w - $li_s}]
+                set gx [expr {$pin_x0 + $site_w * round(($xd - $pin_x0) / $site_w)}]
+                # (no push when a pin-grid y lies between its nfet's and pfet's contacts, where no source column
+                # runs: the stub then goes right from the drain column to the next grid x at that y)
+                set wlo [expr {$ndiff_y0 + $w($mn) - [tpl rules con_diff] + $li_con1 + $li_s + $li_w / 2.0}]
+                set whi [expr {$yb + [tpl rules con_diff] - $li_con1 - $li_s - $li_w / 2.0}]
+                set gy [expr {$pin_y0 + $pin_dy * ceil(($wlo - $pin_y0) / $pin_dy - 1e-9)}]
+                set between [expr {$gy < $whi + 1e-9 && $gy > $vgnd_y0 + $rail_w / 2.0 + [tpl rules m1_s] + $mcon / 2.0 + [tpl rules m1_mcon] - 1e-9 \
+                                   && $gy < $vddh_y - $rail_w / 2.0 - [tpl rules m1_s] - $mcon / 2.0 - [tpl rules m1_mcon] + 1e-9}]
+                if {abs($gx - $xd) > $dmax + 1e-9 && !$between} {
+                    set xd [expr {$pin_x0 + $site_w * ceil(($xd - $pin_x0) / $site_w - 1e-9)}]
+                }
+            }
+            set xd [dev::g $xd]
+            set D($mn) [dev::mos $kind($mn) [expr {$xd - $offN}] $ndiff_y0 $w($mn) $l($mn) $nf($mn) {s}]
+            if {[dict get $D($mn) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
+                error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$nw_y0 - $ndiff_nw - $ndiff_y0}]])"
+            }
+            # a bottom pfet's pdiff may run under the VDDH rail up to its top edge (its contacts stop at ptop,
+            # clear of the rail's li1 strip); a top-row MPO above it moves it right of MPO (endcap check above)
+            if {$yb + $w($mp) > $vddh_y + $rail_w / 2.0 + 1e-9} {
+                error "$mp too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f [expr {$vddh_y + $rail_w / 2.0 - $yb}]])"
+            }
+            set D($mp) [dev::mos $kind($mp) [expr {$xd - $offP}] $yb $w($mp) $l($mp) $nf($mp) {n} $ptop]
+            dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp]
+            set prevN $mn; set prevP $mp
         }
-        set xd [dev::g $xd]
-        set D($mn) [dev::mos $kind($mn) [expr {$xd - $offN}] $ndiff_y0 $w($mn) $l($mn) $nf($mn) {s}]
-        if {[dict get $D($mn) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
-            error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$nw_y0 - $ndiff_nw - $ndiff_y0}]])"
-        }
-        # a bottom pfet's pdiff may run under the VDDH rail up to its top edge (its contacts stop at ptop,
-        # clear of the rail's li1 strip); a top-row MPO above it moves it right of MPO (endcap check above)
-        if {$yb + $w($mp) > $vddh_y + $rail_w / 2.0 + 1e-9} {
-            error "$mp too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f [expr {$vddh_y + $rail_w / 2.0 - $yb}]])"
-        }
-        set D($mp) [dev::mos $kind($mp) [expr {$xd - $offP}] $yb $w($mp) $l($mp) $nf($mp) {n} $ptop]
-        dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp]
-        set prevN $mn; set prevP $mp
-    }
-    if {$buffered} {
-        # (check) a top pfet's endcap (below it) keeps poly_s from the endcap of any bottom pfet under it
-        set ec [tpl rules endcap]
-        foreach tp $top_p {
-            foreach st $bstages {
-                set mp [dict get $R $st p]
-                if {[dict get $D($mp) x0] < [dict get $D($tp) x1] && [dict get $D($mp) x1] > [dict get $D($tp) x0]} {
-                    set lim [expr {[dict get $D($mp) yt] + 2 * $ec + [tpl rules poly_s]}]
-                    if {[dict get $D($tp) yb] < $lim - 1e-9} {
-                        error "$tp too wide per finger: its poly meets $mp's (w/nf <= [format %.3f [expr {[dict get $D($tp) yt] - $lim}]])"
+        if {$buffered} {
+            # (check) a top pfet's endcap (below it) keeps poly_s from the endcap of any bottom pfet under it
+            set ec [tpl rules endcap]
+            foreach tp $top_p {
+                foreach st $bstages {
+                    set mp [dict get $R $st p]
+                    if {[dict get $D($mp) x0] < [dict get $D($tp) x1] && [dict get $D($mp) x1] > [dict get $D($tp) x0]} {
+                        set lim [expr {[dict get $D($mp) yt] + 2 * $ec + [tpl rules poly_s]}]
+                        if {[dict get $D($tp) yb] < $lim - 1e-9} {
+                            error "$tp too wide per finger: its poly meets $mp's (w/nf <= [format %.3f [expr {[dict get $D($tp) yt] - $lim}]])"
+                        }
                     }
                 }
             }
         }
-    }
-    set gR [expr {([lindex [dict get $D(MPO) gates] 0 0] + [lindex [dict get $D(MPO) gates] 0 1]) / 2.0}]
-    # X pin point candidates: the hd grid x nearest the X drain column, then the one at or right of it
-    # (the li1 stub from the column to it is checked below)
-    set xdL [dict get $R [lindex $stages end] xd]
-    set X_cands [lsort -unique -real [list [expr {$pin_x0 + $site_w * round(($xdL - $pin_x0) / $site_w)}] \
-                                           [expr {$pin_x0 + $site_w * ceil(($xdL - $pin_x0) / $site_w - 1e-9)}]]]
-    set xmax [expr {max([dict get $D($mpL) x1], [dict get $D($mnL) x1], [lindex $X_cands end] + $li_w / 2.0) + $e}]
-    foreach st $tstages { foreach m [list [dict get $R $st n] [dict get $R $st p]] { set xmax [expr {max($xmax, [dict get $D($m) x1] + $e)}] } }
-    set ntR_min [expr {$xRw + $nw_ntap + $tap_w / 2.0}]
-    if {$buffered} {
-        # R-seg VDDH ntap: under MPO (between the rail band and MPO, clear of the bottom pfets) when it
-        # fits there, else right of MPO (then tap_edge from the right edge); VGND ptap right of MNO
-        set th [expr {$tap_w / 2.0}]
-        set cands [list [expr {max($ntR_min, $xO + $li_w + $li_s)}]]
-        foreach st $bstages { lappend cands [expr {[dict get $D([dict get $R $st p]) x1] + $diff_s + $th}] }
-        lappend cands [expr {max([dict get $D(MPO) x1] + $diff_s + $th, [lindex $cands 0])}]
-        # (the top pfets' source columns run down to the rail strip, the bottom ones' up to it: the ntap's
-        # li1 merges with one of them or keeps li_w + li_s from it)
-        set scols {}
-        foreach tp $top_p { lappend scols [lindex [dict get $D($tp) cols] 1] }
-        foreach st $bstages {
-            set bp [dict get $R $st p]
-            for {set i 0} {$i < [llength [dict get $D($bp) cols]]} {incr i 2} { lappend scols [lindex [dict get $D($bp) cols] $i] }
-        }
-        foreach sc $scols { lappend cands $sc }
-        set ntR_cx ""
-        foreach cx [lsort -real $cands] {
-            if {$cx < [lindex $cands 0] - 1e-9} continue
-            set clash 0
-            foreach sc $scols { if {abs($cx - $sc) > 1e-9 && abs($cx - $sc) < $li_w + $li_s - 1e-9} { set clash 1 } }
-            if {$clash} continue
-            set yb0 [expr {$ntap_y1}]
+        set gR [expr {([lindex [dict get $D(MPO) gates] 0 0] + [lindex [dict get $D(MPO) gates] 0 1]) / 2.0}]
+        # X pin point candidates: the hd grid x nearest the X drain column, then the one at or right of it
+        # (the li1 stub from the column to it is checked below)
+        set xdL [dict get $R [lindex $stages end] xd]
+        set X_cands [lsort -unique -real [list [expr {$pin_x0 + $site_w * round(($xdL - $pin_x0) / $site_w)}] \
+                                               [expr {$pin_x0 + $site_w * ceil(($xdL - $pin_x0) / $site_w - 1e-9)}]]]
+        set xmax [expr {max([dict get $D($mpL) x1], [dict get $D($mnL) x1], [lindex $X_cands end] + $li_w / 2.0) + $e}]
+        foreach st $tstages { foreach m [list [dict get $R $st n] [dict get $R $st p]] { set xmax [expr {max($xmax, [dict get $D($m) x1] + $e)}] } }
+        set ntR_min [expr {$xRw + $nw_ntap + $tap_w / 2.0}]
+        if {$buffered} {
+            # R-seg VDDH ntap: under MPO (between the rail band and MPO, clear of the bottom pfets) when it
+            # fits there, else right of MPO (then tap_edge from the right edge); VGND ptap right of MNO
+            set th [expr {$tap_w / 2.0}]
+            set cands [list [expr {max($ntR_min, $xO + $li_w + $li_s)}]]
+            foreach st $bstages { lappend cands [expr {[dict get $D([dict get $R $st p]) x1] + $diff_s + $th}] }
+            lappend cands [expr {max([dict get $D(MPO) x1] + $diff_s + $th, [lindex $cands 0])}]
+            # (the top pfets' source columns run down to the rail strip, the bottom ones' up to it: the ntap's
+            # li1 merges with one of them or keeps li_w + li_s from it)
+            set scols {}
+            foreach tp $top_p { lappend scols [lindex [dict get $D($tp) cols] 1] }
             foreach st $bstages {
-                set d [dict get $R $st p]
-                if {[dict get $D($d) x0] - $diff_s < $cx + $th && [dict get $D($d) x1] + $diff_s > $cx - $th} {
-                    set yb0 [expr {max($yb0, [dict get $D($d) yt] + $diff_s)}]
-                }
+                set bp [dict get $R $st p]
+                for {set i 0} {$i < [llength [dict get $D($bp) cols]]} {incr i 2} { lappend scols [lindex [dict get $D($bp) cols] $i] }
             }
-            set under [expr {$cx - $th < [dict get $D(MPO) x1] + $diff_s - 1e-9}]
-            if {$under && $yb0 + $tap_w > [dict get $D(MPO) yb] - max($diff_s, [tpl rules endcap] + [tpl rules poly_tap]) + 1e-9} continue
-            set ntR_cx [dev::g $cx]; set ntR_cy [dev::g [expr {$yb0 + $th}]]
-            set xmax [expr {max($xmax, $cx + $th + $tap_edge)}]
-            break
+            foreach sc $scols { lappend cands $sc }
+            # (a gap left for it in the top row between B and O: every position there, and merges)
+            set gapc {}
+            if {$tgap > 0} {
+                set tl [lindex $tstages end]
+                set g0 [expr {max([dict get $D([dict get $R $tl n]) x1], [dict get $D([dict get $R $tl p]) x1]) + $diff_s + $th}]
+                set g1 [expr {min([dict get $D(MNO) x0], [dict get $D(MPO) x0]) - $diff_s - $th}]
+                for {set gx $g0} {$gx < $g1 + 1e-9} {set gx [expr {$gx + 0.01}]} { lappend gapc $gx }
+                foreach sc $scols { if {$sc > $g0 - 1e-9 && $sc < $g1 + 1e-9} { lappend gapc $sc } }
+            }
+            set ntR_cx ""
+            foreach cx [concat [lsort -real $gapc] [lsort -real $cands]] {
+                if {$cx < [lindex $cands 0] - 1e-9 && [lsearch -real $gapc $cx] < 0} continue
+                set clash 0
+                # (its li1 is con + 2 li_con1 wide: it merges with a column within con/2 + li_con1 + li_w/2 of
+                # its centre, else keeps li_s from it)
+                set lw2 [expr {$con / 2.0 + $li_con1}]
+                foreach sc $scols {
+                    set dx [expr {abs($cx - $sc)}]
+                    if {$dx > $lw2 + $li_w / 2.0 - 1e-9 && $dx < $lw2 + $li_s + $li_w / 2.0 - 1e-9} { set clash 1 }
+                }
+                if {$clash} continue
+                set yb0 [expr {$ntap_y1}]
+                foreach st $bstages {
+                    set d [dict get $R $st p]
+                    if {[dict get $D($d) x0] - $diff_s < $cx + $th && [dict get $D($d) x1] + $diff_s > $cx - $th} {
+                        set yb0 [expr {max($yb0, [dict get $D($d) yt] + $diff_s)}]
+                    }
+                }
+                set blocked 0
+                foreach tp $top_p {
+                    if {[dict get $D($tp) x0] - $diff_s < $cx + $th && [dict get $D($tp) x1] + $diff_s > $cx - $th \
+                            && $yb0 + $tap_w > [dict get $D($tp) yb] - max($diff_s, [tpl rules endcap] + [tpl rules poly_tap]) + 1e-9} { set blocked 1 }
+                }
+                if {$blocked} continue
+                set ntR_cx [dev::g $cx]; set ntR_cy [dev::g [expr {$yb0 + $th}]]
+                set xmax [expr {max($xmax, $cx + $th + $tap_edge)}]
+                break
+            }
+            set ptR_cx [dev::g [expr {max($ntR_min, [dict get $D(MNO) x1] + $diff_s + $th)}]]
+            set xmax [expr {max($xmax, $ptR_cx + $th + $e)}]
         }
-        set ptR_cx [dev::g [expr {max($ntR_min, [dict get $D(MNO) x1] + $diff_s + $th)}]]
-        set xmax [expr {max($xmax, $ptR_cx + $th + $e)}]
-    }
-    # a bottom nfet whose nsdm (ndiff + sdm_grow) rises above the hd profile (nsdm_row_top) keeps that nsdm
-    # vt_s from the right edge: a kit tap cell's nsdm starts at 1.395 right of it
-    foreach st $bstages {
-        set n [dict get $R $st n]
-        if {[dict get $D($n) yt] + $sdm_grow > $nsdm_row_top + 1e-9} {
-            set xmax [expr {max($xmax, [dict get $D($n) x1] + $sdm_grow + [tpl rules vt_s])}]
+        # a bottom nfet whose nsdm (ndiff + sdm_grow) rises above the hd profile (nsdm_row_top) keeps that nsdm
+        # vt_s from the right edge: a kit tap cell's nsdm starts at 1.395 right of it
+        foreach st $bstages {
+            set n [dict get $R $st n]
+            if {[dict get $D($n) yt] + $sdm_grow > $nsdm_row_top + 1e-9} {
+                set xmax [expr {max($xmax, [dict get $D($n) x1] + $sdm_grow + [tpl rules vt_s])}]
+            }
         }
+
+    } perr]} {
+        set ::dev::dry 0
+        if {$pass eq "final" || $pass == 0} { error $perr $::errorInfo }
+        continue
     }
+    if {$pass ne "final"} {
+        set ns [expr {int(ceil($xmax / $site_w - 1e-9))}]
+        if {$ns % 2 == 0} { incr ns }
+        if {$ns < $best_ns} { set best_ns $ns; set best_tg $tgap }
+    }
+    }
+    set ::dev::dry 0
     # odd number of sites: the centre (VDDL met2 pin) falls on a met2 track x = pin_x0 + k site_w
     set nsite [expr {int(ceil($xmax / $site_w - 1e-9))}]
     if {$nsite % 2 == 0} { incr nsite }
@@ -557,24 +651,46 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     if {$sL1 < $mp1_v + $li_w / 2.0 - 1e-9} { error "MP2 l too short: no left rail strip beside its M column" }
     dev::strip $vddh_y 0 $sL1 $W
     dev::strip $vddh_y $sR0 $sR1 $W
-    # source columns: MP1's down, MP2's up to the strip
-    dev::li_v $mp1_v $vddh_y [lindex [dict get $D(MP1) li] 0 3]
+    # source columns: MP1's down (up in low mode), MP2's up to the strip
+    if {!$low} { dev::li_v $mp1_v $vddh_y [lindex [dict get $D(MP1) li] 0 3] } \
+    else       { dev::li_v $mp1_v [lindex [dict get $D(MP1) li] 1 1] $vddh_y }
     for {set i 0} {$i < [llength [dict get $D(MP2) cols]]} {incr i 2} {
         dev::li_v [lindex [dict get $D(MP2) cols] $i] [lindex [dict get $D(MP2) li] $i 1] $vddh_y
     }
     # M: MP2's gate pad (the diode) under its M column, the column up through the rail band to the M row
     # under the top pfets: MP1's gate pad (right of MP1's source column) and MP3's source column
-    lassign [dev::gate_bar $D(MP2) s $mp2_m $gate_pad_p v] cyM2 li
+    set dbar $D(MP2)
+    if {$low} { dict set dbar gates [concat [dict get $D(MP1) gates] [dict get $D(MP2) gates]] }
+    lassign [dev::gate_bar $dbar s $mp2_m $gate_pad_p v] cyM2 li
     dev::li_v $mp2_m $cyM2 [expr {$y_M + $li_w / 2.0}]
-    lassign [dev::gate_bar $D(MP1) s $M_cx $gate_pad_p h] y_M li
-    dev::rect locali [expr {min([lindex $li 0], $mp2_m - $li_w / 2.0)}] [expr {$y_M - $li_w / 2.0}] \
+    # (nf 3, 4: MP2's other M columns down to one li1 row on the pad row, under its source columns)
+    set mp2_mr $mp2_m
+    for {set i 3} {$i < [llength [dict get $D(MP2) cols]]} {incr i 2} {
+        set x [lindex [dict get $D(MP2) cols] $i]
+        dev::li_v $x $cyM2 [lindex [dict get $D(MP2) li] $i 3]
+        set mp2_mr $x
+    }
+    if {$mp2_mr > $mp2_m} { dev::li_h $cyM2 $mp2_m [expr {$mp2_mr + $li_w / 2.0}] }
+    if {!$low} {
+        lassign [dev::gate_bar $D(MP1) s $M_cx $gate_pad_p h] y_M li
+        set mrow_l [lindex $li 0]
+    } else {
+        set mrow_l [expr {$mp2_m - $li_w / 2.0}]
+    }
+    dev::rect locali [expr {min($mrow_l, $mp2_m - $li_w / 2.0)}] [expr {$y_M - $li_w / 2.0}] \
         [expr {max($mp3_m, $mp2_m) + $li_w / 2.0}] [expr {$y_M + $li_w / 2.0}]
     dev::li_v $mp3_m [expr {$y_M - $li_w / 2.0}] [lindex [dict get $D(MP3) li] 0 3]
-    # N1: MP3's gate pad above it (the feedback polycont), one li1 row to MP1's drain column (N1)
+    # N1: MP3's gate pad above it (the feedback polycont, its mcon on the N1 top track); MP1's drain column
+    # by one li1 row to it (MP1 in the top row) or down to the N1 bottom track (low mode)
     lassign [dev::gate_bar $D(MP3) n $pg(MP3) $gate_pad_p h] cyN li
-    set mp1_n [lindex [dict get $D(MP1) cols] 1]
-    dev::li_v $mp1_n [lindex [dict get $D(MP1) li] 1 1] [expr {$cyN + $li_w / 2.0}]
-    dev::li_h $cyN [expr {$mp1_n - $li_w / 2.0}] $pg(MP3)
+    if {!$low} {
+        set mp1_n [lindex [dict get $D(MP1) cols] 1]
+        dev::li_v $mp1_n [lindex [dict get $D(MP1) li] 1 1] [expr {$cyN + $li_w / 2.0}]
+        dev::li_h $cyN [expr {$mp1_n - $li_w / 2.0}] $pg(MP3)
+    } else {
+        set mp1_n [lindex [dict get $D(MP1) cols] 0]
+        dev::col_mcon [lindex [dict get $D(MP1) li] 0] $mp1_n $y_N1b
+    }
     set mp3_y [lindex [dict get $D(MP3) cols] 1]
     # VGND ptaps of the L seg, ptap_edge from the top/bottom edges
     set ptL_cx [expr {$e + $tap_w / 2.0}]
@@ -601,7 +717,9 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # AB: one li1 row on MN2's gate pad row joins the pad and the island's AB column(s) (MN2's drain columns
     # stay li_w + li_s left of AB, its source columns run up); it keeps li_s from the VDDL ntap's li1
     set y_AB $ab_py
-    set ab_x1 [expr {min($ab_x, $mn2_sr) - $li_w / 2.0}]; set ab_x2 [expr {max($ab_x, $abR, $mn2_sr) + $li_w / 2.0}]
+    # (MPA with two fingers [AB | VDDL | AB]: its second drain column rises straight to the AB row too)
+    set abP [lindex [dict get $D(MPA) cols] [expr {$nf(MPA) > 1 ? 2 : 0}]]
+    set ab_x1 [expr {min($ab_x, $mn2_sr) - $li_w / 2.0}]; set ab_x2 [expr {max($ab_x, $abR, $abP, $mn2_sr) + $li_w / 2.0}]
     if {[lindex $vt_li 0] < $ab_x2 && [lindex $vt_li 2] > $ab_x1 && [lindex $vt_li 3] + $li_s > $y_AB - $li_w / 2.0 + 1e-9} {
         error "MPA too wide: the VDDL ntap's li1 meets the AB row"
     }
@@ -644,7 +762,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # MNA sources (odd columns) to VGND; MNA's other drain column straight up to the AB track
     set mcols [dict get $D(MNA) cols]
     for {set i 1} {$i < [llength $mcols]} {incr i 2} { dev::li_v [lindex $mcols $i] 0 [lindex [dict get $D(MNA) li] $i 3] }
-    if {$abR > $ab_x} {
+    if {$abR > $ab_x + 1e-6} {
         dev::li_v $abR [lindex [dict get $D(MNA) li] 2 1] [expr {$y_AB + $li_w / 2.0}]
     }
     # MPA source (VDDL) to the VDDL ntap above and the VDDL track
@@ -654,6 +772,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     dev::col_mcon [lindex [dict get $D(MPA) li] 1] $mpa_s $y_VL
     # AB: one straight li1 column joining the MNA and MPA drains, up to the AB track
     dev::li_v $ab_x [lindex [dict get $D(MNA) li] 0 1] [expr {$y_AB + $li_w / 2.0}]
+    if {$abP > $ab_x + 1e-6} { dev::li_v $abP [lindex [dict get $D(MPA) li] 2 1] [expr {$y_AB + $li_w / 2.0}] }
     dev::li_h $y_AB $ab_x1 $ab_x2
 
 
@@ -758,9 +877,12 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set ntR_cx [expr {max($ntR_min, min($gR, $W - $tap_edge - $tap_w / 2.0))}]
         set ptR_cx $ntR_cx
     }
-    set li [dev::tap n $ntR_cx $ntR_cy]
+    # (its li1: contact height, li_con1 past the contact left and right, down to the rail strip)
+    dev::rect nsd [expr {$ntR_cx - $th}] [expr {$ntR_cy - $th}] [expr {$ntR_cx + $th}] [expr {$ntR_cy + $th}]
+    dev::rect nsc [expr {$ntR_cx - $con / 2.0}] [expr {$ntR_cy - $con / 2.0}] [expr {$ntR_cx + $con / 2.0}] [expr {$ntR_cy + $con / 2.0}]
+    dev::rect locali [expr {$ntR_cx - $con / 2.0 - $li_con1}] [expr {$vddh_y - $rail_li_w / 2.0}] \
+        [expr {$ntR_cx + $con / 2.0 + $li_con1}] [expr {max($vddh_y + $rail_li_w / 2.0, $ntR_cy + $con / 2.0)}]
     lappend taps [list n $ntR_cx $ntR_cy]
-    dev::li_v $ntR_cx $vddh_y [lindex $li 3]
     dev::strip $vddh_y $strip_x1 $W $W
     # VGND ptap of the R seg (top half row, p region)
     set li [dev::tap p $ptR_cx $ptt_cy]
@@ -772,7 +894,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set tw $track_w
     set ext [expr {$mcon / 2.0 + $m1_mcon1}]
     # N1: bottom track MN1 drains -> crossing; top track MP3's gate pad -> crossing
-    dev::m1_h $y_N1b [expr {$mn1_dl - $ext}] [expr {$xq1 + $ext}] $tw
+    dev::m1_h $y_N1b [expr {($low ? min($mn1_dl, $mp1_n) : $mn1_dl) - $ext}] [expr {$xq1 + $ext}] $tw
     dev::mcon $pg(MP3) $y_N1t
     dev::m1_h $y_N1t [expr {$pg(MP3) - $ext}] [expr {$xq1 + $ext}] $tw
     # Y: MP3's drain column, MN2's drains, on to the top stage's pad (a met1 jog up to its mcon)
@@ -833,7 +955,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set pL2 [expr {$xLw - $nw_pdiff + $g}]
     lappend pd {*}[dev::band_hole 0 $pL2 $psdm_row_bot [expr {$H - $psdm_row_bot}] \
         [expr {$ntL_cx - $tap_w / 2.0 - $g}] [expr {$ntL_cy - $tap_w / 2.0 - $g}] \
-        [expr {$ntL_cx + $tap_w / 2.0 + $g}] [expr {$ntL_cy + $tap_w / 2.0 + $g}]]
+        [expr {$ntL_cx + $tap_w / 2.0 + $g}] [expr {$ntL_cy + $tap_w / 2.0 + $g}] 1]
     # L seg HVTP band to the left edge when the mirror is hvt (an lvt mirror keeps its LVTN vt_s from the edge)
     if {$fl eq "hvt"} {
         set hvL 0
@@ -872,7 +994,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     }
     lappend pd {*}[dev::band_hole [expr {$xRp - $g}] $W $psdm_row_bot [expr {$H - $psdm_row_bot}] \
         [expr {$ntR_cx - $tap_w / 2.0 - $g}] [expr {$ntR_cy - $tap_w / 2.0 - $g}] \
-        [expr {$ntR_cx + $tap_w / 2.0 + $g}] [expr {$ntR_cy + $tap_w / 2.0 + $g}]]
+        [expr {$ntR_cx + $tap_w / 2.0 + $g}] [expr {$ntR_cy + $tap_w / 2.0 + $g}] 1]
     lappend pd [list [expr {$ptR_cx - $tap_w / 2.0 - $g}] [expr {$ptt_cy - $tap_w / 2.0 - $g}] $W [expr {$H - $nsdm_edge}]]
     lappend hv [list [expr {$xRg - $vt_gate}] $hvtp_row_bot $W [expr {$H - $hvtp_row_bot}]]
 
@@ -904,6 +1026,8 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set pd [dev::rects_minus $pd [list [expr {$cx - $tap_w / 2.0 - $g}] [expr {$cy - $tap_w / 2.0 - $g}] \
                                         [expr {$cx + $tap_w / 2.0 + $g}] [expr {$cy + $tap_w / 2.0 + $g}]]]
     }
+    # (a piece left thinner than vt_s by that cut is dropped: the hole opens to that side)
+    set pd [lmap rc $pd {expr {[lindex $rc 2] - [lindex $rc 0] < [tpl rules vt_s] - 1e-9 || [lindex $rc 3] - [lindex $rc 1] < [tpl rules vt_s] - 1e-9 ? [continue] : $rc}}]
     set hv [dev::bridge_hints $hv $ah]
 
     select top cell
