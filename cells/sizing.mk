@@ -13,13 +13,15 @@
 SIZING_DIR := $(BUILD)/sizing
 SIZING_FAMILIES := $(sort $(foreach c,$(CELLS),$(call family_of,$(c))))
 
-$(SIZING_DIR)/%/sizing.rpt: cells/%/sweep.tcl tech/corners.tcl tech/spiceinit | $(BUILD)/kit.ok
+# a family's sweep may source another's as a library (lsclk's sources lsup's) and reads the VDDL chain and specs
+SWEEP_COMMON := $(wildcard cells/*/sweep.tcl) cells/library.tcl char/vddl_chain.sp tech/corners.tcl tech/spiceinit
+$(SIZING_DIR)/%/sizing.rpt: cells/%/sweep.tcl cells/%/spec.tcl $(SWEEP_COMMON) | $(BUILD)/kit.ok
 	@mkdir -p $(@D)
 	tclsh cells/$*/sweep.tcl -out $(@D) -jobs 2 > $(@D)/sweep.log 2>&1 \
 	  || { tail -20 $(@D)/sweep.log; rm -f $@; exit 1; }
 	@tail -1 $@
 
-$(SIZING_DIR)/%/switch_cases.rpt: tests/cases/%/sizing_switch_cases.tsv cells/%/sweep.tcl tech/corners.tcl | $(BUILD)/kit.ok
+$(SIZING_DIR)/%/switch_cases.rpt: tests/cases/%/sizing_switch_cases.tsv cells/%/sweep.tcl cells/%/spec.tcl $(SWEEP_COMMON) | $(BUILD)/kit.ok
 	@mkdir -p $(@D)
 	tclsh cells/$*/sweep.tcl -out $(@D) -cases $<
 	@tail -1 $@
