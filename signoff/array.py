@@ -106,8 +106,11 @@ def _opts(ly, top):
     return o
 
 
+GEOM_KEYS = ("xc", "y_VL", "track_w", "y_QBb")
+
+
 def geom(path, cell):
-    """Reads the named coordinates lsup_1 wrote (dict set ::geom CELL KEY VALUE lines)."""
+    """Reads the named coordinates the cell's proc wrote (dict set ::geom CELL KEY VALUE lines)."""
     g = {}
     for line in open(path):
         m = re.match(r"dict set ::geom (\S+) (\S+) (\S+)$", line.strip())
@@ -121,6 +124,11 @@ def damage(cell_gds, cell, geom_path, gap, out):
     ly = db.Layout()
     ly.read(cell_gds)
     g = geom(geom_path, cell)
+    # the contract every cell proc keeps: these geom keys locate the VDDL met1 track and its neighbour
+    missing = [k for k in GEOM_KEYS if k not in g]
+    if missing:
+        sys.exit(f"{geom_path}: cell {cell} wrote no geom key(s) {' '.join(missing)} "
+                 f"(every cell proc writes {' '.join(GEOM_KEYS)} for the DRC damage)")
     c = ly.cell(cell)
     m1 = ly.layer(*MET1)
     tw = g["track_w"]

@@ -1,14 +1,17 @@
 # Damaged copies of a cell, made from the real .mag by Magic: each must fail LVS (and feedback_cut also sim).
-#   DMG_MAG=<cell.mag> DMG_KIND=<kind> DMG_OUT=<dir> magic -dnull -noconsole -rcfile <kit magicrc> signoff/damage.tcl
+#   DMG_MAG=<cell.mag> DMG_KIND=<kind> DMG_OUT=<dir> [DMG_FEEDBACK="gate G drain D"] \
+#     magic -dnull -noconsole -rcfile <kit magicrc> signoff/damage.tcl
 # kinds:
 #   only_contact_poly  the first polycont (bottom-left order) that is its node's only connection poly<->li1
 #   only_contact_diff  the first ndiffc/pdiffc that is the only connection of a source/drain to li1
 #   only_contact_mcon  the first mcon that is the only connection li1<->met1 of some li1 piece
 #   tap_vddl           every ntap contact (nsubdiffcont) on net VDDL removed: the VDDL well tap has no contact
 #   pin_swap           the texts of the VDDL and VDDH port labels exchanged (geometry untouched)
-#   feedback_cut       the cross-coupled pfet pair is found from the extracted devices (P1 gate = P2 drain and
-#                      P2 gate = P1 drain); the polycont(s) joining P1's gate poly to its feedback node are removed
-#                      (P1 = the one whose gate net drives the fewest gates), so that gate floats.
+#   feedback_cut       the fet(s) the cell's spec names (DMG_FEEDBACK = the spec's `feedback` entry, e.g.
+#                      {gate Q drain QB [type pfet]}: gate net G, one source/drain net D, optional device-type
+#                      pattern) are found among the devices Magic extracts from the undamaged cell (net names are
+#                      the layout's labels: every cell proc labels its internal nets as its CDL names them); the
+#                      polycont(s) joining each such fet's gate poly to G are removed, so that gate floats.
 # A contact is removed by erasing the contact type and painting back both layers it joined (only the cut goes).
 # "Only contact" is proven with Magic's connectivity: after the cut, getnode on the lower and the upper layer at
 # the contact differ (the node split); a contact whose removal splits nothing is restored and the next is tried.
@@ -158,7 +161,13 @@ switch -- $kind {
         if {$vl2 ne $vh || $vh2 ne $vl} { set ok 0; set why "labels not swapped: VDDL now at {$vl2}, VDDH at {$vh2}" }
     }
     feedback_cut {
-        # devices of the undamaged cell
+        # which fet: the spec's feedback entry {gate G drain D ?type pattern?}
+        if {![info exists ::env(DMG_FEEDBACK)] || [catch {dict get $::env(DMG_FEEDBACK) gate} G] || [catch {dict get $::env(DMG_FEEDBACK) drain} D]} {
+            finish 0 "no feedback {gate G drain D} given (DMG_FEEDBACK, from the cell's spec)"
+        }
+        set tpat [expr {[dict exists $::env(DMG_FEEDBACK) type] ? "*[dict get $::env(DMG_FEEDBACK) type]*" : "*"}]
+        append R "feedback gate $G drain $D type $tpat\n"
+        # devices of the undamaged cell: {type rect gate_net {terminal nets}}
         file mkdir ext0; extract path [file join $out ext0]; extract all
         set devs {}
         foreach l [split [slurp [file join ext0 $cell.ext]] \n] {
@@ -168,43 +177,46 @@ switch -- $kind {
             for {set j [expr {$i+4}]} {$j < [llength $l]} {incr j 3} { lappend terms [lindex $l $j] }
             lappend devs [list [lindex $l 2] [lrange $l 3 6] [lindex $l [expr {$i+1}]] $terms]
         }
-        set pf [lmap d $devs {expr {[string match *pfet* [lindex $d 0]] ? $d : [continue]}}]
-        set cands {}
-        foreach a $pf {
-            foreach b $pf {
-                lassign $a - ra ga ta; lassign $b - rb gb tb
-                if {$ga ne $gb && [lsearch -exact $tb $ga] >= 0 && [lsearch -exact $ta $gb] >= 0} {
-                    set ngates 0; foreach d $devs { if {[lindex $d 2] eq $ga} { incr ngates } }
-                    lappend cands [list $ngates [lindex $ra 1] [lindex $ra 0] $a $b]
-                }
+        set hits {}
+        foreach d $devs {
+            lassign $d dtype drect dg dterms
+            if {[string match *fet* $dtype] && [string match $tpat $dtype] && $dg eq $G && [lsearch -exact $dterms $D] >= 0} { lappend hits $d }
+        }
+        if {![llength $hits]} { finish 0 "no fet with gate $G and drain $D among [llength $devs] extracted devices" }
+        # bottom-left first (stable order when a fet is drawn as several fingers)
+        set hits [lsort -integer -index {1 0} [lsort -integer -index {1 1} $hits]]
+        set floated {}
+        foreach P $hits {
+            lassign $P ptype prect g1 t1
+            append R "feedback_fet $ptype at [lrange $prect 0 1] gate $g1 terms $t1\n"
+            # the channel tile type at the device point
+            set chan [lindex $prect 0]; set chy [lindex $prect 1]
+            set crect [list $chan $chy [expr {$chan+1}] [expr {$chy+1}]]
+            box {*}$crect; select clear; select area; set ctypes [lindex [what -list] 0]; select clear
+            set ctype [lindex [lmap t $ctypes {expr {[string match *mos* $t] || [string match *fet* $t] ? $t : [continue]}}] 0]
+            set gnode [nodeat $ctype $crect]
+            append R "gate_node_before $gnode\n"
+            if {[lsearch -exact $floated $gnode] >= 0} {
+                # an earlier finger's cut already floated this gate (shared poly)
+                append R "gate_node_after $gnode (already cut with an earlier finger)\n"
+                continue
             }
+            set done 0
+            foreach rect [magrects $cell.mag polycont] {
+                if {[nodeat polycont $rect] ne $gnode} continue
+                cut polycont $rect
+                set gate_now [nodeat $ctype $crect]
+                set li_now [nodeat locali $rect]
+                if {$gate_now ne "" && $li_now ne "" && $gate_now ne $li_now} { append R "removed polycont $rect\nfeedback_node_after $li_now\n"; set done 1; break }
+                if {[nodeat poly $rect] eq $gate_now} {
+                    append R "removed polycont $rect (one of several on this gate)\n"
+                } else { uncut polycont $rect }
+            }
+            set gafter [nodeat $ctype $crect]
+            append R "gate_node_after $gafter (floating gate of the feedback fet)\n"
+            lappend floated $gafter
+            if {!$done} { set ok 0; set why "the gate of the feedback fet could not be cut from $gnode" }
         }
-        if {![llength $cands]} { finish 0 "no cross-coupled pfet pair found in [llength $pf] pfets" }
-        lassign [lindex [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $cands]]] 0] ng - - P1 P2
-        lassign $P1 ptype prect g1 t1
-        append R "cross_pfet $ptype at [lrange $prect 0 1] gate $g1 terms $t1 (gate net drives $ng gates)\n"
-        append R "cross_partner [lindex $P2 0] at [lrange [lindex $P2 1] 0 1] gate [lindex $P2 2] terms [lindex $P2 3]\n"
-        # the channel tile type at the device point
-        set chan [lindex $prect 0]; set chy [lindex $prect 1]
-        set crect [list $chan $chy [expr {$chan+1}] [expr {$chy+1}]]
-        box {*}$crect; select clear; select area; set ctypes [lindex [what -list] 0]; select clear
-        set ctype [lindex [lmap t $ctypes {expr {[string match *mos* $t] || [string match *fet* $t] ? $t : [continue]}}] 0]
-        set gnode [nodeat $ctype $crect]
-        append R "gate_node_before $gnode\n"
-        set done 0
-        foreach rect [magrects $cell.mag polycont] {
-            if {[nodeat polycont $rect] ne $gnode} continue
-            cut polycont $rect
-            set gate_now [nodeat $ctype $crect]
-            set li_now [nodeat locali $rect]
-            if {$gate_now ne "" && $li_now ne "" && $gate_now ne $li_now} { append R "removed polycont $rect\nfeedback_node_after $li_now\n"; set done 1; break }
-            if {[nodeat poly $rect] eq $gate_now} {
-                append R "removed polycont $rect (one of several on this gate)\n"
-            } else { uncut polycont $rect }
-        }
-        set gafter [nodeat $ctype $crect]
-        append R "gate_node_after $gafter (floating gate of the cross pfet)\n"
-        if {!$done} { set ok 0; set why "the gate of the cross pfet could not be cut from $gnode" }
     }
     default { finish 0 "unknown kind $kind" }
 }

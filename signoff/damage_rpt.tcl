@@ -1,6 +1,7 @@
 # Summary of the damaged copies: each damage must have been made (damage.txt RESULT PASS, changed_lines > 0)
 # and its LVS must fail; the undamaged cell's LVS must pass.
-#   tclsh signoff/damage_rpt.tcl <damage dir> <undamaged lvs report> <kind>... > <damage dir>/damage.rpt
+#   tclsh signoff/damage_rpt.tcl <damage dir of the cell> <undamaged lvs report> <kind>... > <damage dir of the cell>/damage.rpt
+# (one cell per call: build/signoff/damage/<cell>/; the kinds are the cell spec's `damages`)
 # A kind whose damage.txt says the layout has no such contact (only_contact_mcon only) is reported as
 # "none" (not applicable to this layout) and does not fail the summary; every other kind must be made.
 lassign $argv dir good

@@ -1,7 +1,7 @@
 """LEF gates of one cell (KLayout python).
 
   python3 signoff/lefcheck.py check <committed.lef> <built.lef> <cell.gds> <cell> <report>
-  python3 signoff/lefcheck.py cases <built.lef> <cell.gds> <cell> <outdir>
+  python3 signoff/lefcheck.py cases <built.lef> <cell.gds> <cell> <outdir> [<pins>]
 
 check:
  (a) lef_equal: the committed LEF equals the regenerated one, token by token (only whitespace is normalised).
@@ -19,7 +19,8 @@ cases: limit cases made from the regenerated LEF / GDS in <outdir> (never commit
 code, summary in <outdir>/cases.rpt:
  - lef_eq_whitespace / lef_eq_onestep: the regenerated LEF re-spaced (equal) and with one RECT coordinate moved
    by one grid step (not equal), compared by the (a) rule.
- - pin_<P>_<dir>_<k>: one rect of pin P (A, X, VDDL) moved in +x/-x/+y/-y by 0 nm (pass), to its metal's edge
+ - pin_<P>_<dir>_<k>: one rect of pin P (<pins>: the cell's signal pins and VDDL, space separated, as its spec's
+   roles name them (signoff/pins.tcl); default every LEF pin but VDDH and VGND) moved in +x/-x/+y/-y by 0 nm (pass), to its metal's edge
    (pass), one grid step (5 nm) past the edge (fail), and 1 um off (fail).
  - vddl_lef_<k> / vddl_gds_<k>: the VDDL geometry (LEF: the VDDL PIN; layout: the VDDL met1/via/met2 shapes and
    their texts) moved toward the nearest rail so the gap is one grid step (pass), zero (touch: fail), or it
@@ -451,9 +452,11 @@ def move_gds_vddl(gds, cell, out, dy_um, nets):
     ly.write(out)
 
 
-def run_cases(lef_path, gds, cell, outdir):
+def run_cases(lef_path, gds, cell, outdir, pins=None):
     os.makedirs(outdir, exist_ok=True)
     lef = parse_lef(lef_path)
+    # the pins whose rects are moved: given (the spec's signal pins and VDDL), else every pin but the rails
+    case_pins = pins.split() if pins else [p for p in sorted(lef["pins"]) if p not in ("VDDH", "VGND")]
     nets = Nets(gds, cell)
     rows, bad = [], []
 
@@ -482,7 +485,7 @@ def run_cases(lef_path, gds, cell, outdir):
             bad.append(name)
     case("unchanged", "PASS")
     # (b) pin rect moves
-    for pin in ("A", "X", "VDDL"):
+    for pin in case_pins:
         shapes = lef["pins"].get(pin, [])
         # the first rect on the pin's top metal layer
         order = ["met2", "met1", "li1"]
@@ -585,7 +588,7 @@ if __name__ == "__main__":
     a = sys.argv[1:]
     if a[:1] == ["check"] and len(a) == 6:
         run_check(*a[1:])
-    elif a[:1] == ["cases"] and len(a) == 5:
+    elif a[:1] == ["cases"] and len(a) in (5, 6):
         run_cases(*a[1:])
     else:
         sys.exit(__doc__)

@@ -1,7 +1,7 @@
 # Extraction, LVS and damaged copies (owned by the LVS/extraction work).
 #   make ext     build/signoff/ext/<cell>.lvs.spice and <cell>.spice (parasitic C, for ngspice)
 #   make lvs     build/signoff/lvs/<cell>.rpt (+ property cases: build/signoff/lvs/cases/*.rpt)
-#   make damage  build/signoff/damage/damage.rpt (each damaged copy must fail LVS)
+#   make damage  build/signoff/damage/<cell>/damage.rpt (each damaged copy must fail LVS)
 # Reports end in RESULT PASS / RESULT FAIL <why>; recipes exit 0 when a report was written (tests read it).
 .PHONY: ext lvs lvs-cases damage
 
@@ -36,35 +36,42 @@ lvs: $(foreach c,$(CELLS),$(LVS_DIR)/$(c).rpt)
 lvs-cases: $(foreach c,$(CELLS),$(LVS_DIR)/cases/$(c)/cases.rpt)
 check: $(foreach c,$(CELLS),$(LVS_DIR)/$(c).rpt $(LVS_DIR)/cases/$(c)/cases.rpt)
 
-# ---- damaged copies of lsup_1 (signoff/damage.tcl): each made from the real .mag, extracted, run through LVS
-DAMAGE_CELL := lsup_1
-DAMAGES := only_contact_poly only_contact_diff only_contact_mcon tap_vddl pin_swap feedback_cut
+# ---- damaged copies of every listed cell (signoff/damage.tcl): each made from the real .mag, extracted, run
+# through LVS; the kinds of a cell are its spec's `damages` (cells/<family>/spec.tcl), feedback_cut cuts the
+# gate of the fet its spec's `feedback {gate G drain D}` names.
+#   build/signoff/damage/<cell>/<kind>/{damage.txt,lvs.rpt}, build/signoff/damage/<cell>/damage.rpt
+damages_of = $(shell tclsh cells/library.tcl spec $(1) damages)
+feedback_of = $(shell tclsh cells/library.tcl spec $(1) feedback)
+# $(1) cell, $(2) kind
 define DAMAGE_RULES
-$(DAMAGE_DIR)/$(1)/damage.txt: $(BUILD)/cells/$(DAMAGE_CELL)/$(DAMAGE_CELL).mag signoff/damage.tcl
-	@rm -rf $(DAMAGE_DIR)/$(1); mkdir -p $(DAMAGE_DIR)/$(1)
-	@DMG_MAG=$(BUILD)/cells/$(DAMAGE_CELL)/$(DAMAGE_CELL).mag DMG_KIND=$(1) DMG_OUT=$(DAMAGE_DIR)/$(1) \
-	  $(MAGIC) signoff/damage.tcl > $(DAMAGE_DIR)/$(1)/damage.log 2>&1; \
+$(DAMAGE_DIR)/$(1)/$(2)/damage.txt: $(BUILD)/cells/$(1)/$(1).mag signoff/damage.tcl cells/$(firstword $(subst _, ,$(1)))/spec.tcl
+	@rm -rf $(DAMAGE_DIR)/$(1)/$(2); mkdir -p $(DAMAGE_DIR)/$(1)/$(2)
+	@DMG_MAG=$(BUILD)/cells/$(1)/$(1).mag DMG_KIND=$(2) DMG_OUT=$(DAMAGE_DIR)/$(1)/$(2) \
+	  $(if $(filter feedback_cut,$(2)),DMG_FEEDBACK="$(call feedback_of,$(1))") \
+	  $(MAGIC) signoff/damage.tcl > $(DAMAGE_DIR)/$(1)/$(2)/damage.log 2>&1; \
 	  test -s $$@ || echo "RESULT FAIL damage.tcl stopped (see damage.log)" > $$@
 
-# the damaged netlist (feedback_cut/lsup_1.spice is the sim gate's input: pins in the CDL's order)
-$(DAMAGE_DIR)/$(1)/lvs.rpt: $(DAMAGE_DIR)/$(1)/damage.txt signoff/extract.tcl signoff/lvs.tcl $(call cdl_of,$(DAMAGE_CELL))
+# the damaged netlist (<cell>/feedback_cut/<cell>.spice is the sim gate's input: pins in the CDL's order)
+$(DAMAGE_DIR)/$(1)/$(2)/lvs.rpt: $(DAMAGE_DIR)/$(1)/$(2)/damage.txt signoff/extract.tcl signoff/lvs.tcl $(call cdl_of,$(1))
 	@rm -f $$@
 	@if grep -q '^RESULT PASS' $$<; then \
-	  EXT_MAG=$(DAMAGE_DIR)/$(1)/$(DAMAGE_CELL).mag EXT_OUT=$(DAMAGE_DIR)/$(1) \
-	    $(if $(filter feedback_cut,$(1)),EXT_CDL=$(TOP)/$(call cdl_of,$(DAMAGE_CELL))) \
-	    $(MAGIC) signoff/extract.tcl > $(DAMAGE_DIR)/$(1)/ext.log 2>&1; \
-	  grep -q '^extract.tcl: OK' $(DAMAGE_DIR)/$(1)/ext.log \
-	  && tclsh signoff/lvs.tcl $(DAMAGE_DIR)/$(1)/$(DAMAGE_CELL).lvs.spice $(call cdl_of,$(DAMAGE_CELL)) $(DAMAGE_CELL) \
-	       $(DAMAGE_DIR)/$(1)/lvs $$@ > /dev/null \
+	  EXT_MAG=$(DAMAGE_DIR)/$(1)/$(2)/$(1).mag EXT_OUT=$(DAMAGE_DIR)/$(1)/$(2) \
+	    $(if $(filter feedback_cut,$(2)),EXT_CDL=$(TOP)/$(call cdl_of,$(1))) \
+	    $(MAGIC) signoff/extract.tcl > $(DAMAGE_DIR)/$(1)/$(2)/ext.log 2>&1; \
+	  grep -q '^extract.tcl: OK' $(DAMAGE_DIR)/$(1)/$(2)/ext.log \
+	  && tclsh signoff/lvs.tcl $(DAMAGE_DIR)/$(1)/$(2)/$(1).lvs.spice $(call cdl_of,$(1)) $(1) \
+	       $(DAMAGE_DIR)/$(1)/$(2)/lvs $$@ > /dev/null \
 	  || echo "RESULT FAIL extraction of the damaged copy failed" > $$@; \
 	else echo "RESULT FAIL no damaged copy (see damage.txt)" > $$@; fi
 endef
-$(foreach k,$(DAMAGES),$(eval $(call DAMAGE_RULES,$(k))))
-
-$(DAMAGE_DIR)/damage.rpt: $(foreach k,$(DAMAGES),$(DAMAGE_DIR)/$(k)/lvs.rpt) $(LVS_DIR)/$(DAMAGE_CELL).rpt signoff/damage_rpt.tcl
-	@tclsh signoff/damage_rpt.tcl $(DAMAGE_DIR) $(LVS_DIR)/$(DAMAGE_CELL).rpt $(DAMAGES) > $@
-	@printf '%s: ' $@; tail -1 $@
+define DAMAGE_CELL_RULES
+$(foreach k,$(call damages_of,$(1)),$(eval $(call DAMAGE_RULES,$(1),$(k))))
+$(DAMAGE_DIR)/$(1)/damage.rpt: $(foreach k,$(call damages_of,$(1)),$(DAMAGE_DIR)/$(1)/$(k)/lvs.rpt) $(LVS_DIR)/$(1).rpt signoff/damage_rpt.tcl
+	@tclsh signoff/damage_rpt.tcl $(DAMAGE_DIR)/$(1) $(LVS_DIR)/$(1).rpt $(call damages_of,$(1)) > $$@
+	@printf '%s: ' $$@; tail -1 $$@
 # the sim engineer's input
-$(DAMAGE_DIR)/feedback_cut/$(DAMAGE_CELL).spice: $(DAMAGE_DIR)/feedback_cut/lvs.rpt
-damage: $(DAMAGE_DIR)/damage.rpt
-check: $(DAMAGE_DIR)/damage.rpt
+$(DAMAGE_DIR)/$(1)/feedback_cut/$(1).spice: $(DAMAGE_DIR)/$(1)/feedback_cut/lvs.rpt
+endef
+$(foreach c,$(CELLS),$(eval $(call DAMAGE_CELL_RULES,$(c))))
+damage: $(foreach c,$(CELLS),$(DAMAGE_DIR)/$(c)/damage.rpt)
+check: $(foreach c,$(CELLS),$(DAMAGE_DIR)/$(c)/damage.rpt)

@@ -1,43 +1,60 @@
-# Independent verification simulations (owned by the verification work; decks written apart from char/).
-#   make signoff-sim   build/signoff/sim/lsup_1.rpt: extracted lsup_1 behind the 20-inverter VDDL chain,
-#                      tt/ss x VDDL 0.5/0.3 V x 27/50 C, VDDH 1.8 V, all in one ngspice session
-#   make sim-damage    build/signoff/sim/damage.rpt: the same sim on the feedback-cut copy must FAIL
+# Independent verification simulations (owned by the verification work; decks written apart from char/),
+# for every cell of the library list (cells/library.tcl); pins and roles from each cell's spec.
+#   make signoff-sim   build/signoff/sim/<cell>.rpt: the extracted cell behind the 20-inverter VDDL chain,
+#                      tt/ss x VDDL 0.5/0.3 V x 27/50 C, VDDH 1.8 V, all in one ngspice session; reports
+#                      delays, DCD, energy, static current per state, Cin and the kickback into A
+#   make sim-damage    build/signoff/sim/damage/<cell>.rpt: the feedback-cut copy of each cell whose spec
+#                      lists feedback_cut must FAIL the same sim (function runs only: see SIM_DAMAGE_RUNS)
 #   make sim-cases     build/signoff/sim/cases/cases.rpt: gate cases just past / inside each limit
-#   make libcheck      build/signoff/libcheck/libcheck.rpt: every Liberty entry type against own decks
-#   make resim         build/signoff/resim/resim.rpt: one arc per corner re-simulated, 5 % or 2 ps
+#   make sim-kickback-ref  build/signoff/sim/kickback/ref.rpt: the chain's own edge with no cell behind it
+#                      (and with a plain capacitor) shows no reversal at any condition; kickback/cases.rpt:
+#                      the measurement on synthetic edges (known reversal, 50 % recross, the reference limit)
+#   make libcheck      build/signoff/libcheck/<cell>/libcheck.rpt: every Liberty entry type of the cell
+#                      against own decks (each Liberty holds every cell: the cell's own entries)
+#   make resim         build/signoff/resim/<cell>/resim.rpt: one arc per corner re-simulated, 5 % or 2 ps
 # Reports end in RESULT PASS / RESULT FAIL <why>; recipes exit 0 once a report is written (tests read it).
-.PHONY: signoff-sim sim-damage sim-cases libcheck resim
+.PHONY: signoff-sim sim-damage sim-cases sim-kickback-ref libcheck resim
 
 SIM_DIR     := $(BUILD)/signoff/sim
-SIM_CELL    := lsup_1
-SIM_NET     ?= $(BUILD)/signoff/ext/$(SIM_CELL).spice
-SIM_DAMAGED := $(BUILD)/signoff/damage/feedback_cut/$(SIM_CELL).spice
+SIM_NET      = $(BUILD)/signoff/ext/$(1).spice
+SIM_DAMAGED  = $(BUILD)/signoff/damage/$(1)/feedback_cut/$(1).spice
 SIM_CHAIN   := char/vddl_chain.sp
 SIM_VERILOG ?= $(BUILD)/views/relay_shift.v
 SIM_SRC     := signoff/sim/sim_common.tcl signoff/sim/signoff_deck.tcl signoff/sim/signoff_meas.tcl \
-               signoff/sim/signoff_check.tcl signoff/sim/verilog_expect.tcl tech/spiceinit tech/corners.tcl
+               signoff/sim/signoff_check.tcl signoff/sim/verilog_expect.tcl tech/spiceinit tech/corners.tcl \
+               cells/library.tcl
+sim_spec     = cells/$(firstword $(subst _, ,$(1)))/spec.tcl
+# the damaged copy's sim: function runs only (the static holds are not needed to catch it; the check
+# below fails loudly if the damage is not caught). Saves ~45 % of that session's CPU.
+SIM_DAMAGE_RUNS := fn
 
-# $(1) report name, $(2) netlist, $(3) title
+# $(1) cell, $(2) report, $(3) netlist, $(4) title, $(5) extra deck options
 define SIGNOFF_SIM_RULE
-$(SIM_DIR)/$(1).rpt: $(2) $(SIM_CHAIN) $(SIM_VERILOG) $(SIM_SRC)
-	@rm -rf $(SIM_DIR)/$(1); mkdir -p $(SIM_DIR)/$(1)
-	tclsh signoff/sim/signoff_deck.tcl $(2) $(SIM_CELL) $(SIM_CHAIN) $(SIM_DIR)/$(1)
-	cp tech/spiceinit $(SIM_DIR)/$(1)/.spiceinit
-	t0=$$$$(date +%s); (cd $(SIM_DIR)/$(1) && $(NGSPICE) session.sp > session.log 2>&1); \
-	  echo $$$$(( $$$$(date +%s) - t0 )) > $(SIM_DIR)/$(1)/runtime_s
-	tclsh signoff/sim/verilog_expect.tcl $(SIM_VERILOG) $(SIM_CELL) $(SIM_DIR)/$(1) $(SIM_DIR)/$(1)/expect.tsv
-	tclsh signoff/sim/signoff_meas.tcl $(SIM_DIR)/$(1) $(SIM_DIR)/$(1)/meas.tsv
-	SIM_RUNTIME=$$$$(cat $(SIM_DIR)/$(1)/runtime_s) tclsh signoff/sim/signoff_check.tcl \
-	  $(SIM_DIR)/$(1)/meas.tsv $(SIM_DIR)/$(1)/expect.tsv $$@ "$(3): $(2)"
+$(2): $(3) $(SIM_CHAIN) $(SIM_VERILOG) $(SIM_SRC) $(call sim_spec,$(1))
+	@rm -rf $(basename $(2)); mkdir -p $(basename $(2))
+	tclsh signoff/sim/signoff_deck.tcl $(3) $(1) $(SIM_CHAIN) $(basename $(2)) $(5)
+	cp tech/spiceinit $(basename $(2))/.spiceinit
+	t0=$$$$(date +%s); (cd $(basename $(2)) && $(NGSPICE) session.sp > session.log 2>&1; times > times.txt); \
+	  echo $$$$(( $$$$(date +%s) - t0 )) > $(basename $(2))/runtime_s
+	tclsh signoff/sim/verilog_expect.tcl $(SIM_VERILOG) $(1) $(basename $(2)) $(basename $(2))/expect.tsv
+	tclsh signoff/sim/signoff_meas.tcl $(basename $(2)) $(basename $(2))/meas.tsv
+	SIM_RUNTIME=$$$$(cat $(basename $(2))/runtime_s) tclsh signoff/sim/signoff_check.tcl \
+	  $(basename $(2))/meas.tsv $(basename $(2))/expect.tsv $$@ "$(4): $(3)"
 	@tail -1 $$@
 endef
-$(eval $(call SIGNOFF_SIM_RULE,$(SIM_CELL),$(SIM_NET),$(SIM_CELL) sign-off simulation))
-$(eval $(call SIGNOFF_SIM_RULE,damage_feedback_cut,$(SIM_DAMAGED),damaged $(SIM_CELL) (feedback node cut) sign-off simulation))
-
+define SIM_CELL_RULES
+$(eval $(call SIGNOFF_SIM_RULE,$(1),$(SIM_DIR)/$(1).rpt,$(call SIM_NET,$(1)),$(1) sign-off simulation,))
+ifneq ($(filter feedback_cut,$(shell tclsh cells/library.tcl spec $(1) damages)),)
+$(call SIGNOFF_SIM_RULE,$(1),$(SIM_DIR)/damage/$(1)/feedback_cut.rpt,$(call SIM_DAMAGED,$(1)),damaged $(1) (feedback node cut) sign-off simulation,-runs $(SIM_DAMAGE_RUNS))
 # the damaged copy must fail the sign-off sim (at least one condition, with its reason)
-$(SIM_DIR)/damage.rpt: $(SIM_DIR)/damage_feedback_cut.rpt signoff/sim/damage_check.tcl
-	tclsh signoff/sim/damage_check.tcl $< > $@
-	@tail -1 $@
+$(SIM_DIR)/damage/$(1).rpt: $(SIM_DIR)/damage/$(1)/feedback_cut.rpt signoff/sim/damage_check.tcl
+	tclsh signoff/sim/damage_check.tcl $$< > $$@
+	@tail -1 $$@
+SIM_DAMAGE_RPTS += $(SIM_DIR)/damage/$(1).rpt
+endif
+endef
+SIM_DAMAGE_RPTS :=
+$(foreach c,$(CELLS),$(eval $(call SIM_CELL_RULES,$(c))))
 
 # gate cases: synthetic measurements just past / just inside each limit through the same checker
 $(SIM_DIR)/cases/cases.rpt: tests/cases/sim_base.tsv tests/cases/sim_expect.tsv tests/cases/sim_cases.tsv \
@@ -46,46 +63,72 @@ $(SIM_DIR)/cases/cases.rpt: tests/cases/sim_base.tsv tests/cases/sim_expect.tsv 
 	tclsh signoff/sim/sim_cases.tcl tests/cases/sim_base.tsv tests/cases/sim_expect.tsv tests/cases/sim_cases.tsv $(SIM_DIR)/cases > $@
 	@tail -1 $@
 
-signoff-sim: $(SIM_DIR)/$(SIM_CELL).rpt
-sim-damage: $(SIM_DIR)/damage.rpt
-sim-cases: $(SIM_DIR)/cases/cases.rpt
-check: $(SIM_DIR)/$(SIM_CELL).rpt $(SIM_DIR)/damage.rpt $(SIM_DIR)/cases/cases.rpt
+# kickback measurement: the reference (chain alone, chain + plain capacitor, every condition, function
+# runs) and the synthetic cases of the measurement and of the reference limit
+KICK_DIR := $(BUILD)/signoff/sim/kickback
+$(KICK_DIR)/ref.rpt: $(SIM_CHAIN) $(SIM_SRC) signoff/sim/kickref_check.tcl
+	@rm -rf $(KICK_DIR)/ref; mkdir -p $(KICK_DIR)/ref
+	tclsh signoff/sim/signoff_deck.tcl - - $(SIM_CHAIN) $(KICK_DIR)/ref -ref
+	cp tech/spiceinit $(KICK_DIR)/ref/.spiceinit
+	(cd $(KICK_DIR)/ref && $(NGSPICE) session.sp > session.log 2>&1; times > times.txt)
+	tclsh signoff/sim/signoff_meas.tcl $(KICK_DIR)/ref $(KICK_DIR)/ref/meas.tsv
+	tclsh signoff/sim/kickref_check.tcl $(KICK_DIR)/ref/meas.tsv $@
+	@tail -1 $@
+$(KICK_DIR)/cases.rpt: tests/cases/kickback_cases.tsv signoff/sim/kick_cases.tcl signoff/sim/kickref_check.tcl $(SIM_SRC)
+	@rm -rf $(KICK_DIR)/cases; mkdir -p $(KICK_DIR)/cases
+	tclsh signoff/sim/kick_cases.tcl tests/cases/kickback_cases.tsv $(KICK_DIR)/cases > $@.tmp; mv $@.tmp $@
+	@tail -1 $@
 
-# ---- independent Liberty check and re-sim gate (own decks, points on the Liberty's own axes)
+signoff-sim: $(foreach c,$(CELLS),$(SIM_DIR)/$(c).rpt)
+sim-damage: $(SIM_DAMAGE_RPTS)
+sim-cases: $(SIM_DIR)/cases/cases.rpt
+sim-kickback-ref: $(KICK_DIR)/ref.rpt $(KICK_DIR)/cases.rpt
+check: $(foreach c,$(CELLS),$(SIM_DIR)/$(c).rpt) $(SIM_DAMAGE_RPTS) $(SIM_DIR)/cases/cases.rpt \
+       $(KICK_DIR)/ref.rpt $(KICK_DIR)/cases.rpt
+
+# ---- independent Liberty check and re-sim gate (own decks, points on the Liberty's own axes), per cell:
+# each Liberty corner holds every cell; the cell's own entries are measured and checked
 LC_DIR      := $(BUILD)/signoff/libcheck
 RS_DIR      := $(BUILD)/signoff/resim
 LC_CORNERS  := $(shell echo 'source tech/corners.tcl; puts [dict keys $$corners::liberty]' | tclsh)
 LC_LIB       = $(BUILD)/views/relay_shift__$(1).lib
-LC_SRC      := signoff/sim/sim_common.tcl signoff/sim/libread.tcl tech/spiceinit tech/corners.tcl
-LC_PAIRS    := $(foreach k,$(LC_CORNERS),$(call LC_LIB,$(k)) $(LC_DIR)/$(k)/meas.tsv)
-LC_TRIPLES  := $(foreach k,$(LC_CORNERS),$(k) $(call LC_LIB,$(k)) $(LC_DIR)/$(k)/meas.tsv)
+LC_SRC      := signoff/sim/sim_common.tcl signoff/sim/libread.tcl tech/spiceinit tech/corners.tcl cells/library.tcl
+# $(1) cell
+LC_PAIRS     = $(foreach k,$(LC_CORNERS),$(call LC_LIB,$(k)) $(LC_DIR)/$(1)/$(k)/meas.tsv)
+LC_TRIPLES   = $(foreach k,$(LC_CORNERS),$(k) $(call LC_LIB,$(k)) $(LC_DIR)/$(1)/$(k)/meas.tsv)
 
+# $(1) cell, $(2) corner
 define LC_CORNER_RULE
-$(LC_DIR)/$(1)/meas.tsv: $(call LC_LIB,$(1)) $(SIM_NET) signoff/sim/libcheck_run.tcl $(LC_SRC)
-	@rm -rf $(LC_DIR)/$(1); mkdir -p $(LC_DIR)/$(1)
-	tclsh signoff/sim/libcheck_run.tcl $(call LC_LIB,$(1)) $(SIM_NET) $(SIM_CELL) $(1) $(LC_DIR)/$(1)
+$(LC_DIR)/$(1)/$(2)/meas.tsv: $(call LC_LIB,$(2)) $(call SIM_NET,$(1)) signoff/sim/libcheck_run.tcl $(LC_SRC) $(call sim_spec,$(1))
+	@rm -rf $(LC_DIR)/$(1)/$(2); mkdir -p $(LC_DIR)/$(1)/$(2)
+	tclsh signoff/sim/libcheck_run.tcl $(call LC_LIB,$(2)) $(call SIM_NET,$(1)) $(1) $(2) $(LC_DIR)/$(1)/$(2)
 endef
-$(foreach k,$(LC_CORNERS),$(eval $(call LC_CORNER_RULE,$(k))))
-
-$(LC_DIR)/libcheck.rpt: $(LC_PAIRS) signoff/sim/libcheck_check.tcl signoff/sim/libcheck_tol.tcl $(LC_SRC)
-	tclsh signoff/sim/libcheck_check.tcl $@ $(SIM_CELL) $(LC_PAIRS)
-	@tail -1 $@
-$(RS_DIR)/resim.rpt: $(LC_PAIRS) signoff/sim/resim_check.tcl $(LC_SRC)
-	@mkdir -p $(RS_DIR)
-	tclsh signoff/sim/resim_check.tcl $@ $(SIM_CELL) $(LC_PAIRS)
-	@tail -1 $@
 
 # gate cases of the Liberty check and of the re-sim gate: perturbed copies (libcases.tcl <mode>) through
-# the gate's own checker. $(1) mode (libcheck|resim), $(2) report folder, $(3) the gate's checker
+# the gate's own checker. $(1) cell, $(2) mode (libcheck|resim), $(3) report folder, $(4) the gate's checker
 define LC_CASES_RULE
-$(2)/cases/cases.rpt: $(LC_PAIRS) tests/cases/$(1)_cases.tsv signoff/sim/libcases.tcl signoff/sim/libmod.tcl signoff/sim/$(3) signoff/sim/libcheck_tol.tcl $(LC_SRC)
-	@rm -rf $(2)/cases; mkdir -p $(2)/cases
-	tclsh signoff/sim/libcases.tcl $(1) tests/cases/$(1)_cases.tsv $(2)/cases $(SIM_CELL) $(LC_TRIPLES) > $$@.tmp; mv $$@.tmp $$@
+$(3)/cases/cases.rpt: $(call LC_PAIRS,$(1)) tests/cases/$(2)_cases.tsv signoff/sim/libcases.tcl signoff/sim/libmod.tcl signoff/sim/$(4) signoff/sim/libcheck_tol.tcl $(LC_SRC)
+	@rm -rf $(3)/cases; mkdir -p $(3)/cases
+	tclsh signoff/sim/libcases.tcl $(2) tests/cases/$(2)_cases.tsv $(3)/cases $(1) $(call LC_TRIPLES,$(1)) > $$@.tmp; mv $$@.tmp $$@
 	@tail -1 $$@
 endef
-$(eval $(call LC_CASES_RULE,libcheck,$(LC_DIR),libcheck_check.tcl))
-$(eval $(call LC_CASES_RULE,resim,$(RS_DIR),resim_check.tcl))
 
-libcheck: $(LC_DIR)/libcheck.rpt $(LC_DIR)/cases/cases.rpt
-resim: $(RS_DIR)/resim.rpt $(RS_DIR)/cases/cases.rpt
-check: $(LC_DIR)/libcheck.rpt $(LC_DIR)/cases/cases.rpt $(RS_DIR)/resim.rpt $(RS_DIR)/cases/cases.rpt
+define LC_CELL_RULES
+$(foreach k,$(LC_CORNERS),$(eval $(call LC_CORNER_RULE,$(1),$(k))))
+$(LC_DIR)/$(1)/libcheck.rpt: $(call LC_PAIRS,$(1)) signoff/sim/libcheck_check.tcl signoff/sim/libcheck_tol.tcl $(LC_SRC)
+	tclsh signoff/sim/libcheck_check.tcl $$@ $(1) $(call LC_PAIRS,$(1))
+	@tail -1 $$@
+$(RS_DIR)/$(1)/resim.rpt: $(call LC_PAIRS,$(1)) signoff/sim/resim_check.tcl $(LC_SRC)
+	@mkdir -p $(RS_DIR)/$(1)
+	tclsh signoff/sim/resim_check.tcl $$@ $(1) $(call LC_PAIRS,$(1))
+	@tail -1 $$@
+$(eval $(call LC_CASES_RULE,$(1),libcheck,$(LC_DIR)/$(1),libcheck_check.tcl))
+$(eval $(call LC_CASES_RULE,$(1),resim,$(RS_DIR)/$(1),resim_check.tcl))
+endef
+$(foreach c,$(CELLS),$(eval $(call LC_CELL_RULES,$(c))))
+
+LC_REPORTS := $(foreach c,$(CELLS),$(LC_DIR)/$(c)/libcheck.rpt $(LC_DIR)/$(c)/cases/cases.rpt)
+RS_REPORTS := $(foreach c,$(CELLS),$(RS_DIR)/$(c)/resim.rpt $(RS_DIR)/$(c)/cases/cases.rpt)
+libcheck: $(LC_REPORTS)
+resim: $(RS_REPORTS)
+check: $(LC_REPORTS) $(RS_REPORTS)

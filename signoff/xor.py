@@ -165,6 +165,9 @@ def mkcase(kit, kitcell, out, name, kind="copy"):
     ly.write(out)
 
 
+CASE_CELL = "xor_case"
+
+
 def cases(kit, tsv, outdir):
     import os
     os.makedirs(outdir, exist_ok=True)
@@ -175,8 +178,9 @@ def cases(kit, tsv, outdir):
         name, kitcell, kind, expect = row.rstrip("\n").split("\t")[:4]
         gds = os.path.join(outdir, name + ".gds")
         rpt = os.path.join(outdir, name + ".rpt")
-        mkcase(kit, kitcell, gds, "lsup_1", kind)
-        check(gds, "lsup_1", kit, rpt)
+        # the case's top cell takes a name of its own (no library cell is named here)
+        mkcase(kit, kitcell, gds, CASE_CELL, kind)
+        check(gds, CASE_CELL, kit, rpt)
         res = [l for l in open(rpt) if l.startswith("RESULT")][0].split(None, 1)[1].strip()
         out.append(f"{name} {kitcell} {kind} expect {expect} got {res}")
         if res.split()[0] != expect:

@@ -1,13 +1,14 @@
-"""KLayout XOR (diff, poly, met1) against every kit hd cell: our cell equals none; a renamed or mirrored kit cell
-copy is caught; a copy with one shape moved one grid step is not equal (thin: make + reports)."""
-from conftest import make, report
+"""KLayout XOR (diff, poly, met1) of every listed cell against every kit hd cell: our cell equals none; a renamed
+or mirrored kit cell copy is caught; a copy with one shape moved one grid step is not equal (thin: make + reports)."""
+import pytest
 
-CELL = "lsup_1"
+from conftest import CELLS, make, report
 
 
-def test_xor_no_kit_cell_equal():
+@pytest.mark.parametrize("cell", CELLS)
+def test_xor_no_kit_cell_equal(cell):
     make("xor")
-    d, result = report(f"signoff/xor/{CELL}.rpt")
+    d, result = report(f"signoff/xor/{cell}.rpt")
     assert result == "PASS", result
     assert d["equal_cells"] == "0"
     assert int(d["kit_cells"]) > 400

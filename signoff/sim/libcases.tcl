@@ -5,7 +5,7 @@
 # cases.tsv (tab separated): name, corner, modification, report line key, expected verdict
 #   modifications: none | set_meas <table> <pK> <factor> (entry at point pK = measured x factor) |
 #   set_lim <table> <pK> <f> (entry at point pK = measured + f x the check's limit there, relative or floor) |
-#   pin_meas <attr> <factor> | leak_meas <A|!A> <factor> | scale_mid <table> <factor> |
+#   pin_meas <attr> <factor> | leak_meas <%IN%|!%IN%> <factor> (%IN% = the cell's input pin) | scale_mid <table> <factor> |
 #   file <other corner> (that corner's Liberty in place of this one) | any libmod.tcl operation;
 #   prefixed by "clean " the modification applies to a clean copy whose checked entries equal the
 #   measurement (so the verdict shows the damage alone, not the Liberty's own error)
@@ -17,6 +17,10 @@ source [file join [file dirname [info script]] sim_common.tcl]
 source [file join [file dirname [info script]] libread.tcl]
 set here [file dirname [info script]]
 set rest [lassign $argv gate casesf outdir cell]
+# the cell's input pin (its spec's roles): `%IN%` in a case's modification or report key stands for it;
+# every Liberty edit applies inside this cell's group (libmod.tcl -cell)
+set pin_in [sim::pin $cell input]
+set positive [sim::positive $cell]
 file mkdir $outdir
 set libs [dict create]; set meas [dict create]
 foreach {c l m} $rest { dict set libs $c $l; dict set meas $c $m }
@@ -24,30 +28,33 @@ source [file join [file dirname [info script]] libcheck_tol.tcl]
 set tabtype {cell_rise delay cell_fall delay rise_transition transition fall_transition transition rise_power power fall_power power}
 # a copy whose checked entries (table points, pin capacitances, leakage) equal the measurement
 proc clean_copy {lib m out ts es cs ls} {
-    global here tabkey
+    global here tabkey cell pin_in
     file copy -force $lib $out
     foreach {t k} $tabkey {
         foreach p {p0 p1 p2 p3} {
             lassign [split [dict get $m $p.index] ,] i j
             set sc [expr {[string match *power $t] ? $es : $ts}]
-            exec tclsh $here/libmod.tcl $out $out set_at $t $i $j [expr {[dict get $m $p.$k]/$sc}]
+            exec tclsh $here/libmod.tcl $out $out -cell $cell set_at $t $i $j [expr {[dict get $m $p.$k]/$sc}]
         }
     }
     set cr [dict get $m p0.rise.cin]; set cf [dict get $m p0.fall.cin]
     foreach {a v} [list rise_capacitance $cr fall_capacitance $cf capacitance [expr {($cr+$cf)/2}]] {
-        exec tclsh $here/libmod.tcl $out $out pin_attr A $a [expr {$v/$cs}]
+        exec tclsh $here/libmod.tcl $out $out -cell $cell pin_attr $pin_in $a [expr {$v/$cs}]
     }
-    exec tclsh $here/libmod.tcl $out $out leak A [expr {[dict get $m leak_A1_W]/$ls}]
-    exec tclsh $here/libmod.tcl $out $out leak !A [expr {[dict get $m leak_A0_W]/$ls}]
+    exec tclsh $here/libmod.tcl $out $out -cell $cell leak $pin_in [expr {[dict get $m leak_A1_W]/$ls}]
+    exec tclsh $here/libmod.tcl $out $out -cell $cell leak !$pin_in [expr {[dict get $m leak_A0_W]/$ls}]
     return $out
 }
-set tabkey {cell_rise rise.delay cell_fall fall.delay rise_transition rise.transition fall_transition fall.transition rise_power rise.energy fall_power fall.energy}
+# table -> measurement key (libcheck_run.tcl names its edges by A's edge: X rises with A for a buffer)
+set er [expr {$positive ? "rise" : "fall"}]; set ef [expr {$positive ? "fall" : "rise"}]
+set tabkey [list cell_rise $er.delay cell_fall $ef.delay rise_transition $er.transition fall_transition $ef.transition rise_power $er.energy fall_power $ef.energy]
 set f [open $casesf]; set rows [split [string trim [read $f]] \n]; close $f
 puts "# $gate gate cases ($casesf): modified Liberty copies made now, verdict of one report line each"
 set n 0; set bad 0
 foreach row $rows {
     if {[string index $row 0] eq "#" || [string trim $row] eq ""} { continue }
     lassign [split $row \t] name corner mod key expect
+    set mod [string map [list %IN% $pin_in] $mod]; set key [string map [list %IN% $pin_in] $key]
     set mod0 $mod
     set lib [dict get $libs $corner]; set m [sim::read_kv [dict get $meas $corner]]
     set lk [lib::kids [lindex [lib::groups [lib::kids [lib::read $lib]] library] 0]]
@@ -87,7 +94,7 @@ foreach row $rows {
             set v [dict get $m $p.[dict get $tabkey $t]]
             set sc [expr {[string match *power $t] ? $es : $ts}]
             lassign [split [dict get $m $p.index] ,] i j
-            exec tclsh $here/libmod.tcl $lib $out set_at $t $i $j [expr {$v*$k/$sc}]
+            exec tclsh $here/libmod.tcl $lib $out -cell $cell set_at $t $i $j [expr {$v*$k/$sc}]
         }
         set_lim {
             lassign $mod - t p f
@@ -95,26 +102,26 @@ foreach row $rows {
             set sc [expr {[string match *power $t] ? $es : $ts}]
             set lim [tol::limit [dict get $tabtype $t] $v [dict get $m $p.slew]]
             lassign [split [dict get $m $p.index] ,] i j
-            exec tclsh $here/libmod.tcl $lib $out set_at $t $i $j [expr {($v + $f*$lim)/$sc}]
+            exec tclsh $here/libmod.tcl $lib $out -cell $cell set_at $t $i $j [expr {($v + $f*$lim)/$sc}]
         }
         pin_meas {
             lassign $mod - a k
             set cr [dict get $m p0.rise.cin]; set cf [dict get $m p0.fall.cin]
             set v [dict get [dict create rise_capacitance $cr fall_capacitance $cf capacitance [expr {($cr+$cf)/2}]] $a]
-            exec tclsh $here/libmod.tcl $lib $out pin_attr A $a [expr {$v*$k/$cs}]
+            exec tclsh $here/libmod.tcl $lib $out -cell $cell pin_attr $pin_in $a [expr {$v*$k/$cs}]
         }
         leak_meas {
             lassign $mod - w k
-            set v [dict get $m [expr {$w eq "A" ? "leak_A1_W" : "leak_A0_W"}]]
-            exec tclsh $here/libmod.tcl $lib $out leak $w [expr {$v*$k/$ls}]
+            set v [dict get $m [expr {$w eq $pin_in ? "leak_A1_W" : "leak_A0_W"}]]
+            exec tclsh $here/libmod.tcl $lib $out -cell $cell leak $w [expr {$v*$k/$ls}]
         }
         scale_mid {
             lassign $mod - t k
             lassign [split [dict get $m p2.index] ,] i j
-            exec tclsh $here/libmod.tcl $lib $out scale_at $t $i $j $k
+            exec tclsh $here/libmod.tcl $lib $out -cell $cell scale_at $t $i $j $k
         }
         file { file copy -force [dict get $libs [lindex $mod 1]] $out }
-        default { exec tclsh $here/libmod.tcl $lib $out {*}$mod }
+        default { exec tclsh $here/libmod.tcl $lib $out -cell $cell {*}$mod }
     }
     set rpt $outdir/$name.rpt
     if {$gate eq "resim"} {

@@ -21,6 +21,13 @@ source [file join [file dirname [info script]] libcheck_tol.tcl]
 source [file join [file dirname [info script]] sim_common.tcl]
 source [file join [file dirname [info script]] libread.tcl]
 set args [lassign $argv rpt cell]
+# the cell's pins by the roles of its spec, its function and the timing sense that follows from it; the
+# A edge behind each X-edge table (a buffer: X rises with A; an inverter: X rises when A falls)
+set pin_in [sim::pin $cell input]; set pin_out [sim::pin $cell output]
+set positive [sim::positive $cell]
+set func [dict get [lib::spec $cell function] $pin_out]
+set sense_exp [expr {$positive ? "positive_unate" : "negative_unate"}]
+set aedge [expr {$positive ? {rise rise fall fall} : {rise fall fall rise}}]
 set o [open $rpt.tmp w]
 puts $o "# independent check of every Liberty entry type of $cell against own ngspice decks (signoff/sim/libcheck_run.tcl)"
 puts $o "# tolerance per entry type: rel [dict get $tol::rel delay] delay (floor [expr {$tol::floor_delay_frac_of_slew*100}] % of the input transition), \
@@ -62,25 +69,28 @@ foreach {libf measf} $args {
     set cg [lindex [lib::groups $lk cell $cell] 0]
     if {$cg eq ""} { puts $o "$corner.cell FAIL no cell $cell"; incr nbad; lappend fails $corner.cell; continue }
     set ck [lib::kids $cg]
-    set px [lindex [lib::groups $ck pin X] 0]
-    set pa [lindex [lib::groups $ck pin A] 0]
+    set px [lindex [lib::groups $ck pin $pin_out] 0]
+    set pa [lindex [lib::groups $ck pin $pin_in] 0]
     set tg [lindex [lib::groups [lib::kids $px] timing] 0]
     set ip [lindex [lib::groups [lib::kids $px] internal_power] 0]
-    # function and timing sense: the Liberty says positive_unate / X = A, the simulation agrees
+    # function and timing sense: the Liberty says the sense and function of the cell's spec
+    # ($pin_out = $func), the simulation agrees
     incr nchk
     set sense [lib::attr [lib::kids $tg] timing_sense]
     set simsense {}
     foreach p [split [dict get $m points] " "] k {0 1 2 3} {
         foreach e {rise fall} { lappend simsense [dict get $m p$k.$e.sense] }
     }
-    set simpos [expr {[lsort -unique $simsense] eq "same"}]
-    set ok [expr {$sense eq "positive_unate" && $simpos && [lib::attr [lib::kids $px] function] eq "A" && [lib::attr [lib::kids $tg] related_pin] eq "A"}]
-    puts $o "$corner.timing_sense lib $sense function [lib::attr [lib::kids $px] function] measured [expr {$simpos ? "positive_unate (X follows A at every point)" : "not positive: $simsense"}] [expr {$ok ? "ok" : "FAIL"}]"
+    set simok [expr {[lsort -unique $simsense] eq ($positive ? "same" : "opposite")}]
+    set lfunc [string map {" " ""} [lib::attr [lib::kids $px] function]]
+    set ok [expr {$sense eq $sense_exp && $simok && $lfunc eq [string map {" " ""} $func] && [lib::attr [lib::kids $tg] related_pin] eq $pin_in}]
+    puts $o "$corner.timing_sense lib $sense function [lib::attr [lib::kids $px] function] spec $pin_out = $func measured [expr {$simok ? "$sense_exp ($pin_out follows $func at every point)" : "not $sense_exp: $simsense"}] [expr {$ok ? "ok" : "FAIL"}]"
     if {!$ok} { incr nbad; lappend fails $corner.timing_sense }
     # tables at the measured points (bilinear in the table's own axes and variable order)
-    foreach {tn key type grp} {cell_rise rise.delay delay tg cell_fall fall.delay delay tg
-                               rise_transition rise.transition transition tg fall_transition fall.transition transition tg
-                               rise_power rise.energy power ip fall_power fall.energy power ip} {
+    lassign $aedge - er - ef
+    foreach {tn key type grp} [list cell_rise $er.delay delay tg cell_fall $ef.delay delay tg \
+                               rise_transition $er.transition transition tg fall_transition $ef.transition transition tg \
+                               rise_power $er.energy power ip fall_power $ef.energy power ip] {
         set g [lindex [lib::groups [lib::kids [set $grp]] $tn] 0]
         if {$g eq ""} { puts $o "$corner.$tn FAIL no table"; incr nbad; lappend fails $corner.$tn; continue }
         set tab [lib::table $lk $g]
@@ -96,7 +106,7 @@ foreach {libf measf} $args {
     set cr [dict get $m p0.rise.cin]; set cf [dict get $m p0.fall.cin]
     foreach {an mv} [list rise_capacitance $cr fall_capacitance $cf capacitance [expr {($cr+$cf)/2}]] {
         set lv [lib::attr [lib::kids $pa] $an]
-        judge "$corner.A.$an" capacitance [expr {$lv eq "" ? "NA" : $lv*$cs}] $mv 0
+        judge "$corner.$pin_in.$an" capacitance [expr {$lv eq "" ? "NA" : $lv*$cs}] $mv 0
     }
     foreach e {rise fall} {
         incr nchk
@@ -108,7 +118,7 @@ foreach {libf measf} $args {
     # leakage per state and the cell's value (mean of the states)
     set lw [dict create]
     foreach lp [lib::groups $ck leakage_power] { dict set lw [string map {\" "" " " ""} [lib::attr [lib::kids $lp] when]] [lib::attr [lib::kids $lp] value] }
-    foreach {when st} {A 1 !A 0} {
+    foreach {when st} [list $pin_in 1 !$pin_in 0] {
         set lv [expr {[dict exists $lw $when] ? [dict get $lw $when]*$ls : "NA"}]
         judge "$corner.leakage_power\[when $when\]" leakage $lv [dict get $m leak_A${st}_W] 0
         incr nchk

@@ -55,7 +55,11 @@ set L [lib::read $libf]
 set lg [lindex [lib::groups [lib::kids $L] library] 0]
 set lk [lib::kids $lg]
 set cg [lindex [lib::groups $lk cell $cell] 0]
-set px [lindex [lib::groups [lib::kids $cg] pin X] 0]
+if {$cg eq ""} { error "no cell $cell in $libf" }
+# the cell's pins by the roles of its spec; X's direction against A's by its spec's function
+set pin_in [sim::pin $cell input]; set pin_out [sim::pin $cell output]
+set positive [sim::positive $cell]
+set px [lindex [lib::groups [lib::kids $cg] pin $pin_out] 0]
 set tg [lindex [lib::groups [lib::kids $px] timing] 0]
 set tab [lib::table $lk [lindex [lib::groups [lib::kids $tg] cell_rise] 0]]
 set tu [lib::attr $lk time_unit]; set cu [lib::attr $lk capacitive_load_unit]
@@ -115,7 +119,7 @@ proc write_deck {path copies regions} {
         puts $f "Vma$k in$k a$k 0\nFqa$k 0 qa$k Vma$k 1\nCqa$k qa$k 0 $sim::cmeter"
         puts $f "Vmh$k vddh vh$k 0\nFqh$k 0 qh$k Vmh$k 1\nCqh$k qh$k 0 $sim::cmeter"
         puts $f "Vml$k vddl vl$k 0\nFql$k 0 ql$k Vml$k 1\nCql$k ql$k 0 $sim::cmeter"
-        puts $f "Xc$k [sim::connect $pins [dict create A a$k X x$k VDDL vl$k VDDH vh$k VGND 0 VPWR vh$k VPB vh$k VNB 0]] $cell"
+        puts $f "Xc$k [sim::connect $pins [sim::benchmap $cell [dict create input a$k output x$k vddl vl$k vddh vh$k gnd 0]]] $cell"
         puts $f "Cl$k x$k 0 [dict get $c load]"
         lappend ics "v(qa$k)=0 v(qh$k)=0 v(ql$k)=0"
     }
@@ -159,7 +163,7 @@ proc write_leak {path} {
     puts $f "Vin a 0 pwl($pw)"
     puts $f "Vmh vddh vh 0\nVml vddl vl 0"
     set pins [sim::subckt_pins $netlist $cell]
-    puts $f "Xc [sim::connect $pins [dict create A a X x VDDL vl VDDH vh VGND 0 VPWR vh VPB vh VNB 0]] $cell"
+    puts $f "Xc [sim::connect $pins [sim::benchmap $cell [dict create input a output x vddl vl vddh vh gnd 0]]] $cell"
     puts $f "Cl x 0 5f\n.end"
     close $f
     return [list [expr {3*$tp}] [expr {3*$tp+$hold}] [expr {3*$tp+2*$hold}]]
@@ -192,7 +196,7 @@ set rt1 [run_session $outdir s1 "source leak.cir\noption temp=$temp\ntran [expr 
 
 # ---- measure one pass
 proc measure {dat copies leakP} {
-    global vddh vddl lo hi
+    global vddh vddl lo hi positive
     set w [sim::read_wrdata $dat]
     set ts [dict get $w time]
     set r [dict create]
@@ -202,16 +206,20 @@ proc measure {dat copies leakP} {
         set tr [dict get $c tr]
         foreach {edge dir t0 t1 sb sa} [list rise rise [dict get $c t_r] [dict get $c t_f] 0 1 fall fall [dict get $c t_f] [dict get $c t_end] 1 0] {
             set tA [sim::cross $ts $va [expr {$vddl/2}] $dir $t0 $t1]
-            set tX [sim::cross $ts $vx [expr {$vddh/2}] $dir $t0 $t1]
-            # the other direction must not occur (a negative-unate or glitching output)
+            # X's edge in the direction the cell's function gives (xdir); the other direction must not
+            # occur (a wrong-sense or glitching output). sense: X moved the same way as A, or opposite
             set odir [expr {$dir eq "rise" ? "fall" : "rise"}]
-            set tXo [sim::cross $ts $vx [expr {$vddh/2}] $odir $t0 $t1]
+            set xdir [expr {$positive ? $dir : $odir}]; set xodir [expr {$positive ? $odir : $dir}]
+            set tX [sim::cross $ts $vx [expr {$vddh/2}] $xdir $t0 $t1]
+            set tXo [sim::cross $ts $vx [expr {$vddh/2}] $xodir $t0 $t1]
             if {$dir eq "rise"} { set l1 $lo; set l2 $hi } else { set l1 $hi; set l2 $lo }
-            set x1 [sim::cross $ts $vx [expr {$l1*$vddh}] $dir $t0 $t1]; set x2 [sim::cross $ts $vx [expr {$l2*$vddh}] $dir $t0 $t1]
+            if {$xdir eq "rise"} { set k1 $lo; set k2 $hi } else { set k1 $hi; set k2 $lo }
+            set x1 [sim::cross $ts $vx [expr {$k1*$vddh}] $xdir $t0 $t1]; set x2 [sim::cross $ts $vx [expr {$k2*$vddh}] $xdir $t0 $t1]
             set a1 [sim::cross $ts $va [expr {$l1*$vddl}] $dir $t0 $t1]; set a2 [sim::cross $ts $va [expr {$l2*$vddl}] $dir $t0 $t1]
             set xend [sim::at $ts $vx [expr {$t1*(1-1e-9)}]]
             set pre "p$k.$edge"
-            dict set r $pre.sense [expr {$tX ne "" && $tXo eq "" ? "same" : ($tX eq "" && $tXo ne "" ? "opposite" : "none")}]
+            set s_exp [expr {$positive ? "same" : "opposite"}]; set s_oth [expr {$positive ? "opposite" : "same"}]
+            dict set r $pre.sense [expr {$tX ne "" && $tXo eq "" ? $s_exp : ($tX eq "" && $tXo ne "" ? $s_oth : "none")}]
             dict set r $pre.delay [expr {($tA ne "" && $tX ne "") ? $tX-$tA : "NA"}]
             dict set r $pre.transition [expr {($x1 ne "" && $x2 ne "") ? $x2-$x1 : "NA"}]
             dict set r $pre.input_transition [expr {($a1 ne "" && $a2 ne "") ? $a2-$a1 : "NA"}]

@@ -1,5 +1,7 @@
-# Makes a modified copy of a Liberty file for the gate cases (text level, one cell per library).
-# usage: tclsh libmod.tcl <in.lib> <out.lib> <op> args...
+# Makes a modified copy of a Liberty file for the gate cases (text level).
+# usage: tclsh libmod.tcl <in.lib> <out.lib> [-cell <name>] <op> args...
+#   -cell: the operation applies inside that cell's group only (a Liberty holds every cell of the library);
+#   without it, to the first match in the file
 #   scale <table> <factor>                  every value of the table x factor
 #   scale_at <table> <i> <j> <factor>       one entry x factor (i = row of index_1, j = index_2)
 #   set_at <table> <i> <j> <value>          one entry set to value (Liberty units)
@@ -39,6 +41,23 @@ proc with_rows {text table script} {
 }
 set args [lassign $argv in out op]
 set f [open $in]; set text [read $f]; close $f
+set cell ""
+if {$op eq "-cell"} { set args [lassign $args cell op] }
+# the span of the cell's group `cell (name) { ... }` (braces counted; Liberty strings hold none)
+proc cellspan {text cell} {
+    if {![regexp -indices "\\mcell\\s*\\(\\s*\"?[string map {. \\.} $cell]\"?\\s*\\)\\s*\\x7b" $text g]} { error "no cell $cell" }
+    set depth 0
+    for {set i [lindex $g 1]} {$i < [string length $text]} {incr i} {
+        set ch [string index $text $i]
+        if {$ch eq "\x7b"} { incr depth } elseif {$ch eq "\x7d"} { incr depth -1; if {$depth == 0} { return [list [lindex $g 0] $i] } }
+    }
+    error "cell $cell not closed"
+}
+if {$cell ne ""} {
+    lassign [cellspan $text $cell] cs ce
+    set whole $text
+    set text [string range $whole $cs $ce]
+}
 switch -- $op {
     scale {
         lassign $args t k
@@ -102,4 +121,5 @@ switch -- $op {
     }
     default { error "unknown op $op" }
 }
+if {$cell ne ""} { set text [string replace $whole $cs $ce $text] }
 set f [open $out w]; puts -nonewline $f $text; close $f

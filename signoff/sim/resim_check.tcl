@@ -10,6 +10,9 @@ namespace eval resim {
     variable point p2       ;# middle of both axes
 }
 set args [lassign $argv rpt cell]
+# the output pin by its role in the cell's spec; the A edge that makes X rise (its spec's function)
+set pin_out [sim::pin $cell output]
+set er [expr {[sim::positive $cell] ? "rise" : "fall"}]
 set o [open $rpt.tmp w]
 puts $o "# re-sim gate: $resim::table of $cell at the middle table point re-simulated (signoff/sim/libcheck_run.tcl decks),"
 puts $o "# must lie within [expr {$resim::rel*100}] % or [expr {$resim::abs*1e12}] ps (the larger) of the Liberty"
@@ -23,12 +26,12 @@ foreach {libf measf} $args {
     set cu [lib::attr $lk capacitive_load_unit]
     set cs [expr {[lindex $cu 0]*[dict get {pf 1e-12 ff 1e-15} [string tolower [lindex $cu 1]]]}]
     set cg [lindex [lib::groups $lk cell $cell] 0]
-    set px [lindex [lib::groups [lib::kids $cg] pin X] 0]
+    set px [lindex [lib::groups [lib::kids $cg] pin $pin_out] 0]
     set tg [lindex [lib::groups [lib::kids $px] timing] 0]
     set g [lindex [lib::groups [lib::kids $tg] $resim::table] 0]
     set p $resim::point
     set slew [dict get $m $p.slew]; set load [dict get $m $p.load]
-    set sim [dict get $m $p.rise.delay]
+    set sim [dict get $m $p.$er.delay]
     set lv ""
     if {$g ne ""} { set lv [lib::interp [lib::table $lk $g] [expr {$slew/$ts}] [expr {$load/$cs}]] }
     incr n

@@ -5,7 +5,10 @@
 #   simulated, the chain delivered the bits (A == bits), X == Verilog X after every window and hold,
 #   every window settled, swing: X high >= slew_upper % and X low <= slew_lower % of VDDH (both the
 #   worst sampled level and the level after each static hold), charge meter reads the reference
-#   capacitor within cref_tol, static current stopped moving (drift <= drift_max).
+#   capacitor within cref_tol, static current stopped moving (drift <= drift_max), every figure measured
+#   (delays, DCD, Cin, kickback; with the static run also energies and idle delays).
+# Reported, not judged here: DCD |tpd_rise - tpd_fall| and the kickback (A's largest reversal while the cell
+# switches, mV and % of VDDL, recross of 50 %), compared with the targets of the cell's spec elsewhere.
 source [file join [file dirname [info script]] sim_common.tcl]
 lassign $argv measf expf rpt title
 namespace eval gate {
@@ -57,24 +60,39 @@ foreach c $conds {
         if {$hmin eq "" || $hmin < $vhi*$vddh} { lappend why "X high [fmt $hmin 1 V] below $corners::slew_upper_pct %" }
         if {$lmax eq "" || $lmax > $vlo*$vddh} { lappend why "X low [fmt $lmax 1 V] above $corners::slew_lower_pct %" }
         set hexp [expr {[dict exists $e x_expect_hold] ? [dict get $e x_expect_hold] : "?"}]
-        foreach b $sim::hold_bits xe [split $hexp ""] {
+        # a function-run-only session (runs fn: a damaged copy's sim) has no static holds to judge
+        set st [expr {![dict exists $m runs] || "st" in [split [dict get $m runs] ,]}]
+        if {$st} { foreach b $sim::hold_bits xe [split $hexp ""] {
             set x [num $m ${p}x_hold_A${b}_V]
             set d [expr {$x eq "" ? "?" : ($x >= $vhi*$vddh ? 1 : ($x <= $vlo*$vddh ? 0 : "?"))}]
             if {$d ne $xe} { lappend why "X after hold A=$b [fmt $x 1 V] (expected $xe)" }
             set dr [num $m ${p}pstat_drift_A$b]
             if {$dr eq "" || $dr > $gate::drift_max} { lappend why "static power A=$b still moving ([fmt $dr 100 %])" }
-        }
+        } }
         foreach dn {rise fall} {
             set cr [num $m ${p}cref_${dn}_F]; set cn [dict get $m cref_nominal_F]
             if {$cr eq "" || abs($cr/$cn-1) > $gate::cref_tol} { lappend why "charge meter read [fmt $cr 1e15 fF] on $cn F" }
         }
-        foreach k {tpd_rise_s tpd_fall_s energy_cycle_J cin_rise_F cin_fall_F tpd_rise_idle_s tpd_fall_idle_s energy_cycle_idle_J} {
+        set need {tpd_rise_s tpd_fall_s dcd_s cin_rise_F cin_fall_F kickback_rise_V kickback_fall_V}
+        if {$st} { lappend need energy_cycle_J tpd_rise_idle_s tpd_fall_idle_s energy_cycle_idle_J }
+        foreach k $need {
             if {[num $m $p$k] eq ""} { lappend why "no $k" }
+        }
+        foreach dn {rise fall} {
+            if {[dict exists $m ${p}kickback_${dn}_recross] && [dict get $m ${p}kickback_${dn}_recross] ni {0 1}} { lappend why "no kickback_${dn}_recross" }
         }
         # figures
         puts $o "$c.window [fmt [num $m ${p}window_s] 1e9 ns] (max step [fmt [num $m ${p}max_step_fn_s] 1e9 ns])"
         puts $o "$c.tpd_rise [fmt [num $m ${p}tpd_rise_s] 1e9 ns]"
         puts $o "$c.tpd_fall [fmt [num $m ${p}tpd_fall_s] 1e9 ns]"
+        puts $o "$c.dcd [fmt [num $m ${p}dcd_s] 1e9 ns] (|tpd_rise - tpd_fall|)"
+        # kickback (a reported figure, not a gate here): A's largest reversal against its direction of
+        # travel while the cell switches, worst of the checked edges; recross = back through 50 % of VDDL
+        foreach dn {rise fall} {
+            set kv [num $m ${p}kickback_${dn}_V]
+            set rc [expr {[dict exists $m ${p}kickback_${dn}_recross] ? [dict get $m ${p}kickback_${dn}_recross] : "NA"}]
+            puts $o "$c.kickback_$dn [fmt $kv 1e3 mV %.3g] [fmt [expr {$kv eq "" ? "" : $kv/$vddl}] 100 % %.3g] recross [dict get {1 yes 0 no NA NA} $rc]"
+        }
         # X's 20-80 % time is not reported: this session's time step (up to 30 ns at 0.3 V) does not
         # resolve X's ns edges; the Liberty transition tables do (checked by make libcheck).
         puts $o "$c.a_slew_rise [fmt [num $m ${p}a_slew_rise_s] 1e9 ns]"
@@ -83,6 +101,7 @@ foreach c $conds {
         puts $o "$c.x_seq [dict get $m ${p}x_seq] verilog $xexp a_seq [dict get $m ${p}a_seq]"
         puts $o "$c.x_high_min [fmt $hmin 1 V]"
         puts $o "$c.x_low_max [fmt $lmax 1 V]"
+        if {$st} {
         foreach b $sim::hold_bits {
             puts $o "$c.x_hold_A$b [fmt [num $m ${p}x_hold_A${b}_V] 1 V]"
         }
@@ -92,6 +111,7 @@ foreach c $conds {
         puts $o "$c.energy_cycle_idle [fmt [num $m ${p}energy_cycle_idle_J] 1e15 fJ] (one slow cycle, each edge after a [fmt [num $m ${p}hold_s] 1e3 ms] idle, static part removed)"
         foreach b $sim::hold_bits {
             puts $o "$c.istat_A$b VDDH [fmt [num $m ${p}istat_vddh_A${b}_A] 1e9 nA] VDDL [fmt [num $m ${p}istat_vddl_A${b}_A] 1e9 nA] power [fmt [num $m ${p}pstat_A${b}_W] 1e12 pW]"
+        }
         }
         puts $o "$c.cin_rise [fmt [num $m ${p}cin_rise_F] 1e15 fF]"
         puts $o "$c.cin_fall [fmt [num $m ${p}cin_fall_F] 1e15 fF]"

@@ -7,6 +7,12 @@ set o [open $out.tmp w]
 puts $o "# sign-off measurements (signoff/sim/signoff_meas.tcl), SI units; digitized levels: 1 above\
  $corners::slew_upper_pct %, 0 below $corners::slew_lower_pct % of the supply, ? between"
 set pf [open $workdir/plan.tsv]; set plan [split [string trim [read $pf]] \n]; close $pf
+# plan header: which runs were made, reference (no cell) or a cell, output sense
+set runs {fn st}; set ref 0; set positive 1
+foreach line $plan {
+    if {[regexp {^# runs (\S+) ref (\d) positive (\d)} $line -> r ref positive]} { set runs [split $r ,] }
+}
+puts $o "runs [join $runs ,]\nreference $ref"
 proc digit {v vdd} {
     if {$v >= $vdd*$corners::slew_upper_pct/100.0} { return 1 }
     if {$v <= $vdd*$corners::slew_lower_pct/100.0} { return 0 }
@@ -23,6 +29,17 @@ proc seg_times {segs} {
     }
     return $r
 }
+# kickback figures of one direction: worst reversal over the function run's checked edges, recross 1 when
+# any of them recrossed 50 %; NA when an edge did not start
+proc kickout {o p dir revs rcs vddl} {
+    set ok [expr {[llength $revs] && "NA" ni $revs}]
+    set worst [expr {$ok ? [tcl::mathfunc::max {*}$revs] : ""}]
+    puts $o "${p}kickback_${dir}_V [g $worst]"
+    puts $o "${p}kickback_${dir}_pct [g [expr {$worst eq "" ? "" : 100.0*$worst/$vddl}]]"
+    puts $o "${p}kickback_${dir}_V_all [join [lmap d $revs {expr {$d eq "NA" ? $d : [g $d]}}] ,]"
+    puts $o "${p}kickback_${dir}_recross [expr {!$ok ? "NA" : ("1" in $rcs ? 1 : 0)}]"
+    puts $o "${p}kickback_${dir}_recross_all [join $rcs ,]"
+}
 proc g {v} { if {$v eq ""} { return NA } ; return [format %.6g $v] }
 set conds {}
 foreach line $plan {
@@ -36,21 +53,25 @@ foreach line $plan {
     puts $o "${p}devices [sim::speeds $section]"
     puts $o "${p}temp $temp\n${p}vddh $vddh\n${p}vddl $vddl\n${p}window_s $T\n${p}max_step_fn_s $ftmax\n${p}hold_s $hold\n${p}max_step_st_s $stmax"
     set fdat $workdir/$cond.fn.dat; set sdat $workdir/$cond.st.dat
-    if {![file exists $fdat] || [file size $fdat] == 0 || ![file exists $sdat] || [file size $sdat] == 0} {
+    set st [expr {"st" in $runs}]
+    if {![file exists $fdat] || [file size $fdat] == 0 || ($st && (![file exists $sdat] || [file size $sdat] == 0))} {
         puts $o "${p}simulated 0"
         continue
     }
     set seginfo [seg_times $fsegs]
     set w [sim::read_wrdata $fdat]
     set ts [dict get $w time]
-    set va [dict get $w v(a)]; set vx [dict get $w v(x)]
-    set qa [dict get $w v(qa)]; set qh [dict get $w v(qh)]; set ql [dict get $w v(ql)]; set qr [dict get $w v(qr)]
+    set va [dict get $w v(a)]
     set tend [lindex $ts end]
-    set sinfo [seg_times $ssegs]
-    set sw [sim::read_wrdata $sdat]
-    set sts [dict get $sw time]
-    set ok [expr {$tend >= [lindex $seginfo end 2]*(1-1e-9) && [lindex $sts end] >= [lindex $sinfo end 2]*(1-1e-9)}]
-    puts $o "${p}simulated $ok\n${p}points_fn [llength $ts]\n${p}points_st [llength $sts]"
+    set ok [expr {$tend >= [lindex $seginfo end 2]*(1-1e-9)}]
+    if {$st} {
+        set sinfo [seg_times $ssegs]
+        set sw [sim::read_wrdata $sdat]
+        set sts [dict get $sw time]
+        set ok [expr {$ok && [lindex $sts end] >= [lindex $sinfo end 2]*(1-1e-9)}]
+    }
+    puts $o "${p}simulated $ok\n${p}points_fn [llength $ts]"
+    if {$st} { puts $o "${p}points_st [llength $sts]" }
     # chain latency from the preroll edges (0 -> 1 at window 1, 1 -> 0 at window 2)
     set hA [expr {$vddl/2}]; set hX [expr {$vddh/2}]
     set t1 [lindex $seginfo 1 1]; set t2 [lindex $seginfo 2 1]
@@ -68,10 +89,44 @@ foreach line $plan {
         continue
     }
     puts $o "${p}chain_ok 1"
+    # kickback reference (no cell): the chain's own edges at A (nothing behind it) and at a2 (a plain
+    # capacitor behind a copy of the chain), every checked edge; nothing else is measured
+    if {$ref} {
+        set va2 [dict get $w v(a2)]
+        set pv ""; set pend ""
+        array unset kr
+        foreach si $seginfo {
+            lassign $si v t0 t1 chk
+            set tsmp [expr {$t1+$latmin-0.25*$T}]
+            if {$chk && $pv ne "" && $v != $pv} {
+                set dir [expr {$v ? "rise" : "fall"}]
+                set ws [expr {$pend + $latmin - 0.25*$T}]
+                foreach {node ys} [list a $va a2 $va2] {
+                    lassign [sim::kickback $ts $ys $vddl $dir $ws $tsmp] rev rc
+                    lappend kr($node,$dir) [expr {$rev eq "" ? "NA" : $rev}]
+                    lappend kr($node,$dir,rc) [expr {$rc eq "" ? "NA" : $rc}]
+                }
+            }
+            set pv $v; set pend $t1
+        }
+        foreach node {a a2} {
+            foreach dir {rise fall} {
+                set l $kr($node,$dir)
+                set worst [expr {[llength $l] && "NA" ni $l ? [tcl::mathfunc::max {*}$l] : ""}]
+                puts $o "${p}kickref_${node}_${dir}_V [g $worst]"
+                puts $o "${p}kickref_${node}_${dir}_V_all [join [lmap d $l {expr {$d eq "NA" ? $d : [g $d]}}] ,]"
+                puts $o "${p}kickref_${node}_${dir}_recross [expr {"1" in $kr($node,$dir,rc) ? 1 : ("NA" in $kr($node,$dir,rc) || ![llength $l] ? "NA" : 0)}]"
+            }
+        }
+        continue
+    }
+    set vx [dict get $w v(x)]
+    set qa [dict get $w v(qa)]; set qh [dict get $w v(qh)]; set ql [dict get $w v(ql)]; set qr [dict get $w v(qr)]
     # checked windows: A and X digitized a quarter window before the next edge reaches A (end of the
     # window + smallest latency - T/4); settled = no 50 % crossing of X nor A in the quarter window
     # before that sample
     set aseq ""; set xseq ""; set bseq ""; set unsettled 0
+    array unset kick; set kick(rise) {}; set kick(fall) {}; set kick(rise,rc) {}; set kick(fall,rc) {}
     set hmin ""; set lmax ""
     set tpr {}; set tpf {}; set prev ""; set pend ""; set samples {}
     set eps [expr {$T*1e-6}]
@@ -85,20 +140,27 @@ foreach line $plan {
             append bseq $v; append aseq [digit $a $vddl]; append xseq [digit $x $vddh]
             set tq [expr {$tsmp-0.25*$T}]
             if {[sim::ncross $ts $vx $hX $tq $tsmp] || [sim::ncross $ts $va $hA $tq $tsmp]} { incr unsettled }
-            if {$v == 1} { if {$hmin eq "" || $x < $hmin} { set hmin $x } } else { if {$lmax eq "" || $x > $lmax} { set lmax $x } }
+            # X's level by the cell's function (positive: X = A)
+            set xv [expr {$positive ? $v : 1-$v}]
+            if {$xv == 1} { if {$hmin eq "" || $x < $hmin} { set hmin $x } } else { if {$lmax eq "" || $x > $lmax} { set lmax $x } }
             if {$prev ne "" && $v != $prev} {
-                # delay A(50 % VDDL) -> X(50 % VDDH) of this window's edge
+                # delay A(50 % VDDL) -> X(50 % VDDH) of this window's edge (rise/fall: A's edge)
                 set dir [expr {$v ? "rise" : "fall"}]
+                set xdir [expr {$xv ? "rise" : "fall"}]
                 set ws [expr {$pend + $latmin - 0.25*$T}]
                 set tA [sim::cross $ts $va $hA $dir $ws $tsmp]
-                set tX [sim::cross $ts $vx $hX $dir $ws $tsmp]
+                set tX [sim::cross $ts $vx $hX $xdir $ws $tsmp]
                 set d [expr {($tA ne "" && $tX ne "") ? $tX-$tA : ""}]
                 if {$v} { lappend tpr $d } else { lappend tpf $d }
+                # kickback: A's largest reversal during this edge (sim::kickback)
+                lassign [sim::kickback $ts $va $vddl $dir $ws $tsmp] rev rc
+                lappend kick($dir) [expr {$rev eq "" ? "NA" : $rev}]; lappend kick($dir,rc) [expr {$rc eq "" ? "NA" : $rc}]
                 if {![info exists first($dir)]} {
                     set first($dir) 1
                     if {$v} { set l1 $lo; set l2 $hi } else { set l1 $hi; set l2 $lo }
+                    if {$xv} { set k1 $lo; set k2 $hi } else { set k1 $hi; set k2 $lo }
                     set a1 [sim::cross $ts $va [expr {$l1*$vddl}] $dir $ws $tsmp]; set a2 [sim::cross $ts $va [expr {$l2*$vddl}] $dir $ws $tsmp]
-                    set x1 [sim::cross $ts $vx [expr {$l1*$vddh}] $dir $ws $tsmp]; set x2 [sim::cross $ts $vx [expr {$l2*$vddh}] $dir $ws $tsmp]
+                    set x1 [sim::cross $ts $vx [expr {$k1*$vddh}] $xdir $ws $tsmp]; set x2 [sim::cross $ts $vx [expr {$k2*$vddh}] $xdir $ws $tsmp]
                     puts $o "${p}a_slew_${dir}_s [g [expr {($a1 ne "" && $a2 ne "") ? $a2-$a1 : ""}]]"
                     puts $o "${p}x_slew_${dir}_s [g [expr {($x1 ne "" && $x2 ne "") ? $x2-$x1 : ""}]]"
                 }
@@ -114,6 +176,31 @@ foreach line $plan {
         if {[llength $l] == 0 || [lsearch $l ""] >= 0} { set worst "" } else { set worst [tcl::mathfunc::max {*}$l] }
         puts $o "${p}$name [g $worst]"
         puts $o "${p}${name}_all [join [lmap d $l {g $d}] ,]"
+        set tw($name) $worst
+    }
+    # duty-cycle distortion: |tpd_rise - tpd_fall| of the worst checked edges
+    puts $o "${p}dcd_s [g [expr {$tw(tpd_rise_s) ne "" && $tw(tpd_fall_s) ne "" ? abs($tw(tpd_rise_s)-$tw(tpd_fall_s)) : ""}]]"
+    # one cycle of A (0 -> 1 -> 0): samples of checked windows cycle_at .. cycle_at+2
+    set Q {}
+    foreach k {0 1 2} {
+        set t [lindex $samples [expr {$sim::cycle_at+$k}]]
+        foreach {n l} [list qa $qa qh $qh ql $ql qr $qr va $va] { dict set Q $n$k [sim::at $ts $l $t] }
+    }
+    set cm $sim::cmeter
+    # input capacitance: charge into A over the rising / falling edge / swing of A; the reference
+    # capacitor on a copy of V(A), read through the same kind of meter, must give its own value
+    foreach {dn k0 k1} {rise 0 1 fall 1 2} {
+        set dV [expr {[dict get $Q va$k1]-[dict get $Q va$k0]}]
+        set cin [expr {abs($dV) > 0 ? ([dict get $Q qa$k1]-[dict get $Q qa$k0])*$cm/$dV : ""}]
+        set crf [expr {abs($dV) > 0 ? ([dict get $Q qr$k1]-[dict get $Q qr$k0])*$cm/$dV : ""}]
+        puts $o "${p}cin_${dn}_F [g $cin]\n${p}cref_${dn}_F [g $crf]"
+    }
+    # kickback of the function run's checked edges (the run whose edges the reference, make
+    # sim-kickback-ref, shows free of reversal without a cell)
+    foreach dir {rise fall} { kickout $o $p $dir $kick($dir) $kick($dir,rc) $vddl }
+    if {!$st} {
+        # function run only (a damaged copy's sim): no static, idle or energy figures
+        continue
     }
     # static current per input state (run 2): mean of the last 10 % of each hold; drift against the
     # 10 % before; A and X levels at the end of each hold
@@ -140,7 +227,8 @@ foreach line $plan {
         lassign $h v t0 t1
         set dir [expr {$v ? "rise" : "fall"}]
         set tA [sim::cross $sts $sva $hA $dir $t0 [expr {$t0+$L+$T}]]
-        set tX [sim::cross $sts $svx $hX $dir $t0 [expr {$t0+$L+$T}]]
+        set xdir [expr {($v == $positive) ? "rise" : "fall"}]
+        set tX [sim::cross $sts $svx $hX $xdir $t0 [expr {$t0+$L+$T}]]
         puts $o "${p}tpd_${dir}_idle_s [g [expr {($tA ne "" && $tX ne "") ? $tX-$tA : ""}]]"
         lappend tXs $tX
     }
@@ -153,27 +241,12 @@ foreach line $plan {
     } else {
         puts $o "${p}energy_cycle_idle_J NA"
     }
-    # one cycle of A (0 -> 1 -> 0): samples of checked windows cycle_at .. cycle_at+2
-    set Q {}
-    foreach k {0 1 2} {
-        set t [lindex $samples [expr {$sim::cycle_at+$k}]]
-        foreach {n l} [list qa $qa qh $qh ql $ql qr $qr va $va] { dict set Q $n$k [sim::at $ts $l $t] }
-    }
-    set cm $sim::cmeter
     set Eh [expr {$vddh*([dict get $Q qh2]-[dict get $Q qh0])*$cm}]
     set El [expr {$vddl*([dict get $Q ql2]-[dict get $Q ql0])*$cm}]
     set Etot [expr {$Eh+$El}]
     set Estat [expr {$T*([dict get $pstat 1] + [dict get $pstat 0])}]
     puts $o "${p}energy_cycle_vddh_J [g $Eh]\n${p}energy_cycle_vddl_J [g $El]\n${p}energy_cycle_total_J [g $Etot]"
     puts $o "${p}energy_cycle_static_J [g $Estat]\n${p}energy_cycle_J [g [expr {$Etot-$Estat}]]"
-    # input capacitance: charge into A over the rising / falling edge / swing of A; the reference
-    # capacitor on a copy of V(A), read through the same kind of meter, must give its own value
-    foreach {dn k0 k1} {rise 0 1 fall 1 2} {
-        set dV [expr {[dict get $Q va$k1]-[dict get $Q va$k0]}]
-        set cin [expr {abs($dV) > 0 ? ([dict get $Q qa$k1]-[dict get $Q qa$k0])*$cm/$dV : ""}]
-        set crf [expr {abs($dV) > 0 ? ([dict get $Q qr$k1]-[dict get $Q qr$k0])*$cm/$dV : ""}]
-        puts $o "${p}cin_${dn}_F [g $cin]\n${p}cref_${dn}_F [g $crf]"
-    }
 }
 puts $o "conditions [join $conds ,]"
 puts $o "cref_nominal_F $sim::cref"

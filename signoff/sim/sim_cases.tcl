@@ -1,4 +1,4 @@
-# Gate cases of the sign-off checker: each case overrides one figure of a synthetic passing measurement
+# Gate cases of the sign-off checker: each case overrides figures of a synthetic passing measurement
 # (tests/cases/sim_base.tsv, one condition) and must give the expected verdict.
 # usage: tclsh sim_cases.tcl <base.tsv> <expect.tsv> <cases.tsv> <outdir>   (prints the report)
 source [file join [file dirname [info script]] sim_common.tcl]
@@ -13,7 +13,13 @@ foreach row $rows {
     if {[string index $row 0] eq "#" || [string trim $row] eq ""} { continue }
     lassign [split $row \t] name key value expect
     set d $base
-    if {$key ne "-"} { dict set d $cond.$key $value }
+    # one or more overrides (key and value lists split on ';'); a key starting with @ is a session-wide
+    # key (e.g. @runs), the others belong to the one condition
+    if {$key ne "-"} {
+        foreach k [split $key ";"] v [split $value ";"] {
+            if {[string index $k 0] eq "@"} { dict set d [string range $k 1 end] $v } else { dict set d $cond.$k $v }
+        }
+    }
     set mf $outdir/$name.tsv
     set o [open $mf w]
     dict for {k v} $d { puts $o "$k $v" }

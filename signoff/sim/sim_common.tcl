@@ -1,6 +1,8 @@
 # Shared by the verification decks (signoff/sim/*.tcl): stimulus plan, netlist pin mapping, corners,
 # waveform reading. Written apart from the characterizer (char/): nothing here comes from char/*.tcl.
 source [file join [file dirname [info script]] .. .. tech corners.tcl]
+# the library list and each cell's spec (pins, roles, function): cells/library.tcl
+source [file join [file dirname [info script]] .. .. cells library.tcl]
 
 namespace eval sim {
     # --- sign-off stimulus: bits applied at the input of the 20-inverter VDDL chain, one per window T.
@@ -61,6 +63,73 @@ proc sim::condname {section temp vddh vddl} {
     return [format "%s_%03dC_%s_%s" $section $temp [vname $vddh] [vname $vddl]]
 }
 proc sim::vname {v} { return [string map {. v} [format %.2f $v]] }
+
+# --- kickback: while the output switches, the cell pushes charge back into its input. For one edge of A
+# (direction rise|fall), from A's first crossing of kick_start_frac of the swing toward its destination
+# (the chain's own pre-edge Miller bump is not the cell's) to the end of the edge's window: the largest
+# reversal = the largest drop below the highest level reached so far (rise), or rise above the lowest
+# (fall); recross = A crosses 50 % of VDDL back against its direction after first crossing it.
+namespace eval sim {
+    variable kick_start_frac 0.10
+    # the driver chain's own edge (no cell behind it, and a plain capacitor behind it) must reverse by at
+    # most this fraction of VDDL at every condition (make sim-kickback-ref): the reversal the reports give is
+    # the cell's, not the measurement's or the chain's
+    variable kick_ref_max_frac 0.002
+    variable kick_ref_cap 20e-15          ;# the plain capacitor of the reference (above any listed cell's Cin)
+}
+# returns {reversal_V recross(0|1) t_start} ("" figures when A never starts the edge)
+proc sim::kickback {ts ys vddl dir t0 t1} {
+    variable kick_start_frac
+    set lev [expr {$dir eq "rise" ? $kick_start_frac*$vddl : (1-$kick_start_frac)*$vddl}]
+    set ts0 [cross $ts $ys $lev $dir $t0 $t1]
+    if {$ts0 eq ""} { return [list "" "" ""] }
+    set i [index $ts $ts0]; set n [llength $ts]
+    set ext [at $ts $ys $ts0]; set rev 0.0
+    for {} {$i < $n} {incr i} {
+        set t [lindex $ts $i]
+        if {$t > $t1} { break }
+        set y [lindex $ys $i]
+        if {$dir eq "rise"} {
+            if {$y > $ext} { set ext $y } elseif {$ext-$y > $rev} { set rev [expr {$ext-$y}] }
+        } else {
+            if {$y < $ext} { set ext $y } elseif {$y-$ext > $rev} { set rev [expr {$y-$ext}] }
+        }
+    }
+    set h [expr {$vddl/2.0}]
+    set th [cross $ts $ys $h $dir $ts0 $t1]
+    set rc 0
+    if {$th ne ""} {
+        set odir [expr {$dir eq "rise" ? "fall" : "rise"}]
+        if {[cross $ts $ys $h $odir $th $t1] ne ""} { set rc 1 }
+    }
+    return [list $rev $rc $ts0]
+}
+
+# --- the cell's pins by role (its spec's `roles`): exactly one pin of each role the benches drive
+proc sim::pin {cell role} {
+    set r {}
+    dict for {p ro} [lib::spec $cell roles] { if {$ro eq $role} { lappend r $p } }
+    if {[llength $r] != 1} { error "$cell: [llength $r] pins of role $role in its spec's roles; the sign-off benches need exactly one" }
+    return [lindex $r 0]
+}
+# pin -> bench net map for sim::connect: nets is a dict role -> net (input output vddl vddh gnd); the well
+# pins an extracted netlist may add (VPB/VPWR on VDDH, VNB on VGND) come along
+proc sim::benchmap {cell nets} {
+    set m [dict create VPWR [dict get $nets vddh] VPB [dict get $nets vddh] VNB [dict get $nets gnd]]
+    dict for {p ro} [lib::spec $cell roles] {
+        if {![dict exists $nets $ro]} { error "$cell: pin $p has role $ro, which the sign-off benches do not drive" }
+        dict set m [string toupper $p] [dict get $nets $ro]
+    }
+    return $m
+}
+# 1 when the output follows the input (its spec's function is the input pin), 0 when inverted
+proc sim::positive {cell} {
+    set in [pin $cell input]; set out [pin $cell output]
+    set f [string map {" " ""} [dict get [lib::spec $cell function] $out]]
+    if {$f eq $in} { return 1 }
+    if {$f in [list "!$in" "~$in" "${in}'"]} { return 0 }
+    error "$cell: function $out = $f: the sign-off benches handle a buffer or an inverter of the one input"
+}
 
 # Reads the first .subckt line of a netlist for cell; returns its pin list (continuation lines too)
 proc sim::subckt_pins {netlist cell} {

@@ -7,7 +7,9 @@ file mkdir $workdir
 # 1 s windows: far longer than any delay the model can carry at these conditions
 set seq [concat $sim::preroll $sim::bits $sim::hold_bits]
 set tb [open $workdir/tb_$cell.v w]
-puts $tb "`timescale 1ns/1ps\nmodule tb;\n  reg A; wire X;\n  $cell dut (.A(A), .X(X));\n  initial begin"
+# the cell's input and output pins by the roles of its spec
+set pin_in [sim::pin $cell input]; set pin_out [sim::pin $cell output]
+puts $tb "`timescale 1ns/1ps\nmodule tb;\n  reg A; wire X;\n  $cell dut (.$pin_in\(A), .$pin_out\(X));\n  initial begin"
 foreach b $seq {
     puts $tb "    A = 1'b$b; #1000000000; \$display(\"AX %b %b\", A, X);"
 }
