@@ -4,7 +4,8 @@
 #                      tt/ss x VDDL 0.5/0.3 V x 27/50 C, VDDH 1.8 V, all in one ngspice session; reports
 #                      delays, DCD, energy, static current per state, Cin and the kickback into A
 #   make sim-damage    build/signoff/sim/damage/<cell>.rpt: the feedback-cut copy of each cell whose spec
-#                      lists feedback_cut must FAIL the same sim (function runs only: see SIM_DAMAGE_RUNS)
+#                      lists feedback_cut must FAIL the same sim (its function runs, condition by condition
+#                      until one fails: signoff/sim/damage_sim.tcl)
 #   make sim-cases     build/signoff/sim/cases/cases.rpt: gate cases just past / inside each limit
 #   make sim-kickback-ref  build/signoff/sim/kickback/ref.rpt: the chain's own edge with no cell behind it
 #                      (and with a plain capacitor) shows no reversal at any condition; kickback/cases.rpt:
@@ -24,9 +25,6 @@ SIM_SRC     := signoff/sim/sim_common.tcl signoff/sim/signoff_deck.tcl signoff/s
                signoff/sim/signoff_check.tcl signoff/sim/verilog_expect.tcl tech/spiceinit tech/corners.tcl \
                cells/library.tcl
 sim_spec     = cells/$(firstword $(subst _, ,$(1)))/spec.tcl
-# the damaged copy's sim: function runs only (the static holds are not needed to catch it; the check
-# below fails loudly if the damage is not caught). Saves ~45 % of that session's CPU.
-SIM_DAMAGE_RUNS := fn
 
 # $(1) cell, $(2) report, $(3) netlist, $(4) title, $(5) extra deck options
 define SIGNOFF_SIM_RULE
@@ -45,7 +43,13 @@ endef
 define SIM_CELL_RULES
 $(eval $(call SIGNOFF_SIM_RULE,$(1),$(SIM_DIR)/$(1).rpt,$(call SIM_NET,$(1)),$(1) sign-off simulation,))
 ifneq ($(filter feedback_cut,$(shell tclsh cells/library.tcl spec $(1) damages)),)
-$(call SIGNOFF_SIM_RULE,$(1),$(SIM_DIR)/damage/$(1)/feedback_cut.rpt,$(call SIM_DAMAGED,$(1)),damaged $(1) (feedback node cut) sign-off simulation,-runs $(SIM_DAMAGE_RUNS))
+# the damaged copy's sim (signoff/sim/damage_sim.tcl): function runs, one condition at a time, stopping at
+# the first condition it fails (the check needs one; each condition costs the same number of steps)
+$(SIM_DIR)/damage/$(1)/feedback_cut.rpt: $(call SIM_DAMAGED,$(1)) $(SIM_CHAIN) $(SIM_VERILOG) $(SIM_SRC) signoff/sim/damage_sim.tcl $(call sim_spec,$(1))
+	@rm -rf $(SIM_DIR)/damage/$(1)/feedback_cut; mkdir -p $(SIM_DIR)/damage/$(1)/feedback_cut
+	tclsh signoff/sim/damage_sim.tcl $(call SIM_DAMAGED,$(1)) $(1) $(SIM_CHAIN) $(SIM_VERILOG) $(SIM_DIR)/damage/$(1)/feedback_cut $$@ \
+	  "damaged $(1) (feedback node cut) sign-off simulation: $(call SIM_DAMAGED,$(1))"
+	@tail -1 $$@
 # the damaged copy must fail the sign-off sim (at least one condition, with its reason)
 $(SIM_DIR)/damage/$(1).rpt: $(SIM_DIR)/damage/$(1)/feedback_cut.rpt signoff/sim/damage_check.tcl
 	tclsh signoff/sim/damage_check.tcl $$< > $$@

@@ -3,11 +3,12 @@
 # the sign-off sim uses, and must read back the reversal it was built with, the right 50 % recross verdict,
 # and (when given) the reference gate's verdict on a measurement of that size at every node and edge.
 # usage: tclsh kick_cases.tcl <cases.tsv> <outdir>   (prints the report)
-# cases.tsv (tab separated): name dir vddl peak dip bump expect_recross expect_ref
+# cases.tsv (tab separated): name dir vddl peak dip bump expect_rev expect_recross expect_ref
 #   the edge: A at its start level (0 for rise, VDDL for fall), a bump of `bump` x VDDL against the travel
 #   before the edge starts (the chain's own Miller bump: not the cell's, must not count), a ramp to `peak`
-#   x VDDL of the swing, a reversal of `dip` x VDDL, then on to the end level; dip and bump may be written
-#   `ref*<f>`: f x sim::kick_ref_max_frac. Expected reversal = dip x VDDL.
+#   x VDDL of the swing (above 1: an overshoot past the rail), a reversal of `dip` x VDDL, then on to the end
+#   level; expect_rev = the reversal the measurement must read, x VDDL. Numbers may be written `ref*<f>`:
+#   f x sim::kick_ref_max_frac.
 source [file join [file dirname [info script]] sim_common.tcl]
 lassign $argv casesf outdir
 file mkdir $outdir
@@ -40,11 +41,11 @@ puts "# reference limit [expr {$sim::kick_ref_max_frac*100}] % of VDDL; edge sta
 set n 0; set bad 0
 foreach row $rows {
     if {[string index $row 0] eq "#" || [string trim $row] eq ""} { continue }
-    lassign [split $row \t] name dir vddl peak dip bump erc eref
-    set dip [val $dip]; set bump [val $bump]
+    lassign [split $row \t] name dir vddl peak dip bump erev erc eref
+    set dip [val $dip]; set bump [val $bump]; set erev [val $erev]
     lassign [edge $dir $vddl $peak $dip $bump] ts ys
     lassign [sim::kickback $ts $ys $vddl $dir 0.0 10.0] rev rc
-    set want [expr {$dip*$vddl}]
+    set want [expr {$erev*$vddl}]
     set why {}
     if {$rev eq "" || abs($rev-$want) > 1e-9 + 1e-6*$want} { lappend why "reversal [expr {$rev eq "" ? "NA" : $rev}] V, built $want V" }
     set grc [expr {$rc eq "1" ? "yes" : ($rc eq "0" ? "no" : "NA")}]

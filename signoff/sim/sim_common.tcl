@@ -67,8 +67,10 @@ proc sim::vname {v} { return [string map {. v} [format %.2f $v]] }
 # --- kickback: while the output switches, the cell pushes charge back into its input. For one edge of A
 # (direction rise|fall), from A's first crossing of kick_start_frac of the swing toward its destination
 # (the chain's own pre-edge Miller bump is not the cell's) to the end of the edge's window: the largest
-# reversal = the largest drop below the highest level reached so far (rise), or rise above the lowest
-# (fall); recross = A crosses 50 % of VDDL back against its direction after first crossing it.
+# reversal = the largest drop below the highest level reached so far, that level counted up to the rail
+# (rise), or rise above the lowest, counted down to 0 (fall): an overshoot past the rail relaxing back to
+# it is no reversal (the unloaded chain output overshoots VDDL by 2.6 mV at ss 50 C 0.3 V and settles);
+# recross = A crosses 50 % of VDDL back against its direction after first crossing it.
 namespace eval sim {
     variable kick_start_frac 0.10
     # the driver chain's own edge (no cell behind it, and a plain capacitor behind it) must reverse by at
@@ -90,9 +92,9 @@ proc sim::kickback {ts ys vddl dir t0 t1} {
         if {$t > $t1} { break }
         set y [lindex $ys $i]
         if {$dir eq "rise"} {
-            if {$y > $ext} { set ext $y } elseif {$ext-$y > $rev} { set rev [expr {$ext-$y}] }
+            if {$y > $ext} { set ext [expr {min($y, $vddl)}] } elseif {$ext-$y > $rev} { set rev [expr {$ext-$y}] }
         } else {
-            if {$y < $ext} { set ext $y } elseif {$y-$ext > $rev} { set rev [expr {$y-$ext}] }
+            if {$y < $ext} { set ext [expr {max($y, 0.0)}] } elseif {$y-$ext > $rev} { set rev [expr {$y-$ext}] }
         }
     }
     set h [expr {$vddl/2.0}]
