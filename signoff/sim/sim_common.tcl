@@ -71,6 +71,8 @@ proc sim::vname {v} { return [string map {. v} [format %.2f $v]] }
 # (rise), or rise above the lowest, counted down to 0 (fall): an overshoot past the rail relaxing back to
 # it is no reversal (the unloaded chain output overshoots VDDL by 2.6 mV at ss 50 C 0.3 V and settles);
 # recross = A crosses 50 % of VDDL back against its direction after first crossing it.
+# Resolution: with a max step 4x finer (T/10000) lsup_1's kickback moved by 0.07 % (rise) / 1.6 % (fall) at
+# ss 27 C 0.3 V and 0.1 % / 0.8 % at tt 27 C 0.5 V (2026-12-17); the no-cell reference reads <= 0.02 %.
 namespace eval sim {
     variable kick_start_frac 0.10
     # the driver chain's own edge (no cell behind it, and a plain capacitor behind it) must reverse by at
