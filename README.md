@@ -47,9 +47,12 @@ Read a block's LEFs in this order: the kit's tech LEF, `views/relay_shift.tlef`,
 - `ext`, `lvs`, `lvs-cases`, `damage`, `xor`, `lefcheck`: Magic extraction, netgen LVS against the hand CDL,
   damaged copies (a node's only contact, the VDDL tap's contact, VDDL/VDDH swapped, feedback cut), XOR
   against every hd cell, LEF equality, pins on their shapes, VDDL off the rails.
-- `liberty`, `verilog`, `char-check`, `signoff-sim`, `libcheck`, `resim`, `datasheet`: Liberty from ngspice on
-  the extraction, checked against an independent set of decks; the one-session sign-off simulation at
-  tt/ss x 27/50 C x VDDL 0.5/0.3 V behind a 20-inverter VDDL chain; re-simulation of one arc.
+- `liberty`, `verilog`, `char-check`, `signoff-sim`, `sim-damage`, `sim-kickback-ref`, `libcheck`, `resim`,
+  `datasheet`: Liberty from ngspice on the extraction, each cell's entries checked against an independent set
+  of decks; the one-session sign-off simulation of each cell at tt/ss x 27/50 C x VDDL 0.5/0.3 V behind a
+  20-inverter VDDL chain (delays, DCD, energy, static current per state, Cin, and the kickback: A's largest
+  reversal while the cell switches, checked free of the chain's own on a no-cell reference); the
+  feedback-cut copy must fail it; re-simulation of one arc.
 - `block`, `block-cases`: an hd counter whose clock and enable enter through `lsup_1`, placed and routed by
   OpenROAD with a VDDL pdngen strap, `check_power_grid`, STA, merged-GDS Magic DRC, KLayout DRC and LVS.
 
