@@ -3,24 +3,28 @@
 # from there; this file names only what corners.tcl does not. One comment per number.
 source [file join [file dirname [info script]] .. tech corners.tcl]
 
+# the library's cells and what differs per cell: the one list (cells/library.tcl) and each family's spec
+source [file join [file dirname [info script]] .. cells library.tcl]
+
 namespace eval char {
-    # cells characterized, and the role of each of their pins (pin order is read from each netlist's
-    # .subckt line, never assumed)
-    variable cells {lsup_1}
-    variable roles [dict create lsup_1 {A input X output VDDL vddl VDDH vddh VGND gnd}]
-    # latch state set by .nodeset with the input low (input high: every level inverted): {name spec level}.
-    # Nodes are found by structure, so the recipe works on the schematic and on an extracted netlist with
-    # unnamed nets; where the netlist does name a net `name`, it must be the one the structure finds.
+    # cells characterized: every cell of the library list. The role of each pin (pin order is read from
+    # each netlist's .subckt line, never assumed) and the latch state with the input low (ic_low) come from
+    # the cell's spec (cells/<family>/spec.tcl: roles, ic_low).
+    # ic_low entries {name spec level} are set by .nodeset with the input low (input high: every level
+    # inverted); a cell with one stable state per input level has none. Nodes are found by structure, so the
+    # recipe works on the schematic and on an extracted netlist with unnamed nets; where the netlist does name
+    # a net `name`, it must be the one the structure finds.
     #   {gate_of <node> [nfet|pfet]}: the gate net of the (n/p)fets with <node> on drain or source
     #   {drain_with_gate <node> [nfet|pfet]}: the non-supply drain/source net of the (n/p)fets gated by <node>
-    # Each must resolve to one net. lsup_1: AB = VDDL inverter output (pfet gated by A), Q = drain of the
-    # input nfet gated by AB, QB = gate of the cross pfet on Q. Output buffer nodes follow QB.
-    variable ic_low [dict create lsup_1 {
-        {X  X                                                     gnd}
-        {AB {drain_with_gate A pfet}                              vddl}
-        {Q  {drain_with_gate {drain_with_gate A pfet} nfet}       gnd}
-        {QB {gate_of {drain_with_gate {drain_with_gate A pfet} nfet} pfet} vddh}
-    }]
+    # Each must resolve to one net.
+    variable cells [lib::cells]
+    variable roles [dict create]
+    variable ic_low [dict create]
+    foreach c $cells {
+        dict set roles $c [lib::spec $c roles]
+        dict set ic_low $c [expr {[lib::has $c ic_low] ? [lib::spec $c ic_low] : {}}]
+    }
+    unset c
 
     # --- NLDM axes (7 x 7 as the hd del_1_7_7 template), geometric between the two ends, rounded to 4
     # significant digits.
@@ -78,8 +82,19 @@ namespace eval char {
     # the meter is verified on a known capacitor in every timing deck: it must read within 0.1 %
     variable cref_ff 10.0
     variable cref_tol_rel 0.001
-    # pin capacitance of A is read at this table point (indices from 0): the fastest slew, load 0.005 pF
+    # pin capacitance of the input is read in its own deck (cap.sp) with the ramp and the load of this table
+    # point (indices from 0): the fastest slew, load 0.005 pF. Each copy starts from the DC state of its input
+    # level, ramps, and holds for cap_hold_ns; the charge is read at the end of the hold, and must have moved
+    # by under cap_settle_rel of the edge's charge over its second half (settled: the charge of an edge is then
+    # the difference of two DC states). The timing decks' 2 ms window was too short for it: lsclk_1's input at
+    # ss 0.3 V drew 2.7 % more charge 2 ms after a falling edge than settled, and gave it back over ~20 ms
+    # (the Cin gate, signoff/cin, caught it); with 60 ms its charge at half and at the end of the hold agree
+    # within 0.02 % at both corners (lsup_1 and lsclk_1).
     variable cap_point {0 3}
+    variable cap_hold_ns [dict create \
+        tt_027C_1v80_0v50 6.0e7 \
+        ss_027C_1v80_0v30 6.0e7 ]
+    variable cap_settle_rel 0.002
 
     # --- Verilog specify delays: min:typ:max = fastest corner : typical corner : slowest corner, each read
     # at one table point (indices from 0, both axes): the fastest slew of the corner's table (the cell's
@@ -118,6 +133,20 @@ proc char::slews {corner} {
 proc char::loads {} {
     variable load_min_pf; variable n_loads
     return [geom $load_min_pf $::corners::max_capacitance_pf $n_loads]
+}
+
+# the pin of a cell with role <role> (input, output, vddl, vddh, gnd): the first one, "" if none
+proc char::pin_of {cell role} {
+    variable roles
+    dict for {p r} [dict get $roles $cell] { if {$r eq $role} { return $p } }
+    return ""
+}
+# every pin of a cell with role <role>
+proc char::pins_of {cell role} {
+    variable roles
+    set out {}
+    dict for {p r} [dict get $roles $cell] { if {$r eq $role} { lappend out $p } }
+    return $out
 }
 
 # corner dict: section temp vddh vddl (+ speeds, from corners::speeds)
@@ -164,14 +193,17 @@ proc char::write_report {rpt head lines fails} {
     file rename -force $rpt.tmp $rpt
 }
 
-# as a script: `tclsh char/config.tcl corners` lists the Liberty corners, `decks <corner>` the deck names
+# as a script: `tclsh char/config.tcl corners` lists the Liberty corners, `decks <corner>` the deck names,
+# `cells` the characterized cells, `pin <cell> <role>` the cell's pin of that role
 if {[info exists argv0] && [file tail $argv0] eq "config.tcl"} {
     switch [lindex $argv 0] {
         corners { puts [dict keys $::corners::liberty] }
+        cells   { puts $char::cells }
+        pin     { puts [char::pin_of [lindex $argv 1] [lindex $argv 2]] }
         decks   {
             set d {}
             for {set i 0} {$i < $char::n_slews} {incr i} { lappend d t$i }
-            puts [concat $d leak]
+            puts [concat $d leak cap]
         }
     }
 }
