@@ -25,9 +25,8 @@ DS_KIT_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 ds_family   = $(firstword $(subst _, ,$(1)))
 ds_md       = $(DS_VIEWS)/$(1).datasheet.md
 ds_committed = cells/$(call ds_family,$(1))/$(1).datasheet.md
-# the sign-off sim report of a cell, when signoff/sim.mk simulates it (SIM_CELL / SIM_CELLS); a cell it does not
-# simulate (yet) gets a page that says so, and a generation report that fails
-ds_sim      = $(if $(filter $(1),$(SIM_CELL) $(SIM_CELLS)),$(BUILD)/signoff/sim/$(1).rpt)
+# the sign-off sim report of a cell (signoff/sim.mk simulates every listed cell)
+ds_sim      = $(BUILD)/signoff/sim/$(1).rpt
 
 define DS_CELL
 $(call ds_md,$(1)) $(DS_DIR)/$(1).rpt &: $(DS_VIEWS)/$(1).lef $(DS_LIBS) $(call ds_sim,$(1)) \
