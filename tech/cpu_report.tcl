@@ -23,15 +23,16 @@ foreach line [split [read $h] \n] {
     set rel [string range $t [string length "[file normalize $build]/"] end]
     set parts [file split $rel]
     set owner shared; set gate {}
-    foreach p [lrange $parts 0 end-1] {
-        set name [lindex [split $p .] 0]
-        if {$name in $cells} { set owner $name; break }
-        if {[dict exists $fams $name] && [llength $gate]} { set owner [dict get $fams $name]; break }
-        lappend gate $p
+    foreach p $parts {
+        # a component names a cell when the cell's name stands in it between non-alphanumerics
+        # (lsup_1, lsup_1.rpt, cell_li_space_lsup_1_0.165); a family's own folder (sizing/lsup) names its cells
+        set hit ""
+        foreach c $cells { if {[regexp "(^|\[^a-z0-9\])${c}(\[^a-z0-9\]|\$)" $p]} { set hit $c } }
+        if {$hit ne ""} { set owner $hit; break }
+        if {[dict exists $fams $p] && [llength $gate]} { set owner [dict get $fams $p]; break }
+        if {$p ne [lindex $parts end]} { lappend gate $p }
     }
-    # the file itself may name the cell (signoff/lvs/lsup_1.rpt)
-    if {$owner eq "shared" && [lindex [split [lindex $parts end] .] 0] in $cells} { set owner [lindex [split [lindex $parts end] .] 0] }
-    set gate [join [lrange $gate 0 2] /]
+    set gate [join [lrange $gate 0 1] /]
     if {$gate eq ""} { set gate [lindex $parts 0] }
     if {[llength $owner] > 1} {
         foreach c $owner { add $c $gate [expr {$sec / [llength $owner]}] }
