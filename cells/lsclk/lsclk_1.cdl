@@ -8,7 +8,9 @@
 *   Wilson mirror        MP2       diode VDDH -> M (gate = drain = M)
 *                        MP1       gate M, VDDH -> N1: mirrors MP2's current into the input branch
 *                        MP3       gate N1, M -> Y: the feedback; once Y has switched no branch current flows
-*   output buffer        MNO/MPO   Y -> S1 (current-limited first stage: narrow long-L hvt pull-up)
+*   output buffer        Schmitt first stage Y -> S1: MNO/MNO2 (stack, middle SN) with feedback MNF (gate S1,
+*                        VDDH -> SN), MPO/MPO2 (stack, middle SP) with feedback MPF (gate S1, SP -> VGND):
+*                        hysteresis, so Y's nA edges with A's kickback cannot make S1 cross twice
 *                        MNB/MPB   S1 -> S2
 *                        MNC/MPC   S2 -> S3
 *                        MNX/MPX   S3 -> X (the drive, X = A)
@@ -21,8 +23,12 @@ MMN2 Y AB VGND VGND nfet_01v8_lvt m=2 w=0.84 l=0.5 mult=1
 MMP2 M M VDDH VDDH pfet_01v8 m=2 w=0.84 l=0.5 mult=1
 MMP1 N1 M VDDH VDDH pfet_01v8 m=1 w=0.42 l=1.25 mult=1
 MMP3 Y N1 M VDDH pfet_01v8 m=1 w=0.42 l=0.5 mult=1
-MMNO S1 Y VGND VGND nfet_01v8 m=1 w=0.42 l=0.15 mult=1
-MMPO S1 Y VDDH VDDH pfet_01v8_hvt m=1 w=0.42 l=1.0 mult=1
+MMNO SN Y VGND VGND nfet_01v8 m=1 w=0.42 l=0.15 mult=1
+MMNO2 S1 Y SN VGND nfet_01v8 m=1 w=0.42 l=0.15 mult=1
+MMNF VDDH S1 SN VGND nfet_01v8 m=1 w=0.42 l=1.0 mult=1
+MMPO SP Y VDDH VDDH pfet_01v8_hvt m=1 w=0.42 l=1.0 mult=1
+MMPO2 S1 Y SP VDDH pfet_01v8_hvt m=1 w=0.42 l=0.5 mult=1
+MMPF VGND S1 SP VDDH pfet_01v8_hvt m=1 w=0.42 l=1.0 mult=1
 MMNB S2 S1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.5 mult=1
 MMPB S2 S1 VDDH VDDH pfet_01v8_hvt m=1 w=0.84 l=0.5 mult=1
 MMNC S3 S2 VGND VGND nfet_01v8 m=2 w=0.42 l=0.5 mult=1
