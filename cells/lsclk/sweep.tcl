@@ -8,8 +8,9 @@
 # benches and judges, nothing run) and lays the lsclk benches over it.
 # Circuit (cells/lsclk/spec.tcl; device names fixed, the layout is drawn from them): VDDL inverter MNA/MPA
 # (A -> AB), lvt input nfet MN1 (gate A, drain N1), lvt MN2 (gate AB, drain Y), Wilson mirror MP2 (diode
-# VDDH -> M), MP1 (gate M, VDDH -> N1), MP3 (gate N1, M -> Y); VDDH buffer of four inverters MNO/MPO
-# (Y -> S1, current-limited first stage), MNB/MPB (S1 -> S2), MNC/MPC (S2 -> S3), MNX/MPX (S3 -> X). X = A.
+# VDDH -> M), MP1 (gate M, VDDH -> N1), MP3 (gate N1, M -> Y); VDDH buffer of four stages, the first
+# (Y -> S1) a Schmitt trigger: stacks MNO/MNO2 (middle SN), MPO/MPO2 (middle SP), feedback MNF (gate S1, VDDH -> SN)
+# and MPF (gate S1, SP -> VGND); MNB/MPB (S1 -> S2), MNC/MPC (S2 -> S3), MNX/MPX (S3 -> X). X = A.
 # Method (thesis 000_9d647c86cb0bcad5.txt lines 1728-1758 and 3065-3099, recomputed for SKY130):
 #   1. per device flavour, Ion/Ioff against L at VDDL 0.3 V and VDDH 1.8 V (tt 27 C, W 1 um; the cells/lsup
 #      deck and knee rule); every grid geometry checked for model-bin artefacts across the sections.
@@ -25,14 +26,16 @@
 #      (char/vddl_chain.sp: delay, DCD, kickback, energy with a real VDDL edge). 3b the sharpening stage and drive
 #      (the worst X transition with the slowest input edge), then the mirror (K = MP2/MP1 by MP1's L, MP3 flavour)
 #      behind the chain, a variant whose X transition exceeds X_TRAN with 1 us edges at ss/fs 0.3 V counting as not
-#      switched. 3c the first VDDH stage's pull-up L behind the chain.
+#      switched. 3c the Schmitt first stage (stack flavour/L, pull-up stack L, feedback L): with the slowest input
+#      edge at ss/sf 0.3 V X must cross 50 % once per input edge within X_TRAN, then ranked behind the chain.
 #   4. the pick at EVERY sizing condition (tt ss ff sf fs x 27 50 C x VDDL 0.3 0.5, 1 us input edges, X
 #      loaded with 5 fF and corners::max_capacitance_pf): switching, X 20-80 % transition <= X_TRAN, delays,
 #      energy, static current per input state; at COLD_TEMP (-40 C, milliseconds at 0.3 V) switching with
 #      a hold COLD_HOLD; with the slowest input edge corners::max_transition_ns at 27 C (two passes, as
 #      cells/lsup step 6); and behind the VDDL driver chain (20 x char/vddl_chain.sp inverters, load 5 fF
 #      + hd inv_1) at all 30 conditions: Cin, kickback (A's reversal while X switches, % of VDDL, and
-#      whether A recrosses 50 %), delays, duty-cycle distortion, energy per cycle.
+#      whether A recrosses 50 %), delays, duty-cycle distortion, energy per cycle. With the slowest edge and
+#      behind the chain X must cross 50 % exactly once per input edge (the characterizer's "extra output crossing").
 # One ngspice thread per run (.spiceinit next to the decks, OMP_NUM_THREADS=1); at most JOBS decks at once.
 
 set LSCLK_DIR [file dirname [file normalize [info script]]]
@@ -64,7 +67,8 @@ set CIN_REF   2e-15    ;# F, the known capacitor of the chain deck: a copy of V(
                        ;# same kind of meter (Cin's meter verified at A's own waveform, within METER_TOL)
 set WMIN      0.42
 set GROUP     4        ;# variants per search deck (decks of many instances cost more than their load time)
-set LGRID {0.15 0.18 0.2 0.25 0.35 0.5 0.75 1.0 1.25 1.5 2.0}   ;# the cells/lsup grid with 0.2 and 1.25 (candidates here)
+set LGRID {0.15 0.18 0.2 0.25 0.35 0.5 0.75 1.0 1.25 1.5 2.0 4.0}   ;# the cells/lsup grid with 0.2, 1.25 and 4.0 (candidates here:
+                       ;# 4.0 the Schmitt feedback's L, step 3c)
 set LAY_NF_MAX 2        ;# fingers per device (the layout engineer's brief: nf 1 or 2; half rows 2.7 um tall)
 set LAY_WF_MAX 1.26      ;# um per finger (an assumption of this sweep, no lsclk floorplan limit was given)
 # extra device geometries of step 1 (the lsup grid plus the small VDDL devices of this cell)
@@ -80,7 +84,7 @@ foreach p {buf_deck cell_deck buf_read} {
     foreach a [info args $p] {
         if {[info default $p $a d]} { lappend args [list $a $d] } else { lappend args $a }
     }
-    proc $p $args [string map {lsup_1 lsclk_1 lsup_ lsclk_ "ql0 ql1\}" "ql0 ql1 qa0 qa1 qa2\}"} [info body $p]]
+    proc $p $args [string map {lsup_1 lsclk_1 lsup_ lsclk_ "ql0 ql1\}" "ql0 ql1 qa0 qa1 qa2 xa1 xa2 xb1 xb2\}"} [info body $p]]
 }
 proc bench_inst {k vn vl cl tr} {
     global VDDH T_START T_HOLD METER_C
@@ -98,8 +102,25 @@ proc bench_static {k t1 tend w} {
     global T_START
     set t [bench_static_lsup $k $t1 $tend $w]
     append t "meas tran qa0_$k find v(qa$k) at=$T_START\nmeas tran qa1_$k find v(qa$k) at=$t1\nmeas tran qa2_$k find v(qa$k) at=$tend\n"
+    append t [crossings $k $T_START $t1 $tend]
     return $t
 }
+# X's 50 % crossings per input edge (the characterizer's reader flags an "extra output crossing"): in the rise
+# window t0..t1 (A rises at t0, starts to fall at t1) xa1 = X's first rising crossing, xa2 = a second crossing
+# of either sign; in the fall window t1..tend xb1 = the first falling one, xb2 = a second (a failed meas =
+# none: ngspice reports "out of interval")
+proc crossings {k t0 t1 tend} {
+    set hh [expr {$::VDDH/2.0}]
+    set t "meas tran xa1_$k when v(x$k)=$hh rise=1 from=$t0 to=$t1\nmeas tran xa2_$k when v(x$k)=$hh cross=2 from=$t0 to=$t1\n"
+    append t "meas tran xb1_$k when v(x$k)=$hh fall=1 from=$t1 to=$tend\nmeas tran xb2_$k when v(x$k)=$hh cross=2 from=$t1 to=$tend\n"
+    return $t
+}
+# X crossed 50 % exactly once per input edge: rising once while A is high, falling once while A is low
+proc once_ok {d} {
+    return [expr {[dict exists $d xa1] && [dict exists $d xb1] && ![dict exists $d xa2] && ![dict exists $d xb2]}]
+}
+# the slowest-edge judge (cells/lsup's slow_judge) with the extra-crossing judge
+proc slow_once {d} { return [expr {[slow_judge $d] && [once_ok $d]}] }
 proc cname {s T V} {
     global VDDH
     if {$T < 0} { set tp m[format %02d [expr {-$T}]] } else { set tp [format %03d $T] }   ;# (not expr: "027" is octal there)
@@ -172,6 +193,7 @@ proc chain_deck {deck section variants vddls temps hold steps} {
             append t "meas tran tr_$k trig v(a$k) val=$hl rise=1 targ v(x$k) val=$hh rise=last\n"
             append t "meas tran tf_$k trig v(a$k) val=$hl fall=1 targ v(x$k) val=$hh fall=last\n"
             append t "meas tran xh_$k find v(x$k) at=$b1\nmeas tran xl_$k find v(x$k) at=$tend\n"
+            append t [crossings $k $T_START $b1 $tend]
             foreach {q at} [list 0 $T_START 1 $b1 2 $tend] {
                 foreach m {qa qr qh ql} { append t "meas tran ${m}${q}_$k find v(${m}$k) at=$at\n" }
                 append t "meas tran va${q}_$k find v(a$k) at=$at\n"
@@ -254,7 +276,7 @@ proc chain_read {out info} {
             foreach r $recs {
                 lassign $r k vn vl
                 set x [dict create]
-                foreach q {ta tfa tr tf xh xl ih il ilh ill} { if {[dict exists $vals ${q}_$k]} { dict set x $q [dict get $vals ${q}_$k] } }
+                foreach q {ta tfa tr tf xh xl ih il ilh ill xa1 xa2 xb1 xb2} { if {[dict exists $vals ${q}_$k]} { dict set x $q [dict get $vals ${q}_$k] } }
                 set have 1
                 foreach q {qa0 qa1 qa2 qr0 qr1 qr2 qh0 qh2 ql0 ql2 va0 va1 va2} {
                     if {[dict exists $vals ${q}_$k]} { dict set x $q [dict get $vals ${q}_$k] } else { set have 0 }
@@ -299,11 +321,12 @@ proc chain_meter_bad {res} {
     }
     return $bad
 }
-# chain record judge: X switched (levels at the end of each hold), both delays and both Cin measured
+# chain record judge: X switched (levels at the end of each hold), both delays and both Cin measured, X crossed
+# 50 % exactly once per input edge (once_ok; the windows split where the chain's input starts to fall)
 proc chain_ok {d} {
     global VDDH SWING_LO SWING_HI
     foreach q {tr tf xh xl cin_r cin_f kick_r kick_f} { if {![dict exists $d $q]} { return 0 } }
-    return [expr {[dict get $d xh] >= $SWING_HI*$VDDH && [dict get $d xl] <= $SWING_LO*$VDDH}]
+    return [expr {[dict get $d xh] >= $SWING_HI*$VDDH && [dict get $d xl] <= $SWING_LO*$VDDH && [once_ok $d]}]
 }
 
 # ---------------------------------------------------------------- the -cases mode: every judge on synthetic records
@@ -322,7 +345,7 @@ if {[info exists CASES]} {
         foreach kv $fields { lassign [split $kv =] k v; if {$v ne "NA"} { dict set d $k $v } }
         switch -glob -- $jd {
             fast  { set ok [buf_judge $d] }
-            slow  { set ok [slow_judge $d] }
+            slow  { set ok [slow_once $d] }
             cold  { set DELAY_MAX $DELAY_MAX_COLD; set ok [judge $d]; set DELAY_MAX [expr {$T_HOLD/4.0}] }
             chain { set ok [chain_ok $d] }
             target:* {
@@ -342,6 +365,7 @@ if {[info exists CASES]} {
     lappend out "# judges: X >= [fmt [expr {$SWING_HI*$VDDH}]] V after the high hold, <= [fmt [expr {$SWING_LO*$VDDH}]] V after the low hold;\
  delays <= [fmt $DELAY_MAX] s (fast), <= [fmt $DELAY_MAX_COLD] s (cold), none (slow); static drift <= [expr {int($DRIFT_MAX*100)}] %;\
  X 20-80 % transitions <= [fmt $X_TRAN] s (fast, slow); chain: X switched, delays, Cin and A's reversal measured;\
+ X crosses 50 % exactly once per input edge (slow, chain);\
  targets: cells/lsclk/spec.tcl [join $TARGETS {; }] (kickback also: A never recrosses 50 %)"
     lappend out "cases $n"
     if {$n == 0} { lappend fails "no cases" }
@@ -441,8 +465,17 @@ proc lsclk_build {n p mn1 mn2 mp2 mp1 mp3 stages} {
     dict set z MP2 [dev {*}$mp2 M  M  VDDH VDDH]
     dict set z MP1 [dev {*}$mp1 N1 M  VDDH VDDH]
     dict set z MP3 [dev {*}$mp3 Y  N1 M    VDDH]
-    set in Y
-    foreach st {O B C X} o {S1 S2 S3 X} sd $stages {
+    # the Schmitt first stage Y -> S1: stacks MNO/MNO2 (middle SN) and MPO/MPO2 (middle SP), feedback MNF (gate S1,
+    # VDDH -> SN) and MPF (gate S1, SP -> VGND)
+    lassign [lindex $stages 0] mno mno2 mnf mpo mpo2 mpf
+    dict set z MNO  [dev {*}$mno  SN   Y  VGND VGND]
+    dict set z MNO2 [dev {*}$mno2 S1   Y  SN   VGND]
+    dict set z MNF  [dev {*}$mnf  VDDH S1 SN   VGND]
+    dict set z MPO  [dev {*}$mpo  SP   Y  VDDH VDDH]
+    dict set z MPO2 [dev {*}$mpo2 S1   Y  SP   VDDH]
+    dict set z MPF  [dev {*}$mpf  VGND S1 SP   VDDH]
+    set in S1
+    foreach st {B C X} o {S2 S3 X} sd [lrange $stages 1 end] {
         lassign $sd sn sp
         dict set z MN$st [dev {*}$sn $o $in VGND VGND]
         dict set z MP$st [dev {*}$sp $o $in VDDH VDDH]
@@ -463,24 +496,39 @@ set BUFS [dict create \
     c0.5  [list 0.5 $WMIN 1 0.84 2] \
     c0.5w [list 0.5 0.84 2 1.16 2] ]
 set BUF [dict get $BUFS c0.15]                   ;# reference while steps 3a runs
+set BUF_MARGIN 0.8                               ;# step 3b reads X in one pass (max step MAXSTEP_SLOW): a margin against
+                                                 ;# step 4 (pass 2, 1 us edges at 50 C), which decides
 set SLOW_SECTIONS {ss sf}                        ;# the slowest X edges with the slowest input edge (hand runs)
 set FAST_SECTIONS {ss fs}                        ;# the slowest X edges with 1 us input edges at VDDL_LOW (step 3b)
 set CIN_SECTIONS {ff fs}; set CIN_TEMP 50; set CIN_HOLD 100e-6   ;# step 3a: where A's capacitance peaked (the fast pfet)
 set CIN_OPTS "gmin=1e-18 method=gear reltol=1e-4" ;# those Cin runs read no sub-ns edge: A's charge moved < 1e-5 against EDGE_OPTS
 set CIN_GROUP 12                                 ;# variants per Cin deck (its 100 us runs cost less than loading the models)
-proc stages {mpo_l} {
+# the Schmitt first stage {nfet-stack flavour, its L, MPO L, MPO2 L, feedback L}: every device W = WMIN, nf 1 (Y, its
+# input, moves at nA: the narrowest gates), pfets hvt, MNF nfet_01v8; as {MNO MNO2 MNF MPO MPO2 MPF} {flavour L W nf}
+proc schmitt {c} {
+    global WMIN phv nsd
+    lassign $c nfl nl pl1 pl2 fbl
+    return [list [list $nfl $nl $WMIN 1] [list $nfl $nl $WMIN 1] [list $nsd $fbl $WMIN 1] \
+        [list $phv $pl1 $WMIN 1] [list $phv $pl2 $WMIN 1] [list $phv $fbl $WMIN 1]]
+}
+proc stages {sch} {
     global nsd phv WMIN MB_L BUF LKN LKP LMIN
     lassign $BUF cl cw cnf xw xnf
     return [list \
-        [list [list $nsd [dict get $LMIN $nsd] $WMIN 1] [list $phv $mpo_l $WMIN 1]] \
+        [schmitt $sch] \
         [list [list $nsd $MB_L $WMIN 1] [list $phv $MB_L [expr {2*$WMIN}] 1]] \
         [list [list $nsd $cl $cw $cnf] [list $phv $cl [expr {2*$cw}] $cnf]] \
         [list [list $nsd $LKN $xw $xnf] [list $phv $LKP [expr {2*$xw}] $xnf]]]
 }
 # reference mirror and first stage while the input side is searched (3a): K = 8, hvt MP3, MN2 3.36 um
-set MPO_REF 1.5
-set MN1_LS  {0.15 0.2 0.25 0.35}                  ;# MN1 L, W = WMIN: A's load; the lvt 0.3 V current falls at
+# the reference Schmitt first stage while steps 3a and 3b run (a hand check on the extracted netlist switched
+# cleanly with feedback L 0.15 to 4 um, longer L using less energy; pfet_01v8_hvt W 0.42 at L 0.35 and 0.5 is a
+# model-bin artefact of step 1, hence MPO2 L 0.75)
+set SCH_REF [list $nsd 0.15 1.0 0.75 4.0]
+set MN1_LS  {0.2 0.25 0.35}                       ;# MN1 L, W = WMIN: A's load; the lvt 0.3 V current falls at
                                                  ;# shorter L (halo: 0.33 nA at 0.15, 1.2 nA at 0.35), longer L adds gate area
+                                                 ;# (0.15 dropped: the slowest rise and the most energy with every inverter
+                                                 ;# candidate, behind the plain first stage and the Schmitt alike)
 set MP2_REF [list $pst 0.5 1.68 2]
 set MP1_LS  {1.0 1.25 1.5}                     ;# MP1 L (W WMIN): K = MP2/MP1 = 8, 10, 12 (4 was slower and costlier, 16
                                                  ;# slowed the fall: N1 charges at 1/K of MN2's current)
@@ -488,7 +536,16 @@ set MP3_CONF [list [list $pst 0.5 $WMIN 1] [list $phv 0.75 $WMIN 1]]   ;# (hvt W
 set MN2_CONF {{1.68 2}}                          ;# MN2 W nf at L 0.5 (2.52/2 was slower: AB, its gate, is driven by nA)
 set MN2_L   0.5
 set REF_MIRROR [list [list $nlvt $MN2_L 1.68 2] $MP2_REF [list $pst 1.0 $WMIN 1] [list $phv 0.75 $WMIN 1]]
-set MPO_LS  {1.0 1.5}
+# step 3c: the Schmitt candidates {nfet stack flavour, L; MPO L, MPO2 L; feedback L}. While Y rises (nA from the mirror,
+# microseconds at 0.3 V) MNO drags SN down against MNF (gate S1 at VDDH): that crowbar, up to MNF's current, flows until
+# S1 flips and is most of the cell's energy (a hand run at tt 27 C 0.3 V, 1 us edges: VDDH charge on Y's rise 4.5 pC with
+# feedback L 2, 2.6 pC with L 4, 1.55 pC with L 8, against 0.29 pC for the plain inverter MPO L 1.5). So: the feedback L
+# (MNF's current), the stack's L and flavour (a weaker stack trips with SN higher: less MNF current; lvt trips lower), the
+# pull-up stack (the falling trip point; MPF hvt is weak, Y falls fast: a small crowbar)
+set SCH_CONF [list \
+    [list $nsd 0.15 1.0 0.75 2.0] [list $nsd 0.15 1.0 0.75 4.0] [list $nsd 0.15 1.0 0.25 4.0] \
+    [list $nsd 0.5 1.0 0.75 4.0] [list $nsd 1.0 1.0 0.75 4.0] [list $nlvt 0.15 1.0 0.75 4.0] ]
+set SCH_SECTIONS {ss sf}                         ;# the slow-edge check of step 3c (the extra crossings: ss 0.3 V)
 set COND0 [cname tt $T_REF $VDDL_LOW]             ;# the target condition
 set COND1 [cname tt $T_REF [lindex $VDDLS 0]]
 # the search benches at tt T_REF, both VDDL: ideal edges (3a: energy, static, Cin from A's meter over the ramp) or
@@ -599,13 +656,13 @@ foreach c $INVS {
     lassign $c sc n p
     incr i
     foreach l $MN1_LS {
-        dict set vars inv${i}_mn1L$l [lsclk_build $n $p [list $nlvt $l $WMIN 1] {*}$REF_MIRROR [stages $MPO_REF]]
+        dict set vars inv${i}_mn1L$l [lsclk_build $n $p [list $nlvt $l $WMIN 1] {*}$REF_MIRROR [stages $SCH_REF]]
     }
 }
 set ncmeter 0; set cmeter_fails {}
 set rows [search_rows s3a "step 3a (1): input side: inverter candidate x MN1 (nfet_01v8_lvt W $WMIN, L $MN1_LS), reference mirror\
  MN2 [join [lindex $REF_MIRROR 0] /] MP2 [join [lindex $REF_MIRROR 1] /] MP1 [join [lindex $REF_MIRROR 2] /] MP3 [join [lindex $REF_MIRROR 3] /],\
- first stage MPO L $MPO_REF; tt $T_REF C, VDDL $VDDLS, ideal [fmt [expr {$T_EDGE*1e6}]] us edges; Cin = A's charge over the 1 us ramp / VDDL,\
+ Schmitt first stage [join $SCH_REF /]; tt $T_REF C, VDDL $VDDLS, ideal [fmt [expr {$T_EDGE*1e6}]] us edges; Cin = A's charge over the 1 us ramp / VDDL,\
  the largest of tt $T_REF C and $CIN_SECTIONS $CIN_TEMP C (hold [fmt [expr {$CIN_HOLD*1e6}]] us); misses counted on Cin and static current" $vars 0]
 # (2): the variants with the fewest misses of (1) behind the VDDL chain (delay, DCD, kickback, energy: the chain's edges)
 set nmin 1000
@@ -626,7 +683,7 @@ proc devof {m} { set p [dict get $::Z $m]; return [list [dict get $p dev] [dict 
 set vars [dict create]
 dict for {bn b} $BUFS {
     set BUF $b
-    dict set vars $bn [lsclk_build [devof MNA] [devof MPA] [devof MN1] [devof MN2] [devof MP2] [devof MP1] [devof MP3] [stages $MPO_REF]]
+    dict set vars $bn [lsclk_build [devof MNA] [devof MPA] [devof MN1] [devof MN2] [devof MP2] [devof MP1] [devof MP3] [stages $SCH_REF]]
 }
 set keep $SECTIONS; set SECTIONS $SLOW_SECTIONS
 set res [buf_run s3b0 $vars [list $VDDL_LOW] [list $CMAX] [list $T_REF] [expr {$T_SLOW/($SWING_HI-$SWING_LO)}] $MAXSTEP_SLOW]
@@ -634,17 +691,23 @@ set SECTIONS $keep
 meters $res
 r "# step 3b: sharpening stage MNC/MPC and drive MNX/MPX: {C L, nfet W, nf, drive nfet W, nf} [join [lmap {k v} $BUFS {list $k: $v}] {, }] with the slowest input edge ([fmt [expr {$T_SLOW*1e3}]] ms 20-80 %),\
  $SLOW_SECTIONS, $T_REF C, VDDL $VDDL_LOW V, X load [fmt [expr {$CMAX*1e15}]] fF, one pass (max step [fmt [expr {$MAXSTEP_SLOW*1e6}]] us)"
-set best ""; set bw 1e99
+set best ""; set brows {}
 dict for {vn sz} $vars {
     set w 0
     foreach s $SLOW_SECTIONS {
         set d [dict get $res [list $vn $s $T_REF $VDDL_LOW $CMAX]]
         foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
     }
-    r "candidate_$vn worst_x_transition_ns [fmt [expr {$w*1e9}]]"
-    if {$w < $bw} { set bw $w; set best $vn }
+    r "candidate_$vn worst_x_transition_ns [fmt [expr {$w*1e9}]] gate_area_um2 [format %.3f [area $sz]]"
+    lappend brows [list $vn $w [area $sz]]
 }
-r "buffer_pick $best"
+# the smallest gate area (its switching charge) within BUF_MARGIN x X_TRAN; none: the fastest
+foreach row [lsort -real -index 2 $brows] {
+    lassign $row vn w a
+    if {$w <= $BUF_MARGIN*$X_TRAN} { set best $vn; break }
+}
+if {$best eq ""} { set best [lindex [lsort -real -index 1 $brows] 0 0] }
+r "buffer_pick $best (the smallest gate area with X's transition <= [fmt $BUF_MARGIN] x X_TRAN)"
 set BUF [dict get $BUFS $best]
 # 3b: the mirror
 set vars [dict create]
@@ -652,7 +715,7 @@ foreach l1 $MP1_LS { foreach m3 $MP3_CONF { foreach m2 $MN2_CONF {
     set mp1 [list $pst $l1 $WMIN 1]
     set mn2 [list $nlvt $MN2_L {*}$m2]
     set vn k[format %.0f [expr {[lindex $MP2_REF 2]/[lindex $MP2_REF 1]/($WMIN/$l1)}]]_mp3[lindex [split [lindex $m3 0] _] end]_mn2w[lindex $m2 0]
-    dict set vars $vn [lsclk_build [devof MNA] [devof MPA] [devof MN1] $mn2 $MP2_REF $mp1 $m3 [stages $MPO_REF]]
+    dict set vars $vn [lsclk_build [devof MNA] [devof MPA] [devof MN1] $mn2 $MP2_REF $mp1 $m3 [stages $SCH_REF]]
 }}}
 # the mirror sets how fast Y moves at the slow sections, hence X's edge: X's 20-80 % transition with 1 us input edges at
 # FAST_SECTIONS, T_REF, VDDL_LOW, CMAX must be within X_TRAN (the step-4a limit) or the variant counts as not switched
@@ -678,13 +741,38 @@ set rows [lmap row $rows { lassign $row vn ok; if {[dict exists $xbad $vn]} { ls
 set p3b [choose $rows]
 r "mirror_pick $p3b"
 set Z [dict get $vars $p3b]
-# 3c: the first VDDH stage's pull-up L (MNO at its minimum L: its nfet_01v8 threshold is highest there,
-# narrowing the window in which both conduct)
+# 3c: the Schmitt first stage Y -> S1. Y moves at nA: a plain inverter's crowbar was most of the energy and, with
+# slow falling inputs (>= 0.3 ms 20-80 % at ss 0.3 V), its own coupling pushed Y back across its threshold (S1 and X
+# crossed twice). Each candidate with the slowest input edge (one pass) at SCH_SECTIONS, T_REF, VDDL_LOW, CMAX: X once
+# per input edge and its transition within X_TRAN, or it counts as not switched; then behind the VDDL chain (targets)
 set vars [dict create]
-foreach l $MPO_LS {
-    dict set vars mpoL$l [lsclk_build [devof MNA] [devof MPA] [devof MN1] [devof MN2] [devof MP2] [devof MP1] [devof MP3] [stages $l]]
+foreach c $SCH_CONF {
+    lassign $c nfl nl pl1 pl2 fbl
+    set vn sch_n[lindex [split $nfl _] end]L${nl}_p${pl1}_${pl2}_fb$fbl
+    dict set vars $vn [lsclk_build [devof MNA] [devof MPA] [devof MN1] [devof MN2] [devof MP2] [devof MP1] [devof MP3] [stages $c]]
 }
-set p3c [search_pick s3c "step 3c: first stage MNO [join [lindex [stages 1] 0 0] /] / MPO ($phv W $WMIN) L $MPO_LS; behind the VDDL chain" $vars 1]
+set keep $SECTIONS; set SECTIONS $SCH_SECTIONS
+set ress [buf_run s3cs $vars [list $VDDL_LOW] [list $CMAX] [list $T_REF] [expr {$T_SLOW/($SWING_HI-$SWING_LO)}] $MAXSTEP_SLOW]
+set SECTIONS $keep
+meters $ress
+set sbad [dict create]
+r "# step 3c: Schmitt first stage {MNO/MNO2 flavour L, MPO L, MPO2 L ($phv), feedback MNF ($nsd)/MPF ($phv) L}, every W $WMIN nf 1:\
+ [join [lmap c $SCH_CONF {join $c /}] {, }]; slowest input edge ([fmt [expr {$T_SLOW*1e3}]] ms 20-80 %, one pass) at $SCH_SECTIONS $T_REF C\
+ $VDDL_LOW V [fmt [expr {$CMAX*1e15}]] fF: X crosses 50 % once per input edge and its transition <= X_TRAN, or not switched"
+dict for {vn sz} $vars {
+    set w 0; set o 1
+    foreach s $SCH_SECTIONS {
+        set d [dict get $ress [list $vn $s $T_REF $VDDL_LOW $CMAX]]
+        if {![slow_once $d]} { dict set sbad $vn 1 }
+        if {![once_ok $d]} { set o 0 }
+        foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
+    }
+    r "candidate_${vn}_slow_edge worst_x_transition_ns [fmt [expr {$w*1e9}]] one_crossing_per_edge [expr {$o ? "yes" : "no"}]\
+ [expr {[dict exists $sbad $vn] ? "FAIL" : "PASS"}]"
+}
+set rows [search_rows s3c "step 3c: the Schmitt candidates behind the VDDL chain, tt $T_REF C VDDL $VDDL_LOW V" $vars 1]
+set rows [lmap row $rows { lassign $row vn ok; if {[dict exists $sbad $vn]} { lset row 1 0 }; set row }]
+set p3c [choose $rows]
 r "first_stage_pick $p3c"
 set SZ [dict get $vars $p3c]
 
@@ -811,8 +899,10 @@ foreach s $SECTIONS { foreach V $VDDLS {
     set dm [dict get $res4f [list final $s $T $V $CMAX]]
     set sp [dict get $::corners::speeds $s]
     set rs [expr {[resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm]}]
-    set ok [expr {[slow_judge $d] && [slow_judge $dm] && [dict exists $d e] && [dict exists $dm e] && $rs}]
-    r "slowslew_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] edges_in_window [expr {$rs ? "yes" : "no"}]"
+    set ok [expr {[slow_once $d] && [slow_once $dm] && [dict exists $d e] && [dict exists $dm e] && $rs}]
+    set o1 [expr {[once_ok $d] && [once_ok $dm] && [once_ok [dict get $res4c [list final $s $T $V $CLOAD]]] && [once_ok [dict get $res4c [list final $s $T $V $CMAX]]]}]
+    if {!$o1} { set ok 0 }
+    r "slowslew_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] edges_in_window [expr {$rs ? "yes" : "no"}] one_crossing_per_edge [expr {$o1 ? "yes" : "no"}]"
     if {!$ok} { lappend failed slowslew_[cname $s $T $V] } else { set maxss [expr {max($maxss,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}] }
 }}
 r "worst_x_transition_slowslew_ns [fmt [expr {$maxss*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]]"
@@ -833,6 +923,7 @@ foreach s $SECTIONS { foreach T [concat $TEMPS $COLD_TEMP] { foreach V $VDDLS {
     }
     append line " dcd_us [expr {[dict exists $x tr] && [dict exists $x tf] ? [fmt [expr {abs([dict get $x tr]-[dict get $x tf])*1e6}]] : "NA"}]"
     append line " recross [expr {[dict exists $x rx_r] && [dict exists $x rx_f] ? ([dict get $x rx_r] || [dict get $x rx_f] ? "yes" : "no") : "NA"}]"
+    append line " one_crossing_per_edge [expr {[once_ok $x] ? "yes" : "no"}]"
     r $line
     dict set CH [cname $s $T $V] $x
     if {!$ok} { lappend failed chain_[cname $s $T $V] }
@@ -897,11 +988,14 @@ puts $f "# M) mirrors it into N1, MP3 (gate N1) M -> Y: once Y has switched no b
 puts $f "# The inverter candidates from the leakage balance (step 2); the input side with A's capacitance within its target"
 puts $f "# at the fast corners, then delay, DCD and energy behind the VDDL chain (step 3a); MP2/MP1 = K = [format %.3g $K]:"
 puts $f "# Y charges at K x MN1's current, N1 at 1/K of MN2's (step 3b); standard-Vt mirror pfets (lvt ones leaked past"
-puts $f "# MN2 at fs 0.3 V). Output: four inverters, MNO/MPO (Y -> S1) the current-limited first stage (Y moves at nA:"
-puts $f "# its crowbar is most of the energy; narrow long-L hvt pull-up, minimum-L nfet, step 3c), MNB/MPB (S1 -> S2),"
+puts $f "# MN2 at fs 0.3 V). Output: four stages. The first (Y -> S1) a Schmitt trigger (Y moves at nA; a plain inverter"
+puts $f "# there made S1 and X cross twice on slow falling inputs): stacks MNO/MNO2 (middle SN) and MPO/MPO2 (middle SP),"
+puts $f "# feedback MNF (gate S1, VDDH -> SN) and MPF (gate S1, SP -> VGND), narrow, hvt pfets (step 3c); MNB/MPB (S1 -> S2),"
 puts $f "# MNC/MPC (S2 -> S3) and the drive MNX/MPX (S3 -> X) for the slowest input edge (step 3b). X = A."
 puts $f "dict set ::sizes lsclk_1 \{"
 dict for {m p} $SZ {
+    # (one space between the name and its opening brace: sizes_check.tcl's cases find a device by its name and
+    # that space, so MNO never matches the line of MNO2)
     puts $f [format "    %s \{dev %-13s w %-4s l %-4s nf %s d %-2s g %-2s s %-4s b %s\}" $m [dict get $p dev] \
         [dict get $p w] [dict get $p l] [dict get $p nf] [dict get $p d] [dict get $p g] [dict get $p s] [dict get $p b]]
 }
