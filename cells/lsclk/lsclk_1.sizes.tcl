@@ -7,19 +7,24 @@
 # The inverter candidates from the leakage balance (step 2); the input side with A's capacitance within its target
 # at the fast corners, then delay, DCD and energy behind the VDDL chain (step 3a); MP2/MP1 = K = 10:
 # Y charges at K x MN1's current, N1 at 1/K of MN2's (step 3b); standard-Vt mirror pfets (lvt ones leaked past
-# MN2 at fs 0.3 V). Output: four inverters, MNO/MPO (Y -> S1) the current-limited first stage (Y moves at nA:
-# its crowbar is most of the energy; narrow long-L hvt pull-up, minimum-L nfet, step 3c), MNB/MPB (S1 -> S2),
+# MN2 at fs 0.3 V). Output: four stages. The first (Y -> S1) a Schmitt trigger (Y moves at nA; a plain inverter
+# there made S1 and X cross twice on slow falling inputs): stacks MNO/MNO2 (middle SN) and MPO/MPO2 (middle SP),
+# feedback MNF (gate S1, VDDH -> SN) and MPF (gate S1, SP -> VGND), narrow, hvt pfets (step 3c); MNB/MPB (S1 -> S2),
 # MNC/MPC (S2 -> S3) and the drive MNX/MPX (S3 -> X) for the slowest input edge (step 3b). X = A.
 dict set ::sizes lsclk_1 {
-    MNA {dev nfet_01v8_lvt w 0.42 l 0.25 nf 1 d AB g A  s VGND b VGND}
-    MPA {dev pfet_01v8     w 0.84 l 0.18 nf 2 d AB g A  s VDDL b VDDL}
+    MNA {dev nfet_01v8_lvt w 0.42 l 0.5  nf 1 d AB g A  s VGND b VGND}
+    MPA {dev pfet_01v8     w 0.42 l 0.15 nf 1 d AB g A  s VDDL b VDDL}
     MN1 {dev nfet_01v8_lvt w 0.42 l 0.2  nf 1 d N1 g A  s VGND b VGND}
     MN2 {dev nfet_01v8_lvt w 1.68 l 0.5  nf 2 d Y  g AB s VGND b VGND}
     MP2 {dev pfet_01v8     w 1.68 l 0.5  nf 2 d M  g M  s VDDH b VDDH}
     MP1 {dev pfet_01v8     w 0.42 l 1.25 nf 1 d N1 g M  s VDDH b VDDH}
-    MP3 {dev pfet_01v8     w 0.42 l 0.5  nf 1 d Y  g N1 s M    b VDDH}
-    MNO {dev nfet_01v8     w 0.42 l 0.15 nf 1 d S1 g Y  s VGND b VGND}
-    MPO {dev pfet_01v8_hvt w 0.42 l 1.0  nf 1 d S1 g Y  s VDDH b VDDH}
+    MP3 {dev pfet_01v8_hvt w 0.42 l 0.75 nf 1 d Y  g N1 s M    b VDDH}
+    MNO {dev nfet_01v8     w 0.42 l 0.15 nf 1 d SN g Y  s VGND b VGND}
+    MNO2 {dev nfet_01v8     w 0.42 l 0.15 nf 1 d S1 g Y  s SN   b VGND}
+    MNF {dev nfet_01v8     w 0.42 l 4.0  nf 1 d VDDH g S1 s SN   b VGND}
+    MPO {dev pfet_01v8_hvt w 0.42 l 1.0  nf 1 d SP g Y  s VDDH b VDDH}
+    MPO2 {dev pfet_01v8_hvt w 0.42 l 0.25 nf 1 d S1 g Y  s SP   b VDDH}
+    MPF {dev pfet_01v8_hvt w 0.42 l 4.0  nf 1 d VGND g S1 s SP   b VDDH}
     MNB {dev nfet_01v8     w 0.42 l 0.5  nf 1 d S2 g S1 s VGND b VGND}
     MPB {dev pfet_01v8_hvt w 0.84 l 0.5  nf 1 d S2 g S1 s VDDH b VDDH}
     MNC {dev nfet_01v8     w 0.84 l 0.5  nf 2 d S3 g S2 s VGND b VGND}
