@@ -116,7 +116,10 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     }
     lassign [dict get $sdev [lindex $stages end]] mnL mpL   ;# the stage driving X
     set rdevs [concat {*}[dict values $sdev]]
-    foreach n [concat {MNA MPA MN1 MN2 MP1 MP2 MP3} $rdevs] {
+    foreach n {MNO2 MNF MPO2 MPF} {
+        if {![dict exists $::sizes $cell $n]} { error "lsclk_1 layout draws the Schmitt first stage: no $n in the sizes" }
+    }
+    foreach n [concat {MNA MPA MN1 MN2 MP1 MP2 MP3} $rdevs {MNO2 MNF MPO2 MPF}] {
         lassign [lsclk::dev $cell $n] kind($n) w($n) l($n) nf($n)
         set wx($n) [dev::mos_width $l($n) $nf($n)]
     }
@@ -379,54 +382,91 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         }
         if {![string match *hvt $kind($mp)]} { error "lsclk_1 layout needs an hvt $mp (the R seg HVTP band covers it)" }
     }
-    # The R seg is placed in trial passes (nothing painted, ::dev::dry): with two top-row stages the VDDH
-    # ntap may sit in a gap between B and O (tgap, O moves right) instead of under or beside MPO; the pass
-    # with the fewest sites wins (ties: no gap), then the R seg is placed for real.
+    # The R seg is placed in trial passes (nothing painted, ::dev::dry) and then for real. (The Schmitt first
+    # stage fills the top half row alone: B stays in the bottom row, so there is no gap pass for the ntap.)
     set tg_opts {0}
-    if {[llength $stages] >= 4 && $nf([lindex [dict get $sdev B] 0]) == 1} {
-        set tg_opts [list 0 [expr {$tap_w + $diff_s}] [expr {$tap_w + $diff_s + 0.08}] [expr {$tap_w + $diff_s + 0.16}] \
-                         [expr {$tap_w + $diff_s + 0.24}] [expr {$tap_w + $diff_s + 0.32}]]
-    }
     set best_tg 0; set best_ns 1e9
     foreach pass [concat $tg_opts final] {
     if {$pass eq "final"} { set tgap $best_tg; set ::dev::dry 0 } else { set tgap $pass; set ::dev::dry 1 }
     if {[catch {
         set buffered 1
         set prevN ""; set prevP ""
-        # top half row: O, and B too when the output has four or more stages and B one finger (the two half rows
-        # then carry about the same length), placed right to left: O at the right, B left of it. Each top stage is
-        # [drain] gate [source] (one finger: pfet above the VDDH rail, nfet at the top, gate pad right of the gate
-        # between them); O's pad takes Y from the Y track, O's drain column feeds B's pad by one li1 row. The
-        # leftmost top stage's drain (xT) joins, by one li1 row just above the rail band's li1 strip, an li1 drop
-        # at x_drop (li_w + li_s right of gap2's li1 verticals, in gap2 when it has room) down to the first bottom
-        # stage's pad row: the bottom row starts right at the R well edge.
+        # top half row: the Schmitt first stage O (mirrored: pfets above the VDDH rail, nfets at the top, one pad
+        # row between them). Left to right: the Y pad (its mcon on the Y track's jog), the S1 column (xT: MNO2's
+        # and MPO2's drains, down to the y_S1t row just above the rail band's li1 strip, which runs left to the
+        # li1 drop at x_drop, li_w + li_s right of gap2's li1 verticals, down to B's pad row: B C D X fill the
+        # bottom row from the R well edge), the stacks n [S1 | Y MNO2 | SN | Y MNO | VGND] and
+        # p [S1 | Y MPO2 | SP | Y MPO | VDDH] (one strip each when the two devices have one w and flavour, else
+        # two strips joined by li1 at their SN / SP columns), one poly bar joining their four gates to the Y pad
+        # (under the S1 column), then the S1 pad (one li1 row from the S1 column) with the feedback pair
+        # n MNF [SN | S1 | VDDH] and p MPF [SP | S1 | VGND] right of it on one poly bar. MNF's VDDH column goes
+        # straight down over MPF's gate to the rail's li1 strip, MPF's VGND column up right of MNF; SN and SP
+        # are joined to the stacks by met1 rows on the contact rows (they cross the VGND / VDDH columns).
         set tstages {O}
-        if {[llength $stages] >= 4 && $nf([lindex [dict get $sdev B] 0]) == 1} { set tstages {O B} }
+        foreach n {MNO MNO2 MNF MPO MPO2 MPF} {
+            if {$nf($n) != 1} { error "lsclk_1 layout supports the Schmitt first stage with nf=1 ($n nf=$nf($n))" }
+        }
+        foreach n {MPO MPO2 MPF} {
+            if {![string match *hvt $kind($n)]} { error "lsclk_1 layout needs an hvt $n (the R seg HVTP band covers it)" }
+        }
         set x_drop [dev::g [expr {max($xq1, $abR) + $li_w + $li_s}]]
         set y_S1t [expr {$pbot - $li_con1 + $li_w / 2.0}]
-        set xT [dev::g [expr {max($x_drop, $xRw + $nw_pdiff + $s_off)}]]
+        # (the Y pad, pad_dx left of the S1 column, keeps li_s from gap2's N1 crossing and its met1 jog m1_s
+        # from the N1 top track's end)
+        set ext1 [expr {$mcon / 2.0 + $m1_mcon1}]
+        set xT [dev::g [expr {max($x_drop, $xRw + $nw_pdiff + $s_off, \
+                    $xq1 + $li_w / 2.0 + $li_s + $con / 2.0 + $li_con1 + $pad_dx, \
+                    $xq1 + $ext1 + [tpl rules m1_s] + $track_w / 2.0 + $pad_dx)}]]
         set xdt $xT
-        set top_p {}
-        foreach st [lreverse $tstages] {
-            lassign [dict get $sdev $st] mn mp
-            if {$nf($mn) != 1} { error "lsclk_1 layout supports $mn/$mp nf=1 in the top half row" }
-            set D($mn) [dev::mos $kind($mn) [expr {$xdt - $s_off}] [expr {$H - $ndiff_y0 - $w($mn)}] $w($mn) $l($mn) 1 {n}]
-            if {[dict get $D($mn) yb] - $ndiff_nw < $nw_y1 - 1e-9} {
-                error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$H - $ndiff_y0 - $nw_y1 - $ndiff_nw}]])"
+        set ynt [expr {$H - $ndiff_y0}]
+        foreach n {MNO2 MNO MNF} {
+            if {$ynt - $w($n) - $ndiff_nw < $nw_y1 - 1e-9} {
+                error "$n too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$ynt - $nw_y1 - $ndiff_nw}]])"
             }
-            set cyT [dev::g [expr {[dict get $D($mn) yb] - $gate_pad_n - $con / 2.0}]]
-            set ytp [expr {min($H - $pdiff_y0, $cyT - $con / 2.0 - [tpl rules pc_pdiff])}]
-            if {$ytp - $w($mp) < $vddh_y - 1e-9} {
-                error "$mp too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
-            }
-            set D($mp) [dev::mos $kind($mp) [expr {$xdt - $s_off}] [expr {$ytp - $w($mp)}] $w($mp) $l($mp) 1 {s} "" $pbot]
-            dict set R $st [dict create xd $xdt cy $cyT cx [expr {$xdt + $pad_dx}] n $mn p $mp]
-            lappend top_p $mp
-            set xdt [dev::g [expr {max([dict get $D($mn) x1], [dict get $D($mp) x1]) + $diff_s + $s_off + $tgap}]]
         }
+        set cyT [dev::g [expr {$ynt - max($w(MNO2), $w(MNO), $w(MNF)) - $gate_pad_n - $con / 2.0}]]
+        set ytp [expr {min($H - $pdiff_y0, $cyT - $con / 2.0 - [tpl rules pc_pdiff])}]
+        foreach n {MPO2 MPO MPF} {
+            if {$ytp - $w($n) < $vddh_y - 1e-9} {
+                error "$n too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
+            }
+        }
+        # stacks: one strip when the pair has one w and flavour, else two strips diff_s apart
+        set D(MNO2) [dev::mos $kind(MNO2) [expr {$xdt - $s_off}] [expr {$ynt - $w(MNO2)}] $w(MNO2) $l(MNO2) 1 {n}]
+        set D(MPO2) [dev::mos $kind(MPO2) [expr {$xdt - $s_off}] [expr {$ytp - $w(MPO2)}] $w(MPO2) $l(MPO2) 1 {s} "" $pbot]
+        foreach {a b ytop cap cb} [list MNO2 MNO $ynt n "" MPO2 MPO $ytp s $pbot] {
+            set sh($b) [expr {abs($w($a) - $w($b)) < 1e-9 && $kind($a) eq $kind($b)}]
+            set x [expr {$sh($b) ? [lindex [dict get $D($a) cols] 1] - $s_off : [dict get $D($a) x1] + $diff_s}]
+            if {$cb eq ""} {
+                set D($b) [dev::mos $kind($b) $x [expr {$ytop - $w($b)}] $w($b) $l($b) 1 $cap]
+            } else {
+                set D($b) [dev::mos $kind($b) $x [expr {$ytop - $w($b)}] $w($b) $l($b) 1 $cap "" $cb]
+            }
+        }
+        # right end of the Y bar (the stacks' gates); the S1 pad poly_s right of it
+        set ybr 0
+        foreach n {MNO2 MNO MPO2 MPO} { set ybr [expr {max($ybr, [lindex [dict get $D($n) gates] 0 1])}] }
+        set cxS [dev::g [expr {$ybr + $ps + $con / 2.0 + [tpl rules pc_poly]}]]
+        # feedback pair: MNF's VDDH column (its right column) li_w + li_s clear of the S1 pad's li1 and of both
+        # of MPF's columns (it passes over MPF's gate); MPF's VGND column li_w + li_s right of it
+        set lws [expr {$li_w + $li_s}]
+        set xn [expr {max([dict get $D(MNO) x1] + $diff_s, $ybr + $ps - $g_off)}]
+        set xn [expr {max($xn, $cxS + $con / 2.0 + $li_con1 + $li_s + $li_w / 2.0 - ($wx(MNF) - $s_off))}]
+        set xp [expr {max([dict get $D(MPO) x1] + $diff_s, $ybr + $ps - $g_off)}]
+        if {$wx(MPF) - 2 * $s_off < 2 * $lws - 1e-9} {
+            error "MPF l too short: MNF's VDDH column passes over its gate (MPF l >= [format %.3f [expr {2 * $lws - $wx(MPF) + 2 * $s_off + $l(MPF)}]])"
+        }
+        set c1n [expr {$xn + $wx(MNF) - $s_off}]
+        if {$c1n < $xp + $s_off + $lws} { set xn [expr {$xn + $xp + $s_off + $lws - $c1n}]; set c1n [expr {$xp + $s_off + $lws}] }
+        if {$c1n > $xp + $wx(MPF) - $s_off - $lws} { set xp [expr {$c1n - $wx(MPF) + $s_off + $lws}] }
+        set D(MNF) [dev::mos $kind(MNF) [dev::g $xn] [expr {$ynt - $w(MNF)}] $w(MNF) $l(MNF) 1 {n}]
+        set D(MPF) [dev::mos $kind(MPF) [dev::g $xp] [expr {$ytp - $w(MPF)}] $w(MPF) $l(MPF) 1 {s} "" $pbot]
+        dict set R O [dict create xd $xdt cy $cyT cx [expr {$xdt - $pad_dx}] n MNO p MPO]
+        set top_p {MPO2 MPO MPF}
+        set top_n {MNO2 MNO MNF}
         set xO [dict get $R O xd]
-        # the leftmost top stage hands its output to the bottom row at x_drop
-        dict set R [lindex $tstages end] xd $x_drop
+        # the top stage hands its output to the bottom row at x_drop
+        dict set R O xd $x_drop
         set bstages [lrange $stages [llength $tstages] end]   ;# bottom half row, left to right: (B) (C D) X
         foreach st $bstages {
             lassign [dict get $sdev $st] mn mp
@@ -520,7 +560,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set X_cands [lsort -unique -real [list [expr {$pin_x0 + $site_w * round(($xdL - $pin_x0) / $site_w)}] \
                                                [expr {$pin_x0 + $site_w * ceil(($xdL - $pin_x0) / $site_w - 1e-9)}]]]
         set xmax [expr {max([dict get $D($mpL) x1], [dict get $D($mnL) x1], [lindex $X_cands end] + $li_w / 2.0) + $e}]
-        foreach st $tstages { foreach m [list [dict get $R $st n] [dict get $R $st p]] { set xmax [expr {max($xmax, [dict get $D($m) x1] + $e)}] } }
+        foreach m [concat $top_n $top_p] { set xmax [expr {max($xmax, [dict get $D($m) x1] + $e)}] }
         set ntR_min [expr {$xRw + $nw_ntap + $tap_w / 2.0}]
         if {$buffered} {
             # R-seg VDDH ntap: under MPO (between the rail band and MPO, clear of the bottom pfets) when it
@@ -528,11 +568,12 @@ proc lsclk_1 {outdir {sizes_file ""}} {
             set th [expr {$tap_w / 2.0}]
             set cands [list [expr {max($ntR_min, $xO + $li_w + $li_s)}]]
             foreach st $bstages { lappend cands [expr {[dict get $D([dict get $R $st p]) x1] + $diff_s + $th}] }
-            lappend cands [expr {max([dict get $D(MPO) x1] + $diff_s + $th, [lindex $cands 0])}]
+            lappend cands [expr {max([dict get $D(MPF) x1] + $diff_s + $th, [lindex $cands 0])}]
             # (the top pfets' source columns run down to the rail strip, the bottom ones' up to it: the ntap's
             # li1 merges with one of them or keeps li_w + li_s from it)
             set scols {}
-            foreach tp $top_p { lappend scols [lindex [dict get $D($tp) cols] 1] }
+            # (top row: MPO's source column and MNF's VDDH column, which passes over MPF's gate)
+            lappend scols [lindex [dict get $D(MPO) cols] 1] [lindex [dict get $D(MNF) cols] 1]
             foreach st $bstages {
                 set bp [dict get $R $st p]
                 for {set i 0} {$i < [llength [dict get $D($bp) cols]]} {incr i 2} { lappend scols [lindex [dict get $D($bp) cols] $i] }
@@ -540,13 +581,6 @@ proc lsclk_1 {outdir {sizes_file ""}} {
             foreach sc $scols { lappend cands $sc }
             # (a gap left for it in the top row between B and O: every position there, and merges)
             set gapc {}
-            if {$tgap > 0} {
-                set tl [lindex $tstages end]
-                set g0 [expr {max([dict get $D([dict get $R $tl n]) x1], [dict get $D([dict get $R $tl p]) x1]) + $diff_s + $th}]
-                set g1 [expr {min([dict get $D(MNO) x0], [dict get $D(MPO) x0]) - $diff_s - $th}]
-                for {set gx $g0} {$gx < $g1 + 1e-9} {set gx [expr {$gx + 0.01}]} { lappend gapc $gx }
-                foreach sc $scols { if {$sc > $g0 - 1e-9 && $sc < $g1 + 1e-9} { lappend gapc $sc } }
-            }
             set ntR_cx ""
             foreach cx [concat [lsort -real $gapc] [lsort -real $cands]] {
                 if {$cx < [lindex $cands 0] - 1e-9 && [lsearch -real $gapc $cx] < 0} continue
@@ -576,7 +610,14 @@ proc lsclk_1 {outdir {sizes_file ""}} {
                 set xmax [expr {max($xmax, $cx + $th + $tap_edge)}]
                 break
             }
-            set ptR_cx [dev::g [expr {max($ntR_min, [dict get $D(MNO) x1] + $diff_s + $th)}]]
+            # (on MPF's VGND column, which rises right of MNF, when that keeps diff_s from MNF, else li_w + li_s
+            # right of it)
+            set vgc [lindex [dict get $D(MPF) cols] 1]
+            set ptR_cx [expr {max($ntR_min, [dict get $D(MNF) x1] + $diff_s + $th)}]
+            if {abs($ptR_cx - $vgc) > $li_w - 1e-9 && abs($ptR_cx - $vgc) < $li_w + $li_s - 1e-9} {
+                set ptR_cx [expr {$ptR_cx < $vgc ? $vgc : $vgc + $li_w + $li_s}]
+            }
+            set ptR_cx [dev::g $ptR_cx]
             set xmax [expr {max($xmax, $ptR_cx + $th + $e)}]
         }
         # a bottom nfet whose nsdm (ndiff + sdm_grow) rises above the hd profile (nsdm_row_top) keeps that nsdm
@@ -802,28 +843,41 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set R_cx [dict get $R O cx]; set R_cy [dict get $R O cy]
     dev::mcon $R_cx $R_cy
     if {$buffered} {
-        # top stages: gate pad right of the gate; drain (column 0) from the next stage's input row (or the
-        # y_S1t row of the leftmost one) up to the nfet's drain; source n up to VGND, p down to VDDH; the
-        # leftmost one's output runs along y_S1t to x_drop and down to the first bottom stage's pad row
-        for {set i 0} {$i < [llength $tstages]} {incr i} {
-            set st [lindex $tstages $i]
-            set mn [dict get $R $st n]; set mp [dict get $R $st p]
-            set xdt [lindex [dict get $D($mn) cols] 0]
-            dev::pair_bar $D($mp) $D($mn) [dict get $R $st cx] [dict get $R $st cy]
-            if {$i + 1 < [llength $tstages]} {
-                set nx [lindex $tstages $i+1]
-                set ylo [expr {[dict get $R $nx cy] - $li_w / 2.0}]
-                dev::li_h [dict get $R $nx cy] [dict get $R $nx cx] [expr {$xdt + $li_w / 2.0}]
-            } else {
-                set ylo [expr {$y_S1t - $li_w / 2.0}]
-                dev::rect locali [expr {$x_drop - $li_w / 2.0}] [expr {[dict get $R [lindex $bstages 0] cy] - $li_w / 2.0}] \
-                    [expr {$x_drop + $li_w / 2.0}] [expr {$y_S1t + $li_w / 2.0}]
-                dev::li_h $y_S1t [expr {$x_drop - $li_w / 2.0}] [expr {$xdt + $li_w / 2.0}]
-            }
-            dev::rect locali [expr {$xdt - $li_w / 2.0}] [expr {min($ylo, [lindex [dict get $D($mp) li] 0 1])}] \
-                [expr {$xdt + $li_w / 2.0}] [lindex [dict get $D($mn) li] 0 3]
-            dev::li_v [lindex [dict get $D($mn) cols] 1] [lindex [dict get $D($mn) li] 1 1] $H
-            dev::li_v [lindex [dict get $D($mp) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D($mp) li] 1 3]
+        # the Schmitt first stage (top half row): Y pad left of the S1 column, its poly bar under the column to
+        # the four stack gates; S1 column (MNO2's and MPO2's drains) down to the y_S1t row, along it to x_drop and
+        # down to B's pad row; one li1 row from the S1 column to the S1 pad of the feedback pair's bar
+        set xdt [lindex [dict get $D(MNO2) cols] 0]
+        dev::pair_bar $D(MPO2) $D(MNO2) $R_cx $R_cy
+        dev::pair_bar $D(MPO) $D(MNO) $R_cx $R_cy
+        dev::pair_bar $D(MPF) $D(MNF) $cxS $R_cy
+        dev::li_h $R_cy [expr {$xdt - $li_w / 2.0}] $cxS
+        set ylo [expr {$y_S1t - $li_w / 2.0}]
+        dev::rect locali [expr {$x_drop - $li_w / 2.0}] [expr {[dict get $R [lindex $bstages 0] cy] - $li_w / 2.0}] \
+            [expr {$x_drop + $li_w / 2.0}] [expr {$y_S1t + $li_w / 2.0}]
+        dev::li_h $y_S1t [expr {$x_drop - $li_w / 2.0}] [expr {$xdt + $li_w / 2.0}]
+        dev::rect locali [expr {$xdt - $li_w / 2.0}] [expr {min($ylo, [lindex [dict get $D(MPO2) li] 0 1])}] \
+            [expr {$xdt + $li_w / 2.0}] [lindex [dict get $D(MNO2) li] 0 3]
+        # MNO's source up to VGND, MPO's down to the VDDH strip; MNF's VDDH column down over MPF's gate to the
+        # strip, MPF's VGND column up to the VGND rail's strip
+        dev::li_v [lindex [dict get $D(MNO) cols] 1] [lindex [dict get $D(MNO) li] 1 1] $H
+        dev::li_v [lindex [dict get $D(MPO) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D(MPO) li] 1 3]
+        dev::li_v [lindex [dict get $D(MNF) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D(MNF) li] 1 3]
+        dev::li_v [lindex [dict get $D(MPF) cols] 1] [lindex [dict get $D(MPF) li] 1 1] $H
+        # SN / SP: two strips of a stack joined by li1 at their columns; the stack's column to the feedback
+        # device's by a met1 row on the contact row (n: m1_s under the VGND rail; p: the top contact)
+        foreach {a b} {MNO2 MNO MPO2 MPO} {
+            if {$sh($b)} continue
+            set la [lindex [dict get $D($a) li] 1]; set lb [lindex [dict get $D($b) li] 0]
+            dev::rect locali [lindex $la 0] [expr {max([lindex $la 1], [lindex $lb 1])}] \
+                [lindex $lb 2] [expr {min([lindex $la 3], [lindex $lb 3])}]
+        }
+        set y_SN [dev::g [expr {min($H - $rail_w / 2.0 - [tpl rules m1_s] - $track_w / 2.0, $ynt - [tpl rules con_diff] - $mcon / 2.0)}]]
+        set y_SP [dev::g [expr {$ytp - [tpl rules con_diff] - $mcon / 2.0}]]
+        foreach {a f y} [list MNO2 MNF $y_SN MPO2 MPF $y_SP] {
+            set xa [lindex [dict get $D($a) cols] 1]; set xf [lindex [dict get $D($f) cols] 0]
+            dev::col_mcon [lindex [dict get $D($a) li] 1] $xa $y
+            dev::col_mcon [lindex [dict get $D($f) li] 0] $xf $y
+            dev::m1_h $y [expr {$xa - $ext1}] [expr {$xf + $ext1}] $track_w
         }
         set strip_x1 [expr {$x_drop + $li_w / 2.0 + $li_s}]
     } else {
@@ -935,6 +989,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     for {set i 1} {$i < [llength $stages]} {incr i} {
         lappend nets S$i [list [dict get $R [lindex $stages $i-1] xd] [dict get $R [lindex $stages $i] cy]]
     }
+    lappend nets SN [list [lindex [dict get $D(MNO2) cols] 1] $y_SN] SP [list [lindex [dict get $D(MPO2) cols] 1] $y_SP]
     foreach {name pt} $nets {
         lassign $pt x y
         box values [dev::g $x]um [dev::g $y]um [dev::g $x]um [dev::g $y]um
