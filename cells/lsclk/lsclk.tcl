@@ -4,8 +4,9 @@
 # Needs tech/template.tcl and cells/devices.tcl sourced; reads SIZES (default cells/lsclk/lsclk_1.sizes.tcl
 # next to this file) every call. Sizes are never hard-coded: w per finger = w/nf, any l; the cell width
 # follows, rounded up to an ODD number of sites (the centred VDDL met2 pin then sits on a met2 track).
-# Circuit and net names: cells/lsclk/spec.tcl. Output: MNO/MPO (Y -> S1), then any of MNB/MPB, MNC/MPC,
-# MND/MPD in that order, then the drive MNX/MPX (-> X).
+# Circuit and net names: cells/lsclk/spec.tcl. Output: the Schmitt first stage (Y -> S1: stacks MNO/MNO2 with
+# middle SN and MPO/MPO2 with middle SP, feedback MNF gate S1 VDDH -> SN and MPF gate S1 SP -> VGND), then any of
+# MNB/MPB, MNC/MPC, MND/MPD in that order, then the drive MNX/MPX (-> X).
 # Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/lsclk/layout_limits.tsv
 # holds cases just inside and one grid step past several of them): MP1, MP3 nf = 1, MPA and MNA nf <= 2, MP2 nf <= 4;
 # MP1 MP2 MP3 one flavour (standard, lvt or hvt); MP1 in the top row up to w 0.52 (its gate pad M sits between
@@ -14,18 +15,20 @@
 # MP1); bottom-row MP1/MP2 w/nf + MP3 w <= 2.0 where they overlap (endcaps); MP3 w <= 1.475;
 # MN2 w/nf: its ndiff ndiff_nw above the VDDL well and its gate-pad contact licon.14 above the VDDL ntap
 # (1.495 beside a 0.84 MPA); output stages (n and p of a stage the same nf, 1 or 2; pfets hvt): bottom nfet
-# w/nf <= 0.67, bottom pfet pdiff up to the rail's top edge, top-row stages (O, and B with four or more
-# stages) nf = 1, top nfet w/nf <= 0.67, top pfet w/nf <= 1.235.
+# w/nf <= 0.67, bottom pfet pdiff up to the rail's top edge; the Schmitt first stage (top half row, all six
+# devices nf = 1, pfets hvt): nfets w <= 0.67 (ndiff_nw above the VDDH well), pfets w <= 1.235 (pdiff down to
+# the rail centre, beside nfets up to 0.42; less beside wider ones: the pad row moves down), MPF l >= 0.40
+# (MNF's VDDH column passes over MPF's gate, li_w + li_s from both of its columns).
 #
-# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44), 21 sites with the sizes of
-# cells/lsclk/lsclk_1.sizes.tcl (W 9.66):
+# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44), 29 sites with the sizes of
+# cells/lsclk/lsclk_1.sizes.tcl (W 13.34; the bottom half row B C X sets the width):
 #
 #   y 5.44 ===================================== VGND =====================================================
-#          ptap          MN2 (lvt, g AB, d Y)                                      MNB     MNO     ptap
-#          MP1   MP3    |                    |                         |        MPB     MPO            |
+#          ptap          MN2 (lvt, g AB, d Y)                           (Y pad) MNO2 MNO   MNF       ptap
+#          MP1   MP3    |                    |                         |        MPO2  MPO    MPF         |
 #   y 2.72 ===================================== VDDH =====================================================
-#          MP2 (diode) ntap|                 | MPA + VDDL ntap         |        MPC    MPX (drive)     |
-#          ptap    MN1 (lvt, g A, d N1)      | MNA (g A, d AB)         |        MNC    MNX             |
+#          MP2 (diode) ntap|                 | MPA + VDDL ntap         |        MPB MPC    MPX (drive)   |
+#          ptap    MN1 (lvt, g A, d N1)      | MNA (g A, d AB)         |        MNB MNC    MNX           |
 #   y 0    ===================================== VGND =====================================================
 #          |<-- L seg (VDDH well) -->|<gap1>|<-- island (VDDL well) -->|<gap2>|<-- R seg (VDDH well) ---->|
 #
@@ -46,15 +49,24 @@
 #                                    island's left, up to MN2's gate pad row)
 #   gap2   (p substrate, >= nw_s):   the N1 li1 crossing between the half rows; the li1 drop of the top
 #                                    row's output to the bottom row
-#   R seg  (VDDH well, reaches the right edge): the output stages. Top half row (mirrored: pfet above the
-#                                    rail, nfet at the top), right to left: O (fed by the Y track) and, with
-#                                    four or more stages, B; bottom half row, left to right: the rest, the
-#                                    drive MNX/MPX last. VDDH ntap under MPO, VGND ptap right of MNO.
+#   R seg  (VDDH well, reaches the right edge): the output stages. Top half row (mirrored: pfets above the
+#                                    rail, nfets at the top, one pad row between): the Schmitt first stage O
+#                                    alone, left to right: Y pad (fed by the Y track; its poly bar runs under
+#                                    the S1 column to the four stack gates), S1 column, stacks
+#                                    n [S1 | MNO2 | SN | MNO | VGND], p [S1 | MPO2 | SP | MPO | VDDH] (one strip
+#                                    each when the pair has one w and flavour, else two joined by li1), S1 pad
+#                                    (li1 row from the S1 column) on the feedback bar, n MNF [SN | VDDH] (its
+#                                    VDDH column down over MPF's gate), p MPF [SP | VGND] (its VGND column up
+#                                    right of MNF); bottom half row, left to right: B C D (present), the
+#                                    drive MNX/MPX last. VDDH ntap under the top pfets or beside the bottom
+#                                    ones, VGND ptap right of MNF (on MPF's VGND column when it can).
 # met1 tracks: bottom half N1_bot (MN1 drains -> crossing), VDDL (MPA source -> met2 pin at the cell centre);
-#              top half Y (MP3 drain, MN2 drains, O's pad) and N1_top (MP3's pad -> crossing). AB is li1.
+#              top half Y (MP3 drain, MN2 drains, O's Y pad) and N1_top (MP3's pad -> crossing); in the R seg's
+#              top half SN (MNO2/MNO's middle column -> MNF, on the n contact row, m1_s under the VGND rail)
+#              and SP (MPO2/MPO's middle column -> MPF, on the top p contact row). AB is li1.
 #              Only li1 crosses the VDDH rail.
 # Pins: A and X on the hd li1 grid with router access (signoff/pinaccess.py), VDDL met2 inside the cell, VDDH
-# and VGND the met1 rails. Internal nets carry plain li1 labels (N1 M Y AB, S1 S2 ...), off the rail bands.
+# and VGND the met1 rails. Internal nets carry plain li1 labels (N1 M Y AB, S1 S2 ..., SN SP), off the rail bands.
 set ::lsclk_dir [file dirname [file normalize [info script]]]
 
 namespace eval lsclk {}
@@ -366,14 +378,14 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # MNA's columns: its lower end, the N1 bottom track's mcon, sits just above MNA)
     set xq1 [expr {max($xq1, [lindex [dict get $D(MN2) cols] end] + $pad_dx, [lindex [dict get $D(MNA) cols] end] + $li_w + $li_s)}]
     set xRw [expr {max($xI1 + $nw_s, $xq1 + $li_w + $li_s)}]
-    # R seg: the output stages. O = MNO/MPO (Y -> S1, the current-limited first stage) in the TOP half row
-    # (mirrored: pfet above the VDDH rail, nfet at the top, fed by the Y track), its drain column S1 going straight
-    # down through the rail band (the VDDH li1 strip starts right of it) to the bottom half row, which holds
-    # B C D (those present) and X = MNX/MPX (the drive) left to right, nfet below, pfet above.
+    # R seg: the output stages. O = the Schmitt first stage (Y -> S1) in the TOP half row (mirrored: pfets above
+    # the VDDH rail, nfets at the top, fed by the Y track), its S1 column handing S1 to the bottom half row
+    # (the VDDH li1 strip starts right of the drop), which holds B C D (those present) and X = MNX/MPX (the
+    # drive) left to right, nfet below, pfet above.
     # A bottom stage is [source] gate [drain] (nf 2: S G D G S, one drain column in the middle); n and p
     # drain columns share one x (xd); the gate pad sits left of the drain column between the rows, where
     # the source columns (n down to VGND, p up to VDDH) leave room; the previous stage's drain column
-    # reaches it with one li1 row. The top stage O is [drain S1] gate [source], its pad right of the gate.
+    # reaches it with one li1 row. (O's own arrangement: below.)
     set cg [tpl rules con_gate]
     foreach st $stages {
         lassign [dict get $sdev $st] mn mp
