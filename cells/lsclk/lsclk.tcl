@@ -394,12 +394,15 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         }
         if {![string match *hvt $kind($mp)]} { error "lsclk_1 layout needs an hvt $mp (the R seg HVTP band covers it)" }
     }
-    # The R seg is placed in trial passes (nothing painted, ::dev::dry) and then for real. (The Schmitt first
-    # stage fills the top half row alone: B stays in the bottom row, so there is no gap pass for the ntap.)
-    set tg_opts {0}
+    # The R seg is placed in trial passes (nothing painted, ::dev::dry): the first bottom stage drawn as usual
+    # (pass 0) or flipped (pass 1: [drain] gate [source], its pad left of its drain column, its source column
+    # shared with the next stage's left source column, one diffusion strip per polarity: only when their w/nf,
+    # flavours and gate-to-drain offsets agree); the pass with the fewest sites wins (ties: pass 0), then the
+    # R seg is placed for real.
+    set tg_opts {0 1}
     set best_tg 0; set best_ns 1e9
     foreach pass [concat $tg_opts final] {
-    if {$pass eq "final"} { set tgap $best_tg; set ::dev::dry 0 } else { set tgap $pass; set ::dev::dry 1 }
+    if {$pass eq "final"} { set flipB $best_tg; set ::dev::dry 0 } else { set flipB $pass; set ::dev::dry 1 }
     if {[catch {
         set buffered 1
         set prevN ""; set prevP ""
@@ -480,19 +483,40 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         # the top stage hands its output to the bottom row at x_drop
         dict set R O xd $x_drop
         set bstages [lrange $stages [llength $tstages] end]   ;# bottom half row, left to right: (B) (C D) X
+        set shared ""
         foreach st $bstages {
             lassign [dict get $sdev $st] mn mp
             set offN [expr {$s_off + $l($mn) + 2 * $cg + $con}]
             set offP [expr {$s_off + $l($mp) + 2 * $cg + $con}]
-            if {$prevN eq ""} {
+            set bi [lsearch $bstages $st]
+            set flip 0
+            if {$prevN eq "" && $flipB} {
+                if {$nf($mn) != 1 || $bi + 1 >= [llength $bstages]} { error "no flip: $mn nf=$nf($mn)" }
+                lassign [dict get $sdev [lindex $bstages $bi+1]] nxn nxp
+                if {abs($w($mn) - $w($nxn)) > 1e-9 || abs($w($mp) - $w($nxp)) > 1e-9 \
+                        || $kind($mn) ne $kind($nxn) || $kind($mp) ne $kind($nxp) || abs($l($mn) + $l($nxn) - $l($mp) - $l($nxp)) > 1e-9} {
+                    error "no flip: $st and the next stage differ"
+                }
+                set flip 1
+            }
+            if {$prevN eq "" && !$flip} {
                 set xd [expr {max($xRw + $nw_pdiff + $offP, $xI1 + $offN, [dict get $D(MNA) x1] + $diff_s + $offN, \
                                   $abR + $li_w + $li_s + $offP - $s_off)}]
                 if {$buffered} {
                     set xd [expr {max($xd, $x_drop + $li_w + $li_s + max($offN, $offP) - $s_off)}]
                 }
+            } elseif {$flip} {
+                # flipped [drain] gate [source]: the drain column (xd) is the left one, its pad pad_dx left of it
+                # (x_drop's row reaches it from the left; its poly bar passes under the drain column)
+                set xd [expr {max($xRw + $nw_pdiff + $s_off, $xI1 + $s_off, [dict get $D(MNA) x1] + $diff_s + $s_off, \
+                                  $abR + $li_w + $li_s, $x_drop + $pad_dx)}]
+                set offN $s_off; set offP $s_off
+            } elseif {$shared ne ""} {
+                set xd [expr {$shared + $offN - $s_off}]
             } else {
                 set xd [expr {max([dict get $D($prevN) x1] + $diff_s + $offN, [dict get $D($prevP) x1] + $diff_s + $offP)}]
             }
+            set xd0 $xd
             # rows first (they depend on the widths only): pad row above the nfet, pfet above the pad; the row
             # from the previous stage's drain column to this pad passes over that stage's right source columns
             # (nf 2): it keeps li_s from their li1 (gate_pad_n over its nfet, gate_pad_p under its pfet)
@@ -537,6 +561,8 @@ proc lsclk_1 {outdir {sizes_file ""}} {
                 }
             }
             set xd [dev::g $xd]
+            if {$shared ne "" && abs($xd - [dev::g $xd0]) > 1e-9} { error "no flip: $st moved off the shared column" }
+            set shared ""
             set D($mn) [dev::mos $kind($mn) [expr {$xd - $offN}] $ndiff_y0 $w($mn) $l($mn) $nf($mn) {s}]
             if {[dict get $D($mn) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
                 error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$nw_y0 - $ndiff_nw - $ndiff_y0}]])"
@@ -547,7 +573,11 @@ proc lsclk_1 {outdir {sizes_file ""}} {
                 error "$mp too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f [expr {$vddh_y + $rail_w / 2.0 - $yb}]])"
             }
             set D($mp) [dev::mos $kind($mp) [expr {$xd - $offP}] $yb $w($mp) $l($mp) $nf($mp) {n} $ptop]
-            dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp]
+            # drain and source column indices (flipped: drain 0, source 1; else drain 1, sources 0 2)
+            set dci [expr {$flip ? 0 : 1}]
+            set sci [expr {$flip ? {1} : ($nf($mn) > 1 ? {0 2} : {0})}]
+            dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp dc $dci sc $sci]
+            if {$flip} { set shared [lindex [dict get $D($mn) cols] 1] }
             set prevN $mn; set prevP $mp
         }
         if {$buffered} {
@@ -588,7 +618,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
             lappend scols [lindex [dict get $D(MPO) cols] 1] [lindex [dict get $D(MNF) cols] 1]
             foreach st $bstages {
                 set bp [dict get $R $st p]
-                for {set i 0} {$i < [llength [dict get $D($bp) cols]]} {incr i 2} { lappend scols [lindex [dict get $D($bp) cols] $i] }
+                foreach i [dict get $R $st sc] { lappend scols [lindex [dict get $D($bp) cols] $i] }
             }
             foreach sc $scols { lappend cands $sc }
             # (a gap left for it in the top row between B and O: every position there, and merges)
@@ -618,6 +648,9 @@ proc lsclk_1 {outdir {sizes_file ""}} {
                             && $yb0 + $tap_w > [dict get $D($tp) yb] - max($diff_s, [tpl rules endcap] + [tpl rules poly_tap]) + 1e-9} { set blocked 1 }
                 }
                 if {$blocked} continue
+                # (its li1, up to the contact, keeps li_s from the S1 column's foot and the y_S1t row)
+                if {[dev::g [expr {$yb0 + $th}]] + $con / 2.0 + $li_s > $y_S1t - $li_w / 2.0 + 1e-9 \
+                        && $cx - $lw2 < $xO + $li_w / 2.0 + $li_s - 1e-9} continue
                 set ntR_cx [dev::g $cx]; set ntR_cy [dev::g [expr {$yb0 + $th}]]
                 set xmax [expr {max($xmax, $cx + $th + $tap_edge)}]
                 break
@@ -649,7 +682,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     if {$pass ne "final"} {
         set ns [expr {int(ceil($xmax / $site_w - 1e-9))}]
         if {$ns % 2 == 0} { incr ns }
-        if {$ns < $best_ns} { set best_ns $ns; set best_tg $tgap }
+        if {$ns < $best_ns} { set best_ns $ns; set best_tg $flipB }
     }
     }
     set ::dev::dry 0
@@ -839,12 +872,13 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set xd [dict get $R $st xd]; set cy [dict get $R $st cy]; set cx [dict get $R $st cx]
         set mn [dict get $R $st n]; set mp [dict get $R $st p]
         dev::pair_bar $D($mn) $D($mp) $cx $cy
-        # drain column: n drain to p drain (column 1 of both)
-        set x1 [expr {min([lindex [dict get $D($mn) li] 1 0], [lindex [dict get $D($mp) li] 1 0])}]
-        set x2 [expr {max([lindex [dict get $D($mn) li] 1 2], [lindex [dict get $D($mp) li] 1 2])}]
-        dev::rect locali $x1 [lindex [dict get $D($mn) li] 1 1] $x2 [lindex [dict get $D($mp) li] 1 3]
+        # drain column: n drain to p drain (column 1 of both; column 0 of a flipped stage)
+        set dci [dict get $R $st dc]
+        set x1 [expr {min([lindex [dict get $D($mn) li] $dci 0], [lindex [dict get $D($mp) li] $dci 0])}]
+        set x2 [expr {max([lindex [dict get $D($mn) li] $dci 2], [lindex [dict get $D($mp) li] $dci 2])}]
+        dev::rect locali $x1 [lindex [dict get $D($mn) li] $dci 1] $x2 [lindex [dict get $D($mp) li] $dci 3]
         # sources: n down to VGND, p up to the VDDH strip
-        for {set i 0} {$i < [llength [dict get $D($mn) cols]]} {incr i 2} {
+        foreach i [dict get $R $st sc] {
             dev::li_v [lindex [dict get $D($mn) cols] $i] 0 [lindex [dict get $D($mn) li] $i 3]
             dev::li_v [lindex [dict get $D($mp) cols] $i] [lindex [dict get $D($mp) li] $i 1] [expr {$vddh_y + $lh}]
         }
