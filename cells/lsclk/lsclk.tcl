@@ -462,18 +462,31 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set ybr 0
         foreach n {MNO2 MNO MPO2 MPO} { set ybr [expr {max($ybr, [lindex [dict get $D($n) gates] 0 1])}] }
         set cxS [dev::g [expr {$ybr + $ps + $con / 2.0 + [tpl rules pc_poly]}]]
-        # feedback pair: MNF's VDDH column (its right column) li_w + li_s clear of the S1 pad's li1 and of both
-        # of MPF's columns (it passes over MPF's gate); MPF's VGND column li_w + li_s right of it
+        # feedback pair: MNF's VDDH column (its right column) li_w + li_s clear of the S1 pad's li1; it reaches
+        # the rail's strip either over MPF's gate (li_w + li_s from both of MPF's columns) or left of MPF (MPF then
+        # li_w + li_s right of it; the S1 pad keeps it more than li_w + li_s right of MPO's VDDH column): the
+        # narrower one (over the gate needs MPF l >= 0.40). MPF's VGND column is li_w + li_s right of it either way.
         set lws [expr {$li_w + $li_s}]
         set xn [expr {max([dict get $D(MNO) x1] + $diff_s, $ybr + $ps - $g_off)}]
         set xn [expr {max($xn, $cxS + $con / 2.0 + $li_con1 + $li_s + $li_w / 2.0 - ($wx(MNF) - $s_off))}]
-        set xp [expr {max([dict get $D(MPO) x1] + $diff_s, $ybr + $ps - $g_off)}]
-        if {$wx(MPF) - 2 * $s_off < 2 * $lws - 1e-9} {
-            error "MPF l too short: MNF's VDDH column passes over its gate (MPF l >= [format %.3f [expr {2 * $lws - $wx(MPF) + 2 * $s_off + $l(MPF)}]])"
+        set xp0 [expr {max([dict get $D(MPO) x1] + $diff_s, $ybr + $ps - $g_off)}]
+        set c1n0 [expr {$xn + $wx(MNF) - $s_off}]
+        set fbs {}
+        if {$wx(MPF) - 2 * $s_off >= 2 * $lws - 1e-9} {
+            set c1n $c1n0; set xp $xp0
+            if {$c1n < $xp + $s_off + $lws} { set c1n [expr {$xp + $s_off + $lws}] }
+            if {$c1n > $xp + $wx(MPF) - $s_off - $lws} { set xp [expr {$c1n - $wx(MPF) + $s_off + $lws}] }
+            lappend fbs [list $c1n $xp]
         }
-        set c1n [expr {$xn + $wx(MNF) - $s_off}]
-        if {$c1n < $xp + $s_off + $lws} { set xn [expr {$xn + $xp + $s_off + $lws - $c1n}]; set c1n [expr {$xp + $s_off + $lws}] }
-        if {$c1n > $xp + $wx(MPF) - $s_off - $lws} { set xp [expr {$c1n - $wx(MPF) + $s_off + $lws}] }
+        lappend fbs [list $c1n0 [expr {max($xp0, $c1n0 + $lws - $s_off)}]]
+        set best_fb ""
+        foreach fb $fbs {
+            lassign $fb c1n xp
+            set r [expr {max($c1n + $s_off, $xp + $wx(MPF))}]
+            if {$best_fb eq "" || $r < [lindex $best_fb 0] - 1e-9} { set best_fb [list $r $c1n $xp] }
+        }
+        lassign $best_fb - c1n xp
+        set xn [expr {$c1n - $wx(MNF) + $s_off}]
         set D(MNF) [dev::mos $kind(MNF) [dev::g $xn] [expr {$ynt - $w(MNF)}] $w(MNF) $l(MNF) 1 {n}]
         set D(MPF) [dev::mos $kind(MPF) [dev::g $xp] [expr {$ytp - $w(MPF)}] $w(MPF) $l(MPF) 1 {s} "" $pbot]
         dict set R O [dict create xd $xdt cy $cyT cx [expr {$xdt - $pad_dx}] n MNO p MPO]
@@ -561,7 +574,9 @@ proc lsclk_1 {outdir {sizes_file ""}} {
                 }
             }
             set xd [dev::g $xd]
-            if {$shared ne "" && abs($xd - [dev::g $xd0]) > 1e-9} { error "no flip: $st moved off the shared column" }
+            if {$shared ne "" && (abs($xd - [dev::g $xd0]) > 1e-9 || abs($yb - [dict get $D($prevP) yb]) > 1e-9)} {
+                error "no flip: $st moved off the shared strip"
+            }
             set shared ""
             set D($mn) [dev::mos $kind($mn) [expr {$xd - $offN}] $ndiff_y0 $w($mn) $l($mn) $nf($mn) {s}]
             if {[dict get $D($mn) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
