@@ -17,11 +17,11 @@
 # (1.495 beside a 0.84 MPA); output stages (n and p of a stage the same nf, 1 or 2; pfets hvt): bottom nfet
 # w/nf <= 0.67, bottom pfet pdiff up to the rail's top edge; the Schmitt first stage (top half row, all six
 # devices nf = 1, pfets hvt): nfets w <= 0.67 (ndiff_nw above the VDDH well), pfets w <= 1.235 (pdiff down to
-# the rail centre, beside nfets up to 0.42; less beside wider ones: the pad row moves down), MPF l >= 0.40
-# (MNF's VDDH column passes over MPF's gate, li_w + li_s from both of its columns).
+# the rail centre, beside nfets up to 0.42; less beside wider ones: the pad row moves down); MNF's VDDH column
+# passes over MPF's gate (li_w + li_s from both of its columns) when MPF l >= 0.40, else left of MPF.
 #
-# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44), 29 sites with the sizes of
-# cells/lsclk/lsclk_1.sizes.tcl (W 13.34; the bottom half row B C X sets the width):
+# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44), 27 sites with the sizes of
+# cells/lsclk/lsclk_1.sizes.tcl (W 12.42; the top half row's pfets and the bottom half row B C X about equal):
 #
 #   y 5.44 ===================================== VGND =====================================================
 #          ptap          MN2 (lvt, g AB, d Y)                           (Y pad) MNO2 MNO   MNF       ptap
@@ -58,8 +58,12 @@
 #                                    (li1 row from the S1 column) on the feedback bar, n MNF [SN | VDDH] (its
 #                                    VDDH column down over MPF's gate), p MPF [SP | VGND] (its VGND column up
 #                                    right of MNF); bottom half row, left to right: B C D (present), the
-#                                    drive MNX/MPX last. VDDH ntap under the top pfets or beside the bottom
-#                                    ones, VGND ptap right of MNF (on MPF's VGND column when it can).
+#                                    drive MNX/MPX last; the first one (B) flipped, [drain] gate [source] with
+#                                    its pad left of its drain column, sharing its source column with the next
+#                                    stage's left source column when their w/nf, flavours, gate offsets and
+#                                    pfet heights agree (else as the others). VDDH ntap under the top pfets or
+#                                    beside the bottom ones, VGND ptap right of MNF (on MPF's VGND column when
+#                                    it can).
 # met1 tracks: bottom half N1_bot (MN1 drains -> crossing), VDDL (MPA source -> met2 pin at the cell centre);
 #              top half Y (MP3 drain, MN2 drains, O's Y pad) and N1_top (MP3's pad -> crossing); in the R seg's
 #              top half SN (MNO2/MNO's middle column -> MNF, on the n contact row, m1_s under the VGND rail)
