@@ -4,8 +4,9 @@
 # Needs tech/template.tcl and cells/devices.tcl sourced; reads SIZES (default cells/lsclk/lsclk_1.sizes.tcl
 # next to this file) every call. Sizes are never hard-coded: w per finger = w/nf, any l; the cell width
 # follows, rounded up to an ODD number of sites (the centred VDDL met2 pin then sits on a met2 track).
-# Circuit and net names: cells/lsclk/spec.tcl. Output: MNO/MPO (Y -> S1), then any of MNB/MPB, MNC/MPC,
-# MND/MPD in that order, then the drive MNX/MPX (-> X).
+# Circuit and net names: cells/lsclk/spec.tcl. Output: the Schmitt first stage (Y -> S1: stacks MNO/MNO2 with
+# middle SN and MPO/MPO2 with middle SP, feedback MNF gate S1 VDDH -> SN and MPF gate S1 SP -> VGND), then any of
+# MNB/MPB, MNC/MPC, MND/MPD in that order, then the drive MNX/MPX (-> X).
 # Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/lsclk/layout_limits.tsv
 # holds cases just inside and one grid step past several of them): MP1, MP3 nf = 1, MPA and MNA nf <= 2, MP2 nf <= 4;
 # MP1 MP2 MP3 one flavour (standard, lvt or hvt); MP1 in the top row up to w 0.52 (its gate pad M sits between
@@ -14,18 +15,20 @@
 # MP1); bottom-row MP1/MP2 w/nf + MP3 w <= 2.0 where they overlap (endcaps); MP3 w <= 1.475;
 # MN2 w/nf: its ndiff ndiff_nw above the VDDL well and its gate-pad contact licon.14 above the VDDL ntap
 # (1.495 beside a 0.84 MPA); output stages (n and p of a stage the same nf, 1 or 2; pfets hvt): bottom nfet
-# w/nf <= 0.67, bottom pfet pdiff up to the rail's top edge, top-row stages (O, and B with four or more
-# stages) nf = 1, top nfet w/nf <= 0.67, top pfet w/nf <= 1.235.
+# w/nf <= 0.67, bottom pfet pdiff up to the rail's top edge; the Schmitt first stage (top half row, all six
+# devices nf = 1, pfets hvt): nfets w <= 0.67 (ndiff_nw above the VDDH well), pfets w <= 1.235 (pdiff down to
+# the rail centre, beside nfets up to 0.42; less beside wider ones: the pad row moves down); MNF's VDDH column
+# passes over MPF's gate (li_w + li_s from both of its columns) when MPF l >= 0.40, else left of MPF.
 #
-# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44), 21 sites with the sizes of
-# cells/lsclk/lsclk_1.sizes.tcl (W 9.66):
+# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44), 27 sites with the sizes of
+# cells/lsclk/lsclk_1.sizes.tcl (W 12.42; the top half row's pfets and the bottom half row B C X about equal):
 #
 #   y 5.44 ===================================== VGND =====================================================
-#          ptap          MN2 (lvt, g AB, d Y)                                      MNB     MNO     ptap
-#          MP1   MP3    |                    |                         |        MPB     MPO            |
+#          ptap          MN2 (lvt, g AB, d Y)                           (Y pad) MNO2 MNO   MNF       ptap
+#          MP1   MP3    |                    |                         |        MPO2  MPO    MPF         |
 #   y 2.72 ===================================== VDDH =====================================================
-#          MP2 (diode) ntap|                 | MPA + VDDL ntap         |        MPC    MPX (drive)     |
-#          ptap    MN1 (lvt, g A, d N1)      | MNA (g A, d AB)         |        MNC    MNX             |
+#          MP2 (diode) ntap|                 | MPA + VDDL ntap         |        MPB MPC    MPX (drive)   |
+#          ptap    MN1 (lvt, g A, d N1)      | MNA (g A, d AB)         |        MNB MNC    MNX           |
 #   y 0    ===================================== VGND =====================================================
 #          |<-- L seg (VDDH well) -->|<gap1>|<-- island (VDDL well) -->|<gap2>|<-- R seg (VDDH well) ---->|
 #
@@ -46,15 +49,28 @@
 #                                    island's left, up to MN2's gate pad row)
 #   gap2   (p substrate, >= nw_s):   the N1 li1 crossing between the half rows; the li1 drop of the top
 #                                    row's output to the bottom row
-#   R seg  (VDDH well, reaches the right edge): the output stages. Top half row (mirrored: pfet above the
-#                                    rail, nfet at the top), right to left: O (fed by the Y track) and, with
-#                                    four or more stages, B; bottom half row, left to right: the rest, the
-#                                    drive MNX/MPX last. VDDH ntap under MPO, VGND ptap right of MNO.
+#   R seg  (VDDH well, reaches the right edge): the output stages. Top half row (mirrored: pfets above the
+#                                    rail, nfets at the top, one pad row between): the Schmitt first stage O
+#                                    alone, left to right: Y pad (fed by the Y track; its poly bar runs under
+#                                    the S1 column to the four stack gates), S1 column, stacks
+#                                    n [S1 | MNO2 | SN | MNO | VGND], p [S1 | MPO2 | SP | MPO | VDDH] (one strip
+#                                    each when the pair has one w and flavour, else two joined by li1), S1 pad
+#                                    (li1 row from the S1 column) on the feedback bar, n MNF [SN | VDDH] (its
+#                                    VDDH column down over MPF's gate), p MPF [SP | VGND] (its VGND column up
+#                                    right of MNF); bottom half row, left to right: B C D (present), the
+#                                    drive MNX/MPX last; the first one (B) flipped, [drain] gate [source] with
+#                                    its pad left of its drain column, sharing its source column with the next
+#                                    stage's left source column when their w/nf, flavours, gate offsets and
+#                                    pfet heights agree (else as the others). VDDH ntap under the top pfets or
+#                                    beside the bottom ones, VGND ptap right of MNF (on MPF's VGND column when
+#                                    it can).
 # met1 tracks: bottom half N1_bot (MN1 drains -> crossing), VDDL (MPA source -> met2 pin at the cell centre);
-#              top half Y (MP3 drain, MN2 drains, O's pad) and N1_top (MP3's pad -> crossing). AB is li1.
+#              top half Y (MP3 drain, MN2 drains, O's Y pad) and N1_top (MP3's pad -> crossing); in the R seg's
+#              top half SN (MNO2/MNO's middle column -> MNF, on the n contact row, m1_s under the VGND rail)
+#              and SP (MPO2/MPO's middle column -> MPF, on the top p contact row). AB is li1.
 #              Only li1 crosses the VDDH rail.
 # Pins: A and X on the hd li1 grid with router access (signoff/pinaccess.py), VDDL met2 inside the cell, VDDH
-# and VGND the met1 rails. Internal nets carry plain li1 labels (N1 M Y AB, S1 S2 ...), off the rail bands.
+# and VGND the met1 rails. Internal nets carry plain li1 labels (N1 M Y AB, S1 S2 ..., SN SP), off the rail bands.
 set ::lsclk_dir [file dirname [file normalize [info script]]]
 
 namespace eval lsclk {}
@@ -116,7 +132,10 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     }
     lassign [dict get $sdev [lindex $stages end]] mnL mpL   ;# the stage driving X
     set rdevs [concat {*}[dict values $sdev]]
-    foreach n [concat {MNA MPA MN1 MN2 MP1 MP2 MP3} $rdevs] {
+    foreach n {MNO2 MNF MPO2 MPF} {
+        if {![dict exists $::sizes $cell $n]} { error "lsclk_1 layout draws the Schmitt first stage: no $n in the sizes" }
+    }
+    foreach n [concat {MNA MPA MN1 MN2 MP1 MP2 MP3} $rdevs {MNO2 MNF MPO2 MPF}] {
         lassign [lsclk::dev $cell $n] kind($n) w($n) l($n) nf($n)
         set wx($n) [dev::mos_width $l($n) $nf($n)]
     }
@@ -363,14 +382,14 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # MNA's columns: its lower end, the N1 bottom track's mcon, sits just above MNA)
     set xq1 [expr {max($xq1, [lindex [dict get $D(MN2) cols] end] + $pad_dx, [lindex [dict get $D(MNA) cols] end] + $li_w + $li_s)}]
     set xRw [expr {max($xI1 + $nw_s, $xq1 + $li_w + $li_s)}]
-    # R seg: the output stages. O = MNO/MPO (Y -> S1, the current-limited first stage) in the TOP half row
-    # (mirrored: pfet above the VDDH rail, nfet at the top, fed by the Y track), its drain column S1 going straight
-    # down through the rail band (the VDDH li1 strip starts right of it) to the bottom half row, which holds
-    # B C D (those present) and X = MNX/MPX (the drive) left to right, nfet below, pfet above.
+    # R seg: the output stages. O = the Schmitt first stage (Y -> S1) in the TOP half row (mirrored: pfets above
+    # the VDDH rail, nfets at the top, fed by the Y track), its S1 column handing S1 to the bottom half row
+    # (the VDDH li1 strip starts right of the drop), which holds B C D (those present) and X = MNX/MPX (the
+    # drive) left to right, nfet below, pfet above.
     # A bottom stage is [source] gate [drain] (nf 2: S G D G S, one drain column in the middle); n and p
     # drain columns share one x (xd); the gate pad sits left of the drain column between the rows, where
     # the source columns (n down to VGND, p up to VDDH) leave room; the previous stage's drain column
-    # reaches it with one li1 row. The top stage O is [drain S1] gate [source], its pad right of the gate.
+    # reaches it with one li1 row. (O's own arrangement: below.)
     set cg [tpl rules con_gate]
     foreach st $stages {
         lassign [dict get $sdev $st] mn mp
@@ -379,68 +398,142 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         }
         if {![string match *hvt $kind($mp)]} { error "lsclk_1 layout needs an hvt $mp (the R seg HVTP band covers it)" }
     }
-    # The R seg is placed in trial passes (nothing painted, ::dev::dry): with two top-row stages the VDDH
-    # ntap may sit in a gap between B and O (tgap, O moves right) instead of under or beside MPO; the pass
-    # with the fewest sites wins (ties: no gap), then the R seg is placed for real.
-    set tg_opts {0}
-    if {[llength $stages] >= 4 && $nf([lindex [dict get $sdev B] 0]) == 1} {
-        set tg_opts [list 0 [expr {$tap_w + $diff_s}] [expr {$tap_w + $diff_s + 0.08}] [expr {$tap_w + $diff_s + 0.16}] \
-                         [expr {$tap_w + $diff_s + 0.24}] [expr {$tap_w + $diff_s + 0.32}]]
-    }
+    # The R seg is placed in trial passes (nothing painted, ::dev::dry): the first bottom stage drawn as usual
+    # (pass 0) or flipped (pass 1: [drain] gate [source], its pad left of its drain column, its source column
+    # shared with the next stage's left source column, one diffusion strip per polarity: only when their w/nf,
+    # flavours and gate-to-drain offsets agree); the pass with the fewest sites wins (ties: pass 0), then the
+    # R seg is placed for real.
+    set tg_opts {0 1}
     set best_tg 0; set best_ns 1e9
     foreach pass [concat $tg_opts final] {
-    if {$pass eq "final"} { set tgap $best_tg; set ::dev::dry 0 } else { set tgap $pass; set ::dev::dry 1 }
+    if {$pass eq "final"} { set flipB $best_tg; set ::dev::dry 0 } else { set flipB $pass; set ::dev::dry 1 }
     if {[catch {
         set buffered 1
         set prevN ""; set prevP ""
-        # top half row: O, and B too when the output has four or more stages and B one finger (the two half rows
-        # then carry about the same length), placed right to left: O at the right, B left of it. Each top stage is
-        # [drain] gate [source] (one finger: pfet above the VDDH rail, nfet at the top, gate pad right of the gate
-        # between them); O's pad takes Y from the Y track, O's drain column feeds B's pad by one li1 row. The
-        # leftmost top stage's drain (xT) joins, by one li1 row just above the rail band's li1 strip, an li1 drop
-        # at x_drop (li_w + li_s right of gap2's li1 verticals, in gap2 when it has room) down to the first bottom
-        # stage's pad row: the bottom row starts right at the R well edge.
+        # top half row: the Schmitt first stage O (mirrored: pfets above the VDDH rail, nfets at the top, one pad
+        # row between them). Left to right: the Y pad (its mcon on the Y track's jog), the S1 column (xT: MNO2's
+        # and MPO2's drains, down to the y_S1t row just above the rail band's li1 strip, which runs left to the
+        # li1 drop at x_drop, li_w + li_s right of gap2's li1 verticals, down to B's pad row: B C D X fill the
+        # bottom row from the R well edge), the stacks n [S1 | Y MNO2 | SN | Y MNO | VGND] and
+        # p [S1 | Y MPO2 | SP | Y MPO | VDDH] (one strip each when the two devices have one w and flavour, else
+        # two strips joined by li1 at their SN / SP columns), one poly bar joining their four gates to the Y pad
+        # (under the S1 column), then the S1 pad (one li1 row from the S1 column) with the feedback pair
+        # n MNF [SN | S1 | VDDH] and p MPF [SP | S1 | VGND] right of it on one poly bar. MNF's VDDH column goes
+        # straight down over MPF's gate to the rail's li1 strip, MPF's VGND column up right of MNF; SN and SP
+        # are joined to the stacks by met1 rows on the contact rows (they cross the VGND / VDDH columns).
         set tstages {O}
-        if {[llength $stages] >= 4 && $nf([lindex [dict get $sdev B] 0]) == 1} { set tstages {O B} }
+        foreach n {MNO MNO2 MNF MPO MPO2 MPF} {
+            if {$nf($n) != 1} { error "lsclk_1 layout supports the Schmitt first stage with nf=1 ($n nf=$nf($n))" }
+        }
+        foreach n {MPO MPO2 MPF} {
+            if {![string match *hvt $kind($n)]} { error "lsclk_1 layout needs an hvt $n (the R seg HVTP band covers it)" }
+        }
         set x_drop [dev::g [expr {max($xq1, $abR) + $li_w + $li_s}]]
         set y_S1t [expr {$pbot - $li_con1 + $li_w / 2.0}]
-        set xT [dev::g [expr {max($x_drop, $xRw + $nw_pdiff + $s_off)}]]
+        # (the Y pad, pad_dx left of the S1 column, keeps li_s from gap2's N1 crossing and its met1 jog m1_s
+        # from the N1 top track's end)
+        set ext1 [expr {$mcon / 2.0 + $m1_mcon1}]
+        set xT [dev::g [expr {max($x_drop, $xRw + $nw_pdiff + $s_off, \
+                    $xq1 + $li_w / 2.0 + $li_s + $con / 2.0 + $li_con1 + $pad_dx, \
+                    $xq1 + $ext1 + [tpl rules m1_s] + $track_w / 2.0 + $pad_dx)}]]
         set xdt $xT
-        set top_p {}
-        foreach st [lreverse $tstages] {
-            lassign [dict get $sdev $st] mn mp
-            if {$nf($mn) != 1} { error "lsclk_1 layout supports $mn/$mp nf=1 in the top half row" }
-            set D($mn) [dev::mos $kind($mn) [expr {$xdt - $s_off}] [expr {$H - $ndiff_y0 - $w($mn)}] $w($mn) $l($mn) 1 {n}]
-            if {[dict get $D($mn) yb] - $ndiff_nw < $nw_y1 - 1e-9} {
-                error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$H - $ndiff_y0 - $nw_y1 - $ndiff_nw}]])"
+        set ynt [expr {$H - $ndiff_y0}]
+        foreach n {MNO2 MNO MNF} {
+            if {$ynt - $w($n) - $ndiff_nw < $nw_y1 - 1e-9} {
+                error "$n too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$ynt - $nw_y1 - $ndiff_nw}]])"
             }
-            set cyT [dev::g [expr {[dict get $D($mn) yb] - $gate_pad_n - $con / 2.0}]]
-            set ytp [expr {min($H - $pdiff_y0, $cyT - $con / 2.0 - [tpl rules pc_pdiff])}]
-            if {$ytp - $w($mp) < $vddh_y - 1e-9} {
-                error "$mp too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
-            }
-            set D($mp) [dev::mos $kind($mp) [expr {$xdt - $s_off}] [expr {$ytp - $w($mp)}] $w($mp) $l($mp) 1 {s} "" $pbot]
-            dict set R $st [dict create xd $xdt cy $cyT cx [expr {$xdt + $pad_dx}] n $mn p $mp]
-            lappend top_p $mp
-            set xdt [dev::g [expr {max([dict get $D($mn) x1], [dict get $D($mp) x1]) + $diff_s + $s_off + $tgap}]]
         }
+        set cyT [dev::g [expr {$ynt - max($w(MNO2), $w(MNO), $w(MNF)) - $gate_pad_n - $con / 2.0}]]
+        set ytp [expr {min($H - $pdiff_y0, $cyT - $con / 2.0 - [tpl rules pc_pdiff])}]
+        foreach n {MPO2 MPO MPF} {
+            if {$ytp - $w($n) < $vddh_y - 1e-9} {
+                error "$n too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
+            }
+        }
+        # stacks: one strip when the pair has one w and flavour, else two strips diff_s apart
+        set D(MNO2) [dev::mos $kind(MNO2) [expr {$xdt - $s_off}] [expr {$ynt - $w(MNO2)}] $w(MNO2) $l(MNO2) 1 {n}]
+        set D(MPO2) [dev::mos $kind(MPO2) [expr {$xdt - $s_off}] [expr {$ytp - $w(MPO2)}] $w(MPO2) $l(MPO2) 1 {s} "" $pbot]
+        foreach {a b ytop cap cb} [list MNO2 MNO $ynt n "" MPO2 MPO $ytp s $pbot] {
+            set sh($b) [expr {abs($w($a) - $w($b)) < 1e-9 && $kind($a) eq $kind($b)}]
+            set x [expr {$sh($b) ? [lindex [dict get $D($a) cols] 1] - $s_off : [dict get $D($a) x1] + $diff_s}]
+            if {$cb eq ""} {
+                set D($b) [dev::mos $kind($b) $x [expr {$ytop - $w($b)}] $w($b) $l($b) 1 $cap]
+            } else {
+                set D($b) [dev::mos $kind($b) $x [expr {$ytop - $w($b)}] $w($b) $l($b) 1 $cap "" $cb]
+            }
+        }
+        # right end of the Y bar (the stacks' gates); the S1 pad poly_s right of it
+        set ybr 0
+        foreach n {MNO2 MNO MPO2 MPO} { set ybr [expr {max($ybr, [lindex [dict get $D($n) gates] 0 1])}] }
+        set cxS [dev::g [expr {$ybr + $ps + $con / 2.0 + [tpl rules pc_poly]}]]
+        # feedback pair: MNF's VDDH column (its right column) li_w + li_s clear of the S1 pad's li1; it reaches
+        # the rail's strip either over MPF's gate (li_w + li_s from both of MPF's columns) or left of MPF (MPF then
+        # li_w + li_s right of it; the S1 pad keeps it more than li_w + li_s right of MPO's VDDH column): the
+        # narrower one (over the gate needs MPF l >= 0.40). MPF's VGND column is li_w + li_s right of it either way.
+        set lws [expr {$li_w + $li_s}]
+        set xn [expr {max([dict get $D(MNO) x1] + $diff_s, $ybr + $ps - $g_off)}]
+        set xn [expr {max($xn, $cxS + $con / 2.0 + $li_con1 + $li_s + $li_w / 2.0 - ($wx(MNF) - $s_off))}]
+        set xp0 [expr {max([dict get $D(MPO) x1] + $diff_s, $ybr + $ps - $g_off)}]
+        set c1n0 [expr {$xn + $wx(MNF) - $s_off}]
+        set fbs {}
+        if {$wx(MPF) - 2 * $s_off >= 2 * $lws - 1e-9} {
+            set c1n $c1n0; set xp $xp0
+            if {$c1n < $xp + $s_off + $lws} { set c1n [expr {$xp + $s_off + $lws}] }
+            if {$c1n > $xp + $wx(MPF) - $s_off - $lws} { set xp [expr {$c1n - $wx(MPF) + $s_off + $lws}] }
+            lappend fbs [list $c1n $xp]
+        }
+        lappend fbs [list $c1n0 [expr {max($xp0, $c1n0 + $lws - $s_off)}]]
+        set best_fb ""
+        foreach fb $fbs {
+            lassign $fb c1n xp
+            set r [expr {max($c1n + $s_off, $xp + $wx(MPF))}]
+            if {$best_fb eq "" || $r < [lindex $best_fb 0] - 1e-9} { set best_fb [list $r $c1n $xp] }
+        }
+        lassign $best_fb - c1n xp
+        set xn [expr {$c1n - $wx(MNF) + $s_off}]
+        set D(MNF) [dev::mos $kind(MNF) [dev::g $xn] [expr {$ynt - $w(MNF)}] $w(MNF) $l(MNF) 1 {n}]
+        set D(MPF) [dev::mos $kind(MPF) [dev::g $xp] [expr {$ytp - $w(MPF)}] $w(MPF) $l(MPF) 1 {s} "" $pbot]
+        dict set R O [dict create xd $xdt cy $cyT cx [expr {$xdt - $pad_dx}] n MNO p MPO]
+        set top_p {MPO2 MPO MPF}
+        set top_n {MNO2 MNO MNF}
         set xO [dict get $R O xd]
-        # the leftmost top stage hands its output to the bottom row at x_drop
-        dict set R [lindex $tstages end] xd $x_drop
+        # the top stage hands its output to the bottom row at x_drop
+        dict set R O xd $x_drop
         set bstages [lrange $stages [llength $tstages] end]   ;# bottom half row, left to right: (B) (C D) X
+        set shared ""
         foreach st $bstages {
             lassign [dict get $sdev $st] mn mp
             set offN [expr {$s_off + $l($mn) + 2 * $cg + $con}]
             set offP [expr {$s_off + $l($mp) + 2 * $cg + $con}]
-            if {$prevN eq ""} {
+            set bi [lsearch $bstages $st]
+            set flip 0
+            if {$prevN eq "" && $flipB} {
+                if {$nf($mn) != 1 || $bi + 1 >= [llength $bstages]} { error "no flip: $mn nf=$nf($mn)" }
+                lassign [dict get $sdev [lindex $bstages $bi+1]] nxn nxp
+                if {abs($w($mn) - $w($nxn)) > 1e-9 || abs($w($mp) - $w($nxp)) > 1e-9 \
+                        || $kind($mn) ne $kind($nxn) || $kind($mp) ne $kind($nxp) || abs($l($mn) + $l($nxn) - $l($mp) - $l($nxp)) > 1e-9} {
+                    error "no flip: $st and the next stage differ"
+                }
+                set flip 1
+            }
+            if {$prevN eq "" && !$flip} {
                 set xd [expr {max($xRw + $nw_pdiff + $offP, $xI1 + $offN, [dict get $D(MNA) x1] + $diff_s + $offN, \
                                   $abR + $li_w + $li_s + $offP - $s_off)}]
                 if {$buffered} {
                     set xd [expr {max($xd, $x_drop + $li_w + $li_s + max($offN, $offP) - $s_off)}]
                 }
+            } elseif {$flip} {
+                # flipped [drain] gate [source]: the drain column (xd) is the left one, its pad pad_dx left of it
+                # (x_drop's row reaches it from the left; its poly bar passes under the drain column)
+                set xd [expr {max($xRw + $nw_pdiff + $s_off, $xI1 + $s_off, [dict get $D(MNA) x1] + $diff_s + $s_off, \
+                                  $abR + $li_w + $li_s, $x_drop + $pad_dx)}]
+                set offN $s_off; set offP $s_off
+            } elseif {$shared ne ""} {
+                set xd [expr {$shared + $offN - $s_off}]
             } else {
                 set xd [expr {max([dict get $D($prevN) x1] + $diff_s + $offN, [dict get $D($prevP) x1] + $diff_s + $offP)}]
             }
+            set xd0 $xd
             # rows first (they depend on the widths only): pad row above the nfet, pfet above the pad; the row
             # from the previous stage's drain column to this pad passes over that stage's right source columns
             # (nf 2): it keeps li_s from their li1 (gate_pad_n over its nfet, gate_pad_p under its pfet)
@@ -485,6 +578,10 @@ proc lsclk_1 {outdir {sizes_file ""}} {
                 }
             }
             set xd [dev::g $xd]
+            if {$shared ne "" && (abs($xd - [dev::g $xd0]) > 1e-9 || abs($yb - [dict get $D($prevP) yb]) > 1e-9)} {
+                error "no flip: $st moved off the shared strip"
+            }
+            set shared ""
             set D($mn) [dev::mos $kind($mn) [expr {$xd - $offN}] $ndiff_y0 $w($mn) $l($mn) $nf($mn) {s}]
             if {[dict get $D($mn) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
                 error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$nw_y0 - $ndiff_nw - $ndiff_y0}]])"
@@ -495,7 +592,11 @@ proc lsclk_1 {outdir {sizes_file ""}} {
                 error "$mp too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f [expr {$vddh_y + $rail_w / 2.0 - $yb}]])"
             }
             set D($mp) [dev::mos $kind($mp) [expr {$xd - $offP}] $yb $w($mp) $l($mp) $nf($mp) {n} $ptop]
-            dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp]
+            # drain and source column indices (flipped: drain 0, source 1; else drain 1, sources 0 2)
+            set dci [expr {$flip ? 0 : 1}]
+            set sci [expr {$flip ? {1} : ($nf($mn) > 1 ? {0 2} : {0})}]
+            dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp dc $dci sc $sci]
+            if {$flip} { set shared [lindex [dict get $D($mn) cols] 1] }
             set prevN $mn; set prevP $mp
         }
         if {$buffered} {
@@ -520,7 +621,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set X_cands [lsort -unique -real [list [expr {$pin_x0 + $site_w * round(($xdL - $pin_x0) / $site_w)}] \
                                                [expr {$pin_x0 + $site_w * ceil(($xdL - $pin_x0) / $site_w - 1e-9)}]]]
         set xmax [expr {max([dict get $D($mpL) x1], [dict get $D($mnL) x1], [lindex $X_cands end] + $li_w / 2.0) + $e}]
-        foreach st $tstages { foreach m [list [dict get $R $st n] [dict get $R $st p]] { set xmax [expr {max($xmax, [dict get $D($m) x1] + $e)}] } }
+        foreach m [concat $top_n $top_p] { set xmax [expr {max($xmax, [dict get $D($m) x1] + $e)}] }
         set ntR_min [expr {$xRw + $nw_ntap + $tap_w / 2.0}]
         if {$buffered} {
             # R-seg VDDH ntap: under MPO (between the rail band and MPO, clear of the bottom pfets) when it
@@ -528,25 +629,19 @@ proc lsclk_1 {outdir {sizes_file ""}} {
             set th [expr {$tap_w / 2.0}]
             set cands [list [expr {max($ntR_min, $xO + $li_w + $li_s)}]]
             foreach st $bstages { lappend cands [expr {[dict get $D([dict get $R $st p]) x1] + $diff_s + $th}] }
-            lappend cands [expr {max([dict get $D(MPO) x1] + $diff_s + $th, [lindex $cands 0])}]
+            lappend cands [expr {max([dict get $D(MPF) x1] + $diff_s + $th, [lindex $cands 0])}]
             # (the top pfets' source columns run down to the rail strip, the bottom ones' up to it: the ntap's
             # li1 merges with one of them or keeps li_w + li_s from it)
             set scols {}
-            foreach tp $top_p { lappend scols [lindex [dict get $D($tp) cols] 1] }
+            # (top row: MPO's source column and MNF's VDDH column, which passes over MPF's gate)
+            lappend scols [lindex [dict get $D(MPO) cols] 1] [lindex [dict get $D(MNF) cols] 1]
             foreach st $bstages {
                 set bp [dict get $R $st p]
-                for {set i 0} {$i < [llength [dict get $D($bp) cols]]} {incr i 2} { lappend scols [lindex [dict get $D($bp) cols] $i] }
+                foreach i [dict get $R $st sc] { lappend scols [lindex [dict get $D($bp) cols] $i] }
             }
             foreach sc $scols { lappend cands $sc }
             # (a gap left for it in the top row between B and O: every position there, and merges)
             set gapc {}
-            if {$tgap > 0} {
-                set tl [lindex $tstages end]
-                set g0 [expr {max([dict get $D([dict get $R $tl n]) x1], [dict get $D([dict get $R $tl p]) x1]) + $diff_s + $th}]
-                set g1 [expr {min([dict get $D(MNO) x0], [dict get $D(MPO) x0]) - $diff_s - $th}]
-                for {set gx $g0} {$gx < $g1 + 1e-9} {set gx [expr {$gx + 0.01}]} { lappend gapc $gx }
-                foreach sc $scols { if {$sc > $g0 - 1e-9 && $sc < $g1 + 1e-9} { lappend gapc $sc } }
-            }
             set ntR_cx ""
             foreach cx [concat [lsort -real $gapc] [lsort -real $cands]] {
                 if {$cx < [lindex $cands 0] - 1e-9 && [lsearch -real $gapc $cx] < 0} continue
@@ -572,11 +667,21 @@ proc lsclk_1 {outdir {sizes_file ""}} {
                             && $yb0 + $tap_w > [dict get $D($tp) yb] - max($diff_s, [tpl rules endcap] + [tpl rules poly_tap]) + 1e-9} { set blocked 1 }
                 }
                 if {$blocked} continue
+                # (its li1, up to the contact, keeps li_s from the S1 column's foot and the y_S1t row)
+                if {[dev::g [expr {$yb0 + $th}]] + $con / 2.0 + $li_s > $y_S1t - $li_w / 2.0 + 1e-9 \
+                        && $cx - $lw2 < $xO + $li_w / 2.0 + $li_s - 1e-9} continue
                 set ntR_cx [dev::g $cx]; set ntR_cy [dev::g [expr {$yb0 + $th}]]
                 set xmax [expr {max($xmax, $cx + $th + $tap_edge)}]
                 break
             }
-            set ptR_cx [dev::g [expr {max($ntR_min, [dict get $D(MNO) x1] + $diff_s + $th)}]]
+            # (on MPF's VGND column, which rises right of MNF, when that keeps diff_s from MNF, else li_w + li_s
+            # right of it)
+            set vgc [lindex [dict get $D(MPF) cols] 1]
+            set ptR_cx [expr {max($ntR_min, [dict get $D(MNF) x1] + $diff_s + $th)}]
+            if {abs($ptR_cx - $vgc) > $li_w - 1e-9 && abs($ptR_cx - $vgc) < $li_w + $li_s - 1e-9} {
+                set ptR_cx [expr {$ptR_cx < $vgc ? $vgc : $vgc + $li_w + $li_s}]
+            }
+            set ptR_cx [dev::g $ptR_cx]
             set xmax [expr {max($xmax, $ptR_cx + $th + $e)}]
         }
         # a bottom nfet whose nsdm (ndiff + sdm_grow) rises above the hd profile (nsdm_row_top) keeps that nsdm
@@ -596,7 +701,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     if {$pass ne "final"} {
         set ns [expr {int(ceil($xmax / $site_w - 1e-9))}]
         if {$ns % 2 == 0} { incr ns }
-        if {$ns < $best_ns} { set best_ns $ns; set best_tg $tgap }
+        if {$ns < $best_ns} { set best_ns $ns; set best_tg $flipB }
     }
     }
     set ::dev::dry 0
@@ -786,12 +891,13 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set xd [dict get $R $st xd]; set cy [dict get $R $st cy]; set cx [dict get $R $st cx]
         set mn [dict get $R $st n]; set mp [dict get $R $st p]
         dev::pair_bar $D($mn) $D($mp) $cx $cy
-        # drain column: n drain to p drain (column 1 of both)
-        set x1 [expr {min([lindex [dict get $D($mn) li] 1 0], [lindex [dict get $D($mp) li] 1 0])}]
-        set x2 [expr {max([lindex [dict get $D($mn) li] 1 2], [lindex [dict get $D($mp) li] 1 2])}]
-        dev::rect locali $x1 [lindex [dict get $D($mn) li] 1 1] $x2 [lindex [dict get $D($mp) li] 1 3]
+        # drain column: n drain to p drain (column 1 of both; column 0 of a flipped stage)
+        set dci [dict get $R $st dc]
+        set x1 [expr {min([lindex [dict get $D($mn) li] $dci 0], [lindex [dict get $D($mp) li] $dci 0])}]
+        set x2 [expr {max([lindex [dict get $D($mn) li] $dci 2], [lindex [dict get $D($mp) li] $dci 2])}]
+        dev::rect locali $x1 [lindex [dict get $D($mn) li] $dci 1] $x2 [lindex [dict get $D($mp) li] $dci 3]
         # sources: n down to VGND, p up to the VDDH strip
-        for {set i 0} {$i < [llength [dict get $D($mn) cols]]} {incr i 2} {
+        foreach i [dict get $R $st sc] {
             dev::li_v [lindex [dict get $D($mn) cols] $i] 0 [lindex [dict get $D($mn) li] $i 3]
             dev::li_v [lindex [dict get $D($mp) cols] $i] [lindex [dict get $D($mp) li] $i 1] [expr {$vddh_y + $lh}]
         }
@@ -802,28 +908,41 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set R_cx [dict get $R O cx]; set R_cy [dict get $R O cy]
     dev::mcon $R_cx $R_cy
     if {$buffered} {
-        # top stages: gate pad right of the gate; drain (column 0) from the next stage's input row (or the
-        # y_S1t row of the leftmost one) up to the nfet's drain; source n up to VGND, p down to VDDH; the
-        # leftmost one's output runs along y_S1t to x_drop and down to the first bottom stage's pad row
-        for {set i 0} {$i < [llength $tstages]} {incr i} {
-            set st [lindex $tstages $i]
-            set mn [dict get $R $st n]; set mp [dict get $R $st p]
-            set xdt [lindex [dict get $D($mn) cols] 0]
-            dev::pair_bar $D($mp) $D($mn) [dict get $R $st cx] [dict get $R $st cy]
-            if {$i + 1 < [llength $tstages]} {
-                set nx [lindex $tstages $i+1]
-                set ylo [expr {[dict get $R $nx cy] - $li_w / 2.0}]
-                dev::li_h [dict get $R $nx cy] [dict get $R $nx cx] [expr {$xdt + $li_w / 2.0}]
-            } else {
-                set ylo [expr {$y_S1t - $li_w / 2.0}]
-                dev::rect locali [expr {$x_drop - $li_w / 2.0}] [expr {[dict get $R [lindex $bstages 0] cy] - $li_w / 2.0}] \
-                    [expr {$x_drop + $li_w / 2.0}] [expr {$y_S1t + $li_w / 2.0}]
-                dev::li_h $y_S1t [expr {$x_drop - $li_w / 2.0}] [expr {$xdt + $li_w / 2.0}]
-            }
-            dev::rect locali [expr {$xdt - $li_w / 2.0}] [expr {min($ylo, [lindex [dict get $D($mp) li] 0 1])}] \
-                [expr {$xdt + $li_w / 2.0}] [lindex [dict get $D($mn) li] 0 3]
-            dev::li_v [lindex [dict get $D($mn) cols] 1] [lindex [dict get $D($mn) li] 1 1] $H
-            dev::li_v [lindex [dict get $D($mp) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D($mp) li] 1 3]
+        # the Schmitt first stage (top half row): Y pad left of the S1 column, its poly bar under the column to
+        # the four stack gates; S1 column (MNO2's and MPO2's drains) down to the y_S1t row, along it to x_drop and
+        # down to B's pad row; one li1 row from the S1 column to the S1 pad of the feedback pair's bar
+        set xdt [lindex [dict get $D(MNO2) cols] 0]
+        dev::pair_bar $D(MPO2) $D(MNO2) $R_cx $R_cy
+        dev::pair_bar $D(MPO) $D(MNO) $R_cx $R_cy
+        dev::pair_bar $D(MPF) $D(MNF) $cxS $R_cy
+        dev::li_h $R_cy [expr {$xdt - $li_w / 2.0}] $cxS
+        set ylo [expr {$y_S1t - $li_w / 2.0}]
+        dev::rect locali [expr {$x_drop - $li_w / 2.0}] [expr {[dict get $R [lindex $bstages 0] cy] - $li_w / 2.0}] \
+            [expr {$x_drop + $li_w / 2.0}] [expr {$y_S1t + $li_w / 2.0}]
+        dev::li_h $y_S1t [expr {$x_drop - $li_w / 2.0}] [expr {$xdt + $li_w / 2.0}]
+        dev::rect locali [expr {$xdt - $li_w / 2.0}] [expr {min($ylo, [lindex [dict get $D(MPO2) li] 0 1])}] \
+            [expr {$xdt + $li_w / 2.0}] [lindex [dict get $D(MNO2) li] 0 3]
+        # MNO's source up to VGND, MPO's down to the VDDH strip; MNF's VDDH column down over MPF's gate to the
+        # strip, MPF's VGND column up to the VGND rail's strip
+        dev::li_v [lindex [dict get $D(MNO) cols] 1] [lindex [dict get $D(MNO) li] 1 1] $H
+        dev::li_v [lindex [dict get $D(MPO) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D(MPO) li] 1 3]
+        dev::li_v [lindex [dict get $D(MNF) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D(MNF) li] 1 3]
+        dev::li_v [lindex [dict get $D(MPF) cols] 1] [lindex [dict get $D(MPF) li] 1 1] $H
+        # SN / SP: two strips of a stack joined by li1 at their columns; the stack's column to the feedback
+        # device's by a met1 row on the contact row (n: m1_s under the VGND rail; p: the top contact)
+        foreach {a b} {MNO2 MNO MPO2 MPO} {
+            if {$sh($b)} continue
+            set la [lindex [dict get $D($a) li] 1]; set lb [lindex [dict get $D($b) li] 0]
+            dev::rect locali [lindex $la 0] [expr {max([lindex $la 1], [lindex $lb 1])}] \
+                [lindex $lb 2] [expr {min([lindex $la 3], [lindex $lb 3])}]
+        }
+        set y_SN [dev::g [expr {min($H - $rail_w / 2.0 - [tpl rules m1_s] - $track_w / 2.0, $ynt - [tpl rules con_diff] - $mcon / 2.0)}]]
+        set y_SP [dev::g [expr {$ytp - [tpl rules con_diff] - $mcon / 2.0}]]
+        foreach {a f y} [list MNO2 MNF $y_SN MPO2 MPF $y_SP] {
+            set xa [lindex [dict get $D($a) cols] 1]; set xf [lindex [dict get $D($f) cols] 0]
+            dev::col_mcon [lindex [dict get $D($a) li] 1] $xa $y
+            dev::col_mcon [lindex [dict get $D($f) li] 0] $xf $y
+            dev::m1_h $y [expr {$xa - $ext1}] [expr {$xf + $ext1}] $track_w
         }
         set strip_x1 [expr {$x_drop + $li_w / 2.0 + $li_s}]
     } else {
@@ -935,6 +1054,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     for {set i 1} {$i < [llength $stages]} {incr i} {
         lappend nets S$i [list [dict get $R [lindex $stages $i-1] xd] [dict get $R [lindex $stages $i] cy]]
     }
+    lappend nets SN [list [lindex [dict get $D(MNO2) cols] 1] $y_SN] SP [list [lindex [dict get $D(MPO2) cols] 1] $y_SP]
     foreach {name pt} $nets {
         lassign $pt x y
         box values [dev::g $x]um [dev::g $y]um [dev::g $x]um [dev::g $y]um
