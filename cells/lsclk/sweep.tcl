@@ -30,8 +30,8 @@
 #      edge at ss/sf 0.3 V X must cross 50 % once per input edge within X_TRAN, then ranked behind the chain.
 #   4. the pick at EVERY sizing condition (tt ss ff sf fs x 27 50 C x VDDL 0.3 0.5, 1 us input edges, X
 #      loaded with 5 fF and corners::max_capacitance_pf): switching, X 20-80 % transition <= X_TRAN, delays,
-#      energy, static current per input state; at COLD_TEMP (-40 C, milliseconds at 0.3 V) switching with
-#      a hold COLD_HOLD; with the slowest input edge corners::max_transition_ns at 27 C (two passes, as
+#      energy, static current per input state; at COLD_TEMP (-40 C, milliseconds at 0.3 V) switching (X transition
+#      <= X_TRAN too) with a hold COLD_HOLD; with the slowest input edge corners::max_transition_ns at 27 C (two passes, as
 #      cells/lsup step 6); and behind the VDDL driver chain (20 x char/vddl_chain.sp inverters, load 5 fF
 #      + hd inv_1) at all 30 conditions: Cin, kickback (A's reversal while X switches, % of VDDL, and
 #      whether A recrosses 50 %), delays, duty-cycle distortion, energy per cycle. With the slowest edge and
@@ -331,7 +331,7 @@ proc chain_ok {d} {
 
 # ---------------------------------------------------------------- the -cases mode: every judge on synthetic records
 # TSV: name judge fields expect; judge = fast (buf_judge: 1 us edges at 27/50 C), slow (slow_judge: the slowest
-# input edge), cold (judge: switching at COLD_TEMP, no X transition limit), chain (chain_ok), or
+# input edge), cold (buf_judge at COLD_TEMP with its longer delay limit), chain (chain_ok), or
 # target:<figure>:<condition> (the issue-5 target of cells/lsclk/spec.tcl; fields: value, and rx for kickback);
 # fields = k=v pairs separated by spaces (NA = not measured)
 if {[info exists CASES]} {
@@ -346,7 +346,7 @@ if {[info exists CASES]} {
         switch -glob -- $jd {
             fast  { set ok [buf_judge $d] }
             slow  { set ok [slow_once $d] }
-            cold  { set DELAY_MAX $DELAY_MAX_COLD; set ok [judge $d]; set DELAY_MAX [expr {$T_HOLD/4.0}] }
+            cold  { set DELAY_MAX $DELAY_MAX_COLD; set ok [buf_judge $d]; set DELAY_MAX [expr {$T_HOLD/4.0}] }
             chain { set ok [chain_ok $d] }
             target:* {
                 lassign [split $jd :] - fig cond
@@ -364,7 +364,7 @@ if {[info exists CASES]} {
     close $f
     lappend out "# judges: X >= [fmt [expr {$SWING_HI*$VDDH}]] V after the high hold, <= [fmt [expr {$SWING_LO*$VDDH}]] V after the low hold;\
  delays <= [fmt $DELAY_MAX] s (fast), <= [fmt $DELAY_MAX_COLD] s (cold), none (slow); static drift <= [expr {int($DRIFT_MAX*100)}] %;\
- X 20-80 % transitions <= [fmt $X_TRAN] s (fast, slow); chain: X switched, delays, Cin and A's reversal measured;\
+ X 20-80 % transitions <= [fmt $X_TRAN] s (fast, slow, cold); chain: X switched, delays, Cin and A's reversal measured;\
  X crosses 50 % exactly once per input edge (slow, chain);\
  targets: cells/lsclk/spec.tcl [join $TARGETS {; }] (kickback also: A never recrosses 50 %)"
     lappend out "cases $n"
@@ -502,7 +502,7 @@ set SLOW_SECTIONS {ss sf}                        ;# the slowest X edges with the
 set FAST_SECTIONS {ss fs}                        ;# the slowest X edges with 1 us input edges at VDDL_LOW (step 3b)
 set CIN_SECTIONS {ff fs}; set CIN_TEMP 50; set CIN_HOLD 100e-6   ;# step 3a: where A's capacitance peaked (the fast pfet)
 set CIN_OPTS "gmin=1e-18 method=gear reltol=1e-4" ;# those Cin runs read no sub-ns edge: A's charge moved < 1e-5 against EDGE_OPTS
-set CIN_GROUP 12                                 ;# variants per Cin deck (its 100 us runs cost less than loading the models)
+set CIN_GROUP 18                                 ;# variants per Cin deck (its 100 us runs cost less than loading the models)
 # the Schmitt first stage {nfet-stack flavour, its L, MPO L, MPO2 L, feedback L}: every device W = WMIN, nf 1 (Y, its
 # input, moves at nA: the narrowest gates), pfets hvt, MNF nfet_01v8; as {MNO MNO2 MNF MPO MPO2 MPF} {flavour L W nf}
 proc schmitt {c} {
@@ -544,7 +544,8 @@ set REF_MIRROR [list [list $nlvt $MN2_L 1.68 2] $MP2_REF [list $pst 1.0 $WMIN 1]
 # pull-up stack (the falling trip point; MPF hvt is weak, Y falls fast: a small crowbar)
 set SCH_CONF [list \
     [list $nsd 0.15 1.0 0.75 2.0] [list $nsd 0.15 1.0 0.75 4.0] [list $nsd 0.15 1.0 0.25 4.0] \
-    [list $nsd 0.5 1.0 0.75 4.0] [list $nsd 1.0 1.0 0.75 4.0] [list $nlvt 0.15 1.0 0.75 4.0] ]
+    [list $nsd 0.5 1.0 0.75 4.0] [list $nlvt 0.15 1.0 0.75 4.0] ]   ;# (stack L 1.0 ran slower, costlier, missed delay
+                                                                   ;# and DCD in a trial: not searched)
 set SCH_SECTIONS {ss sf}                         ;# the slow-edge check of step 3c (the extra crossings: ss 0.3 V)
 set COND0 [cname tt $T_REF $VDDL_LOW]             ;# the target condition
 set COND1 [cname tt $T_REF [lindex $VDDLS 0]]
@@ -870,10 +871,10 @@ foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
     r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
     if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}] }
 }}}
-r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]] hd_limit [fmt [expr {$HD_TRAN*1e9}]] ext_ratio $EXT_RATIO"
 r "# step 4b: $COLD_TEMP C (schematic only; 0.3 V edges take milliseconds): hold [fmt [expr {$COLD_HOLD*1e3}]] ms, max step\
- [fmt [expr {$COLD_MAXSTEP*1e6}]] us; pass = X switches past both slew thresholds, delays <= a quarter hold, static settled"
-r "# (the X transition limit applies at the sizing and sign-off temperatures $TEMPS C; the cold transitions are reported)"
+ [fmt [expr {$COLD_MAXSTEP*1e6}]] us; pass = as step 4a (X past both slew thresholds, X 20-80 % transitions <= X_TRAN,"
+r "# static settled) with delays <= a quarter of this hold (the Schmitt first stage keeps X's cold edges sharp: the"
+r "# plain inverter there gave up to 3.8 ns at sf 0.3 V)"
 set DELAY_MAX [expr {$COLD_HOLD/4.0}]
 set T_HOLD $COLD_HOLD
 foreach s $SECTIONS { foreach V $VDDLS {
@@ -881,12 +882,13 @@ foreach s $SECTIONS { foreach V $VDDLS {
     set d  [dict get $res4b [list final $s $T $V $CLOAD]]
     set dm [dict get $res4b [list final $s $T $V $CMAX]]
     set sp [dict get $::corners::speeds $s]
-    set ok [expr {[judge $d] && [judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
-    r "cold_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
-    if {!$ok} { lappend failed cold_[cname $s $T $V] }
+    set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
+    r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
+    if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}] }
 }}
 set T_HOLD $keep_hold
 set DELAY_MAX [expr {$T_HOLD/4.0}]
+r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]] hd_limit [fmt [expr {$HD_TRAN*1e9}]] ext_ratio $EXT_RATIO"
 r "# step 4c: the slowest input edge, corners::max_transition_ns = [fmt [expr {$T_SLOW*1e3}]] ms 20-80 % (full ramp\
  [fmt [expr {$T_SLOW_RAMP*1e3}]] ms), every section, $T_REF C, VDDL $VDDLS, X loaded with $cl and $cm fF; pass 1 (max step\
  [fmt [expr {$MAXSTEP_SLOW*1e6}]] us) locates X's edges, pass 2 measures them among breakpoints [fmt [expr {$BP_DT*1e9}]] ns apart over +-\
