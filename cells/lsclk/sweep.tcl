@@ -25,8 +25,7 @@
 #      tt 27 C and where Cin peaks (ff/fs 50 C); (2) those with the fewest misses behind the VDDL chain
 #      (char/vddl_chain.sp: delay, DCD, kickback, energy with a real VDDL edge). 3b the sharpening stage and drive
 #      (the worst X transition with the slowest input edge), then the mirror (K = MP2/MP1 by MP1's L, MP3 flavour)
-#      behind the chain, a variant whose X transition exceeds X_TRAN with 1 us edges at ss/fs 0.3 V counting as not
-#      switched. 3c the Schmitt first stage (stack flavour/L, pull-up stack L, feedback L): with the slowest input
+#      behind the chain. 3c the Schmitt first stage (stack flavour/L, pull-up stack L, feedback L): with the slowest input
 #      edge at ss/sf 0.3 V X must cross 50 % once per input edge within X_TRAN, then ranked behind the chain.
 #   4. the pick at EVERY sizing condition (tt ss ff sf fs x 27 50 C x VDDL 0.3 0.5, 1 us input edges, X
 #      loaded with 5 fF and corners::max_capacitance_pf): switching, X 20-80 % transition <= X_TRAN, delays,
@@ -499,10 +498,10 @@ set BUF [dict get $BUFS c0.15]                   ;# reference while steps 3a run
 set BUF_MARGIN 0.8                               ;# step 3b reads X in one pass (max step MAXSTEP_SLOW): a margin against
                                                  ;# step 4 (pass 2, 1 us edges at 50 C), which decides
 set SLOW_SECTIONS {ss sf}                        ;# the slowest X edges with the slowest input edge (hand runs)
-set FAST_SECTIONS {ss fs}                        ;# the slowest X edges with 1 us input edges at VDDL_LOW (step 3b)
 set CIN_SECTIONS {ff fs}; set CIN_TEMP 50; set CIN_HOLD 100e-6   ;# step 3a: where A's capacitance peaked (the fast pfet)
 set CIN_OPTS "gmin=1e-18 method=gear reltol=1e-4" ;# those Cin runs read no sub-ns edge: A's charge moved < 1e-5 against EDGE_OPTS
-set CIN_GROUP 18                                 ;# variants per Cin deck (its 100 us runs cost less than loading the models)
+set CIN_GROUP 6                                  ;# variants per Cin deck (18 in one deck took twice the time of 2 x 9: every instance
+                                                 ;# sets the time steps of the whole deck)
 # the Schmitt first stage {nfet-stack flavour, its L, MPO L, MPO2 L, feedback L}: every device W = WMIN, nf 1 (Y, its
 # input, moves at nA: the narrowest gates), pfets hvt, MNF nfet_01v8; as {MNO MNO2 MNF MPO MPO2 MPF} {flavour L W nf}
 proc schmitt {c} {
@@ -530,8 +529,9 @@ set MN1_LS  {0.2 0.25 0.35}                       ;# MN1 L, W = WMIN: A's load; 
                                                  ;# (0.15 dropped: the slowest rise and the most energy with every inverter
                                                  ;# candidate, behind the plain first stage and the Schmitt alike)
 set MP2_REF [list $pst 0.5 1.68 2]
-set MP1_LS  {1.0 1.25 1.5}                     ;# MP1 L (W WMIN): K = MP2/MP1 = 8, 10, 12 (4 was slower and costlier, 16
-                                                 ;# slowed the fall: N1 charges at 1/K of MN2's current)
+set MP1_LS  {1.0 1.25}                         ;# MP1 L (W WMIN): K = MP2/MP1 = 8, 10 (4 was slower and costlier, 16
+                                                 ;# slowed the fall: N1 charges at 1/K of MN2's current; 12 missed the
+                                                 ;# delay and DCD targets behind both first stages, plain and Schmitt)
 set MP3_CONF [list [list $pst 0.5 $WMIN 1] [list $phv 0.75 $WMIN 1]]   ;# (hvt W 0.42 at L 0.35-0.5: bin artefacts)
 set MN2_CONF {{1.68 2}}                          ;# MN2 W nf at L 0.5 (2.52/2 was slower: AB, its gate, is driven by nA)
 set MN2_L   0.5
@@ -718,27 +718,11 @@ foreach l1 $MP1_LS { foreach m3 $MP3_CONF { foreach m2 $MN2_CONF {
     set vn k[format %.0f [expr {[lindex $MP2_REF 2]/[lindex $MP2_REF 1]/($WMIN/$l1)}]]_mp3[lindex [split [lindex $m3 0] _] end]_mn2w[lindex $m2 0]
     dict set vars $vn [lsclk_build [devof MNA] [devof MPA] [devof MN1] $mn2 $MP2_REF $mp1 $m3 [stages $SCH_REF]]
 }}}
-# the mirror sets how fast Y moves at the slow sections, hence X's edge: X's 20-80 % transition with 1 us input edges at
-# FAST_SECTIONS, T_REF, VDDL_LOW, CMAX must be within X_TRAN (the step-4a limit) or the variant counts as not switched
-set keep $SECTIONS; set SECTIONS $FAST_SECTIONS
-set resx [buf_run s3bx $vars [list $VDDL_LOW] [list $CMAX] [list $T_REF]]
-set SECTIONS $keep
-meters $resx
-set xbad [dict create]
-dict for {vn sz} $vars {
-    set w 0
-    foreach s $FAST_SECTIONS {
-        set d [dict get $resx [list $vn $s $T_REF $VDDL_LOW $CMAX]]
-        if {![buf_judge $d]} { dict set xbad $vn 1 }
-        foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
-    }
-    r "candidate_${vn}_fast_edges worst_x_transition_ns [fmt [expr {$w*1e9}]] at $FAST_SECTIONS $T_REF C $VDDL_LOW V [fmt [expr {$CMAX*1e15}]] fF\
- [expr {[dict exists $xbad $vn] ? "FAIL" : "PASS"}]"
-}
+# (no separate X-transition check of the mirror variants: behind the Schmitt first stage X's edge no longer follows
+# Y's speed; with 1 us edges at ss/fs 0.3 V 50 fF all six variants of a trial read 0.3424-0.3428 ns; step 4 checks the pick)
 set rows [search_rows s3b "step 3b: Wilson mirror: MP2 [join $MP2_REF /] diode, MP1 ($pst W $WMIN) L $MP1_LS (K = MP2/MP1 W/L),\
  MP3 [join [lmap m $MP3_CONF {join $m /}] { or }], MN2 ($nlvt L $MN2_L) W/nf [join [lmap m $MN2_CONF {join $m /}] { or }]; behind the VDDL chain at tt $T_REF C\
- VDDL $VDDL_LOW V (every target's bench); not switched = X's transition past X_TRAN with 1 us edges (above)" $vars 1]
-set rows [lmap row $rows { lassign $row vn ok; if {[dict exists $xbad $vn]} { lset row 1 0 }; set row }]
+ VDDL $VDDL_LOW V (every target's bench)" $vars 1]
 set p3b [choose $rows]
 r "mirror_pick $p3b"
 set Z [dict get $vars $p3b]
