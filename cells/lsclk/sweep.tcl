@@ -960,7 +960,8 @@ dict for {m p} $SZ {
     if {[dict get $p nf] > $LAY_NF_MAX || [dict get $p w]/double([dict get $p nf]) > $LAY_WF_MAX + 1e-9} { set fits 0 }
 }
 r "max_device_w_um $wmax"
-r "layout_limits_met [expr {$fits ? "yes" : "no"}] nf_max $LAY_NF_MAX w_per_finger_max $LAY_WF_MAX"
+r "layout_limits nf_max $LAY_NF_MAX w_per_finger_max $LAY_WF_MAX"
+r "layout_limits_met [expr {$fits ? "yes" : "no"}]"
 
 # ---- the sizes file (the committed cells/lsclk/lsclk_1.sizes.tcl must equal this)
 set f [open [file join $OUT lsclk_1.sizes.tcl] w]
