@@ -493,7 +493,8 @@ set MB_L 0.5
 set BUFS [dict create \
     c0.15 [list [dict get $LMIN $nsd] $WMIN 1 0.84 2] \
     c0.5  [list 0.5 $WMIN 1 0.84 2] \
-    c0.5w [list 0.5 0.84 2 1.16 2] ]
+    c0.5w [list 0.5 0.84 2 1.16 2] \
+    c0.15n [list [dict get $LMIN $nsd] $WMIN 1 $WMIN 1] ]   ;# the minimum drive: the judge on a real past-limit candidate
 set BUF [dict get $BUFS c0.15]                   ;# reference while steps 3a runs
 set BUF_MARGIN 0.8                               ;# step 3b reads X in one pass (max step MAXSTEP_SLOW): a margin against
                                                  ;# step 4 (pass 2, 1 us edges at 50 C), which decides
@@ -699,7 +700,7 @@ dict for {vn sz} $vars {
         set d [dict get $res [list $vn $s $T_REF $VDDL_LOW $CMAX]]
         foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
     }
-    r "candidate_$vn worst_x_transition_ns [fmt [expr {$w*1e9}]] gate_area_um2 [format %.3f [area $sz]]"
+    r "buffer_candidate_$vn pass [expr {$w <= $X_TRAN ? 1 : 0}] worst_x_transition_ns [fmt [expr {$w*1e9}]] gate_area_um2 [format %.3f [area $sz]]"
     lappend brows [list $vn $w [area $sz]]
 }
 # the smallest gate area (its switching charge) within BUF_MARGIN x X_TRAN; none: the fastest
@@ -709,6 +710,7 @@ foreach row [lsort -real -index 2 $brows] {
 }
 if {$best eq ""} { set best [lindex [lsort -real -index 1 $brows] 0 0] }
 r "buffer_pick $best (the smallest gate area with X's transition <= [fmt $BUF_MARGIN] x X_TRAN)"
+r "drive_pick $best"
 set BUF [dict get $BUFS $best]
 # 3b: the mirror
 set vars [dict create]
@@ -752,8 +754,8 @@ dict for {vn sz} $vars {
         if {![once_ok $d]} { set o 0 }
         foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
     }
-    r "candidate_${vn}_slow_edge worst_x_transition_ns [fmt [expr {$w*1e9}]] one_crossing_per_edge [expr {$o ? "yes" : "no"}]\
- [expr {[dict exists $sbad $vn] ? "FAIL" : "PASS"}]"
+    r "buffer_candidate_$vn pass [expr {[dict exists $sbad $vn] || $w > $X_TRAN ? 0 : 1}] worst_x_transition_ns [fmt [expr {$w*1e9}]]\
+ one_crossing_per_edge [expr {$o ? "yes" : "no"}] (slowest input edge)"
 }
 set rows [search_rows s3c "step 3c: the Schmitt candidates behind the VDDL chain, tt $T_REF C VDDL $VDDL_LOW V" $vars 1]
 set rows [lmap row $rows { lassign $row vn ok; if {[dict exists $sbad $vn]} { lset row 1 0 }; set row }]
