@@ -9,7 +9,8 @@
 # MNB/MPB, MNC/MPC, MND/MPD in that order, then the drive MNX/MPX (-> X).
 # Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/lsclk/layout_limits.tsv
 # holds cases just inside and one grid step past several of them): MP1, MP3 nf = 1, MPA and MNA nf <= 2, MP2 nf <= 4;
-# MP1 MP2 MP3 one flavour (standard, lvt or hvt); MP1 in the top row up to w 0.52 (its gate pad M sits between
+# MP1 MP2 one flavour (standard, lvt or hvt), MP3 the same or hvt beside standard-Vt MP1 MP2 (MP1 then in
+# the top row); MP1 in the top row up to w 0.52 (its gate pad M sits between
 # it and the VDDH rail's li1 strip), wider in the bottom row (low mode) up to 1.475 (pdiff to the rail's top
 # edge); MP2 w/nf up to the rail's top edge with its endcap poly_s from MP1's gate bar (1.17 beside a 0.42
 # MP1); bottom-row MP1/MP2 w/nf + MP3 w <= 2.0 where they overlap (endcaps); MP3 w <= 1.475;
@@ -151,9 +152,10 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # ---------- L seg: the Wilson mirror ----------
     foreach n {MP1 MP3} { if {$nf($n) != 1} { error "lsclk_1 layout supports $n nf=1 (nf=$nf($n))" } }
     if {$nf(MP2) > 4} { error "lsclk_1 layout supports MP2 nf<=4 (nf=$nf(MP2))" }
-    set fl [lsort -unique [list [lsclk::vt $kind(MP1)] [lsclk::vt $kind(MP2)] [lsclk::vt $kind(MP3)]]]
-    if {[llength $fl] != 1} {
-        error "lsclk_1 layout needs MP1 MP2 MP3 of one flavour (sizes give: $kind(MP1) $kind(MP2) $kind(MP3))"
+    set fl [lsort -unique [list [lsclk::vt $kind(MP1)] [lsclk::vt $kind(MP2)]]]
+    set fl3 [lsclk::vt $kind(MP3)]
+    if {[llength $fl] != 1 || ($fl3 ne $fl && !($fl eq "std" && $fl3 eq "hvt"))} {
+        error "lsclk_1 layout needs MP1 MP2 MP3 of one flavour, or an hvt MP3 beside standard-Vt MP1 MP2 (sizes give: $kind(MP1) $kind(MP2) $kind(MP3))"
     }
     # lvt: the LVTN (gate + vt_gate) stays vt_s from the left edge (an hd neighbour's HVTP abuts there);
     # hvt: an HVTP band to the left edge like the hd cells'; standard: the gates sit g_off (> the 0.18
@@ -165,6 +167,11 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # track, and the M row runs just above the rail's strip (low mode)
     set mp1_max [expr {$pt_top - ($vddh_y + $rail_li_w / 2.0 + $li_s + $con / 2.0 + $gate_pad_p + $con / 2.0)}]
     set low [expr {$w(MP1) > $mp1_max + 1e-9}]
+    # (an hvt MP3 beside a standard-Vt mirror sits right of MP1, its own HVTP (Magic's, gate + vt_gate) far
+    # from the left edge; in low mode MP3 would start at the edge)
+    if {$low && $fl3 ne $fl} {
+        error "an hvt MP3 beside a standard-Vt MP1 MP2 needs MP1 in the top row (MP1 w <= [format %.3f $mp1_max])"
+    }
     if {$pt_top - $w(MP3) < $vddh_y - $rail_w / 2.0 - 1e-9} {
         error "MP3 too wide: pdiff past the VDDH rail bottom edge (w/nf <= [format %.3f [expr {$pt_top - $vddh_y + $rail_w / 2.0}]])"
     }
