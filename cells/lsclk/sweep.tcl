@@ -25,13 +25,12 @@
 #      tt 27 C and where Cin peaks (ff/fs 50 C); (2) those with the fewest misses behind the VDDL chain
 #      (char/vddl_chain.sp: delay, DCD, kickback, energy with a real VDDL edge). 3b the sharpening stage and drive
 #      (the worst X transition with the slowest input edge), then the mirror (K = MP2/MP1 by MP1's L, MP3 flavour)
-#      behind the chain, a variant whose X transition exceeds X_TRAN with 1 us edges at ss/fs 0.3 V counting as not
-#      switched. 3c the Schmitt first stage (stack flavour/L, pull-up stack L, feedback L): with the slowest input
+#      behind the chain. 3c the Schmitt first stage (stack flavour/L, pull-up stack L, feedback L): with the slowest input
 #      edge at ss/sf 0.3 V X must cross 50 % once per input edge within X_TRAN, then ranked behind the chain.
 #   4. the pick at EVERY sizing condition (tt ss ff sf fs x 27 50 C x VDDL 0.3 0.5, 1 us input edges, X
 #      loaded with 5 fF and corners::max_capacitance_pf): switching, X 20-80 % transition <= X_TRAN, delays,
-#      energy, static current per input state; at COLD_TEMP (-40 C, milliseconds at 0.3 V) switching with
-#      a hold COLD_HOLD; with the slowest input edge corners::max_transition_ns at 27 C (two passes, as
+#      energy, static current per input state; at COLD_TEMP (-40 C, milliseconds at 0.3 V) switching (X transition
+#      <= X_TRAN too) with a hold COLD_HOLD; with the slowest input edge corners::max_transition_ns at 27 C (two passes, as
 #      cells/lsup step 6); and behind the VDDL driver chain (20 x char/vddl_chain.sp inverters, load 5 fF
 #      + hd inv_1) at all 30 conditions: Cin, kickback (A's reversal while X switches, % of VDDL, and
 #      whether A recrosses 50 %), delays, duty-cycle distortion, energy per cycle. With the slowest edge and
@@ -331,7 +330,7 @@ proc chain_ok {d} {
 
 # ---------------------------------------------------------------- the -cases mode: every judge on synthetic records
 # TSV: name judge fields expect; judge = fast (buf_judge: 1 us edges at 27/50 C), slow (slow_judge: the slowest
-# input edge), cold (judge: switching at COLD_TEMP, no X transition limit), chain (chain_ok), or
+# input edge), cold (buf_judge at COLD_TEMP with its longer delay limit), chain (chain_ok), or
 # target:<figure>:<condition> (the issue-5 target of cells/lsclk/spec.tcl; fields: value, and rx for kickback);
 # fields = k=v pairs separated by spaces (NA = not measured)
 if {[info exists CASES]} {
@@ -346,7 +345,7 @@ if {[info exists CASES]} {
         switch -glob -- $jd {
             fast  { set ok [buf_judge $d] }
             slow  { set ok [slow_once $d] }
-            cold  { set DELAY_MAX $DELAY_MAX_COLD; set ok [judge $d]; set DELAY_MAX [expr {$T_HOLD/4.0}] }
+            cold  { set DELAY_MAX $DELAY_MAX_COLD; set ok [buf_judge $d]; set DELAY_MAX [expr {$T_HOLD/4.0}] }
             chain { set ok [chain_ok $d] }
             target:* {
                 lassign [split $jd :] - fig cond
@@ -364,7 +363,7 @@ if {[info exists CASES]} {
     close $f
     lappend out "# judges: X >= [fmt [expr {$SWING_HI*$VDDH}]] V after the high hold, <= [fmt [expr {$SWING_LO*$VDDH}]] V after the low hold;\
  delays <= [fmt $DELAY_MAX] s (fast), <= [fmt $DELAY_MAX_COLD] s (cold), none (slow); static drift <= [expr {int($DRIFT_MAX*100)}] %;\
- X 20-80 % transitions <= [fmt $X_TRAN] s (fast, slow); chain: X switched, delays, Cin and A's reversal measured;\
+ X 20-80 % transitions <= [fmt $X_TRAN] s (fast, slow, cold); chain: X switched, delays, Cin and A's reversal measured;\
  X crosses 50 % exactly once per input edge (slow, chain);\
  targets: cells/lsclk/spec.tcl [join $TARGETS {; }] (kickback also: A never recrosses 50 %)"
     lappend out "cases $n"
@@ -494,15 +493,16 @@ set MB_L 0.5
 set BUFS [dict create \
     c0.15 [list [dict get $LMIN $nsd] $WMIN 1 0.84 2] \
     c0.5  [list 0.5 $WMIN 1 0.84 2] \
-    c0.5w [list 0.5 0.84 2 1.16 2] ]
+    c0.5w [list 0.5 0.84 2 1.16 2] \
+    c0.15n [list [dict get $LMIN $nsd] $WMIN 1 $WMIN 1] ]   ;# the minimum drive: the judge on a real past-limit candidate
 set BUF [dict get $BUFS c0.15]                   ;# reference while steps 3a runs
 set BUF_MARGIN 0.8                               ;# step 3b reads X in one pass (max step MAXSTEP_SLOW): a margin against
                                                  ;# step 4 (pass 2, 1 us edges at 50 C), which decides
 set SLOW_SECTIONS {ss sf}                        ;# the slowest X edges with the slowest input edge (hand runs)
-set FAST_SECTIONS {ss fs}                        ;# the slowest X edges with 1 us input edges at VDDL_LOW (step 3b)
 set CIN_SECTIONS {ff fs}; set CIN_TEMP 50; set CIN_HOLD 100e-6   ;# step 3a: where A's capacitance peaked (the fast pfet)
 set CIN_OPTS "gmin=1e-18 method=gear reltol=1e-4" ;# those Cin runs read no sub-ns edge: A's charge moved < 1e-5 against EDGE_OPTS
-set CIN_GROUP 12                                 ;# variants per Cin deck (its 100 us runs cost less than loading the models)
+set CIN_GROUP 6                                  ;# variants per Cin deck (18 in one deck took twice the time of 2 x 9: every instance
+                                                 ;# sets the time steps of the whole deck)
 # the Schmitt first stage {nfet-stack flavour, its L, MPO L, MPO2 L, feedback L}: every device W = WMIN, nf 1 (Y, its
 # input, moves at nA: the narrowest gates), pfets hvt, MNF nfet_01v8; as {MNO MNO2 MNF MPO MPO2 MPF} {flavour L W nf}
 proc schmitt {c} {
@@ -530,8 +530,9 @@ set MN1_LS  {0.2 0.25 0.35}                       ;# MN1 L, W = WMIN: A's load; 
                                                  ;# (0.15 dropped: the slowest rise and the most energy with every inverter
                                                  ;# candidate, behind the plain first stage and the Schmitt alike)
 set MP2_REF [list $pst 0.5 1.68 2]
-set MP1_LS  {1.0 1.25 1.5}                     ;# MP1 L (W WMIN): K = MP2/MP1 = 8, 10, 12 (4 was slower and costlier, 16
-                                                 ;# slowed the fall: N1 charges at 1/K of MN2's current)
+set MP1_LS  {1.0 1.25}                         ;# MP1 L (W WMIN): K = MP2/MP1 = 8, 10 (4 was slower and costlier, 16
+                                                 ;# slowed the fall: N1 charges at 1/K of MN2's current; 12 missed the
+                                                 ;# delay and DCD targets behind both first stages, plain and Schmitt)
 set MP3_CONF [list [list $pst 0.5 $WMIN 1] [list $phv 0.75 $WMIN 1]]   ;# (hvt W 0.42 at L 0.35-0.5: bin artefacts)
 set MN2_CONF {{1.68 2}}                          ;# MN2 W nf at L 0.5 (2.52/2 was slower: AB, its gate, is driven by nA)
 set MN2_L   0.5
@@ -544,7 +545,8 @@ set REF_MIRROR [list [list $nlvt $MN2_L 1.68 2] $MP2_REF [list $pst 1.0 $WMIN 1]
 # pull-up stack (the falling trip point; MPF hvt is weak, Y falls fast: a small crowbar)
 set SCH_CONF [list \
     [list $nsd 0.15 1.0 0.75 2.0] [list $nsd 0.15 1.0 0.75 4.0] [list $nsd 0.15 1.0 0.25 4.0] \
-    [list $nsd 0.5 1.0 0.75 4.0] [list $nsd 1.0 1.0 0.75 4.0] [list $nlvt 0.15 1.0 0.75 4.0] ]
+    [list $nsd 0.5 1.0 0.75 4.0] [list $nlvt 0.15 1.0 0.75 4.0] ]   ;# (stack L 1.0 ran slower, costlier, missed delay
+                                                                   ;# and DCD in a trial: not searched)
 set SCH_SECTIONS {ss sf}                         ;# the slow-edge check of step 3c (the extra crossings: ss 0.3 V)
 set COND0 [cname tt $T_REF $VDDL_LOW]             ;# the target condition
 set COND1 [cname tt $T_REF [lindex $VDDLS 0]]
@@ -698,7 +700,7 @@ dict for {vn sz} $vars {
         set d [dict get $res [list $vn $s $T_REF $VDDL_LOW $CMAX]]
         foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
     }
-    r "candidate_$vn worst_x_transition_ns [fmt [expr {$w*1e9}]] gate_area_um2 [format %.3f [area $sz]]"
+    r "buffer_candidate_$vn pass [expr {$w <= $X_TRAN ? 1 : 0}] worst_x_transition_ns [fmt [expr {$w*1e9}]] gate_area_um2 [format %.3f [area $sz]]"
     lappend brows [list $vn $w [area $sz]]
 }
 # the smallest gate area (its switching charge) within BUF_MARGIN x X_TRAN; none: the fastest
@@ -708,6 +710,7 @@ foreach row [lsort -real -index 2 $brows] {
 }
 if {$best eq ""} { set best [lindex [lsort -real -index 1 $brows] 0 0] }
 r "buffer_pick $best (the smallest gate area with X's transition <= [fmt $BUF_MARGIN] x X_TRAN)"
+r "drive_pick $best"
 set BUF [dict get $BUFS $best]
 # 3b: the mirror
 set vars [dict create]
@@ -717,27 +720,11 @@ foreach l1 $MP1_LS { foreach m3 $MP3_CONF { foreach m2 $MN2_CONF {
     set vn k[format %.0f [expr {[lindex $MP2_REF 2]/[lindex $MP2_REF 1]/($WMIN/$l1)}]]_mp3[lindex [split [lindex $m3 0] _] end]_mn2w[lindex $m2 0]
     dict set vars $vn [lsclk_build [devof MNA] [devof MPA] [devof MN1] $mn2 $MP2_REF $mp1 $m3 [stages $SCH_REF]]
 }}}
-# the mirror sets how fast Y moves at the slow sections, hence X's edge: X's 20-80 % transition with 1 us input edges at
-# FAST_SECTIONS, T_REF, VDDL_LOW, CMAX must be within X_TRAN (the step-4a limit) or the variant counts as not switched
-set keep $SECTIONS; set SECTIONS $FAST_SECTIONS
-set resx [buf_run s3bx $vars [list $VDDL_LOW] [list $CMAX] [list $T_REF]]
-set SECTIONS $keep
-meters $resx
-set xbad [dict create]
-dict for {vn sz} $vars {
-    set w 0
-    foreach s $FAST_SECTIONS {
-        set d [dict get $resx [list $vn $s $T_REF $VDDL_LOW $CMAX]]
-        if {![buf_judge $d]} { dict set xbad $vn 1 }
-        foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
-    }
-    r "candidate_${vn}_fast_edges worst_x_transition_ns [fmt [expr {$w*1e9}]] at $FAST_SECTIONS $T_REF C $VDDL_LOW V [fmt [expr {$CMAX*1e15}]] fF\
- [expr {[dict exists $xbad $vn] ? "FAIL" : "PASS"}]"
-}
+# (no separate X-transition check of the mirror variants: behind the Schmitt first stage X's edge no longer follows
+# Y's speed; with 1 us edges at ss/fs 0.3 V 50 fF all six variants of a trial read 0.3424-0.3428 ns; step 4 checks the pick)
 set rows [search_rows s3b "step 3b: Wilson mirror: MP2 [join $MP2_REF /] diode, MP1 ($pst W $WMIN) L $MP1_LS (K = MP2/MP1 W/L),\
  MP3 [join [lmap m $MP3_CONF {join $m /}] { or }], MN2 ($nlvt L $MN2_L) W/nf [join [lmap m $MN2_CONF {join $m /}] { or }]; behind the VDDL chain at tt $T_REF C\
- VDDL $VDDL_LOW V (every target's bench); not switched = X's transition past X_TRAN with 1 us edges (above)" $vars 1]
-set rows [lmap row $rows { lassign $row vn ok; if {[dict exists $xbad $vn]} { lset row 1 0 }; set row }]
+ VDDL $VDDL_LOW V (every target's bench)" $vars 1]
 set p3b [choose $rows]
 r "mirror_pick $p3b"
 set Z [dict get $vars $p3b]
@@ -767,8 +754,8 @@ dict for {vn sz} $vars {
         if {![once_ok $d]} { set o 0 }
         foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
     }
-    r "candidate_${vn}_slow_edge worst_x_transition_ns [fmt [expr {$w*1e9}]] one_crossing_per_edge [expr {$o ? "yes" : "no"}]\
- [expr {[dict exists $sbad $vn] ? "FAIL" : "PASS"}]"
+    r "buffer_candidate_$vn pass [expr {[dict exists $sbad $vn] || $w > $X_TRAN ? 0 : 1}] worst_x_transition_ns [fmt [expr {$w*1e9}]]\
+ one_crossing_per_edge [expr {$o ? "yes" : "no"}] (slowest input edge)"
 }
 set rows [search_rows s3c "step 3c: the Schmitt candidates behind the VDDL chain, tt $T_REF C VDDL $VDDL_LOW V" $vars 1]
 set rows [lmap row $rows { lassign $row vn ok; if {[dict exists $sbad $vn]} { lset row 1 0 }; set row }]
@@ -870,10 +857,10 @@ foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
     r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
     if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}] }
 }}}
-r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]] hd_limit [fmt [expr {$HD_TRAN*1e9}]] ext_ratio $EXT_RATIO"
 r "# step 4b: $COLD_TEMP C (schematic only; 0.3 V edges take milliseconds): hold [fmt [expr {$COLD_HOLD*1e3}]] ms, max step\
- [fmt [expr {$COLD_MAXSTEP*1e6}]] us; pass = X switches past both slew thresholds, delays <= a quarter hold, static settled"
-r "# (the X transition limit applies at the sizing and sign-off temperatures $TEMPS C; the cold transitions are reported)"
+ [fmt [expr {$COLD_MAXSTEP*1e6}]] us; pass = as step 4a (X past both slew thresholds, X 20-80 % transitions <= X_TRAN,"
+r "# static settled) with delays <= a quarter of this hold (the Schmitt first stage keeps X's cold edges sharp: the"
+r "# plain inverter there gave up to 3.8 ns at sf 0.3 V)"
 set DELAY_MAX [expr {$COLD_HOLD/4.0}]
 set T_HOLD $COLD_HOLD
 foreach s $SECTIONS { foreach V $VDDLS {
@@ -881,12 +868,13 @@ foreach s $SECTIONS { foreach V $VDDLS {
     set d  [dict get $res4b [list final $s $T $V $CLOAD]]
     set dm [dict get $res4b [list final $s $T $V $CMAX]]
     set sp [dict get $::corners::speeds $s]
-    set ok [expr {[judge $d] && [judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
-    r "cold_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
-    if {!$ok} { lappend failed cold_[cname $s $T $V] }
+    set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
+    r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
+    if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}] }
 }}
 set T_HOLD $keep_hold
 set DELAY_MAX [expr {$T_HOLD/4.0}]
+r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]] hd_limit [fmt [expr {$HD_TRAN*1e9}]] ext_ratio $EXT_RATIO"
 r "# step 4c: the slowest input edge, corners::max_transition_ns = [fmt [expr {$T_SLOW*1e3}]] ms 20-80 % (full ramp\
  [fmt [expr {$T_SLOW_RAMP*1e3}]] ms), every section, $T_REF C, VDDL $VDDLS, X loaded with $cl and $cm fF; pass 1 (max step\
  [fmt [expr {$MAXSTEP_SLOW*1e6}]] us) locates X's edges, pass 2 measures them among breakpoints [fmt [expr {$BP_DT*1e9}]] ns apart over +-\
@@ -974,7 +962,8 @@ dict for {m p} $SZ {
     if {[dict get $p nf] > $LAY_NF_MAX || [dict get $p w]/double([dict get $p nf]) > $LAY_WF_MAX + 1e-9} { set fits 0 }
 }
 r "max_device_w_um $wmax"
-r "layout_limits_met [expr {$fits ? "yes" : "no"}] nf_max $LAY_NF_MAX w_per_finger_max $LAY_WF_MAX"
+r "layout_limits nf_max $LAY_NF_MAX w_per_finger_max $LAY_WF_MAX"
+r "layout_limits_met [expr {$fits ? "yes" : "no"}]"
 
 # ---- the sizes file (the committed cells/lsclk/lsclk_1.sizes.tcl must equal this)
 set f [open [file join $OUT lsclk_1.sizes.tcl] w]
