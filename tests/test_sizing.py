@@ -134,7 +134,8 @@ def test_sizing_buffer_candidates_judged_on_transition(family):
     d, _ = report(SIZING / family / "sizing.rpt")
     lim = _xtran_limit(d)
     cands = {k: v.split() for k, v in d.items() if k.startswith("buffer_candidate_")}
-    assert len(cands) >= 10, sorted(cands)
+    cells = [c for c in CELLS if c.startswith(family + "_")]
+    assert len(cands) >= int(cell_spec(cells[0], "sizing_buffer_candidates")), sorted(cands)
     past = 0
     for k, w in cands.items():
         f = dict(zip(w[0::2], w[1::2]))

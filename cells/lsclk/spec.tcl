@@ -43,3 +43,6 @@ lib::def lsclk targets {
 lib::def lsclk sizing_temps {-40 27 50}              ;# temperatures of the sweep's every-condition check
                                                      ;# (x corners::sizing_sections x corners::vddl_list):
                                                      ;# issue 5 asks the clock cell to switch at -40 C too
+lib::def lsclk sizing_buffer_candidates 9            ;# buffer candidates the sweep simulates and judges at least
+                                                     ;# (4 sharpening/drive sets, 5 Schmitt first stages; a past-limit
+                                                     ;# one never passes, tests/test_sizing.py)

@@ -31,3 +31,5 @@ lib::def lsup targets {
                                                      ;# a miss is a row of tests/UNMET.tsv (tests/test_unmet.py)
 lib::def lsup sizing_temps {27 50}                   ;# temperatures of the sweep's every-condition check
                                                      ;# (x corners::sizing_sections x corners::vddl_list)
+lib::def lsup sizing_buffer_candidates 10            ;# buffer candidates the sweep simulates and judges at least
+                                                     ;# (tests/test_sizing.py: a past-limit one never passes)
