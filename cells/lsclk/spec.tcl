@@ -8,8 +8,11 @@
 #   MP2      diode-connected pfet, VDDH -> M (gate = drain = M)
 #   MP1      pfet, gate M, VDDH -> N1 (mirrors MP2's current into the input branch)
 #   MP3      pfet, gate N1, M -> Y (the Wilson feedback: once Y has switched no branch current flows)
-#   output   current-limited first VDDH stage MNO/MPO (Y -> S1), then inverters to X (X = A)
-lib::def lsclk what   {VDDL -> VDDH clock up-shifter: Wilson current mirror with a small input device, VDDH buffer}
+#   output   Schmitt-trigger first VDDH stage (Y -> S1): stacks MNO/MNO2 (middle SN) and MPO/MPO2 (middle SP)
+#            with feedback MNF (gate S1, VDDH -> SN) and MPF (gate S1, SP -> VGND): Y moves at nA, and an
+#            inverter there let its own coupling push Y back across its threshold on slow falling inputs
+#            (X crossed twice); then inverters MNB/MPB, MNC/MPC and the drive MNX/MPX to X (X = A)
+lib::def lsclk what   {VDDL -> VDDH clock up-shifter: Wilson current mirror with a small input device, Schmitt first stage, VDDH buffer}
 lib::def lsclk pins   {A VDDL VDDH VGND X}           ;# .subckt pin order of the hand CDL
 lib::def lsclk roles  {A input X output VDDL vddl VDDH vddh VGND gnd}  ;# role of each pin (benches, Liberty)
 lib::def lsclk function {X A}                        ;# Liberty function of each output
