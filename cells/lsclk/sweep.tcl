@@ -848,6 +848,14 @@ r "# drift against the 10 % before <= [expr {int($DRIFT_MAX*100)}] %), X 20-80 %
 r "# [fmt [expr {$HD_TRAN*1e9}]] ns / EXT_RATIO $EXT_RATIO, the cells/lsup extraction margin), energy per cycle = VDDH x Q(VDDH) + VDDL x Q(VDDL) over"
 r "# rise, hold, fall, hold (energy_switch = that less 2 holds of static power) from in-circuit charge meters (0 V source + unity"
 r "# CCCS into [fmt [expr {$METER_C*1e12}]] pF) that read a [fmt [expr {$CREF*1e15}]] fF capacitor within [fmt [expr {$METER_TOL*100}]] % in every deck and at every temperature"
+# the worst figures of the switch_ lines (the datasheet's schematic worst case): delay, energy per cycle and
+# static VDDH current at CLOAD, each as the switch_ lines print it
+set WORST [dict create tr 0 e 0 ih 0]
+proc worst_add {d} {
+    dict set ::WORST tr [expr {max([dict get $::WORST tr],[dict get $d tr],[dict get $d tf])}]
+    dict set ::WORST e  [expr {max([dict get $::WORST e],abs([dict get $d e]))}]
+    dict set ::WORST ih [expr {max([dict get $::WORST ih],abs([dict get $d ih]),abs([dict get $d il]))}]
+}
 set maxs 0
 foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
     set d  [dict get $res4a [list final $s $T $V $CLOAD]]
@@ -855,7 +863,7 @@ foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
     set sp [dict get $::corners::speeds $s]
     set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
     r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
-    if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}] }
+    if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]; worst_add $d }
 }}}
 r "# step 4b: $COLD_TEMP C (schematic only; 0.3 V edges take milliseconds): hold [fmt [expr {$COLD_HOLD*1e3}]] ms, max step\
  [fmt [expr {$COLD_MAXSTEP*1e6}]] us; pass = as step 4a (X past both slew thresholds, X 20-80 % transitions <= X_TRAN,"
@@ -870,11 +878,14 @@ foreach s $SECTIONS { foreach V $VDDLS {
     set sp [dict get $::corners::speeds $s]
     set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
     r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
-    if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}] }
+    if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]; worst_add $d }
 }}
 set T_HOLD $keep_hold
 set DELAY_MAX [expr {$T_HOLD/4.0}]
 r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]] hd_limit [fmt [expr {$HD_TRAN*1e9}]] ext_ratio $EXT_RATIO"
+r "worst_delay_us [fmt [expr {[dict get $WORST tr]*1e6}]]"
+r "worst_energy_cycle_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {[dict get $WORST e]*1e15}]]"
+r "worst_static_vddh_pA [fmt [expr {[dict get $WORST ih]*1e12}]]"
 r "# step 4c: the slowest input edge, corners::max_transition_ns = [fmt [expr {$T_SLOW*1e3}]] ms 20-80 % (full ramp\
  [fmt [expr {$T_SLOW_RAMP*1e3}]] ms), every section, $T_REF C, VDDL $VDDLS, X loaded with $cl and $cm fF; pass 1 (max step\
  [fmt [expr {$MAXSTEP_SLOW*1e6}]] us) locates X's edges, pass 2 measures them among breakpoints [fmt [expr {$BP_DT*1e9}]] ns apart over +-\
