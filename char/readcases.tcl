@@ -7,8 +7,9 @@
 #   op scale     : measure := measure * value
 #   op add       : adds a line "measure = value" (a measurement that should have failed)
 #   op delete    : removes the measure's line
-#   op leakstep  : for leakage state <measure> (0/1) sets qhc = qhb + (qhb - qha) * value (VDDH charge
-#                  rate of the last tenth against the tenth before)
+#   op leakstep  : for leakage state <measure> (0/1) sets qhc = qhb + (qhb - qha) * value and the same for
+#                  the VDDL meter (qlc): the static power of the last tenth is value x that of the tenth before,
+#                  whatever share VDDL has (lsclk_1 at tt 0.5 V draws ~23 % of its A=1 static power from VDDL)
 #   op append    : appends the line <value> to the file (e.g. an ngspice warning)
 #   op capstep   : capacitance deck copy <measure> (r/f): its input charge moves by <value> of the edge's
 #                  charge over the second half of the hold
@@ -30,11 +31,12 @@ proc setv {text n v} {
 
 foreach dd $deckdirs {
     set corner [file tail $dd]
+    set celldir [file tail [file dirname $dd]]
     source $dd/meta.tcl
     set vddh [dict get $meta vddh]; set vddl [dict get $meta vddl]
     foreach row $rows {
         lassign $row cname file meas op val expect
-        set cd $casedir/$corner/$cname
+        set cd $casedir/$celldir/$corner/$cname
         file delete -force $cd; file mkdir $cd
         foreach g [glob -directory $dd *.out meta.tcl] { file copy $g $cd/ }
         if {$op ne "none"} {
@@ -46,8 +48,10 @@ foreach dd $deckdirs {
                 add      { append t "\n$meas = $v\n" }
                 delete   { regsub -all -line "^$meas\\s+=.*$" $t {} t }
                 leakstep {
-                    set a [getv $t qha_$meas]; set b [getv $t qhb_$meas]
-                    set t [setv $t qhc_$meas [expr {$b + ($b - $a) * $v}]]
+                    foreach m {qh ql} {
+                        set a [getv $t ${m}a_$meas]; set b [getv $t ${m}b_$meas]
+                        set t [setv $t ${m}c_$meas [expr {$b + ($b - $a) * $v}]]
+                    }
                 }
                 append   { append t "\n$v\n" }
                 capstep  {
@@ -63,8 +67,8 @@ foreach dd $deckdirs {
         set got FAIL; set why ""
         set r [char::result_line $cd/char.rpt]
         if {$r eq "RESULT PASS"} { set got PASS } else { set why $r }
-        lappend out "$corner\t$cname\t$expect\t$got\t$why"
-        if {$got ne $expect} { lappend bad "$corner $cname: expected $expect, got $got" }
+        lappend out "$corner\t$celldir $cname\t$expect\t$got\t$why"
+        if {$got ne $expect} { lappend bad "$celldir $corner $cname: expected $expect, got $got" }
     }
 }
 if {![llength $out]} { lappend bad "no cases ran" }
