@@ -60,7 +60,7 @@ module lsclk_1 (
     buf buf0 (X, A);
 
     specify
-        (A => X) = (92.2713:92.2713:17297.4, 307.608:307.608:16909.5);
+        (A => X) = (362.769:362.769:39473, 200.694:200.694:18909.7);
     endspecify
 endmodule
 `endcelldefine
