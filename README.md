@@ -34,6 +34,7 @@ release (the tests compare `views/` with a fresh build; they never copy).
 | cell | what | views |
 | --- | --- | --- |
 | `lsup_1` | VDDL -> VDDH up-shifter (X = A): diode-limited cross-coupled latch, five-stage VDDH buffer; 33 sites of our double-height site `relay_dh` (0.46 x 5.44 um) | `views/lsup_1.lef`, `views/relay_shift__tt_027C_1v80_0v50.lib`, `views/relay_shift__ss_027C_1v80_0v30.lib`, `views/relay_shift.v`, `views/relay_shift.tlef` (the site), `cells/lsup/lsup_1.cdl`, `cells/lsup/lsup_1.datasheet.md` |
+| `lsclk_1` | VDDL -> VDDH clock up-shifter (X = A) with the lightest VDDL load: Wilson current mirror with a small lvt input nfet, a Schmitt-trigger first VDDH stage (hysteresis: Y moves at nA), four VDDH stages in all; 33 sites | `views/lsclk_1.lef`, the same Liberty and Verilog files, `cells/lsclk/lsclk_1.cdl`, `cells/lsclk/lsclk_1.datasheet.md` |
 
 Read a block's LEFs in this order: the kit's tech LEF, `views/relay_shift.tlef`, the hd LEF, the cell LEFs.
 
