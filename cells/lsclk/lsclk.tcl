@@ -21,8 +21,9 @@
 # the rail centre, beside nfets up to 0.42; less beside wider ones: the pad row moves down); MNF's VDDH column
 # passes over MPF's gate (li_w + li_s from both of its columns) when MPF l >= 0.40, else left of MPF.
 #
-# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44), 27 sites with the sizes of
-# cells/lsclk/lsclk_1.sizes.tcl (W 12.42; the top half row's pfets and the bottom half row B C X about equal):
+# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44), 33 sites with the sizes of
+# cells/lsclk/lsclk_1.sizes.tcl (W 15.18, set by the top half row: MPF and MNF l 4.0; with feedback l 1.0 and
+# MPO2 l 0.5 it was 27 sites, W 12.42, both half rows about equal):
 #
 #   y 5.44 ===================================== VGND =====================================================
 #          ptap          MN2 (lvt, g AB, d Y)                           (Y pad) MNO2 MNO   MNF       ptap
