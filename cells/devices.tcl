@@ -279,3 +279,255 @@ proc dev::rects_minus {rects hole} {
     }
     return $out
 }
+
+# ---------- cell-level pieces shared by lsup_1 (cells/lsup/lsup.tcl) and lsclk_1 (cells/lsclk/lsclk.tcl) ----------
+
+# X pin stub: picks the X pin point (X_x, X_y) on the hd grid and draws the li1 row widening the drive's drain
+# column xd to it. dn / dp: the drive's nfet and pfet; X_cands: the grid x to try (nearest xd first); grid y
+# between the drain column's nfet and pfet contacts where a met1 pad (0.23 tall, 0.29 wide) keeps m1_s from
+# the rails, nearest the middle between nfet and pfet first. The row keeps li_s from the drive's source columns
+# and from its gate pad (centre dpx dpy) with the li1 row reaching it from px0. Returns {X_x X_y}.
+proc dev::x_pin_stub {dn dp xd dpx dpy px0 X_cands} {
+    set T [dict get $::template arch]
+    set li_w [r li_w]; set li_s [r li_s]; set con [r con]; set li_con1 [r li_con1]; set mcon [r mcon]
+    set pin_y0 [dict get $T pin_y0]; set pin_dy [dict get $T pin_dy]
+    set rh [expr {[dict get $T rail_w] / 2.0}]
+    set ylo [expr {[dict get $T vgnd_y0] + $rh + [r m1_s] + $mcon / 2.0 + [r m1_mcon]}]
+    set yhi [expr {[dict get $T vddh_y] - $rh - [r m1_s] - $mcon / 2.0 - [r m1_mcon]}]
+    set cl_lo [lindex [dict get $dn li] 1 1]; set cl_hi [lindex [dict get $dp li] 1 3]
+    # li1 of other nets near the stub: the drive's source columns, its gate pad and the row to it
+    set obst {}
+    foreach m [list $dn $dp] {
+        for {set i 0} {$i < [llength [dict get $m cols]]} {incr i 2} { lappend obst [lindex [dict get $m li] $i] }
+    }
+    lappend obst [list $px0 [expr {$dpy - $con / 2.0}] [expr {$dpx + $con / 2.0 + $li_con1}] [expr {$dpy + $con / 2.0}]]
+    set X_y ""; set X_x ""
+    set band [expr {([dict get $dn yt] + [dict get $dp yb]) / 2.0}]
+    set cands {}
+    for {set j 0} {$pin_y0 + $j * $pin_dy < $yhi + 1e-9} {incr j} {
+        set y [expr {$pin_y0 + $j * $pin_dy}]
+        if {$y < $ylo - 1e-9 || $y - $li_w / 2.0 < $cl_lo - 1e-9 || $y + $li_w / 2.0 > $cl_hi + 1e-9} continue
+        lappend cands [list [expr {abs($y - $band)}] $y]
+    }
+    foreach gx [lsort -real -increasing -command {apply {{a b} {upvar xd xd; expr {abs($a - $xd) < abs($b - $xd) ? -1 : 1}}}} $X_cands] {
+        foreach c [lsort -real -index 0 $cands] {
+            set y [lindex $c 1]
+            set sx1 [expr {min($xd, $gx) - $li_w / 2.0}]; set sx2 [expr {max($xd, $gx) + $li_w / 2.0}]
+            set sy1 [expr {$y - $li_w / 2.0}]; set sy2 [expr {$y + $li_w / 2.0}]
+            set ok 1
+            foreach o $obst {
+                lassign $o a1 b1 a2 b2
+                set dx [expr {max(0, $a1 - $sx2, $sx1 - $a2)}]; set dy [expr {max(0, $b1 - $sy2, $sy1 - $b2)}]
+                if {hypot($dx, $dy) < $li_s - 1e-9} { set ok 0; break }
+            }
+            if {$ok} { set X_x $gx; set X_y $y; break }
+        }
+        if {$X_y ne ""} break
+    }
+    rect locali [expr {min($xd, $X_x) - $li_w / 2.0}] [expr {$X_y - $li_w / 2.0}] \
+        [expr {max($xd, $X_x) + $li_w / 2.0}] [expr {$X_y + $li_w / 2.0}]
+    return [list $X_x $X_y]
+}
+
+# VDDH ntap of a one-stage R seg (array Dvar in the caller, bottom stages bstages of dict R): above every
+# R-seg pfet (diff_s clear, at least on the rail) at x gR, not left of ntR_min, tap_edge from the right edge W.
+# Returns {cx cy}.
+proc dev::rseg_ntap_above {Dvar R bstages ntR_min gR W} {
+    upvar 1 $Dvar D
+    set tap_w [r tap_w]; set diff_s [r diff_s]
+    set ntap_y1 [expr {[tpl arch vddh_y] - $tap_w / 2.0}]
+    set pyt 0
+    foreach st $bstages { set pyt [expr {max($pyt, [dict get $D([dict get $R $st p]) yt])}] }
+    set cy [expr {max($pyt + $diff_s, $ntap_y1) + $tap_w / 2.0}]
+    set cx [expr {max($ntR_min, min($gR, $W - [tpl arch tap_edge] - $tap_w / 2.0))}]
+    return [list $cx $cy]
+}
+
+# VGND ptap centred at (cx, cy) with its li1 on to the nearer VGND rail (down to y 0 below the VDDH rail,
+# up to the cell top above it). Returns the tap's entry {p cx cy} for the implant list.
+proc dev::vgnd_ptap {cx cy} {
+    tap p $cx $cy
+    if {$cy < [tpl arch vddh_y]} { li_v $cx 0 $cy } else { li_v $cx $cy [tpl arch site_h] }
+    return [list p $cx $cy]
+}
+
+# VDDL supply: met1 track (tw wide, at y) from the MPA source column x mpa_s to the cell centre xc (ext past the
+# column's mcon), a via1 there and the met2 pin on it (vddl_m2_h tall, vddl_m2_rail from the rail bands).
+# Returns the met2 pin's bottom y.
+proc dev::vddl_pin {y xc mpa_s ext tw} {
+    set T [dict get $::template arch]
+    set vh [expr {[r via1] / 2.0}]
+    set rh [expr {[dict get $T rail_w] / 2.0}]
+    set h [dict get $T vddl_m2_h]
+    m1_h $y [expr {min($xc - $vh, $mpa_s - $ext)}] [expr {max($xc + $vh, $mpa_s + $ext)}] $tw
+    set ve [r via1_m1_ext]
+    rect metal1 [expr {$xc - $vh - $ve}] [expr {$y - $vh}] [expr {$xc + $vh + $ve}] [expr {$y + $vh}]
+    via1 $xc $y
+    set m2h [expr {[dict get $T vddl_m2_w] / 2.0}]
+    set m2lo [expr {[dict get $T vgnd_y0] + $rh + [dict get $T vddl_m2_rail]}]
+    set m2hi [expr {[dict get $T vddh_y] - $rh - [dict get $T vddl_m2_rail]}]
+    if {$m2hi - $m2lo < $h} { error "no room for the VDDL met2 pin" }
+    set m2y1 [expr {min(max($y - $h / 2.0, $m2lo), $m2hi - $h)}]
+    rect metal2 [expr {$xc - $m2h}] $m2y1 [expr {$xc + $m2h}] [expr {$m2y1 + $h}]
+    return $m2y1
+}
+
+# The three n wells: the L seg's (from past the left edge to xLw), the R seg's (xRw to past the right edge W),
+# both nw_y0..nw_y1, and the VDDL island's xI0..xI1 from ndiff_nw above MNA's top yMNA (at least nw_y0) to yI1.
+proc dev::wells {xLw xRw W xI0 xI1 yI1 yMNA} {
+    set T [dict get $::template arch]
+    set nw_y0 [dict get $T nw_y0]; set nw_y1 [dict get $T nw_y1]; set nw_ovh [dict get $T nw_ovh]
+    rect nwell [expr {-$nw_ovh}] $nw_y0 $xLw $nw_y1
+    rect nwell $xRw $nw_y0 [expr {$W + $nw_ovh}] $nw_y1
+    rect nwell $xI0 [expr {max($nw_y0, $yMNA + [r ndiff_nw])}] $xI1 $yI1
+}
+
+# The ports of a shifter cell: A and X (li1, li_w square at their pin points), VDDL (the met2 pin at xc from
+# m2y1), VDDH and the two VGND rails (met1, abutment).
+proc dev::ports {A_px A_y X_x X_y xc m2y1 W} {
+    set T [dict get $::template arch]
+    set rh [expr {[dict get $T rail_w] / 2.0}]
+    set m2h [expr {[dict get $T vddl_m2_w] / 2.0}]
+    set vddh_y [dict get $T vddh_y]; set vgnd_y0 [dict get $T vgnd_y0]; set vgnd_y1 [dict get $T vgnd_y1]
+    set lb [expr {[r li_w] / 2.0}]
+    mkport A locali [expr {$A_px - $lb}] [expr {$A_y - $lb}] [expr {$A_px + $lb}] [expr {$A_y + $lb}] 1 input signal
+    mkport X locali [expr {$X_x - $lb}] [expr {$X_y - $lb}] [expr {$X_x + $lb}] [expr {$X_y + $lb}] 2 output signal
+    mkport VDDL metal2 [expr {$xc - $m2h}] $m2y1 [expr {$xc + $m2h}] [expr {$m2y1 + [dict get $T vddl_m2_h]}] 3 inout power
+    mkport VDDH metal1 0 [expr {$vddh_y - $rh}] $W [expr {$vddh_y + $rh}] 4 inout power abutment
+    mkport VGND metal1 0 [expr {$vgnd_y0 - $rh}] $W [expr {$vgnd_y0 + $rh}] 5 inout ground abutment
+    mkport VGND metal1 0 [expr {$vgnd_y1 - $rh}] $W [expr {$vgnd_y1 + $rh}] 5 inout ground abutment
+}
+
+# Label points of the stage nets S1 S2 ...: the drain column of each stage (dict R: xd) where it meets the next
+# stage's gate pad row (cy). Returns {name {x y} ...}.
+proc dev::stage_nets {R stages} {
+    set nets {}
+    for {set i 1} {$i < [llength $stages]} {incr i} {
+        lappend nets S$i [list [dict get $R [lindex $stages $i-1] xd] [dict get $R [lindex $stages $i] cy]]
+    }
+    return $nets
+}
+
+# Internal nets: plain (non-port) li1 labels at the points of nets {name {x y} ...}, so extraction keeps names.
+proc dev::net_labels {nets} {
+    foreach {name pt} $nets {
+        lassign $pt x y
+        box values [g $x]um [g $y]um [g $x]um [g $y]um
+        magic::label $name c locali
+    }
+}
+
+# Implant hints common to the shifter cells: the nsdm edge bands (top and bottom, full width W) and the L seg's
+# tap-cell psdm profile around its VGND ptaps (centres ptb_cy, ptt_cy). Returns {nd pd}.
+proc dev::edge_hints {W H ptb_cy ptt_cy} {
+    set T [dict get $::template arch]
+    set g [r sdm_grow]; set tap_w [r tap_w]; set ne [dict get $T nsdm_edge]
+    set nd {}; set pd {}
+    lappend nd [list 0 [expr {-$ne}] $W $ne]
+    lappend nd [list 0 [expr {$H - $ne}] $W [expr {$H + $ne}]]
+    set tL2 [expr {[dict get $T edge_diff] + $tap_w + $g}]
+    lappend pd [list 0 $ne $tL2 [expr {$ptb_cy + $tap_w / 2.0 + $g}]]
+    lappend pd [list 0 [expr {$ptt_cy - $tap_w / 2.0 - $g}] $tL2 [expr {$H - $ne}]]
+    return [list $nd $pd]
+}
+
+# nsdm hints of the lvt nfets at ndiff_lvt_y0 from the edges, joined to the edge band: one rectangle over MN1
+# and MNA (bottom, their diffusions only diff_s apart), one over MN2 (top). Returns the rectangles.
+proc dev::lvt_nsdm {dMN1 dMNA dMN2 H} {
+    set g [r sdm_grow]; set ne [tpl arch nsdm_edge]; set y0 [tpl arch ndiff_lvt_y0]
+    return [list [list [expr {[dict get $dMN1 x0] - $g}] [expr {-$ne}] [expr {[dict get $dMNA x1] + $g}] $y0] \
+                 [list [expr {[dict get $dMN2 x0] - $g}] [expr {$H - $y0}] [expr {[dict get $dMN2 x1] + $g}] [expr {$H + $ne}]]]
+}
+
+# nsdm hints of the R seg's bottom row (array Dvar, stages bstages of dict R): the hd profile (top nsdm_row_top)
+# from the R seg's first nfet to the right edge W; taller only up to the rightmost nfet whose nsdm rises above
+# it, which keeps vt_s from the edge (a kit tap cell's nsdm at 1.395 stays vt_s away). Returns the rectangles.
+proc dev::rseg_nsdm {Dvar R bstages W} {
+    upvar 1 $Dvar D
+    set g [r sdm_grow]; set ne [tpl arch nsdm_edge]; set top [tpl arch nsdm_row_top]
+    set out {}
+    set xRd 1e9
+    foreach st $bstages { set xRd [expr {min($xRd, [dict get $D([dict get $R $st n]) x0] - $g)}] }
+    set nyt 0
+    set nx1 0
+    foreach st $bstages {
+        set n [dict get $R $st n]
+        if {[dict get $D($n) yt] + $g <= $top + 1e-9} continue   ;# inside the hd profile
+        set nyt [expr {max($nyt, [dict get $D($n) yt])}]; set nx1 [expr {max($nx1, [dict get $D($n) x1] + $g)}]
+    }
+    lappend out [list $xRd [expr {-$ne}] $W $top]
+    if {$nyt + $g > $top + 1e-9} {
+        if {$W - $nx1 < [r vt_s] - 1e-9} { error "R seg nfets too wide near the right edge (nsdm)" }
+        lappend out [list $xRd [expr {-$ne}] $nx1 [expr {$nyt + $g}]]
+    }
+    return $out
+}
+
+# The implants Magic grows itself around every device of array Dvar (diffusion + sdm_grow; an hvt gate +
+# vt_gate) and every tap {pol cx cy} of taps. Returns {an ap ah} (nsdm, psdm, hvtp rectangles).
+proc dev::auto_implants {Dvar taps} {
+    upvar 1 $Dvar D
+    set g [r sdm_grow]; set tap_w [r tap_w]; set vt_gate [r vt_gate]
+    set an {}; set ap {}; set ah {}
+    foreach n [array names D] {
+        set r [list [expr {[dict get $D($n) x0] - $g}] [expr {[dict get $D($n) yb] - $g}] \
+                    [expr {[dict get $D($n) x1] + $g}] [expr {[dict get $D($n) yt] + $g}]]
+        if {[dict get $D($n) pol] eq "n"} { lappend an $r } else { lappend ap $r }
+        if {[string match *hvt [dict get $D($n) kind]]} {
+            foreach gt [dict get $D($n) gates] {
+                lappend ah [list [expr {[lindex $gt 0] - $vt_gate}] [expr {[dict get $D($n) yb] - $vt_gate}] \
+                                 [expr {[lindex $gt 1] + $vt_gate}] [expr {[dict get $D($n) yt] + $vt_gate}]]
+            }
+        }
+    }
+    foreach t $taps {
+        lassign $t pol cx cy
+        set r [list [expr {$cx - $tap_w / 2.0 - $g}] [expr {$cy - $tap_w / 2.0 - $g}] \
+                    [expr {$cx + $tap_w / 2.0 + $g}] [expr {$cy + $tap_w / 2.0 + $g}]]
+        if {$pol eq "n"} { lappend an $r } else { lappend ap $r }
+    }
+    return [list $an $ap $ah]
+}
+
+# Cell properties (cell-flow.md): FIXED_BBOX W x H, the MASKHINTS bands nd pd hv (one argument per integer in
+# internal units: a single quoted list is accepted in memory, so the GDS of this session has the bands, but it
+# is saved EMPTY in the .mag and lost on reload), and the LEF class, site and symmetry.
+proc dev::cell_props {W H nd pd hv} {
+    select top cell
+    units internal
+    property FIXED_BBOX "0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]"
+    property MASKHINTS_NSDM {*}[mask_hint_units $nd]
+    property MASKHINTS_PSDM {*}[mask_hint_units $pd]
+    property MASKHINTS_HVTP {*}[mask_hint_units $hv]
+    property MASKHINTS_STDCELL 0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]
+    property LEFclass CORE
+    property LEFsite [tpl arch site_name]
+    property LEFsymmetry "X Y"
+    units microns
+}
+
+# Geometry record for the sign-off damage cases: OUTDIR/CELL.geom.tcl with the caller's variables named in keys
+# and every device of array Dvar (without its li1 list); src names the proc's file in the header line.
+proc dev::write_geom {outdir cell src keys Dvar} {
+    upvar 1 $Dvar D
+    set f [open $outdir/$cell.geom.tcl w]
+    puts $f "# written by $cell ($src): named coordinates (um)"
+    foreach k $keys {
+        puts $f "dict set ::geom $cell $k [uplevel 1 [list set $k]]"
+    }
+    foreach k [lsort [array names D]] {
+        puts $f "dict set ::geom $cell dev $k {[dict remove $D($k) li]}"
+    }
+    close $f
+}
+
+# Writes the cell: OUTDIR/CELL.mag, .gds and .lef (the working directory is restored).
+proc dev::cell_write {outdir cell} {
+    select clear
+    set here [pwd]
+    cd $outdir
+    save $cell
+    gds write $cell.gds
+    lef write $cell.lef -toplayer
+    cd $here
+}

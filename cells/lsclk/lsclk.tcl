@@ -956,52 +956,14 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     } else {
         set strip_x1 [expr {[lindex [dict get $D(MPO) cols] 0] - $li_w / 2.0}]
     }
-    # X pin point: (X_x, X_y) on the hd grid; the drain column widened right to X_x at a grid y where
-    # that li1 stays li_s from every other li1 (nf 2: the right source columns) and a met1 pad there
-    # (0.23 tall, 0.29 wide) stays m1_s from the rails
+    # X pin point: (X_x, X_y) on the hd grid, the drive's drain column widened right to it (dev::x_pin_stub)
     set xd [dict get $R [lindex $stages end] xd]
-    set ylo [expr {$vgnd_y0 + $rh + [tpl rules m1_s] + $mcon / 2.0 + [tpl rules m1_mcon]}]
-    set yhi [expr {$vddh_y - $rh - [tpl rules m1_s] - $mcon / 2.0 - [tpl rules m1_mcon]}]
-    set cl_lo [lindex [dict get $D($mnL) li] 1 1]; set cl_hi [lindex [dict get $D($mpL) li] 1 3]
-    # li1 of other nets near the stub: the drive's source columns, its gate pad and the previous stage row to it
-    set obst {}
-    foreach m [list $mnL $mpL] {
-        for {set i 0} {$i < [llength [dict get $D($m) cols]]} {incr i 2} { lappend obst [lindex [dict get $D($m) li] $i] }
-    }
     set dpx [dict get $R [lindex $stages end] cx]; set dpy [dict get $R [lindex $stages end] cy]
     set px0 [expr {[dict get $R [lindex $stages end-1] xd] - $li_w / 2.0}]
-    lappend obst [list $px0 [expr {$dpy - $con / 2.0}] [expr {$dpx + $con / 2.0 + $li_con1}] [expr {$dpy + $con / 2.0}]]
-    set X_y ""; set X_x ""
-    set band [expr {([dict get $D($mnL) yt] + [dict get $D($mpL) yb]) / 2.0}]
-    set cands {}
-    for {set j 0} {$pin_y0 + $j * $pin_dy < $yhi + 1e-9} {incr j} {
-        set y [expr {$pin_y0 + $j * $pin_dy}]
-        if {$y < $ylo - 1e-9 || $y - $li_w / 2.0 < $cl_lo - 1e-9 || $y + $li_w / 2.0 > $cl_hi + 1e-9} continue
-        lappend cands [list [expr {abs($y - $band)}] $y]
-    }
-    foreach gx [lsort -real -increasing -command {apply {{a b} {upvar xd xd; expr {abs($a - $xd) < abs($b - $xd) ? -1 : 1}}}} $X_cands] {
-        foreach c [lsort -real -index 0 $cands] {
-            set y [lindex $c 1]
-            set sx1 [expr {min($xd, $gx) - $li_w / 2.0}]; set sx2 [expr {max($xd, $gx) + $li_w / 2.0}]
-            set sy1 [expr {$y - $li_w / 2.0}]; set sy2 [expr {$y + $li_w / 2.0}]
-            set ok 1
-            foreach o $obst {
-                lassign $o a1 b1 a2 b2
-                set dx [expr {max(0, $a1 - $sx2, $sx1 - $a2)}]; set dy [expr {max(0, $b1 - $sy2, $sy1 - $b2)}]
-                if {hypot($dx, $dy) < $li_s - 1e-9} { set ok 0; break }
-            }
-            if {$ok} { set X_x $gx; set X_y $y; break }
-        }
-        if {$X_y ne ""} break
-    }
-    dev::rect locali [expr {min($xd, $X_x) - $li_w / 2.0}] [expr {$X_y - $li_w / 2.0}] \
-        [expr {max($xd, $X_x) + $li_w / 2.0}] [expr {$X_y + $li_w / 2.0}]
+    lassign [dev::x_pin_stub $D($mnL) $D($mpL) $xd $dpx $dpy $px0 $X_cands] X_x X_y
     # VDDH ntap of the R seg (one stage: above MPO, clear of every R-seg pfet), li1 strip to the right edge
     if {!$buffered} {
-        set pyt 0
-        foreach st $bstages { set pyt [expr {max($pyt, [dict get $D([dict get $R $st p]) yt])}] }
-        set ntR_cy [expr {max($pyt + $diff_s, $ntap_y1) + $tap_w / 2.0}]
-        set ntR_cx [expr {max($ntR_min, min($gR, $W - $tap_edge - $tap_w / 2.0))}]
+        lassign [dev::rseg_ntap_above D $R $bstages $ntR_min $gR $W] ntR_cx ntR_cy
         set ptR_cx $ntR_cx
     }
     # (its li1: contact height, li_con1 past the contact left and right, down to the rail strip)
@@ -1012,9 +974,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     lappend taps [list n $ntR_cx $ntR_cy]
     dev::strip $vddh_y $strip_x1 $W $W
     # VGND ptap of the R seg (top half row, p region)
-    set li [dev::tap p $ptR_cx $ptt_cy]
-    lappend taps [list p $ptR_cx $ptt_cy]
-    dev::li_v $ptR_cx $ptt_cy $H
+    lappend taps [dev::vgnd_ptap $ptR_cx $ptt_cy]
 
 
     # ---------- met1 tracks ----------
@@ -1029,57 +989,29 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     dev::m1_h $y_Yt [expr {$mp3_y - $ext}] [expr {$R_cx + $tw / 2.0}] $tw
     dev::rect metal1 [expr {$R_cx - $tw / 2.0}] [expr {$y_Yt - $tw / 2.0}] [expr {$R_cx + $tw / 2.0}] [expr {$R_cy + $ext}]
     # VDDL: track from the MPA source to the cell centre, via1 to the met2 pin
-    dev::m1_h $y_VL [expr {min($xc - $vh, $mpa_s - $ext)}] [expr {max($xc + $vh, $mpa_s + $ext)}] $tw
-    set ve [tpl rules via1_m1_ext]
-    dev::rect metal1 [expr {$xc - $vh - $ve}] [expr {$y_VL - $vh}] [expr {$xc + $vh + $ve}] [expr {$y_VL + $vh}]
-    dev::via1 $xc $y_VL
-    set m2h [expr {$vddl_m2_w / 2.0}]
-    set m2lo [expr {$vgnd_y0 + $rh + $vddl_m2_rail}]
-    set m2hi [expr {$vddh_y - $rh - $vddl_m2_rail}]
-    if {$m2hi - $m2lo < $vddl_m2_h} { error "no room for the VDDL met2 pin" }
-    set m2y1 [expr {min(max($y_VL - $vddl_m2_h / 2.0, $m2lo), $m2hi - $vddl_m2_h)}]
-    dev::rect metal2 [expr {$xc - $m2h}] $m2y1 [expr {$xc + $m2h}] [expr {$m2y1 + $vddl_m2_h}]
+    set m2y1 [dev::vddl_pin $y_VL $xc $mpa_s $ext $tw]
 
     # ---------- wells ----------
-    dev::rect nwell [expr {-$nw_ovh}] $nw_y0 $xLw $nw_y1
-    dev::rect nwell $xRw $nw_y0 [expr {$W + $nw_ovh}] $nw_y1
-    dev::rect nwell $xI0 [expr {max($nw_y0, [dict get $D(MNA) yt] + $ndiff_nw)}] $xI1 $yI1
+    dev::wells $xLw $xRw $W $xI0 $xI1 $yI1 [dict get $D(MNA) yt]
 
     # ---------- labels and ports ----------
-    # pin grid points
-    set lb [expr {$li_w / 2.0}]
-    dev::mkport A locali [expr {$A_px - $lb}] [expr {$A_y - $lb}] [expr {$A_px + $lb}] [expr {$A_y + $lb}] 1 input signal
-    dev::mkport X locali [expr {$X_x - $lb}] [expr {$X_y - $lb}] [expr {$X_x + $lb}] [expr {$X_y + $lb}] 2 output signal
-    dev::mkport VDDL metal2 [expr {$xc - $m2h}] $m2y1 [expr {$xc + $m2h}] [expr {$m2y1 + $vddl_m2_h}] 3 inout power
-    dev::mkport VDDH metal1 0 [expr {$vddh_y - $rh}] $W [expr {$vddh_y + $rh}] 4 inout power abutment
-    dev::mkport VGND metal1 0 [expr {$vgnd_y0 - $rh}] $W [expr {$vgnd_y0 + $rh}] 5 inout ground abutment
-    dev::mkport VGND metal1 0 [expr {$vgnd_y1 - $rh}] $W [expr {$vgnd_y1 + $rh}] 5 inout ground abutment
+    dev::ports $A_px $A_y $X_x $X_y $xc $m2y1 $W
     # internal nets: plain (non-port) li1 labels, so extraction keeps their names
-    # (off the rail bands: a port label's box must select that label alone, signoff/damage.tcl pin_swap)
+    # (off the rail bands: a port label's box must select that label alone, signoff/damage.tcl pin_swap);
+    # S1 S2 (S3 S4): the drain column of each stage where it meets the next stage's gate pad row
     set nets [list N1 [list $xq1 [expr {($y_N1t + $y_Yt) / 2.0}]] M [list $mp2_m $y_M] \
         Y [list $mn2_dl [expr {($y_Yt + [lindex [dict get $D(MN2) li] 1 1]) / 2.0}]] AB [list $ab_x $y_AB]]
-    # S1 S2 (S3 S4): the drain column of each stage where it meets the next stage's gate pad row
-    for {set i 1} {$i < [llength $stages]} {incr i} {
-        lappend nets S$i [list [dict get $R [lindex $stages $i-1] xd] [dict get $R [lindex $stages $i] cy]]
-    }
+    lappend nets {*}[dev::stage_nets $R $stages]
     lappend nets SN [list [lindex [dict get $D(MNO2) cols] 1] $y_SN] SP [list [lindex [dict get $D(MPO2) cols] 1] $y_SP]
-    foreach {name pt} $nets {
-        lassign $pt x y
-        box values [dev::g $x]um [dev::g $y]um [dev::g $x]um [dev::g $y]um
-        magic::label $name c locali
-    }
+    dev::net_labels $nets
 
     # ---------- implants: hd-style bands at the edges (MASKHINTS), cell-flow.md ----------
-    set nd {}; set pd {}; set hv {}
     set g $sdm_grow                             ;# Magic's own tap/diff implant growth
-    lappend nd [list 0 [expr {-$nsdm_edge}] $W $nsdm_edge]
-    lappend nd [list 0 [expr {$H - $nsdm_edge}] $W [expr {$H + $nsdm_edge}]]
+    # nsdm edge bands; L seg: tap-cell profile (psdm around the VGND ptaps) at the bottom/top
+    lassign [dev::edge_hints $W $H $ptb_cy $ptt_cy] nd pd
+    set hv {}
     # psdm band 1.355..4.085 (hd logic profile at the edge) with a hole for an ntap's own nsdm
     # (a side piece narrower than vt_s is dropped: the hole then opens to that side)
-    set tL2 [expr {$e + $tap_w + $g}]
-    # L seg: tap-cell profile (psdm around the VGND ptaps) at the bottom/top
-    lappend pd [list 0 $nsdm_edge $tL2 [expr {$ptb_cy + $tap_w / 2.0 + $g}]]
-    lappend pd [list 0 [expr {$ptt_cy - $tap_w / 2.0 - $g}] $tL2 [expr {$H - $nsdm_edge}]]
     set pL2 [expr {$xLw - $nw_pdiff + $g}]
     lappend pd {*}[dev::band_hole 0 $pL2 $psdm_row_bot [expr {$H - $psdm_row_bot}] \
         [expr {$ntL_cx - $tap_w / 2.0 - $g}] [expr {$ntL_cy - $tap_w / 2.0 - $g}] \
@@ -1091,29 +1023,9 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         lappend hv [list 0 $hvtp_row_bot $hvL [expr {$H - $hvtp_row_bot}]]
     }
     # lvt nfets sit ndiff_lvt_y0 from the edge: their nsdm joins the edge band
-    # (one rectangle over MN1 and MNA: their diffusions are only diff_s apart)
-    lappend nd [list [expr {[dict get $D(MN1) x0] - $g}] [expr {-$nsdm_edge}] \
-                     [expr {[dict get $D(MNA) x1] + $g}] $ndiff_lvt_y0]
-    lappend nd [list [expr {[dict get $D(MN2) x0] - $g}] [expr {$H - $ndiff_lvt_y0}] \
-                     [expr {[dict get $D(MN2) x1] + $g}] [expr {$H + $nsdm_edge}]]
+    lappend nd {*}[dev::lvt_nsdm $D(MN1) $D(MNA) $D(MN2) $H]
     # R seg: logic profile at the bottom, psdm band with the ntap hole, ptap profile at the top
-    set xRd 1e9
-    foreach st $bstages { set xRd [expr {min($xRd, [dict get $D([dict get $R $st n]) x0] - $g)}] }
-    set nyt 0
-    set nx1 0
-    foreach st $bstages {
-        set n [lindex [dict get $sdev $st] 0]
-        if {[dict get $D($n) yt] + $g <= $nsdm_row_top + 1e-9} continue   ;# inside the hd profile
-        set nyt [expr {max($nyt, [dict get $D($n) yt])}]; set nx1 [expr {max($nx1, [dict get $D($n) x1] + $g)}]
-    }
-    # (the hd profile, top nsdm_row_top, at the right edge; taller only from the R seg's left end to the
-    # rightmost nfet whose nsdm rises above it, which keeps vt_s from the edge so a kit tap cell's nsdm at
-    # 1.395 stays vt_s away)
-    lappend nd [list $xRd [expr {-$nsdm_edge}] $W $nsdm_row_top]
-    if {$nyt + $g > $nsdm_row_top + 1e-9} {
-        if {$W - $nx1 < [tpl rules vt_s] - 1e-9} { error "R seg nfets too wide near the right edge (nsdm)" }
-        lappend nd [list $xRd [expr {-$nsdm_edge}] $nx1 [expr {$nyt + $g}]]
-    }
+    lappend nd {*}[dev::rseg_nsdm D $R $bstages $W]
     # R seg bands start at its leftmost pfet (top or bottom row)
     set xRp 1e9; set xRg 1e9
     foreach st $stages {
@@ -1127,24 +1039,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     lappend hv [list [expr {$xRg - $vt_gate}] $hvtp_row_bot $W [expr {$H - $hvtp_row_bot}]]
 
     # implants Magic grows itself (diffusion/tap + 0.125; hvt gate + vt_gate)
-    set an {}; set ap {}; set ah {}
-    foreach n [array names D] {
-        set r [list [expr {[dict get $D($n) x0] - $g}] [expr {[dict get $D($n) yb] - $g}] \
-                    [expr {[dict get $D($n) x1] + $g}] [expr {[dict get $D($n) yt] + $g}]]
-        if {[dict get $D($n) pol] eq "n"} { lappend an $r } else { lappend ap $r }
-        if {[string match *hvt [dict get $D($n) kind]]} {
-            foreach gt [dict get $D($n) gates] {
-                lappend ah [list [expr {[lindex $gt 0] - $vt_gate}] [expr {[dict get $D($n) yb] - $vt_gate}] \
-                                 [expr {[lindex $gt 1] + $vt_gate}] [expr {[dict get $D($n) yt] + $vt_gate}]]
-            }
-        }
-    }
-    foreach t $taps {
-        lassign $t pol cx cy
-        set r [list [expr {$cx - $tap_w / 2.0 - $g}] [expr {$cy - $tap_w / 2.0 - $g}] \
-                    [expr {$cx + $tap_w / 2.0 + $g}] [expr {$cy + $tap_w / 2.0 + $g}]]
-        if {$pol eq "n"} { lappend an $r } else { lappend ap $r }
-    }
+    lassign [dev::auto_implants D $taps] an ap ah
     set nd [dev::bridge_hints $nd $an]
     set pd [dev::bridge_hints $pd $ap]
     # (bridging may stretch a band piece across an ntap's hole: keep every ntap's own nsdm free of psdm)
@@ -1158,40 +1053,15 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set pd [lmap rc $pd {expr {[lindex $rc 2] - [lindex $rc 0] < [tpl rules vt_s] - 1e-9 || [lindex $rc 3] - [lindex $rc 1] < [tpl rules vt_s] - 1e-9 ? [continue] : $rc}}]
     set hv [dev::bridge_hints $hv $ah]
 
-    select top cell
-    units internal     ;# FIXED_BBOX and MASKHINTS in internal units (5 nm), cell-flow.md
-    property FIXED_BBOX "0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]"
-    # MASKHINTS: one argument per integer (a single quoted list is accepted in memory, so the GDS of this
-    # session has the bands, but it is saved EMPTY in the .mag and lost on reload)
-    property MASKHINTS_NSDM {*}[dev::mask_hint_units $nd]
-    property MASKHINTS_PSDM {*}[dev::mask_hint_units $pd]
-    property MASKHINTS_HVTP {*}[dev::mask_hint_units $hv]
-    property MASKHINTS_STDCELL 0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]
-    property LEFclass CORE
-    property LEFsite $site_name
-    property LEFsymmetry "X Y"
-    units microns
+    dev::cell_props $W $H $nd $pd $hv
 
     # ---------- geometry record for sign-off damage cases ----------
     # y_QBb: centre of the met1 track right below the VDDL track (here N1_bot), the DRC damage case's key
     set y_QBb $y_N1b
-    set f [open $outdir/$cell.geom.tcl w]
-    puts $f "# written by lsclk_1 (cells/lsclk/lsclk.tcl): named coordinates (um)"
-    foreach k {W H xLw xI0 xI1 xRw y_QBb y_N1b y_VL y_Yt y_AB y_N1t xc xq1 A_x A_px A_y X_x X_y track_w} {
-        puts $f "dict set ::geom $cell $k [set $k]"
-    }
-    foreach k [lsort [array names D]] {
-        puts $f "dict set ::geom $cell dev $k {[dict remove $D($k) li]}"
-    }
-    close $f
+    dev::write_geom $outdir $cell cells/lsclk/lsclk.tcl \
+        {W H xLw xI0 xI1 xRw y_QBb y_N1b y_VL y_Yt y_AB y_N1t xc xq1 A_x A_px A_y X_x X_y track_w} D
 
     # ---------- write ----------
-    select clear
-    set here [pwd]
-    cd $outdir
-    save $cell
-    gds write $cell.gds
-    lef write $cell.lef -toplayer
-    cd $here
+    dev::cell_write $outdir $cell
     return [list $W $H]
 }
