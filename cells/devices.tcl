@@ -531,3 +531,214 @@ proc dev::cell_write {outdir cell} {
     lef write $cell.lef -toplayer
     cd $here
 }
+
+# Size of device NAME of CELL from the sizes dict ::sizes: {kind w-per-finger l nf}.
+proc dev::size {cell name} {
+    if {![dict exists $::sizes $cell $name]} { error "$cell layout: no size for $name in the sizes file" }
+    set d [dict get $::sizes $cell $name]
+    set nf [dict get $d nf]
+    return [list [dict get $d dev] [expr {double([dict get $d w]) / $nf}] [dict get $d l] $nf]
+}
+
+# Starts drawing CELL: OUTDIR made, the old OUTDIR/CELL.mag removed, the cell loaded and emptied.
+proc dev::cell_begin {outdir cell} {
+    file mkdir $outdir
+    file delete -force $outdir/$cell.mag
+    load $cell -silent
+    box values 0 0 0 0
+    select top cell
+    catch {erase *}
+}
+
+# Output stages of CELL (stages, dict sdev: stage -> {nfet pfet}; arrays nfvar, kindvar in the caller): n and
+# p of a stage the same nf, 1 or 2, and the pfet hvt (the R seg HVTP band covers it); else an error.
+proc dev::check_stages {cell stages sdev nfvar kindvar} {
+    upvar 1 $nfvar nf $kindvar kind
+    foreach st $stages {
+        lassign [dict get $sdev $st] mn mp
+        if {$nf($mn) != $nf($mp) || $nf($mn) < 1 || $nf($mn) > 2} {
+            error "$cell layout supports $mn/$mp with equal nf of 1 or 2 (nf=$nf($mn)/$nf($mp))"
+        }
+        if {![string match *hvt $kind($mp)]} { error "$cell layout needs an hvt $mp (the R seg HVTP band covers it)" }
+    }
+}
+
+# One bottom-row output stage (R seg): nfet mn at ndiff_y0 and pfet mp at yb, both with their drain column
+# offN / offP right of their left edge at x xd, into array Dvar (sizes from arrays kind w l nf in the
+# caller); the nfet's ndiff keeps ndiff_nw from the VDDH well, the pfet's pdiff may run under the VDDH rail
+# up to its top edge (its contacts stop at ptop, clear of the rail's li1 strip); else an error.
+proc dev::bottom_stage {Dvar mn mp xd offN offP yb ptop} {
+    upvar 1 $Dvar D kind kind w w l l nf nf
+    set T [dict get $::template arch]
+    set ndiff_y0 [dict get $T ndiff_y0]; set nw_y0 [dict get $T nw_y0]; set ndiff_nw [r ndiff_nw]
+    set vddh_y [dict get $T vddh_y]; set rail_w [dict get $T rail_w]
+    set D($mn) [mos $kind($mn) [expr {$xd - $offN}] $ndiff_y0 $w($mn) $l($mn) $nf($mn) {s}]
+    if {[dict get $D($mn) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
+        error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$nw_y0 - $ndiff_nw - $ndiff_y0}]])"
+    }
+    if {$yb + $w($mp) > $vddh_y + $rail_w / 2.0 + 1e-9} {
+        error "$mp too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f [expr {$vddh_y + $rail_w / 2.0 - $yb}]])"
+    }
+    set D($mp) [mos $kind($mp) [expr {$xd - $offP}] $yb $w($mp) $l($mp) $nf($mp) {n} $ptop]
+}
+
+# (check) the endcap (below it) of each top-row pfet in top_p keeps poly_s from the endcap of any bottom-row
+# pfet (stages bstages of dict R) under it (array Dvar); else an error.
+proc dev::top_endcap_check {Dvar top_p R bstages} {
+    upvar 1 $Dvar D
+    set ec [r endcap]
+    foreach tp $top_p {
+        foreach st $bstages {
+            set mp [dict get $R $st p]
+            if {[dict get $D($mp) x0] < [dict get $D($tp) x1] && [dict get $D($mp) x1] > [dict get $D($tp) x0]} {
+                set lim [expr {[dict get $D($mp) yt] + 2 * $ec + [r poly_s]}]
+                if {[dict get $D($tp) yb] < $lim - 1e-9} {
+                    error "$tp too wide per finger: its poly meets $mp's (w/nf <= [format %.3f [expr {[dict get $D($tp) yt] - $lim}]])"
+                }
+            }
+        }
+    }
+}
+
+# X pin point candidates for the drive's drain column at x xdL: the hd grid x nearest it, then the one at or
+# right of it (sorted, unique).
+proc dev::x_pin_cands {xdL} {
+    set x0 [tpl arch pin_x0]; set sw [tpl arch site_w]
+    return [lsort -unique -real [list [expr {$x0 + $sw * round(($xdL - $x0) / $sw)}] \
+                                      [expr {$x0 + $sw * ceil(($xdL - $x0) / $sw - 1e-9)}]]]
+}
+
+# Cell right end xmax pushed so that a bottom-row R-seg nfet (array Dvar, stages bstages of dict R) whose nsdm
+# (ndiff + sdm_grow) rises above the hd profile (nsdm_row_top) keeps it vt_s from the right edge (a kit tap
+# cell's nsdm starts at 1.395 right of it). Returns the new xmax.
+proc dev::rseg_nsdm_xmax {Dvar R bstages xmax} {
+    upvar 1 $Dvar D
+    foreach st $bstages {
+        set n [dict get $R $st n]
+        if {[dict get $D($n) yt] + [r sdm_grow] > [tpl arch nsdm_row_top] + 1e-9} {
+            set xmax [expr {max($xmax, [dict get $D($n) x1] + [r sdm_grow] + [r vt_s])}]
+        }
+    }
+    return $xmax
+}
+
+# Number of sites for a cell reaching xmax, rounded up to an odd number (the centre, the VDDL met2 pin, then
+# falls on a met2 track x = pin_x0 + k site_w).
+proc dev::odd_sites {xmax} {
+    set n [expr {int(ceil($xmax / [tpl arch site_w] - 1e-9))}]
+    if {$n % 2 == 0} { incr n }
+    return $n
+}
+
+# met1 rails (VGND bottom and top, VDDH in the middle) across the width W, with the VGND rails' li1 strips
+# and their mcons on the hd grid (the VDDH strip is the caller's: it has gaps).
+proc dev::rails {W} {
+    set T [dict get $::template arch]
+    set rh [expr {[dict get $T rail_w] / 2.0}]
+    foreach y [list [dict get $T vgnd_y0] [dict get $T vgnd_y1] [dict get $T vddh_y]] { rect metal1 0 [expr {$y - $rh}] $W [expr {$y + $rh}] }
+    strip [dict get $T vgnd_y0] 0 $W $W
+    strip [dict get $T vgnd_y1] 0 $W $W
+}
+
+# The VDDL island's devices (array Dvar): MNA (size list mna {kind w l nf}) in the bottom row and MPA (mpa)
+# above it, both from x ab_x - s_off (their AB drain column at ab_x), MPA moved up when MNA leaves no room
+# for the A pad between them (licon.9), the VDDL ntap above MPA inside the island well. Returns
+# {A_cy xI0 xI1 mpa_s vt_cx vt_cy vt_li yI1}: the A pad row, the well's x extent, MPA's source column,
+# the ntap centre and li1, the well's top.
+proc dev::island {Dvar ab_x s_off mna mpa} {
+    upvar 1 $Dvar D
+    set T [dict get $::template arch]
+    set con [r con]; set tap_w [r tap_w]; set nw_pdiff [r nw_pdiff]; set nw_ntap [r nw_ntap]; set diff_s [r diff_s]
+    set ntap_y1 [expr {[dict get $T vddh_y] - $tap_w / 2.0}]
+    lassign $mna k w l nf
+    set D(MNA) [mos $k [expr {$ab_x - $s_off}] [dict get $T ndiff_lvt_y0] $w $l $nf {s}]
+    set A_cy [expr {[dict get $D(MNA) yt] + [dict get $T gate_pad_n] + $con / 2.0}]
+    set mpa_yb [expr {max([dict get $T pdiff_y0], $A_cy + $con / 2.0 + [r pc_pdiff])}]
+    lassign $mpa k w l nf
+    set D(MPA) [mos $k [expr {$ab_x - $s_off}] $mpa_yb $w $l $nf {n}]
+    set xI0 [expr {[dict get $D(MPA) x0] - $nw_pdiff}]
+    set xI1 [expr {[dict get $D(MPA) x1] + $nw_pdiff}]
+    set mpa_s [lindex [dict get $D(MPA) cols] 1]
+    set vt_cx [expr {min(max($mpa_s, $xI0 + $nw_ntap + $tap_w / 2.0), $xI1 - $nw_ntap - $tap_w / 2.0)}]
+    set vt_cy [expr {max([dict get $D(MPA) yt] + $diff_s, $ntap_y1) + $tap_w / 2.0}]
+    set vt_li [tap n $vt_cx $vt_cy]
+    set yI1 [expr {$vt_cy + $tap_w / 2.0 + $nw_ntap}]
+    return [list $A_cy $xI0 $xI1 $mpa_s $vt_cx $vt_cy $vt_li $yI1]
+}
+
+# A input route: the island's A pad (on the MNA/MPA gate bar, pad_off left of the AB column ab_x, row A_cy);
+# MN1's gate pad at (mn1_sr, A_py) by li1 to the vertical at A_x, which runs from A_py (up to ytop) down into
+# the free met1 band above the VGND rail to the pin point (A_px, A_y) on the hd grid: a met1 pad on an mcon
+# there (0.29 x 0.23) keeps m1_s from the rail and from the track at y_trk (named trk; router access,
+# DRT-0073), the pin x li_s clear of MN1's source column and of AB. Returns {A_px A_y}.
+proc dev::a_pin_route {dMNA dMPA ab_x pad_off mn1_sr A_x A_py A_cy ytop y_trk trk} {
+    set T [dict get $::template arch]
+    set li_w [r li_w]; set li_s [r li_s]; set mcon [r mcon]
+    set pin_x0 [dict get $T pin_x0]; set site_w [dict get $T site_w]; set pin_y0 [dict get $T pin_y0]; set pin_dy [dict get $T pin_dy]
+    set rh [expr {[dict get $T rail_w] / 2.0}]
+    set A_cx [expr {$ab_x - $pad_off}]
+    pair_bar $dMNA $dMPA $A_cx $A_cy
+    li_h $A_py $mn1_sr $A_x
+    set A_y [expr {$pin_y0 + $pin_dy * ceil(([dict get $T vgnd_y0] + $rh + [r m1_s] + $mcon / 2.0 + [r m1_mcon] - $pin_y0) / $pin_dy - 1e-9)}]
+    if {$A_y + $mcon / 2.0 + [r m1_mcon] + [r m1_s] > $y_trk - [dict get $T track_w] / 2.0 + 1e-9} { error "no room for the A pin pad below the $trk track" }
+    set a_lo [expr {$mn1_sr + $li_w / 2.0 + $li_s + $li_w / 2.0}]   ;# li1 stub centre range at A_y
+    set a_hi [expr {$ab_x - $li_w / 2.0 - $li_s - $li_w / 2.0}]
+    set A_px ""
+    foreach k [list [expr {floor(($A_x - $pin_x0) / $site_w + 1e-9)}] [expr {ceil(($A_x - $pin_x0) / $site_w - 1e-9)}]] {
+        set x [expr {$pin_x0 + $k * $site_w}]
+        if {$x > $a_lo - 1e-9 && $x < $a_hi + 1e-9} { set A_px $x; break }
+    }
+    if {$A_px eq ""} { error "no hd grid x for the A pin between MN1 and MNA" }
+    li_v $A_x [expr {$A_y - $li_w / 2.0}] $ytop
+    rect locali [expr {$A_x - $li_w / 2.0}] [expr {$A_py - $li_w / 2.0}] [expr {$A_x + $li_w / 2.0}] [expr {$A_py + $li_w / 2.0}]
+    li_h $A_y [expr {min($A_x, $A_px) - $li_w / 2.0}] [expr {max($A_x, $A_px) + $li_w / 2.0}]
+    li_h $A_cy [expr {$A_x - $li_w / 2.0}] $A_cx
+    return [list $A_px $A_y]
+}
+
+# MPA's source column (VDDL, x mpa_s) up to the VDDL ntap (li1 vt_li) above it, and its mcon on the VDDL
+# track at y_VL.
+proc dev::vddl_source {dMPA mpa_s vt_li y_VL} {
+    set li_w [r li_w]
+    li_v $mpa_s [lindex [dict get $dMPA li] 1 1] [lindex $vt_li 3]
+    rect locali [expr {min($mpa_s - $li_w / 2.0, [lindex $vt_li 0])}] [lindex $vt_li 1] \
+        [expr {max($mpa_s + $li_w / 2.0, [lindex $vt_li 2])}] [lindex $vt_li 3]
+    col_mcon [lindex [dict get $dMPA li] 1] $mpa_s $y_VL
+}
+
+# A gap2 crossing: li1 vertical at x between the met1 tracks at y1 and y2, an mcon on each.
+proc dev::crossing {x y1 y2} {
+    li_v $x [expr {$y1 - [r mcon] / 2.0}] [expr {$y2 + [r mcon] / 2.0}]
+    mcon $x $y1; mcon $x $y2
+}
+
+# Wiring of the R seg's bottom-row stages bstages (dict R: xd cy cx n p, optional dc = drain column index,
+# default 1, and sc = source column indices, default every second from 0; array Dvar): each stage's gate bar
+# and pad, its n drain column joined to its p drain column, sources n down to VGND and p up to the VDDH strip,
+# and its input: the previous stage's drain column (stage prev first, "" for none) by one li1 row to its pad.
+proc dev::rseg_bottom_wiring {Dvar R bstages prev} {
+    upvar 1 $Dvar D
+    set li_w [r li_w]
+    set top [expr {[tpl arch vddh_y] + [tpl arch rail_li_w] / 2.0}]
+    foreach st $bstages {
+        set cy [dict get $R $st cy]; set cx [dict get $R $st cx]
+        set mn [dict get $R $st n]; set mp [dict get $R $st p]
+        pair_bar $D($mn) $D($mp) $cx $cy
+        set dci [expr {[dict exists $R $st dc] ? [dict get $R $st dc] : 1}]
+        set x1 [expr {min([lindex [dict get $D($mn) li] $dci 0], [lindex [dict get $D($mp) li] $dci 0])}]
+        set x2 [expr {max([lindex [dict get $D($mn) li] $dci 2], [lindex [dict get $D($mp) li] $dci 2])}]
+        rect locali $x1 [lindex [dict get $D($mn) li] $dci 1] $x2 [lindex [dict get $D($mp) li] $dci 3]
+        if {[dict exists $R $st sc]} {
+            set sci [dict get $R $st sc]
+        } else {
+            set sci {}
+            for {set i 0} {$i < [llength [dict get $D($mn) cols]]} {incr i 2} { lappend sci $i }
+        }
+        foreach i $sci {
+            li_v [lindex [dict get $D($mn) cols] $i] 0 [lindex [dict get $D($mn) li] $i 3]
+            li_v [lindex [dict get $D($mp) cols] $i] [lindex [dict get $D($mp) li] $i 1] $top
+        }
+        if {$prev ne ""} { li_h $cy [expr {[dict get $R $prev xd] - $li_w / 2.0}] $cx }
+        set prev $st
+    }
+}

@@ -45,16 +45,6 @@ set ::lsup_dir [file dirname [file normalize [info script]]]
 
 namespace eval lsup {}
 
-# size lookup: device -> {kind w(per finger) l nf}
-proc lsup::dev {cell name} {
-    set d [dict get $::sizes $cell $name]
-    set nf [dict get $d nf]
-    return [list [dict get $d dev] [expr {double([dict get $d w]) / $nf}] [dict get $d l] $nf]
-}
-
-
-
-
 proc lsup_1 {outdir {sizes_file ""}} {
     set cell lsup_1
     if {$sizes_file eq ""} { set sizes_file [file join $::lsup_dir $cell.sizes.tcl] }
@@ -69,12 +59,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
     set ntap_y1 [expr {$vddh_y - $tap_w / 2.0}]  ;# bottom of a VDDH ntap centred on the VDDH rail
 
     set taps {}
-    file mkdir $outdir
-    file delete -force $outdir/$cell.mag
-    load $cell -silent
-    box values 0 0 0 0
-    select top cell
-    catch {erase *}
+    dev::cell_begin $outdir $cell
 
     # ---------- devices ----------
     # output stages present in the sizes: O alone (MNO/MPO drive X), O B X or O B C D X (buffered output)
@@ -88,7 +73,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
     lassign [dict get $sdev [lindex $stages end]] mnL mpL   ;# the stage driving X
     set rdevs [concat {*}[dict values $sdev]]
     foreach n [concat {MNA MPA MN1 MN2 MD1 MD2 MP1 MP2} $rdevs] {
-        lassign [lsup::dev $cell $n] kind($n) w($n) l($n) nf($n)
+        lassign [dev::size $cell $n] kind($n) w($n) l($n) nf($n)
         set wx($n) [dev::mos_width $l($n) $nf($n)]
     }
     set pt_top [expr {$H - $pdiff_y0}]       ;# top-row pdiff top (mirror of pdiff_y0)
@@ -133,20 +118,11 @@ proc lsup_1 {outdir {sizes_file ""}} {
     set ab_x [expr {max($mn1_sr + $pad_off + $con + 2 * [tpl rules pc_poly] + [tpl rules poly_s], \
                         [dict get $D(MN1) x1] + $diff_s + $s_off, \
                         $xI0 + $nw_pdiff + $s_off)}]
-    set D(MNA) [dev::mos $kind(MNA) [expr {$ab_x - $s_off}] $ndiff_lvt_y0 $w(MNA) $l(MNA) $nf(MNA) {s}]
-    # A pad between the rows; MPA moves up when MNA leaves no room for it (licon.9)
-    set A_cy [expr {[dict get $D(MNA) yt] + $gate_pad_n + $con / 2.0}]
-    set mpa_yb [expr {max($pdiff_y0, $A_cy + $con / 2.0 + [tpl rules pc_pdiff])}]
-    set D(MPA) [dev::mos $kind(MPA) [expr {$ab_x - $s_off}] $mpa_yb $w(MPA) $l(MPA) $nf(MPA) {n}]
-    set xI0 [expr {[dict get $D(MPA) x0] - $nw_pdiff}]
-    set xI1 [expr {[dict get $D(MPA) x1] + $nw_pdiff}]
-    # VDDL ntap above MPA
-    set mpa_s [lindex [dict get $D(MPA) cols] 1]
-    set vt_cx [expr {min(max($mpa_s, $xI0 + $nw_ntap + $tap_w / 2.0), $xI1 - $nw_ntap - $tap_w / 2.0)}]
-    set vt_cy [expr {max([dict get $D(MPA) yt] + $diff_s, $ntap_y1) + $tap_w / 2.0}]
-    set vt_li [dev::tap n $vt_cx $vt_cy]
+    # MNA, then the A pad between the rows; MPA above (moved up when MNA leaves no room for the pad, licon.9),
+    # the VDDL ntap above MPA
+    lassign [dev::island D $ab_x $s_off [list $kind(MNA) $w(MNA) $l(MNA) $nf(MNA)] [list $kind(MPA) $w(MPA) $l(MPA) $nf(MPA)]] \
+        A_cy xI0 xI1 mpa_s vt_cx vt_cy vt_li yI1
     lappend taps [list n $vt_cx $vt_cy]
-    set yI1 [expr {$vt_cy + $tap_w / 2.0 + $nw_ntap}]
 
     # gap2 crossings (right of every island/MNA li1 vertical), R seg
     set abR [lindex [dict get $D(MNA) cols] [expr {[llength [dict get $D(MNA) cols]] > 2 ? 2 : 0}]]
@@ -174,13 +150,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
     set ptop [expr {$vddh_y - $rail_li_w / 2.0 - $li_s - $li_con1}]  ;# highest R-seg pfet contact top
     set pbot [expr {$vddh_y + $rail_li_w / 2.0 + $li_s + $li_con1}]  ;# lowest top-half pfet contact bottom
     set pad_dx [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# gate pad centre off the drain column
-    foreach st $stages {
-        lassign [dict get $sdev $st] mn mp
-        if {$nf($mn) != $nf($mp) || $nf($mn) < 1 || $nf($mn) > 2} {
-            error "lsup_1 layout supports $mn/$mp with equal nf of 1 or 2 (nf=$nf($mn)/$nf($mp))"
-        }
-        if {![string match *hvt $kind($mp)]} { error "lsup_1 layout needs an hvt $mp (the R seg HVTP band covers it)" }
-    }
+    dev::check_stages lsup_1 $stages $sdev nf kind
     set buffered [expr {[llength $stages] > 1}]
     set prevN ""; set prevP ""
     if {$buffered} {
@@ -236,38 +206,20 @@ proc lsup_1 {outdir {sizes_file ""}} {
             }
         }
         set xd [dev::g $xd]
-        set D($mn) [dev::mos $kind($mn) [expr {$xd - $offN}] $ndiff_y0 $w($mn) $l($mn) $nf($mn) {s}]
-        if {[dict get $D($mn) yt] + $ndiff_nw > $nw_y0 + 1e-9} {
-            error "$mn too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$nw_y0 - $ndiff_nw - $ndiff_y0}]])"
-        }
-        # a bottom pfet's pdiff may run under the VDDH rail up to its top edge (its contacts stop at ptop,
-        # clear of the rail's li1 strip); a top-row MPO above it moves it right of MPO (endcap check above)
-        if {$yb + $w($mp) > $vddh_y + $rail_w / 2.0 + 1e-9} {
-            error "$mp too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f [expr {$vddh_y + $rail_w / 2.0 - $yb}]])"
-        }
-        set D($mp) [dev::mos $kind($mp) [expr {$xd - $offP}] $yb $w($mp) $l($mp) $nf($mp) {n} $ptop]
+        # nfet and pfet (a top-row MPO above the pfet moved it right of MPO: endcap check above)
+        dev::bottom_stage D $mn $mp $xd $offN $offP $yb $ptop
         dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp]
         set prevN $mn; set prevP $mp
     }
     if {$buffered} {
         # (check) the top MPO's endcap (below it) keeps poly_s from the endcap of any bottom pfet under it
-        set ec [tpl rules endcap]
-        foreach st $bstages {
-            set mp [dict get $R $st p]
-            if {[dict get $D($mp) x0] < [dict get $D(MPO) x1] && [dict get $D($mp) x1] > [dict get $D(MPO) x0]} {
-                set lim [expr {[dict get $D($mp) yt] + 2 * $ec + [tpl rules poly_s]}]
-                if {[dict get $D(MPO) yb] < $lim - 1e-9} {
-                    error "MPO too wide per finger: its poly meets $mp's (w/nf <= [format %.3f [expr {[dict get $D(MPO) yt] - $lim}]])"
-                }
-            }
-        }
+        dev::top_endcap_check D {MPO} $R $bstages
     }
     set gR [expr {([lindex [dict get $D(MPO) gates] 0 0] + [lindex [dict get $D(MPO) gates] 0 1]) / 2.0}]
     # X pin point candidates: the hd grid x nearest the X drain column, then the one at or right of it
     # (the li1 stub from the column to it is checked below)
     set xdL [dict get $R [lindex $stages end] xd]
-    set X_cands [lsort -unique -real [list [expr {$pin_x0 + $site_w * round(($xdL - $pin_x0) / $site_w)}] \
-                                           [expr {$pin_x0 + $site_w * ceil(($xdL - $pin_x0) / $site_w - 1e-9)}]]]
+    set X_cands [dev::x_pin_cands $xdL]
     set xmax [expr {max([dict get $D($mpL) x1], [dict get $D($mnL) x1], [lindex $X_cands end] + $li_w / 2.0) + $e}]
     set ntR_min [expr {$xRw + $nw_ntap + $tap_w / 2.0}]
     if {$buffered} {
@@ -298,15 +250,9 @@ proc lsup_1 {outdir {sizes_file ""}} {
     }
     # a bottom nfet whose nsdm (ndiff + sdm_grow) rises above the hd profile (nsdm_row_top) keeps that nsdm
     # vt_s from the right edge: a kit tap cell's nsdm starts at 1.395 right of it
-    foreach st $bstages {
-        set n [dict get $R $st n]
-        if {[dict get $D($n) yt] + $sdm_grow > $nsdm_row_top + 1e-9} {
-            set xmax [expr {max($xmax, [dict get $D($n) x1] + $sdm_grow + [tpl rules vt_s])}]
-        }
-    }
+    set xmax [dev::rseg_nsdm_xmax D $R $bstages $xmax]
     # odd number of sites: the centre (VDDL met2 pin) falls on a met2 track x = pin_x0 + k site_w
-    set nsite [expr {int(ceil($xmax / $site_w - 1e-9))}]
-    if {$nsite % 2 == 0} { incr nsite }
+    set nsite [dev::odd_sites $xmax]
     set W [dev::g [expr {$site_w * $nsite}]]
     set xc [expr {$W / 2.0}]                  ;# VDDL met2 pin centre: MY mirroring keeps it in place
     set vh [expr {[tpl rules via1] / 2.0}]
@@ -314,9 +260,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
     # ---------- rails (met1) and their li1 strips, mcons on the hd grid ----------
     set rh [expr {$rail_w / 2.0}]
     set lh [expr {$rail_li_w / 2.0}]
-    foreach y [list $vgnd_y0 $vgnd_y1 $vddh_y] { dev::rect metal1 0 [expr {$y - $rh}] $W [expr {$y + $rh}] }
-    dev::strip $vgnd_y0 0 $W $W
-    dev::strip $vgnd_y1 0 $W $W
+    dev::rails $W
 
     # ---------- L seg wiring ----------
     # VDDH ntap on the rail at the MD source columns; li1 strip from the left edge
@@ -351,11 +295,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
     set ptL_cx [expr {$e + $tap_w / 2.0}]
     set ptb_cy [expr {$ptap_edge + $tap_w / 2.0}]
     set ptt_cy [expr {$H - $ptb_cy}]
-    foreach cy [list $ptb_cy $ptt_cy] {
-        set li [dev::tap p $ptL_cx $cy]
-        lappend taps [list p $ptL_cx $cy]
-        if {$cy < $vddh_y} { dev::li_v $ptL_cx 0 $cy } else { dev::li_v $ptL_cx $cy $H }
-    }
+    foreach cy [list $ptb_cy $ptt_cy] { lappend taps [dev::vgnd_ptap $ptL_cx $cy] }
 
     # ---------- met1 track heights ----------
     set y_QBb $pcy(MP2)                          ;# QB bottom: MP2 gate pad, MN1 drain, MNO/MPO gate pad
@@ -395,26 +335,8 @@ proc lsup_1 {outdir {sizes_file ""}} {
 
     # ---------- island wiring ----------
     # A pad between MNA and MPA, left of the AB column, on the shared gate bar
-    set A_cx [expr {$ab_x - $pad_off}]
-    dev::pair_bar $D(MNA) $D(MPA) $A_cx $A_cy
-    # A route: MN1 pad -> A_x vertical -> island pad. The vertical goes on down into the free met1 band
-    # above the VGND rail, to the pin point (A_px, A_y) on the hd grid: a met1 pad on an mcon there
-    # (0.29 x 0.23) keeps m1_s from the rail and from the QB_bot track (router access, DRT-0073)
-    dev::li_h $A_py $mn1_sr $A_x
-    set A_y [expr {$pin_y0 + $pin_dy * ceil(($vgnd_y0 + $rh + [tpl rules m1_s] + $mcon / 2.0 + [tpl rules m1_mcon] - $pin_y0) / $pin_dy - 1e-9)}]
-    if {$A_y + $mcon / 2.0 + [tpl rules m1_mcon] + [tpl rules m1_s] > $y_QBb - $track_w / 2.0 + 1e-9} { error "no room for the A pin pad below the QB_bot track" }
-    set a_lo [expr {$mn1_sr + $li_w / 2.0 + $li_s + $li_w / 2.0}]   ;# li1 stub centre range at A_y
-    set a_hi [expr {$ab_x - $li_w / 2.0 - $li_s - $li_w / 2.0}]
-    set A_px ""
-    foreach k [list [expr {floor(($A_x - $pin_x0) / $site_w + 1e-9)}] [expr {ceil(($A_x - $pin_x0) / $site_w - 1e-9)}]] {
-        set x [expr {$pin_x0 + $k * $site_w}]
-        if {$x > $a_lo - 1e-9 && $x < $a_hi + 1e-9} { set A_px $x; break }
-    }
-    if {$A_px eq ""} { error "no hd grid x for the A pin between MN1 and MNA" }
-    dev::li_v $A_x [expr {$A_y - $li_w / 2.0}] $A_py
-    dev::rect locali [expr {$A_x - $li_w / 2.0}] [expr {$A_py - $li_w / 2.0}] [expr {$A_x + $li_w / 2.0}] [expr {$A_py + $li_w / 2.0}]
-    dev::li_h $A_y [expr {min($A_x, $A_px) - $li_w / 2.0}] [expr {max($A_x, $A_px) + $li_w / 2.0}]
-    dev::li_h $A_cy [expr {$A_x - $li_w / 2.0}] $A_cx
+    # A route: MN1 pad -> A_x vertical -> island pad, down to the A pin point below the QB_bot track
+    lassign [dev::a_pin_route $D(MNA) $D(MPA) $ab_x $pad_off $mn1_sr $A_x $A_py $A_cy $A_py $y_QBb QB_bot] A_px A_y
     # MNA sources (odd columns) to VGND; MNA's other drain column straight up to the AB track
     set mcols [dict get $D(MNA) cols]
     for {set i 1} {$i < [llength $mcols]} {incr i 2} { dev::li_v [lindex $mcols $i] 0 [lindex [dict get $D(MNA) li] $i 3] }
@@ -423,40 +345,19 @@ proc lsup_1 {outdir {sizes_file ""}} {
         dev::mcon $abR $y_AB
     }
     # MPA source (VDDL) to the VDDL ntap above and the VDDL track
-    dev::li_v $mpa_s [lindex [dict get $D(MPA) li] 1 1] [lindex $vt_li 3]
-    dev::rect locali [expr {min($mpa_s - $li_w / 2.0, [lindex $vt_li 0])}] [lindex $vt_li 1] \
-        [expr {max($mpa_s + $li_w / 2.0, [lindex $vt_li 2])}] [lindex $vt_li 3]
-    dev::col_mcon [lindex [dict get $D(MPA) li] 1] $mpa_s $y_VL
+    dev::vddl_source $D(MPA) $mpa_s $vt_li $y_VL
     # AB: one straight li1 column joining the MNA and MPA drains, up to the AB track
     dev::li_v $ab_x [lindex [dict get $D(MNA) li] 0 1] [expr {$y_AB + $mcon / 2.0}]
     dev::mcon $ab_x $y_AB
     dev::li_mcon $mn2_sr $y_AB
 
     # ---------- gap2 crossings ----------
-    dev::li_v $xq1 [expr {$y_QBb - $mcon / 2.0}] [expr {$y_QBt + $mcon / 2.0}]
-    dev::mcon $xq1 $y_QBb; dev::mcon $xq1 $y_QBt
-    dev::li_v $xq2 [expr {$y_Qb - $mcon / 2.0}] [expr {$y_Qt + $mcon / 2.0}]
-    dev::mcon $xq2 $y_Qb; dev::mcon $xq2 $y_Qt
+    dev::crossing $xq1 $y_QBb $y_QBt
+    dev::crossing $xq2 $y_Qb $y_Qt
 
     # ---------- R seg wiring ----------
-    set prev [expr {$buffered ? "O" : ""}]
-    foreach st $bstages {
-        set xd [dict get $R $st xd]; set cy [dict get $R $st cy]; set cx [dict get $R $st cx]
-        set mn [dict get $R $st n]; set mp [dict get $R $st p]
-        dev::pair_bar $D($mn) $D($mp) $cx $cy
-        # drain column: n drain to p drain (column 1 of both)
-        set x1 [expr {min([lindex [dict get $D($mn) li] 1 0], [lindex [dict get $D($mp) li] 1 0])}]
-        set x2 [expr {max([lindex [dict get $D($mn) li] 1 2], [lindex [dict get $D($mp) li] 1 2])}]
-        dev::rect locali $x1 [lindex [dict get $D($mn) li] 1 1] $x2 [lindex [dict get $D($mp) li] 1 3]
-        # sources: n down to VGND, p up to the VDDH strip
-        for {set i 0} {$i < [llength [dict get $D($mn) cols]]} {incr i 2} {
-            dev::li_v [lindex [dict get $D($mn) cols] $i] 0 [lindex [dict get $D($mn) li] $i 3]
-            dev::li_v [lindex [dict get $D($mp) cols] $i] [lindex [dict get $D($mp) li] $i 1] [expr {$vddh_y + $lh}]
-        }
-        # input: QB by met1 (below), or the previous stage's drain column by one li1 row
-        if {$prev ne ""} { dev::li_h $cy [expr {[dict get $R $prev xd] - $li_w / 2.0}] $cx }
-        set prev $st
-    }
+    # each stage: gate pad, drain column, sources; input QB by met1 (below) or the previous drain column by li1
+    dev::rseg_bottom_wiring D $R $bstages [expr {$buffered ? "O" : ""}]
     set R_cx [dict get $R O cx]; set R_cy [dict get $R O cy]
     dev::mcon $R_cx $R_cy
     if {$buffered} {
