@@ -742,3 +742,55 @@ proc dev::rseg_bottom_wiring {Dvar R bstages prev} {
         set prev $st
     }
 }
+
+# Sets, in the calling cell proc, one variable per number of the template's arch group and per design rule the
+# family procs use, plus H (cell height), e (edge_diff) and ntap_y1 (bottom of a VDDH ntap centred on the rail).
+proc dev::cell_vars {} {
+    uplevel 1 {
+        set T [dict get $::template arch]
+        foreach k [dict keys $T] { set $k [dict get $T $k] }
+        foreach k {nw_s nw_pdiff nw_ntap ndiff_nw diff_s con li_w li_s li_con1 vt_gate mcon m1_mcon1 tap_w sdm_grow} {
+            set $k [tpl rules $k]
+        }
+        set H $site_h
+        set e $edge_diff
+        set ntap_y1 [expr {$vddh_y - $tap_w / 2.0}]
+    }
+}
+
+# The A input's start at MN1 (dict dMN1): its right source column mn1_sr carries the gate pad, the A li1
+# vertical A_x runs li_w + li_s right of it, the pad centred on a pin-grid y A_py at least gate_pad_n above
+# MN1 (the A pin point sits on the pad's li1 row). Returns {mn1_sr A_x A_py}.
+proc dev::a_start {dMN1} {
+    set T [dict get $::template arch]
+    set pin_y0 [dict get $T pin_y0]; set pin_dy [dict get $T pin_dy]
+    set mn1_sr [lindex [dict get $dMN1 cols] end]
+    set A_x [expr {$mn1_sr + [r li_w] + [r li_s]}]
+    set A_py [expr {$pin_y0 + $pin_dy * ceil(([dict get $dMN1 yt] + [dict get $T gate_pad_n] + [r con] / 2.0 - $pin_y0) / $pin_dy - 1e-9)}]
+    return [list $mn1_sr $A_x $A_py]
+}
+
+# Lowest bottom y of an R-seg VDDH ntap (half width th) centred at x cx: on the VDDH rail (ntap_y1), raised to
+# diff_s above every bottom-row pfet (stages bstages of dict R, array Dvar) it comes within diff_s of in x.
+proc dev::ntap_floor {Dvar R bstages cx th} {
+    upvar 1 $Dvar D
+    set diff_s [r diff_s]
+    set yb0 [expr {[tpl arch vddh_y] - [r tap_w] / 2.0}]
+    foreach st $bstages {
+        set d [dict get $R $st p]
+        if {[dict get $D($d) x0] - $diff_s < $cx + $th && [dict get $D($d) x1] + $diff_s > $cx - $th} {
+            set yb0 [expr {max($yb0, [dict get $D($d) yt] + $diff_s)}]
+        }
+    }
+    return $yb0
+}
+
+# gap1's gate pads: MN1's (dict dMN1) on its right source column mn1_sr at the row A_py (the A pad), MN2's
+# (dMN2, below it) on its right source column gate_pad_n under its ndiff (the AB pad). Returns
+# {A_py mn2_sr ab_py} (the pad rows as drawn, MN2's pad column).
+proc dev::gap1_pads {dMN1 dMN2 mn1_sr A_py} {
+    lassign [gate_bar $dMN1 n $mn1_sr [expr {$A_py - [r con] / 2.0 - [dict get $dMN1 yt]}]] A_py li
+    set mn2_sr [lindex [dict get $dMN2 cols] end]
+    lassign [gate_bar $dMN2 s $mn2_sr [tpl arch gate_pad_n]] ab_py li
+    return [list $A_py $mn2_sr $ab_py]
+}

@@ -49,14 +49,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
     set cell lsup_1
     if {$sizes_file eq ""} { set sizes_file [file join $::lsup_dir $cell.sizes.tcl] }
     source $sizes_file
-    set T [dict get $::template arch]
-    foreach k [dict keys $T] { set $k [dict get $T $k] }
-    foreach k {nw_s nw_pdiff nw_ntap ndiff_nw diff_s con li_w li_s li_con1 vt_gate mcon m1_mcon1 tap_w sdm_grow} {
-        set $k [tpl rules $k]
-    }
-    set H $site_h
-    set e $edge_diff
-    set ntap_y1 [expr {$vddh_y - $tap_w / 2.0}]  ;# bottom of a VDDH ntap centred on the VDDH rail
+    dev::cell_vars   ;# arch numbers and rules as variables; H, e, ntap_y1 (bottom of a VDDH ntap on the rail)
 
     set taps {}
     dev::cell_begin $outdir $cell
@@ -100,10 +93,9 @@ proc lsup_1 {outdir {sizes_file ""}} {
     set D(MN1) [dev::mos $kind(MN1) $xg1 $ndiff_lvt_y0 $w(MN1) $l(MN1) $nf(MN1) {s}]
     set D(MN2) [dev::mos $kind(MN2) $xg1 [expr {$H - $ndiff_lvt_y0 - $w(MN2)}] $w(MN2) $l(MN2) $nf(MN2) {n}]
     # A: MN1 gate pad on its right source column, then an li1 vertical on the pin grid
-    set mn1_sr [lindex [dict get $D(MN1) cols] end]
-    set A_x [expr {$mn1_sr + $li_w + $li_s}]   ;# A vertical, li_s clear of MN1's source column
-    # MN1 gate pad centred on a pin-grid y (the A pin point sits on the pad's li1 row)
-    set A_py [expr {$pin_y0 + $pin_dy * ceil(([dict get $D(MN1) yt] + $gate_pad_n + $con / 2.0 - $pin_y0) / $pin_dy - 1e-9)}]
+    # (A vertical A_x li_s clear of MN1's source column; the pad centred on a pin-grid y A_py: the A pin point
+    # sits on the pad's li1 row)
+    lassign [dev::a_start $D(MN1)] mn1_sr A_x A_py
     set xI0 [expr {max($xLw + $nw_s, [dict get $D(MN1) x1] + $ndiff_nw, [dict get $D(MN2) x1] + $ndiff_nw)}]
 
     # island: MPA (VDDL pfet, one finger) with the VDDL ntap above it; MNA below it. Both start with a
@@ -232,13 +224,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
         set ntR_cx ""
         foreach cx [lsort -real $cands] {
             if {$cx < [lindex $cands 0] - 1e-9} continue
-            set yb0 [expr {$ntap_y1}]
-            foreach st $bstages {
-                set d [dict get $R $st p]
-                if {[dict get $D($d) x0] - $diff_s < $cx + $th && [dict get $D($d) x1] + $diff_s > $cx - $th} {
-                    set yb0 [expr {max($yb0, [dict get $D($d) yt] + $diff_s)}]
-                }
-            }
+            set yb0 [dev::ntap_floor D $R $bstages $cx $th]
             set under [expr {$cx - $th < [dict get $D(MPO) x1] + $diff_s - 1e-9}]
             if {$under && $yb0 + $tap_w > [dict get $D(MPO) yb] - max($diff_s, [tpl rules endcap] + [tpl rules poly_tap]) + 1e-9} continue
             set ntR_cx [dev::g $cx]; set ntR_cy [dev::g [expr {$yb0 + $th}]]
@@ -316,9 +302,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
             else             { dev::li_v $x [lindex [dict get $D($n) li] $i 1] $H }
         }
     }
-    lassign [dev::gate_bar $D(MN1) n $mn1_sr [expr {$A_py - $con / 2.0 - [dict get $D(MN1) yt]}]] A_py li
-    set mn2_sr [lindex [dict get $D(MN2) cols] end]
-    lassign [dev::gate_bar $D(MN2) s $mn2_sr $gate_pad_n] ab_py li
+    lassign [dev::gap1_pads $D(MN1) $D(MN2) $mn1_sr $A_py] A_py mn2_sr ab_py
     set y_AB [dev::g [expr {min($ab_py, $y_Qt - $tr_s)}]]
     if {$y_AB < $y_QBt + $tr_s - 1e-9} {
         error "MN2 too wide per finger: its gate pad meets the QB top track (w/nf <= [format %.3f [expr {$H - $ndiff_lvt_y0 - $y_QBt - $tr_s - $gate_pad_n - $con / 2.0}]])"
