@@ -794,3 +794,8 @@ proc dev::gap1_pads {dMN1 dMN2 mn1_sr A_py} {
     lassign [gate_bar $dMN2 s $mn2_sr [tpl arch gate_pad_n]] ab_py li
     return [list $A_py $mn2_sr $ab_py]
 }
+
+# Cell width (um) for a cell reaching xmax: dev::odd_sites sites of site_w.
+proc dev::cell_width {xmax} {
+    return [g [expr {[tpl arch site_w] * [odd_sites $xmax]}]]
+}

@@ -647,8 +647,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     }
     set ::dev::dry 0
     # odd number of sites: the centre (VDDL met2 pin) falls on a met2 track x = pin_x0 + k site_w
-    set nsite [dev::odd_sites $xmax]
-    set W [dev::g [expr {$site_w * $nsite}]]
+    set W [dev::cell_width $xmax]
     set xc [expr {$W / 2.0}]                  ;# VDDL met2 pin centre: MY mirroring keeps it in place
     set vh [expr {[tpl rules via1] / 2.0}]
 

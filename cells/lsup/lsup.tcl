@@ -238,8 +238,7 @@ proc lsup_1 {outdir {sizes_file ""}} {
     # vt_s from the right edge: a kit tap cell's nsdm starts at 1.395 right of it
     set xmax [dev::rseg_nsdm_xmax D $R $bstages $xmax]
     # odd number of sites: the centre (VDDL met2 pin) falls on a met2 track x = pin_x0 + k site_w
-    set nsite [dev::odd_sites $xmax]
-    set W [dev::g [expr {$site_w * $nsite}]]
+    set W [dev::cell_width $xmax]
     set xc [expr {$W / 2.0}]                  ;# VDDL met2 pin centre: MY mirroring keeps it in place
     set vh [expr {[tpl rules via1] / 2.0}]
 
