@@ -181,6 +181,20 @@ proc header {f title {abstol 1e-14} {extra {}}} {
 }
 
 # meters of copy k: supplies and input
+# the reference capacitor on input copy e's ramp, through the same kind of charge meter as the pin's
+proc ref_meter {f e icsv savesv} {
+    upvar $icsv ics $savesv saves
+    puts $f "vma_ref$e a_$e a_ref$e 0\nfqa_ref$e 0 qa_ref$e vma_ref$e 1\ncqa_ref$e qa_ref$e 0 $char::meter_c_input\ncref$e a_ref$e 0 ${char::cref_ff}f"
+    lappend ics v(qa_ref$e)=0; lappend saves v(qa_ref$e)
+}
+
+# a deck's initial meter charges, latch state and saved vectors
+proc deck_state {f ics nsets saves} {
+    puts $f ".ic [join $ics]"
+    if {[llength $nsets]} { puts $f ".nodeset [join $nsets]" }
+    puts $f ".save [join $saves]"
+}
+
 proc meters {f k src_a} {
     puts $f "vmh_$k vh vh_$k 0\nfqh_$k 0 qh_$k vmh_$k 1\ncqh_$k qh_$k 0 $char::meter_c_supply"
     puts $f "vml_$k vl vl_$k 0\nfql_$k 0 ql_$k vml_$k 1\ncql_$k ql_$k 0 $char::meter_c_supply"
@@ -220,12 +234,9 @@ foreach s $slews {
             incr k
         }
         # reference capacitor on the same input, through the same kind of meter
-        puts $f "vma_ref$e a_$e a_ref$e 0\nfqa_ref$e 0 qa_ref$e vma_ref$e 1\ncqa_ref$e qa_ref$e 0 $char::meter_c_input\ncref$e a_ref$e 0 ${char::cref_ff}f"
-        lappend ics v(qa_ref$e)=0; lappend saves v(qa_ref$e)
+        ref_meter $f $e ics saves
     }
-    puts $f ".ic [join $ics]"
-    if {[llength $nsets]} { puts $f ".nodeset [join $nsets]" }
-    puts $f ".save [join $saves]"
+    deck_state $f $ics $nsets $saves
     # run one maximum step past the last measurement time
     puts $f ".tran [e $tmax] [e [expr {$te + $tmax}]] 0 [e $tmax]"
     for {set k 0} {$k < [llength $loads]} {incr k} {
@@ -271,9 +282,7 @@ foreach st {0 1} {
     lappend nsets {*}[ic_lines $st $st]
     lappend saves v(x_$st) v(qh_$st) v(ql_$st) v(qa_$st)
 }
-puts $f ".ic [join $ics]"
-if {[llength $nsets]} { puts $f ".nodeset [join $nsets]" }
-puts $f ".save [join $saves]"
+deck_state $f $ics $nsets $saves
 puts $f ".tran [e $tmax] [e [expr {$hold + $tmax}]] 0 [e $tmax]"
 foreach st {0 1} {
     foreach {tag fr} {a 0.8 b 0.9 c 1.0} {
@@ -310,12 +319,9 @@ foreach e {r f} st {0 1} {
     lappend ics v(qh_c$e)=0 v(ql_c$e)=0 v(qa_c$e)=0
     lappend nsets {*}[ic_lines c$e $st]
     lappend saves v(x_c$e) v(qa_c$e)
-    puts $f "vma_ref$e a_$e a_ref$e 0\nfqa_ref$e 0 qa_ref$e vma_ref$e 1\ncqa_ref$e qa_ref$e 0 $char::meter_c_input\ncref$e a_ref$e 0 ${char::cref_ff}f"
-    lappend ics v(qa_ref$e)=0; lappend saves v(qa_ref$e)
+    ref_meter $f $e ics saves
 }
-puts $f ".ic [join $ics]"
-if {[llength $nsets]} { puts $f ".nodeset [join $nsets]" }
-puts $f ".save [join $saves]"
+deck_state $f $ics $nsets $saves
 puts $f ".tran [e $tmax] [e [expr {$te + $tmax}]] 0 [e $tmax]"
 foreach e {r f} {
     foreach {tag t} [list 0 $t0 h $th 1 $te] {
