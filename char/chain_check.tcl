@@ -150,46 +150,38 @@ proc cell_inst {cell id} {
     }
     return "xc$id [join $conn] ${cell}_sch"
 }
-# the ids of the chains: c<j>v<k> (cell index j, VDDL index k)
-set ids {}
+# the chains: one per listed cell and sign-off VDDL, {id cell VDDL}, id c<j>v<k> (cell index j, VDDL index k)
+proc chain_id {c vl} {
+    return c[expr {[lsearch -exact $char::cells $c] + 1}]v[expr {[lsearch -exact $::corners::signoff_vddl $vl] + 1}]
+}
+set chains {}
+foreach c $char::cells { foreach vl $::corners::signoff_vddl { lappend chains [list [chain_id $c $vl] $c $vl] } }
 foreach s $::corners::signoff_sections {
     set t "* VDDL chain check $s\n.lib $LIB $s\n.option gmin=1e-18 method=gear\n.include $CHAIN\n"
     foreach c $char::cells { append t [cell_sch $c] }
-    set j 0
-    foreach c $char::cells {
-        incr j
-        set k 0
-        foreach vl $::corners::signoff_vddl {
-            incr k
-            set id c${j}v$k
-            append t "vl$id vl$id 0 $vl\nvh$id vh$id 0 $VDDH\n"
-            append t "vin$id in$id 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\n"
-            append t "xch$id in$id a$id vl$id 0 vddl_chain20\n[cell_inst $c $id]\ncx$id x$id 0 5f\n"
-        }
+    foreach ch $chains {
+        lassign $ch id c vl
+        append t "vl$id vl$id 0 $vl\nvh$id vh$id 0 $VDDH\n"
+        append t "vin$id in$id 0 pulse(0 $vl $T_START $tr $tr $T_HOLD [expr {3*$T_HOLD}])\n"
+        append t "xch$id in$id a$id vl$id 0 vddl_chain20\n[cell_inst $c $id]\ncx$id x$id 0 5f\n"
     }
     append t ".control\n"
     foreach T $::corners::signoff_temps {
         append t "option temp=$T\ntran $MAXSTEP $tend 0 $MAXSTEP\necho @@ $s $T\n"
-        set j 0
-        foreach c $char::cells {
-            incr j
-            set k 0
-            foreach vl $::corners::signoff_vddl {
-                incr k
-                set id c${j}v$k
-                for {set i 1} {$i <= $NSTAGE} {incr i} {
-                    set n [expr {$i == $NSTAGE ? "a$id" : "xch$id.n$i"}]
-                    # stage i output level at the end of the high-input and low-input holds
-                    append t "meas tran h${id}_$i find v($n) at=$t1\nmeas tran l${id}_$i find v($n) at=$tend\n"
-                    # each stage switches once each way: its LAST crossings are the edges (start-up settling is not)
-                    append t "meas tran er${id}_$i trig v($n) val=[expr {$LO*$vl}] rise=last targ v($n) val=[expr {$HI*$vl}] rise=last\n"
-                    append t "meas tran ef${id}_$i trig v($n) val=[expr {$HI*$vl}] fall=last targ v($n) val=[expr {$LO*$vl}] fall=last\n"
-                }
-                append t "meas tran dr$id trig v(in$id) val=[expr {$vl/2}] rise=1 targ v(a$id) val=[expr {$vl/2}] rise=last\n"
-                append t "meas tran df$id trig v(in$id) val=[expr {$vl/2}] fall=1 targ v(a$id) val=[expr {$vl/2}] fall=last\n"
-                # the cell's output at the end of the high-input and low-input holds
-                append t "meas tran xh$id find v(x$id) at=$t1\nmeas tran xl$id find v(x$id) at=$tend\n"
+        foreach ch $chains {
+            lassign $ch id c vl
+            for {set i 1} {$i <= $NSTAGE} {incr i} {
+                set n [expr {$i == $NSTAGE ? "a$id" : "xch$id.n$i"}]
+                # stage i output level at the end of the high-input and low-input holds
+                append t "meas tran h${id}_$i find v($n) at=$t1\nmeas tran l${id}_$i find v($n) at=$tend\n"
+                # each stage switches once each way: its LAST crossings are the edges (start-up settling is not)
+                append t "meas tran er${id}_$i trig v($n) val=[expr {$LO*$vl}] rise=last targ v($n) val=[expr {$HI*$vl}] rise=last\n"
+                append t "meas tran ef${id}_$i trig v($n) val=[expr {$HI*$vl}] fall=last targ v($n) val=[expr {$LO*$vl}] fall=last\n"
             }
+            append t "meas tran dr$id trig v(in$id) val=[expr {$vl/2}] rise=1 targ v(a$id) val=[expr {$vl/2}] rise=last\n"
+            append t "meas tran df$id trig v(in$id) val=[expr {$vl/2}] fall=1 targ v(a$id) val=[expr {$vl/2}] fall=last\n"
+            # the cell's output at the end of the high-input and low-input holds
+            append t "meas tran xh$id find v(x$id) at=$t1\nmeas tran xl$id find v(x$id) at=$tend\n"
         }
     }
     append t ".endc\n.end\n"
@@ -219,18 +211,14 @@ foreach d $decks txt $outs {
     }
     dict for {cond v} $vals {
         lassign $cond s T
-        set k 0
         foreach vl $::corners::signoff_vddl {
-            incr k
             set sp [dict get $::corners::speeds $s]
             set name [format "%s_%03dC_%sv%02d" $s $T [expr {int($vl)}] [expr {round(fmod($vl,1)*100)}]]
             set get [list apply {{v q} { if {[dict exists $v $q]} { return [fmt [expr {[dict get $v $q]*1e6}]] }; return NA }}]
             # one line per cell's chain; the condition's line: every cell's chain passed, the worst figures
             set allok 1; set worst [dict create]; set whys {}
-            set j 0
             foreach c $char::cells {
-                incr j
-                set id c${j}v$k
+                set id [chain_id $c $vl]
                 # an inverting cell's output is low at the end of the high-input hold: judge its complement
                 if {[dict get [char::libspec $c] sense] ne "positive_unate"} {
                     foreach q [list xh$id xl$id] { if {[dict exists $v $q]} { dict set v $q [expr {$VDDH - [dict get $v $q]}] } }
