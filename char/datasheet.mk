@@ -2,7 +2,8 @@
 # figure typed by hand.
 #   make datasheet   build/views/<cell>.datasheet.md from build/views/<cell>.lef, build/views/relay_shift__*.lib,
 #                    build/signoff/sim/<cell>.rpt, cells/<family>/<cell>.sizes.tcl, cells/<family>/sizing.rpt,
-#                    tests/UNMET.tsv and the kit's LEF and tt Liberty (side by side with hd cells)
+#                    tests/UNMET.tsv, the acceptance session's measurements of the cell and of the kit's cells
+#                    (side by side, signoff/sim.mk) and the kit's LEF (areas) and tt Liberty (input voltage range)
 #   make views       also copies it to cells/<family>/<cell>.datasheet.md (committed; the tests never copy)
 # Reports (last line RESULT PASS/FAIL):
 #   build/char/datasheet/<cell>.rpt          the generation (sources found, lines, conditions, kit lines cited);
@@ -27,15 +28,18 @@ ds_md       = $(DS_VIEWS)/$(1).datasheet.md
 ds_committed = cells/$(call ds_family,$(1))/$(1).datasheet.md
 # the sign-off sim report of a cell (signoff/sim.mk simulates every listed cell)
 ds_sim      = $(BUILD)/signoff/sim/$(1).rpt
+# the acceptance session (signoff/sim.mk): the side-by-side rows, the cell's and the kit cells' measurements
+DS_ACC     := $(BUILD)/signoff/accept/session
+ds_acc      = $(DS_ACC)/$(1)/meas.tsv $(foreach k,$(ACC_KIT_CELLS),$(DS_ACC)/$(call acc_kit_tag,$(k))/meas.tsv) signoff/sim/kitcells.tcl
 
 define DS_CELL
-$(call ds_md,$(1)) $(DS_DIR)/$(1).rpt &: $(DS_VIEWS)/$(1).lef $(DS_LIBS) $(call ds_sim,$(1)) \
+$(call ds_md,$(1)) $(DS_DIR)/$(1).rpt &: $(DS_VIEWS)/$(1).lef $(DS_LIBS) $(call ds_sim,$(1)) $(call ds_acc,$(1)) \
     cells/$(call ds_family,$(1))/$(1).sizes.tcl $(wildcard cells/$(call ds_family,$(1))/sizing.rpt) tests/UNMET.tsv \
     char/datasheet.tcl char/libparse.tcl char/libspec.tcl char/config.tcl cells/library.tcl
 	@mkdir -p $(DS_DIR) $(DS_VIEWS)
 	tclsh char/datasheet.tcl write $(1) $(call ds_md,$(1)).tmp $(DS_DIR)/$(1).rpt $(BUILD) $(DS_VIEWS)/$(1).lef \
 	  $(BUILD)/signoff/sim/$(1).rpt cells/$(call ds_family,$(1))/$(1).sizes.tcl cells/$(call ds_family,$(1))/sizing.rpt \
-	  tests/UNMET.tsv $(DS_KIT_LEF) $(DS_KIT_LIB) $(DS_LIBS) && mv $(call ds_md,$(1)).tmp $(call ds_md,$(1))
+	  tests/UNMET.tsv $(DS_KIT_LEF) $(DS_KIT_LIB) $(DS_ACC) $(DS_LIBS) && mv $(call ds_md,$(1)).tmp $(call ds_md,$(1))
 
 $(DS_DIR)/$(1).cmp.rpt: $(call ds_md,$(1)) $(wildcard $(call ds_committed,$(1))) char/datasheet.tcl
 	tclsh char/datasheet.tcl cmp $$@ $(call ds_committed,$(1)) $(call ds_md,$(1)); tail -1 $$@

@@ -8,16 +8,20 @@
 # every number within ds_rel_tol of the regenerated one (figures come from simulation and move in their
 # last digits). A number is a decimal literal not glued to a name (lsup_1, 0v50, nfet_01v8 are text).
 # cases: each line of <cases.tsv> (case, line regexp, edit, expect) edits a copy of the regenerated page
-# (the first number on the first matching line scaled by a factor, or a text replaced) and compares it
+# (`scale f [k]`: the k-th number, default the first, on the first matching line scaled by f; `replace a b`: a text replaced) and compares it
 # with the regenerated page; the report says PASS only if every case gives its expected result.
 source [file join [file dirname [info script]] libparse.tcl]
 # the cell's input and output pins come from its spec (cells/<family>/spec.tcl, char/libspec.tcl)
 source [file join [file dirname [info script]] config.tcl]
 source [file join [file dirname [info script]] libspec.tcl]
+# the kit cells the acceptance session runs beside ours (signoff/sim.mk)
+source [file join [file dirname [info script]] .. signoff sim kitcells.tcl]
 
 namespace eval ds {
     variable rel_tol 0.01   ;# every datasheet number within 1 % of the regenerated one
-    variable kit_cells {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 sky130_fd_sc_hd__buf_1}
+    variable kit_cells [kit::cells]  ;# beside each cell: the kit cells of the acceptance session
+    variable side_conds {tt_027C_1v80_0v30 ss_027C_1v80_0v30 tt_027C_1v80_0v50}
+                            ;# the session's conditions shown side by side (VDDL 0.3 V tt and ss, 0.5 V tt; 27 C)
     variable sig 4          ;# significant digits printed
 }
 
@@ -93,6 +97,43 @@ proc ds::nearest {axis v} {
     return $best
 }
 
+# a measurement file of the acceptance session (signoff_meas.tcl: `key value` lines) as a dict
+proc ds::kv {path} {
+    set d [dict create]
+    if {![file exists $path]} { return $d }
+    foreach l [split [slurp $path] \n] {
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        if {[regexp {^(\S+)\s+(.*)$} $l -> k v]} { dict set d $k [string trim $v] }
+    }
+    return $d
+}
+# one side-by-side entry of a device at a condition from its measurement dict
+proc ds::side {fn m c} {
+    set n {{m k s} { if {![dict exists $m $k] || ![string is double -strict [dict get $m $k]]} { return NA }; return [g [expr {[dict get $m $k]*$s}]] } ::ds}
+    if {![dict exists $m $c.simulated]} { return "not in the session" }
+    switch -- $fn {
+        swing {
+            set vx [dict get $m $c.vx]
+            set h [dict get $m $c.x_high_min_V]; set lo [dict get $m $c.x_low_max_V]
+            set fol [expr {[dict exists $m $c.x_seq] && [dict get $m $c.x_seq] eq [dict get $m $c.bits_seq]}]
+            set rail [expr {[string is double -strict $h] && [string is double -strict $lo] && $h >= $corners::slew_upper_pct/100.0*$vx && $lo <= $corners::slew_lower_pct/100.0*$vx}]
+            if {$fol && $rail} { return "yes (0 .. $vx V)" }
+            return "no: X [dict get $m $c.x_seq] for A [dict get $m $c.bits_seq], X [g $lo] .. [g $h] V"
+        }
+        tpd    { return "[apply $n $m $c.tpd_rise_s 1e6] / [apply $n $m $c.tpd_fall_s 1e6]" }
+        idle   { return "[apply $n $m $c.tpd_rise_idle_s 1e6] / [apply $n $m $c.tpd_fall_idle_s 1e6]" }
+        energy { return [apply $n $m $c.energy_cycle_J 1e15] }
+        cin    { return "[apply $n $m $c.cin_rise_F 1e15] / [apply $n $m $c.cin_fall_F 1e15]" }
+        static {
+            set r {}
+            foreach a {0 1} {
+                set ih [dict get $m $c.istat_vddh_A${a}_A]; set il [dict get $m $c.istat_vddl_A${a}_A]
+                lappend r [expr {[string is double -strict $ih] && [string is double -strict $il] ? [g [expr {($ih+$il)*1e12}]] : "NA"}]
+            }
+            return [join $r " / "]
+        }
+    }
+}
 # the text of one cell group of a large Liberty (the kit's), parsed; also the line of every attribute asked
 proc ds::kitcell {libfile cell wantattrs} {
     set h [open $libfile]
@@ -148,7 +189,7 @@ proc ds::lefpins {leffile macro} {
 }
 
 # ---------------------------------------------------------------- write
-proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef kitlib libs} {
+proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef kitlib accdir libs} {
     variable kit_cells
     set top [pwd]
     # how a source is named in the page: build/... , $PDK_ROOT/..., or relative to the project
@@ -329,55 +370,63 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
     if {!$un} { lappend L "- none" }
     dict set gen unmet_rows $un
 
-    # --- side by side with the kit
+    # --- side by side with the kit: the acceptance session (every cell and the kit's cells in one ngspice
+    # session, signoff/sim.mk), our cell's and each kit cell's measurement file; areas from the LEFs
     set kt [lsearch -inline -glob $corners tt_*]
     if {$kt eq ""} { set kt [lindex $corners 0] }
-    set ck [dict get $LIB $kt c]
     set klb [file tail $kitlib]
-    set hdr "| | $cell ($kt) |"
-    set rows [dict create]
+    set hdr "| | $cell |"
     lassign [lefsize $lef $cell] - - lefline
-    dict set rows area "| area (LEF SIZE, um2) | $w x $h = [g $area] |"
-    dict set rows ivr "| Liberty input_voltage_range (V) | [join $ivr { - }] |"
-    dict set rows cap "| $pin_in capacitance (fF) | [g [expr {[attr [group1 $ck pin $pin_in] capacitance] * 1e3}]] |"
-    set ct [arc $ck $pin_out cell_rise]
-    lassign [dict get $LIB $kt point] si li
-    set pt "| table point: input transition (ns), load (pF) | [lindex $ct 0 $si], [lindex $ct 1 $li] |"
-    set del "| cell_rise / cell_fall (ns) | [g [at $ct $si $li]] / [g [at [arc $ck $pin_out cell_fall] $si $li]] |"
-    set pow "| rise / fall_power (pJ) | [g [at [arc $ck $pin_out rise_power] $si $li]] / [g [at [arc $ck $pin_out fall_power] $si $li]] |"
-    set lk  "| cell_leakage_power (nW) | [g [attr $ck cell_leakage_power]] |"
-    set ourload [lindex $ct 1 $li]
-    set cites {}
+    set area_row "| area (LEF SIZE, um2) | $w x $h = [g $area] |"
+    set ivr_row "| Liberty input_voltage_range (V) | [join $ivr { - }] |"
+    set M [dict create $cell [kv [file join $accdir $cell meas.tsv]]]
+    foreach x [concat [list $cell] $kit_cells] {
+        set t [expr {$x eq $cell ? $cell : [kit::tag $x]}]
+        if {![file exists [file join $accdir $t meas.tsv]]} { lappend missing "acceptance session measurement of $t" }
+    }
+    dict set gen side_conditions [llength $ds::side_conds]
+    set cites {}; set ivrcites {}; set kivrlo {}
     foreach kc $kit_cells {
+        set tag [kit::tag $kc]
+        dict set M $kc [kv [file join $accdir $tag meas.tsv]]
         lassign [lefsize $kitlef $kc] kw kh kl
         lassign [kitcell $kitlib $kc {input_voltage_range area}] kb klines
         append hdr " $kc |"
-        dict append rows area " $kw x $kh = [g [expr {$kw * $kh}]] |"
+        append area_row " $kw x $kh = [g [expr {$kw * $kh}]] |"
         set kivr [attr $kb input_voltage_range {}]
-        if {$kc eq [lindex $kit_cells 0]} { set kivr0 $kivr }
         if {$kivr eq ""} {
-            dict append rows ivr " none (not a level shifter: one supply) |"
+            append ivr_row " none (not a level shifter: one supply) |"
         } else {
-            dict append rows ivr " [join [lmap x $kivr {g $x}] { - }] |"
-            set ivrcite "input_voltage_range ([join $kivr {, }]) of $kc at $klb line [dict get $klines input_voltage_range]"
+            append ivr_row " [join [lmap x $kivr {g $x}] { - }] |"
+            lappend kivrlo [g [lindex $kivr 0]]
+            lappend ivrcites "input_voltage_range ([join $kivr {, }]) of $kc at $klb line [dict get $klines input_voltage_range]"
         }
-        dict append rows cap " [g [expr {[attr [group1 $kb pin A] capacitance] * 1e3}]] |"
-        set kt_ [arc $kb X cell_rise]
-        set kli [nearest [lindex $kt_ 1] $ourload]
-        append pt " [g [lindex $kt_ 0 0]], [g [lindex $kt_ 1 $kli]] |"
-        append del " [g [at $kt_ 0 $kli]] / [g [at [arc $kb X cell_fall] 0 $kli]] |"
-        append pow " [g [at [arc $kb X rise_power] 0 $kli]] / [g [at [arc $kb X fall_power] 0 $kli]] |"
-        append lk " [g [attr $kb cell_leakage_power]] |"
         lappend cites "$kl ($kc)"
         dict set gen kit_${kc}_lef_line $kl
         if {[dict exists $klines input_voltage_range]} { dict set gen kit_${kc}_input_voltage_range_line [dict get $klines input_voltage_range] }
     }
-    lappend L "## Side by side with the kit ([$nm $kitlef], [$nm $kitlib]; $cell from [$nm [dict get $LIB $kt lib]])"
+    lappend L "## Side by side with the kit (acceptance session [$nm $accdir]: every device in one ngspice session behind its own 20-inverter chain, one toggle rate, 5 fF + hd inv_1 load; reports/acceptance.md has every condition)"
     lappend L $hdr
     lappend L "|---|---|[string repeat ---| [llength $kit_cells]]"
-    lappend L [dict get $rows area] [dict get $rows ivr] [dict get $rows cap] $pt $del $pow $lk
+    lappend L $area_row $ivr_row
+    set who [concat [list $cell] $kit_cells]
+    foreach c $ds::side_conds {
+        set rows {}
+        foreach {label fn} {
+            "swing (rail to rail, follows A)" swing
+            "tpd rise / fall at the toggle rate (us)" tpd
+            "tpd rise / fall after a long idle (us)" idle
+            "energy per cycle (fJ)" energy
+            "A pin capacitance rise / fall (fF)" cin
+            "static A=0 / A=1, VDDH + VDDL (pA)" static
+        } {
+            set row "| $c: $label |"
+            foreach x $who { append row " [side $fn [dict get $M $x] $c] |" }
+            lappend L $row
+        }
+    }
     lappend L ""
-    lappend L "The kit's level shifter is not specified below [g [lindex $kivr0 0]] V: $ivrcite; $cell is characterized at $din [join $ivr { - }] V. Kit areas: SIZE at [file tail $kitlef] lines [join $cites {, }]; kit figures at its smallest table slew and the load nearest $cell's. The kit's figures are its Liberty numbers, not our simulation: its leakage tables lie ~1000x above what these models simulate for its cells (../shared/notes/ngspice.md line 23), so the leakage row compares unlike things."
+    lappend L "The kit cells run as signoff/sim/kitcells.tcl wires them: [join [lmap kc $kit_cells {string cat "[kit::tag $kc]: " [join [kit::get $kc why]]}] {; }]. The kit's Liberty does not specify its level shifter below [join $kivrlo /] V ([join $ivrcites {; }]). Kit areas: SIZE at [file tail $kitlef] lines [join $cites {, }]."
 
     set f [open $out w]; puts $f [join $L \n]; close $f
     set r [open $genrpt w]
@@ -412,7 +461,7 @@ proc ds::lambda_name {disp} {
 # splits a line into text and numbers: {skeleton numbers}
 proc ds::split_nums {line} {
     # (Tcl regexps have no look-behind: a number glued to a name is found by hand)
-    set skel ""; set nums {}
+    set skel ""; set nums {}; set at {}
     set i 0; set n [string length $line]
     while {$i < $n} {
         if {[regexp -start $i -indices {\-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?} $line m]} {
@@ -431,13 +480,14 @@ proc ds::split_nums {line} {
             }
             append skel [string range $line $i [expr {$a - 1}]] "#"
             lappend nums [string range $line $a $b]
+            lappend at [list $a $b]
             set i [expr {$b + 1}]
         } else {
             append skel [string range $line $i end]
             break
         }
     }
-    return [list $skel $nums]
+    return [list $skel $nums $at]
 }
 # returns {ok lines numbers worst_rel worst_where fails}
 proc ds::compare {reff testf} {
@@ -492,16 +542,14 @@ proc ds::cases {rpt casesf dir regen} {
         set line [lindex $lines $k]
         switch [lindex $edit 0] {
             scale {
-                lassign [split_nums $line] - nums
-                if {![llength $nums]} { puts $r "$name\t$expect\tERROR\tline $lre has no number"; incr bad; continue }
-                set v [lindex $nums 0]
+                # `scale <f> [<k>]`: the k-th stand-alone number of the line (from 0; default the first)
+                lassign [split_nums $line] - nums at
+                set j [expr {[llength $edit] > 2 ? [lindex $edit 2] : 0}]
+                if {$j >= [llength $nums]} { puts $r "$name\t$expect\tERROR\tline $lre has no number $j"; incr bad; continue }
+                set v [lindex $nums $j]
                 set nv [format %.8g [expr {$v * [lindex $edit 1]}]]
-                # replace the first stand-alone occurrence of the number
-                lassign [split_nums $line] skel
-                set pos [string first # $skel]
-                set pre [string range $skel 0 [expr {$pos - 1}]]
-                set idx [string first $v $line [string length $pre]]
-                set line [string replace $line $idx [expr {$idx + [string length $v] - 1}] $nv]
+                lassign [lindex $at $j] a b
+                set line [string replace $line $a $b $nv]
             }
             replace { set line [string map [list [lindex $edit 1] [lindex $edit 2]] $line] }
             none {}
@@ -522,8 +570,8 @@ proc ds::cases {rpt casesf dir regen} {
 set mode [lindex $argv 0]
 switch $mode {
     write {
-        lassign $argv - cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef kitlib
-        ds::write $cell $out $genrpt $build $lef $simrpt $sizesf $sizingrpt $unmetf $kitlef $kitlib [lrange $argv 12 end]
+        lassign $argv - cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef kitlib accdir
+        ds::write $cell $out $genrpt $build $lef $simrpt $sizesf $sizingrpt $unmetf $kitlef $kitlib $accdir [lrange $argv 13 end]
     }
     cmp   { ds::cmp {*}[lrange $argv 1 3] }
     cases { ds::cases {*}[lrange $argv 1 4] }

@@ -1,20 +1,27 @@
 # Independent verification simulations (owned by the verification work; decks written apart from char/),
 # for every cell of the library list (cells/library.tcl); pins and roles from each cell's spec.
-#   make signoff-sim   build/signoff/sim/<cell>.rpt: the extracted cell behind the 20-inverter VDDL chain,
-#                      tt/ss x VDDL 0.5/0.3 V x 27/50 C, VDDH 1.8 V, all in one ngspice session; reports
-#                      delays, DCD, energy, static current per state, Cin and the kickback into A
+#   make acceptance    the acceptance session (signoff/sim/signoff_deck.tcl): ONE ngspice session holding every
+#                      listed cell's extraction, the kit's own cells of signoff/sim/kitcells.tcl and the two
+#                      kickback references, each behind its own 20-inverter driver chain, one bit source, one
+#                      load, tt/ss x VDDL 0.5/0.3 V x 27/50 C, VDDH 1.8 V; build/signoff/accept/acceptance.md
+#                      (reports/acceptance.md is its committed copy: acceptance-check compares them, 1 % per
+#                      number, with the cases of tests/cases/acceptance_cases.tsv)
+#   make signoff-sim   build/signoff/sim/<cell>.rpt: each cell's part of that session judged (signoff_check.tcl:
+#                      X follows the Verilog model, swing, settling, meters; delays, DCD, energy, static
+#                      current per state, Cin and the kickback into A reported)
 #   make sim-damage    build/signoff/sim/damage/<cell>.rpt: the feedback-cut copy of each cell whose spec
 #                      lists feedback_cut must FAIL the same sim (its function runs, condition by condition
 #                      until one fails: signoff/sim/damage_sim.tcl)
 #   make sim-cases     build/signoff/sim/cases/cases.rpt: gate cases just past / inside each limit
 #   make sim-kickback-ref  build/signoff/sim/kickback/ref.rpt: the chain's own edge with no cell behind it
-#                      (and with a plain capacitor) shows no reversal at any condition; kickback/cases.rpt:
-#                      the measurement on synthetic edges (known reversal, 50 % recross, the reference limit)
+#                      (and with a plain capacitor), the session's two references, shows no reversal at any
+#                      condition; kickback/cases.rpt: the measurement on synthetic edges (known reversal,
+#                      50 % recross, the reference limit)
 #   make libcheck      build/signoff/libcheck/<cell>/libcheck.rpt: every Liberty entry type of the cell
 #                      against own decks (each Liberty holds every cell: the cell's own entries)
 #   make resim         build/signoff/resim/<cell>/resim.rpt: one arc per corner re-simulated, 5 % or 2 ps
 # Reports end in RESULT PASS / RESULT FAIL <why>; recipes exit 0 once a report is written (tests read it).
-.PHONY: signoff-sim sim-damage sim-cases sim-kickback-ref libcheck resim
+.PHONY: acceptance acceptance-check acceptance-views signoff-sim sim-damage sim-cases sim-kickback-ref libcheck resim
 
 SIM_DIR     := $(BUILD)/signoff/sim
 SIM_NET      = $(BUILD)/signoff/ext/$(1).spice
@@ -22,26 +29,62 @@ SIM_DAMAGED  = $(BUILD)/signoff/damage/$(1)/feedback_cut/$(1).spice
 SIM_CHAIN   := char/vddl_chain.sp
 SIM_VERILOG ?= $(BUILD)/views/relay_shift.v
 SIM_SRC     := signoff/sim/sim_common.tcl signoff/sim/signoff_deck.tcl signoff/sim/signoff_meas.tcl \
-               signoff/sim/signoff_check.tcl signoff/sim/verilog_expect.tcl tech/spiceinit tech/corners.tcl \
-               cells/library.tcl
+               signoff/sim/signoff_check.tcl signoff/sim/verilog_expect.tcl signoff/sim/kitcells.tcl \
+               tech/spiceinit tech/corners.tcl cells/library.tcl
 sim_spec     = cells/$(firstword $(subst _, ,$(1)))/spec.tcl
 
-# $(1) cell, $(2) report, $(3) netlist, $(4) title, $(5) extra deck options
-define SIGNOFF_SIM_RULE
-$(2): $(3) $(SIM_CHAIN) $(SIM_VERILOG) $(SIM_SRC) $(call sim_spec,$(1))
-	@rm -rf $(basename $(2)); mkdir -p $(basename $(2))
-	tclsh signoff/sim/signoff_deck.tcl $(3) $(1) $(SIM_CHAIN) $(basename $(2)) $(5)
-	cp tech/spiceinit $(basename $(2))/.spiceinit
-	t0=$$$$(date +%s); (cd $(basename $(2)) && $(NGSPICE) session.sp > session.log 2>&1; times > times.txt); \
-	  echo $$$$(( $$$$(date +%s) - t0 )) > $(basename $(2))/runtime_s
-	tclsh signoff/sim/verilog_expect.tcl $(SIM_VERILOG) $(1) $(basename $(2)) $(basename $(2))/expect.tsv
-	tclsh signoff/sim/signoff_meas.tcl $(basename $(2)) $(basename $(2))/meas.tsv
-	SIM_RUNTIME=$$$$(cat $(basename $(2))/runtime_s) tclsh signoff/sim/signoff_check.tcl \
-	  $(basename $(2))/meas.tsv $(basename $(2))/expect.tsv $$@ "$(4): $(3)"
-	@tail -1 $$@
-endef
+# ---- the acceptance session: every listed cell, the kit's cells and the kickback references side by side
+ACC_DIR      := $(BUILD)/signoff/accept
+ACC_SESSION  := $(ACC_DIR)/session
+ACC_KIT      := $(ACC_DIR)/kit.spice
+ACC_KIT_CELLS := $(shell tclsh signoff/sim/kitcells.tcl cells)
+acc_kit_tag   = $(patsubst sky130_fd_sc_hd__%,%,$(patsubst sky130_fd_sc_hd__lpflow_%,%,$(1)))
+ACC_ROWS     := $(CELLS) $(foreach k,$(ACC_KIT_CELLS),$(call acc_kit_tag,$(k)))
+ACC_TAGS     := $(ACC_ROWS) ref_none ref_cap
+ACC_DUTS     := $(foreach c,$(CELLS),cell:$(c):$(call SIM_NET,$(c))) $(foreach k,$(ACC_KIT_CELLS),kit:$(k):$(ACC_KIT)) ref:none ref:cap
+
+# the kit cells' spice views, cut from the kit (and patched where kitcells.tcl says why): a build copy
+$(ACC_KIT): signoff/sim/kitcells.tcl | $(BUILD)/kit.ok
+	@mkdir -p $(@D)
+	tclsh signoff/sim/kitcells.tcl write $@
+
+$(ACC_SESSION)/session.done: $(foreach c,$(CELLS),$(call SIM_NET,$(c)) $(call sim_spec,$(c))) $(ACC_KIT) $(SIM_CHAIN) $(SIM_SRC)
+	@rm -rf $(ACC_SESSION); mkdir -p $(ACC_SESSION)
+	tclsh signoff/sim/signoff_deck.tcl $(SIM_CHAIN) $(ACC_SESSION) $(ACC_DUTS)
+	cp tech/spiceinit $(ACC_SESSION)/.spiceinit
+	t0=$$(date +%s); (cd $(ACC_SESSION) && $(NGSPICE) session.sp > session.log 2>&1; times > times.txt); \
+	  echo $$(( $$(date +%s) - t0 )) > $(ACC_SESSION)/runtime_s; touch $@
+
+# each device's figures from its own waveform tables (no verdicts: the checks below judge)
+$(ACC_SESSION)/%/meas.tsv: $(ACC_SESSION)/session.done signoff/sim/signoff_meas.tcl
+	tclsh signoff/sim/signoff_meas.tcl $(ACC_SESSION)/$* $@
+
+$(ACC_DIR)/acceptance.md: $(foreach t,$(ACC_ROWS),$(ACC_SESSION)/$(t)/meas.tsv) signoff/sim/accept_report.tcl
+	tclsh signoff/sim/accept_report.tcl $(ACC_SESSION) $@ $(ACC_ROWS)
+# the committed copy against the regenerated one (every number within 1 %, all other text equal), and edited
+# copies just past / just inside that limit (tests/cases/acceptance_cases.tsv) through the same comparison
+$(ACC_DIR)/cmp.rpt: $(ACC_DIR)/acceptance.md $(wildcard reports/acceptance.md) char/datasheet.tcl
+	tclsh char/datasheet.tcl cmp $@ reports/acceptance.md $(ACC_DIR)/acceptance.md; tail -1 $@
+$(ACC_DIR)/cases/cases.rpt: $(ACC_DIR)/acceptance.md tests/cases/acceptance_cases.tsv char/datasheet.tcl
+	@rm -rf $(ACC_DIR)/cases; mkdir -p $(ACC_DIR)/cases
+	tclsh char/datasheet.tcl cases $@ tests/cases/acceptance_cases.tsv $(ACC_DIR)/cases $(ACC_DIR)/acceptance.md; tail -1 $@
+acceptance: $(ACC_DIR)/acceptance.md
+acceptance-check: $(ACC_DIR)/cmp.rpt $(ACC_DIR)/cases/cases.rpt
+# release copy (the lead commits reports/; the tests never copy)
+views: acceptance-views
+acceptance-views: $(ACC_DIR)/acceptance.md
+	@mkdir -p reports
+	cp $< reports/acceptance.md
+check: acceptance-check
+
+# ---- each cell's part of the session, judged: X == the Verilog model's X, swing, settling, meters
 define SIM_CELL_RULES
-$(eval $(call SIGNOFF_SIM_RULE,$(1),$(SIM_DIR)/$(1).rpt,$(call SIM_NET,$(1)),$(1) sign-off simulation,))
+$(SIM_DIR)/$(1).rpt: $(ACC_SESSION)/$(1)/meas.tsv $(SIM_VERILOG) $(SIM_SRC) $(call sim_spec,$(1))
+	@mkdir -p $(SIM_DIR)/$(1)
+	tclsh signoff/sim/verilog_expect.tcl $(SIM_VERILOG) $(1) $(SIM_DIR)/$(1) $(SIM_DIR)/$(1)/expect.tsv
+	SIM_RUNTIME=$$$$(cat $(ACC_SESSION)/runtime_s) tclsh signoff/sim/signoff_check.tcl $(ACC_SESSION)/$(1)/meas.tsv \
+	  $(SIM_DIR)/$(1)/expect.tsv $$@ "$(1) sign-off simulation (its part of the acceptance session): $(call SIM_NET,$(1))"
+	@tail -1 $$@
 ifneq ($(filter feedback_cut,$(shell tclsh cells/library.tcl spec $(1) damages)),)
 # the damaged copy's sim (signoff/sim/damage_sim.tcl): function runs, one condition at a time, stopping at
 # the first condition it fails (the check needs one; each condition costs the same number of steps)
@@ -70,13 +113,9 @@ $(SIM_DIR)/cases/cases.rpt: tests/cases/sim_base.tsv tests/cases/sim_expect.tsv 
 # kickback measurement: the reference (chain alone, chain + plain capacitor, every condition, function
 # runs) and the synthetic cases of the measurement and of the reference limit
 KICK_DIR := $(BUILD)/signoff/sim/kickback
-$(KICK_DIR)/ref.rpt: $(SIM_CHAIN) $(SIM_SRC) signoff/sim/kickref_check.tcl
-	@rm -rf $(KICK_DIR)/ref; mkdir -p $(KICK_DIR)/ref
-	tclsh signoff/sim/signoff_deck.tcl - - $(SIM_CHAIN) $(KICK_DIR)/ref -ref
-	cp tech/spiceinit $(KICK_DIR)/ref/.spiceinit
-	(cd $(KICK_DIR)/ref && $(NGSPICE) session.sp > session.log 2>&1; times > times.txt)
-	tclsh signoff/sim/signoff_meas.tcl $(KICK_DIR)/ref $(KICK_DIR)/ref/meas.tsv
-	tclsh signoff/sim/kickref_check.tcl $(KICK_DIR)/ref/meas.tsv $@
+$(KICK_DIR)/ref.rpt: $(ACC_SESSION)/ref_none/meas.tsv $(ACC_SESSION)/ref_cap/meas.tsv signoff/sim/kickref_check.tcl
+	@mkdir -p $(KICK_DIR)
+	tclsh signoff/sim/kickref_check.tcl $@ $(ACC_SESSION)/ref_none/meas.tsv $(ACC_SESSION)/ref_cap/meas.tsv
 	@tail -1 $@
 $(KICK_DIR)/cases.rpt: tests/cases/kickback_cases.tsv signoff/sim/kick_cases.tcl signoff/sim/kickref_check.tcl $(SIM_SRC)
 	@rm -rf $(KICK_DIR)/cases; mkdir -p $(KICK_DIR)/cases
@@ -136,3 +175,23 @@ RS_REPORTS := $(foreach c,$(CELLS),$(RS_DIR)/$(c)/resim.rpt $(RS_DIR)/$(c)/cases
 libcheck: $(LC_REPORTS)
 resim: $(RS_REPORTS)
 check: $(LC_REPORTS) $(RS_REPORTS)
+
+# ---- independent check of the acceptance figures (signoff/sim/accept_indep.tcl: own deck, step control and
+# reader), per cell at one condition: every figure type of the session's report against it; the cases edit the
+# session's measurement (a factor of 2, swapped edges and input states, the best edge for the worst, just past
+# and just inside each tolerance) and must give their verdicts
+ACC_IND_COND := tt_027C_1v80_0v30
+define ACC_IND_RULES
+$(ACC_DIR)/indep/$(1)/indep.tsv: $(call SIM_NET,$(1)) $(SIM_CHAIN) signoff/sim/accept_indep.tcl signoff/sim/sim_common.tcl $(call sim_spec,$(1)) tech/spiceinit
+	@rm -rf $$(@D); mkdir -p $$(@D)
+	tclsh signoff/sim/accept_indep.tcl run $(call SIM_NET,$(1)) $(1) $(SIM_CHAIN) $(ACC_IND_COND) $$(@D)
+$(ACC_DIR)/indep/$(1).rpt: $(ACC_DIR)/indep/$(1)/indep.tsv $(ACC_SESSION)/$(1)/meas.tsv signoff/sim/accept_indep.tcl
+	tclsh signoff/sim/accept_indep.tcl check $(ACC_SESSION)/$(1)/meas.tsv $(ACC_DIR)/indep/$(1)/indep.tsv $$@
+	@tail -1 $$@
+$(ACC_DIR)/indep/$(1).cases.rpt: $(ACC_DIR)/indep/$(1)/indep.tsv $(ACC_SESSION)/$(1)/meas.tsv signoff/sim/accept_indep.tcl tests/cases/accept_indep_cases.tsv
+	tclsh signoff/sim/accept_indep.tcl cases tests/cases/accept_indep_cases.tsv $(ACC_SESSION)/$(1)/meas.tsv $(ACC_DIR)/indep/$(1)/indep.tsv $(ACC_DIR)/indep/$(1)/cases > $$@.tmp; mv $$@.tmp $$@
+	@tail -1 $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call ACC_IND_RULES,$(c))))
+ACC_IND_RPTS := $(foreach c,$(CELLS),$(ACC_DIR)/indep/$(c).rpt $(ACC_DIR)/indep/$(c).cases.rpt)
+acceptance-check: $(ACC_IND_RPTS)

@@ -21,13 +21,13 @@ set lines {}; set failed {}; set run {}; set cpu 0.0
 foreach c $conds {
     set d [file join $outdir $c]
     file delete -force $d; file mkdir $d
-    exec tclsh $here/signoff_deck.tcl $netlist $cell $chain $d -conds $c -runs fn
+    exec tclsh $here/signoff_deck.tcl $chain $d -conds $c -runs fn cell:$cell:$netlist
     file copy -force $spiceinit $d/.spiceinit
     set t0 [clock milliseconds]
     catch {exec sh -c "cd $d && OMP_NUM_THREADS=1 ngspice -b session.sp > session.log 2>&1"}
     set rt [expr {([clock milliseconds]-$t0)/1000.0}]
     exec tclsh $here/verilog_expect.tcl $verilog $cell $d $d/expect.tsv
-    exec tclsh $here/signoff_meas.tcl $d $d/meas.tsv
+    exec tclsh $here/signoff_meas.tcl $d/$cell $d/meas.tsv
     exec env SIM_RUNTIME=$rt tclsh $here/signoff_check.tcl $d/meas.tsv $d/expect.tsv $d/$c.rpt "$title ($c)"
     lappend run $c
     set f [open $d/$c.rpt]; set txt [read $f]; close $f

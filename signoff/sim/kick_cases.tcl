@@ -61,7 +61,7 @@ foreach row $rows {
             puts $h "$c.kickref_${node}_${d}_V $rev\n$c.kickref_${node}_${d}_V_all $rev\n$c.kickref_${node}_${d}_recross $rc"
         } }
         close $h
-        exec tclsh $here/kickref_check.tcl $mf $outdir/$name.rpt
+        exec tclsh $here/kickref_check.tcl $outdir/$name.rpt $mf
         set gref [lindex [dict get [sim::read_kv $outdir/$name.rpt] RESULT] 0]
         if {$gref ne $eref} { lappend why "reference gate $gref, expected $eref" }
     }

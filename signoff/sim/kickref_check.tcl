@@ -2,10 +2,12 @@
 # behind it (node a) and with a plain capacitor of sim::kick_ref_cap behind a copy of it (node a2), at every
 # sign-off condition, must reverse by at most sim::kick_ref_max_frac of VDDL and never recross 50 %: the
 # reversal a cell's report gives is then the cell's own kickback, not the chain's nor the measurement's.
-# usage: tclsh kickref_check.tcl <meas.tsv of signoff_deck.tcl -ref> <report>
+# usage: tclsh kickref_check.tcl <report> <meas.tsv of ref:none> <meas.tsv of ref:cap>
+#   (the two reference DUTs of the sign-off session, signoff_deck.tcl ref:none ref:cap: node a and a2)
 source [file join [file dirname [info script]] sim_common.tcl]
-lassign $argv measf rpt
-set m [sim::read_kv $measf]
+set measfs [lassign $argv rpt]
+set m [dict create]
+foreach mf $measfs { set m [dict merge $m [sim::read_kv $mf]] }
 proc num {d k} { if {![dict exists $d $k]} { return "" }; set v [dict get $d $k]; if {[string is double -strict $v]} { return $v }; return "" }
 set o [open $rpt.tmp w]
 puts $o "# kickback reference: the chain's own edge, no cell behind it (a) and a plain [expr {$sim::kick_ref_cap*1e15}] fF capacitor (a2)"

@@ -3,7 +3,7 @@
 # usage: tclsh signoff_check.tcl <meas.tsv> <expect.tsv> <report> [title]
 # Gates per condition (each has cases just past its limit in tests/cases/sim_cases.tsv):
 #   simulated, the chain delivered the bits (A == bits), X == Verilog X after every window and hold,
-#   every window settled, swing: X high >= slew_upper % and X low <= slew_lower % of VDDH (both the
+#   every window settled, swing: X high >= slew_upper % and X low <= slew_lower % of its supply (both the
 #   worst sampled level and the level after each static hold), charge meter reads the reference
 #   capacitor within cref_tol, static current stopped moving (drift <= drift_max), every figure measured
 #   (delays, DCD, Cin, kickback; with the static run also energies and idle delays).
@@ -24,8 +24,8 @@ proc fmt {v scale unit {f %.4g}} { if {$v eq ""} { return "NA $unit" }; return "
 set o [open $rpt.tmp w]
 puts $o "# [expr {$title ne "" ? $title : "sign-off simulation"}]"
 puts $o "# measurements [file normalize $measf], Verilog expectation [file normalize $expf]"
-puts $o "# swing thresholds: X >= $corners::slew_upper_pct % and <= $corners::slew_lower_pct % of VDDH (Liberty slew thresholds, tech/corners.tcl)"
-puts $o "# delays A 50 % VDDL -> X 50 % VDDH (worst of the checked edges); slews 20-80 %; energy per cycle of A"
+puts $o "# swing thresholds: X >= $corners::slew_upper_pct % and <= $corners::slew_lower_pct % of its own supply (Liberty slew thresholds, tech/corners.tcl)"
+puts $o "# delays A 50 % of its supply -> X 50 % of its supply (worst of the checked edges); slews 20-80 %; energy per cycle of A"
 puts $o "# (0->1->0) from VDDH and the cell's VDDL, static energy of the cycle subtracted; static current per state"
 puts $o "# from the last 10 % of a long hold; Cin = charge into A / swing of A. Delay and energy are at the"
 puts $o "# pattern's toggle rate (one edge per window, <cond>.window): the cell's slow internal nodes make them"
@@ -44,6 +44,9 @@ foreach c $conds {
     set sp [sim::speeds $sec]
     set speeds "section $sec: nfet [dict get $sp nfet], pfet [dict get $sp pfet]"
     set vddh [num $m ${p}vddh]; set vddl [num $m ${p}vddl]
+    # the output's own supply (VDDH for an up-shifter, VDDL for a VDDL-domain cell): the swing's thresholds
+    set vsx [expr {[num $m ${p}vx] ne "" ? [num $m ${p}vx] : $vddh}]
+    set vsa [expr {[num $m ${p}va] ne "" ? [num $m ${p}va] : $vddl}]
     puts $o "$c.corner $speeds, [dict get $m ${p}temp] C, VDDH $vddh V, VDDL $vddl V"
     if {[dict get $m ${p}simulated] ne "1"} {
         lappend why "not simulated to the end"
@@ -57,14 +60,14 @@ foreach c $conds {
         if {[dict get $m ${p}x_seq] ne $xexp} { lappend why "X [dict get $m ${p}x_seq] != Verilog $xexp" }
         if {[dict get $m ${p}unsettled_windows] ne "0"} { lappend why "[dict get $m ${p}unsettled_windows] windows not settled" }
         set hmin [num $m ${p}x_high_min_V]; set lmax [num $m ${p}x_low_max_V]
-        if {$hmin eq "" || $hmin < $vhi*$vddh} { lappend why "X high [fmt $hmin 1 V] below $corners::slew_upper_pct %" }
-        if {$lmax eq "" || $lmax > $vlo*$vddh} { lappend why "X low [fmt $lmax 1 V] above $corners::slew_lower_pct %" }
+        if {$hmin eq "" || $hmin < $vhi*$vsx} { lappend why "X high [fmt $hmin 1 V] below $corners::slew_upper_pct %" }
+        if {$lmax eq "" || $lmax > $vlo*$vsx} { lappend why "X low [fmt $lmax 1 V] above $corners::slew_lower_pct %" }
         set hexp [expr {[dict exists $e x_expect_hold] ? [dict get $e x_expect_hold] : "?"}]
         # a function-run-only session (runs fn: a damaged copy's sim) has no static holds to judge
         set st [expr {![dict exists $m runs] || "st" in [split [dict get $m runs] ,]}]
         if {$st} { foreach b $sim::hold_bits xe [split $hexp ""] {
             set x [num $m ${p}x_hold_A${b}_V]
-            set d [expr {$x eq "" ? "?" : ($x >= $vhi*$vddh ? 1 : ($x <= $vlo*$vddh ? 0 : "?"))}]
+            set d [expr {$x eq "" ? "?" : ($x >= $vhi*$vsx ? 1 : ($x <= $vlo*$vsx ? 0 : "?"))}]
             if {$d ne $xe} { lappend why "X after hold A=$b [fmt $x 1 V] (expected $xe)" }
             set dr [num $m ${p}pstat_drift_A$b]
             if {$dr eq "" || $dr > $gate::drift_max} { lappend why "static power A=$b still moving ([fmt $dr 100 %])" }
@@ -91,7 +94,7 @@ foreach c $conds {
         foreach dn {rise fall} {
             set kv [num $m ${p}kickback_${dn}_V]
             set rc [expr {[dict exists $m ${p}kickback_${dn}_recross] ? [dict get $m ${p}kickback_${dn}_recross] : "NA"}]
-            puts $o "$c.kickback_$dn [fmt $kv 1e3 mV %.3g] [fmt [expr {$kv eq "" ? "" : $kv/$vddl}] 100 % %.3g] recross [dict get {1 yes 0 no NA NA} $rc]"
+            puts $o "$c.kickback_$dn [fmt $kv 1e3 mV %.3g] [fmt [expr {$kv eq "" ? "" : $kv/$vsa}] 100 % %.3g] recross [dict get {1 yes 0 no NA NA} $rc]"
         }
         # X's 20-80 % time is not reported: this session's time step (up to 30 ns at 0.3 V) does not
         # resolve X's ns edges; the Liberty transition tables do (checked by make libcheck).

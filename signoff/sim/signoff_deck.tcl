@@ -1,50 +1,118 @@
-# Writes the sign-off session: one ngspice session (session.sp) that sources one circuit per model
-# section and VDDL (the model section is a .lib choice, so it needs its own circuit) and runs each of
-# them at every sign-off temperature (option temp): per condition a function run (bit pattern through
-# the VDDL chain, fine steps) and a static run (long holds, coarse steps), each writing a waveform
-# table (<condition>.fn.dat, <condition>.st.dat); plan.tsv records the stimulus for signoff_meas.tcl.
-# usage: tclsh signoff_deck.tcl <netlist> <cell> <chain.sp> <outdir> [-conds c1,c2] [-runs fn|fn,st] [-ref]
-#   the cell's pins are mapped by the roles of its spec (cells/<family>/spec.tcl), never by assumed names;
+# Writes a sign-off session: ONE ngspice session (session.sp) holding every device under test (DUT) side by
+# side, each behind its own 20-inverter driver chain, all driven by the same bit source (one toggle rate) and
+# loaded alike (5 fF + one hd inv_1 receiver on the output's own supply). The session sources one circuit per
+# model section and VDDL (the model section is a .lib choice, so it needs its own circuit) and runs it at
+# every sign-off temperature (option temp): per condition a function run (bit pattern through the chains,
+# fine steps) and a static run (long holds, coarse steps). Each DUT writes its own waveform tables into its
+# own folder (<outdir>/<tag>/<condition>.fn.dat, .st.dat) with a plan.tsv for signoff_meas.tcl.
+# usage: tclsh signoff_deck.tcl <chain.sp> <outdir> [-conds c1,c2] [-runs fn|fn,st] <dut>...
+#   <dut> is one of
+#     cell:<cell>:<netlist>   a cell of the library list; pins mapped by the roles of its spec
+#                             (cells/<family>/spec.tcl), its chain on the supply of its input's level
+#     kit:<name>:<netlist>    a kit cell of signoff/sim/kitcells.tcl (pin map and supplies there); netlist =
+#                             the local copy that kitcells.tcl writes from the kit's own spice view
+#     ref:none                kickback reference: the chain alone, nothing on A
+#     ref:cap                 kickback reference: the chain into a plain capacitor of sim::kick_ref_cap
 #   -conds   only these conditions (default: every sign-off condition)
-#   -runs    fn = function runs only (no static run), default fn,st
-#   -ref     reference of the kickback measurement: no cell (netlist and cell ignored, give - -); the chain
-#            drives A alone, and a copy of the chain drives a plain capacitor of sim::kick_ref_cap (node a2):
-#            both edges must show no reversal (make sim-kickback-ref)
+#   -runs    fn = function runs only (no static run), default fn,st (references: function runs only)
+# DUT k's nets carry the suffix _k (a_k, x_k, ...); its plan.tsv names the suffix, which signoff_meas.tcl strips.
 source [file join [file dirname [info script]] sim_common.tcl]
-set opts [lassign $argv netlist cell chain outdir]
-set only {}; set runs {fn st}; set ref 0
+source [file join [file dirname [info script]] kitcells.tcl]
+set opts [lassign $argv chain outdir]
+set only {}; set runs {fn st}; set duts {}
 while {[llength $opts]} {
     set opts [lassign $opts o]
-    switch -- $o {
+    switch -glob -- $o {
         -conds { set opts [lassign $opts v]; set only [split $v ,] }
         -runs  { set opts [lassign $opts v]; set runs [split $v ,] }
-        -ref   { set ref 1; set runs {fn} }
-        default { error "signoff_deck.tcl: unknown option $o" }
+        cell:* - kit:* - ref:* { lappend duts $o }
+        default { error "signoff_deck.tcl: unknown argument $o" }
     }
 }
+if {![llength $duts]} { error "signoff_deck.tcl: no device under test" }
 file mkdir $outdir
 set chain [file normalize $chain]
-if {!$ref} { set netlist [file normalize $netlist] }
 set spicelib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 set hdspice  $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-# the chain subckt (sizing engineer's char/vddl_chain.sp): map its pins by name
+# the chain subckt (char/vddl_chain.sp): map its pins by name; sup = the chain's supply net
 set cpins [sim::subckt_pins $chain vddl_chain20]
-set cmap [dict create]
-foreach p $cpins {
-    switch -regexp -- [string tolower $p] {
-        {^(in|a|i|in0)$}            { dict set cmap [string toupper $p] cin }
-        {^(out|y|x|z|o|out20)$}     { dict set cmap [string toupper $p] ach }
-        {^(vddl|vdd|vpwr|vpb|vccl)$} { dict set cmap [string toupper $p] vddl }
-        {^(vgnd|gnd|vss|vnb|0)$}    { dict set cmap [string toupper $p] 0 }
+proc chain_nets {in out sup} {
+    global cpins
+    set m [dict create]
+    foreach p $cpins {
+        switch -regexp -- [string tolower $p] {
+            {^(in|a|i|in0)$}            { dict set m [string toupper $p] $in }
+            {^(out|y|x|z|o|out20)$}     { dict set m [string toupper $p] $out }
+            {^(vddl|vdd|vpwr|vpb|vccl)$} { dict set m [string toupper $p] $sup }
+            {^(vgnd|gnd|vss|vnb|0)$}    { dict set m [string toupper $p] 0 }
+        }
     }
+    return [sim::connect $cpins $m]
 }
-set chain_nets [sim::connect $cpins $cmap]
-# the cell: pins by the roles of its spec (extracted netlists may add well pins: VPB on VDDH, VNB on VGND)
-if {!$ref} {
-    set pins [sim::subckt_pins $netlist $cell]
-    set dut_nets [sim::connect $pins [sim::benchmap $cell [dict create input a output x vddl vddlc vddh vddhc gnd 0]]]
+# supply role of a spec's level word (VDDL -> vddl): the pin of that name has that role
+proc level_role {cell pin key} {
+    set sup [dict get [lib::spec $cell $key] $pin]
+    return [dict get [lib::spec $cell roles] $sup]
 }
+
+# --- the DUTs: tag, kind, the lines of its bench (nets suffixed _k), its plan header
+set benches {}; set includes {}
+set k 0
+foreach d $duts {
+    incr k
+    set parts [split $d :]
+    set kind [lindex $parts 0]; set name [lindex $parts 1]; set net [join [lrange $parts 2 end] :]
+    set s _$k
+    set lines {}
+    # input supply (the chain's) and output supply (the receiver's and the swing's), as vddl/vddh
+    switch -- $kind {
+        cell {
+            set net [file normalize $net]
+            lappend includes $net
+            set tag $name
+            set insup [level_role $name [sim::pin $name input] input_level]
+            set xsup [level_role $name [sim::pin $name output] output_power]
+            set positive [sim::positive $name]
+            set pins [sim::subckt_pins $net $name]
+            set dut [sim::connect $pins [sim::benchmap $name [dict create input a$s output x$s vddl vddlc$s vddh vddhc$s gnd 0]]]
+            lappend lines "Xdut$s $dut $name"
+        }
+        kit {
+            set net [file normalize $net]
+            lappend includes $net
+            set tag [kit::tag $name]
+            set insup [kit::get $name input_supply]; set xsup [kit::get $name output_supply]
+            set positive 1
+            set pins [sim::subckt_pins $net $name]
+            set nets [dict create a a$s x x$s vddl vddlc$s vddh vddhc$s gnd 0]
+            set dut [sim::connect $pins [dict map {p r} [kit::get $name pins] {dict get $nets $r}]]
+            lappend lines "Xdut$s $dut $name"
+        }
+        ref {
+            set tag ref_$name
+            set insup vddl; set xsup vddh; set positive 1
+            if {$name eq "cap"} { lappend lines "Ca$s a$s 0 $sim::kick_ref_cap" } elseif {$name ne "none"} { error "ref:$name: none or cap" }
+        }
+        default { error "signoff_deck.tcl: unknown kind in $d" }
+    }
+    # the chain: its input is the ideal bit source at its own supply's level
+    set cin [expr {$insup eq "vddl" ? "cin" : "cinh"}]
+    set lines [linsert $lines 0 "* DUT $k: $d (input chain on [string toupper $insup], output on [string toupper $xsup])" \
+        "Xchain$s [chain_nets $cin ach$s $insup] vddl_chain20" \
+        "* charge meters: 0 V source, its current integrated on 1 pF (V = Q/1pF)" \
+        "Vma$s ach$s a$s 0\nFqa$s 0 qa$s Vma$s 1\nCqa$s qa$s 0 $sim::cmeter" \
+        "Vmh$s vddh vddhc$s 0\nFqh$s 0 qh$s Vmh$s 1\nCqh$s qh$s 0 $sim::cmeter" \
+        "Vml$s vddl vddlc$s 0\nFql$s 0 ql$s Vml$s 1\nCql$s ql$s 0 $sim::cmeter" \
+        "* reference capacitor on a copy of V(A): the meter must read it back" \
+        "Eref$s ref$s 0 a$s 0 1\nVmr$s ref$s refc$s 0\nCref$s refc$s 0 $sim::cref\nFqr$s 0 qr$s Vmr$s 1\nCqr$s qr$s 0 $sim::cmeter"]
+    if {$kind in {cell kit}} {
+        lappend lines "* load: 5 fF and one hd inv_1 receiver on its own supply at the output's level" \
+            "Cl$s x$s 0 $sim::cload" "Xrcv$s x$s 0 0 ${xsup}r ${xsup}r y$s sky130_fd_sc_hd__inv_1"
+    }
+    lappend benches [list $tag $kind $s $insup $xsup $positive [join $lines \n]]
+}
+set includes [lsort -unique $includes]
 
 # pwl text for a list of segments {value length_s checked}, edge of the ideal source `edge` s
 proc pwl_of {segs edge} {
@@ -59,12 +127,22 @@ proc pwl_of {segs edge} {
     return [list $pwl $t]
 }
 set session [open $outdir/session.sp w]
-puts $session "* [expr {$ref ? "kickback reference (no cell)" : $cell}] sign-off session: all conditions in one ngspice session (generated by signoff/sim/signoff_deck.tcl)"
+puts $session "* sign-off session: [llength $duts] devices side by side in one ngspice session (generated by signoff/sim/signoff_deck.tcl)"
+foreach b $benches { puts $session "*   [lindex $b 0] ([lindex $b 1])" }
 puts $session ".control"
 puts $session "set wr_singlescale\nset wr_vecnames\noption numdgt=12"
-set plan [open $outdir/plan.tsv w]
-puts $plan "# runs [join $runs ,] ref $ref positive [expr {$ref ? 1 : [sim::positive $cell]}]"
-puts $plan "# condition section temp vddh vddl T(s) L(s) hold(s) maxstep_fn maxstep_st fn segments(value,length_s,checked)... st segments..."
+set plans [dict create]
+foreach b $benches {
+    lassign $b tag kind s insup xsup positive
+    file mkdir $outdir/$tag
+    set p [open $outdir/$tag/plan.tsv w]
+    set r [expr {$kind eq "ref" ? "fn" : [join $runs ,]}]
+    set refnode [expr {$tag eq "ref_cap" ? "a2" : "a"}]
+    puts $p "# runs $r ref [expr {$kind eq "ref"}] positive $positive suffix $s insupply $insup xsupply $xsup kind $kind tag $tag refnode $refnode"
+    puts $p "# condition section temp vddh vddl T(s) L(s) hold(s) maxstep_fn maxstep_st fn segments(value,length_s,checked)... st segments..."
+    dict set plans $tag $p
+}
+set anyst [expr {"st" in $runs && [llength [lsearch -all -not -index 1 $benches ref]]}]
 foreach section $corners::signoff_sections {
     foreach vddl $corners::signoff_vddl {
         set want {}
@@ -90,13 +168,13 @@ foreach section $corners::signoff_sections {
         foreach v $sim::hold_bits { lappend ssegs [list $v $hold 1] }
         lassign [pwl_of $ssegs $edge] spwl ststop
         set stmax [expr {$hold/$sim::static_steps}]
-        # dense breakpoints over the slow-cycle edges (the starts of the two holds)
+        # dense breakpoints over the slow-cycle edges (the starts of the two holds, L + idle_windows x T each)
         set bpl "0 0"; set bv 0; set nbp 0
         set tseg 0.0
         foreach s [lrange $ssegs 0 end-[llength $sim::hold_bits]] { set tseg [expr {$tseg+[lindex $s 1]}] }
         foreach h [lrange $ssegs end-[expr {[llength $sim::hold_bits]-1}] end] {
             set d [expr {$T/$sim::dense_steps}]
-            set n [expr {int(ceil(($L+$T)/$d))}]
+            set n [expr {int(ceil(($L+$sim::idle_windows*$T)/$d))}]
             for {set m 1} {$m <= $n} {incr m} {
                 set bv [expr {1-$bv}]
                 append bpl [format " %.12e %d" [expr {$tseg+$m*$d}] $bv]
@@ -104,39 +182,31 @@ foreach section $corners::signoff_sections {
             }
             set tseg [expr {$tseg+[lindex $h 1]}]
         }
-        append bpl [format " %.12e 0" [expr {$tseg+$T}]]
+        append bpl [format " %.12e 0" [expr {$tseg+$sim::idle_windows*$T}]]
         set cir ${section}_[sim::vname $vddl].cir
         set f [open $outdir/$cir w]
-        puts $f "* [expr {$ref ? "kickback reference (no cell)" : $cell}] sign-off circuit: section $section ([sim::speeds $section]), VDDL $vddl V, VDDH $corners::vddh_nom V"
+        puts $f "* sign-off circuit: section $section ([sim::speeds $section]), VDDL $vddl V, VDDH $corners::vddh_nom V, [llength $benches] devices"
         puts $f ".lib $spicelib $section"
         puts $f ".include $chain"
-        puts $f ".include $hdspice"
-        if {!$ref} { puts $f ".include $netlist" }
+        # the receiver inv_1: from the kit's spice view, or from the kit copy when a kit cell is in the session
+        if {![llength [lsearch -all -index 1 $benches kit]]} { puts $f ".include $hdspice" }
+        foreach n $includes { puts $f ".include $n" }
         puts $f $sim::options
-        puts $f "VH vddh 0 $corners::vddh_nom\nVL vddl 0 $vddl\nVHR vddhr 0 $corners::vddh_nom"
-        puts $f "* ideal bits (0/1) -> chain input at VDDL level; sel = 1: function run bits, 0: static run bits"
+        puts $f "VH vddh 0 $corners::vddh_nom\nVL vddl 0 $vddl"
+        puts $f "* the receivers' own supplies (their current is no DUT's)\nVHR vddhr 0 $corners::vddh_nom\nVLR vddlr 0 $vddl"
+        puts $f "* ideal bits (0/1) -> chain inputs at VDDL (cin) and VDDH (cinh) level; sel = 1: function run bits, 0: static run bits"
         puts $f "Vfn bfn 0 pwl($fpwl)\nVst bst 0 pwl($spwl)\nVsel sel 0 1"
         puts $f "Bin cin 0 V=v(vddl)*(v(sel)*v(bfn)+(1-v(sel))*v(bst))"
+        puts $f "Binh cinh 0 V=v(vddh)*(v(sel)*v(bfn)+(1-v(sel))*v(bst))"
         puts $f "* breakpoints only: every corner of this source is a time point of the static run's slow cycle"
         puts $f "Vbp bp 0 pwl($bpl)\nRbp bp 0 1k"
-        puts $f "Xchain $chain_nets vddl_chain20"
-        puts $f "* charge meters: 0 V source, its current integrated on 1 pF (V = Q/1pF)"
-        puts $f "Vma ach a 0\nFqa 0 qa Vma 1\nCqa qa 0 $sim::cmeter"
-        puts $f "Vmh vddh vddhc 0\nFqh 0 qh Vmh 1\nCqh qh 0 $sim::cmeter"
-        puts $f "Vml vddl vddlc 0\nFql 0 ql Vml 1\nCql ql 0 $sim::cmeter"
-        puts $f "* reference capacitor on a copy of V(A): the meter must read it back"
-        puts $f "Eref ref 0 a 0 1\nVmr ref refc 0\nCref refc 0 $sim::cref\nFqr 0 qr Vmr 1\nCqr qr 0 $sim::cmeter"
-        puts $f ".ic v(qa)=0 v(qh)=0 v(ql)=0 v(qr)=0"
-        if {$ref} {
-            puts $f "* no cell on A; a copy of the chain drives a plain capacitor"
-            puts $f "Xchain2 [sim::connect $cpins [dict map {k v} $cmap {expr {$v eq "ach" ? "a2" : $v}}]] vddl_chain20"
-            puts $f "Ca2 a2 0 $sim::kick_ref_cap"
-        } else {
-            puts $f "Xdut $dut_nets $cell"
-            puts $f "* load: 5 fF and one hd inv_1 receiver on its own VDDH supply"
-            puts $f "Cl x 0 $sim::cload"
-            puts $f "Xrcv x 0 0 vddhr vddhr y sky130_fd_sc_hd__inv_1"
+        set ics {}
+        foreach b $benches {
+            puts $f [lindex $b 6]
+            set s [lindex $b 2]
+            lappend ics "v(qa$s)=0 v(qh$s)=0 v(ql$s)=0 v(qr$s)=0"
         }
+        puts $f ".ic [join $ics "\n+ "]"
         puts $f ".end"
         close $f
         puts $session "source $cir"
@@ -147,24 +217,32 @@ foreach section $corners::signoff_sections {
             puts $session "option temp=$temp"
             puts $session "alter vsel dc=1"
             puts $session [format "tran %.6e %.6e 0 %.6e" $ftmax $ftstop $ftmax]
-            if {$ref} {
-                puts $session "wrdata $cond.fn.dat v(a) v(a2) v(qa) v(qr)"
-            } else {
-                puts $session "wrdata $cond.fn.dat v(a) v(x) v(y) i(vmh) i(vml) v(qa) v(qh) v(ql) v(qr)"
+            foreach b $benches {
+                lassign $b tag kind s
+                if {$kind eq "ref"} {
+                    puts $session "wrdata $tag/$cond.fn.dat v(a$s) v(qa$s) v(qr$s)"
+                } else {
+                    puts $session "wrdata $tag/$cond.fn.dat v(a$s) v(x$s) v(y$s) i(vmh$s) i(vml$s) v(qa$s) v(qh$s) v(ql$s) v(qr$s)"
+                }
             }
             puts $session "destroy all"
-            if {"st" in $runs} {
+            if {$anyst} {
                 puts $session "echo \"condition $cond section $section nfet $sn pfet $sp: static run\""
                 puts $session "alter vsel dc=0"
                 puts $session [format "tran %.6e %.6e 0 %.6e" $stmax $ststop $stmax]
-                puts $session "wrdata $cond.st.dat v(a) v(x) i(vmh) i(vml) v(qh) v(ql)"
+                foreach b $benches {
+                    lassign $b tag kind s
+                    if {$kind ne "ref"} { puts $session "wrdata $tag/$cond.st.dat v(a$s) v(x$s) i(vmh$s) i(vml$s) v(qh$s) v(ql$s)" }
+                }
                 puts $session "destroy all"
             }
-            puts $plan "$cond $section $temp $corners::vddh_nom $vddl $T $L $hold $ftmax $stmax fn [join [lmap s $fsegs {join $s ,}] { }] st [join [lmap s $ssegs {join $s ,}] { }]"
+            dict for {tag p} $plans {
+                puts $p "$cond $section $temp $corners::vddh_nom $vddl $T $L $hold $ftmax $stmax fn [join [lmap s $fsegs {join $s ,}] { }] st [join [lmap s $ssegs {join $s ,}] { }]"
+            }
         }
         puts $session "remcirc"
     }
 }
 puts $session "echo session-done\nquit\n.endc\n.end"
 close $session
-close $plan
+dict for {tag p} $plans { close $p }

@@ -8,11 +8,26 @@ puts $o "# sign-off measurements (signoff/sim/signoff_meas.tcl), SI units; digit
  $corners::slew_upper_pct %, 0 below $corners::slew_lower_pct % of the supply, ? between"
 set pf [open $workdir/plan.tsv]; set plan [split [string trim [read $pf]] \n]; close $pf
 # plan header: which runs were made, reference (no cell) or a cell, output sense
-set runs {fn st}; set ref 0; set positive 1
+# (signoff_deck.tcl: the DUT's net suffix, which the columns lose here; the supply of its output; for a
+# reference, which node it stands for in the kickback reference: a = the chain alone, a2 = into a capacitor)
+set runs {fn st}; set ref 0; set positive 1; set suffix ""; set xsupply vddh; set insupply vddl; set refnode a
 foreach line $plan {
     if {[regexp {^# runs (\S+) ref (\d) positive (\d)} $line -> r ref positive]} { set runs [split $r ,] }
+    regexp {suffix (\S+)} $line -> suffix
+    regexp {xsupply (vddh|vddl)} $line -> xsupply
+    regexp {insupply (vddh|vddl)} $line -> insupply
+    regexp {refnode (\S+)} $line -> refnode
 }
-puts $o "runs [join $runs ,]\nreference $ref"
+puts $o "runs [join $runs ,]\nreference $ref\ninput_supply $insupply\noutput_supply $xsupply"
+# a waveform table with the DUT's suffix taken off its column names (v(a_2) -> v(a))
+proc read_dut {path} {
+    global suffix
+    set w [sim::read_wrdata $path]
+    if {$suffix eq ""} { return $w }
+    set r [dict create]
+    dict for {k v} $w { dict set r [regsub "[string tolower $suffix]\\)\$" $k ")"] $v }
+    return $r
+}
 proc digit {v vdd} {
     if {$v >= $vdd*$corners::slew_upper_pct/100.0} { return 1 }
     if {$v <= $vdd*$corners::slew_lower_pct/100.0} { return 0 }
@@ -51,6 +66,11 @@ foreach line $plan {
     set p "$cond."
     puts $o "${p}section $section"
     puts $o "${p}devices [sim::speeds $section]"
+    # the output's supply: the swing, its thresholds and X's 50 % level are of this supply
+    set vsx [expr {$xsupply eq "vddh" ? $vddh : $vddl}]
+    # the input's supply (its driver chain's): A's 50 % level, digits, slews, kickback and Cin swing
+    set vsa [expr {$insupply eq "vddh" ? $vddh : $vddl}]
+    puts $o "${p}vx $vsx\n${p}va $vsa"
     puts $o "${p}temp $temp\n${p}vddh $vddh\n${p}vddl $vddl\n${p}window_s $T\n${p}max_step_fn_s $ftmax\n${p}hold_s $hold\n${p}max_step_st_s $stmax"
     set fdat $workdir/$cond.fn.dat; set sdat $workdir/$cond.st.dat
     set st [expr {"st" in $runs}]
@@ -59,21 +79,21 @@ foreach line $plan {
         continue
     }
     set seginfo [seg_times $fsegs]
-    set w [sim::read_wrdata $fdat]
+    set w [read_dut $fdat]
     set ts [dict get $w time]
     set va [dict get $w v(a)]
     set tend [lindex $ts end]
     set ok [expr {$tend >= [lindex $seginfo end 2]*(1-1e-9)}]
     if {$st} {
         set sinfo [seg_times $ssegs]
-        set sw [sim::read_wrdata $sdat]
+        set sw [read_dut $sdat]
         set sts [dict get $sw time]
         set ok [expr {$ok && [lindex $sts end] >= [lindex $sinfo end 2]*(1-1e-9)}]
     }
     puts $o "${p}simulated $ok\n${p}points_fn [llength $ts]"
     if {$st} { puts $o "${p}points_st [llength $sts]" }
     # chain latency from the preroll edges (0 -> 1 at window 1, 1 -> 0 at window 2)
-    set hA [expr {$vddl/2}]; set hX [expr {$vddh/2}]
+    set hA [expr {$vsa/2}]; set hX [expr {$vsx/2}]
     set t1 [lindex $seginfo 1 1]; set t2 [lindex $seginfo 2 1]
     set tr [sim::cross $ts $va $hA rise $t1 $tend]
     set tf [expr {$tr eq "" ? "" : [sim::cross $ts $va $hA fall $tr $tend]}]
@@ -89,10 +109,9 @@ foreach line $plan {
         continue
     }
     puts $o "${p}chain_ok 1"
-    # kickback reference (no cell): the chain's own edges at A (nothing behind it) and at a2 (a plain
-    # capacitor behind a copy of the chain), every checked edge; nothing else is measured
+    # kickback reference (no cell): the chain's own edges at its output, every checked edge; the node name
+    # (refnode) says which reference this DUT is: a = nothing behind the chain, a2 = a plain capacitor
     if {$ref} {
-        set va2 [dict get $w v(a2)]
         set pv ""; set pend ""
         array unset kr
         foreach si $seginfo {
@@ -101,15 +120,13 @@ foreach line $plan {
             if {$chk && $pv ne "" && $v != $pv} {
                 set dir [expr {$v ? "rise" : "fall"}]
                 set ws [expr {$pend + $latmin - 0.25*$T}]
-                foreach {node ys} [list a $va a2 $va2] {
-                    lassign [sim::kickback $ts $ys $vddl $dir $ws $tsmp] rev rc
-                    lappend kr($node,$dir) [expr {$rev eq "" ? "NA" : $rev}]
-                    lappend kr($node,$dir,rc) [expr {$rc eq "" ? "NA" : $rc}]
-                }
+                lassign [sim::kickback $ts $va $vsa $dir $ws $tsmp] rev rc
+                lappend kr($refnode,$dir) [expr {$rev eq "" ? "NA" : $rev}]
+                lappend kr($refnode,$dir,rc) [expr {$rc eq "" ? "NA" : $rc}]
             }
             set pv $v; set pend $t1
         }
-        foreach node {a a2} {
+        foreach node [list $refnode] {
             foreach dir {rise fall} {
                 set l $kr($node,$dir)
                 set worst [expr {[llength $l] && "NA" ni $l ? [tcl::mathfunc::max {*}$l] : ""}]
@@ -137,7 +154,7 @@ foreach line $plan {
         if {$chk} {
             lappend samples $tsmp
             set a [sim::at $ts $va $tsmp]; set x [sim::at $ts $vx $tsmp]
-            append bseq $v; append aseq [digit $a $vddl]; append xseq [digit $x $vddh]
+            append bseq $v; append aseq [digit $a $vsa]; append xseq [digit $x $vsx]
             set tq [expr {$tsmp-0.25*$T}]
             if {[sim::ncross $ts $vx $hX $tq $tsmp] || [sim::ncross $ts $va $hA $tq $tsmp]} { incr unsettled }
             # X's level by the cell's function (positive: X = A)
@@ -153,14 +170,14 @@ foreach line $plan {
                 set d [expr {($tA ne "" && $tX ne "") ? $tX-$tA : ""}]
                 if {$v} { lappend tpr $d } else { lappend tpf $d }
                 # kickback: A's largest reversal during this edge (sim::kickback)
-                lassign [sim::kickback $ts $va $vddl $dir $ws $tsmp] rev rc
+                lassign [sim::kickback $ts $va $vsa $dir $ws $tsmp] rev rc
                 lappend kick($dir) [expr {$rev eq "" ? "NA" : $rev}]; lappend kick($dir,rc) [expr {$rc eq "" ? "NA" : $rc}]
                 if {![info exists first($dir)]} {
                     set first($dir) 1
                     if {$v} { set l1 $lo; set l2 $hi } else { set l1 $hi; set l2 $lo }
                     if {$xv} { set k1 $lo; set k2 $hi } else { set k1 $hi; set k2 $lo }
-                    set a1 [sim::cross $ts $va [expr {$l1*$vddl}] $dir $ws $tsmp]; set a2 [sim::cross $ts $va [expr {$l2*$vddl}] $dir $ws $tsmp]
-                    set x1 [sim::cross $ts $vx [expr {$k1*$vddh}] $xdir $ws $tsmp]; set x2 [sim::cross $ts $vx [expr {$k2*$vddh}] $xdir $ws $tsmp]
+                    set a1 [sim::cross $ts $va [expr {$l1*$vsa}] $dir $ws $tsmp]; set a2 [sim::cross $ts $va [expr {$l2*$vsa}] $dir $ws $tsmp]
+                    set x1 [sim::cross $ts $vx [expr {$k1*$vsx}] $xdir $ws $tsmp]; set x2 [sim::cross $ts $vx [expr {$k2*$vsx}] $xdir $ws $tsmp]
                     puts $o "${p}a_slew_${dir}_s [g [expr {($a1 ne "" && $a2 ne "") ? $a2-$a1 : ""}]]"
                     puts $o "${p}x_slew_${dir}_s [g [expr {($x1 ne "" && $x2 ne "") ? $x2-$x1 : ""}]]"
                 }
@@ -197,7 +214,7 @@ foreach line $plan {
     }
     # kickback of the function run's checked edges (the run whose edges the reference, make
     # sim-kickback-ref, shows free of reversal without a cell)
-    foreach dir {rise fall} { kickout $o $p $dir $kick($dir) $kick($dir,rc) $vddl }
+    foreach dir {rise fall} { kickout $o $p $dir $kick($dir) $kick($dir,rc) $vsa }
     if {!$st} {
         # function run only (a damaged copy's sim): no static, idle or energy figures
         continue
@@ -226,9 +243,9 @@ foreach line $plan {
     foreach h $hs {
         lassign $h v t0 t1
         set dir [expr {$v ? "rise" : "fall"}]
-        set tA [sim::cross $sts $sva $hA $dir $t0 [expr {$t0+$L+$T}]]
+        set tA [sim::cross $sts $sva $hA $dir $t0 [expr {$t0+$L+$sim::idle_windows*$T}]]
         set xdir [expr {($v == $positive) ? "rise" : "fall"}]
-        set tX [sim::cross $sts $svx $hX $xdir $t0 [expr {$t0+$L+$T}]]
+        set tX [sim::cross $sts $svx $hX $xdir $t0 [expr {$t0+$L+$sim::idle_windows*$T}]]
         puts $o "${p}tpd_${dir}_idle_s [g [expr {($tA ne "" && $tX ne "") ? $tX-$tA : ""}]]"
         lappend tXs $tX
     }

@@ -10,8 +10,10 @@ namespace eval sim {
     # A and X are sampled at the end of each window shifted by the chain latency L (measured on the
     # preroll edges), so T only has to hold one edge of A plus the cell delay, not the whole chain.
     variable preroll {0 1 0}              ;# not checked: sets the latch by its own dynamics (no .ic), gives L
-    variable bits    {1 1 0 0 1 0}        ;# checked: X == A (the Verilog model) after each window
-    variable cycle_at 3                   ;# energy/Cin cycle: bits(3..5) = 0 1 0 (rise at 4, fall at 5)
+    variable bits    {1 0 1 0}            ;# checked: X == A (the Verilog model) after each window; a state held
+                                          ;# long is checked by run 2's holds (the session holds every cell of the
+                                          ;# library: each window costs every cell's chain its steps)
+    variable cycle_at 1                   ;# energy/Cin cycle: bits(1..3) = 0 1 0 (rise at 2, fall at 3)
     # Run 2 (static / idle, coarse steps): 0 1 0 preroll windows of Tp = max(T, hold/20) (the last
     # one `hold` long), then A=1 and A=0 held for `hold` each: static current per input state from the
     # last 10 % of each hold, and one slow cycle (rise and fall after a long idle, the state a 1 kHz
@@ -35,10 +37,20 @@ namespace eval sim {
     # delay gave delay -0.7 % and supply charge -7 %, 1/740 of the delay 0.06 % / 0.03 % against 1/3700.
     # T/2500 is 1/500-1/1000 of the worst delay here; T/20000 moved delays, energy and Cin by < 0.05 %
     # against T/5000 (tt 0.5 V and ss 0.3 V, 27 C).
-    variable steps_per_window 2500
+    # 2026-12-17, lsup_1 extracted, tt 0.5 V and ss 0.3 V at 27 C, against T/10000: T/2500 gave delays
+    # -0.06 %, Cin < 0.1 %, kickback -0.8 %, energy per cycle +3.1 / +1.5 %; T/1000 delays -0.15 %, Cin
+    # < 0.1 %, kickback -2.3 .. +0.2 %, energy +2.8 / -1.7 % at 48 % of T/2500's analysis time. One session
+    # holds every cell of the library, each behind its own chain (a chain alone took 10.8 s of a fn run at
+    # tt 0.5 V where chain + lsup_1 took 11.3 s), so its time grows with the library. lsclk_1 at tt 0.3 V
+    # 27 C (its Schmitt stage crawls at nA), against the independent deck at T/4000: energy per cycle -10 %
+    # at T/1000, -2.8 % at T/2000; delays -0.9 % / -0.3 %: T/2000.
+    variable steps_per_window 2000
     variable static_steps 1000            ;# run 2: max step = hold/1000 away from the slow-cycle edges
-    variable dense_steps 600              ;# run 2: breakpoints per window T over each slow-cycle edge (ngspice
-                                          ;# adds ~3 steps per breakpoint interval: ~T/2000 effective)
+    variable dense_steps 100              ;# run 2: breakpoints per window T over each slow-cycle edge (ngspice
+                                          ;# adds ~3 steps per breakpoint interval: ~T/300 effective) ...
+    variable idle_windows 3               ;# ... from the bit's edge over L + idle_windows x T: the idle edge of a
+                                          ;# cell slower than the toggle rate is still caught and resolved (the
+                                          ;# kit's inputiso0p_1 takes ~250 us at tt 0.3 V, T 75 us)
     variable input_edge_frac 1e-4         ;# edge of the ideal bit source at the chain input, x T
     # --- output load: 5 fF plus the input of one hd inv_1 on its own VDDH supply (a real receiver)
     variable cload 5e-15

@@ -1,0 +1,103 @@
+"""The acceptance session (signoff/sim.mk): every listed cell's extraction beside the kit's lsbuf_lh_isowell_4 and
+inputiso0p_1 in ONE ngspice session, each behind its own 20-inverter chain, one toggle rate, one load, at VDDL
+0.5/0.3 V x tt/ss x 27/50 C; reports/acceptance.md is its committed report, equal to a fresh one within 1 % per
+number, and every figure type in it agrees with an independent deck. Thin: make targets, then their reports."""
+import re
+
+import pytest
+
+from conftest import BUILD, CELLS, TOP, make, report
+
+ACC = BUILD / "signoff" / "accept"
+KIT = ["lsbuf_lh_isowell_4", "inputiso0p_1"]
+CONDS = [f"{s}_{t:03d}C_1v80_{v}" for v in ("0v50", "0v30") for s in ("tt", "ss") for t in (27, 50)]
+
+
+def _tables(text):
+    """condition -> {row name -> list of cells}"""
+    out, cur = {}, None
+    for line in text.splitlines():
+        m = re.match(r"^## (\S+): ", line)
+        if m:
+            cur = out.setdefault(m.group(1), {})
+            continue
+        if cur is not None and line.startswith("| ") and not line.startswith("| cell "):
+            cells = [c.strip() for c in line.strip().strip("|").split("|")]
+            cur[cells[0]] = cells
+    return out
+
+
+def test_one_session_holds_every_cell_and_the_kit_cells():
+    make(str(ACC / "acceptance.md"))
+    deck = (ACC / "session" / "session.sp").read_text()
+    # one ngspice session: every DUT in it, each with its own chain
+    for c in CELLS + KIT + ["ref_none", "ref_cap"]:
+        assert f"*   {c} (" in deck, c
+    cir = (ACC / "session" / "tt_0v30.cir").read_text()
+    n = len(CELLS) + len(KIT) + 2
+    assert len(re.findall(r"^Xchain_\d+ ", cir, re.M)) == n, "each device behind its own chain"
+    assert len(re.findall(r"^Cl_\d+ \S+ 0 5e-15$", cir, re.M)) == len(CELLS) + len(KIT), "one load for all"
+    assert len(re.findall(r"^Vfn ", cir, re.M)) == 1, "one bit source (one toggle rate)"
+    assert "session-done" in (ACC / "session" / "session.log").read_text()
+
+
+def test_report_every_cell_every_condition():
+    make(str(ACC / "acceptance.md"))
+    t = _tables((ACC / "acceptance.md").read_text())
+    assert sorted(t) == sorted(CONDS), sorted(t)
+    for c in CONDS:
+        for cell in CELLS + KIT:
+            row = t[c].get(cell)
+            assert row and len(row) == 10, (c, cell, row)
+        for cell in CELLS:
+            # our cells switch rail to rail at every condition; their figures are all measured
+            assert t[c][cell][1] == "yes", (c, cell, t[c][cell][1])
+            assert "NA" not in " ".join(t[c][cell][2:]), (c, cell, t[c][cell])
+        for k in KIT:
+            # a kit cell that does not follow says so with its output levels
+            sw = t[c][k][1]
+            assert sw == "yes" or (sw.startswith("no: ") and " V" in sw), (c, k, sw)
+
+
+def test_committed_report_equals_regenerated():
+    make("acceptance-check")
+    d, result = report(ACC / "cmp.rpt")
+    assert result == "PASS", d
+
+
+def test_report_gate_cases():
+    make("acceptance-check")
+    text = (ACC / "cases" / "cases.rpt").read_text()
+    _, result = report(ACC / "cases" / "cases.rpt")
+    assert result == "PASS", text
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_figure_type_agrees_with_an_independent_deck(cell):
+    make("acceptance-check")
+    d, result = report(ACC / "indep" / f"{cell}.rpt")
+    assert result == "PASS", d
+    names = {k for k in d}
+    for f in ("tpd_rise", "tpd_fall", "dcd", "cin_rise", "cin_fall", "energy", "tpd_rise_idle", "tpd_fall_idle",
+              "istat_vddh_A0", "istat_vddl_A0", "istat_vddh_A1", "istat_vddl_A1", "kickback_rise",
+              "kickback_fall", "x_high_min", "x_low_max", "reference_capacitor"):
+        assert f in names, f
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_independent_check_cases(cell):
+    make("acceptance-check")
+    text = (ACC / "indep" / f"{cell}.cases.rpt").read_text()
+    _, result = report(ACC / "indep" / f"{cell}.cases.rpt")
+    assert result.startswith("PASS"), "\n".join(l for l in text.splitlines() if "WRONG" in l)
+
+
+def test_datasheets_take_the_kit_rows_from_the_session():
+    make("datasheet")
+    for cell in CELLS:
+        page = (BUILD / "views" / f"{cell}.datasheet.md").read_text()
+        side = page[page.index("## Side by side with the kit"):]
+        assert "acceptance session" in side.splitlines()[0]
+        assert "sky130_fd_sc_hd__lpflow_inputiso0p_1" in side and "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4" in side
+        assert "Liberty numbers" not in side and "cell_leakage_power" not in side
+        assert re.search(r"\| tt_027C_1v80_0v30: tpd rise / fall at the toggle rate \(us\) \| [0-9.]+ / [0-9.]+ \|", side), side

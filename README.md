@@ -13,8 +13,9 @@ logic (VDDH) and gets results back.
 `tech/cpu_report.tcl` adds them up) and `tests/UNMET.tsv`, the one list of what is not yet met: every id of
 the brief (`tests/fixtures/brief.tsv`, a copy of `../shared/brief.tsv`) not yet built and proven, and every
 figure target a cell's spec sets that the build misses. `tests/met.tsv` names the test(s) proving each met id.
-`.ci/run` calls `make test`. `make views` copies the rebuilt LEF/Liberty/Verilog into `views/` for a
-release (the tests compare `views/` with a fresh build; they never copy).
+`.ci/run` calls `make test`. `make views` copies the rebuilt LEF/Liberty/Verilog into `views/`, the datasheets
+into `cells/<family>/` and the acceptance report into `reports/` for a release (the tests compare them with a
+fresh build; they never copy).
 
 ## Where things are
 
@@ -24,6 +25,7 @@ release (the tests compare `views/` with a fresh build; they never copy).
 | `cells/library.tcl` | the library: the one list of cells every gate runs for (`tclsh cells/library.tcl cells`) |
 | `cells/<family>/` | `spec.tcl` (pins, function, roles, feedback node, damages, figure targets, block role), the Magic Tcl proc that draws each cell (`<family>.tcl`), each drive's hand-written CDL and sizes, the family's sizing sweep and report, each drive's datasheet. A new drive is a sizes file, a CDL and a list entry |
 | `char/` | ngspice benches, the Liberty and Verilog writers, the VDDL driver chain |
+| `reports/` | `acceptance.md`: every cell beside the kit's cells, from one ngspice session (committed; `make views` refreshes it) |
 | `signoff/` | DRC (Magic full + the kit's KLayout deck, on the cell and on a KLayout-assembled abutment array), LVS (Magic + netgen), extraction, XOR against every hd cell, damaged copies, sign-off simulation and independent checks |
 | `block/` | the routed block (hd counter whose clock and enable enter through level shifters chosen by their spec's `block_role`) |
 | `views/` | committed LEF, Liberty, Verilog |
@@ -48,12 +50,18 @@ Read a block's LEFs in this order: the kit's tech LEF, `views/relay_shift.tlef`,
 - `ext`, `lvs`, `lvs-cases`, `damage`, `xor`, `lefcheck`: Magic extraction, netgen LVS against the hand CDL,
   damaged copies (a node's only contact, the VDDL tap's contact, VDDL/VDDH swapped, feedback cut), XOR
   against every hd cell, LEF equality, pins on their shapes, VDDL off the rails.
-- `liberty`, `verilog`, `char-check`, `signoff-sim`, `sim-damage`, `sim-kickback-ref`, `libcheck`, `resim`,
-  `datasheet`: Liberty from ngspice on the extraction, each cell's entries checked against an independent set
-  of decks; the one-session sign-off simulation of each cell at tt/ss x 27/50 C x VDDL 0.5/0.3 V behind a
-  20-inverter VDDL chain (delays, DCD, energy, static current per state, Cin, and the kickback: A's largest
-  reversal while the cell switches, checked free of the chain's own on a no-cell reference); the
-  feedback-cut copy must fail it; re-simulation of one arc.
+- `liberty`, `verilog`, `char-check`, `libcheck`, `resim`, `datasheet`: Liberty from ngspice on the extraction,
+  each cell's entries checked against an independent set of decks, re-simulation of one arc.
+- `acceptance`, `acceptance-check`, `signoff-sim`, `sim-damage`, `sim-kickback-ref`: the acceptance session,
+  ONE ngspice session holding every listed cell's extraction beside the kit's `lpflow_lsbuf_lh_isowell_4`
+  (LOWLVPWR = VDDL) and `lpflow_inputiso0p_1` (powered from VDDL) and two kickback references, each behind its
+  own 20-inverter driver chain, one bit source, one load (5 fF + hd inv_1), at tt/ss x 27/50 C x VDDL
+  0.5/0.3 V. It writes `reports/acceptance.md` (committed; a fresh run must equal it within 1 % per number):
+  per cell and condition the VDDL-side pin capacitance, energy per cycle, delays rise/fall, DCD, delays
+  after a long idle, static current per input state (VDDH and VDDL apart), input kickback and the rail-to-rail
+  swing. Each cell's part is judged as its sign-off simulation (X follows the Verilog model, swing, settling,
+  meters); every figure type is checked against an independent deck (`signoff/sim/accept_indep.tcl`); the
+  feedback-cut copy must fail; the datasheets' side-by-side rows come from this session.
 - `block`, `block-cases`: an hd counter whose clock enters through the listed cell whose spec `block_role` is
   clock (`lsclk_1`) and whose enable through the enable cell (`lsup_1`), placed and routed by OpenROAD: every
   listed cell FIRM in one double-height column, each VDDL pin under one pdngen VDDL strap; `check_power_grid`,
