@@ -10,7 +10,8 @@
 #   make sim-kickback-ref  build/signoff/sim/kickback/ref.rpt: the chain's own edge with no cell behind it
 #                      (and with a plain capacitor) shows no reversal at any condition; kickback/cases.rpt:
 #                      the measurement on synthetic edges (known reversal, 50 % recross, the reference limit)
-#   make libcheck      build/signoff/libcheck/<cell>/libcheck.rpt: every Liberty entry type of the cell
+#   make libcheck      build/signoff/libcheck/<cell>/libcheck.rpt: every Liberty entry type of the cell at two
+#                      table points per corner, one ngspice run per corner (signoff/sim/libcheck_run.tcl),
 #                      against own decks (each Liberty holds every cell: the cell's own entries)
 #   make resim         build/signoff/resim/<cell>/resim.rpt: one arc per corner re-simulated, 5 % or 2 ps
 # Reports end in RESULT PASS / RESULT FAIL <why>; recipes exit 0 once a report is written (tests read it).

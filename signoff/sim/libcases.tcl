@@ -3,16 +3,24 @@
 # and reads the verdict of one report line.
 # usage: tclsh libcases.tcl <libcheck|resim> <cases.tsv> <outdir> <cell> <corner> <lib> <meas> [...]
 # cases.tsv (tab separated): name, corner, modification, report line key, expected verdict
-#   modifications: none | set_meas <table> <pK> <factor> (entry at point pK = measured x factor) |
-#   set_lim <table> <pK> <f> (entry at point pK = measured + f x the check's limit there, relative or floor) |
+#   points are named as the measurement names them (libcheck_run.tcl: off, mid)
+#   modifications: none | set_meas <table> <point> <factor> (entry at the point = measured x factor) |
+#   set_lim <table> <point> <f> (entry at the point = measured + f x the check's limit there, relative or floor) |
 #   pin_meas <attr> <factor> | leak_meas <%IN%|!%IN%> <factor> (%IN% = the cell's input pin) | scale_mid <table> <factor> |
-#   file <other corner> (that corner's Liberty in place of this one) | any libmod.tcl operation;
+#   file <other corner> (that corner's Liberty in place of this one) | meas_set <key> <value> |
+#   meas_from <key> <other key> <factor> (the measurement copy's key set to a value / to the other key's
+#   value x factor; the Liberty unchanged: cases of the measurement's own validity checks) |
+#   any libmod.tcl operation;
 #   prefixed by "clean " the modification applies to a clean copy whose checked entries equal the
 #   measurement (so the verdict shows the damage alone, not the Liberty's own error)
 #   expected verdict: ok | FAIL | DISTINCT <tableA> <tableB> <pK> <pL>: FAIL when the swapped / moved
-#   values (tableA at pK against tableB at pL, measured) differ by more than the tolerance of the
-#   line, else ok (a swap of equal values is no error); a key ending in ".auto" takes the point where
-#   tableA and tableB differ most
+#   values (tableA at pK, measured, against tableB at pL) differ by more than the tolerance of the
+#   line, else ok (a swap or move of equal values is no error); pL a point: tableB measured there; pL
+#   @T / @S / @L: tableB of the Liberty the damage is applied to (the clean copy), at pK's index
+#   transposed / mirrored on the slew axis / mirrored on the load axis (where a transposed table or one
+#   read from the wrong axis end takes pK's value from); a key ending in ".auto" takes the point where
+#   tableA and tableB differ most. DISTINCT leakage leakage <%IN%|!%IN%> <%IN%|!%IN%>: the measured
+#   leakage of the two input states
 source [file join [file dirname [info script]] sim_common.tcl]
 source [file join [file dirname [info script]] libread.tcl]
 set here [file dirname [info script]]
@@ -31,24 +39,52 @@ proc clean_copy {lib m out ts es cs ls} {
     global here tabkey cell pin_in
     file copy -force $lib $out
     foreach {t k} $tabkey {
-        foreach p {p0 p1 p2 p3} {
+        foreach p [dict get $m points] {
             lassign [split [dict get $m $p.index] ,] i j
             set sc [expr {[string match *power $t] ? $es : $ts}]
             exec tclsh $here/libmod.tcl $out $out -cell $cell set_at $t $i $j [expr {[dict get $m $p.$k]/$sc}]
         }
     }
-    set cr [dict get $m p0.rise.cin]; set cf [dict get $m p0.fall.cin]
-    foreach {a v} [list rise_capacitance $cr fall_capacitance $cf capacitance [expr {($cr+$cf)/2}]] {
+    foreach {a v} [pin_caps $m] {
         exec tclsh $here/libmod.tcl $out $out -cell $cell pin_attr $pin_in $a [expr {$v/$cs}]
     }
     exec tclsh $here/libmod.tcl $out $out -cell $cell leak $pin_in [expr {[dict get $m leak_A1_W]/$ls}]
     exec tclsh $here/libmod.tcl $out $out -cell $cell leak !$pin_in [expr {[dict get $m leak_A0_W]/$ls}]
     return $out
 }
+# the measured pin capacitances (on the run's cin point): rise_capacitance fall_capacitance capacitance
+proc pin_caps {m} {
+    set cp [dict get $m cin_point]
+    set cr [dict get $m $cp.rise.cin]; set cf [dict get $m $cp.fall.cin]
+    return [list rise_capacitance $cr fall_capacitance $cf capacitance [expr {($cr+$cf)/2}]]
+}
+# the value (SI) of table t of the cell in Liberty file lib at point p's index moved by how (T S L)
+proc moved_value {lib m p t how ts es} {
+    global cell
+    set lk [lib::kids [lindex [lib::groups [lib::kids [lib::read $lib]] library] 0]]
+    set cg [lindex [lib::groups $lk cell $cell] 0]
+    set g {}
+    foreach pin [lib::groups [lib::kids $cg] pin] {
+        foreach grp [concat [lib::groups [lib::kids $pin] timing] [lib::groups [lib::kids $pin] internal_power]] {
+            set g [concat $g [lib::groups [lib::kids $grp] $t]]
+        }
+    }
+    set tab [lib::table $lk [lindex $g 0]]
+    set n1 [llength [dict get $tab index_1]]; set n2 [llength [dict get $tab index_2]]
+    lassign [split [dict get $m $p.index] ,] i j
+    switch -- $how {
+        T { lassign [list $j $i] i j }
+        S { set i [expr {$n1-1-$i}] }
+        L { set j [expr {$n2-1-$j}] }
+        default { error "moved point @$how: T, S or L" }
+    }
+    return [expr {[lib::at $tab $i $j]*([string match *power $t] ? $es : $ts)}]
+}
 # table -> measurement key (libcheck_run.tcl names its edges by A's edge: X rises with A for a buffer)
 set er [expr {$positive ? "rise" : "fall"}]; set ef [expr {$positive ? "fall" : "rise"}]
 set tabkey [list cell_rise $er.delay cell_fall $ef.delay rise_transition $er.transition fall_transition $ef.transition rise_power $er.energy fall_power $ef.energy]
 set f [open $casesf]; set rows [split [string trim [read $f]] \n]; close $f
+set cleaned [dict create]
 puts "# $gate gate cases ($casesf): modified Liberty copies made now, verdict of one report line each"
 set n 0; set bad 0
 foreach row $rows {
@@ -66,29 +102,55 @@ foreach row $rows {
     set out $outdir/$name.lib
     if {[lindex $mod 0] eq "clean"} {
         set mod [lrange $mod 1 end]
-        set lib [clean_copy $lib $m $outdir/$name.clean.lib $ts $es $cs $ls]
+        # one clean copy per corner serves every clean case of it
+        if {![dict exists $cleaned $corner]} {
+            dict set cleaned $corner [clean_copy $lib $m $outdir/clean_$corner.lib $ts $es $cs $ls]
+        }
+        set lib [dict get $cleaned $corner]
     }
     # DISTINCT expectation (and ".auto" point)
     if {[lindex $expect 0] eq "DISTINCT"} {
-        lassign $expect - ta tb pk pl
-        set ty [dict get $tabtype $ta]
-        if {[string match *.auto $key]} {
-            set best -1
-            foreach k {0 1 2 3} {
-                set a [dict get $m p$k.[dict get $tabkey $ta]]; set b [dict get $m p$k.[dict get $tabkey $tb]]
-                set r [expr {abs($a-$b)/max(abs($a),abs($b))}]
-                if {$r > $best} { set best $r; set pk p$k; set pl p$k }
+        lassign [string map [list %IN% $pin_in] $expect] - ta tb pk pl
+        if {$ta eq "leakage"} {
+            set ty leakage
+            set a [dict get $m [expr {$pk eq $pin_in ? "leak_A1_W" : "leak_A0_W"}]]
+            set b [dict get $m [expr {$pl eq $pin_in ? "leak_A1_W" : "leak_A0_W"}]]
+            set slew 0
+        } else {
+            set ty [dict get $tabtype $ta]
+            if {[string match *.auto $key]} {
+                set best -1
+                foreach k [dict get $m points] {
+                    set a [dict get $m $k.[dict get $tabkey $ta]]; set b [dict get $m $k.[dict get $tabkey $tb]]
+                    set r [expr {abs($a-$b)/max(abs($a),abs($b))}]
+                    if {$r > $best} { set best $r; set pk $k; set pl $k }
+                }
+                set key [string range $key 0 end-4]$pk
             }
-            set key [string range $key 0 end-4]$pk
+            set a [dict get $m $pk.[dict get $tabkey $ta]]
+            if {[string index $pl 0] eq "@"} {
+                set b [moved_value $lib $m $pk $tb [string range $pl 1 end] $ts $es]
+            } else { set b [dict get $m $pl.[dict get $tabkey $tb]] }
+            set slew [dict get $m $pk.slew]
         }
-        set a [dict get $m $pk.[dict get $tabkey $ta]]; set b [dict get $m $pl.[dict get $tabkey $tb]]
-        set lim [tol::limit $ty $a [dict get $m $pk.slew]]
+        set lim [tol::limit $ty $a $slew]
         set expect [expr {abs($a-$b) > $lim ? "FAIL" : "ok"}]
         set note " ($ta $pk [format %.4g $a] vs $tb $pl [format %.4g $b], limit [format %.3g $lim])"
     } else { set note "" }
     set op [lindex $mod 0]
+    set measf [dict get $meas $corner]
     switch -- $op {
         none { file copy -force $lib $out }
+        meas_set - meas_from {
+            file copy -force $lib $out
+            if {$op eq "meas_set"} { lassign $mod - mk v } else { lassign $mod - mk src k; set v [expr {[dict get $m $src]*$k}] }
+            if {![dict exists $m $mk]} { error "case $name: no $mk in $measf" }
+            set fi [open $measf]; set lines [split [read $fi] \n]; close $fi
+            set measf $outdir/$name.meas.tsv
+            set fo [open $measf w]
+            foreach line $lines { puts $fo [expr {[lindex [split $line] 0] eq $mk ? "$mk $v" : $line}] }
+            close $fo
+        }
         set_meas {
             lassign $mod - t p k
             set v [dict get $m $p.[dict get $tabkey $t]]
@@ -106,8 +168,7 @@ foreach row $rows {
         }
         pin_meas {
             lassign $mod - a k
-            set cr [dict get $m p0.rise.cin]; set cf [dict get $m p0.fall.cin]
-            set v [dict get [dict create rise_capacitance $cr fall_capacitance $cf capacitance [expr {($cr+$cf)/2}]] $a]
+            set v [dict get [pin_caps $m] $a]
             exec tclsh $here/libmod.tcl $lib $out -cell $cell pin_attr $pin_in $a [expr {$v*$k/$cs}]
         }
         leak_meas {
@@ -117,7 +178,7 @@ foreach row $rows {
         }
         scale_mid {
             lassign $mod - t k
-            lassign [split [dict get $m p2.index] ,] i j
+            lassign [split [dict get $m mid.index] ,] i j
             exec tclsh $here/libmod.tcl $lib $out -cell $cell scale_at $t $i $j $k
         }
         file { file copy -force [dict get $libs [lindex $mod 1]] $out }
@@ -125,9 +186,9 @@ foreach row $rows {
     }
     set rpt $outdir/$name.rpt
     if {$gate eq "resim"} {
-        exec tclsh $here/resim_check.tcl $rpt $cell $out [dict get $meas $corner]
+        exec tclsh $here/resim_check.tcl $rpt $cell $out $measf
     } else {
-        exec tclsh $here/libcheck_check.tcl $rpt $cell $out [dict get $meas $corner]
+        exec tclsh $here/libcheck_check.tcl $rpt $cell $out $measf
     }
     set got "missing"
     set fr [open $rpt]

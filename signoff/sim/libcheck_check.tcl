@@ -1,22 +1,30 @@
 # Checks Liberty entries against the independent measurements of libcheck_run.tcl.
 # usage: tclsh libcheck_check.tcl <report> <cell> <liberty> <meas.tsv> [<liberty> <meas.tsv> ...]
-# Every entry type: cell_rise, cell_fall, rise_transition, fall_transition (4 table points per
-# corner), rise_power, fall_power (same points), pin A rise/fall/average capacitance, leakage_power per
-# state (when A, when !A) and cell_leakage_power (their mean), timing_sense and function.
+# Every entry type: cell_rise, cell_fall, rise_transition, fall_transition (2 table points per corner:
+# off = (1, n2-2) and mid = the middle, libcheck_run.tcl says why), rise_power, fall_power (same
+# points), pin A rise/fall/average capacitance, leakage_power per state (when A, when !A) and
+# cell_leakage_power (their mean), timing_sense and function; and the measurement's own validity: each
+# output edge resolved (time points inside its 20-80 %), the meter on its reference capacitor, the
+# leakage settled, the copies' leakage agreeing.
 #
 # Tolerances (a value passes when |lib - measured| <= max(rel * |measured|, floor)). Noise of the
-# measurement, measured on the extracted lsup_1: pass 2 -> pass 3 (breakpoints over the output edges
-# up to 20x denser) moved delays, energies and capacitance by < 0.1 %, transitions by <= 1 %; a
-# reference run with breakpoints every 0.3 ns (tt) / 5 ns (ss) over the whole edge windows agreed
-# with the pass-3 values within 0.1 % (tt p0-p2: rise delay, transition, energy) and 0.03 % (ss p2:
-# delays, transitions, energies); holding A 60 ms instead of 20 ms before each edge moved energies
-# by < 0.6 % and the rest by < 0.01 % (the cell's slow internal nodes are at rest); the meter read
-# the 10 fF reference to 1e-9; leakage moved < 1e-6 between the last two tenths of the hold. The tolerances are 3-5x the worst noise, leaving room for
-# the differences of method the Liberty header allows (.ic vs a preroll cycle, hold lengths), and far
+# measurement: the one-run method of libcheck_run.tcl (trtol 1, reltol 1e-6, every edge resolved by
+# 24-47 time points) against the earlier refining method (up to 5 runs, breakpoints over each output
+# edge down to 1/100 of its 20-80 % time; its pass 2 -> pass 3 change was < 0.1 % for delays, energies
+# and capacitance and <= 1 % for transitions, and a reference run with breakpoints every 0.3 ns (tt) /
+# 5 ns (ss) over the whole edge windows agreed with it within 0.1 %), lsup_1 and lsclk_1, both corners,
+# both points: delays within 0.24 %, transitions 0.18 %, energies 0.52 %, capacitance 0.13 %, leakage
+# 0.015 %; at reltol 1e-5 (12-22 points per edge) 0.34 / 0.71 / 1.06 / 0.13 %; holding A 60 ms instead
+# of 20 ms before each edge moved energies by < 0.6 % and the rest by < 0.01 % (the cell's slow
+# internal nodes are at rest); the meter read the 10 fF reference to 1e-9; leakage moved < 1e-6
+# between the last two tenths of the hold. The tolerances are 9x the worst noise or more, leaving room for
+# the differences of method the Liberty header allows (.nodeset vs a preroll edge, hold lengths), and far
 # inside what must be caught: a factor of 2, rise/fall swapped (rise and fall differ by > 15 % at
 # one point at least for delay, transition and energy; the two pin capacitances differ by only
-# 0.4-1.4 %, so a swap of those is not a defect this check can see), a transposed table or another
-# corner's values (P1 and P3 sit far off the diagonal; the corners differ by orders of magnitude).
+# 0.4-1.4 %, so a swap of those is not a defect this check can see), leakage states swapped (they
+# differ by 48 % / 89 % at tt / ss for lsup_1), a transposed table or one read from the wrong end of an
+# axis (min for max: the off point sits off the diagonal and off the middle of both axes) or another
+# corner's values (the corners differ by orders of magnitude).
 source [file join [file dirname [info script]] libcheck_tol.tcl]
 source [file join [file dirname [info script]] sim_common.tcl]
 source [file join [file dirname [info script]] libread.tcl]
@@ -77,9 +85,10 @@ foreach {libf measf} $args {
     # ($pin_out = $func), the simulation agrees
     incr nchk
     set sense [lib::attr [lib::kids $tg] timing_sense]
+    set pts [dict get $m points]
     set simsense {}
-    foreach p [split [dict get $m points] " "] k {0 1 2 3} {
-        foreach e {rise fall} { lappend simsense [dict get $m p$k.$e.sense] }
+    foreach k $pts {
+        foreach e {rise fall} { lappend simsense [dict get $m $k.$e.sense] }
     }
     set simok [expr {[lsort -unique $simsense] eq ($positive ? "same" : "opposite")}]
     set lfunc [string map {" " ""} [lib::attr [lib::kids $px] function]]
@@ -94,23 +103,34 @@ foreach {libf measf} $args {
         set g [lindex [lib::groups [lib::kids [set $grp]] $tn] 0]
         if {$g eq ""} { puts $o "$corner.$tn FAIL no table"; incr nbad; lappend fails $corner.$tn; continue }
         set tab [lib::table $lk $g]
-        foreach k {0 1 2 3} {
-            set slew [dict get $m p$k.slew]; set load [dict get $m p$k.load]
+        foreach k $pts {
+            set slew [dict get $m $k.slew]; set load [dict get $m $k.load]
             set v [lib::interp $tab [expr {$slew/$ts}] [expr {$load/$cs}]]
             set sc [expr {$type eq "power" ? $es : $ts}]
             set libv [expr {$v eq "" ? "NA" : $v*$sc}]
-            judge "$corner.$tn.p$k\[[dict get $m p$k.index]\]" $type $libv [dict get $m p$k.$key] $slew
+            judge "$corner.$tn.$k\[[dict get $m $k.index]\]" $type $libv [dict get $m $k.$key] $slew
         }
     }
-    # pin capacitance of A (measured at the fastest slew, middle load: point p0)
-    set cr [dict get $m p0.rise.cin]; set cf [dict get $m p0.fall.cin]
+    # the measurement resolved every output edge: enough time points inside its 20-80 % crossings
+    foreach k $pts {
+        foreach e {rise fall} {
+            incr nchk
+            set np [dict get $m $k.$e.edge_points]
+            set ok [expr {$np >= $tol::min_edge_points}]
+            puts $o "$corner.edge_resolved.$k.$e time points inside X's 20-80 % $np (at least $tol::min_edge_points) [expr {$ok ? "ok" : "FAIL"}]"
+            if {!$ok} { incr nbad; lappend fails $corner.edge_resolved.$k.$e }
+        }
+    }
+    # pin capacitance of A (measured on the copy the run names: cin_point)
+    set cp [dict get $m cin_point]
+    set cr [dict get $m $cp.rise.cin]; set cf [dict get $m $cp.fall.cin]
     foreach {an mv} [list rise_capacitance $cr fall_capacitance $cf capacitance [expr {($cr+$cf)/2}]] {
         set lv [lib::attr [lib::kids $pa] $an]
         judge "$corner.$pin_in.$an" capacitance [expr {$lv eq "" ? "NA" : $lv*$cs}] $mv 0
     }
     foreach e {rise fall} {
         incr nchk
-        set cref [dict get $m p0.$e.cref]
+        set cref [dict get $m $cp.$e.cref]
         set ok [expr {abs($cref/$sim::cref-1) <= 0.005}]
         puts $o "$corner.meter_reference_$e [format %.6g $cref] on $sim::cref [expr {$ok ? "ok" : "FAIL"}]"
         if {!$ok} { incr nbad; lappend fails $corner.meter }
@@ -126,6 +146,16 @@ foreach {libf measf} $args {
         set ok [expr {$dr <= 0.05}]
         puts $o "$corner.leakage_settled\[A=$st\] drift [format %.3g $dr] [expr {$ok ? "ok" : "FAIL"}]"
         if {!$ok} { incr nbad; lappend fails $corner.leak_settle }
+        # every copy holds the same state: their leakage must agree far inside the tolerance
+        foreach k $pts {
+            if {$k eq [dict get $m leak_point]} { continue }
+            incr nchk
+            set a [dict get $m $k.leak_A${st}_W]; set b [dict get $m leak_A${st}_W]
+            set d [expr {$b != 0 ? abs($a-$b)/abs($b) : 0}]
+            set ok [expr {$d <= $tol::leak_copies_frac}]
+            puts $o "$corner.leakage_copies\[A=$st\].$k [format %.3g $a] vs [dict get $m leak_point] [format %.3g $b] diff [format %.2g $d] (at most $tol::leak_copies_frac) [expr {$ok ? "ok" : "FAIL"}]"
+            if {!$ok} { incr nbad; lappend fails $corner.leakage_copies.$k }
+        }
     }
     set clp [lib::attr $ck cell_leakage_power]
     judge "$corner.cell_leakage_power" leakage [expr {$clp eq "" ? "NA" : $clp*$ls}] [expr {([dict get $m leak_A1_W]+[dict get $m leak_A0_W])/2}] 0

@@ -3,24 +3,62 @@
 # Liberty's own axes; the values are never read here (the checker compares them).
 # usage: tclsh libcheck_run.tcl <liberty> <netlist> <cell> <corner> <outdir>   -> <outdir>/meas.tsv
 #
+# Points measured (index pairs into the cell_rise table's own axes: slew i, load j; n1 x n2 table)
+#   off = (1, n2-2): fast slew, heavy load. Off the diagonal and off the middle on both axes, so each fault
+#         that moves a table's values shows there: a transposed table reads (n2-2, 1) (slow slew, light
+#         load), a table read at the wrong end of the slew axis reads (n1-2, n2-2), of the load axis
+#         (1, 1). At the two listed cells the moved value differs from the measured one by 1.1-45x
+#         (transposed: every table of both cells but lsclk_1's rise_power at tt, 1 %), 4-45x (delay,
+#         slew axis end), 1.07-7.4x (energy, slew axis end), 1.7-7.3x (transition, load axis end): all
+#         past the tolerances; where a table does not depend on an axis (delay on load at 0.3 V) the
+#         moved value equals the true one and reading it is no error (the DISTINCT cases of
+#         tests/cases/libcheck_cases.tsv expect exactly that). A factor of 2 shows at any point.
+#   mid = (n1/2, n2/2): the middle of both axes, the re-sim gate's point (resim_check.tcl) and a second
+#         check of every table (rise and fall differ by > 15 % here for every table type of both
+#         cells, so a swapped edge shows even where they meet at `off`: lsup_1 tt energy 118 / 120 fJ).
+#   The old points (0, n2/2) and (n1-2, 1) add nothing the two above do not catch (every fault listed
+#   in tests/cases/libcheck_cases.tsv is caught at off or mid, or is no error); each point costs one
+#   cell copy in the circuit, and the copies share the time steps (cost grows faster than linearly).
+# Entry types and why each is covered
+#   cell_rise / cell_fall, rise_transition / fall_transition, rise_power / fall_power: every table at
+#     both points, each from the A edge the cell's function gives (X's rise of a buffer from A's rise).
+#   timing_sense / function: X's direction against A's at every measured edge of both points.
+#   pin capacitance (rise, fall, mean): the input charge of the off copy's rise and fall edges / VDDL
+#     (the Liberty reads it at slew index 0; it moved by < 0.1 % between the four old points, 3 % tolerance).
+#   leakage per input state (VDDH + VDDL power, A high and A low) and cell_leakage_power: the last 10 %
+#     of a hold of `hold` after the measured rise (A high) and after the measured fall (A low), on the
+#     mid copy (the off copy's holds are reported as a cross-check: same states, other load capacitor).
+#
 # Method
-#  - A driven by an ideal linear ramp 0 <-> VDDL whose 20-80 % time is the table's input transition
-#    (x slew_derate_from_library / (upper-lower threshold fraction) = full ramp); X loaded by an ideal
-#    capacitor of the table's load. One cell copy per table point, all in one circuit.
-#  - The latch is set by its own dynamics: a full preroll cycle (rise, hold, fall, hold) precedes the
-#    measured rise and fall (no .ic, no internal node names).
-#  - Step control: ngspice's own control does not resolve the latch flip (see sim_common.tcl), so
-#    every measured edge gets dense breakpoints (a dummy PWL source): pass 1 puts 500 of them over
-#    [ramp start, ramp end + fine]; passes 2 and 3 add denser ones over each output edge found by the
-#    pass before (spacing / 20 per pass, down to 1/100 of the edge's 20-80 % time). The report gives the pass 2 -> pass 3 change of
-#    every figure (the measurement noise); the values are pass 3's.
+#  - One circuit per corner, one ngspice run (the model library loads once: ~6-14 s, more than the
+#    whole transient): A of each copy driven by an ideal linear ramp 0 <-> VDDL whose 20-80 % time is
+#    the table's input transition (x slew_derate_from_library / (upper-lower threshold fraction) = full
+#    ramp); X loaded by an ideal capacitor of the table's load.
+#  - Each copy: operating point with A low, after settle/4 one preroll rise (A high forces the latch:
+#    whatever state the operating point found, the settled A-high state is the cell's own), settle,
+#    the measured fall, `hold` (A low: its leakage), the measured rise, `hold` (A high: its leakage).
+#    No .ic on the cell, no internal node names. Energy windows and the charge into A run from the ramp
+#    start over the ramp and `settle` (the window of the old deck: ramp start to next ramp start).
+#  - Step control: ngspice's own control with trtol=1 reltol=1e-6 (the defaults 7 / 1e-3 let the latch
+#    flip and the output edge pass in one step: transitions 200x too long) plus `bp_win` breakpoints
+#    (a dummy PWL source) over [ramp start, ramp end + fine] of each measured edge; max step settle /
+#    `sparse` elsewhere. Checked in every run: each measured output edge holds at least
+#    tol::min_edge_points time points inside its 20-80 % crossings (reported: <edge>.edge_points, 24-47
+#    on the listed cells; the checker fails an edge with fewer).
+#    Validated on lsup_1 and lsclk_1, both corners, both points, against the earlier refining method
+#    (up to 5 runs per corner, breakpoints over each output edge down to 1/100 of its 20-80 % time,
+#    which itself agreed within 0.1 % with breakpoints every 0.3 ns / 5 ns over the whole windows):
+#    delays within 0.24 %, transitions 0.18 %, energies 0.52 %, capacitance 0.13 %, leakage 0.015 %
+#    (reltol 1e-5: 0.34 / 0.71 / 1.06 / 0.13 %; 1000 instead of 200 breakpoints per edge changed
+#    nothing but the cost). The run costs ~13 CPU-s per corner, about 8 of them loading the models.
 #  - Charges by in-circuit meters (0 V source -> unity CCCS into 1 pF); a 10 fF reference capacitor on
 #    a copy of one input ramp must read back 10 fF.
 #  - Energies per edge (rise_power / fall_power definition stated in the Liberty header): VDDH + VDDL
-#    energy from the ramp start to the next ramp start, minus static power of the state before / after
-#    X's 50 % crossing for the time spent in it, minus C_load * VDDH^2 / 2.
-#  - Pin capacitance: charge into A from the ramp start to the next ramp start / VDDL (rise and fall).
-#  - Leakage: A held low / high (after a preroll cycle) for `hold`, mean power of the last 10 %.
+#    energy over the window, minus static power of the state before / after X's 50 % crossing for the
+#    time spent in it, minus C_load * VDDH^2 / 2.
+#  - Pin capacitance: charge into A over the window / VDDL (rise and fall).
+#  - Leakage: mean VDDH + VDDL power over the last 10 % of each hold; drift = its change against the
+#    10 % before.
 source [file join [file dirname [info script]] sim_common.tcl]
 source [file join [file dirname [info script]] libread.tcl]
 lassign $argv libf netlist cell corner outdir
@@ -29,26 +67,28 @@ set netlist [file normalize $netlist]
 set spicelib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
 # per Liberty corner: fine = time after the ramp end that holds the output edge (dense breakpoints);
-# settle = hold before every measured edge and energy window (ramp start to next ramp start); leakage
-# hold. The cell has slow internal nodes (the diode-connected pull-ups): at tt 27 C figures measured
+# settle = hold before every measured edge and the energy window; hold = leakage hold.
+# The cell has slow internal nodes (the diode-connected pull-ups): at tt 27 C figures measured
 # after a 15 us hold moved by up to 12 % (energy), 11 % (transition), 6 % (delay) against a 150 us hold,
 # and by 5.5 / 5.5 / 2.7 % more against 1.5 ms; at ss 0.3 V 2 ms and 20 ms agreed within 0.1 %.
 # Measured from steady state: settle 20 ms at both corners (against 60 ms at tt: delays, transitions,
-# capacitance < 0.01 %, energies < 0.6 %). Worst delay from the sign-off sim: 0.5 us at tt 0.5 V, 107 us at ss 0.3 V (27 C).
+# capacitance < 0.01 %, energies < 0.6 %). Nothing shorter than 20 ms is shown enough at tt; at ss
+# 2 ms would be, but the run's cost does not depend on settle (max step = settle / sparse: the same
+# number of steps per window), so both stay at 20 ms. Leakage holds 100 ms as validated (drift < 1e-6
+# between the last two tenths). Worst delay from the sign-off sim: 0.5 us at tt 0.5 V, 107 us at ss 0.3 V (27 C).
 namespace eval lc {
     variable plan [dict create \
         tt_027C_1v80_0v50 {fine 3e-6   settle 20e-3  hold 100e-3} \
         ss_027C_1v80_0v30 {fine 400e-6 settle 20e-3  hold 100e-3} ]
-    variable bp_pass1 500      ;# breakpoints over [ramp start, ramp end + fine] of each measured edge
-    variable max_passes 6      ;# pass 1, passes refining each output edge, then one check pass
-    variable refine 200        ;# each refining pass: spacing over the output edge / 200 at most ...
-    variable bp_edge 100       ;# ... down to 1/100 of the output edge's 20-80 % time
-    variable sparse 200        ;# max step = settle / sparse elsewhere
+    variable bp_win 200        ;# breakpoints over [ramp start, ramp end + fine] of each measured edge
+    variable sparse 200        ;# max step = settle / sparse
+    variable options ".option trtol=1 reltol=1e-6"
 }
 set cd [dict get $corners::liberty $corner]
 set section [dict get $cd section]; set temp [dict get $cd temp]
 set vddh [dict get $cd vddh]; set vddl [dict get $cd vddl]
 foreach {k v} [dict get $lc::plan $corner] { set $k $v }
+if {$hold < $settle} { error "hold < settle: the energy window would run into the next edge" }
 
 # ---- table points from the Liberty's cell_rise axes
 set L [lib::read $libf]
@@ -72,46 +112,44 @@ if {[string match *transition* [dict get $tab variable_1]]} {
     set slews [dict get $tab index_2]; set loads [dict get $tab index_1]
 }
 set n1 [llength $slews]; set n2 [llength $loads]
-set m1 [expr {$n1/2}]; set m2 [expr {$n2/2}]
-# P0 fastest slew / mid load (pin capacitance point), P1 fast slew / heavy load, P2 the middle (re-sim
-# point), P3 slow slew / light load: P1 and P3 are far from the diagonal, so a transposed table or a
-# swapped axis shows
-set pts [list [list 0 $m2] [list 1 [expr {$n2-2}]] [list $m1 $m2] [list [expr {$n1-2}] 1]]
+if {$n1 < 3 || $n2 < 3} { error "$cell: a ${n1}x$n2 table has no off-diagonal inner point" }
+# label -> {i j} (reasons in the header); the first copy carries the reference capacitor and gives Cin,
+# the mid copy gives the leakage
+set pts [list off [list 1 [expr {$n2-2}]] mid [list [expr {$n1/2}] [expr {$n2/2}]]]
 set lo [expr {$corners::slew_lower_pct/100.0}]; set hi [expr {$corners::slew_upper_pct/100.0}]
 set derate [lib::attr $lk slew_derate_from_library 1]
 
-# ---- stimulus per point
+# ---- stimulus per point: preroll rise at t_pr, measured fall at t_f, measured rise at t_r
 set copies {}
-set k 0
-foreach p $pts {
+foreach {lab p} $pts {
     lassign $p i j
     set slew [expr {[lindex $slews $i]*$tscale}]
     set load [expr {[lindex $loads $j]*$cscale}]
     set tr [expr {$slew*$derate/($hi-$lo)}]
     set t_pr [expr {$settle/4}]
-    set t_pf [expr {$t_pr+$tr+$settle}]
-    set t_r  [expr {$t_pf+$tr+$settle}]
-    set t_f  [expr {$t_r+$tr+$settle}]
-    set t_end [expr {$t_f+$tr+$settle}]
-    lappend copies [dict create k $k i $i j $j slew $slew load $load tr $tr t_pr $t_pr t_pf $t_pf t_r $t_r t_f $t_f t_end $t_end]
-    incr k
+    set t_f  [expr {$t_pr+$tr+$settle}]
+    set t_r  [expr {$t_f+$tr+$hold}]
+    set t_end [expr {$t_r+$tr+$hold}]
+    lappend copies [dict create lab $lab i $i j $j slew $slew load $load tr $tr t_pr $t_pr t_f $t_f t_r $t_r t_end $t_end]
 }
 set tstop [tcl::mathfunc::max {*}[lmap c $copies {dict get $c t_end}]]
+set tmax [expr {$settle/$lc::sparse}]
 
-proc write_deck {path copies regions} {
-    global spicelib section netlist cell vddh vddl settle tstop
+proc write_deck {path} {
+    global spicelib section netlist cell vddh vddl tstop copies fine
     set f [open $path w]
     puts $f "* libcheck deck $section: one $cell copy per table point (signoff/sim/libcheck_run.tcl)"
-    puts $f ".lib $spicelib $section\n.include $netlist\n$sim::options"
+    puts $f ".lib $spicelib $section\n.include $netlist\n$sim::options\n$lc::options"
     puts $f "VH vddh 0 $vddh\nVL vddl 0 $vddl"
     set pins [sim::subckt_pins $netlist $cell]
     set ics {}
+    set bts {}
     foreach c $copies {
-        set k [dict get $c k]
+        set k [dict get $c lab]
         set tr [dict get $c tr]
         set pw "0 0"
-        foreach {t v} [list [dict get $c t_pr] 0 [expr {[dict get $c t_pr]+$tr}] 1 [dict get $c t_pf] 1 [expr {[dict get $c t_pf]+$tr}] 0 \
-                           [dict get $c t_r] 0 [expr {[dict get $c t_r]+$tr}] 1 [dict get $c t_f] 1 [expr {[dict get $c t_f]+$tr}] 0 $tstop 0] {
+        foreach {t v} [list [dict get $c t_pr] 0 [expr {[dict get $c t_pr]+$tr}] 1 [dict get $c t_f] 1 [expr {[dict get $c t_f]+$tr}] 0 \
+                           [dict get $c t_r] 0 [expr {[dict get $c t_r]+$tr}] 1 $tstop 1] {
             append pw [format " %.12e %.9g" $t [expr {$v*$vddl}]]
         }
         puts $f "* copy $k: slew [dict get $c slew] s, load [dict get $c load] F"
@@ -122,17 +160,18 @@ proc write_deck {path copies regions} {
         puts $f "Xc$k [sim::connect $pins [sim::benchmap $cell [dict create input a$k output x$k vddl vl$k vddh vh$k gnd 0]]] $cell"
         puts $f "Cl$k x$k 0 [dict get $c load]"
         lappend ics "v(qa$k)=0 v(qh$k)=0 v(ql$k)=0"
+        # dense breakpoints over each measured edge
+        foreach e {t_f t_r} {
+            set t0 [dict get $c $e]; set t1 [expr {$t0+$tr+$fine}]
+            set d [expr {($t1-$t0)/$lc::bp_win}]
+            for {set m 0} {$m <= $lc::bp_win} {incr m} { lappend bts [expr {$t0+$m*$d}] }
+        }
     }
-    puts $f "* reference capacitor on a copy of the ramp of copy 0"
-    puts $f "Eref ref 0 in0 0 1\nVmr ref refc 0\nCref refc 0 $sim::cref\nFqr 0 qr Vmr 1\nCqr qr 0 $sim::cmeter"
+    set k0 [dict get [lindex $copies 0] lab]
+    puts $f "* reference capacitor on a copy of the ramp of copy $k0"
+    puts $f "Eref ref 0 in$k0 0 1\nVmr ref refc 0\nCref refc 0 $sim::cref\nFqr 0 qr Vmr 1\nCqr qr 0 $sim::cmeter"
     puts $f ".ic [join $ics { }] v(qr)=0"
-    # dense breakpoints: a dummy PWL source whose every corner is a time point
-    set bts {}
-    foreach r $regions {
-        lassign $r t0 t1 n
-        set d [expr {($t1-$t0)/$n}]
-        for {set m 0} {$m <= $n} {incr m} { lappend bts [expr {$t0+$m*$d}] }
-    }
+    # the breakpoints: a dummy PWL source whose every corner is a time point
     set bts [lsort -real -unique $bts]
     set line "Vbp bp 0 pwl(0 0"; set v 0; set prev 0.0; set cnt 0
     foreach t $bts {
@@ -149,204 +188,97 @@ proc write_deck {path copies regions} {
     close $f
     return $cnt
 }
-proc write_leak {path} {
-    global spicelib section netlist cell vddh vddl hold
-    set f [open $path w]
-    puts $f "* libcheck leakage deck $section (signoff/sim/libcheck_run.tcl)"
-    puts $f ".lib $spicelib $section\n.include $netlist\n$sim::options"
-    puts $f "VH vddh 0 $vddh\nVL vddl 0 $vddl"
-    set tp [expr {$hold/20}]; set e [expr {$hold*1e-4}]
-    # preroll 0 -> 1 -> 0, then A high for hold, low for hold
-    set pw [format "0 0 %.9e 0 %.9e %g %.9e %g %.9e 0 %.9e 0 %.9e %g %.9e %g %.9e 0 %.9e 0" \
-        $tp [expr {$tp+$e}] $vddl [expr {2*$tp}] $vddl [expr {2*$tp+$e}] [expr {3*$tp}] [expr {3*$tp+$e}] $vddl \
-        [expr {3*$tp+$hold}] $vddl [expr {3*$tp+$hold+$e}] [expr {3*$tp+2*$hold}]]
-    puts $f "Vin a 0 pwl($pw)"
-    puts $f "Vmh vddh vh 0\nVml vddl vl 0"
-    set pins [sim::subckt_pins $netlist $cell]
-    puts $f "Xc [sim::connect $pins [sim::benchmap $cell [dict create input a output x vddl vl vddh vh gnd 0]]] $cell"
-    puts $f "Cl x 0 5f\n.end"
-    close $f
-    return [list [expr {3*$tp}] [expr {3*$tp+$hold}] [expr {3*$tp+2*$hold}]]
-}
-proc run_session {dir name body} {
-    set f [open $dir/$name.sp w]
-    puts $f "* libcheck session\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n$body\nquit\n.endc\n.end"
-    close $f
-    set t0 [clock milliseconds]
-    catch {exec sh -c "cd $dir && OMP_NUM_THREADS=1 ngspice -b $name.sp > $name.log 2>&1"}
-    return [expr {([clock milliseconds]-$t0)/1000.0}]
-}
 file copy -force [file join [file dirname [info script]] .. .. tech spiceinit] $outdir/.spiceinit
-
-# ---- leakage + pass 1
-set lt [write_leak $outdir/leak.cir]
-set regions {}
-foreach c $copies {
-    foreach e {t_r t_f} {
-        set t0 [dict get $c $e]
-        lappend regions [list $t0 [expr {$t0+[dict get $c tr]+$fine}] $lc::bp_pass1]
-    }
-}
+set nbp [write_deck $outdir/deck.cir]
 set vecs {}
-foreach c $copies { set k [dict get $c k]; lappend vecs v(a$k) v(x$k) v(qa$k) v(qh$k) v(ql$k) }
+foreach c $copies { set k [dict get $c lab]; lappend vecs v(a$k) v(x$k) v(qa$k) v(qh$k) v(ql$k) i(vmh$k) i(vml$k) }
 lappend vecs v(qr)
-set tmax [expr {$settle/$lc::sparse}]
-set nbp1 [write_deck $outdir/pass1.cir $copies $regions]
-set rt1 [run_session $outdir s1 "source leak.cir\noption temp=$temp\ntran [expr {$hold/1000}] [lindex $lt 2] 0 [expr {$hold/1000}]\nwrdata leak.dat v(a) v(x) i(vmh) i(vml)\ndestroy all\nremcirc\nsource pass1.cir\noption temp=$temp\ntran $tmax $tstop 0 $tmax\nwrdata pass1.dat [join $vecs { }]"]
+set f [open $outdir/session.sp w]
+puts $f "* libcheck session\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12"
+puts $f "source deck.cir\noption temp=$temp\ntran $tmax $tstop 0 $tmax\nwrdata run.dat [join $vecs { }]\nquit\n.endc\n.end"
+close $f
+set t0 [clock milliseconds]
+catch {exec sh -c "cd $outdir && OMP_NUM_THREADS=1 ngspice -b session.sp > session.log 2>&1"}
+set runtime [expr {([clock milliseconds]-$t0)/1000.0}]
 
-# ---- measure one pass
-proc measure {dat copies leakP} {
-    global vddh vddl lo hi positive
-    set w [sim::read_wrdata $dat]
-    set ts [dict get $w time]
-    set r [dict create]
-    foreach c $copies {
-        set k [dict get $c k]
-        set va [dict get $w v(a$k)]; set vx [dict get $w v(x$k)]
-        set tr [dict get $c tr]
-        foreach {edge dir t0 t1 sb sa} [list rise rise [dict get $c t_r] [dict get $c t_f] 0 1 fall fall [dict get $c t_f] [dict get $c t_end] 1 0] {
-            set tA [sim::cross $ts $va [expr {$vddl/2}] $dir $t0 $t1]
-            # X's edge in the direction the cell's function gives (xdir); the other direction must not
-            # occur (a wrong-sense or glitching output). sense: X moved the same way as A, or opposite
-            set odir [expr {$dir eq "rise" ? "fall" : "rise"}]
-            set xdir [expr {$positive ? $dir : $odir}]; set xodir [expr {$positive ? $odir : $dir}]
-            set tX [sim::cross $ts $vx [expr {$vddh/2}] $xdir $t0 $t1]
-            set tXo [sim::cross $ts $vx [expr {$vddh/2}] $xodir $t0 $t1]
-            if {$dir eq "rise"} { set l1 $lo; set l2 $hi } else { set l1 $hi; set l2 $lo }
-            if {$xdir eq "rise"} { set k1 $lo; set k2 $hi } else { set k1 $hi; set k2 $lo }
-            set x1 [sim::cross $ts $vx [expr {$k1*$vddh}] $xdir $t0 $t1]; set x2 [sim::cross $ts $vx [expr {$k2*$vddh}] $xdir $t0 $t1]
-            set a1 [sim::cross $ts $va [expr {$l1*$vddl}] $dir $t0 $t1]; set a2 [sim::cross $ts $va [expr {$l2*$vddl}] $dir $t0 $t1]
-            set xend [sim::at $ts $vx [expr {$t1*(1-1e-9)}]]
-            set pre "p$k.$edge"
-            set s_exp [expr {$positive ? "same" : "opposite"}]; set s_oth [expr {$positive ? "opposite" : "same"}]
-            dict set r $pre.sense [expr {$tX ne "" && $tXo eq "" ? $s_exp : ($tX eq "" && $tXo ne "" ? $s_oth : "none")}]
-            dict set r $pre.delay [expr {($tA ne "" && $tX ne "") ? $tX-$tA : "NA"}]
-            dict set r $pre.transition [expr {($x1 ne "" && $x2 ne "") ? $x2-$x1 : "NA"}]
-            dict set r $pre.input_transition [expr {($a1 ne "" && $a2 ne "") ? $a2-$a1 : "NA"}]
-            dict set r $pre.x_end $xend
-            dict set r $pre.t_x1 $x1; dict set r $pre.t_x2 $x2
-            # energy from ramp start to next ramp start, static parts and C V^2/2 removed
-            set qh [dict get $w v(qh$k)]; set ql [dict get $w v(ql$k)]; set qa [dict get $w v(qa$k)]
-            set te [expr {$t1*(1-1e-12)}]
-            set E [expr {($vddh*([sim::at $ts $qh $te]-[sim::at $ts $qh $t0]) + $vddl*([sim::at $ts $ql $te]-[sim::at $ts $ql $t0]))*$sim::cmeter}]
-            if {$tX ne ""} {
-                set Es [expr {[dict get $leakP $sb]*($tX-$t0) + [dict get $leakP $sa]*($te-$tX)}]
-            } else { set Es [expr {[dict get $leakP $sb]*($te-$t0)}] }
-            dict set r $pre.energy_supply $E
-            dict set r $pre.energy [expr {$E-$Es-[dict get $c load]*$vddh*$vddh/2}]
-            dict set r $pre.cin [expr {([sim::at $ts $qa $te]-[sim::at $ts $qa $t0])*$sim::cmeter/($dir eq "rise" ? $vddl : -$vddl)}]
-            if {$k == 0} {
-                set qr [dict get $w v(qr)]
-                dict set r p0.$edge.cref [expr {([sim::at $ts $qr $te]-[sim::at $ts $qr $t0])*$sim::cmeter/($dir eq "rise" ? $vddl : -$vddl)}]
-            }
-        }
-    }
-    return $r
-}
-# leakage
-set w [sim::read_wrdata $outdir/leak.dat]
-set ts [dict get $w time]; set ih [dict get $w i(vmh)]; set il [dict get $w i(vml)]; set lx [dict get $w v(x)]
-lassign $lt th0 th1 th2
-set leakP [dict create]; set leak {}
-foreach {state t0 t1} [list 1 $th0 $th1 0 $th1 $th2] {
-    set len [expr {$t1-$t0}]
-    set P  [expr {$vddh*[sim::mean $ts $ih [expr {$t1-0.1*$len}] $t1] + $vddl*[sim::mean $ts $il [expr {$t1-0.1*$len}] $t1]}]
-    set PB [expr {$vddh*[sim::mean $ts $ih [expr {$t1-0.2*$len}] [expr {$t1-0.1*$len}]] + $vddl*[sim::mean $ts $il [expr {$t1-0.2*$len}] [expr {$t1-0.1*$len}]]}]
-    dict set leakP $state $P
-    lappend leak "leak_A${state}_W $P" "leak_A${state}_drift [expr {$P != 0 ? abs($P-$PB)/abs($P) : 0}]" "leak_A${state}_x_end [sim::at $ts $lx [expr {$t1*(1-1e-9)}]]"
-}
-set m1r [measure $outdir/pass1.dat $copies $leakP]
-
-# ---- passes 2..n: denser breakpoints over each output edge found by the pass before
-# the window of one output edge (copy k, rise|fall) found by the pass before: {a b d tx}, its X
-# crossings widened by twice the edge's breakpoint spacing d on each side, tx = the crossings' distance;
-# {} when that pass did not find the edge
-proc edge_window {prev spacing k edge} {
-    set x1 [dict get $prev p$k.$edge.t_x1]; set x2 [dict get $prev p$k.$edge.t_x2]
-    if {$x1 eq "" || $x2 eq ""} { return {} }
-    set d [dict get $spacing $k.$edge]
-    return [list [expr {min($x1,$x2)-2*$d}] [expr {max($x1,$x2)+2*$d}] $d [expr {abs($x2-$x1)}]]
-}
-set spacing [dict create]
+# ---- measure
+set w [sim::read_wrdata $outdir/run.dat]
+set ts [dict get $w time]
+set r [dict create]
+# leakage of each copy: A low over the hold after the measured fall, A high after the measured rise
+set leakP [dict create]
 foreach c $copies {
-    foreach edge {rise fall} { dict set spacing [dict get $c k].$edge [expr {([dict get $c tr]+$fine)/$lc::bp_pass1}] }
+    set k [dict get $c lab]
+    set ih [dict get $w i(vmh$k)]; set il [dict get $w i(vml$k)]; set vx [dict get $w v(x$k)]
+    foreach {state t0 t1} [list 0 [dict get $c t_f] [dict get $c t_r] 1 [dict get $c t_r] [dict get $c t_end]] {
+        set len [expr {$t1-$t0}]
+        set P  [expr {$vddh*[sim::mean $ts $ih [expr {$t1-0.1*$len}] $t1] + $vddl*[sim::mean $ts $il [expr {$t1-0.1*$len}] $t1]}]
+        set PB [expr {$vddh*[sim::mean $ts $ih [expr {$t1-0.2*$len}] [expr {$t1-0.1*$len}]] + $vddl*[sim::mean $ts $il [expr {$t1-0.2*$len}] [expr {$t1-0.1*$len}]]}]
+        dict set leakP $k $state $P
+        dict set r $k.leak_A${state}_W $P
+        dict set r $k.leak_A${state}_drift [expr {$P != 0 ? abs($P-$PB)/abs($P) : 0}]
+        dict set r $k.leak_A${state}_x_end [sim::at $ts $vx [expr {$t1*(1-1e-9)}]]
+    }
 }
-set prev $m1r; set mprev $m1r; set regs $regions; set nbp [list $nbp1]; set rts [list $rt1]
-set cwin [dict create]
-set checkpass 0
-for {set pass 2} {$pass <= $lc::max_passes} {incr pass} {
-    set refined 0
-    foreach c $copies {
-        set k [dict get $c k]
-        foreach edge {rise fall} {
-            set win [edge_window $prev $spacing $k $edge]
-            if {![llength $win]} { continue }
-            lassign $win a b d tx
-            # target spacing: 1/bp_edge of the output edge; refine at most `refine` x per pass, and
-            # not at all where the edge is resolved already
-            set target [expr {$tx/$lc::bp_edge}]
-            if {$d <= 2*$target} { continue }
-            set dn [expr {max($target, $d/$lc::refine)}]
-            lappend regs [list $a $b [expr {int(ceil(($b-$a)/$dn))}]]
-            dict set spacing $k.$edge $dn
-            incr refined
+foreach c $copies {
+    set k [dict get $c lab]
+    set va [dict get $w v(a$k)]; set vx [dict get $w v(x$k)]
+    set tr [dict get $c tr]
+    set lp [dict get $leakP $k]
+    foreach {edge dir t0 sb sa} [list fall fall [dict get $c t_f] 1 0 rise rise [dict get $c t_r] 0 1] {
+        set t1 [expr {$t0+$tr+$settle}]
+        set tA [sim::cross $ts $va [expr {$vddl/2}] $dir $t0 $t1]
+        # X's edge in the direction the cell's function gives (xdir); the other direction must not
+        # occur (a wrong-sense or glitching output). sense: X moved the same way as A, or opposite
+        set odir [expr {$dir eq "rise" ? "fall" : "rise"}]
+        set xdir [expr {$positive ? $dir : $odir}]; set xodir [expr {$positive ? $odir : $dir}]
+        set tX [sim::cross $ts $vx [expr {$vddh/2}] $xdir $t0 $t1]
+        set tXo [sim::cross $ts $vx [expr {$vddh/2}] $xodir $t0 $t1]
+        if {$dir eq "rise"} { set l1 $lo; set l2 $hi } else { set l1 $hi; set l2 $lo }
+        if {$xdir eq "rise"} { set k1 $lo; set k2 $hi } else { set k1 $hi; set k2 $lo }
+        set x1 [sim::cross $ts $vx [expr {$k1*$vddh}] $xdir $t0 $t1]; set x2 [sim::cross $ts $vx [expr {$k2*$vddh}] $xdir $t0 $t1]
+        set a1 [sim::cross $ts $va [expr {$l1*$vddl}] $dir $t0 $t1]; set a2 [sim::cross $ts $va [expr {$l2*$vddl}] $dir $t0 $t1]
+        set pre "$k.$edge"
+        set s_exp [expr {$positive ? "same" : "opposite"}]; set s_oth [expr {$positive ? "opposite" : "same"}]
+        dict set r $pre.sense [expr {$tX ne "" && $tXo eq "" ? $s_exp : ($tX eq "" && $tXo ne "" ? $s_oth : "none")}]
+        dict set r $pre.delay [expr {($tA ne "" && $tX ne "") ? $tX-$tA : "NA"}]
+        dict set r $pre.transition [expr {($x1 ne "" && $x2 ne "") ? $x2-$x1 : "NA"}]
+        # the time points ngspice put inside the output edge's 20-80 % crossings (its resolution)
+        dict set r $pre.edge_points [expr {($x1 ne "" && $x2 ne "") ? [sim::index $ts $x2]-[sim::index $ts $x1] : 0}]
+        dict set r $pre.input_transition [expr {($a1 ne "" && $a2 ne "") ? $a2-$a1 : "NA"}]
+        dict set r $pre.x_end [sim::at $ts $vx [expr {$t1*(1-1e-9)}]]
+        # energy over the window, static parts and C V^2/2 removed
+        set qh [dict get $w v(qh$k)]; set ql [dict get $w v(ql$k)]; set qa [dict get $w v(qa$k)]
+        set te [expr {$t1*(1-1e-12)}]
+        set E [expr {($vddh*([sim::at $ts $qh $te]-[sim::at $ts $qh $t0]) + $vddl*([sim::at $ts $ql $te]-[sim::at $ts $ql $t0]))*$sim::cmeter}]
+        if {$tX ne ""} {
+            set Es [expr {[dict get $lp $sb]*($tX-$t0) + [dict get $lp $sa]*($te-$tX)}]
+        } else { set Es [expr {[dict get $lp $sb]*($te-$t0)}] }
+        dict set r $pre.energy_supply $E
+        dict set r $pre.energy [expr {$E-$Es-[dict get $c load]*$vddh*$vddh/2}]
+        dict set r $pre.cin [expr {([sim::at $ts $qa $te]-[sim::at $ts $qa $t0])*$sim::cmeter/($dir eq "rise" ? $vddl : -$vddl)}]
+        if {$c eq [lindex $copies 0]} {
+            set qr [dict get $w v(qr)]
+            dict set r $k.$edge.cref [expr {([sim::at $ts $qr $te]-[sim::at $ts $qr $t0])*$sim::cmeter/($dir eq "rise" ? $vddl : -$vddl)}]
         }
     }
-    if {!$refined} {
-        # every edge resolved: one check pass, 4x denser over every output edge; its change against
-        # the pass before is the reported noise
-        if {$checkpass} { break }
-        set checkpass 1
-        foreach c $copies {
-            set k [dict get $c k]
-            foreach edge {rise fall} {
-                set win [edge_window $prev $spacing $k $edge]
-                if {![llength $win]} { continue }
-                lassign $win a b d
-                lappend regs [list $a $b [expr {int(ceil(4*($b-$a)/$d))}]]
-                dict set cwin $k.$edge [list $a $b]
-            }
-        }
-    }
-    lappend nbp [write_deck $outdir/pass$pass.cir $copies $regs]
-    lappend rts [run_session $outdir s$pass "source pass$pass.cir\noption temp=$temp\ntran $tmax $tstop 0 $tmax\nwrdata pass$pass.dat [join $vecs { }]"]
-    set mprev $prev
-    set prev [measure $outdir/pass$pass.dat $copies $leakP]
-    if {$checkpass} { break }
-}
-set m2r $prev; set m1r $mprev
-# An edge the check pass found outside its dense window was not resolved by that pass (a denser pass
-# can move the edge by a few ns at 0.3 V): its figures stay those of the resolved pass before, and
-# the report says so (p<k>.<edge>.check_pass_missed 1).
-set missed {}
-dict for {ke w} $cwin {
-    lassign [split $ke .] k edge
-    lassign $w a b
-    set x1 [dict get $m2r p$k.$edge.t_x1]; set x2 [dict get $m2r p$k.$edge.t_x2]
-    if {$x1 ne "" && $x2 ne "" && min($x1,$x2) >= $a && max($x1,$x2) <= $b} continue
-    lappend missed p$k.$edge
-    dict for {key v} $m1r { if {[string match p$k.$edge.* $key]} { dict set m2r $key $v } }
 }
 # ---- write
 set o [open $outdir/meas.tsv.tmp w]
 puts $o "# independent Liberty-point measurements of $cell at $corner (signoff/sim/libcheck_run.tcl), SI units"
 puts $o "corner $corner\nsection $section\ndevices [sim::speeds $section]\ntemp $temp\nvddh $vddh\nvddl $vddl"
 puts $o "netlist $netlist\nliberty_axes [file normalize $libf]"
-puts $o "breakpoints_per_pass [join $nbp ,]\nruntime_per_pass_s [join $rts ,]"
-puts $o "points [join [lmap c $copies {format %s,%s [dict get $c i] [dict get $c j]}] { }]"
+puts $o "breakpoints $nbp\nruntime_s $runtime\ntime_points [llength $ts]"
+puts $o "points [join [lmap c $copies {dict get $c lab}] { }]"
+puts $o "cin_point [dict get [lindex $copies 0] lab]\nleak_point mid"
 foreach c $copies {
-    set k [dict get $c k]
-    puts $o "p$k.index [dict get $c i],[dict get $c j]\np$k.slew [dict get $c slew]\np$k.load [dict get $c load]"
+    set k [dict get $c lab]
+    puts $o "$k.index [dict get $c i],[dict get $c j]\n$k.slew [dict get $c slew]\n$k.load [dict get $c load]"
 }
-foreach l $leak { puts $o $l }
-foreach e $missed { puts $o "$e.check_pass_missed 1" }
-dict for {key v} $m2r {
-    if {[string match *.t_x? $key]} { continue }
-    set v1 [dict get $m1r $key]
-    set ch ""
-    if {[string is double -strict $v] && [string is double -strict $v1] && $v != 0} { set ch [format %.3g [expr {abs($v-$v1)/abs($v)}]] }
-    puts $o "$key $v"
-    if {$ch ne ""} { puts $o "$key.pass_change $ch" }
+# the cell's leakage per state: the mid copy's; the other copies' as a cross-check
+foreach st {1 0} {
+    foreach q {W drift x_end} { puts $o "leak_A${st}_$q [dict get $r mid.leak_A${st}_$q]" }
 }
+dict for {key v} $r { puts $o "$key $v" }
 close $o
 file rename -force $outdir/meas.tsv.tmp $outdir/meas.tsv

@@ -7,9 +7,12 @@
 #   set_at <table> <i> <j> <value>          one entry set to value (Liberty units)
 #   swap <tableA> <tableB>                  values of two tables exchanged
 #   transpose <table>                       values[i][j] <- values[j][i] (square tables)
+#   flip <table> <1|2>                      values read from the other end of index_1 (rows reversed) or
+#                                           of index_2 (each row reversed): min for max on that axis
 #   attr <name> <old> <new>                 `name : old;` -> `name : new;` (first match)
 #   pin_attr <pin> <name> <value>           pin's `name : v;` set to value
 #   leak <when> <value>                     leakage_power block with this `when` set to value
+#   swap_leak <whenA> <whenB>               values of two leakage_power blocks exchanged (swapped states)
 proc tables_values {text table} {
     # returns the start and end offsets of the inside of values ( ... ) in the first group `table (...)`
     if {![regexp -indices "\\m${table}\\s*\\(\[^)\]*\\)\\s*\\x7b" $text g]} { error "no table $table" }
@@ -53,6 +56,28 @@ proc cellspan {text cell} {
     }
     error "cell $cell not closed"
 }
+# text with its two (disjoint) spans {start end} exchanged
+proc swap_spans {text a b} {
+    lassign $a sa ea; lassign $b sb eb
+    set va [string range $text $sa $ea]; set vb [string range $text $sb $eb]
+    if {$sa < $sb} {
+        set text [string replace $text $sb $eb $va]; return [string replace $text $sa $ea $vb]
+    }
+    set text [string replace $text $sa $ea $vb]; return [string replace $text $sb $eb $va]
+}
+# the offsets of the value of the leakage_power group whose `when` is when
+proc leak_value {text when} {
+    set start 0
+    while {[regexp -indices -start $start {leakage_power\s*\(\s*\)\s*\{([^\}]*)\}} $text g body]} {
+        set b [string range $text {*}$body]
+        if {[regexp {when\s*:\s*"?([^";]+)"?\s*;} $b -> w] && [string map {" " ""} $w] eq $when} {
+            regexp -indices {value\s*:\s*([^;]+);} $b -> vi
+            return [list [expr {[lindex $body 0]+[lindex $vi 0]}] [expr {[lindex $body 0]+[lindex $vi 1]}]]
+        }
+        set start [lindex $g 1]
+    }
+    error "no leakage_power when $when"
+}
 if {$cell ne ""} {
     lassign [cellspan $text $cell] cs ce
     set whole $text
@@ -73,14 +98,7 @@ switch -- $op {
     }
     swap {
         lassign $args a b
-        lassign [tables_values $text $a] sa ea
-        lassign [tables_values $text $b] sb eb
-        set va [string range $text $sa $ea]; set vb [string range $text $sb $eb]
-        if {$sa < $sb} {
-            set text [string replace $text $sb $eb $va]; set text [string replace $text $sa $ea $vb]
-        } else {
-            set text [string replace $text $sa $ea $vb]; set text [string replace $text $sb $eb $va]
-        }
+        set text [swap_spans $text [tables_values $text $a] [tables_values $text $b]]
     }
     transpose {
         lassign $args t
@@ -94,6 +112,14 @@ switch -- $op {
             set r2
         }]
     }
+    flip {
+        lassign $args t axis
+        switch -- $axis {
+            1 { set text [with_rows $text $t {lreverse $rows}] }
+            2 { set text [with_rows $text $t {lmap r $rows {lreverse $r}}] }
+            default { error "flip: axis 1 or 2" }
+        }
+    }
     attr {
         lassign $args name old new
         if {![regsub "(\\m${name}\\s*:\\s*)\"?${old}\"?(\\s*;)" $text "\\1${new}\\2" text]} { error "no $name : $old" }
@@ -106,18 +132,12 @@ switch -- $op {
     }
     leak {
         lassign $args when v
-        set start 0; set done 0
-        while {[regexp -indices -start $start {leakage_power\s*\(\s*\)\s*\{([^\}]*)\}} $text g body]} {
-            set b [string range $text {*}$body]
-            if {[regexp {when\s*:\s*"?([^";]+)"?\s*;} $b -> w] && [string map {" " ""} $w] eq $when} {
-                regexp -indices {value\s*:\s*([^;]+);} $b -> vi
-                set s [expr {[lindex $body 0]+[lindex $vi 0]}]; set e [expr {[lindex $body 0]+[lindex $vi 1]}]
-                set text [string replace $text $s $e $v]
-                set done 1; break
-            }
-            set start [lindex $g 1]
-        }
-        if {!$done} { error "no leakage_power when $when" }
+        lassign [leak_value $text $when] s e
+        set text [string replace $text $s $e $v]
+    }
+    swap_leak {
+        lassign $args wa wb
+        set text [swap_spans $text [leak_value $text $wa] [leak_value $text $wb]]
     }
     default { error "unknown op $op" }
 }

@@ -1,4 +1,4 @@
-# Re-sim gate: one arc per Liberty corner (cell_rise A -> X at the middle table point, p2 of
+# Re-sim gate: one arc per Liberty corner (cell_rise A -> X at the middle table point, `mid` of
 # libcheck_run.tcl) re-simulated must lie within 5 % or 2 ps (the larger) of the table.
 # usage: tclsh resim_check.tcl <report> <cell> <liberty> <meas.tsv> [<liberty> <meas.tsv> ...]
 source [file join [file dirname [info script]] sim_common.tcl]
@@ -7,7 +7,7 @@ namespace eval resim {
     variable rel 0.05       ;# issue 2 item 8
     variable abs 2e-12      ;# 2 ps
     variable table cell_rise
-    variable point p2       ;# middle of both axes
+    variable point mid      ;# middle of both axes
 }
 set args [lassign $argv rpt cell]
 # the output pin by its role in the cell's spec; the A edge that makes X rise (its spec's function)
