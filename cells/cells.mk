@@ -33,33 +33,20 @@ lib: layout
 
 # Layout limit cases (tests/cases/<family>/layout_limits.tsv, the family's floorplan limits): sizes just inside a floorplan limit build DRC clean
 # (Magic drc(full) + kit KLayout deck on the cell), one grid step past it stop with the limit's message.
-# Report build/cells/limits/<cell>.rpt: `<case> expect <e> got <g>` per case, RESULT PASS/FAIL.
+# One Magic session builds every case of a cell (each in its own folder build/cells/limits/<cell>/<case>) and
+# runs drc(full) on each built GDS (cells/limits.tcl); one kit-deck run checks every built case, placed far
+# apart in one GDS (DRC_BATCH, signoff/drc.mk); cells/limits_report.tcl writes the report
+# build/cells/limits/<cell>.rpt: `<case> expect <e> got <g>` per case, RESULT PASS/FAIL.
 limit_cases = tests/cases/$(call family_of,$(1))/layout_limits.tsv
 define CELL_LIMIT_RULES
-$(BUILD)/cells/limits/$(1).rpt: $(call limit_cases,$(1)) cells/limits.tcl cells/cells.mk $(CELL_COMMON) cells/$(call family_of,$(1))/$(call family_of,$(1)).tcl \
-		$(wildcard cells/$(call family_of,$(1))/$(1).sizes.tcl) signoff/drc_magic.tcl signoff/drc_report.py | $(BUILD)/kit.ok
-	@mkdir -p $$(@D); rm -f $$@.tmp; bad=0; \
-	while IFS=$$$$'\t' read -r case expect ovr; do \
-	  case "$$$$case" in ''|\#*) continue;; esac; \
-	  d=$(BUILD)/cells/limits/$(1)/$$$$case; rm -rf $$$$d; mkdir -p $$$$d; \
-	  LIM_TOP=$(TOP) LIM_CELL=$(1) LIM_OUT=$$$$d LIM_OVR="$$$$ovr" $(MAGIC) $(TOP)/cells/limits.tcl > $$$$d/build.log 2>&1 < /dev/null; \
-	  if grep -q '^LIMIT-STOP' $$$$d/build.log; then got=stop; \
-	  elif grep -q '^LIMIT-BUILT' $$$$d/build.log && [ -s $$$$d/$(1).gds ]; then \
-	    DRC_GDS=$$$$d/$(1).gds DRC_TOP=$(1) DRC_OUT=$$$$d/cell.magic DRC_LABEL=magic_cell \
-	      $(MAGIC) $(TOP)/signoff/drc_magic.tcl > $$$$d/cell.magic.log 2>&1 < /dev/null; \
-	    $(KLAYOUT) -r $$(DRC_DECK) -rd input=$$$$d/$(1).gds -rd top_cell=$(1) -rd report=$$$$d/cell.lyrdb \
-	      $$(DRC_DECK_FLAGS) > $$$$d/cell.klayout.log 2>&1; \
-	    $(PYTHON_EXE) signoff/drc_report.py klayout $$$$d/cell.lyrdb klayout_cell $$$$d/cell.klayout; \
-	    m=$$$$(awk '$$$$1=="magic_cell_total"{print $$$$2}' $$$$d/cell.magic); \
-	    k=$$$$(awk '$$$$1=="klayout_cell_total"{print $$$$2}' $$$$d/cell.klayout); \
-	    if [ "$$$$m" = 0 ] && [ "$$$$k" = 0 ]; then got=pass; else got="drc magic=$$$$m klayout=$$$$k"; fi; \
-	  else got=broken; fi; \
-	  why=$$$$(grep -m1 '^LIMIT-STOP' $$$$d/build.log | cut -c12-); \
-	  echo "$$$$case expect $$$$expect got $$$$got $$$$why" >> $$@.tmp; \
-	  [ "$$$$got" = "$$$$expect" ] || bad=$$$$((bad+1)); \
-	done < $(call limit_cases,$(1)); \
-	if [ $$$$bad = 0 ]; then echo "RESULT PASS" >> $$@.tmp; else echo "RESULT FAIL $$$$bad case(s) not as expected" >> $$@.tmp; fi; \
-	mv $$@.tmp $$@
+$(BUILD)/cells/limits/$(1).rpt: $(call limit_cases,$(1)) cells/limits.tcl cells/limits_report.tcl cells/cells.mk $(CELL_COMMON) \
+		cells/$(call family_of,$(1))/$(call family_of,$(1)).tcl $(wildcard cells/$(call family_of,$(1))/$(1).sizes.tcl) \
+		signoff/drc_magic.tcl signoff/array.py signoff/drc_report.py | $(BUILD)/kit.ok
+	@mkdir -p $(BUILD)/cells/limits/$(1)
+	LIM_TOP=$(TOP) LIM_CELL=$(1) LIM_CASES=$(call limit_cases,$(1)) LIM_DIR=$(BUILD)/cells/limits/$(1) \
+	  $(MAGIC) $(TOP)/cells/limits.tcl > $(BUILD)/cells/limits/$(1)/limits.log 2>&1 < /dev/null
+	$$(call DRC_BATCH,@$(BUILD)/cells/limits/$(1)/built.lst,$(BUILD)/cells/limits/$(1)/batch,limits_$(1))
+	tclsh cells/limits_report.tcl $(1) $(call limit_cases,$(1)) $(BUILD)/cells/limits/$(1) $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_LIMIT_RULES,$(c))))
 .PHONY: layout-limits

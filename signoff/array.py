@@ -9,7 +9,18 @@ sees them (cell-flow.md "Abutment": a Magic-written parent patches implants acro
   array.py damage CELL_GDS CELL GEOM GAP OUT_GDS  copy of the cell whose VDDL met1 track is widened
                                                  towards the QB_bot track until the met1 gap is GAP um
 The top cell is named <CELL>_<mode> (damage: <CELL>_dmgNNN with NNN the gap in nm).
+  array.py batch OUT_GDS TOP LAYOUT...          one GDS for ONE kit-deck run over several layouts (a deck run
+                                                 is mostly start-up). LAYOUT...: `name gds top stem suffix`
+                                                 per layout (signoff/drc_magic.tcl DRC_RUNS takes the same),
+                                                 or @FILE with those words (any line breaks). Each
+                                                 layout's cells are copied renamed <name>__<cell> (its own
+                                                 hierarchy: the deck's deep mode sees it as it sees it alone)
+                                                 and placed once in cell TOP, in a row BATCH_GAP um apart (far
+                                                 past the deck's largest distance, 6.3); OUT_GDS.map gets
+                                                 `name stem suffix x1 x2` per layout, x1..x2 its slot (the
+                                                 slots tile the x axis) for drc_report.py klayout-batch.
 """
+import math
 import re
 import sys
 
@@ -106,6 +117,46 @@ def _opts(ly, top):
     return o
 
 
+BATCH_GAP = 50.0
+
+
+def batch(out, top_name, spec):
+    words = open(spec[0][1:]).read().split() if len(spec) == 1 and spec[0].startswith("@") else spec
+    assert len(words) % 5 == 0, f"layouts are given as name gds top stem suffix: {words}"
+    parts = [words[i:i + 5] for i in range(0, len(words), 5)]
+    ly = db.Layout()
+    top = ly.create_cell(top_name)
+    x = 0
+    rows = []
+    for name, gds, src_top, stem, suffix in parts:
+        assert "__" not in name, f"layout name {name} holds the separator __"
+        src = db.Layout()
+        src.read(gds)
+        if not rows:
+            ly.dbu = src.dbu
+        assert src.dbu == ly.dbu, f"{gds}: dbu {src.dbu} != {ly.dbu}"
+        sc = src.cell(src_top)
+        assert sc is not None, f"{gds}: no cell {src_top}"
+        for c in src.each_cell():
+            c.name = f"{name}__{c.name}"
+        dst = ly.create_cell(sc.name)
+        dst.copy_tree(sc)
+        bb = dst.bbox()
+        assert not bb.empty(), f"{gds}: cell {src_top} is empty"
+        # shifted by a whole um (on every grid), the layout's left edge at x or right of it
+        dx = int(round(math.ceil((x - bb.left) * ly.dbu) / ly.dbu))
+        top.insert(db.CellInstArray(dst.cell_index(), db.Trans(dx, 0)))
+        rows.append([name, stem, suffix, (bb.left + dx) * ly.dbu, (bb.right + dx) * ly.dbu])
+        x = int(bb.right + dx + BATCH_GAP / ly.dbu)
+    # slots: each layout's box widened to the middle of the gaps, the first and last open
+    with open(out + ".map", "w") as f:
+        for i, (name, stem, suffix, x1, x2) in enumerate(rows):
+            lo = "-inf" if i == 0 else f"{(rows[i - 1][4] + x1) / 2:.3f}"
+            hi = "inf" if i == len(rows) - 1 else f"{(x2 + rows[i + 1][3]) / 2:.3f}"
+            f.write(f"{name} {stem} {suffix} {lo} {hi}\n")
+    ly.write(out, _opts(ly, top))
+
+
 GEOM_KEYS = ("xc", "y_VL", "track_w", "y_QBb")
 
 
@@ -155,5 +206,7 @@ if __name__ == "__main__":
         array(*sys.argv[2:6])
     elif mode == "damage":
         damage(sys.argv[2], sys.argv[3], sys.argv[4], float(sys.argv[5]), sys.argv[6])
+    elif mode == "batch":
+        batch(sys.argv[2], sys.argv[3], sys.argv[4:])
     else:
         sys.exit(__doc__)

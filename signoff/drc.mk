@@ -15,15 +15,23 @@ DMG_BAD := $(shell awk -F'\t' '!/^\#/ && $$3=="fail" {print $$2}' $(DMG_CASES))
 DMG_OK  := $(shell awk -F'\t' '!/^\#/ && $$3=="pass" {print $$2}' $(DMG_CASES))
 dmg_tag = $(shell awk 'BEGIN{printf "%03d", $(1)*1000+0.5}')
 
-# $(1) gds, $(2) top cell, $(3) output stem, $(4) label suffix: Magic + KLayout parts
-define DRC_RUN
-	DRC_GDS=$(1) DRC_TOP=$(2) DRC_OUT=$(3).magic DRC_LABEL=magic_$(4) \
-	  $(MAGIC) $(TOP)/signoff/drc_magic.tcl > $(3).magic.log 2>&1 < /dev/null; \
-	  [ -s $(3).magic ] || { tail -5 $(3).magic.log; exit 1; }
-	rm -f $(3).lyrdb; $(KLAYOUT) -r $(DRC_DECK) -rd input=$(1) -rd top_cell=$(2) -rd report=$(3).lyrdb \
-	  $(DRC_DECK_FLAGS) > $(3).klayout.log 2>&1; [ -s $(3).lyrdb ] || { tail -5 $(3).klayout.log; exit 1; }
-	$(PYTHON_EXE) signoff/drc_report.py klayout $(3).lyrdb klayout_$(4) $(3).klayout
+# $(1) layouts (`name gds top stem suffix` each, or @FILE), $(2) output stem, $(3) top cell name: ONE kit-deck run
+# over every listed GDS (a run is mostly the deck's start-up), each placed far apart in $(2).gds
+# (signoff/array.py batch); each layout's items, counted by signoff/drc_report.py klayout-batch, go to
+# <stem>.klayout (keys klayout_<suffix>), the same count file a run on the layout alone writes
+define DRC_BATCH
+	$(PYTHON_EXE) signoff/array.py batch $(2).gds $(3) $(1)
+	rm -f $(2).lyrdb; $(KLAYOUT) -r $(DRC_DECK) -rd input=$(2).gds -rd top_cell=$(3) -rd report=$(2).lyrdb \
+	  $(DRC_DECK_FLAGS) > $(2).klayout.log 2>&1; [ -s $(2).lyrdb ] || { tail -5 $(2).klayout.log; exit 1; }
+	$(PYTHON_EXE) signoff/drc_report.py klayout-batch $(2).lyrdb $(2).gds.map
 endef
+
+# a cell's DRC layouts, `name gds top stem suffix` each (signoff/array.py batch, drc_magic.tcl DRC_RUNS)
+dmg_names = $(foreach g,$(DMG_BAD) $(DMG_OK),dmg$(call dmg_tag,$(g)))
+drc_stems = $(foreach k,cell tapctx array,$(DRC_DIR)/$(1)/$(k)) $(foreach k,$(dmg_names),$(DRC_DIR)/damage/$(1)/$(k))
+drc_layouts = cell $(DRC_DIR)/$(1)/cell.gds $(1) $(DRC_DIR)/$(1)/cell cell \
+  $(foreach k,tapctx array,$(k) $(DRC_DIR)/$(1)/$(k).gds $(1)_$(k) $(DRC_DIR)/$(1)/$(k) $(k)) \
+  $(foreach k,$(dmg_names),$(k) $(DRC_DIR)/damage/$(1)/$(k).gds $(1)_$(k) $(DRC_DIR)/damage/$(1)/$(k) $(k))
 
 define DRC_CELL_RULES
 $(DRC_DIR)/$(1)/tapctx.gds: $(BUILD)/cells/$(1)/$(1).gds signoff/array.py
@@ -35,12 +43,12 @@ $(DRC_DIR)/$(1)/array.gds: $(BUILD)/cells/$(1)/$(1).gds signoff/array.py
 $(DRC_DIR)/$(1)/cell.gds: $(BUILD)/cells/$(1)/$(1).gds
 	@mkdir -p $$(@D)
 	cp $$< $$@
-$(DRC_DIR)/$(1)/cell.klayout: $(DRC_DIR)/$(1)/cell.gds signoff/drc_magic.tcl signoff/drc_report.py
-	$(call DRC_RUN,$$<,$(1),$(DRC_DIR)/$(1)/cell,cell)
-$(DRC_DIR)/$(1)/tapctx.klayout: $(DRC_DIR)/$(1)/tapctx.gds signoff/drc_magic.tcl signoff/drc_report.py
-	$(call DRC_RUN,$$<,$(1)_tapctx,$(DRC_DIR)/$(1)/tapctx,tapctx)
-$(DRC_DIR)/$(1)/array.klayout: $(DRC_DIR)/$(1)/array.gds signoff/drc_magic.tcl signoff/drc_report.py
-	$(call DRC_RUN,$$<,$(1)_array,$(DRC_DIR)/$(1)/array,array)
+# the five layouts of a cell (cell, tapctx, array, the damaged copies), all Magic-checked in one session
+# (signoff/drc_magic.tcl) and deck-checked in one run (DRC_BATCH): parts <stem>.magic, <stem>.klayout
+$(foreach k,$(call drc_stems,$(1)),$(k).magic $(k).klayout) &: $(foreach k,$(call drc_stems,$(1)),$(k).gds) \
+		signoff/drc_magic.tcl signoff/array.py signoff/drc_report.py $(DMG_CASES)
+	DRC_RUNS="$(call drc_layouts,$(1))" $(MAGIC) $(TOP)/signoff/drc_magic.tcl > $(DRC_DIR)/$(1)/batch.magic.log 2>&1 < /dev/null
+	$(call DRC_BATCH,$(call drc_layouts,$(1)),$(DRC_DIR)/$(1)/batch,$(1)_drc)
 $(DRC_DIR)/$(1).rpt: $(foreach k,cell tapctx array,$(DRC_DIR)/$(1)/$(k).klayout)
 	$(PYTHON_EXE) signoff/drc_report.py cell $(1) $$@ $(foreach k,cell tapctx array,$(DRC_DIR)/$(1)/$(k).magic $(DRC_DIR)/$(1)/$(k).klayout)
 
@@ -48,8 +56,6 @@ $(DRC_DIR)/$(1).rpt: $(foreach k,cell tapctx array,$(DRC_DIR)/$(1)/$(k).klayout)
 $(DRC_DIR)/damage/$(1)/dmg%.gds: $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)/$(1).geom.tcl signoff/array.py
 	@mkdir -p $$(@D)
 	$(PYTHON_EXE) signoff/array.py damage $$< $(1) $(BUILD)/cells/$(1)/$(1).geom.tcl $$$$(awk 'BEGIN{print $$*/1000}') $$@
-$(DRC_DIR)/damage/$(1)/dmg%.klayout: $(DRC_DIR)/damage/$(1)/dmg%.gds signoff/drc_magic.tcl signoff/drc_report.py
-	$(call DRC_RUN,$$<,$(1)_dmg$$*,$(DRC_DIR)/damage/$(1)/dmg$$*,dmg$$*)
 $(DRC_DIR)/damage/$(1).rpt: $(foreach g,$(DMG_BAD) $(DMG_OK),$(DRC_DIR)/damage/$(1)/dmg$(call dmg_tag,$(g)).klayout) $(DMG_CASES)
 	$(PYTHON_EXE) signoff/drc_report.py damage $(1) $$@ $(DMG_BAD) $(DMG_OK) \
 	  $(foreach g,$(DMG_BAD) $(DMG_OK),$(DRC_DIR)/damage/$(1)/dmg$(call dmg_tag,$(g)).magic $(DRC_DIR)/damage/$(1)/dmg$(call dmg_tag,$(g)).klayout)

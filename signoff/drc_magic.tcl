@@ -1,5 +1,8 @@
-# Magic full DRC of one GDS (a cell, a KLayout-assembled context or a damaged copy).
-# Environment: DRC_GDS (input), DRC_TOP (top cell), DRC_OUT (report file), DRC_LABEL (report key prefix).
+# Magic full DRC of GDS files (a cell, a KLayout-assembled context, a damaged copy, a layout-limit case).
+# As a script: DRC_RUNS lists layouts, `name gds top stem suffix` each (what signoff/array.py batch takes for the
+# kit deck): each GDS is checked in this one session, read into an emptied cell database (each check sees what
+# a fresh Magic would), its report written to <stem>.magic with the key prefix magic_<suffix>.
+# Sourced by another Magic script with ::drcm_lib set, it only defines drcm::check (cells/limits.tcl).
 # Style drc(full): the only check of nwell.4 and the latch-up tap distance (cell-flow.md). The GDS is
 # read as is (no Magic-written parent). Two checks:
 #   flat  - the top flattened into one cell: every rule on the merged geometry (counts)
@@ -9,47 +12,62 @@
 #           the same geometry is checked in context by the flat count.
 # Report lines: <label>_total N (flat + hier), <label>_flat N, <label>_hier N, `<label>_rule N why`,
 # `<label>_kitcell CELL N`.
-units internal
-snap internal
-units microns
-set gds $::env(DRC_GDS)
-set top $::env(DRC_TOP)
-set out $::env(DRC_OUT)
-set lab $::env(DRC_LABEL)
-gds readonly true
-gds read $gds
-load $top
-select top cell
-expand
-drc style drc(full)
-drc euclidean on
+namespace eval drcm { variable styled 0 }
 
-drc check
-drc catchup
-set hier 0
-set kit {}
-foreach pair [drc listall count] {
-    lassign $pair c n
-    if {![string is integer -strict $n]} continue
-    if {[string match sky130_fd_* $c]} { dict set kit $c $n } else { incr hier $n }
+# every cell of the database deleted (an empty cell loaded in their place)
+proc drcm::clear {} {
+    load drcm_empty_ -silent
+    foreach c [cellname list allcells] {
+        if {$c ni {(UNNAMED) drcm_empty_}} { cellname delete $c -noprompt }
+    }
 }
-set why {}
-foreach {w boxes} [drc listall why] { dict incr why "hier: $w" [llength $boxes] }
 
-flatten ${top}_flat
-load ${top}_flat
-select top cell
-drc check
-drc catchup
-set flat [drc list count total]
-if {$flat eq ""} { set flat 0 }
-foreach {w boxes} [drc listall why] { dict incr why "flat: $w" [llength $boxes] }
+proc drcm::check {gds top out lab} {
+    variable styled
+    if {!$styled} { drc style drc(full); drc euclidean on; set styled 1 }
+    clear
+    gds readonly true
+    gds read $gds
+    load $top
+    select top cell
+    expand
+    drc check
+    drc catchup
+    set hier 0
+    set kit {}
+    foreach pair [drc listall count] {
+        lassign $pair c n
+        if {![string is integer -strict $n]} continue
+        if {[string match sky130_fd_* $c]} { dict set kit $c $n } else { incr hier $n }
+    }
+    set why {}
+    foreach {w boxes} [drc listall why] { dict incr why "hier: $w" [llength $boxes] }
 
-set f [open $out w]
-puts $f "${lab}_total [expr {$hier + $flat}]"
-puts $f "${lab}_flat $flat"
-puts $f "${lab}_hier $hier"
-dict for {w n} $why { puts $f "${lab}_rule $n $w" }
-dict for {c n} $kit { puts $f "${lab}_kitcell $c $n" }
-close $f
-quit -noprompt
+    flatten ${top}_flat
+    load ${top}_flat
+    select top cell
+    drc check
+    drc catchup
+    set flat [drc list count total]
+    if {$flat eq ""} { set flat 0 }
+    foreach {w boxes} [drc listall why] { dict incr why "flat: $w" [llength $boxes] }
+
+    set f [open $out w]
+    puts $f "${lab}_total [expr {$hier + $flat}]"
+    puts $f "${lab}_flat $flat"
+    puts $f "${lab}_hier $hier"
+    dict for {w n} $why { puts $f "${lab}_rule $n $w" }
+    foreach c [lsort [dict keys $kit]] { puts $f "${lab}_kitcell $c [dict get $kit $c]" }
+    close $f
+    clear
+}
+
+if {![info exists ::drcm_lib]} {
+    units internal
+    snap internal
+    units microns
+    foreach {name gds top stem suffix} $::env(DRC_RUNS) {
+        drcm::check $gds $top $stem.magic magic_$suffix
+    }
+    quit -noprompt
+}

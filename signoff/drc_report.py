@@ -1,7 +1,12 @@
 """DRC report writer (kit KLayout deck and Magic drc(full) results -> short reports).
 
-  drc_report.py klayout LYRDB LABEL OUT
-      counts the items of a sky130A_mr.drc report database: `<label>_total N`, `<label>_rule N name`
+  drc_report.py klayout-batch LYRDB MAP
+      counts the items of a sky130A_mr.drc report database per layout of one deck run over a GDS made by
+      signoff/array.py batch (MAP: `name stem suffix x1 x2` lines), into <stem>.klayout:
+      `klayout_<suffix>_total N`, `klayout_<suffix>_rule N name`. An item in a layout's own cells
+      (<name>__...) counts for that layout; any other item (in the batch's top cell) for every layout whose
+      slot x1..x2 its coordinates touch (the slots tile the x axis, so a marker outside every layout's box
+      still counts), or for all if it has none
   drc_report.py cell CELL OUT PART...
       joins the per-case parts (*.magic from signoff/drc_magic.tcl, *.klayout from above) into
       build/signoff/drc/<cell>.rpt; PASS only when every `*_total` is 0
@@ -20,15 +25,37 @@ MAGIC_RULE = "(met1.2)"     # Magic: "Metal1 spacing < 0.14 (met1.2)"
 DECK_RULE = "m1.2"          # sky130A_mr.drc: m1.2 : min. m1 spacing : 0.14um
 
 
-def klayout(lyrdb, label, out):
-    root = ET.parse(lyrdb).getroot()
-    c = Counter()
-    for it in root.iter("item"):
-        c[it.find("category").text.strip("'")] += 1
+def items(lyrdb):
+    """(category, cell, value texts) of each item of a report database."""
+    for it in ET.parse(lyrdb).getroot().iter("item"):
+        yield (it.find("category").text.strip("'"), (it.find("cell").text or "").strip(),
+               [v.text or "" for v in it.iter("value")])
+
+
+def write_counts(c, label, out):
     with open(out, "w") as f:
         f.write(f"{label}_total {sum(c.values())}\n")
         for k, n in sorted(c.items()):
             f.write(f"{label}_rule {n} {k}\n")
+
+
+XY = re.compile(r"(-?[0-9.]+(?:e-?[0-9]+)?),(-?[0-9.]+(?:e-?[0-9]+)?)")
+
+
+def klayout_batch(lyrdb, map_path):
+    parts = [line.split() for line in open(map_path) if line.strip()]
+    counts = {p[0]: Counter() for p in parts}
+    for cat, cell, values in items(lyrdb):
+        name = cell.split("__", 1)[0] if "__" in cell else None
+        if name in counts:
+            counts[name][cat] += 1
+            continue
+        xs = [float(m.group(1)) for v in values for m in XY.finditer(v)]
+        for p in parts:
+            if not xs or (min(xs) <= float(p[4]) and max(xs) >= float(p[3])):
+                counts[p[0]][cat] += 1
+    for name, stem, suffix, _, _ in parts:
+        write_counts(counts[name], f"klayout_{suffix}", f"{stem}.klayout")
 
 
 def read_parts(parts):
@@ -83,8 +110,8 @@ def damage(name, out, bad_gap, ok_gap, parts):
 
 if __name__ == "__main__":
     mode = sys.argv[1]
-    if mode == "klayout":
-        klayout(*sys.argv[2:5])
+    if mode == "klayout-batch":
+        klayout_batch(*sys.argv[2:4])
     elif mode == "cell":
         cell(sys.argv[2], sys.argv[3], sys.argv[4:])
     elif mode == "damage":
