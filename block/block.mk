@@ -198,23 +198,19 @@ $(BC)/cases.rpt: $(BLOCK_CASE_GATES) $(BLOCK_CASES_TSV) block/cases_report.tcl b
 # li1 spacing / width one grid step either side of the rule, in the empty die corner
 $(BC)/li_space_%/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
 	@mkdir -p $(@D)
-	$(KLAYOUT) -r block/damage.py -rd in_gds=$< -rd out_gds=$@ -rd top=$(BLOCK_TOP) -rd mode=li_space \
-	  -rd value=$* > $(@D)/damage.log 2>&1
+	$(PYTHON_EXE) block/damage.py $< $@ $(BLOCK_TOP) li_space $* > $(@D)/damage.log 2>&1
 $(BC)/li_width_%/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
 	@mkdir -p $(@D)
-	$(KLAYOUT) -r block/damage.py -rd in_gds=$< -rd out_gds=$@ -rd top=$(BLOCK_TOP) -rd mode=li_width \
-	  -rd value=$* > $(@D)/damage.log 2>&1
+	$(PYTHON_EXE) block/damage.py $< $@ $(BLOCK_TOP) li_width $* > $(@D)/damage.log 2>&1
 # the same pair inside one listed cell: case cell_li_space_<cell>_<spacing>
 $(BC)/cell_li_space_%/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
 	@mkdir -p $(@D)
-	$(KLAYOUT) -r block/damage.py -rd in_gds=$< -rd out_gds=$@ -rd top=$(BLOCK_TOP) -rd mode=cell_li_space \
-	  -rd value=$(lastword $(subst _, ,$*)) -rd cell=$(patsubst %_$(lastword $(subst _, ,$*)),%,$*) \
-	  > $(@D)/damage.log 2>&1
+	$(PYTHON_EXE) block/damage.py $< $@ $(BLOCK_TOP) cell_li_space $(lastword $(subst _, ,$*)) \
+	  $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) > $(@D)/damage.log 2>&1
 # two block pins exchange their labels
 $(BC)/label_swap/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
 	@mkdir -p $(@D)
-	$(KLAYOUT) -r block/damage.py -rd in_gds=$< -rd out_gds=$@ -rd top=$(BLOCK_TOP) -rd mode=label_swap \
-	  -rd value="q[0],q[1]" > $(@D)/damage.log 2>&1
+	$(PYTHON_EXE) block/damage.py $< $@ $(BLOCK_TOP) label_swap "q[0],q[1]" > $(@D)/damage.log 2>&1
 # the VDDL via stack onto the pin of one instance of a listed cell removed from the routed DEF, then
 # streamed out: case vddl_via_cut_<cell>
 $(BC)/vddl_via_cut_%/damaged.def: $(BLK)/pnr/$(BLOCK_TOP).def $(BLK)/pnr/pnr.rpt block/def_damage.tcl
@@ -239,8 +235,15 @@ $(BC)/no_clock/damaged.sdc: $(BLK)/$(BLOCK_TOP).sdc
 	@! cmp -s $< $@
 $(BC)/%/magic_drc.rpt: $(BC)/%/damaged.gds block/magic_drc.tcl
 	$(call BLOCK_MAGIC_DRC,$<,$@,case_)
-$(BC)/%/klayout_drc.rpt: $(BC)/%/damaged.gds block/lyrdb_report.tcl
-	$(call BLOCK_KLAYOUT_DRC,$<,$@,case_)
+# the kit deck on every klayout_drc case in ONE run (DRC_BATCH, signoff/drc.mk: the damaged copies placed far
+# apart in one GDS, each case's items counted apart into <case>/klayout_drc.klayout)
+BC_KLAYOUT := $(patsubst $(BC)/%/klayout_drc.rpt,%,$(filter %/klayout_drc.rpt,$(BLOCK_CASE_GATES)))
+$(BC)/drc_batch/batch.ok: $(foreach c,$(BC_KLAYOUT),$(BC)/$(c)/damaged.gds) signoff/array.py signoff/drc_report.py
+	@mkdir -p $(@D); rm -f $@
+	$(call DRC_BATCH,$(foreach c,$(BC_KLAYOUT),$(c) $(BC)/$(c)/damaged.gds $(BLOCK_TOP) $(BC)/$(c)/klayout_drc $(c)),$(@D)/batch,cases_drc)
+	@touch $@
+$(BC)/%/klayout_drc.rpt: $(BC)/drc_batch/batch.ok block/lyrdb_report.tcl
+	@tclsh block/lyrdb_report.tcl -counts $(@D)/klayout_drc.klayout $@
 $(BC)/%/lvs.rpt: $(BC)/%/damaged.gds $(BLK)/pnr/$(BLOCK_TOP).lvs.v $(BLOCK_LS_SCH) block/magic_ext.tcl
 	$(call BLOCK_LVS,$<,$(BLK)/pnr/$(BLOCK_TOP).lvs.v,$@,case_)
 $(BC)/%/pgrid.rpt: $(BC)/%/damaged.def block/pgrid_def.tcl block/pgrid.tcl
