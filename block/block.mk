@@ -233,8 +233,15 @@ $(BC)/no_clock/damaged.sdc: $(BLK)/$(BLOCK_TOP).sdc
 	@mkdir -p $(@D)
 	sed 's/^set clk_port \[get_ports $(BLOCK_CLOCK_PORT)\]/set clk_port [get_ports en_l]/' $< > $@
 	@! cmp -s $< $@
-$(BC)/%/magic_drc.rpt: $(BC)/%/damaged.gds block/magic_drc.tcl
-	$(call BLOCK_MAGIC_DRC,$<,$@,case_)
+# Magic on every magic_drc case in ONE session (block/magic_drc.tcl RUNS)
+BC_MAGIC := $(patsubst $(BC)/%/magic_drc.rpt,%,$(filter %/magic_drc.rpt,$(BLOCK_CASE_GATES)))
+$(BC)/drc_batch/magic.ok: $(foreach c,$(BC_MAGIC),$(BC)/$(c)/damaged.gds) block/magic_drc.tcl signoff/drc_magic.tcl
+	@mkdir -p $(@D); rm -f $@ $(foreach c,$(BC_MAGIC),$(BC)/$(c)/magic_drc.rpt)
+	cd $(@D) && RUNS="$(foreach c,$(BC_MAGIC),$(BC)/$(c)/damaged.gds $(BC)/$(c)/magic_drc.rpt)" TOP=$(BLOCK_TOP) \
+	  $(MAGIC) $(TOP)/block/magic_drc.tcl > magic.log 2>&1 < /dev/null
+	@touch $@
+$(BC)/%/magic_drc.rpt: $(BC)/drc_batch/magic.ok
+	@test -s $@ || { tail -20 $(BC)/drc_batch/magic.log; echo "RESULT FAIL no Magic report" > $@; }
 # the kit deck on every klayout_drc case in ONE run (DRC_BATCH, signoff/drc.mk: the damaged copies placed far
 # apart in one GDS, each case's items counted apart into <case>/klayout_drc.klayout)
 BC_KLAYOUT := $(patsubst $(BC)/%/klayout_drc.rpt,%,$(filter %/klayout_drc.rpt,$(BLOCK_CASE_GATES)))
