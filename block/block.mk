@@ -62,7 +62,8 @@ check: $(BLOCK_REPORTS) $(BLOCK_CASE_REPORTS)
 block-clean:
 	rm -rf $(BLK)
 
-# ---- canned steps (also run on the damaged copies) -------------------------------------------------
+# ---- canned steps (also run on the damaged copies; the DRC ones on the block only: the damaged copies are
+# checked in one Magic session and one deck run, see the edge cases below) ----------------------------
 # $(call BLOCK_MERGE,def,out.gds,report)
 define BLOCK_MERGE
 	@mkdir -p $(dir $(2)); rm -f $(3)

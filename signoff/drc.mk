@@ -3,7 +3,8 @@
 #                                         kit tap cells (tapctx) and a KLayout-assembled abutment array
 #   build/signoff/drc/damage/<cell>.rpt   met1 spacing one grid step under the rule fails both tools,
 #                                         exactly at the rule passes both
-# The GDS contexts are assembled by signoff/array.py from the cells' own GDS (cell-flow.md "Abutment").
+# The GDS contexts are assembled by signoff/array.py from the cells' own GDS (cell-flow.md "Abutment"). A cell's
+# five layouts are Magic-checked in one session and deck-checked in one KLayout run (DRC_BATCH).
 .PHONY: drc drc-damage
 DRC_DIR := $(BUILD)/signoff/drc
 HD_GDS  ?= $(HD)/gds/sky130_fd_sc_hd.gds
