@@ -242,7 +242,7 @@ $(BC)/drc_batch/magic.ok: $(foreach c,$(BC_MAGIC),$(BC)/$(c)/damaged.gds) block/
 	  $(MAGIC) $(TOP)/block/magic_drc.tcl > magic.log 2>&1 < /dev/null
 	@touch $@
 $(BC)/%/magic_drc.rpt: $(BC)/drc_batch/magic.ok
-	@test -s $@ || { tail -20 $(BC)/drc_batch/magic.log; echo "RESULT FAIL no Magic report" > $@; }
+	@if [ -s $@ ]; then touch $@; else tail -20 $(BC)/drc_batch/magic.log; echo "RESULT FAIL no Magic report" > $@; fi
 # the kit deck on every klayout_drc case in ONE run (DRC_BATCH, signoff/drc.mk: the damaged copies placed far
 # apart in one GDS, each case's items counted apart into <case>/klayout_drc.klayout)
 BC_KLAYOUT := $(patsubst $(BC)/%/klayout_drc.rpt,%,$(filter %/klayout_drc.rpt,$(BLOCK_CASE_GATES)))
