@@ -130,6 +130,7 @@ def batch(out, top_name, spec):
     rows = []
     for name, gds, src_top, stem, suffix in parts:
         assert "__" not in name, f"layout name {name} holds the separator __"
+        assert name not in [r[0] for r in rows], f"layout name {name} given twice"
         src = db.Layout()
         src.read(gds)
         if not rows:
