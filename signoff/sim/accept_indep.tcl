@@ -320,7 +320,8 @@ proc ind::check {measf indf rpt} {
 # cases: the session's measurement edited (tests/cases/accept_indep_cases.tsv: name edit expect), checked
 # against the unedited independent run. Edits: `scale <key> <f>` (x f); `swap <k1> <k2>`; `swapstate` (the
 # static currents of A=0 and A=1 exchanged, both supplies); `maxtomin <k1> <k2>` (the larger of the two
-# replaced by the smaller: the best taken for the worst); `rel <key> <f>` (set to f x the independent value:
+# replaced by the smaller: the best taken for the worst); `beststate` (per supply, the smaller state's static
+# current for both states); `rel <key> <f>` (set to f x the independent value:
 # just past / just inside a tolerance); `offx <key> <f>` (the independent value + f x X's supply); `offt <key>
 # <f>` (the independent value + f x the sum of its two delays);
 # `set <key> <value>`; `none`.
@@ -345,6 +346,7 @@ proc ind::cases {casesf measf indf outdir} {
                     dict set m $cond.istat_${sup}_A0_A [dict get $m $cond.istat_${sup}_A1_A]; dict set m $cond.istat_${sup}_A1_A $v0
                 }
             }
+            beststate { foreach sup {vddh vddl} { set v [expr {min([dict get $m $cond.istat_${sup}_A0_A], [dict get $m $cond.istat_${sup}_A1_A])}]; dict set m $cond.istat_${sup}_A0_A $v; dict set m $cond.istat_${sup}_A1_A $v } }
             maxtomin { lassign $args_ k1 k2; set v [expr {min([dict get $m $cond.$k1], [dict get $m $cond.$k2])}]; dict set m $cond.$k1 $v; dict set m $cond.$k2 $v }
             rel   { lassign $args_ k f; dict set m $cond.$k [expr {[dict get $x $cond.$k]*$f}] }
             offx  { lassign $args_ k f; dict set m $cond.$k [expr {[dict get $x $cond.$k] + $f*[dict get $x $cond.vx]}] }

@@ -82,7 +82,8 @@ foreach c $order {
         set kb "[f [num $m ${p}kickback_rise_pct] 1]/[f [num $m ${p}kickback_fall_pct] 1], [join $rc /]"
         # energy per switched cycle: only where X made both edges (a cell stuck at one level has no cycle, and its
         # static powers removed from the cycle's charge leave a number of no meaning)
-        set E [expr {[num $m ${p}tpd_rise_s] ne "" && [num $m ${p}tpd_fall_s] ne "" ? [f [num $m ${p}energy_cycle_J] 1e15] : "-"}]
+        set E -
+        if {[num $m ${p}tpd_rise_s] ne "" && [num $m ${p}tpd_fall_s] ne ""} { set E [f [num $m ${p}energy_cycle_J] 1e15] }
         set row "[f [num $m ${p}cin_rise_F] 1e15]/[f [num $m ${p}cin_fall_F] 1e15] | $E | [f [num $m ${p}tpd_rise_s] 1e6]/[f [num $m ${p}tpd_fall_s] 1e6] | [f [num $m ${p}dcd_s] 1e6] | [f [num $m ${p}tpd_rise_idle_s] 1e6]/[f [num $m ${p}tpd_fall_idle_s] 1e6]"
         puts $o "| $t | $sw | $row | $st0 | $st1 | $kb |"
     }
