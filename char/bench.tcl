@@ -1,19 +1,22 @@
 # Characterizer, part 1: writes the ngspice decks of one cell at one Liberty corner.
 #   tclsh char/bench.tcl <cell> <corner> <netlist.spice> <spicelib> <outdir>
-# Writes <outdir>/.spiceinit, <cell>.spice (snapshot of the netlist), t<i>.sp (one deck per input slew
-# index i: per table load one copy with a rising and one with a falling input, plus a reference
-# capacitor on each input), leak.sp (one copy per input state), cap.sp (the input's settled charge of a
-# rising and a falling edge) and meta.tcl (exact axes, times, levels).
+# Writes <outdir>/.spiceinit, <cell>.spice (snapshot of the netlist), char_r.sp and char_f.sp (two ngspice
+# sessions: every rising / every falling edge; per table load one cell copy on the one input ramp, plus a
+# reference capacitor; a .control script runs one transient per input slew, the pin-capacitance edge and the
+# leakage hold on the circuit loaded once), their fallback copies char_<e>.alt.sp and meta.tcl (exact axes,
+# times, levels).
 # Methods (so an independent deck can reproduce every figure):
-#  - input A: ideal PWL ramp 0 -> VDDL (rising copies) or VDDL -> 0 (falling copies); its 20-80 % time
-#    is the table slew (ramp 0-100 % = slew / 0.6). Each copy starts from the DC operating point of its
-#    input level (latch state picked by .nodeset), holds init_hold_frac * settle, ramps, settles.
+#  - input A: ideal PWL ramp 0 -> VDDL (session r) or VDDL -> 0 (session f); its 20-80 % time is the table
+#    slew (ramp 0-100 % = slew / 0.6). Each run starts from the DC operating point of the input level before
+#    the edge (latch state picked by .nodeset), holds init_hold_frac * settle, ramps, settles.
 #  - delay: A crossing input_threshold_pct of VDDL -> X crossing output_threshold_pct of VDDH.
 #  - transition: X between slew_lower_pct and slew_upper_pct of VDDH (not derated).
 #  - charge meters: a 0 V source in series with each supply and the input of each copy; a unity CCCS
 #    integrates its current into a capacitor (v = Q / Cm).
-#  - energy of an edge: VDDH * dQ(VDDH) + VDDL * dQ(VDDL) from the ramp start to the window end
-#    (ramp start + ramp + settle); char/read.tcl removes static power and the load's share.
+#  - energy of an edge: VDDH * dQ(VDDH) + VDDL * dQ(VDDL) over the edge's window (gap before the ramp start
+#    to settle after the ramp end); char/read.tcl removes static power and the load's share.
+#  - step control (char/config.tcl): reltol 1e-5, trtol 2, chgtol 1e-16; maximum step (ramp + settle) / 100,
+#    or for a ramp of slow_ramp_frac * settle or longer (ramp + settle) / 400 at trtol slow_trtol.
 #  - leakage: each input state held for leak_hold from its DC state (.nodeset picks the latch state).
 source [file join [file dirname [info script]] config.tcl]
 lassign $argv cell corner netlist spicelib outdir
@@ -137,7 +140,7 @@ proc ic_lines {xname st} {
         if {$st} { set v [expr {$hi > 0 ? 0 : $vddh}] } else { set v $hi }
         set p [lsearch -inline -nocase $pins $n]
         if {$p ne ""} {
-            if {[role $p] eq "output"} { lappend out "v(x_$xname)=$v" }
+            if {[role $p] eq "output"} { lappend out "v(y_$xname)=$v" }
         } else {
             lappend out "v(x$xname.[string tolower $n])=$v"
         }
@@ -152,7 +155,7 @@ proc inst {k st_a} {
     foreach p $pins {
         switch [role $p] {
             input  { lappend conn a_$k }
-            output { lappend conn x_$k }
+            output { lappend conn y_$k }
             vddl   { lappend conn vl_$k }
             vddh   { lappend conn vh_$k }
             gnd    { lappend conn 0 }
@@ -181,11 +184,11 @@ proc header {f title {abstol 1e-14} {extra {}}} {
 }
 
 # meters of copy k: supplies and input
-# the reference capacitor on input copy e's ramp, through the same kind of charge meter as the pin's
-proc ref_meter {f e icsv savesv} {
+# the reference capacitor on the input ramp (node a), through the same kind of charge meter as the pin's
+proc ref_meter {f icsv savesv} {
     upvar $icsv ics $savesv saves
-    puts $f "vma_ref$e a_$e a_ref$e 0\nfqa_ref$e 0 qa_ref$e vma_ref$e 1\ncqa_ref$e qa_ref$e 0 $char::meter_c_input\ncref$e a_ref$e 0 ${char::cref_ff}f"
-    lappend ics v(qa_ref$e)=0; lappend saves v(qa_ref$e)
+    puts $f "vma_ref a a_ref 0\nfqa_ref 0 qa_ref vma_ref 1\ncqa_ref qa_ref 0 $char::meter_c_input\ncref a_ref 0 ${char::cref_ff}f"
+    lappend ics v(qa_ref)=0; lappend saves v(qa_ref)
 }
 
 # a deck's initial meter charges, latch state and saved vectors
@@ -205,133 +208,138 @@ set meta [dict create cell $cell corner $corner netlist $source_netlist pins $pi
           slews $slews loads $loads vin $vin vout $vout vlo $vlo vhi $vhi \
           meter_c_supply $char::meter_c_supply meter_c_input $char::meter_c_input cref_ff $char::cref_ff]
 
-# --- timing/energy/capacitance decks: one per slew. Copy r<k> (load k) sees a rising ramp, copy f<k> a
-# falling one; each copy starts from the DC operating point of its input level (.nodeset picks the latch
-# state), holds for init_hold_frac * settle, ramps, and settles for `settle`. The window of each edge is
-# t0 (ramp start) .. te = t0 + ramp + settle.
+# --- two ngspice sessions per corner: char_r.sp (every rising edge) and char_f.sp (every falling edge). Each
+# loads its circuit once (model loading ~10 s a deck on this host) and a .control script runs every bench on
+# it in turn, re-shaping the input ramp with `alter`. The circuit: one cell copy per table load (copy k: load
+# k), all on the one input ramp, each with its meters, plus a reference capacitor on the ramp; the copies
+# start from the DC state of the input level before the session's edge (.nodeset picks the latch state).
+# Runs of session e (r or f):
+#   t<i> (one per slew): the input holds init_hold_frac * settle, makes the edge and holds settle. The window
+#     of the edge runs from `gap` before the ramp start to `settle` after the ramp end (nothing is read at a
+#     ramp corner). Measurements are named _<e><k> -> t<i>_<e>.out.
+#   cap: the edge at char::cap_point's slew, held cap_hold; copy cap_point's load -> cap_<e>.out.
+#   leak: the input held at the level before the edge (r: A low = state 0, f: A high = state 1) for
+#     leak_hold from its DC state; copy 0, abstol spice_abstol_leak -> leak_<e>.out.
+# ngspice's messages (errors, warnings, a failed measurement) go to char_<e>.out, which char/read.tcl scans.
+set gap [expr {$settle * $char::gap_frac}]
+# the session's trtol (char::spice_options)
+regexp {trtol=(\S+)} $char::spice_options -> trtol
+set t1 [expr {$settle * $char::init_hold_frac}]
+set lvl(r) [list 0 $vddl]; set lvl(f) [list $vddl 0]
+# the input of session e: its level before the edge, the ramp at ts (to the other level)
+proc ramp_pwl {e ts ramp} {
+    global lvl
+    lassign $lvl($e) v0 v1
+    return "alter @va\[pwl\] = \[ 0 $v0 [e $ts] $v0 [e [expr {$ts + $ramp}]] $v1 \]"
+}
+foreach e {r f} { set runs($e) {} }
 set i 0
 foreach s $slews {
     set ramp [expr {$s * 1e-9 / $frac}]
-    set t0 [expr {$settle * $char::init_hold_frac}]
-    set te [expr {$t0 + $ramp + $settle}]
-    set tmax [expr {($ramp + $settle) / $char::max_step_div}]
-    dict set meta deck t$i [dict create slew $s ramp $ramp t0 $t0 te $te tmax $tmax]
-  foreach {name extra} [list t$i {} t$i.alt $char::spice_fallback] {
-    set f [open $outdir/$name.sp w]
-    header $f "timing, energy and input charge, input slew $s ns" $char::spice_abstol_timing $extra
-    puts $f "va_r a_r 0 pwl(0 0 [e $t0] 0 [e [expr {$t0 + $ramp}]] $vddl)"
-    puts $f "va_f a_f 0 pwl(0 $vddl [e $t0] $vddl [e [expr {$t0 + $ramp}]] 0)"
-    set ics {}; set nsets {}; set saves {v(a_r) v(a_f)}
-    foreach e {r f} st {0 1} {
-        set k 0
-        foreach l $loads {
-            meters $f $e$k a_$e
-            puts $f [inst $e$k $st]
-            puts $f "cl_$e$k x_$e$k 0 ${l}p"
-            lappend ics v(qh_$e$k)=0 v(ql_$e$k)=0 v(qa_$e$k)=0
-            lappend nsets {*}[ic_lines $e$k $st]
-            lappend saves v(x_$e$k) v(qh_$e$k) v(ql_$e$k) v(qa_$e$k)
-            incr k
-        }
-        # reference capacitor on the same input, through the same kind of meter
-        ref_meter $f $e ics saves
-    }
-    deck_state $f $ics $nsets $saves
-    # run one maximum step past the last measurement time
-    puts $f ".tran [e $tmax] [e [expr {$te + $tmax}]] 0 [e $tmax]"
-    for {set k 0} {$k < [llength $loads]} {incr k} {
-        foreach e {r f} dir {rise fall} other {fall rise} {
+    set te [expr {$t1 + $ramp + $settle}]
+    # a ramp of slow_ramp_frac * settle or longer: trtol slow_trtol and a maximum step of (ramp + settle) /
+    # max_step_div; a faster one: the session's trtol and (ramp + settle) / fast_step_div
+    set slow [expr {$ramp >= $char::slow_ramp_frac * $settle}]
+    set tmax [expr {($ramp + $settle) / ($slow ? $char::max_step_div : $char::fast_step_div)}]
+    dict set meta deck t$i [dict create slew $s ramp $ramp ramp_start $t1 t0 [expr {$t1 - $gap}] te $te tmax $tmax slow $slow]
+    foreach e {r f} dir {rise fall} other {fall rise} {
+        set L [list "echo \"* timing run t$i, [expr {$e eq "r" ? "rising" : "falling"}] input: slew $s ns\" > t${i}_$e.out" \
+            [ramp_pwl $e $t1 $ramp]]
+        if {$slow} { lappend L "option trtol=$char::slow_trtol" }
+        lappend L "tran [e $tmax] [e [expr {$te + $tmax}]] 0 [e $tmax]"
+        for {set k 0} {$k < [llength $loads]} {incr k} {
+            set x v(y_$k)
             set cp $e$k
-            set x v(x_$cp)
-            puts $f ".meas tran d_$cp trig v(a_$e) val=$vin td=[e $t0] $dir=1 targ $x val=$vout td=[e $t0] $dir=1"
+            lappend L "meas tran d_$cp trig v(a) val=$vin td=[e $t1] $dir=1 targ $x val=$vout td=[e $t1] $dir=1"
             if {$e eq "r"} {
-                puts $f ".meas tran t_$cp trig $x val=$vlo td=[e $t0] rise=1 targ $x val=$vhi td=[e $t0] rise=1"
+                lappend L "meas tran t_$cp trig $x val=$vlo td=[e $t1] rise=1 targ $x val=$vhi td=[e $t1] rise=1"
             } else {
-                puts $f ".meas tran t_$cp trig $x val=$vhi td=[e $t0] fall=1 targ $x val=$vlo td=[e $t0] fall=1"
+                lappend L "meas tran t_$cp trig $x val=$vhi td=[e $t1] fall=1 targ $x val=$vlo td=[e $t1] fall=1"
             }
             # glitch checks: these must FAIL to measure (no second crossing, none the other way)
-            puts $f ".meas tran n2_$cp when $x=$vout td=[e $t0] $dir=2"
-            puts $f ".meas tran no_$cp when $x=$vout td=[e $t0] $other=1"
-            foreach {tag t} [list 0 $t0 1 $te] {
-                foreach q {qh ql qa} { puts $f ".meas tran ${q}${tag}_$cp find v(${q}_$cp) at=[e $t]" }
-                puts $f ".meas tran x${tag}_$cp find $x at=[e $t]"
+            lappend L "meas tran n2_$cp when $x=$vout td=[e $t1] $dir=2" "meas tran no_$cp when $x=$vout td=[e $t1] $other=1"
+            foreach {tag tt} [list 0 [expr {$t1 - $gap}] 1 $te] {
+                foreach q {qh ql qa} { lappend L "meas tran ${q}${tag}_$cp find v(${q}_$k) at=[e $tt]" }
+                lappend L "meas tran x${tag}_$cp find $x at=[e $tt]"
             }
         }
+        foreach {tag tt} [list 0 [expr {$t1 - $gap}] 1 $te] { lappend L "meas tran qaref$e${tag} find v(qa_ref) at=[e $tt]" }
+        if {$slow} { lappend L "option trtol=$trtol" }
+        lappend runs($e) t${i}_$e $L
     }
-    foreach e {r f} {
-        foreach {tag t} [list 0 $t0 1 $te] { puts $f ".meas tran qaref$e${tag} find v(qa_ref$e) at=[e $t]" }
-    }
-    puts $f ".end"
-    close $f
-  }
     incr i
 }
 
-# --- leakage deck: copy 0 holds A low, copy 1 holds A high
-set hold [expr {[dict get $char::leak_hold_ns $corner] * 1e-9}]
-set tmax [expr {$hold / $char::max_step_div}]
-dict set meta leak [dict create hold $hold tmax $tmax]
-set f [open $outdir/leak.sp w]
-header $f "leakage per input state, hold [e $hold] s" $char::spice_abstol_leak
-puts $f "va0 a0 0 0\nva1 a1 0 $vddl"
-set ics {}; set nsets {}; set saves {}
-foreach st {0 1} {
-    meters $f $st a$st
-    puts $f [inst $st $st]
-    lappend ics v(qh_$st)=0 v(ql_$st)=0 v(qa_$st)=0
-    lappend nsets {*}[ic_lines $st $st]
-    lappend saves v(x_$st) v(qh_$st) v(ql_$st) v(qa_$st)
-}
-deck_state $f $ics $nsets $saves
-puts $f ".tran [e $tmax] [e [expr {$hold + $tmax}]] 0 [e $tmax]"
-foreach st {0 1} {
-    foreach {tag fr} {a 0.8 b 0.9 c 1.0} {
-        foreach q {qh ql qa} { puts $f ".meas tran ${q}${tag}_$st find v(${q}_$st) at=[e [expr {$fr * $hold}]]" }
-    }
-    puts $f ".meas tran x_$st find v(x_$st) at=[e $hold]"
-}
-puts $f ".end"
-close $f
-
-# --- pin capacitance deck: copy r ramps the input up from the DC state of the low level, copy f down from
-# the high one (ramp and load of char::cap_point), each holding cap_hold; a reference capacitor on each ramp
-# through the same kind of meter. The input's charge is read at the ramp start, half way through the hold and
-# at its end (char/read.tcl checks it settled over the second half).
+# --- pin capacitance run: the edge at cap_point's slew, held cap_hold; the input charge of the copy at
+# cap_point's load (and of the reference capacitor) is read `gap` before the ramp, half way through the hold
+# and at its end (char/read.tcl checks it settled over the second half).
 lassign $char::cap_point ci_slew ci_load
 set ramp [expr {[lindex $slews $ci_slew] * 1e-9 / $frac}]
 set chold [expr {[dict get $char::cap_hold_ns $corner] * 1e-9}]
-set t0 [expr {$settle * $char::init_hold_frac}]
-set th [expr {$t0 + $ramp + 0.5 * $chold}]
-set te [expr {$t0 + $ramp + $chold}]
-# the timing decks' maximum step at this slew (a step of hold / max_step_div aborted lsup_1 at ss on a meter branch)
-set tmax [expr {($ramp + $settle) / $char::max_step_div}]
-dict set meta cap [dict create slew [lindex $slews $ci_slew] load [lindex $loads $ci_load] ramp $ramp hold $chold t0 $t0 th $th te $te tmax $tmax]
-foreach {name extra} [list cap {} cap.alt $char::spice_fallback] {
-set f [open $outdir/$name.sp w]
-header $f "input pin capacitance: settled charge of one edge, input slew [lindex $slews $ci_slew] ns, load [lindex $loads $ci_load] pF, hold [e $chold] s" $char::spice_abstol_timing $extra
-puts $f "va_r a_r 0 pwl(0 0 [e $t0] 0 [e [expr {$t0 + $ramp}]] $vddl)"
-puts $f "va_f a_f 0 pwl(0 $vddl [e $t0] $vddl [e [expr {$t0 + $ramp}]] 0)"
-set ics {}; set nsets {}; set saves {}
-foreach e {r f} st {0 1} {
-    meters $f c$e a_$e
-    puts $f [inst c$e $st]
-    puts $f "cl_c$e x_c$e 0 [lindex $loads $ci_load]p"
-    lappend ics v(qh_c$e)=0 v(ql_c$e)=0 v(qa_c$e)=0
-    lappend nsets {*}[ic_lines c$e $st]
-    lappend saves v(x_c$e) v(qa_c$e)
-    ref_meter $f $e ics saves
-}
-deck_state $f $ics $nsets $saves
-puts $f ".tran [e $tmax] [e [expr {$te + $tmax}]] 0 [e $tmax]"
+set tmax [expr {($ramp + $chold) / $char::cap_step_div}]
+dict set meta cap [dict create slew [lindex $slews $ci_slew] load [lindex $loads $ci_load] ramp $ramp hold $chold \
+    ramp_start $t1 tmax $tmax]
 foreach e {r f} {
-    foreach {tag t} [list 0 $t0 h $th 1 $te] {
-        puts $f ".meas tran qa${tag}_c$e find v(qa_c$e) at=[e $t]"
-        puts $f ".meas tran qaref${tag}_c$e find v(qa_ref$e) at=[e $t]"
+    set L [list "echo \"* input pin capacitance run, [expr {$e eq "r" ? "rising" : "falling"}] input: slew [lindex $slews $ci_slew] ns, load [lindex $loads $ci_load] pF, hold [e $chold] s\" > cap_$e.out" \
+        [ramp_pwl $e $t1 $ramp] "tran [e $tmax] [e [expr {$t1 + $ramp + $chold + $tmax}]] 0 [e $tmax]"]
+    foreach {tag tt} [list 0 [expr {$t1 - $gap}] h [expr {$t1 + $ramp + 0.5 * $chold}] 1 [expr {$t1 + $ramp + $chold}]] {
+        lappend L "meas tran qa${tag}_c$e find v(qa_$ci_load) at=[e $tt]"
+        lappend L "meas tran qaref${tag}_c$e find v(qa_ref) at=[e $tt]"
     }
-    puts $f ".meas tran x1_c$e find v(x_c$e) at=[e $te]"
+    lappend L "meas tran x1_c$e find v(y_$ci_load) at=[e [expr {$t1 + $ramp + $chold}]]"
+    lappend runs($e) cap_$e $L
 }
-puts $f ".end"
-close $f
+
+# --- leakage run: copy 0 holds the session's first level from its DC state for leak_hold
+set hold [expr {[dict get $char::leak_hold_ns $corner] * 1e-9}]
+set tmax [expr {$hold / $char::max_step_div}]
+dict set meta leak [dict create hold $hold tmax $tmax]
+foreach e {r f} st {0 1} {
+    set L [list "echo \"* leakage run: A [expr {$st ? "high" : "low"}] held [e $hold] s\" > leak_$e.out" \
+        [ramp_pwl $e [expr {2 * $hold}] $hold] "option abstol=$char::spice_abstol_leak" \
+        "tran [e $tmax] [e [expr {$hold + $tmax}]] 0 [e $tmax]"]
+    foreach {tag fr} {a 0.8 b 0.9 c 1.0} {
+        foreach q {qh ql qa} { lappend L "meas tran ${q}${tag}_$st find v(${q}_0) at=[e [expr {$fr * $hold}]]" }
+    }
+    lappend L "meas tran x_$st find v(y_0) at=[e $hold]"
+    lappend runs($e) leak_$e $L
+}
+
+# --- the session decks: the circuit, then the runs (char_<e>.alt.sp: the same with spice_fallback)
+foreach e {r f} st {0 1} {
+  foreach {name extra} [list char_$e {} char_$e.alt $char::spice_fallback] {
+    set f [open $outdir/$name.sp w]
+    header $f "characterization session, [expr {$e eq "r" ? "rising" : "falling"}] input (timing, energy and input charge per slew;\
+        pin capacitance; leakage)" $char::spice_abstol_timing $extra
+    # the input ramp (re-shaped by each run)
+    lassign $lvl($e) v0 v1
+    puts $f "va a 0 pwl(0 $v0 1 $v0 2 $v1)"
+    set ics {}; set nsets {}; set saves {v(a)}
+    set k 0
+    foreach l $loads {
+        meters $f $k a
+        puts $f [inst $k $st]
+        puts $f "cl_$k y_$k 0 ${l}p"
+        lappend ics v(qh_$k)=0 v(ql_$k)=0 v(qa_$k)=0
+        lappend nsets {*}[ic_lines $k $st]
+        lappend saves v(y_$k) v(qh_$k) v(ql_$k) v(qa_$k)
+        incr k
+    }
+    # reference capacitor on the input ramp, through the same kind of meter
+    ref_meter $f ics saves
+    deck_state $f $ics $nsets $saves
+    puts $f ".control"
+    foreach {run L} $runs($e) {
+        foreach l $L {
+            if {[string match "meas *" $l]} { append l " >> $run.out" }
+            # the fallback deck keeps its own trtol in every run
+            if {[llength $extra] && [string match "option trtol=*" $l]} continue
+            puts $f $l
+        }
+    }
+    puts $f "rusage all\nquit\n.endc\n.end"
+    close $f
+  }
 }
 
 set f [open $outdir/meta.tcl w]

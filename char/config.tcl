@@ -52,10 +52,30 @@ namespace eval char {
     variable settle_ns [dict create \
         tt_027C_1v80_0v50 2000000.0 \
         ss_027C_1v80_0v30 2000000.0 ]
-    # explicit maximum step = (ramp + settle) / max_step_div  (ngspice otherwise uses the print step)
+    # Step control (char/bench.tcl: two ngspice sessions per corner, rising and falling edges, one run per
+    # slew). Measured against a fine reference (reltol 1e-6, chgtol 1e-20, 10x smaller maximum step, a
+    # 0.25 x settle hold; lsup_1 at both corners: slews 0 3 4 5 6, pin capacitance, leakage; lsclk_1 at ss:
+    # slews 0 3 5 6) every table figure of the settings below is within 0.2 % (transitions within 0.5 ps);
+    # charspeed study, 2026-12-17. The accepted time points went to the output edges (a 50 ps edge took
+    # ~1600 points of 1e-15..1e-11 s at chgtol 1e-20), not to the slow latch phase before them.
+    # explicit maximum step (ngspice otherwise uses the print step) = (ramp + settle) / fast_step_div for a
+    # ramp shorter than slow_ramp_frac * settle: 400 -> 100 moved no such figure by over 0.1 %; with 100 on the
+    # 0.49 ms ramp at ss 0.3 V the falling delay read 0.22 % short (steps of 20 us across the ramp), so a
+    # slower ramp keeps (ramp + settle) / max_step_div and a tighter truncation-error control, trtol
+    # slow_trtol: at trtol 2 the rising energy of the 2-8 ms ramps at ss read 0.2-0.3 % high (contention
+    # current over the ramp; a 4x smaller step did not help; trtol 0.2 did: within 0.04 %, as reltol 1e-6,
+    # whose operating point failed every gmin and source stepping for lsclk_1 at ss); the old decks had the
+    # same 0.3 % there.
     variable max_step_div 400.0
-    # the input is held low for init_hold_frac * settle before the first (rising) ramp
-    variable init_hold_frac 0.25
+    variable fast_step_div 100.0
+    variable slow_ramp_frac 0.2
+    variable slow_trtol 0.2
+    # the input holds its level init_hold_frac * settle before the ramp: the copies start from the DC state
+    # (.nodeset picks the latch state), which is the settled state; 0.25 -> 0.01 moved no figure by 0.01 %
+    variable init_hold_frac 0.01
+    # the window of an edge starts gap_frac * settle before its ramp: a value read by `meas ... at=` exactly at
+    # a ramp corner came out up to 20 % into the ramp (at 60 ms: a few ns, as single-precision time)
+    variable gap_frac 0.001
     # leakage bench: each input state held this long from its .nodeset; the mean static current over the last
     # 10 % of the hold must differ from that over the 10 % before by under leak_settle_rel
     variable leak_hold_ns [dict create \
@@ -64,13 +84,15 @@ namespace eval char {
     variable leak_settle_rel 0.005
     # ngspice options (../shared/notes/ngspice.md): gmin 1e-18, gear. The default truncation-error control
     # (chgtol 1e-14 C, trtol 7, reltol 1e-3) let 60-ns output edges through in one 26-us step at ss (fall
-    # transition read 15 us instead of 73 ns). With chgtol 1e-20, reltol 1e-5 and trtol 2 every table
-    # figure moved under 0.05 % against a 10x smaller maximum step (runs/char/s1r, both corners), at the
-    # same run time. abstol 1e-16 (below the pA static currents) aborted some timing decks at a ramp end
-    # (timestep too small on an input meter's branch current); timing decks use 1e-14, the leakage deck
-    # (no ramps, pA currents) 1e-16. A timing deck that still aborts is re-run once with spice_fallback
-    # added (the report counts such decks).
-    variable spice_options "gmin=1e-18 method=gear chgtol=1e-20 trtol=2 reltol=1e-5"
+    # transition read 15 us instead of 73 ns). reltol 1e-5 and trtol 2 keep the slow latch phase: the delays
+    # at ss read 0.1 % short of the reference (reltol 1e-4: 0.3 %, 1e-3: 0.8 %; a 10x smaller maximum step at
+    # reltol 1e-3 still 0.3 %). chgtol 1e-16 (was 1e-20) halves the points at the output edges with every
+    # figure within 0.12 % of the reference; 1e-14 read transitions 1.2 % (0.6 ps) and energies 0.3 % off.
+    # abstol 1e-16 (below the pA static currents) aborted some timing decks at a ramp end (timestep too small
+    # on an input meter's branch current); timing runs use 1e-14 (1e-13 moved energies 0.03 %), the leakage
+    # run (no ramps, pA currents) 1e-16. A session that aborts is re-run once with spice_fallback added (its
+    # every run; the report counts such sessions).
+    variable spice_options "gmin=1e-18 method=gear chgtol=1e-16 trtol=2 reltol=1e-5"
     variable spice_abstol_timing 1e-14
     variable spice_abstol_leak 1e-16
     variable spice_fallback "reltol=1e-4 trtol=3"
@@ -82,18 +104,20 @@ namespace eval char {
     # the meter is verified on a known capacitor in every timing deck: it must read within 0.1 %
     variable cref_ff 10.0
     variable cref_tol_rel 0.001
-    # pin capacitance of the input is read in its own deck (cap.sp) with the ramp and the load of this table
+    # pin capacitance of the input is read in its own run (cap_<e>.out) with the ramp and the load of this table
     # point (indices from 0): the fastest slew, load 0.005 pF. Each copy starts from the DC state of its input
     # level, ramps, and holds for cap_hold_ns; the charge is read at the end of the hold, and must have moved
     # by under cap_settle_rel of the edge's charge over its second half (settled: the charge of an edge is then
-    # the difference of two DC states). The timing decks' 2 ms window was too short for it: lsclk_1's input at
+    # the difference of two DC states). The timing runs' 2 ms window was too short for it: lsclk_1's input at
     # ss 0.3 V drew 2.7 % more charge 2 ms after a falling edge than settled, and gave it back over ~20 ms
     # (the Cin gate, signoff/cin, caught it); with 60 ms its charge at half and at the end of the hold agree
-    # within 0.02 % at both corners (lsup_1 and lsclk_1).
+    # within 0.02 % at both corners (lsup_1 and lsclk_1). Maximum step (ramp + cap_hold) / cap_step_div:
+    # 500 (120 us) read the charge within 1e-6 of the reference (3 us steps).
     variable cap_point {0 3}
     variable cap_hold_ns [dict create \
         tt_027C_1v80_0v50 6.0e7 \
         ss_027C_1v80_0v30 6.0e7 ]
+    variable cap_step_div 500.0
     variable cap_settle_rel 0.002
 
     # --- Verilog specify delays: min:typ:max = fastest corner : typical corner : slowest corner, each read
@@ -193,17 +217,12 @@ proc char::write_report {rpt head lines fails} {
     file rename -force $rpt.tmp $rpt
 }
 
-# as a script: `tclsh char/config.tcl corners` lists the Liberty corners, `decks <corner>` the deck names,
-# `cells` the characterized cells, `pin <cell> <role>` the cell's pin of that role
+# as a script: `tclsh char/config.tcl corners` lists the Liberty corners, `cells` the characterized cells,
+# `pin <cell> <role>` the cell's pin of that role
 if {[info exists argv0] && [file tail $argv0] eq "config.tcl"} {
     switch [lindex $argv 0] {
         corners { puts [dict keys $::corners::liberty] }
         cells   { puts $char::cells }
         pin     { puts [char::pin_of [lindex $argv 1] [lindex $argv 2]] }
-        decks   {
-            set d {}
-            for {set i 0} {$i < $char::n_slews} {incr i} { lappend d t$i }
-            puts [concat $d leak cap]
-        }
     }
 }

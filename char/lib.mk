@@ -25,7 +25,6 @@
 CHAR_DIR     := $(BUILD)/char
 CHAR_SRC     ?= ext
 CHAR_CORNERS := $(shell tclsh char/config.tcl corners)
-CHAR_DECKS   := $(shell tclsh char/config.tcl decks)
 # each cell's own spec (its decks depend on it and on no other cell's)
 char_spec     = cells/$(firstword $(subst _, ,$(1)))/spec.tcl
 CHAR_SPECS   := $(sort $(foreach c,$(CELLS),$(call char_spec,$(c))))
@@ -43,19 +42,22 @@ $(CHAR_DIR)/%.sch.spice: char/netlist.tcl
 	tclsh char/netlist.tcl $(call sizes_of,$*) $* $@
 $(foreach c,$(CELLS),$(eval $(CHAR_DIR)/$(c).sch.spice: $(call sizes_of,$(c))))
 
-# one cell at one corner: decks, ngspice runs (one per deck, parallel under make -j), reader
+# one cell at one corner: the two session decks (char/bench.tcl: char_r.sp every rising edge, char_f.sp every
+# falling one), one ngspice run each (parallel under make -j; re-run once with the fallback options if it
+# aborts), reader. A session writes char_<e>.out (its messages) and each run's measurements (t<i>_<e>.out,
+# cap_<e>.out, leak_<e>.out).
 define CHAR_CELL_CORNER
-$(CHAR_DIR)/$(1)/$(2)/meta.tcl $(foreach d,$(CHAR_DECKS),$(CHAR_DIR)/$(1)/$(2)/$(d).sp) &: $(call char_net,$(1)) char/bench.tcl $(CHAR_CELL_TCL) $(call char_spec,$(1))
+$(CHAR_DIR)/$(1)/$(2)/meta.tcl $(CHAR_DIR)/$(1)/$(2)/char_r.sp $(CHAR_DIR)/$(1)/$(2)/char_f.sp &: $(call char_net,$(1)) char/bench.tcl $(CHAR_CELL_TCL) $(call char_spec,$(1))
 	@rm -rf $(CHAR_DIR)/$(1)/$(2); mkdir -p $(CHAR_DIR)/$(1)/$(2)
 	tclsh char/bench.tcl $(1) $(2) $(abspath $(call char_net,$(1))) $(SPICELIB) $(CHAR_DIR)/$(1)/$(2)
 
-$(CHAR_DIR)/$(1)/$(2)/%.out: $(CHAR_DIR)/$(1)/$(2)/%.sp
-	cd $(CHAR_DIR)/$(1)/$(2) && { $(NGSPICE) $$*.sp > $$*.out.tmp 2>&1; \
-	  if grep -q 'Timestep too small\|simulation(s) aborted' $$*.out.tmp && [ -f $$*.alt.sp ]; then \
-	    $(NGSPICE) $$*.alt.sp > $$*.out.tmp 2>&1; echo "* fallback deck $$*.alt.sp used" >> $$*.out.tmp; fi; \
-	  mv $$*.out.tmp $$*.out; }
+$(CHAR_DIR)/$(1)/$(2)/char_%.out: $(CHAR_DIR)/$(1)/$(2)/char_%.sp
+	cd $(CHAR_DIR)/$(1)/$(2) && { $(NGSPICE) char_$$*.sp > char_$$*.out.tmp 2>&1; \
+	  if grep -q 'Timestep too small\|simulation(s) aborted' char_$$*.out.tmp && [ -f char_$$*.alt.sp ]; then \
+	    $(NGSPICE) char_$$*.alt.sp > char_$$*.out.tmp 2>&1; echo "* fallback deck char_$$*.alt.sp used" >> char_$$*.out.tmp; fi; \
+	  mv char_$$*.out.tmp char_$$*.out; }
 
-$(CHAR_DIR)/$(1)/$(2)/char.rpt $(CHAR_DIR)/$(1)/$(2)/results.tcl &: $(foreach d,$(CHAR_DECKS),$(CHAR_DIR)/$(1)/$(2)/$(d).out) char/read.tcl
+$(CHAR_DIR)/$(1)/$(2)/char.rpt $(CHAR_DIR)/$(1)/$(2)/results.tcl &: $(CHAR_DIR)/$(1)/$(2)/char_r.out $(CHAR_DIR)/$(1)/$(2)/char_f.out char/read.tcl
 	tclsh char/read.tcl $(CHAR_DIR)/$(1)/$(2) $(CHAR_DIR)/$(1)/$(2)/results.tcl $(CHAR_DIR)/$(1)/$(2)/char.rpt; \
 	  rc=$$$$?; tail -1 $(CHAR_DIR)/$(1)/$(2)/char.rpt; exit $$$$rc
 endef

@@ -1,6 +1,8 @@
-# Characterizer, part 2: reads the ngspice outputs of one corner's decks and writes the figures.
+# Characterizer, part 2: reads the ngspice outputs of one corner's session and writes the figures.
 #   tclsh char/read.tcl <deckdir> <results.tcl> <report.rpt>
-# <deckdir> holds meta.tcl (from char/bench.tcl) and t<i>.out / leak.out (ngspice -b output).
+# <deckdir> holds meta.tcl (from char/bench.tcl), char_r.out / char_f.out (ngspice's messages of the sessions
+# char_r.sp, char_f.sp: every rising / falling edge) and the measurements of each run: t<i>_<e>.out (one per
+# slew), cap_<e>.out, leak_<e>.out (e = r, f).
 # results.tcl: `set results {...}` dict, SI units converted to Liberty units (ns, pF, pJ, nW):
 #   cell_rise cell_fall rise_transition fall_transition rise_power fall_power: list (slew) of list (load)
 #   cap_rise cap_fall cap (pin A, pF), leak0 leak1 (nW, A low / A high), leak_cell (mean)
@@ -13,8 +15,8 @@
 #   one input level to the settled state of the other (cap.out; char::cap_hold_ns, cap_settle_rel) / VDDL.
 # The report ends RESULT PASS only if every measurement exists, the output started (DC state) and ended
 # within 1 % of its rails, there was one output crossing per edge and none the other way, the latch
-# nodes were found, ngspice printed no error or warning, the charge meter read the
-# reference capacitor within cref_tol_rel and the leakage had settled (leak_settle_rel).
+# nodes were found, ngspice printed no error or warning (char_<e>.out and every run's file), the charge meter read
+# the reference capacitor within cref_tol_rel and the leakage had settled (leak_settle_rel).
 source [file join [file dirname [info script]] config.tcl]
 lassign $argv dir resfile rptfile
 source $dir/meta.tcl
@@ -34,13 +36,18 @@ proc readout {file} {
             dict set m $n $v
             if {$targ ne ""} { dict set m $n.targ $targ; dict set m $n.trig $trig }
         }
-        if {[regexp {^\s*\.meas\s+tran\s+(\w+)\s.*failed!} $line -> n]} { dict set m $n FAILED }
+        if {[regexp {^\s*\.?meas\s+tran\s+(\w+)\s.*failed!} $line -> n]} { dict set m $n FAILED }
         # any ngspice error or warning fails, except the expected failure of the second-crossing measures
         if {[regexp -nocase {error|warning} $line] && ![regexp {measure\s+(n2|no)_[rf]\d+\s} $line]} {
             fail "[file tail $file]: [string trim $line]"
         }
     }
     return $m
+}
+# the measurements of run <run> of both sessions (<run>_r.out, <run>_f.out): their names differ (_r / _f)
+proc readrun {run} {
+    set ::deck "${run}_r.out/${run}_f.out"
+    return [dict merge [readout $::dir/${run}_r.out] [readout $::dir/${run}_f.out]]
 }
 set deck ""
 proc get {m n} {
@@ -60,9 +67,11 @@ if {[llength [dict get $meta icnodes]] / 2 != $want_ic} {
 set cs [dict get $meta meter_c_supply]; set ci [dict get $meta meter_c_input]
 set slews [dict get $meta slews]; set loads [dict get $meta loads]
 
+# --- the sessions' messages (errors, warnings, elapsed time, fallback); each run's measurements are in its own file
+foreach e {r f} { set deck char_$e.out; readout $dir/char_$e.out }
+
 # --- leakage per input state
-set deck leak.out
-set lm [readout $dir/leak.out]
+set lm [readrun leak]
 set hold [dict get $meta leak hold]
 foreach st {0 1} {
     set p {}
@@ -89,10 +98,8 @@ set refr {}; set reff {}; set crefc {}
 set i 0
 foreach s $slews {
     set d [dict get $meta deck t$i]
-    set deck t$i.out
-    set m [readout $dir/t$i.out]
+    set m [readrun t$i]
     foreach key [array names tab] { set row($key) {} }
-    set t0 [dict get $d t0]; set te [dict get $d te]
     set k 0
     foreach l $loads {
         set eload [expr {0.5 * $l * 1e-12 * $vddh * $vddh}]
@@ -108,6 +115,8 @@ foreach s $slews {
             if {$e eq "r" && ($x0 > 0.01 * $vddh || $x1 < 0.99 * $vddh)} { fail "slew $s load $l rising: X $x0 V at the ramp start, $x1 V at the end" }
             if {$e eq "f" && ($x0 < 0.99 * $vddh || $x1 > 0.01 * $vddh)} { fail "slew $s load $l falling: X $x0 V at the ramp start, $x1 V at the end" }
             set en [expr {$vddh * ([get $m qh1_$c] - [get $m qh0_$c]) * $cs + $vddl * ([get $m ql1_$c] - [get $m ql0_$c]) * $cs}]
+            # the edge's window t0 .. te (from `gap` before the ramp start; char/bench.tcl)
+            set t0 [dict get $d t0]; set te [dict get $d te]
             set tx [expr {[dict exists $m d_$c.targ] ? [dict get $m d_$c.targ] : $t0}]
             set en [expr {$en - $leakW($before) * ($tx - $t0) - $leakW($after) * ($te - $tx) - $eload}]
             lappend row(${edge}_power) [expr {$en * 1e12}]
@@ -128,8 +137,7 @@ set capwr [expr {[info exists cap(r)] ? $cap(r) : 0.0}]
 set capwf [expr {[info exists cap(f)] ? $cap(f) : 0.0}]
 # --- pin capacitance: the settled charge of each edge in cap.out (char/bench.tcl), checked for settling, the
 # output's rails and the reference capacitor
-set deck cap.out
-set cm [readout $dir/cap.out]
+set cm [readrun cap]
 foreach e {r f} sgn {1 -1} {
     set q0 [get $cm qa0_c$e]; set qh [get $cm qah_c$e]; set q1 [get $cm qa1_c$e]
     set cset($e) [expr {$sgn * ($q1 - $q0) * $ci / $vddl * 1e12}]
@@ -164,7 +172,8 @@ set c [char::corner [dict get $meta corner]]
 puts $f "# characterization of [dict get $meta cell] at [dict get $meta corner]: section [dict get $c section]\
          ([dict get $c speeds]), [dict get $c temp] C, VDDH $vddh V, VDDL $vddl V"
 puts $f "netlist [dict get $meta netlist]"
-puts $f "decks [expr {[llength $slews] + 2}]"
+puts $f "sessions 2"
+puts $f "runs_per_session [expr {[llength $slews] + 2}]"
 puts $f "nodeset_nodes [join [dict get $meta icnodes] ,]"
 puts $f "ngspice_elapsed_s_sum [format %.1f $elapsed]"
 puts $f "fallback_decks $fallbacks"
