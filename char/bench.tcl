@@ -16,7 +16,7 @@
 #  - energy of an edge: VDDH * dQ(VDDH) + VDDL * dQ(VDDL) over the edge's window (gap before the ramp start
 #    to settle after the ramp end); char/read.tcl removes static power and the load's share.
 #  - step control (char/config.tcl): reltol 1e-5, trtol 2, chgtol 1e-16; maximum step (ramp + settle) / 100,
-#    or for a ramp of slow_ramp_frac * settle or longer (ramp + settle) / 400 at trtol slow_trtol.
+#    or for a ramp of slow_ramp_frac * settle or longer (ramp + settle) / max_step_div at trtol slow_trtol.
 #  - leakage: each input state held for leak_hold from its DC state (.nodeset picks the latch state).
 source [file join [file dirname [info script]] config.tcl]
 lassign $argv cell corner netlist spicelib outdir
@@ -292,7 +292,7 @@ foreach e {r f} {
 
 # --- leakage run: copy 0 holds the session's first level from its DC state for leak_hold
 set hold [expr {[dict get $char::leak_hold_ns $corner] * 1e-9}]
-set tmax [expr {$hold / $char::max_step_div}]
+set tmax [expr {$hold / $char::leak_step_div}]
 dict set meta leak [dict create hold $hold tmax $tmax]
 foreach e {r f} st {0 1} {
     set L [list "echo \"* leakage run: A [expr {$st ? "high" : "low"}] held [e $hold] s\" > leak_$e.out" \

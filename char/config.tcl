@@ -53,25 +53,26 @@ namespace eval char {
         tt_027C_1v80_0v50 2000000.0 \
         ss_027C_1v80_0v30 2000000.0 ]
     # Step control (char/bench.tcl: two ngspice sessions per corner, rising and falling edges, one run per
-    # slew). Measured against a fine reference (reltol 1e-6, chgtol 1e-20, 10x smaller maximum step, a
-    # 0.25 x settle hold; lsup_1 at both corners: slews 0 3 4 5 6, pin capacitance, leakage; lsclk_1 at ss:
-    # slews 0 3 5 6) every table figure of the settings below is within 0.2 % (transitions within 0.5 ps);
-    # charspeed study, 2026-12-17. The accepted time points went to the output edges (a 50 ps edge took
-    # ~1600 points of 1e-15..1e-11 s at chgtol 1e-20), not to the slow latch phase before them.
-    # explicit maximum step (ngspice otherwise uses the print step) = (ramp + settle) / fast_step_div for a
-    # ramp shorter than slow_ramp_frac * settle: 400 -> 100 moved no such figure by over 0.1 %; with 100 on the
-    # 0.49 ms ramp at ss 0.3 V the falling delay read 0.22 % short (steps of 20 us across the ramp), so a
-    # slower ramp keeps (ramp + settle) / max_step_div and a tighter truncation-error control, trtol
-    # slow_trtol: at trtol 2 the rising energy of the 2-8 ms ramps at ss read 0.2-0.3 % high (contention
-    # current over the ramp; a 4x smaller step did not help; trtol 0.2 did: within 0.04 %, as reltol 1e-6,
-    # whose operating point failed every gmin and source stepping for lsclk_1 at ss); the old decks had the
-    # same 0.3 % there.
-    variable max_step_div 400.0
+    # slew). Measured against a fine reference (lsup_1: reltol 1e-6, chgtol 1e-20, 10x smaller maximum step, a
+    # 0.25 x settle hold, both corners, slews 0 3 4 5 6 at ss / 0 3 6 at tt, pin capacitance, leakage; lsclk_1:
+    # the same with reltol 1e-5 and trtol 0.1, as reltol 1e-6 failed its operating point at ss, slews 0 3 5 6,
+    # both corners) every table figure of the settings below is within 0.15 % (transitions within 0.5 ps;
+    # charspeed study, 2026-12-17); the old decks were up to 0.65 % off at ss. Before, ~90 % of the accepted
+    # time points went to the output edges (a 50 ps edge took ~1600 points of 1e-15..1e-11 s at chgtol
+    # 1e-20), not to the slow latch phase before them.
+    # Explicit maximum step (ngspice otherwise uses the print step): (ramp + settle) / fast_step_div for a
+    # ramp shorter than slow_ramp_frac * settle (400 -> 100 moved no such figure by over 0.1 %). A slower ramp
+    # gets (ramp + settle) / max_step_div and a tighter truncation-error control, trtol slow_trtol: at trtol 2
+    # the rising energy of the 2-8 ms ramps at ss read 0.2-0.3 % high (contention current over the ramp; a 4x
+    # smaller step did not help, trtol 0.2 or reltol 1e-6 did: within 0.04 %), lsclk_1's falling energy of the
+    # 0.12 ms ramp 0.28 % high, and steps of 20 us across lsup_1's 0.49 ms ramp read its falling delay 0.22 %
+    # short; lsclk_1's falling delay of the 8.3 ms ramp read 0.31 % short at /400 and 0.10 % at /1000.
+    variable max_step_div 1000.0
     variable fast_step_div 100.0
-    variable slow_ramp_frac 0.2
+    variable slow_ramp_frac 0.05
     variable slow_trtol 0.2
     # the input holds its level init_hold_frac * settle before the ramp: the copies start from the DC state
-    # (.nodeset picks the latch state), which is the settled state; 0.25 -> 0.01 moved no figure by 0.01 %
+    # (.nodeset picks the latch state), which is the settled state (was 0.25; the comparison above is with 0.01)
     variable init_hold_frac 0.01
     # the window of an edge starts gap_frac * settle before its ramp: a value read by `meas ... at=` exactly at
     # a ramp corner came out up to 20 % into the ramp (at 60 ms: a few ns, as single-precision time)
@@ -82,6 +83,8 @@ namespace eval char {
         tt_027C_1v80_0v50 2.0e7 \
         ss_027C_1v80_0v30 2.0e8 ]
     variable leak_settle_rel 0.005
+    # maximum step of the leakage hold = hold / leak_step_div (as the old leakage decks)
+    variable leak_step_div 400.0
     # ngspice options (../shared/notes/ngspice.md): gmin 1e-18, gear. The default truncation-error control
     # (chgtol 1e-14 C, trtol 7, reltol 1e-3) let 60-ns output edges through in one 26-us step at ss (fall
     # transition read 15 us instead of 73 ns). reltol 1e-5 and trtol 2 keep the slow latch phase: the delays
