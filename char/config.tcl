@@ -104,7 +104,7 @@ namespace eval char {
     # capacitor Cm, so v(meter) = Q / Cm. Cm chosen so the measured charges read 0.1-10 V.
     variable meter_c_input  1.0e-15     ;# pin A: ~1-10 fF x 0.3-0.5 V
     variable meter_c_supply 1.0e-13     ;# VDDH / VDDL: 10 fC - 1 pC per edge
-    # the meter is verified on a known capacitor in every timing deck: it must read within 0.1 %
+    # the meter is verified on a known capacitor in every timing run and the capacitance run: it must read within 0.1 %
     variable cref_ff 10.0
     variable cref_tol_rel 0.001
     # pin capacitance of the input is read in its own run (cap_<e>.out) with the ramp and the load of this table

@@ -12,7 +12,7 @@
 #   it - the static power of the state after it times the time after it - 1/2 C_load VDDH^2 (the load's
 #   switching energy is counted by the tools; hd splits it the same way, half per edge).
 #   pin capacitance = charge the input source delivers through its meter over one edge, from the DC state of
-#   one input level to the settled state of the other (cap.out; char::cap_hold_ns, cap_settle_rel) / VDDL.
+#   one input level to the settled state of the other (cap_<e>.out; char::cap_hold_ns, cap_settle_rel) / VDDL.
 # The report ends RESULT PASS only if every measurement exists, the output started (DC state) and ended
 # within 1 % of its rails, there was one output crossing per edge and none the other way, the latch
 # nodes were found, ngspice printed no error or warning (char_<e>.out and every run's file), the charge meter read
@@ -132,10 +132,10 @@ foreach s $slews {
     foreach key [array names tab] { lappend tab($key) $row($key) }
     incr i
 }
-# the timing deck's window charge (ramp + settle) at the capacitance point: reported, not the Liberty figure
+# the timing run's window charge (ramp + settle) at the capacitance point: reported, not the Liberty figure
 set capwr [expr {[info exists cap(r)] ? $cap(r) : 0.0}]
 set capwf [expr {[info exists cap(f)] ? $cap(f) : 0.0}]
-# --- pin capacitance: the settled charge of each edge in cap.out (char/bench.tcl), checked for settling, the
+# --- pin capacitance: the settled charge of each edge in cap_r.out / cap_f.out (char/bench.tcl), checked for settling, the
 # output's rails and the reference capacitor
 set cm [readrun cap]
 foreach e {r f} sgn {1 -1} {

@@ -33,7 +33,7 @@ def test_characterization(cell, corner):
     for r in d["cref_read_ff"].split(","):
         assert abs(float(r) - 10.0) <= 0.01, d["cref_read_ff"]
     assert float(d["cap_A_rise_pf"]) > 0 and float(d["cap_A_fall_pf"]) > 0
-    # the pin capacitance is a settled edge's charge (cap.out): under 0.2 % of it moved over the hold's second half
+    # the pin capacitance is a settled edge's charge (cap_r.out, cap_f.out): under 0.2 % of it moved over the hold's second half
     assert all(float(r) <= 0.002 for r in d["cap_A_settle_rel"].split(",")), d["cap_A_settle_rel"]
     assert float(d["leak_A0_nw"]) > 0 and float(d["leak_A1_nw"]) > 0
 
