@@ -9,6 +9,11 @@
 #       model = dev, m = nf, w = w/nf (per finger), l; no device missing or extra
 #   tclsh sizes_check.tcl cases <cases.tsv> <sizes.tcl> <cell.cdl> <cell> <workdir> <rpt>
 #       perturbed copies (one field of one device, both files) must give the expected verdict
+#   tclsh sizes_check.tcl figures <check.rpt> <committed sizing.rpt> <rpt>
+#       the figures of the sweep's verification steps run by -check on the committed sizes equal the committed report's
+#       (lines FIG_KEYS, paired by key and order): same words, every number within one unit of its last printed digit
+#   tclsh sizes_check.tcl figures-cases <cases.tsv> <check.rpt> <committed sizing.rpt> <rpt>
+#       edited copies of the committed report (tests/cases/sizing_match_cases.tsv) must give the expected verdict
 
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
@@ -65,6 +70,56 @@ proc cmp_cdl {cdl sizesf cell} {
     dict for {dev -} $sz { if {[lsearch -exact $seen $dev] < 0} { lappend d "device $dev missing from the CDL" } }
     if {[llength $seen] != [llength [lsort -unique $seen]]} { lappend d "duplicate M-lines" }
     return $d
+}
+
+# ---- figures: the verification lines of a report, {key value} in order
+set FIG_KEYS {switch_ slowslew_ chain_ worst_ target_ layout_limits_met}
+proc fig_lines {txt} {
+    set out {}
+    foreach l [split $txt \n] {
+        if {![regexp {^(\S+)\s+(.*)$} $l -> k v]} continue
+        foreach p $::FIG_KEYS { if {[string match $p* $k] && $k ne "slowslew_input_transition_ns"} { lappend out [list $k $v]; break } }
+    }
+    return $out
+}
+# one unit of the last printed digit of a number as printed (1.45 -> 0.01, 4.272117e-03 -> 1e-09, 5189 -> 1)
+proc last_digit {s} {
+    regexp -nocase {^[-+]?(\d*)(?:\.(\d*))?(?:e([-+]?\d+))?$} $s -> ip fp ex
+    if {$ex eq ""} { set ex 0 }
+    return [expr {pow(10, [scan $ex %d] - [string length $fp])}]
+}
+# {lines identical worst_rel where problems}: each check line against the committed line of the same key and rank
+proc cmp_figures {ctxt rtxt} {
+    set com [dict create]; set seen [dict create]
+    foreach kv [fig_lines $rtxt] { dict lappend com [lindex $kv 0] [lindex $kv 1] }
+    set n 0; set same 0; set worst 0.0; set where -; set bad {}
+    foreach kv [fig_lines $ctxt] {
+        lassign $kv k v
+        dict incr seen $k
+        set i [dict get $seen $k]
+        incr n
+        if {![dict exists $com $k] || [llength [dict get $com $k]] < $i} { lappend bad "$k missing from the committed report"; continue }
+        set c [lindex [dict get $com $k] $i-1]
+        if {$c eq $v} { incr same; continue }
+        set a [regexp -all -inline {\S+} $v]; set b [regexp -all -inline {\S+} $c]
+        if {[llength $a] != [llength $b]} { lappend bad "$k: [llength $a] words against [llength $b]"; continue }
+        foreach x $a y $b {
+            if {$x eq $y} continue
+            if {![string is double -strict $x] || ![string is double -strict $y]} { lappend bad "$k: $x against $y"; continue }
+            set rd [expr {abs($x-$y)/max(abs($x),abs($y))}]
+            if {$rd > $worst} { set worst $rd; set where "$k $x/$y" }
+            if {abs($x-$y) > 1.0001*max([last_digit $x],[last_digit $y])} { lappend bad "$k: $x against $y" }
+        }
+    }
+    dict for {k vs} $com {
+        if {![dict exists $seen $k] || [dict get $seen $k] < [llength $vs]} { lappend bad "$k missing from the check" }
+    }
+    return [list $n $same $worst $where $bad]
+}
+proc figures_verdict {ctxt rtxt} {
+    lassign [cmp_figures $ctxt $rtxt] n same worst where bad
+    if {$n == 0} { lappend bad "no figures" }
+    return [list [expr {[llength $bad] ? "FAIL" : "PASS"}] $n $same $worst $where $bad]
 }
 
 set mode [lindex $argv 0]
@@ -128,5 +183,59 @@ switch -- $mode {
         lappend r [expr {[llength $fails] ? "RESULT FAIL [join $fails ,]" : "RESULT PASS"}]
         write_rpt $rpt $r
     }
-    default { puts stderr "usage: sizes_check.tcl cmp|cdl|cases ..."; exit 2 }
+    figures {
+        lassign [lrange $argv 1 end] chk com rpt
+        lassign [figures_verdict [slurp $chk] [slurp $com]] v n same worst where bad
+        set r [list "# the -check figures $chk against the committed $com (keys $FIG_KEYS; a number may differ by one unit of its last printed digit)"]
+        lappend r "lines $n" "identical $same" "max_rel_diff [format %.3g $worst] at $where"
+        foreach x [lrange $bad 0 9] { lappend r "diff $x" }
+        lappend r [expr {$v eq "PASS" ? "RESULT PASS" : "RESULT FAIL [llength $bad] differences from the committed report"}]
+        write_rpt $rpt $r
+    }
+    figures-cases {
+        # cases.tsv: name kind key n expect; an edit of the committed report's first line starting with key:
+        #   none  -              unchanged
+        #   bump  <key> <n>      its first number moved by n units of its last printed digit
+        #   word  <key> <w>      its verdict word (the first after the key) replaced by w
+        #   drop  <key> -        the line removed
+        #   short <key> -        its last two words removed
+        lassign [lrange $argv 1 end] cases chk com rpt
+        set ctxt [slurp $chk]
+        set r [list "# the figures gate on edited copies of $com ($cases)"]
+        set fails {}; set n 0
+        foreach line [split [slurp $cases] \n] {
+            if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+            lassign [split $line \t] name kind key arg expect
+            set out {}; set done 0
+            foreach l [split [slurp $com] \n] {
+                if {!$done && $kind ne "none" && [string match "$key*" $l]} {
+                    set done 1
+                    set w [regexp -all -inline {\S+} $l]
+                    switch -- $kind {
+                        drop { continue }
+                        short { set l [join [lrange $w 0 end-2]] }
+                        word { set l [join [lreplace $w 1 1 $arg]] }
+                        bump {
+                            for {set i 1} {$i < [llength $w]} {incr i} { if {[string is double -strict [lindex $w $i]]} break }
+                            set x [lindex $w $i]
+                            regexp -nocase {^[-+]?\d*(?:\.(\d*))?(e[-+]?\d+)?$} $x -> fp ex
+                            set nx [expr {$x + $arg*[last_digit $x]}]
+                            set nx [expr {$ex ne "" ? [format %.[string length $fp]e $nx] : [format %.[string length $fp]f $nx]}]
+                            set l [join [lreplace $w $i $i $nx]]
+                        }
+                    }
+                }
+                lappend out $l
+            }
+            set got [lindex [figures_verdict $ctxt [join $out \n]] 0]
+            incr n
+            lappend r "case_$name [expr {$got eq $expect ? "ok" : "WRONG"}] verdict $got expect $expect"
+            if {$got ne $expect} { lappend fails $name }
+        }
+        lappend r "cases $n"
+        if {$n == 0} { lappend fails "no cases" }
+        lappend r [expr {[llength $fails] ? "RESULT FAIL [join $fails ,]" : "RESULT PASS"}]
+        write_rpt $rpt $r
+    }
+    default { puts stderr "usage: sizes_check.tcl cmp|cdl|cases|figures|figures-cases ..."; exit 2 }
 }

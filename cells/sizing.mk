@@ -1,10 +1,23 @@
 # Sizing of every family of the library (cells/<family>/sweep.tcl, the thesis's method recomputed for
-# SKY130; included by cells/cells.mk). Per family F of the listed cells:
-#   build/sizing/F/sizing.rpt + F_<drive>.sizes.tcl   the sweep (`tclsh cells/F/sweep.tcl -out DIR -jobs 2`,
-#                                 2 ngspice processes, one thread each): every sizing condition switches, ...
-#   build/sizing/F/switch_cases.rpt   the sweep's pass/fail judge on tests/cases/F/sizing_switch_cases.tsv
-# Per listed cell C (family F):
-#   build/sizing/C/reproduce.rpt  committed cells/F/C.sizes.tcl == the regenerated one
+# SKY130; included by cells/cells.mk). The full sweep is `make sizing` only; `make check` verifies the committed
+# sizes (every sizing condition, both loads, the slowest input edge) and that the committed report is the sweep's
+# of today's inputs. Per family F of the listed cells:
+#   make sizing:
+#   build/sizing/F/sizing.rpt + F_<drive>.sizes.tcl   the full sweep (`tclsh cells/F/sweep.tcl -out DIR -jobs 2`,
+#                                 2 ngspice processes, one thread each), stamped by cells/sizing_hash.tcl with the sha256
+#                                 of its inputs (SWEEP_INPUTS) and of the sizes it wrote: copy it to cells/F/sizing.rpt
+#   build/sizing/C/reproduce.rpt  (per listed cell C) committed cells/F/C.sizes.tcl == the regenerated one
+#   make check:
+#   build/sizing/F/check.rpt      the sweep's verification steps alone (`sweep.tcl -check <sizes> -rpt cells/F/sizing.rpt`)
+#                                 on the committed sizes: every sizing condition switches, X transitions, slowest input edge,
+#                                 one 50 % crossing per edge, the layout limits (the sizing.rpt lines of those steps; one
+#                                 deck per section and bench kind, 2 ngspice at once)
+#   build/sizing/F/match.rpt      check.rpt's figures == cells/F/sizing.rpt's (same words, each number within one unit of
+#                                 its last printed digit); match_cases.rpt: edited copies (tests/cases/sizing_match_cases.tsv)
+#   build/sizing/F/hash.rpt       the inputs' sha256 and the committed sizes' sha256 == cells/F/sizing.rpt's stamp
+#                                 (FAIL: stale, run make sizing and commit cells/F/sizing.rpt and the sizes)
+#   build/sizing/F/hash_cases.rpt the hash gate on damaged copies (tests/cases/sizing_hash_cases.tsv)
+#   build/sizing/F/switch_cases.rpt   the sweep's pass/fail judges on tests/cases/F/sizing_switch_cases.tsv
 #   build/sizing/C/cdl.rpt        the hand CDL cells/F/C.cdl == the sizes
 #   build/sizing/C/cases.rpt      one-step perturbations (tests/cases/F/sizing_cases.tsv) fail both gates,
 #                                 the unchanged copy passes
@@ -13,13 +26,46 @@
 SIZING_DIR := $(BUILD)/sizing
 SIZING_FAMILIES := $(sort $(foreach c,$(CELLS),$(call family_of,$(c))))
 
-# a family's sweep may source another's as a library (lsclk's sources lsup's) and reads the VDDL chain and specs
+# everything a family's sweep reads besides its own sweep.tcl and spec.tcl: every sweep.tcl (lsclk's sources lsup's),
+# the library list (it reads the specs), the VDDL chain, the corners, the ngspice set-up, and the kit's models (the
+# combined library and its continuous models, where the devices it sizes live) and the hd cells (the chain's load)
 SWEEP_COMMON := $(wildcard cells/*/sweep.tcl) cells/library.tcl char/vddl_chain.sp tech/corners.tcl tech/spiceinit
-$(SIZING_DIR)/%/sizing.rpt: cells/%/sweep.tcl cells/%/spec.tcl $(SWEEP_COMMON) | $(BUILD)/kit.ok
+SWEEP_KIT := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice \
+             $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/models_*.spice $(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/parameters_*.spice) \
+             $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+sweep_inputs = $(sort cells/$(1)/sweep.tcl cells/$(1)/spec.tcl $(SWEEP_COMMON) $(SWEEP_KIT))
+family_sizes = $(strip $(foreach c,$(CELLS),$(if $(filter $(1),$(call family_of,$(c))),cells/$(1)/$(c).sizes.tcl)))
+
+$(SIZING_DIR)/%/sizing.rpt: $(call sweep_inputs,%) cells/sizing_hash.tcl | $(BUILD)/kit.ok
 	@mkdir -p $(@D)
 	tclsh cells/$*/sweep.tcl -out $(@D) -jobs 2 > $(@D)/sweep.log 2>&1 \
 	  || { tail -20 $(@D)/sweep.log; rm -f $@; exit 1; }
+	tclsh cells/sizing_hash.tcl stamp $@ $(patsubst cells/$*/%,$(@D)/%,$(call family_sizes,$*)) -- $(call sweep_inputs,$*)
 	@tail -1 $@
+
+# $(1) family
+define SIZING_FAMILY_RULES
+$(SIZING_DIR)/$(1)/check.rpt: $(call sweep_inputs,$(1)) $(call family_sizes,$(1)) cells/$(1)/sizing.rpt | $(BUILD)/kit.ok
+	@mkdir -p $$(@D)
+	tclsh cells/$(1)/sweep.tcl -out $$(@D) -check "$(call family_sizes,$(1))" -rpt cells/$(1)/sizing.rpt -jobs 2 > $$(@D)/check.log 2>&1 \
+	  || { tail -20 $$(@D)/check.log; rm -f $$@; exit 1; }
+	@tail -1 $$@
+$(SIZING_DIR)/$(1)/match.rpt: $(SIZING_DIR)/$(1)/check.rpt cells/$(1)/sizing.rpt cells/sizes_check.tcl
+	tclsh cells/sizes_check.tcl figures $$< cells/$(1)/sizing.rpt $$@
+	@tail -1 $$@
+$(SIZING_DIR)/$(1)/match_cases.rpt: tests/cases/sizing_match_cases.tsv $(SIZING_DIR)/$(1)/check.rpt cells/$(1)/sizing.rpt cells/sizes_check.tcl
+	tclsh cells/sizes_check.tcl figures-cases $$< $(SIZING_DIR)/$(1)/check.rpt cells/$(1)/sizing.rpt $$@
+	@tail -1 $$@
+$(SIZING_DIR)/$(1)/hash.rpt: $(call sweep_inputs,$(1)) $(call family_sizes,$(1)) cells/$(1)/sizing.rpt cells/sizing_hash.tcl
+	@mkdir -p $$(@D)
+	tclsh cells/sizing_hash.tcl check cells/$(1)/sizing.rpt $$@ $(call family_sizes,$(1)) -- $(call sweep_inputs,$(1))
+	@tail -1 $$@
+$(SIZING_DIR)/$(1)/hash_cases.rpt: tests/cases/sizing_hash_cases.tsv $(call sweep_inputs,$(1)) $(call family_sizes,$(1)) cells/$(1)/sizing.rpt cells/sizing_hash.tcl
+	@rm -rf $$(@D)/hash_cases; mkdir -p $$(@D)/hash_cases
+	tclsh cells/sizing_hash.tcl cases $$< cells/$(1)/sizing.rpt $$(@D)/hash_cases $$@ $(call family_sizes,$(1)) -- $(call sweep_inputs,$(1))
+	@tail -1 $$@
+endef
+$(foreach f,$(SIZING_FAMILIES),$(eval $(call SIZING_FAMILY_RULES,$(f))))
 
 $(SIZING_DIR)/%/switch_cases.rpt: tests/cases/%/sizing_switch_cases.tsv cells/%/sweep.tcl cells/%/spec.tcl $(SWEEP_COMMON) | $(BUILD)/kit.ok
 	@mkdir -p $(@D)
@@ -43,7 +89,8 @@ $(SIZING_DIR)/$(1)/cases.rpt: tests/cases/$(2)/sizing_cases.tsv cells/$(2)/$(1).
 endef
 $(foreach c,$(CELLS),$(eval $(call SIZING_CELL_RULES,$(c),$(call family_of,$(c)))))
 
-SIZING_REPORTS := $(foreach f,$(SIZING_FAMILIES),$(SIZING_DIR)/$(f)/sizing.rpt $(SIZING_DIR)/$(f)/switch_cases.rpt) \
-                  $(foreach c,$(CELLS),$(foreach r,reproduce cdl cases,$(SIZING_DIR)/$(c)/$(r).rpt))
-sizing: $(SIZING_REPORTS)
-check: $(SIZING_REPORTS)
+# make sizing: the full sweeps and their reproduction; make check: everything else (no sweep)
+sizing: $(foreach f,$(SIZING_FAMILIES),$(SIZING_DIR)/$(f)/sizing.rpt) $(foreach c,$(CELLS),$(SIZING_DIR)/$(c)/reproduce.rpt)
+SIZING_CHECKS := $(foreach f,$(SIZING_FAMILIES),$(foreach r,check match match_cases hash hash_cases switch_cases,$(SIZING_DIR)/$(f)/$(r).rpt)) \
+                 $(foreach c,$(CELLS),$(foreach r,cdl cases,$(SIZING_DIR)/$(c)/$(r).rpt))
+check: $(SIZING_CHECKS)

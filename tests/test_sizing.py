@@ -1,6 +1,8 @@
 """Sizing of every family (its sweep), each listed cell's sizes and hand CDL, the VDDL driver chain and the
 device speeds of each model section. Thin: each test runs a make target and reads the report it wrote
-(cells/sizing.mk, char/drivers.mk)."""
+(cells/sizing.mk, char/drivers.mk). The full sweep is `make sizing`, not run here: make check runs the sweep's
+verification steps on the committed sizes (check.rpt: the sizing.rpt lines of those steps) and checks that the
+committed cells/<family>/sizing.rpt is the sweep's of today's inputs and wrote today's sizes (hash.rpt)."""
 import re
 
 import pytest
@@ -11,15 +13,26 @@ SIZING = BUILD / "sizing"
 FAMILIES = sorted({c.split("_")[0] for c in CELLS})
 
 
+def _corners_list(name):
+    """a list variable of tech/corners.tcl (`variable <name> {...}`)"""
+    corners = (TOP / "tech" / "corners.tcl").read_text()
+    return re.search(r"^\s*variable\s+%s\s+\{([^}]*)\}" % name, corners, re.M).group(1).split()
+
+
+def _sections():
+    return _corners_list("sizing_sections")
+
+
+def _vddl():
+    return _corners_list("vddl_list")
+
+
 def _conditions(family):
     """the number of sizing conditions of a family: corners::sizing_sections x the family's sizing
     temperatures (spec sizing_temps) x corners::vddl_list"""
     cells = [c for c in CELLS if c.startswith(family + "_")]
     temps = cell_spec(cells[0], "sizing_temps").split()
-    corners = (TOP / "tech" / "corners.tcl").read_text()
-    secs = re.search(r"^\s*variable\s+sizing_sections\s+\{([^}]*)\}", corners, re.M).group(1).split()
-    vddl = re.search(r"^\s*variable\s+vddl_list\s+\{([^}]*)\}", corners, re.M).group(1).split()
-    return len(secs) * len(temps) * len(vddl)
+    return len(_sections()) * len(temps) * len(_vddl())
 
 
 def _pass(path, target):
@@ -29,11 +42,23 @@ def _pass(path, target):
     return d
 
 
+def _check(family):
+    """the sweep's verification steps on the committed sizes: (dict, result) of build/sizing/<family>/check.rpt"""
+    make(str(SIZING / family / "check.rpt"))
+    return report(SIZING / family / "check.rpt")
+
+
+def _committed(family):
+    """the committed cells/<family>/sizing.rpt (its search lines), once the hash gate found it fresh"""
+    _pass(SIZING / family / "hash.rpt", str(SIZING / family / "hash.rpt"))
+    d, _ = report(TOP / "cells" / family / "sizing.rpt")
+    return d
+
+
 @pytest.mark.parametrize("family", FAMILIES)
 def test_sizing_sweep_switches_every_corner(family):
     # 5 sections x the family's temperatures x 2 VDDL, each must switch rail to rail within the hold
-    make(str(SIZING / family / "sizing.rpt"))
-    d, result = report(SIZING / family / "sizing.rpt")
+    d, result = _check(family)
     conds = {k: v for k, v in d.items() if k.startswith("switch_")}
     assert len(conds) == _conditions(family), sorted(conds)
     failed = sorted(k for k, v in conds.items() if not v.startswith("PASS"))
@@ -71,8 +96,7 @@ def test_sizing_x_transition_and_energy_every_corner(family):
     # at every condition X's 20-80 % transition, at 5 fF and at corners::max_capacitance_pf, is within the hd
     # inputs' max_transition (corners::hd_max_transition_ns) less the extraction margin, and the energy per
     # cycle was measured at both loads
-    make(str(SIZING / family / "sizing.rpt"))
-    d, result = report(SIZING / family / "sizing.rpt")
+    d, result = _check(family)
     lim = _xtran_limit(d)
     cmax_ff = _spec("max_capacitance_pf") * 1000
     conds = {k: _fields(v) for k, v in d.items() if k.startswith("switch_")}
@@ -88,8 +112,7 @@ def test_sizing_slowest_input_edge(family):
     # with the slowest input edge the Liberty allows (corners::max_transition_ns, 20-80 %) at every section,
     # 27 C, both VDDL: X switches, its transitions at 5 fF and max_capacitance_pf are within the schematic limit,
     # each X edge was measured inside its breakpoint window (resolved) and the energy per cycle was measured
-    make(str(SIZING / family / "sizing.rpt"))
-    d, result = report(SIZING / family / "sizing.rpt")
+    d, result = _check(family)
     lim = _xtran_limit(d)
     assert float(d["slowslew_input_transition_ns"]) == _spec("max_transition_ns")
     cmax_ff = _spec("max_capacitance_pf") * 1000
@@ -118,20 +141,21 @@ def _check_transitions_and_energy(conds, lim, cmax_ff):
 
 @pytest.mark.parametrize("family", FAMILIES)
 def test_sizing_charge_meter_verified(family):
-    # every deck's charge meter read the 10 fF reference capacitor within 0.1 %
-    make(str(SIZING / family / "sizing.rpt"))
-    d, _ = report(SIZING / family / "sizing.rpt")
+    # every deck's charge meter read the 10 fF reference capacitor within 0.1 %: one reading per run, at least
+    # one per section and sizing temperature and one per section with the slowest edge
+    d, _ = _check(family)
     w = d["meter_reference_fF"].split()
     f = dict(zip(w[1::2], w[2::2]))
-    assert int(f["meter_readings"]) >= 20 and int(f["meter_failures"]) == 0, d["meter_reference_fF"]
+    runs = _conditions(family) // len(_vddl()) + len(_sections())
+    assert int(f["meter_readings"]) >= runs and int(f["meter_failures"]) == 0, d["meter_reference_fF"]
 
 
 @pytest.mark.parametrize("family", FAMILIES)
 def test_sizing_buffer_candidates_judged_on_transition(family):
     # simulated buffer sizings past the transition limit (e.g. a weaker drive at 1.6 ns) are never passed,
-    # at least one real candidate lies past it, and the pick is one that passed
-    make(str(SIZING / family / "sizing.rpt"))
-    d, _ = report(SIZING / family / "sizing.rpt")
+    # at least one real candidate lies past it, and the pick is one that passed (the search's lines: the committed
+    # report, fresh by the hash gate)
+    d = _committed(family)
     lim = _xtran_limit(d)
     cands = {k: v.split() for k, v in d.items() if k.startswith("buffer_candidate_")}
     cells = [c for c in CELLS if c.startswith(family + "_")]
@@ -151,8 +175,59 @@ def test_sizing_buffer_candidates_judged_on_transition(family):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_committed_sizes_are_the_sweeps(cell):
-    d = _pass(SIZING / cell / "reproduce.rpt", str(SIZING / cell / "reproduce.rpt"))
-    assert d["sizes_equal"] == "yes"
+    # the committed sizes file is the one the sweep of the committed report wrote (its sha256 there; make sizing's
+    # reproduce.rpt compares the files themselves)
+    family = cell.split("_")[0]
+    d = _pass(SIZING / family / "hash.rpt", str(SIZING / family / "hash.rpt"))
+    assert d["sizes_equal_sweep_" + cell] == "yes"
+
+
+@pytest.mark.parametrize("family", FAMILIES)
+def test_sizing_report_fresh(family):
+    # the committed cells/<family>/sizing.rpt carries the sha256 of the sweep's inputs now (stale: make sizing)
+    d = _pass(SIZING / family / "hash.rpt", str(SIZING / family / "hash.rpt"))
+    assert d["inputs_fresh"] == "yes" and d["inputs_sha256"] == d["committed_inputs_sha256"]
+    names = [l.split()[2] for l in (SIZING / family / "hash.rpt").read_text().splitlines() if l.startswith("input ")]
+    for f in (f"cells/{family}/sweep.tcl", f"cells/{family}/spec.tcl", "cells/lsup/sweep.tcl", "cells/library.tcl",
+              "char/vddl_chain.sp", "tech/corners.tcl", "tech/spiceinit"):
+        assert f in names, f"{f} not among the hashed inputs"
+    assert any(n.startswith("PDK_ROOT/") and "models_fet" in n for n in names), "the kit's models not hashed"
+
+
+@pytest.mark.parametrize("family", FAMILIES)
+def test_sizing_hash_cases(family):
+    # one changed byte of any input (or of the sizes) is stale, a moved time stamp is not; a report without its
+    # hash lines fails
+    d = _pass(SIZING / family / "hash_cases.rpt", str(SIZING / family / "hash_cases.rpt"))
+    cases = {k: v for k, v in d.items() if k.startswith("case_")}
+    assert all(v.startswith("ok") for v in cases.values()), cases
+    for c, want in (("unchanged", "PASS"), ("touched_sweep", "PASS"), ("byte_lsup_sweep", "FAIL"),
+                    ("byte_family_spec", "FAIL"), ("byte_corners", "FAIL"), ("byte_kit_models", "FAIL"),
+                    ("byte_sizes", "FAIL"), ("no_inputs_hash_line", "FAIL"), ("no_sizes_hash_line", "FAIL")):
+        assert re.match(r"ok verdict %s expect %s\b" % (want, want), cases["case_" + c]), (c, cases["case_" + c])
+
+
+@pytest.mark.parametrize("family", FAMILIES)
+def test_sizing_check_matches_committed(family):
+    # the check's figures are the full sweep's (the same decks): every verification line of the committed report,
+    # the same words, each number within one unit of its last printed digit (equal on this machine); pass 2's
+    # breakpoints where the sweep put them
+    d = _pass(SIZING / family / "match.rpt", str(SIZING / family / "match.rpt"))
+    assert int(d["lines"]) >= _conditions(family) + 10, d["lines"]
+    c, _ = _check(family)
+    assert c["breakpoints_from"] == "committed pass1_edges", c["breakpoints_from"]
+
+
+@pytest.mark.parametrize("family", FAMILIES)
+def test_sizing_match_cases(family):
+    # a figure one unit of its last printed digit off passes, two units fail; a flipped verdict word, a missing line
+    # or field fail
+    d = _pass(SIZING / family / "match_cases.rpt", str(SIZING / family / "match_cases.rpt"))
+    cases = {k: v for k, v in d.items() if k.startswith("case_")}
+    assert len(cases) >= 10 and all(v.startswith("ok") for v in cases.values()), cases
+    for c, want in (("unchanged", "PASS"), ("switch_last_digit_up", "PASS"), ("switch_two_digits_up", "FAIL"),
+                    ("switch_verdict_flipped", "FAIL"), ("slowslew_line_missing", "FAIL")):
+        assert cases["case_" + c].endswith("expect " + want), c
 
 
 @pytest.mark.parametrize("cell", CELLS)

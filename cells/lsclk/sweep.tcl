@@ -3,6 +3,8 @@
 #   tclsh cells/lsclk/sweep.tcl ?-out DIR? ?-jobs N?      writes DIR/sizing.rpt, DIR/lsclk_1.sizes.tcl
 #   tclsh cells/lsclk/sweep.tcl -out DIR -cases TSV       the pass/fail judges on synthetic records
 #                                                         (tests/cases/lsclk/sizing_switch_cases.tsv)
+#   tclsh cells/lsclk/sweep.tcl -out DIR -check SIZES -rpt SIZING_RPT ?-jobs N?   step 4 alone on the committed sizes
+#                                                         (DIR/check.rpt; cells/lsup/sweep.tcl -check)
 # The same CLI as cells/lsup/sweep.tcl, whose procedures this sweep reuses: it sources that file in
 # library mode (::SWEEP_LIB set: settings, ngspice runner, parsers, Ion/Ioff decks, charge-metered
 # benches and judges, nothing run) and lays the lsclk benches over it.
@@ -30,7 +32,7 @@
 #   4. the pick at EVERY sizing condition (tt ss ff sf fs x 27 50 C x VDDL 0.3 0.5, 1 us input edges, X
 #      loaded with 5 fF and corners::max_capacitance_pf): switching, X 20-80 % transition <= X_TRAN, delays,
 #      energy, static current per input state; at COLD_TEMP (-40 C, milliseconds at 0.3 V) switching (X transition
-#      <= X_TRAN too) with a hold COLD_HOLD; with the slowest input edge corners::max_transition_ns at 27 C (two passes, as
+#      <= X_TRAN too) with a hold COLD_HOLD, X's edges measured in a second pass among breakpoints (as the slowest edge's); with the slowest input edge corners::max_transition_ns at 27 C (two passes, as
 #      cells/lsup step 6); and behind the VDDL driver chain (20 x char/vddl_chain.sp inverters, load 5 fF
 #      + hd inv_1) at all 30 conditions: Cin, kickback (A's reversal while X switches, % of VDDL, and
 #      whether A recrosses 50 %), delays, duty-cycle distortion, energy per cycle. With the slowest edge and
@@ -48,7 +50,8 @@ set CELL      lsclk_1
 set TARGETS   [lib::spec $CELL targets]       ;# {figure condition op limit} of issue 5
 set COLD_TEMP -40      ;# C, the schematic-only cold condition of issue 5
 set COLD_HOLD 40e-3    ;# s, hold at COLD_TEMP: 0.3 V fall delays reach 7.7 ms (sf: the VDDL pfet slow)
-set COLD_MAXSTEP 20e-6 ;# s, max step at COLD_TEMP (EDGE_OPTS still resolve X's ns edges)
+set COLD_MAXSTEP 20e-6 ;# s, max step at COLD_TEMP (X's edges among breakpoints of a second pass, as the slowest edge's)
+set EDGE_TEMPS [list $T_REF $COLD_TEMP]   ;# the pass-1 edges the report records (cells/lsup edges_lines)
 set T_HOLD    1e-3     ;# s, hold at 27/50 C (as cells/lsup: static currents settle)
 set DELAY_MAX [expr {$T_HOLD/4.0}]
 set CHAIN_SP  [file join $TOP char vddl_chain.sp]
@@ -120,12 +123,6 @@ proc once_ok {d} {
 }
 # the slowest-edge judge (cells/lsup's slow_judge) with the extra-crossing judge
 proc slow_once {d} { return [expr {[slow_judge $d] && [once_ok $d]}] }
-proc cname {s T V} {
-    global VDDH
-    if {$T < 0} { set tp m[format %02d [expr {-$T}]] } else { set tp [format %03d $T] }   ;# (not expr: "027" is octal there)
-    return [format "%s_%sC_%sv%02d_%sv%02d" $s $tp [expr {int($VDDH)}] [expr {round(fmod($VDDH,1)*100)}] \
-        [expr {int($V)}] [expr {round(fmod($V,1)*100)}]]
-}
 proc fm {x {k 1}} { if {$x eq "" || $x eq "NA"} { return NA }; return [format %.4g [expr {$x*$k}]] }
 
 # ---------------------------------------------------------------- targets (cells/lsclk/spec.tcl)
@@ -328,6 +325,201 @@ proc chain_ok {d} {
     return [expr {[dict get $d xh] >= $SWING_HI*$VDDH && [dict get $d xl] <= $SWING_LO*$VDDH && [once_ok $d]}]
 }
 
+# ---- step 4 of sizes sz (the sweep's pick, or -check's committed file), in global variables res4a-res4f: per section
+# one deck of the buffer benches (merge_decks: 4a ideal edges at 27/50 C; 4b the same at COLD_TEMP (hold COLD_HOLD);
+# 4c the slowest input edge pass 1; 4f its pass 2) and one of the VDDL chain (4d at 27/50 C, 4e at COLD_TEMP). 4b and
+# 4f run among breakpoints BP_DT apart over +- BP_WIN around X's edges of a pass 1 (`edges`; the sweep: {} = pass-1 runs
+# of its own first; -check: the committed report's): at COLD_TEMP with its max step of COLD_MAXSTEP, X's sub-ns fall
+# at sf 0.3 V (5 ms after A) was stepped over as in the slow-edge pass 1 (a 106 ns 'transition' once a flat extra source
+# was in the netlist, 0.096 ns without: the edge sat at the step control's mercy)
+proc lsclk_verify {sz edges} {
+    global VDDLS CLOAD CMAX TEMPS T_REF T_SLOW_RAMP MAXSTEP_SLOW T_HOLD COLD_HOLD COLD_TEMP COLD_MAXSTEP CHAIN_HOLD \
+        CHAIN_COLD_HOLD CHAIN_STEPS res4a res4b res4c res4d res4e res4f
+    set fin [dict create final $sz]; set loads [list $CLOAD $CMAX]
+    set ::BP_ALWAYS 1
+    if {![llength $edges]} {
+        # the sweep: pass 1 of the slowest edge and of the cold bench locate X's edges
+        set recp [buf_make s4p $fin $VDDLS $loads [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW]
+        set keep_hold $T_HOLD; set T_HOLD $COLD_HOLD
+        set recq [buf_make s4q $fin $VDDLS $loads [list $COLD_TEMP] "" $COLD_MAXSTEP]
+        set out [run_decks [concat [dict keys $recp] [dict keys $recq]]]
+        set edges [pass1_edges [buf_read $out $recq]]
+        set T_HOLD $keep_hold
+        set edges [dict merge [pass1_edges [buf_read $out $recp]] $edges]
+    }
+    set ::edges $edges
+    set ::wins [dict create]
+    set bps [edge_windows $edges $T_REF]
+    set bpc [edge_windows $edges $COLD_TEMP]
+    set rec4a [buf_make s4a $fin $VDDLS $loads $TEMPS]
+    set keep_hold $T_HOLD; set T_HOLD $COLD_HOLD
+    set rec4b [buf_make s4b $fin $VDDLS $loads [list $COLD_TEMP] "" $COLD_MAXSTEP $bpc]
+    set T_HOLD $keep_hold
+    set rec4c [buf_make s4c $fin $VDDLS $loads [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW]
+    set rec4f [buf_make s4f $fin $VDDLS $loads [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW $bps]
+    unset ::BP_ALWAYS
+    set inf4d [chain_make s4d $fin $VDDLS $TEMPS $CHAIN_HOLD $CHAIN_STEPS]
+    set inf4e [chain_make s4e $fin $VDDLS [list $COLD_TEMP] $CHAIN_COLD_HOLD $CHAIN_STEPS]
+    set out4 [run_merged [list v [list $rec4a $rec4b $rec4c $rec4f] w [list $inf4d $inf4e]]]
+    set res4a [buf_read $out4 $rec4a]
+    set T_HOLD $COLD_HOLD
+    set res4b [buf_read $out4 $rec4b]
+    set T_HOLD $keep_hold
+    set res4c [buf_read $out4 $rec4c]
+    set res4f [buf_read $out4 $rec4f]
+    set res4d [chain_read $out4 $inf4d]
+    set res4e [chain_read $out4 $inf4e]
+}
+# the report lines of step 4 from res4a-res4f and SZ (run at global level: sets failed, cbad, fits; the meter counts
+# nmeter, ncmeter go on from the search's)
+proc lsclk_verify_report {} { uplevel #0 {
+    foreach res [list $res4a $res4b $res4c $res4f] { meters $res }
+    set cbad [concat $cmeter_fails [chain_meter_bad $res4d] [chain_meter_bad $res4e]]
+    incr ncmeter [expr {2*([dict size $res4d] + [dict size $res4e])}]
+
+    set failed {}
+    set cl [format %g [expr {$CLOAD*1e15}]]; set cm [format %g [expr {$CMAX*1e15}]]
+    r "# step 4a: every sizing condition (VDDH $VDDH V, ideal [fmt [expr {$T_EDGE*1e6}]] us input edges, X loaded with $cl fF and $cm fF ="
+    r "# corners::max_capacitance_pf): delay A(50 %) -> X(50 %), static current per input state (last 10 % of a [fmt [expr {$T_HOLD*1e6}]] us hold,"
+    r "# drift against the 10 % before <= [expr {int($DRIFT_MAX*100)}] %), X 20-80 % transitions (limit X_TRAN = [fmt [expr {$X_TRAN*1e9}]] ns = corners::hd_max_transition_ns"
+    r "# [fmt [expr {$HD_TRAN*1e9}]] ns / EXT_RATIO $EXT_RATIO, the cells/lsup extraction margin), energy per cycle = VDDH x Q(VDDH) + VDDL x Q(VDDL) over"
+    r "# rise, hold, fall, hold (energy_switch = that less 2 holds of static power) from in-circuit charge meters (0 V source + unity"
+    r "# CCCS into [fmt [expr {$METER_C*1e12}]] pF) that read a [fmt [expr {$CREF*1e15}]] fF capacitor within [fmt [expr {$METER_TOL*100}]] % in every deck and at every temperature"
+    # the worst figures of the switch_ lines (the datasheet's schematic worst case): delay, energy per cycle and
+    # static VDDH current at CLOAD, each as the switch_ lines print it
+    set WORST [dict create tr 0 e 0 ih 0]
+    proc worst_add {d} {
+        dict set ::WORST tr [expr {max([dict get $::WORST tr],[dict get $d tr],[dict get $d tf])}]
+        dict set ::WORST e  [expr {max([dict get $::WORST e],abs([dict get $d e]))}]
+        dict set ::WORST ih [expr {max([dict get $::WORST ih],abs([dict get $d ih]),abs([dict get $d il]))}]
+    }
+    set maxs 0
+    foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
+        set d  [dict get $res4a [list final $s $T $V $CLOAD]]
+        set dm [dict get $res4a [list final $s $T $V $CMAX]]
+        set sp [dict get $::corners::speeds $s]
+        set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
+        r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
+        if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]; worst_add $d }
+    }}}
+    r "# step 4b: $COLD_TEMP C (schematic only; 0.3 V edges take milliseconds): hold [fmt [expr {$COLD_HOLD*1e3}]] ms, max step\
+     [fmt [expr {$COLD_MAXSTEP*1e6}]] us, X's edges among breakpoints [fmt [expr {$BP_DT*1e9}]] ns apart over +- [fmt [expr {$BP_WIN*1e6}]] us around those of\
+     a first pass (pass1_edges_*_m40C_* lines); pass = as step 4a (X past both slew thresholds, X 20-80 % transitions <= X_TRAN,"
+    r "# static settled) with delays <= a quarter of this hold (the Schmitt first stage keeps X's cold edges sharp: the"
+    r "# plain inverter there gave up to 3.8 ns at sf 0.3 V)"
+    set DELAY_MAX [expr {$COLD_HOLD/4.0}]
+    set keep_hold $T_HOLD; set T_HOLD $COLD_HOLD
+    foreach s $SECTIONS { foreach V $VDDLS {
+        set T $COLD_TEMP
+        set d  [dict get $res4b [list final $s $T $V $CLOAD]]
+        set dm [dict get $res4b [list final $s $T $V $CMAX]]
+        set sp [dict get $::corners::speeds $s]
+        set rs [expr {[resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm]}]
+        set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e] && $rs}]
+        r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]] edges_in_window [expr {$rs ? "yes" : "no"}]"
+        if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]; worst_add $d }
+    }}
+    set T_HOLD $keep_hold
+    set DELAY_MAX [expr {$T_HOLD/4.0}]
+    r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]] hd_limit [fmt [expr {$HD_TRAN*1e9}]] ext_ratio $EXT_RATIO"
+    r "worst_delay_us [fmt [expr {[dict get $WORST tr]*1e6}]]"
+    r "worst_energy_cycle_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {[dict get $WORST e]*1e15}]]"
+    r "worst_static_vddh_pA [fmt [expr {[dict get $WORST ih]*1e12}]]"
+    r "# step 4c: the slowest input edge, corners::max_transition_ns = [fmt [expr {$T_SLOW*1e3}]] ms 20-80 % (full ramp\
+     [fmt [expr {$T_SLOW_RAMP*1e3}]] ms), every section, $T_REF C, VDDL $VDDLS, X loaded with $cl and $cm fF; pass 1 (max step\
+     [fmt [expr {$MAXSTEP_SLOW*1e6}]] us) locates X's edges, pass 2 measures them among breakpoints [fmt [expr {$BP_DT*1e9}]] ns apart over +-\
+     [fmt [expr {$BP_WIN*1e6}]] us (the cells/lsup step-6 method); delays signed"
+    r "slowslew_input_transition_ns [fmt [expr {$T_SLOW*1e9}]]"
+    set maxss 0
+    foreach s $SECTIONS { foreach V $VDDLS {
+        set T $T_REF
+        set d  [dict get $res4f [list final $s $T $V $CLOAD]]
+        set dm [dict get $res4f [list final $s $T $V $CMAX]]
+        set sp [dict get $::corners::speeds $s]
+        set rs [expr {[resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm]}]
+        set ok [expr {[slow_once $d] && [slow_once $dm] && [dict exists $d e] && [dict exists $dm e] && $rs}]
+        set o1 [expr {[once_ok $d] && [once_ok $dm] && [once_ok [dict get $res4c [list final $s $T $V $CLOAD]]] && [once_ok [dict get $res4c [list final $s $T $V $CMAX]]]}]
+        if {!$o1} { set ok 0 }
+        r "slowslew_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] edges_in_window [expr {$rs ? "yes" : "no"}] one_crossing_per_edge [expr {$o1 ? "yes" : "no"}]"
+        if {!$ok} { lappend failed slowslew_[cname $s $T $V] } else { set maxss [expr {max($maxss,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}] }
+    }}
+    r "worst_x_transition_slowslew_ns [fmt [expr {$maxss*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]]"
+    r "# step 4d: behind the VDDL driver chain (char/vddl_chain.sp: an ideal [fmt [expr {$CHAIN_IN_EDGE*1e6}]] us edge into 20 inverters on their own VDDL),"
+    r "# X loaded with $cl fF + one sky130_fd_sc_hd__inv_1; hold [fmt [expr {$CHAIN_HOLD*1e3}]] ms at $TEMPS C, [fmt [expr {$CHAIN_COLD_HOLD*1e3}]] ms at $COLD_TEMP C, max step hold/$CHAIN_STEPS."
+    r "# cin = charge into A over A's edge / A's swing (A's meter; a copy of V(A) read [fmt [expr {$CIN_REF*1e15}]] fF through the same kind of meter within"
+    r "# [fmt [expr {$METER_TOL*100}]] %: $ncmeter readings, [llength $cbad] off); kickback = A's largest reversal after its [expr {int($KICK_START*100)}] % crossing, % of VDDL;"
+    r "# recross = A back through 50 % after crossing it; energy as step 4a (energy_switch less 2 holds of static power; at $COLD_TEMP C"
+    r "# the static current has not settled within the [fmt [expr {$CHAIN_COLD_HOLD*1e3}]] ms hold, so energy_switch there is indicative only)"
+    set CH {}
+    foreach s $SECTIONS { foreach T [concat $TEMPS $COLD_TEMP] { foreach V $VDDLS {
+        set x [dict get [expr {$T == $COLD_TEMP ? $res4e : $res4d}] [list final $s $T $V]]
+        set ok [chain_ok $x]
+        set line "chain_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}]"
+        foreach {q lab k} {cin_r cin_rise_fF 1e15 cin_f cin_fall_fF 1e15 kick_r kickback_rise_pct 100 kick_f kickback_fall_pct 100 \
+                tr delay_rise_us 1e6 tf delay_fall_us 1e6 e energy_cycle_fJ 1e15 esw energy_switch_fJ 1e15} {
+            append line " $lab [expr {[dict exists $x $q] ? [fmt [expr {[dict get $x $q]*$k}]] : "NA"}]"
+        }
+        append line " dcd_us [expr {[dict exists $x tr] && [dict exists $x tf] ? [fmt [expr {abs([dict get $x tr]-[dict get $x tf])*1e6}]] : "NA"}]"
+        append line " recross [expr {[dict exists $x rx_r] && [dict exists $x rx_f] ? ([dict get $x rx_r] || [dict get $x rx_f] ? "yes" : "no") : "NA"}]"
+        append line " one_crossing_per_edge [expr {[once_ok $x] ? "yes" : "no"}]"
+        r $line
+        dict set CH [cname $s $T $V] $x
+        if {!$ok} { lappend failed chain_[cname $s $T $V] }
+    }}}
+
+    # ---- the issue-5 targets (cells/lsclk/spec.tcl) on these schematic figures: the worst over the conditions each
+    # applies to (* = every condition of step 4d); cin, kickback, delay, dcd and energy behind the chain, static from step 4a
+    r "# targets of cells/lsclk/spec.tcl on the schematic (the sign-off sim measures them again on the extraction): worst value"
+    r "# over the conditions a target names (* = all [dict size $CH] chain conditions); static current = the largest of VDDH/VDDL x A=0/1"
+    set misses {}
+    foreach tg $TARGETS {
+        lassign $tg fig cond op lim
+        if {$cond eq "-"} { r "target_$fig - not a schematic figure (layout)"; continue }
+        set worst ""; set wc ""
+        dict for {c x} $CH {
+            if {$cond ne "*" && $c ne $cond} continue
+            lassign [split $c _] s tp
+            set v NA
+            switch -- $fig {
+                cin_fF { if {[dict exists $x cin_r] && [dict exists $x cin_f]} { set v [expr {max([dict get $x cin_r],[dict get $x cin_f])*1e15}] } }
+                kickback_pct { if {[dict exists $x kick_r] && [dict exists $x kick_f]} {
+                    set v [expr {100*max([dict get $x kick_r],[dict get $x kick_f])}]
+                    if {[dict get $x rx_r] || [dict get $x rx_f]} { set v 1e9 } } }
+                delay_us { if {[dict exists $x tr] && [dict exists $x tf]} { set v [expr {max([dict get $x tr],[dict get $x tf])*1e6}] } }
+                dcd_us { if {[dict exists $x tr] && [dict exists $x tf]} { set v [expr {abs([dict get $x tr]-[dict get $x tf])*1e6}] } }
+                energy_fJ { if {[dict exists $x esw]} { set v [expr {[dict get $x esw]*1e15}] } }
+                static_pA {
+                    regexp {^(\w+)_(\d+)C_1v80_(\d)v(\d+)$} $c -> s3 t3 v1 v2
+                    set d [dict get $res4a [list final $s3 [scan $t3 %d] [expr {$v1 + $v2/100.0}] $CLOAD]]
+                    if {[dict exists $d ih] && [dict exists $d il] && [dict exists $d ilh] && [dict exists $d ill]} {
+                        set v [expr {1e12*max(abs([dict get $d ih]),abs([dict get $d il]),abs([dict get $d ilh]),abs([dict get $d ill]))}] }
+                }
+            }
+            if {$v eq "NA"} { set worst NA; set wc $c; break }
+            if {$worst eq "" || $v > $worst} { set worst $v; set wc $c }
+        }
+        if {$worst eq ""} { set worst NA; set wc none }
+        set met [target_ok $fig $cond $worst]
+        r "target_$fig [expr {$met ? "met" : "MISSED"}] worst [expr {$worst eq "NA" ? "NA" : ($worst >= 1e9 ? "recrossed" : [fmt $worst])}] at $wc limit $op $lim"
+        if {!$met} { lappend misses $fig }
+    }
+    r "targets_missed [expr {[llength $misses] ? [join $misses ,] : "none"}]"
+    r "meter_reference_fF [fmt [expr {$CREF*1e15}]] meter_readings $nmeter meter_failures [llength $meter_fails] chain_meter_readings $ncmeter chain_meter_failures [llength $cbad]"
+    r "cell_gate_area_um2 [format %.3f [area $SZ]]"
+    set wmax 0; set fits 1
+    dict for {m p} $SZ {
+        set wmax [expr {max($wmax,[dict get $p w])}]
+        if {[dict get $p nf] > $LAY_NF_MAX || [dict get $p w]/double([dict get $p nf]) > $LAY_WF_MAX + 1e-9} { set fits 0 }
+    }
+    r "max_device_w_um $wmax"
+    r "layout_limits nf_max $LAY_NF_MAX w_per_finger_max $LAY_WF_MAX"
+    r "layout_limits_met [expr {$fits ? "yes" : "no"}]"
+    edges_lines $edges
+}}
+# the charge-meter readings of a bench result counted (nmeter) and the bad ones kept (meter_fails)
+set meter_fails {}
+set nmeter 0
+proc meters {res} { incr ::nmeter [meters_of [list $res]] }
 # ---------------------------------------------------------------- the -cases mode: every judge on synthetic records
 # TSV: name judge fields expect; judge = fast (buf_judge: 1 us edges at 27/50 C), slow (slow_judge: the slowest
 # input edge), cold (buf_judge at COLD_TEMP with its longer delay limit), chain (chain_ok), or
@@ -373,6 +565,20 @@ if {[info exists CASES]} {
     exit 0
 }
 
+if {$CHECKING} {
+    # step 4 alone on the committed sizes (make check; the full sweep is make sizing): RPT_DIR/check.rpt
+    lassign [check_head lsclk_1 "step 4"] SZ edges
+    set ncmeter 0; set cmeter_fails {}
+    lsclk_verify $SZ $edges
+    lsclk_verify_report
+    set why {}
+    if {[llength $failed]} { lappend why "fails at [join $failed ,]" }
+    if {[llength $meter_fails]} { lappend why "charge meter off on the reference at [join [lrange $meter_fails 0 4] ,]" }
+    if {[llength $cbad]} { lappend why "chain charge meter off on the reference at [join [lrange $cbad 0 4] ,]" }
+    if {!$fits} { lappend why "sizes past the layout limits" }
+    check_tail $::edges $res4c $why
+}
+
 # ================================================================ main
 if {[lsearch -exact $argv -out] < 0} { set OUT [file join $TOP build sizing_lsclk]; file mkdir $OUT
     file copy -force [file join $TOP tech spiceinit] [file join $OUT .spiceinit] }
@@ -380,13 +586,6 @@ set t_start [clock milliseconds]
 set rpt {}
 proc r {args} { lappend ::rpt [join $args " "]; set f [open [file join $::OUT sizing.rpt.partial] a]; puts $f [join $args " "]; close $f }
 file delete [file join $OUT sizing.rpt.partial]
-set meter_fails {}
-set nmeter 0
-proc meters {res} {
-    set bad [meter_bad $res]
-    if {[llength $bad]} { lappend ::meter_fails {*}$bad }
-    foreach k [dict keys $res] { if {[lindex $k 0] eq "meter"} { incr ::nmeter } }
-}
 
 # ---- step 1: Ion/Ioff against L, knee per flavour (the cells/lsup decks, this cell's geometries)
 dev_run
@@ -777,204 +976,9 @@ dict for {m p} $SZ {
     r $line
 }
 
-# ---- step 4: the pick at every condition. All decks written first, run together (JOBS at once):
-# 4a ideal edges at 27/50 C, 4b the same at COLD_TEMP (hold COLD_HOLD), 4c the slowest input edge pass 1,
-# 4d the VDDL chain at 27/50 C and at COLD_TEMP
-set FINAL [dict create final $SZ]
-set LOADS [list $CLOAD $CMAX]
-set T_SLOW_RAMP [expr {$T_SLOW/($SWING_HI-$SWING_LO)}]
-set rec4a [buf_make s4a $FINAL $VDDLS $LOADS $TEMPS]
-set keep_hold $T_HOLD; set T_HOLD $COLD_HOLD
-set rec4b [buf_make s4b $FINAL $VDDLS $LOADS [list $COLD_TEMP] "" $COLD_MAXSTEP]
-set T_HOLD $keep_hold
-set rec4c [buf_make s4c $FINAL $VDDLS $LOADS [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW]
-set inf4d [chain_make s4d $FINAL $VDDLS $TEMPS $CHAIN_HOLD $CHAIN_STEPS]
-set inf4e [chain_make s4e $FINAL $VDDLS [list $COLD_TEMP] $CHAIN_COLD_HOLD $CHAIN_STEPS]
-set out4 [run_decks [concat [dict keys $rec4a] [dict keys $rec4b] [dict keys $rec4c] [dict keys $inf4d] [dict keys $inf4e]]]
-set res4a [buf_read $out4 $rec4a]
-set T_HOLD $COLD_HOLD
-set res4b [buf_read $out4 $rec4b]
-set T_HOLD $keep_hold
-set res4c [buf_read $out4 $rec4c]
-set res4d [chain_read $out4 $inf4d]
-set res4e [chain_read $out4 $inf4e]
-# slowest edge, pass 2: breakpoints BP_DT apart over +- BP_WIN around each X edge of pass 1
-set bps [dict create]; set wins [dict create]
-dict for {key d} $res4c {
-    if {[lindex $key 0] eq "meter"} continue
-    foreach q {xr xf} {
-        if {![dict exists $d $q]} continue
-        set tx [dict get $d $q]
-        dict set wins $key $q [list [expr {$tx-$BP_WIN}] [expr {$tx+$BP_WIN}]]
-        for {set b [expr {$tx-$BP_WIN}]} {$b <= $tx+$BP_WIN} {set b [expr {$b+$BP_DT}]} { dict lappend bps [lindex $key 1] $b }
-    }
-}
-set res4f [buf_run s4f $FINAL $VDDLS $LOADS [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW $bps]
-proc resolved {key d} {
-    foreach q {xr xf} {
-        if {![dict exists $d $q] || ![dict exists $::wins $key $q]} { return 0 }
-        lassign [dict get $::wins $key $q] a b
-        if {[dict get $d $q] < $a || [dict get $d $q] > $b} { return 0 }
-    }
-    return 1
-}
-foreach res [list $res4a $res4b $res4c $res4f] { meters $res }
-set cbad [concat $cmeter_fails [chain_meter_bad $res4d] [chain_meter_bad $res4e]]
-incr ncmeter [expr {2*([dict size $res4d] + [dict size $res4e])}]
-
-set failed {}
-set cl [format %g [expr {$CLOAD*1e15}]]; set cm [format %g [expr {$CMAX*1e15}]]
-# one condition's line of ideal-edge figures (the cells/lsup step-5 format)
-proc figline {d dm} {
-    global cl cm
-    set line ""
-    foreach {src q lab u k} [list d tr delay_rise us 1e6 d tf delay_fall us 1e6 \
-            d sr xtran_rise_${cl}fF ns 1e9 d sf xtran_fall_${cl}fF ns 1e9 dm sr xtran_rise_${cm}fF ns 1e9 dm sf xtran_fall_${cm}fF ns 1e9 \
-            d e energy_cycle_${cl}fF fJ 1e15 dm e energy_cycle_${cm}fF fJ 1e15 d esw energy_switch_${cl}fF fJ 1e15 \
-            d ih istat_vddh_A1 pA 1e12 d il istat_vddh_A0 pA 1e12 d ilh istat_vddl_A1 pA 1e12 d ill istat_vddl_A0 pA 1e12 \
-            d xh x_high V 1 d xl x_low V 1] {
-        set dd [set $src]
-        if {[dict exists $dd $q]} {
-            set v [expr {[dict get $dd $q]*$k}]
-            if {$q ni {tr tf}} { set v [expr {abs($v)}] }
-            append line " ${lab}_$u [fmt $v]"
-        } else { append line " ${lab}_$u NA" }
-    }
-    return $line
-}
-r "# step 4a: every sizing condition (VDDH $VDDH V, ideal [fmt [expr {$T_EDGE*1e6}]] us input edges, X loaded with $cl fF and $cm fF ="
-r "# corners::max_capacitance_pf): delay A(50 %) -> X(50 %), static current per input state (last 10 % of a [fmt [expr {$T_HOLD*1e6}]] us hold,"
-r "# drift against the 10 % before <= [expr {int($DRIFT_MAX*100)}] %), X 20-80 % transitions (limit X_TRAN = [fmt [expr {$X_TRAN*1e9}]] ns = corners::hd_max_transition_ns"
-r "# [fmt [expr {$HD_TRAN*1e9}]] ns / EXT_RATIO $EXT_RATIO, the cells/lsup extraction margin), energy per cycle = VDDH x Q(VDDH) + VDDL x Q(VDDL) over"
-r "# rise, hold, fall, hold (energy_switch = that less 2 holds of static power) from in-circuit charge meters (0 V source + unity"
-r "# CCCS into [fmt [expr {$METER_C*1e12}]] pF) that read a [fmt [expr {$CREF*1e15}]] fF capacitor within [fmt [expr {$METER_TOL*100}]] % in every deck and at every temperature"
-# the worst figures of the switch_ lines (the datasheet's schematic worst case): delay, energy per cycle and
-# static VDDH current at CLOAD, each as the switch_ lines print it
-set WORST [dict create tr 0 e 0 ih 0]
-proc worst_add {d} {
-    dict set ::WORST tr [expr {max([dict get $::WORST tr],[dict get $d tr],[dict get $d tf])}]
-    dict set ::WORST e  [expr {max([dict get $::WORST e],abs([dict get $d e]))}]
-    dict set ::WORST ih [expr {max([dict get $::WORST ih],abs([dict get $d ih]),abs([dict get $d il]))}]
-}
-set maxs 0
-foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
-    set d  [dict get $res4a [list final $s $T $V $CLOAD]]
-    set dm [dict get $res4a [list final $s $T $V $CMAX]]
-    set sp [dict get $::corners::speeds $s]
-    set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
-    r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
-    if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]; worst_add $d }
-}}}
-r "# step 4b: $COLD_TEMP C (schematic only; 0.3 V edges take milliseconds): hold [fmt [expr {$COLD_HOLD*1e3}]] ms, max step\
- [fmt [expr {$COLD_MAXSTEP*1e6}]] us; pass = as step 4a (X past both slew thresholds, X 20-80 % transitions <= X_TRAN,"
-r "# static settled) with delays <= a quarter of this hold (the Schmitt first stage keeps X's cold edges sharp: the"
-r "# plain inverter there gave up to 3.8 ns at sf 0.3 V)"
-set DELAY_MAX [expr {$COLD_HOLD/4.0}]
-set T_HOLD $COLD_HOLD
-foreach s $SECTIONS { foreach V $VDDLS {
-    set T $COLD_TEMP
-    set d  [dict get $res4b [list final $s $T $V $CLOAD]]
-    set dm [dict get $res4b [list final $s $T $V $CMAX]]
-    set sp [dict get $::corners::speeds $s]
-    set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
-    r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
-    if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]; worst_add $d }
-}}
-set T_HOLD $keep_hold
-set DELAY_MAX [expr {$T_HOLD/4.0}]
-r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]] hd_limit [fmt [expr {$HD_TRAN*1e9}]] ext_ratio $EXT_RATIO"
-r "worst_delay_us [fmt [expr {[dict get $WORST tr]*1e6}]]"
-r "worst_energy_cycle_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {[dict get $WORST e]*1e15}]]"
-r "worst_static_vddh_pA [fmt [expr {[dict get $WORST ih]*1e12}]]"
-r "# step 4c: the slowest input edge, corners::max_transition_ns = [fmt [expr {$T_SLOW*1e3}]] ms 20-80 % (full ramp\
- [fmt [expr {$T_SLOW_RAMP*1e3}]] ms), every section, $T_REF C, VDDL $VDDLS, X loaded with $cl and $cm fF; pass 1 (max step\
- [fmt [expr {$MAXSTEP_SLOW*1e6}]] us) locates X's edges, pass 2 measures them among breakpoints [fmt [expr {$BP_DT*1e9}]] ns apart over +-\
- [fmt [expr {$BP_WIN*1e6}]] us (the cells/lsup step-6 method); delays signed"
-r "slowslew_input_transition_ns [fmt [expr {$T_SLOW*1e9}]]"
-set maxss 0
-foreach s $SECTIONS { foreach V $VDDLS {
-    set T $T_REF
-    set d  [dict get $res4f [list final $s $T $V $CLOAD]]
-    set dm [dict get $res4f [list final $s $T $V $CMAX]]
-    set sp [dict get $::corners::speeds $s]
-    set rs [expr {[resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm]}]
-    set ok [expr {[slow_once $d] && [slow_once $dm] && [dict exists $d e] && [dict exists $dm e] && $rs}]
-    set o1 [expr {[once_ok $d] && [once_ok $dm] && [once_ok [dict get $res4c [list final $s $T $V $CLOAD]]] && [once_ok [dict get $res4c [list final $s $T $V $CMAX]]]}]
-    if {!$o1} { set ok 0 }
-    r "slowslew_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] edges_in_window [expr {$rs ? "yes" : "no"}] one_crossing_per_edge [expr {$o1 ? "yes" : "no"}]"
-    if {!$ok} { lappend failed slowslew_[cname $s $T $V] } else { set maxss [expr {max($maxss,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}] }
-}}
-r "worst_x_transition_slowslew_ns [fmt [expr {$maxss*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]]"
-r "# step 4d: behind the VDDL driver chain (char/vddl_chain.sp: an ideal [fmt [expr {$CHAIN_IN_EDGE*1e6}]] us edge into 20 inverters on their own VDDL),"
-r "# X loaded with $cl fF + one sky130_fd_sc_hd__inv_1; hold [fmt [expr {$CHAIN_HOLD*1e3}]] ms at $TEMPS C, [fmt [expr {$CHAIN_COLD_HOLD*1e3}]] ms at $COLD_TEMP C, max step hold/$CHAIN_STEPS."
-r "# cin = charge into A over A's edge / A's swing (A's meter; a copy of V(A) read [fmt [expr {$CIN_REF*1e15}]] fF through the same kind of meter within"
-r "# [fmt [expr {$METER_TOL*100}]] %: $ncmeter readings, [llength $cbad] off); kickback = A's largest reversal after its [expr {int($KICK_START*100)}] % crossing, % of VDDL;"
-r "# recross = A back through 50 % after crossing it; energy as step 4a (energy_switch less 2 holds of static power; at $COLD_TEMP C"
-r "# the static current has not settled within the [fmt [expr {$CHAIN_COLD_HOLD*1e3}]] ms hold, so energy_switch there is indicative only)"
-set CH {}
-foreach s $SECTIONS { foreach T [concat $TEMPS $COLD_TEMP] { foreach V $VDDLS {
-    set x [dict get [expr {$T == $COLD_TEMP ? $res4e : $res4d}] [list final $s $T $V]]
-    set ok [chain_ok $x]
-    set line "chain_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}]"
-    foreach {q lab k} {cin_r cin_rise_fF 1e15 cin_f cin_fall_fF 1e15 kick_r kickback_rise_pct 100 kick_f kickback_fall_pct 100 \
-            tr delay_rise_us 1e6 tf delay_fall_us 1e6 e energy_cycle_fJ 1e15 esw energy_switch_fJ 1e15} {
-        append line " $lab [expr {[dict exists $x $q] ? [fmt [expr {[dict get $x $q]*$k}]] : "NA"}]"
-    }
-    append line " dcd_us [expr {[dict exists $x tr] && [dict exists $x tf] ? [fmt [expr {abs([dict get $x tr]-[dict get $x tf])*1e6}]] : "NA"}]"
-    append line " recross [expr {[dict exists $x rx_r] && [dict exists $x rx_f] ? ([dict get $x rx_r] || [dict get $x rx_f] ? "yes" : "no") : "NA"}]"
-    append line " one_crossing_per_edge [expr {[once_ok $x] ? "yes" : "no"}]"
-    r $line
-    dict set CH [cname $s $T $V] $x
-    if {!$ok} { lappend failed chain_[cname $s $T $V] }
-}}}
-
-# ---- the issue-5 targets (cells/lsclk/spec.tcl) on these schematic figures: the worst over the conditions each
-# applies to (* = every condition of step 4d); cin, kickback, delay, dcd and energy behind the chain, static from step 4a
-r "# targets of cells/lsclk/spec.tcl on the schematic (the sign-off sim measures them again on the extraction): worst value"
-r "# over the conditions a target names (* = all [dict size $CH] chain conditions); static current = the largest of VDDH/VDDL x A=0/1"
-set misses {}
-foreach tg $TARGETS {
-    lassign $tg fig cond op lim
-    if {$cond eq "-"} { r "target_$fig - not a schematic figure (layout)"; continue }
-    set worst ""; set wc ""
-    dict for {c x} $CH {
-        if {$cond ne "*" && $c ne $cond} continue
-        lassign [split $c _] s tp
-        set v NA
-        switch -- $fig {
-            cin_fF { if {[dict exists $x cin_r] && [dict exists $x cin_f]} { set v [expr {max([dict get $x cin_r],[dict get $x cin_f])*1e15}] } }
-            kickback_pct { if {[dict exists $x kick_r] && [dict exists $x kick_f]} {
-                set v [expr {100*max([dict get $x kick_r],[dict get $x kick_f])}]
-                if {[dict get $x rx_r] || [dict get $x rx_f]} { set v 1e9 } } }
-            delay_us { if {[dict exists $x tr] && [dict exists $x tf]} { set v [expr {max([dict get $x tr],[dict get $x tf])*1e6}] } }
-            dcd_us { if {[dict exists $x tr] && [dict exists $x tf]} { set v [expr {abs([dict get $x tr]-[dict get $x tf])*1e6}] } }
-            energy_fJ { if {[dict exists $x esw]} { set v [expr {[dict get $x esw]*1e15}] } }
-            static_pA {
-                regexp {^(\w+)_(\d+)C_1v80_(\d)v(\d+)$} $c -> s3 t3 v1 v2
-                set d [dict get $res4a [list final $s3 [scan $t3 %d] [expr {$v1 + $v2/100.0}] $CLOAD]]
-                if {[dict exists $d ih] && [dict exists $d il] && [dict exists $d ilh] && [dict exists $d ill]} {
-                    set v [expr {1e12*max(abs([dict get $d ih]),abs([dict get $d il]),abs([dict get $d ilh]),abs([dict get $d ill]))}] }
-            }
-        }
-        if {$v eq "NA"} { set worst NA; set wc $c; break }
-        if {$worst eq "" || $v > $worst} { set worst $v; set wc $c }
-    }
-    if {$worst eq ""} { set worst NA; set wc none }
-    set met [target_ok $fig $cond $worst]
-    r "target_$fig [expr {$met ? "met" : "MISSED"}] worst [expr {$worst eq "NA" ? "NA" : ($worst >= 1e9 ? "recrossed" : [fmt $worst])}] at $wc limit $op $lim"
-    if {!$met} { lappend misses $fig }
-}
-r "targets_missed [expr {[llength $misses] ? [join $misses ,] : "none"}]"
-r "meter_reference_fF [fmt [expr {$CREF*1e15}]] meter_readings $nmeter meter_failures [llength $meter_fails] chain_meter_readings $ncmeter chain_meter_failures [llength $cbad]"
-r "cell_gate_area_um2 [format %.3f [area $SZ]]"
-set wmax 0; set fits 1
-dict for {m p} $SZ {
-    set wmax [expr {max($wmax,[dict get $p w])}]
-    if {[dict get $p nf] > $LAY_NF_MAX || [dict get $p w]/double([dict get $p nf]) > $LAY_WF_MAX + 1e-9} { set fits 0 }
-}
-r "max_device_w_um $wmax"
-r "layout_limits nf_max $LAY_NF_MAX w_per_finger_max $LAY_WF_MAX"
-r "layout_limits_met [expr {$fits ? "yes" : "no"}]"
+# ---- step 4 (lsclk_verify, lsclk_verify_report): the pick at every condition
+lsclk_verify $SZ {}
+lsclk_verify_report
 
 # ---- the sizes file (the committed cells/lsclk/lsclk_1.sizes.tcl must equal this)
 set f [open [file join $OUT lsclk_1.sizes.tcl] w]

@@ -3,6 +3,10 @@
 #   tclsh cells/lsup/sweep.tcl ?-out DIR? ?-jobs N?      (make sizing: -out build/sizing -jobs 2)
 #   tclsh cells/lsup/sweep.tcl -out DIR -cases TSV       the pass/fail judge (switching + X transition) on synthetic records
 #                                                         (tests/cases/sizing_switch_cases.tsv)
+#   tclsh cells/lsup/sweep.tcl -out DIR -check SIZES -rpt SIZING_RPT ?-jobs N?
+#                                     steps 5 and 6 alone (lsup_verify) on the committed sizes file SIZES: DIR/check.rpt
+#                                     with the sizing.rpt lines of those steps (step 6's breakpoints around the pass-1
+#                                     edges that SIZING_RPT, the committed report, records); decks in DIR/check
 # Method (thesis 000_9d647c86cb0bcad5.txt lines 1728-1758 and 3065-3099, recomputed for SKY130):
 #   1. per device flavour, Ion/Ioff against L (Ion at Vgs=Vds=V, Ioff at Vgs=0, Vds=V), tt 27 C, W=1 um,
 #      at VDDL (0.3 V, every flavour) and at VDDH (1.8 V, the supply of the VDDH-side devices); the knee
@@ -28,8 +32,9 @@
 #   6. the chosen sizes with the slowest input edge the Liberty allows (corners::max_transition_ns, 20-80 %)
 #      at every section, T_REF, both VDDL, both loads: X's transition stays <= X_TRAN (the cell is still
 #      the only thing between a millisecond VDDL edge and an hd input).
-# One ngspice thread per run (.spiceinit next to the decks, OMP_NUM_THREADS=1); many points per deck;
-# at most JOBS decks at once. Writes DIR/lsup_1.sizes.tcl, DIR/sizing.rpt, DIR/ionioff.tsv, decks, logs.
+# Steps 5 and 6 run as one deck per section (merge_decks: one model load for all their benches); -check runs them
+# alone on the committed sizes. One ngspice thread per run (.spiceinit next to the decks, OMP_NUM_THREADS=1); many
+# points per deck; at most JOBS decks at once. Writes DIR/lsup_1.sizes.tcl, DIR/sizing.rpt, DIR/ionioff.tsv, decks, logs.
 
 set HERE [file dirname [file normalize [info script]]]
 set TOP  [file dirname [file dirname $HERE]]
@@ -43,9 +48,14 @@ foreach {k v} $argv {
         -out  { set OUT [file normalize $v] }
         -jobs { set JOBS $v }
         -cases { set CASES [file normalize $v] }
-        default { puts stderr "usage: sweep.tcl ?-out DIR? ?-jobs N? ?-cases TSV?"; exit 2 }
+        -check { set CHECK [lmap f $v {file normalize $f}] }
+        -rpt   { set CHECK_RPT [file normalize $v] }
+        default { puts stderr "usage: sweep.tcl ?-out DIR? ?-jobs N? ?-cases TSV? ?-check SIZES -rpt SIZING_RPT?"; exit 2 }
     }
 }
+# the -check mode writes DIR/check.rpt and keeps its decks in DIR/check
+set RPT_DIR $OUT
+if {[info exists CHECK]} { set OUT [file join $OUT check] }
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 set LIB [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 if {![file exists $LIB]} { puts stderr "nokit: $LIB missing"; exit 1 }
@@ -358,7 +368,12 @@ proc buf_deck {deck section variants vddls loads temps {edge ""} {maxstep ""} {b
             append line [format " %.12e %d" $b $v]; set prev $b
             if {[incr cnt] % 6 == 0} { append t "$line\n"; set line "+" }
         }
-        append t [format "%s %.12e 0)\nrbp bp 0 1k\n" $line $tend]
+        # (the source's last point lies past the run: one at its very end left the last time step a rounding short of
+        # it, and every `find at=` the end failed, sf -40 C)
+        append t [format "%s %.12e 0)\nrbp bp 0 1k\n" $line [expr {2*$tend}]]
+    } elseif {[info exists ::BP_ALWAYS]} {
+        # the verification decks (merge_decks): the same source, flat
+        append t [format "vbp bp 0 pwl(0 0 %.12e 0)\nrbp bp 0 1k\n" [expr {2*$tend}]]
     }
     append t ".control\n"
     foreach T $temps {
@@ -640,6 +655,387 @@ proc summarise {res vn} {
     return [list $ok $wd $wi $fails $we]
 }
 
+# layout limits of the buffered output (cells/lsup/lsup.tcl header, tests/cases/layout_limits.tsv)
+set LAY_NF_MAX   2      ;# fingers of a bottom-row stage (MNO/MPO: 1, top half row)
+set LAY_WN_MAX   0.67   ;# nfet w per finger: ndiff to the VDDH well
+set LAY_PB_MIN   1.485  ;# lowest pdiff bottom of a bottom-row pfet
+set LAY_PB_NOFF  0.615  ;# pdiff bottom >= the stage nfet's top + this
+set LAY_N_Y0     0.295  ;# bottom-row nfet diff bottom
+set LAY_VDDH_Y   2.72   ;# a bottom-row pfet's top stays under the VDDH rail centre
+set LAY_MPO_TOP  3.955  ;# MPO (top half row): w <= this - max(2.72, bottom pfet top under it + 0.47)
+set LAY_MPO_GAP  0.47
+proc fits {sz} {
+    global LAY_NF_MAX LAY_WN_MAX LAY_PB_MIN LAY_PB_NOFF LAY_N_Y0 LAY_VDDH_Y LAY_MPO_TOP LAY_MPO_GAP
+    set ptop 0
+    foreach st {B C D X} {
+        if {![dict exists $sz MN$st]} continue
+        set n [dict get $sz MN$st]; set p [dict get $sz MP$st]
+        if {[dict get $n nf] != [dict get $p nf] || [dict get $n nf] > $LAY_NF_MAX} { return 0 }
+        set wn [expr {double([dict get $n w])/[dict get $n nf]}]
+        set wp [expr {double([dict get $p w])/[dict get $p nf]}]
+        if {$wn > $LAY_WN_MAX} { return 0 }
+        set pb [expr {max($LAY_PB_MIN, $LAY_N_Y0 + $wn + $LAY_PB_NOFF)}]
+        if {$pb + $wp > $LAY_VDDH_Y + 1e-9} { return 0 }
+        set ptop [expr {max($ptop, $pb + $wp)}]
+    }
+    if {[dict get $sz MNO nf] != 1 || [dict get $sz MPO nf] != 1 || [dict get $sz MNO w] > $LAY_WN_MAX} { return 0 }
+    if {[dict get $sz MPO w] > $LAY_MPO_TOP - max($LAY_VDDH_Y, $ptop + $LAY_MPO_GAP) + 1e-9} { return 0 }
+    return 1
+}
+
+# ---------------------------------------------------------------- report lines (key value ...; sizing.rpt, check.rpt)
+set rpt {}
+proc r {args} { lappend ::rpt [join $args " "] }
+# a condition's name as the sign-off corners write it (tt_027C_1v80_0v30; -40 C: tt_m40C_...)
+proc cname {s T V} {
+    global VDDH
+    if {$T < 0} { set tp m[format %02d [expr {-$T}]] } else { set tp [format %03d $T] }   ;# (not expr: "027" is octal there)
+    return [format "%s_%sC_%sv%02d_%sv%02d" $s $tp [expr {int($VDDH)}] [expr {round(fmod($VDDH,1)*100)}] \
+        [expr {int($V)}] [expr {round(fmod($V,1)*100)}]]
+}
+set T_SLOW_RAMP [expr {$T_SLOW/($SWING_HI-$SWING_LO)}]   ;# s, full ramp of the slowest input edge (step 6)
+
+# ---------------------------------------------------------------- one model load per section (the verification steps)
+# The committed sizes are verified (steps 5 and 6 here, cells/lsclk step 4) by several benches per section that share one
+# netlist but for their sources' waveforms: merge_decks makes one deck of them (ngspice loads the models once, ~7 CPU-s
+# of the ~15-20 a bench deck costs): the netlist of the sub-deck with the longest waveforms (the pass-2 breakpoint
+# source), then each sub-deck's control lines after `echo @@@ <sub-deck>` and an `alter` of every pulse/pwl source whose
+# waveform differs from the one in force (one tran per run as in the sub-deck; every tran starts from its own
+# operating point). run_merged splits the output back per sub-deck (buf_read, chain_read read it as before).
+proc deck_parts {txt} {
+    set net {}; set ctl {}; set at 0
+    set raw [string range $txt 0 [expr {[string first "\n.control\n" $txt]-1}]]
+    foreach l [split $txt \n] {
+        if {$l eq ".control"} { set at 1; continue }
+        if {$l eq ".endc"} { set at 2; continue }
+        if {$at == 1} { lappend ctl $l; continue }
+        if {$at == 2} continue
+        if {[string index $l 0] eq "+" && [llength $net]} { lset net end "[lindex $net end] [string range $l 1 end]"; continue }
+        lappend net $l
+    }
+    return [list $net $ctl $raw]
+}
+set ALTER_MAX 4000     ;# characters: ngspice drops a longer `alter` line without a word (seen at ~12 k); a longer
+                       ;# waveform is built as a vector, one `let` per value, and altered by the vector's name
+proc merge_decks {deck subs} {
+    global OUT ALTER_MAX
+    set parts [dict create]; set base ""; set blen -1
+    foreach s $subs {
+        set f [open [file join $OUT $s]]; set txt [read $f]; close $f
+        file delete [file join $OUT $s]
+        dict set parts $s [deck_parts $txt]
+        set n [string length [join [lindex [dict get $parts $s] 0] \n]]
+        if {$n > $blen} { set base $s; set blen $n }
+    }
+    set bnet [lindex [dict get $parts $base] 0]
+    set wave {^(v\S+)\s+\S+\s+\S+\s+(pulse|pwl)\((.*)\)\s*$}
+    set state [dict create]
+    foreach l $bnet { if {[regexp $wave $l -> n]} { dict set state $n $l } }
+    set ctl {}
+    foreach s [concat $base [lsearch -all -inline -exact -not $subs $base]] {
+        lassign [dict get $parts $s] net c
+        if {[llength $net] != [llength $bnet]} { error "merge_decks $deck: $s has another netlist" }
+        lappend ctl "echo @@@ $s"
+        foreach l $net b $bnet {
+            if {$l eq $b && ![regexp $wave $l]} continue
+            if {[string index $l 0] eq "*"} continue
+            if {![regexp $wave $l -> n kind args] || ![regexp $wave $b -> bn] || $bn ne $n} {
+                error "merge_decks $deck: $s differs from $base beyond a source waveform: $l"
+            }
+            if {[dict get $state $n] eq $l} continue
+            set a "alter @$n\[$kind\] = \[ [string trim $args] \]"
+            if {[string length $a] > $ALTER_MAX} {
+                set vals [regexp -all -inline {\S+} $args]
+                set vec w[incr ::nwave]
+                lappend ctl "let $vec = vector([llength $vals])"
+                set i 0
+                foreach x $vals { lappend ctl "let $vec\[$i\] = $x"; incr i }
+                set a "alter @$n\[$kind\] = $vec"
+            }
+            lappend ctl $a
+            dict set state $n $l
+        }
+        lappend ctl {*}$c
+    }
+    set f [open [file join $OUT $deck] w]
+    puts $f [lindex [dict get $parts $base] 2]
+    puts $f ".control\n[join $ctl \n]\n.endc\n.end"
+    close $f
+}
+# sets: prefix {recs ...} ...; recs: dict sub-deck -> records (buf_make, chain_make). The sub-decks of one prefix named
+# <tag>_<section>_<i>.sp are merged into <prefix>_<section>.sp; all run (JOBS at once) and their output is split:
+# returns dict sub-deck -> its output
+proc run_merged {sets} {
+    set groups [dict create]
+    foreach {prefix recs} $sets { foreach rc $recs { foreach d [dict keys $rc] {
+        if {![regexp {^[^_]+_([^_]+)_\d+\.sp$} $d -> s]} { error "run_merged: deck name $d" }
+        dict lappend groups ${prefix}_$s.sp $d
+    }}}
+    dict for {m subs} $groups { merge_decks $m $subs }
+    set out [dict create]
+    dict for {m txt} [run_decks [dict keys $groups]] {
+        set cur ""
+        foreach l [split $txt \n] {
+            if {[regexp {^@@@ (\S+)$} $l -> s]} { set cur $s; dict set out $s ""; continue }
+            if {$cur ne ""} { dict append out $cur "$l\n" }
+        }
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- slowest input edge: pass-1 edges and pass-2 windows
+# edges: dict {vname sec T vddl load} -> {xr t xf t} (X's 50 % crossings of pass 1, as ngspice printed them); the
+# report records them (pass1_edges_ lines) so that -check puts pass 2's breakpoints where the sweep put them
+proc pass1_edges {res} {
+    set e [dict create]
+    dict for {key d} $res {
+        if {[lindex $key 0] eq "meter"} continue
+        foreach q {xr xf} { if {[dict exists $d $q]} { dict set e $key $q [dict get $d $q] } }
+        if {![dict exists $e $key]} { dict set e $key {} }
+    }
+    return $e
+}
+# the windows of the edges at temperature T (all when T is ""): adds them to ::wins (key -> q -> {from to}) and returns
+# their breakpoints per section (buf_deck's bps)
+proc edge_windows {edges {T ""}} {
+    global BP_WIN BP_DT
+    set bps [dict create]
+    dict for {key d} $edges {
+        if {$T ne "" && [lindex $key 2] != $T} continue
+        foreach q {xr xf} {
+            if {![dict exists $d $q]} continue
+            set tx [dict get $d $q]
+            dict set ::wins $key $q [list [expr {$tx-$BP_WIN}] [expr {$tx+$BP_WIN}]]
+            for {set b [expr {$tx-$BP_WIN}]} {$b <= $tx+$BP_WIN} {set b [expr {$b+$BP_DT}]} { dict lappend bps [lindex $key 1] $b }
+        }
+    }
+    return $bps
+}
+# an edge is resolved when pass 2 found it inside its breakpoint window
+proc resolved {key d} {
+    foreach q {xr xf} {
+        if {![dict exists $d $q] || ![dict exists $::wins $key $q]} { return 0 }
+        lassign [dict get $::wins $key $q] a b
+        if {[dict get $d $q] < $a || [dict get $d $q] > $b} { return 0 }
+    }
+    return 1
+}
+proc load_tag {cl} { return [format %g [expr {$cl*1e15}]]fF }
+# one condition's figures at CLOAD (d) and CMAX (dm), as the switch_ lines print them (delays signed: 1 us edges give
+# positive ones, cells/lsclk's chain and slowest edge may not)
+proc figline {d dm} {
+    set cl [format %g [expr {$::CLOAD*1e15}]]; set cm [format %g [expr {$::CMAX*1e15}]]
+    set line ""
+    foreach {src q lab u k} [list d tr delay_rise us 1e6 d tf delay_fall us 1e6 \
+            d sr xtran_rise_${cl}fF ns 1e9 d sf xtran_fall_${cl}fF ns 1e9 dm sr xtran_rise_${cm}fF ns 1e9 dm sf xtran_fall_${cm}fF ns 1e9 \
+            d e energy_cycle_${cl}fF fJ 1e15 dm e energy_cycle_${cm}fF fJ 1e15 d esw energy_switch_${cl}fF fJ 1e15 \
+            d ih istat_vddh_A1 pA 1e12 d il istat_vddh_A0 pA 1e12 d ilh istat_vddl_A1 pA 1e12 d ill istat_vddl_A0 pA 1e12 \
+            d xh x_high V 1 d xl x_low V 1] {
+        set dd [set $src]
+        if {[dict exists $dd $q]} {
+            set v [expr {[dict get $dd $q]*$k}]
+            if {$q ni {tr tf}} { set v [expr {abs($v)}] }
+            append line " ${lab}_$u [fmt $v]"
+        } else { append line " ${lab}_$u NA" }
+    }
+    return $line
+}
+# report lines (the sweep's; -check reads them): pass1_edges_<condition> xr_<load> t xf_<load> t ... (NA: no crossing),
+# conditions at EDGE_TEMPS, and pass 1's X transitions at CMAX (ns rise/fall) from its results res when given
+set EDGE_TEMPS [list $T_REF]
+proc edges_lines {edges {res {}}} {
+    global SECTIONS VDDLS EDGE_TEMPS CLOAD CMAX
+    if {$::CHECKING} return
+    foreach T $EDGE_TEMPS { foreach s $SECTIONS { foreach V $VDDLS {
+        if {![dict exists $edges [list final $s $T $V $CLOAD]]} continue
+        set line "pass1_edges_[cname $s $T $V]"
+        foreach cl [list $CLOAD $CMAX] {
+            set d [dict get $edges [list final $s $T $V $cl]]
+            foreach q {xr xf} { append line " ${q}_[load_tag $cl] [expr {[dict exists $d $q] ? [dict get $d $q] : "NA"}]" }
+        }
+        if {[dict exists $res [list final $s $T $V $CMAX]]} {
+            set p1 [dict get $res [list final $s $T $V $CMAX]]
+            append line " xtran_[load_tag $CMAX]_ns [expr {[dict exists $p1 sr] ? [fmt [expr {[dict get $p1 sr]*1e9}]] : "NA"}]/[expr {[dict exists $p1 sf] ? [fmt [expr {[dict get $p1 sf]*1e9}]] : "NA"}]"
+        }
+        r $line
+    }}}
+}
+# the edges recorded in a report (edges_lines); {} when it holds none
+proc edges_from_rpt {file} {
+    global SECTIONS VDDLS EDGE_TEMPS CLOAD CMAX
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set rec [dict create]
+    foreach l $lines { if {[regexp {^(pass1_edges_\S+)\s+(.*)$} $l -> k v]} { dict set rec $k $v } }
+    set e [dict create]
+    foreach T $EDGE_TEMPS { foreach s $SECTIONS { foreach V $VDDLS {
+        set k pass1_edges_[cname $s $T $V]
+        if {![dict exists $rec $k]} { return {} }
+        foreach cl [list $CLOAD $CMAX] {
+            set d [dict create]
+            foreach q {xr xf} {
+                set v [dict get [dict get $rec $k] ${q}_[load_tag $cl]]
+                if {$v ne "NA"} { dict set d $q $v }
+            }
+            dict set e [list final $s $T $V $cl] $d
+        }
+    }}}
+    return $e
+}
+# the sizes dict of cell from a sizes file (`dict set ::sizes <cell> {...}`)
+proc read_sizes {file cell} {
+    set ::sizes [dict create]
+    source $file
+    if {![dict exists $::sizes $cell]} { error "$file sets no sizes of $cell" }
+    return [dict get $::sizes $cell]
+}
+# every reading of the charge meters in results ress (buf_read): count, and the bad ones into ::meter_fails
+proc meters_of {ress} {
+    set n 0
+    foreach res $ress {
+        set bad [meter_bad $res]
+        if {[llength $bad]} { lappend ::meter_fails {*}$bad }
+        foreach k [dict keys $res] { if {[lindex $k 0] eq "meter"} { incr n } }
+    }
+    return $n
+}
+# ---- steps 5 and 6 of sizes sz (the sweep's pick, or -check's committed file): per section one deck (merge_decks):
+# step 5 at every sizing temperature and step 6 among breakpoints BP_DT apart over +- BP_WIN around the pass-1 edges
+# `edges`: the sweep: {} = its pass 1 (step 6's first pass, which judges nothing: it only locates X's edges) runs first;
+# -check: the committed report's. Returns {res6 res7a res7 edges} (res7a: pass 1's figures, {} when not run).
+proc lsup_verify {sz edges} {
+    global VDDLS CLOAD CMAX TEMPS T_REF T_SLOW_RAMP MAXSTEP_SLOW
+    set fin [dict create final $sz]; set loads [list $CLOAD $CMAX]
+    set ::BP_ALWAYS 1
+    set res7a {}
+    if {![llength $edges]} {
+        set res7a [buf_run s7a $fin $VDDLS $loads [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW]
+        set edges [pass1_edges $res7a]
+    }
+    set ::wins [dict create]
+    set bps [edge_windows $edges]
+    set rec6  [buf_make s6 $fin $VDDLS $loads $TEMPS]
+    set rec7  [buf_make s7 $fin $VDDLS $loads [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW $bps]
+    set out [run_merged [list v [list $rec6 $rec7]]]
+    unset ::BP_ALWAYS
+    return [list [buf_read $out $rec6] $res7a [buf_read $out $rec7] $edges]
+}
+# ---- the report lines of steps 5 and 6 (sizing.rpt, check.rpt); nmeter: the meter readings before these steps.
+# Returns the failed conditions.
+proc lsup_verify_report {sz res6 res7a res7 edges nmeter} {
+    global VDDH T_EDGE CLOAD CMAX T_HOLD DRIFT_MAX X_TRAN HD_TRAN EXT_RATIO METER_C CREF METER_TOL SECTIONS TEMPS VDDLS \
+        T_SLOW T_SLOW_RAMP T_REF MAXSTEP_SLOW BP_DT BP_WIN W_DEV_MAX meter_fails
+    incr nmeter [meters_of [list $res6 $res7a $res7]]
+    r "# step 5: every sizing condition (VDDH $VDDH V, ideal [fmt [expr {$T_EDGE*1e6}]] us input edges, X loaded with [fmt [expr {$CLOAD*1e15}]] fF and"
+    r "# [fmt [expr {$CMAX*1e15}]] fF = corners::max_capacitance_pf): delay A(50 %) -> X(50 %) and static currents (at [fmt [expr {$CLOAD*1e15}]] fF; static per input state"
+    r "# over the last 10 % of a [fmt [expr {$T_HOLD*1e6}]] us hold, drift against the 10 % before <= [expr {int($DRIFT_MAX*100)}] %), X 20-80 % transitions at both"
+    r "# loads (limit X_TRAN = [fmt [expr {$X_TRAN*1e9}]] ns = corners::hd_max_transition_ns [fmt [expr {$HD_TRAN*1e9}]] ns / EXT_RATIO $EXT_RATIO), energy per cycle at both loads = VDDH x Q(VDDH) + VDDL x Q(VDDL)"
+    r "# over one full input cycle (rise, [fmt [expr {$T_HOLD*1e6}]] us high, fall, [fmt [expr {$T_HOLD*1e6}]] us low; energy_switch = that less 2 holds of static power),"
+    r "# Q from an in-circuit charge meter (0 V source + unity CCCS into [fmt [expr {$METER_C*1e12}]] pF) that read a [fmt [expr {$CREF*1e15}]] fF capacitor within"
+    r "# [fmt [expr {$METER_TOL*100}]] % in every deck and at every temperature ($nmeter readings, steps [expr {$::CHECKING ? "5-6" : "3-6"}]); device speeds as measured (tech/corners.tcl, char/speeds.tcl)"
+    r "meter_reference_fF [fmt [expr {$CREF*1e15}]] meter_readings $nmeter meter_failures [llength $meter_fails]"
+    set failed {}
+    set maxd 0; set maxi 0; set maxs 0; set maxe 0; set maxw 0
+    foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
+        set d  [dict get $res6 [list final $s $T $V $CLOAD]]
+        set dm [dict get $res6 [list final $s $T $V $CMAX]]
+        set sp [dict get $::corners::speeds $s]
+        set name [cname $s $T $V]
+        set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
+        set line "switch_$name [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm]"
+        append line " istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
+        r $line
+        if {!$ok} { lappend failed $name } else {
+            set maxd [expr {max($maxd,[dict get $d tr],[dict get $d tf])}]
+            set maxi [expr {max($maxi,abs([dict get $d ih]),abs([dict get $d il]))}]
+            set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]
+            set maxe [expr {max($maxe,[dict get $d e])}]
+            set maxw [expr {max($maxw,[dict get $d esw])}]
+        }
+    }}}
+    r "worst_delay_us [fmt [expr {$maxd*1e6}]]"
+    # step 6 lines: slowslew_<condition>, figures as step 5 (delays signed: with a millisecond ramp the latch may
+    # flip before A's 50 % point)
+    r "# step 6: the slowest input edge, corners::max_transition_ns = [fmt [expr {$T_SLOW*1e3}]] ms 20-80 % (full ramp\
+     [fmt [expr {$T_SLOW_RAMP*1e3}]] ms), every section, $T_REF C, VDDL $VDDLS, X loaded with [fmt [expr {$CLOAD*1e15}]] and\
+     [fmt [expr {$CMAX*1e15}]] fF; pass 1 (max step [fmt [expr {$MAXSTEP_SLOW*1e6}]] us) locates X's edges, pass 2 measures them among breakpoints\
+     [fmt [expr {$BP_DT*1e9}]] ns apart over +- [fmt [expr {$BP_WIN*1e6}]] us (pass1_edges lines: pass 1's X edges, the sweep's, and its unrefined\
+     50 fF rise/fall transitions for comparison); energy per\
+     cycle includes the first stage's crowbar over the ramp"
+    r "slowslew_input_transition_ns [fmt [expr {$T_SLOW*1e9}]]"
+    set maxss 0; set maxse 0
+    foreach s $SECTIONS { foreach V $VDDLS {
+        set T $T_REF
+        set d  [dict get $res7 [list final $s $T $V $CLOAD]]
+        set dm [dict get $res7 [list final $s $T $V $CMAX]]
+        set sp [dict get $::corners::speeds $s]
+        set name [cname $s $T $V]
+        set ok [expr {[slow_judge $d] && [slow_judge $dm] && [dict exists $d e] && [dict exists $dm e]
+            && [resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm]}]
+        set line "slowslew_$name [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet]"
+        append line "[figline $d $dm] edges_in_window [expr {[resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm] ? "yes" : "no"}]"
+        r $line
+        if {!$ok} { lappend failed slowslew_$name } else {
+            set maxss [expr {max($maxss,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]
+            set maxse [expr {max($maxse,[dict get $d e])}]
+        }
+    }}
+    r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]] hd_limit [fmt [expr {$HD_TRAN*1e9}]] ext_ratio $EXT_RATIO"
+    r "worst_x_transition_slowslew_ns [fmt [expr {$maxss*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]]"
+    r "worst_energy_cycle_slowslew_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {$maxse*1e15}]]"
+    r "worst_energy_cycle_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {$maxe*1e15}]]"
+    r "worst_energy_switch_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {$maxw*1e15}]]"
+    r "worst_static_vddh_pA [fmt [expr {$maxi*1e12}]]"
+    r "cell_gate_area_um2 [format %.3f [area $sz]]"
+    set wmax 0
+    dict for {m p} $sz { set wmax [expr {max($wmax,[dict get $p w])}] }
+    r "max_device_w_um $wmax limit $W_DEV_MAX"
+    r "layout_limits_met [expr {[fits $sz] ? "yes" : "no"}]"
+    edges_lines $edges $res7a
+    return $failed
+}
+# the pass-1 edges of this run against those pass 2's windows came from: {same max_diff_s}
+proc edges_match {edges res} {
+    set mine [pass1_edges $res]
+    set same 1; set worst 0.0
+    dict for {key d} $edges {
+        if {![dict exists $mine $key]} continue
+        foreach q {xr xf} {
+            set a [expr {[dict exists $d $q] ? [dict get $d $q] : "NA"}]
+            set b [expr {[dict exists $mine $key $q] ? [dict get $mine $key $q] : "NA"}]
+            if {$a eq $b || ($a ne "NA" && $b ne "NA" && $a == $b)} continue
+            set same 0
+            if {$a ne "NA" && $b ne "NA"} { set worst [expr {max($worst,abs($a-$b))}] } else { set worst Inf }
+        }
+    }
+    return [list $same $worst]
+}
+# ---- -check (steps 5 and 6 here, step 4 of cells/lsclk): the report's head; returns {sizes edges} (edges {} when the
+# committed report records none: the verification then runs a pass 1 of its own first)
+proc check_head {cell steps} {
+    global CHECK CHECK_RPT
+    if {[llength $CHECK] != 1 || ![info exists CHECK_RPT]} { puts stderr "-check: one sizes file (the sweep sizes $cell) and -rpt"; exit 2 }
+    set ::meter_fails {}
+    r "# $cell sizing check ([file tail [file dirname [info script]]]/sweep.tcl -check): $steps of the sweep on the committed sizes, one"
+    r "# deck per section and bench kind (merge_decks); pass 2's breakpoints around the pass-1 edges of the committed report"
+    r "check_sizes [lindex $CHECK 0]"
+    r "check_report $CHECK_RPT"
+    set edges [edges_from_rpt $CHECK_RPT]
+    r "breakpoints_from [expr {[llength $edges] ? "committed pass1_edges" : "this run's pass 1 (the committed report records none)"}]"
+    return [list [read_sizes [lindex $CHECK 0] $cell] $edges]
+}
+# the tail: this run's pass 1 (res, when run) against the edges its pass 2 used (information), the verdict (why: the
+# failures), RPT_DIR/check.rpt; exits. (cells/sizes_check.tcl figures compares the figures with the committed report's.)
+proc check_tail {edges res why} {
+    if {[llength $res]} {
+        lassign [edges_match $edges $res] same dt
+        r "edges_as_committed [expr {$same ? "yes" : "no"}] max_diff_s [fmt $dt]"
+    }
+    r [expr {[llength $why] ? "RESULT FAIL [join $why {; }]" : "RESULT PASS"}]
+    set f [open [file join $::RPT_DIR check.rpt] w]; puts $f [join $::rpt \n]; close $f
+    exit 0
+}
+set CHECKING [info exists CHECK]
+
 if {[info exists ::SWEEP_LIB]} return
 if {[info exists CASES]} {
     # name tr_s tf_s xh_V xl_V ih ih2 il il2 (A) sr_s sf_s (X 20-80 % transitions) expect ?judge?
@@ -665,10 +1061,19 @@ if {[info exists CASES]} {
     set f [open [file join $OUT switch_cases.rpt] w]; puts $f [join $out \n]; close $f
     exit 0
 }
+if {$CHECKING} {
+    # steps 5 and 6 alone on the committed sizes (make check; the full sweep is make sizing): RPT_DIR/check.rpt
+    lassign [check_head lsup_1 "steps 5 and 6"] SZ edges
+    lassign [lsup_verify $SZ $edges] res6 res7a res7 edges
+    set failed [lsup_verify_report $SZ $res6 $res7a $res7 $edges 0]
+    set why {}
+    if {[llength $failed]} { lappend why "fails at [join $failed ,]" }
+    if {[llength $meter_fails]} { lappend why "charge meter off on the reference at [join [lrange $meter_fails 0 4] ,]" }
+    if {![fits $SZ]} { lappend why "sizes past the layout limits" }
+    check_tail $edges $res7a $why
+}
 # ================================================================ main
 set t_start [clock milliseconds]
-set rpt {}
-proc r {args} { lappend ::rpt [join $args " "] }
 
 # ---- step 1: Ion/Ioff against L, knee per flavour
 dev_run
@@ -929,33 +1334,6 @@ set DRV_REF [lindex $DRV_CONF end]               ;# the strongest drive while 4a
 set MC_LS  [lsort -real -unique [list [dict get $LMIN $nsd] $LKN 0.35 0.5]]   ;# sharpening pair L (2:1, W WMIN)
 set MC_WIDE 0.58                                 ;# sharpening pair nfet W of the wider candidate (minimum L)
 set MC_REF [dict get $LMIN $nsd]                 ;# sharpening pair L used while 4a and 4b run
-# layout limits of the buffered output (cells/lsup/lsup.tcl header, tests/cases/layout_limits.tsv)
-set LAY_NF_MAX   2      ;# fingers of a bottom-row stage (MNO/MPO: 1, top half row)
-set LAY_WN_MAX   0.67   ;# nfet w per finger: ndiff to the VDDH well
-set LAY_PB_MIN   1.485  ;# lowest pdiff bottom of a bottom-row pfet
-set LAY_PB_NOFF  0.615  ;# pdiff bottom >= the stage nfet's top + this
-set LAY_N_Y0     0.295  ;# bottom-row nfet diff bottom
-set LAY_VDDH_Y   2.72   ;# a bottom-row pfet's top stays under the VDDH rail centre
-set LAY_MPO_TOP  3.955  ;# MPO (top half row): w <= this - max(2.72, bottom pfet top under it + 0.47)
-set LAY_MPO_GAP  0.47
-proc fits {sz} {
-    global LAY_NF_MAX LAY_WN_MAX LAY_PB_MIN LAY_PB_NOFF LAY_N_Y0 LAY_VDDH_Y LAY_MPO_TOP LAY_MPO_GAP
-    set ptop 0
-    foreach st {B C D X} {
-        if {![dict exists $sz MN$st]} continue
-        set n [dict get $sz MN$st]; set p [dict get $sz MP$st]
-        if {[dict get $n nf] != [dict get $p nf] || [dict get $n nf] > $LAY_NF_MAX} { return 0 }
-        set wn [expr {double([dict get $n w])/[dict get $n nf]}]
-        set wp [expr {double([dict get $p w])/[dict get $p nf]}]
-        if {$wn > $LAY_WN_MAX} { return 0 }
-        set pb [expr {max($LAY_PB_MIN, $LAY_N_Y0 + $wn + $LAY_PB_NOFF)}]
-        if {$pb + $wp > $LAY_VDDH_Y + 1e-9} { return 0 }
-        set ptop [expr {max($ptop, $pb + $wp)}]
-    }
-    if {[dict get $sz MNO nf] != 1 || [dict get $sz MPO nf] != 1 || [dict get $sz MNO w] > $LAY_WN_MAX} { return 0 }
-    if {[dict get $sz MPO w] > $LAY_MPO_TOP - max($LAY_VDDH_Y, $ptop + $LAY_MPO_GAP) + 1e-9} { return 0 }
-    return 1
-}
 proc bufcell {args} { return [build $::inv_n $::inv_p {*}[cell_core_devs] $args] }
 # the chosen core's devices as build arguments
 proc cell_core_devs {} {
@@ -1067,131 +1445,12 @@ dict for {m p} $SZ {
     r $line
 }
 
-# ---- step 5: the chosen sizes at every sizing condition, X loaded with CLOAD and with CMAX
-# ---- step 6: the slowest input edge (corners::max_transition_ns 20-80 %, full ramp / (80-20 %)), T_REF
-# pass 1 locates X's edges, pass 2 measures them among breakpoints BP_DT apart over +- BP_WIN (a pass-2
-# edge outside its window is reported unresolved). Step 5 and pass 1 run together.
-set T_SLOW_RAMP [expr {$T_SLOW/($SWING_HI-$SWING_LO)}]
-set rec6  [buf_make s6 [dict create final $SZ] $VDDLS [list $CLOAD $CMAX] $TEMPS]
-set rec7a [buf_make s7a [dict create final $SZ] $VDDLS [list $CLOAD $CMAX] [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW]
-set out67 [run_decks [concat [dict keys $rec6] [dict keys $rec7a]]]
-set res6  [buf_read $out67 $rec6]
-set res7a [buf_read $out67 $rec7a]
-set bps [dict create]
-set wins [dict create]
-dict for {key d} $res7a {
-    if {[lindex $key 0] eq "meter"} continue
-    foreach q {xr xf} {
-        if {![dict exists $d $q]} continue
-        set tx [dict get $d $q]
-        dict set wins $key $q [list [expr {$tx-$BP_WIN}] [expr {$tx+$BP_WIN}]]
-        for {set b [expr {$tx-$BP_WIN}]} {$b <= $tx+$BP_WIN} {set b [expr {$b+$BP_DT}]} { dict lappend bps [lindex $key 1] $b }
-    }
-}
-set res7 [buf_run s7 [dict create final $SZ] $VDDLS [list $CLOAD $CMAX] [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW $bps]
-# an edge is resolved when pass 2 found it inside its breakpoint window
-proc resolved {key d} {
-    foreach q {xr xf} {
-        if {![dict exists $d $q] || ![dict exists $::wins $key $q]} { return 0 }
-        lassign [dict get $::wins $key $q] a b
-        if {[dict get $d $q] < $a || [dict get $d $q] > $b} { return 0 }
-    }
-    return 1
-}
-foreach res [list $res6 $res7a $res7] {
-    set bad [meter_bad $res]
-    if {[llength $bad]} { lappend meter_fails {*}$bad }
-}
+# ---- steps 5 and 6 (lsup_verify): the chosen sizes at every sizing condition, X loaded with CLOAD and with CMAX, and
+# with the slowest input edge (corners::max_transition_ns 20-80 %, full ramp / (80-20 %)) at T_REF
 set nmeter $::nmeter5
-foreach res [list $res3 $res6 $res7a $res7] { foreach k [dict keys $res] { if {[lindex $k 0] eq "meter"} { incr nmeter } } }
-r "# step 5: every sizing condition (VDDH $VDDH V, ideal [fmt [expr {$T_EDGE*1e6}]] us input edges, X loaded with [fmt [expr {$CLOAD*1e15}]] fF and"
-r "# [fmt [expr {$CMAX*1e15}]] fF = corners::max_capacitance_pf): delay A(50 %) -> X(50 %) and static currents (at [fmt [expr {$CLOAD*1e15}]] fF; static per input state"
-r "# over the last 10 % of a [fmt [expr {$T_HOLD*1e6}]] us hold, drift against the 10 % before <= [expr {int($DRIFT_MAX*100)}] %), X 20-80 % transitions at both"
-r "# loads (limit X_TRAN = [fmt [expr {$X_TRAN*1e9}]] ns = corners::hd_max_transition_ns [fmt [expr {$HD_TRAN*1e9}]] ns / EXT_RATIO $EXT_RATIO), energy per cycle at both loads = VDDH x Q(VDDH) + VDDL x Q(VDDL)"
-r "# over one full input cycle (rise, [fmt [expr {$T_HOLD*1e6}]] us high, fall, [fmt [expr {$T_HOLD*1e6}]] us low; energy_switch = that less 2 holds of static power),"
-r "# Q from an in-circuit charge meter (0 V source + unity CCCS into [fmt [expr {$METER_C*1e12}]] pF) that read a [fmt [expr {$CREF*1e15}]] fF capacitor within"
-r "# [fmt [expr {$METER_TOL*100}]] % in every deck and at every temperature ($nmeter readings, steps 3-6); device speeds as measured (tech/corners.tcl, char/speeds.tcl)"
-r "meter_reference_fF [fmt [expr {$CREF*1e15}]] meter_readings $nmeter meter_failures [llength $meter_fails]"
-set failed {}
-set maxd 0; set maxi 0; set maxs 0; set maxe 0; set maxw 0
-foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
-    set d  [dict get $res6 [list final $s $T $V $CLOAD]]
-    set dm [dict get $res6 [list final $s $T $V $CMAX]]
-    set sp [dict get $::corners::speeds $s]
-    set name [format "%s_%03dC_%sv%02d_%sv%02d" $s $T [expr {int($VDDH)}] [expr {round(fmod($VDDH,1)*100)}] \
-        [expr {int($V)}] [expr {round(fmod($V,1)*100)}]]
-    set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
-    set line "switch_$name [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet]"
-    set cl [format %g [expr {$CLOAD*1e15}]]; set cm [format %g [expr {$CMAX*1e15}]]
-    foreach {src q lab u k} [list d tr delay_rise us 1e6 d tf delay_fall us 1e6 \
-            d sr xtran_rise_${cl}fF ns 1e9 d sf xtran_fall_${cl}fF ns 1e9 dm sr xtran_rise_${cm}fF ns 1e9 dm sf xtran_fall_${cm}fF ns 1e9 \
-            d e energy_cycle_${cl}fF fJ 1e15 dm e energy_cycle_${cm}fF fJ 1e15 d esw energy_switch_${cl}fF fJ 1e15 \
-            d ih istat_vddh_A1 pA 1e12 d il istat_vddh_A0 pA 1e12 d ilh istat_vddl_A1 pA 1e12 d ill istat_vddl_A0 pA 1e12 \
-            d xh x_high V 1 d xl x_low V 1] {
-        set dd [set $src]
-        if {[dict exists $dd $q]} { append line " ${lab}_$u [fmt [expr {abs([dict get $dd $q])*$k}]]" } else { append line " ${lab}_$u NA" }
-    }
-    append line " istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
-    r $line
-    if {!$ok} { lappend failed $name } else {
-        set maxd [expr {max($maxd,[dict get $d tr],[dict get $d tf])}]
-        set maxi [expr {max($maxi,abs([dict get $d ih]),abs([dict get $d il]))}]
-        set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]
-        set maxe [expr {max($maxe,[dict get $d e])}]
-        set maxw [expr {max($maxw,[dict get $d esw])}]
-    }
-}}}
-r "worst_delay_us [fmt [expr {$maxd*1e6}]]"
-# step 6 lines: slowslew_<condition>, figures as step 5 (delays signed: with a millisecond ramp the latch may
-# flip before A's 50 % point)
-r "# step 6: the slowest input edge, corners::max_transition_ns = [fmt [expr {$T_SLOW*1e3}]] ms 20-80 % (full ramp\
- [fmt [expr {$T_SLOW_RAMP*1e3}]] ms), every section, $T_REF C, VDDL $VDDLS, X loaded with [fmt [expr {$CLOAD*1e15}]] and\
- [fmt [expr {$CMAX*1e15}]] fF; pass 1 (max step [fmt [expr {$MAXSTEP_SLOW*1e6}]] us) locates X's edges, pass 2 measures them among breakpoints\
- [fmt [expr {$BP_DT*1e9}]] ns apart over +- [fmt [expr {$BP_WIN*1e6}]] us (pass1_xtran: the unrefined 50 fF rise/fall, for comparison); energy per\
- cycle includes the first stage's crowbar over the ramp"
-r "slowslew_input_transition_ns [fmt [expr {$T_SLOW*1e9}]]"
-set maxss 0; set maxse 0
-foreach s $SECTIONS { foreach V $VDDLS {
-    set T $T_REF
-    set d  [dict get $res7 [list final $s $T $V $CLOAD]]
-    set dm [dict get $res7 [list final $s $T $V $CMAX]]
-    set sp [dict get $::corners::speeds $s]
-    set name [format "%s_%03dC_%sv%02d_%sv%02d" $s $T [expr {int($VDDH)}] [expr {round(fmod($VDDH,1)*100)}] \
-        [expr {int($V)}] [expr {round(fmod($V,1)*100)}]]
-    set ok [expr {[slow_judge $d] && [slow_judge $dm] && [dict exists $d e] && [dict exists $dm e]
-        && [resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm]}]
-    set line "slowslew_$name [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet]"
-    set cl [format %g [expr {$CLOAD*1e15}]]; set cm [format %g [expr {$CMAX*1e15}]]
-    foreach {src q lab u k} [list d tr delay_rise us 1e6 d tf delay_fall us 1e6 \
-            d sr xtran_rise_${cl}fF ns 1e9 d sf xtran_fall_${cl}fF ns 1e9 dm sr xtran_rise_${cm}fF ns 1e9 dm sf xtran_fall_${cm}fF ns 1e9 \
-            d e energy_cycle_${cl}fF fJ 1e15 dm e energy_cycle_${cm}fF fJ 1e15 d xh x_high V 1 d xl x_low V 1] {
-        set dd [set $src]
-        if {[dict exists $dd $q]} {
-            set v [expr {[dict get $dd $q]*$k}]
-            if {$q ni {tr tf}} { set v [expr {abs($v)}] }
-            append line " ${lab}_$u [fmt $v]"
-        } else { append line " ${lab}_$u NA" }
-    }
-    set p1 [dict get $res7a [list final $s $T $V $CMAX]]
-    append line " pass1_xtran_50fF_ns [expr {[dict exists $p1 sr] ? [fmt [expr {[dict get $p1 sr]*1e9}]] : "NA"}]/[expr {[dict exists $p1 sf] ? [fmt [expr {[dict get $p1 sf]*1e9}]] : "NA"}]"
-    append line " edges_in_window [expr {[resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm] ? "yes" : "no"}]"
-    r $line
-    if {!$ok} { lappend failed slowslew_$name } else {
-        set maxss [expr {max($maxss,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]
-        set maxse [expr {max($maxse,[dict get $d e])}]
-    }
-}}
-r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]] hd_limit [fmt [expr {$HD_TRAN*1e9}]] ext_ratio $EXT_RATIO"
-r "worst_x_transition_slowslew_ns [fmt [expr {$maxss*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]]"
-r "worst_energy_cycle_slowslew_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {$maxse*1e15}]]"
-r "worst_energy_cycle_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {$maxe*1e15}]]"
-r "worst_energy_switch_[format %g [expr {$CLOAD*1e15}]]fF_fJ [fmt [expr {$maxw*1e15}]]"
-r "worst_static_vddh_pA [fmt [expr {$maxi*1e12}]]"
-r "cell_gate_area_um2 [format %.3f [area $SZ]]"
-set wmax 0
-dict for {m p} $SZ { set wmax [expr {max($wmax,[dict get $p w])}] }
-r "max_device_w_um $wmax limit $W_DEV_MAX"
-r "layout_limits_met [expr {[fits $SZ] ? "yes" : "no"}]"
+foreach k [dict keys $res3] { if {[lindex $k 0] eq "meter"} { incr nmeter } }
+lassign [lsup_verify $SZ {}] res6 res7a res7 edges
+set failed [lsup_verify_report $SZ $res6 $res7a $res7 $edges $nmeter]
 
 # ---- the sizes file (the committed cells/lsup/lsup_1.sizes.tcl must equal this)
 set f [open [file join $OUT lsup_1.sizes.tcl] w]

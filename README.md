@@ -40,8 +40,14 @@ Read a block's LEFs in this order: the kit's tech LEF, `views/relay_shift.tlef`,
 
 ## The gates `make test` runs (each a make target writing a report that ends `RESULT PASS|FAIL`)
 
-- `sizing`, `vddl-chain`, `speeds`: the sizing sweep reproduces the committed sizes; the VDDL driver chain
-  switches at every sign-off condition; each model section's device speeds are those `tech/corners.tcl` names.
+- sizing (`cells/sizing.mk`), `vddl-chain`, `speeds`: the committed sizes of each family pass the sweep's own
+  verification steps at every sizing condition (both loads, the slowest input edge, one X crossing per edge, X
+  transitions, the layout limits; `build/sizing/<family>/check.rpt`, figures equal to the committed report's); the
+  committed `cells/<family>/sizing.rpt` carries the sha256 of everything the sweep reads and of the sizes it wrote,
+  and a changed input or sizes file fails as stale (`hash.rpt`, damaged copies in `hash_cases.rpt`); the hand CDL
+  equals the sizes; the VDDL driver chain switches at every sign-off condition; each model section's device speeds
+  are those `tech/corners.tcl` names. The full sweep is `make sizing` (not part of `make test`): it regenerates the
+  sizes and the stamped report, which must reproduce the committed sizes; commit its `sizing.rpt` after it.
 - `layout`, `drc`, `drc-damage`, `layout-limits`, `layout-reload`, `pinaccess`: Magic drc(full) and the kit's
   KLayout deck on the cell, between kit tap cells and in a KLayout-assembled abutment array; a spacing cut
   one grid step below its rule fails both.
