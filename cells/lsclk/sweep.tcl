@@ -32,8 +32,8 @@
 #   4. the pick at EVERY sizing condition (tt ss ff sf fs x 27 50 C x VDDL 0.3 0.5, 1 us input edges, X
 #      loaded with 5 fF and corners::max_capacitance_pf): switching, X 20-80 % transition <= X_TRAN, delays,
 #      energy, static current per input state; at COLD_TEMP (-40 C, milliseconds at 0.3 V) switching (X transition
-#      <= X_TRAN too) with a hold COLD_HOLD, X's edges measured in a second pass among breakpoints (as the slowest edge's); with the slowest input edge corners::max_transition_ns at 27 C (two passes, as
-#      cells/lsup step 6); and behind the VDDL driver chain (20 x char/vddl_chain.sp inverters, load 5 fF
+#      <= X_TRAN too) with a hold COLD_HOLD, X's edges measured in a second pass among breakpoints (as the slowest
+#      edge's); with the slowest input edge corners::max_transition_ns at 27 C (two passes, as cells/lsup step 6); and behind the VDDL driver chain (20 x char/vddl_chain.sp inverters, load 5 fF
 #      + hd inv_1) at all 30 conditions: Cin, kickback (A's reversal while X switches, % of VDDL, and
 #      whether A recrosses 50 %), delays, duty-cycle distortion, energy per cycle. With the slowest edge and
 #      behind the chain X must cross 50 % exactly once per input edge (the characterizer's "extra output crossing").
@@ -51,6 +51,8 @@ set TARGETS   [lib::spec $CELL targets]       ;# {figure condition op limit} of 
 set COLD_TEMP -40      ;# C, the schematic-only cold condition of issue 5
 set COLD_HOLD 40e-3    ;# s, hold at COLD_TEMP: 0.3 V fall delays reach 7.7 ms (sf: the VDDL pfet slow)
 set COLD_MAXSTEP 20e-6 ;# s, max step at COLD_TEMP (X's edges among breakpoints of a second pass, as the slowest edge's)
+set BP_DT_COLD 1e-6    ;# s, breakpoint spacing of that second pass: against 100 ns (BP_DT) X's transitions moved <= 0.25 %,
+                       ;# delays <= 0.02 % (sf -40 C, both VDDL and loads), at a third of the CPU
 set EDGE_TEMPS [list $T_REF $COLD_TEMP]   ;# the pass-1 edges the report records (cells/lsup edges_lines)
 set T_HOLD    1e-3     ;# s, hold at 27/50 C (as cells/lsup: static currents settle)
 set DELAY_MAX [expr {$T_HOLD/4.0}]
@@ -333,7 +335,7 @@ proc chain_ok {d} {
 # at sf 0.3 V (5 ms after A) was stepped over as in the slow-edge pass 1 (a 106 ns 'transition' once a flat extra source
 # was in the netlist, 0.096 ns without: the edge sat at the step control's mercy)
 proc lsclk_verify {sz edges} {
-    global VDDLS CLOAD CMAX TEMPS T_REF T_SLOW_RAMP MAXSTEP_SLOW T_HOLD COLD_HOLD COLD_TEMP COLD_MAXSTEP CHAIN_HOLD \
+    global VDDLS CLOAD CMAX TEMPS T_REF T_SLOW_RAMP MAXSTEP_SLOW T_HOLD COLD_HOLD COLD_TEMP COLD_MAXSTEP BP_DT_COLD CHAIN_HOLD \
         CHAIN_COLD_HOLD CHAIN_STEPS res4a res4b res4c res4d res4e res4f
     set fin [dict create final $sz]; set loads [list $CLOAD $CMAX]
     set ::BP_ALWAYS 1
@@ -350,7 +352,7 @@ proc lsclk_verify {sz edges} {
     set ::edges $edges
     set ::wins [dict create]
     set bps [edge_windows $edges $T_REF]
-    set bpc [edge_windows $edges $COLD_TEMP]
+    set bpc [edge_windows $edges $COLD_TEMP $BP_DT_COLD]
     set rec4a [buf_make s4a $fin $VDDLS $loads $TEMPS]
     set keep_hold $T_HOLD; set T_HOLD $COLD_HOLD
     set rec4b [buf_make s4b $fin $VDDLS $loads [list $COLD_TEMP] "" $COLD_MAXSTEP $bpc]
@@ -403,7 +405,7 @@ proc lsclk_verify_report {} { uplevel #0 {
         if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]; worst_add $d }
     }}}
     r "# step 4b: $COLD_TEMP C (schematic only; 0.3 V edges take milliseconds): hold [fmt [expr {$COLD_HOLD*1e3}]] ms, max step\
-     [fmt [expr {$COLD_MAXSTEP*1e6}]] us, X's edges among breakpoints [fmt [expr {$BP_DT*1e9}]] ns apart over +- [fmt [expr {$BP_WIN*1e6}]] us around those of\
+     [fmt [expr {$COLD_MAXSTEP*1e6}]] us, X's edges among breakpoints [fmt [expr {$BP_DT_COLD*1e9}]] ns apart over +- [fmt [expr {$BP_WIN*1e6}]] us around those of\
      a first pass (pass1_edges_*_m40C_* lines); pass = as step 4a (X past both slew thresholds, X 20-80 % transitions <= X_TRAN,"
     r "# static settled) with delays <= a quarter of this hold (the Schmitt first stage keeps X's cold edges sharp: the"
     r "# plain inverter there gave up to 3.8 ns at sf 0.3 V)"

@@ -796,9 +796,10 @@ proc pass1_edges {res} {
     return $e
 }
 # the windows of the edges at temperature T (all when T is ""): adds them to ::wins (key -> q -> {from to}) and returns
-# their breakpoints per section (buf_deck's bps)
-proc edge_windows {edges {T ""}} {
+# their breakpoints, dt apart (default BP_DT), per section (buf_deck's bps)
+proc edge_windows {edges {T ""} {dt ""}} {
     global BP_WIN BP_DT
+    if {$dt eq ""} { set dt $BP_DT }
     set bps [dict create]
     dict for {key d} $edges {
         if {$T ne "" && [lindex $key 2] != $T} continue
@@ -806,7 +807,7 @@ proc edge_windows {edges {T ""}} {
             if {![dict exists $d $q]} continue
             set tx [dict get $d $q]
             dict set ::wins $key $q [list [expr {$tx-$BP_WIN}] [expr {$tx+$BP_WIN}]]
-            for {set b [expr {$tx-$BP_WIN}]} {$b <= $tx+$BP_WIN} {set b [expr {$b+$BP_DT}]} { dict lappend bps [lindex $key 1] $b }
+            for {set b [expr {$tx-$BP_WIN}]} {$b <= $tx+$BP_WIN} {set b [expr {$b+$dt}]} { dict lappend bps [lindex $key 1] $b }
         }
     }
     return $bps
