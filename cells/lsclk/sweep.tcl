@@ -374,6 +374,24 @@ proc lsclk_verify {sz edges} {
 }
 # the report lines of step 4 from res4a-res4f and SZ (run at global level: sets failed, cbad, fits; the meter counts
 # nmeter, ncmeter go on from the search's)
+# one switch_ line of the verification report (steps 4a and 4b): X past both slew thresholds, transitions and
+# energies measured at both loads; cold = 1 also needs X's edges among the second pass's breakpoints
+# (edges_in_window). A pass updates the worst transition (maxs) and figures (worst_add); a fail joins `failed`.
+proc switch_line {res s T V cold} {
+    global CLOAD CMAX failed maxs
+    set d  [dict get $res [list final $s $T $V $CLOAD]]
+    set dm [dict get $res [list final $s $T $V $CMAX]]
+    set sp [dict get $::corners::speeds $s]
+    set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
+    set tail ""
+    if {$cold} {
+        set rs [expr {[resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm]}]
+        set ok [expr {$ok && $rs}]
+        set tail " edges_in_window [expr {$rs ? "yes" : "no"}]"
+    }
+    r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]$tail"
+    if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]; worst_add $d }
+}
 proc lsclk_verify_report {} { uplevel #0 {
     foreach res [list $res4a $res4b $res4c $res4f] { meters $res }
     set cbad [concat $cmeter_fails [chain_meter_bad $res4d] [chain_meter_bad $res4e]]
@@ -396,14 +414,7 @@ proc lsclk_verify_report {} { uplevel #0 {
         dict set ::WORST ih [expr {max([dict get $::WORST ih],abs([dict get $d ih]),abs([dict get $d il]))}]
     }
     set maxs 0
-    foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS {
-        set d  [dict get $res4a [list final $s $T $V $CLOAD]]
-        set dm [dict get $res4a [list final $s $T $V $CMAX]]
-        set sp [dict get $::corners::speeds $s]
-        set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e]}]
-        r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]]"
-        if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]; worst_add $d }
-    }}}
+    foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS { switch_line $res4a $s $T $V 0 }}}
     r "# step 4b: $COLD_TEMP C (schematic only; 0.3 V edges take milliseconds): hold [fmt [expr {$COLD_HOLD*1e3}]] ms, max step\
      [fmt [expr {$COLD_MAXSTEP*1e6}]] us, X's edges among breakpoints [fmt [expr {$BP_DT_COLD*1e9}]] ns apart over +- [fmt [expr {$BP_WIN*1e6}]] us around those of\
      a first pass (pass1_edges_*_m40C_* lines); pass = as step 4a (X past both slew thresholds, X 20-80 % transitions <= X_TRAN,"
@@ -411,16 +422,7 @@ proc lsclk_verify_report {} { uplevel #0 {
     r "# plain inverter there gave up to 3.8 ns at sf 0.3 V)"
     set DELAY_MAX [expr {$COLD_HOLD/4.0}]
     set keep_hold $T_HOLD; set T_HOLD $COLD_HOLD
-    foreach s $SECTIONS { foreach V $VDDLS {
-        set T $COLD_TEMP
-        set d  [dict get $res4b [list final $s $T $V $CLOAD]]
-        set dm [dict get $res4b [list final $s $T $V $CMAX]]
-        set sp [dict get $::corners::speeds $s]
-        set rs [expr {[resolved [list final $s $T $V $CLOAD] $d] && [resolved [list final $s $T $V $CMAX] $dm]}]
-        set ok [expr {[buf_judge $d] && [buf_judge $dm] && [dict exists $d e] && [dict exists $dm e] && $rs}]
-        r "switch_[cname $s $T $V] [expr {$ok ? "PASS" : "FAIL"}] nfet [dict get $sp nfet] pfet [dict get $sp pfet][figline $d $dm] istat_drift_pct [format %.2f [expr {min(100*[drift $d],1e6)}]] edges_in_window [expr {$rs ? "yes" : "no"}]"
-        if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]; worst_add $d }
-    }}
+    foreach s $SECTIONS { foreach V $VDDLS { switch_line $res4b $s $COLD_TEMP $V 1 }}
     set T_HOLD $keep_hold
     set DELAY_MAX [expr {$T_HOLD/4.0}]
     r "worst_x_transition_ns [fmt [expr {$maxs*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]] hd_limit [fmt [expr {$HD_TRAN*1e9}]] ext_ratio $EXT_RATIO"
