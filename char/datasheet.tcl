@@ -118,17 +118,21 @@ proc ds::side {fn m c} {
             set fol [expr {[dict exists $m $c.x_seq] && [dict get $m $c.x_seq] eq [dict get $m $c.bits_seq]}]
             set rail [expr {[string is double -strict $h] && [string is double -strict $lo] && $h >= $corners::slew_upper_pct/100.0*$vx && $lo <= $corners::slew_lower_pct/100.0*$vx}]
             if {$fol && $rail} { return "yes (0 .. $vx V)" }
-            return "no: X [dict get $m $c.x_seq] for A [dict get $m $c.bits_seq], X [g $lo] .. [g $h] V"
+            return "no: X [dict get $m $c.x_seq] for A [dict get $m $c.bits_seq] (X high min [g $h] V, low max [g $lo] V)"
         }
         tpd    { return "[apply $n $m $c.tpd_rise_s 1e6] / [apply $n $m $c.tpd_fall_s 1e6]" }
         idle   { return "[apply $n $m $c.tpd_rise_idle_s 1e6] / [apply $n $m $c.tpd_fall_idle_s 1e6]" }
-        energy { return [apply $n $m $c.energy_cycle_J 1e15] }
+        energy {
+            # a cycle exists only where X made both edges
+            if {[apply $n $m $c.tpd_rise_s 1] eq "NA" || [apply $n $m $c.tpd_fall_s 1] eq "NA"} { return "-" }
+            return [apply $n $m $c.energy_cycle_J 1e15]
+        }
         cin    { return "[apply $n $m $c.cin_rise_F 1e15] / [apply $n $m $c.cin_fall_F 1e15]" }
         static {
             set r {}
             foreach a {0 1} {
                 set ih [dict get $m $c.istat_vddh_A${a}_A]; set il [dict get $m $c.istat_vddl_A${a}_A]
-                lappend r [expr {[string is double -strict $ih] && [string is double -strict $il] ? [g [expr {($ih+$il)*1e12}]] : "NA"}]
+                if {[string is double -strict $ih] && [string is double -strict $il]} { lappend r [g [expr {($ih+$il)*1e12}]] } else { lappend r NA }
             }
             return [join $r " / "]
         }

@@ -32,7 +32,7 @@ module lsup_1 (
     buf buf0 (X, A);
 
     specify
-        (A => X) = (23.0745:23.0745:50109.7, 597.043:597.043:112396);
+        (A => X) = (23.073:23.073:50103.9, 596.899:596.899:112384);
     endspecify
 endmodule
 `endcelldefine
@@ -60,7 +60,7 @@ module lsclk_1 (
     buf buf0 (X, A);
 
     specify
-        (A => X) = (362.769:362.769:39473, 200.694:200.694:18909.7);
+        (A => X) = (362.728:362.728:39464.8, 200.637:200.637:18909.9);
     endspecify
 endmodule
 `endcelldefine
