@@ -14,7 +14,8 @@ Kit cells (never copied into the repository; a build copy of their spice view is
 Figures: Cin = charge into A over an edge / A's swing (rise/fall); E = energy per clock cycle (0->1->0) at
 the toggle rate from VDDH and VDDL, static part removed (- where X did not make both edges); tpd = A 50 % -> X 50 % of each pin's own supply,
 worst of the checked edges, rise/fall of A; DCD = |tpd rise - tpd fall|; tpd idle = the same after a long
-hold (one slow cycle: what a cell too slow for the toggle rate takes); static = mean supply current over
+hold (one slow cycle: what a cell too slow for the toggle rate takes; NA: X did not cross within the idle
+window, L + 3 T after A's edge); static = mean supply current over
 the last 10 % of a hold per input state, VDDH/VDDL (10 ms at ss_0v50, 10 ms at tt_0v50, 100 ms at ss_0v30, 100 ms at tt_0v30); kickback = A's largest
 reversal while the cell switches (% of A's swing, rise/fall), recross = back through 50 %; swing = X passes
 both Liberty slew thresholds (20.0 % / 80.0 % of its supply) and follows A in every checked window.
