@@ -30,7 +30,8 @@ ds_committed = cells/$(call ds_family,$(1))/$(1).datasheet.md
 ds_sim      = $(BUILD)/signoff/sim/$(1).rpt
 # the acceptance session (signoff/sim.mk): the side-by-side rows, the cell's and the kit cells' measurements
 DS_ACC     := $(BUILD)/signoff/accept/session
-ds_acc      = $(DS_ACC)/$(1)/meas.tsv $(foreach k,$(ACC_KIT_CELLS),$(DS_ACC)/$(call acc_kit_tag,$(k))/meas.tsv) signoff/sim/kitcells.tcl
+ds_acc      = $(DS_ACC)/$(1)/meas.tsv $(foreach k,$(ACC_KIT_TAGS),$(DS_ACC)/$(k)/meas.tsv) signoff/sim/kitcells.tcl \
+              signoff/sim/accept_report.tcl signoff/sim/sim_common.tcl
 
 define DS_CELL
 $(call ds_md,$(1)) $(DS_DIR)/$(1).rpt &: $(DS_VIEWS)/$(1).lef $(DS_LIBS) $(call ds_sim,$(1)) $(call ds_acc,$(1)) \

@@ -14,8 +14,9 @@ source [file join [file dirname [info script]] libparse.tcl]
 # the cell's input and output pins come from its spec (cells/<family>/spec.tcl, char/libspec.tcl)
 source [file join [file dirname [info script]] config.tcl]
 source [file join [file dirname [info script]] libspec.tcl]
-# the kit cells the acceptance session runs beside ours (signoff/sim.mk)
-source [file join [file dirname [info script]] .. signoff sim kitcells.tcl]
+# the kit cells the acceptance session runs beside ours and the session's judgements of swing and cycle
+# (signoff/sim.mk; accept_report.tcl sources kitcells.tcl)
+source [file join [file dirname [info script]] .. signoff sim accept_report.tcl]
 
 namespace eval ds {
     variable rel_tol 0.01   ;# every datasheet number within 1 % of the regenerated one
@@ -113,18 +114,14 @@ proc ds::side {fn m c} {
     if {![dict exists $m $c.simulated]} { return "not in the session" }
     switch -- $fn {
         swing {
-            set vx [dict get $m $c.vx]
-            set h [dict get $m $c.x_high_min_V]; set lo [dict get $m $c.x_low_max_V]
-            set fol [expr {[dict exists $m $c.x_seq] && [dict get $m $c.x_seq] eq [dict get $m $c.bits_seq]}]
-            set rail [expr {[string is double -strict $h] && [string is double -strict $lo] && $h >= $corners::slew_upper_pct/100.0*$vx && $lo <= $corners::slew_lower_pct/100.0*$vx}]
-            if {$fol && $rail} { return "yes (0 .. $vx V)" }
-            return "no: X [dict get $m $c.x_seq] for A [dict get $m $c.bits_seq] (X high min [g $h] V, low max [g $lo] V)"
+            set sw [acc::swing $m $c]
+            if {[dict get $sw ok]} { return "yes (0 .. [dict get $sw vx] V)" }
+            return "no: X [dict get $sw xseq] for A [dict get $sw bits] (X high min [g [dict get $sw hmin]] V, low max [g [dict get $sw lmax]] V)"
         }
         tpd    { return "[apply $n $m $c.tpd_rise_s 1e6] / [apply $n $m $c.tpd_fall_s 1e6]" }
         idle   { return "[apply $n $m $c.tpd_rise_idle_s 1e6] / [apply $n $m $c.tpd_fall_idle_s 1e6]" }
         energy {
-            # a cycle exists only where X made both edges
-            if {[apply $n $m $c.tpd_rise_s 1] eq "NA" || [apply $n $m $c.tpd_fall_s 1] eq "NA"} { return "-" }
+            if {![acc::has_cycle $m $c]} { return "-" }
             return [apply $n $m $c.energy_cycle_J 1e15]
         }
         cin    { return "[apply $n $m $c.cin_rise_F 1e15] / [apply $n $m $c.cin_fall_F 1e15]" }

@@ -39,8 +39,8 @@ ACC_DIR      := $(BUILD)/signoff/accept
 ACC_SESSION  := $(ACC_DIR)/session
 ACC_KIT      := $(ACC_DIR)/kit.spice
 ACC_KIT_CELLS := $(shell tclsh signoff/sim/kitcells.tcl cells)
-acc_kit_tag   = $(patsubst sky130_fd_sc_hd__%,%,$(patsubst sky130_fd_sc_hd__lpflow_%,%,$(1)))
-ACC_ROWS     := $(CELLS) $(foreach k,$(ACC_KIT_CELLS),$(call acc_kit_tag,$(k)))
+ACC_KIT_TAGS := $(shell tclsh signoff/sim/kitcells.tcl tags)
+ACC_ROWS     := $(CELLS) $(ACC_KIT_TAGS)
 ACC_TAGS     := $(ACC_ROWS) ref_none ref_cap
 ACC_DUTS     := $(foreach c,$(CELLS),cell:$(c):$(call SIM_NET,$(c))) $(foreach k,$(ACC_KIT_CELLS),kit:$(k):$(ACC_KIT)) ref:none ref:cap
 
@@ -60,7 +60,7 @@ $(ACC_SESSION)/session.done: $(foreach c,$(CELLS),$(call SIM_NET,$(c)) $(call si
 $(ACC_SESSION)/%/meas.tsv: $(ACC_SESSION)/session.done signoff/sim/signoff_meas.tcl
 	tclsh signoff/sim/signoff_meas.tcl $(ACC_SESSION)/$* $@
 
-$(ACC_DIR)/acceptance.md: $(foreach t,$(ACC_ROWS),$(ACC_SESSION)/$(t)/meas.tsv) signoff/sim/accept_report.tcl
+$(ACC_DIR)/acceptance.md: $(foreach t,$(ACC_ROWS),$(ACC_SESSION)/$(t)/meas.tsv) signoff/sim/accept_report.tcl signoff/sim/sim_common.tcl
 	tclsh signoff/sim/accept_report.tcl $(ACC_SESSION) $@ $(ACC_ROWS)
 # the committed copy against the regenerated one (every number within 1 %, all other text equal), and edited
 # copies just past / just inside that limit (tests/cases/acceptance_cases.tsv) through the same comparison

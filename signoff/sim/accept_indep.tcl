@@ -8,15 +8,16 @@
 #   tclsh accept_indep.tcl check <session meas.tsv> <indep.tsv> <report>
 #   tclsh accept_indep.tcl cases <cases.tsv> <session meas.tsv> <indep.tsv> <outdir>   (prints the report)
 # The stimulus is the session's (its windows and bit pattern: sim::window, sim::preroll, sim::bits,
-# sim::hold_bits; a cell's slow internal nodes make its figures depend on the time since the last edge);
-# nothing else of sim_common.tcl is used.
+# sim::hold_bits, sim::idle_windows; a cell's slow internal nodes make its figures depend on the time since the
+# last edge), and the cell's pins and supplies are read from its spec as the session reads them (sim::pin,
+# sim::level_role, sim::positive, sim::subckt_pins); the deck, its step control and every measurement are its own.
 source [file join [file dirname [info script]] sim_common.tcl]
 
 namespace eval ind {
     variable fn_steps 4000    ;# function run: max step T / 4000, twice as fine as the session's (T / sim::steps_per_window);
                               ;# lsclk_1 at tt 0.3 V: energy per cycle 5.84 / 6.31 / 6.49 pJ at T/1000, T/2000, T/4000
     variable st_steps 500     ;# static run: max step hold / 500 ...
-    variable idle_bp 400      ;# ... and a breakpoint every T / 400 over L + 3 T after each hold's edge
+    variable idle_bp 400      ;# ... and a breakpoint every T / 400 over L + sim::idle_windows x T after each hold's edge
     # Tolerances against the session, per figure (rel: relative; abs_*: an absolute floor for figures that may
     # be ~0; the DCD, a difference of the two delays, gets the delays' tolerance on their sum). The session's own step (T/1000) moved delays 0.15 %, Cin 0.1 %, energy 1.7-2.8 %, kickback 2.3 %
     # against T/10000 (sim_common.tcl); the session integrates charge by meters, this deck by trapezoids. Each
@@ -36,21 +37,6 @@ namespace eval ind {
 }
 
 proc ind::slurp {p} { set h [open $p]; set t [read $h]; close $h; return $t }
-proc ind::kv {p} {
-    set d [dict create]
-    foreach l [split [slurp $p] \n] {
-        if {$l eq "" || [string index $l 0] eq "#"} continue
-        if {[regexp {^(\S+)\s+(\S+)} $l -> k v]} { dict set d $k $v }
-    }
-    return $d
-}
-proc ind::pins {netlist cell} {
-    set t [regsub -all {\n\+} [slurp $netlist] " "]
-    foreach l [split $t \n] {
-        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $l -> rest]} { return [lsearch -all -inline -not $rest *=*] }
-    }
-    error "no .subckt $cell in $netlist"
-}
 # pwl text of segments {bit duration}, edges of `edge` s; returns {pwl stop edge-start-times}
 proc ind::pwl {segs edge} {
     set t 0.0; set prev 0; set p "0 0"; set starts {}
@@ -123,17 +109,16 @@ proc ind::run {netlist cell chain cond outdir} {
     set roles [lib::spec $cell roles]
     set netof [dict create input a output x vddl vddlm vddh vddhm gnd 0]
     set nets {}
-    foreach p [pins $netlist $cell] {
+    foreach p [sim::subckt_pins $netlist $cell] {
         set P [string toupper $p]
         if {[dict exists $roles $P]} { lappend nets [dict get $netof [dict get $roles $P]] } \
         elseif {$P in {VPWR VPB}} { lappend nets vddhm } elseif {$P eq "VNB"} { lappend nets 0 } \
         else { error "pin $p of $cell has no role" }
     }
-    set in [sim::pin $cell input]; set out [sim::pin $cell output]
-    set insup [dict get $roles [dict get [lib::spec $cell input_level] $in]]
-    set xsup [dict get $roles [dict get [lib::spec $cell output_power] $out]]
+    set insup [sim::level_role $cell [sim::pin $cell input] input_level]
+    set xsup [sim::level_role $cell [sim::pin $cell output] output_power]
     set va [expr {$insup eq "vddl" ? $vddl : $vddh}]; set vx [expr {$xsup eq "vddl" ? $vddl : $vddh}]
-    set positive [expr {[string map {" " ""} [dict get [lib::spec $cell function] $out]] eq $in}]
+    set positive [sim::positive $cell]
     set fseg {}
     foreach b [concat $sim::preroll $sim::bits] { lappend fseg [list $b $T] }
     lappend fseg [list [lindex $sim::bits end] $L]
@@ -146,7 +131,7 @@ proc ind::run {netlist cell chain cond outdir} {
     set holds [lrange $starts end-[expr {[llength $sim::hold_bits]-1}] end]
     set bp "0 0"; set bv 0; set nb 0
     foreach t0 $holds {
-        for {set i 1} {$i*$T/$idle_bp <= $L+3*$T} {incr i} {
+        for {set i 1} {$i*$T/$idle_bp <= $L+$sim::idle_windows*$T} {incr i} {
             set bv [expr {1-$bv}]; append bp [format " %.12e %d" [expr {$t0+$i*$T/$idle_bp}] $bv]
             if {[incr nb] % 6 == 0} { append bp "\n+" }
         }
@@ -248,7 +233,7 @@ proc ind::reader {o cond outdir T L hold holds va vx vddh vddl positive} {
         set ih [mean $ss $SH [expr {$t1-0.1*$hold}] $t1]; set il [mean $ss $SL [expr {$t1-0.1*$hold}] $t1]
         set P($b) [expr {$vddh*$ih + $vddl*$il}]
         set dir [expr {$b ? "rise" : "fall"}]; set xdir [expr {($b == 1) == $positive ? "rise" : "fall"}]
-        set ta [first $csa $dir $t0 [expr {$t0+$L+3*$T}]]; set tx [first $csx $xdir $t0 [expr {$t0+$L+3*$T}]]
+        set ta [first $csa $dir $t0 [expr {$t0+$L+$sim::idle_windows*$T}]]; set tx [first $csx $xdir $t0 [expr {$t0+$L+$sim::idle_windows*$T}]]
         puts $o "$cond.istat_vddh_A${b}_A $ih\n$cond.istat_vddl_A${b}_A $il\n$cond.x_hold_A${b}_V [value $ss $SX [expr {$t1-1e-6*$hold}]]"
         puts $o "$cond.tpd_${dir}_idle_s [expr {$ta ne "" && $tx ne "" ? $tx-$ta : "NA"}]"
     }
@@ -272,23 +257,22 @@ namespace eval ind {
 proc ind::compare {m x cond} {
     variable tol; variable figures; variable cref; variable cref_tol
     set lines {}; set bad {}
-    set num {{d k} { expr {[dict exists $d $k] && [string is double -strict [dict get $d $k]] ? [dict get $d $k] : ""} }}
-    set cr [apply $num $x $cond.cref_F]
+    set cr [sim::num $x $cond.cref_F]
     set ok [expr {$cr ne "" && abs($cr/$cref-1) <= $cref_tol}]
     lappend lines "reference_capacitor read [expr {$cr eq "" ? "NA" : [format %.5g [expr {$cr*1e15}]]}] fF of [expr {$cref*1e15}] fF (tolerance [expr {$cref_tol*100}] %) [expr {$ok ? "ok" : "FAIL"}]"
     if {!$ok} { lappend bad reference_capacitor }
-    set va [apply $num $x $cond.va]
+    set va [sim::num $x $cond.va]
     foreach f $figures {
         lassign $f name cls key
-        set a [apply $num $m $cond.$key]; set b [apply $num $x $cond.$key]
+        set a [sim::num $m $cond.$key]; set b [sim::num $x $cond.$key]
         set t [dict get $tol $cls]
         set lim ""
         if {$a ne "" && $b ne ""} {
             set lim [expr {[dict exists $t rel] ? [dict get $t rel]*abs($b) : 0.0}]
             if {[dict exists $t abs]} { set lim [expr {max($lim, [dict get $t abs])}] }
             if {[dict exists $t abs_va]} { set lim [expr {max($lim, [dict get $t abs_va]*$va)}] }
-            if {[dict exists $t abs_vx]} { set lim [expr {max($lim, [dict get $t abs_vx]*[apply $num $x $cond.vx])}] }
-            if {[dict exists $t rel_tpd_sum]} { set lim [expr {max($lim, [dict get $t rel_tpd_sum]*([apply $num $x $cond.tpd_rise_s]+[apply $num $x $cond.tpd_fall_s]))}] }
+            if {[dict exists $t abs_vx]} { set lim [expr {max($lim, [dict get $t abs_vx]*[sim::num $x $cond.vx])}] }
+            if {[dict exists $t rel_tpd_sum]} { set lim [expr {max($lim, [dict get $t rel_tpd_sum]*([sim::num $x $cond.tpd_rise_s]+[sim::num $x $cond.tpd_fall_s]))}] }
         }
         set ok [expr {$lim ne "" && abs($a-$b) <= $lim}]
         lappend lines [format "%s session %s independent %s limit %s %s" $name [expr {$a eq "" ? "NA" : [format %.6g $a]}] \
@@ -306,7 +290,7 @@ proc ind::compare {m x cond} {
     return [list $lines $bad]
 }
 proc ind::check {measf indf rpt} {
-    set m [kv $measf]; set x [kv $indf]
+    set m [sim::read_kv $measf]; set x [sim::read_kv $indf]
     set cond [lindex [split [lindex [lsearch -inline -glob [dict keys $x] *.va] 0] .] 0]
     set o [open $rpt.tmp w]
     puts $o "# acceptance figures of $measf against the independent run $indf at $cond (signoff/sim/accept_indep.tcl)"
@@ -323,11 +307,11 @@ proc ind::check {measf indf rpt} {
 # replaced by the smaller: the best taken for the worst); `beststate` (per supply, the smaller state's static
 # current for both states); `rel <key> <f>` (set to f x the independent value:
 # just past / just inside a tolerance); `offx <key> <f>` (the independent value + f x X's supply); `offt <key>
-# <f>` (the independent value + f x the sum of its two delays);
+# <f>` (the independent value + f x the sum of its two delays); `offa <key> <a>` (the independent value + a);
 # `set <key> <value>`; `none`.
 proc ind::cases {casesf measf indf outdir} {
     file mkdir $outdir
-    set m0 [kv $measf]; set x [kv $indf]
+    set m0 [sim::read_kv $measf]; set x [sim::read_kv $indf]
     set cond [lindex [split [lindex [lsearch -inline -glob [dict keys $x] *.va] 0] .] 0]
     puts "# independent-check cases ($casesf) on edited copies of $measf at $cond"
     set n 0; set wrong 0
@@ -350,6 +334,7 @@ proc ind::cases {casesf measf indf outdir} {
             maxtomin { lassign $args_ k1 k2; set v [expr {min([dict get $m $cond.$k1], [dict get $m $cond.$k2])}]; dict set m $cond.$k1 $v; dict set m $cond.$k2 $v }
             rel   { lassign $args_ k f; dict set m $cond.$k [expr {[dict get $x $cond.$k]*$f}] }
             offx  { lassign $args_ k f; dict set m $cond.$k [expr {[dict get $x $cond.$k] + $f*[dict get $x $cond.vx]}] }
+            offa  { lassign $args_ k a; dict set m $cond.$k [expr {[dict get $x $cond.$k] + $a}] }
             offt  { lassign $args_ k f; dict set m $cond.$k [expr {[dict get $x $cond.$k] + $f*([dict get $x $cond.tpd_rise_s]+[dict get $x $cond.tpd_fall_s])}] }
             set   { lassign $args_ k v; dict set m $cond.$k $v }
             default { error "unknown edit $edit" }

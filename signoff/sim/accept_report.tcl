@@ -5,11 +5,33 @@
 # and whether the output swings rail to rail within the Liberty slew thresholds (a cell that does not
 # switch says so with its output levels). Numbers only from the measurement files; no verdict on targets.
 # usage: tclsh accept_report.tcl <session dir> <out.md> <tag>...      (tags: the DUT folders, in row order)
+# Sourced (char/datasheet.tcl), it gives the session's two judgements the datasheets' side-by-side rows share:
+#   acc::swing <meas dict> <cond>       dict: ok (rail to rail and follows A), follows, hmin, lmax, vx, xseq, bits
+#   acc::has_cycle <meas dict> <cond>   1 when X made both edges (an energy per cycle exists)
 source [file join [file dirname [info script]] sim_common.tcl]
 source [file join [file dirname [info script]] kitcells.tcl]
+
+namespace eval acc {}
+# X follows A at every checked window end and passes both Liberty slew thresholds of its own supply
+proc acc::swing {m c} {
+    set vx [sim::num $m $c.vx]
+    set hmin [sim::num $m $c.x_high_min_V]; set lmax [sim::num $m $c.x_low_max_V]
+    # (digit strings such as 0010 stay strings: no expr on them)
+    set xseq NA; set bits NA
+    if {[dict exists $m $c.x_seq]} { set xseq [dict get $m $c.x_seq] }
+    if {[dict exists $m $c.bits_seq]} { set bits [dict get $m $c.bits_seq] }
+    set follows [expr {$xseq eq $bits}]
+    set rails [expr {$hmin ne "" && $lmax ne "" && $vx ne "" && $hmin >= $corners::slew_upper_pct/100.0*$vx && $lmax <= $corners::slew_lower_pct/100.0*$vx}]
+    return [dict create ok [expr {$follows && $rails}] follows $follows hmin $hmin lmax $lmax vx $vx xseq $xseq bits $bits]
+}
+# energy per switched cycle only where X made both edges: a cell stuck at one level has no cycle, and its static
+# powers removed from the cycle's charge leave a number of no meaning
+proc acc::has_cycle {m c} { return [expr {[sim::num $m $c.tpd_rise_s] ne "" && [sim::num $m $c.tpd_fall_s] ne ""}] }
+
+if {![info exists argv0] || [file tail $argv0] ne "accept_report.tcl"} { return }
 set tags [lassign $argv sdir out]
 
-proc num {d k} { if {![dict exists $d $k]} { return "" }; set v [dict get $d $k]; if {[string is double -strict $v]} { return $v }; return "" }
+interp alias {} num {} sim::num
 # a figure in a unit, 4 significant digits; NA when not measured
 proc f {v scale} { if {$v eq ""} { return NA }; return [format %.4g [expr {$v*$scale}]] }
 proc slurp {p} { set h [open $p]; set t [read $h]; close $h; return $t }
@@ -66,14 +88,12 @@ foreach c $order {
             puts $o "| $t | not simulated (chain [expr {[num $m ${p}chain_ok] == 1 ? "ok" : "did not deliver"}]) | | | | | | | | |"
             continue
         }
-        set vx [num $m ${p}vx]
-        set hmin [num $m ${p}x_high_min_V]; set lmax [num $m ${p}x_low_max_V]
-        set follows [expr {[dict get $m ${p}x_seq] eq [dict get $m ${p}bits_seq]}]
-        set rails [expr {$hmin ne "" && $lmax ne "" && $hmin >= $vhi/100.0*$vx && $lmax <= $vlo/100.0*$vx}]
-        if {$follows && $rails} {
+        set sw [acc::swing $m $c]
+        dict with sw {}
+        if {$ok} {
             set sw "yes"
         } elseif {!$follows} {
-            set sw "no: X [dict get $m ${p}x_seq] at the window ends for A [dict get $m ${p}bits_seq] (X high min [f $hmin 1] V, low max [f $lmax 1] V of $vx V)"
+            set sw "no: X $xseq at the window ends for A $bits (X high min [f $hmin 1] V, low max [f $lmax 1] V of $vx V)"
         } else {
             set sw "no: X high min [f $hmin 1] V, low max [f $lmax 1] V of $vx V"
         }
@@ -81,10 +101,8 @@ foreach c $order {
         set st1 "[f [num $m ${p}istat_vddh_A1_A] 1e12]/[f [num $m ${p}istat_vddl_A1_A] 1e12]"
         set rc [lmap e {rise fall} { dict get {1 yes 0 no NA NA} [expr {[dict exists $m ${p}kickback_${e}_recross] ? [dict get $m ${p}kickback_${e}_recross] : "NA"}] }]
         set kb "[f [num $m ${p}kickback_rise_pct] 1]/[f [num $m ${p}kickback_fall_pct] 1], [join $rc /]"
-        # energy per switched cycle: only where X made both edges (a cell stuck at one level has no cycle, and its
-        # static powers removed from the cycle's charge leave a number of no meaning)
         set E -
-        if {[num $m ${p}tpd_rise_s] ne "" && [num $m ${p}tpd_fall_s] ne ""} { set E [f [num $m ${p}energy_cycle_J] 1e15] }
+        if {[acc::has_cycle $m $c]} { set E [f [num $m ${p}energy_cycle_J] 1e15] }
         set row "[f [num $m ${p}cin_rise_F] 1e15]/[f [num $m ${p}cin_fall_F] 1e15] | $E | [f [num $m ${p}tpd_rise_s] 1e6]/[f [num $m ${p}tpd_fall_s] 1e6] | [f [num $m ${p}dcd_s] 1e6] | [f [num $m ${p}tpd_rise_idle_s] 1e6]/[f [num $m ${p}tpd_fall_idle_s] 1e6]"
         puts $o "| $t | $sw | $row | $st0 | $st1 | $kb |"
     }

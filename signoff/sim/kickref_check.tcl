@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] sim_common.tcl]
 set measfs [lassign $argv rpt]
 set m [dict create]
 foreach mf $measfs { set m [dict merge $m [sim::read_kv $mf]] }
-proc num {d k} { if {![dict exists $d $k]} { return "" }; set v [dict get $d $k]; if {[string is double -strict $v]} { return $v }; return "" }
+interp alias {} num {} sim::num
 set o [open $rpt.tmp w]
 puts $o "# kickback reference: the chain's own edge, no cell behind it (a) and a plain [expr {$sim::kick_ref_cap*1e15}] fF capacitor (a2)"
 puts $o "# limit: reversal <= [expr {$sim::kick_ref_max_frac*100}] % of VDDL, no recross of 50 %; edge from [expr {$sim::kick_start_frac*100}] % of the swing to the window's sample"

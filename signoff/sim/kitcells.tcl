@@ -4,6 +4,7 @@
 #   tclsh signoff/sim/kitcells.tcl write <out.spice>   the copy: each cell below and the receiver inv_1,
 #                                                      cut from the kit's spice view, with the patches below
 #   tclsh signoff/sim/kitcells.tcl cells               the kit cells' subckt names, one line
+#   tclsh signoff/sim/kitcells.tcl tags                their short names (the report's rows, the session's folders)
 # From Tcl: source it, then kit::cells, kit::get <name> <key>, kit::tag <name>.
 namespace eval kit {
     variable spice $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -68,6 +69,7 @@ if {[info exists argv0] && [file tail $argv0] eq "kitcells.tcl"} {
     switch -- [lindex $argv 0] {
         write { kit::write [lindex $argv 1] }
         cells { puts [kit::cells] }
-        default { puts stderr "usage: tclsh signoff/sim/kitcells.tcl write <out.spice> | cells"; exit 2 }
+        tags  { puts [lmap c [kit::cells] {kit::tag $c}] }
+        default { puts stderr "usage: tclsh signoff/sim/kitcells.tcl write <out.spice> | cells | tags"; exit 2 }
     }
 }

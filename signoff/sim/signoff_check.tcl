@@ -18,7 +18,7 @@ namespace eval gate {
 set m [sim::read_kv $measf]
 set e [sim::read_kv $expf]
 set vhi [expr {$corners::slew_upper_pct/100.0}]; set vlo [expr {$corners::slew_lower_pct/100.0}]
-proc num {d k} { if {![dict exists $d $k]} { return "" }; set v [dict get $d $k]; if {[string is double -strict $v]} { return $v }; return "" }
+interp alias {} num {} sim::num
 proc fmt {v scale unit {f %.4g}} { if {$v eq ""} { return "NA $unit" }; return "[format $f [expr {$v*$scale}]] $unit" }
 
 set o [open $rpt.tmp w]

@@ -50,11 +50,6 @@ proc chain_nets {in out sup} {
     }
     return [sim::connect $cpins $m]
 }
-# supply role of a spec's level word (VDDL -> vddl): the pin of that name has that role
-proc level_role {cell pin key} {
-    set sup [dict get [lib::spec $cell $key] $pin]
-    return [dict get [lib::spec $cell roles] $sup]
-}
 
 # --- the DUTs: tag, kind, the lines of its bench (nets suffixed _k), its plan header
 set benches {}; set includes {}
@@ -71,8 +66,8 @@ foreach d $duts {
             set net [file normalize $net]
             lappend includes $net
             set tag $name
-            set insup [level_role $name [sim::pin $name input] input_level]
-            set xsup [level_role $name [sim::pin $name output] output_power]
+            set insup [sim::level_role $name [sim::pin $name input] input_level]
+            set xsup [sim::level_role $name [sim::pin $name output] output_power]
             set positive [sim::positive $name]
             set pins [sim::subckt_pins $net $name]
             set dut [sim::connect $pins [sim::benchmap $name [dict create input a$s output x$s vddl vddlc$s vddh vddhc$s gnd 0]]]

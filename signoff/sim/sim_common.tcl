@@ -138,6 +138,10 @@ proc sim::benchmap {cell nets} {
     }
     return $m
 }
+# the supply role (vddl|vddh) of a pin's level in the spec: key input_level (an input) or output_power (an output)
+proc sim::level_role {cell pin key} {
+    return [dict get [lib::spec $cell roles] [dict get [lib::spec $cell $key] $pin]]
+}
 # 1 when the output follows the input (its spec's function is the input pin), 0 when inverted
 proc sim::positive {cell} {
     set in [pin $cell input]; set out [pin $cell output]
@@ -267,6 +271,8 @@ proc sim::extrema {ts ys t0 t1} {
     return [list $lo $hi]
 }
 
+# the number a dict holds at key k, or "" when absent or not a number
+proc sim::num {d k} { if {![dict exists $d $k]} { return "" }; set v [dict get $d $k]; if {[string is double -strict $v]} { return $v }; return "" }
 # Reads a `key value...` report/measurement file into a dict (comments and blank lines skipped)
 proc sim::read_kv {path} {
     set d [dict create]
