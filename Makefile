@@ -18,6 +18,11 @@ export CPU_LOG
 
 # the cells of the library: the one list is cells/library.tcl (each cell's own files: cells/<family>/)
 CELLS := $(shell tclsh cells/library.tcl cells)
+# of those: the cells with logic (timing views, sims, characterization), the well taps (no devices: a DC test
+# instead of the sims), the VDDL-region cells (DRC between tap cells; tech/template.tcl region rule)
+LOGIC_CELLS  := $(shell tclsh cells/library.tcl logic)
+TAP_CELLS    := $(shell tclsh cells/library.tcl taps)
+REGION_CELLS := $(shell tclsh cells/library.tcl region)
 
 .PHONY: all lib test deps check kit
 all: deps lib

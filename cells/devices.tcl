@@ -352,10 +352,11 @@ proc dev::vgnd_ptap {cx cy} {
 }
 
 # VDDL supply: met1 track (tw wide, at y) from the MPA source column x mpa_s to the cell centre xc (ext past the
-# column's mcon), a via1 there and the met2 pin on it (vddl_m2_h tall, vddl_m2_rail from the rail bands).
-# Returns the met2 pin's bottom y.
-proc dev::vddl_pin {y xc mpa_s ext tw} {
+# column's mcon), a via1 there and the met2 pin on it (vddl_m2_h tall, vddl_m2_rail from the rail bands; m2w wide,
+# default vddl_m2_w). Returns the met2 pin's bottom y.
+proc dev::vddl_pin {y xc mpa_s ext tw {m2w ""}} {
     set T [dict get $::template arch]
+    if {$m2w eq ""} { set m2w [dict get $T vddl_m2_w] }
     set vh [expr {[r via1] / 2.0}]
     set rh [expr {[dict get $T rail_w] / 2.0}]
     set h [dict get $T vddl_m2_h]
@@ -363,7 +364,7 @@ proc dev::vddl_pin {y xc mpa_s ext tw} {
     set ve [r via1_m1_ext]
     rect metal1 [expr {$xc - $vh - $ve}] [expr {$y - $vh}] [expr {$xc + $vh + $ve}] [expr {$y + $vh}]
     via1 $xc $y
-    set m2h [expr {[dict get $T vddl_m2_w] / 2.0}]
+    set m2h [expr {$m2w / 2.0}]
     set m2lo [expr {[dict get $T vgnd_y0] + $rh + [dict get $T vddl_m2_rail]}]
     set m2hi [expr {[dict get $T vddh_y] - $rh - [dict get $T vddl_m2_rail]}]
     if {$m2hi - $m2lo < $h} { error "no room for the VDDL met2 pin" }
@@ -498,7 +499,7 @@ proc dev::cell_props {W H nd pd hv} {
     property FIXED_BBOX "0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]"
     property MASKHINTS_NSDM {*}[mask_hint_units $nd]
     property MASKHINTS_PSDM {*}[mask_hint_units $pd]
-    property MASKHINTS_HVTP {*}[mask_hint_units $hv]
+    if {[llength $hv]} { property MASKHINTS_HVTP {*}[mask_hint_units $hv] }
     property MASKHINTS_STDCELL 0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]
     property LEFclass CORE
     property LEFsite [tpl arch site_name]
@@ -798,4 +799,104 @@ proc dev::gap1_pads {dMN1 dMN2 mn1_sr A_py} {
 # Cell width (um) for a cell reaching xmax: dev::odd_sites sites of site_w.
 proc dev::cell_width {xmax} {
     return [g [expr {[tpl arch site_w] * [odd_sites $xmax]}]]
+}
+
+# ---------- VDDL region cells (tech/template.tcl group region): tapl_1, tapledge_1, lsdn_1 ----------
+
+# The region's n-well band nw_y0..nw_y1 from x x0 to nw_ovh past the right edge W (x0 "" = nw_ovh past the left
+# edge too): tied to VDDL by the region's taps, shared by abutting region cells.
+proc dev::region_well {W {x0 ""}} {
+    set T [dict get $::template arch]
+    if {$x0 eq ""} { set x0 [expr {-[dict get $T nw_ovh]}] }
+    rect nwell $x0 [dict get $T nw_y0] [expr {$W + [dict get $T nw_ovh]}] [dict get $T nw_y1]
+}
+
+# A region tap: pol n (VDDL ntap, ntap_w x ntap_h, two contacts con + con_s apart) or p (VGND ptap, ptap_w x
+# ptap_h, one contact) centred at (cx, cy), li1 over its contacts (li_con1 past the end ones). Returns
+# {li-rect contact-centres-y}.
+proc dev::region_tap {pol cx cy} {
+    set R [dict get $::template region]
+    set h [expr {[r con] / 2.0}]
+    if {$pol eq "n"} {
+        set tw [dict get $R ntap_w]; set th [dict get $R ntap_h]
+        set p [expr {([r con] + [r con_s]) / 2.0}]
+        set ys [list [expr {$cy - $p}] [expr {$cy + $p}]]
+        set t nsd; set tc nsc
+    } else {
+        set tw [dict get $R ptap_w]; set th [dict get $R ptap_h]
+        set ys [list $cy]; set t psd; set tc psc
+    }
+    rect $t [expr {$cx - $tw / 2.0}] [expr {$cy - $th / 2.0}] [expr {$cx + $tw / 2.0}] [expr {$cy + $th / 2.0}]
+    foreach y $ys { rect $tc [expr {$cx - $h}] [expr {$y - $h}] [expr {$cx + $h}] [expr {$y + $h}] }
+    set li [list [expr {$cx - $h}] [expr {[lindex $ys 0] - $h - [r li_con1]}] [expr {$cx + $h}] [expr {[lindex $ys end] + $h + [r li_con1]}]]
+    rect locali {*}$li
+    return [list $li $ys]
+}
+
+# VGND ptaps of a region tap cell at x cx, ptap_edge from the bottom and top edges, li1 to the VGND strips.
+# Returns their centres y {bottom top}.
+proc dev::region_ptaps {cx} {
+    set T [dict get $::template arch]; set H [dict get $T site_h]
+    set cy [expr {[dict get $T ptap_edge] + [tpl region ptap_h] / 2.0}]
+    region_tap p $cx $cy
+    li_v $cx 0 $cy
+    region_tap p $cx [expr {$H - $cy}]
+    li_v $cx [expr {$H - $cy}] $H
+    return [list $cy [expr {$H - $cy}]]
+}
+
+# The VDDL ntap of a region tap cell at x cx (ntap_y): li1 down to the cell's VDDL met1 track (vddl_y), the
+# track on to the met2 pin's via1 at the centre xc, the met2 pin (dev::vddl_pin, m2w wide). Returns the pin's bottom y.
+proc dev::region_vddl_tap {cx xc W {m2w ""}} {
+    set R [dict get $::template region]
+    set y [dict get $R vddl_y]
+    lassign [region_tap n $cx [dict get $R ntap_y]] li
+    li_v $cx [expr {$y - [r mcon] / 2.0}] [lindex $li 3]
+    mcon $cx $y
+    set tw [tpl arch track_w]
+    set ext [expr {[r mcon] / 2.0 + [r m1_mcon1]}]
+    return [vddl_pin $y $xc $cx $ext $tw $m2w]
+}
+
+# Implant hints of a region cell of width W (hd double-row profile): nsdm bands at the bottom and top edges
+# (up to nsdm_row_top from each edge), the psdm band psdm_row_bot..H - psdm_row_bot; with ntap (a region
+# ntap's centre y, "" = none) the ntap's own nsdm runs across the cell and the psdm band opens there; with
+# ptaps {cx cy ...} the ptaps' own psdm cut into the nsdm bands (hd tap-cell profile). Returns {nd pd}.
+proc dev::region_hints {W {ntap ""} {ptaps {}}} {
+    set T [dict get $::template arch]; set H [dict get $T site_h]
+    set g [r sdm_grow]; set ne [dict get $T nsdm_edge]
+    set nt [dict get $T nsdm_row_top]; set pb [dict get $T psdm_row_bot]
+    set nd [list [list 0 [expr {-$ne}] $W $nt] [list 0 [expr {$H - $nt}] $W [expr {$H + $ne}]]]
+    set pd [list [list 0 $pb $W [expr {$H - $pb}]]]
+    if {$ntap ne ""} {
+        set hh [expr {[tpl region ntap_h] / 2.0 + $g}]
+        set hole [list 0 [expr {$ntap - $hh}] $W [expr {$ntap + $hh}]]
+        set pd [rects_minus $pd $hole]
+        lappend nd $hole
+    }
+    foreach {cx cy} $ptaps {
+        set hole [list [expr {$cx - [tpl region ptap_w] / 2.0 - $g}] [expr {$cy - [tpl region ptap_h] / 2.0 - $g}] \
+                       [expr {$cx + [tpl region ptap_w] / 2.0 + $g}] [expr {$cy + [tpl region ptap_h] / 2.0 + $g}]]
+        set nd [rects_minus $nd $hole]
+        lappend pd $hole
+    }
+    return [list $nd $pd]
+}
+
+# The supply ports of a region cell of width W: VDDL (met2 pin at xc from m2y1), VDDH and the two VGND rails
+# (met1, abutment), numbered from idx; m2w: the met2 pin's width (default vddl_m2_w).
+proc dev::region_supply_ports {xc m2y1 W idx {m2w ""}} {
+    set T [dict get $::template arch]
+    set rh [expr {[dict get $T rail_w] / 2.0}]
+    if {$m2w eq ""} { set m2w [dict get $T vddl_m2_w] }
+    set m2h [expr {$m2w / 2.0}]
+    # (the VDDL label box is the pin's top m2w square, clear of a li1 pin label under the pin's lower part; the
+    # LEF pin is still the whole met2 shape)
+    set m2y2 [expr {$m2y1 + [dict get $T vddl_m2_h]}]
+    mkport VDDL metal2 [expr {$xc - $m2h}] [expr {$m2y2 - $m2w}] [expr {$xc + $m2h}] $m2y2 $idx inout power
+    mkport VDDH metal1 0 [expr {[dict get $T vddh_y] - $rh}] $W [expr {[dict get $T vddh_y] + $rh}] [incr idx] inout power abutment
+    incr idx
+    mkport VGND metal1 0 [expr {[dict get $T vgnd_y0] - $rh}] $W [expr {[dict get $T vgnd_y0] + $rh}] $idx inout ground abutment
+    mkport VGND metal1 0 [expr {[dict get $T vgnd_y1] - $rh}] $W [expr {[dict get $T vgnd_y1] + $rh}] $idx inout ground abutment
+    return [incr idx]
 }

@@ -10,13 +10,21 @@
 #   tclsh cells/library.tcl cells                   the listed cells, one line
 #   tclsh cells/library.tcl spec <cell> <key>       one entry of the cell's spec (error if absent)
 #   tclsh cells/library.tcl where <key> <value>     the listed cells whose spec <key> is <value>
+#   tclsh cells/library.tcl logic                   the listed cells with logic (no `kind welltap` in their spec):
+#                                                   the timing views, sims and characterization run for these only
+#   tclsh cells/library.tcl taps                    the listed well-tap cells (spec `kind welltap`: a DC test instead)
+#   tclsh cells/library.tcl region                  the listed VDDL-region cells (spec `region vddl`)
 # From Tcl: `source cells/library.tcl`, then `lib::cells`, `lib::spec <cell> <key>`, `lib::has <cell> <key>`.
 namespace eval lib {
-    variable cells {lsup_1 lsclk_1}
+    variable cells {lsup_1 lsclk_1 tapl_1 tapledge_1 lsdn_1}
     variable dir [file dirname [file normalize [info script]]]
 }
 
 proc lib::cells {} { variable cells; return $cells }
+# the listed cells with logic, the well taps, the VDDL-region cells
+proc lib::logic {} { return [lmap c [cells] { expr {[has $c kind] && [spec $c kind] eq "welltap" ? [continue] : $c} }] }
+proc lib::taps {} { return [lmap c [cells] { expr {[has $c kind] && [spec $c kind] eq "welltap" ? $c : [continue]} }] }
+proc lib::region {} { return [lmap c [cells] { expr {[has $c region] && [spec $c region] eq "vddl" ? $c : [continue]} }] }
 proc lib::family {cell} { return [lindex [split $cell _] 0] }
 proc lib::drive {cell} { return [lindex [split $cell _] end] }
 
@@ -46,6 +54,9 @@ proc lib::spec {cell key} {
 if {[info exists argv0] && [file tail $argv0] eq "library.tcl"} {
     switch -- [lindex $argv 0] {
         cells { puts [lib::cells] }
+        logic { puts [lib::logic] }
+        taps { puts [lib::taps] }
+        region { puts [lib::region] }
         spec  { puts [lib::spec [lindex $argv 1] [lindex $argv 2]] }
         where {
             set r {}
@@ -54,6 +65,6 @@ if {[info exists argv0] && [file tail $argv0] eq "library.tcl"} {
             }
             puts $r
         }
-        default { puts stderr "usage: tclsh cells/library.tcl cells | spec <cell> <key> | where <key> <value>"; exit 2 }
+        default { puts stderr "usage: tclsh cells/library.tcl cells | logic | taps | region | spec <cell> <key> | where <key> <value>"; exit 2 }
     }
 }

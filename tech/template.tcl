@@ -53,6 +53,35 @@ tpl_define arch {
     gate_pad_n  0.21       ;# poly-contact cut distance from an ndiff edge (licon.14 0.19, li1 0.17)
     gate_pad_p  0.29       ;# poly-contact cut distance from a pdiff edge (licon.9 0.235, li1 0.17)
 }
+# The VDDL region (issue 7): cells powered by VDDL (lsdn, iso0, iso1; the next release's latch, adder, divider)
+# live only inside it. REGION RULE (also in every region cell's datasheet):
+#   - A region row is a run of abutting region cells on the library's double-height rows; its rails are the
+#     rows' own (VGND 0 / 5.44, VDDH 2.72: ordinary double rows, pdngen's followpins fit), VDDH crossing unused.
+#   - Every region cell carries the n-well band nw_y0..nw_y1 tied to VDDL, reaching both cell edges (nw_ovh past
+#     them), so abutting region cells share one well. Region cells other than the taps have no taps: their well
+#     is pin VPB and their p substrate pin VNB (the kit's convention), tied by the taps.
+#   - A row starts with tapledge_1 (R0) and ends with tapledge_1 (MY): its outer side holds the region's one well
+#     gap (edge_gap) to any VDDH n-well outside, so an hd cell or a level shifter may abut it there. Nothing
+#     else may stand at a region row's end: a region cell beside an hd or level-shifter cell puts wells of two
+#     potentials closer than nwell.2a allows (nw_s) and fails DRC (tests: signoff/drc.mk region arrays).
+#   - Taps: every point of the row within tap_reach of a VDDL ntap (latch-up LU.2/LU.3 in Magic's drc(full) allow
+#     15 um): a tap cell (tapl_1 inside, tapledge_1 at the ends) at most tap_pitch apart, centre to centre.
+#   - VDDL reaches every region cell by its own met2 pin (on the cell's met1 VDDL track), never by a rail.
+tpl_define region {
+    edge_gap    1.46       ;# tapledge_1: outer edge to its n well = nw_ovh (a VDDH neighbour's well past its own
+                           ;# edge) + nw_s (nwell.2a 1.27): the region's one well gap
+    tap_reach   14.0       ;# every point of a region row within this of a VDDL ntap (LU.2/LU.3 allow 15)
+    tap_pitch   28.0       ;# tap cells at most this far apart, centre to centre (2 x tap_reach)
+    ntap_w      0.17       ;# region VDDL ntap width (a contact wide, as the kit's tap cell's)
+    ntap_h      0.75       ;# its height: two contacts at con + con_s pitch, tap_c_ovl past each end
+    ntap_y      2.72       ;# its centre (under the VDDH rail, as the kit's tap: the band's middle)
+    ptap_w      0.17       ;# region VGND ptap width
+    ptap_h      0.48       ;# its height: one contact, 0.155 past it each end (area 0.0816 > tap_area)
+    tap_m2_w    0.32       ;# tapl_1's VDDL met2 pin width: one site wide, the pin keeps m2_s/2 from each edge so
+                           ;# two abutting taps keep met2.2 (0.14); via2 0.2 + 2 x 0.04 still fits
+    vddl_y      1.99       ;# the VDDL met1 track's centre in a region cell (bottom half, m1_s under the VDDH rail
+                           ;# band and beside the met2 pin's via1)
+}
 # Design rules relied on (um). cell-flow.md "Rule numbers met" and sky130A.tech drc section.
 tpl_define rules {
     grid        0.005      ;# manufacturing grid

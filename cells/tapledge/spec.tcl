@@ -8,7 +8,6 @@ lib::def tapledge pins   {VDDL VDDH VGND}            ;# .subckt pin order of the
 lib::def tapledge roles  {VDDL vddl VDDH vddh VGND gnd}  ;# role of each pin
 lib::def tapledge kind   welltap                     ;# a cell with no logic (see cells/tapl/spec.tcl)
 lib::def tapledge region vddl                        ;# a region cell: one at each end of every region row
-lib::def tapledge lef_class {CORE WELLTAP}           ;# LEF CLASS
 lib::def tapledge damages {tap_contact_one tap_contact_only}
                                                      ;# as tapl_1's
 lib::def tapledge targets {
