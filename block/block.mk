@@ -38,7 +38,10 @@ BLOCK_SPECS    := cells/library.tcl $(foreach f,$(sort $(foreach c,$(BLOCK_CELLS
 # block's reports name the cell each instance is, tests/test_block.py checks it against the roles)
 BLOCK_ENABLE_CELL := $(firstword $(shell tclsh cells/library.tcl where block_role enable))
 BLOCK_CLOCK_CELL  := $(or $(firstword $(shell tclsh cells/library.tcl where block_role clock)),$(BLOCK_ENABLE_CELL))
-BLOCK_CELL_MACROS := RS_CLOCK_CELL=$(BLOCK_CLOCK_CELL) RS_ENABLE_CELL=$(BLOCK_ENABLE_CELL)
+# the results return to VDDL through the cell whose block_role is result (a VDDL-region cell: block/pnr.tcl
+# puts it in the block's VDDL region row with the region's well taps)
+BLOCK_RESULT_CELL := $(firstword $(shell tclsh cells/library.tcl where block_role result))
+BLOCK_CELL_MACROS := RS_CLOCK_CELL=$(BLOCK_CLOCK_CELL) RS_ENABLE_CELL=$(BLOCK_ENABLE_CELL) RS_RESULT_CELL=$(BLOCK_RESULT_CELL)
 PLATFORM_DIR := $(FLOW_HOME)/platforms/sky130hd
 BLOCK_TLEF   := $(PLATFORM_DIR)/lef/sky130_fd_sc_hd.tlef
 BLOCK_HD_LEF := $(PLATFORM_DIR)/lef/sky130_fd_sc_hd_merged.lef
@@ -143,12 +146,12 @@ define BLOCK_PNR
 	  RS_LIB=$(BLOCK_RS_LIB) \
 	  NETLIST=$(BLK)/synth/$(BLOCK_TOP).v SDC=$(BLK)/$(BLOCK_TOP).sdc TOPMOD=$(BLOCK_TOP) OUT=$(1) \
 	  THREADS=$(BLOCK_THREADS) UTIL=$(BLOCK_UTIL) DENSITY=$(BLOCK_DENSITY) HOLD_MARGIN=$(BLOCK_HOLD_MARGIN) \
-	  LS_MASTERS="$(BLOCK_CELLS)" DAMAGE=$(2) $(OPENROAD) -no_init -exit block/pnr.tcl > $(1)/pnr.log 2>&1; rc=$$?; \
+	  LS_MASTERS="$(BLOCK_CELLS)" LIBRARY_TCL=$(TOP)/cells/library.tcl DAMAGE=$(2) $(OPENROAD) -no_init -exit block/pnr.tcl > $(1)/pnr.log 2>&1; rc=$$?; \
 	  $(call BLOCK_T1,$(3)pnr); \
 	  if [ $$rc -ne 0 ]; then tail -20 $(1)/pnr.log; echo "RESULT FAIL openroad exit $$rc" >> $(1)/pnr.rpt; exit 1; fi
 endef
 BLOCK_PNR_DEPS := $(BLK)/synth/$(BLOCK_TOP).v $(BLK)/$(BLOCK_TOP).sdc block/pnr.tcl block/pdn.tcl tech/template.tcl \
-                  block/pgrid.tcl block/route_drc_count.tcl $(BLOCK_SITE_LEF) $(BLOCK_LS_LEFS) $(BLOCK_RS_LIB)
+                  block/pgrid.tcl block/route_drc_count.tcl $(BLOCK_SITE_LEF) $(BLOCK_LS_LEFS) $(BLOCK_RS_LIB) $(BLOCK_SPECS)
 BLOCK_PNR_OUT := $(addprefix $(BLK)/pnr/,pnr.rpt $(BLOCK_TOP).odb $(BLOCK_TOP).def $(BLOCK_TOP).lvs.v)
 $(BLOCK_PNR_OUT) &: $(BLOCK_PNR_DEPS)
 	$(call BLOCK_PNR,$(BLK)/pnr,)

@@ -2,10 +2,25 @@
 # FIRM and while no double-height row exists). Nets: VDDH (hd VPWR/VPB, our VDDH), VGND (hd VGND/VNB,
 # our VGND), VDDL (our met2 VDDL pins only).
 #   met1 followpins on the hd rails (VDDH/VGND), met4 VDDH/VGND straps, one met4 VDDL strap centred
-#   on the level shifters' VDDL pins ($vddl_cx, dbu) and a macro grid on the level-shifter instances
-#   that drops via2+via3 from the strap onto each met2 VDDL pin.
+#   on the column's level shifters' VDDL pins ($vddl_cx, dbu) and a macro grid on those instances
+#   that drops via2+via3 from the strap onto each met2 VDDL pin; along the VDDL region row a met3 VDDL
+#   strap and a macro grid dropping via2 onto the region cells' met2 VDDL pins.
 # Strap sizes (strap_w, strap_pitch) are set by block/pnr.tcl, which also checks every VDDL pin
 # lies under the VDDL strap.
+# the net of each supply pin (every cell): hd VPWR and our VDDH on VDDH, VGND on VGND, our VDDL on VDDL
+set supply_net {VPWR VDDH VDDH VDDH VGND VGND VDDL VDDL}
+# the VDDL-region cells' body pins first (OpenROAD: the first rule matching a pin wins): each on the net of
+# the supply pin its spec names (spec body, e.g. VPB -> VDDL: the region's n well is VDDL's, not VDDH's)
+foreach inst $rgn_insts {
+    set m [[$inst getMaster] getName]
+    if {![lib::has $m body]} continue
+    foreach {bp sp} [lib::spec $m body] {
+        # -power / -ground as the supply pin's LEF USE
+        set use [expr {[[[$inst getMaster] findMTerm $sp] getSigType] eq "GROUND" ? "-ground" : "-power"}]
+        add_global_connection -net [dict get $supply_net $sp] -inst_pattern "^[regsub -all {[][\\.^$*+?(){}|]} [$inst getName] {\\&}]\$" \
+            -pin_pattern "^$bp\$" $use
+    }
+}
 add_global_connection -net VDDH -inst_pattern {.*} -pin_pattern {^VPWR$} -power
 add_global_connection -net VDDH -inst_pattern {.*} -pin_pattern {^VPB$}
 add_global_connection -net VDDH -inst_pattern {.*} -pin_pattern {^VDDH$}
@@ -31,5 +46,17 @@ add_pdn_stripe -grid core -layer met4 -width $strap_w -pitch [expr {2.0 * ($cx1 
     -offset $vddl_off -number_of_straps 1 -nets {VDDL}
 add_pdn_connect -grid core -layers {met1 met4}
 
-define_pdn_grid -macro -name ls_grid -voltage_domains CORE -instances [lmap i $ls_insts {$i getName}] -halo 0
+define_pdn_grid -macro -name ls_grid -voltage_domains CORE -instances [lmap i $col_insts {$i getName}] -halo 0
 add_pdn_connect -grid ls_grid -layers {met2 met4}
+
+# the VDDL region row: one met3 VDDL strap along it ($vddl_ry, dbu: centred on the region cells' met2 pins in
+# y, each pin holding it), joined to the met4 VDDL strap where they cross, and a macro grid on the region's
+# instances that drops via2 from the met3 strap onto each met2 VDDL pin
+if {[llength $rgn_insts]} {
+    set core_ly [expr {double($cy0) / $dbu}]
+    add_pdn_stripe -grid core -layer met3 -width $rstrap_w -pitch [expr {2.0 * ($cy1 - $cy0) / $dbu}] \
+        -offset [mgrid [expr {double($vddl_ry) / $dbu - $core_ly}]] -number_of_straps 1 -nets {VDDL}
+    add_pdn_connect -grid core -layers {met3 met4}
+    define_pdn_grid -macro -name region_grid -voltage_domains CORE -instances [lmap i $rgn_insts {$i getName}] -halo 0
+    add_pdn_connect -grid region_grid -layers {met2 met3}
+}

@@ -41,11 +41,13 @@ if {$unann} { lappend fails "$unann drivers without extracted parasitics" }
 foreach clk [all_clocks] {
     rpt clock "[get_name $clk] period [get_property $clk period] sources [get_full_name [get_property $clk sources]]"
 }
+# every listed cell's instances; the arcs are timed through those of the cells with logic (the well taps,
+# spec kind welltap, have none)
 set ls_insts {}
 foreach c $ls_cells {
     set ci [get_cells -quiet -filter "ref_name == $c" *]
     rpt ls_instances_$c [llength $ci]
-    foreach i $ci { lappend ls_insts $i; rpt cell_of_[get_full_name $i] $c }
+    foreach i $ci { if {$c in [lib::logic]} { lappend ls_insts $i }; rpt cell_of_[get_full_name $i] $c }
 }
 rpt ls_instances [llength $ls_insts]
 # Liberty limits of every listed cell in the Liberty file the timer read (pin value, else library
