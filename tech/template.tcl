@@ -62,8 +62,9 @@ tpl_define arch {
 #     is pin VPB and their p substrate pin VNB (the kit's convention), tied by the taps.
 #   - A row starts with tapledge_1 (R0) and ends with tapledge_1 (MY): its outer side holds the region's one well
 #     gap (edge_gap) to any VDDH n-well outside, so an hd cell or a level shifter may abut it there. Nothing
-#     else may stand at a region row's end: a region cell beside an hd or level-shifter cell puts wells of two
-#     potentials closer than nwell.2a allows (nw_s) and fails DRC (tests: signoff/drc.mk region arrays).
+#     else may stand at a region row's end: a region cell closer than edge_gap to an hd or level-shifter cell
+#     puts wells of two potentials closer than nwell.2a allows (nw_s: DRC fails); abutting, the two wells
+#     merge and short VDDL to VDDH (the row's extraction/LVS fails). Tests: signoff/drc.mk region arrays.
 #   - Taps: every point of the row within tap_reach of a VDDL ntap (latch-up LU.2/LU.3 in Magic's drc(full) allow
 #     15 um): a tap cell (tapl_1 inside, tapledge_1 at the ends) at most tap_pitch apart, centre to centre.
 #   - VDDL reaches every region cell by its own met2 pin (on the cell's met1 VDDL track), never by a rail.
