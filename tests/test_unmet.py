@@ -46,11 +46,13 @@ def test_every_brief_id_in_unmet_or_met():
     ids = _brief_ids()
     unmet = {r[0] for r in _unmet()}
     met = set(_met())
-    missing = [i for i in ids if i not in unmet and i not in met]
+    missing = [i for i in ids + sorted(f"cell.{c}" for c in CELLS) if i not in unmet and i not in met]
     assert not missing, f"ids of the brief in neither tests/UNMET.tsv nor tests/met.tsv: {missing}"
     both = sorted(unmet & met)
     assert not both, f"ids both met and unmet: {both}"
-    unknown = sorted(set(met) - set(ids))
+    # a listed cell the brief does not name (tapledge_1: the VDDL region's edge tap, issue 7) is met like any cell
+    listed = {f"cell.{c}" for c in CELLS}
+    unknown = sorted(set(met) - set(ids) - listed)
     assert not unknown, f"tests/met.tsv names ids the brief does not have: {unknown}"
 
 
@@ -58,7 +60,7 @@ def test_unmet_rows_are_brief_ids_or_target_misses():
     ids = set(_brief_ids())
     for fig, target, measured, issue in _unmet():
         assert target and measured and issue, fig
-        if fig in ids:
+        if fig in ids or fig in {f"cell.{c}" for c in CELLS}:
             continue
         w = fig.split()
         assert len(w) == 3 and w[0] in CELLS, f"UNMET row {fig!r} is neither a brief id nor '<cell> <figure> <cond>'"
