@@ -858,29 +858,50 @@ proc dev::region_vddl_tap {cx xc W {m2w ""}} {
     return [vddl_pin $y $xc $cx $ext $tw $m2w]
 }
 
-# Implant hints of a region cell of width W (hd double-row profile): nsdm bands at the bottom and top edges
-# (up to nsdm_row_top from each edge), the psdm band psdm_row_bot..H - psdm_row_bot; with ntap (a region
-# ntap's centre y, "" = none) the ntap's own nsdm runs across the cell and the psdm band opens there; with
-# ptaps {cx cy ...} the ptaps' own psdm cut into the nsdm bands (hd tap-cell profile). Returns {nd pd}.
+# Implant hints of a region cell of width W (hd double-row profile): nsdm bands at the bottom and top edges (up to
+# nsdm_row_top from each edge) and the psdm band psdm_row_bot..H - psdm_row_bot. A tap cell (ntap = its region
+# ntap's centre y) has the hd tap-cell profile instead: nsdm only nsdm_edge around each edge with the VGND ptaps'
+# psdm across the cell between (ptaps {cx cy ...}), and the psdm band open for the ntap's own nsdm across the cell
+# (a band piece thinner than vt_s beside that opening is dropped). Returns {nd pd}.
 proc dev::region_hints {W {ntap ""} {ptaps {}}} {
     set T [dict get $::template arch]; set H [dict get $T site_h]
     set g [r sdm_grow]; set ne [dict get $T nsdm_edge]
     set nt [dict get $T nsdm_row_top]; set pb [dict get $T psdm_row_bot]
-    set nd [list [list 0 [expr {-$ne}] $W $nt] [list 0 [expr {$H - $nt}] $W [expr {$H + $ne}]]]
-    set pd [list [list 0 $pb $W [expr {$H - $pb}]]]
-    if {$ntap ne ""} {
-        set hh [expr {[tpl region ntap_h] / 2.0 + $g}]
-        set hole [list 0 [expr {$ntap - $hh}] $W [expr {$ntap + $hh}]]
-        set pd [rects_minus $pd $hole]
-        lappend nd $hole
+    if {$ntap eq ""} {
+        set nd [list [list 0 [expr {-$ne}] $W $nt] [list 0 [expr {$H - $nt}] $W [expr {$H + $ne}]]]
+        return [list $nd [list [list 0 $pb $W [expr {$H - $pb}]]]]
     }
+    set nd [list [list 0 [expr {-$ne}] $W $ne] [list 0 [expr {$H - $ne}] $W [expr {$H + $ne}]]]
+    set pd {}
     foreach {cx cy} $ptaps {
-        set hole [list [expr {$cx - [tpl region ptap_w] / 2.0 - $g}] [expr {$cy - [tpl region ptap_h] / 2.0 - $g}] \
-                       [expr {$cx + [tpl region ptap_w] / 2.0 + $g}] [expr {$cy + [tpl region ptap_h] / 2.0 + $g}]]
-        set nd [rects_minus $nd $hole]
-        lappend pd $hole
+        set ph [expr {[tpl region ptap_h] / 2.0 + $g}]
+        if {$cy < $H / 2.0} { lappend pd [list 0 $ne $W [expr {$cy + $ph}]] } else { lappend pd [list 0 [expr {$cy - $ph}] $W [expr {$H - $ne}]] }
     }
+    set hh [expr {[tpl region ntap_h] / 2.0 + $g}]
+    lappend nd [list 0 [expr {$ntap - $hh}] $W [expr {$ntap + $hh}]]
+    lappend pd {*}[band_hole 0 $W $pb [expr {$H - $pb}] 0 [expr {$ntap - $hh}] $W [expr {$ntap + $hh}] 1]
     return [list $nd $pd]
+}
+
+# The VDDH rail's tie-off in a region cell of width W: an li1 pad (li_w x vddh_tie) and an mcon under the rail at
+# the first hd rail-mcon x whose pad keeps li_s from every li1 rectangle of avoid ({x1 y1 x2 y2} ...). Returns x.
+proc dev::region_vddh_tie {W avoid} {
+    set T [dict get $::template arch]
+    set hx [expr {[r li_w] / 2.0}]; set h [expr {[tpl region vddh_tie] / 2.0}]; set y [dict get $T vddh_y]; set m [r mcon]
+    for {set x [expr {[dict get $T mcon_x0] + $m / 2.0}]} {$x + $m / 2.0 <= $W + 1e-9} {set x [expr {$x + [dict get $T site_w]}]} {
+        set ok 1
+        foreach a $avoid {
+            lassign $a ax1 ay1 ax2 ay2
+            if {$ax1 < $x + $hx + [r li_s] - 1e-9 && $ax2 > $x - $hx - [r li_s] + 1e-9 &&
+                $ay1 < $y + $h + [r li_s] - 1e-9 && $ay2 > $y - $h - [r li_s] + 1e-9} { set ok 0; break }
+        }
+        if {$ok} {
+            rect locali [expr {$x - $hx}] [expr {$y - $h}] [expr {$x + $hx}] [expr {$y + $h}]
+            mcon $x $y
+            return $x
+        }
+    }
+    error "no room for the VDDH rail's tie-off pad"
 }
 
 # The supply ports of a region cell of width W: VDDL (met2 pin at xc from m2y1), VDDH and the two VGND rails

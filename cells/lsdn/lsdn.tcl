@@ -16,6 +16,7 @@
 #   X                MNX/MPX's drain column, widened to the nearest hd pin-grid x at a grid y by the pad row
 #   VDDL             met1 track (tech/template.tcl region vddl_y) from the source column to the via1 and met2 pin
 #                    at the cell centre
+#   VDDH             the rail only, tied off by an li1 pad + mcon clear of the li1 crossing the rail band
 # No taps: the n well is pin VPB, the p substrate pin VNB (kit convention), tied by the region's tap cells.
 # Limits (the proc stops with a message naming the limit): every nf = 1; MNA/MPA and MNX/MPX each share one
 # gate (equal l within a pair); MNX/MPX l >= 0.40; MPA top <= the VDDH rail less an endcap and half poly_s
@@ -120,6 +121,14 @@ proc lsdn_1 {outdir {sizes_file ""}} {
     set X_y [dev::g [expr {$pin_y0 + $pin_dy * round(($cy2 - $pin_y0) / $pin_dy)}]]
     if {$X_y - $lh < [lindex $liXp 1] || $X_y + $lh > [lindex $liXn 3]} { error "lsdn_1 layout: no pin-grid y on the X column" }
     if {$X_x > $xd2 + 1e-9} { dev::li_h $X_y $xd2 [expr {$X_x + $lh}] }
+    # the VDDH rail's tie-off pad, clear of every li1 shape that reaches the rail band
+    set avoid [concat [dict get $D(MPA) li] [dict get $D(MPX) li] [list \
+        [list [expr {$xs - $lh}] [expr {min($vy - $mcon / 2.0, [lindex [dict get $D(MPA) li] 0 1])}] [expr {$xs + $lh}] [lindex [dict get $D(MPX) li] 0 3]] \
+        [list [expr {$xd1 - $lh}] [lindex [dict get $D(MNA) li] 1 1] [expr {$xd1 + $lh}] [lindex $liA 3]] \
+        [list [expr {$ab_x - $lh}] [expr {$y_ab - $lh}] [expr {$xd1 + $lh}] [expr {$y_ab + $lh}]] \
+        [list [expr {$ab_x - $lh}] [expr {$y_ab - $lh}] [expr {$ab_x + $lh}] [expr {$cy2 + $h + $li_con1}]] \
+        [list [expr {$xd2 - $lh}] [lindex $liXp 1] [expr {$X_x + $lh}] [lindex $liXn 3]]]]
+    set vddh_tie_x [dev::region_vddh_tie $W $avoid]
 
     # ---------- ports and labels ----------
     dev::mkport A locali [expr {$A_x - $lh}] [expr {$A_y - $lh}] [expr {$A_x + $lh}] [expr {$A_y + $lh}] 1 input signal
@@ -150,7 +159,7 @@ proc lsdn_1 {outdir {sizes_file ""}} {
     set hv [dev::bridge_hints $hv $ah]
     dev::cell_props $W $H $nd $pd $hv
 
-    dev::write_geom $outdir $cell cells/lsdn/lsdn.tcl {W H xs xd1 xd2 ab_x y_ab A_x A_y A_cx cy2 X_x X_y xc m2y1} D
+    dev::write_geom $outdir $cell cells/lsdn/lsdn.tcl {W H xs xd1 xd2 ab_x y_ab A_x A_y A_cx cy2 X_x X_y xc m2y1 vddh_tie_x} D
     dev::cell_write $outdir $cell
     return [list $W $H]
 }
