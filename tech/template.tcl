@@ -62,8 +62,9 @@ tpl_define arch {
 #     is pin VPB and their p substrate pin VNB (the kit's convention), tied by the taps.
 #   - A row starts with tapledge_1 (R0) and ends with tapledge_1 (MY): its outer side holds the region's one well
 #     gap (edge_gap) to any VDDH n-well outside, so an hd cell or a level shifter may abut it there. Nothing
-#     else may stand at a region row's end: a region cell beside an hd or level-shifter cell puts wells of two
-#     potentials closer than nwell.2a allows (nw_s) and fails DRC (tests: signoff/drc.mk region arrays).
+#     else may stand at a region row's end: a region cell closer than edge_gap to an hd or level-shifter cell
+#     puts wells of two potentials closer than nwell.2a allows (nw_s: DRC fails); abutting, the two wells
+#     merge and short VDDL to VDDH (the row's extraction/LVS fails). Tests: signoff/drc.mk region arrays.
 #   - Taps: every point of the row within tap_reach of a VDDL ntap (latch-up LU.2/LU.3 in Magic's drc(full) allow
 #     15 um): a tap cell (tapl_1 inside, tapledge_1 at the ends) at most tap_pitch apart, centre to centre.
 #   - VDDL reaches every region cell by its own met2 pin (on the cell's met1 VDDL track), never by a rail.
@@ -74,11 +75,16 @@ tpl_define region {
     tap_pitch   28.0       ;# tap cells at most this far apart, centre to centre (2 x tap_reach)
     ntap_w      0.17       ;# region VDDL ntap width (a contact wide, as the kit's tap cell's)
     ntap_h      0.75       ;# its height: two contacts at con + con_s pitch, tap_c_ovl past each end
-    ntap_y      2.72       ;# its centre (under the VDDH rail, as the kit's tap: the band's middle)
+    ntap_y      1.99       ;# its centre: under the VDDL track (= vddl_y), so its li1 meets the track's mcon without
+                           ;# entering the VDDH rail band (where the rail's tie-off li1 pad and mcon sit)
     ptap_w      0.17       ;# region VGND ptap width
     ptap_h      0.48       ;# its height: one contact, 0.155 past it each end (area 0.0816 > tap_area)
     tap_m2_w    0.32       ;# tapl_1's VDDL met2 pin width: one site wide, the pin keeps m2_s/2 from each edge so
                            ;# two abutting taps keep met2.2 (0.14); via2 0.2 + 2 x 0.04 still fits
+    vddh_tie    0.34       ;# the VDDH rail's tie-off in a region cell: an li1 pad (li_w wide, this tall: li.6 area
+                           ;# 0.0561 needs 0.33) and an mcon under the
+                           ;# rail at an hd rail-mcon x, touching nothing else (the kit's fill cells do the same: the
+                           ;# kit deck's m1.x wants every met1 shape on an mcon or via)
     vddl_y      1.99       ;# the VDDL met1 track's centre in a region cell (bottom half, m1_s under the VDDH rail
                            ;# band and beside the met2 pin's via1)
 }
