@@ -30,7 +30,10 @@ proc tapledge_1 {outdir {sizes_file ""}} {
     set ptap_x [expr {$pin_x0 + $site_w}]
     lassign [dev::region_ptaps $ptap_x] ptb_cy ptt_cy
     set m2y1 [dev::region_vddl_tap $ntap_x $xc $W]
-    set vddh_tie_x [dev::region_vddh_tie $W {}]
+    # the VDDH tie-off pad keeps li_s from the VDDH li1 rail (li_w on the rail) of an hd cell or level shifter
+    # abutting the outer side (x = 0), as the region rule allows
+    set vy [dict get $::template arch vddh_y]
+    set vddh_tie_x [dev::region_vddh_tie $W [list [list [expr {-[tpl rules li_w]}] [expr {$vy - [tpl rules li_w] / 2.0}] 0.0 [expr {$vy + [tpl rules li_w] / 2.0}]]]]
     dev::region_supply_ports $xc $m2y1 $W 1
     lassign [dev::region_hints $W [tpl region ntap_y] [list $ptap_x $ptb_cy $ptap_x $ptt_cy]] nd pd
     dev::cell_props $W $H $nd $pd {}
