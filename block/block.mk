@@ -215,11 +215,15 @@ $(BC)/cell_li_space_%/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
 $(BC)/label_swap/damaged.gds: $(BLK)/gds/$(BLOCK_TOP).gds block/damage.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) block/damage.py $< $@ $(BLOCK_TOP) label_swap "q[0],q[1]" > $(@D)/damage.log 2>&1
-# the VDDL via stack onto the pin of one instance of a listed cell removed from the routed DEF, then
+# the VDDL via onto the met2 pin of one instance of a listed cell removed from the routed DEF, then
 # streamed out: case vddl_via_cut_<cell>
 $(BC)/vddl_via_cut_%/damaged.def: $(BLK)/pnr/$(BLOCK_TOP).def $(BLK)/pnr/pnr.rpt block/def_damage.tcl
 	@mkdir -p $(@D)
 	tclsh block/def_damage.tcl $< $@ VDDL $(BLK)/pnr/pnr.rpt $*
+# the VDDL vias onto every region tap's pin (every well tap of the list, spec kind welltap) removed
+$(BC)/vddl_via_cut_taps/damaged.def: $(BLK)/pnr/$(BLOCK_TOP).def $(BLK)/pnr/pnr.rpt block/def_damage.tcl
+	@mkdir -p $(@D)
+	tclsh block/def_damage.tcl $< $@ VDDL $(BLK)/pnr/pnr.rpt all $(TAP_CELLS)
 $(BC)/vddl_via_cut_%/damaged.gds: $(BC)/vddl_via_cut_%/damaged.def block/merge.py $(BLOCK_LS_GDSS)
 	$(call BLOCK_MERGE,$<,$@,$(@D)/merge.rpt,case_)
 # the double-height rows kept while pdngen runs (the naive flow): wrong followpin polarity

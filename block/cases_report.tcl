@@ -1,7 +1,8 @@
 # tclsh block/cases_report.tcl CASES.tsv CASES_DIR REPORT
 # Every damaged case must give its gate report's expected RESULT (PASS or FAIL): one line per case
 # "case gate expected got ok|WRONG", then RESULT PASS when every case behaved as expected.
-# A case whose name holds {cell} is one case per listed cell (block/cases_list.tcl).
+# A case whose name holds {cell} is one case per listed cell ({logic}, {tap}: per cell with logic, per well
+# tap; block/cases_list.tcl).
 lassign $argv tsv dir report
 source [file join [file dirname [file normalize [info script]]] cases_list.tcl]
 set out [open $report w]

@@ -4,7 +4,8 @@
 #   li_width W : one li1 bar W um wide, 1 um long, in the empty die corner
 #   cell_li_space S C : an li1 pair (0.3 um squares, li.6 area met) S um apart drawn inside the listed
 #                       cell C where the cell has no li1/licon/mcon within 0.5 um and 1 um from its edges,
-#                       so the checks must see into the cell as placed
+#                       so the checks must see into the cell as placed; in a cell with no such spot (a narrow
+#                       one) the cell's own closest li1 gap above 0.17 is narrowed to S instead
 #   label_swap A,B : the top-level texts A and B exchange their names
 import sys
 
@@ -39,13 +40,39 @@ elif mode == "cell_li_space":
     # this isotropic erosion, the placement the case has always had; klayout.db 0.30.12 rejects it)
     fits = free.sized(-(w // 2 + 1))
     pts = sorted((pt.x, pt.y) for poly in fits.each() for pt in poly.each_point_hull())
-    if not pts:
-        raise RuntimeError("no free li1 spot in %s" % cell)
-    g = int(round(0.005 / d))
-    x, y = [(k // g) * g for k in (pts[0][0] - w // 2, pts[0][1] - h // 2)]   # lower-left, 5 nm grid
-    c.shapes(li1).insert(pya.Box(x, y, x + h, y + h))
-    c.shapes(li1).insert(pya.Box(x + w - h, y, x + w, y + h))
-    print("cell_li_space %s at (%.3f, %.3f) um" % (cell, x * d, y * d))
+    if pts:
+        g = int(round(0.005 / d))
+        x, y = [(k // g) * g for k in (pts[0][0] - w // 2, pts[0][1] - h // 2)]   # lower-left, 5 nm grid
+        c.shapes(li1).insert(pya.Box(x, y, x + h, y + h))
+        c.shapes(li1).insert(pya.Box(x + w - h, y, x + w, y + h))
+        print("cell_li_space %s at (%.3f, %.3f) um" % (cell, x * d, y * d))
+    else:
+        # a cell with no free spot (a narrow one): of the cell's own li1 shapes facing each other across a gap
+        # wider than the rule (li.3 0.17) and along at least an li1 width (0.17), the closest pair; a bridge on
+        # the lower/left one over their common span brings the gap to S
+        rule, sv = int(round(0.17 / d)), int(round(s / d))
+        li = pya.Region(c.begin_shapes_rec(li1)).merged()
+        best = None
+        for ep in li.space_check(int(round(2.0 / d)), False, pya.Region.Projection).each():
+            e1, e2 = ep.first, ep.second
+            vert = e1.p1.x == e1.p2.x and e2.p1.x == e2.p2.x
+            horz = e1.p1.y == e1.p2.y and e2.p1.y == e2.p2.y
+            if not (vert or horz):
+                continue
+            a, b = (e1.p1.x, e2.p1.x) if vert else (e1.p1.y, e2.p1.y)
+            lo = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y)) if vert else max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x))
+            hi = min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y)) if vert else min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
+            gap = abs(a - b)
+            if gap <= rule or hi - lo < rule:
+                continue
+            if best is None or gap < best[0]:
+                best = (gap, vert, min(a, b), max(a, b), lo, hi)
+        if best is None:
+            raise RuntimeError("no free li1 spot and no li1 gap to narrow in %s" % cell)
+        gap, vert, a, b, lo, hi = best
+        box = pya.Box(a, lo, b - sv, hi) if vert else pya.Box(lo, a, hi, b - sv)
+        c.shapes(li1).insert(box)
+        print("cell_li_space %s: li1 gap %.3f narrowed to %s by %s um" % (cell, gap * d, s, box.to_dtype(d)))
 elif mode == "li_width":
     w = float(value)
     t.shapes(li1).insert(pya.DBox(x0, y0, x0 + w, y0 + 1.0))
