@@ -1,11 +1,14 @@
-# Block: a small hd counter whose clock and enable enter through the library's level shifters (the cell
-# of each block role: cells/<family>/spec.tcl block_role clock / enable), placed and routed by OpenROAD,
-# timed, streamed out to GDS and signed off (Magic DRC full, KLayout deck, LVS). Every listed cell
-# (cells/library.tcl) is read in every step: its LEF, GDS, CDL and its cell in the one Liberty.
+# Block: a small hd counter whose clock and enable enter through the library's level shifters and whose
+# results q[1:0] return to VDDL (ports q_l) through the down-shifter (the cell of each block role:
+# cells/<family>/spec.tcl block_role clock / enable / result), placed and routed by OpenROAD (the VDDL-region
+# cells in a VDDL region row with the region's well taps, tech/template.tcl region rule), timed, streamed out
+# to GDS and signed off (Magic DRC full, KLayout deck, LVS). Every listed cell (cells/library.tcl) is read in
+# every step: its LEF, GDS, CDL and, for the cells with logic, its cell in the one Liberty.
 #   make block          every block step and report (build/block/...)
 #   make block-cases    the gates' edge cases (tests/cases/block_cases.tsv, block_spec_cases.tsv)
 # Reports (key value lines, last line RESULT PASS|FAIL why):
-#   build/block/pnr/pnr.rpt            placement, route DRC count, check_power_grid VDDL/VDDH/VGND
+#   build/block/pnr/pnr.rpt            placement (the column, the region row), route DRC count,
+#                                      check_power_grid VDDL/VDDH/VGND
 #   build/block/sta/sta.rpt            STA at BLOCK_CORNER: arcs through every level shifter, the clock's
 #                                      cell, each listed cell's Liberty pin limits, unconstrained, slack
 #   build/block/spec_check.rpt         SDC/derates/limits/RC pair used == tech/corners.tcl
@@ -233,6 +236,14 @@ $(BC)/keep_dh_rows/damaged.gds: $(BC)/keep_dh_rows/pnr.rpt block/merge.py $(BLOC
 	$(call BLOCK_MERGE,$(@D)/$(BLOCK_TOP).def,$@,$(@D)/merge.rpt,case_)
 $(BC)/keep_dh_rows/lvs.rpt: $(BC)/keep_dh_rows/damaged.gds $(BLOCK_LS_SCH) block/magic_ext.tcl
 	$(call BLOCK_LVS,$<,$(@D)/$(BLOCK_TOP).lvs.v,$@,case_)
+# the region cells' body pins (spec body: VPB on VDDL) on VDDH in the powered netlist, as one global rule for
+# every cell's VPB would tie them: LVS must see the region's n well is VDDL
+$(BC)/region_body_vddh/damaged.v: $(BLK)/pnr/$(BLOCK_TOP).lvs.v
+	@mkdir -p $(@D)
+	sed 's/\.VPB(VDDL)/.VPB(VDDH)/' $< > $@
+	@! cmp -s $< $@
+$(BC)/region_body_vddh/lvs.rpt: $(BLK)/gds/$(BLOCK_TOP).gds $(BC)/region_body_vddh/damaged.v $(BLOCK_LS_SCH) block/magic_ext.tcl
+	$(call BLOCK_LVS,$<,$(@D)/damaged.v,$@,case_)
 # one level shifter moved n sites off its VDDL-aligned place: its pin still under the strap (n=2) or not (n=3)
 $(BC)/ls_shift_%/pnr.rpt: $(BLOCK_PNR_DEPS)
 	$(call BLOCK_PNR,$(@D),ls_shift_$*,case_)

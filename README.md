@@ -27,7 +27,7 @@ fresh build; they never copy).
 | `char/` | ngspice benches, the Liberty and Verilog writers, the VDDL driver chain |
 | `reports/` | `acceptance.md`: every cell beside the kit's cells, from one ngspice session (committed; `make views` refreshes it) |
 | `signoff/` | DRC (Magic full + the kit's KLayout deck, on the cell and on a KLayout-assembled abutment array), LVS (Magic + netgen), extraction, XOR against every hd cell, damaged copies, sign-off simulation and independent checks |
-| `block/` | the routed block (hd counter whose clock and enable enter through level shifters chosen by their spec's `block_role`) |
+| `block/` | the routed block (hd counter whose clock and enable enter through level shifters and whose results return to VDDL through the down-shifter, each chosen by its spec's `block_role`; the VDDL-region cells in a region row) |
 | `views/` | committed LEF, Liberty, Verilog |
 | `tests/` | thin pytest files that call make targets and read their reports; `cases/` (inputs we write; a family's own cases in `cases/<family>/`), `fixtures/` (inputs taken from elsewhere), `UNMET.tsv`, `met.tsv` |
 
@@ -69,9 +69,12 @@ Read a block's LEFs in this order: the kit's tech LEF, `views/relay_shift.tlef`,
   meters); every figure type is checked against an independent deck (`signoff/sim/accept_indep.tcl`); the
   feedback-cut copy must fail; the datasheets' side-by-side rows come from this session.
 - `block`, `block-cases`: an hd counter whose clock enters through the listed cell whose spec `block_role` is
-  clock (`lsclk_1`) and whose enable through the enable cell (`lsup_1`), placed and routed by OpenROAD: every
-  listed cell FIRM in one double-height column, each VDDL pin under one pdngen VDDL strap; `check_power_grid`,
-  STA (arcs and Liberty pin limits per cell), merged-GDS Magic DRC, KLayout DRC and LVS with the real cells.
+  clock (`lsclk_1`), whose enable through the enable cell (`lsup_1`) and whose results q[1:0] return to VDDL
+  ports q_l through the result cell (`lsdn_1`), placed and routed by OpenROAD: the level shifters FIRM in one
+  double-height column, each VDDL pin under one pdngen met4 VDDL strap; the VDDL-region cells in one region row
+  built by the region rule (edge tap R0 | region cells, inner taps | edge tap MY; body pins as their spec ties
+  them), under a met3 VDDL strap; `check_power_grid`, STA (arcs and Liberty pin limits per cell with logic),
+  merged-GDS Magic DRC, KLayout DRC and LVS with the real cells.
 
 Every gate has cases just past its limit on each side (in `tests/cases/`) that must fail, and just inside
 that must pass.
