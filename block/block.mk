@@ -247,6 +247,11 @@ $(BC)/region_body_vddh/lvs.rpt: $(BLK)/gds/$(BLOCK_TOP).gds $(BC)/region_body_vd
 # one level shifter moved n sites off its VDDL-aligned place: its pin still under the strap (n=2) or not (n=3)
 $(BC)/ls_shift_%/pnr.rpt: $(BLOCK_PNR_DEPS)
 	$(call BLOCK_PNR,$(@D),ls_shift_$*,case_)
+# the region's met3 VDDL strap 10 nm shorter than the region cells' met2 pins' common y span (under_10: pdngen
+# takes widths in 0.01 um steps; exactly as tall, it crashed pdngen) or one grid step taller (over_5): every
+# pin must hold the strap
+$(BC)/region_strap_%/pnr.rpt: $(BLOCK_PNR_DEPS)
+	$(call BLOCK_PNR,$(@D),region_strap_$*,case_)
 # the clock defined on the enable port: the registers are unclocked
 $(BC)/no_clock/damaged.sdc: $(BLK)/$(BLOCK_TOP).sdc
 	@mkdir -p $(@D)

@@ -4,8 +4,9 @@
 #               LIBRARY_TCL (cells/library.tcl: which listed cells are VDDL-region cells, well taps, body pins)
 #               UTIL (core utilization %), DENSITY (placement), HOLD_MARGIN (ns),
 #               LS_MASTERS (the library's cells, cells/library.tcl: every double-height master),
-#               DAMAGE (empty; for the gates' edge cases in block/block.mk only: keep_dh_rows, or
-#               ls_shift_<n>: the last level shifter placed n sites right of its VDDL-aligned place)
+#               DAMAGE (empty; for the gates' edge cases in block/block.mk only: keep_dh_rows,
+#               ls_shift_<n>: the last level shifter placed n sites right of its VDDL-aligned place, or
+#               region_strap_over_<nm>: the region's met3 VDDL strap nm taller than the region pins' common y span)
 # Outputs in $OUT: relay_counter.{odb,def}, relay_counter.pwr.v (powered netlist), relay_counter.lvs.v
 #   (powered, without the device-less tap/fill cells), pnr.rpt (key value lines), route_drc.rpt,
 #   power-grid error files.
@@ -291,6 +292,12 @@ if {[llength $rgn_insts]} {
     foreach inst $rgn_insts { lappend ys {*}[vddl_pin_box $inst y] }
     set plo [tcl::mathfunc::max {*}[lmap {a b} $ys {set a}]]
     set phi [tcl::mathfunc::min {*}[lmap {a b} $ys {set b}]]
+    # (DAMAGE=region_strap_over_<nm> / _under_<nm>, gate edge cases only: the strap as tall as the pins' common
+    # y span plus / minus nm)
+    if {[regexp {^region_strap_(over|under)_(\d+)$} $damage -> sense nm]} {
+        set rstrap_w [expr {double($phi - $plo + ($sense eq "over" ? 1 : -1) * $nm * $dbu / 1000) / $dbu}]
+    }
+    rpt region_vddl_strap_w_um $rstrap_w
     set rhalf [expr {round($rstrap_w * $dbu) / 2}]
     set vddl_ry [expr {(($plo + $phi) / 2 / $mg) * $mg}]
     set off 0
