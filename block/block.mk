@@ -252,6 +252,9 @@ $(BC)/ls_shift_%/pnr.rpt: $(BLOCK_PNR_DEPS)
 # pin must hold the strap
 $(BC)/region_strap_%/pnr.rpt: $(BLOCK_PNR_DEPS)
 	$(call BLOCK_PNR,$(@D),region_strap_$*,case_)
+# a one-site gap in the region row (its right edge tap one site off): a filler lands inside the region
+$(BC)/region_gap/pnr.rpt: $(BLOCK_PNR_DEPS)
+	$(call BLOCK_PNR,$(@D),region_gap,case_)
 # the clock defined on the enable port: the registers are unclocked
 $(BC)/no_clock/damaged.sdc: $(BLK)/$(BLOCK_TOP).sdc
 	@mkdir -p $(@D)

@@ -6,7 +6,8 @@
 #               LS_MASTERS (the library's cells, cells/library.tcl: every double-height master),
 #               DAMAGE (empty; for the gates' edge cases in block/block.mk only: keep_dh_rows,
 #               ls_shift_<n>: the last level shifter placed n sites right of its VDDL-aligned place, or
-#               region_strap_over_<nm>: the region's met3 VDDL strap nm taller than the region pins' common y span)
+#               region_strap_over_<nm> / _under_<nm>: the region's met3 VDDL strap nm taller / shorter than the
+#               region pins' common y span, or region_gap: the region row's right edge tap one site off)
 # Outputs in $OUT: relay_counter.{odb,def}, relay_counter.pwr.v (powered netlist), relay_counter.lvs.v
 #   (powered, without the device-less tap/fill cells), pnr.rpt (key value lines), route_drc.rpt,
 #   power-grid error files.
@@ -224,6 +225,8 @@ if {[llength $rgn_cells]} {
     set x $rx; set nt 0
     foreach s $seq {
         lassign $s m o inst
+        # (DAMAGE=region_gap, a gate edge case only: the right edge tap one site off, a gap before it)
+        if {$damage eq "region_gap" && $s eq [lindex $seq end]} { incr x $site_w }
         if {$inst eq ""} {
             set inst [odb::dbInst_create $block $m region_tap_$nt]
             incr nt
@@ -235,6 +238,7 @@ if {[llength $rgn_cells]} {
         rpt_inst $inst
         incr x [$m getWidth]
     }
+    if {$damage eq "region_gap"} { incr row_w $site_w }
     rpt region_row_um "[um $rx] [um $ry] [um [expr {$rx + $row_w}]] [um [expr {$ry + [$dh_site getHeight]}]] R0"
     rpt region_order [join [lmap s $seq {string cat [[lindex $s 0] getName] : [lindex $s 1]}] ,]
     # tap centres at most tap_pitch apart (tech/template.tcl region tap_pitch)
@@ -386,6 +390,17 @@ foreach inst $placed x [concat $ls_x $rgn_x] {
     if {[lindex [$inst getLocation] 0] != $x || [$inst getPlacementStatus] ne "FIRM"} { incr moved }
 }
 gate ls_moved $moved [expr {$moved == 0}]
+# nothing but the region's own cells inside the region row's box (the region rule decides what stands next to
+# what: other cells only beyond its edge taps' outer sides)
+if {[llength $rgn_insts]} {
+    set foreign 0
+    foreach inst [$block getInsts] {
+        if {$inst in $rgn_insts} continue
+        set b [$inst getBBox]
+        if {[$b xMin] < $rx + $row_w && [$b xMax] > $rx && [$b yMin] < $ry + [$dh_site getHeight] && [$b yMax] > $ry} { incr foreign }
+    }
+    gate region_foreign_instances $foreign [expr {$foreign == 0}]
+}
 
 # ---- routing ------------------------------------------------------------------------------------
 set_routing_layers -signal met1-met5 -clock met1-met5

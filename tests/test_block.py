@@ -123,6 +123,7 @@ def test_block_results_lsdn():
     pitch = subprocess.run(["tclsh"], input=f"source {TOP / 'tech' / 'template.tcl'}; puts [tpl region tap_pitch]",
                            capture_output=True, text=True, check=True).stdout.strip()
     assert float(d["region_tap_pitch_max_um"]) <= float(pitch), (pitch, d)
+    assert int(d["region_foreign_instances"]) == 0, d
     x0, y0, x1, y1 = map(float, d["region_row_um"].split()[:4])
     row = sorted((tuple(map(float, v.split()[1:5])), v.split()[0]) for k, v in d.items()
                  if k.startswith("ls_inst_") and v.split()[0] in REGION)
