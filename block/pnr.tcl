@@ -334,6 +334,17 @@ foreach inst $rgn_insts {
         gate body_[$inst getName]_$bp $bn [expr {$bn eq $sn && $bn ne "none"}]
     }
 }
+# the region cells' connections (every pin's net; a net that is a block port: its direction)
+set ports {}
+foreach inst $rgn_cells {
+    foreach it [$inst getITerms] {
+        set n [$it getNet]
+        if {$n eq "NULL"} continue
+        rpt net_of_[$inst getName]_[[$it getMTerm] getName] [$n getName]
+        foreach bt [$n getBTerms] { dict set ports [$n getName] [$bt getIoType] }
+    }
+}
+dict for {n io} $ports { rpt port_$n $io }
 # recreate the double-height rows under our placed cells only
 set i 0
 foreach inst [expr {$damage eq "keep_dh_rows" ? {} : $placed}] {

@@ -92,26 +92,21 @@ def test_block_results_lsdn():
     d, r = gate("pnr/pnr.rpt")
     insts = [k[len("ls_inst_"):] for k, v in d.items() if k.startswith("ls_inst_") and v.split()[0] == cell]
     assert len(insts) >= 2, d
-    # the routed netlist: q[i] -> A, X -> q_l[i]
-    v = (BLK / "pnr" / "relay_counter.pwr.v").read_text()
+    # q[i] -> A, X -> the VDDL-level output port q_l[i] (the pnr report's net_of_<inst>_<pin>, port_<net>)
     pins = cell_spec(cell, "roles").split()
     roles = dict(zip(pins[0::2], pins[1::2]))
     a = next(p for p, ro in roles.items() if ro == "input")
     x = next(p for p, ro in roles.items() if ro == "output")
     seen = set()
     for i in insts:
-        m = re.search(rf"\b{cell}\s+{re.escape(i)}\s*\((.*?)\);", v, re.S)
-        assert m, (i, "not in the routed netlist")
-        conn = dict(re.findall(r"\.(\w+)\(([^)]*)\)", m.group(1)))
-        qa = re.fullmatch(r"\\?q\[(\d+)\]\s*", conn[a].strip())
-        qx = re.fullmatch(r"\\?q_l\[(\d+)\]\s*", conn[x].strip())
-        assert qa and qx and qa.group(1) == qx.group(1), (i, conn)
+        qa = re.fullmatch(r"q\[(\d+)\]", d[f"net_of_{i}_{a}"])
+        qx = re.fullmatch(r"q_l\[(\d+)\]", d[f"net_of_{i}_{x}"])
+        assert qa and qx and qa.group(1) == qx.group(1), (i, d)
+        assert d[f"port_{d[f'net_of_{i}_{x}']}"] == "OUTPUT", (i, d)
         seen.add(qx.group(1))
         for bp, net in zip(*[iter(cell_spec(cell, "body").split())] * 2):
-            assert d[f"body_{i}_{bp}"] == net, (i, bp, d)
-            assert conn[bp].strip() == net, (i, bp, conn)
+            assert d[f"body_{i}_{bp}"] == net and d[f"net_of_{i}_{bp}"] == net, (i, bp, d)
     assert len(seen) >= 2, seen
-    assert re.search(r"output\s*\[1:0\]\s*q_l", v), "no VDDL-level output port q_l"
     # the region row: edge R0 | region cells, inner taps | edge MY, abutting, in the row's box
     order = [e.split(":") for e in d["region_order"].split(",")]
     edge, inner = d["region_edge_tap"], d["region_inner_tap"]
