@@ -5,12 +5,15 @@
 # reference capacitor; a .control script runs one transient per input slew, the pin-capacitance edge and the
 # leakage hold on the circuit loaded once), their fallback copies char_<e>.alt.sp and meta.tcl (exact axes,
 # times, levels).
-# Methods (so an independent deck can reproduce every figure):
-#  - input A: ideal PWL ramp 0 -> VDDL (session r) or VDDL -> 0 (session f); its 20-80 % time is the table
+# Methods (so an independent deck can reproduce every figure). VIN = the supply of the input's level (spec
+# input_level: VDDL for an up-shifter, VDDH for lsdn), VOUT = the output's power (spec output_power):
+#  - input A: ideal PWL ramp 0 -> VIN (session r) or VIN -> 0 (session f); its 20-80 % time is the table
 #    slew (ramp 0-100 % = slew / 0.6). Each run starts from the DC operating point of the input level before
 #    the edge (latch state picked by .nodeset), holds init_hold_frac * settle, ramps, settles.
-#  - delay: A crossing input_threshold_pct of VDDL -> X crossing output_threshold_pct of VDDH.
-#  - transition: X between slew_lower_pct and slew_upper_pct of VDDH (not derated).
+#  - delay: A crossing input_threshold_pct of VIN -> X crossing output_threshold_pct of VOUT.
+#  - transition: X between slew_lower_pct and slew_upper_pct of VOUT (not derated), from the last crossing of the
+#    first threshold (a coupled dip before the edge does not start it) to the first crossing of the second.
+#  - body pins (roles nwell / pwell) on the supply the region's taps tie them to (spec body): metered with it.
 #  - charge meters: a 0 V source in series with each supply and the input of each copy; a unity CCCS
 #    integrates its current into a capacitor (v = Q / Cm).
 #  - energy of an edge: VDDH * dQ(VDDH) + VDDL * dQ(VDDL) over the edge's window (gap before the ramp start
@@ -50,7 +53,7 @@ foreach p $pins {
 dict for {n r} $roles {
     if {[lsearch -nocase $pins $n] < 0} { error "netlist $netlist lacks pin $n" }
 }
-# the benches drive one input and load one output
+# the benches drive one input and load one output (body pins: char::body_ties)
 foreach r {input output vddl vddh gnd} {
     if {[llength [char::pins_of $cell $r]] != 1} { error "$cell: the benches need exactly one pin of role $r (spec roles: $roles)" }
 }
@@ -60,13 +63,16 @@ proc role {p} {
 
 set c [char::corner $corner]
 set vddh [dict get $c vddh]; set vddl [dict get $c vddl]
+# the input's and the output's swing (their supplies' voltages)
+set vinlev [char::supply_v $corner [char::in_role $cell]]
+set voutlev [char::supply_v $corner [char::out_role $cell]]
 set frac [expr {($::corners::slew_upper_pct - $::corners::slew_lower_pct) / 100.0}]
-set slews [char::slews $corner]; set loads [char::loads]
+set slews [char::slews $corner $cell]; set loads [char::loads]
 set settle [expr {[dict get $char::settle_ns $corner] * 1e-9}]
-set vin  [expr {$vddl * $::corners::input_threshold_pct / 100.0}]
-set vout [expr {$vddh * $::corners::output_threshold_pct / 100.0}]
-set vlo  [expr {$vddh * $::corners::slew_lower_pct / 100.0}]
-set vhi  [expr {$vddh * $::corners::slew_upper_pct / 100.0}]
+set vin  [expr {$vinlev * $::corners::input_threshold_pct / 100.0}]
+set vout [expr {$voutlev * $::corners::output_threshold_pct / 100.0}]
+set vlo  [expr {$voutlev * $::corners::slew_lower_pct / 100.0}]
+set vhi  [expr {$voutlev * $::corners::slew_upper_pct / 100.0}]
 
 file copy -force [file join [file dirname [info script]] .. tech spiceinit] $outdir/.spiceinit
 
@@ -148,12 +154,15 @@ proc ic_lines {xname st} {
     return $out
 }
 
-# instance line of copy k: pins by role
+# instance line of copy k: pins by role; a body pin on the net of the supply it is tied to
 proc inst {k st_a} {
     global cell pins
     set conn {}
+    set ties [char::body_ties $cell]
     foreach p $pins {
-        switch [role $p] {
+        set r [role $p]
+        if {$r in {nwell pwell}} { set r [role [dict get $ties [lsearch -inline -nocase [dict keys $ties] $p]]] }
+        switch $r {
             input  { lappend conn a_$k }
             output { lappend conn y_$k }
             vddl   { lappend conn vl_$k }
@@ -205,6 +214,7 @@ proc meters {f k src_a} {
 }
 
 set meta [dict create cell $cell corner $corner netlist $source_netlist pins $pins icnodes $icnodes icproblems $icproblems vddh $vddh vddl $vddl \
+          vinlev $vinlev voutlev $voutlev \
           slews $slews loads $loads vin $vin vout $vout vlo $vlo vhi $vhi \
           meter_c_supply $char::meter_c_supply meter_c_input $char::meter_c_input cref_ff $char::cref_ff]
 
@@ -225,7 +235,7 @@ set gap [expr {$settle * $char::gap_frac}]
 # the session's trtol (char::spice_options)
 regexp {trtol=(\S+)} $char::spice_options -> trtol
 set t1 [expr {$settle * $char::init_hold_frac}]
-set lvl(r) [list 0 $vddl]; set lvl(f) [list $vddl 0]
+set lvl(r) [list 0 $vinlev]; set lvl(f) [list $vinlev 0]
 # the input of session e: its level before the edge, the ramp at ts (to the other level)
 proc ramp_pwl {e ts ramp} {
     global lvl
@@ -251,10 +261,14 @@ foreach s $slews {
             set x v(y_$k)
             set cp $e$k
             lappend L "meas tran d_$cp trig v(a) val=$vin td=[e $t1] $dir=1 targ $x val=$vout td=[e $t1] $dir=1"
+            # the transition starts at the LAST crossing of the first threshold: an input edge coupled into X can
+            # dip it past that threshold before the edge (lsdn_1: X pushed below 80 % of VDDL by a 17 ps fall of
+            # A at 0.5 fF read a 10 ns instead of a 2.3 ns fall transition); after the edge X cannot cross it again
+            # without crossing 50 % twice, which the glitch checks below fail
             if {$e eq "r"} {
-                lappend L "meas tran t_$cp trig $x val=$vlo td=[e $t1] rise=1 targ $x val=$vhi td=[e $t1] rise=1"
+                lappend L "meas tran t_$cp trig $x val=$vlo td=[e $t1] rise=LAST targ $x val=$vhi td=[e $t1] rise=1"
             } else {
-                lappend L "meas tran t_$cp trig $x val=$vhi td=[e $t1] fall=1 targ $x val=$vlo td=[e $t1] fall=1"
+                lappend L "meas tran t_$cp trig $x val=$vhi td=[e $t1] fall=LAST targ $x val=$vlo td=[e $t1] fall=1"
             }
             # glitch checks: these must FAIL to measure (no second crossing, none the other way)
             lappend L "meas tran n2_$cp when $x=$vout td=[e $t1] $dir=2" "meas tran no_$cp when $x=$vout td=[e $t1] $other=1"

@@ -4,7 +4,7 @@
 # bounded edges. Owner: circuit/sizing.
 #   tclsh char/chain_check.tcl <outdir> ?<chain.sp>?     (make vddl-chain -> build/char/vddl_chain/chain.rpt)
 #   tclsh char/chain_check.tcl <outdir> -cases <tsv>     the judge on synthetic stage values -> chain_cases.rpt
-# One chain drives the schematic of each cell of the library list (cells/library.tcl; netlist from
+# One chain drives the schematic of each cell of the library list whose input is VDDL-level (cells/library.tcl; netlist from
 # cells/<family>/<cell>.sizes.tcl, pins by their spec roles) as its load, from an ideal input edge. Per
 # condition and cell: every one of the 20 stage outputs must end each hold within SETTLE of its rail, every
 # stage edge (slew_lower..slew_upper % of VDDL) must be <= max_transition of tech/corners.tcl, and the
@@ -15,6 +15,9 @@ set HERE [file dirname [file normalize [info script]]]
 set TOP  [file dirname $HERE]
 source [file join $TOP char config.tcl]
 source [file join $TOP char libspec.tcl]
+# the cells a VDDL driver drives: the logic cells whose input comes from VDDL (an input from the 1.8 V domain,
+# lsdn's, is driven by hd cells; a well tap has no input)
+set CHAIN_CELLS [char::vddl_input_cells]
 lassign $argv OUT CHAIN CASES
 if {$OUT eq ""} { puts stderr "usage: chain_check.tcl <outdir> ?<chain.sp> | -cases <tsv>?"; exit 2 }
 if {$CHAIN eq "-cases"} { set CHAIN ""; set CASES [file normalize $CASES] } else { set CASES "" }
@@ -23,7 +26,7 @@ set OUT [file normalize $OUT]; set CHAIN [file normalize $CHAIN]
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 set LIB [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 if {![file exists $LIB]} { puts stderr "nokit: $LIB missing"; exit 1 }
-foreach c $char::cells { source [file join $TOP cells [lib::family $c] $c.sizes.tcl] }
+foreach c $::CHAIN_CELLS { source [file join $TOP cells [lib::family $c] $c.sizes.tcl] }
 
 set NSTAGE   20
 set VDDH     $::corners::vddh_nom
@@ -110,7 +113,7 @@ regexp -nocase {\.subckt\s+vddl_inv\s+[^\n]*\n(.*?)\.ends} $ct -> inv
 set same 0; set ref {}
 if {[regexp -line {^\*\s*inverter_of:\s*(\S+)\s+(\S+)\s+(\S+)\s*$} $ct -> refcell mn mp]} {
     set ref [list $refcell $mn $mp]
-    if {$refcell in $char::cells && [dict exists $::sizes $refcell $mn] && [dict exists $::sizes $refcell $mp]} {
+    if {$refcell in $::CHAIN_CELLS && [dict exists $::sizes $refcell $mn] && [dict exists $::sizes $refcell $mp]} {
         set same 1
         foreach m [list $mn $mp] {
             set d [dict get $::sizes $refcell $m]
@@ -123,7 +126,7 @@ if {[regexp -line {^\*\s*inverter_of:\s*(\S+)\s+(\S+)\s+(\S+)\s*$} $ct -> refcel
     }
 }
 set invkey [expr {[llength $ref] ? "inv_matches_[join $ref _]" : "inv_matches_named_inverter"}]
-r "# VDDL driver chain check: $CHAIN, $NSTAGE stages driving the schematic of each listed cell ([join $char::cells {, }]), ideal [fmt [expr {$T_EDGE*1e6}]] us input edge"
+r "# VDDL driver chain check: $CHAIN, $NSTAGE stages driving the schematic of each listed cell ([join $::CHAIN_CELLS {, }]), ideal [fmt [expr {$T_EDGE*1e6}]] us input edge"
 r "# pass: every stage ends each [fmt [expr {$T_HOLD*1e6}]] us hold within [expr {int($SETTLE*100)}] % of VDDL of its rail, every stage edge"
 r "# ([expr {int($LO*100)}]-[expr {int($HI*100)}] % of VDDL) <= max_transition [fmt [expr {$EDGE_MAX*1e6}]] us, and the cell's output follows"
 r "$invkey [expr {$same ? "yes" : "no"}]"
@@ -152,13 +155,13 @@ proc cell_inst {cell id} {
 }
 # the chains: one per listed cell and sign-off VDDL, {id cell VDDL}, id c<j>v<k> (cell index j, VDDL index k)
 proc chain_id {c vl} {
-    return c[expr {[lsearch -exact $char::cells $c] + 1}]v[expr {[lsearch -exact $::corners::signoff_vddl $vl] + 1}]
+    return c[expr {[lsearch -exact $::CHAIN_CELLS $c] + 1}]v[expr {[lsearch -exact $::corners::signoff_vddl $vl] + 1}]
 }
 set chains {}
-foreach c $char::cells { foreach vl $::corners::signoff_vddl { lappend chains [list [chain_id $c $vl] $c $vl] } }
+foreach c $::CHAIN_CELLS { foreach vl $::corners::signoff_vddl { lappend chains [list [chain_id $c $vl] $c $vl] } }
 foreach s $::corners::signoff_sections {
     set t "* VDDL chain check $s\n.lib $LIB $s\n.option gmin=1e-18 method=gear\n.include $CHAIN\n"
-    foreach c $char::cells { append t [cell_sch $c] }
+    foreach c $::CHAIN_CELLS { append t [cell_sch $c] }
     foreach ch $chains {
         lassign $ch id c vl
         append t "vl$id vl$id 0 $vl\nvh$id vh$id 0 $VDDH\n"
@@ -217,7 +220,7 @@ foreach d $decks txt $outs {
             set get [list apply {{v q} { if {[dict exists $v $q]} { return [fmt [expr {[dict get $v $q]*1e6}]] }; return NA }}]
             # one line per cell's chain; the condition's line: every cell's chain passed, the worst figures
             set allok 1; set worst [dict create]; set whys {}
-            foreach c $char::cells {
+            foreach c $::CHAIN_CELLS {
                 set id [chain_id $c $vl]
                 # an inverting cell's output is low at the end of the high-input hold: judge its complement
                 if {[dict get [char::libspec $c] sense] ne "positive_unate"} {

@@ -17,10 +17,15 @@ namespace eval char {
     #   {gate_of <node> [nfet|pfet]}: the gate net of the (n/p)fets with <node> on drain or source
     #   {drain_with_gate <node> [nfet|pfet]}: the non-supply drain/source net of the (n/p)fets gated by <node>
     # Each must resolve to one net.
-    variable cells [lib::cells]
+    # cells: the listed cells with logic (cells/library.tcl `logic`), the ones characterized and given arcs;
+    # all_cells: every listed cell (the Liberty and the Verilog hold each); taps: the well taps (spec `kind
+    # welltap`: no devices, no signal pins: a Liberty cell with its area and pg_pins only, no characterization)
+    variable cells [lib::logic]
+    variable all_cells [lib::cells]
+    variable taps [lib::taps]
     variable roles [dict create]
     variable ic_low [dict create]
-    foreach c $cells {
+    foreach c $all_cells {
         dict set roles $c [lib::spec $c roles]
         dict set ic_low $c [expr {[lib::has $c ic_low] ? [lib::spec $c ic_low] : {}}]
     }
@@ -38,6 +43,11 @@ namespace eval char {
     variable slew_range [dict create \
         tt_027C_1v80_0v50 {10.0 10000.0} \
         ss_027C_1v80_0v30 {1000.0 max_transition} ]
+    # index_1 of a cell whose input comes from the 1.8 V domain (its spec's input_level names the supply of role
+    # vddh: lsdn): what 1.8 V drivers make, the hd tables' own axis (sky130_fd_sc_hd__tt_025C_1v80.lib, every
+    # del_1_7_7 table, e.g. inv_1's cell_fall: 0.01 .. 1.5 ns) up to corners::hd_max_transition_ns, at every
+    # corner (the VDDH driver does not change with VDDL). The slews above are a VDDL driver's.
+    variable slew_range_vddh {0.01 hd_max_transition}
     # index_2 = output load (pF): from hd's smallest table load to corners::max_capacitance_pf; with 7
     # geometric points the 4th is 0.005 pF = corners::output_load_pf.
     variable load_min_pf 0.0005
@@ -150,11 +160,56 @@ proc char::geom {lo hi n} {
     return $r
 }
 
-proc char::slews {corner} {
-    variable slew_range; variable n_slews
-    lassign [dict get $slew_range $corner] lo hi
+# the slew axis of a cell's input at a corner: a VDDL driver's (slew_range) or, for an input from the 1.8 V
+# domain, the hd axis (slew_range_vddh); without a cell: the VDDL one
+proc char::slews {corner {cell ""}} {
+    variable slew_range; variable slew_range_vddh; variable n_slews
+    if {$cell ne "" && [in_role $cell] eq "vddh"} {
+        lassign $slew_range_vddh lo hi
+    } else {
+        lassign [dict get $slew_range $corner] lo hi
+    }
     if {$hi eq "max_transition"} { set hi $::corners::max_transition_ns }
+    if {$hi eq "hd_max_transition"} { set hi $::corners::hd_max_transition_ns }
     return [geom $lo $hi $n_slews]
+}
+
+# the supply role (vddl | vddh) of a cell's input level (spec input_level) and of its output's power (spec
+# output_power): the input swings 0 .. that supply, the output 0 .. its own
+proc char::in_role {cell} {
+    set in [pin_of $cell input]
+    return [dict get [dict get $char::roles $cell] [dict get [lib::spec $cell input_level] $in]]
+}
+proc char::out_role {cell} {
+    set out [pin_of $cell output]
+    return [dict get [dict get $char::roles $cell] [dict get [lib::spec $cell output_power] $out]]
+}
+# the voltage of a supply role (vddl | vddh | gnd) at a Liberty corner
+proc char::supply_v {corner role} {
+    switch $role { gnd { return 0.0 } vddl - vddh { return [dict get [corner $corner] $role] } }
+    error "no supply role $role"
+}
+# the transition the STA gate sets on the port driving a cell's input (char/sta.tcl): a VDDL port's
+# (corners::vddl_input_transition_ns) for a VDDL input; a 1.8 V port's (corners::input_transition_ns) for an input
+# from the 1.8 V domain, which an hd buffer between the port and the cell reshapes (char/stanet.tcl)
+proc char::sta_in_slew {cell} {
+    return [expr {[in_role $cell] eq "vddl" ? $::corners::vddl_input_transition_ns : $::corners::input_transition_ns}]
+}
+# the logic cells whose input comes from a VDDL driver (the VDDL driver chain drives these; char/drivers.mk)
+proc char::vddl_input_cells {} {
+    variable cells
+    return [lmap c $cells { expr {[in_role $c] eq "vddl" ? $c : [continue]} }]
+}
+# the body pins of a cell (roles nwell / pwell) -> the supply pin the region's taps tie each to (spec body)
+proc char::body_ties {cell} {
+    set out {}
+    foreach r {nwell pwell} {
+        foreach p [pins_of $cell $r] {
+            if {![lib::has $cell body] || ![dict exists [lib::spec $cell body] $p]} { error "$cell: body pin $p has no tie in its spec's body" }
+            lappend out $p [dict get [lib::spec $cell body] $p]
+        }
+    }
+    return $out
 }
 
 proc char::loads {} {
@@ -220,12 +275,15 @@ proc char::write_report {rpt head lines fails} {
     file rename -force $rpt.tmp $rpt
 }
 
-# as a script: `tclsh char/config.tcl corners` lists the Liberty corners, `cells` the characterized cells,
+# as a script: `tclsh char/config.tcl corners` lists the Liberty corners, `cells` the characterized cells
+# (the logic cells), `vddl_input_cells` those a VDDL driver drives,
 # `pin <cell> <role>` the cell's pin of that role
 if {[info exists argv0] && [file tail $argv0] eq "config.tcl"} {
     switch [lindex $argv 0] {
         corners { puts [dict keys $::corners::liberty] }
         cells   { puts $char::cells }
+        vddl_input_cells { puts [char::vddl_input_cells] }
+        sta_slew { puts [char::sta_in_slew [lindex $argv 1]] }
         pin     { puts [char::pin_of [lindex $argv 1] [lindex $argv 2]] }
     }
 }

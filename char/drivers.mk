@@ -8,9 +8,9 @@
 # Reports end in RESULT PASS / RESULT FAIL <why>; recipes exit 0 once a report is written (tests read it).
 .PHONY: vddl-chain speeds
 
-# what the chain check reads of each listed cell: its sizes (schematic load), its spec (pins, roles)
+# what the chain check reads of each listed cell: its sizes (schematic load; a logic cell's), its spec (pins, roles)
 DRV_CELL_SRC := cells/library.tcl char/config.tcl char/libspec.tcl \
-	$(foreach c,$(CELLS),cells/$(firstword $(subst _, ,$(c)))/$(c).sizes.tcl cells/$(firstword $(subst _, ,$(c)))/spec.tcl)
+	$(foreach c,$(LOGIC_CELLS),cells/$(firstword $(subst _, ,$(c)))/$(c).sizes.tcl) $(foreach c,$(CELLS),cells/$(firstword $(subst _, ,$(c)))/spec.tcl)
 
 $(BUILD)/char/vddl_chain/chain.rpt: char/chain_check.tcl char/vddl_chain.sp $(DRV_CELL_SRC) tech/corners.tcl tech/spiceinit | $(BUILD)/kit.ok
 	@rm -rf $(BUILD)/char/vddl_chain; mkdir -p $(BUILD)/char/vddl_chain

@@ -28,6 +28,9 @@ CHAR_CORNERS := $(shell tclsh char/config.tcl corners)
 # each cell's own spec (its decks depend on it and on no other cell's)
 char_spec     = cells/$(firstword $(subst _, ,$(1)))/spec.tcl
 CHAR_SPECS   := $(sort $(foreach c,$(CELLS),$(call char_spec,$(c))))
+# what the Liberty writer reads of each logic cell beyond its spec: its sizes (the supplies its devices use:
+# power_down_function)
+CHAR_SIZES    = $(foreach c,$(LOGIC_CELLS),$(call sizes_of,$(c)))
 CHAR_TCL     := char/config.tcl tech/corners.tcl tech/spiceinit cells/library.tcl $(CHAR_SPECS)
 CHAR_CELL_TCL := char/config.tcl tech/corners.tcl tech/spiceinit
 HD_TT_LIB    := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -40,7 +43,7 @@ char_lef      = $(if $(filter sch,$(CHAR_SRC)),,$(VIEWS_DIR)/$(1).lef)
 $(CHAR_DIR)/%.sch.spice: char/netlist.tcl
 	@mkdir -p $(CHAR_DIR)
 	tclsh char/netlist.tcl $(call sizes_of,$*) $* $@
-$(foreach c,$(CELLS),$(eval $(CHAR_DIR)/$(c).sch.spice: $(call sizes_of,$(c))))
+$(foreach c,$(LOGIC_CELLS),$(eval $(CHAR_DIR)/$(c).sch.spice: $(call sizes_of,$(c))))
 
 # one cell at one corner: the two session decks (char/bench.tcl: char_r.sp every rising edge, char_f.sp every
 # falling one), one ngspice run each (parallel under make -j; re-run once with the fallback options if it
@@ -61,13 +64,14 @@ $(CHAR_DIR)/$(1)/$(2)/char.rpt $(CHAR_DIR)/$(1)/$(2)/results.tcl &: $(CHAR_DIR)/
 	tclsh char/read.tcl $(CHAR_DIR)/$(1)/$(2) $(CHAR_DIR)/$(1)/$(2)/results.tcl $(CHAR_DIR)/$(1)/$(2)/char.rpt; \
 	  rc=$$$$?; tail -1 $(CHAR_DIR)/$(1)/$(2)/char.rpt; exit $$$$rc
 endef
-$(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CELL_CORNER,$(c),$(k)))))
+$(foreach c,$(LOGIC_CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CELL_CORNER,$(c),$(k)))))
 
-# one Liberty per corner with every cell
+# one Liberty per corner with every cell: the logic cells from their characterization, the well taps (no logic,
+# nothing to characterize) with their area (LEF) and pg_pins only
 define CHAR_LIB
-$(VIEWS_DIR)/relay_shift__$(1).lib: $(foreach c,$(CELLS),$(CHAR_DIR)/$(c)/$(1)/results.tcl $(call char_lef,$(c))) char/liberty.tcl char/libspec.tcl $(CHAR_TCL)
+$(VIEWS_DIR)/relay_shift__$(1).lib: $(foreach c,$(LOGIC_CELLS),$(CHAR_DIR)/$(c)/$(1)/results.tcl) $(foreach c,$(CELLS),$(call char_lef,$(c))) $(CHAR_SIZES) char/liberty.tcl char/libspec.tcl $(CHAR_TCL)
 	@mkdir -p $(VIEWS_DIR)
-	tclsh char/liberty.tcl $(1) $$@.tmp $(foreach c,$(CELLS),$(c) $(CHAR_DIR)/$(c)/$(1)/results.tcl) \
+	tclsh char/liberty.tcl $(1) $$@.tmp $(foreach c,$(LOGIC_CELLS),$(c) $(CHAR_DIR)/$(c)/$(1)/results.tcl) \
 	  $(foreach c,$(CELLS),$(if $(call char_lef,$(c)),-lef $(call char_lef,$(c)))) && mv $$@.tmp $$@
 
 $(CHAR_DIR)/libcheck_$(1).rpt: $(VIEWS_DIR)/relay_shift__$(1).lib $(CHAR_DIR)/vddl_chain/chain.rpt char/libcheck.tcl char/libparse.tcl char/libspec.tcl $(CHAR_TCL)
@@ -84,12 +88,12 @@ $(STA_DIR)/%.v: char/stanet.tcl char/libspec.tcl $(CHAR_TCL)
 define CHAR_STA
 $(STA_DIR)/$(1)_$(2).rpt: $(VIEWS_DIR)/relay_shift__$(2).lib $(STA_DIR)/$(1).v char/sta.tcl char/stacheck.tcl char/libspec.tcl $(CHAR_TCL)
 	STA_CORNERS=tech/corners.tcl STA_HD=$(HD_TT_LIB) STA_LIB=$$< STA_NET=$(STA_DIR)/$(1).v STA_TOP=sta_$(1) \
-	  STA_PIN=$$$$(tclsh char/config.tcl pin $(1) output) STA_OUT=$(STA_DIR)/$(1)_$(2).paths \
+	  STA_PIN=$$$$(tclsh char/config.tcl pin $(1) output) STA_SLEW=$$$$(tclsh char/config.tcl sta_slew $(1)) STA_OUT=$(STA_DIR)/$(1)_$(2).paths \
 	  sta -no_init -no_splash -exit char/sta.tcl > $(STA_DIR)/$(1)_$(2).log 2>&1; \
 	  tclsh char/stacheck.tcl $$@ $(STA_DIR)/$(1)_$(2).log $(STA_DIR)/$(1)_$(2).paths $$< $(1); tail -1 $$@
 endef
-$(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_STA,$(c),$(k)))))
-STA_REPORTS := $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(STA_DIR)/$(c)_$(k).rpt))
+$(foreach c,$(LOGIC_CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_STA,$(c),$(k)))))
+STA_REPORTS := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(CHAR_CORNERS),$(STA_DIR)/$(c)_$(k).rpt))
 .PHONY: sta-check
 sta-check: $(STA_REPORTS) $(CHAR_DIR)/stacases.rpt
 
@@ -134,15 +138,15 @@ $(CHAR_DIR)/libcheck_cases/cases.rpt: $(CHAR_LIBS) tests/cases/libcheck_edits.ts
 	tclsh char/libcheck.tcl cases $@ tests/cases/libcheck_edits.tsv $(CHAR_DIR)/libcheck_cases \
 	  $(foreach k,$(CHAR_CORNERS),$(k) $(VIEWS_DIR)/relay_shift__$(k).lib); tail -1 $@
 
-$(CHAR_DIR)/readcases/cases.rpt: $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(c)/$(k)/char.rpt)) tests/cases/char_read_cases.tsv char/readcases.tcl char/read.tcl $(CHAR_TCL)
+$(CHAR_DIR)/readcases/cases.rpt: $(foreach c,$(LOGIC_CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(c)/$(k)/char.rpt)) tests/cases/char_read_cases.tsv char/readcases.tcl char/read.tcl $(CHAR_TCL)
 	@rm -rf $(CHAR_DIR)/readcases; mkdir -p $(CHAR_DIR)/readcases
 	tclsh char/readcases.tcl $@ tests/cases/char_read_cases.tsv $(CHAR_DIR)/readcases \
-	  $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(c)/$(k))); tail -1 $@
+	  $(foreach c,$(LOGIC_CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(c)/$(k))); tail -1 $@
 
-$(CHAR_DIR)/stacases.rpt: $(CHAR_DIR)/libcases/cases.rpt $(foreach c,$(CELLS),$(STA_DIR)/$(c).v) char/sta.tcl char/stacheck.tcl char/stacases.tcl char/libspec.tcl $(CHAR_TCL)
+$(CHAR_DIR)/stacases.rpt: $(CHAR_DIR)/libcases/cases.rpt $(foreach c,$(LOGIC_CELLS),$(STA_DIR)/$(c).v) char/sta.tcl char/stacheck.tcl char/stacases.tcl char/libspec.tcl $(CHAR_TCL)
 	tclsh char/stacases.tcl $@ tests/cases/liberty_perturb.tsv $(CHAR_DIR)/libcases $(HD_TT_LIB) $(STA_DIR) $(CHAR_LIBS); tail -1 $@
 
-CHAR_REPORTS := $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(c)/$(k)/char.rpt)) \
+CHAR_REPORTS := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/$(c)/$(k)/char.rpt)) \
 	$(CHAR_DIR)/libcmp.rpt $(CHAR_DIR)/libcases/cases.rpt $(CHAR_DIR)/verilog.rpt \
 	$(CHAR_DIR)/verilog_views.rpt $(CHAR_DIR)/vcases/cases.rpt $(CHAR_DIR)/stacases.rpt $(CHAR_DIR)/libcheck_cases/cases.rpt $(CHAR_DIR)/readcases/cases.rpt \
 	$(STA_REPORTS) $(foreach k,$(CHAR_CORNERS),$(CHAR_DIR)/libcheck_$(k).rpt)

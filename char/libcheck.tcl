@@ -1,5 +1,5 @@
 # Liberty content gate: a regenerated Liberty holds everything a level-shifter view must say, with the
-# numbers tech/corners.tcl names.
+# numbers tech/corners.tcl names; every listed cell and no other; a well tap (no logic) its area and pg_pins only.
 #   tclsh char/libcheck.tcl <report> <corner> <lib> [<chain.rpt>]
 #   tclsh char/libcheck.tcl cases <report> <cases.tsv> <casedir> <corner> <lib> [<corner> <lib> ...]
 # <chain.rpt>: the VDDL driver chain report (char/drivers.mk); its slowest stage edge at the corner's
@@ -47,8 +47,32 @@ want time_unit [get $L time_unit] 1ns
 want capacitive_load_unit [get $L capacitive_load_unit] {1 pf}
 want leakage_power_unit [get $L leakage_power_unit] 1nW
 want voltage_unit [get $L voltage_unit] 1V
-foreach pg {VDDH VDDL VGND} v [list [dict get $c vddh] [dict get $c vddl] 0] {
-    want voltage_map_$pg [lindex [lmap it $flat {if {[lindex $it 1] eq "voltage_map" && [lindex $it 2 0] eq $pg} {lindex $it 2 1} else continue}] 0] $v
+foreach {pg v} [concat [list VDDH [dict get $c vddh] VDDL [dict get $c vddl] VGND 0] [char::body_voltages $corner]] {
+    want voltage_map_$pg [lmap it $flat {if {[lindex $it 1] eq "voltage_map" && [lindex $it 2 0] eq $pg} {lindex $it 2 1} else continue}] $v
+}
+# the cells: every listed cell, no other
+set incells [lsort -unique [lmap it $flat {if {[regexp {^cell\((.*)\)$} [lindex $it 0 1] -> cn]} {set cn} else continue}]]
+want cells $incells [lsort $char::all_cells]
+# a well tap: its area and pg_pins (pg_type, voltage_name) only: no signal pin, no timing, no power figure
+foreach cell $char::taps {
+    set C "$L/cell($cell)"
+    set area [get $C area]
+    lappend ::lines "${cell}_area $area"
+    if {!([string is double -strict $area] && $area > 0)} { lappend ::fails "$cell: area '$area'" }
+    set pgs {}
+    foreach it $flat {
+        lassign $it p a v
+        if {[lindex $p 1] ne "cell($cell)"} continue
+        set sub [lrange $p 2 end]
+        if {![llength $sub] && $a eq "area"} continue
+        if {[llength $sub] == 1 && [regexp {^pg_pin\((.*)\)$} [lindex $sub 0] -> pn] && $a in {pg_type voltage_name}} {
+            if {$a eq "pg_type"} { lappend pgs $pn $v }
+            if {$a eq "voltage_name" && $v ne $pn} { lappend ::fails "$cell: pg_pin $pn voltage_name $v" }
+            continue
+        }
+        lappend ::fails "$cell: a well tap with [join $sub /] $a (area and pg_pins only)"
+    }
+    want ${cell}_pg_pins $pgs [char::pgspec $cell]
 }
 want nom_temperature [get $L nom_temperature] [dict get $c temp]
 foreach e {rise fall} {
@@ -70,13 +94,19 @@ foreach cell $char::cells {
     if {$lstype ne "none"} {
         want ${cell}_is_level_shifter [get $C is_level_shifter] true
         want ${cell}_level_shifter_type [get $C level_shifter_type] $lstype
-        want ${cell}_input_voltage_range [get $C input_voltage_range] [list $::corners::vddl_min $::corners::vddl_max]
-        want ${cell}_output_voltage_range [get $C output_voltage_range] [list $::corners::vddh_nom $::corners::vddh_nom]
+        want ${cell}_input_voltage_range [get $C input_voltage_range] [dict get $sp in_range]
+        want ${cell}_output_voltage_range [get $C output_voltage_range] [dict get $sp out_range]
     } else {
         want ${cell}_is_level_shifter [get $C is_level_shifter] <none>
     }
+    set bias [dict get $sp bias]
     foreach {pg t} [dict get $sp pg] {
         want ${cell}_pg_pin_$pg [get "$C/pg_pin($pg)" pg_type] $t
+        # body pins on the device layer; a supply's related_bias_pin is the body pin tied to it (none if none)
+        want ${cell}_pg_pin_${pg}_physical_connection [get "$C/pg_pin($pg)" physical_connection] \
+            [expr {$t in {nwell pwell} ? "device_layer" : "<none>"}]
+        want ${cell}_pg_pin_${pg}_related_bias_pin [get "$C/pg_pin($pg)" related_bias_pin] \
+            [expr {[dict exists $bias $pg] ? [dict get $bias $pg] : "<none>"}]
         # std_cell_main_rail : true on the level shifter's pg_pin on the row's rail, on no other pg_pin
         set mr [lmap it $flat {if {[lindex $it 1] eq "std_cell_main_rail" && [join [lindex $it 0] /] eq "$C/pg_pin($pg)"} {lindex $it 2} else continue}]
         set wmr [expr {$lstype ne "none" && $pg eq [dict get $sp main_rail] ? "true" : ""}]
@@ -115,6 +145,8 @@ foreach cell $char::cells {
     want ${cell}_${out}_related_power_pin [get "$C/pin($out)" related_power_pin] [dict get $sp out_power]
     want ${cell}_${out}_related_ground_pin [get "$C/pin($out)" related_ground_pin] [dict get $sp gnd]
     want ${cell}_${out}_function [get "$C/pin($out)" function] [dict get $sp fn]
+    # the output powers down with the supplies its devices use (and a raised ground), no other
+    want ${cell}_${out}_power_down_function [string map {" " ""} [lindex [get "$C/pin($out)" power_down_function] 0]] [string map {" " ""} [dict get $sp pdf]]
     want ${cell}_${out}_timing_related_pin [get "$C/pin($out)/timing()" related_pin] $in
     want ${cell}_${out}_timing_sense [get "$C/pin($out)/timing()" timing_sense] [dict get $sp sense]
     want ${cell}_${out}_power_related_pin [get "$C/pin($out)/internal_power()" related_pin] $in
@@ -129,7 +161,7 @@ foreach cell $char::cells {
         if {[catch {libparse::table $tree $cell $t} tab]} { lappend ::fails "$cell: $t missing"; continue }
         lassign $tab i1 i2 rows
         if {[llength $i1] != $char::n_slews || [llength $i2] != $char::n_loads} { lappend ::fails "$cell $t: [llength $i1] x [llength $i2] table" }
-        foreach got [list $i1 $i2] exp [list [char::slews $corner] [char::loads]] {
+        foreach got [list $i1 $i2] exp [list [char::slews $corner $cell] [char::loads]] {
             foreach g $got e $exp {
                 if {$g eq "" || $e eq "" || abs($g - $e) > 1e-9 * abs($e)} { lappend ::fails "$cell $t: axes differ from char/config.tcl"; break }
             }
@@ -140,13 +172,20 @@ foreach cell $char::cells {
         } }
     }
     # the slew axis covers the max transition the library allows on A
-    set top [lindex [char::slews $corner] end]
+    set axis [char::slews $corner $cell]
+    set top [lindex $axis end]
     want ${cell}_${in}_max_transition [get "$C/pin($in)" max_transition] $top
-    if {[dict get $c vddl] == $::corners::vddl_min && $top < $::corners::max_transition_ns} {
+    set vddl_in [expr {[char::in_role $cell] eq "vddl"}]
+    if {$vddl_in && [dict get $c vddl] == $::corners::vddl_min && $top < $::corners::max_transition_ns} {
         lappend ::fails "slew axis top $top below corners::max_transition_ns at the lowest VDDL"
     }
-    # ... and the edges a real VDDL driver makes at this condition (char/vddl_chain report, if given)
-    if {$::chainrpt ne ""} {
+    # an input from the 1.8 V domain: the axis of the hd tables, up to the hd inputs' max_transition
+    if {!$vddl_in && $top != $::corners::hd_max_transition_ns} {
+        lappend ::fails "$cell: slew axis top $top is not corners::hd_max_transition_ns (an input from the 1.8 V domain)"
+    }
+    # ... and the edges a real VDDL driver makes at this condition (char/vddl_chain report, if given), for an
+    # input a VDDL driver drives
+    if {$vddl_in && $::chainrpt ne ""} {
         lassign [split $corner _] sec tC - vl
         set key "chain_${sec}_${tC}_$vl"
         set edge ""
@@ -167,7 +206,7 @@ foreach cell $char::cells {
             if {$edge < $lo || $edge > $top} { lappend ::fails "VDDL driver edge $edge ns outside the slew axis $lo..$top ns" }
         }
     }
-    lappend ::lines "${cell}_slew_axis_ns [join [char::slews $corner] ,]"
+    lappend ::lines "${cell}_slew_axis_ns [join $axis ,]"
     lappend ::lines "${cell}_load_axis_pf [join [char::loads] ,]"
 }
 return [list $::fails $::lines]
@@ -183,20 +222,27 @@ if {[lindex $argv 0] eq "cases"} {
         set name [file rootname [file tail $lib]]
         foreach row $crows {
             lassign $row cname pglob attr op val expect
-            # a row naming @CELL@ (and the cell's pins @IN@ @OUT@, its main-rail pg_pin @MAIN@ and its input
-            # supply @INSUP@, from the spec) runs once per listed cell; an edit that finds nothing to edit in a
-            # cell (e.g. the contention_condition of a single-ended cell) does not apply to that cell
+            # a row naming @CELL@ (and the cell's pins @IN@ @OUT@, its main-rail pg_pin @MAIN@, the other primary
+            # power @OTHERSUP@, its input supply @INSUP@, its output's @OUTSUP@, its nwell body pin @NWELL@, the other
+            # level-shifter type @OTHERTYPE@, from the spec) runs once per logic cell, a row naming @TAP@ once per well
+            # tap; an edit that finds nothing to edit in a cell (e.g. the contention_condition of a single-ended
+            # cell) does not apply to that cell
             set percell [expr {[string first @CELL@ $pglob$val] >= 0}]
+            set pertap [expr {[string first @TAP@ $pglob$val] >= 0}]
             set applied 0
-            foreach cell [expr {$percell ? $char::cells : {-}}] {
+            foreach cell [expr {$percell ? $char::cells : ($pertap ? $char::taps : {-})}] {
                 set map [list @VDDL@ [dict get [char::corner $corner] vddl]]
                 set cn $cname
                 if {$percell} {
                     set sp [char::libspec $cell]
+                    set other [lindex [lmap {p t} [dict get $sp pg] {expr {$t eq "primary_power" && $p ne [dict get $sp main_rail] ? $p : [continue]}}] 0]
                     lappend map @CELL@ $cell @IN@ [dict get $sp in] @OUT@ [dict get $sp out] \
-                        @MAIN@ [dict get $sp main_rail] @INSUP@ [dict get $sp in_level]
+                        @MAIN@ [dict get $sp main_rail] @INSUP@ [dict get $sp in_level] @OUTSUP@ [dict get $sp out_power] \
+                        @OTHERSUP@ $other @NWELL@ [char::pin_of $cell nwell] \
+                        @OTHERTYPE@ [dict get {LH HL HL LH none LH} [dict get $sp lstype]]
                     set cn $cname@$cell
                 }
+                if {$pertap} { lappend map @TAP@ $cell; set cn $cname@$cell }
                 set g [string map $map $pglob]; set v [string map $map $val]
                 set t $base; set n 1; set ::chainrpt ""
                 if {$op eq "chain"} {

@@ -9,10 +9,11 @@
 # Definitions (see char/bench.tcl for the benches):
 #   internal energy of an edge = supply energy from its ramp start to the end of its window (ramp start
 #   + ramp + settle; VDDH*dQh + VDDL*dQl) - the static power of the state before the output's 50 % crossing times the time before
-#   it - the static power of the state after it times the time after it - 1/2 C_load VDDH^2 (the load's
+#   it - the static power of the state after it times the time after it - 1/2 C_load VOUT^2 (the load's
 #   switching energy is counted by the tools; hd splits it the same way, half per edge).
 #   pin capacitance = charge the input source delivers through its meter over one edge, from the DC state of
-#   one input level to the settled state of the other (cap_<e>.out; char::cap_hold_ns, cap_settle_rel) / VDDL.
+#   one input level to the settled state of the other (cap_<e>.out; char::cap_hold_ns, cap_settle_rel) / VIN.
+# VIN = the supply of the input's level, VOUT = the output's power (char/bench.tcl).
 # The report ends RESULT PASS only if every measurement exists, the output started (DC state) and ended
 # within 1 % of its rails, there was one output crossing per edge and none the other way, the latch
 # nodes were found, ngspice printed no error or warning (char_<e>.out and every run's file), the charge meter read
@@ -58,6 +59,9 @@ proc get {m n} {
 }
 
 set vddh [dict get $meta vddh]; set vddl [dict get $meta vddl]
+# the input's swing (its level's supply) and the output's (its power's): VDDL and VDDH for an up-shifter,
+# VDDH and VDDL for lsdn (char/bench.tcl)
+set vinlev [dict get $meta vinlev]; set voutlev [dict get $meta voutlev]
 # every latch node of char::ic_low was found in the netlist (by structure)
 set want_ic [llength [dict get $char::ic_low [dict get $meta cell]]]
 foreach p [dict get $meta icproblems] { fail "latch node $p" }
@@ -89,7 +93,7 @@ foreach st {0 1} {
         fail "leakage of state A=$st still moving: [format %.3g $settle_rel($st)] between the last two tenths"
     }
     set xv [get $lm x_$st]
-    if {($st && $xv < 0.99 * $vddh) || (!$st && $xv > 0.01 * $vddh)} { fail "leak state A=$st: X = $xv V" }
+    if {($st && $xv < 0.99 * $voutlev) || (!$st && $xv > 0.01 * $voutlev)} { fail "leak state A=$st: X = $xv V" }
 }
 
 # --- tables
@@ -102,7 +106,7 @@ foreach s $slews {
     foreach key [array names tab] { set row($key) {} }
     set k 0
     foreach l $loads {
-        set eload [expr {0.5 * $l * 1e-12 * $vddh * $vddh}]
+        set eload [expr {0.5 * $l * 1e-12 * $voutlev * $voutlev}]
         # e = r (rising input; state A=0 before the output crossing, A=1 after) or f (the reverse)
         foreach e {r f} edge {rise fall} before {0 1} after {1 0} {
             set c $e$k
@@ -112,8 +116,8 @@ foreach s $slews {
                 if {[dict exists $m $n] && [dict get $m $n] ne "FAILED"} { fail "slew $s load $l: extra output crossing ($n)" }
             }
             set x0 [get $m x0_$c]; set x1 [get $m x1_$c]
-            if {$e eq "r" && ($x0 > 0.01 * $vddh || $x1 < 0.99 * $vddh)} { fail "slew $s load $l rising: X $x0 V at the ramp start, $x1 V at the end" }
-            if {$e eq "f" && ($x0 < 0.99 * $vddh || $x1 > 0.01 * $vddh)} { fail "slew $s load $l falling: X $x0 V at the ramp start, $x1 V at the end" }
+            if {$e eq "r" && ($x0 > 0.01 * $voutlev || $x1 < 0.99 * $voutlev)} { fail "slew $s load $l rising: X $x0 V at the ramp start, $x1 V at the end" }
+            if {$e eq "f" && ($x0 < 0.99 * $voutlev || $x1 > 0.01 * $voutlev)} { fail "slew $s load $l falling: X $x0 V at the ramp start, $x1 V at the end" }
             set en [expr {$vddh * ([get $m qh1_$c] - [get $m qh0_$c]) * $cs + $vddl * ([get $m ql1_$c] - [get $m ql0_$c]) * $cs}]
             # the edge's window t0 .. te (from `gap` before the ramp start; char/bench.tcl)
             set t0 [dict get $d t0]; set te [dict get $d te]
@@ -122,13 +126,13 @@ foreach s $slews {
             lappend row(${edge}_power) [expr {$en * 1e12}]
             if {$i == [lindex $char::cap_point 0] && $k == [lindex $char::cap_point 1]} {
                 # charge into A: positive on the rising ramp, negative on the falling one
-                set cap($e) [expr {($e eq "r" ? 1 : -1) * ([get $m qa1_$c] - [get $m qa0_$c]) * $ci / $vddl * 1e12}]
+                set cap($e) [expr {($e eq "r" ? 1 : -1) * ([get $m qa1_$c] - [get $m qa0_$c]) * $ci / $vinlev * 1e12}]
             }
         }
         incr k
     }
-    lappend refr [expr {([get $m qarefr1] - [get $m qarefr0]) * $ci / $vddl * 1e15}]
-    lappend reff [expr {-([get $m qareff1] - [get $m qareff0]) * $ci / $vddl * 1e15}]
+    lappend refr [expr {([get $m qarefr1] - [get $m qarefr0]) * $ci / $vinlev * 1e15}]
+    lappend reff [expr {-([get $m qareff1] - [get $m qareff0]) * $ci / $vinlev * 1e15}]
     foreach key [array names tab] { lappend tab($key) $row($key) }
     incr i
 }
@@ -140,14 +144,14 @@ set capwf [expr {[info exists cap(f)] ? $cap(f) : 0.0}]
 set cm [readrun cap]
 foreach e {r f} sgn {1 -1} {
     set q0 [get $cm qa0_c$e]; set qh [get $cm qah_c$e]; set q1 [get $cm qa1_c$e]
-    set cset($e) [expr {$sgn * ($q1 - $q0) * $ci / $vddl * 1e12}]
+    set cset($e) [expr {$sgn * ($q1 - $q0) * $ci / $vinlev * 1e12}]
     set crel($e) [expr {abs($q1 - $q0) > 0 ? abs($q1 - $qh) / abs($q1 - $q0) : 1.0}]
     if {$crel($e) > $char::cap_settle_rel} {
         fail "input charge of the [expr {$e eq "r" ? "rising" : "falling"}] edge still moving: [format %.3g $crel($e)] of it over the second half of the hold"
     }
-    lappend crefc [expr {$sgn * ([get $cm qaref1_c$e] - [get $cm qaref0_c$e]) * $ci / $vddl * 1e15}]
+    lappend crefc [expr {$sgn * ([get $cm qaref1_c$e] - [get $cm qaref0_c$e]) * $ci / $vinlev * 1e15}]
     set x1 [get $cm x1_c$e]
-    if {($e eq "r" && $x1 < 0.99 * $vddh) || ($e eq "f" && $x1 > 0.01 * $vddh)} { fail "capacitance deck, [expr {$e eq "r" ? "rising" : "falling"}] input: X $x1 V at the end" }
+    if {($e eq "r" && $x1 < 0.99 * $voutlev) || ($e eq "f" && $x1 > 0.01 * $voutlev)} { fail "capacitance deck, [expr {$e eq "r" ? "rising" : "falling"}] input: X $x1 V at the end" }
 }
 set capr $cset(r); set capf $cset(f)
 if {!($capr > 0 && $capf > 0)} { fail "pin capacitance of A not positive: rise $capr, fall $capf pF" }
@@ -188,7 +192,7 @@ foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall
 }
 # energy of one full cycle (rise + fall) at the Verilog table point, load switching energy included
 lassign $pt pi pk
-set ecyc [expr {[lindex $tab(rise_power) $pi $pk] + [lindex $tab(fall_power) $pi $pk] + [lindex $loads $pk] * $vddh * $vddh}]
+set ecyc [expr {[lindex $tab(rise_power) $pi $pk] + [lindex $tab(fall_power) $pi $pk] + [lindex $loads $pk] * $voutlev * $voutlev}]
 puts $f "energy_per_cycle_pj_at_[join $pt _] [format %.6g $ecyc]"
 puts $f "cap_A_rise_pf [format %.6g $capr]"
 puts $f "cap_A_fall_pf [format %.6g $capf]"

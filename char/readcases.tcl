@@ -3,7 +3,8 @@
 #   tclsh char/readcases.tcl <report> <cases.tsv> <casedir> <deckdir> [<deckdir> ...]
 # cases.tsv columns (tab separated): case, file, measure, op, value, expect
 #   op none      : unedited copy
-#   op set       : measure := value  (value may use @VDDH@ / @VDDL@, e.g. "0.989*@VDDH@")
+#   op set       : measure := value  (value may use @VDDH@ / @VDDL@, or @VOUT@ / @VIN@ for the output's and the
+#                  input's swing, the supplies of the cell's output_power and input_level; e.g. "0.989*@VOUT@")
 #   op scale     : measure := measure * value
 #   op add       : adds a line "measure = value" (a measurement that should have failed)
 #   op delete    : removes the measure's line
@@ -34,6 +35,7 @@ foreach dd $deckdirs {
     set celldir [file tail [file dirname $dd]]
     source $dd/meta.tcl
     set vddh [dict get $meta vddh]; set vddl [dict get $meta vddl]
+    set vout [dict get $meta voutlev]; set vinl [dict get $meta vinlev]
     foreach row $rows {
         lassign $row cname file meas op val expect
         set cd $casedir/$celldir/$corner/$cname
@@ -41,7 +43,7 @@ foreach dd $deckdirs {
         foreach g [glob -directory $dd *.out meta.tcl] { file copy $g $cd/ }
         if {$op ne "none"} {
             set h [open $cd/$file]; set t [read $h]; close $h
-            set v [string map [list @VDDH@ $vddh @VDDL@ $vddl] $val]
+            set v [string map [list @VDDH@ $vddh @VDDL@ $vddl @VOUT@ $vout @VIN@ $vinl] $val]
             switch $op {
                 set      { set t [setv $t $meas [expr $v]] }
                 scale    { set t [setv $t $meas [expr {[getv $t $meas] * $v}]] }

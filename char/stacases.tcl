@@ -24,7 +24,7 @@ foreach cell $char::cells {
             set pre $casedir/sta_${cell}__${name}__${cname}
             set env(STA_CORNERS) [file join $here .. tech corners.tcl]
             set env(STA_HD) $hd; set env(STA_LIB) $plib; set env(STA_NET) $net; set env(STA_OUT) $pre.paths
-            set env(STA_TOP) sta_$cell; set env(STA_PIN) [dict get [char::libspec $cell] out]
+            set env(STA_TOP) sta_$cell; set env(STA_PIN) [dict get [char::libspec $cell] out]; set env(STA_SLEW) [char::sta_in_slew $cell]
             catch {exec sta -no_init -no_splash -exit [file join $here sta.tcl] > $pre.log 2>@1}
             catch {exec tclsh [file join $here stacheck.tcl] $pre.rpt $pre.log $pre.paths $lib $cell}
             set got [expr {[char::result_line $pre.rpt] eq "RESULT PASS" ? "PASS" : "FAIL"}]

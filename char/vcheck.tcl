@@ -31,9 +31,28 @@ proc specify_re {cell} {
     return "\\([dict get $sp in]\\s*=>\\s*[dict get $sp out]\\)\\s*="
 }
 
+# the signal ports of each module (its port list outside `ifdef USE_POWER_PINS): dict module -> ports
+proc vports {file} {
+    set f [open $file]; set t [read $f]; close $f
+    set d [dict create]
+    foreach {- mod plist} [regexp -all -inline {(?:^|\n)module\s+(\w+)\s*\(([^;]*)\);} $t] {
+        regsub -all {`ifdef\s+USE_POWER_PINS.*?`endif} $plist {} plist
+        dict set d $mod [regexp -all -inline {\w+} $plist]
+    }
+    return $d
+}
+
 proc check {vfile libdir} {
     set got [vdelays $vfile]
     set fails {}; set lines {}
+    # every listed cell has its module: a well tap with no signal port, a logic cell with its input and output
+    set ports [vports $vfile]
+    foreach cell $char::all_cells {
+        if {![dict exists $ports $cell]} { lappend fails "$cell: no module in $vfile"; continue }
+        set want [expr {$cell in $char::taps ? {} : [list [char::pin_of $cell output] [char::pin_of $cell input]]}]
+        lappend lines "$cell\tports\t[join [dict get $ports $cell] ,]"
+        if {[lsort [dict get $ports $cell]] ne [lsort $want]} { lappend fails "$cell: signal ports [dict get $ports $cell], want $want" }
+    }
     foreach cell $char::cells {
         if {![dict exists $got $cell]} { lappend fails "$cell: no specify delays of its arc in $vfile"; continue }
         lassign [char::verilog_delays $libdir $cell] want where

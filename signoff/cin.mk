@@ -23,7 +23,7 @@ $(CIN_DIR)/$(1)/$(2)/cin.sp $(CIN_DIR)/$(1)/$(2)/meta.tcl &: $(BUILD)/signoff/ex
 $(CIN_DIR)/$(1)/$(2)/cin.out: $(CIN_DIR)/$(1)/$(2)/cin.sp
 	cd $(CIN_DIR)/$(1)/$(2) && $(NGSPICE) cin.sp > cin.out.tmp 2>&1; mv $(CIN_DIR)/$(1)/$(2)/cin.out.tmp $$@
 endef
-$(foreach c,$(CELLS),$(foreach k,$(CIN_CORNERS),$(eval $(call CIN_CELL_CORNER,$(c),$(k)))))
+$(foreach c,$(LOGIC_CELLS),$(foreach k,$(CIN_CORNERS),$(eval $(call CIN_CELL_CORNER,$(c),$(k)))))
 
 # per cell: the gate over every corner, and its cases
 cin_args = $(foreach k,$(CIN_CORNERS),$(k) $(CIN_DIR)/$(1)/$(k) $(call cin_lib,$(k)))
@@ -35,8 +35,9 @@ $(CIN_DIR)/cases/$(1).rpt: $(foreach k,$(CIN_CORNERS),$(CIN_DIR)/$(1)/$(k)/cin.o
 	@rm -rf $(CIN_DIR)/cases/$(1); mkdir -p $(CIN_DIR)/cases/$(1)
 	tclsh signoff/cin/cin_check.tcl cases $$@ tests/cases/cin_cases.tsv $(CIN_DIR)/cases/$(1) $(1) $(call cin_args,$(1)); tail -1 $$@
 endef
-$(foreach c,$(CELLS),$(eval $(call CIN_CELL,$(c))))
+$(foreach c,$(LOGIC_CELLS),$(eval $(call CIN_CELL,$(c))))
 
-CIN_REPORTS := $(foreach c,$(CELLS),$(CIN_DIR)/$(c).rpt $(CIN_DIR)/cases/$(c).rpt)
+# the logic cells (a well tap has no input)
+CIN_REPORTS := $(foreach c,$(LOGIC_CELLS),$(CIN_DIR)/$(c).rpt $(CIN_DIR)/cases/$(c).rpt)
 cin: $(CIN_REPORTS)
 check: $(CIN_REPORTS)

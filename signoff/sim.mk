@@ -131,7 +131,8 @@ check: $(foreach c,$(CELLS),$(SIM_DIR)/$(c).rpt) $(SIM_DAMAGE_RPTS) $(SIM_DIR)/c
        $(KICK_DIR)/ref.rpt $(KICK_DIR)/cases.rpt
 
 # ---- independent Liberty check and re-sim gate (own decks, points on the Liberty's own axes), per cell:
-# each Liberty corner holds every cell; the cell's own entries are measured and checked
+# each Liberty corner holds every cell; the cell's own entries are measured and checked (the logic cells: a well
+# tap has no entry to check)
 LC_DIR      := $(BUILD)/signoff/libcheck
 RS_DIR      := $(BUILD)/signoff/resim
 LC_CORNERS  := $(shell echo 'source tech/corners.tcl; puts [dict keys $$corners::liberty]' | tclsh)
@@ -169,10 +170,10 @@ $(RS_DIR)/$(1)/resim.rpt: $(call LC_PAIRS,$(1)) signoff/sim/resim_check.tcl $(LC
 $(eval $(call LC_CASES_RULE,$(1),libcheck,$(LC_DIR)/$(1),libcheck_check.tcl))
 $(eval $(call LC_CASES_RULE,$(1),resim,$(RS_DIR)/$(1),resim_check.tcl))
 endef
-$(foreach c,$(CELLS),$(eval $(call LC_CELL_RULES,$(c))))
+$(foreach c,$(LOGIC_CELLS),$(eval $(call LC_CELL_RULES,$(c))))
 
-LC_REPORTS := $(foreach c,$(CELLS),$(LC_DIR)/$(c)/libcheck.rpt $(LC_DIR)/$(c)/cases/cases.rpt)
-RS_REPORTS := $(foreach c,$(CELLS),$(RS_DIR)/$(c)/resim.rpt $(RS_DIR)/$(c)/cases/cases.rpt)
+LC_REPORTS := $(foreach c,$(LOGIC_CELLS),$(LC_DIR)/$(c)/libcheck.rpt $(LC_DIR)/$(c)/cases/cases.rpt)
+RS_REPORTS := $(foreach c,$(LOGIC_CELLS),$(RS_DIR)/$(c)/resim.rpt $(RS_DIR)/$(c)/cases/cases.rpt)
 libcheck: $(LC_REPORTS)
 resim: $(RS_REPORTS)
 check: $(LC_REPORTS) $(RS_REPORTS)

@@ -4,13 +4,13 @@ apart from the characterizer (a ramp and an in-circuit charge meter calibrated o
 same run), limit 5 %; Liberty copies with it halved, doubled or 6 % off fail, 4 % off pass."""
 import pytest
 
-from conftest import BUILD, CASES, CELLS, built, case_rows
-from test_liberty import corners
+from conftest import BUILD, CASES, built, case_rows
+from test_liberty import corners, LOGIC
 
 CIN = BUILD / "signoff" / "cin"
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_cin_liberty_equals_measured(cell):
     d, result = built(CIN / f"{cell}.rpt")
     assert result == "PASS", result
@@ -25,7 +25,7 @@ def test_cin_liberty_equals_measured(cell):
             assert abs(float(d[f"{k}.dev_{n}_pct"])) <= 5.0
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_cin_gate_cases(cell):
     rpt = CIN / "cases" / f"{cell}.rpt"
     _, result = built(rpt)

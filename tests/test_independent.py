@@ -4,10 +4,11 @@ capacitance, leakage per state, timing sense; plus cases just past / inside each
 kinds it must catch. Each Liberty holds every cell: each cell's own entries are checked."""
 import pytest
 
-from conftest import BUILD, CELLS, make, report
+from conftest import BUILD, make, report
+from test_liberty import LOGIC
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_liberty_matches_independent_decks(cell):
     make("libcheck")
     d, result = report(f"signoff/libcheck/{cell}/libcheck.rpt")
@@ -15,7 +16,7 @@ def test_liberty_matches_independent_decks(cell):
     assert result.startswith("PASS"), f"{cell}: Liberty entries off the independent decks: {bad}"
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_liberty_check_cases(cell):
     make("libcheck")
     text = (BUILD / f"signoff/libcheck/{cell}/cases/cases.rpt").read_text()

@@ -1,6 +1,7 @@
 """Liberty views of the cells (thin: make targets + their reports; char/lib.mk says what each report holds).
-Characterization of the extracted netlists at every Liberty corner of tech/corners.tcl, the content of each
-regenerated Liberty, committed views/*.lib against regenerated (1 % or 0.5 ps) and the perturbed cases."""
+Characterization of the extracted netlists at every Liberty corner of tech/corners.tcl (the logic cells), the
+content of each regenerated Liberty (a well tap: area and pg_pins only), committed views/*.lib against
+regenerated (1 % or 0.5 ps) and the perturbed cases."""
 import subprocess
 
 import pytest
@@ -16,13 +17,23 @@ def pin_of(cell, role):
     return next(p for p, rl in zip(r[0::2], r[1::2]) if rl == role)
 
 
+def library_subset(which):
+    """A subset of the library list (cells/library.tcl logic | taps)."""
+    r = subprocess.run(["tclsh", str(TOP / "cells" / "library.tcl"), which], capture_output=True, text=True, check=True)
+    return r.stdout.split()
+
+
+LOGIC = library_subset("logic")   # the cells with logic: characterized, with arcs
+TAPS = library_subset("taps")     # the well taps: no logic, nothing to characterize
+
+
 def corners():
     r = subprocess.run(["tclsh", str(TOP / "char/config.tcl"), "corners"], capture_output=True, text=True)
     return r.stdout.split() or ["no-corners-in-tech/corners.tcl"]
 
 
 @pytest.mark.parametrize("corner", corners())
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_characterization(cell, corner):
     """Every measurement exists, the charge meter reads its 10 fF reference, outputs reach the rails,
     one output crossing per edge, leakage and the input's charge settled."""
@@ -59,6 +70,13 @@ def test_liberty_content(cell, corner):
     rpt = BUILD / "char" / f"libcheck_{corner}.rpt"
     d, result = built(rpt)
     assert result == "PASS", result
+    assert set(d["cells"].split(",")) == set(CELLS)
+    if cell in TAPS:
+        # a well tap: its area and its pg_pins (no signal pin, no timing, no power figure: the gate fails any)
+        assert float(d[f"{cell}_area"]) > 0
+        pins = d[f"{cell}_pg_pins"].split(",")
+        assert set(pins[0::2]) == set(cell_spec(cell, "pins").split()), pins
+        return
     a, x = pin_of(cell, "input"), pin_of(cell, "output")
     lstype = cell_spec(cell, "level_shifter")
     if lstype != "none":
@@ -74,6 +92,14 @@ def test_liberty_content(cell, corner):
         assert d[f"{cell}_contention_condition"], "no contention_condition on a differential cell"
     else:
         assert f"{cell}_contention_condition" not in d
+    roles = dict(zip(*[iter(cell_spec(cell, "roles").split())] * 2))
+    # body pins as the kit writes them: pg_type nwell / pwell on the device layer
+    for p, r in roles.items():
+        if r in ("nwell", "pwell"):
+            assert d[f"{cell}_pg_pin_{p}"] == r and d[f"{cell}_pg_pin_{p}_physical_connection"] == "device_layer"
+    # an input from the 1.8 V domain has the hd slew axis (top = the hd inputs' max_transition, 1.5 ns)
+    if roles[dict(zip(*[iter(cell_spec(cell, "input_level").split())] * 2))[a]] == "vddh":
+        assert float(d[f"{cell}_slew_axis_ns"].split(",")[-1]) == 1.5
 
 
 def test_committed_liberty_equals_regenerated():
@@ -112,12 +138,21 @@ def test_liberty_content_cases():
     got = {(r[0], r[1]): r[3] for r in rows}
     for corner in corners():
         lib = f"relay_shift__{corner}"
-        for cell in CELLS:
+        for cell in LOGIC:
             if cell_spec(cell, "level_shifter") != "none":
-                for case in ("no_main_rail", "main_rail_false", "main_rail_on_input_supply"):
+                for case in ("no_main_rail", "main_rail_false", "main_rail_on_other_supply", "type_swapped",
+                             "in_related_out_supply", "out_related_in_supply", "no_power_down_function",
+                             "pdf_no_ground", "pdf_main_and_output_only"):
                     assert got.get((lib, f"{case}@{cell}")) == "FAIL", (lib, case, cell)
             if cell_spec(cell, "differential") == "1":
                 for case in ("no_contention", "contention_half", "contention_inverted", "contention_added"):
                     assert got.get((lib, f"{case}@{cell}")) == "FAIL", (lib, case, cell)
                 assert got.get((lib, f"contention_as_xor@{cell}")) == "PASS", (lib, cell)
+            if "nwell" in cell_spec(cell, "roles").split():
+                for case in ("no_nwell_pg_type", "nwell_as_pwell", "nwell_no_device_layer", "no_related_bias_pin"):
+                    assert got.get((lib, f"{case}@{cell}")) == "FAIL", (lib, case, cell)
+        for cell in TAPS:
+            for case in ("tap_no_area", "tap_vddl_as_ground", "tap_leakage_added"):
+                assert got.get((lib, f"{case}@{cell}")) == "FAIL", (lib, case, cell)
+            assert got.get((lib, f"tap_unedited@{cell}")) == "PASS", (lib, cell)
         assert got.get((lib, "unedited")) == "PASS"

@@ -3,17 +3,18 @@ re-simulated lies within 5 % or 2 ps of the table; scaled copies (1.06 / 0.94 fa
 the limit itself, and a copy with that delay halved (item 9) must fail."""
 import pytest
 
-from conftest import BUILD, CELLS, make, report
+from conftest import BUILD, make, report
+from test_liberty import LOGIC
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_resim_within_5pct_or_2ps(cell):
     make("resim")
     _, result = report(f"signoff/resim/{cell}/resim.rpt")
     assert result.startswith("PASS"), (BUILD / f"signoff/resim/{cell}/resim.rpt").read_text()
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_resim_cases_and_halved_delay(cell):
     make("resim")
     text = (BUILD / f"signoff/resim/{cell}/cases/cases.rpt").read_text()

@@ -3,12 +3,12 @@ an arc through each listed cell (netlist generated per cell by char/stanet.tcl; 
 tech/corners.tcl); the reported arc equals the Liberty table x the late derate."""
 import pytest
 
-from conftest import BUILD, CELLS, built, case_rows
-from test_liberty import corners
+from conftest import BUILD, built, case_rows
+from test_liberty import corners, LOGIC
 
 
 @pytest.mark.parametrize("corner", corners())
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_sta_arc_through_cell(cell, corner):
     rpt = BUILD / "char" / "sta" / f"{cell}_{corner}.rpt"
     d, result = built(rpt)
@@ -29,4 +29,4 @@ def test_sta_gate_cases():
     assert result == "PASS", result
     rows = case_rows(rpt)
     assert {r[2] for r in rows} == {"PASS", "FAIL"} and all(r[2] == r[3] for r in rows), rows
-    assert {r[4] for r in rows} == set(CELLS)
+    assert {r[4] for r in rows} == set(LOGIC)

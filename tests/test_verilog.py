@@ -2,6 +2,7 @@
 import pytest
 
 from conftest import BUILD, CELLS, built, case_rows
+from test_liberty import LOGIC, TAPS
 
 
 def test_verilog_delays_are_liberty():
@@ -13,12 +14,19 @@ def test_verilog_delays_are_liberty():
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_verilog_delays_of_cell(cell):
-    """Each listed cell's six specify delays (rise/fall x min/typ/max) were compared with its Liberty."""
+    """Each logic cell's six specify delays (rise/fall x min/typ/max) were compared with its Liberty, its module
+    has its input and output; a well tap's module has no signal port (power pins only, under USE_POWER_PINS)."""
     rpt = BUILD / "char" / "verilog.rpt"
     _, result = built(rpt)
     assert result == "PASS", result
-    rows = [r for r in case_rows(rpt) if r[0] == cell]
-    assert len(rows) == 6, rows
+    rows = [r for r in case_rows(rpt) if r[0] == cell and r[1] in ("rise", "fall")]
+    ports = [r for r in case_rows(rpt) if r[0] == cell and r[1] == "ports"]
+    assert len(ports) == 1, ports
+    if cell in TAPS:
+        assert rows == [] and ports[0][2] == "", (rows, ports)
+    else:
+        assert len(rows) == 6, rows
+        assert len(ports[0][2].split(",")) == 2, ports
 
 
 def test_committed_verilog_delays_are_committed_liberty():
@@ -37,4 +45,4 @@ def test_verilog_gate_cases():
     assert {r[1] for r in rows} == {"PASS", "FAIL"}
     assert all(r[1] == r[2] for r in rows), rows
     assert sum(r[1] == "FAIL" for r in rows) >= 8 and sum(r[1] == "PASS" for r in rows) >= 8
-    assert {r[0].split("@")[-1] for r in rows} == set(CELLS)
+    assert {r[0].split("@")[-1] for r in rows} == set(LOGIC)

@@ -3,14 +3,15 @@
 #   tclsh signoff/cin/cin_check.tcl gate  <report> <cell> {<corner> <deckdir> <lib>}...
 #   tclsh signoff/cin/cin_check.tcl cases <report> <cases.tsv> <casedir> <cell> {<corner> <deckdir> <lib>}...
 # gate: per corner, the meter's reading of the reference capacitor (must be within cref_read_tol), the
-# calibrated rise and fall capacitance (charge of the settled edge x cref / reference reading / VDDL), their
+# calibrated rise and fall capacitance (charge of the settled edge x cref / reference reading / VIN, the input's
+# swing: the supply of its level, the cell's spec input_level), their
 # settling over the second half of each hold, the output following the input, and the deviation of the Liberty
 # rise_capacitance, fall_capacitance and capacitance of the input pin from the rise, fall and mean measured
 # (relative to the measurement): each within cin::tol_rel. RESULT PASS or RESULT FAIL <first problem>.
 # cases: each row (case, edit, value, expect) edits, for every corner, a copy of the Liberty (edit lib: the
 # cell's input pin capacitance, rise_capacitance and fall_capacitance x value) or of the measurement (edit
 # cref_read: the reference meter's reading x value; settle: the rising edge's meter moving by value x its
-# charge over the second half of its hold; out_high / out_low: the output at value x VDDH at the end of the
+# charge over the second half of its hold; out_high / out_low: the output at value x VOUT (its supply) at the end of the
 # high / low hold) in <casedir> and runs the same gate; the report passes only if every case gives its
 # expected result.
 source [file join [file dirname [info script]] cin_config.tcl]
@@ -81,7 +82,8 @@ proc cin::measure {cell deckdir} {
     foreach n {qc_r0 qc_rh qc_r1 qc_fh qc_f1 qr_r0 qr_r1 qr_f1 x_r1 x_f1} {
         if {![dict exists $m $n]} { lappend problems "measurement $n missing"; dict set m $n 0.0 }
     }
-    set vddl [dict get $meta vddl]; set vddh [dict get $meta vddh]
+    # the input's swing and the output's (cin_deck.tcl)
+    set vin [dict get $meta vin]; set vout [dict get $meta vout]
     set cm [dict get $meta meter_c]; set cref [dict get $meta cref_f]
     # charges (C): rising edge r0 -> r1, falling edge r1 -> f1 (positive into the pin on the rising ramp)
     set qc_r [expr {([dict get $m qc_r1] - [dict get $m qc_r0]) * $cm}]
@@ -90,13 +92,13 @@ proc cin::measure {cell deckdir} {
     set qr_f [expr {([dict get $m qr_r1] - [dict get $m qr_f1]) * $cm}]
     set r [dict create elapsed [dict get $m elapsed]]
     foreach e {r f} q [list $qc_r $qc_f] qr [list $qr_r $qr_f] {
-        set cref_read [expr {$qr / $vddl}]
+        set cref_read [expr {$qr / $vin}]
         dict set r cref_read_$e [expr {$cref_read * 1e15}]
         if {abs($cref_read - $cref) > $cin::cref_read_tol * $cref} {
             lappend problems "meter read [format %.4f [expr {$cref_read * 1e15}]] fF on the [expr {$cref * 1e15}] fF reference ($e)"
         }
-        dict set r raw_$e [expr {$q / $vddl * 1e15}]
-        dict set r cin_$e [expr {$cref_read > 0 ? $q / $vddl * $cref / $cref_read * 1e15 : 0.0}]
+        dict set r raw_$e [expr {$q / $vin * 1e15}]
+        dict set r cin_$e [expr {$cref_read > 0 ? $q / $vin * $cref / $cref_read * 1e15 : 0.0}]
     }
     # settled: the meter moved by under settle_rel of the edge's charge over the second half of each hold
     foreach e {r f} a {qc_rh qc_fh} b {qc_r1 qc_f1} q [list $qc_r $qc_f] {
@@ -112,7 +114,7 @@ proc cin::measure {cell deckdir} {
     set xh [dict get $m x_r1]; set xl [dict get $m x_f1]
     if {$inv} { lassign [list $xl $xh] xh xl }
     dict set r out_high $xh; dict set r out_low $xl
-    if {$xh < (1 - $cin::out_rail_frac) * $vddh || $xl > $cin::out_rail_frac * $vddh} {
+    if {$xh < (1 - $cin::out_rail_frac) * $vout || $xl > $cin::out_rail_frac * $vout} {
         lappend problems "output did not follow the input: [format %.4g $xh] / [format %.4g $xl] V at the ends of the holds"
     }
     if {!($qc_r > 0 && $qc_f > 0)} { lappend problems "input charge not positive: [format %.4g $qc_r] / [format %.4g $qc_f] C" }
@@ -211,7 +213,7 @@ if {$mode eq "gate"} {
                 set m [dict create]
                 foreach line [split [cin::slurp $dir/cin.out] \n] { if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> n v]} { dict set m $n $v } }
                 source $dir/meta.tcl
-                set vddh [dict get $meta vddh]
+                set vout [dict get $meta vout]
                 switch $edit {
                     cref_read {
                         # the reference meter reads both edges x value
@@ -223,8 +225,8 @@ if {$mode eq "gate"} {
                         # the rising edge's meter moves by value x its charge over the second half of the hold
                         set new [dict create qc_rh [expr {[dict get $m qc_r1] - $value * ([dict get $m qc_r1] - [dict get $m qc_r0])}]]
                     }
-                    out_high { set new [dict create x_r1 [expr {$value * $vddh}]] }
-                    out_low  { set new [dict create x_f1 [expr {$value * $vddh}]] }
+                    out_high { set new [dict create x_r1 [expr {$value * $vout}]] }
+                    out_low  { set new [dict create x_f1 [expr {$value * $vout}]] }
                     default { error "unknown edit $edit" }
                 }
                 set out {}

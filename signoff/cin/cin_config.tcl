@@ -13,7 +13,8 @@ namespace eval cin {
     # wrong netlist or a missing parasitic) by a factor of 10 or more. The issue's own figure.
     variable tol_rel 0.05
 
-    # input ramp 0 -> VDDL and back, 0-100 % time (s): a ramp, never an ideal step (INTEG of an ideal 0.1 ns
+    # input ramp 0 -> VIN and back (VIN: the supply the cell's spec names as its input's level, VDDL for an
+    # up-shifter, VDDH for lsdn), 0-100 % time (s): a ramp, never an ideal step (INTEG of an ideal 0.1 ns
     # step read a 10 fF capacitor as 60 fF here). 1 us is 20-1000x faster than the VDDL chain's edges; the
     # settled charge does not depend on the ramp, so one ramp serves every corner.
     variable ramp_s 1.0e-6
@@ -37,7 +38,8 @@ namespace eval cin {
     # cref_read_tol (a meter that far off is broken, not calibrated)
     variable cref_f 10.0e-15
     variable cref_read_tol 0.01
-    # the cell's output must follow the input at the end of each hold (fraction of VDDH from its rail)
+    # the cell's output must follow the input at the end of each hold (fraction of its supply, the spec's
+    # output_power, from its rail)
     variable out_rail_frac 0.1
     # ngspice options: gmin 1e-18 (the default 1e-12 ruins 0.3 V levels), gear (no trapezoidal ringing)
     variable spice_options "gmin=1e-18 method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-20"
@@ -50,6 +52,26 @@ proc cin::corner {name} { return [dict get $::corners::liberty $name] }
 proc cin::pin {cell role} {
     dict for {p r} [lib::spec $cell roles] { if {$r eq $role} { return $p } }
     error "$cell: no pin of role $role"
+}
+
+# the voltage (V) at a Liberty corner of the supply a cell's spec names for a pin under <key> (input_level of the
+# input, output_power of the output): the pin's swing
+proc cin::level {cell corner role key} {
+    set p [pin $cell $role]
+    set sup [dict get [lib::spec $cell $key] $p]
+    return [dict get [corner $corner] [dict get [lib::spec $cell roles] $sup]]
+}
+# the bench net of each pin role; a body pin (role nwell / pwell) on the net of the supply the spec's `body`
+# ties it to
+proc cin::net {cell role} {
+    set nets {input a output x vddl vl vddh vh gnd 0}
+    if {$role in {nwell pwell}} {
+        set roles [lib::spec $cell roles]
+        set p [pin $cell $role]
+        return [dict get $nets [dict get $roles [dict get [lib::spec $cell body] $p]]]
+    }
+    if {![dict exists $nets $role]} { error "$cell: no bench net for role $role" }
+    return [dict get $nets $role]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "cin_config.tcl"} {

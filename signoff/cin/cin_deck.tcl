@@ -1,11 +1,13 @@
 # Clock Cin gate, part 1: the ngspice deck of one cell at one Liberty corner, written apart from the
 # characterizer (nothing of char/ is read).
 #   tclsh signoff/cin/cin_deck.tcl <cell> <corner> <netlist.spice> <spicelib> <outdir>
-# The extracted netlist's input is driven by a RAMP 0 <-> VDDL (signoff/cin/cin_config.tcl ramp_s) through an
+# The extracted netlist's input is driven by a RAMP 0 <-> VIN (the supply of its level, the cell's spec
+# input_level; signoff/cin/cin_config.tcl ramp_s) through an
 # in-circuit charge meter (0 V source -> unity CCCS -> capacitor); a reference capacitor hangs on the same
 # ramp through its own meter in the same run (the calibration). One full input cycle precedes the measured
 # rising and falling edges; each edge's charge is read at the end of its hold (and half way through it, to
-# prove it settled). Supplies by the cell's spec roles; the output carries corners::output_load_pf.
+# prove it settled). Supplies by the cell's spec roles (body pins on the supply the spec's body ties them to);
+# the output carries corners::output_load_pf.
 source [file join [file dirname [info script]] cin_config.tcl]
 lassign $argv cell corner netlist spicelib outdir
 file mkdir $outdir
@@ -27,18 +29,14 @@ set conn {}
 foreach p $pins {
     set r ""
     dict for {n rr} $roles { if {[string equal -nocase $n $p]} { set r $rr } }
-    switch $r {
-        input  { lappend conn a }
-        output { lappend conn x }
-        vddl   { lappend conn vl }
-        vddh   { lappend conn vh }
-        gnd    { lappend conn 0 }
-        default { error "$cell: pin $p has no role in its spec" }
-    }
+    if {$r eq ""} { error "$cell: pin $p has no role in its spec" }
+    lappend conn [cin::net $cell $r]
 }
 
 set c [cin::corner $corner]
 set vddl [dict get $c vddl]; set vddh [dict get $c vddh]
+# the input's swing and the output's
+set vin [cin::level $cell $corner input input_level]; set vout [cin::level $cell $corner output output_power]
 set ramp $cin::ramp_s; set hold $cin::hold_s
 set T [expr {$ramp + $hold}]
 proc e {x} { return [format %.9e $x] }
@@ -47,10 +45,10 @@ set pwl [list 0 0]
 set t $hold
 for {set k 0} {$k <= $cin::pre_cycles} {incr k} {
     if {$k == $cin::pre_cycles} { set t_r $t }
-    lappend pwl [e $t] 0 [e [expr {$t + $ramp}]] $vddl
+    lappend pwl [e $t] 0 [e [expr {$t + $ramp}]] $vin
     set t [expr {$t + $T}]
     if {$k == $cin::pre_cycles} { set t_f $t }
-    lappend pwl [e $t] $vddl [e [expr {$t + $ramp}]] 0
+    lappend pwl [e $t] $vin [e [expr {$t + $ramp}]] 0
     set t [expr {$t + $T}]
 }
 set t_end $t
@@ -90,6 +88,6 @@ foreach {tag t} [list r0 $t_r rh [expr {$t_r + $ramp + 0.5 * $hold}] r1 $t_f \
 puts $f ".end"
 close $f
 set f [open $outdir/meta.tcl w]
-puts $f [list set meta [dict create cell $cell corner $corner netlist $netlist vddl $vddl vddh $vddh \
+puts $f [list set meta [dict create cell $cell corner $corner netlist $netlist vddl $vddl vddh $vddh vin $vin vout $vout \
     ramp $ramp hold $hold t_r $t_r t_f $t_f t_end $t_end meter_c $cin::meter_c cref_f $cin::cref_f]]
 close $f

@@ -31,9 +31,14 @@
 #
 # Method
 #  - One circuit per corner, one ngspice run (the model library loads once: ~6-14 s, more than the
-#    whole transient): A of each copy driven by an ideal linear ramp 0 <-> VDDL whose 20-80 % time is
+#    whole transient): A of each copy driven by an ideal linear ramp 0 <-> VIN whose 20-80 % time is
 #    the table's input transition (x slew_derate_from_library / (upper-lower threshold fraction) = full
-#    ramp); X loaded by an ideal capacitor of the table's load.
+#    ramp); X loaded by an ideal capacitor of the table's load. VIN = the supply the cell's spec names as
+#    its input's level (VDDL for an up-shifter, VDDH for lsdn), VOUT = its output's power: A's thresholds
+#    are fractions of VIN, X's of VOUT. Body pins (roles nwell / pwell) on the supply the spec's `body`
+#    ties each to, metered with it.
+#  - A transition runs from X's LAST crossing of its first threshold before its 50 % crossing (an input
+#    edge coupled into X can dip it past that threshold before the edge) to the first of the second.
 #  - Each copy: operating point with A low, after settle/4 one preroll rise (A high forces the latch:
 #    whatever state the operating point found, the settled A-high state is the cell's own), settle,
 #    the measured fall, `hold` (A low: its leakage), the measured rise, `hold` (A high: its leakage).
@@ -55,8 +60,8 @@
 #    a copy of one input ramp must read back 10 fF.
 #  - Energies per edge (rise_power / fall_power definition stated in the Liberty header): VDDH + VDDL
 #    energy over the window, minus static power of the state before / after X's 50 % crossing for the
-#    time spent in it, minus C_load * VDDH^2 / 2.
-#  - Pin capacitance: charge into A over the window / VDDL (rise and fall).
+#    time spent in it, minus C_load * VOUT^2 / 2.
+#  - Pin capacitance: charge into A over the window / VIN (rise and fall).
 #  - Leakage: mean VDDH + VDDL power over the last 10 % of each hold; drift = its change against the
 #    10 % before.
 source [file join [file dirname [info script]] sim_common.tcl]
@@ -87,6 +92,30 @@ namespace eval lc {
 set cd [dict get $corners::liberty $corner]
 set section [dict get $cd section]; set temp [dict get $cd temp]
 set vddh [dict get $cd vddh]; set vddl [dict get $cd vddl]
+# the input's swing and the output's: the supplies of the spec's input_level and output_power
+set vin [dict get $cd [sim::level_role $cell [sim::pin $cell input] input_level]]
+set vout [dict get $cd [sim::level_role $cell [sim::pin $cell output] output_power]]
+# the bench nets of the roles, body pins on the net of the supply their spec's `body` ties them to
+proc lc::nets {cell k} {
+    set n [dict create input a$k output x$k vddl vl$k vddh vh$k gnd 0]
+    set roles [lib::spec $cell roles]
+    foreach r {nwell pwell} {
+        dict for {p ro} $roles {
+            if {$ro ne $r} continue
+            dict set n $r [dict get $n [dict get $roles [dict get [lib::spec $cell body] $p]]]
+        }
+    }
+    return $n
+}
+# the last crossing of level in direction dir within [t0, t1] ("" if none)
+proc lc::lastcross {ts ys level dir t0 t1} {
+    set last ""
+    while {[set c [sim::cross $ts $ys $level $dir $t0 $t1]] ne ""} {
+        set last $c
+        set t0 [expr {$c + max(abs($c) * 1e-12, 1e-21)}]
+    }
+    return $last
+}
 foreach {k v} [dict get $lc::plan $corner] { set $k $v }
 if {$hold < $settle} { error "hold < settle: the energy window would run into the next edge" }
 
@@ -136,7 +165,7 @@ set tstop [tcl::mathfunc::max {*}[lmap c $copies {dict get $c t_end}]]
 set tmax [expr {$settle/$lc::sparse}]
 
 proc write_deck {path} {
-    global spicelib section netlist cell vddh vddl tstop copies fine
+    global spicelib section netlist cell vddh vddl vin tstop copies fine
     set f [open $path w]
     puts $f "* libcheck deck $section: one $cell copy per table point (signoff/sim/libcheck_run.tcl)"
     puts $f ".lib $spicelib $section\n.include $netlist\n$sim::options\n$lc::options"
@@ -150,14 +179,14 @@ proc write_deck {path} {
         set pw "0 0"
         foreach {t v} [list [dict get $c t_pr] 0 [expr {[dict get $c t_pr]+$tr}] 1 [dict get $c t_f] 1 [expr {[dict get $c t_f]+$tr}] 0 \
                            [dict get $c t_r] 0 [expr {[dict get $c t_r]+$tr}] 1 $tstop 1] {
-            append pw [format " %.12e %.9g" $t [expr {$v*$vddl}]]
+            append pw [format " %.12e %.9g" $t [expr {$v*$vin}]]
         }
         puts $f "* copy $k: slew [dict get $c slew] s, load [dict get $c load] F"
         puts $f "Vin$k in$k 0 pwl($pw)"
         puts $f "Vma$k in$k a$k 0\nFqa$k 0 qa$k Vma$k 1\nCqa$k qa$k 0 $sim::cmeter"
         puts $f "Vmh$k vddh vh$k 0\nFqh$k 0 qh$k Vmh$k 1\nCqh$k qh$k 0 $sim::cmeter"
         puts $f "Vml$k vddl vl$k 0\nFql$k 0 ql$k Vml$k 1\nCql$k ql$k 0 $sim::cmeter"
-        puts $f "Xc$k [sim::connect $pins [sim::benchmap $cell [dict create input a$k output x$k vddl vl$k vddh vh$k gnd 0]]] $cell"
+        puts $f "Xc$k [sim::connect $pins [sim::benchmap $cell [lc::nets $cell $k]]] $cell"
         puts $f "Cl$k x$k 0 [dict get $c load]"
         lappend ics "v(qa$k)=0 v(qh$k)=0 v(ql$k)=0"
         # dense breakpoints over each measured edge
@@ -227,17 +256,19 @@ foreach c $copies {
     set lp [dict get $leakP $k]
     foreach {edge dir t0 sb sa} [list fall fall [dict get $c t_f] 1 0 rise rise [dict get $c t_r] 0 1] {
         set t1 [expr {$t0+$tr+$settle}]
-        set tA [sim::cross $ts $va [expr {$vddl/2}] $dir $t0 $t1]
+        set tA [sim::cross $ts $va [expr {$vin/2}] $dir $t0 $t1]
         # X's edge in the direction the cell's function gives (xdir); the other direction must not
         # occur (a wrong-sense or glitching output). sense: X moved the same way as A, or opposite
         set odir [expr {$dir eq "rise" ? "fall" : "rise"}]
         set xdir [expr {$positive ? $dir : $odir}]; set xodir [expr {$positive ? $odir : $dir}]
-        set tX [sim::cross $ts $vx [expr {$vddh/2}] $xdir $t0 $t1]
-        set tXo [sim::cross $ts $vx [expr {$vddh/2}] $xodir $t0 $t1]
+        set tX [sim::cross $ts $vx [expr {$vout/2}] $xdir $t0 $t1]
+        set tXo [sim::cross $ts $vx [expr {$vout/2}] $xodir $t0 $t1]
         if {$dir eq "rise"} { set l1 $lo; set l2 $hi } else { set l1 $hi; set l2 $lo }
         if {$xdir eq "rise"} { set k1 $lo; set k2 $hi } else { set k1 $hi; set k2 $lo }
-        set x1 [sim::cross $ts $vx [expr {$k1*$vddh}] $xdir $t0 $t1]; set x2 [sim::cross $ts $vx [expr {$k2*$vddh}] $xdir $t0 $t1]
-        set a1 [sim::cross $ts $va [expr {$l1*$vddl}] $dir $t0 $t1]; set a2 [sim::cross $ts $va [expr {$l2*$vddl}] $dir $t0 $t1]
+        # X's first threshold: its last crossing before the 50 % one (a coupled dip before the edge does not count)
+        set x1 [lc::lastcross $ts $vx [expr {$k1*$vout}] $xdir $t0 [expr {$tX ne "" ? $tX : $t1}]]
+        set x2 [sim::cross $ts $vx [expr {$k2*$vout}] $xdir $t0 $t1]
+        set a1 [sim::cross $ts $va [expr {$l1*$vin}] $dir $t0 $t1]; set a2 [sim::cross $ts $va [expr {$l2*$vin}] $dir $t0 $t1]
         set pre "$k.$edge"
         set s_exp [expr {$positive ? "same" : "opposite"}]; set s_oth [expr {$positive ? "opposite" : "same"}]
         dict set r $pre.sense [expr {$tX ne "" && $tXo eq "" ? $s_exp : ($tX eq "" && $tXo ne "" ? $s_oth : "none")}]
@@ -255,18 +286,18 @@ foreach c $copies {
             set Es [expr {[dict get $lp $sb]*($tX-$t0) + [dict get $lp $sa]*($te-$tX)}]
         } else { set Es [expr {[dict get $lp $sb]*($te-$t0)}] }
         dict set r $pre.energy_supply $E
-        dict set r $pre.energy [expr {$E-$Es-[dict get $c load]*$vddh*$vddh/2}]
-        dict set r $pre.cin [expr {([sim::at $ts $qa $te]-[sim::at $ts $qa $t0])*$sim::cmeter/($dir eq "rise" ? $vddl : -$vddl)}]
+        dict set r $pre.energy [expr {$E-$Es-[dict get $c load]*$vout*$vout/2}]
+        dict set r $pre.cin [expr {([sim::at $ts $qa $te]-[sim::at $ts $qa $t0])*$sim::cmeter/($dir eq "rise" ? $vin : -$vin)}]
         if {$c eq [lindex $copies 0]} {
             set qr [dict get $w v(qr)]
-            dict set r $k.$edge.cref [expr {([sim::at $ts $qr $te]-[sim::at $ts $qr $t0])*$sim::cmeter/($dir eq "rise" ? $vddl : -$vddl)}]
+            dict set r $k.$edge.cref [expr {([sim::at $ts $qr $te]-[sim::at $ts $qr $t0])*$sim::cmeter/($dir eq "rise" ? $vin : -$vin)}]
         }
     }
 }
 # ---- write
 set o [open $outdir/meas.tsv.tmp w]
 puts $o "# independent Liberty-point measurements of $cell at $corner (signoff/sim/libcheck_run.tcl), SI units"
-puts $o "corner $corner\nsection $section\ndevices [sim::speeds $section]\ntemp $temp\nvddh $vddh\nvddl $vddl"
+puts $o "corner $corner\nsection $section\ndevices [sim::speeds $section]\ntemp $temp\nvddh $vddh\nvddl $vddl\nvin $vin\nvout $vout"
 puts $o "netlist $netlist\nliberty_axes [file normalize $libf]"
 puts $o "breakpoints $nbp\nruntime_s $runtime\ntime_points [llength $ts]"
 puts $o "points [join [lmap c $copies {dict get $c lab}] { }]"
