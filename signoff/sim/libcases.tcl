@@ -133,7 +133,7 @@ foreach row $rows {
             } else { set b [dict get $m $pl.[dict get $tabkey $tb]] }
             set slew [dict get $m $pk.slew]
         }
-        set lim [tol::limit $ty $a $slew]
+        set lim [tol::limit $ty $a $slew [expr {$ty eq "power" ? [tol::escale $m $pk] : 0}]]
         set expect [expr {abs($a-$b) > $lim ? "FAIL" : "ok"}]
         set note " ($ta $pk [format %.4g $a] vs $tb $pl [format %.4g $b], limit [format %.3g $lim])"
     } else { set note "" }
@@ -162,7 +162,7 @@ foreach row $rows {
             lassign $mod - t p f
             set v [dict get $m $p.[dict get $tabkey $t]]
             set sc [expr {[string match *power $t] ? $es : $ts}]
-            set lim [tol::limit [dict get $tabtype $t] $v [dict get $m $p.slew]]
+            set lim [tol::limit [dict get $tabtype $t] $v [dict get $m $p.slew] [tol::escale $m $p]]
             lassign [split [dict get $m $p.index] ,] i j
             exec tclsh $here/libmod.tcl $lib $out -cell $cell set_at $t $i $j [expr {($v + $f*$lim)/$sc}]
         }

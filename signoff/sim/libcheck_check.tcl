@@ -39,18 +39,18 @@ set aedge [expr {$positive ? {rise rise fall fall} : {rise fall fall rise}}]
 set o [open $rpt.tmp w]
 puts $o "# independent check of every Liberty entry type of $cell against own ngspice decks (signoff/sim/libcheck_run.tcl)"
 puts $o "# tolerance per entry type: rel [dict get $tol::rel delay] delay (floor [expr {$tol::floor_delay_frac_of_slew*100}] % of the input transition), \
-[dict get $tol::rel transition] transition (floor 2 ps), [dict get $tol::rel power] internal energy (floor 1 fJ), \
+[dict get $tol::rel transition] transition (floor 2 ps), [dict get $tol::rel power] internal energy (floor [expr {$tol::floor_power_frac_of_cv2*100}] % of C_load VOUT^2), \
 [dict get $tol::rel capacitance] capacitance, [dict get $tol::rel leakage] leakage"
 set nbad 0; set nchk 0
 set fails {}
-proc judge {name type libv measv slew} {
+proc judge {name type libv measv slew {escale 0}} {
     upvar o o nbad nbad nchk nchk fails fails
     incr nchk
     if {![string is double -strict $libv] || ![string is double -strict $measv]} {
         puts $o "$name lib $libv measured $measv (missing or outside the table axes) FAIL"
         incr nbad; lappend fails $name; return
     }
-    set lim [tol::limit $type $measv $slew]
+    set lim [tol::limit $type $measv $slew $escale]
     set d [expr {$libv-$measv}]
     set ok [expr {abs($d) <= $lim}]
     set rd [expr {$measv != 0 ? $d/abs($measv)*100 : 0}]
@@ -108,7 +108,7 @@ foreach {libf measf} $args {
             set v [lib::interp $tab [expr {$slew/$ts}] [expr {$load/$cs}]]
             set sc [expr {$type eq "power" ? $es : $ts}]
             set libv [expr {$v eq "" ? "NA" : $v*$sc}]
-            judge "$corner.$tn.$k\[[dict get $m $k.index]\]" $type $libv [dict get $m $k.$key] $slew
+            judge "$corner.$tn.$k\[[dict get $m $k.index]\]" $type $libv [dict get $m $k.$key] $slew [tol::escale $m $k]
         }
     }
     # the measurement resolved every output edge: enough time points inside its 20-80 % crossings

@@ -46,7 +46,11 @@
 #    start over the ramp and `settle` (the window of the old deck: ramp start to next ramp start).
 #  - Step control: ngspice's own control with trtol=1 reltol=1e-6 (the defaults 7 / 1e-3 let the latch
 #    flip and the output edge pass in one step: transitions 200x too long) plus `bp_win` breakpoints
-#    (a dummy PWL source) over [ramp start, ramp end + fine] of each measured edge; max step settle /
+#    (a dummy PWL source) over [ramp start, ramp end + fine] of each measured edge, and `bp_log` more spaced
+#    geometrically over the `bp_decades` decades before ramp end + fine (an output edge much faster than
+#    `fine`, lsdn_1's 0.6 us rise at ss against fine = 400 us, fell between the linear ones: 5 points inside
+#    its 20-80 %; the geometric ones give an edge at time t after the ramp about bp_log / bp_decades / 2.3 x
+#    (its transition / t) points); max step settle /
 #    `sparse` elsewhere. Checked in every run: each measured output edge holds at least
 #    tol::min_edge_points time points inside its 20-80 % crossings (reported: <edge>.edge_points, 24-47
 #    on the listed cells; the checker fails an edge with fewer).
@@ -86,6 +90,8 @@ namespace eval lc {
         tt_027C_1v80_0v50 {fine 3e-6   settle 20e-3  hold 100e-3} \
         ss_027C_1v80_0v30 {fine 400e-6 settle 20e-3  hold 100e-3} ]
     variable bp_win 200        ;# breakpoints over [ramp start, ramp end + fine] of each measured edge
+    variable bp_log 200        ;# ... and geometrically spaced over the bp_decades decades before ramp end + fine
+    variable bp_decades 4
     variable sparse 200        ;# max step = settle / sparse
     variable options ".option trtol=1 reltol=1e-6"
 }
@@ -194,6 +200,10 @@ proc write_deck {path} {
             set t0 [dict get $c $e]; set t1 [expr {$t0+$tr+$fine}]
             set d [expr {($t1-$t0)/$lc::bp_win}]
             for {set m 0} {$m <= $lc::bp_win} {incr m} { lappend bts [expr {$t0+$m*$d}] }
+            set te [expr {$t0+$tr}]
+            for {set m 0} {$m <= $lc::bp_log} {incr m} {
+                lappend bts [expr {$te+$fine*pow(10.0, -$lc::bp_decades*(1.0-double($m)/$lc::bp_log))}]
+            }
         }
     }
     set k0 [dict get [lindex $copies 0] lab]
