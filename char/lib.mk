@@ -1,5 +1,6 @@
 # Characterization, Liberty and Verilog views (owned by the characterization work).
-#   make liberty   build/views/relay_shift__<corner>.lib for every corner of tech/corners.tcl (liberty)
+#   make liberty   build/views/relay_shift__<corner>.lib for every corner of tech/corners.tcl (liberty): every listed
+#                  cell; the logic cells (LOGIC_CELLS) characterized, the well taps (TAP_CELLS) area + pg_pins only
 #   make verilog   build/views/relay_shift.v (specify delays generated from the Liberty files)
 #   make views     copies build/views/relay_shift* into views/ for a release (the tests never copy)
 #   make char-check  every report below
@@ -15,7 +16,9 @@
 #   build/char/verilog.rpt, verilog_views.rpt   specify delays vs Liberty (build/ and committed views/)
 #   build/char/vcases/cases.rpt           perturbed Verilog copies from tests/cases/verilog_perturb.tsv
 #   build/char/libcheck_<corner>.rpt      the Liberty holds every level-shifter attribute, corners.tcl numbers,
-#                                         slew axis covering the VDDL driver chain's edges (char/drivers.mk)
+#                                         slew axis covering the VDDL driver chain's edges (char/drivers.mk) or,
+#                                         for an input from 1.8 V (lsdn), the hd axis; body pins, power_down_function;
+#                                         every listed cell, a well tap with its area and pg_pins only
 #   build/char/libcheck_cases/cases.rpt   edited copies (tests/cases/libcheck_edits.tsv) must fail the content gate
 #   build/char/sta/<cell>_<corner>.rpt    OpenSTA reads the Liberty (+ hd tt) without an error or warning and
 #                                         times an arc through the cell (netlist build/char/sta/<cell>.v)

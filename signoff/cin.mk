@@ -1,5 +1,5 @@
 # Clock Cin gate (issue 5 item 4; owned by the characterization work, written apart from char/):
-#   make cin   build/signoff/cin/<cell>.rpt: the input capacitance of each listed cell in the Liberty of every
+#   make cin   build/signoff/cin/<cell>.rpt: the input capacitance of each logic cell (LOGIC_CELLS) in the Liberty of every
 #              corner of tech/corners.tcl against an ngspice charge measurement on the extracted netlist
 #              (signoff/cin/cin_deck.tcl: a ramp, a calibrated in-circuit charge meter, rise and fall),
 #              limit 5 % (signoff/cin/cin_config.tcl); build/signoff/cin/cases/<cell>.rpt: Liberty copies with

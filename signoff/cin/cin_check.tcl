@@ -171,6 +171,15 @@ if {$mode eq "gate"} {
             "$corner.out_high_low_v [format %.4f [dict get $meas out_high]],[format %.4f [dict get $meas out_low]]"
         lassign [cin::compare $cell $corner $meas $lib] l f
         lappend lines {*}$l; lappend fails {*}$f
+        # the spec's cin_fF target (a figure, not this gate's limit: a miss is a row of tests/UNMET.tsv)
+        if {[lib::has $cell targets]} {
+            foreach t [lib::spec $cell targets] {
+                lassign $t fig cond op lim
+                if {$fig ne "cin_fF" || !($cond eq "*" || $cond eq $corner)} continue
+                set worst [expr {max([dict get $meas cin_r], [dict get $meas cin_f])}]
+                lappend lines "$corner.cin_target_fF $op $lim [format %.4g $worst] [expr {[expr "$worst $op $lim"] ? "met" : "missed"}]"
+            }
+        }
     }
     lappend lines "corners [expr {[llength $triples] / 3}]" "ngspice_elapsed_s_sum [format %.1f $el]"
     if {![llength $triples]} { lappend fails "no corner" }
