@@ -414,16 +414,26 @@ if {[llength $rgn_insts]} {
 }
 
 # ---- routing ------------------------------------------------------------------------------------
-set_routing_layers -signal met1-met5 -clock met1-met5
-global_route -congestion_iterations 50
-detailed_route -output_drc $out/route_drc.rpt -verbose 0 -or_seed 1
-source $::env(BLOCK_DIR)/route_drc_count.tcl
-set nviol [route_drc_count $out/route_drc.rpt]
-gate route_drc_violations $nviol [expr {$nviol == 0}]
+# (the edge cases of the placement and strap gates, DAMAGE ls_shift_<n> / region_*, stop before routing: their
+# gates are decided by then; the power grid is still checked)
+set route [expr {![regexp {^(ls_shift_|region_)} $damage]}]
+if {$route} {
+    set_routing_layers -signal met1-met5 -clock met1-met5
+    global_route -congestion_iterations 50
+    detailed_route -output_drc $out/route_drc.rpt -verbose 0 -or_seed 1
+    source $::env(BLOCK_DIR)/route_drc_count.tcl
+    set nviol [route_drc_count $out/route_drc.rpt]
+    gate route_drc_violations $nviol [expr {$nviol == 0}]
+} else { rpt route skipped_for_case }
 
 # ---- power-grid connectivity --------------------------------------------------------------------
 source $::env(BLOCK_DIR)/pgrid.tcl
 foreach {net r} [pgrid_check $out {VDDL VDDH VGND}] { gate check_power_grid_$net $r [expr {$r eq "PASS"}] }
+if {!$route} {
+    puts $rpt [expr {[llength $fails] ? "RESULT FAIL [join $fails {; }]" : "RESULT PASS"}]
+    close $rpt
+    exit 0
+}
 
 # ---- figures and outputs ------------------------------------------------------------------------
 set ninst 0; set nstd 0; set nphys 0
