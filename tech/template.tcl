@@ -81,10 +81,6 @@ tpl_define region {
     ptap_h      0.48       ;# its height: one contact, 0.155 past it each end (area 0.0816 > tap_area)
     tap_m2_w    0.32       ;# tapl_1's VDDL met2 pin width: one site wide, the pin keeps m2_s/2 from each edge so
                            ;# two abutting taps keep met2.2 (0.14); via2 0.2 + 2 x 0.04 still fits
-    vddh_tie    0.34       ;# the VDDH rail's tie-off in a region cell: an li1 pad (li_w wide, this tall: li.6 area
-                           ;# 0.0561 needs 0.33) and an mcon under the
-                           ;# rail at an hd rail-mcon x, touching nothing else (the kit's fill cells do the same: the
-                           ;# kit deck's m1.x wants every met1 shape on an mcon or via)
     vddl_y      1.99       ;# the VDDL met1 track's centre in a region cell (bottom half, m1_s under the VDDH rail
                            ;# band and beside the met2 pin's via1)
 }
