@@ -883,14 +883,29 @@ proc dev::region_hints {W {ntap ""} {ptaps {}}} {
     return [list $nd $pd]
 }
 
-# The VDDH rail of a region cell tied to a met2 pad at x xc (via1, the pad via1_m1_ext longer in y): the rail
-# crosses the region unused, and the kit deck's floating-metal check (m1.x) wants every met1 shape on an mcon or a
-# via. (An li1 pad + mcon as in the kit's fill cells finds no room between the li1 that crosses the rail band.)
-proc dev::region_vddh_via {xc} {
-    set y [tpl arch vddh_y]
-    via1 $xc $y
-    set h [expr {[r via1] / 2.0}]
-    rect metal2 [expr {$xc - $h}] [expr {$y - $h - [r via1_m1_ext]}] [expr {$xc + $h}] [expr {$y + $h + [r via1_m1_ext]}]
+# The VDDH rail's tie in a region tap cell of width W: an li1 pad (li_w x vddh_tie) and an mcon under the rail, at
+# the first hd rail-mcon x whose pad starts at least xmin from the left edge and keeps li_s from every li1 rectangle
+# of avoid ({x1 y1 x2 y2} ...). The rail crosses the region unused; the kit deck's floating-metal check (m1.x) wants
+# every met1 shape on an mcon or a via (the kit's fill cells tie their rails the same way). A region row's rail is
+# one shape through all its cells, so the taps' ties serve the whole row. Returns the pad's x.
+proc dev::region_vddh_tie {W avoid {xmin 0}} {
+    set T [dict get $::template arch]
+    set hx [expr {[r li_w] / 2.0}]; set h [expr {[tpl region vddh_tie] / 2.0}]; set y [dict get $T vddh_y]; set m [r mcon]
+    for {set x [expr {[dict get $T mcon_x0] + $m / 2.0}]} {$x + $m / 2.0 <= $W + 1e-9} {set x [expr {$x + [dict get $T site_w]}]} {
+        if {$x - $hx < $xmin - 1e-9} continue
+        set ok 1
+        foreach a $avoid {
+            lassign $a ax1 ay1 ax2 ay2
+            if {$ax1 < $x + $hx + [r li_s] - 1e-9 && $ax2 > $x - $hx - [r li_s] + 1e-9 &&
+                $ay1 < $y + $h + [r li_s] - 1e-9 && $ay2 > $y - $h - [r li_s] + 1e-9} { set ok 0; break }
+        }
+        if {$ok} {
+            rect locali [expr {$x - $hx}] [expr {$y - $h}] [expr {$x + $hx}] [expr {$y + $h}]
+            mcon $x $y
+            return [g $x]
+        }
+    }
+    error "no room for the VDDH rail's tie pad"
 }
 
 # The supply ports of a region cell of width W: VDDL (met2 pin at xc from m2y1), VDDH and the two VGND rails

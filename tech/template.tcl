@@ -65,14 +65,18 @@ tpl_define arch {
 #     else may stand at a region row's end: a region cell closer than edge_gap to an hd or level-shifter cell
 #     puts wells of two potentials closer than nwell.2a allows (nw_s: DRC fails); abutting, the two wells
 #     merge and short VDDL to VDDH (the row's extraction/LVS fails). Tests: signoff/drc.mk region arrays.
-#   - Taps: every point of the row within tap_reach of a VDDL ntap (latch-up LU.2/LU.3 in Magic's drc(full) allow
-#     15 um): a tap cell (tapl_1 inside, tapledge_1 at the ends) at most tap_pitch apart, centre to centre.
+#   - Taps: every pdiff of the row within tap_reach of a VDDL ntap contact and every ndiff within tap_reach of a
+#     VGND ptap contact (latch-up LU.2/LU.3, Magic's drc(full)): tap cells (tapl_1 inside, tapledge_1 at the ends)
+#     with their like contacts at most tap_pitch apart.
 #   - VDDL reaches every region cell by its own met2 pin (on the cell's met1 VDDL track), never by a rail.
 tpl_define region {
     edge_gap    1.46       ;# tapledge_1: outer edge to its n well = nw_ovh (a VDDH neighbour's well past its own
                            ;# edge) + nw_s (nwell.2a 1.27): the region's one well gap
-    tap_reach   14.0       ;# every point of a region row within this of a VDDL ntap (LU.2/LU.3 allow 15)
-    tap_pitch   28.0       ;# tap cells at most this far apart, centre to centre (2 x tap_reach)
+    tap_reach   14.9       ;# Magic's latch-up reach (sky130A.tech LU.2/LU.3): a pdiff within 14.915 of a VDDL ntap
+                           ;# contact (grown inside the n well), an ndiff within 14.915 of a VGND ptap contact
+    tap_pitch   29.8       ;# like tap contacts (VDDL ntap, VGND ptap) of neighbouring tap cells at most this far
+                           ;# apart (2 x tap_reach); tapledge_1's ptaps sit outside its ntap, so between edge taps
+                           ;# their ptaps bind first (signoff/drc.mk: tap-pitch cases straddle the reach)
     ntap_w      0.17       ;# region VDDL ntap width (a contact wide, as the kit's tap cell's)
     ntap_h      0.75       ;# its height: two contacts at con + con_s pitch, tap_c_ovl past each end
     ntap_y      1.99       ;# its centre: under the VDDL track (= vddl_y), so its li1 meets the track's mcon without
@@ -81,6 +85,10 @@ tpl_define region {
     ptap_h      0.48       ;# its height: one contact, 0.155 past it each end (area 0.0816 > tap_area)
     tap_m2_w    0.32       ;# tapl_1's VDDL met2 pin width: one site wide, the pin keeps m2_s/2 from each edge so
                            ;# two abutting taps keep met2.2 (0.14); via2 0.2 + 2 x 0.04 still fits
+    vddh_tie    0.34       ;# the VDDH rail's tie in a region tap cell: an li1 pad (li_w wide, this tall: li.6 area
+                           ;# 0.0561 needs 0.33) and an mcon under the rail, touching nothing else (the kit's fill
+                           ;# cells do the same: the kit deck's m1.x wants every met1 shape on an mcon or via); a
+                           ;# region row's rail is one shape through its cells, so the taps' ties serve the row
     vddl_y      1.99       ;# the VDDL met1 track's centre in a region cell (bottom half, m1_s under the VDDH rail
                            ;# band and beside the met2 pin's via1)
 }

@@ -16,7 +16,7 @@
 #   VDDL             MPA's and MPX's source columns joined by an li1 jog under the VDDH rail; the VDDL met1 track
 #                    (tech/template.tcl region vddl_y) from MPA's source column to the via1 and met2 pin at the
 #                    cell centre
-#   VDDH             the rail only, tied by a via1 and a met2 pad at the centre (the kit deck's m1.x)
+#   VDDH             the rail only, untouched: a region row's rail is one shape, tied by the row's tap cells
 #   X                the X column, widened to the nearest hd pin-grid x at a grid y by the pad row
 # No taps: the n well is pin VPB, the p substrate pin VNB (kit convention), tied by the region's tap cells.
 # Limits (the proc stops with a message naming the limit): every nf = 1; MPA's pdiff top and MPX's pdiff bottom
@@ -120,9 +120,6 @@ proc lsdn_1 {outdir {sizes_file ""}} {
     set X_y [dev::g [expr {$pin_y0 + $pin_dy * round(($cy2 - $pin_y0) / $pin_dy)}]]
     if {$X_y - $lh < [lindex $liXp 1] || $X_y + $lh > [lindex $liXn 3]} { error "lsdn_1 layout: no pin-grid y on the X column" }
     if {$X_x > $xd2 + 1e-9} { dev::li_h $X_y $xd2 [expr {$X_x + $lh}] }
-    # the VDDH rail's tie (no connection): via1 and a met2 pad at the centre
-    dev::region_vddh_via $xc
-
     # ---------- ports and labels ----------
     dev::mkport A locali [expr {$A_x - $lh}] [expr {$A_y - $lh}] [expr {$A_x + $lh}] [expr {$A_y + $lh}] 1 input signal
     dev::mkport X locali [expr {$X_x - $lh}] [expr {$X_y - $lh}] [expr {$X_x + $lh}] [expr {$X_y + $lh}] 2 output signal

@@ -9,7 +9,7 @@
 # there. The VDDL ntap (two contacts, under the VDDL met1 track) sits nw_ntap inside the well;
 # the track which runs to the via1 and met2 pin at the
 # centre (odd sites: on a met2 track). VGND ptaps ptap_edge from the bottom and top edges in the gap. The VDDH rail crosses,
-# tied to a via1 and met2 pad at the centre (no connection).
+# tied by an li1 pad + mcon (no connection).
 # LEF CLASS CORE WELLTAP (a tap cell).
 set ::tapledge_dir [file dirname [file normalize [info script]]]
 
@@ -30,14 +30,15 @@ proc tapledge_1 {outdir {sizes_file ""}} {
     set ptap_x [expr {$pin_x0 + $site_w}]
     lassign [dev::region_ptaps $ptap_x] ptb_cy ptt_cy
     set m2y1 [dev::region_vddl_tap $ntap_x $xc $W]
-    dev::region_vddh_via $xc
+    # (the tie pad keeps li_s from the outer edge: an hd cell's VPWR li1 strip runs to its own edge there)
+    set vddh_tie_x [dev::region_vddh_tie $W {} [tpl rules li_s]]
     dev::region_supply_ports $xc $m2y1 $W 1
     lassign [dev::region_hints $W [tpl region ntap_y] [list $ptap_x $ptb_cy $ptap_x $ptt_cy]] nd pd
     dev::cell_props $W $H $nd $pd {}
     property LEFclass "CORE WELLTAP"
     set ntap_y [tpl region ntap_y]
     array set D {}
-    dev::write_geom $outdir $cell cells/tapledge/tapledge.tcl {W H gap ntap_x ntap_y ptap_x ptb_cy ptt_cy xc m2y1} D
+    dev::write_geom $outdir $cell cells/tapledge/tapledge.tcl {W H gap ntap_x ntap_y ptap_x ptb_cy ptt_cy xc m2y1 vddh_tie_x} D
     dev::cell_write $outdir $cell
     return [list $W $H]
 }
