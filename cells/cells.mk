@@ -37,21 +37,29 @@ lib: layout
 # runs drc(full) on each built GDS (cells/limits.tcl); one kit-deck run checks every built case, placed far
 # apart in one GDS (DRC_BATCH, signoff/drc.mk); cells/limits_report.tcl writes the report
 # build/cells/limits/<cell>.rpt: `<case> expect <e> got <g>` per case, RESULT PASS/FAIL.
+# the VDDL-region cells that have no taps (checked between tap cells; Magic counts their own nwell.4/LU errors
+# as info: signoff/drc_magic.tcl)
+DRC_TAPLESS := $(filter-out $(TAP_CELLS),$(REGION_CELLS))
 limit_cases = tests/cases/$(call family_of,$(1))/layout_limits.tsv
 define CELL_LIMIT_RULES
 $(BUILD)/cells/limits/$(1).rpt: $(call limit_cases,$(1)) cells/limits.tcl cells/limits_report.tcl cells/cells.mk $(CELL_COMMON) \
 		cells/$(call family_of,$(1))/$(call family_of,$(1)).tcl $(wildcard cells/$(call family_of,$(1))/$(1).sizes.tcl) \
-		signoff/drc_magic.tcl signoff/array.py signoff/drc_report.py | $(BUILD)/kit.ok
+		signoff/drc_magic.tcl signoff/array.py signoff/drc_report.py \
+		$(if $(filter $(1),$(DRC_TAPLESS)),$(foreach t,$(TAP_CELLS),$(BUILD)/cells/$(t)/$(t).gds)) | $(BUILD)/kit.ok
 	@mkdir -p $(BUILD)/cells/limits/$(1)
 	LIM_TOP=$(TOP) LIM_CELL=$(1) LIM_CASES=$(call limit_cases,$(1)) LIM_DIR=$(BUILD)/cells/limits/$(1) \
+	  $(if $(filter $(1),$(DRC_TAPLESS)),DRC_TAPLESS="$(DRC_TAPLESS)" LIM_BETWEEN="$(PYTHON_EXE) $(BUILD)/cells $(TAP_CELLS)") \
 	  $(MAGIC) $(TOP)/cells/limits.tcl > $(BUILD)/cells/limits/$(1)/limits.log 2>&1 < /dev/null
 	$$(call DRC_BATCH,@$(BUILD)/cells/limits/$(1)/built.lst,$(BUILD)/cells/limits/$(1)/batch,limits_$(1))
 	tclsh cells/limits_report.tcl $(1) $(call limit_cases,$(1)) $(BUILD)/cells/limits/$(1) $$@
 endef
-$(foreach c,$(CELLS),$(eval $(call CELL_LIMIT_RULES,$(c))))
+# the cells with floorplan limits: every cell but the well taps (TAP_CELLS: no devices, no sizes file, nothing
+# a size could push past; their one layout is checked as is by the DRC gate)
+LIMIT_CELLS := $(filter-out $(TAP_CELLS),$(CELLS))
+$(foreach c,$(LIMIT_CELLS),$(eval $(call CELL_LIMIT_RULES,$(c))))
 .PHONY: layout-limits
-layout-limits: $(foreach c,$(CELLS),$(BUILD)/cells/limits/$(c).rpt)
-check: $(foreach c,$(CELLS),$(BUILD)/cells/limits/$(c).rpt)
+layout-limits: $(foreach c,$(LIMIT_CELLS),$(BUILD)/cells/limits/$(c).rpt)
+check: $(foreach c,$(LIMIT_CELLS),$(BUILD)/cells/limits/$(c).rpt)
 
 # Reload check (the .mag is what damage copies and merges reload): a fresh Magic loads the saved .mag by path
 # and writes GDS; it must equal the proc's GDS on every layer, implants (MASKHINTS bands) included.

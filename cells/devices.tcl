@@ -858,6 +858,16 @@ proc dev::region_vddl_tap {cx xc W {m2w ""}} {
     return [vddl_pin $y $xc $cx $ext $tw $m2w]
 }
 
+# The VDDH rail of a region tap cell tied up to a met2 pad at x xc (via1, the pad via.5a long in y): the rail
+# crosses the region unused, and a region row of region cells alone would leave it met1 touching no via
+# (the kit deck's floating_met check m1.x); every region row holds a tap cell, so the row's rail touches one.
+proc dev::region_vddh_via {xc} {
+    set y [tpl arch vddh_y]
+    via1 $xc $y
+    set h [expr {[r via1] / 2.0}]
+    rect metal2 [expr {$xc - $h}] [expr {$y - $h - [r via1_m1_ext]}] [expr {$xc + $h}] [expr {$y + $h + [r via1_m1_ext]}]
+}
+
 # Implant hints of a region cell of width W (hd double-row profile): nsdm bands at the bottom and top edges
 # (up to nsdm_row_top from each edge), the psdm band psdm_row_bot..H - psdm_row_bot; with ntap (a region
 # ntap's centre y, "" = none) the ntap's own nsdm runs across the cell and the psdm band opens there; with
@@ -874,11 +884,21 @@ proc dev::region_hints {W {ntap ""} {ptaps {}}} {
         set pd [rects_minus $pd $hole]
         lappend nd $hole
     }
+    # each ptap's psdm runs the cell's full width up to vt_s under the psdm band (as the hd tap cell's: 0.19..0.975),
+    # the nsdm band cut away up to its inner edge: a hole only around the ptap would leave nsdm slivers (0.02 at
+    # the sides, 0.095 above: nsdm.2) and a psdm up to the band's edge would come 0.34 from the band (psdm.1)
+    set vs [r vt_s]
     foreach {cx cy} $ptaps {
-        set hole [list [expr {$cx - [tpl region ptap_w] / 2.0 - $g}] [expr {$cy - [tpl region ptap_h] / 2.0 - $g}] \
-                       [expr {$cx + [tpl region ptap_w] / 2.0 + $g}] [expr {$cy + [tpl region ptap_h] / 2.0 + $g}]]
+        set ph [expr {[tpl region ptap_h] / 2.0 + $g}]
+        if {$cy < $H / 2.0} {
+            set hole [list 0 [expr {$cy - $ph}] $W [expr {max($cy + $ph, $nt)}]]
+            set ps [list 0 [expr {$cy - $ph}] $W [expr {max($cy + $ph, $pb - $vs)}]]
+        } else {
+            set hole [list 0 [expr {min($cy - $ph, $H - $nt)}] $W [expr {$cy + $ph}]]
+            set ps [list 0 [expr {min($cy - $ph, $H - $pb + $vs)}] $W [expr {$cy + $ph}]]
+        }
         set nd [rects_minus $nd $hole]
-        lappend pd $hole
+        lappend pd $ps
     }
     return [list $nd $pd]
 }

@@ -1,6 +1,8 @@
 # Magic session for the layout limit cases of one cell (tests/cases/<family>/layout_limits.tsv, target
 # `layout-limits` in cells/cells.mk): every case built and checked in this one session.
-# Environment: LIM_TOP (the repo), LIM_CELL, LIM_CASES (the case table), LIM_DIR (output folder).
+# Environment: LIM_TOP (the repo), LIM_CELL, LIM_CASES (the case table), LIM_DIR (output folder); LIM_BETWEEN
+# "PYTHON CELLDIR TAP..." for a VDDL-region cell without taps (checked between the region's edge taps, as the
+# DRC gate checks it; DRC_TAPLESS names it so its own nwell.4/LU count as info, signoff/drc_magic.tcl).
 # Per case, in the emptied folder LIM_DIR/<case>: the cell built from its sizes file plus the case's overrides
 # (<cell>.sizes.tcl, .mag, .gds, .lef, .geom.tcl), into an emptied cell database with the family's Tcl sourced
 # afresh (what a fresh Magic sees); build.log gets "LIMIT-BUILT" or "LIMIT-STOP <message>" (the proc's own
@@ -62,8 +64,16 @@ foreach row $rows {
     puts $f [expr {$err eq "" ? "LIMIT-BUILT" : "LIMIT-STOP $err"}]
     close $f
     if {$err eq "" && [file exists $out/$cell.gds] && [file size $out/$cell.gds] > 0} {
-        drcm::check $out/$cell.gds $cell $out/cell.magic magic_cell
-        puts $lst "$case $out/$cell.gds $cell $out/cell cell"
+        if {[info exists ::env(LIM_BETWEEN)] && $::env(LIM_BETWEEN) ne ""} {
+            # a VDDL-region cell without taps: checked between the region's edge taps (signoff/array.py between)
+            lassign $::env(LIM_BETWEEN) py celldir
+            exec $py $top/signoff/array.py between $out/$cell.gds $cell $out/between.gds $celldir {*}[lrange $::env(LIM_BETWEEN) 2 end]
+            drcm::check $out/between.gds ${cell}_between $out/cell.magic magic_cell
+            puts $lst "$case $out/between.gds ${cell}_between $out/cell cell"
+        } else {
+            drcm::check $out/$cell.gds $cell $out/cell.magic magic_cell
+            puts $lst "$case $out/$cell.gds $cell $out/cell cell"
+        }
         flush $lst
     }
 }

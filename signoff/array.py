@@ -6,8 +6,33 @@ sees them (cell-flow.md "Abutment": a Magic-written parent patches implants acro
                                                  MX R180 MX MX (row 2), so every pair of its edges abuts;
                                                  hd inv_1/dfxtp_1
                                                  neighbours left and right in every hd row, kit tap cells
-  array.py damage CELL_GDS CELL GEOM GAP OUT_GDS  copy of the cell whose VDDL met1 track is widened
-                                                 towards the QB_bot track until the met1 gap is GAP um
+  array.py damage CELL_GDS CELL GEOM GAP OUT_GDS [CELLDIR TAP...]  copy of the cell whose VDDL met1 track is widened
+                                                 towards the QB_bot track until the met1 gap is GAP um (a cell
+                                                 whose geom names no QB_bot track, e.g. a VDDL-region cell: its
+                                                 VDDL met1 track, found under its VDDL met2 pin, widened towards
+                                                 the nearest met1 shape above or below it; with CELLDIR and
+                                                 the tap cells: placed between the region's edge taps)
+  array.py between CELL_GDS CELL OUT_GDS CELLDIR TAP...
+                                                 a VDDL-region cell without taps placed between the region's
+                                                 edge taps (edge | cell | edge MY), top <CELL>_between
+  array.py rows TSV OUTDIR HD_GDS CELLDIR CELL TAPS -- REGION -- LOGIC
+                                                 the VDDL-region layouts (tech/template.tcl region rule): each
+                                                 case of TSV (`case expect magic_rule klayout_rule rows`, or with CELL given the
+                                                 contexts `kind context rows` of CELL's kind) assembled from the
+                                                 cells' own GDS (CELLDIR/<c>/<c>.gds) into OUTDIR/<case>.gds;
+                                                 OUTDIR/layouts.lst (for drc_magic.tcl and batch) and
+                                                 OUTDIR/cases.tsv (`case expect magic_rule klayout_rule pdiff_ntap
+                                                 ndiff_ptap rows`:
+                                                 the largest pdiff-to-ntap-contact and ndiff-to-ptap-contact
+                                                 distances, what Magic's LU.3 / LU.2 measure). rows: double rows
+                                                 separated by `/` (each next one flipped MX, as a placer
+                                                 alternates them), tokens ROLE[:ORIENT][*N] placed left to
+                                                 right: hd (kit tap/dfxtp/inv blocks, both hd rows), cell (CELL),
+                                                 edge / tap (the tap cells of TAPS whose n well leaves the cell's
+                                                 left side bare / reaches both sides: read from their GDS), X
+                                                 (every region cell that is no tap, side by side), ls (a cell of
+                                                 LOGIC outside the region: a case holding ls is made once per
+                                                 such cell, named <case>_<cell>)
 The top cell is named <CELL>_<mode> (damage: <CELL>_dmgNNN with NNN the gap in nm).
   array.py batch OUT_GDS TOP LAYOUT...          one GDS for ONE kit-deck run over several layouts (a deck run
                                                  is mostly start-up). LAYOUT...: `name gds top stem suffix`
@@ -171,11 +196,79 @@ def geom(path, cell):
     return g
 
 
-def damage(cell_gds, cell, geom_path, gap, out):
-    """Widens the VDDL met1 track down towards the QB_bot track: met1 spacing = gap (um)."""
+VIA1 = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+NWELL = (64, 20)
+
+
+def vddl_track(ly, c):
+    """The VDDL met1 track of a cell: the met1 under the via1 of the met2 polygon labelled VDDL."""
+    m2 = db.Region(c.shapes(ly.layer(*MET2))).merged()
+    lab = [s.text for s in c.shapes(ly.layer(*MET2_LABEL)).each() if s.is_text() and s.text.string == "VDDL"]
+    assert lab, "no VDDL met2 label"
+    pt = lab[0].trans.disp
+    pin = db.Region([p for p in m2.each() if p.inside(db.Point(pt.x, pt.y))])
+    vias = db.Region(c.shapes(ly.layer(*VIA1))) & pin
+    m1 = db.Region(c.shapes(ly.layer(*MET1))).merged()
+    track = m1.interacting(vias)
+    assert not track.is_empty(), "no met1 under the VDDL pin's via1"
+    return m1, track.bbox()
+
+
+def damage_nearest(ly, c, gap):
+    """Widens the VDDL met1 track towards the nearest met1 shape above or below it (over its x span) until
+    the met1 spacing is gap (um)."""
+    m1, t = vddl_track(ly, c)
+    best = None
+    for p in m1.each():
+        b = p.bbox()
+        if b == t or b.right <= t.left or b.left >= t.right:
+            continue
+        if b.bottom >= t.top and (best is None or b.bottom - t.top < best[0]):
+            best = (b.bottom - t.top, "up", b)
+        if b.top <= t.bottom and (best is None or t.bottom - b.top < best[0]):
+            best = (t.bottom - b.top, "down", b)
+    assert best is not None, "no met1 above or below the VDDL track"
+    g = round(gap / ly.dbu)
+    b = best[2]
+    box = (db.Box(t.left, t.bottom, t.right, b.bottom - g) if best[1] == "up"
+           else db.Box(t.left, b.top + g, t.right, t.top))
+    c.shapes(ly.layer(*MET1)).insert(box)
+
+
+def put_between(ly, cell, name, celldir, taps, out):
+    """Writes out: top `name` holding the region's edge tap | cell | edge tap MY (the cell from ly)."""
+    edge = region_roles(celldir, taps, taps, [])["edge"][0]
+    src = db.Layout()
+    src.read(f"{celldir}/{edge}/{edge}.gds")
+    ly.create_cell(edge).copy_tree(src.cell(edge))
+    top = ly.create_cell(name)
+    x = place(ly, top, edge, 0.0, 0.0, "R0")
+    x += place(ly, top, cell, x, 0.0, "R0")
+    place(ly, top, edge, x, 0.0, "MY")
+    ly.write(out, _opts(ly, top))
+
+
+def damage(cell_gds, cell, geom_path, gap, out, between=None):
+    """Widens the VDDL met1 track down towards the QB_bot track: met1 spacing = gap (um). between =
+    (CELLDIR, TAPS): a VDDL-region cell without taps, whose damaged copy is placed between the region's edge
+    taps (edge | copy | edge MY, top <cell>_dmgNNN, the copy keeping the cell's name), as its DRC checks it."""
     ly = db.Layout()
     ly.read(cell_gds)
     g = geom(geom_path, cell)
+    if "y_QBb" not in g:
+        c = ly.cell(cell)
+        damage_nearest(ly, c, gap)
+        name = f"{cell}_dmg{round(gap * 1000):03d}"
+        if between is None:
+            c.name = name
+            o = db.SaveLayoutOptions()
+            o.format = "GDS2"
+            ly.write(out, o)
+            return
+        put_between(ly, cell, name, *between, out)
+        return
     # the contract every cell proc keeps: these geom keys locate the VDDL met1 track and its neighbour
     missing = [k for k in GEOM_KEYS if k not in g]
     if missing:
@@ -199,6 +292,151 @@ def damage(cell_gds, cell, geom_path, gap, out):
     ly.write(out, o)
 
 
+def _flip(orient):
+    """The orientation of a placement in the next double row up (flipped MX, as rows alternate)."""
+    return {"R0": "MX", "MY": "R180", "MX": "R0", "R180": "MY"}[orient]
+
+
+def region_roles(celldir, taps, region, logic):
+    """Role -> cells from the lists and the cells' own GDS: edge taps (their n well leaves the left side
+    bare: the region's one well gap), in-region taps, region cells that are no taps (X), cells with logic
+    outside the region (ls)."""
+    roles = {"edge": [], "tap": [], "X": [c for c in region if c not in taps],
+             "ls": [c for c in logic if c not in region]}
+    for t in taps:
+        ly = db.Layout()
+        ly.read(f"{celldir}/{t}/{t}.gds")
+        nw = db.Region(ly.cell(t).begin_shapes_rec(ly.layer(*NWELL))).bbox()
+        roles["edge" if nw.left > 0 else "tap"].append(t)
+    return roles
+
+
+DIFF, TAPL, LICON, NSDM, PSDM = (65, 20), (65, 44), (66, 44), (93, 44), (94, 20)
+
+
+def reach(ly, top):
+    """The tap distances Magic's latch-up rules measure, in um: the largest distance of a pdiff point from the
+    nearest ntap contact (LU.3) and of an ndiff point from the nearest ptap contact (LU.2), each the L-inf
+    distance (Magic grows the contacts by squares), found to the grid by bisection; -1 when there is none."""
+    def reg(layer):
+        return db.Region(top.begin_shapes_rec(ly.layer(*layer))).merged()
+    diff, tap, licon, nsdm, psdm, nw = (reg(x) for x in (DIFF, TAPL, LICON, NSDM, PSDM, NWELL))
+    pairs = {"pdiff_ntap": (diff & psdm & nw, licon & tap & nsdm & nw),
+             "ndiff_ptap": ((diff & nsdm) - nw, (licon & tap & psdm) - nw)}
+    out = {}
+    for k, (d, c) in pairs.items():
+        if d.is_empty() or c.is_empty():
+            out[k] = -1
+            continue
+        lo, hi = 0, round(100 / ly.dbu)
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if (d - c.sized(mid)).is_empty():
+                hi = mid
+            else:
+                lo = mid
+        out[k] = hi * ly.dbu
+    return out
+
+
+def build_rows(out, top_name, rows, cells, celldir, hd_gds):
+    """One GDS of double rows: rows = list of lists of (cell or 'hd:left'/'hd:right', orient)."""
+    own = sorted({c for row in rows for c, _ in row if not c.startswith("hd:")})
+    ly = db.Layout()
+    hd = db.Layout()
+    hd.read(hd_gds)
+    ly.dbu = hd.dbu
+    for n in (TAP, INV, DFF):
+        ly.create_cell(n).copy_tree(hd.cell(n))
+    for c in own:
+        src = db.Layout()
+        src.read(f"{celldir}/{c}/{c}.gds")
+        assert src.dbu == ly.dbu
+        ly.create_cell(c).copy_tree(src.cell(c))
+    top = ly.create_cell(top_name)
+    blocks = {"hd:left": {0: [TAP, DFF, INV], 1: [TAP, INV, DFF]},
+              "hd:right": {0: [INV, DFF, TAP], 1: [DFF, INV, TAP]}}
+    h = None
+    for dr, row in enumerate(rows):
+        x = 0.0
+        for c, o in row:
+            if o is None:
+                continue
+            if c.startswith("hd:"):
+                xe = x
+                for r in (0, 1):
+                    y = (dr * 2 + r) * HD_ROW
+                    ro = "R0" if r == 0 else "MX"
+                    xe = hd_row(ly, top, blocks[c][(r + dr) % 2], x, y, ro)
+                x = xe
+            else:
+                w, h = width(ly, c)
+                x += place(ly, top, c, x, dr * 2 * HD_ROW, o)
+    ly.write(out, _opts(ly, top))
+    return reach(ly, top)
+
+
+def parse_rows(spec, roles, cell, ls):
+    """rows text -> list of lists of (cell, orient); see rows mode."""
+    rows = []
+    for dr, text in enumerate(spec.split("/")):
+        toks = text.split()
+        row = []
+        for i, tok in enumerate(toks):
+            m = re.fullmatch(r"(\w+)(?::(R0|MY|MX|R180))?(?:\*(\d+))?", tok)
+            assert m, f"bad token {tok}"
+            role, orient, n = m.group(1), m.group(2) or "R0", int(m.group(3) or 1)
+            if dr % 2:
+                orient = _flip(orient)
+            if role == "hd":
+                names = ["hd:left" if i == 0 else "hd:right"]
+            elif role == "cell":
+                names = [cell]
+            elif role == "ls":
+                names = [ls]
+            else:
+                names = roles[role]
+                assert names, f"no cell of role {role} in the lists"
+                if role in ("edge", "tap"):
+                    names = names[:1]
+            for _ in range(n):
+                row += [(c, orient) for c in names]
+        rows.append(row)
+    return rows
+
+
+def rows_mode(tsv, outdir, hd_gds, celldir, cell, lists):
+    taps, region, logic = lists
+    roles = region_roles(celldir, taps, region, logic)
+    kind = None
+    if cell != "-":
+        kind = "welltap" if cell in taps else "region" if cell in region else "plain"
+    lst, exp = [], []
+    for line in open(tsv):
+        if not line.strip() or line.startswith("#"):
+            continue
+        f = line.rstrip("\n").split("\t")
+        if kind is None:
+            case, expect, mrule, krule, spec = f
+        else:
+            k, case, spec = f
+            if k != kind:
+                continue
+            expect, mrule, krule = "pass", "-", "-"
+        for ls in (roles["ls"] if re.search(r"\bls\b", spec) else [None]):
+            name = case if ls is None else f"{case}_{ls}"
+            top = f"{cell}_{name}" if kind else f"region_{name}"
+            gds = f"{outdir}/{name}.gds"
+            r = build_rows(gds, top, parse_rows(spec, roles, cell, ls), cell, celldir, hd_gds)
+            lst.append(f"{name} {gds} {top} {outdir}/{name} {name}")
+            shown = spec if ls is None else re.sub(r"\bls\b", ls, spec)
+            exp.append(f"{name}\t{expect}\t{mrule}\t{krule}\t{r['pdiff_ntap']:.3f}\t{r['ndiff_ptap']:.3f}\t{shown}")
+    with open(f"{outdir}/layouts.lst", "w") as f:
+        f.write("\n".join(lst) + "\n")
+    with open(f"{outdir}/cases.tsv", "w") as f:
+        f.write("\n".join(exp) + "\n")
+
+
 if __name__ == "__main__":
     mode = sys.argv[1]
     if mode == "tapctx":
@@ -206,7 +444,16 @@ if __name__ == "__main__":
     elif mode == "array":
         array(*sys.argv[2:6])
     elif mode == "damage":
-        damage(sys.argv[2], sys.argv[3], sys.argv[4], float(sys.argv[5]), sys.argv[6])
+        damage(sys.argv[2], sys.argv[3], sys.argv[4], float(sys.argv[5]), sys.argv[6],
+               (sys.argv[7], sys.argv[8:]) if len(sys.argv) > 7 else None)
+    elif mode == "between":
+        ly = db.Layout()
+        ly.read(sys.argv[2])
+        put_between(ly, sys.argv[3], f"{sys.argv[3]}_between", sys.argv[5], sys.argv[6:], sys.argv[4])
+    elif mode == "rows":
+        a = sys.argv[2:]
+        fixed, rest = a[:5], " ".join(a[5:]).split("--")
+        rows_mode(*fixed, [x.split() for x in rest])
     elif mode == "batch":
         batch(sys.argv[2], sys.argv[3], sys.argv[4:])
     else:

@@ -27,14 +27,24 @@ define DRC_BATCH
 	$(PYTHON_EXE) signoff/drc_report.py klayout-batch $(2).lyrdb $(2).gds.map
 endef
 
+# a cell's DRC kind: plain (a cell with its own taps: contexts cell, tapctx with kit tap cells, array), welltap
+# (a VDDL-region tap cell) or region (a VDDL-region cell without taps, checked between tap cells): the contexts
+# of those two kinds are rows of tests/cases/drc_contexts.tsv, assembled by signoff/array.py rows
+DRC_CTX := tests/cases/drc_contexts.tsv
+drc_kind = $(if $(filter $(1),$(TAP_CELLS)),welltap,$(if $(filter $(1),$(REGION_CELLS)),region,plain))
+drc_ctx = $(if $(filter plain,$(call drc_kind,$(1))),cell tapctx array,$(shell awk -F'\t' -v k=$(call drc_kind,$(1)) '!/^\#/ && $$1==k {print $$2}' $(DRC_CTX)))
+# (DRC_TAPLESS, the region cells without taps: cells/cells.mk)
+# the GDS every region layout is assembled from
+REGION_GDS := $(foreach c,$(sort $(REGION_CELLS) $(TAP_CELLS) $(LOGIC_CELLS)),$(BUILD)/cells/$(c)/$(c).gds)
+# the damaged copy of a region cell without taps sits between the region's edge taps (signoff/array.py damage)
+dmg_between = $(if $(filter region,$(call drc_kind,$(1))),$(BUILD)/cells $(TAP_CELLS))
 # a cell's DRC layouts, `name gds top stem suffix` each (signoff/array.py batch, drc_magic.tcl DRC_RUNS)
 dmg_names = $(foreach g,$(DMG_BAD) $(DMG_OK),dmg$(call dmg_tag,$(g)))
-drc_stems = $(foreach k,cell tapctx array,$(DRC_DIR)/$(1)/$(k)) $(foreach k,$(dmg_names),$(DRC_DIR)/damage/$(1)/$(k))
-drc_layouts = cell $(DRC_DIR)/$(1)/cell.gds $(1) $(DRC_DIR)/$(1)/cell cell \
-  $(foreach k,tapctx array,$(k) $(DRC_DIR)/$(1)/$(k).gds $(1)_$(k) $(DRC_DIR)/$(1)/$(k) $(k)) \
+drc_stems = $(foreach k,$(call drc_ctx,$(1)),$(DRC_DIR)/$(1)/$(k)) $(foreach k,$(dmg_names),$(DRC_DIR)/damage/$(1)/$(k))
+drc_layouts = $(foreach k,$(call drc_ctx,$(1)),$(k) $(DRC_DIR)/$(1)/$(k).gds $(if $(filter plain-cell,$(call drc_kind,$(1))-$(k)),$(1),$(1)_$(k)) $(DRC_DIR)/$(1)/$(k) $(k)) \
   $(foreach k,$(dmg_names),$(k) $(DRC_DIR)/damage/$(1)/$(k).gds $(1)_$(k) $(DRC_DIR)/damage/$(1)/$(k) $(k))
 
-define DRC_CELL_RULES
+define DRC_PLAIN_RULES
 $(DRC_DIR)/$(1)/tapctx.gds: $(BUILD)/cells/$(1)/$(1).gds signoff/array.py
 	@mkdir -p $$(@D)
 	$(PYTHON_EXE) signoff/array.py tapctx $$< $(1) $(HD_GDS) $$@
@@ -44,19 +54,29 @@ $(DRC_DIR)/$(1)/array.gds: $(BUILD)/cells/$(1)/$(1).gds signoff/array.py
 $(DRC_DIR)/$(1)/cell.gds: $(BUILD)/cells/$(1)/$(1).gds
 	@mkdir -p $$(@D)
 	cp $$< $$@
+endef
+# a region or welltap cell's contexts, all from one signoff/array.py rows call
+define DRC_REGION_RULES
+$(foreach k,$(call drc_ctx,$(1)),$(DRC_DIR)/$(1)/$(k).gds) &: $(REGION_GDS) $(DRC_CTX) signoff/array.py
+	@mkdir -p $(DRC_DIR)/$(1)
+	$(PYTHON_EXE) signoff/array.py rows $(DRC_CTX) $(DRC_DIR)/$(1) $(HD_GDS) $(BUILD)/cells $(1) $(TAP_CELLS) -- $(REGION_CELLS) -- $(LOGIC_CELLS)
+endef
+define DRC_CELL_RULES
+$(if $(filter plain,$(call drc_kind,$(1))),$(eval $(call DRC_PLAIN_RULES,$(1))),$(eval $(call DRC_REGION_RULES,$(1))))
 # the five layouts of a cell (cell, tapctx, array, the damaged copies), all Magic-checked in one session
 # (signoff/drc_magic.tcl) and deck-checked in one run (DRC_BATCH): parts <stem>.magic, <stem>.klayout
 $(foreach k,$(call drc_stems,$(1)),$(k).magic $(k).klayout) &: $(foreach k,$(call drc_stems,$(1)),$(k).gds) \
 		signoff/drc_magic.tcl signoff/array.py signoff/drc_report.py $(DMG_CASES)
-	DRC_RUNS="$(call drc_layouts,$(1))" $(MAGIC) $(TOP)/signoff/drc_magic.tcl > $(DRC_DIR)/$(1)/batch.magic.log 2>&1 < /dev/null
+	DRC_TAPLESS="$(DRC_TAPLESS)" DRC_RUNS="$(call drc_layouts,$(1))" $(MAGIC) $(TOP)/signoff/drc_magic.tcl > $(DRC_DIR)/$(1)/batch.magic.log 2>&1 < /dev/null
 	$(call DRC_BATCH,$(call drc_layouts,$(1)),$(DRC_DIR)/$(1)/batch,$(1)_drc)
-$(DRC_DIR)/$(1).rpt: $(foreach k,cell tapctx array,$(DRC_DIR)/$(1)/$(k).klayout)
-	$(PYTHON_EXE) signoff/drc_report.py cell $(1) $$@ $(foreach k,cell tapctx array,$(DRC_DIR)/$(1)/$(k).magic $(DRC_DIR)/$(1)/$(k).klayout)
+$(DRC_DIR)/$(1).rpt: $(foreach k,$(call drc_ctx,$(1)),$(DRC_DIR)/$(1)/$(k).klayout)
+	$(PYTHON_EXE) signoff/drc_report.py cell $(1) $$@ $(foreach k,$(call drc_ctx,$(1)),$(DRC_DIR)/$(1)/$(k).magic $(DRC_DIR)/$(1)/$(k).klayout)
 
 # damage (issue item 9): a copy with the VDDL met1 track one grid step too close to QB_bot
-$(DRC_DIR)/damage/$(1)/dmg%.gds: $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)/$(1).geom.tcl signoff/array.py
+$(DRC_DIR)/damage/$(1)/dmg%.gds: $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)/$(1).geom.tcl signoff/array.py \
+		$(if $(call dmg_between,$(1)),$(REGION_GDS))
 	@mkdir -p $$(@D)
-	$(PYTHON_EXE) signoff/array.py damage $$< $(1) $(BUILD)/cells/$(1)/$(1).geom.tcl $$$$(awk 'BEGIN{print $$*/1000}') $$@
+	$(PYTHON_EXE) signoff/array.py damage $$< $(1) $(BUILD)/cells/$(1)/$(1).geom.tcl $$$$(awk 'BEGIN{print $$*/1000}') $$@ $(call dmg_between,$(1))
 $(DRC_DIR)/damage/$(1).rpt: $(foreach g,$(DMG_BAD) $(DMG_OK),$(DRC_DIR)/damage/$(1)/dmg$(call dmg_tag,$(g)).klayout) $(DMG_CASES)
 	$(PYTHON_EXE) signoff/drc_report.py damage $(1) $$@ $(DMG_BAD) $(DMG_OK) \
 	  $(foreach g,$(DMG_BAD) $(DMG_OK),$(DRC_DIR)/damage/$(1)/dmg$(call dmg_tag,$(g)).magic $(DRC_DIR)/damage/$(1)/dmg$(call dmg_tag,$(g)).klayout)
@@ -64,7 +84,28 @@ endef
 $(foreach c,$(CELLS),$(eval $(call DRC_CELL_RULES,$(c))))
 .SECONDARY: $(foreach c,$(CELLS),$(foreach g,$(DMG_BAD) $(DMG_OK),$(DRC_DIR)/damage/$(c)/dmg$(call dmg_tag,$(g)).gds))
 
-drc: $(foreach c,$(CELLS),$(DRC_DIR)/$(c).rpt)
+# VDDL-region cases (tests/cases/drc_region.tsv; tech/template.tcl region rule): region rows, two stacked rows,
+# level shifters at a row's edge, illegal placements (each with its legal counterpart), the tap pitch. All
+# assembled by one signoff/array.py rows call, Magic-checked in one session, deck-checked in one run; report
+# build/signoff/drc/region.rpt (signoff/drc_report.py region)
+DRC_REGION_CASES := tests/cases/drc_region.tsv
+$(DRC_DIR)/region/layouts.lst: $(REGION_GDS) $(DRC_REGION_CASES) signoff/array.py
+	@rm -rf $(@D); mkdir -p $(@D)
+	$(PYTHON_EXE) signoff/array.py rows $(DRC_REGION_CASES) $(@D) $(HD_GDS) $(BUILD)/cells - $(TAP_CELLS) -- $(REGION_CELLS) -- $(LOGIC_CELLS)
+$(DRC_DIR)/region/magic.done: $(DRC_DIR)/region/layouts.lst signoff/drc_magic.tcl
+	DRC_TAPLESS="$(DRC_TAPLESS)" DRC_RUNS=@$< $(MAGIC) $(TOP)/signoff/drc_magic.tcl > $(@D)/magic.log 2>&1 < /dev/null
+	touch $@
+$(DRC_DIR)/region/klayout.done: $(DRC_DIR)/region/layouts.lst signoff/drc_report.py
+	$(call DRC_BATCH,@$<,$(@D)/batch,region_drc)
+	touch $@
+$(DRC_DIR)/region.rpt: $(DRC_DIR)/region/magic.done $(DRC_DIR)/region/klayout.done signoff/drc_report.py
+	$(PYTHON_EXE) signoff/drc_report.py region $(DRC_DIR)/region/cases.tsv $(DRC_DIR)/region $@
+	@printf '%s: ' $@; tail -1 $@
+.PHONY: drc-region
+drc-region: $(DRC_DIR)/region.rpt
+check: $(DRC_DIR)/region.rpt
+
+drc: $(foreach c,$(CELLS),$(DRC_DIR)/$(c).rpt) $(DRC_DIR)/region.rpt
 drc-damage: $(foreach c,$(CELLS),$(DRC_DIR)/damage/$(c).rpt)
 check: $(foreach c,$(CELLS),$(DRC_DIR)/$(c).rpt $(DRC_DIR)/damage/$(c).rpt)
 

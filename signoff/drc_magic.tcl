@@ -1,5 +1,5 @@
 # Magic full DRC of GDS files (a cell, a KLayout-assembled context, a damaged copy, a layout-limit case).
-# As a script: DRC_RUNS lists layouts, `name gds top stem suffix` each (what signoff/array.py batch takes for the
+# As a script: DRC_RUNS lists layouts (or @FILE), `name gds top stem suffix` each (what signoff/array.py batch takes for the
 # kit deck): each GDS is checked in this one session, read into an emptied cell database (each check sees what
 # a fresh Magic would), its report written to <stem>.magic with the key prefix magic_<suffix>.
 # Sourced by another Magic script with ::drcm_lib set, it only defines drcm::check (cells/limits.tcl).
@@ -9,9 +9,11 @@
 #   hier  - the hierarchical check: subcell interactions ("can't abut" etc.) in the top and every
 #           non-kit cell's own errors (counts). A kit hd cell checked on its own has no taps (nwell.4,
 #           LU.2/3 fire by construction); those are listed as `<label>_kitcell` info lines, not counted:
-#           the same geometry is checked in context by the flat count.
+#           the same geometry is checked in context by the flat count. So are the VDDL-region cells that have
+#           no taps by design (env DRC_TAPLESS: REGION_CELLS less TAP_CELLS, tech/template.tcl region rule):
+#           `<label>_tapless CELL N` info lines; every such cell is also checked in context between tap cells.
 # Report lines: <label>_total N (flat + hier), <label>_flat N, <label>_hier N, `<label>_rule N why`,
-# `<label>_kitcell CELL N`.
+# `<label>_kitcell CELL N`, `<label>_tapless CELL N`.
 namespace eval drcm { variable styled 0 }
 
 # every cell of the database deleted (an empty cell loaded in their place)
@@ -35,10 +37,12 @@ proc drcm::check {gds top out lab} {
     drc catchup
     set hier 0
     set kit {}
+    set tl {}
+    set tapless [expr {[info exists ::env(DRC_TAPLESS)] ? $::env(DRC_TAPLESS) : {}}]
     foreach pair [drc listall count] {
         lassign $pair c n
         if {![string is integer -strict $n]} continue
-        if {[string match sky130_fd_* $c]} { dict set kit $c $n } else { incr hier $n }
+        if {[string match sky130_fd_* $c]} { dict set kit $c $n } elseif {$c in $tapless} { dict set tl $c $n } else { incr hier $n }
     }
     set why {}
     foreach {w boxes} [drc listall why] { dict incr why "hier: $w" [llength $boxes] }
@@ -58,6 +62,7 @@ proc drcm::check {gds top out lab} {
     puts $f "${lab}_hier $hier"
     dict for {w n} $why { puts $f "${lab}_rule $n $w" }
     foreach c [lsort [dict keys $kit]] { puts $f "${lab}_kitcell $c [dict get $kit $c]" }
+    foreach c [lsort [dict keys $tl]] { puts $f "${lab}_tapless $c [dict get $tl $c]" }
     close $f
     clear
 }
@@ -66,7 +71,10 @@ if {![info exists ::drcm_lib]} {
     units internal
     snap internal
     units microns
-    foreach {name gds top stem suffix} $::env(DRC_RUNS) {
+    # DRC_RUNS is the list itself or @FILE holding it (any line breaks), as signoff/array.py batch takes it
+    set runs $::env(DRC_RUNS)
+    if {[string index $runs 0] eq "@"} { set h [open [string range $runs 1 end]]; set runs [read $h]; close $h }
+    foreach {name gds top stem suffix} $runs {
         drcm::check $gds $top $stem.magic magic_$suffix
     }
     quit -noprompt

@@ -14,6 +14,12 @@
       the spacing damage: parts labelled magic_dmgNNN / klayout_dmgNNN; PASS only when, at BAD_GAP
       (one grid step under the rule), BOTH tools report the met1 spacing rule (Magic met1.2, deck m1.2)
       and, at OK_GAP (exactly the rule), both report 0 items in total
+  drc_report.py region CASES DIR OUT
+      the VDDL-region cases (signoff/array.py rows wrote CASES = DIR/cases.tsv: case expect magic_rule
+      klayout_rule pdiff_ntap ndiff_ptap rows; the tool parts DIR/<case>.magic and .klayout): per case
+      `<case> expect E got G ...` with G pass (both tools 0 items), fail (Magic's flat check reports
+      the case's rule, and the kit deck its rule unless it is -) or other (items, but not the rule);
+      PASS only when every case got what it expects
 """
 import re
 import sys
@@ -108,12 +114,50 @@ def damage(name, out, bad_gap, ok_gap, parts):
         f.write("RESULT PASS\n" if not why else f"RESULT FAIL {'; '.join(why)}\n")
 
 
+def region(cases, d, out):
+    rows, bad = [], []
+    for line in open(cases):
+        if not line.strip():
+            continue
+        case, expect, mrule, krule, pn, np_, spec = line.rstrip("\n").split("\t")
+        lines, totals = read_parts([f"{d}/{case}.magic", f"{d}/{case}.klayout"])
+        mt, kt = totals.get(f"magic_{case}", -1), totals.get(f"klayout_{case}", -1)
+        mr = kr = 0
+        for ln in lines:
+            m = re.match(r"(\w+)_rule (\d+) (.*)$", ln)
+            if not m:
+                continue
+            if m.group(1) == f"magic_{case}" and m.group(3).startswith("flat:") and f"({mrule})" in m.group(3):
+                mr += int(m.group(2))
+            if m.group(1) == f"klayout_{case}" and m.group(3) == krule:
+                kr += int(m.group(2))
+        if mt == 0 and kt == 0:
+            got = "pass"
+        elif mr > 0 and (krule == "-" or kr > 0):
+            got = "fail"
+        else:
+            got = "other"
+        if got != expect:
+            bad.append(case)
+        rows.append(f"{case} expect {expect} got {got} magic_total {mt} klayout_total {kt} "
+                    f"magic_{mrule} {mr} klayout_{krule} {kr} pdiff_ntap {pn} ndiff_ptap {np_} rows {spec}")
+        rows += [f"# {ln}" for ln in lines if "_rule " in ln and "hier:" not in ln]
+    with open(out, "w") as f:
+        f.write("# VDDL-region DRC cases (tests/cases/drc_region.tsv): Magic drc(full) flat + hierarchical and the kit "
+                "deck on KLayout-assembled rows; pdiff_ntap / ndiff_ptap: the largest distances (um) Magic's LU.3 / "
+                "LU.2 measure (limit 14.915 from the tap contact)\n")
+        f.write("\n".join(rows) + "\n")
+        f.write("RESULT PASS\n" if not bad and rows else f"RESULT FAIL cases not as expected: {' '.join(bad) or 'none run'}\n")
+
+
 if __name__ == "__main__":
     mode = sys.argv[1]
     if mode == "klayout-batch":
         klayout_batch(*sys.argv[2:4])
     elif mode == "cell":
         cell(sys.argv[2], sys.argv[3], sys.argv[4:])
+    elif mode == "region":
+        region(*sys.argv[2:5])
     elif mode == "damage":
         damage(sys.argv[2], sys.argv[3], sys.argv[4], sys.argv[5], sys.argv[6:])
     else:

@@ -241,13 +241,15 @@ def cases(lef_path, outdir):
     def run(name, path, expect, pin):
         lines, fails = judge(path)
         res = write(os.path.join(outdir, name + ".rpt"), lines, fails)
-        n = [l for l in lines if l.startswith(f"pin_{pin}_access_points")][0].split()[1]
+        # a cell without signal pins (a well tap): no access-point count to show
+        n = ([l for l in lines if l.startswith(f"pin_{pin}_access_points")][0].split()[1]
+             if pin is not None else "-")
         got = "FAIL" if fails else "PASS"
         rows.append(f"{name} expect {expect} got {got} access_points {n}")
         if got != expect:
             bad.append(name)
 
-    run("unchanged", lef_path, "PASS", signal_pins(lef)[0])
+    run("unchanged", lef_path, "PASS", (signal_pins(lef) or [None])[0])
     h = nm(MCON) // 2
     for p in sorted(signal_pins(lef)):
         aps = access_points(lef, p)

@@ -7,12 +7,52 @@ signal pin of the LEF has an hd-grid point where an mcon + met1 pad keeps met1 s
 spacing passes, one grid step closer fails; the cell is an odd number of sites wide with the VDDL met2 pin
 centred on a met2 track (one grid step off fails, one site wider fails). Reload (cells/cells.mk layout-reload): the saved .mag reloaded by
 a fresh Magic writes the same GDS (implant bands from MASKHINTS included); emptied hints and a 5 nm taller
-nsdm are seen as different."""
+nsdm are seen as different.
+VDDL region (tech/template.tcl group region, tests/cases/drc_contexts.tsv and drc_region.tsv): a region cell
+without taps is checked between tap cells (edge taps, in-region taps, a region array), never alone; a tap cell
+alone; region rows, stacked rows and level shifters at a row's edge are clean in both tools; illegal placements
+fail and their legal counterparts pass; the tap pitch fails Magic's LU just past its reach and passes just
+inside."""
 import pytest
 
-from conftest import BUILD, CASES, CELLS, make, report
+from conftest import BUILD, CASES, CELLS, cell_spec, make, report
 
-CONTEXTS = ["cell", "tapctx", "array"]
+PLAIN_CONTEXTS = ["cell", "tapctx", "array"]
+
+
+def _tsv(name):
+    """The lines of a case table in tests/cases/ (no blank or comment line), each split on tabs."""
+    return [line.split("\t") for line in (CASES / name).read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+# Magic's latch-up reach (sky130A.tech ntap_reach / ptap_reach: 11 x 1.27 + 0.945 = 14.915 um grown from the
+# tap contact, LU.3 / LU.2 "< 15.0um")
+LU_REACH = 14.915
+
+
+def signal_pins(cell):
+    """The cell's input and output pins (its spec's roles; a well tap has none)."""
+    r = cell_spec(cell, "roles").split()
+    return [p for p, role in zip(r[::2], r[1::2]) if role in ("input", "output")]
+
+
+def drc_kind(cell):
+    """plain (own taps), welltap (a region tap cell), region (a region cell without taps): signoff/drc.mk."""
+    def has(key, val):
+        try:
+            return cell_spec(cell, key) == val
+        except Exception:
+            return False
+    return "welltap" if has("kind", "welltap") else "region" if has("region", "vddl") else "plain"
+
+
+def contexts(cell):
+    k = drc_kind(cell)
+    if k == "plain":
+        return PLAIN_CONTEXTS
+    return [f[1] for f in _tsv("drc_contexts.tsv") if f[0] == k]
+
+
+CELL_CTX = [(c, x) for c in CELLS for x in contexts(c)]
 
 
 @pytest.fixture(scope="module")
@@ -20,8 +60,7 @@ def drc_built():
     make("drc", "drc-damage")
 
 
-@pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.parametrize("ctx", CONTEXTS)
+@pytest.mark.parametrize("cell,ctx", CELL_CTX)
 @pytest.mark.parametrize("tool", ["magic", "klayout"])
 def test_drc_zero(drc_built, cell, ctx, tool):
     d, result = report(BUILD / "signoff" / "drc" / f"{cell}.rpt")
@@ -31,12 +70,6 @@ def test_drc_zero(drc_built, cell, ctx, tool):
     if tool == "magic":
         assert int(d[f"magic_{ctx}_flat"]) == 0
     assert result == "PASS"
-
-
-def _tsv(name):
-    """The lines of a case table in tests/cases/ (no blank or comment line), each split on tabs."""
-    return [line.split("\t") for line in (CASES / name).read_text().splitlines()
-            if line.strip() and not line.startswith("#")]
 
 
 def _cases():
@@ -58,7 +91,8 @@ def test_drc_damage(drc_built, cell, case, gap, expect, tool):
 
 
 def _limit_cases():
-    return [(cell, case, expect) for cell in CELLS
+    # the well taps have no sizes, so no floorplan limits (cells/cells.mk LIMIT_CELLS)
+    return [(cell, case, expect) for cell in CELLS if drc_kind(cell) != "welltap"
             for case, expect, _ in _tsv(f"{cell.split('_')[0]}/layout_limits.tsv")]
 
 
@@ -82,7 +116,7 @@ def test_pin_access(cell):
     make("pinaccess")
     d, result = report(BUILD / "signoff" / "pinaccess" / f"{cell}.rpt")
     pins = [k[4:-len("_access_points")] for k in d if k.endswith("_access_points")]
-    assert set(pins) >= {"A", "X"}, f"signal pins checked: {pins}"
+    assert set(pins) == set(signal_pins(cell)), f"signal pins checked: {pins}"
     for p in pins:
         assert int(d[f"pin_{p}_access_points"]) >= 1, f"pin {p} has no router access point"
     assert int(d["cell_sites"]) % 2 == 1, f"cell is {d['cell_sites']} sites wide (must be odd)"
@@ -94,7 +128,7 @@ def test_pin_access(cell):
 def test_pin_access_cases(cell):
     make("pinaccess")
     d, result = report(BUILD / "signoff" / "pinaccess" / "cases" / cell / "cases.rpt")
-    for p in ("A", "X"):
+    for p in signal_pins(cell):
         assert "expect PASS got PASS" in d[f"{p}_only_ap"]
         assert "expect PASS got PASS" in d[f"{p}_ring_at_rule"]
         assert "expect FAIL got FAIL" in d[f"{p}_ring_one_step"]
@@ -113,3 +147,46 @@ def test_reload_same_gds(cell):
     assert d["hints_empty"].endswith("expect differ got differ"), d["hints_empty"]
     assert d["grown"].endswith("expect differ got differ"), d["grown"]
     assert result == "PASS", result
+
+
+def test_region_cells_not_checked_alone():
+    """A region cell without taps has no `cell` context (alone it fails nwell.4 and LU by design): it is
+    checked between edge taps and between in-region taps, and in a region array."""
+    for cell in CELLS:
+        if drc_kind(cell) == "region":
+            assert set(contexts(cell)) >= {"edgectx", "tapctx", "array"}, contexts(cell)
+            assert "cell" not in contexts(cell)
+
+
+REGION_CASES = [f[0] for f in _tsv("drc_region.tsv")]
+
+
+@pytest.fixture(scope="module")
+def region_rpt():
+    make("drc-region")
+    d, result = report(BUILD / "signoff" / "drc" / "region.rpt")
+    return d, result
+
+
+@pytest.mark.parametrize("case", REGION_CASES)
+def test_drc_region_case(region_rpt, case):
+    """Each VDDL-region case (made once per level shifter when it holds one) got what it expects: pass = both
+    tools 0; fail = Magic (and the kit deck where the table names its rule) reports the case's rule."""
+    d, _ = region_rpt
+    rows = {k: v for k, v in d.items() if k == case or (k.startswith(case + "_") and k[len(case) + 1:] in CELLS)}
+    assert rows, f"case {case} missing from region.rpt"
+    for k, v in rows.items():
+        w = v.split()
+        assert w[0] == "expect" and w[2] == "got", v
+        assert w[3] == w[1], f"{k}: {v}"
+
+
+def test_drc_region_tap_pitch(region_rpt):
+    """The tap-pitch pair straddles Magic's latch-up reach: pitch_over's farthest pdiff is past 14.915 um from
+    every ntap contact and fails LU.3, pitch_under's is inside and passes."""
+    d, _ = region_rpt
+    over, under = d["pitch_over"].split(), d["pitch_under"].split()
+    reach = lambda w: float(w[w.index("pdiff_ntap") + 1])
+    assert reach(over) > LU_REACH > reach(under), (reach(over), reach(under))
+    assert over[3] == "fail" and int(over[over.index("magic_LU.3") + 1]) > 0
+    assert under[3] == "pass"

@@ -12,13 +12,13 @@
 #   columns          left: the sources (MNA/MNX to the VGND strips; MPA and MPX joined by one li1 column under the
 #                    VDDH rail: VDDL, with the mcon of the VDDL met1 track); right: the drains (AB below, X above)
 #   AB               MPA's drain column, an li1 row just above MPA, then an li1 column up over MPX's gate (between
-#                    its source and drain columns: so MNX/MPX need l >= 0.40, LIMIT_L2) to MNX/MPX's pad
+#                    its source and drain columns, its pad li_s from the drain column: so MNX/MPX need l >= 0.48) to MNX/MPX's pad
 #   X                MNX/MPX's drain column, widened to the nearest hd pin-grid x at a grid y by the pad row
 #   VDDL             met1 track (tech/template.tcl region vddl_y) from the source column to the via1 and met2 pin
 #                    at the cell centre
 # No taps: the n well is pin VPB, the p substrate pin VNB (kit convention), tied by the region's tap cells.
 # Limits (the proc stops with a message naming the limit): every nf = 1; MNA/MPA and MNX/MPX each share one
-# gate (equal l within a pair); MNX/MPX l >= 0.40; MPA top <= the VDDH rail less an endcap and half poly_s
+# gate (equal l within a pair); MNX/MPX l >= 0.48; MPA top <= the VDDH rail less an endcap and half poly_s
 # (its poly keeps poly_s from MPX's); A pad on a pin-grid point.
 set ::lsdn_dir [file dirname [file normalize [info script]]]
 
@@ -79,8 +79,11 @@ proc lsdn_1 {outdir {sizes_file ""}} {
     # AB pad = the top of the AB li1 column over MPX's gate: li_s clear of MPX's source and drain columns
     set ab_x [dev::g [expr {max($xs + $lh + $li_s + $lh, [dict get $D(MPX) gates] eq "" ? 0 : 0)}]]
     set ab_x [dev::g [expr {max($ab_x, $xs + $li_w + $li_s)}]]
-    if {$ab_x + $lh + $li_s > $xd2 - $lh + 1e-9} {
-        error "MNX/MPX l too short: the AB column finds no room between MPX's source and drain columns (l >= [format %.2f [expr {$l(MPX) + $ab_x + $li_w + $li_s - $xd2}]])"
+    # the AB pad's li1 (the gate contact, li_con1 past it left and right: dev::pair_bar) keeps li_s from the X
+    # drain column
+    set padh [expr {$h + [tpl rules li_con1]}]
+    if {$ab_x + $padh + $li_s > $xd2 - $lh + 1e-9} {
+        error "MNX/MPX l too short: the AB pad finds no room between MPX's source and drain columns (l >= [format %.3f [expr {$l(MPX) + $ab_x + $padh + $li_s + $lh - $xd2}]])"
     }
     dev::pair_bar $D(MPX) $D(MNX) $ab_x $cy2
     # (the pad's li1 is the AB column's top: drawn below)

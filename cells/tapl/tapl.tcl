@@ -21,6 +21,7 @@ proc tapl_1 {outdir {sizes_file ""}} {
     lassign [dev::region_ptaps $xc] ptb_cy ptt_cy
     set m2y1 [dev::region_vddl_tap $xc $xc $W [tpl region tap_m2_w]]
     dev::region_supply_ports $xc $m2y1 $W 1 [tpl region tap_m2_w]
+    dev::region_vddh_via $xc
     lassign [dev::region_hints $W [tpl region ntap_y] [list $xc $ptb_cy $xc $ptt_cy]] nd pd
     dev::cell_props $W $H $nd $pd {}
     property LEFclass "CORE WELLTAP"

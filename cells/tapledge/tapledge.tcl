@@ -30,6 +30,7 @@ proc tapledge_1 {outdir {sizes_file ""}} {
     lassign [dev::region_ptaps $ptap_x] ptb_cy ptt_cy
     set m2y1 [dev::region_vddl_tap $ntap_x $xc $W]
     dev::region_supply_ports $xc $m2y1 $W 1
+    dev::region_vddh_via $xc
     lassign [dev::region_hints $W [tpl region ntap_y] [list $ptap_x $ptb_cy $ptap_x $ptt_cy]] nd pd
     dev::cell_props $W $H $nd $pd {}
     property LEFclass "CORE WELLTAP"
