@@ -339,9 +339,9 @@ def reach(ly, top):
     return out
 
 
-def build_rows(out, top_name, rows, cells, celldir, hd_gds):
+def build_rows(out, top_name, rows, cells, celldir, hd_gds, gds_of={}):
     """One GDS of double rows: rows = list of lists of (cell or 'hd:left'/'hd:right', orient)."""
-    own = sorted({c for row in rows for c, _ in row if not c.startswith("hd:")})
+    own = sorted({c for row in rows for c, _ in row if not c.startswith(("hd:", "hdi:"))})
     ly = db.Layout()
     hd = db.Layout()
     hd.read(hd_gds)
@@ -350,19 +350,21 @@ def build_rows(out, top_name, rows, cells, celldir, hd_gds):
         ly.create_cell(n).copy_tree(hd.cell(n))
     for c in own:
         src = db.Layout()
-        src.read(f"{celldir}/{c}/{c}.gds")
+        src.read(gds_of.get(c, f"{celldir}/{c}/{c}.gds"))
         assert src.dbu == ly.dbu
         ly.create_cell(c).copy_tree(src.cell(c))
     top = ly.create_cell(top_name)
     blocks = {"hd:left": {0: [TAP, DFF, INV], 1: [TAP, INV, DFF]},
-              "hd:right": {0: [INV, DFF, TAP], 1: [DFF, INV, TAP]}}
+              "hd:right": {0: [INV, DFF, TAP], 1: [DFF, INV, TAP]},
+              "hdi:left": {0: [TAP, INV], 1: [TAP, INV]},
+              "hdi:right": {0: [INV, TAP], 1: [INV, TAP]}}
     h = None
     for dr, row in enumerate(rows):
         x = 0.0
         for c, o in row:
             if o is None:
                 continue
-            if c.startswith("hd:"):
+            if c.startswith(("hd:", "hdi:")):
                 xe = x
                 for r in (0, 1):
                     y = (dr * 2 + r) * HD_ROW
@@ -373,7 +375,48 @@ def build_rows(out, top_name, rows, cells, celldir, hd_gds):
                 w, h = width(ly, c)
                 x += place(ly, top, c, x, dr * 2 * HD_ROW, o)
     ly.write(out, _opts(ly, top))
+    lvs_flat(ly, top, out[:-len(".gds")] + ".lvs.gds", out[:-len(".gds")] + ".inst")
     return reach(ly, top)
+
+
+# the row's supply nets (tech/template.tcl arch: the hd VPWR rail is the VDDH rail) and the body-pin labels (the
+# kit's convention: VPB on the n well, VNB on the p substrate; tied by geometry, so their labels are dropped)
+SUPPLY = {"VDDL": "VDDL", "VDDH": "VDDH", "VGND": "VGND", "VPWR": "VDDH"}
+BODY = ("VPB", "VNB")
+TEXT = (83, 44)     # the kit's text layer (a kit cell's name): no net label
+
+
+def lvs_flat(ly, top, out, inst_out):
+    """The row flattened for a flat extraction (region LVS, signoff/lvs_row.tcl): each placement's texts kept
+    as the row's supply names (SUPPLY), body-pin texts and the kit's cell-name texts dropped, every other text renamed i<k>_<text> (k the
+    placement's number), so equal pin names of two placements stay two nets; inst_out gets `i<k> <cell>
+    <kept text>...` per placement."""
+    flat = ly.create_cell(top.name + "_lvs")
+    lines = []
+    for k, inst in enumerate(top.each_inst()):
+        src = inst.cell
+        cp = ly.create_cell(f"i{k}__{src.name}")
+        cp.copy_tree(src)
+        cp.flatten(-1, True)
+        kept = set()
+        for li in ly.layer_indexes():
+            texts = [sh for sh in cp.shapes(li).each() if sh.is_text()]
+            info = ly.get_info(li)
+            for sh in texts:
+                t = sh.text_string
+                if t in BODY or (info.layer, info.datatype) == TEXT:
+                    cp.shapes(li).erase(sh)
+                elif t in SUPPLY:
+                    sh.text_string = SUPPLY[t]
+                else:
+                    sh.text_string = f"i{k}_{t}"
+                    kept.add(t)
+        flat.insert(db.CellInstArray(cp.cell_index(), inst.cplx_trans))
+        lines.append(f"i{k} {src.name} {' '.join(sorted(kept))}".rstrip())
+    flat.flatten(-1, True)
+    ly.write(out, _opts(ly, flat))
+    with open(inst_out, "w") as f:
+        f.write("\n".join(lines) + "\n")
 
 
 def parse_rows(spec, roles, cell, ls):
@@ -388,8 +431,8 @@ def parse_rows(spec, roles, cell, ls):
             role, orient, n = m.group(1), m.group(2) or "R0", int(m.group(3) or 1)
             if dr % 2:
                 orient = _flip(orient)
-            if role == "hd":
-                names = ["hd:left" if i == 0 else "hd:right"]
+            if role in ("hd", "hdi"):
+                names = [f"{role}:left" if i == 0 else f"{role}:right"]
             elif role == "cell":
                 names = [cell]
             elif role == "ls":
@@ -408,6 +451,10 @@ def parse_rows(spec, roles, cell, ls):
 def rows_mode(tsv, outdir, hd_gds, celldir, cell, lists):
     taps, region, logic = lists
     roles = region_roles(celldir, taps, region, logic)
+    gds_of = {}
+    if "=" in cell:
+        cell, path = cell.split("=", 1)
+        gds_of[cell] = path
     kind = None
     if cell != "-":
         kind = "welltap" if cell in taps else "region" if cell in region else "plain"
@@ -417,20 +464,20 @@ def rows_mode(tsv, outdir, hd_gds, celldir, cell, lists):
             continue
         f = line.rstrip("\n").split("\t")
         if kind is None:
-            case, expect, mrule, krule, spec = f
+            case, expect, *mid, spec = f
         else:
             k, case, spec = f
             if k != kind:
                 continue
-            expect, mrule, krule = "pass", "-", "-"
+            expect, mid = "pass", ["-", "-"]
         for ls in (roles["ls"] if re.search(r"\bls\b", spec) else [None]):
             name = case if ls is None else f"{case}_{ls}"
             top = f"{cell}_{name}" if kind else f"region_{name}"
             gds = f"{outdir}/{name}.gds"
-            r = build_rows(gds, top, parse_rows(spec, roles, cell, ls), cell, celldir, hd_gds)
+            r = build_rows(gds, top, parse_rows(spec, roles, cell, ls), cell, celldir, hd_gds, gds_of)
             lst.append(f"{name} {gds} {top} {outdir}/{name} {name}")
             shown = spec if ls is None else re.sub(r"\bls\b", ls, spec)
-            exp.append(f"{name}\t{expect}\t{mrule}\t{krule}\t{r['pdiff_ntap']:.3f}\t{r['ndiff_ptap']:.3f}\t{shown}")
+            exp.append("\t".join([name, expect, *mid]) + f"\t{r['pdiff_ntap']:.3f}\t{r['ndiff_ptap']:.3f}\t{shown}")
     with open(f"{outdir}/layouts.lst", "w") as f:
         f.write("\n".join(lst) + "\n")
     with open(f"{outdir}/cases.tsv", "w") as f:

@@ -1,4 +1,6 @@
-# Damaged copies of a cell, made from the real .mag by Magic: each must fail LVS (and feedback_cut also sim).
+# Damaged copies of a cell, made from the real .mag by Magic: each must fail LVS (and feedback_cut also sim),
+# but tap_contact_one (just inside: `expect pass` in damage.txt) must pass. A well tap's copies are judged in a
+# region row (signoff/lvs.mk: the row's LVS and Magic DRC).
 #   DMG_MAG=<cell.mag> DMG_KIND=<kind> DMG_OUT=<dir> [DMG_FEEDBACK="gate G drain D"] \
 #     magic -dnull -noconsole -rcfile <kit magicrc> signoff/damage.tcl
 # kinds:
@@ -6,7 +8,11 @@
 #   only_contact_diff  the first ndiffc/pdiffc that is the only connection of a source/drain to li1
 #   only_contact_mcon  the first mcon that is the only connection li1<->met1 of some li1 piece
 #   tap_vddl           every ntap contact (nsubdiffcont) on net VDDL removed: the VDDL well tap has no contact
-#   pin_swap           the texts of the VDDL and VDDH port labels exchanged (geometry untouched)
+#   tap_contact_only   the same (the VDDL ntap's last contact removed: fault.tapl_contact)
+#   tap_contact_one    the first of the VDDL ntap's contacts removed (just inside: the well stays on VDDL)
+#   pin_swap           the texts of the VDDL and VDDH port labels exchanged (geometry untouched; only labels on
+#                      the port label's own layer are selected, so a net label of another layer under the pin
+#                      box keeps its name)
 #   feedback_cut       the fet(s) the cell's spec names (DMG_FEEDBACK = the spec's `feedback` entry, e.g.
 #                      {gate Q drain QB [type pfet]}: gate net G, one source/drain net D, optional device-type
 #                      pattern) are found among the devices Magic extracts from the undamaged cell (net names are
@@ -15,7 +21,7 @@
 # A contact is removed by erasing the contact type and painting back both layers it joined (only the cut goes).
 # "Only contact" is proven with Magic's connectivity: after the cut, getnode on the lower and the upper layer at
 # the contact differ (the node split); a contact whose removal splits nothing is restored and the next is tried.
-# Writes <dir>/<cell>.mag and <dir>/damage.txt (kind, what was removed, node names, changed_lines N,
+# Writes <dir>/<cell>.mag, <dir>/<cell>.gds and <dir>/damage.txt (kind, what was removed, node names, changed_lines N,
 # RESULT PASS when the damage was made and changed the layout, RESULT FAIL why otherwise).
 set mag [file normalize $::env(DMG_MAG)]
 set kind $::env(DMG_KIND)
@@ -115,10 +121,27 @@ proc only_contact {types} {
 }
 
 set ok 1; set why ""
+# what the damaged copy must do: fail (LVS, and Magic DRC for a tap's row), or pass for a case just inside
+append R "expect [expr {$kind eq "tap_contact_one" ? "pass" : "fail"}]\n"
 switch -- $kind {
     only_contact_poly { if {![only_contact polycont]} { set ok 0; set why "no polycont is a node's only contact" } }
     only_contact_diff { if {![only_contact {ndiffc pdiffc}]} { set ok 0; set why "no diff contact is a node's only contact" } }
     only_contact_mcon { if {![only_contact viali]} { set ok 0; set why "no mcon is a node's only contact" } }
+    tap_contact_one {
+        # one of the VDDL ntap's contacts (the first, bottom-left order) removed: just inside, the well is still
+        # tied to VDDL by the other(s)
+        set rs [lmap r [magrects $cell.mag nsubdiffcont] {expr {[nodeat nsubdiffcont $r] eq "VDDL" ? $r : [continue]}}]
+        append R "vddl_tap_contacts [llength $rs]\n"
+        if {[llength $rs] < 2} { set ok 0; set why "the VDDL ntap has [llength $rs] contact(s), not two or more" } else {
+            set r [lindex $rs 0]
+            cut nsubdiffcont $r
+            append R "removed nsubdiffcont $r\n"
+            set w [nodeat nsubdiff [lindex $rs 1]]
+            append R "well_node_after $w\n"
+            if {$w ne "VDDL"} { set ok 0; set why "the well left VDDL ($w) after removing one of [llength $rs] contacts" }
+        }
+    }
+    tap_contact_only -
     tap_vddl {
         set n 0
         foreach rect [magrects $cell.mag nsubdiffcont] {
@@ -141,7 +164,7 @@ switch -- $kind {
             lassign $pair from to
             foreach lab [maglabels $cell.mag] {
                 if {[lindex $lab 0] ne $from} continue
-                box {*}[lrange $lab 2 5]; select clear; select area labels
+                box {*}[lrange $lab 2 5]; select clear; select area [lindex $lab 1]
                 set sel [lindex [what -list] 1]
                 if {[llength $sel] != 1 || [lindex $sel 0 0] ne $from} { set ok 0; set why "label $from at [lrange $lab 2 5] not selectable alone: $sel" }
                 setlabel text $to
@@ -221,6 +244,8 @@ switch -- $kind {
     default { finish 0 "unknown kind $kind" }
 }
 save $cell
+# the damaged copy's GDS too (a region row assembled from it: signoff/lvs.mk region damage rows)
+gds write $cell.gds
 set a [content $mag]; set b [content $cell.mag]
 set nd 0
 foreach l $b { if {[lsearch -exact -sorted $a $l] < 0} { incr nd } }

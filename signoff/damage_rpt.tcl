@@ -1,5 +1,7 @@
 # Summary of the damaged copies: each damage must have been made (damage.txt RESULT PASS, changed_lines > 0)
-# and its LVS must fail; the undamaged cell's LVS must pass.
+# and its LVS must fail (a damage just inside, damage.txt `expect pass`, must pass); the undamaged cell's LVS
+# must pass. A well tap's damage is judged in a region row (signoff/lvs.mk): the row's LVS, and its Magic
+# drc(full) must report nwell.4 (expect fail) or nothing (expect pass).
 #   tclsh signoff/damage_rpt.tcl <damage dir of the cell> <undamaged lvs report> <kind>... > <damage dir of the cell>/damage.rpt
 # (one cell per call: build/signoff/damage/<cell>/; the kinds are the cell spec's `damages`)
 # A kind whose damage.txt says the layout has no such contact (only_contact_mcon only) is reported as
@@ -27,7 +29,27 @@ foreach k $kinds {
         continue
     }
     set l [result [file join $dir $k lvs.rpt]]
-    puts "$k damage [lindex $d 0] changed_lines $changed lvs $l"
-    if {![string match PASS* $d] || $changed == 0} { lappend bad "$k not made" } elseif {![string match FAIL* $l]} { lappend bad "$k passed LVS" } elseif {[string match "FAIL extraction*" $l] || [string match "FAIL no damaged*" $l]} { lappend bad "$k: $l" }
+    # what the damage must do (damage.txt `expect`: fail, or pass for a case just inside)
+    set expect fail
+    if {[file exists [file join $dir $k damage.txt]]} { regexp -line {^expect (\w+)} [slurp [file join $dir $k damage.txt]] - expect }
+    # a well tap's damage is judged in a region row: its Magic drc(full) too (row/only.magic)
+    set drc ""
+    set mf [file join $dir $k row only.magic]
+    if {[file exists $mf]} {
+        set tot ""; set nw4 0
+        foreach line [split [slurp $mf] \n] {
+            if {[lindex $line 0] eq "magic_only_total"} { set tot [lindex $line 1] }
+            if {[regexp {^magic_only_rule (\d+) flat: .*\(nwell\.4\)} $line - n]} { incr nw4 $n }
+        }
+        set drc " drc_total $tot drc_nwell.4 $nw4"
+    }
+    puts "$k damage [lindex [split $d] 0] expect $expect changed_lines $changed lvs $l$drc"
+    if {![string match PASS* $d] || $changed == 0} { lappend bad "$k not made"
+    } elseif {$expect eq "pass"} {
+        if {![string match PASS* $l]} { lappend bad "$k (just inside) failed LVS" }
+        if {$drc ne "" && $tot ne "0"} { lappend bad "$k (just inside) has $tot DRC items" }
+    } elseif {![string match FAIL* $l]} { lappend bad "$k passed LVS"
+    } elseif {[string match "FAIL extraction*" $l] || [string match "FAIL no damaged*" $l] || [string match "*was not checked*" $l]} { lappend bad "$k: $l"
+    } elseif {$drc ne "" && $nw4 == 0} { lappend bad "$k: Magic DRC of its row misses nwell.4" }
 }
 if {[llength $bad]} { puts "RESULT FAIL [join $bad {; }]" } else { puts "RESULT PASS" }

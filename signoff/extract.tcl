@@ -6,15 +6,29 @@
 # Notes: `extract no all` must not be used (it leaves capacitances ~100x too large on this Magic);
 # the default extract style ngspice() already does capacitance and coupling. The .mag is read from its own
 # directory, all outputs (the .ext too, by `extract path`) go to EXT_OUT.
-set mag [file normalize $::env(EXT_MAG)]
+# EXT_GDS=<flat.gds> EXT_TOP=<top> instead of EXT_MAG: a flat GDS (a region row, signoff/array.py rows
+# .lvs.gds) read into Magic, every label made a port (`port makeall`: the row's supplies and its placements'
+# i<k>_<pin> texts), then extracted the same way.
 set out [file normalize $::env(EXT_OUT)]
-set cell [file rootname [file tail $mag]]
-if {![file exists $mag]} { puts stderr "extract.tcl: no $mag"; exit 1 }
 if {[info exists ::env(EXT_CDL)] && $::env(EXT_CDL) ne ""} { set cdlpath [file normalize $::env(EXT_CDL)] }
 file mkdir $out
+if {[info exists ::env(EXT_GDS)] && $::env(EXT_GDS) ne ""} {
+    set gds [file normalize $::env(EXT_GDS)]
+    set cell $::env(EXT_TOP)
+    if {![file exists $gds]} { puts stderr "extract.tcl: no $gds"; exit 1 }
+    cd $out
+    gds read $gds
+    if {[catch {load $cell} msg]} { puts stderr "extract.tcl: cannot load $cell: $msg"; exit 1 }
+    select top cell
+    port makeall
+} else {
+set mag [file normalize $::env(EXT_MAG)]
+set cell [file rootname [file tail $mag]]
+if {![file exists $mag]} { puts stderr "extract.tcl: no $mag"; exit 1 }
 addpath [file dirname $mag]
 if {[catch {load [file rootname $mag]} msg]} { puts stderr "extract.tcl: cannot load $mag: $msg"; exit 1 }
 if {[cellname list self] ne $cell} { puts stderr "extract.tcl: loaded [cellname list self], not $cell"; exit 1 }
+}
 cd $out
 foreach f [list $cell.ext $cell.lvs.spice $cell.spice] { file delete -force $f }
 # without a path Magic writes the .ext beside the .mag (the layout's build folder)

@@ -24,7 +24,7 @@ $(LVS_DIR)/$(1).rpt: $(EXT_DIR)/$(1).lvs.spice $(call cdl_of,$(1)) signoff/lvs.t
 	@printf '%s: ' $$@; tail -1 $$@
 
 # schematic property cases (tests/cases/lvs_property.tsv): one grid step in W or L must fail
-$(LVS_DIR)/cases/$(1)/cases.rpt: $(EXT_DIR)/$(1).lvs.spice $(call cdl_of,$(1)) signoff/lvs.tcl signoff/lvs_cases.tcl tests/cases/lvs_property.tsv
+$(LVS_DIR)/cases/$(1)/cases.rpt: $(EXT_DIR)/$(1).lvs.spice $(call cdl_of,$(1)) signoff/lvs.tcl signoff/lvs_cases.tcl tests/cases/lvs_property.tsv tests/cases/lvs_nodevice.tsv
 	@rm -rf $(LVS_DIR)/cases/$(1); mkdir -p $(LVS_DIR)/cases/$(1)
 	@tclsh signoff/lvs_cases.tcl $(EXT_DIR)/$(1).lvs.spice $(call cdl_of,$(1)) $(1) tests/cases/lvs_property.tsv $(LVS_DIR)/cases/$(1) > /dev/null
 	@printf '%s: ' $$@; tail -1 $$@
@@ -64,8 +64,29 @@ $(DAMAGE_DIR)/$(1)/$(2)/lvs.rpt: $(DAMAGE_DIR)/$(1)/$(2)/damage.txt signoff/extr
 	  || echo "RESULT FAIL extraction of the damaged copy failed" > $$@; \
 	else echo "RESULT FAIL no damaged copy (see damage.txt)" > $$@; fi
 endef
+# a well tap's damaged copy (no devices: its own LVS sees no well) is judged in a region row
+# (tests/cases/lvs_tap_rows.tsv: the damaged tap the row's only tap): the row's Magic drc(full)
+# (row/only.magic) and its region LVS (signoff/lvs_row.tcl row; the report is the kind's lvs.rpt)
+define DAMAGE_TAP_RULES
+$(DAMAGE_DIR)/$(1)/$(2)/damage.txt: $(BUILD)/cells/$(1)/$(1).mag signoff/damage.tcl cells/$(firstword $(subst _, ,$(1)))/spec.tcl
+	@rm -rf $(DAMAGE_DIR)/$(1)/$(2); mkdir -p $(DAMAGE_DIR)/$(1)/$(2)
+	@DMG_MAG=$(BUILD)/cells/$(1)/$(1).mag DMG_KIND=$(2) DMG_OUT=$(DAMAGE_DIR)/$(1)/$(2) \
+	  $(MAGIC) signoff/damage.tcl > $(DAMAGE_DIR)/$(1)/$(2)/damage.log 2>&1; \
+	  test -s $$@ || echo "RESULT FAIL damage.tcl stopped (see damage.log)" > $$@
+$(DAMAGE_DIR)/$(1)/$(2)/lvs.rpt: $(DAMAGE_DIR)/$(1)/$(2)/damage.txt signoff/extract.tcl signoff/lvs.tcl signoff/lvs_row.tcl \
+		signoff/array.py signoff/drc_magic.tcl tests/cases/lvs_tap_rows.tsv $(REGION_GDS) $(foreach c,$(CELLS),$(call cdl_of,$(c)))
+	@rm -f $$@; d=$(DAMAGE_DIR)/$(1)/$(2); \
+	if grep -q '^RESULT PASS' $$<; then \
+	  rm -rf $$$$d/row; mkdir -p $$$$d/row; \
+	  $(PYTHON_EXE) signoff/array.py rows tests/cases/lvs_tap_rows.tsv $$$$d/row $(HD_GDS) $(BUILD)/cells $(1)=$$$$d/$(1).gds \
+	    $(TAP_CELLS) -- $(REGION_CELLS) -- $(LOGIC_CELLS) \
+	  && DRC_TAPLESS="$(DRC_TAPLESS)" DRC_RUNS=@$$$$d/row/layouts.lst $(MAGIC) $(TOP)/signoff/drc_magic.tcl > $$$$d/row/drc.log 2>&1 < /dev/null \
+	  && LVS_MAGIC="$(MAGIC)" tclsh signoff/lvs_row.tcl row $$$$d/row only $(1)_only_lvs $$@ \
+	  || echo "RESULT FAIL the damaged tap's row was not checked (see row/)" > $$@; \
+	else echo "RESULT FAIL no damaged copy (see damage.txt)" > $$@; fi
+endef
 define DAMAGE_CELL_RULES
-$(foreach k,$(call damages_of,$(1)),$(eval $(call DAMAGE_RULES,$(1),$(k))))
+$(foreach k,$(call damages_of,$(1)),$(eval $(call $(if $(filter $(1),$(TAP_CELLS)),DAMAGE_TAP_RULES,DAMAGE_RULES),$(1),$(k))))
 $(DAMAGE_DIR)/$(1)/damage.rpt: $(foreach k,$(call damages_of,$(1)),$(DAMAGE_DIR)/$(1)/$(k)/lvs.rpt) $(LVS_DIR)/$(1).rpt signoff/damage_rpt.tcl
 	@tclsh signoff/damage_rpt.tcl $(DAMAGE_DIR)/$(1) $(LVS_DIR)/$(1).rpt $(call damages_of,$(1)) > $$@
 	@printf '%s: ' $$@; tail -1 $$@
@@ -74,4 +95,20 @@ $(DAMAGE_DIR)/$(1)/feedback_cut/$(1).spice: $(DAMAGE_DIR)/$(1)/feedback_cut/lvs.
 endef
 $(foreach c,$(CELLS),$(eval $(call DAMAGE_CELL_RULES,$(c))))
 damage: $(foreach c,$(CELLS),$(DAMAGE_DIR)/$(c)/damage.rpt)
+
+# ---- region LVS (tests/cases/lvs_region.tsv): the band of a region row on VDDL (a region cell's VPB), the
+# level shifters and hd cells beside a row's edge tap, and the illegal placements (a region cell directly beside
+# an hd cell or a level shifter: VDDL merged with VDDH through one n well) - rows assembled by signoff/array.py
+# rows, extracted flat and compared with the row's netlist (signoff/lvs_row.tcl); build/signoff/lvs/region.rpt
+LVS_REGION_CASES := tests/cases/lvs_region.tsv
+$(LVS_DIR)/region/layouts.lst: $(REGION_GDS) $(LVS_REGION_CASES) signoff/array.py
+	@rm -rf $(@D); mkdir -p $(@D)
+	$(PYTHON_EXE) signoff/array.py rows $(LVS_REGION_CASES) $(@D) $(HD_GDS) $(BUILD)/cells - $(TAP_CELLS) -- $(REGION_CELLS) -- $(LOGIC_CELLS)
+$(LVS_DIR)/region.rpt: $(LVS_DIR)/region/layouts.lst signoff/lvs_row.tcl signoff/extract.tcl signoff/lvs.tcl $(foreach c,$(CELLS),$(call cdl_of,$(c)))
+	@LVS_MAGIC="$(MAGIC)" tclsh signoff/lvs_row.tcl cases $(LVS_DIR)/region/cases.tsv $(LVS_DIR)/region $@ > /dev/null
+	@printf '%s: ' $@; tail -1 $@
+.PHONY: lvs-region
+lvs-region: $(LVS_DIR)/region.rpt
+lvs: $(LVS_DIR)/region.rpt
+check: $(LVS_DIR)/region.rpt
 check: $(foreach c,$(CELLS),$(DAMAGE_DIR)/$(c)/damage.rpt)

@@ -4,7 +4,8 @@
 # (the kit's netgen setup, unchanged, plus the tolerance lines below), <outdir>/<cell>.log/.json/.out, and
 # the report (default <outdir>/<cell>.rpt) ending in RESULT PASS only when netgen says
 # "Circuits match uniquely", finds no property error, no bad net/element, matches every pin, and the
-# pin set equals the .SUBCKT pins of the CDL.
+# pin set equals the .SUBCKT pins of the CDL. A CDL with no devices (a well tap) is checked without netgen
+# (see below): no device on either side, the layout's pins exactly the CDL's.
 #
 # Why the CDL is rewritten: Magic extracts the kit devices as subcircuit instances (X... sky130_fd_pr__nfet_01v8)
 # and the kit's netgen setup only knows those; an M-line with a short model (nfet_01v8) would be a different
@@ -66,6 +67,53 @@ proc cdl2spice {cdl out kitdevs cell} {
 
 set sch [file join $outdir $cell.sch.spice]
 lassign [cdl2spice $cdl $sch $kitdevs $cell] PINS_EXPECTED nmos
+
+# ---- a cell with no devices (a well tap): netgen checks nothing ("no elements ... Not checked"), so the gate
+# is done here, as strictly: the layout netlist holds no device (no element line anywhere), its .subckt pins
+# are the CDL's (same names, same order after the extraction's reordering), every pin named once (a short
+# merges two ports: Magic keeps one name), and the CDL holds no element line either
+proc joined {f} {
+    set o {}
+    foreach l [split [slurp $f] \n] {
+        set l [string trimright $l "\r"]
+        if {[string match "+*" $l] && [llength $o]} { lset o end "[lindex $o end] [string range $l 1 end]" } else { lappend o $l }
+    }
+    return $o
+}
+if {$nmos == 0} {
+    set fails {}
+    set lpins {}; set nlay 0; set nsch 0; set found 0
+    foreach l [joined $lay] {
+        set t [string trim $l]
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $t - n ps] && $n eq $cell} { set lpins $ps; set found 1; continue }
+        if {[regexp -nocase {^[xmrcdqljkbevgfh]} $t]} { incr nlay }
+    }
+    foreach l [joined $cdl] {
+        set t [string trim $l]
+        if {[regexp -nocase {^[xmrcdqljkbevgfh]} $t]} { incr nsch }
+    }
+    set R [dict create cell $cell layout $lay schematic $cdl schematic_devices 0 tolerance_wl $TOL]
+    dict set R final [expr {$found ? "no devices: pins and element counts compared (netgen checks nothing here)" : "no .subckt $cell in the layout netlist"}]
+    dict set R devices_layout $nlay
+    dict set R devices_schematic $nsch
+    dict set R pins_layout [join $lpins]
+    dict set R pins_schematic [join $PINS_EXPECTED]
+    dict set R pins_expected [join $PINS_EXPECTED]
+    dict set R badnets 0
+    dict set R badelements [expr {$nlay + $nsch}]
+    dict set R property_errors 0
+    if {!$found} { lappend fails "no .subckt $cell in $lay" }
+    if {$nlay} { lappend fails "layout holds $nlay device(s), the CDL none" }
+    if {$nsch} { lappend fails "CDL holds $nsch element line(s)" }
+    if {$lpins ne $PINS_EXPECTED} { lappend fails "pins differ: layout {$lpins} schematic {$PINS_EXPECTED}" }
+    if {[llength [lsort -unique $lpins]] != [llength $lpins]} { lappend fails "a pin named twice in the layout" }
+    set t ""
+    dict for {k v} $R { append t "$k $v\n" }
+    if {[llength $fails]} { append t "RESULT FAIL [join $fails {; }]\n" } else { append t "RESULT PASS\n" }
+    spit $rpt $t
+    puts -nonewline $t
+    exit 0
+}
 
 # ---- setup: kit file unchanged + tightened MOS tolerance
 set extra "\n# ---- Relay-Shift: MOS W/L tolerance tightened to $TOL (relative); one 5 nm step must fail\n"

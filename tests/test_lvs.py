@@ -1,12 +1,21 @@
 """Extraction, netgen LVS against the hand CDL, schematic property cases, and damaged copies, for every listed
-cell (conftest.CELLS); damage kinds from each cell's spec (thin: make + reports)."""
+cell (conftest.CELLS); damage kinds from each cell's spec (thin: make + reports). A cell with no devices (a well
+tap) is compared without netgen (no device on either side, the same pins) and gets edit cases instead of W/L
+ones; its damaged copies are judged in a region row (its LVS and Magic DRC). The region LVS (tests/cases/
+lvs_region.tsv): the band of a region row on VDDL, and the illegal placements shorting VDDL to VDDH."""
 import re
 
 import pytest
 
-from conftest import BUILD, CELLS, cell_spec, make, report
+from conftest import BUILD, CASES, CELLS, TOP, cell_spec, make, report
 
 DAMAGES = [(c, k) for c in CELLS for k in cell_spec(c, "damages").split()]
+
+
+def no_devices(cell):
+    """A cell whose hand CDL holds no device line (a well tap)."""
+    cdl = TOP / "cells" / cell.split("_")[0] / f"{cell}.cdl"
+    return not re.search(r"^\s*M", cdl.read_text(), re.M | re.I)
 
 
 def subckt_line(cell):
@@ -22,8 +31,12 @@ def test_ext_netlists(cell):
     # pins in the hand CDL's order, kit devices as X instances, parasitic C present
     for t in (lvs, pex):
         assert re.search(subckt_line(cell), t, re.M), t[:400]
-        assert re.search(r"^X\S+ .* sky130_fd_pr__\w+ ", t, re.M)
-    assert re.search(r"^C\d+ \S+ \S+ [0-9.e+-]+f?$", pex, re.M), "no capacitance in the parasitic netlist"
+        if no_devices(cell):
+            assert not re.search(r"^[XM]\S+ ", t, re.M), f"{cell} has no devices, its extraction holds some"
+        else:
+            assert re.search(r"^X\S+ .* sky130_fd_pr__\w+ ", t, re.M)
+    if not no_devices(cell):
+        assert re.search(r"^C\d+ \S+ \S+ [0-9.e+-]+f?$", pex, re.M), "no capacitance in the parasitic netlist"
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -31,7 +44,10 @@ def test_lvs_clean(cell):
     make("lvs")
     d, result = report(f"signoff/lvs/{cell}.rpt")
     assert result == "PASS", result
-    assert d["final"] == "Circuits match uniquely."
+    if no_devices(cell):
+        assert d["final"].startswith("no devices") and d["devices_layout"] == d["devices_schematic"] == "0", d
+    else:
+        assert d["final"] == "Circuits match uniquely."
     assert d["property_errors"] == "0" and d["badnets"] == "0" and d["badelements"] == "0"
     assert sorted(d["pins_layout"].split()) == sorted(d["pins_expected"].split())
 
@@ -42,6 +58,14 @@ def test_lvs_property_cases(cell):
     make("lvs-cases")
     d, result = report(f"signoff/lvs/cases/{cell}/cases.rpt")
     assert result == "PASS", result
+    if no_devices(cell):
+        # tests/cases/lvs_nodevice.tsv: unchanged passes, a device or a pin edit on either side fails
+        assert d["exact"].endswith("expect PASS got PASS"), d["exact"]
+        edits = [k for k in d if k != "exact"]
+        assert len(edits) >= 5, d
+        for k in edits:
+            assert "expect FAIL got FAIL" in d[k], (k, d[k])
+        return
     fails = [k for k, v in d.items() if "expect FAIL" in v]
     passes = [k for k, v in d.items() if "expect PASS" in v]
     assert len(fails) >= 6 and len(passes) >= 2, d
@@ -60,8 +84,12 @@ def test_damage_fails_lvs(cell, kind):
     assert made == "PASS", f"{cell} {kind}: damaged copy not made: {made}"
     assert int(d["changed_lines"]) > 0, f"{cell} {kind}: the damage did not change the layout"
     _, lvs = report(f"signoff/damage/{cell}/{kind}/lvs.rpt")
+    if d.get("expect") == "pass":
+        # a damage just inside (tap_contact_one: one of the VDDL ntap's two contacts): still passes
+        assert lvs == "PASS", f"{cell} {kind} (just inside) failed LVS: {lvs}"
+        return
     assert lvs.startswith("FAIL"), f"{cell} {kind}: damaged copy passed LVS"
-    assert "extraction" not in lvs, lvs
+    assert "extraction" not in lvs and "not checked" not in lvs, lvs
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -78,3 +106,51 @@ def test_damage_summary(cell):
         fb = dict(zip(*[iter(cell_spec(cell, "feedback").split())] * 2))
         txt = (BUILD / "signoff/damage" / cell / "feedback_cut" / "damage.txt").read_text()
         assert re.search(rf"^feedback_fet \S+ at .* gate {fb['gate']} terms .*\b{fb['drain']}\b", txt, re.M), txt
+
+
+TAP_DAMAGES = [(c, k) for c, k in DAMAGES if k.startswith("tap_contact_")]
+
+
+@pytest.mark.parametrize("cell,kind", TAP_DAMAGES)
+def test_tap_contact_fault(cell, kind):
+    """fault.tapl_contact: in a region row whose only tap is the damaged copy, the VDDL ntap with one of its two
+    contacts removed still passes Magic drc(full) and the row's LVS; with the last one removed it fails both
+    (nwell.4: the band has no tapped contact; LVS: the pfets' VPB is no longer VDDL)."""
+    make("damage")
+    s, result = report(f"signoff/damage/{cell}/damage.rpt")
+    w = s[kind].split()
+    drc_total, nw4 = int(w[w.index("drc_total") + 1]), int(w[w.index("drc_nwell.4") + 1])
+    lvs = w[w.index("lvs") + 1]
+    if kind == "tap_contact_one":
+        assert lvs == "PASS" and drc_total == 0, s[kind]
+    else:
+        assert lvs == "FAIL" and nw4 > 0, s[kind]
+    assert result == "PASS", result
+
+
+LVS_REGION = [line.split("\t")[0] for line in (CASES / "lvs_region.tsv").read_text().splitlines()
+              if line.strip() and not line.startswith("#")]
+
+
+@pytest.fixture(scope="module")
+def lvs_region():
+    make("lvs-region")
+    return report("signoff/lvs/region.rpt")
+
+
+@pytest.mark.parametrize("case", LVS_REGION)
+def test_lvs_region_case(lvs_region, case):
+    """Region LVS: a row's band (the region cells' VPB) is on VDDL (and the same row against a netlist tying VPB
+    to VDDH fails); level shifters and hd cells beside a row's edge tap keep VDDL and VDDH apart; a region cell
+    directly beside an hd cell or a level shifter merges VDDL and VDDH through one n well and fails."""
+    d, _ = lvs_region
+    rows = {k: v for k, v in d.items() if k == case or (k.startswith(case + "_") and k[len(case) + 1:] in CELLS)}
+    assert rows, f"case {case} missing from region.rpt"
+    for k, v in rows.items():
+        w = v.split()
+        assert w[0] == "expect" and w[2] == "got" and w[3] == w[1], f"{k}: {v}"
+        shorts = w[w.index("supply_shorts") + 1]
+        if case.startswith("x_beside"):
+            assert "VDDH-VDDL" in shorts, f"{k}: failed, but not by VDDL-VDDH merged: {v}"
+        else:
+            assert shorts == "none", f"{k}: {v}"
