@@ -13,6 +13,13 @@ check:
      of net VDDL), lies inside the cell (LEF SIZE box at ORIGIN), and no VDDL shape except the n-well touches or
      overlaps a rail band (met1 bands RAIL_W wide centred at RAIL_Y; touching = closer than 1 nm).
      The layout's rails must also stay on their own nets (no rail-band met1 on net VDDL).
+ (d) with LEF_EXPECT (environment, `key=value;...`, signoff/lef.mk from the cell's spec and lists): class=<LEF
+     CLASS> (e.g. CORE WELLTAP for a well tap) must be the MACRO's CLASS; body=<pins> (a VDDL-region cell's body
+     pins, e.g. VPB VNB) must be LEF pins, VPB on nwell and VNB on pwell; region=1 (a VDDL-region cell): its
+     n-well band may reach NW_OVH past the cell's sides (the band the region's cells share, tech/template.tcl
+     group region), on VDDL (a tap's) or VPB, so (c) allows a VDDL nwell there and nowhere else outside.
+     A pwell pin (the kit's VNB convention; Magic draws no pwell in GDS) must lie inside the cell, off every
+     n well, and hold its port text (label 64/59 on pin 122/16).
  The report has one line per figure and ends in RESULT PASS or RESULT FAIL <why>.
 
 cases: limit cases made from the regenerated LEF / GDS in <outdir> (never committed), each checked by the same
@@ -26,7 +33,10 @@ code, summary in <outdir>/cases.rpt:
    their texts) moved toward the nearest rail so the gap is one grid step (pass), zero (touch: fail), or it
    overlaps the rail by 0.1 um (fail).
  - vddl_lef_at_edge / vddl_lef_past_edge: the whole VDDL pin moved right until it reaches the cell edge (pass)
-   and one grid step further (fail).
+   and one grid step further (fail). A region cell's VDDL n-well band stays in these moves.
+ - with LEF_EXPECT: class_swapped (CORE <-> CORE WELLTAP), body_<P>_missing, body_<P>_layer (nwell <-> pwell):
+   fail (d); a region tap's vddl_band_at_ovh (the band's end NW_OVH past the cell: pass) / vddl_band_past_ovh
+   (one grid step further: fail).
 """
 import os
 import re
@@ -48,6 +58,19 @@ TEXTS = {"nwell": 64, "li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71,
 # (nwell, diff, tap, licon, poly) and li1 cannot touch a met1 rail or anything placed on it; they are reported
 # (vddl_layout_below_m1_in_rail_band) but not gated. Every VDDL shape of every layer must lie inside the cell.
 RAIL_CHECKED = {"mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"}
+# the VDDL region's n-well band (tech/template.tcl arch nw_y0 nw_y1 nw_ovh)
+NW_Y0, NW_Y1, NW_OVH = 1.305, 4.135, 0.19
+EXPECT = dict(kv.split("=", 1) for kv in os.environ.get("LEF_EXPECT", "").split(";") if "=" in kv)
+PWELL_TEXT, PWELL_PIN = (64, 59), (122, 16)
+
+
+def outside(layer, r, box):
+    """The part of region r (a VDDL shape of layer) outside the cell that the rules do not allow: a region
+    cell's n-well band may reach NW_OVH past the cell's sides (y NW_Y0..NW_Y1)."""
+    out = r - db.Region(box)
+    if EXPECT.get("region") == "1" and layer == "nwell":
+        out -= db.Region(db.Box(box.left - um(NW_OVH), um(NW_Y0), box.right + um(NW_OVH), um(NW_Y1)))
+    return out
 
 
 def um(x):
@@ -66,6 +89,11 @@ def parse_lef(path):
             depth.append("MACRO")
             macro["name"] = toks[i + 1]
             i += 2
+            continue
+        if t == "CLASS" and depth == ["MACRO"]:
+            j = toks.index(";", i)
+            macro["class"] = " ".join(toks[i + 1:j])
+            i = j + 1
             continue
         if t == "SIZE" and depth == ["MACRO"]:
             macro["size"] = (float(toks[i + 1]), float(toks[i + 3]))
@@ -139,19 +167,22 @@ def lef_tokens(path):
     return open(path).read().split()
 
 
-def write_lef_moved(src, dst, pin, rect_index, dx, dy):
-    """Copy of src with the rect_index-th RECT of PIN pin (or every RECT/POLYGON if rect_index is None) moved."""
+def write_lef_moved(src, dst, pin, rect_index, dx, dy, keep=()):
+    """Copy of src with the rect_index-th RECT of PIN pin (or every RECT/POLYGON if rect_index is None) moved;
+    rects on the layers in keep stay (a region tap's VDDL n-well band: the region's, not the pin's routing)."""
     lines = open(src).read().split("\n")
-    out, cur, n = [], None, -1
+    out, cur, n, layer = [], None, -1, None
     for line in lines:
         s = line.split()
         if s[:1] == ["PIN"]:
             cur = s[1]
         elif s[:1] == ["END"] and len(s) > 1 and s[1] == cur:
             cur = None
+        elif s[:1] == ["LAYER"]:
+            layer = s[1]
         if cur == pin and s[:1] in (["RECT"], ["POLYGON"]):
             n += 1
-            if rect_index is None or n == rect_index:
+            if (rect_index is None or n == rect_index) and layer not in keep:
                 j = 3 if len(s) > 1 and s[1] == "MASK" else 1
                 vals = s[j:s.index(";")]
                 moved = [f"{float(v) + (dx if m % 2 == 0 else dy):.3f}" for m, v in enumerate(vals)]
@@ -171,6 +202,16 @@ class Nets:
             raise SystemExit(f"no cell {cell} in {gds}")
         self.ly, self.top = ly, top
         self.scale = db.ICplxTrans(ly.dbu / UNIT)
+        # pwell port texts (64/59 on a 122/16 pin shape): name -> points (UNIT)
+        self.pwell_texts = {}
+        lt, lp = ly.find_layer(*PWELL_TEXT), ly.find_layer(*PWELL_PIN)
+        if lt is not None and lp is not None:
+            pins = db.Region(top.shapes(lp))
+            for sh in top.shapes(lt).each():
+                if sh.is_text() and not pins.interacting(db.Region(db.Box(sh.text.x - 1, sh.text.y - 1,
+                                                                            sh.text.x + 1, sh.text.y + 1))).is_empty():
+                    pt = self.scale * db.Point(sh.text.x, sh.text.y)
+                    self.pwell_texts.setdefault(sh.text.string, []).append(pt)
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
         self.l2n = l2n
 
@@ -268,6 +309,15 @@ def check_pins(lef, nets):
     for pin, shapes in lef["pins"].items():
         for layer, poly in shapes:
             n += 1
+            if layer == "pwell":
+                # no pwell in GDS: the rect inside the cell, off every n well, holding the pin's port text
+                free = db.Region(lef["box"]) - nets.region("nwell")
+                txt = nets.pwell_texts.get(pin, [])
+                if not (db.Region(poly) - free).is_empty():
+                    fails.append(f"{pin} pwell {poly.bbox()} outside the cell's p substrate")
+                elif not any(poly.inside(p) for p in txt):
+                    fails.append(f"{pin} pwell {poly.bbox()} holds no {pin} port text")
+                continue
             if layer not in GDS:
                 fails.append(f"{pin}: LEF layer {layer} unknown")
                 continue
@@ -287,6 +337,22 @@ def check_pins(lef, nets):
     return n, fails
 
 
+def check_expect(lef):
+    """(d) -> (failures, report lines): the LEF CLASS and the body pins LEF_EXPECT asks for."""
+    fails, lines = [], [f"lef_class {lef.get('class', '-').replace(' ', '_')}"]
+    if "class" in EXPECT and lef.get("class") != EXPECT["class"]:
+        fails.append(f"LEF CLASS {lef.get('class')} is not {EXPECT['class']}")
+    body = EXPECT.get("body", "").split()
+    want = {"VPB": "nwell", "VNB": "pwell"}
+    got = [f"{b}:{','.join(sorted({l for l, _ in lef['pins'].get(b, [])})) or 'none'}" for b in body]
+    lines.append(f"body_pins {' '.join(got) or 'none'}")
+    for b in body:
+        layers = {l for l, _ in lef["pins"].get(b, [])}
+        if b in want and layers != {want[b]}:
+            fails.append(f"body pin {b}: LEF layers {sorted(layers) or 'none'}, not {want[b]}")
+    return fails, lines
+
+
 def check_vddl_lef(lef):
     box = lef["box"]
     bands = rail_bands(box)
@@ -296,7 +362,7 @@ def check_vddl_lef(lef):
         fails.append("LEF has no VDDL pin geometry")
     cond, hit = db.Region(), []
     for layer, poly in shapes:
-        if not (db.Region(poly) - db.Region(box)).is_empty():
+        if not outside(layer, db.Region(poly), box).is_empty():
             fails.append(f"LEF VDDL {layer} {poly.bbox()} outside the cell")
         if layer in RAIL_CHECKED:
             cond.insert(poly)
@@ -318,7 +384,7 @@ def check_vddl_layout(lef, nets):
     for lname in nets.layer:
         r = nets.net_shapes(net, lname)
         n += r.count()
-        if not (r - db.Region(box)).is_empty():
+        if not outside(lname, r, box).is_empty():
             fails.append(f"layout VDDL {lname} outside the cell")
         if lname in RAIL_CHECKED:
             cond += r
@@ -379,7 +445,11 @@ def gates(lef_path, gds, cell, lines, nets=None):
             if s.is_text() and not pins.interacting(db.Region(db.Box(s.text.x - 1, s.text.y - 1,
                                                                        s.text.x + 1, s.text.y + 1))).is_empty():
                 ports.add(s.text.string)
+    ports |= set(nets.pwell_texts)
     lines.append(f"lef_pins {' '.join(sorted(lef['pins']))}")
+    fx, lx = check_expect(lef)
+    lines += lx
+    f0 += fx
     if set(lef["pins"]) != ports:
         f0.append(f"LEF pins {sorted(lef['pins'])} != GDS port texts {sorted(ports)}")
     n, f1 = check_pins(lef, nets)
@@ -512,6 +582,9 @@ def run_cases(lef_path, gds, cell, outdir, pins=None):
         p = os.path.join(outdir, f"pin_{pin}_off1um.lef")
         write_lef_moved(lef_path, p, pin, idx, 1.0, 1.0)
         case(f"pin_{pin}_off1um", "FAIL", lefp=p)
+    # a region cell's VDDL n-well band (region=1) stays where it is: it is the region's shared well, judged by
+    # the base check; the cases move the pin's conductors
+    keep = ("nwell",) if EXPECT.get("region") == "1" else ()
     # (c) VDDL toward the nearest rail: LEF
     box = lef["box"]
     cond = db.Region([poly for l, poly in lef["pins"].get("VDDL", []) if l in RAIL_CHECKED])
@@ -527,7 +600,7 @@ def run_cases(lef_path, gds, cell, outdir, pins=None):
         for label, shift, expect in (("gap1", d - sgn * um(GRID), "PASS"), ("touch", d, "FAIL"),
                                      ("overlap", d + sgn * um(0.1), "FAIL")):
             p = os.path.join(outdir, f"vddl_lef_{label}.lef")
-            write_lef_moved(lef_path, p, "VDDL", None, 0.0, shift * UNIT)
+            write_lef_moved(lef_path, p, "VDDL", None, 0.0, shift * UNIT, keep)
             # only the LEF half of (c) is judged here (the moved pin is off its metal for (b) by construction)
             nl, gl, f2 = check_vddl_lef(parse_lef(p))
             fails = ["LEF VDDL: " + "; ".join(f2[:3])] if f2 else []
@@ -538,17 +611,61 @@ def run_cases(lef_path, gds, cell, outdir, pins=None):
             if got != expect:
                 bad.append(f"vddl_lef_{label}")
     # (c) VDDL inside the cell: the whole VDDL pin moved right to the cell edge (pass) and one step past it (fail)
-    allv = db.Region([poly for l, poly in lef["pins"].get("VDDL", [])])
+    allv = db.Region([poly for l, poly in lef["pins"].get("VDDL", []) if l not in keep])
     if not allv.is_empty():
         dx = box.right - allv.bbox().right
         for label, shift, expect in (("at_edge", dx, "PASS"), ("past_edge", dx + um(GRID), "FAIL")):
             p = os.path.join(outdir, f"vddl_lef_{label}.lef")
-            write_lef_moved(lef_path, p, "VDDL", None, shift * UNIT, 0.0)
+            write_lef_moved(lef_path, p, "VDDL", None, shift * UNIT, 0.0, keep)
             nl, gl, f2 = check_vddl_lef(parse_lef(p))
             got = "FAIL" if f2 else "PASS"
             rows.append(f"vddl_lef_{label} expect {expect} got {got}" + (f" ({f2[0]})" if f2 else ""))
             if got != expect:
                 bad.append(f"vddl_lef_{label}")
+    # (d) what LEF_EXPECT asks: the CLASS swapped (CORE <-> CORE WELLTAP), each body pin removed or on the
+    # other well layer, each fails; a region tap's VDDL n-well band one grid step past NW_OVH fails (c)
+    txt = open(lef_path).read()
+    edits = []
+    if "class" in EXPECT:
+        other = "CORE" if EXPECT["class"] == "CORE WELLTAP" else "CORE WELLTAP"
+        edits.append(("class_swapped", re.sub(r"(\n\s*CLASS )[^;]*;", r"\g<1>" + other + " ;", txt, 1), "FAIL"))
+    for b in EXPECT.get("body", "").split():
+        edits.append((f"body_{b}_missing", re.sub(rf"\n\s*PIN {b}\n.*?\n\s*END {b}\n", "\n", txt, 1, re.S), "FAIL"))
+        blk = re.search(rf"\n\s*PIN {b}\n.*?\n\s*END {b}\n", txt, re.S)
+        if blk:
+            swap = {"nwell": "pwell", "pwell": "nwell"}
+            nb = re.sub(r"LAYER (nwell|pwell) ;", lambda m: f"LAYER {swap[m.group(1)]} ;", blk.group(0))
+            edits.append((f"body_{b}_layer", txt[:blk.start()] + nb + txt[blk.end():], "FAIL"))
+    for name, t, expect in edits:
+        p = os.path.join(outdir, f"{name}.lef")
+        open(p, "w").write(t)
+        f4, _ = check_expect(parse_lef(p))
+        got = "FAIL" if f4 else "PASS"
+        rows.append(f"{name} expect {expect} got {got}" + (f" ({f4[0]})" if f4 else ""))
+        if got != expect or t == txt:
+            bad.append(name)
+    if keep and any(l == "nwell" for l, _ in lef["pins"].get("VDDL", [])):
+        for label, grow, expect in (("band_at_ovh", 0, "PASS"), ("band_past_ovh", um(GRID), "FAIL")):
+            p = os.path.join(outdir, f"vddl_{label}.lef")
+            out, cur, layer = [], None, None
+            for line in txt.split("\n"):
+                w = line.split()
+                if w[:1] == ["PIN"]:
+                    cur = w[1]
+                elif w[:1] == ["LAYER"]:
+                    layer = w[1]
+                if cur == "VDDL" and layer == "nwell" and w[:1] == ["RECT"]:
+                    v = [float(x) for x in w[1:5]]
+                    # the band's right end at NW_OVH past the cell edge (+ grow)
+                    v[2] = (box.right + um(NW_OVH) + grow) * UNIT
+                    line = line[:len(line) - len(line.lstrip())] + f"RECT {v[0]:.3f} {v[1]:.3f} {v[2]:.3f} {v[3]:.3f} ;"
+                out.append(line)
+            open(p, "w").write("\n".join(out))
+            nl, gl, f2 = check_vddl_lef(parse_lef(p))
+            got = "FAIL" if f2 else "PASS"
+            rows.append(f"vddl_{label} expect {expect} got {got}" + (f" ({f2[0]})" if f2 else ""))
+            if got != expect:
+                bad.append(f"vddl_{label}")
     # (c) VDDL toward the nearest rail: layout (met1/via/met2 of net VDDL and its texts moved)
     vnet = nets.net_by_name("VDDL")
     if vnet is None:

@@ -4,10 +4,10 @@
   python3 signoff/xor.py mkcase <kit.gds> <kitcell> <out.gds> <name> [copy|shift|mirror]
   python3 signoff/xor.py cases <kit.gds> <cases.tsv> <outdir>
 
-check: diff (65/20), poly (66/20) and met1 (68/20) of <cell> (flattened, merged) are XORed with the same layers of
-every cell of <kit.gds> (flattened). A kit cell is EQUAL when the XOR is empty on all three layers. Each cell is
+check: diff (65/20), poly (66/20), met1 (68/20) and tap (65/44) of <cell> (flattened, merged) are XORed with the
+same layers of every cell of <kit.gds> (flattened). A kit cell is EQUAL when the XOR is empty on all four layers. Each cell is
 placed with the lower-left corner of its bbox at the origin (the spec'd comparison); in addition, each cell is
-also compared with the lower-left of its three-layer bbox at the origin and in all 8 orientations (so a copy
+also compared with the lower-left of its layers' bbox at the origin and in all 8 orientations (so a copy
 with extra shapes on other layers, or a mirrored copy, is caught too). Geometry is compared in 1 nm units.
 Report: one key/value line per figure, RESULT PASS when no kit cell is equal, RESULT FAIL naming them otherwise.
 
@@ -22,7 +22,8 @@ result).
 import sys
 import klayout.db as db
 
-LAYERS = [("diff", 65, 20), ("poly", 66, 20), ("met1", 68, 20)]
+# tap (65/44) too: a well tap cell has no diff or poly, and its taps are what it is
+LAYERS = [("diff", 65, 20), ("poly", 66, 20), ("met1", 68, 20), ("tap", 65, 44)]
 UNIT = 0.001  # um: common integer grid for the comparison
 GRID = 0.005  # um: the manufacturing grid (one step)
 
@@ -95,7 +96,7 @@ def check(ours, cellname, kit, report):
     lines.append(f"cell {cellname}")
     lines.append("layers " + " ".join(f"{n}={l}/{d}:{k}" for (n, l, d), k in zip(LAYERS, counts)))
     if sum(counts) == 0:
-        fails.append("our cell has no diff/poly/met1")
+        fails.append("our cell has no diff/poly/met1/tap")
     kl = load(kit)
     equal, nearest, n = [], (None, None), 0
     for kc in kl.each_cell():
