@@ -17,22 +17,25 @@ sees them (cell-flow.md "Abutment": a Magic-written parent patches implants acro
                                                  edge taps (edge | cell | edge MY), top <CELL>_between
   array.py rows TSV OUTDIR HD_GDS CELLDIR CELL TAPS -- REGION -- LOGIC
                                                  the VDDL-region layouts (tech/template.tcl region rule): each
-                                                 case of TSV (`case expect magic_rule klayout_rule rows`, or with CELL given the
-                                                 contexts `kind context rows` of CELL's kind) assembled from the
-                                                 cells' own GDS (CELLDIR/<c>/<c>.gds) into OUTDIR/<case>.gds;
-                                                 OUTDIR/layouts.lst (for drc_magic.tcl and batch) and
-                                                 OUTDIR/cases.tsv (`case expect magic_rule klayout_rule pdiff_ntap
-                                                 ndiff_ptap rows`:
-                                                 the largest pdiff-to-ntap-contact and ndiff-to-ptap-contact
-                                                 distances, what Magic's LU.3 / LU.2 measure). rows: double rows
-                                                 separated by `/` (each next one flipped MX, as a placer
-                                                 alternates them), tokens ROLE[:ORIENT][*N] placed left to
-                                                 right: hd (kit tap/dfxtp/inv blocks, both hd rows), cell (CELL),
-                                                 edge / tap (the tap cells of TAPS whose n well leaves the cell's
-                                                 left side bare / reaches both sides: read from their GDS), X
-                                                 (every region cell that is no tap, side by side), ls (a cell of
-                                                 LOGIC outside the region: a case holding ls is made once per
-                                                 such cell, named <case>_<cell>)
+                                                 case of TSV (`case expect [COLUMN...] rows`; with CELL given,
+                                                 the contexts `kind context rows` of CELL's kind) assembled from
+                                                 the cells' own GDS (CELLDIR/<c>/<c>.gds; CELL=GDS takes CELL's
+                                                 from GDS, e.g. a damaged copy) into OUTDIR/<case>.gds, its flat
+                                                 copy for a flat extraction OUTDIR/<case>.lvs.gds with
+                                                 OUTDIR/<case>.inst (lvs_flat), OUTDIR/layouts.lst (for
+                                                 drc_magic.tcl and batch) and OUTDIR/cases.tsv (`case expect
+                                                 [COLUMN...] pdiff_ntap ndiff_ptap rows`: the largest
+                                                 pdiff-to-ntap-contact and ndiff-to-ptap-contact distances,
+                                                 what Magic's LU.3 / LU.2 measure). rows: double rows separated
+                                                 by `/` (each next one flipped MX, as a placer alternates them),
+                                                 tokens ROLE[:ORIENT][*N] placed left to right: hd (kit
+                                                 tap/dfxtp/inv blocks, both hd rows), hdi (kit tap/inv only),
+                                                 cell (CELL), edge / tap (the tap cells of TAPS whose n well
+                                                 leaves the cell's left side bare / reaches both sides: read
+                                                 from their GDS), X (every region cell that is no tap, side by
+                                                 side), ls (a cell of LOGIC outside the region: a case holding
+                                                 ls is made once per such cell, named <case>_<cell>); top cells
+                                                 <CELL>_<case> (region_<case> without CELL), flat copies +_lvs
 The top cell is named <CELL>_<mode> (damage: <CELL>_dmgNNN with NNN the gap in nm).
   array.py batch OUT_GDS TOP LAYOUT...          one GDS for ONE kit-deck run over several layouts (a deck run
                                                  is mostly start-up). LAYOUT...: `name gds top stem suffix`
