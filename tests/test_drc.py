@@ -10,9 +10,10 @@ a fresh Magic writes the same GDS (implant bands from MASKHINTS included); empti
 nsdm are seen as different.
 VDDL region (tech/template.tcl group region, tests/cases/drc_contexts.tsv and drc_region.tsv): a region cell
 without taps is checked between tap cells (edge taps, in-region taps, a region array), never alone; a tap cell
-alone; region rows, stacked rows and level shifters at a row's edge are clean in both tools; illegal placements
-fail and their legal counterparts pass; the tap pitch fails Magic's LU just past its reach and passes just
-inside."""
+alone; region rows, stacked rows and level shifters at a row's edge are clean in both tools; an in-region tap at a
+row's end beside hd cells fails (li.3) and the edge tap there passes; the tap pitch fails Magic's LU just past its
+reach and passes just inside. (A region cell directly beside an hd cell or a level shifter is DRC clean - the
+wells merge - and is caught by the region LVS, tests/test_lvs.py.)""" 
 import pytest
 
 from conftest import BUILD, CASES, CELLS, cell_spec, make, report

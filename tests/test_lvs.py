@@ -150,7 +150,7 @@ def test_lvs_region_case(lvs_region, case):
         w = v.split()
         assert w[0] == "expect" and w[2] == "got" and w[3] == w[1], f"{k}: {v}"
         shorts = w[w.index("supply_shorts") + 1]
-        if case.startswith("x_beside"):
+        if case.startswith(("x_beside", "tap_beside")) and not case.endswith("_ok"):
             assert "VDDH-VDDL" in shorts, f"{k}: failed, but not by VDDL-VDDH merged: {v}"
         else:
             assert shorts == "none", f"{k}: {v}"
