@@ -1,6 +1,10 @@
 # Cell DRC (owned by the layout work). Per cell in $(CELLS):
 #   build/signoff/drc/<cell>.rpt          Magic drc(full) + kit KLayout deck on the cell, the cell between
-#                                         kit tap cells (tapctx) and a KLayout-assembled abutment array
+#                                         kit tap cells (tapctx) and a KLayout-assembled abutment array; a
+#                                         VDDL-region cell on the contexts of its kind instead (a tap cell
+#                                         alone; a cell without taps between tap cells and in a region array:
+#                                         tests/cases/drc_contexts.tsv)
+#   build/signoff/drc/region.rpt          the VDDL-region cases (tests/cases/drc_region.tsv)
 #   build/signoff/drc/damage/<cell>.rpt   met1 spacing one grid step under the rule fails both tools,
 #                                         exactly at the rule passes both
 # The GDS contexts are assembled by signoff/array.py from the cells' own GDS (cell-flow.md "Abutment"). A cell's

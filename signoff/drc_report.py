@@ -81,7 +81,8 @@ def cell(name, out, parts):
     with open(out, "w") as f:
         f.write(f"# {name}: Magic drc(full) (flat + hierarchical) and the kit deck sky130A_mr.drc "
                 "(feol beol offgrid floating_met) on the cell, the cell between kit tap cells (tapctx) "
-                "and a KLayout-assembled abutment array (array)\n")
+                "and a KLayout-assembled abutment array (array); a VDDL-region cell on its region contexts "
+                "instead (tests/cases/drc_contexts.tsv)\n")
         for line in lines:
             f.write(line + "\n")
         f.write("RESULT PASS\n" if not bad and totals else
