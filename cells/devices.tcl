@@ -522,14 +522,16 @@ proc dev::write_geom {outdir cell src keys Dvar} {
     close $f
 }
 
-# Writes the cell: OUTDIR/CELL.mag, .gds and .lef (the working directory is restored).
-proc dev::cell_write {outdir cell} {
+# Writes the cell: OUTDIR/CELL.mag, .gds and .lef (the working directory is restored). lefopt: the `lef write`
+# options (default -toplayer: a pin's top layer only; a region tap cell passes none, so its VDDH pin keeps the
+# met1 rail beside the met2 pad of dev::region_vddh_via instead of becoming that pad alone, the rail an OBS).
+proc dev::cell_write {outdir cell {lefopt -toplayer}} {
     select clear
     set here [pwd]
     cd $outdir
     save $cell
     gds write $cell.gds
-    lef write $cell.lef -toplayer
+    lef write $cell.lef {*}$lefopt
     cd $here
 }
 

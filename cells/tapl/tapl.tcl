@@ -28,6 +28,6 @@ proc tapl_1 {outdir {sizes_file ""}} {
     set ntap_x $xc; set ntap_y [tpl region ntap_y]
     array set D {}
     dev::write_geom $outdir $cell cells/tapl/tapl.tcl {W H ntap_x ntap_y ptb_cy ptt_cy xc m2y1} D
-    dev::cell_write $outdir $cell
+    dev::cell_write $outdir $cell {}
     return [list $W $H]
 }

@@ -37,6 +37,6 @@ proc tapledge_1 {outdir {sizes_file ""}} {
     set ntap_y [tpl region ntap_y]
     array set D {}
     dev::write_geom $outdir $cell cells/tapledge/tapledge.tcl {W H gap ntap_x ntap_y ptap_x ptb_cy ptt_cy xc m2y1} D
-    dev::cell_write $outdir $cell
+    dev::cell_write $outdir $cell {}
     return [list $W $H]
 }
