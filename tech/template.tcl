@@ -125,6 +125,8 @@ tpl_define rules {
     pc_pdiff    0.235      ;# licon.9 poly contact to pdiff
     pc_poly     0.05       ;# licon.8 poly encloses poly contact
     pc_poly1    0.08       ;# licon.8a poly encloses poly contact in one direction
+    npc_con     0.10       ;# npc.4 npc encloses a poly contact (Magic grows NPC this far around it)
+    npc_s       0.27       ;# npc.2 npc spacing: a poly contact's npc keeps half of it from a cell edge (abutment)
     li_w        0.17       ;# li.1
     li_s        0.17       ;# li.3
     li_con1     0.08       ;# li.5 li1 encloses a contact in one direction

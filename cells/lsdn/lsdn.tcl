@@ -10,7 +10,7 @@
 #                    MPA (pfet, A -> AB) in the region's VDDL n-well band, below the VDDH rail; drains LEFT: the
 #                    AB column at the left, the sources at each device's right (MNA down to VGND, MPA up: VDDL)
 #   top half row     mirrored: MPX (pfet, AB -> X) in the band above the rail, MNX (nfet) at the top, their pad AB
-#                    between them at the left; drains RIGHT, on one X column (each device's left end follows its l)
+#                    between them at the left (its npc half of npc_s from the edge); drains RIGHT, on one X column (each device's left end follows its l)
 #   AB               one straight li1 column at the left, from MNA's drain up through the VDDH rail band to the
 #                    MNX/MPX pad; MPX's source column keeps li_s from it (so MPX stands right of it)
 #   VDDL             MPA's and MPX's source columns joined by an li1 jog under the VDDH rail; the VDDL met1 track
@@ -76,7 +76,9 @@ proc lsdn_1 {outdir {sizes_file ""}} {
     set D(MPX) [dev::mos $kind(MPX) [expr {$xd2 - $offP}] [expr {$ytX - $w(MPX)}] $w(MPX) $l(MPX) 1 {s}]
     set xsX [lindex [dict get $D(MPX) cols] 0]    ;# MPX source (VDDL)
     set xsM [lindex [dict get $D(MNX) cols] 0]    ;# MNX source (VGND)
-    dev::pair_bar $D(MPX) $D(MNX) $xab $cy2
+    # (the pad's cut keeps its npc npc_s/2 from the left edge: an MY copy on the left puts its pad there too)
+    set ab_cx [dev::g [expr {max($xab, [tpl rules npc_s] / 2.0 + [tpl rules npc_con] + $h)}]]
+    dev::pair_bar $D(MPX) $D(MNX) $ab_cx $cy2
 
     # ---------- cell width ----------
     set xmax [expr {max([dict get $D(MNA) x1], [dict get $D(MPA) x1], [dict get $D(MNX) x1], [dict get $D(MPX) x1]) + $e}]
@@ -149,7 +151,7 @@ proc lsdn_1 {outdir {sizes_file ""}} {
     set hv [dev::bridge_hints $hv $ah]
     dev::cell_props $W $H $nd $pd $hv
 
-    dev::write_geom $outdir $cell cells/lsdn/lsdn.tcl {W H xab xsN xsA xsX xsM xd2 yj y_ab A_x A_y A_cx cy2 X_x X_y xc m2y1} D
+    dev::write_geom $outdir $cell cells/lsdn/lsdn.tcl {W H xab xsN xsA xsX xsM xd2 yj y_ab A_x A_y A_cx ab_cx cy2 X_x X_y xc m2y1} D
     dev::cell_write $outdir $cell
     return [list $W $H]
 }
