@@ -163,8 +163,12 @@ proc char::geom {lo hi n} {
 # the slew axis of a cell's input at a corner: a VDDL driver's (slew_range) or, for an input from the 1.8 V
 # domain, the hd axis (slew_range_vddh); without a cell: the VDDL one
 proc char::slews {corner {cell ""}} {
+    return [slews_of $corner [expr {$cell ne "" ? [in_role $cell] : "vddl"}]]
+}
+# the slew axis at a corner of an input whose level is the supply of role <role> (vddl | vddh)
+proc char::slews_of {corner role} {
     variable slew_range; variable slew_range_vddh; variable n_slews
-    if {$cell ne "" && [in_role $cell] eq "vddh"} {
+    if {$role eq "vddh"} {
         lassign $slew_range_vddh lo hi
     } else {
         lassign [dict get $slew_range $corner] lo hi

@@ -224,7 +224,8 @@ if {[lindex $argv 0] eq "cases"} {
             lassign $row cname pglob attr op val expect
             # a row naming @CELL@ (and the cell's pins @IN@ @OUT@, its main-rail pg_pin @MAIN@, the other primary
             # power @OTHERSUP@, its input supply @INSUP@, its output's @OUTSUP@, its nwell body pin @NWELL@, the other
-            # level-shifter type @OTHERTYPE@, from the spec) runs once per logic cell, a row naming @TAP@ once per well
+            # level-shifter type @OTHERTYPE@, the other input level's slew axis @OTHERAXIS@ and its top @OTHERTOP@, from
+            # the spec) runs once per logic cell, a row naming @TAP@ once per well
             # tap; an edit that finds nothing to edit in a cell (e.g. the contention_condition of a single-ended
             # cell) does not apply to that cell
             set percell [expr {[string first @CELL@ $pglob$val] >= 0}]
@@ -240,6 +241,9 @@ if {[lindex $argv 0] eq "cases"} {
                         @MAIN@ [dict get $sp main_rail] @INSUP@ [dict get $sp in_level] @OUTSUP@ [dict get $sp out_power] \
                         @OTHERSUP@ $other @NWELL@ [char::pin_of $cell nwell] \
                         @OTHERTYPE@ [dict get {LH HL HL LH none LH} [dict get $sp lstype]]
+                    # the slew axis of the other input level (its top: @OTHERTOP@)
+                    set oax [char::slews_of $corner [expr {[char::in_role $cell] eq "vddl" ? "vddh" : "vddl"}]]
+                    lappend map @OTHERAXIS@ [list [join $oax {, }]] @OTHERTOP@ [lindex $oax end]
                     set cn $cname@$cell
                 }
                 if {$pertap} { lappend map @TAP@ $cell; set cn $cname@$cell }

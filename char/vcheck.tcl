@@ -3,8 +3,9 @@
 #   tclsh char/vcheck.tcl gate  <report> <relay_shift.v> <libdir>
 #   tclsh char/vcheck.tcl cases <report> <cases.tsv> <casedir> <relay_shift.v> <libdir>
 # cases: each line (case, cell, edge rise|fall, which min|typ|max, factor, expect) writes a copy of the
-# Verilog with that one delay scaled into <casedir> and checks it; the report passes only if every case
-# gives its expected result.
+# Verilog with that one delay scaled into <casedir> and checks it; a line with edge `port` (which add|drop,
+# factor: the port) adds a signal port to the cell's module or drops one; the report passes only if every
+# case gives its expected result. Cell @CELL@: every logic cell, @TAP@: every well tap; @IN@ its input.
 source [file join [file dirname [info script]] verilog.tcl]
 
 # specify delays per module: dict cell -> {rise {min typ max} fall {...}} (the arc input -> output of each
@@ -25,10 +26,11 @@ proc vdelays {file} {
     }
     return $d
 }
-# the start of a cell's specify line: (<in> => <out>) =
+# the start of a cell's specify line: (<in> +=> <out>) = (the polarity of its timing_sense; another polarity or
+# none is no specify line of the cell's arc)
 proc specify_re {cell} {
     set sp [char::libspec $cell]
-    return "\\([dict get $sp in]\\s*=>\\s*[dict get $sp out]\\)\\s*="
+    return "\\([dict get $sp in]\\s*\\[char::vpolarity $cell]=>\\s*[dict get $sp out]\\)\\s*="
 }
 
 # the signal ports of each module (its port list outside `ifdef USE_POWER_PINS): dict module -> ports
@@ -98,15 +100,53 @@ if {$mode eq "gate"} {
     set allfails {}
     foreach row $crows {
         lassign $row cname cellcol edge which factor expect
-        # a row for @CELL@ runs once per listed cell
-        foreach cell [expr {$cellcol eq "@CELL@" ? $char::cells : [list $cellcol]}] {
-            set cn [expr {$cellcol eq "@CELL@" ? "$cname@$cell" : $cname}]
+        # a row for @CELL@ runs once per logic cell, for @TAP@ once per well tap
+        set each [dict get [dict create @CELL@ $char::cells @TAP@ $char::taps] $cellcol]
+        foreach cell [expr {$cellcol in {@CELL@ @TAP@} ? $each : [list $cellcol]}] {
+            set cn [expr {$cellcol in {@CELL@ @TAP@} ? "$cname@$cell" : $cname}]
+            if {$edge eq "polarity"} {
+                # the cell's specify path written with the other polarity (which other) or none (which none)
+                set text $vtext
+                regexp -indices "(?:^|\\n)module\\s+$cell\\M" $text span
+                set span [list [lindex $span 0] [expr {[string first endmodule $text [lindex $span 0]] + [string length endmodule] - 1}]]
+                set body [string range $text {*}$span]
+                set pol [dict get [dict create none "" other [expr {[char::vpolarity $cell] eq "+" ? "-" : "+"}]] $which]
+                regsub {\(\s*(\w+)\s*[-+]?=>} $body "(\\1 $pol=>" body
+                set text [string replace $text {*}$span $body]
+                set cfile $casedir/relay_shift__$cn.v
+                set o [open $cfile w]; puts -nonewline $o $text; close $o
+                lassign [check $cfile $libdir] fails lines
+                set got [expr {[llength $fails] ? "FAIL" : "PASS"}]
+                puts $f "$cn\t$expect\t$got\t[lindex $fails 0]"
+                if {$got ne $expect} { lappend allfails "$cn: expected $expect, got $got" }
+                continue
+            }
+            if {$edge eq "port"} {
+                # the module's port list with a signal port added (after its opening parenthesis) or one dropped
+                set port [expr {$factor eq "@IN@" ? [char::pin_of $cell input] : $factor}]
+                set text $vtext
+                regexp -indices "(?:^|\n)module\\s+$cell\\s*\\(\[^;\]*\\);" $text span
+                set head [string range $text {*}$span]
+                if {$which eq "add"} {
+                    regsub {\(} $head "(\n    $port," head
+                } else {
+                    regsub "\n\\s*$port\\M,?" $head "" head
+                }
+                set text [string replace $text {*}$span $head]
+                set cfile $casedir/relay_shift__$cn.v
+                set o [open $cfile w]; puts -nonewline $o $text; close $o
+                lassign [check $cfile $libdir] fails lines
+                set got [expr {[llength $fails] ? "FAIL" : "PASS"}]
+                puts $f "$cn\t$expect\t$got\t[lindex $fails 0]"
+                if {$got ne $expect} { lappend allfails "$cn: expected $expect, got $got" }
+                continue
+            }
             if {![dict exists $orig $cell]} { lappend allfails "$cn: no specify delays of $cell in $vfile"; continue }
             # rewrite the one delay in the cell's specify line
             set d [dict get $orig $cell]
             dict set d $edge $which [format %.6g [expr {[dict get $d $edge $which] * $factor}]]
             set sp [char::libspec $cell]
-            set new "([dict get $sp in] => [dict get $sp out]) = ([dict get $d rise min]:[dict get $d rise typ]:[dict get $d rise max],\
+            set new "([dict get $sp in] [char::vpolarity $cell]=> [dict get $sp out]) = ([dict get $d rise min]:[dict get $d rise typ]:[dict get $d rise max],\
                      [dict get $d fall min]:[dict get $d fall typ]:[dict get $d fall max]);"
             set text $vtext
             regexp -indices "(?:^|\\n)module\\s+$cell\\M" $text span

@@ -37,7 +37,8 @@ def test_committed_verilog_delays_are_committed_liberty():
 
 def test_verilog_gate_cases():
     """One delay +-0.11 % off fails, +-0.09 % passes (rise/fall, min/max); a halved or doubled delay fails;
-    every listed cell."""
+    every logic cell; a signal port added to a well tap's module or dropped from a logic cell's fails; the
+    specify path's polarity (+=> for a positive-unate arc, as the kit writes it) other or missing fails."""
     rpt = BUILD / "char" / "vcases" / "cases.rpt"
     _, result = built(rpt)
     assert result == "PASS", result
@@ -45,4 +46,11 @@ def test_verilog_gate_cases():
     assert {r[1] for r in rows} == {"PASS", "FAIL"}
     assert all(r[1] == r[2] for r in rows), rows
     assert sum(r[1] == "FAIL" for r in rows) >= 8 and sum(r[1] == "PASS" for r in rows) >= 8
-    assert {r[0].split("@")[-1] for r in rows} == set(LOGIC)
+    assert {r[0].split("@")[-1] for r in rows} == set(CELLS)
+    # a well tap's module given a signal port, a logic cell's without its input: each fails
+    for cell in TAPS:
+        assert any(r[0] == f"tap_port_added@{cell}" and r[2] == "FAIL" for r in rows), cell
+    # a specify path of the other polarity (a positive-unate arc written -=>) or of none fails, every logic cell
+    for cell in LOGIC:
+        for case in ("input_port_dropped", "polarity_other", "polarity_none"):
+            assert any(r[0] == f"{case}@{cell}" and r[2] == "FAIL" for r in rows), (case, cell)
