@@ -1,7 +1,8 @@
 """Clock Cin gate (thin: make targets + their reports; signoff/cin.mk says what each holds). The Liberty
-capacitance of each listed cell's input, at every Liberty corner, against an ngspice charge measurement written
-apart from the characterizer (a ramp and an in-circuit charge meter calibrated on a reference capacitor in the
-same run), limit 5 %; Liberty copies with it halved, doubled or 6 % off fail, 4 % off pass."""
+capacitance of each logic cell's input (a well tap has none), at every Liberty corner, against an ngspice
+charge measurement written apart from the characterizer (a ramp and an in-circuit charge meter calibrated on a
+reference capacitor in the same run), limit 5 %; Liberty copies with it halved, doubled or 6 % off fail, 4 %
+off pass."""
 import pytest
 
 from conftest import BUILD, CASES, built, case_rows

@@ -1,5 +1,5 @@
-"""Every Liberty entry type of every listed cell checked against independent ngspice decks
-(signoff/sim/libcheck_run.tcl, written apart from char/): delays, transitions, internal energy, pin
+"""Every Liberty entry type of every logic cell (a well tap has no entry to check) checked against independent
+ngspice decks (signoff/sim/libcheck_run.tcl, written apart from char/): delays, transitions, internal energy, pin
 capacitance, leakage per state, timing sense; plus cases just past / inside each tolerance and the damage
 kinds it must catch. Each Liberty holds every cell: each cell's own entries are checked."""
 import pytest

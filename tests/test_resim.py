@@ -1,4 +1,4 @@
-"""Re-sim gate (issue 2 item 8), every listed cell: cell_rise at the middle table point of each Liberty corner
+"""Re-sim gate (issue 2 item 8), every logic cell: cell_rise at the middle table point of each Liberty corner
 re-simulated lies within 5 % or 2 ps of the table; scaled copies (1.06 / 0.94 fail, 1.04 / 0.96 pass),
 the limit itself, and a copy with that delay halved (item 9) must fail."""
 import pytest

@@ -1,5 +1,5 @@
 """OpenSTA reads every Liberty of ours with the kit's hd tt Liberty, without an error or a warning, and times
-an arc through each listed cell (netlist generated per cell by char/stanet.tcl; SDC numbers from
+an arc through each logic cell (netlist generated per cell by char/stanet.tcl; SDC numbers from
 tech/corners.tcl); the reported arc equals the Liberty table x the late derate."""
 import pytest
 
@@ -23,7 +23,7 @@ def test_sta_arc_through_cell(cell, corner):
 
 def test_sta_gate_cases():
     """STA on Liberty copies with every delay (or transition) 1.1 % off fails the arc check; 0.9 % passes;
-    every listed cell is timed."""
+    every logic cell is timed."""
     rpt = BUILD / "char" / "stacases.rpt"
     _, result = built(rpt)
     assert result == "PASS", result

@@ -1,4 +1,5 @@
-"""Verilog view: specify delays generated from the Liberty (thin: make targets + reports), every listed cell."""
+"""Verilog view: specify delays generated from the Liberty (thin: make targets + reports), every listed cell
+(a well tap: a module with no signal port)."""
 import pytest
 
 from conftest import BUILD, CELLS, built, case_rows
