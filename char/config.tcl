@@ -125,12 +125,14 @@ namespace eval char {
     # ss 0.3 V drew 2.7 % more charge 2 ms after a falling edge than settled, and gave it back over ~20 ms
     # (the Cin gate, signoff/cin, caught it); with 60 ms its charge at half and at the end of the hold agree
     # within 0.02 % at both corners (lsup_1 and lsclk_1). Maximum step (ramp + cap_hold) / cap_step_div:
-    # 500 (120 us) read the charge within 1e-6 of the reference (3 us steps).
+    # 500 (120 us) read the charge within 1e-6 of the reference (3 us steps), but aborted lsdn_1's falling run
+    # (timestep too small at the 17 ps fall of its 1.8 V input: the whole falling session then re-ran with
+    # spice_fallback); 3000 (20 us, the timing runs' step at that slew) runs it.
     variable cap_point {0 3}
     variable cap_hold_ns [dict create \
         tt_027C_1v80_0v50 6.0e7 \
         ss_027C_1v80_0v30 6.0e7 ]
-    variable cap_step_div 500.0
+    variable cap_step_div 3000.0
     variable cap_settle_rel 0.002
 
     # --- Verilog specify delays: min:typ:max = fastest corner : typical corner : slowest corner, each read

@@ -134,7 +134,7 @@ module lsdn_1 (
     buf buf0 (X, A);
 
     specify
-        (A +=> X) = (3.87327:3.87327:499.857, 14.0836:14.0836:2709.96);
+        (A +=> X) = (3.87327:3.87327:499.857, 14.0954:14.0954:2716.2);
     endspecify
 endmodule
 `endcelldefine

@@ -62,7 +62,7 @@
 #    nothing but the cost). The run costs ~13 CPU-s per corner, about 8 of them loading the models.
 #    The geometric breakpoints (bp_log) moved lsup_1's and lsclk_1's figures by 0.2 % at most (transitions; delays
 #    0.15 %, energies 0.15 %, capacitance 0.01 %, leakage 1e-5) and brought lsdn_1's fast edges from 5 to 300-500
-#    points; lsdn_1's Liberty (char/) agrees with this deck within 0.2 % (energies near zero: 0.1 % of C_load VOUT^2).
+#    points; lsdn_1's Liberty (char/) agrees with this deck within 0.06 % (energies near zero: 0.02 % of C_load VOUT^2).
 #  - Charges by in-circuit meters (0 V source -> unity CCCS into 1 pF); a 10 fF reference capacitor on
 #    a copy of one input ramp must read back 10 fF.
 #  - Energies per edge (rise_power / fall_power definition stated in the Liberty header): VDDH + VDDL

@@ -5,9 +5,9 @@ namespace eval tol {
     # 1 % of the input transition; transitions 2 ps; capacitance 0.01 fF; leakage 0.1 fW; energies near zero
     # (an edge whose supply energy nearly equals the C_load * VOUT^2 / 2 taken off it) on 1 % of the point's
     # C_load * VOUT^2 (`escale`): it scales with the cell. A fixed 1 fJ floor let a factor of 2 through on
-    # every energy of lsdn_1 (0.04-3 fJ; lsup_1's are ~100 fJ); the two methods differ there by 0.1 % of
-    # C_load * VOUT^2 at most (lsdn_1 ss off point: Liberty -0.0448 fJ, this deck -0.0427 fJ, C_load * VOUT^2
-    # 2.1 fJ), a tenth of the floor.
+    # every energy of lsdn_1 (0.04-3 fJ; lsup_1's are ~100 fJ); the two methods differ there by 0.02 % of
+    # C_load * VOUT^2 at most (lsdn_1 ss off point: Liberty -0.0430 fJ, this deck -0.0427 fJ, C_load * VOUT^2
+    # 2.1 fJ; 0.1 % when char/ ran its fallback step control), a tenth of the floor or less.
     variable floor_delay_frac_of_slew 0.01
     variable floor_power_frac_of_cv2 0.01
     # leakage 0.1 fW (was 1 fW: lsdn_1's A-high leakage at ss is 21 fW, where 1 fW is 4.7 % and a case 3.1 % past
