@@ -1,14 +1,14 @@
 """OpenSTA reads every Liberty of ours with the kit's hd tt Liberty, without an error or a warning, and times
-an arc through each listed cell (netlist generated per cell by char/stanet.tcl; SDC numbers from
+an arc through each logic cell (netlist generated per cell by char/stanet.tcl; SDC numbers from
 tech/corners.tcl); the reported arc equals the Liberty table x the late derate."""
 import pytest
 
-from conftest import BUILD, CELLS, built, case_rows
-from test_liberty import corners
+from conftest import BUILD, built, case_rows
+from test_liberty import corners, LOGIC
 
 
 @pytest.mark.parametrize("corner", corners())
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_sta_arc_through_cell(cell, corner):
     rpt = BUILD / "char" / "sta" / f"{cell}_{corner}.rpt"
     d, result = built(rpt)
@@ -23,10 +23,10 @@ def test_sta_arc_through_cell(cell, corner):
 
 def test_sta_gate_cases():
     """STA on Liberty copies with every delay (or transition) 1.1 % off fails the arc check; 0.9 % passes;
-    every listed cell is timed."""
+    every logic cell is timed."""
     rpt = BUILD / "char" / "stacases.rpt"
     _, result = built(rpt)
     assert result == "PASS", result
     rows = case_rows(rpt)
     assert {r[2] for r in rows} == {"PASS", "FAIL"} and all(r[2] == r[3] for r in rows), rows
-    assert {r[4] for r in rows} == set(CELLS)
+    assert {r[4] for r in rows} == set(LOGIC)
