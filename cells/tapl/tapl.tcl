@@ -6,7 +6,7 @@
 # One site wide, the kit tap cell's width. From the bottom: VGND rail with its li1 strip; a VGND ptap ptap_edge
 # above the edge (li1 down to the strip); the region's n-well band across the cell (nw_ovh past both edges: the
 # band of the region cells on either side) with the VDDL ntap (two contacts) under the VDDL met1 pad (mcon + via1) and the VDDL
-# met2 pin; the VDDH rail crosses, tied off by an li1 pad + mcon (no connection); the top half mirrors the ptap. LEF CLASS CORE WELLTAP (a tap cell: the placer and tapcell see it so).
+# met2 pin; the VDDH rail crosses, tied by an li1 pad + mcon (no connection); the top half mirrors the ptap. LEF CLASS CORE WELLTAP (a tap cell: the placer and tapcell see it so).
 set ::tapl_dir [file dirname [file normalize [info script]]]
 
 proc tapl_1 {outdir {sizes_file ""}} {
