@@ -12,7 +12,7 @@
 #   tclsh cells/library.tcl where <key> <value>     the listed cells whose spec <key> is <value>
 # From Tcl: `source cells/library.tcl`, then `lib::cells`, `lib::spec <cell> <key>`, `lib::has <cell> <key>`.
 namespace eval lib {
-    variable cells {lsup_1 lsclk_1}
+    variable cells {lsup_1 lsclk_1 lsdn_1}
     variable dir [file dirname [file normalize [info script]]]
 }
 

@@ -35,6 +35,15 @@ def _conditions(family):
     return len(_sections()) * len(temps) * len(_vddl())
 
 
+def _family_cell(family):
+    return [c for c in CELLS if c.startswith(family + "_")][0]
+
+
+def _vddl_output(family):
+    """the family's outputs are powered by VDDL (a down-shifter: X drives VDDL cells, not hd inputs)"""
+    return cell_spec(_family_cell(family), "output_power").split()[1] == "VDDL"
+
+
 def _pass(path, target):
     make(target)
     d, result = report(path)
@@ -79,15 +88,29 @@ def _fields(v):
     return dict(zip(w[1::2], w[2::2]))
 
 
-def _xtran_limit(d):
-    """schematic-level X transition limit of sizing.rpt: corners::hd_max_transition_ns / the sweep's extraction
-    margin (EXT_RATIO >= 2.81, the extracted/schematic ratio measured on the 3-stage extraction)"""
+def _xtran_limit(d, family):
+    """schematic-level X transition limit of sizing.rpt: the receivers' limit / the sweep's extraction margin (EXT_RATIO
+    >= 2.81, the extracted/schematic ratio measured on the 3-stage extraction). The receivers: hd inputs
+    (corners::hd_max_transition_ns) for an output on VDDH, VDDL cells (corners::max_transition_ns, the library's
+    max_transition) for an output on VDDL (spec output_power)"""
     w = d["worst_x_transition_ns"].split()
     f = dict(zip(w[1::2], w[2::2]))
-    hd = _spec("hd_max_transition_ns")
-    assert float(f["hd_limit"]) == hd, "the sweep did not use corners::hd_max_transition_ns"
+    key, ref = ("vddl_limit", _spec("max_transition_ns")) if _vddl_output(family) else ("hd_limit", _spec("hd_max_transition_ns"))
+    assert float(f[key]) == ref, f"the sweep did not use the receivers' limit {ref} ns ({key})"
     assert float(f["ext_ratio"]) >= 2.81, f"extraction margin {f['ext_ratio']} below the measured ratio 2.81"
-    assert abs(float(f["limit"]) - hd / float(f["ext_ratio"])) < 1e-3, d["worst_x_transition_ns"]
+    assert abs(float(f["limit"]) - ref / float(f["ext_ratio"])) <= 1e-3 * float(f["limit"]), d["worst_x_transition_ns"]
+    return float(f["limit"])
+
+
+def _cold_xtran_limit(d, family):
+    """a VDDL-output family's X transition limit at its cold temperature (worst_x_transition_cold_ns: the receivers'
+    limit is a sign-off-temperature figure; X's edge must end within the cold hold's quarter, as its delay), None for
+    the others (their cold conditions keep the limit of every other condition)"""
+    if not _vddl_output(family):
+        return None
+    w = d["worst_x_transition_cold_ns"].split()
+    f = dict(zip(w[1::2], w[2::2]))
+    assert float(w[0]) <= float(f["limit"]), d["worst_x_transition_cold_ns"]
     return float(f["limit"])
 
 
@@ -97,11 +120,14 @@ def test_sizing_x_transition_and_energy_every_corner(family):
     # inputs' max_transition (corners::hd_max_transition_ns) less the extraction margin, and the energy per
     # cycle was measured at both loads
     d, result = _check(family)
-    lim = _xtran_limit(d)
+    lim = _xtran_limit(d, family)
     cmax_ff = _spec("max_capacitance_pf") * 1000
     conds = {k: _fields(v) for k, v in d.items() if k.startswith("switch_")}
     assert len(conds) == _conditions(family), sorted(conds)
-    _check_transitions_and_energy(conds, lim, cmax_ff)
+    cold = _cold_xtran_limit(d, family)
+    _check_transitions_and_energy({k: f for k, f in conds.items() if cold is None or "_m40C_" not in k}, lim, cmax_ff)
+    if cold is not None:
+        _check_transitions_and_energy({k: f for k, f in conds.items() if "_m40C_" in k}, cold, cmax_ff)
     assert float(d["worst_x_transition_ns"].split()[0]) <= lim
     assert d["layout_limits_met"] == "yes"
     assert result == "PASS", result
@@ -113,7 +139,7 @@ def test_sizing_slowest_input_edge(family):
     # 27 C, both VDDL: X switches, its transitions at 5 fF and max_capacitance_pf are within the schematic limit,
     # each X edge was measured inside its breakpoint window (resolved) and the energy per cycle was measured
     d, result = _check(family)
-    lim = _xtran_limit(d)
+    lim = _xtran_limit(d, family)
     assert float(d["slowslew_input_transition_ns"]) == _spec("max_transition_ns")
     cmax_ff = _spec("max_capacitance_pf") * 1000
     conds = {k: _fields(v) for k, v in d.items() if k.startswith("slowslew_") and k != "slowslew_input_transition_ns"}
@@ -156,9 +182,12 @@ def test_sizing_buffer_candidates_judged_on_transition(family):
     # at least one real candidate lies past it, and the pick is one that passed (the search's lines: the committed
     # report, fresh by the hash gate)
     d = _committed(family)
-    lim = _xtran_limit(d)
-    cands = {k: v.split() for k, v in d.items() if k.startswith("buffer_candidate_")}
     cells = [c for c in CELLS if c.startswith(family + "_")]
+    if _vddl_output(family):
+        _candidates_judged_on_delay(d, cells[0])
+        return
+    lim = _xtran_limit(d, family)
+    cands = {k: v.split() for k, v in d.items() if k.startswith("buffer_candidate_")}
     assert len(cands) >= int(cell_spec(cells[0], "sizing_buffer_candidates")), sorted(cands)
     past = 0
     for k, w in cands.items():
@@ -171,6 +200,24 @@ def test_sizing_buffer_candidates_judged_on_transition(family):
     assert "first_stage_pick" in picks and "drive_pick" in picks, picks
     for key in picks:
         assert cands["buffer_candidate_" + d[key]][1] == "1", f"{key} {d[key]} did not pass"
+
+
+def _candidates_judged_on_delay(d, cell):
+    """a VDDL-output family (no VDDH buffer): its simulated candidates (candidate_ lines, at least the spec's
+    sizing_candidates) are judged on the issue's targets less the schematic margin; one whose delay at the target
+    condition lies past the schematic delay limit never passes, at least one real candidate lies past it, and both
+    picks (output_stage_pick, input_stage_pick) are candidates that passed"""
+    lim = float(dict(zip(*[iter(d["target_delay_us"].split()[1:])] * 2))["schematic_limit"])
+    cands = {k: dict(zip(v.split()[0::2], v.split()[1::2])) for k, v in d.items() if k.startswith("candidate_")}
+    assert len(cands) >= int(cell_spec(cell, "sizing_candidates")), sorted(cands)
+    past = 0
+    for k, f in cands.items():
+        if f["delay_us"] == "NA" or float(f["delay_us"]) > lim:
+            past += 1
+            assert f["pass"] == "0", f"{k} passed with a delay of {f['delay_us']} us (schematic limit {lim})"
+    assert past >= 1, "no simulated candidate past the delay limit"
+    for key in ("output_stage_pick", "input_stage_pick"):
+        assert cands["candidate_" + d[key]]["pass"] == "1", f"{key} {d[key]} did not pass"
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -251,12 +298,19 @@ def test_switch_judge_cases(family):
     # X swing thresholds (20/80 % of VDDH), the delay limit and X's transition limit (hd max_transition less
     # the extraction margin), for the 1 us and the slowest input edge: just inside passes, just past fails
     # (a 1.6 ns transition fails, and so does 1.0 ns: inside the hd limit, past the schematic one)
+    # (a VDDL-output family: its receivers' limit instead of the hd one, its cold judge, the VDDH-off judge and the
+    # issue's targets with their schematic margins)
     d = _pass(SIZING / family / "switch_cases.rpt", str(SIZING / family / "switch_cases.rpt"))
     cases = {k: v for k, v in d.items() if k.startswith("case_")}
     assert len(cases) >= 20 and all(v.startswith("ok") for v in cases.values()), cases
-    for c in ("xtran_rise_just_inside", "xtran_rise_just_past", "xtran_fall_just_inside", "xtran_fall_just_past",
-              "xtran_rise_1p6ns", "xtran_rise_inside_hd_past_schematic", "slow_nominal", "slow_xtran_rise_just_inside",
-              "slow_xtran_rise_just_past", "slow_xtran_fall_just_past", "slow_unresolved_282ns"):
+    common = ("xtran_rise_just_inside", "xtran_rise_just_past", "xtran_fall_just_inside", "xtran_fall_just_past",
+              "slow_nominal", "slow_xtran_rise_just_inside", "slow_xtran_rise_just_past", "slow_xtran_fall_just_past")
+    own = (("xtran_rise_past_receiver_limit", "xtran_rise_inside_receiver_past_schematic", "cold_delay_just_inside",
+            "cold_delay_just_past", "cold_xtran_just_inside", "cold_xtran_just_past", "off_x_just_inside", "off_x_just_past",
+            "off_i_just_inside", "off_i_just_past", "target_delay_us_just_inside", "target_delay_us_just_past",
+            "target_dcd_us_just_past", "target_static_pA_just_past", "target_cin_fF_just_past")
+           if _vddl_output(family) else ("xtran_rise_1p6ns", "xtran_rise_inside_hd_past_schematic", "slow_unresolved_282ns"))
+    for c in common + own:
         assert "case_" + c in cases, c
 
 

@@ -37,3 +37,8 @@ lib::def lsdn targets {
                                                      ;# and |tpLH - tpHL|, static current per input state from VDDL and
                                                      ;# VDDH each, A's (1.8 V side) pin capacitance, area; a miss is a
                                                      ;# row of tests/UNMET.tsv
+lib::def lsdn sizing_temps {-40 27 50}               ;# temperatures of the sweep's every-condition check
+                                                     ;# (x corners::sizing_sections x corners::vddl_list); -40 C at its
+                                                     ;# own hold (issue 7: switching in schematic at -40 C)
+lib::def lsdn sizing_candidates 10                   ;# output-stage candidates the sweep simulates and judges at least
+                                                     ;# (tests/test_sizing.py: one past a target limit never passes)
