@@ -8,8 +8,8 @@
 * tied to VDDL and VGND by the region's tap cells; VDDH is a pin (the input's level) and connects to nothing inside.
 .SUBCKT lsdn_1 A VDDL VDDH VGND VNB VPB X
 *.PININFO A:I VDDL:I VDDH:I VGND:I VNB:I VPB:I X:O
-MMNA AB A VGND VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
+MMNA AB A VGND VNB nfet_01v8 m=1 w=0.42 l=0.18 mult=1
 MMPA AB A VDDL VPB pfet_01v8 m=1 w=0.55 l=0.15 mult=1
 MMNX X AB VGND VNB nfet_01v8_lvt m=1 w=0.5 l=0.5 mult=1
-MMPX X AB VDDL VPB pfet_01v8 m=1 w=0.42 l=0.15 mult=1
+MMPX X AB VDDL VPB pfet_01v8 m=1 w=1.0 l=0.15 mult=1
 .ENDS lsdn_1

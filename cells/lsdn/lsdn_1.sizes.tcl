@@ -5,8 +5,8 @@
 # MPA's gate-source (off far below its subthreshold floor), A low leaves MNA off at Vgs = 0; MNX/MPX (gate AB,
 # drain X) drive X rail to rail 0 .. VDDL. X = A. Bodies: nfets VNB, pfets VPB (the region's VDDL well).
 dict set ::sizes lsdn_1 {
-    MNA {dev nfet_01v8     w 0.42 l 0.15 nf 1 d AB g A  s VGND b VNB}
+    MNA {dev nfet_01v8     w 0.42 l 0.18 nf 1 d AB g A  s VGND b VNB}
     MPA {dev pfet_01v8     w 0.55 l 0.15 nf 1 d AB g A  s VDDL b VPB}
     MNX {dev nfet_01v8_lvt w 0.5  l 0.5  nf 1 d X  g AB s VGND b VNB}
-    MPX {dev pfet_01v8     w 0.42 l 0.15 nf 1 d X  g AB s VDDL b VPB}
+    MPX {dev pfet_01v8     w 1.0  l 0.15 nf 1 d X  g AB s VDDL b VPB}
 }

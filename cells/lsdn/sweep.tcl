@@ -221,7 +221,9 @@ proc off_ok {x i vl} {
 # the schematic limit of figure fig at sign-off condition cond: the issue-7 limit (spec targets, all `<=`) / its
 # MARGIN; "" when no target names fig at cond
 proc schematic_limit {fig cond} {
-    set row [lsearch -inline -regexp $::TARGETS "^$fig\\s+(\\*|$cond)\\s"]
+    set rows [lsearch -all -inline -index 0 -exact $::TARGETS $fig]
+    set row [lsearch -inline -index 1 -exact $rows $cond]
+    if {$row eq ""} { set row [lsearch -inline -index 1 -exact $rows *] }
     if {$row eq ""} { return "" }
     if {[lindex $row 2] ne "<="} { error "target op [lindex $row 2]" }
     return [expr {[lindex $row 3]/[dict get $::MARGIN $fig]}]
