@@ -52,7 +52,10 @@ set COLD_TEMP [lindex [lsort -integer $TEMPS] 0]
 set WARM_TEMPS [lsearch -all -inline -not -exact $TEMPS $COLD_TEMP]
 set COLD_HOLD 100e-3   ;# s, hold at COLD_TEMP: 0.3 V delays reach 7 ms there and X's rise into 50 fF tens of ms
                        ;# (sf: the slow pfet pulls X up at |Vgs| = 0.3 V)
-set COLD_MAXSTEP 50e-6 ;# s, max step at COLD_TEMP (X's edges there take tens of us to tens of ms)
+set COLD_MAXSTEP 50e-6 ;# s, max step at COLD_TEMP (X's edges there take tens of us to tens of ms; 200 us stopped a
+                       ;# 16-instance search deck with 'timestep too small' at A's 1 ns edge, tt -40 C)
+set MAXSTEP   5e-6     ;# s, max step at the warm temperatures (cells/lsup: 1 us): against 1 us every delay, transition
+                       ;# and charge moved < 0.3 % (tt 27/50 C, both VDDL and loads; the step control resolves X's edges)
 set COLD_X_TRAN [expr {$COLD_HOLD/4.0}]   ;# s, X's 20-80 % transition limit at COLD_TEMP: the receivers' limit
                        ;# (corners::max_transition_ns) is a sign-off-temperature figure (27/50 C) and at -40 C 0.3 V
                        ;# no layout-legal pull-up reaches it into 50 fF (issue 7 asks switching there, X past the
