@@ -207,7 +207,8 @@ def _candidates_judged_on_delay(d, cell):
     sizing_candidates) are judged on the issue's targets less the schematic margin; one whose delay at the target
     condition lies past the schematic delay limit never passes, at least one real candidate lies past it, and both
     picks (output_stage_pick, input_stage_pick) are candidates that passed"""
-    lim = float(dict(zip(*[iter(d["target_delay_us"].split()[1:])] * 2))["schematic_limit"])
+    w = d["target_delay_us"].split()
+    lim = float(w[w.index("schematic_limit") + 1])
     cands = {k: dict(zip(v.split()[0::2], v.split()[1::2])) for k, v in d.items() if k.startswith("candidate_")}
     assert len(cands) >= int(cell_spec(cell, "sizing_candidates")), sorted(cands)
     past = 0
