@@ -21,8 +21,8 @@ fresh build; they never copy).
 
 | folder | what |
 | --- | --- |
-| `tech/` | `template.tcl` (the cell architecture and the rule numbers it relies on, one named number each), `corners.tcl` (operating spec: PVT corners with device speeds, RC pairs, SDC, derates, Liberty limits and thresholds), tool set-up |
-| `cells/library.tcl` | the library: the one list of cells every gate runs for (`tclsh cells/library.tcl cells`) |
+| `tech/` | `template.tcl` (the cell architecture and the rule numbers it relies on, one named number each; group `region`: the VDDL region rule), `corners.tcl` (operating spec: PVT corners with device speeds, RC pairs, SDC, derates, Liberty limits and thresholds), tool set-up |
+| `cells/library.tcl` | the library: the one list of cells every gate runs for (`tclsh cells/library.tcl cells`), with its subsets `logic` (cells with logic: timing views, sims), `taps` (well taps: a DC test instead) and `region` (VDDL-region cells) |
 | `cells/<family>/` | `spec.tcl` (pins, function, roles, feedback node, damages, figure targets, block role), the Magic Tcl proc that draws each cell (`<family>.tcl`), each drive's hand-written CDL and sizes, the family's sizing sweep and report, each drive's datasheet. A new drive is a sizes file, a CDL and a list entry |
 | `char/` | ngspice benches, the Liberty and Verilog writers, the VDDL driver chain |
 | `reports/` | `acceptance.md`: every cell beside the kit's cells, from one ngspice session (committed; `make views` refreshes it) |
@@ -38,6 +38,18 @@ fresh build; they never copy).
 | `lsup_1` | VDDL -> VDDH up-shifter (X = A): diode-limited cross-coupled latch, five-stage VDDH buffer; 33 sites of our double-height site `relay_dh` (0.46 x 5.44 um) | `views/lsup_1.lef`, `views/relay_shift__tt_027C_1v80_0v50.lib`, `views/relay_shift__ss_027C_1v80_0v30.lib`, `views/relay_shift.v`, `views/relay_shift.tlef` (the site), `cells/lsup/lsup_1.cdl`, `cells/lsup/lsup_1.datasheet.md` |
 | `lsclk_1` | VDDL -> VDDH clock up-shifter (X = A) with the lightest VDDL load: Wilson current mirror with a small lvt input nfet, a Schmitt-trigger first VDDH stage (hysteresis: Y moves at nA), four VDDH stages in all; 33 sites | `views/lsclk_1.lef`, the same Liberty and Verilog files, `cells/lsclk/lsclk_1.cdl`, `cells/lsclk/lsclk_1.datasheet.md` |
 
+| `lsdn_1` | VDDH -> VDDL down-shifter (X = A, 0 .. VDDL), powered by VDDL: two VDDL inverters, the first taking the 1.8 V input; a VDDL-region cell (no taps of its own; body pins VPB/VNB as the kit's cells); 3 sites | `views/lsdn_1.lef`, the same Liberty (`level_shifter_type HL`) and Verilog, `cells/lsdn/lsdn_1.cdl`, `cells/lsdn/lsdn_1.datasheet.md` |
+| `tapl_1` | VDDL well tap inside a VDDL region (VDDL ntap, VGND ptaps, no devices; LEF `CLASS CORE WELLTAP`); 1 site | `views/tapl_1.lef`, Liberty (area, pg_pins), Verilog (no signal ports), `cells/tapl/tapl_1.cdl`, `cells/tapl/tapl_1.datasheet.md` |
+| `tapledge_1` | VDDL well tap at a region row's end: its outer side holds the region's one well gap, so hd cells and level shifters may abut it; R0 at the left end, MY at the right; 5 sites | `views/tapledge_1.lef`, as `tapl_1` |
+
+### The VDDL region (`tech/template.tcl`, group `region`)
+VDDL-powered cells (`lsdn` now; `iso0`/`iso1` and the next release's latch, adder and divider) live only in a
+region row: abutting region cells on the library's double-height rows (ordinary rails: VGND 0/5.44, VDDH 2.72
+crossing unused), all sharing one n-well band tied to VDDL. A row starts with `tapledge_1` and ends with
+`tapledge_1` (MY); `tapl_1` inside keeps every diffusion within Magic's latch-up reach of a tap contact of its kind
+(`tap_pitch`). Anything else at a row's end is illegal: closer than the edge gap it fails nwell spacing (DRC),
+abutting it merges the VDDL and VDDH wells (the row's LVS fails). Each region cell gets VDDL by its own met2 pin.
+
 Read a block's LEFs in this order: the kit's tech LEF, `views/relay_shift.tlef`, the hd LEF, the cell LEFs.
 
 ## The gates `make test` runs (each a make target writing a report that ends `RESULT PASS|FAIL`)
@@ -51,11 +63,15 @@ Read a block's LEFs in this order: the kit's tech LEF, `views/relay_shift.tlef`,
   are those `tech/corners.tcl` names. The full sweep is `make sizing` (not part of `make test`): it regenerates the
   sizes and the stamped report, which must reproduce the committed sizes; commit its `sizing.rpt` after it.
 - `layout`, `drc`, `drc-damage`, `layout-limits`, `layout-reload`, `pinaccess`: Magic drc(full) and the kit's
-  KLayout deck on the cell, between kit tap cells and in a KLayout-assembled abutment array; a spacing cut
-  one grid step below its rule fails both.
+  KLayout deck on the cell, between kit tap cells and in a KLayout-assembled abutment array; a region cell
+  between the region's tap cells (edge taps, in-region taps) and in region rows (stacked, MX, level shifters and
+  hd cells at the edges); illegal placements by the region rule and the tap pitch straddling Magic's latch-up
+  reach; a spacing cut one grid step below its rule fails both.
 - `ext`, `lvs`, `lvs-cases`, `damage`, `xor`, `lefcheck`: Magic extraction, netgen LVS against the hand CDL,
   damaged copies (a node's only contact, the VDDL tap's contact, VDDL/VDDH swapped, feedback cut), XOR
-  against every hd cell, LEF equality, pins on their shapes, VDDL off the rails.
+  against every hd cell, LEF equality, pins on their shapes, VDDL off the rails. Region rows are extracted flat
+  and compared with their netlists (the band on VDDL); a well tap's last ntap contact removed fails the row's LVS
+  and Magic's nwell.4, one of two removed passes both.
 - `liberty`, `verilog`, `char-check`, `libcheck`, `resim`, `datasheet`: Liberty from ngspice on the extraction,
   each cell's entries checked against an independent set of decks, re-simulation of one arc.
 - `acceptance`, `acceptance-check`, `signoff-sim`, `sim-damage`, `sim-kickback-ref`: the acceptance session,
