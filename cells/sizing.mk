@@ -1,7 +1,7 @@
 # Sizing of every family of the library (cells/<family>/sweep.tcl, the thesis's method recomputed for
 # SKY130; included by cells/cells.mk). The full sweep is `make sizing` only; `make check` verifies the committed
 # sizes (every sizing condition, both loads, the slowest input edge) and that the committed report is the sweep's
-# of today's inputs. Per family F of the listed cells:
+# of today's inputs. Per family F of the listed cells with logic (a well tap has no devices, so no sizes):
 #   make sizing:
 #   build/sizing/F/sizing.rpt + F_<drive>.sizes.tcl   the full sweep (`tclsh cells/F/sweep.tcl -out DIR -jobs 2`,
 #                                 2 ngspice processes, one thread each), stamped by cells/sizing_hash.tcl with the sha256
@@ -24,7 +24,7 @@
 # Reports end in RESULT PASS / RESULT FAIL <why>; recipes exit 0 once a report is written (tests read it).
 .PHONY: sizing
 SIZING_DIR := $(BUILD)/sizing
-SIZING_FAMILIES := $(sort $(foreach c,$(CELLS),$(call family_of,$(c))))
+SIZING_FAMILIES := $(sort $(foreach c,$(LOGIC_CELLS),$(call family_of,$(c))))
 
 # everything a family's sweep reads besides its own sweep.tcl and spec.tcl: every sweep.tcl (lsclk's sources lsup's),
 # the library list (it reads the specs), the VDDL chain, the corners, the ngspice set-up, and the kit's models (the
@@ -34,7 +34,7 @@ SWEEP_KIT := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice \
              $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/models_*.spice $(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/parameters_*.spice) \
              $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 sweep_inputs = $(sort cells/$(1)/sweep.tcl cells/$(1)/spec.tcl $(SWEEP_COMMON) $(SWEEP_KIT))
-family_sizes = $(strip $(foreach c,$(CELLS),$(if $(filter $(1),$(call family_of,$(c))),cells/$(1)/$(c).sizes.tcl)))
+family_sizes = $(strip $(foreach c,$(LOGIC_CELLS),$(if $(filter $(1),$(call family_of,$(c))),cells/$(1)/$(c).sizes.tcl)))
 
 $(SIZING_DIR)/%/sizing.rpt: $(call sweep_inputs,%) cells/sizing_hash.tcl | $(BUILD)/kit.ok
 	@mkdir -p $(@D)
@@ -87,10 +87,10 @@ $(SIZING_DIR)/$(1)/cases.rpt: tests/cases/$(2)/sizing_cases.tsv cells/$(2)/$(1).
 	tclsh cells/sizes_check.tcl cases $$< cells/$(2)/$(1).sizes.tcl cells/$(2)/$(1).cdl $(1) $(SIZING_DIR)/$(1)/cases $$@
 	@tail -1 $$@
 endef
-$(foreach c,$(CELLS),$(eval $(call SIZING_CELL_RULES,$(c),$(call family_of,$(c)))))
+$(foreach c,$(LOGIC_CELLS),$(eval $(call SIZING_CELL_RULES,$(c),$(call family_of,$(c)))))
 
 # make sizing: the full sweeps and their reproduction; make check: everything else (no sweep)
-sizing: $(foreach f,$(SIZING_FAMILIES),$(SIZING_DIR)/$(f)/sizing.rpt) $(foreach c,$(CELLS),$(SIZING_DIR)/$(c)/reproduce.rpt)
+sizing: $(foreach f,$(SIZING_FAMILIES),$(SIZING_DIR)/$(f)/sizing.rpt) $(foreach c,$(LOGIC_CELLS),$(SIZING_DIR)/$(c)/reproduce.rpt)
 SIZING_CHECKS := $(foreach f,$(SIZING_FAMILIES),$(foreach r,check match match_cases hash hash_cases switch_cases,$(SIZING_DIR)/$(f)/$(r).rpt)) \
-                 $(foreach c,$(CELLS),$(foreach r,cdl cases,$(SIZING_DIR)/$(c)/$(r).rpt))
+                 $(foreach c,$(LOGIC_CELLS),$(foreach r,cdl cases,$(SIZING_DIR)/$(c)/$(r).rpt))
 check: $(SIZING_CHECKS)

@@ -27,6 +27,17 @@ def cell_spec(cell, key):
 CELLS = library_cells()
 
 
+def library_subset(which):
+    """A subset of the library list (cells/library.tcl logic | taps | region)."""
+    r = subprocess.run(["tclsh", str(TOP / "cells" / "library.tcl"), which], capture_output=True, text=True, check=True)
+    return r.stdout.split()
+
+
+LOGIC = library_subset("logic")     # the cells with logic: sized, characterized, simulated, with arcs
+TAPS = library_subset("taps")       # the well taps: no devices, a DC test instead
+REGION = library_subset("region")   # the VDDL-region cells
+
+
 def kit_ok():
     """Fails with the word nokit when PDK_ROOT holds no sky130A kit we know."""
     r = subprocess.run(["bash", str(TOP / "tech" / "kitcheck.sh")], capture_output=True, text=True)

@@ -10,7 +10,7 @@ import subprocess
 
 import pytest
 
-from conftest import BUILD, CELLS, TOP, cell_spec, make, report
+from conftest import BUILD, CELLS, LOGIC, REGION, TAPS, TOP, cell_spec, make, report
 
 BLK = BUILD / "block"
 
@@ -33,15 +33,6 @@ def role_cells(role):
     return r.stdout.split()
 
 
-def subset(name):
-    """A subset of the listed cells (cells/library.tcl logic | taps | region)."""
-    r = subprocess.run(["tclsh", str(TOP / "cells" / "library.tcl"), name], capture_output=True, text=True, check=True)
-    return r.stdout.split()
-
-
-LOGIC = subset("logic")
-TAPS = subset("taps")
-REGION = subset("region")
 
 
 def test_block_placement_and_route_drc():

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import BUILD, CASES, CELLS, TOP, built, case_rows, cell_spec
+from conftest import BUILD, CASES, CELLS, LOGIC, TAPS, TOP, built, case_rows, cell_spec
 
 TYPES = ["delay", "transition", "capacitance", "power", "leakage"]
 
@@ -17,14 +17,6 @@ def pin_of(cell, role):
     return next(p for p, rl in zip(r[0::2], r[1::2]) if rl == role)
 
 
-def library_subset(which):
-    """A subset of the library list (cells/library.tcl logic | taps)."""
-    r = subprocess.run(["tclsh", str(TOP / "cells" / "library.tcl"), which], capture_output=True, text=True, check=True)
-    return r.stdout.split()
-
-
-LOGIC = library_subset("logic")   # the cells with logic: characterized, with arcs
-TAPS = library_subset("taps")     # the well taps: no logic, nothing to characterize
 
 
 def corners():

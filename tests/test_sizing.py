@@ -7,10 +7,10 @@ import re
 
 import pytest
 
-from conftest import BUILD, CELLS, TOP, cell_spec, make, report
+from conftest import BUILD, CELLS, LOGIC, TOP, cell_spec, make, report
 
 SIZING = BUILD / "sizing"
-FAMILIES = sorted({c.split("_")[0] for c in CELLS})
+FAMILIES = sorted({c.split("_")[0] for c in LOGIC})   # the families with devices (a well tap has no sizes)
 
 
 def _corners_list(name):
@@ -30,13 +30,13 @@ def _vddl():
 def _conditions(family):
     """the number of sizing conditions of a family: corners::sizing_sections x the family's sizing
     temperatures (spec sizing_temps) x corners::vddl_list"""
-    cells = [c for c in CELLS if c.startswith(family + "_")]
+    cells = [c for c in LOGIC if c.startswith(family + "_")]
     temps = cell_spec(cells[0], "sizing_temps").split()
     return len(_sections()) * len(temps) * len(_vddl())
 
 
 def _family_cell(family):
-    return [c for c in CELLS if c.startswith(family + "_")][0]
+    return [c for c in LOGIC if c.startswith(family + "_")][0]
 
 
 def _vddl_output(family):
@@ -182,7 +182,7 @@ def test_sizing_buffer_candidates_judged_on_transition(family):
     # at least one real candidate lies past it, and the pick is one that passed (the search's lines: the committed
     # report, fresh by the hash gate)
     d = _committed(family)
-    cells = [c for c in CELLS if c.startswith(family + "_")]
+    cells = [c for c in LOGIC if c.startswith(family + "_")]
     if _vddl_output(family):
         _candidates_judged_on_delay(d, cells[0])
         return
@@ -221,7 +221,7 @@ def _candidates_judged_on_delay(d, cell):
         assert cands["candidate_" + d[key]]["pass"] == "1", f"{key} {d[key]} did not pass"
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_committed_sizes_are_the_sweeps(cell):
     # the committed sizes file is the one the sweep of the committed report wrote (its sha256 there; make sizing's
     # reproduce.rpt compares the files themselves)
@@ -278,13 +278,13 @@ def test_sizing_match_cases(family):
         assert cases["case_" + c].endswith("expect " + want), c
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_hand_cdl_equals_sizes(cell):
     d = _pass(SIZING / cell / "cdl.rpt", str(SIZING / cell / "cdl.rpt"))
     assert d["cdl_equals_sizes"] == "yes"
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_sizes_gate_cases(cell):
     # one 5 nm step (w, l), nf +1, a swapped flavour or net must fail both gates; the unchanged copy passes
     d = _pass(SIZING / cell / "cases.rpt", str(SIZING / cell / "cases.rpt"))
