@@ -40,16 +40,16 @@ ACC_SESSION  := $(ACC_DIR)/session
 ACC_KIT      := $(ACC_DIR)/kit.spice
 ACC_KIT_CELLS := $(shell tclsh signoff/sim/kitcells.tcl cells)
 ACC_KIT_TAGS := $(shell tclsh signoff/sim/kitcells.tcl tags)
-ACC_ROWS     := $(CELLS) $(ACC_KIT_TAGS)
+ACC_ROWS     := $(LOGIC_CELLS) $(ACC_KIT_TAGS)
 ACC_TAGS     := $(ACC_ROWS) ref_none ref_cap
-ACC_DUTS     := $(foreach c,$(CELLS),cell:$(c):$(call SIM_NET,$(c))) $(foreach k,$(ACC_KIT_CELLS),kit:$(k):$(ACC_KIT)) ref:none ref:cap
+ACC_DUTS     := $(foreach c,$(LOGIC_CELLS),cell:$(c):$(call SIM_NET,$(c))) $(foreach k,$(ACC_KIT_CELLS),kit:$(k):$(ACC_KIT)) ref:none ref:cap
 
 # the kit cells' spice views, cut from the kit (and patched where kitcells.tcl says why): a build copy
 $(ACC_KIT): signoff/sim/kitcells.tcl | $(BUILD)/kit.ok
 	@mkdir -p $(@D)
 	tclsh signoff/sim/kitcells.tcl write $@
 
-$(ACC_SESSION)/session.done: $(foreach c,$(CELLS),$(call SIM_NET,$(c)) $(call sim_spec,$(c))) $(ACC_KIT) $(SIM_CHAIN) $(SIM_SRC)
+$(ACC_SESSION)/session.done: $(foreach c,$(LOGIC_CELLS),$(call SIM_NET,$(c)) $(call sim_spec,$(c))) $(ACC_KIT) $(SIM_CHAIN) $(SIM_SRC)
 	@rm -rf $(ACC_SESSION); mkdir -p $(ACC_SESSION)
 	tclsh signoff/sim/signoff_deck.tcl $(SIM_CHAIN) $(ACC_SESSION) $(ACC_DUTS)
 	cp tech/spiceinit $(ACC_SESSION)/.spiceinit
@@ -102,7 +102,7 @@ SIM_DAMAGE_RPTS += $(SIM_DIR)/damage/$(1).rpt
 endif
 endef
 SIM_DAMAGE_RPTS :=
-$(foreach c,$(CELLS),$(eval $(call SIM_CELL_RULES,$(c))))
+$(foreach c,$(LOGIC_CELLS),$(eval $(call SIM_CELL_RULES,$(c))))
 
 # gate cases: synthetic measurements just past / just inside each limit through the same checker
 $(SIM_DIR)/cases/cases.rpt: tests/cases/sim_base.tsv tests/cases/sim_expect.tsv tests/cases/sim_cases.tsv \
@@ -123,11 +123,11 @@ $(KICK_DIR)/cases.rpt: tests/cases/kickback_cases.tsv signoff/sim/kick_cases.tcl
 	tclsh signoff/sim/kick_cases.tcl tests/cases/kickback_cases.tsv $(KICK_DIR)/cases > $@.tmp; mv $@.tmp $@
 	@tail -1 $@
 
-signoff-sim: $(foreach c,$(CELLS),$(SIM_DIR)/$(c).rpt)
+signoff-sim: $(foreach c,$(LOGIC_CELLS),$(SIM_DIR)/$(c).rpt)
 sim-damage: $(SIM_DAMAGE_RPTS)
 sim-cases: $(SIM_DIR)/cases/cases.rpt
 sim-kickback-ref: $(KICK_DIR)/ref.rpt $(KICK_DIR)/cases.rpt
-check: $(foreach c,$(CELLS),$(SIM_DIR)/$(c).rpt) $(SIM_DAMAGE_RPTS) $(SIM_DIR)/cases/cases.rpt \
+check: $(foreach c,$(LOGIC_CELLS),$(SIM_DIR)/$(c).rpt) $(SIM_DAMAGE_RPTS) $(SIM_DIR)/cases/cases.rpt \
        $(KICK_DIR)/ref.rpt $(KICK_DIR)/cases.rpt
 
 # ---- independent Liberty check and re-sim gate (own decks, points on the Liberty's own axes), per cell:
@@ -193,6 +193,39 @@ $(ACC_DIR)/indep/$(1).cases.rpt: $(ACC_DIR)/indep/$(1)/indep.tsv $(ACC_SESSION)/
 	tclsh signoff/sim/accept_indep.tcl cases tests/cases/accept_indep_cases.tsv $(ACC_SESSION)/$(1)/meas.tsv $(ACC_DIR)/indep/$(1)/indep.tsv $(ACC_DIR)/indep/$(1)/cases > $$@.tmp; mv $$@.tmp $$@
 	@tail -1 $$@
 endef
-$(foreach c,$(CELLS),$(eval $(call ACC_IND_RULES,$(c))))
-ACC_IND_RPTS := $(foreach c,$(CELLS),$(ACC_DIR)/indep/$(c).rpt $(ACC_DIR)/indep/$(c).cases.rpt)
+$(foreach c,$(LOGIC_CELLS),$(eval $(call ACC_IND_RULES,$(c))))
+ACC_IND_RPTS := $(foreach c,$(LOGIC_CELLS),$(ACC_DIR)/indep/$(c).rpt $(ACC_DIR)/indep/$(c).cases.rpt)
 acceptance-check: $(ACC_IND_RPTS)
+
+# ---- the stated DC tests (signoff/sim/dc_test.tcl; gate.reduced_swing: a cell with no logic gets a DC test instead
+# of the sign-off sim), tt 27 C, at each sign-off VDDL:
+#   build/signoff/dc/<tap>/dc.rpt    a well tap: its extraction alone (no supply current above 1 pA) and the region
+#                                    rows <tap> | <region cells with logic> | <tap> MY (Magic, flat): every pfet body
+#                                    within 1 mV of VDDL, no VDDH current above 1 pA, VDDL current within 1 pA of the
+#                                    cells' own; its rows with the tap's VDDL ntap contacts cut: all (must fail), all
+#                                    but one (just inside: must pass)
+#   build/signoff/dc/<cell>/dc.rpt   a VDDL-powered cell with a VDDH input, its VDDH side off: X within 10 % of VDDL
+#                                    from 0 and no VDDL current above 100 pA, input held at 0 V or from an unpowered
+#                                    hd inv_1
+#   build/signoff/dc/<cell>/cases.rpt  the checker on edited copies (tests/cases/dc_cases.tsv: just past / inside)
+.PHONY: dc-test
+DC_DIR      := $(BUILD)/signoff/dc
+DC_TAPS     := $(shell tclsh signoff/sim/dc_test.tcl cells tap)
+DC_ROW      := $(shell tclsh signoff/sim/dc_test.tcl cells row)
+DC_OFF      := $(shell tclsh signoff/sim/dc_test.tcl cells off)
+DC_SRC      := signoff/sim/dc_test.tcl signoff/sim/sim_common.tcl tech/spiceinit tech/corners.tcl cells/library.tcl
+# $(1) cell, $(2) test (tap|off), $(3) what it reads beyond its own extraction and spec
+define DC_RULES
+$(DC_DIR)/$(1)/dc.rpt: $(call SIM_NET,$(1)) $(call sim_spec,$(1)) $(3) $(DC_SRC)
+	@rm -rf $(DC_DIR)/$(1); mkdir -p $(DC_DIR)/$(1)
+	tclsh signoff/sim/dc_test.tcl $(2) $(1) $(DC_DIR)/$(1)
+	@tail -1 $$@
+$(DC_DIR)/$(1)/cases.rpt: $(DC_DIR)/$(1)/dc.rpt tests/cases/dc_cases.tsv
+	tclsh signoff/sim/dc_test.tcl cases tests/cases/dc_cases.tsv $(DC_DIR)/$(1)/meas.tsv $(DC_DIR)/$(1)/cases > $$@.tmp; mv $$@.tmp $$@
+	@tail -1 $$@
+endef
+$(foreach c,$(DC_TAPS),$(eval $(call DC_RULES,$(c),tap,$(BUILD)/cells/$(c)/$(c).mag $(foreach r,$(DC_ROW),$(BUILD)/cells/$(r)/$(r).mag $(call SIM_NET,$(r)) $(call sim_spec,$(r))))))
+$(foreach c,$(DC_OFF),$(eval $(call DC_RULES,$(c),off,)))
+DC_RPTS := $(foreach c,$(DC_TAPS) $(DC_OFF),$(DC_DIR)/$(c)/dc.rpt $(DC_DIR)/$(c)/cases.rpt)
+dc-test: $(DC_RPTS)
+check: $(DC_RPTS)

@@ -113,10 +113,12 @@ proc fmtv {v} { if {[string is double -strict $v]} { return [format %.4g $v] }; 
 switch -- [lindex $argv 0] {
     report {
         lassign [lrange $argv 1 end] cell simrpt leff out
-        set d [expr {[file exists $simrpt] ? [read_rpt $simrpt] : [dict create]}]
+        # a well tap (no logic) has no sign-off sim: its targets are of its LEF
+        set logic [expr {$cell in [lib::logic]}]
+        set d [expr {$logic && [file exists $simrpt] ? [read_rpt $simrpt] : [dict create]}]
         set lef [expr {[file exists $leff] ? [slurp $leff] : ""}]
         set conds [lsort -unique [lmap k [dict keys $d] {expr {[regexp {^([a-z]+_\d+C_\dv\d+_\dv\d+)\.result$} $k -> c] ? $c : [continue]}}]]
-        set lines [list "# figure targets of $cell (cells/[lib::family $cell]/spec.tcl) against $simrpt and $leff"]
+        set lines [list "# figure targets of $cell (cells/[lib::family $cell]/spec.tcl) against [expr {$logic ? "$simrpt and " : "(a well tap: no sign-off sim) "}]$leff"]
         foreach t [lib::spec $cell targets] {
             lassign $t fig cond op limit
             set cs [expr {$cond eq "*" ? $conds : [list $cond]}]

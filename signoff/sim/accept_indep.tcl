@@ -10,7 +10,8 @@
 # The stimulus is the session's (its windows and bit pattern: sim::window, sim::preroll, sim::bits,
 # sim::hold_bits, sim::idle_windows; a cell's slow internal nodes make its figures depend on the time since the
 # last edge), and the cell's pins and supplies are read from its spec as the session reads them (sim::pin,
-# sim::level_role, sim::positive, sim::subckt_pins); the deck, its step control and every measurement are its own.
+# sim::level_role, sim::positive, sim::subckt_pins, sim::body_role: a body pin on the supply its spec ties it to);
+# the deck, its step control and every measurement are its own.
 source [file join [file dirname [info script]] sim_common.tcl]
 
 namespace eval ind {
@@ -18,6 +19,15 @@ namespace eval ind {
                               ;# lsclk_1 at tt 0.3 V: energy per cycle 5.84 / 6.31 / 6.49 pJ at T/1000, T/2000, T/4000
     variable st_steps 500     ;# static run: max step hold / 500 ...
     variable idle_bp 400      ;# ... and a breakpoint every T / 400 over L + sim::idle_windows x T after each hold's edge
+    # an input at VDDH (its chain on VDDH: a sub-ns edge a few ns after the bit): a breakpoint every edge_bp_step
+    # over edge_bp_span after every bit edge of both runs; without them the trapezoid integration read the 10 fF
+    # reference as 7.98 fF (one step across the edge, lsdn_1 at tt 0.3 V 27 C). The reader fails when A's
+    # 50 % crossing falls outside the span.
+    variable edge_bp_step 20e-12
+    variable edge_bp_span 20e-9
+    variable settle_bp 10000  ;# ... then one every T / 10000 up to T / 50 after the edge: the 1.8 V edge's kick into the
+                              ;# cell's VDDL nodes sets its slow edge (lsdn_1 at tt 0.3 V: idle fall delay -2 % without)
+    variable settle_span 0.02
     # Tolerances against the session, per figure (rel: relative; abs_*: an absolute floor for figures that may
     # be ~0; the DCD, a difference of the two delays, gets the delays' tolerance on their sum). The session's own step (T/1000) moved delays 0.15 %, Cin 0.1 %, energy 1.7-2.8 %, kickback 2.3 %
     # against T/10000 (sim_common.tcl); the session integrates charge by meters, this deck by trapezoids. Each
@@ -99,7 +109,8 @@ proc ind::integ {ts ys t0 t1} {
 proc ind::mean {ts ys t0 t1} { return [expr {[integ $ts $ys $t0 $t1]/($t1-$t0)}] }
 
 proc ind::run {netlist cell chain cond outdir} {
-    variable fn_steps; variable st_steps; variable idle_bp; variable cref
+    variable fn_steps; variable st_steps; variable idle_bp; variable cref; variable edge_bp_step; variable edge_bp_span
+    variable settle_bp; variable settle_span
     file mkdir $outdir
     if {![regexp {^([a-z]+)_(\d+)C_(\d)v(\d+)_(\d)v(\d+)$} $cond -> section temp vh1 vh2 vl1 vl2]} { error "condition $cond" }
     set temp [scan $temp %d]
@@ -111,7 +122,8 @@ proc ind::run {netlist cell chain cond outdir} {
     set nets {}
     foreach p [sim::subckt_pins $netlist $cell] {
         set P [string toupper $p]
-        if {[dict exists $roles $P]} { lappend nets [dict get $netof [dict get $roles $P]] } \
+        if {[dict exists $roles $P] && [dict get $roles $P] in {nwell pwell}} { lappend nets [dict get $netof [sim::body_role $cell $P]] } \
+        elseif {[dict exists $roles $P]} { lappend nets [dict get $netof [dict get $roles $P]] } \
         elseif {$P in {VPWR VPB}} { lappend nets vddhm } elseif {$P eq "VNB"} { lappend nets 0 } \
         else { error "pin $p of $cell has no role" }
     }
@@ -129,12 +141,24 @@ proc ind::run {netlist cell chain cond outdir} {
     foreach b $sim::hold_bits { lappend sseg [list $b $hold] }
     lassign [pwl $sseg [expr {$T*1e-4}]] spwl sstop starts
     set holds [lrange $starts end-[expr {[llength $sim::hold_bits]-1}] end]
-    set bp "0 0"; set bv 0; set nb 0
+    set bts {}
     foreach t0 $holds {
-        for {set i 1} {$i*$T/$idle_bp <= $L+$sim::idle_windows*$T} {incr i} {
-            set bv [expr {1-$bv}]; append bp [format " %.12e %d" [expr {$t0+$i*$T/$idle_bp}] $bv]
-            if {[incr nb] % 6 == 0} { append bp "\n+" }
+        for {set i 1} {$i*$T/$idle_bp <= $L+$sim::idle_windows*$T} {incr i} { lappend bts [expr {$t0+$i*$T/$idle_bp}] }
+    }
+    set bitedges {}
+    if {$insup eq "vddh"} {
+        set t 0.0; set pv 0
+        foreach s $fseg { lassign $s b d; if {$b != $pv} { lappend bitedges $t }; set pv $b; set t [expr {$t+$d}] }
+        foreach t0 [concat $bitedges $holds] {
+            for {set i 1} {$i*$edge_bp_step <= $edge_bp_span*(1+1e-9)} {incr i} { lappend bts [expr {$t0+$i*$edge_bp_step}] }
+            for {set i 1} {$edge_bp_span + $i*$T/$settle_bp <= $settle_span*$T} {incr i} { lappend bts [expr {$t0+$edge_bp_span+$i*$T/$settle_bp}] }
         }
+    }
+    set bp "0 0"; set bv 0; set nb 0; set tp 0.0
+    foreach t [lsort -real $bts] {
+        if {$t - $tp < 1e-12} continue
+        set bv [expr {1-$bv}]; set tp $t; append bp [format " %.12e %d" $t $bv]
+        if {[incr nb] % 6 == 0} { append bp "\n+" }
     }
     set cin [expr {$insup eq "vddl" ? "vl" : "vh"}]
     set o [open $outdir/indep.sp w]
@@ -149,7 +173,7 @@ proc ind::run {netlist cell chain cond outdir} {
     puts $o "Vbp bp 0 pwl($bp)\nRbp bp 0 1k"
     puts $o "Xch c ach $cin 0 vddl_chain20"
     puts $o "* reference capacitor on a copy of V(A) through its own ammeter\nEr r 0 a 0 1\nVmr r rc 0\nCr rc 0 $cref"
-    puts $o "Xd $nets $cell\nCl x 0 5f\nXr x 0 0 ${xsup}r ${xsup}r y sky130_fd_sc_hd__inv_1"
+    puts $o "Xd $nets $cell\nCl x 0 5f\nXr x 0 0 [dict get {vddl vlr vddh vhr} $xsup] [dict get {vddl vlr vddh vhr} $xsup] y sky130_fd_sc_hd__inv_1"
     puts $o ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12"
     puts $o [format "alter vs dc=1\ntran %.6e %.6e 0 %.6e" [expr {$T/$fn_steps}] $fstop [expr {$T/$fn_steps}]]
     puts $o "wrdata fn.dat v(a) v(x) i(vma) i(vmh) i(vml) i(vmr)\ndestroy all"
@@ -160,12 +184,12 @@ proc ind::run {netlist cell chain cond outdir} {
     catch {exec sh -c "cd $outdir && OMP_NUM_THREADS=1 ngspice -b indep.sp > indep.log 2>&1"}
     set o [open $outdir/indep.tsv w]
     puts $o "# independent figures of $cell at $cond (signoff/sim/accept_indep.tcl), SI units"
-    puts $o "$cond.va $va\n$cond.vx $vx"
-    if {[catch {reader $o $cond $outdir $T $L $hold $holds $va $vx $vddh $vddl $positive} err]} { puts $o "error [string map {\n { }} $err]" }
+    puts $o "$cond.va $va\n$cond.vx $vx\n$cond.input_supply $insup"
+    if {[catch {reader $o $cond $outdir $T $L $hold $holds $va $vx $vddh $vddl $positive $bitedges $edge_bp_span} err]} { puts $o "error [string map {\n { }} $err]" }
     close $o
 }
 
-proc ind::reader {o cond outdir T L hold holds va vx vddh vddl positive} {
+proc ind::reader {o cond outdir T L hold holds va vx vddh vddl positive bitedges span} {
     variable cref
     lassign [table $outdir/fn.dat 7] ts A X Ia Ih Il Ir
     puts $o "points_fn [llength $ts]"
@@ -178,6 +202,10 @@ proc ind::reader {o cond outdir T L hold holds va vx vddh vddl positive} {
     foreach b $sim::bits { if {$b != $prev} { incr nchk }; set prev $b }
     puts $o "a_crossings [llength $ca] expected $nedge"
     set edges [lrange $ca end-[expr {$nchk-1}] end]
+    # an input at VDDH: each of A's crossings within the dense breakpoints after its bit edge
+    foreach c $ca te $bitedges {
+        if {$te ne "" && ([lindex $c 0] eq "" || [lindex $c 0] < $te || [lindex $c 0] > $te + $span)} { error "A's crossing [lindex $c 0] not within [format %g $span] s after its bit edge $te" }
+    }
     foreach dir {rise fall} { set D($dir) {}; set K($dir) {}; set R($dir) 0 }
     set hmin ""; set lmax ""
     foreach e $edges {
@@ -262,8 +290,12 @@ proc ind::compare {m x cond} {
     lappend lines "reference_capacitor read [expr {$cr eq "" ? "NA" : [format %.5g [expr {$cr*1e15}]]}] fF of [expr {$cref*1e15}] fF (tolerance [expr {$cref_tol*100}] %) [expr {$ok ? "ok" : "FAIL"}]"
     if {!$ok} { lappend bad reference_capacitor }
     set va [sim::num $x $cond.va]
+    # the kickback is a figure of a VDDL input (a weak subthreshold driver pushed back by the cell): an input at
+    # VDDH (its spec's input_level) has none to check
+    set nokick [expr {[dict exists $x $cond.input_supply] && [dict get $x $cond.input_supply] eq "vddh"}]
     foreach f $figures {
         lassign $f name cls key
+        if {$cls eq "kickback" && $nokick} { lappend lines "$name n/a: input at VDDH (the kickback is a figure of a VDDL input)"; continue }
         set a [sim::num $m $cond.$key]; set b [sim::num $x $cond.$key]
         set t [dict get $tol $cls]
         set lim ""
@@ -280,7 +312,7 @@ proc ind::compare {m x cond} {
         if {!$ok} { lappend bad $name }
     }
     # recross verdicts must agree
-    foreach dir {rise fall} {
+    foreach dir [expr {$nokick ? {} : {rise fall}}] {
         set a [expr {[dict exists $m $cond.kickback_${dir}_recross] ? [dict get $m $cond.kickback_${dir}_recross] : "NA"}]
         set b [expr {[dict exists $x $cond.kickback_${dir}_recross] ? [dict get $x $cond.kickback_${dir}_recross] : "NA"}]
         set ok [expr {$a eq $b && $a in {0 1}}]
@@ -309,6 +341,49 @@ proc ind::check {measf indf rpt} {
 # just past / just inside a tolerance); `offx <key> <f>` (the independent value + f x X's supply); `offt <key>
 # <f>` (the independent value + f x the sum of its two delays); `offa <key> <a>` (the independent value + a);
 # `set <key> <value>`; `none`.
+# a case that cannot apply to this cell ("" when it applies). The limit of a figure is max(rel x |value|, floor):
+# a case on the relative side (rel) applies where rel x |value| reaches the floor, a case on the floor (offa) where
+# it does not (offx, offt: offsets against a limit of their own, always); any other edit (a factor, a swap, the best for the worst) applies unless every figure it edits lies
+# below the floor (no factor, edge or state can be told apart there: lsdn_1's static current from VDDH, to which
+# nothing inside it connects). The kickback of an input at VDDH is no figure (its spec's input_level).
+proc ind::floor {x cond cls} {
+    variable tol
+    set t [dict get $tol $cls]
+    if {[dict exists $t abs]} { return [dict get $t abs] }
+    if {[dict exists $t abs_va]} { return [expr {[dict get $t abs_va]*[sim::num $x $cond.va]}] }
+    if {[dict exists $t abs_vx]} { return [expr {[dict get $t abs_vx]*[sim::num $x $cond.vx]}] }
+    return 0.0
+}
+proc ind::na_case {x cond op args_} {
+    variable tol; variable figures
+    switch -- $op {
+        none - offx - offt { return "" }
+        swapstate - beststate { set keys {istat_vddh_A0_A istat_vddh_A1_A istat_vddl_A0_A istat_vddl_A1_A} }
+        scale - rel - offa - set { set keys [list [lindex $args_ 0]] }
+        swap - maxtomin { set keys [lrange $args_ 0 1] }
+        default { return "" }
+    }
+    set nokick [expr {[dict exists $x $cond.input_supply] && [dict get $x $cond.input_supply] eq "vddh"}]
+    set why {}
+    foreach k $keys {
+        set f [lsearch -inline -index 2 $figures $k]
+        if {$f eq "" && [string match kickback_*_recross $k]} { set f {recross kickback} }
+        if {$f eq ""} { return "" }
+        set cls [lindex $f 1]
+        if {$cls eq "kickback" && $nokick} { lappend why "$k: input at VDDH"; continue }
+        if {$op eq "set"} { return "" }
+        set t [dict get $tol $cls]; set b [sim::num $x $cond.$k]; set fl [floor $x $cond $cls]
+        if {$b eq ""} { return "" }
+        set rl [expr {[dict exists $t rel] ? [dict get $t rel]*abs($b) : 0.0}]
+        switch -- $op {
+            rel  { if {$rl < $fl} { lappend why "$k: the floor [format %.3g $fl] governs its limit, not [dict get $t rel] x [format %.3g $b]"; continue } }
+            offa { if {$rl >= $fl} { lappend why "$k: [dict get $t rel] x [format %.3g $b] governs its limit, not the floor [format %.3g $fl]"; continue } }
+            default { if {abs($b) < $fl} { lappend why "$k [format %.3g $b] below the floor [format %.3g $fl]"; continue } }
+        }
+        return ""
+    }
+    return [join $why {; }]
+}
 proc ind::cases {casesf measf indf outdir} {
     file mkdir $outdir
     set m0 [sim::read_kv $measf]; set x [sim::read_kv $indf]
@@ -320,6 +395,8 @@ proc ind::cases {casesf measf indf outdir} {
         lassign [split $row \t] name edit expect
         set m $m0
         set args_ [lassign $edit op]
+        set na [na_case $x $cond $op $args_]
+        if {$na ne ""} { puts "case $name ($edit): n/a for this cell: $na"; continue }
         switch -- $op {
             none {}
             scale { lassign $args_ k f; dict set m $cond.$k [expr {[dict get $m $cond.$k]*$f}] }

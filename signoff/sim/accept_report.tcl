@@ -72,7 +72,8 @@ puts $o "hold (one slow cycle: what a cell too slow for the toggle rate takes; N
 puts $o "window, L + $sim::idle_windows T after A's edge); static = mean supply current over"
 set holds [lsort -unique [lmap c $conds {format "%s ms at %s" [f [num $m0 $c.hold_s] 1e3] [dict get $m0 $c.section]_[sim::vname [dict get $m0 $c.vddl]]}]]
 puts $o "the last 10 % of a hold per input state, VDDH/VDDL ([join $holds {, }]); kickback = A's largest"
-puts $o "reversal while the cell switches (% of A's swing, rise/fall), recross = back through 50 %; swing = X passes"
+puts $o "reversal while the cell switches (% of A's swing, rise/fall), recross = back through 50 %: a figure of a VDDL input"
+puts $o "(n/a for an input at VDDH, driven by a 1.8 V chain: signoff/sim/<cell>.rpt gives its reversal); swing = X passes"
 puts $o "both Liberty slew thresholds ($vlo % / $vhi % of its supply) and follows A in every checked window."
 foreach c $order {
     set d0 [dict get $m0 $c.section]
@@ -101,6 +102,8 @@ foreach c $order {
         set st1 "[f [num $m ${p}istat_vddh_A1_A] 1e12]/[f [num $m ${p}istat_vddl_A1_A] 1e12]"
         set rc [lmap e {rise fall} { dict get {1 yes 0 no NA NA} [expr {[dict exists $m ${p}kickback_${e}_recross] ? [dict get $m ${p}kickback_${e}_recross] : "NA"}] }]
         set kb "[f [num $m ${p}kickback_rise_pct] 1]/[f [num $m ${p}kickback_fall_pct] 1], [join $rc /]"
+        # a figure of a VDDL input: an input at VDDH (a 1.8 V chain) has none
+        if {[dict exists $m input_supply] && [dict get $m input_supply] eq "vddh"} { set kb "n/a (A at VDDH)" }
         set E -
         if {[acc::has_cycle $m $c]} { set E [f [num $m ${p}energy_cycle_J] 1e15] }
         set row "[f [num $m ${p}cin_rise_F] 1e15]/[f [num $m ${p}cin_fall_F] 1e15] | $E | [f [num $m ${p}tpd_rise_s] 1e6]/[f [num $m ${p}tpd_fall_s] 1e6] | [f [num $m ${p}dcd_s] 1e6] | [f [num $m ${p}tpd_rise_idle_s] 1e6]/[f [num $m ${p}tpd_fall_idle_s] 1e6]"

@@ -8,7 +8,8 @@
 #   capacitor within cref_tol, static current stopped moving (drift <= drift_max), every figure measured
 #   (delays, DCD, Cin, kickback; with the static run also energies and idle delays).
 # Reported, not judged here: DCD |tpd_rise - tpd_fall| and the kickback (A's largest reversal while the cell
-# switches, mV and % of VDDL, recross of 50 %), compared with the targets of the cell's spec elsewhere.
+# switches, mV and % of A's supply, recross of 50 %; a figure of a VDDL input: kickback_applies says whether it is
+# one), compared with the targets of the cell's spec elsewhere.
 source [file join [file dirname [info script]] sim_common.tcl]
 lassign $argv measf expf rpt title
 namespace eval gate {
@@ -91,6 +92,11 @@ foreach c $conds {
         puts $o "$c.dcd [fmt [num $m ${p}dcd_s] 1e9 ns] (|tpd_rise - tpd_fall|)"
         # kickback (a reported figure, not a gate here): A's largest reversal against its direction of
         # travel while the cell switches, worst of the checked edges; recross = back through 50 % of VDDL
+        # the kickback is a figure of a VDDL input (issue 5: a weak subthreshold driver pushed back by the cell); an
+        # input at VDDH (its spec's input_level, e.g. a VDDH -> VDDL cell) is driven by a 1.8 V chain: its reversal is
+        # measured and printed the same way (% of VDDH) but it is no kickback figure (no target, no independent check)
+        set insup [expr {[dict exists $m input_supply] ? [dict get $m input_supply] : "vddl"}]
+        puts $o "$c.kickback_applies [expr {$insup eq "vddl" ? "yes: A at VDDL" : "no: A at [string toupper $insup] ([fmt $vsa 1 V]), driven by a 1.8 V chain; its reversal below is in % of [string toupper $insup], reported only"}]"
         foreach dn {rise fall} {
             set kv [num $m ${p}kickback_${dn}_V]
             set rc [expr {[dict exists $m ${p}kickback_${dn}_recross] ? [dict get $m ${p}kickback_${dn}_recross] : "NA"}]

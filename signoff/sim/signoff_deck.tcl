@@ -108,6 +108,8 @@ foreach d $duts {
     lappend benches [list $tag $kind $s $insup $xsup $positive [join $lines \n]]
 }
 set includes [lsort -unique $includes]
+# any DUT behind a VDDH chain (a VDDH -> VDDL cell): its ns edges need the breakpoints of sim::fast_bp_*
+set fast [expr {[llength [lsearch -all -exact -index 3 $benches vddh]] > 0}]
 
 # pwl text for a list of segments {value length_s checked}, edge of the ideal source `edge` s
 proc pwl_of {segs edge} {
@@ -164,18 +166,36 @@ foreach section $corners::signoff_sections {
         lassign [pwl_of $ssegs $edge] spwl ststop
         set stmax [expr {$hold/$sim::static_steps}]
         # dense breakpoints over the slow-cycle edges (the starts of the two holds, L + idle_windows x T each)
-        set bpl "0 0"; set bv 0; set nbp 0
+        set bpts {}
         set tseg 0.0
         foreach s [lrange $ssegs 0 end-[llength $sim::hold_bits]] { set tseg [expr {$tseg+[lindex $s 1]}] }
+        set hstarts {}
         foreach h [lrange $ssegs end-[expr {[llength $sim::hold_bits]-1}] end] {
+            lappend hstarts $tseg
             set d [expr {$T/$sim::dense_steps}]
             set n [expr {int(ceil(($L+$sim::idle_windows*$T)/$d))}]
-            for {set m 1} {$m <= $n} {incr m} {
-                set bv [expr {1-$bv}]
-                append bpl [format " %.12e %d" [expr {$tseg+$m*$d}] $bv]
-                if {[incr nbp] % 6 == 0} { append bpl "\n+" }
-            }
+            for {set m 1} {$m <= $n} {incr m} { lappend bpts [expr {$tseg+$m*$d}] }
             set tseg [expr {$tseg+[lindex $h 1]}]
+        }
+        # a DUT whose input chain runs on VDDH: the chain's sub-ns edge resolved (sim::fast_bp_*) after every bit
+        # edge of the function run and after the static run's hold edges
+        if {$fast} {
+            set te {}; set t 0.0; set pv 0
+            foreach s $fsegs { lassign $s v n; if {$v != $pv} { lappend te $t }; set pv $v; set t [expr {$t+$n}] }
+            foreach t0 [concat $te $hstarts] {
+                set t1 [expr {$t0 + $edge + $sim::fast_bp_tail}]
+                for {set t [expr {$t0 + $sim::fast_bp_from*$edge}]} {$t <= $t1} {set t [expr {$t + $sim::fast_bp_step}]} { lappend bpts $t }
+                set ds [expr {$T/$sim::fast_settle_steps}]
+                for {set t [expr {$t1 + $ds}]} {$t <= $t0 + $sim::fast_settle_frac*$T} {set t [expr {$t + $ds}]} { lappend bpts $t }
+            }
+        }
+        set bpl "0 0"; set bv 0; set nbp 0; set tp 0.0
+        foreach t [lsort -real $bpts] {
+            # merged sets: a point closer than 1 ps to the previous one is the same point
+            if {$t - $tp < 1e-12} continue
+            set bv [expr {1-$bv}]; set tp $t
+            append bpl [format " %.12e %d" $t $bv]
+            if {[incr nbp] % 6 == 0} { append bpl "\n+" }
         }
         append bpl [format " %.12e 0" [expr {$tseg+$sim::idle_windows*$T}]]
         set cir ${section}_[sim::vname $vddl].cir

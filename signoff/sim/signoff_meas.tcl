@@ -103,7 +103,9 @@ foreach line $plan {
         set lat [expr {max($tr-$t1, $tf-$t2)}]; set latmin [expr {min($tr-$t1, $tf-$t2)}]
     }
     puts $o "${p}chain_latency_s [g $lat]"
-    if {$lat eq "" || $lat > $L} {
+    # a VDDH chain's edge must lie within the dense breakpoints of sim::fast_bp_* (signoff_deck.tcl)
+    set Lmax [expr {$insupply eq "vddh" ? min($L, $T*$sim::input_edge_frac + $sim::fast_bp_tail) : $L}]
+    if {$lat eq "" || $lat > $Lmax} {
         # the chain did not switch or is slower than the window plan allows: nothing to sample
         puts $o "${p}chain_ok 0"
         continue

@@ -52,6 +52,22 @@ namespace eval sim {
                                           ;# cell slower than the toggle rate is still caught and resolved (the
                                           ;# kit's inputiso0p_1 takes ~250 us at tt 0.3 V, T 75 us)
     variable input_edge_frac 1e-4         ;# edge of the ideal bit source at the chain input, x T
+    # A DUT whose input is at VDDH (its 20-inverter chain on VDDH, 1.8 V): the chain's output edge takes
+    # ~0.3 ns (20-80 %) and arrives ~2.5 ns plus half the source's edge after the bit (tt 27 C, 2026-12-17), far
+    # below the window's max step (T/2000: 37.5 ns at 0.3 V): ngspice stepped across it in one step (0 -> 1.68 V).
+    # A session holding such a DUT gets a breakpoint every fast_bp_step from fast_bp_from x the source's edge
+    # after each bit edge of both runs to the source's edge + fast_bp_tail; a condition whose VDDH chain latency
+    # falls past that fails (chain_ok 0: signoff_meas.tcl). Each breakpoint costs ~4.5 time points of the whole
+    # session (lsup_1 + lsdn_1 at tt 0.5 V: 100 ps over 20 ns, 18.4k -> 23.4k points, +12 % CPU)
+    variable fast_bp_step 200e-12
+    variable fast_bp_from 0.25
+    variable fast_bp_tail 10e-9
+    # ... and then a breakpoint every T/fast_settle_steps up to fast_settle_frac x T after the bit edge: the
+    # 1.8 V edge kicks the cell's VDDL nodes through its gate-drain capacitance and the first ~200 ns after it set
+    # the slow edge that follows (lsdn_1 at tt 0.3 V 27 C, against a run at T/8000 with idle breakpoints at
+    # T/800: tpd fall -2.7 %, idle fall -5 % without these)
+    variable fast_settle_steps 8000
+    variable fast_settle_frac 0.01
     # --- output load: 5 fF plus the input of one hd inv_1 on its own VDDH supply (a real receiver)
     variable cload 5e-15
     # --- charge meters: series 0 V source -> current-controlled current into an ideal capacitor
@@ -129,14 +145,25 @@ proc sim::pin {cell role} {
     return [lindex $r 0]
 }
 # pin -> bench net map for sim::connect: nets is a dict role -> net (input output vddl vddh gnd); the well
-# pins an extracted netlist may add (VPB/VPWR on VDDH, VNB on VGND) come along
+# pins an extracted netlist may add (VPB/VPWR on VDDH, VNB on VGND) come along. A body pin of the spec (role
+# nwell|pwell, e.g. a VDDL-region cell's VPB/VNB) goes on the net of the supply pin its spec's `body` ties it
+# to (the region's taps do that in a row: VPB on VDDL, VNB on VGND), so its current is that supply's
 proc sim::benchmap {cell nets} {
     set m [dict create VPWR [dict get $nets vddh] VPB [dict get $nets vddh] VNB [dict get $nets gnd]]
-    dict for {p ro} [lib::spec $cell roles] {
+    set roles [lib::spec $cell roles]
+    dict for {p ro} $roles {
+        if {$ro in {nwell pwell}} { set ro [body_role $cell $p] }
         if {![dict exists $nets $ro]} { error "$cell: pin $p has role $ro, which the sign-off benches do not drive" }
         dict set m [string toupper $p] [dict get $nets $ro]
     }
     return $m
+}
+# the role (vddl|vddh|gnd) of the supply pin a body pin is tied to (the spec's `body`: body pin -> supply pin)
+proc sim::body_role {cell pin} {
+    if {![lib::has $cell body] || ![dict exists [lib::spec $cell body] $pin]} { error "$cell: body pin $pin has no supply in its spec's body" }
+    set r [dict get [lib::spec $cell roles] [dict get [lib::spec $cell body] $pin]]
+    if {$r ni {vddl vddh gnd}} { error "$cell: body pin $pin tied to a pin of role $r, not a supply" }
+    return $r
 }
 # the supply role (vddl|vddh) of a pin's level in the spec: key input_level (an input) or output_power (an output)
 proc sim::level_role {cell pin key} {
