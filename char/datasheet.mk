@@ -1,5 +1,7 @@
 # One-page datasheet per cell of the library list (char/datasheet.tcl), generated from the build's reports; no
-# figure typed by hand.
+# figure typed by hand. A well tap's page (no logic: `datasheet.tcl tap`) gives its area, pins, its DC test
+# (build/signoff/dc/<cell>/dc.rpt) and the VDDL region rule; a VDDL-region cell's page gives the region rule too
+# (read from tech/template.tcl), a cell with a stated DC test (its VDDH side off) that test's result.
 #   make datasheet   build/views/<cell>.datasheet.md from build/views/<cell>.lef, build/views/relay_shift__*.lib,
 #                    build/signoff/sim/<cell>.rpt, cells/<family>/<cell>.sizes.tcl, cells/<family>/sizing.rpt,
 #                    tests/UNMET.tsv, the acceptance session's measurements of the cell and of the kit's cells
@@ -33,19 +35,33 @@ DS_ACC     := $(BUILD)/signoff/accept/session
 ds_acc      = $(DS_ACC)/$(1)/meas.tsv $(foreach k,$(ACC_KIT_TAGS),$(DS_ACC)/$(k)/meas.tsv) signoff/sim/kitcells.tcl \
               signoff/sim/accept_report.tcl signoff/sim/sim_common.tcl
 
+# a region cell's page reads the region rule from the template; a cell with a stated DC test gives its result
+ds_region   = $(if $(filter $(1),$(REGION_CELLS)),tech/template.tcl)
+ds_dc       = $(if $(filter $(1),$(DC_OFF) $(DC_TAPS)),$(DC_DIR)/$(1)/dc.rpt)
 define DS_CELL
 $(call ds_md,$(1)) $(DS_DIR)/$(1).rpt &: $(DS_VIEWS)/$(1).lef $(DS_LIBS) $(call ds_sim,$(1)) $(call ds_acc,$(1)) \
     cells/$(call ds_family,$(1))/$(1).sizes.tcl $(wildcard cells/$(call ds_family,$(1))/sizing.rpt) tests/UNMET.tsv \
+    $(call ds_region,$(1)) $(call ds_dc,$(1)) \
     char/datasheet.tcl char/libparse.tcl char/libspec.tcl char/config.tcl cells/library.tcl
 	@mkdir -p $(DS_DIR) $(DS_VIEWS)
 	tclsh char/datasheet.tcl write $(1) $(call ds_md,$(1)).tmp $(DS_DIR)/$(1).rpt $(BUILD) $(DS_VIEWS)/$(1).lef \
 	  $(BUILD)/signoff/sim/$(1).rpt cells/$(call ds_family,$(1))/$(1).sizes.tcl cells/$(call ds_family,$(1))/sizing.rpt \
-	  tests/UNMET.tsv $(DS_KIT_LEF) $(DS_KIT_LIB) $(DS_ACC) $(DS_LIBS) && mv $(call ds_md,$(1)).tmp $(call ds_md,$(1))
-
+	  tests/UNMET.tsv $(DS_KIT_LEF) $(DS_KIT_LIB) $(DS_ACC) $(if $(call ds_region,$(1)),-template $(call ds_region,$(1))) \
+	  $(if $(call ds_dc,$(1)),-dc $(call ds_dc,$(1))) $(DS_LIBS) && mv $(call ds_md,$(1)).tmp $(call ds_md,$(1))
+endef
+define DS_CMP
 $(DS_DIR)/$(1).cmp.rpt: $(call ds_md,$(1)) $(wildcard $(call ds_committed,$(1))) char/datasheet.tcl
 	tclsh char/datasheet.tcl cmp $$@ $(call ds_committed,$(1)) $(call ds_md,$(1)); tail -1 $$@
 endef
-$(foreach c,$(DS_CELLS),$(eval $(call DS_CELL,$(c))))
+# a well tap (no logic): no sign-off sim, no sizes, no acceptance session
+define DS_TAP
+$(call ds_md,$(1)) $(DS_DIR)/$(1).rpt &: $(DS_VIEWS)/$(1).lef $(DS_LIBS) $(call ds_dc,$(1)) tech/template.tcl tests/UNMET.tsv \
+    char/datasheet.tcl char/libparse.tcl char/config.tcl cells/library.tcl $(call sim_spec,$(1))
+	@mkdir -p $(DS_DIR) $(DS_VIEWS)
+	tclsh char/datasheet.tcl tap $(1) $(call ds_md,$(1)).tmp $(DS_DIR)/$(1).rpt $(BUILD) $(DS_VIEWS)/$(1).lef \
+	  $(DC_DIR)/$(1)/dc.rpt tech/template.tcl tests/UNMET.tsv $(DS_LIBS) && mv $(call ds_md,$(1)).tmp $(call ds_md,$(1))
+endef
+$(foreach c,$(DS_CELLS),$(eval $(call $(if $(filter $(c),$(LOGIC_CELLS)),DS_CELL,DS_TAP),$(c)))$(eval $(call DS_CMP,$(c))))
 
 # gate cases on the first cell's regenerated page
 $(DS_DIR)/cases/cases.rpt: $(call ds_md,$(firstword $(DS_CELLS))) tests/cases/datasheet_cases.tsv char/datasheet.tcl

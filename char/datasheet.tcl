@@ -2,6 +2,11 @@
 # read from a report, a view or a committed source named in the page itself).
 #   tclsh char/datasheet.tcl write <cell> <out.md> <gen.rpt> <build-dir> <cell.lef> <signoff-sim.rpt>
 #         <sizes.tcl> <sizing.rpt> <UNMET.tsv> <kit.lef> <kit_tt.lib> <relay_shift__<corner>.lib>...
+#   tclsh char/datasheet.tcl tap <cell> <out.md> <gen.rpt> <build-dir> <cell.lef> <dc.rpt> <template.tcl> <UNMET.tsv>
+#         <relay_shift__<corner>.lib>...      a well tap (spec `kind welltap`, no logic): area, pins, its DC test
+#         (signoff/sim/dc_test.tcl), the VDDL region rule
+#   (write takes -template <template.tcl> and -dc <dc.rpt> before the Liberty files: a VDDL-region cell's page gives
+#   the region rule, a cell with a stated DC test (its VDDH side off) its result)
 #   tclsh char/datasheet.tcl cmp   <report> <committed.md> <regenerated.md>
 #   tclsh char/datasheet.tcl cases <report> <cases.tsv> <casedir> <regenerated.md>
 # cmp rule (char/datasheet.mk): the same number of lines; on each line the text between numbers equal and
@@ -189,9 +194,152 @@ proc ds::lefpins {leffile macro} {
     return $pins
 }
 
+# the VDDL region rule, read from the template (tech/template.tcl): the REGION RULE comment's bullets and the
+# named numbers of group region with their comments; lines of the page
+proc ds::region_rule {tplf nm} {
+    set lines [split [slurp $tplf] \n]
+    set i [lsearch -regexp $lines {REGION RULE}]
+    set j [lsearch -regexp $lines {^tpl_define region }]
+    if {$i < 0 || $j < $i} { error "no REGION RULE comment before tpl_define region in $tplf" }
+    set L [list "## VDDL region rule (read from [$nm $tplf], lines [expr {$i + 1}]-[expr {$j + 1}] and its group region)"]
+    set b ""
+    foreach l [lrange $lines [expr {$i + 1}] [expr {$j - 1}]] {
+        if {[regexp {^#\s+- (.*)$} $l -> t]} { if {$b ne ""} { lappend L "- $b" }; set b $t; continue }
+        if {[regexp {^#\s+(.*)$} $l -> t]} { append b " $t" }
+    }
+    if {$b ne ""} { lappend L "- $b" }
+    lappend L "" "| number | um | what |" "|---|---|---|"
+    set k [expr {$j + 1}]; set cur ""
+    while {$k < [llength $lines] && ![regexp {^\}} [lindex $lines $k]]} {
+        set l [lindex $lines $k]; incr k
+        if {[regexp {^\s+(\w+)\s+(\S+)\s*;#\s*(.*)$} $l -> key v c]} {
+            if {$cur ne ""} { lappend L $cur }
+            set cur "| $key | $v | $c"
+        } elseif {[regexp {^\s+;#\s*(.*)$} $l -> c]} { append cur " $c" }
+    }
+    if {$cur ne ""} { lappend L "$cur |" }
+    # the table's other rows end with a bar too
+    set L [lmap x $L { expr {[string match "| *" $x] && ![string match "*|" $x] ? "$x |" : $x} }]
+    return $L
+}
+# a DC test report (signoff/sim/dc_test.tcl): {result lines} with the comment lines' limits first
+proc ds::dcrpt {f} {
+    set res "not run"; set lines {}
+    foreach l [split [slurp $f] \n] {
+        if {[regexp {^RESULT (.*)$} $l -> res]} continue
+        if {[string match "# DC test of*" $l] && [string match "*(signoff/sim/*" $l]} continue
+        if {$l ne ""} { lappend lines [regsub {^# } $l ""] }
+    }
+    return [list $res $lines]
+}
+proc ds::lefclass {lef cell} {
+    set in 0
+    foreach line [split [slurp $lef] \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> m]} { set in [expr {$m eq $cell}] }
+        if {$in && [regexp {^\s*CLASS\s+([^;]+);} $line -> c]} { return [string trim $c] }
+    }
+    return -
+}
+# the Liberty cell of every corner that has it: dict corner -> {lib lb c}
+proc ds::libs_of {cell libs} {
+    set LIB [dict create]
+    foreach lib $libs {
+        set tree [libparse::read $lib]
+        set lb [lindex [groups $tree library] 0]
+        set k [lindex [attr $lb default_operating_conditions] 0]
+        if {[catch {libcell $tree $cell} c]} continue
+        dict set LIB $k [dict create lib $lib lb $lb c $c]
+    }
+    return $LIB
+}
+# the pins table of a page: LEF direction, use, layers and the Liberty's view of each pin
+proc ds::pin_rows {lpins LIB corners} {
+    set L [list "| pin | LEF direction, use, layers | Liberty |" "|---|---|---|"]
+    set c0 [expr {[llength $corners] ? [dict get $LIB [lindex $corners 0] c] : {}}]
+    foreach p [dict keys $lpins] {
+        set lp [dict get $lpins $p]
+        set lib "-"
+        set pg [groups $c0 pg_pin $p]
+        if {[llength $pg]} {
+            set lib "pg_pin [attr [lindex $pg 0] pg_type], [join [lmap k $corners {format "%s V (%s)" [lindex [voltage [dict get $LIB $k lb] $p] 0] $k}] {, }]"
+        } elseif {[llength [groups $c0 pin $p]]} {
+            set pb [group1 $c0 pin $p]
+            set lib "[attr $pb direction], related_power_pin [attr $pb related_power_pin]"
+            if {[set isl [attr $pb input_signal_level {}]] ne ""} { append lib ", input_signal_level $isl" }
+        }
+        lappend L "| $p | [dict get $lp direction], [dict get $lp use], [join [dict get $lp layers] { + }] | $lib |"
+    }
+    return $L
+}
+# the rows of UNMET.tsv naming the cell
+proc ds::unmet_rows {unmetf cell nm} {
+    set L [list "## Figures not yet met ([$nm $unmetf])"]
+    set un 0
+    foreach line [split [slurp $unmetf] \n] {
+        if {[string match "#*" $line] || [string match "figure\t*" $line] || ![string match "*$cell*" $line]} continue
+        lassign [split $line \t] fig tgt meas iss
+        lappend L "- $fig: target $tgt; measured $meas (issue $iss)"
+        incr un
+    }
+    if {!$un} { lappend L "- none" }
+    return [list $L $un]
+}
+
+# ---------------------------------------------------------------- a well tap's page
+proc ds::write_tap {cell out genrpt build lef dcrpt tplf unmetf libs} {
+    set top [pwd]
+    set disp [list [file normalize $build]/ build/ [file normalize $top]/ ""]
+    if {[info exists ::env(PDK_ROOT)]} { lappend disp [file normalize $::env(PDK_ROOT)]/ {$PDK_ROOT/} }
+    set nm [lambda_name $disp]
+    set L {}; set gen {}; set missing {}
+    lassign [lefsize $lef $cell] w h -
+    set area [expr {$w * $h}]
+    set LIB [libs_of $cell $libs]
+    set corners [dict keys $LIB]
+    if {![llength $corners]} { lappend missing "the cell in the Liberty ([join [lmap l $libs {$nm $l}] {, }])" }
+    lappend L "# $cell: [lib::spec $cell what]"
+    lappend L "Generated by char/datasheet.tcl (\`make datasheet\`, copied here by \`make views\`) from [$nm $lef], [join [lmap l $libs {$nm $l}] {, }], [$nm $dcrpt], [$nm $tplf], [$nm $unmetf]. Do not edit."
+    lappend L ""
+    lappend L "**Function** none: a cell with no logic (spec kind [lib::spec $cell kind], LEF CLASS [lefclass $lef $cell]): no devices, no timing arcs; it ties the VDDL region's n-well band to VDDL and the substrate to VGND. Liberty: area [expr {[llength $corners] ? [attr [dict get $LIB [lindex $corners 0] c] area] : "-"}] and pg_pins only."
+    lappend L {*}[pin_rows [lefpins $lef $cell] $LIB $corners]
+    lappend L ""
+    lappend L "**Area** (LEF SIZE) $w x $h um = [g $area] um2, site [lefsite $lef $cell]."
+    dict set gen area_um2 [g $area]
+    dict set gen liberty_corners [llength $corners]
+    # the stated DC test
+    if {![file exists $dcrpt]} {
+        lappend missing "DC test report [$nm $dcrpt]"
+        lappend L "## DC test: not run yet ([$nm $dcrpt] does not exist)"
+        set dres "not run"
+    } else {
+        lassign [dcrpt $dcrpt] dres dl
+        lappend L "## DC test ([$nm $dcrpt], RESULT $dres; signoff/sim/dc_test.tcl, a cell with no logic gets it instead of the sign-off sim)"
+        foreach l $dl { lappend L "- $l" }
+    }
+    dict set gen dc_result [string map {{ } _} $dres]
+    lappend L {*}[region_rule $tplf $nm]
+    lassign [unmet_rows $unmetf $cell $nm] ul un
+    lappend L {*}$ul
+    dict set gen unmet_rows $un
+    set f [open $out w]; puts $f [join $L \n]; close $f
+    set r [open $genrpt w]
+    puts $r "# $cell datasheet (a well tap): [$nm $out] ([llength $L] lines) from the reports it names"
+    puts $r "datasheet_lines [llength $L]"
+    dict for {k v} $gen { puts $r "$k $v" }
+    foreach m $missing { puts $r "# missing $m" }
+    puts $r [expr {[llength $missing] ? "RESULT FAIL page written without its [join $missing { and }]" : "RESULT PASS"}]
+    close $r
+}
+
 # ---------------------------------------------------------------- write
 proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef kitlib accdir libs} {
     variable kit_cells
+    # options before the Liberty files: -template <template.tcl> (a region cell's rule), -dc <dc.rpt> (a DC test)
+    set tplf ""; set dcf ""
+    while {[lindex $libs 0] in {-template -dc}} {
+        set libs [lassign $libs o v]
+        if {$o eq "-template"} { set tplf $v } else { set dcf $v }
+    }
     set top [pwd]
     # how a source is named in the page: build/... , $PDK_ROOT/..., or relative to the project
     set disp [list [file normalize $build]/ build/ [file normalize $top]/ ""]
@@ -247,21 +395,7 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
     lappend L "  $pin_in --\[$lstype>\]-- $pin_out"
     lappend L {```}
     # --- pins
-    lappend L "| pin | LEF direction, use, layers | Liberty |"
-    lappend L "|---|---|---|"
-    foreach p [dict keys $lpins] {
-        set lp [dict get $lpins $p]
-        set lib "-"
-        set pg [groups $c0 pg_pin $p]
-        if {[llength $pg]} {
-            set lib "pg_pin [attr [lindex $pg 0] pg_type], [join [lmap k $corners {format "%s V (%s)" [lindex [voltage [dict get $LIB $k lb] $p] 0] $k}] {, }]"
-        } elseif {[llength [groups $c0 pin $p]]} {
-            set pb [group1 $c0 pin $p]
-            set lib "[attr $pb direction], related_power_pin [attr $pb related_power_pin]"
-            if {[set isl [attr $pb input_signal_level {}]] ne ""} { append lib ", input_signal_level $isl" }
-        }
-        lappend L "| $p | [dict get $lp direction], [dict get $lp use], [join [dict get $lp layers] { + }] | $lib |"
-    }
+    lappend L {*}[pin_rows $lpins $LIB $corners]
     # --- operating range and area
     set ivr [attr $c0 input_voltage_range]; set ovr [attr $c0 output_voltage_range]
     lappend L ""
@@ -273,7 +407,7 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
     if {![file exists $simrpt]} {
         lappend L "## Sign-off simulation: not run yet ([$nm $simrpt] does not exist)"
     } else {
-    lappend L "## Sign-off simulation ([$nm $simrpt], RESULT $simresult): extracted netlist behind the 20-inverter VDDL chain; delay A 50 % -> X 50 %, energy per cycle (0->1->0, VDDH + VDDL, static part removed) at the pattern's toggle rate (after a long idle: see the report)"
+    lappend L "## Sign-off simulation ([$nm $simrpt], RESULT $simresult): extracted netlist behind the 20-inverter $din chain; delay A 50 % -> X 50 %, energy per cycle (0->1->0, VDDH + VDDL, static part removed) at the pattern's toggle rate (after a long idle: see the report)"
     lappend L "| condition | devices | tpd rise / fall (us) | energy per cycle (fJ) | static $pin_in=0 VDDH / VDDL (pA) | static $pin_in=1 VDDH / VDDL (pA) | Cin rise / fall (fF) | $pin_out low / high (V, to 1 mV) | result |"
     lappend L "|---|---|---|---|---|---|---|---|---|"
     foreach c $conds {
@@ -359,16 +493,23 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
     }
     dict set gen devices [dict size $devs]
 
-    # --- figures not yet met
-    lappend L "## Figures not yet met ([$nm $unmetf])"
-    set un 0
-    foreach line [split [slurp $unmetf] \n] {
-        if {[string match "#*" $line] || [string match "figure\t*" $line] || ![string match "*$cell*" $line]} continue
-        lassign [split $line \t] fig tgt meas iss
-        lappend L "- $fig: target $tgt; measured $meas (issue $iss)"
-        incr un
+    # --- a stated DC test of the cell (its VDDH side off: signoff/sim/dc_test.tcl)
+    if {$dcf ne ""} {
+        if {![file exists $dcf]} {
+            lappend missing "DC test report [$nm $dcf]"
+            lappend L "## DC test: not run yet ([$nm $dcf] does not exist)"
+        } else {
+            lassign [dcrpt $dcf] dres dl
+            lappend L "## DC test ([$nm $dcf], RESULT $dres)"
+            foreach l $dl { lappend L "- $l" }
+            dict set gen dc_result [string map {{ } _} $dres]
+        }
     }
-    if {!$un} { lappend L "- none" }
+    # --- the VDDL region rule (a region cell)
+    if {$tplf ne ""} { lappend L {*}[region_rule $tplf $nm] }
+    # --- figures not yet met
+    lassign [unmet_rows $unmetf $cell $nm] ul un
+    lappend L {*}$ul
     dict set gen unmet_rows $un
 
     # --- side by side with the kit: the acceptance session (every cell and the kit's cells in one ngspice
@@ -573,6 +714,10 @@ switch $mode {
     write {
         lassign $argv - cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef kitlib accdir
         ds::write $cell $out $genrpt $build $lef $simrpt $sizesf $sizingrpt $unmetf $kitlef $kitlib $accdir [lrange $argv 13 end]
+    }
+    tap {
+        lassign $argv - cell out genrpt build lef dcrpt tplf unmetf
+        ds::write_tap $cell $out $genrpt $build $lef $dcrpt $tplf $unmetf [lrange $argv 9 end]
     }
     cmp   { ds::cmp {*}[lrange $argv 1 3] }
     cases { ds::cases {*}[lrange $argv 1 4] }

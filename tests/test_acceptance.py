@@ -1,4 +1,4 @@
-"""The acceptance session (signoff/sim.mk): every listed cell's extraction beside the kit's lsbuf_lh_isowell_4 and
+"""The acceptance session (signoff/sim.mk): every listed cell's (with logic) extraction beside the kit's lsbuf_lh_isowell_4 and
 inputiso0p_1 in ONE ngspice session, each behind its own 20-inverter chain, one toggle rate, one load, at VDDL
 0.5/0.3 V x tt/ss x 27/50 C; reports/acceptance.md is its committed report, equal to a fresh one within 1 % per
 number, and every figure type in it agrees with an independent deck. Thin: make targets, then their reports."""
@@ -6,7 +6,8 @@ import re
 
 import pytest
 
-from conftest import BUILD, CELLS, TOP, make, report
+from conftest import BUILD, TOP, cell_spec, make, report
+from test_liberty import LOGIC
 
 ACC = BUILD / "signoff" / "accept"
 KIT = ["lsbuf_lh_isowell_4", "inputiso0p_1"]
@@ -31,13 +32,18 @@ def test_one_session_holds_every_cell_and_the_kit_cells():
     make(str(ACC / "acceptance.md"))
     deck = (ACC / "session" / "session.sp").read_text()
     # one ngspice session: every DUT in it, each with its own chain
-    for c in CELLS + KIT + ["ref_none", "ref_cap"]:
+    for c in LOGIC + KIT + ["ref_none", "ref_cap"]:
         assert f"*   {c} (" in deck, c
     cir = (ACC / "session" / "tt_0v30.cir").read_text()
-    n = len(CELLS) + len(KIT) + 2
+    n = len(LOGIC) + len(KIT) + 2
     assert len(re.findall(r"^Xchain_\d+ ", cir, re.M)) == n, "each device behind its own chain"
-    assert len(re.findall(r"^Cl_\d+ \S+ 0 5e-15$", cir, re.M)) == len(CELLS) + len(KIT), "one load for all"
+    assert len(re.findall(r"^Cl_\d+ \S+ 0 5e-15$", cir, re.M)) == len(LOGIC) + len(KIT), "one load for all"
     assert len(re.findall(r"^Vfn ", cir, re.M)) == 1, "one bit source (one toggle rate)"
+    # each cell's chain on the supply of its input's level (its spec's input_level), its receiver on its output's
+    for c in LOGIC:
+        lvl = cell_spec(c, "input_level").split()[1]
+        out = cell_spec(c, "output_power").split()[1]
+        assert re.search(rf"^\* DUT \d+: cell:{c}:\S+ \(input chain on {lvl}, output on {out}\)$", cir, re.M), (c, lvl, out)
     assert "session-done" in (ACC / "session" / "session.log").read_text()
 
 
@@ -46,13 +52,16 @@ def test_report_every_cell_every_condition():
     t = _tables((ACC / "acceptance.md").read_text())
     assert sorted(t) == sorted(CONDS), sorted(t)
     for c in CONDS:
-        for cell in CELLS + KIT:
+        for cell in LOGIC + KIT:
             row = t[c].get(cell)
             assert row and len(row) == 10, (c, cell, row)
-        for cell in CELLS:
+        for cell in LOGIC:
             # our cells switch rail to rail at every condition; their figures are all measured
             assert t[c][cell][1] == "yes", (c, cell, t[c][cell][1])
             assert "NA" not in " ".join(t[c][cell][2:]), (c, cell, t[c][cell])
+            # the kickback is a figure of a VDDL input: n/a for an input at VDDH, a figure for the others
+            vddh_in = cell_spec(cell, "input_level").split()[1] == "VDDH"
+            assert (t[c][cell][9] == "n/a (A at VDDH)") == vddh_in, (c, cell, t[c][cell][9])
         for k in KIT:
             # a kit cell that does not follow says so with its output levels
             sw = t[c][k][1]
@@ -72,7 +81,7 @@ def test_report_gate_cases():
     assert result == "PASS", text
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_every_figure_type_agrees_with_an_independent_deck(cell):
     make("acceptance-check")
     d, result = report(ACC / "indep" / f"{cell}.rpt")
@@ -84,7 +93,7 @@ def test_every_figure_type_agrees_with_an_independent_deck(cell):
         assert f in names, f
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_independent_check_cases(cell):
     make("acceptance-check")
     text = (ACC / "indep" / f"{cell}.cases.rpt").read_text()
@@ -94,7 +103,7 @@ def test_independent_check_cases(cell):
 
 def test_datasheets_take_the_kit_rows_from_the_session():
     make("datasheet")
-    for cell in CELLS:
+    for cell in LOGIC:
         page = (BUILD / "views" / f"{cell}.datasheet.md").read_text()
         side = page[page.index("## Side by side with the kit"):]
         assert "acceptance session" in side.splitlines()[0]

@@ -7,6 +7,7 @@ import subprocess
 import pytest
 
 from conftest import BUILD, CASES, CELLS, TOP, built, case_rows, make, report
+from test_liberty import LOGIC, TAPS
 
 DS = BUILD / "char" / "datasheet"
 
@@ -20,7 +21,12 @@ def sizing_conditions(cell):
     return int(r.stdout)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+def region_cells():
+    r = subprocess.run(["tclsh", str(TOP / "cells" / "library.tcl"), "region"], capture_output=True, text=True, check=True)
+    return r.stdout.split()
+
+
+@pytest.mark.parametrize("cell", LOGIC)
 def test_datasheet_generated(cell):
     """The page is written from every source it names: all sign-off conditions, Liberty corners, sizing
     conditions and devices, and the kit lines it cites."""
@@ -33,6 +39,31 @@ def test_datasheet_generated(cell):
     assert int(d["sizing_conditions"]) == sizing_conditions(cell)
     assert int(d["devices"]) >= 1
     assert int(d["kit_sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4_input_voltage_range_line"]) > 0
+
+
+@pytest.mark.parametrize("cell", TAPS)
+def test_tap_datasheet_generated(cell):
+    """A well tap's page (no logic): its area, pins, its DC test's result and the region rule, from the reports."""
+    rpt = DS / f"{cell}.rpt"
+    make(str(BUILD / "views" / f"{cell}.datasheet.md"))
+    d, result = report(rpt)
+    assert result == "PASS", result
+    assert d["dc_result"] == "PASS", d
+    assert int(d["liberty_corners"]) >= 2
+    page = (BUILD / "views" / f"{cell}.datasheet.md").read_text()
+    for part in ("**Area** (LEF SIZE)", "| VDDL |", "| VDDH |", "| VGND |", "## DC test (", "## VDDL region rule (read from tech/template.tcl"):
+        assert part in page, part
+
+
+@pytest.mark.parametrize("cell", region_cells())
+def test_region_datasheet_states_the_rule(cell):
+    """Every VDDL-region cell's page states the region rule read from tech/template.tcl (bullets and numbers)."""
+    make(str(BUILD / "views" / f"{cell}.datasheet.md"))
+    page = (BUILD / "views" / f"{cell}.datasheet.md").read_text()
+    rule = page[page.index("## VDDL region rule"):]
+    assert rule.count("\n- ") >= 4, rule
+    for k in ("edge_gap", "tap_reach", "tap_pitch"):
+        assert f"| {k} |" in rule, k
 
 
 @pytest.mark.parametrize("cell", CELLS)
