@@ -41,18 +41,6 @@ proc dc::run {dir deck} {
     catch {exec sh -c "cd $dir && OMP_NUM_THREADS=1 ngspice -b $deck > [file rootname $deck].log 2>&1"}
     return [slurp $dir/[file rootname $deck].log]
 }
-# `print` lines of the log: dict name -> value (the control blocks print `name = value`)
-proc dc::printed {log} {
-    set d [dict create]
-    foreach l [split $log \n] { if {[regexp {^(\S+)\s+=\s+(\S+)} $l -> k v]} { dict set d [string tolower $k] $v } }
-    return $d
-}
-proc dc::pins_by_role {cell} {
-    set r [dict create]
-    dict for {p ro} [lib::spec $cell roles] { dict lappend r $ro $p }
-    return $r
-}
-
 # ---- the region row: .mag of <tap> | cells | <tap> MY from FIXED_BBOX widths; Magic flattens and extracts it
 proc dc::bbox {mag} {
     if {![regexp -line {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} [slurp $mag] -> x0 y0 x1 y1]} { error "no FIXED_BBOX in $mag" }
@@ -145,47 +133,93 @@ proc dc::row_nets {aliases} {
     return $map
 }
 
-# ---- test 1: a well tap (its own extraction, and its region row with every listed region cell with logic)
+# ---- test 1: a well tap (its own extraction, and its region rows with every listed region cell with logic), in
+# one ngspice deck: the tap alone, each row (its own supply meters, nets prefixed by the row's name) and the row's
+# logic cells alone (their bodies tied by the bench), one operating point per sign-off VDDL and input state
 proc dc::tap {tap outdir} {
-    variable tap_leak; variable well_mv
     file mkdir $outdir
     set logic [lmap c [lib::region] { expr {$c in [lib::logic] ? $c : [continue]} }]
     set nt [ntaps_of $tap]
     if {$nt < 2} { error "$tap has $nt VDDL ntap contact(s): the just-inside row (one cut, one left) needs two" }
-    set rows [list row 0 row_one [expr {$nt - 1}] row_none 0]
-    dict set m ntap_contacts $nt
-    set m [dict create]
-    dict set m tap $tap
-    dict set m row_cells [join $logic ,]
-    # (1) the tap alone
+    set m [dict create tap $tap row_cells [join $logic ,] ntap_contacts $nt]
+    set incl {}; set lines {}; set ins {}; set prints {}
+    # (1) the tap alone, its supplies metered
     set net [file join $dc::top build signoff ext $tap.spice]
-    set pins [sim::subckt_pins $net $tap]
+    lappend incl ".include $net"
     set roles [lib::spec $tap roles]
-    set conn [lmap p $pins { set ro [dict get $roles $p]; expr {$ro eq "gnd" ? "vgm" : "${ro}m"} }]
-    set d "* DC test: $tap alone (signoff/sim/dc_test.tcl)\n[header].include $net\n"
-    append d "VL vddl 0 0.3\nVH vddh 0 $corners::vddh_nom\nVG vg 0 0\nVml vddl vddlm 0\nVmh vddh vddhm 0\nVmg vg vgm 0\nX1 $conn $tap\n"
-    append d ".control\n"
-    foreach v $corners::signoff_vddl {
-        append d "alter VL dc=$v\nop\nprint i(vml) i(vmh) i(vmg)\necho dc_op_done\n"
-    }
-    append d "quit\n.endc\n.end\n"
-    file mkdir $outdir/alone
-    spit $outdir/alone/alone.sp $d
-    set p [printed_all [run $outdir/alone alone.sp]]
-    foreach v $corners::signoff_vddl k [lrange $p 0 end] {
-        foreach s {vml vmh vmg} n {vddl vddh vgnd} { dict set m alone.[sim::vname $v].i_${n}_A [dict get $k i($s)] }
-    }
-    # (2) the region rows: intact, one ntap contact of the tap left (just inside), none left (the fault)
-    foreach {r keep} $rows {
+    set conn [lmap p [sim::subckt_pins $net $tap] { dict get {vddl t_vddl vddh t_vddh gnd t_vgnd} [dict get $roles $p] }]
+    lappend lines "Vtml vl t_vddl 0" "Vtmh vh t_vddh 0" "Vtmg 0 t_vgnd 0" "XT $conn $tap"
+    lappend prints i(vtml) i(vtmh) i(vtmg)
+    # (2) the region rows: intact, one ntap contact of the tap cut (just inside), every one cut (the fault)
+    set rows {}
+    foreach {r keep} [list row 0 row_one [expr {$nt - 1}] row_none 0] {
         set dir $outdir/$r
         file delete -force $dir
         set insts [row_mag $dir $r $tap $logic]
         if {$r ne "row"} { dict set m $r.contacts_cut [cut_ntap $dir $tap $keep] }
         dict set m $r.instances [join $insts ,]
-        if {[catch {row_test $dir $r $logic} res]} {
-            dict set m $r.error [string map {\n { }} $res]
-        } else {
-            dict for {k v} $res { dict set m $r.$k $v }
+        if {[catch {row_parts $dir $r $logic} parts]} { dict set m $r.error [string map {\n { }} $parts]; continue }
+        lappend rows $r
+        dict set W $r [dict get $parts wells]
+        dict set m $r.wells [join [dict get $parts wells] ,]
+        lappend lines "V${r}_ml vl ${r}_vddl 0" "V${r}_mh vh ${r}_vddh 0" {*}[dict get $parts lines]
+        lappend ins {*}[dict get $parts ins]
+        lappend prints i(v${r}_ml) i(v${r}_mh) {*}[lmap w [dict get $parts wells] {string cat v( $w )}]
+    }
+    # (3) the same cells alone, bodies tied by the bench (spec body), their own supplies metered
+    foreach c $logic {
+        set cn [file join $dc::top build signoff ext $c.spice]
+        lappend incl ".include $cn"
+        set ro [lib::spec $c roles]
+        set conn {}
+        foreach p [sim::subckt_pins $cn $c] {
+            set x [dict get $ro $p]
+            if {$x in {nwell pwell}} { set x [sim::body_role $c $p] }
+            lappend conn [dict get [dict create vddl a_vddl vddh a_vddh gnd 0 input a_in_${c}_0 output a_out_$c] $x]
+        }
+        lappend lines "XA_$c [join $conn] $c"
+        lappend ins a_in_${c}_0
+    }
+    lappend lines "Vaml vl a_vddl 0" "Vamh vh a_vddh 0"
+    lappend prints i(vaml) i(vamh)
+    # every input at its own level (its spec's input_level) when sel = 1, at 0 V when sel = 0
+    set k 0
+    foreach n [lsort -unique $ins] {
+        regexp {in_(.+)_\d+$} $n -> c
+        set lv [dict get {vddl vl vddh vh} [sim::level_role $c [sim::pin $c input] input_level]]
+        lappend lines "B[incr k] $n 0 V=v(sel)*v($lv)"
+    }
+    set d "* DC test of well tap $tap: alone, region rows [join $rows {, }] (flat extractions) and their cells alone (signoff/sim/dc_test.tcl)\n"
+    append d "[header][join $incl \n]\nVL vl 0 0.3\nVH vh 0 $corners::vddh_nom\nVsel sel 0 0\n[join $lines \n]\n.control\n"
+    set nops 0
+    foreach v $corners::signoff_vddl {
+        foreach st {0 1} {
+            append d "alter VL dc=$v\nalter Vsel dc=$st\nop\n"
+            foreach x $prints { append d "print $x\n" }
+            append d "echo dc_op_done\n"
+            incr nops
+        }
+    }
+    append d "quit\n.endc\n.end\n"
+    spit $outdir/dc.sp $d
+    set ops [printed_all [run $outdir dc.sp]]
+    if {[llength $ops] < $nops} { error "ngspice gave [llength $ops] of $nops operating points ($outdir/dc.log)" }
+    set i 0
+    foreach v $corners::signoff_vddl {
+        foreach st {0 1} {
+            set o [lindex $ops $i]; incr i
+            set vn [sim::vname $v]
+            if {$st == 0} { foreach s {vtml vtmh vtmg} n {vddl vddh vgnd} { dict set m alone.$vn.i_${n}_A [dict get $o i($s)] } }
+            foreach r $rows {
+                set p $r.$vn.A$st
+                dict set m $p.i_vddl_A [dict get $o i(v${r}_ml)]
+                dict set m $p.i_vddh_A [dict get $o i(v${r}_mh)]
+                dict set m $p.i_vddl_own_A [dict get $o i(vaml)]
+                dict set m $p.i_vddh_own_A [dict get $o i(vamh)]
+                set worst 0.0
+                foreach w [dict get $W $r] { set off [expr {abs([dict get $o [string tolower v($w)]] - $v)}]; if {$off > $worst} { set worst $off } }
+                dict set m $p.well_off_V $worst
+            }
         }
     }
     return $m
@@ -209,84 +243,28 @@ proc dc::printed_all {log} {
     if {[dict size $cur]} { lappend r $cur }
     return $r
 }
-# one region row: flat extraction, the bench, op at each VDDL x input state; the cells alone beside it
-proc dc::row_test {dir name logic} {
+# one region row's part of the deck: its flat extraction's devices with the nets on the bench (prefix <name>_:
+# supplies <name>_vddl / <name>_vddh (the row's meters), inputs <name>_in_<cell>_<k>, other nets apart); returns
+# dict lines, wells (every pfet's body net), ins (the input nets)
+proc dc::row_parts {dir name logic} {
     lassign [extract_flat $dir $name] sp ext
     set map [row_nets [aliases $ext]]
-    # the flat netlist's device lines, nets renamed onto the bench
-    set body {}; set wells {}
+    set lines {}; set wells {}
     set txt [regsub -all {\n\+} [slurp $sp] " "]
     foreach l [split $txt \n] {
         if {![regexp {^X\S*\s} $l]} continue
         set w [split [regsub -all {\s+} [string trim $l] " "] " "]
         lassign $w nm d g s b model
-        set nets [lmap n [list $d $g $s $b] { expr {[dict exists $map $n] ? [dict get $map $n] : "n_[regsub -all {[^A-Za-z0-9_]} $n _]"} }]
+        set nets [lmap n [list $d $g $s $b] {
+            set x [expr {[dict exists $map $n] ? [dict get $map $n] : "n_[regsub -all {[^A-Za-z0-9_]} $n _]"}]
+            expr {$x eq "0" ? 0 : "${name}_$x"}
+        }]
         if {[string match *pfet* $model]} { lappend wells [lindex $nets 3] }
-        lappend body "XR$nm [join $nets] [join [lrange $w 5 end]]"
+        lappend lines "X${name}_$nm [join $nets] [join [lrange $w 5 end]]"
     }
     if {![llength $wells]} { error "no pfet in the row: nothing to test the band on" }
-    set wells [lsort -unique $wells]
-    set ins [lsort -unique [lmap n [dict values $map] { expr {[string match in_* $n] ? $n : [continue]} }]]
-    # the same cells alone, bodies tied by the bench (spec body), their own supplies metered
-    set alone {}; set incl {}
-    foreach c $logic {
-        set net [file join $dc::top build signoff ext $c.spice]
-        lappend incl ".include $net"
-        set ro [lib::spec $c roles]
-        set conn {}
-        foreach p [sim::subckt_pins $net $c] {
-            set r [dict get $ro $p]
-            if {$r in {nwell pwell}} { set r [sim::body_role $c $p] }
-            lappend conn [dict get [dict create vddl avddl vddh avddh gnd 0 input ain_$c output aout_$c] $r]
-        }
-        lappend alone "XA_$c [join $conn] $c"
-    }
-    set d "* DC test: region row $name, flat extraction (signoff/sim/dc_test.tcl)\n[header][join $incl \n]\n"
-    append d "VL vl 0 0.3\nVH vh 0 $corners::vddh_nom\nVml vl vddl 0\nVmh vh vddh 0\nVmal vl avddl 0\nVmah vh avddh 0\n"
-    # every input at its own level: the input level of its spec (a VDDH input at VDDH)
-    set srcs {}
-    foreach n $ins {
-        regexp {^in_(.+)_\d+$} $n -> c
-        lappend srcs [list $n $c]
-    }
-    foreach c $logic { lappend srcs [list ain_$c $c] }
-    set k 0
-    foreach s $srcs {
-        lassign $s n c
-        set lv [dict get {vddl vl vddh vh} [sim::level_role $c [sim::pin $c input] input_level]]
-        append d "B[incr k] $n 0 V=v(sel)*v($lv)\n"
-    }
-    append d "Vsel sel 0 0\n[join $body \n]\n[join $alone \n]\n.control\n"
-    set nops 0
-    foreach v $corners::signoff_vddl {
-        foreach st {0 1} {
-            append d "alter VL dc=$v\nalter Vsel dc=$st\nop\n"
-            append d "print i(vml) i(vmh) i(vmal) i(vmah) v(vl)\n"
-            foreach w $wells { append d "print v($w)\n" }
-            append d "echo dc_op_done\n"
-            incr nops
-        }
-    }
-    append d "quit\n.endc\n.end\n"
-    spit $dir/dc.sp $d
-    set ops [printed_all [run $dir dc.sp]]
-    if {[llength $ops] < $nops} { error "ngspice gave [llength $ops] of $nops operating points ($dir/dc.log)" }
-    set r [dict create wells [join $wells ,]]
-    set i 0
-    foreach v $corners::signoff_vddl {
-        foreach st {0 1} {
-            set o [lindex $ops $i]; incr i
-            set p [sim::vname $v].A$st
-            dict set r $p.i_vddl_A [dict get $o i(vml)]
-            dict set r $p.i_vddh_A [dict get $o i(vmh)]
-            dict set r $p.i_vddl_own_A [dict get $o i(vmal)]
-            dict set r $p.i_vddh_own_A [dict get $o i(vmah)]
-            set worst 0.0
-            foreach w $wells { set off [expr {abs([dict get $o [string tolower v($w)]] - $v)}]; if {$off > $worst} { set worst $off } }
-            dict set r $p.well_off_V $worst
-        }
-    }
-    return $r
+    set ins [lsort -unique [lmap n [dict values $map] { expr {[string match in_* $n] ? "${name}_$n" : [continue]} }]]
+    return [dict create lines $lines wells [lsort -unique $wells] ins $ins]
 }
 
 # ---- test 2: the VDDH side off, at a VDDL-powered cell with a VDDH input
