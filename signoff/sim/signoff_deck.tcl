@@ -111,6 +111,19 @@ set includes [lsort -unique $includes]
 # any DUT behind a VDDH chain (a VDDH -> VDDL cell): its ns edges need the breakpoints of sim::fast_bp_*
 set fast [expr {[llength [lsearch -all -exact -index 3 $benches vddh]] > 0}]
 
+# pwl text of a breakpoints-only source: a corner at every time of the list (sorted; points closer than 1 ps to
+# the previous one merged), ending at tend
+proc bp_pwl {times tend} {
+    set bpl "0 0"; set bv 0; set nbp 0; set tp 0.0
+    foreach t [lsort -real $times] {
+        if {$t - $tp < 1e-12} continue
+        set bv [expr {1-$bv}]; set tp $t
+        append bpl [format " %.12e %d" $t $bv]
+        if {[incr nbp] % 6 == 0} { append bpl "\n+" }
+    }
+    append bpl [format " %.12e 0" [expr {max($tend, $tp + 1e-12)}]]
+    return $bpl
+}
 # pwl text for a list of segments {value length_s checked}, edge of the ideal source `edge` s
 proc pwl_of {segs edge} {
     set pwl "0 0"; set t 0.0; set prev 0
@@ -178,26 +191,22 @@ foreach section $corners::signoff_sections {
             set tseg [expr {$tseg+[lindex $h 1]}]
         }
         # a DUT whose input chain runs on VDDH: the chain's sub-ns edge resolved (sim::fast_bp_*) after every bit
-        # edge of the function run and after the static run's hold edges
+        # edge of the function run (their own source, Vbpf: flattened before the static runs, whose quiet first
+        # window they would only fill) and after the static run's hold edges
+        set fbpts {}
         if {$fast} {
             set te {}; set t 0.0; set pv 0
             foreach s $fsegs { lassign $s v n; if {$v != $pv} { lappend te $t }; set pv $v; set t [expr {$t+$n}] }
             foreach t0 [concat $te $hstarts] {
+                set into [expr {$t0 in $hstarts ? "bpts" : "fbpts"}]
                 set t1 [expr {$t0 + $edge + $sim::fast_bp_tail}]
-                for {set t [expr {$t0 + $sim::fast_bp_from*$edge}]} {$t <= $t1} {set t [expr {$t + $sim::fast_bp_step}]} { lappend bpts $t }
+                for {set t [expr {$t0 + $sim::fast_bp_from*$edge}]} {$t <= $t1} {set t [expr {$t + $sim::fast_bp_step}]} { lappend $into $t }
                 set ds [expr {$T/$sim::fast_settle_steps}]
-                for {set t [expr {$t1 + $ds}]} {$t <= $t0 + $sim::fast_settle_frac*$T} {set t [expr {$t + $ds}]} { lappend bpts $t }
+                for {set t [expr {$t1 + $ds}]} {$t <= $t0 + $sim::fast_settle_frac*$T} {set t [expr {$t + $ds}]} { lappend $into $t }
             }
         }
-        set bpl "0 0"; set bv 0; set nbp 0; set tp 0.0
-        foreach t [lsort -real $bpts] {
-            # merged sets: a point closer than 1 ps to the previous one is the same point
-            if {$t - $tp < 1e-12} continue
-            set bv [expr {1-$bv}]; set tp $t
-            append bpl [format " %.12e %d" $t $bv]
-            if {[incr nbp] % 6 == 0} { append bpl "\n+" }
-        }
-        append bpl [format " %.12e 0" [expr {$tseg+$sim::idle_windows*$T}]]
+        set bpl [bp_pwl $bpts [expr {$tseg+$sim::idle_windows*$T}]]
+        set bpfl [bp_pwl $fbpts $ftstop]
         set cir ${section}_[sim::vname $vddl].cir
         set f [open $outdir/$cir w]
         puts $f "* sign-off circuit: section $section ([sim::speeds $section]), VDDL $vddl V, VDDH $corners::vddh_nom V, [llength $benches] devices"
@@ -215,6 +224,7 @@ foreach section $corners::signoff_sections {
         puts $f "Binh cinh 0 V=v(vddh)*(v(sel)*v(bfn)+(1-v(sel))*v(bst))"
         puts $f "* breakpoints only: every corner of this source is a time point of the static run's slow cycle"
         puts $f "Vbp bp 0 pwl($bpl)\nRbp bp 0 1k"
+        if {$fast} { puts $f "* breakpoints only: the function run's VDDH chain edges (flattened before the static runs)\nVbpf bpf 0 pwl($bpfl)\nRbpf bpf 0 1k" }
         set ics {}
         foreach b $benches {
             puts $f [lindex $b 6]
@@ -225,6 +235,8 @@ foreach section $corners::signoff_sections {
         puts $f ".end"
         close $f
         puts $session "source $cir"
+        # the function runs of every temperature first, then the static runs (each tran starts from its own
+        # operating point: the order changes no result; Vbpf's breakpoints are the function runs' only)
         foreach temp $want {
             set cond [sim::condname $section $temp $corners::vddh_nom $vddl]
             set sp [dict get [sim::speeds $section] pfet]; set sn [dict get [sim::speeds $section] nfet]
@@ -241,8 +253,17 @@ foreach section $corners::signoff_sections {
                 }
             }
             puts $session "destroy all"
-            if {$anyst} {
+            dict for {tag p} $plans {
+                puts $p "$cond $section $temp $corners::vddh_nom $vddl $T $L $hold $ftmax $stmax fn [join [lmap s $fsegs {join $s ,}] { }] st [join [lmap s $ssegs {join $s ,}] { }]"
+            }
+        }
+        if {$anyst} {
+            if {$fast} { puts $session "alter @vbpf\[pwl\] = \[ 0 0 1 0 \]" }
+            foreach temp $want {
+                set cond [sim::condname $section $temp $corners::vddh_nom $vddl]
+                set sp [dict get [sim::speeds $section] pfet]; set sn [dict get [sim::speeds $section] nfet]
                 puts $session "echo \"condition $cond section $section nfet $sn pfet $sp: static run\""
+                puts $session "option temp=$temp"
                 puts $session "alter vsel dc=0"
                 puts $session [format "tran %.6e %.6e 0 %.6e" $stmax $ststop $stmax]
                 foreach b $benches {
@@ -250,9 +271,6 @@ foreach section $corners::signoff_sections {
                     if {$kind ne "ref"} { puts $session "wrdata $tag/$cond.st.dat v(a$s) v(x$s) i(vmh$s) i(vml$s) v(qh$s) v(ql$s)" }
                 }
                 puts $session "destroy all"
-            }
-            dict for {tag p} $plans {
-                puts $p "$cond $section $temp $corners::vddh_nom $vddl $T $L $hold $ftmax $stmax fn [join [lmap s $fsegs {join $s ,}] { }] st [join [lmap s $ssegs {join $s ,}] { }]"
             }
         }
         puts $session "remcirc"

@@ -65,8 +65,10 @@ namespace eval sim {
     # ... and then a breakpoint every T/fast_settle_steps up to fast_settle_frac x T after the bit edge: the
     # 1.8 V edge kicks the cell's VDDL nodes through its gate-drain capacitance and the first ~200 ns after it set
     # the slow edge that follows (lsdn_1 at tt 0.3 V 27 C, against a run at T/8000 with idle breakpoints at
-    # T/800: tpd fall -2.7 %, idle fall -5 % without these)
-    variable fast_settle_steps 8000
+    # T/800: tpd fall -2.7 %, idle fall -5 % without these; T/4000 and T/8000 here differ by < 0.1 %). The function
+    # run's breakpoints are flattened before the static runs (signoff_deck.tcl: Vbpf), whose quiet first window
+    # they only filled (tt 0.3 V, every DUT of the session: static points 13.0k -> 8.6k)
+    variable fast_settle_steps 4000
     variable fast_settle_frac 0.01
     # --- output load: 5 fF plus the input of one hd inv_1 on its own VDDH supply (a real receiver)
     variable cload 5e-15
