@@ -7,7 +7,7 @@ import re
 import pytest
 
 from conftest import BUILD, TOP, cell_spec, make, report
-from test_liberty import LOGIC
+from conftest import LOGIC
 
 ACC = BUILD / "signoff" / "accept"
 KIT = ["lsbuf_lh_isowell_4", "inputiso0p_1"]

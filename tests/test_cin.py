@@ -6,7 +6,8 @@ off pass."""
 import pytest
 
 from conftest import BUILD, CASES, built, case_rows
-from test_liberty import corners, LOGIC
+from test_liberty import corners
+from conftest import LOGIC
 
 CIN = BUILD / "signoff" / "cin"
 

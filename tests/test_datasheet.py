@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from conftest import BUILD, CASES, CELLS, TOP, built, case_rows, make, report
-from test_liberty import LOGIC, TAPS
+from conftest import LOGIC, TAPS
 
 DS = BUILD / "char" / "datasheet"
 

@@ -5,7 +5,7 @@ kinds it must catch. Each Liberty holds every cell: each cell's own entries are 
 import pytest
 
 from conftest import BUILD, make, report
-from test_liberty import LOGIC
+from conftest import LOGIC
 
 
 @pytest.mark.parametrize("cell", LOGIC)

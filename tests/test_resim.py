@@ -4,7 +4,7 @@ the limit itself, and a copy with that delay halved (item 9) must fail."""
 import pytest
 
 from conftest import BUILD, make, report
-from test_liberty import LOGIC
+from conftest import LOGIC
 
 
 @pytest.mark.parametrize("cell", LOGIC)

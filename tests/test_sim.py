@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 from conftest import BUILD, TOP, cell_spec, make, report
-from test_liberty import LOGIC, TAPS
+from conftest import LOGIC, TAPS
 
 NUM = r"-?[0-9.]+(?:e[-+]?\d+)?"
 FEEDBACK_CELLS = [c for c in LOGIC if "feedback_cut" in cell_spec(c, "damages").split()]

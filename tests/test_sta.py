@@ -4,7 +4,8 @@ tech/corners.tcl); the reported arc equals the Liberty table x the late derate."
 import pytest
 
 from conftest import BUILD, built, case_rows
-from test_liberty import corners, LOGIC
+from test_liberty import corners
+from conftest import LOGIC
 
 
 @pytest.mark.parametrize("corner", corners())

@@ -3,7 +3,7 @@
 import pytest
 
 from conftest import BUILD, CELLS, built, case_rows
-from test_liberty import LOGIC, TAPS
+from conftest import LOGIC, TAPS
 
 
 def test_verilog_delays_are_liberty():
