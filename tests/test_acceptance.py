@@ -34,11 +34,15 @@ def test_one_session_holds_every_cell_and_the_kit_cells():
     # one ngspice session: every DUT in it, each with its own chain
     for c in LOGIC + KIT + ["ref_none", "ref_cap"]:
         assert f"*   {c} (" in deck, c
-    cir = (ACC / "session" / "tt_0v30.cir").read_text()
+    # a condition's circuits: the devices behind VDDL chains, and those behind VDDH chains (tt_0v30_vddh.cir)
+    cirs = sorted((ACC / "session").glob("tt_0v30*.cir"))
+    assert 1 <= len(cirs) <= 2, cirs
+    cir = "\n".join(c.read_text() for c in cirs)
     n = len(LOGIC) + len(KIT) + 2
     assert len(re.findall(r"^Xchain_\d+ ", cir, re.M)) == n, "each device behind its own chain"
     assert len(re.findall(r"^Cl_\d+ \S+ 0 5e-15$", cir, re.M)) == len(LOGIC) + len(KIT), "one load for all"
-    assert len(re.findall(r"^Vfn ", cir, re.M)) == 1, "one bit source (one toggle rate)"
+    vfn = re.findall(r"^Vfn .*$", cir, re.M)
+    assert len(vfn) == len(cirs) and len(set(vfn)) == 1, "one bit source (one toggle rate) in every circuit"
     # each cell's chain on the supply of its input's level (its spec's input_level), its receiver on its output's
     for c in LOGIC:
         lvl = cell_spec(c, "input_level").split()[1]

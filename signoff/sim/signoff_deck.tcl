@@ -1,8 +1,9 @@
 # Writes a sign-off session: ONE ngspice session (session.sp) holding every device under test (DUT) side by
 # side, each behind its own 20-inverter driver chain, all driven by the same bit source (one toggle rate) and
 # loaded alike (5 fF + one hd inv_1 receiver on the output's own supply). The session sources one circuit per
-# model section and VDDL (the model section is a .lib choice, so it needs its own circuit) and runs it at
-# every sign-off temperature (option temp): per condition a function run (bit pattern through the chains,
+# model section, VDDL and input level (the model section is a .lib choice, so it needs its own circuit; the DUTs
+# whose input chain runs on VDDH are a circuit of their own, <section>_<vddl>_vddh.cir, so that only they pay for
+# the time points their chain's sub-ns edges need) and runs it at every sign-off temperature (option temp): per condition a function run (bit pattern through the chains,
 # fine steps) and a static run (long holds, coarse steps). Each DUT writes its own waveform tables into its
 # own folder (<outdir>/<tag>/<condition>.fn.dat, .st.dat) with a plan.tsv for signoff_meas.tcl.
 # usage: tclsh signoff_deck.tcl <chain.sp> <outdir> [-conds c1,c2] [-runs fn|fn,st] <dut>...
@@ -108,8 +109,13 @@ foreach d $duts {
     lappend benches [list $tag $kind $s $insup $xsup $positive [join $lines \n]]
 }
 set includes [lsort -unique $includes]
-# any DUT behind a VDDH chain (a VDDH -> VDDL cell): its ns edges need the breakpoints of sim::fast_bp_*
-set fast [expr {[llength [lsearch -all -exact -index 3 $benches vddh]] > 0}]
+# the circuits of a condition: the DUTs behind a VDDL chain, and those behind a VDDH chain (a VDDH -> VDDL cell,
+# whose chain's ns edges need the breakpoints of sim::fast_bp_*): {file suffix, fast, benches} each, if any
+set groups {}
+foreach {sfx lvl} {"" vddl _vddh vddh} {
+    set gb [lmap b $benches { expr {([lindex $b 3] eq "vddh") == ($lvl eq "vddh") ? $b : [continue]} }]
+    if {[llength $gb]} { lappend groups [list $sfx [expr {$lvl eq "vddh"}] $gb] }
+}
 
 # pwl text of a breakpoints-only source: a corner at every time of the list (sorted; points closer than 1 ps to
 # the previous one merged), ending at tend
@@ -152,7 +158,6 @@ foreach b $benches {
     puts $p "# condition section temp vddh vddl T(s) L(s) hold(s) maxstep_fn maxstep_st fn segments(value,length_s,checked)... st segments..."
     dict set plans $tag $p
 }
-set anyst [expr {"st" in $runs && [llength [lsearch -all -not -index 1 $benches ref]]}]
 foreach section $corners::signoff_sections {
     foreach vddl $corners::signoff_vddl {
         set want {}
@@ -190,90 +195,97 @@ foreach section $corners::signoff_sections {
             for {set m 1} {$m <= $n} {incr m} { lappend bpts [expr {$tseg+$m*$d}] }
             set tseg [expr {$tseg+[lindex $h 1]}]
         }
-        # a DUT whose input chain runs on VDDH: the chain's sub-ns edge resolved (sim::fast_bp_*) after every bit
-        # edge of the function run (their own source, Vbpf: flattened before the static runs, whose quiet first
-        # window they would only fill) and after the static run's hold edges
-        set fbpts {}
-        if {$fast} {
-            set te {}; set t 0.0; set pv 0
-            foreach s $fsegs { lassign $s v n; if {$v != $pv} { lappend te $t }; set pv $v; set t [expr {$t+$n}] }
-            foreach t0 [concat $te $hstarts] {
-                set into [expr {$t0 in $hstarts ? "bpts" : "fbpts"}]
-                set t1 [expr {$t0 + $edge + $sim::fast_bp_tail}]
-                for {set t [expr {$t0 + $sim::fast_bp_from*$edge}]} {$t <= $t1} {set t [expr {$t + $sim::fast_bp_step}]} { lappend $into $t }
-                set ds [expr {$T/$sim::fast_settle_steps}]
-                for {set t [expr {$t1 + $ds}]} {$t <= $t0 + $sim::fast_settle_frac*$T} {set t [expr {$t + $ds}]} { lappend $into $t }
-            }
-        }
-        set bpl [bp_pwl $bpts [expr {$tseg+$sim::idle_windows*$T}]]
-        set bpfl [bp_pwl $fbpts $ftstop]
-        set cir ${section}_[sim::vname $vddl].cir
-        set f [open $outdir/$cir w]
-        puts $f "* sign-off circuit: section $section ([sim::speeds $section]), VDDL $vddl V, VDDH $corners::vddh_nom V, [llength $benches] devices"
-        puts $f ".lib $spicelib $section"
-        puts $f ".include $chain"
-        # the receiver inv_1: from the kit's spice view, or from the kit copy when a kit cell is in the session
-        if {![llength [lsearch -all -index 1 $benches kit]]} { puts $f ".include $hdspice" }
-        foreach n $includes { puts $f ".include $n" }
-        puts $f $sim::options
-        puts $f "VH vddh 0 $corners::vddh_nom\nVL vddl 0 $vddl"
-        puts $f "* the receivers' own supplies (their current is no DUT's)\nVHR vddhr 0 $corners::vddh_nom\nVLR vddlr 0 $vddl"
-        puts $f "* ideal bits (0/1) -> chain inputs at VDDL (cin) and VDDH (cinh) level; sel = 1: function run bits, 0: static run bits"
-        puts $f "Vfn bfn 0 pwl($fpwl)\nVst bst 0 pwl($spwl)\nVsel sel 0 1"
-        puts $f "Bin cin 0 V=v(vddl)*(v(sel)*v(bfn)+(1-v(sel))*v(bst))"
-        puts $f "Binh cinh 0 V=v(vddh)*(v(sel)*v(bfn)+(1-v(sel))*v(bst))"
-        puts $f "* breakpoints only: every corner of this source is a time point of the static run's slow cycle"
-        puts $f "Vbp bp 0 pwl($bpl)\nRbp bp 0 1k"
-        if {$fast} { puts $f "* breakpoints only: the function run's VDDH chain edges (flattened before the static runs)\nVbpf bpf 0 pwl($bpfl)\nRbpf bpf 0 1k" }
-        set ics {}
-        foreach b $benches {
-            puts $f [lindex $b 6]
-            set s [lindex $b 2]
-            lappend ics "v(qa$s)=0 v(qh$s)=0 v(ql$s)=0 v(qr$s)=0"
-        }
-        puts $f ".ic [join $ics "\n+ "]"
-        puts $f ".end"
-        close $f
-        puts $session "source $cir"
-        # the function runs of every temperature first, then the static runs (each tran starts from its own
-        # operating point: the order changes no result; Vbpf's breakpoints are the function runs' only)
-        foreach temp $want {
-            set cond [sim::condname $section $temp $corners::vddh_nom $vddl]
-            set sp [dict get [sim::speeds $section] pfet]; set sn [dict get [sim::speeds $section] nfet]
-            puts $session "echo \"condition $cond section $section nfet $sn pfet $sp: function run\""
-            puts $session "option temp=$temp"
-            puts $session "alter vsel dc=1"
-            puts $session [format "tran %.6e %.6e 0 %.6e" $ftmax $ftstop $ftmax]
-            foreach b $benches {
-                lassign $b tag kind s
-                if {$kind eq "ref"} {
-                    puts $session "wrdata $tag/$cond.fn.dat v(a$s) v(qa$s) v(qr$s)"
-                } else {
-                    puts $session "wrdata $tag/$cond.fn.dat v(a$s) v(x$s) v(y$s) i(vmh$s) i(vml$s) v(qa$s) v(qh$s) v(ql$s) v(qr$s)"
+        # one circuit per input level (groups): the DUTs behind VDDL chains, those behind VDDH chains
+        foreach grp $groups {
+            lassign $grp sfx fast gbenches
+            set gtags [lmap b $gbenches {lindex $b 0}]
+            set anyst [expr {"st" in $runs && [llength [lsearch -all -not -index 1 $gbenches ref]]}]
+            set gbpts $bpts
+            # a DUT whose input chain runs on VDDH: the chain's sub-ns edge resolved (sim::fast_bp_*) after every bit
+            # edge of the function run (their own source, Vbpf: flattened before the static runs, whose quiet first
+            # window they would only fill) and after the static run's hold edges
+            set fbpts {}
+            if {$fast} {
+                set te {}; set t 0.0; set pv 0
+                foreach s $fsegs { lassign $s v n; if {$v != $pv} { lappend te $t }; set pv $v; set t [expr {$t+$n}] }
+                foreach t0 [concat $te $hstarts] {
+                    set into [expr {$t0 in $hstarts ? "gbpts" : "fbpts"}]
+                    set t1 [expr {$t0 + $edge + $sim::fast_bp_tail}]
+                    for {set t [expr {$t0 + $sim::fast_bp_from*$edge}]} {$t <= $t1} {set t [expr {$t + $sim::fast_bp_step}]} { lappend $into $t }
+                    set ds [expr {$T/$sim::fast_settle_steps}]
+                    for {set t [expr {$t1 + $ds}]} {$t <= $t0 + $sim::fast_settle_frac*$T} {set t [expr {$t + $ds}]} { lappend $into $t }
                 }
             }
-            puts $session "destroy all"
-            dict for {tag p} $plans {
-                puts $p "$cond $section $temp $corners::vddh_nom $vddl $T $L $hold $ftmax $stmax fn [join [lmap s $fsegs {join $s ,}] { }] st [join [lmap s $ssegs {join $s ,}] { }]"
+            set bpl [bp_pwl $gbpts [expr {$tseg+$sim::idle_windows*$T}]]
+            set bpfl [bp_pwl $fbpts $ftstop]
+            set cir ${section}_[sim::vname $vddl]$sfx.cir
+            set f [open $outdir/$cir w]
+            puts $f "* sign-off circuit: section $section ([sim::speeds $section]), VDDL $vddl V, VDDH $corners::vddh_nom V, [llength $gbenches] devices"
+            puts $f ".lib $spicelib $section"
+            puts $f ".include $chain"
+            # the receiver inv_1: from the kit's spice view, or from the kit copy when a kit cell is in the session
+            if {![llength [lsearch -all -index 1 $benches kit]]} { puts $f ".include $hdspice" }
+            foreach n $includes { puts $f ".include $n" }
+            puts $f $sim::options
+            puts $f "VH vddh 0 $corners::vddh_nom\nVL vddl 0 $vddl"
+            puts $f "* the receivers' own supplies (their current is no DUT's)\nVHR vddhr 0 $corners::vddh_nom\nVLR vddlr 0 $vddl"
+            puts $f "* ideal bits (0/1) -> chain inputs at VDDL (cin) and VDDH (cinh) level; sel = 1: function run bits, 0: static run bits"
+            puts $f "Vfn bfn 0 pwl($fpwl)\nVst bst 0 pwl($spwl)\nVsel sel 0 1"
+            puts $f "Bin cin 0 V=v(vddl)*(v(sel)*v(bfn)+(1-v(sel))*v(bst))"
+            puts $f "Binh cinh 0 V=v(vddh)*(v(sel)*v(bfn)+(1-v(sel))*v(bst))"
+            puts $f "* breakpoints only: every corner of this source is a time point of the static run's slow cycle"
+            puts $f "Vbp bp 0 pwl($bpl)\nRbp bp 0 1k"
+            if {$fast} { puts $f "* breakpoints only: the function run's VDDH chain edges (flattened before the static runs)\nVbpf bpf 0 pwl($bpfl)\nRbpf bpf 0 1k" }
+            set ics {}
+            foreach b $gbenches {
+                puts $f [lindex $b 6]
+                set s [lindex $b 2]
+                lappend ics "v(qa$s)=0 v(qh$s)=0 v(ql$s)=0 v(qr$s)=0"
             }
-        }
-        if {$anyst} {
-            if {$fast} { puts $session "alter @vbpf\[pwl\] = \[ 0 0 1 0 \]" }
+            puts $f ".ic [join $ics "\n+ "]"
+            puts $f ".end"
+            close $f
+            puts $session "source $cir"
+            # the function runs of every temperature first, then the static runs (each tran starts from its own
+            # operating point: the order changes no result; Vbpf's breakpoints are the function runs' only)
             foreach temp $want {
                 set cond [sim::condname $section $temp $corners::vddh_nom $vddl]
                 set sp [dict get [sim::speeds $section] pfet]; set sn [dict get [sim::speeds $section] nfet]
-                puts $session "echo \"condition $cond section $section nfet $sn pfet $sp: static run\""
+                puts $session "echo \"condition $cond section $section nfet $sn pfet $sp: function run\""
                 puts $session "option temp=$temp"
-                puts $session "alter vsel dc=0"
-                puts $session [format "tran %.6e %.6e 0 %.6e" $stmax $ststop $stmax]
-                foreach b $benches {
+                puts $session "alter vsel dc=1"
+                puts $session [format "tran %.6e %.6e 0 %.6e" $ftmax $ftstop $ftmax]
+                foreach b $gbenches {
                     lassign $b tag kind s
-                    if {$kind ne "ref"} { puts $session "wrdata $tag/$cond.st.dat v(a$s) v(x$s) i(vmh$s) i(vml$s) v(qh$s) v(ql$s)" }
+                    if {$kind eq "ref"} {
+                        puts $session "wrdata $tag/$cond.fn.dat v(a$s) v(qa$s) v(qr$s)"
+                    } else {
+                        puts $session "wrdata $tag/$cond.fn.dat v(a$s) v(x$s) v(y$s) i(vmh$s) i(vml$s) v(qa$s) v(qh$s) v(ql$s) v(qr$s)"
+                    }
                 }
                 puts $session "destroy all"
+                foreach tag $gtags {
+                    puts [dict get $plans $tag] "$cond $section $temp $corners::vddh_nom $vddl $T $L $hold $ftmax $stmax fn [join [lmap s $fsegs {join $s ,}] { }] st [join [lmap s $ssegs {join $s ,}] { }]"
+                }
             }
+            if {$anyst} {
+                if {$fast} { puts $session "alter @vbpf\[pwl\] = \[ 0 0 1 0 \]" }
+                foreach temp $want {
+                    set cond [sim::condname $section $temp $corners::vddh_nom $vddl]
+                    set sp [dict get [sim::speeds $section] pfet]; set sn [dict get [sim::speeds $section] nfet]
+                    puts $session "echo \"condition $cond section $section nfet $sn pfet $sp: static run\""
+                    puts $session "option temp=$temp"
+                    puts $session "alter vsel dc=0"
+                    puts $session [format "tran %.6e %.6e 0 %.6e" $stmax $ststop $stmax]
+                    foreach b $gbenches {
+                        lassign $b tag kind s
+                        if {$kind ne "ref"} { puts $session "wrdata $tag/$cond.st.dat v(a$s) v(x$s) i(vmh$s) i(vml$s) v(qh$s) v(ql$s)" }
+                    }
+                    puts $session "destroy all"
+                }
+            }
+            puts $session "remcirc"
         }
-        puts $session "remcirc"
     }
 }
 puts $session "echo session-done\nquit\n.endc\n.end"
