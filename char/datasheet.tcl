@@ -232,6 +232,13 @@ proc ds::dcrpt {f} {
     }
     return [list $res $lines]
 }
+# the page's lines of a stated DC test report dcf (nm: how the page names a file; note: said after its RESULT):
+# {result lines}, result "" when the report does not exist (the lines then say so)
+proc ds::dc_section {dcf nm note} {
+    if {![file exists $dcf]} { return [list "" [list "## DC test: not run yet ([$nm $dcf] does not exist)"]] }
+    lassign [dcrpt $dcf] dres dl
+    return [list $dres [concat [list "## DC test ([$nm $dcf], RESULT $dres$note)"] [lmap l $dl {string cat "- " $l}]]]
+}
 proc ds::lefclass {lef cell} {
     set in 0
     foreach line [split [slurp $lef] \n] {
@@ -307,15 +314,9 @@ proc ds::write_tap {cell out genrpt build lef dcrpt tplf unmetf libs} {
     dict set gen area_um2 [g $area]
     dict set gen liberty_corners [llength $corners]
     # the stated DC test
-    if {![file exists $dcrpt]} {
-        lappend missing "DC test report [$nm $dcrpt]"
-        lappend L "## DC test: not run yet ([$nm $dcrpt] does not exist)"
-        set dres "not run"
-    } else {
-        lassign [dcrpt $dcrpt] dres dl
-        lappend L "## DC test ([$nm $dcrpt], RESULT $dres; signoff/sim/dc_test.tcl, a cell with no logic gets it instead of the sign-off sim)"
-        foreach l $dl { lappend L "- $l" }
-    }
+    lassign [dc_section $dcrpt $nm "; signoff/sim/dc_test.tcl, a cell with no logic gets it instead of the sign-off sim"] dres dl
+    lappend L {*}$dl
+    if {$dres eq ""} { lappend missing "DC test report [$nm $dcrpt]"; set dres "not run" }
     dict set gen dc_result [string map {{ } _} $dres]
     lappend L {*}[region_rule $tplf $nm]
     lassign [unmet_rows $unmetf $cell $nm] ul un
@@ -496,15 +497,9 @@ proc ds::write {cell out genrpt build lef simrpt sizesf sizingrpt unmetf kitlef 
 
     # --- a stated DC test of the cell (its VDDH side off: signoff/sim/dc_test.tcl)
     if {$dcf ne ""} {
-        if {![file exists $dcf]} {
-            lappend missing "DC test report [$nm $dcf]"
-            lappend L "## DC test: not run yet ([$nm $dcf] does not exist)"
-        } else {
-            lassign [dcrpt $dcf] dres dl
-            lappend L "## DC test ([$nm $dcf], RESULT $dres)"
-            foreach l $dl { lappend L "- $l" }
-            dict set gen dc_result [string map {{ } _} $dres]
-        }
+        lassign [dc_section $dcf $nm ""] dres dl
+        lappend L {*}$dl
+        if {$dres eq ""} { lappend missing "DC test report [$nm $dcf]" } else { dict set gen dc_result [string map {{ } _} $dres] }
     }
     # --- the VDDL region rule (a region cell)
     if {$tplf ne ""} { lappend L {*}[region_rule $tplf $nm] }

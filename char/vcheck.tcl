@@ -44,6 +44,17 @@ proc vports {file} {
     return $d
 }
 
+# one case: the edited Verilog text written as case cn and checked; its line in the report (channel f) and, when
+# the verdict is not the expected one, a line in allfails (variables f allfails casedir libdir of the caller)
+proc judge_text {cn text expect} {
+    upvar 1 f f allfails allfails casedir casedir libdir libdir
+    set cfile $casedir/relay_shift__$cn.v
+    set o [open $cfile w]; puts -nonewline $o $text; close $o
+    lassign [check $cfile $libdir] fails lines
+    set got [expr {[llength $fails] ? "FAIL" : "PASS"}]
+    puts $f "$cn\t$expect\t$got\t[lindex $fails 0]"
+    if {$got ne $expect} { lappend allfails "$cn: expected $expect, got $got" }
+}
 proc check {vfile libdir} {
     set got [vdelays $vfile]
     set fails {}; set lines {}
@@ -113,12 +124,7 @@ if {$mode eq "gate"} {
                 set pol [dict get [dict create none "" other [expr {[char::vpolarity $cell] eq "+" ? "-" : "+"}]] $which]
                 regsub {\(\s*(\w+)\s*[-+]?=>} $body "(\\1 $pol=>" body
                 set text [string replace $text {*}$span $body]
-                set cfile $casedir/relay_shift__$cn.v
-                set o [open $cfile w]; puts -nonewline $o $text; close $o
-                lassign [check $cfile $libdir] fails lines
-                set got [expr {[llength $fails] ? "FAIL" : "PASS"}]
-                puts $f "$cn\t$expect\t$got\t[lindex $fails 0]"
-                if {$got ne $expect} { lappend allfails "$cn: expected $expect, got $got" }
+                judge_text $cn $text $expect
                 continue
             }
             if {$edge eq "port"} {
@@ -133,12 +139,7 @@ if {$mode eq "gate"} {
                     regsub "\n\\s*$port\\M,?" $head "" head
                 }
                 set text [string replace $text {*}$span $head]
-                set cfile $casedir/relay_shift__$cn.v
-                set o [open $cfile w]; puts -nonewline $o $text; close $o
-                lassign [check $cfile $libdir] fails lines
-                set got [expr {[llength $fails] ? "FAIL" : "PASS"}]
-                puts $f "$cn\t$expect\t$got\t[lindex $fails 0]"
-                if {$got ne $expect} { lappend allfails "$cn: expected $expect, got $got" }
+                judge_text $cn $text $expect
                 continue
             }
             if {![dict exists $orig $cell]} { lappend allfails "$cn: no specify delays of $cell in $vfile"; continue }
@@ -154,12 +155,7 @@ if {$mode eq "gate"} {
             set body [string range $text {*}$span]
             regsub "[specify_re $cell]\\s*\\(\[^;\]*\\);" $body $new body
             set text [string replace $text {*}$span $body]
-            set cfile $casedir/relay_shift__$cn.v
-            set o [open $cfile w]; puts -nonewline $o $text; close $o
-            lassign [check $cfile $libdir] fails lines
-            set got [expr {[llength $fails] ? "FAIL" : "PASS"}]
-            puts $f "$cn\t$expect\t$got\t[lindex $fails 0]"
-            if {$got ne $expect} { lappend allfails "$cn: expected $expect, got $got" }
+            judge_text $cn $text $expect
         }
     }
     char::endreport $f $allfails

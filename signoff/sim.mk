@@ -33,6 +33,10 @@ SIM_SRC     := signoff/sim/sim_common.tcl signoff/sim/signoff_deck.tcl signoff/s
                signoff/sim/signoff_check.tcl signoff/sim/verilog_expect.tcl signoff/sim/kitcells.tcl \
                tech/spiceinit tech/corners.tcl cells/library.tcl
 sim_spec     = cells/$(firstword $(subst _, ,$(1)))/spec.tcl
+# what the session's deck is written from (the measuring and checking scripts read its tables afterwards: editing
+# them re-runs no session)
+SESSION_SRC := signoff/sim/sim_common.tcl signoff/sim/signoff_deck.tcl signoff/sim/kitcells.tcl \
+               tech/spiceinit tech/corners.tcl cells/library.tcl
 
 # ---- the acceptance session: every listed cell, the kit's cells and the kickback references side by side
 ACC_DIR      := $(BUILD)/signoff/accept
@@ -49,12 +53,13 @@ $(ACC_KIT): signoff/sim/kitcells.tcl | $(BUILD)/kit.ok
 	@mkdir -p $(@D)
 	tclsh signoff/sim/kitcells.tcl write $@
 
-$(ACC_SESSION)/session.done: $(foreach c,$(LOGIC_CELLS),$(call SIM_NET,$(c)) $(call sim_spec,$(c))) $(ACC_KIT) $(SIM_CHAIN) $(SIM_SRC)
+$(ACC_SESSION)/session.done: $(foreach c,$(LOGIC_CELLS),$(call SIM_NET,$(c)) $(call sim_spec,$(c))) $(ACC_KIT) $(SIM_CHAIN) $(SESSION_SRC)
 	@rm -rf $(ACC_SESSION); mkdir -p $(ACC_SESSION)
 	tclsh signoff/sim/signoff_deck.tcl $(SIM_CHAIN) $(ACC_SESSION) $(ACC_DUTS)
 	cp tech/spiceinit $(ACC_SESSION)/.spiceinit
 	t0=$$(date +%s); (cd $(ACC_SESSION) && $(NGSPICE) session.sp > session.log 2>&1; times > times.txt); \
-	  echo $$(( $$(date +%s) - t0 )) > $(ACC_SESSION)/runtime_s; touch $@
+	  echo $$(( $$(date +%s) - t0 )) > $(ACC_SESSION)/runtime_s; \
+	  grep -q '^session-done' $(ACC_SESSION)/session.log || { echo "the session did not finish: $(ACC_SESSION)/session.log"; exit 1; }; touch $@
 
 # each device's figures from its own waveform tables (no verdicts: the checks below judge)
 $(ACC_SESSION)/%/meas.tsv: $(ACC_SESSION)/session.done signoff/sim/signoff_meas.tcl
