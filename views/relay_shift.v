@@ -134,7 +134,7 @@ module lsdn_1 (
     buf buf0 (X, A);
 
     specify
-        (A +=> X) = (3.87327:3.87327:499.857, 14.0954:14.0954:2716.2);
+        (A +=> X) = (43.9515:43.9515:1701.2, 87.7151:87.7151:5166.69);
     endspecify
 endmodule
 `endcelldefine

@@ -25,78 +25,78 @@ both Liberty slew thresholds (20.0 % / 80.0 % of its supply) and follows A in ev
 
 | cell | swing | Cin r/f (fF) | E (fJ) | tpd r/f (us) | DCD (us) | tpd idle r/f (us) | static A=0 VDDH/VDDL (pA) | static A=1 VDDH/VDDL (pA) | kickback r/f (%), recross |
 |---|---|---|---|---|---|---|---|---|---|
-| lsup_1 | yes | 12.35/12.35 | 2624 | 11.84/19.53 | 7.691 | 11.97/19.91 | 16.2/0.3257 | 10.88/0.34 | 7.107/0.9099, no/no |
-| lsclk_1 | yes | 3.208/3.209 | 6264 | 7.655/6.865 | 0.7901 | 8.648/7.309 | 3.132/0.1853 | 3.097/2.639 | 4.863/1.546, no/no |
-| lsdn_1 | yes | 2.596/2.596 | 1.229 | 0.04881/0.8642 | 0.8154 | 0.04881/0.8644 | 2.072e-15/29.34 | 2.127e-15/0.225 | n/a (A at VDDH) |
-| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.209/3.209 | - | NA/NA | NA | NA/NA | 1195/0.01494 | 4.067/0.01106 | 0/2.355e-05, no/no |
-| inputiso0p_1 | no: X 0000 at the window ends for A 1010 (X high min 0.0006169 V, low max 0.04978 V of 0.3 V) | 0.6483/0.6475 | - | NA/NA | NA | 264.1/125.4 | 0/0.05957 | 0/0.06622 | 0.0001856/1.212e-05, no/no |
+| lsup_1 | yes | 12.35/12.35 | 2635 | 11.84/19.54 | 7.694 | 11.98/19.92 | 16.2/0.3257 | 10.88/0.34 | 7.107/0.9094, no/no |
+| lsclk_1 | yes | 3.208/3.209 | 6303 | 7.638/6.853 | 0.7852 | 8.772/7.335 | 3.132/0.1853 | 3.097/2.639 | 4.862/1.465, no/no |
+| lsdn_1 | yes | 1.427/1.427 | 1.188 | 0.6766/1.846 | 1.17 | 0.6766/1.858 | 5.12e-14/5.305 | 1.09e-14/0.2313 | n/a (A at VDDH) |
+| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.209/3.209 | - | NA/NA | NA | NA/NA | 1195/0.01494 | 4.067/0.01106 | 0/2.313e-05, no/no |
+| inputiso0p_1 | no: X 0000 at the window ends for A 1010 (X high min 0.0006101 V, low max 0.04975 V of 0.3 V) | 0.6483/0.6475 | - | NA/NA | NA | 264.1/125.4 | 0/0.05957 | 0/0.06622 | 0.0001857/1.211e-05, no/no |
 
 ## tt_050C_1v80_0v30: section tt (nfet typical pfet typical), 50 C, VDDH 1.8 V, VDDL 0.3 V, window T 75 us
 
 | cell | swing | Cin r/f (fF) | E (fJ) | tpd r/f (us) | DCD (us) | tpd idle r/f (us) | static A=0 VDDH/VDDL (pA) | static A=1 VDDH/VDDL (pA) | kickback r/f (%), recross |
 |---|---|---|---|---|---|---|---|---|---|
-| lsup_1 | yes | 12.87/12.87 | 1706 | 4.116/6.701 | 2.585 | 4.05/6.733 | 56.34/1.318 | 40.13/2.754 | 5.33/1.029, no/no |
-| lsclk_1 | yes | 3.348/3.348 | 2850 | 3.13/3.443 | 0.3131 | 3.389/3.558 | 8.267/0.7571 | 8.82/15.02 | 4.131/1.252, no/no |
-| lsdn_1 | yes | 2.58/2.58 | 1.246 | 0.02349/0.4263 | 0.4028 | 0.02354/0.4262 | 3.258e-15/124.9 | 8.128e-16/0.9152 | n/a (A at VDDH) |
-| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.365/3.365 | - | NA/NA | NA | NA/NA | 3130/0.03754 | 7.937/0.02405 | 5e-10/0.0001839, no/no |
-| inputiso0p_1 | no: X ?0?0 at the window ends for A 1010 (X high min 0.168 V, low max 2.669e-05 V of 0.3 V) | 0.6981/0.6981 | 0.7628 | 52.54/24.87 | 27.67 | 52.86/27.13 | 0/0.1137 | 0/0.1839 | 0.07283/1.29e-05, no/no |
+| lsup_1 | yes | 12.87/12.87 | 1713 | 4.117/6.698 | 2.581 | 4.064/6.723 | 56.34/1.318 | 40.13/2.754 | 5.328/1.017, no/no |
+| lsclk_1 | yes | 3.348/3.348 | 2887 | 3.113/3.435 | 0.3215 | 3.377/3.575 | 8.267/0.7571 | 8.82/15.02 | 3.91/1.224, no/no |
+| lsdn_1 | yes | 1.421/1.421 | 1.198 | 0.2158/0.7565 | 0.5408 | 0.2158/0.7569 | -7.454e-15/35.05 | 2.454e-15/0.9287 | n/a (A at VDDH) |
+| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.365/3.365 | - | NA/NA | NA | NA/NA | 3130/0.03754 | 7.937/0.02405 | 2.1e-09/0.0001661, no/no |
+| inputiso0p_1 | no: X ?0?0 at the window ends for A 1010 (X high min 0.168 V, low max 2.668e-05 V of 0.3 V) | 0.6981/0.6981 | 0.7627 | 52.54/24.87 | 27.67 | 52.86/27.13 | 0/0.1137 | 0/0.1839 | 0.07233/1.194e-05, no/no |
 
 ## ss_027C_1v80_0v30: section ss (nfet slow pfet slow), 27 C, VDDH 1.8 V, VDDL 0.3 V, window T 400 us
 
 | cell | swing | Cin r/f (fF) | E (fJ) | tpd r/f (us) | DCD (us) | tpd idle r/f (us) | static A=0 VDDH/VDDL (pA) | static A=1 VDDH/VDDL (pA) | kickback r/f (%), recross |
 |---|---|---|---|---|---|---|---|---|---|
-| lsup_1 | yes | 12/12.01 | 2176 | 62.21/111.7 | 49.48 | 61.53/111.3 | 5.811/0.1058 | 3.072/0.05663 | 8.28/1.242, no/no |
-| lsclk_1 | yes | 3.219/3.219 | 2.22e+04 | 38.54/18.38 | 20.17 | 42.46/19.02 | 2.324/0.05377 | 2.385/0.2495 | 4.782/1.771, no/no |
-| lsdn_1 | yes | 2.647/2.647 | 1.212 | 0.579/2.997 | 2.418 | 0.5789/2.997 | 7.012e-14/1.025 | 5.574e-15/0.07107 | n/a (A at VDDH) |
-| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.325/3.313 | - | NA/NA | NA | NA/NA | 455.2/0.01008 | 3.072/0.01011 | 0/0, no/no |
-| inputiso0p_1 | no: X 0000 at the window ends for A 1010 (X high min -0.0004909 V, low max 0.0004492 V of 0.3 V) | 0.6252/0.6206 | - | NA/NA | NA | NA/NA | 0/0.04902 | 0/0.0462 | 0.0001219/1.38e-07, no/no |
+| lsup_1 | yes | 12/12.01 | 2175 | 62.23/111.7 | 49.45 | 61.53/111.9 | 5.811/0.1058 | 3.072/0.05663 | 8.267/1.247, no/no |
+| lsclk_1 | yes | 3.219/3.219 | 2.281e+04 | 38.52/18.28 | 20.25 | 42.7/18.82 | 2.324/0.05377 | 2.385/0.2495 | 4.735/1.613, no/no |
+| lsdn_1 | yes | 1.423/1.423 | 1.18 | 1.954/5.36 | 3.406 | 1.954/5.368 | -1.463e-13/0.8239 | 7.106e-14/0.07805 | n/a (A at VDDH) |
+| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.325/3.313 | - | NA/NA | NA | NA/NA | 455.2/0.01008 | 3.073/0.01011 | 0/0, no/no |
+| inputiso0p_1 | no: X 0000 at the window ends for A 1010 (X high min -0.0004909 V, low max 0.0004492 V of 0.3 V) | 0.6252/0.6206 | - | NA/NA | NA | NA/NA | 0/0.04902 | 0/0.0462 | 0.0001254/1.202e-07, no/no |
 
 ## ss_050C_1v80_0v30: section ss (nfet slow pfet slow), 50 C, VDDH 1.8 V, VDDL 0.3 V, window T 400 us
 
 | cell | swing | Cin r/f (fF) | E (fJ) | tpd r/f (us) | DCD (us) | tpd idle r/f (us) | static A=0 VDDH/VDDL (pA) | static A=1 VDDH/VDDL (pA) | kickback r/f (%), recross |
 |---|---|---|---|---|---|---|---|---|---|
-| lsup_1 | yes | 12.47/12.47 | 1492 | 17.75/31.57 | 13.82 | 17.55/30.99 | 15.68/0.4691 | 7.867/0.5218 | 5.981/1.345, no/no |
-| lsclk_1 | yes | 3.35/3.351 | 8068 | 13.84/7.998 | 5.843 | 14.8/8.127 | 3.592/0.2428 | 5.336/1.769 | 3.68/1.135, no/no |
-| lsdn_1 | yes | 2.628/2.628 | 1.228 | 0.2221/1.296 | 1.074 | 0.222/1.296 | -2.418e-15/5.524 | 3.253e-15/0.3176 | n/a (A at VDDH) |
-| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.468/3.468 | - | NA/NA | NA | NA/NA | 1275/0.01059 | 4.427/0.01157 | 0.000227/0.01767, no/no |
-| inputiso0p_1 | no: X 0000 at the window ends for A 1010 (X high min -0.0003705 V, low max 0.003764 V of 0.3 V) | 0.6499/0.6499 | - | NA/NA | NA | 657.4/357.4 | 0/0.05209 | 0/0.07311 | 0.03582/0.05172, no/no |
+| lsup_1 | yes | 12.47/12.47 | 1540 | 17.76/31.53 | 13.77 | 17.56/31.45 | 15.68/0.4691 | 7.867/0.5218 | 6.008/1.34, no/no |
+| lsclk_1 | yes | 3.35/3.351 | 6757 | 13.69/7.996 | 5.698 | 14.72/8.277 | 3.591/0.2428 | 5.336/1.769 | 3.489/1.145, no/no |
+| lsdn_1 | yes | 1.416/1.416 | 1.199 | 0.5674/2.033 | 1.466 | 0.5674/1.993 | -7.711e-15/6.43 | 2.343e-15/0.3318 | n/a (A at VDDH) |
+| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.468/3.468 | - | NA/NA | NA | NA/NA | 1275/0.01059 | 4.427/0.01157 | 0.0002267/0.01835, no/no |
+| inputiso0p_1 | no: X 0000 at the window ends for A 1010 (X high min -0.0003705 V, low max 0.003767 V of 0.3 V) | 0.6499/0.6499 | - | NA/NA | NA | 657.4/357.5 | 0/0.05209 | 0/0.07311 | 0.03579/0.05139, no/no |
 
 ## tt_027C_1v80_0v50: section tt (nfet typical pfet typical), 27 C, VDDH 1.8 V, VDDL 0.5 V, window T 2.5 us
 
 | cell | swing | Cin r/f (fF) | E (fJ) | tpd r/f (us) | DCD (us) | tpd idle r/f (us) | static A=0 VDDH/VDDL (pA) | static A=1 VDDH/VDDL (pA) | kickback r/f (%), recross |
 |---|---|---|---|---|---|---|---|---|---|
-| lsup_1 | yes | 12.78/12.79 | 346.3 | 0.3409/0.5723 | 0.2314 | 0.3558/0.592 | 16.2/0.3544 | 10.88/0.4733 | 4.956/0.5781, no/no |
-| lsclk_1 | yes | 3/3 | 806.6 | 0.4603/0.1902 | 0.2702 | 0.4621/0.2066 | 3.132/0.2029 | 3.095/3.384 | 0.5694/0.1008, no/no |
-| lsdn_1 | yes | 2.528/2.529 | 3.321 | 0.004442/0.01493 | 0.01049 | 0.004442/0.01493 | 1.519e-14/36.56 | 7.656e-15/0.2445 | n/a (A at VDDH) |
-| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.278/3.278 | - | NA/NA | NA | NA/NA | 1.865e+05/0.0173 | 4.071/0.01145 | 1.72e-09/0, no/no |
-| inputiso0p_1 | no: X ?0?0 at the window ends for A 1010 (X high min 0.3025 V, low max 1.829e-05 V of 0.5 V) | 0.691/0.6909 | 2.116 | 1.606/1.043 | 0.563 | 1.62/1.103 | 0/0.06415 | 0/0.07797 | 0.005763/3.601e-05, no/no |
+| lsup_1 | yes | 12.78/12.79 | 344.9 | 0.3408/0.5725 | 0.2316 | 0.3557/0.5896 | 16.2/0.3544 | 10.88/0.4733 | 4.957/0.5814, no/no |
+| lsclk_1 | yes | 3/3 | 801.3 | 0.4603/0.1901 | 0.2701 | 0.4622/0.2068 | 3.132/0.2029 | 3.095/3.384 | 0.5696/0.1008, no/no |
+| lsdn_1 | yes | 1.419/1.419 | 3.237 | 0.05036/0.08911 | 0.03876 | 0.05033/0.08856 | -3.925e-16/10.01 | -1.248e-14/0.2716 | n/a (A at VDDH) |
+| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.278/3.278 | - | NA/NA | NA | NA/NA | 1.865e+05/0.01731 | 4.071/0.01146 | 1.26e-09/0, no/no |
+| inputiso0p_1 | no: X ?0?0 at the window ends for A 1010 (X high min 0.3025 V, low max 1.853e-05 V of 0.5 V) | 0.691/0.6909 | 2.117 | 1.606/1.043 | 0.5629 | 1.619/1.103 | 0/0.06415 | 0/0.07797 | 0.005762/3.601e-05, no/no |
 
 ## tt_050C_1v80_0v50: section tt (nfet typical pfet typical), 50 C, VDDH 1.8 V, VDDL 0.5 V, window T 2.5 us
 
 | cell | swing | Cin r/f (fF) | E (fJ) | tpd r/f (us) | DCD (us) | tpd idle r/f (us) | static A=0 VDDH/VDDL (pA) | static A=1 VDDH/VDDL (pA) | kickback r/f (%), recross |
 |---|---|---|---|---|---|---|---|---|---|
-| lsup_1 | yes | 13.22/13.22 | 281.7 | 0.136/0.237 | 0.1009 | 0.1402/0.2429 | 56.33/1.426 | 40.12/3.73 | 4.264/0.6827, no/no |
-| lsclk_1 | yes | 3.106/3.106 | 519.9 | 0.2128/0.09191 | 0.1209 | 0.2137/0.09891 | 8.265/0.8244 | 8.799/18.89 | 0.406/0.1304, no/no |
-| lsdn_1 | yes | 2.528/2.528 | 3.394 | 0.003207/0.01109 | 0.007886 | 0.003207/0.01109 | 2.368e-15/154.4 | 1.465e-14/0.9897 | n/a (A at VDDH) |
-| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.323/3.323 | - | NA/NA | NA | NA/NA | 3.306e+05/0.04995 | 7.938/0.02893 | 3e-10/0, no/no |
-| inputiso0p_1 | yes | 0.7096/0.7095 | 2.393 | 0.5507/0.4026 | 0.1481 | 0.5572/0.4029 | 0/0.1403 | 0/0.2425 | 0.005796/3.896e-05, no/no |
+| lsup_1 | yes | 13.22/13.22 | 279.1 | 0.1361/0.237 | 0.1009 | 0.1404/0.2412 | 56.33/1.426 | 40.12/3.73 | 4.264/0.683, no/no |
+| lsclk_1 | yes | 3.106/3.106 | 515.7 | 0.2128/0.09173 | 0.1211 | 0.2145/0.0991 | 8.265/0.8244 | 8.799/18.89 | 0.4061/0.13, no/no |
+| lsdn_1 | yes | 1.419/1.419 | 3.283 | 0.01938/0.04006 | 0.02068 | 0.01938/0.04071 | 3.809e-14/61.45 | -1.337e-15/1.024 | n/a (A at VDDH) |
+| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.323/3.323 | - | NA/NA | NA | NA/NA | 3.306e+05/0.04995 | 7.938/0.02894 | 1.8e-10/0, no/no |
+| inputiso0p_1 | yes | 0.7096/0.7095 | 2.393 | 0.5507/0.4026 | 0.1481 | 0.5576/0.4029 | 0/0.1403 | 0/0.2425 | 0.005778/3.892e-05, no/no |
 
 ## ss_027C_1v80_0v50: section ss (nfet slow pfet slow), 27 C, VDDH 1.8 V, VDDL 0.5 V, window T 5 us
 
 | cell | swing | Cin r/f (fF) | E (fJ) | tpd r/f (us) | DCD (us) | tpd idle r/f (us) | static A=0 VDDH/VDDL (pA) | static A=1 VDDH/VDDL (pA) | kickback r/f (%), recross |
 |---|---|---|---|---|---|---|---|---|---|
-| lsup_1 | yes | 12.3/12.3 | 361.6 | 0.6594/1.217 | 0.5573 | 0.6856/1.243 | 5.81/0.115 | 3.072/0.07139 | 4.785/0.4859, no/no |
-| lsclk_1 | yes | 2.917/2.917 | 881.9 | 0.8859/0.5576 | 0.3284 | 0.9318/0.6043 | 2.373/0.05945 | 2.386/0.3014 | 0.8743/0.07805, no/no |
-| lsdn_1 | yes | 2.551/2.552 | 3.226 | 0.02114/0.04602 | 0.02488 | 0.02114/0.04602 | -2.712e-14/1.195 | 8.341e-15/0.07746 | n/a (A at VDDH) |
-| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.128/3.128 | - | NA/NA | NA | NA/NA | 8.031e+04/0.01013 | 3.077/0.01014 | 0/0, no/no |
-| inputiso0p_1 | no: X 0??? at the window ends for A 1010 (X high min 0.08082 V, low max 0.3462 V of 0.5 V) | 0.6278/0.6274 | - | NA/NA | NA | 12.45/12.46 | 0/0.05032 | 0/0.04842 | 0.0002076/6.857e-06, no/no |
+| lsup_1 | yes | 12.3/12.3 | 362.1 | 0.6593/1.217 | 0.5574 | 0.6862/1.246 | 5.81/0.115 | 3.072/0.07139 | 4.785/0.4855, no/no |
+| lsclk_1 | yes | 2.917/2.917 | 882.5 | 0.8854/0.5571 | 0.3283 | 0.9352/0.604 | 2.373/0.05945 | 2.386/0.3014 | 0.8708/0.07781, no/no |
+| lsdn_1 | yes | 1.409/1.409 | 3.216 | 0.1309/0.2448 | 0.1139 | 0.131/0.2444 | 1.287e-13/1.374 | 3.43e-14/0.1079 | n/a (A at VDDH) |
+| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.128/3.128 | - | NA/NA | NA | NA/NA | 8.031e+04/0.01013 | 3.077/0.01015 | 0/0, no/no |
+| inputiso0p_1 | no: X 0??? at the window ends for A 1010 (X high min 0.08112 V, low max 0.3466 V of 0.5 V) | 0.6278/0.6273 | - | NA/NA | NA | 12.45/12.46 | 0/0.05032 | 0/0.04842 | 0.0002076/6.333e-06, no/no |
 
 ## ss_050C_1v80_0v50: section ss (nfet slow pfet slow), 50 C, VDDH 1.8 V, VDDL 0.5 V, window T 5 us
 
 | cell | swing | Cin r/f (fF) | E (fJ) | tpd r/f (us) | DCD (us) | tpd idle r/f (us) | static A=0 VDDH/VDDL (pA) | static A=1 VDDH/VDDL (pA) | kickback r/f (%), recross |
 |---|---|---|---|---|---|---|---|---|---|
-| lsup_1 | yes | 12.73/12.73 | 284.7 | 0.2528/0.4809 | 0.2281 | 0.2609/0.475 | 15.68/0.5065 | 7.867/0.6463 | 4.096/0.5924, no/no |
-| lsclk_1 | yes | 3.017/3.017 | 545.5 | 0.4027/0.2478 | 0.155 | 0.4293/0.2648 | 3.594/0.2712 | 5.333/2.111 | 0.6277/0.1078, no/no |
-| lsdn_1 | yes | 2.541/2.541 | 3.295 | 0.01211/0.0292 | 0.01709 | 0.01211/0.0292 | 1.626e-14/6.4 | 1.594e-14/0.3439 | n/a (A at VDDH) |
-| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.231/3.231 | - | NA/NA | NA | NA/NA | 1.499e+05/0.01087 | 4.426/0.01194 | 2e-10/0, no/no |
-| inputiso0p_1 | no: X ?0?0 at the window ends for A 1010 (X high min 0.2585 V, low max 0.08631 V of 0.5 V) | 0.6672/0.6672 | 2.208 | 3.688/3.316 | 0.3723 | 3.746/3.44 | 0/0.05338 | 0/0.08581 | 0.0008596/1.578e-05, no/no |
+| lsup_1 | yes | 12.73/12.73 | 281.9 | 0.2527/0.4802 | 0.2274 | 0.2614/0.4699 | 15.68/0.5065 | 7.867/0.6463 | 4.101/0.5913, no/no |
+| lsclk_1 | yes | 3.017/3.017 | 546.4 | 0.4021/0.2481 | 0.154 | 0.4287/0.2651 | 3.594/0.2712 | 5.333/2.111 | 0.6241/0.1078, no/no |
+| lsdn_1 | yes | 1.407/1.406 | 3.229 | 0.04902/0.1026 | 0.05361 | 0.04902/0.1021 | 4.013e-14/10.22 | 1.359e-14/0.3816 | n/a (A at VDDH) |
+| lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.231/3.231 | - | NA/NA | NA | NA/NA | 1.499e+05/0.01086 | 4.426/0.01195 | 2e-10/0, no/no |
+| inputiso0p_1 | no: X ?0?0 at the window ends for A 1010 (X high min 0.2585 V, low max 0.08727 V of 0.5 V) | 0.6672/0.6672 | 2.208 | 3.688/3.316 | 0.3719 | 3.747/3.44 | 0/0.05338 | 0/0.08581 | 0.0008595/1.133e-05, no/no |
