@@ -33,7 +33,8 @@ sees them (cell-flow.md "Abutment": a Magic-written parent patches implants acro
                                                  cell (CELL), edge / tap (the tap cells of TAPS whose n well
                                                  leaves the cell's left side bare / reaches both sides: read
                                                  from their GDS), X (every region cell that is no tap, side by
-                                                 side), ls (a cell of LOGIC outside the region: a case holding
+                                                 side), site (one empty site, 0.46 um: a gap in the row), ls (a
+                                                 cell of LOGIC outside the region: a case holding
                                                  ls is made once per such cell, named <case>_<cell>); top cells
                                                  <CELL>_<case> (region_<case> without CELL), flat copies +_lvs
 The top cell is named <CELL>_<mode> (damage: <CELL>_dmgNNN with NNN the gap in nm).
@@ -55,6 +56,7 @@ import sys
 import klayout.db as db
 
 HD_ROW = 2.72
+SITE_W = 0.46       # tech/template.tcl site_w: a `site` token of a row is one empty site
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 INV = "sky130_fd_sc_hd__inv_1"
 DFF = "sky130_fd_sc_hd__dfxtp_1"
@@ -344,7 +346,7 @@ def reach(ly, top):
 
 def build_rows(out, top_name, rows, cells, celldir, hd_gds, gds_of={}):
     """One GDS of double rows: rows = list of lists of (cell or 'hd:left'/'hd:right', orient)."""
-    own = sorted({c for row in rows for c, _ in row if not c.startswith(("hd:", "hdi:"))})
+    own = sorted({c for row in rows for c, _ in row if not c.startswith(("hd:", "hdi:", "site:"))})
     ly = db.Layout()
     hd = db.Layout()
     hd.read(hd_gds)
@@ -366,6 +368,9 @@ def build_rows(out, top_name, rows, cells, celldir, hd_gds, gds_of={}):
         x = 0.0
         for c, o in row:
             if o is None:
+                continue
+            if c.startswith("site:"):
+                x += SITE_W
                 continue
             if c.startswith(("hd:", "hdi:")):
                 xe = x
@@ -440,6 +445,8 @@ def parse_rows(spec, roles, cell, ls):
                 names = [cell]
             elif role == "ls":
                 names = [ls]
+            elif role == "site":
+                names = ["site:"]
             else:
                 names = roles[role]
                 assert names, f"no cell of role {role} in the lists"

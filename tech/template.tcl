@@ -71,7 +71,8 @@ tpl_define arch {
 #   - VDDL reaches every region cell by its own met2 pin (on the cell's met1 VDDL track), never by a rail.
 tpl_define region {
     edge_gap    1.46       ;# tapledge_1: outer edge to its n well = nw_ovh (a VDDH neighbour's well past its own
-                           ;# edge) + nw_s (nwell.2a 1.27): the region's one well gap
+                           ;# edge) + nw_s (nwell.2a 1.27): the region's one well gap (tests/cases/drc_region.tsv:
+                           ;# a region cell 3 empty sites from an hd cell fails nwell.2a, 4 sites pass)
     tap_reach   14.9       ;# Magic's latch-up reach (sky130A.tech LU.2/LU.3): a pdiff within 14.915 of a VDDL ntap
                            ;# contact (grown inside the n well), an ndiff within 14.915 of a VGND ptap contact
     tap_pitch   29.8       ;# like tap contacts (VDDL ntap, VGND ptap) of neighbouring tap cells at most this far
