@@ -84,6 +84,11 @@ Read a block's LEFs in this order: the kit's tech LEF, `views/relay_shift.tlef`,
   swing. Each cell's part is judged as its sign-off simulation (X follows the Verilog model, swing, settling,
   meters); every figure type is checked against an independent deck (`signoff/sim/accept_indep.tcl`); the
   feedback-cut copy must fail; the datasheets' side-by-side rows come from this session.
+- `dc-test`: the stated DC tests (`signoff/sim/dc_test.tcl`): a well tap alone and in region rows (`<tap> | lsdn_1 |
+  <tap> MY`, flat extraction: every pfet body within 1 mV of VDDL, no supply current past 1 pA; one of the ntap's
+  two contacts cut still passes, all cut fails), and a down-shifter with its VDDH side off (A held at 0 V, or
+  driven by an unpowered hd inv_1: X defined near 0, VDDL current under 100 pA), each with cases just past its
+  limits. A cell with no logic gets this instead of the sign-off simulation.
 - `block`, `block-cases`: an hd counter whose clock enters through the listed cell whose spec `block_role` is
   clock (`lsclk_1`), whose enable through the enable cell (`lsup_1`) and whose results q[1:0] return to VDDL
   ports q_l through the result cell (`lsdn_1`), placed and routed by OpenROAD: the level shifters FIRM in one
