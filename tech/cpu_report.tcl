@@ -1,7 +1,7 @@
 # CPU seconds per cell per gate, from the log tech/timed.sh writes (one line per recipe line run by make:
 # `<target> <user ticks> <system ticks>`). A target is the cell's when a path component names a listed cell
 # (lsup_1, lsup_1.rpt, ...) or its family (a family's sweep is shared out over its listed cells; each listed
-# cell is charged its device's share of the acceptance session, signoff/accept); the gate is
+# cell in the acceptance session is charged its device's share of it, signoff/accept); the gate is
 # the target's path under BUILD up to that component (signoff/drc, char, sizing, ...). Everything else is
 # `shared` (the library's Liberty checks, the block, cases on no one cell).
 #   tclsh tech/cpu_report.tcl <cpu.log> <build dir> ?<ticks per second>?
@@ -35,13 +35,16 @@ foreach line [split [read $h] \n] {
     }
     set gate [join [lrange $gate 0 1] /]
     if {$gate eq ""} { set gate [lindex $parts 0] }
-    # the acceptance session holds every listed cell beside the kit's cells and two references, each behind its
-    # own chain: each listed cell is charged its device's share, the kit cells' and the references' stay shared
+    # the acceptance session holds every listed cell with logic beside the kit's cells and two references, each
+    # behind its own chain (a device = a folder with a plan.tsv): each listed cell in it is charged its device's
+    # share, the kit cells' and the references' stay shared (a well tap has no device there)
     if {$owner eq "shared" && [string match signoff/accept* $gate]} {
-        set nd [llength [glob -nocomplain -directory [file join $build signoff accept session] */plan.tsv]]
-        if {$nd >= [llength $cells]} {
-            foreach c $cells { add $c $gate [expr {$sec / $nd}] }
-            add shared $gate [expr {$sec * ($nd - [llength $cells]) / double($nd)}]
+        set devs [lmap f [glob -nocomplain -directory [file join $build signoff accept session] */plan.tsv] {file tail [file dirname $f]}]
+        set mine [lmap c $cells { expr {$c in $devs ? $c : [continue]} }]
+        set nd [llength $devs]
+        if {[llength $mine]} {
+            foreach c $mine { add $c $gate [expr {$sec / $nd}] }
+            add shared $gate [expr {$sec * ($nd - [llength $mine]) / double($nd)}]
             continue
         }
     }
