@@ -1,18 +1,21 @@
 # lsclk family spec (read through cells/library.tcl): the clock up-shifter with the lightest VDDL load.
 # One `lib::def <family|cell> key value` per entry, a comment per entry; a drive's own entries
 # (lib::def lsclk_2 ...) are laid over the family's.
-# Circuit (Wilson current mirror; device names as in cells/lsclk/lsclk_1.sizes.tcl and the hand CDL):
+# Circuit (device names as in cells/lsclk/lsclk_1.sizes.tcl and the hand CDL; the form B2 of cells/lsclk/study.md,
+# its input cascoded; why this form: the study):
 #   MNA/MPA  VDDL inverter A -> AB (MPA in its own VDDL well)
-#   MN1      small lvt input nfet, gate A, drain N1 (the mirror's input branch)
+#   MN1      small lvt input nfet, gate A, drain N0; MNK1 (gate VDDL) cascodes it: N0 -> N1 (the mirror's input
+#            branch), so N1's 1.8 V swing never reaches A through MN1's overlap
 #   MN2      lvt nfet, gate AB, drain Y (pulls Y down while A is low)
 #   MP2      diode-connected pfet, VDDH -> M (gate = drain = M)
 #   MP1      pfet, gate M, VDDH -> N1 (mirrors MP2's current into the input branch)
 #   MP3      pfet, gate N1, M -> Y (the Wilson feedback: once Y has switched no branch current flows)
-#   output   Schmitt-trigger first VDDH stage (Y -> S1): stacks MNO/MNO2 (middle SN) and MPO/MPO2 (middle SP)
-#            with feedback MNF (gate S1, VDDH -> SN) and MPF (gate S1, SP -> VGND): Y moves at nA, and an
-#            inverter there let its own coupling push Y back across its threshold on slow falling inputs
-#            (X crossed twice); then inverters MNB/MPB, MNC/MPC and the drive MNX/MPX to X (X = A)
-lib::def lsclk what   {VDDL -> VDDH clock up-shifter: Wilson current mirror with a small input device, Schmitt first stage, VDDH buffer}
+#   buffer   no VDDH stage conducts through while its input moves slowly: stage 1 Y -> S1 (MPO; MNO footed by MNH,
+#            gate A, through the cascode MNK, gate VDDL: its only crowbar path carries the input's own nA), stage 2
+#            S1 -> S2 (MPB; MNB footed by MNH2, gate AB), the S1/S2 latch MNS1A-C (gates S2, S3, Y), stage 3
+#            S2 -> S3 clocked by Y (head MPCY, foot MNCY), the S3/S4 latch (MND/MPD, keeper MPA3 gate S4), then
+#            MNE/MPE (S4 -> S5) and the drive MNX/MPX (S5 -> X). X = A
+lib::def lsclk what   {VDDL -> VDDH clock up-shifter: cascoded Wilson current mirror with a small input device, cut-path VDDH buffer with two latches}
 lib::def lsclk pins   {A VDDL VDDH VGND X}           ;# .subckt pin order of the hand CDL
 lib::def lsclk roles  {A input X output VDDL vddl VDDH vddh VGND gnd}  ;# role of each pin (benches, Liberty)
 lib::def lsclk function {X A}                        ;# Liberty function of each output
@@ -36,13 +39,18 @@ lib::def lsclk targets {
     {dcd_us       tt_027C_1v80_0v30 <= 1}
     {kickback_pct *                 <= 5}
     {area_um2     -                 <= 40}
+    {slew_energy_ratio lib          <= 3}
 }                                                    ;# issue 5 targets on the extraction, {figure condition op
                                                      ;# limit} (condition: a sign-off condition, * every one, - none):
                                                      ;# Cin 2 fF (stretch 1), static current per input state from
                                                      ;# VDDH and VDDL each, energy per cycle (stretch 50 fJ), delay and
                                                      ;# duty-cycle distortion |tpLH - tpHL|, A's reversal while X
                                                      ;# switches (% of VDDL, never back through 50 %), area (the kit's
-                                                     ;# lsbuf_lh_isowell_4: 40.04 um2); a miss is a row of UNMET.tsv
+                                                     ;# lsbuf_lh_isowell_4: 40.04 um2); a miss is a row of UNMET.tsv.
+                                                     ;# slew_energy_ratio (condition lib: every Liberty corner of
+                                                     ;# tech/corners.tcl): energy per edge in the cell's Liberty
+                                                     ;# (internal_power, each edge and load) at the slowest input
+                                                     ;# slew of the table over that at its fastest
 lib::def lsclk sizing_temps {-40 27 50}              ;# temperatures of the sweep's every-condition check
                                                      ;# (x corners::sizing_sections x corners::vddl_list):
                                                      ;# issue 5 asks the clock cell to switch at -40 C too
