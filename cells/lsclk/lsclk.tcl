@@ -1,78 +1,53 @@
-# lsclk family: Wilson current-mirror clock up-shifter (VDDL 0.3-0.5 V in, VDDH 1.8 V out), the lightest
-# load on the VDDL clock net. One Magic Tcl proc per cell. `lsclk_1 OUTDIR ?SIZES?` paints, labels and writes
+# lsclk family: cut-path Wilson-mirror clock up-shifter (VDDL 0.3-0.5 V in, VDDH 1.8 V out), the lightest load on
+# the VDDL clock net. One Magic Tcl proc per cell. `lsclk_1 OUTDIR ?SIZES?` paints, labels and writes
 # OUTDIR/lsclk_1.{mag,gds,lef} plus OUTDIR/lsclk_1.geom.tcl (named coordinates the sign-off damage cases use).
-# Needs tech/template.tcl and cells/devices.tcl sourced; reads SIZES (default cells/lsclk/lsclk_1.sizes.tcl
-# next to this file) every call. Sizes are never hard-coded: w per finger = w/nf, any l; the cell width
-# follows, rounded up to an ODD number of sites (the centred VDDL met2 pin then sits on a met2 track).
-# Circuit and net names: cells/lsclk/spec.tcl. Output: the Schmitt first stage (Y -> S1: stacks MNO/MNO2 with
-# middle SN and MPO/MPO2 with middle SP, feedback MNF gate S1 VDDH -> SN and MPF gate S1 SP -> VGND), then any of
-# MNB/MPB, MNC/MPC, MND/MPD in that order, then the drive MNX/MPX (-> X).
+# Needs tech/template.tcl and cells/devices.tcl sourced; reads SIZES (default cells/lsclk/lsclk_1.sizes.tcl next to
+# this file) every call. Sizes are never hard-coded: w per finger = w/nf, any l; the cell width follows, rounded up
+# to an ODD number of sites (the centred VDDL met2 pin then sits on a met2 track). Circuit and net names:
+# cells/lsclk/spec.tcl.
 # Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/lsclk/layout_limits.tsv
-# holds cases just inside and one grid step past several of them): MP1, MP3 nf = 1, MPA and MNA nf <= 2, MP2 nf <= 4;
-# MP1 MP2 one flavour (standard, lvt or hvt), MP3 the same or hvt beside standard-Vt MP1 MP2 (MP1 then in
-# the top row); MP1 in the top row up to w 0.52 (its gate pad M sits between
-# it and the VDDH rail's li1 strip), wider in the bottom row (low mode) up to 1.475 (pdiff to the rail's top
-# edge); MP2 w/nf up to the rail's top edge with its endcap poly_s from MP1's gate bar (1.17 beside a 0.42
-# MP1); bottom-row MP1/MP2 w/nf + MP3 w <= 2.0 where they overlap (endcaps); MP3 w <= 1.475;
-# MN2 w/nf: its ndiff ndiff_nw above the VDDL well and its gate-pad contact licon.14 above the VDDL ntap
-# (1.495 beside a 0.84 MPA); output stages (n and p of a stage the same nf, 1 or 2; pfets hvt): bottom nfet
-# w/nf <= 0.67, bottom pfet pdiff up to the rail's top edge; the Schmitt first stage (top half row, all six
-# devices nf = 1, pfets hvt): nfets w <= 0.67 (ndiff_nw above the VDDH well), pfets w <= 1.235 (pdiff down to
-# the rail centre, beside nfets up to 0.42; less beside wider ones: the pad row moves down); MNF's VDDH column
-# passes over MPF's gate (li_w + li_s from both of its columns) when MPF l >= 0.40, else left of MPF.
+# holds cases just inside and one grid step past several of them): MP1 MP3 MNK1 MN1 MNH MPO MNO MPB MNB MND MPD
+# MPA3 nf = 1, the stacks one finger per gate, MNK MN2 MNH2 MNE MPE MNX MPX nf 1 or 2, MP2 nf <= 4, MNA MPA nf <= 2;
+# MN1 and MNH one width (one diffusion, their VGND column shared); the buffer's pfets hvt, its nfets standard Vt;
+# the top half row's nfets (MNO MNB the MNS1 stack MNC MNCY MND) w <= 0.67 (ndiff_nw above the VDDH well), its
+# pfets w <= 1.235 less the pad row's room; MP1 in the top row (w <= 0.52).
 #
-# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44), 33 sites with the sizes of
-# cells/lsclk/lsclk_1.sizes.tcl (W 15.18, set by the top half row: MPF and MNF l 4.0; with feedback l 1.0 and
-# MPO2 l 0.5 it was 27 sites, W 12.42, both half rows about equal):
+# Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44):
 #
-#   y 5.44 ===================================== VGND =====================================================
-#          ptap          MN2 (lvt, g AB, d Y)                           (Y pad) MNO2 MNO   MNF       ptap
-#          MP1   MP3    |                    |                         |        MPO2  MPO    MPF         |
-#   y 2.72 ===================================== VDDH =====================================================
-#          MP2 (diode) ntap|                 | MPA + VDDL ntap         |        MPB MPC    MPX (drive)   |
-#          ptap    MN1 (lvt, g A, d N1)      | MNA (g A, d AB)         |        MNB MNC    MNX           |
-#   y 0    ===================================== VGND =====================================================
-#          |<-- L seg (VDDH well) -->|<gap1>|<-- island (VDDL well) -->|<gap2>|<-- R seg (VDDH well) ---->|
+#   y 5.44 ==================================== VGND ===================================================
+#          ptap MP1 MP3   | MN2 (AB -> Y)       |        | MNH2 (AB -> F2)  | MNO MNB  MNS1A-C  MNC-MNCY MND   ptap
+#                         |                     |        |                  | MPO MPB  (ntap)   MPCY-MPC MPD MPA3
+#   y 2.72 ==================================== VDDH ===================================================
+#          MP2 ntap       |                     | MPA    |                  |   (ptap, ntap)          MNE/MPE MNX/MPX
+#          ptap           | MNK1 MNK MNH MN1    | MNA    |                  |                         (S4 drop)
+#   y 0    ==================================== VGND ===================================================
+#          |<- L seg (VDDH well) ->|<- gap1 ->|<- island (VDDL well) ->|<- gap2 ->|<- R seg (VDDH well) ---->|
 #
-#   L seg  (VDDH well, reaches the left edge; the Wilson mirror):
-#                 top row    MP1 [VDDH | M | N1]  MP3 [M | N1 | Y]   (pfets above the VDDH rail; a MP1 wider than
-#                            0.52 goes to the bottom row instead, [N1 | M | VDDH] left of MP2, its gate on the
-#                            diode's gate bar, its drain down to the N1 bottom track, the M row on the rail band)
-#                 bottom row MP2 [VDDH | M | M (| M | VDDH ...)] (the diode, its M columns joined under it); the VDDH ntap diff_s above MP2
-#                 (under the M row) or, when MP2 is too wide for that, on the rail right of MP2
-#                 M: MP2's drain column rises through the rail band to one li1 row under the top pfets (MP1's
-#                 gate pad, MP3's source column); N1: one li1 row above the top pfets (MP1's drain column,
-#                 MP3's gate pad = the feedback polycont, the only one joining MP3's gate to N1); lvt pfets keep
-#                 their LVTN vt_s from the left edge (an hd neighbour's HVTP), VGND ptaps above/below
-#   gap1   (p substrate, >= nw_s):   MN1 (bottom, gate A, drain N1; under the L seg when the mirror is
-#                                    standard-Vt), MN2 (top, gate AB, drain Y)
-#   island (own VDDL well, >= nw_s from every VDDH well): MPA (VDDL pfet) with the single VDDL ntap above it
-#                                    (its contact the well's only tie); MNA below (AB one li1 column at the
-#                                    island's left, up to MN2's gate pad row)
-#   gap2   (p substrate, >= nw_s):   the N1 li1 crossing between the half rows; the li1 drop of the top
-#                                    row's output to the bottom row
-#   R seg  (VDDH well, reaches the right edge): the output stages. Top half row (mirrored: pfets above the
-#                                    rail, nfets at the top, one pad row between): the Schmitt first stage O
-#                                    alone, left to right: Y pad (fed by the Y track; its poly bar runs under
-#                                    the S1 column to the four stack gates), S1 column, stacks
-#                                    n [S1 | MNO2 | SN | MNO | VGND], p [S1 | MPO2 | SP | MPO | VDDH] (one strip
-#                                    each when the pair has one w and flavour, else two joined by li1), S1 pad
-#                                    (li1 row from the S1 column) on the feedback bar, n MNF [SN | VDDH] (its
-#                                    VDDH column down over MPF's gate), p MPF [SP | VGND] (its VGND column up
-#                                    right of MNF); bottom half row, left to right: B C D (present), the
-#                                    drive MNX/MPX last; the first one (B) flipped, [drain] gate [source] with
-#                                    its pad left of its drain column, sharing its source column with the next
-#                                    stage's left source column when their w/nf, flavours, gate offsets and
-#                                    pfet heights agree (else as the others). VDDH ntap under the top pfets or
-#                                    beside the bottom ones, VGND ptap right of MNF (on MPF's VGND column when
-#                                    it can).
-# met1 tracks: bottom half N1_bot (MN1 drains -> crossing), VDDL (MPA source -> met2 pin at the cell centre);
-#              top half Y (MP3 drain, MN2 drains, O's Y pad) and N1_top (MP3's pad -> crossing); in the R seg's
-#              top half SN (MNO2/MNO's middle column -> MNF, on the n contact row, m1_s under the VGND rail)
-#              and SP (MPO2/MPO's middle column -> MPF, on the top p contact row). AB is li1.
-#              Only li1 crosses the VDDH rail.
-# Pins: A and X on the hd li1 grid with router access (signoff/pinaccess.py), VDDL met2 inside the cell, VDDH
-# and VGND the met1 rails. Internal nets carry plain li1 labels (N1 M Y AB, S1 S2 ..., SN SP), off the rail bands.
+#   L seg  the Wilson mirror: MP1 [VDDH | M | N1] and MP3 [M | N1 | Y] in the top row, the diode MP2 in the bottom row
+#          (M: its drain column up through the rail band to the M row under the top pfets), the VDDH ntap, VGND ptaps
+#   gap1   (p substrate, >= nw_s wide) bottom row, left to right: the cascode MNK1 [N1 | VDDL | N0] (its N1 column
+#          rises through the rail band to the N1 top track: the N1 crossing), the foot's cascode MNK [F0 | VDDL | F1
+#          (| VDDL | F0)], then MNH [F0 | A | VGND] and MN1 [VGND | A | N0] on one diffusion (their A pad on the
+#          shared VGND column), the A li1 vertical A_x right of MN1; top row MN2 [VGND | AB | Y | AB | VGND] right
+#          of the N1 crossing. MNK's F1 column rises into the top half to the F1 track.
+#   island (own VDDL well): MPA with the single VDDL ntap above it, MNA below (as every shifter of the library)
+#   gap2   (p substrate) top row MNH2 [VGND | AB | F2 (| AB | VGND)] on the AB row; right of it the F1 riser (F1
+#          track -> li1 up to the top nfet row and along it into MNO's F1 column) and the Y jog (met1 from the Y
+#          track up to the top pad row)
+#   R seg  (VDDH well) top half row, pfets above the rail, nfets at the top, one pad row between: stage 1 MPO/MNO
+#          (Y -> S1, MNO's source F1), stage 2 MPB/MNB (S1 -> S2, MNB's source F2), the S1/S2 latch MNS1A-C (one
+#          n stack [S1 | S2 | S3 | Y | VGND], uncontacted between its gates), stage 3 (p stack [VDDH | Y | S2 | S3],
+#          n stack [VGND | Y | S2 | S3]), the latch inverter MND/MPD (S3 -> S4) and the keeper MPA3 [VDDH | S4 |
+#          S3]; S4 drops through the rail band (the VDDH strip split there) to the bottom half row: MNE/MPE (S4 -> S5)
+#          and the drive MNX/MPX (S5 -> X).
+# met1 tracks: bottom half (gap1 and the island) N0 (MN1 -> MNK1), the F0 link inside MNK, VDDL (MNK1 MNK MPA ->
+#   the met2 pin at the cell centre); top half Y (just above the rail, L seg -> gap2), N1 top (MP3's pad -> the N1
+#   crossing), F1 (MNK -> the F1 riser), and in the R seg T1 (S1: stage 1 -> the S1/S2 latch; S3: the latch's S3
+#   pad -> stage 3 -> MPA3), T2 (S2), T3 (Y, the pad row), T4 (F2: MNH2 -> MNB). A, AB and every short link are li1.
+#   A's li1 (MN1/MNH pad, the A_x vertical, the island pad, the pin) has only quiet nets beside it: N0 (the cascoded
+#   drain), F0, VDDL, VGND.
+# Pins: A and X on the hd li1 grid with router access (signoff/pinaccess.py), VDDL met2 inside the cell, VDDH and
+# VGND the met1 rails. Internal nets carry plain li1 labels (as the hand CDL names them) where they have li1.
 set ::lsclk_dir [file dirname [file normalize [info script]]]
 
 namespace eval lsclk {}
@@ -91,36 +66,105 @@ proc lsclk::rdist {a b} {
 }
 # columns of a device that are sources (the rightmost column is always a source: nf 1 [D S], nf 2 [S D S])
 proc lsclk::is_src {d i} { return [expr {([llength [dict get $d cols]] - 1 - $i) % 2 == 0}] }
+# A series stack on one diffusion x0.., yb..yb+w: one gate per entry of kinds (kit device names) and ls (lengths),
+# gapw of diffusion between two gates (wide enough for a gate pad between them), a contact column at each end and
+# one in the middle of each gap (the inner nodes are not wired; their contacts carry their names). Endcaps on both
+# sides; the gates' pads are the caller's (lsclk::gate_pad). Returns a dict as dev::mos does (cols: every column,
+# left to right; nf: the number of gates; kind, l: the first gate's).
+proc lsclk::stack {kinds x0 yb w ls gapw {ctop ""} {cbot ""}} {
+    set con [dev::r con]
+    set pol [string index [lindex $kinds 0] 0]
+    set diff [expr {$pol eq "n" ? "ndiff" : "pdiff"}]
+    set dc [expr {$pol eq "n" ? "ndc" : "pdc"}]
+    set e [expr {[dev::r con_diff1] + $con + [dev::r con_gate]}]
+    set gates {}
+    set x [expr {$x0 + $e}]
+    foreach k $kinds l $ls {
+        lappend gates [list $x [expr {$x + $l}]]
+        set x [expr {$x + $l + $gapw}]
+    }
+    set x1 [expr {$x - $gapw + $e}]
+    set yt [expr {$yb + $w}]
+    if {$w < $con + 2 * [dev::r con_diff]} { error "lsclk::stack w=$w too narrow for a contact" }
+    dev::rect $diff $x0 $yb $x1 $yt
+    foreach k $kinds g $gates {
+        dev::rect [dict get $::dev::mtype $k] [lindex $g 0] $yb [lindex $g 1] $yt
+        dev::rect poly [lindex $g 0] $yt [lindex $g 1] [expr {$yt + [dev::r endcap]}]
+        dev::rect poly [lindex $g 0] [expr {$yb - [dev::r endcap]}] [lindex $g 1] $yb
+    }
+    set cols {}; set lis {}
+    set xs [list [expr {$x0 + [dev::r con_diff1] + $con / 2.0}]]
+    for {set i 0} {$i < [llength $gates] - 1} {incr i} {
+        lappend xs [expr {([lindex $gates $i 1] + [lindex $gates $i+1 0]) / 2.0}]
+    }
+    lappend xs [expr {$x1 - [dev::r con_diff1] - $con / 2.0}]
+    if {$gapw < $con + 2 * [dev::r con_gate] - 1e-9} { error "lsclk::stack gap $gapw too short for a contact" }
+    foreach xc $xs {
+        set cy1 [expr {$yb + [dev::r con_diff]}]; set cy2 [expr {$yt - [dev::r con_diff]}]
+        if {$ctop ne "" && $cy2 > $ctop} { set cy2 $ctop }
+        if {$cbot ne "" && $cy1 < $cbot} { set cy1 $cbot }
+        dev::rect $dc [expr {$xc - $con / 2.0}] $cy1 [expr {$xc + $con / 2.0}] $cy2
+        set li [list [expr {$xc - [dev::r li_w] / 2.0}] [expr {$cy1 - [dev::r li_con1]}] \
+                     [expr {$xc + [dev::r li_w] / 2.0}] [expr {$cy2 + [dev::r li_con1]}]]
+        dev::rect locali {*}$li
+        lappend cols $xc; lappend lis $li
+    }
+    return [dict create x0 $x0 x1 $x1 yb $yb yt $yt cols $cols gates $gates pol $pol li $lis \
+                kind [lindex $kinds 0] w $w l [lindex $ls 0] nf [llength $kinds]]
+}
+# One gate {gl gr} of a device whose diffusion edge (where the gate leaves it) is at y0, to a poly contact
+# centred at (px, py): the gate's poly on to py, a bar of the pad's height along py to px, the contact (li1 ldir).
+# Returns the pad's li1 rectangle.
+proc lsclk::gate_pad {g y0 px py {ldir h}} {
+    lassign $g gl gr
+    set h [expr {[dev::r con] / 2.0 + [dev::r pc_poly1]}]
+    dev::rect poly $gl $y0 $gr $py
+    dev::rect poly [expr {min($gl, $px - [dev::r con] / 2.0 - [dev::r pc_poly])}] [expr {$py - $h}] \
+        [expr {max($gr, $px + [dev::r con] / 2.0 + [dev::r pc_poly])}] [expr {$py + $h}]
+    return [dev::pcon $px $py v $ldir]
+}
+# li1 rectangle {x1 y1 x2 y2} stretched to reach y (a column's li1 extended up or down)
+proc lsclk::li_to {li x y} {
+    set h [expr {[dev::r mcon] / 2.0}]
+    dev::li_v $x [expr {min($y - $h, [lindex $li 1])}] [expr {max($y + $h, [lindex $li 3])}]
+}
 
 proc lsclk_1 {outdir {sizes_file ""}} {
     set cell lsclk_1
     if {$sizes_file eq ""} { set sizes_file [file join $::lsclk_dir $cell.sizes.tcl] }
     source $sizes_file
-    dev::cell_vars   ;# arch numbers and rules as variables; H, e, ntap_y1 (bottom of a VDDH ntap on the rail)
+    dev::cell_vars   ;# arch numbers and rules as variables; H, e, ntap_y1 (bottom of a VDDH ntap centred on the rail)
     set th [expr {$tap_w / 2.0}]
-
     set taps {}
     dev::cell_begin $outdir $cell
 
     # ---------- devices ----------
-    # output stages present in the sizes: O alone (MNO/MPO drive X), or O, then B C D (any, in order), X
-    set stages {}; set sdev {}
-    foreach {st mn mp} {O MNO MPO B MNB MPB C MNC MPC D MND MPD X MNX MPX} {
-        set hn [dict exists $::sizes $cell $mn]; set hp [dict exists $::sizes $cell $mp]
-        if {$hn != $hp} { error "lsclk_1 layout: $mn and $mp come as a pair (sizes give only one)" }
-        if {$hn} { lappend stages $st; dict set sdev $st [list $mn $mp] }
+    set devs {MNA MPA MN1 MNK1 MN2 MP2 MP1 MP3 MPO MNO MNK MNH MPB MNB MNH2 MNS1A MNS1B MNS1C MPCY MPC MNC MNCY
+              MPA3 MND MPD MNE MPE MNX MPX}
+    foreach n [dict keys [dict get $::sizes $cell]] {
+        if {$n ni $devs} { error "lsclk_1 layout draws no device $n (sizes give it)" }
     }
-    if {[lindex $stages 0] ne "O" || [llength $stages] < 2 || [lindex $stages end] ne "X"} {
-        error "lsclk_1 layout supports the buffered output O (B C D) X (sizes give: $stages)"
-    }
-    lassign [dict get $sdev [lindex $stages end]] mnL mpL   ;# the stage driving X
-    set rdevs [concat {*}[dict values $sdev]]
-    foreach n {MNO2 MNF MPO2 MPF} {
-        if {![dict exists $::sizes $cell $n]} { error "lsclk_1 layout draws the Schmitt first stage: no $n in the sizes" }
-    }
-    foreach n [concat {MNA MPA MN1 MN2 MP1 MP2 MP3} $rdevs {MNO2 MNF MPO2 MPF}] {
+    foreach n $devs {
         lassign [dev::size $cell $n] kind($n) w($n) l($n) nf($n)
         set wx($n) [dev::mos_width $l($n) $nf($n)]
+    }
+    foreach n {MP1 MP3 MNK1 MN1 MNH MPO MNO MPB MNB MND MPD MPA3 MNS1A MNS1B MNS1C MPCY MPC MNC MNCY} {
+        if {$nf($n) != 1} { error "lsclk_1 layout supports $n nf=1 (nf=$nf($n))" }
+    }
+    foreach n {MNK MN2 MNH2 MNE MPE MNX MPX} {
+        if {$nf($n) < 1 || $nf($n) > 2} { error "lsclk_1 layout supports $n nf 1 or 2 (nf=$nf($n))" }
+    }
+    if {$nf(MP2) > 4} { error "lsclk_1 layout supports MP2 nf<=4 (nf=$nf(MP2))" }
+    foreach n {MPA MNA} { if {$nf($n) > 2} { error "lsclk_1 layout supports $n nf<=2 (nf=$nf($n))" } }
+    foreach {a b} {MN1 MNH MNS1A MNS1B MNS1A MNS1C MPCY MPC MNCY MNC} {
+        if {abs($w($a) - $w($b)) > 1e-9} { error "lsclk_1 layout draws $a and $b on one diffusion: one w (sizes give $w($a), $w($b))" }
+    }
+    if {$kind(MN1) ne $kind(MNH)} { error "lsclk_1 layout draws MN1 and MNH on one diffusion: one flavour" }
+    foreach n {MPO MPB MPCY MPC MPA3 MPD MPE MPX} {
+        if {![string match *hvt $kind($n)]} { error "lsclk_1 layout needs an hvt $n (the R seg HVTP band covers it)" }
+    }
+    foreach n {MNO MNB MNS1A MNS1B MNS1C MNC MNCY MND MNE MNX} {
+        if {[lsclk::vt $kind($n)] ne "std"} { error "lsclk_1 layout needs a standard-Vt $n (the R seg nfets)" }
     }
     set pt_top [expr {$H - $pdiff_y0}]       ;# top-row pdiff top (mirror of pdiff_y0)
     set nt_top [expr {$H - $ndiff_y0}]       ;# top-row ndiff top
@@ -130,7 +174,12 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set pbot [expr {$vddh_y + $rail_li_w / 2.0 + $li_s + $li_con1}]  ;# lowest top-row pfet contact bottom
     set pc_h [expr {$con / 2.0 + [tpl rules pc_poly1]}]              ;# gate bar half height
     set ec [tpl rules endcap]; set ps [tpl rules poly_s]
-
+    set cg [tpl rules con_gate]
+    set m1s [tpl rules m1_s]
+    set ext [expr {$mcon / 2.0 + $m1_mcon1}]                          ;# met1 past a track's end mcon
+    set tr_s [expr {$track_w + $m1s}]                                 ;# met1 track pitch
+    set lws [expr {$li_w + $li_s}]
+    set pcn [tpl rules pc_ndiff]; set pcp [tpl rules pc_pdiff]
     # ---------- L seg: the Wilson mirror ----------
     foreach n {MP1 MP3} { if {$nf($n) != 1} { error "lsclk_1 layout supports $n nf=1 (nf=$nf($n))" } }
     if {$nf(MP2) > 4} { error "lsclk_1 layout supports MP2 nf<=4 (nf=$nf(MP2))" }
@@ -144,56 +193,36 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # HVTP-to-gate spacing) inside the edge
     set xL0 [expr {$fl eq "lvt" ? [tpl rules vt_s] + $vt_gate - $g_off : $e}]
     # MP1's gate pad (M) under it keeps li_s from the VDDH rail's li1 strip: MP1 up to mp1_max sits in the top
-    # row beside MP3 (its pad row is the M row); a wider MP1 goes to the bottom row, left of MP2, [N1 | M |
-    # VDDH], its gate on the diode's gate bar (one pad for both), its drain column down to the N1 bottom
-    # track, and the M row runs just above the rail's strip (low mode)
+    # row beside MP3 (its pad row is the M row)
     set mp1_max [expr {$pt_top - ($vddh_y + $rail_li_w / 2.0 + $li_s + $con / 2.0 + $gate_pad_p + $con / 2.0)}]
-    set low [expr {$w(MP1) > $mp1_max + 1e-9}]
-    # (an hvt MP3 beside a standard-Vt mirror sits right of MP1, its own HVTP (Magic's, gate + vt_gate) far
-    # from the left edge; in low mode MP3 would start at the edge)
-    if {$low && $fl3 ne $fl} {
-        error "an hvt MP3 beside a standard-Vt MP1 MP2 needs MP1 in the top row (MP1 w <= [format %.3f $mp1_max])"
+    if {$w(MP1) > $mp1_max + 1e-9} {
+        error "MP1 too wide for the top row: its gate pad meets the VDDH rail's li1 strip (w <= [format %.3f $mp1_max])"
     }
     if {$pt_top - $w(MP3) < $vddh_y - $rail_w / 2.0 - 1e-9} {
         error "MP3 too wide: pdiff past the VDDH rail bottom edge (w/nf <= [format %.3f [expr {$pt_top - $vddh_y + $rail_w / 2.0}]])"
     }
     set pad_dx [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# gate pad centre off a column
-    set bot_max [expr {$vddh_y + $rail_w / 2.0 - $pdiff_y0}]          ;# bottom-row pfet: pdiff to the rail's top edge
-    if {!$low} {
-        set D(MP1) [dev::mos $kind(MP1) $xL0 [expr {$pt_top - $w(MP1)}] $w(MP1) $l(MP1) 1 {n}]
-        # MP1 gate pad: under MP1, right of its VDDH column (li_s clear of it)
-        set mp1_v [lindex [dict get $D(MP1) cols] 0]
-        set mp1_g [lindex [dict get $D(MP1) gates] 0]
-        set M_cx [expr {max(([lindex $mp1_g 0] + [lindex $mp1_g 1]) / 2.0, $mp1_v + $pad_dx)}]
-        set y_M [dev::g [expr {[dict get $D(MP1) yb] - $gate_pad_p - $con / 2.0}]]
-        # bottom row: MP2 from xL0, contacts below ptop; pdiff up to the rail's top edge, its endcap poly_s
-        # from MP1's gate bar, and (where they overlap in x) 2 endcaps + poly_s from MP3's pdiff
-        set mp2_max [expr {min($vddh_y + $rail_w / 2.0, $y_M - $pc_h - $ps - $ec) - $pdiff_y0}]
-        if {$w(MP2) > $mp2_max + 1e-9} {
-            error "MP2 too wide per finger: pdiff past the VDDH rail top edge or its endcap meets MP1's gate bar (w/nf <= [format %.3f $mp2_max])"
-        }
-        set D(MP2) [dev::mos $kind(MP2) $xL0 $pdiff_y0 $w(MP2) $l(MP2) $nf(MP2) {n} $ptop]
-        set mp2_m [lindex [dict get $D(MP2) cols] 1]
-        set x3 [expr {[dict get $D(MP1) x1] + $diff_s}]
-    } else {
-        if {$w(MP1) > $bot_max + 1e-9} { error "MP1 too wide: pdiff past the VDDH rail top edge (w/nf <= [format %.3f $bot_max])" }
-        set D(MP1) [dev::mos $kind(MP1) $xL0 $pdiff_y0 $w(MP1) $l(MP1) 1 {n} $ptop]
-        set mp1_v [lindex [dict get $D(MP1) cols] 1]
-        set y_M [dev::g [expr {$vddh_y + $rail_li_w / 2.0 + $li_s + $li_w / 2.0}]]
-        if {$w(MP2) > $bot_max + 1e-9} {
-            error "MP2 too wide per finger: pdiff past the VDDH rail top edge (w/nf <= [format %.3f $bot_max])"
-        }
-        set D(MP2) [dev::mos $kind(MP2) [expr {[dict get $D(MP1) x1] + $diff_s}] $pdiff_y0 $w(MP2) $l(MP2) $nf(MP2) {n} $ptop]
-        set mp2_m [lindex [dict get $D(MP2) cols] 1]
-        set M_cx $mp2_m
-        set x3 $xL0
+    set D(MP1) [dev::mos $kind(MP1) $xL0 [expr {$pt_top - $w(MP1)}] $w(MP1) $l(MP1) 1 {n}]
+    # MP1 gate pad: under MP1, right of its VDDH column (li_s clear of it)
+    set mp1_v [lindex [dict get $D(MP1) cols] 0]
+    set mp1_g [lindex [dict get $D(MP1) gates] 0]
+    set M_cx [expr {max(([lindex $mp1_g 0] + [lindex $mp1_g 1]) / 2.0, $mp1_v + $pad_dx)}]
+    set y_M [dev::g [expr {[dict get $D(MP1) yb] - $gate_pad_p - $con / 2.0}]]
+    # bottom row: MP2 from xL0, contacts below ptop; pdiff up to the rail's top edge, its endcap poly_s
+    # from MP1's gate bar, and (where they overlap in x) 2 endcaps + poly_s from MP3's pdiff
+    set mp2_max [expr {min($vddh_y + $rail_w / 2.0, $y_M - $pc_h - $ps - $ec) - $pdiff_y0}]
+    if {$w(MP2) > $mp2_max + 1e-9} {
+        error "MP2 too wide per finger: pdiff past the VDDH rail top edge or its endcap meets MP1's gate bar (w/nf <= [format %.3f $mp2_max])"
     }
-    # top row: MP3 (right of MP1 when MP1 is there), its source column (M) not left of MP2's M column (the
+    set D(MP2) [dev::mos $kind(MP2) $xL0 $pdiff_y0 $w(MP2) $l(MP2) $nf(MP2) {n} $ptop]
+    set mp2_m [lindex [dict get $D(MP2) cols] 1]
+    set x3 [expr {[dict get $D(MP1) x1] + $diff_s}]
+    # top row: MP3 right of MP1, its source column (M) not left of MP2's M column (the
     # M row runs between)
     set D(MP3) [dev::mos $kind(MP3) [dev::g [expr {max($x3, $mp2_m - $s_off)}]] \
                     [expr {$pt_top - $w(MP3)}] $w(MP3) $l(MP3) 1 {s} "" $pbot]
     set sep [expr {max($diff_s, 2 * $ec + $ps)}]
-    foreach n [expr {$low ? {MP1 MP2} : {MP2}}] {
+    foreach n {MP2} {
         if {[dict get $D($n) x1] + $diff_s > [dict get $D(MP3) x0] && [dict get $D($n) x0] - $diff_s < [dict get $D(MP3) x1] \
                 && $pdiff_y0 + $w($n) + $sep > [dict get $D(MP3) yb] + 1e-9} {
             error "MP3 too wide against $n: their endcaps meet ($n w/nf + MP3 w <= [format %.3f [expr {$pt_top - $pdiff_y0 - $sep}]])"
@@ -214,15 +243,14 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     foreach n {MP1 MP2 MP3} {
         lappend keep [list d [list [dict get $D($n) x0] [dict get $D($n) yb] [dict get $D($n) x1] [dict get $D($n) yt]] $diff_s]
     }
-    foreach n [expr {$low ? {MP1 MP2} : {MP2}}] {
+    foreach n {MP2} {
         foreach gt [dict get $D($n) gates] { lappend keep [list d [list [lindex $gt 0] [dict get $D($n) yb] [lindex $gt 1] [expr {[dict get $D($n) yt] + $ec}]] $ptap_s] }
     }
     set g3 [lindex [dict get $D(MP3) gates] 0]
     lappend keep [list d [list [lindex $g3 0] [expr {[dict get $D(MP3) yb] - $ec}] [lindex $g3 1] [dict get $D(MP3) yt]] $ptap_s]
-    if {!$low} {
-        lappend keep [list d [list $bar1_l [expr {$y_M - $pc_h}] $bar1_r [dict get $D(MP1) yb]] $ptap_s]
-        lappend keep [list d [list [expr {$M_cx - $con / 2.0}] [expr {$y_M - $con / 2.0}] [expr {$M_cx + $con / 2.0}] [expr {$y_M + $con / 2.0}]] $pcn]
-    }
+    lappend keep [list d [list $bar1_l [expr {$y_M - $pc_h}] $bar1_r [dict get $D(MP1) yb]] $ptap_s]
+    lappend keep [list d [list [expr {$M_cx - $con / 2.0}] [expr {$y_M - $con / 2.0}] [expr {$M_cx + $con / 2.0}] [expr {$y_M + $con / 2.0}]] $pcn]
+
     set row_l [expr {min($M_cx - $con / 2.0 - $li_con1, $mp2_m - $li_w / 2.0)}]
     set row_r [expr {max($mp3_m, $mp2_m) + $li_w / 2.0}]
     lappend keep [list l [list $row_l [expr {$y_M - $li_w / 2.0}] $row_r [expr {$y_M + $li_w / 2.0}]] $li_s]
@@ -254,423 +282,249 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set xLw [expr {max($xLw, $ntL_cx + $th + $nw_ntap)}]
     set pg(MP3) [expr {([lindex [dict get $D(MP3) gates] 0 0] + [lindex [dict get $D(MP3) gates] 0 1]) / 2.0}]
 
-    # gap1: MN1 bottom, MN2 top. MN2 keeps ndiff_nw from the L seg well. MN1 (bottom row) may tuck under
-    # the L seg when its ndiff is ndiff_nw below the well and the mirror is standard-Vt (an lvt or hvt
-    # mirror's implant would come within vt_s of MN1's LVTN): at the smallest x where its diffusion, gate
-    # poly (up to its gate pad at the A row), pad contact and li1 keep their spacings from MP2 (pdiff, gate
-    # bar, pad contact, pad and M column li1) and from the L seg's bottom ptap
+
+    # ---------- met1 track heights ----------
+    set rh [expr {$rail_w / 2.0}]
+    set lh [expr {$rail_li_w / 2.0}]
+    set y_blo [expr {$vgnd_y0 + $rh + $m1s + $track_w / 2.0}]          ;# lowest bottom-half track
+    set y_bhi [expr {$vddh_y - $rh - $m1s - $track_w / 2.0}]           ;# highest bottom-half track
+    set y_Yt  [expr {$vddh_y + $rh + $m1s + $track_w / 2.0}]           ;# Y (T0): just above the VDDH rail
+    set y_T1  [expr {$y_Yt + $tr_s}]                                   ;# F1 (gap1 -> gap2); S1, S3 in the R seg
+    set ptb_cy [expr {$ptap_edge + $tap_w / 2.0}]
+    set ptt_cy [expr {$H - $ptb_cy}]
+
+    # ---------- gap1 (p substrate): bottom row MNK1 MNK MNH|MN1, top row MN2 ----------
+    # every gap1 nfet sits ndiff_lvt_y0 from its edge (an lvt nfet's LVTN stays vt_s/2 from the edge); MNK1 starts
+    # ndiff_nw right of the L seg well
+    set y0g $ndiff_lvt_y0
     set xg1 [expr {$xLw + $ndiff_nw}]
-    set xn1 $xg1
-    if {$fl eq "std" && $ndiff_lvt_y0 + $w(MN1) + $ndiff_nw <= $nw_y0 + 1e-9} {
-        set yt1 [expr {$ndiff_lvt_y0 + $w(MN1)}]
-        set apy [expr {$pin_y0 + $pin_dy * ceil(($yt1 + $gate_pad_n + $con / 2.0 - $pin_y0) / $pin_dy - 1e-9)}]
-        set cy2 [expr {$pdiff_y0 - $gate_pad_p - $con / 2.0}]   ;# MP2's gate pad row (dev::gate_bar)
-        set bar2_l [expr {min($mp2_m - $con / 2.0 - [tpl rules pc_poly], [lindex [dict get $D([expr {$low ? "MP1" : "MP2"}]) gates] 0 0])}]
-        set bar2_r [expr {max($mp2_m + $con / 2.0 + [tpl rules pc_poly], [lindex [dict get $D(MP2) gates] end 1])}]
-        set ptb [expr {$ptap_edge + $tap_w / 2.0}]
-        set k2 {}
-        lappend k2 [list d [list [dict get $D(MP2) x0] [dict get $D(MP2) yb] [dict get $D(MP2) x1] [dict get $D(MP2) yt]] $diff_s]
-        if {$low} {
-            set r1 [list [dict get $D(MP1) x0] [dict get $D(MP1) yb] [dict get $D(MP1) x1] [dict get $D(MP1) yt]]
-            set n1c [lindex [dict get $D(MP1) cols] 0]
-            lappend k2 [list d $r1 $diff_s] [list p $r1 [tpl rules poly_diff]] [list c $r1 [tpl rules pc_pdiff]]
-            lappend k2 [list l [list [expr {$n1c - $li_w / 2.0}] [expr {$cy2 - $mcon / 2.0}] [expr {$n1c + $li_w / 2.0}] $vddh_y] $li_s]
-        }
-        lappend k2 [list d [list $bar2_l [expr {$cy2 - $pc_h}] $bar2_r [dict get $D(MP2) yb]] [tpl rules poly_diff]]
-        lappend k2 [list d [list [expr {$mp2_m - $con / 2.0}] [expr {$cy2 - $con / 2.0}] [expr {$mp2_m + $con / 2.0}] [expr {$cy2 + $con / 2.0}]] [tpl rules pc_ndiff]]
-        lappend k2 [list d [list $e [expr {$ptb - $th}] [expr {$e + $tap_w}] [expr {$ptb + $th}]] $diff_s]
-        lappend k2 [list p [list [dict get $D(MP2) x0] [dict get $D(MP2) yb] [dict get $D(MP2) x1] [dict get $D(MP2) yt]] [tpl rules poly_diff]]
-        lappend k2 [list p [list $bar2_l [expr {$cy2 - $pc_h}] $bar2_r [dict get $D(MP2) yb]] $ps]
-        lappend k2 [list c [list [dict get $D(MP2) x0] [dict get $D(MP2) yb] [dict get $D(MP2) x1] [dict get $D(MP2) yt]] [tpl rules pc_pdiff]]
-        set mp2_mr [lindex [dict get $D(MP2) cols] [expr {[llength [dict get $D(MP2) cols]] >= 4 ? 3 : 1}]]
-        lappend k2 [list l [list [expr {$mp2_m - $li_w / 2.0}] [expr {$cy2 - $con / 2.0 - $li_con1}] [expr {$mp2_mr + $li_w / 2.0}] $vddh_y] $li_s]
-        lappend k2 [list l [list [expr {$e + $th - $con / 2.0}] 0 [expr {$e + $th + $con / 2.0}] [expr {$ptb + $con / 2.0 + $li_con1}]] $li_s]
-        set wx1 [dev::mos_width $l(MN1) $nf(MN1)]
-        for {set x [expr {$e + $tap_w + $diff_s}]} {$x < $xg1} {set x [expr {$x + [tpl rules grid]}]} {
-            set sr [expr {$x + $wx1 - $s_off}]                ;# MN1's right (source) column: its gate pad
-            set nd [list $x $ndiff_lvt_y0 [expr {$x + $wx1}] $yt1]
-            set po [list [expr {$x + $g_off}] $yt1 [expr {$sr + $con / 2.0 + [tpl rules pc_poly]}] [expr {$apy + $pc_h}]]
-            set pc [list [expr {$sr - $con / 2.0}] [expr {$apy - $con / 2.0}] [expr {$sr + $con / 2.0}] [expr {$apy + $con / 2.0}]]
-            set li [list [expr {$x + $s_off - $li_w / 2.0}] 0 [expr {$sr + $con / 2.0 + $li_con1}] [expr {max($apy, $cy2) + $con / 2.0 + $li_con1}]]
-            set ok 1
-            foreach k $k2 {
-                lassign $k kk rc s
-                set me [dict get [dict create d $nd p $po c $pc l $li] $kk]
-                if {[lsclk::rdist $me $rc] < $s - 1e-9} { set ok 0; break }
-            }
-            if {$ok} { set xn1 [dev::g $x]; break }
-        }
+    foreach n {MNK1 MNK MNH MN1} {
+        if {$y0g + $w($n) > $vddh_y - $rh - 1e-9} { error "$n too wide per finger: ndiff into the VDDH rail band (w/nf <= [format %.3f [expr {$vddh_y - $rh - $y0g}]])" }
     }
-    set D(MN1) [dev::mos $kind(MN1) $xn1 $ndiff_lvt_y0 $w(MN1) $l(MN1) $nf(MN1) {s}]
-    set D(MN2) [dev::mos $kind(MN2) $xg1 [expr {$H - $ndiff_lvt_y0 - $w(MN2)}] $w(MN2) $l(MN2) $nf(MN2) {n}]
-    # A: MN1 gate pad on its right source column, then an li1 vertical on the pin grid
-    # (A vertical A_x li_s clear of MN1's source column; the pad centred on a pin-grid y A_py: the A pin point
-    # sits on the pad's li1 row)
-    lassign [dev::a_start $D(MN1)] mn1_sr A_x A_py
-    # the island well keeps nw_s from the L seg well; MN1 / MN2 push it right only when their ndiff is not
-    # ndiff_nw below / above it (MN2 is checked against the island's top once that is known)
-    set xI0 [expr {$xLw + $nw_s}]
-    if {[dict get $D(MN1) yt] + $ndiff_nw > $nw_y0 + 1e-9} { set xI0 [expr {max($xI0, [dict get $D(MN1) x1] + $ndiff_nw)}] }
-    # MN2's drain columns run down to the Y track beside the island: they stay li_w + li_s left of AB
+    # MNK1 [N1 | VDDL | N0]: its N1 column is the N1 crossing (up through the rail band to the N1 top track)
+    set D(MNK1) [dev::mos $kind(MNK1) $xg1 $y0g $w(MNK1) $l(MNK1) 1 {s}]
+    set x_n1 [lindex [dict get $D(MNK1) cols] 0]
+    set x_n0k [lindex [dict get $D(MNK1) cols] 1]
+    # MNK [F1 | VDDL | F0] (nf 1) or [F0 | VDDL | F1 | VDDL | F0] (nf 2): its F1 column rises into the top half
+    set D(MNK) [dev::mos $kind(MNK) [expr {[dict get $D(MNK1) x1] + $diff_s}] $y0g $w(MNK) $l(MNK) $nf(MNK) {s}]
+    set kcols [dict get $D(MNK) cols]
+    if {$nf(MNK) == 1} { set f1i 0; set f0i {1} } else { set f1i 1; set f0i {0 2} }
+    set x_f1 [lindex $kcols $f1i]
+    set x_f0r [lindex $kcols end]
+    # MNH [F0 | A | VGND] and MN1 [VGND | A | N0] on one diffusion (their VGND column shared, the A pad over it)
+    set D(MNH) [dev::mos $kind(MNH) [expr {[dict get $D(MNK) x1] + $diff_s}] $y0g $w(MNH) $l(MNH) 1 {s}]
+    set x_sh [lindex [dict get $D(MNH) cols] 1]
+    set D(MN1) [dev::mos $kind(MN1) [expr {$x_sh - $s_off}] $y0g $w(MN1) $l(MN1) 1 {s}]
+    set x_n0 [lindex [dict get $D(MN1) cols] 1]
+    set A_x [expr {$x_n0 + $lws}]                                       ;# the A li1 vertical
+    set A_py [dev::g [expr {[dict get $D(MN1) yt] + $gate_pad_n + $con / 2.0}]]   ;# the MNH/MN1 A pad row
+    # N0 track (MNK1's N0 column -> MN1's N0 column) and the F0 link inside MNK (nf 2): both inside the contact
+    # columns of every device they join
+    set y_N0 [dev::g [expr {$y0g + [tpl rules con_diff] + $mcon / 2.0 + max(0, [dict get $D(MN1) w] - $con - 2 * [tpl rules con_diff]) / 2.0}]]
+    set y_N0 [expr {max($y_N0, $y_blo)}]
+    set y_F0 [expr {$y_N0 + $tr_s}]
+    # VDDL track: above every gap1 pad (MNK1's and MNK's VDDL pads reach it up), under the rail band
+    set y_VL [expr {$y_bhi}]
+    foreach n {MNK1 MNK} {
+        set cy [expr {[dict get $D($n) yt] + $gate_pad_n + $con / 2.0}]
+        if {$cy + $con / 2.0 + $li_con1 > $y_VL + $mcon / 2.0 + 1e-9} { error "$n too wide per finger: its VDDL pad passes the VDDL track" }
+    }
+    if {$nf(MNK) == 2 && $y_F0 + $mcon / 2.0 > [lindex [dict get $D(MNK) li] 0 3] - $li_con1 + 1e-9} { error "MNK too narrow for its F0 link" }
+    # MN2 (top row) right of the N1 crossing (its source column li_s clear of the crossing's top pad) and with its
+    # drain columns (down to the Y track) li_s clear of MNK's F1 riser
+    set D(MN2) ""
+    set x2 [expr {max($xg1, $x_n1 + $li_w / 2.0 + $li_s + $li_w / 2.0 - $s_off)}]
+    for {set k 0} {$k < 400} {incr k} {
+        set ok 1
+        set wx2 [dev::mos_width $l(MN2) $nf(MN2)]
+        set p2 [expr {$l(MN2) + 2 * $cg + $con}]
+        for {set i 0} {$i <= $nf(MN2)} {incr i} {
+            if {($nf(MN2) - $i) % 2 == 0} continue   ;# a source column (up to the rail)
+            set cx [expr {$x2 + $s_off + $i * $p2}]
+            if {abs($cx - $x_f1) < $lws - 1e-9} { set ok 0 }
+        }
+        if {$ok} break
+        set x2 [expr {$x2 + [tpl rules grid]}]
+    }
+    set D(MN2) [dev::mos $kind(MN2) [dev::g $x2] [expr {$H - $ndiff_lvt_y0 - $w(MN2)}] $w(MN2) $l(MN2) $nf(MN2) {n}]
     set mn2_dr 0
     for {set i 0} {$i < [llength [dict get $D(MN2) cols]]} {incr i} {
         if {![lsclk::is_src $D(MN2) $i]} { set mn2_dr [expr {max($mn2_dr, [lindex [dict get $D(MN2) cols] $i])}] }
     }
+    # the island well keeps nw_s from the L seg well and ndiff_nw from every gap1 nfet beside it in y
+    set xI0 [expr {$xLw + $nw_s}]
+    foreach n {MNK1 MNK MNH MN1} {
+        if {[dict get $D($n) yt] + $ndiff_nw > $nw_y0 + 1e-9} { set xI0 [expr {max($xI0, [dict get $D($n) x1] + $ndiff_nw)}] }
+    }
 
-    # island: MPA (VDDL pfet, one finger) with the VDDL ntap above it; MNA below it. Both start with a
-    # drain column (AB) on one x: AB is one straight li1 column at the island's left side, sources to
-    # the right (MNA: D S D ..., MPA: D S). One poly bar between the rows joins every gate of both (A),
-    # its contact left of the AB column.
-    if {$nf(MPA) > 2} { error "lsclk_1 layout supports MPA nf<=2 (nf=$nf(MPA))" }
-    if {$nf(MNA) > 2} { error "lsclk_1 layout supports MNA nf<=2 (nf=$nf(MNA))" }
-    set s_off [expr {[tpl rules con_diff1] + $con / 2.0}]
-    set pad_off [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# A pad centre left of the AB column
-    # (the A pad's poly stays poly_s clear of MN1's gate-pad poly: + con + 2 pc_poly + poly_s)
-    # the A pin's hd grid x: the first one li_w + li_s right of MN1's source column; AB li_w + li_s right of it
-    set A_px0 [expr {$pin_x0 + $site_w * ceil(($mn1_sr + $li_w + $li_s - $pin_x0) / $site_w - 1e-9)}]
-    set ab_x [expr {max($mn1_sr + $pad_off + $con + 2 * [tpl rules pc_poly] + [tpl rules poly_s], $A_px0 + $li_w + $li_s, \
-                        [dict get $D(MN1) x1] + $diff_s + $s_off, \
-                        $xI0 + $nw_pdiff + $s_off, $mn2_dr + $li_w + $li_s)}]
-    # MNA, then the A pad between the rows; MPA above (moved up when MNA leaves no room for the pad, licon.9),
-    # the VDDL ntap above MPA
+    # ---------- island: MPA (VDDL pfet) with the VDDL ntap above it, MNA below; AB one li1 column at its left ----------
+    set pad_off [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# the island's A pad centre left of the AB column
+    # the A pin: an hd grid x right of A_x whose met1 pad keeps m1_s from the N0 track's end, AB li_w + li_s right
+    # of it
+    set A_px0 [expr {max($A_x, $x_n0 + $ext + $m1s + $ext)}]
+    set A_px0 [expr {$pin_x0 + $site_w * ceil(($A_px0 - $pin_x0) / $site_w - 1e-9)}]
+    set ab_x [expr {max($A_x + $pad_off + $con / 2.0 + [tpl rules pc_poly] + $li_w / 2.0, $A_px0 + $lws, \
+                        [dict get $D(MN1) x1] + $diff_s + $s_off, $xI0 + $nw_pdiff + $s_off, $mn2_dr + $lws)}]
     lassign [dev::island D $ab_x $s_off [list $kind(MNA) $w(MNA) $l(MNA) $nf(MNA)] [list $kind(MPA) $w(MPA) $l(MPA) $nf(MPA)]] \
         A_cy xI0 xI1 mpa_s vt_cx vt_cy vt_li yI1
     lappend taps [list n $vt_cx $vt_cy]
-    # MN2 (top row) over the island: its ndiff ndiff_nw above the VDDL well, its gate pad's contact (at its
-    # rightmost column, gate_pad_n under its ndiff) pc_ndiff above the VDDL ntap
-    set mn2_lim 1e9
-    if {[dict get $D(MN2) x1] + $ndiff_nw > $xI0 + 1e-9} { set mn2_lim [expr {$H - $ndiff_lvt_y0 - $yI1 - $ndiff_nw}] }
-    set mn2_pc [lindex [dict get $D(MN2) cols] end]
-    if {abs($mn2_pc - $vt_cx) < $con / 2.0 + $tap_w / 2.0 + [tpl rules pc_ndiff] - 1e-9} {
-        set mn2_lim [expr {min($mn2_lim, $H - $ndiff_lvt_y0 - ($vt_cy + $tap_w / 2.0 + [tpl rules pc_ndiff] + $con + $gate_pad_n))}]
+    if {$y_VL < [dict get $D(MPA) yb] + [tpl rules con_diff] + $mcon / 2.0 - $li_con1 - 1e-9 || \
+        $y_VL > [lindex [dict get $D(MPA) li] 1 3] - $mcon / 2.0 + 1e-9} {
+        set y_VL [dev::g [expr {min($y_VL, [lindex [dict get $D(MPA) li] 1 3] - $mcon / 2.0)}]]
     }
-    if {$w(MN2) > $mn2_lim + 1e-9} {
-        error "MN2 too wide per finger: its ndiff meets the VDDL well or its gate pad the VDDL ntap (w/nf <= [format %.3f $mn2_lim])"
-    }
-
-    # gap2 crossings (right of every island/MNA li1 vertical), R seg
+    if {$y_VL - $track_w / 2.0 < $y_F0 + $track_w / 2.0 + $m1s - 1e-9} { error "MPA too narrow: no room for the VDDL track over the F0 link" }
     set abR [lindex [dict get $D(MNA) cols] [expr {[llength [dict get $D(MNA) cols]] > 2 ? 2 : 0}]]
-    # the second MNA drain column must clear the MPA source column and the VDDL ntap's li1
     if {$abR > $ab_x + 1e-6 && $abR - $li_w / 2.0 - $li_s < max([lindex [dict get $D(MPA) li] 1 2], $vt_cx + $con / 2.0)} {
         error "MNA l too short for its second drain column beside MPA"
     }
-    # the N1 li1 crossing right of the island, li_w + li_s clear of the second MNA drain column
-    set xq1 [expr {$xI1 + $cross_x0}]
-    if {$abR > $ab_x + 1e-6 && abs($xq1 - $abR) < $li_w + $li_s} { set xq1 [expr {$abR + $li_w + $li_s}] }
-    # (clear of MN2's columns too: the crossing rises to the N1 top track, beside MN2's diffusion; and of
-    # MNA's columns: its lower end, the N1 bottom track's mcon, sits just above MNA)
-    set xq1 [expr {max($xq1, [lindex [dict get $D(MN2) cols] end] + $pad_dx, [lindex [dict get $D(MNA) cols] end] + $li_w + $li_s)}]
-    set xRw [expr {max($xI1 + $nw_s, $xq1 + $li_w + $li_s)}]
-    # R seg: the output stages. O = the Schmitt first stage (Y -> S1) in the TOP half row (mirrored: pfets above
-    # the VDDH rail, nfets at the top, fed by the Y track), its S1 column handing S1 to the bottom half row
-    # (the VDDH li1 strip starts right of the drop), which holds B C D (those present) and X = MNX/MPX (the
-    # drive) left to right, nfet below, pfet above.
-    # A bottom stage is [source] gate [drain] (nf 2: S G D G S, one drain column in the middle); n and p
-    # drain columns share one x (xd); the gate pad sits left of the drain column between the rows, where
-    # the source columns (n down to VGND, p up to VDDH) leave room; the previous stage's drain column
-    # reaches it with one li1 row. (O's own arrangement: below.)
-    set cg [tpl rules con_gate]
-    dev::check_stages lsclk_1 $stages $sdev nf kind
-    # The R seg is placed in trial passes (nothing painted, ::dev::dry): the first bottom stage drawn as usual
-    # (pass 0) or flipped (pass 1: [drain] gate [source], its pad left of its drain column, its source column
-    # shared with the next stage's left source column, one diffusion strip per polarity: only when their w/nf,
-    # flavours and gate-to-drain offsets agree); the pass with the fewest sites wins (ties: pass 0), then the
-    # R seg is placed for real.
-    set tg_opts {0 1}
-    set best_tg 0; set best_ns 1e9
-    foreach pass [concat $tg_opts final] {
-    if {$pass eq "final"} { set flipB $best_tg; set ::dev::dry 0 } else { set flipB $pass; set ::dev::dry 1 }
-    if {[catch {
-        set buffered 1
-        set prevN ""; set prevP ""
-        # top half row: the Schmitt first stage O (mirrored: pfets above the VDDH rail, nfets at the top, one pad
-        # row between them). Left to right: the Y pad (its mcon on the Y track's jog), the S1 column (xT: MNO2's
-        # and MPO2's drains, down to the y_S1t row just above the rail band's li1 strip, which runs left to the
-        # li1 drop at x_drop, li_w + li_s right of gap2's li1 verticals, down to B's pad row: B C D X fill the
-        # bottom row from the R well edge), the stacks n [S1 | Y MNO2 | SN | Y MNO | VGND] and
-        # p [S1 | Y MPO2 | SP | Y MPO | VDDH] (one strip each when the two devices have one w and flavour, else
-        # two strips joined by li1 at their SN / SP columns), one poly bar joining their four gates to the Y pad
-        # (under the S1 column), then the S1 pad (one li1 row from the S1 column) with the feedback pair
-        # n MNF [SN | S1 | VDDH] and p MPF [SP | S1 | VGND] right of it on one poly bar. MNF's VDDH column goes
-        # straight down over MPF's gate to the rail's li1 strip, MPF's VGND column up right of MNF; SN and SP
-        # are joined to the stacks by met1 rows on the contact rows (they cross the VGND / VDDH columns).
-        set tstages {O}
-        foreach n {MNO MNO2 MNF MPO MPO2 MPF} {
-            if {$nf($n) != 1} { error "lsclk_1 layout supports the Schmitt first stage with nf=1 ($n nf=$nf($n))" }
-        }
-        foreach n {MPO MPO2 MPF} {
-            if {![string match *hvt $kind($n)]} { error "lsclk_1 layout needs an hvt $n (the R seg HVTP band covers it)" }
-        }
-        set x_drop [dev::g [expr {max($xq1, $abR) + $li_w + $li_s}]]
-        set y_S1t [expr {$pbot - $li_con1 + $li_w / 2.0}]
-        # (the Y pad, pad_dx left of the S1 column, keeps li_s from gap2's N1 crossing and its met1 jog m1_s
-        # from the N1 top track's end)
-        set ext1 [expr {$mcon / 2.0 + $m1_mcon1}]
-        set xT [dev::g [expr {max($x_drop, $xRw + $nw_pdiff + $s_off, \
-                    $xq1 + $li_w / 2.0 + $li_s + $con / 2.0 + $li_con1 + $pad_dx, \
-                    $xq1 + $ext1 + [tpl rules m1_s] + $track_w / 2.0 + $pad_dx)}]]
-        set xdt $xT
-        set ynt [expr {$H - $ndiff_y0}]
-        foreach n {MNO2 MNO MNF} {
-            if {$ynt - $w($n) - $ndiff_nw < $nw_y1 - 1e-9} {
-                error "$n too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$ynt - $nw_y1 - $ndiff_nw}]])"
-            }
-        }
-        set cyT [dev::g [expr {$ynt - max($w(MNO2), $w(MNO), $w(MNF)) - $gate_pad_n - $con / 2.0}]]
-        set ytp [expr {min($H - $pdiff_y0, $cyT - $con / 2.0 - [tpl rules pc_pdiff])}]
-        foreach n {MPO2 MPO MPF} {
-            if {$ytp - $w($n) < $vddh_y - 1e-9} {
-                error "$n too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
-            }
-        }
-        # stacks: one strip when the pair has one w and flavour, else two strips diff_s apart
-        set D(MNO2) [dev::mos $kind(MNO2) [expr {$xdt - $s_off}] [expr {$ynt - $w(MNO2)}] $w(MNO2) $l(MNO2) 1 {n}]
-        set D(MPO2) [dev::mos $kind(MPO2) [expr {$xdt - $s_off}] [expr {$ytp - $w(MPO2)}] $w(MPO2) $l(MPO2) 1 {s} "" $pbot]
-        foreach {a b ytop cap cb} [list MNO2 MNO $ynt n "" MPO2 MPO $ytp s $pbot] {
-            set sh($b) [expr {abs($w($a) - $w($b)) < 1e-9 && $kind($a) eq $kind($b)}]
-            set x [expr {$sh($b) ? [lindex [dict get $D($a) cols] 1] - $s_off : [dict get $D($a) x1] + $diff_s}]
-            if {$cb eq ""} {
-                set D($b) [dev::mos $kind($b) $x [expr {$ytop - $w($b)}] $w($b) $l($b) 1 $cap]
-            } else {
-                set D($b) [dev::mos $kind($b) $x [expr {$ytop - $w($b)}] $w($b) $l($b) 1 $cap "" $cb]
-            }
-        }
-        # right end of the Y bar (the stacks' gates); the S1 pad poly_s right of it
-        set ybr 0
-        foreach n {MNO2 MNO MPO2 MPO} { set ybr [expr {max($ybr, [lindex [dict get $D($n) gates] 0 1])}] }
-        set cxS [dev::g [expr {$ybr + $ps + $con / 2.0 + [tpl rules pc_poly]}]]
-        # feedback pair: MNF's VDDH column (its right column) li_w + li_s clear of the S1 pad's li1; it reaches
-        # the rail's strip either over MPF's gate (li_w + li_s from both of MPF's columns) or left of MPF (MPF then
-        # li_w + li_s right of it; the S1 pad keeps it more than li_w + li_s right of MPO's VDDH column): the
-        # narrower one (over the gate needs MPF l >= 0.40). MPF's VGND column is li_w + li_s right of it either way.
-        set lws [expr {$li_w + $li_s}]
-        set xn [expr {max([dict get $D(MNO) x1] + $diff_s, $ybr + $ps - $g_off)}]
-        set xn [expr {max($xn, $cxS + $con / 2.0 + $li_con1 + $li_s + $li_w / 2.0 - ($wx(MNF) - $s_off))}]
-        set xp0 [expr {max([dict get $D(MPO) x1] + $diff_s, $ybr + $ps - $g_off)}]
-        set c1n0 [expr {$xn + $wx(MNF) - $s_off}]
-        set fbs {}
-        if {$wx(MPF) - 2 * $s_off >= 2 * $lws - 1e-9} {
-            set c1n $c1n0; set xp $xp0
-            if {$c1n < $xp + $s_off + $lws} { set c1n [expr {$xp + $s_off + $lws}] }
-            if {$c1n > $xp + $wx(MPF) - $s_off - $lws} { set xp [expr {$c1n - $wx(MPF) + $s_off + $lws}] }
-            lappend fbs [list $c1n $xp]
-        }
-        lappend fbs [list $c1n0 [expr {max($xp0, $c1n0 + $lws - $s_off)}]]
-        set best_fb ""
-        foreach fb $fbs {
-            lassign $fb c1n xp
-            set r [expr {max($c1n + $s_off, $xp + $wx(MPF))}]
-            if {$best_fb eq "" || $r < [lindex $best_fb 0] - 1e-9} { set best_fb [list $r $c1n $xp] }
-        }
-        lassign $best_fb - c1n xp
-        set xn [expr {$c1n - $wx(MNF) + $s_off}]
-        set D(MNF) [dev::mos $kind(MNF) [dev::g $xn] [expr {$ynt - $w(MNF)}] $w(MNF) $l(MNF) 1 {n}]
-        set D(MPF) [dev::mos $kind(MPF) [dev::g $xp] [expr {$ytp - $w(MPF)}] $w(MPF) $l(MPF) 1 {s} "" $pbot]
-        dict set R O [dict create xd $xdt cy $cyT cx [expr {$xdt - $pad_dx}] n MNO p MPO]
-        set top_p {MPO2 MPO MPF}
-        set top_n {MNO2 MNO MNF}
-        set xO [dict get $R O xd]
-        # the top stage hands its output to the bottom row at x_drop
-        dict set R O xd $x_drop
-        set bstages [lrange $stages [llength $tstages] end]   ;# bottom half row, left to right: (B) (C D) X
-        set shared ""
-        foreach st $bstages {
-            lassign [dict get $sdev $st] mn mp
-            set offN [expr {$s_off + $l($mn) + 2 * $cg + $con}]
-            set offP [expr {$s_off + $l($mp) + 2 * $cg + $con}]
-            set bi [lsearch $bstages $st]
-            set flip 0
-            if {$prevN eq "" && $flipB} {
-                if {$nf($mn) != 1 || $bi + 1 >= [llength $bstages]} { error "no flip: $mn nf=$nf($mn)" }
-                lassign [dict get $sdev [lindex $bstages $bi+1]] nxn nxp
-                if {abs($w($mn) - $w($nxn)) > 1e-9 || abs($w($mp) - $w($nxp)) > 1e-9 \
-                        || $kind($mn) ne $kind($nxn) || $kind($mp) ne $kind($nxp) || abs($l($mn) + $l($nxn) - $l($mp) - $l($nxp)) > 1e-9} {
-                    error "no flip: $st and the next stage differ"
-                }
-                set flip 1
-            }
-            if {$prevN eq "" && !$flip} {
-                set xd [expr {max($xRw + $nw_pdiff + $offP, $xI1 + $offN, [dict get $D(MNA) x1] + $diff_s + $offN, \
-                                  $abR + $li_w + $li_s + $offP - $s_off)}]
-                if {$buffered} {
-                    set xd [expr {max($xd, $x_drop + $li_w + $li_s + max($offN, $offP) - $s_off)}]
-                }
-            } elseif {$flip} {
-                # flipped [drain] gate [source]: the drain column (xd) is the left one, its pad pad_dx left of it
-                # (x_drop's row reaches it from the left; its poly bar passes under the drain column)
-                set xd [expr {max($xRw + $nw_pdiff + $s_off, $xI1 + $s_off, [dict get $D(MNA) x1] + $diff_s + $s_off, \
-                                  $abR + $li_w + $li_s, $x_drop + $pad_dx)}]
-                set offN $s_off; set offP $s_off
-            } elseif {$shared ne ""} {
-                set xd [expr {$shared + $offN - $s_off}]
-            } else {
-                set xd [expr {max([dict get $D($prevN) x1] + $diff_s + $offN, [dict get $D($prevP) x1] + $diff_s + $offP)}]
-            }
-            set xd0 $xd
-            # rows first (they depend on the widths only): pad row above the nfet, pfet above the pad; the row
-            # from the previous stage's drain column to this pad passes over that stage's right source columns
-            # (nf 2): it keeps li_s from their li1 (gate_pad_n over its nfet, gate_pad_p under its pfet)
-            set cy [expr {$ndiff_y0 + $w($mn) + $gate_pad_n + $con / 2.0}]
-            if {$prevN ne "" && $nf($prevN) > 1} {
-                set cy [expr {max($cy, [dict get $D($prevN) yt] + $gate_pad_n + $con / 2.0)}]
-                if {$cy > [dict get $D($prevP) yb] + [tpl rules con_diff] - $li_con1 - $li_s - $li_w / 2.0 + 1e-9} {
-                    error "$mn too wide against $prevN/$prevP: its gate pad row meets $prevP's source column"
-                }
-            }
-            set cy [dev::g $cy]
-            set yb [expr {max($pdiff_y0, $cy + $con / 2.0 + [tpl rules pc_pdiff])}]
-            # (nf 2 with a next stage: the next pad row passes over this stage's right source columns, so this
-            # pfet sits high enough above that row: gate_pad_n over the taller nfet, li_s under this pfet's li1)
-            set bi [lsearch $bstages $st]
-            if {$nf($mn) > 1 && $bi + 1 < [llength $bstages]} {
-                set nxn [lindex [dict get $sdev [lindex $bstages $bi+1]] 0]
-                set cyn [expr {$ndiff_y0 + max($w($nxn), $w($mn)) + $gate_pad_n + $con / 2.0}]
-                set yb [expr {max($yb, $cyn + $li_w / 2.0 + $li_s + $li_con1 - [tpl rules con_diff])}]
-            }
-            # under a top-row pfet: this pfet's endcap must keep poly_s from its endcap, else it moves right of it
-            foreach tp $top_p {
-                if {[dict get $D($tp) yb] < $yb + $w($mp) + 2 * [tpl rules endcap] + [tpl rules poly_s] - 1e-9} {
-                    set xd [expr {max($xd, [dict get $D($tp) x1] + $diff_s + $offP)}]
-                }
-            }
-            # the drive with 2 fingers has source columns right of its drain column: the X pin point can widen
-            # the drain column only a little (pitch - li_w - li_s) towards the nearest grid x; else the drain
-            # column itself goes on the pin grid
-            if {$st eq [lindex $stages end] && $nf($mn) > 1} {
-                set dmax [expr {min($offN, $offP) - $s_off - $li_w - $li_s}]
-                set gx [expr {$pin_x0 + $site_w * round(($xd - $pin_x0) / $site_w)}]
-                # (no push when a pin-grid y lies between its nfet's and pfet's contacts, where no source column
-                # runs: the stub then goes right from the drain column to the next grid x at that y)
-                set wlo [expr {$ndiff_y0 + $w($mn) - [tpl rules con_diff] + $li_con1 + $li_s + $li_w / 2.0}]
-                set whi [expr {$yb + [tpl rules con_diff] - $li_con1 - $li_s - $li_w / 2.0}]
-                set gy [expr {$pin_y0 + $pin_dy * ceil(($wlo - $pin_y0) / $pin_dy - 1e-9)}]
-                set between [expr {$gy < $whi + 1e-9 && $gy > $vgnd_y0 + $rail_w / 2.0 + [tpl rules m1_s] + $mcon / 2.0 + [tpl rules m1_mcon] - 1e-9 \
-                                   && $gy < $vddh_y - $rail_w / 2.0 - [tpl rules m1_s] - $mcon / 2.0 - [tpl rules m1_mcon] + 1e-9}]
-                if {abs($gx - $xd) > $dmax + 1e-9 && !$between} {
-                    set xd [expr {$pin_x0 + $site_w * ceil(($xd - $pin_x0) / $site_w - 1e-9)}]
-                }
-            }
-            set xd [dev::g $xd]
-            if {$shared ne "" && (abs($xd - [dev::g $xd0]) > 1e-9 || abs($yb - [dict get $D($prevP) yb]) > 1e-9)} {
-                error "no flip: $st moved off the shared strip"
-            }
-            set shared ""
-            # nfet and pfet (a top-row pfet above the pfet moved it right of that one: endcap check above)
-            dev::bottom_stage D $mn $mp $xd $offN $offP $yb $ptop
-            # drain and source column indices (flipped: drain 0, source 1; else drain 1, sources 0 2)
-            set dci [expr {$flip ? 0 : 1}]
-            set sci [expr {$flip ? {1} : ($nf($mn) > 1 ? {0 2} : {0})}]
-            dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp dc $dci sc $sci]
-            if {$flip} { set shared [lindex [dict get $D($mn) cols] 1] }
-            set prevN $mn; set prevP $mp
-        }
-        if {$buffered} {
-            # (check) a top pfet's endcap (below it) keeps poly_s from the endcap of any bottom pfet under it
-            dev::top_endcap_check D $top_p $R $bstages
-        }
-        set gR [expr {([lindex [dict get $D(MPO) gates] 0 0] + [lindex [dict get $D(MPO) gates] 0 1]) / 2.0}]
-        # X pin point candidates: the hd grid x nearest the X drain column, then the one at or right of it
-        # (the li1 stub from the column to it is checked below)
-        set xdL [dict get $R [lindex $stages end] xd]
-        set X_cands [dev::x_pin_cands $xdL]
-        set xmax [expr {max([dict get $D($mpL) x1], [dict get $D($mnL) x1], [lindex $X_cands end] + $li_w / 2.0) + $e}]
-        foreach m [concat $top_n $top_p] { set xmax [expr {max($xmax, [dict get $D($m) x1] + $e)}] }
-        set ntR_min [expr {$xRw + $nw_ntap + $tap_w / 2.0}]
-        if {$buffered} {
-            # R-seg VDDH ntap: under MPO (between the rail band and MPO, clear of the bottom pfets) when it
-            # fits there, else right of MPO (then tap_edge from the right edge); VGND ptap right of MNO
-            set th [expr {$tap_w / 2.0}]
-            set cands [list [expr {max($ntR_min, $xO + $li_w + $li_s)}]]
-            foreach st $bstages { lappend cands [expr {[dict get $D([dict get $R $st p]) x1] + $diff_s + $th}] }
-            lappend cands [expr {max([dict get $D(MPF) x1] + $diff_s + $th, [lindex $cands 0])}]
-            # (the top pfets' source columns run down to the rail strip, the bottom ones' up to it: the ntap's
-            # li1 merges with one of them or keeps li_w + li_s from it)
-            set scols {}
-            # (top row: MPO's source column and MNF's VDDH column, which passes over MPF's gate)
-            lappend scols [lindex [dict get $D(MPO) cols] 1] [lindex [dict get $D(MNF) cols] 1]
-            foreach st $bstages {
-                set bp [dict get $R $st p]
-                foreach i [dict get $R $st sc] { lappend scols [lindex [dict get $D($bp) cols] $i] }
-            }
-            foreach sc $scols { lappend cands $sc }
-            # (a gap left for it in the top row between B and O: every position there, and merges)
-            set gapc {}
-            set ntR_cx ""
-            foreach cx [concat [lsort -real $gapc] [lsort -real $cands]] {
-                if {$cx < [lindex $cands 0] - 1e-9 && [lsearch -real $gapc $cx] < 0} continue
-                set clash 0
-                # (its li1 is con + 2 li_con1 wide: it merges with a column within con/2 + li_con1 + li_w/2 of
-                # its centre, else keeps li_s from it)
-                set lw2 [expr {$con / 2.0 + $li_con1}]
-                foreach sc $scols {
-                    set dx [expr {abs($cx - $sc)}]
-                    if {$dx > $lw2 + $li_w / 2.0 - 1e-9 && $dx < $lw2 + $li_s + $li_w / 2.0 - 1e-9} { set clash 1 }
-                }
-                if {$clash} continue
-                set yb0 [dev::ntap_floor D $R $bstages $cx $th]
-                set blocked 0
-                foreach tp $top_p {
-                    if {[dict get $D($tp) x0] - $diff_s < $cx + $th && [dict get $D($tp) x1] + $diff_s > $cx - $th \
-                            && $yb0 + $tap_w > [dict get $D($tp) yb] - max($diff_s, [tpl rules endcap] + [tpl rules poly_tap]) + 1e-9} { set blocked 1 }
-                }
-                if {$blocked} continue
-                # (its li1, up to the contact, keeps li_s from the S1 column's foot and the y_S1t row)
-                if {[dev::g [expr {$yb0 + $th}]] + $con / 2.0 + $li_s > $y_S1t - $li_w / 2.0 + 1e-9 \
-                        && $cx - $lw2 < $xO + $li_w / 2.0 + $li_s - 1e-9} continue
-                set ntR_cx [dev::g $cx]; set ntR_cy [dev::g [expr {$yb0 + $th}]]
-                set xmax [expr {max($xmax, $cx + $th + $tap_edge)}]
-                break
-            }
-            # (on MPF's VGND column, which rises right of MNF, when that keeps diff_s from MNF, else li_w + li_s
-            # right of it)
-            set vgc [lindex [dict get $D(MPF) cols] 1]
-            set ptR_cx [expr {max($ntR_min, [dict get $D(MNF) x1] + $diff_s + $th)}]
-            if {abs($ptR_cx - $vgc) > $li_w - 1e-9 && abs($ptR_cx - $vgc) < $li_w + $li_s - 1e-9} {
-                set ptR_cx [expr {$ptR_cx < $vgc ? $vgc : $vgc + $li_w + $li_s}]
-            }
-            set ptR_cx [dev::g $ptR_cx]
-            set xmax [expr {max($xmax, $ptR_cx + $th + $e)}]
-        }
-        # a bottom nfet whose nsdm (ndiff + sdm_grow) rises above the hd profile (nsdm_row_top) keeps that nsdm
-        # vt_s from the right edge: a kit tap cell's nsdm starts at 1.395 right of it
-        set xmax [dev::rseg_nsdm_xmax D $R $bstages $xmax]
+    # MN2's gate pad (AB) under its right source column; MN2 clear of the island well's top
+    set mn2_sr [lindex [dict get $D(MN2) cols] end]
+    if {[dict get $D(MN2) yb] - $ndiff_nw < $yI1 - 1e-9 && [dict get $D(MN2) x1] + $ndiff_nw > $xI0} {
+        error "MN2 too wide per finger: its ndiff meets the VDDL well"
+    }
 
-    } perr]} {
-        set ::dev::dry 0
-        if {$pass eq "final" || $pass == 0} { error $perr $::errorInfo }
-        continue
+    # ---------- MNH2 (AB -> F2) in the top row right of MN2, over the island ----------
+    set D(MNH2) [dev::mos $kind(MNH2) [expr {[dict get $D(MN2) x1] + $diff_s}] [expr {$H - $ndiff_lvt_y0 - $w(MNH2)}] \
+                     $w(MNH2) $l(MNH2) $nf(MNH2) {n}]
+    if {[dict get $D(MNH2) yb] - $ndiff_nw < $yI1 - 1e-9} { error "MNH2 too wide per finger: its ndiff meets the VDDL well" }
+    # [VGND | AB | F2] (nf 1) or [VGND | AB | F2 | AB | VGND] (nf 2): its pad on its left (VGND) column
+    set x_f2 [lindex [dict get $D(MNH2) cols] 1]
+    set mh2_pad [lindex [dict get $D(MNH2) cols] 0]
+
+    # ---------- gap2 and the R seg ----------
+    # R seg well: nw_s from the island well, ndiff_nw right of MNH2
+    set xRw [expr {max($xI1 + $nw_s, [dict get $D(MNH2) x1] + $ndiff_nw)}]
+    # the F1 riser (li1 from the F1 track up to the top nfet row) li_s right of MNH2's right column, the Y jog (met1
+    # from the Y track up to the pad row) m1_s right of the F1 track's end
+    # (and li_s right of the AB row: MN2's pad, the island's AB columns, MNH2's pad)
+    set ab_x2 [expr {max($ab_x, $abR, [lindex [dict get $D(MPA) cols] [expr {$nf(MPA) > 1 ? 2 : 0}]], $mn2_sr, $mh2_pad) + $li_w / 2.0}]
+    set x_r1 [dev::g [expr {max([lindex [dict get $D(MNH2) li] end 2], $ab_x2) + $li_s + $li_w / 2.0}]]
+    set x_yj [dev::g [expr {$x_r1 + $ext + $m1s + $track_w / 2.0}]]
+    # top half row of the R seg: nfets hang from nt_top, one pad row (T3) under them, pfets hang from ytp under it
+    set ynt $nt_top
+    set nbot 1e9
+    foreach n {MNO MNB MNS1A MNC MND} {
+        if {$ynt - $w($n) - $ndiff_nw < $nw_y1 - 1e-9} {
+            error "$n too wide: ndiff to the VDDH well (w/nf <= [format %.3f [expr {$ynt - $nw_y1 - $ndiff_nw}]])"
+        }
+        set nbot [expr {min($nbot, $ynt - $w($n))}]
     }
-    if {$pass ne "final"} {
-        set ns [dev::odd_sites $xmax]
-        if {$ns < $best_ns} { set best_ns $ns; set best_tg $flipB }
+    set y_T3 [dev::g [expr {$nbot - $gate_pad_n - $con / 2.0}]]
+    set ytp [expr {min($pt_top, $y_T3 - $con / 2.0 - $pcp)}]
+    set y_T2 [expr {$y_T3 - $tr_s}]
+    if {$y_T2 < $y_T1 + $tr_s - 1e-9} { error "top R seg nfets too wide: no room for the T2 track" }
+    set y_T4 [dev::g [expr {min($ynt - [tpl rules con_diff] - $mcon / 2.0 - $m1_mcon1, $H - $rh - $m1s - $track_w / 2.0)}]]
+    if {$y_T4 - $track_w / 2.0 < $y_T3 + $track_w / 2.0 + $m1s - 1e-9} { error "top R seg nfets too narrow for the T4 track" }
+    foreach n {MPO MPB MPCY MPD MPA3} {
+        if {$ytp - $w($n) < $vddh_y - 1e-9} {
+            error "$n too wide per finger: pdiff past the VDDH rail centre (w/nf <= [format %.3f [expr {$ytp - $vddh_y}]])"
+        }
+        if {$ytp - $w($n) + [tpl rules con_diff] + $mcon / 2.0 - $li_con1 > $y_T1 + 1e-9} { error "$n too narrow: its contacts miss the T1 track" }
     }
+    # a top stage: nfet (mn, nf 1, [src | g | drain]) hanging from ynt and pfet (mp) from ytp, drain columns at xd
+    proc ::lsclk::top_pair {Dvar mn mp xd ynt ytp pbot} {
+        upvar 1 $Dvar D kind kind w w l l
+        set s_off [expr {[dev::r con_diff1] + [dev::r con] / 2.0}]
+        set offN [expr {$s_off + $l($mn) + 2 * [dev::r con_gate] + [dev::r con]}]
+        set offP [expr {$s_off + $l($mp) + 2 * [dev::r con_gate] + [dev::r con]}]
+        set D($mn) [dev::mos $kind($mn) [expr {$xd - $offN}] [expr {$ynt - $w($mn)}] $w($mn) $l($mn) 1 {n}]
+        set D($mp) [dev::mos $kind($mp) [expr {$xd - $offP}] [expr {$ytp - $w($mp)}] $w($mp) $l($mp) 1 {s} "" $pbot]
     }
-    set ::dev::dry 0
-    # odd number of sites: the centre (VDDL met2 pin) falls on a met2 track x = pin_x0 + k site_w
+    proc ::lsclk::off {l} { return [expr {[dev::r con_diff1] + [dev::r con] / 2.0 + $l + 2 * [dev::r con_gate] + [dev::r con]}] }
+    # C1 stage 1 MNO/MPO [F1 | Y | S1] / [VDDH | Y | S1]: its pad (Y, on T3) right of the Y jog
+    set pad_dx [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]
+    set xd1 [expr {max($xRw + $nw_pdiff + [lsclk::off $l(MPO)], $x_r1 + $lws + [lsclk::off $l(MNO)] - $s_off, \
+                       $x_yj + $ext + $m1s + $ext + $pad_dx)}]
+    set xd1 [dev::g $xd1]
+    lsclk::top_pair D MNO MPO $xd1 $ynt $ytp $pbot
+    # C2 stage 2 MNB/MPB [F2 | S1 | S2] / [VDDH | S1 | S2]
+    set xd2 [dev::g [expr {max([dict get $D(MNO) x1] + $diff_s + [lsclk::off $l(MNB)], [dict get $D(MPO) x1] + $diff_s + [lsclk::off $l(MPB)])}]]
+    lsclk::top_pair D MNB MPB $xd2 $ynt $ytp $pbot
+    # C3 the S1/S2 latch MNS1A-C: one n stack [S1 | S2 | S3 | Y | VGND], uncontacted between its gates (gap gw: a
+    # pad between two gates keeps poly_s from both); its pads under it: S2 on T2, S3 on T1, Y on T3
+    set gw [dev::g [expr {2 * ($ps + $con / 2.0 + [tpl rules pc_poly])}]]
+    set x3 [expr {max([dict get $D(MNB) x1], [dict get $D(MPB) x1]) + $diff_s}]
+    set D(MNS1) [lsclk::stack [list $kind(MNS1A) $kind(MNS1B) $kind(MNS1C)] $x3 [expr {$ynt - $w(MNS1A)}] $w(MNS1A) \
+                     [list $l(MNS1A) $l(MNS1B) $l(MNS1C)] $gw]
+    # the R seg's VDDH ntap on the rail under it (its top half row has no pfet there)
+    set ntR_cx [dev::g [expr {([dict get $D(MNS1) x0] + [dict get $D(MNS1) x1]) / 2.0}]]
+    set ntR_cy $vddh_y
+    if {$ntR_cx - $th < [dict get $D(MPB) x1] + $diff_s - 1e-9} { error "lsclk_1 layout: no room for the R seg ntap beside MPB" }
+    # C4 stage 3: p stack MPCY/MPC [VDDH | Y | S2 | S3] and n stack MNCY/MNC [VGND | Y | S2 | S3] (uncontacted
+    # between their gates, gap gw: the S2 pad sits there)
+    set x4 [expr {max([dict get $D(MNS1) x1] + $diff_s, $ntR_cx + $th + $diff_s)}]
+    set D(MPC) [lsclk::stack [list $kind(MPCY) $kind(MPC)] $x4 [expr {$ytp - $w(MPC)}] $w(MPC) [list $l(MPCY) $l(MPC)] $gw "" $pbot]
+    set D(MNC) [lsclk::stack [list $kind(MNCY) $kind(MNC)] $x4 [expr {$ynt - $w(MNC)}] $w(MNC) [list $l(MNCY) $l(MNC)] $gw]
+    set x_s3 [lindex [dict get $D(MNC) cols] end]
+    if {abs($x_s3 - [lindex [dict get $D(MPC) cols] end]) > 1e-6} { error "lsclk_1 layout: stage 3's stacks need one length per gate pair (MNCY=MPCY, MNC=MPC)" }
+    # D the latch inverter MND/MPD [VGND | S3 | S4] / [VDDH | S3 | S4]
+    set xdD [dev::g [expr {max([dict get $D(MNC) x1] + $diff_s + [lsclk::off $l(MND)], [dict get $D(MPC) x1] + $diff_s + [lsclk::off $l(MPD)])}]]
+    lsclk::top_pair D MND MPD $xdD $ynt $ytp $pbot
+    # the keeper MPA3 [VDDH | S4 | S3] (pfet only)
+    set xdA [dev::g [expr {[dict get $D(MPD) x1] + $diff_s + [lsclk::off $l(MPA3)]}]]
+    set xdA [expr {max($xdA, [dev::g [expr {[dict get $D(MND) x1] + $li_s + $pad_dx}]])}]
+    set D(MPA3) [dev::mos $kind(MPA3) [expr {$xdA - [lsclk::off $l(MPA3)]}] [expr {$ytp - $w(MPA3)}] $w(MPA3) $l(MPA3) 1 {s} "" $pbot]
+    # the top half row's VGND ptap right of MND, over MPA3
+    set ptR_cx [dev::g [expr {max([dict get $D(MND) x1] + $diff_s + $th, $xdA - [lsclk::off $l(MPA3)] + $th)}]]
+    # bottom half row of the R seg: S4 drops from MPD's drain column (x xdD) through the rail band, then MNE/MPE
+    # (S4 -> S5) and the drive MNX/MPX (S5 -> X), [src | g | drain (| g | src)], their pads left of the drain
+    # columns, S4 and S5 by li1 rows on the pad rows
+    set bstages {E X}
+    dict set sdev E {MNE MPE}; dict set sdev X {MNX MPX}
+    dev::check_stages lsclk_1 $bstages $sdev nf kind
+    set prevN ""; set prevP ""
+    set R [dict create]
+    foreach st $bstages {
+        lassign [dict get $sdev $st] mn mp
+        set offN [expr {$s_off + $l($mn) + 2 * $cg + $con}]
+        set offP [expr {$s_off + $l($mp) + 2 * $cg + $con}]
+        if {$prevN eq ""} {
+            # the p source column (up to the strip) keeps li_s from the drop; the pad right of it
+            set xd [expr {max($xdD + $li_w / 2.0 + $li_s + $li_w / 2.0 - $s_off + max($offN, $offP), $xdD + $lws + $pad_dx)}]
+        } else {
+            set xd [expr {max([dict get $D($prevN) x1] + $diff_s + $offN, [dict get $D($prevP) x1] + $diff_s + $offP)}]
+        }
+        set cy [expr {$ndiff_y0 + $w($mn) + $gate_pad_n + $con / 2.0}]
+        if {$prevN ne "" && $nf($prevN) > 1} { set cy [expr {max($cy, [dict get $D($prevN) yt] + $gate_pad_n + $con / 2.0)}] }
+        set cy [dev::g $cy]
+        set yb [expr {max($pdiff_y0, $cy + $con / 2.0 + $pcp)}]
+        if {$nf($mn) > 1 && $st ne [lindex $bstages end]} {
+            set nxn [lindex [dict get $sdev [lindex $bstages [expr {[lsearch $bstages $st] + 1}]]] 0]
+            set cyn [expr {$ndiff_y0 + max($w($nxn), $w($mn)) + $gate_pad_n + $con / 2.0}]
+            set yb [expr {max($yb, $cyn + $li_w / 2.0 + $li_s + $li_con1 - [tpl rules con_diff])}]
+        }
+        # the drive with 2 fingers: the X pin point widens its drain column only a little; else on the pin grid
+        if {$st eq [lindex $bstages end] && $nf($mn) > 1} {
+            set dmax [expr {min($offN, $offP) - $s_off - $li_w - $li_s}]
+            set gx [expr {$pin_x0 + $site_w * round(($xd - $pin_x0) / $site_w)}]
+            set wlo [expr {$ndiff_y0 + $w($mn) - [tpl rules con_diff] + $li_con1 + $li_s + $li_w / 2.0}]
+            set whi [expr {$yb + [tpl rules con_diff] - $li_con1 - $li_s - $li_w / 2.0}]
+            set gy [expr {$pin_y0 + $pin_dy * ceil(($wlo - $pin_y0) / $pin_dy - 1e-9)}]
+            set between [expr {$gy < $whi + 1e-9 && $gy > $vgnd_y0 + $rh + $m1s + $mcon / 2.0 + [tpl rules m1_mcon] - 1e-9 \
+                               && $gy < $vddh_y - $rh - $m1s - $mcon / 2.0 - [tpl rules m1_mcon] + 1e-9}]
+            if {abs($gx - $xd) > $dmax + 1e-9 && !$between} {
+                set xd [expr {$pin_x0 + $site_w * ceil(($xd - $pin_x0) / $site_w - 1e-9)}]
+            }
+        }
+        set xd [dev::g $xd]
+        dev::bottom_stage D $mn $mp $xd $offN $offP $yb $ptop
+        dict set R $st [dict create xd $xd cy $cy cx [expr {$xd - $pad_dx}] n $mn p $mp]
+        set prevN $mn; set prevP $mp
+    }
+    set xdL [dict get $R X xd]
+    set X_cands [dev::x_pin_cands $xdL]
+    # the bottom half row's VGND ptap in the R seg, left of the drop (nothing else there)
+    set ptRb_cx [dev::g [expr {$xRw + $th + $diff_s}]]
+    # cell width: the rightmost device, tap and X pin candidate
+    set xmax [expr {max([lindex $X_cands end] + $li_w / 2.0, $ptR_cx + $th) + $e}]
+    foreach n [array names D] { set xmax [expr {max($xmax, [dict get $D($n) x1] + $e)}] }
+    set xmax [dev::rseg_nsdm_xmax D $R $bstages $xmax]
     set W [dev::cell_width $xmax]
     set xc [expr {$W / 2.0}]                  ;# VDDL met2 pin centre: MY mirroring keeps it in place
-    set vh [expr {[tpl rules via1] / 2.0}]
+    if {$xc < $mpa_s + $ext + 1e-9} { error "lsclk_1 layout: the cell centre (VDDL pin) left of MPA's source" }
 
     # ---------- rails (met1) and their li1 strips, mcons on the hd grid ----------
-    set rh [expr {$rail_w / 2.0}]
-    set lh [expr {$rail_li_w / 2.0}]
     dev::rails $W
-
-
-    # ---------- met1 track heights ----------
-    set rh [expr {$rail_w / 2.0}]
-    set tr_s  [expr {$track_w + [tpl rules m1_s]}]   ;# met1 track pitch
-    set y_N1b [dev::g [expr {$pdiff_y0 - $gate_pad_p - $con / 2.0}]]   ;# N1 bottom (MN1 drains -> crossing)
-    set y_Yt  [expr {$vddh_y + $rh + [tpl rules m1_s] + $track_w / 2.0}] ;# Y: just above the VDDH rail
-    set y_bhi [expr {$vddh_y - $rh - [tpl rules m1_s] - $track_w / 2.0}] ;# highest bottom-half track
-    # VDDL track above N1_bot, its mcon on the MPA source li_s above the A pad's li1
-    set y_VL  [dev::g [expr {max(($y_N1b + $y_bhi) / 2.0, $A_cy + $con / 2.0 + $li_s + $mcon / 2.0)}]]
-    if {$y_VL < $y_N1b + $tr_s - 1e-9 || $y_VL > $y_bhi + 1e-9} { error "MNA too wide: no room for the VDDL track" }
-    # N1 top: the row of MP3's gate pad (above the top pfets)
-    set y_N1t [dev::g [expr {$pt_top + $gate_pad_p + $con / 2.0}]]
-    set ptb_cy [expr {$ptap_edge + $tap_w / 2.0}]
-    set ptt_cy [expr {$H - $ptb_cy}]
-
     # ---------- L seg wiring ----------
     # VDDH ntap on the rail right of MP2; the rail's li1 strip in two pieces, split where M rises: left
     # (MP1's and MP2's source column) and right (MP2's second source column, the ntap), each with rail mcons
@@ -689,21 +543,18 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # the right piece reaches at least one rail mcon position (x = mcon_x0 + k site_w)
     set k [expr {ceil(($sR0 - $mcon_x0) / $site_w - 1e-9)}]
     set sR1 [expr {max($sR1, $mcon_x0 + $k * $site_w + $mcon)}]
-    if {$sR1 + $li_s > $ab_x - $li_w / 2.0 - 1e-9} { error "lsclk_1 layout: the L seg's right rail strip meets gap1's li1" }
+    if {$sR1 + $li_s > $x_n1 - $li_w / 2.0 - 1e-9} { error "lsclk_1 layout: the L seg's right rail strip meets the N1 crossing" }
     if {$sL1 < $mp1_v + $li_w / 2.0 - 1e-9} { error "MP2 l too short: no left rail strip beside its M column" }
     dev::strip $vddh_y 0 $sL1 $W
     dev::strip $vddh_y $sR0 $sR1 $W
-    # source columns: MP1's down (up in low mode), MP2's up to the strip
-    if {!$low} { dev::li_v $mp1_v $vddh_y [lindex [dict get $D(MP1) li] 0 3] } \
-    else       { dev::li_v $mp1_v [lindex [dict get $D(MP1) li] 1 1] $vddh_y }
+    # source columns: MP1's down, MP2's up to the strip
+    dev::li_v $mp1_v $vddh_y [lindex [dict get $D(MP1) li] 0 3]
     for {set i 0} {$i < [llength [dict get $D(MP2) cols]]} {incr i 2} {
         dev::li_v [lindex [dict get $D(MP2) cols] $i] [lindex [dict get $D(MP2) li] $i 1] $vddh_y
     }
     # M: MP2's gate pad (the diode) under its M column, the column up through the rail band to the M row
     # under the top pfets: MP1's gate pad (right of MP1's source column) and MP3's source column
-    set dbar $D(MP2)
-    if {$low} { dict set dbar gates [concat [dict get $D(MP1) gates] [dict get $D(MP2) gates]] }
-    lassign [dev::gate_bar $dbar s $mp2_m $gate_pad_p v] cyM2 li
+    lassign [dev::gate_bar $D(MP2) s $mp2_m $gate_pad_p v] cyM2 li
     dev::li_v $mp2_m $cyM2 [expr {$y_M + $li_w / 2.0}]
     # (nf 3, 4: MP2's other M columns down to one li1 row on the pad row, under its source columns)
     set mp2_mr $mp2_m
@@ -713,215 +564,245 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         set mp2_mr $x
     }
     if {$mp2_mr > $mp2_m} { dev::li_h $cyM2 $mp2_m [expr {$mp2_mr + $li_w / 2.0}] }
-    if {!$low} {
-        lassign [dev::gate_bar $D(MP1) s $M_cx $gate_pad_p h] y_M li
-        set mrow_l [lindex $li 0]
-    } else {
-        set mrow_l [expr {$mp2_m - $li_w / 2.0}]
-    }
+    lassign [dev::gate_bar $D(MP1) s $M_cx $gate_pad_p h] y_M li
+    set mrow_l [lindex $li 0]
     dev::rect locali [expr {min($mrow_l, $mp2_m - $li_w / 2.0)}] [expr {$y_M - $li_w / 2.0}] \
         [expr {max($mp3_m, $mp2_m) + $li_w / 2.0}] [expr {$y_M + $li_w / 2.0}]
     dev::li_v $mp3_m [expr {$y_M - $li_w / 2.0}] [lindex [dict get $D(MP3) li] 0 3]
     # N1: MP3's gate pad above it (the feedback polycont, its mcon on the N1 top track); MP1's drain column
-    # by one li1 row to it (MP1 in the top row) or down to the N1 bottom track (low mode)
+    # by one li1 row to it
     lassign [dev::gate_bar $D(MP3) n $pg(MP3) $gate_pad_p h] cyN li
-    if {!$low} {
-        set mp1_n [lindex [dict get $D(MP1) cols] 1]
-        dev::li_v $mp1_n [lindex [dict get $D(MP1) li] 1 1] [expr {$cyN + $li_w / 2.0}]
-        dev::li_h $cyN [expr {$mp1_n - $li_w / 2.0}] $pg(MP3)
-    } else {
-        set mp1_n [lindex [dict get $D(MP1) cols] 0]
-        dev::col_mcon [lindex [dict get $D(MP1) li] 0] $mp1_n $y_N1b
-    }
+    set mp1_n [lindex [dict get $D(MP1) cols] 1]
+    dev::li_v $mp1_n [lindex [dict get $D(MP1) li] 1 1] [expr {$cyN + $li_w / 2.0}]
+    dev::li_h $cyN [expr {$mp1_n - $li_w / 2.0}] $pg(MP3)
     set mp3_y [lindex [dict get $D(MP3) cols] 1]
     # VGND ptaps of the L seg, ptap_edge from the top/bottom edges
     set ptL_cx [expr {$e + $tap_w / 2.0}]
     foreach cy [list $ptb_cy $ptt_cy] { lappend taps [dev::vgnd_ptap $ptL_cx $cy] }
 
+
     # ---------- gap1 wiring ----------
-    # sources (the rightmost column and every second one leftwards) to VGND: MN1 down, MN2 up
-    foreach n {MN1 MN2} {
-        set cols [dict get $D($n) cols]
-        for {set i 0} {$i < [llength $cols]} {incr i} {
-            if {![lsclk::is_src $D($n) $i]} continue
-            set x [lindex $cols $i]
-            if {$n eq "MN1"} { dev::li_v $x 0 [lindex [dict get $D($n) li] $i 3] } \
-            else             { dev::li_v $x [lindex [dict get $D($n) li] $i 1] $H }
-        }
+    # N1 crossing: MNK1's N1 column up through the rail band to the N1 top track (MP3's pad row)
+    set y_N1t [dev::g [expr {$pt_top + $gate_pad_p + $con / 2.0}]]
+    dev::li_v $x_n1 [lindex [dict get $D(MNK1) li] 0 1] [expr {$y_N1t + $mcon / 2.0}]
+    dev::mcon $x_n1 $y_N1t
+    dev::mcon $pg(MP3) $y_N1t
+    dev::m1_h $y_N1t [expr {$pg(MP3) - $ext}] [expr {$x_n1 + $ext}] $track_w
+    # MNK1's VDDL pad over its N0 column, up to the VDDL track; its N0 column on the N0 track
+    # (both VDDL pads on one row, MNK's: their poly contacts' npc then makes one band, never a sliver)
+    set cyVp [expr {max([dict get $D(MNK1) yt], [dict get $D(MNK) yt]) + $gate_pad_n + $con / 2.0}]
+    lassign [dev::gate_bar $D(MNK1) n $x_n0k [expr {$cyVp - $con / 2.0 - [dict get $D(MNK1) yt]}] h] cyK1 li
+    lsclk::li_to $li $x_n0k $y_VL
+    dev::mcon $x_n0k $y_VL
+    dev::col_mcon [lindex [dict get $D(MNK1) li] 1] $x_n0k $y_N0
+    # MNK: its VDDL pad over an F0 column (left with two fingers, right with one), up to the VDDL track; the F1
+    # column up into the top half to the F1 track (T1); two F0 columns joined by the F0 link; the right F0 column
+    # to MNH's F0 column by one li1 row
+    set kpad [lindex $kcols [expr {$nf(MNK) == 1 ? 1 : 0}]]
+    lassign [dev::gate_bar $D(MNK) n $kpad [expr {$cyVp - $con / 2.0 - [dict get $D(MNK) yt]}] h] cyK li
+    lsclk::li_to $li $kpad $y_VL
+    dev::mcon $kpad $y_VL
+    dev::li_v $x_f1 [lindex [dict get $D(MNK) li] $f1i 1] [expr {$y_T1 + $mcon / 2.0}]
+    dev::mcon $x_f1 $y_T1
+    if {$nf(MNK) == 2} {
+        foreach i {0 2} { dev::col_mcon [lindex [dict get $D(MNK) li] $i] [lindex $kcols $i] $y_F0 }
+        dev::m1_h $y_F0 [expr {[lindex $kcols 0] - $ext}] [expr {[lindex $kcols 2] + $ext}] $track_w
+        set y_QBb $y_F0
+    } else {
+        set y_QBb $y_N0
     }
-    lassign [dev::gap1_pads $D(MN1) $D(MN2) $mn1_sr $A_py] A_py mn2_sr ab_py
-    # AB: one li1 row on MN2's gate pad row joins the pad and the island's AB column(s) (MN2's drain columns
-    # stay li_w + li_s left of AB, its source columns run up); it keeps li_s from the VDDL ntap's li1
-    set y_AB $ab_py
-    # (MPA with two fingers [AB | VDDL | AB]: its second drain column rises straight to the AB row too)
-    set abP [lindex [dict get $D(MPA) cols] [expr {$nf(MPA) > 1 ? 2 : 0}]]
-    set ab_x1 [expr {min($ab_x, $mn2_sr) - $li_w / 2.0}]; set ab_x2 [expr {max($ab_x, $abR, $abP, $mn2_sr) + $li_w / 2.0}]
-    if {[lindex $vt_li 0] < $ab_x2 && [lindex $vt_li 2] > $ab_x1 && [lindex $vt_li 3] + $li_s > $y_AB - $li_w / 2.0 + 1e-9} {
-        error "MPA too wide: the VDDL ntap's li1 meets the AB row"
+    set mnh_f0 [lindex [dict get $D(MNH) cols] 0]
+    set y_f0r [expr {([lindex [dict get $D(MNH) li] 0 1] + [lindex [dict get $D(MNH) li] 0 3]) / 2.0}]
+    dev::li_h $y_f0r $x_f0r $mnh_f0
+    # MNH and MN1: one gate bar over both gates, the A pad on the shared VGND column (down to the rail); MN1's N0
+    # column on the N0 track
+    set dA [dict create gates [concat [dict get $D(MNH) gates] [dict get $D(MN1) gates]] yt [dict get $D(MN1) yt] yb [dict get $D(MN1) yb]]
+    lassign [dev::gate_bar $dA n $x_sh [expr {$A_py - $con / 2.0 - [dict get $D(MN1) yt]}] h] A_py li
+    dev::li_v $x_sh 0 [lindex [dict get $D(MN1) li] 0 3]
+    dev::col_mcon [lindex [dict get $D(MN1) li] 1] $x_n0 $y_N0
+    dev::m1_h $y_N0 [expr {$x_n0k - $ext}] [expr {$x_n0 + $ext}] $track_w
+    # A: the pad row to the A_x vertical, which runs down to the pin row (the pin point on the hd grid) and up to
+    # the island's pad row; the island's A pad between MNA and MPA, left of the AB column
+    set A_y [expr {$pin_y0 + $pin_dy * ceil(($vgnd_y0 + $rh + $m1s + $mcon / 2.0 + [tpl rules m1_mcon] - $pin_y0) / $pin_dy - 1e-9)}]
+    if {$A_y + $mcon / 2.0 + [tpl rules m1_mcon] + $m1s > $y_N0 - $track_w / 2.0 + 1e-9 && $A_px0 - $ext < $x_n0 + $ext + $m1s - 1e-9} {
+        error "no room for the A pin pad beside the N0 track"
     }
-    # MN1 drains (N1) and MN2 drains (Y) to their tracks
-    set mn1_dl ""; set mn2_dl ""
-    for {set i 0} {$i < [llength [dict get $D(MN1) cols]]} {incr i} {
-        if {[lsclk::is_src $D(MN1) $i]} continue
-        set x [lindex [dict get $D(MN1) cols] $i]
-        if {$mn1_dl eq ""} { set mn1_dl $x }
-        dev::col_mcon [lindex [dict get $D(MN1) li] $i] $x $y_N1b
-    }
-    for {set i 0} {$i < [llength [dict get $D(MN2) cols]]} {incr i} {
-        if {[lsclk::is_src $D(MN2) $i]} continue
-        set x [lindex [dict get $D(MN2) cols] $i]
+    set A_px $A_px0
+    if {$A_px > $ab_x - $lws + 1e-9} { error "no hd grid x for the A pin between MN1 and the AB column" }
+    set A_cx [expr {$ab_x - $pad_off}]
+    dev::pair_bar $D(MNA) $D(MPA) $A_cx $A_cy
+    dev::li_h $A_py $x_sh $A_x
+    dev::li_v $A_x [expr {$A_y - $li_w / 2.0}] [expr {max($A_py, $A_cy) + $li_w / 2.0}]
+    dev::li_h $A_y [expr {$A_x - $li_w / 2.0}] [expr {$A_px + $li_w / 2.0}]
+    dev::li_h $A_cy [expr {$A_x - $li_w / 2.0}] $A_cx
+    # MN2: sources up to VGND, drains down to the Y track; its AB pad under its right source column
+    set cols [dict get $D(MN2) cols]
+    set mn2_dl ""
+    for {set i 0} {$i < [llength $cols]} {incr i} {
+        set x [lindex $cols $i]
+        if {[lsclk::is_src $D(MN2) $i]} { dev::li_v $x [lindex [dict get $D(MN2) li] $i 1] $H; continue }
         if {$mn2_dl eq ""} { set mn2_dl $x }
         dev::col_mcon [lindex [dict get $D(MN2) li] $i] $x $y_Yt
     }
+    lassign [dev::gate_bar $D(MN2) s $mn2_sr $gate_pad_n] y_AB li
     # ---------- island wiring ----------
-    # A pad between MNA and MPA, left of the AB column, on the shared gate bar
-    # A route: MN1 pad -> A_x vertical (up to the island pad's row) -> island pad, down to the A pin point
-    # below the N1_bot track
-    lassign [dev::a_pin_route $D(MNA) $D(MPA) $ab_x $pad_off $mn1_sr $A_x $A_py $A_cy [expr {max($A_py, $A_cy)}] $y_N1b N1_bot] A_px A_y
-    # MNA sources (odd columns) to VGND; MNA's other drain column straight up to the AB track
     set mcols [dict get $D(MNA) cols]
     for {set i 1} {$i < [llength $mcols]} {incr i 2} { dev::li_v [lindex $mcols $i] 0 [lindex [dict get $D(MNA) li] $i 3] }
-    if {$abR > $ab_x + 1e-6} {
-        dev::li_v $abR [lindex [dict get $D(MNA) li] 2 1] [expr {$y_AB + $li_w / 2.0}]
-    }
-    # MPA source (VDDL) to the VDDL ntap above and the VDDL track
+    if {$abR > $ab_x + 1e-6} { dev::li_v $abR [lindex [dict get $D(MNA) li] 2 1] [expr {$y_AB + $li_w / 2.0}] }
     dev::vddl_source $D(MPA) $mpa_s $vt_li $y_VL
-    # AB: one straight li1 column joining the MNA and MPA drains, up to the AB track
     dev::li_v $ab_x [lindex [dict get $D(MNA) li] 0 1] [expr {$y_AB + $li_w / 2.0}]
+    set abP [lindex [dict get $D(MPA) cols] [expr {$nf(MPA) > 1 ? 2 : 0}]]
     if {$abP > $ab_x + 1e-6} { dev::li_v $abP [lindex [dict get $D(MPA) li] 2 1] [expr {$y_AB + $li_w / 2.0}] }
+    # ---------- MNH2 and the AB row (MN2's pad, the island's AB columns, MNH2's pad) ----------
+    lassign [dev::gate_bar $D(MNH2) s $mh2_pad $gate_pad_n] y_AB2 li
+    if {abs($y_AB2 - $y_AB) > 1e-6} { error "lsclk_1 layout: MN2 and MNH2 need one width per finger (their AB pads on one row)" }
+    set ab_x1 [expr {min($ab_x, $mn2_sr, $mh2_pad) - $li_w / 2.0}]; set ab_x2 [expr {max($ab_x, $abR, $abP, $mn2_sr, $mh2_pad) + $li_w / 2.0}]
+    if {[lindex $vt_li 0] < $ab_x2 && [lindex $vt_li 2] > $ab_x1 && [lindex $vt_li 3] + $li_s > $y_AB - $li_w / 2.0 + 1e-9} {
+        error "MPA too wide: the VDDL ntap's li1 meets the AB row"
+    }
     dev::li_h $y_AB $ab_x1 $ab_x2
-
-
-    # ---------- gap2 crossing (N1) ----------
-    dev::crossing $xq1 $y_N1b $y_N1t
-
-    # ---------- R seg wiring ----------
-    # each stage: gate pad, drain column (column 0 of a flipped stage), sources; input Y by met1 (top stage O)
-    # or the previous stage's drain column by one li1 row
-    dev::rseg_bottom_wiring D $R $bstages [lindex $tstages end]
-    set R_cx [dict get $R O cx]; set R_cy [dict get $R O cy]
-    dev::mcon $R_cx $R_cy
-    if {$buffered} {
-        # the Schmitt first stage (top half row): Y pad left of the S1 column, its poly bar under the column to
-        # the four stack gates; S1 column (MNO2's and MPO2's drains) down to the y_S1t row, along it to x_drop and
-        # down to B's pad row; one li1 row from the S1 column to the S1 pad of the feedback pair's bar
-        set xdt [lindex [dict get $D(MNO2) cols] 0]
-        dev::pair_bar $D(MPO2) $D(MNO2) $R_cx $R_cy
-        dev::pair_bar $D(MPO) $D(MNO) $R_cx $R_cy
-        dev::pair_bar $D(MPF) $D(MNF) $cxS $R_cy
-        dev::li_h $R_cy [expr {$xdt - $li_w / 2.0}] $cxS
-        set ylo [expr {$y_S1t - $li_w / 2.0}]
-        dev::rect locali [expr {$x_drop - $li_w / 2.0}] [expr {[dict get $R [lindex $bstages 0] cy] - $li_w / 2.0}] \
-            [expr {$x_drop + $li_w / 2.0}] [expr {$y_S1t + $li_w / 2.0}]
-        dev::li_h $y_S1t [expr {$x_drop - $li_w / 2.0}] [expr {$xdt + $li_w / 2.0}]
-        dev::rect locali [expr {$xdt - $li_w / 2.0}] [expr {min($ylo, [lindex [dict get $D(MPO2) li] 0 1])}] \
-            [expr {$xdt + $li_w / 2.0}] [lindex [dict get $D(MNO2) li] 0 3]
-        # MNO's source up to VGND, MPO's down to the VDDH strip; MNF's VDDH column down over MPF's gate to the
-        # strip, MPF's VGND column up to the VGND rail's strip
-        dev::li_v [lindex [dict get $D(MNO) cols] 1] [lindex [dict get $D(MNO) li] 1 1] $H
-        dev::li_v [lindex [dict get $D(MPO) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D(MPO) li] 1 3]
-        dev::li_v [lindex [dict get $D(MNF) cols] 1] [expr {$vddh_y - $lh}] [lindex [dict get $D(MNF) li] 1 3]
-        dev::li_v [lindex [dict get $D(MPF) cols] 1] [lindex [dict get $D(MPF) li] 1 1] $H
-        # SN / SP: two strips of a stack joined by li1 at their columns; the stack's column to the feedback
-        # device's by a met1 row on the contact row (n: m1_s under the VGND rail; p: the top contact)
-        foreach {a b} {MNO2 MNO MPO2 MPO} {
-            if {$sh($b)} continue
-            set la [lindex [dict get $D($a) li] 1]; set lb [lindex [dict get $D($b) li] 0]
-            dev::rect locali [lindex $la 0] [expr {max([lindex $la 1], [lindex $lb 1])}] \
-                [lindex $lb 2] [expr {min([lindex $la 3], [lindex $lb 3])}]
-        }
-        set y_SN [dev::g [expr {min($H - $rail_w / 2.0 - [tpl rules m1_s] - $track_w / 2.0, $ynt - [tpl rules con_diff] - $mcon / 2.0)}]]
-        set y_SP [dev::g [expr {$ytp - [tpl rules con_diff] - $mcon / 2.0}]]
-        foreach {a f y} [list MNO2 MNF $y_SN MPO2 MPF $y_SP] {
-            set xa [lindex [dict get $D($a) cols] 1]; set xf [lindex [dict get $D($f) cols] 0]
-            dev::col_mcon [lindex [dict get $D($a) li] 1] $xa $y
-            dev::col_mcon [lindex [dict get $D($f) li] 0] $xf $y
-            dev::m1_h $y [expr {$xa - $ext1}] [expr {$xf + $ext1}] $track_w
-        }
-        set strip_x1 [expr {$x_drop + $li_w / 2.0 + $li_s}]
-    } else {
-        set strip_x1 [expr {[lindex [dict get $D(MPO) cols] 0] - $li_w / 2.0}]
-    }
-    # X pin point: (X_x, X_y) on the hd grid, the drive's drain column widened right to it (dev::x_pin_stub)
-    set xd [dict get $R [lindex $stages end] xd]
-    set dpx [dict get $R [lindex $stages end] cx]; set dpy [dict get $R [lindex $stages end] cy]
-    set px0 [expr {[dict get $R [lindex $stages end-1] xd] - $li_w / 2.0}]
-    lassign [dev::x_pin_stub $D($mnL) $D($mpL) $xd $dpx $dpy $px0 $X_cands] X_x X_y
-    # VDDH ntap of the R seg (one stage: above MPO, clear of every R-seg pfet), li1 strip to the right edge
-    if {!$buffered} {
-        lassign [dev::rseg_ntap_above D $R $bstages $ntR_min $gR $W] ntR_cx ntR_cy
-        set ptR_cx $ntR_cx
-    }
-    # (its li1: contact height, li_con1 past the contact left and right, down to the rail strip)
-    dev::rect nsd [expr {$ntR_cx - $th}] [expr {$ntR_cy - $th}] [expr {$ntR_cx + $th}] [expr {$ntR_cy + $th}]
-    dev::rect nsc [expr {$ntR_cx - $con / 2.0}] [expr {$ntR_cy - $con / 2.0}] [expr {$ntR_cx + $con / 2.0}] [expr {$ntR_cy + $con / 2.0}]
-    dev::rect locali [expr {$ntR_cx - $con / 2.0 - $li_con1}] [expr {$vddh_y - $rail_li_w / 2.0}] \
-        [expr {$ntR_cx + $con / 2.0 + $li_con1}] [expr {max($vddh_y + $rail_li_w / 2.0, $ntR_cy + $con / 2.0)}]
-    lappend taps [list n $ntR_cx $ntR_cy]
-    dev::strip $vddh_y $strip_x1 $W $W
-    # VGND ptap of the R seg (top half row, p region)
-    lappend taps [dev::vgnd_ptap $ptR_cx $ptt_cy]
-
-
-    # ---------- met1 tracks ----------
-    set tw $track_w
-    set ext [expr {$mcon / 2.0 + $m1_mcon1}]
-    # N1: bottom track MN1 drains -> crossing; top track MP3's gate pad -> crossing
-    dev::m1_h $y_N1b [expr {($low ? min($mn1_dl, $mp1_n) : $mn1_dl) - $ext}] [expr {$xq1 + $ext}] $tw
-    dev::mcon $pg(MP3) $y_N1t
-    dev::m1_h $y_N1t [expr {$pg(MP3) - $ext}] [expr {$xq1 + $ext}] $tw
-    # Y: MP3's drain column, MN2's drains, on to the top stage's pad (a met1 jog up to its mcon)
+    set cols [dict get $D(MNH2) cols]
+    for {set i 0} {$i < [llength $cols]} {incr i 2} { dev::li_v [lindex $cols $i] [lindex [dict get $D(MNH2) li] $i 1] $H }
+    dev::col_mcon [lindex [dict get $D(MNH2) li] 1] $x_f2 $y_T4
+    # ---------- F1: the T1 track from MNK's F1 riser to the gap2 riser, li1 up to MNO's row and into its F1 column ----------
+    set y_F1n [expr {([lindex [dict get $D(MNO) li] 0 1] + [lindex [dict get $D(MNO) li] 0 3]) / 2.0}]
+    dev::mcon $x_r1 $y_T1
+    dev::li_v $x_r1 [expr {$y_T1 - $mcon / 2.0}] [expr {$y_F1n + $li_w / 2.0}]
+    dev::li_h $y_F1n [expr {$x_r1 - $li_w / 2.0}] [lindex [dict get $D(MNO) cols] 0]
+    dev::m1_h $y_T1 [expr {$x_f1 - $ext}] [expr {$x_r1 + $ext}] $track_w
+    # ---------- Y: T0 from MP3's drain over MN2's drains to the jog, up to T3 (the pad row) ----------
     dev::col_mcon [lindex [dict get $D(MP3) li] 1] $mp3_y $y_Yt
-    dev::m1_h $y_Yt [expr {$mp3_y - $ext}] [expr {$R_cx + $tw / 2.0}] $tw
-    dev::rect metal1 [expr {$R_cx - $tw / 2.0}] [expr {$y_Yt - $tw / 2.0}] [expr {$R_cx + $tw / 2.0}] [expr {$R_cy + $ext}]
-    # VDDL: track from the MPA source to the cell centre, via1 to the met2 pin
-    set m2y1 [dev::vddl_pin $y_VL $xc $mpa_s $ext $tw]
+    dev::m1_h $y_Yt [expr {$mp3_y - $ext}] [expr {$x_yj + $track_w / 2.0}] $track_w
+    dev::rect metal1 [expr {$x_yj - $track_w / 2.0}] [expr {$y_Yt - $track_w / 2.0}] [expr {$x_yj + $track_w / 2.0}] [expr {$y_T3 + $track_w / 2.0}]
+
+    # ---------- R seg top half row ----------
+    # C1, C2: pads on T3, drains joined through the pad row, pfet sources down to the strip
+    foreach {mn mp xd} [list MNO MPO $xd1 MNB MPB $xd2] {
+        set pli [dev::pair_bar $D($mp) $D($mn) [expr {$xd - $pad_dx}] $y_T3]
+        dev::rect locali [expr {$xd - $li_w / 2.0}] [lindex [dict get $D($mp) li] 1 1] [expr {$xd + $li_w / 2.0}] [lindex [dict get $D($mn) li] 1 3]
+        dev::li_v [lindex [dict get $D($mp) cols] 0] [expr {$vddh_y - $lh}] [lindex [dict get $D($mp) li] 0 3]
+    }
+    dev::mcon [expr {$xd1 - $pad_dx}] $y_T3                                ;# Y at stage 1's pad
+    dev::li_h $y_T3 [expr {$xd1 - $li_w / 2.0}] [expr {$xd2 - $pad_dx}]    ;# S1 to stage 2's pad
+    dev::col_mcon [lindex [dict get $D(MPO) li] 1] $xd1 $y_T1               ;# S1 on T1
+    dev::col_mcon [lindex [dict get $D(MPB) li] 1] $xd2 $y_T2               ;# S2 on T2
+    set x_f2b [lindex [dict get $D(MNB) cols] 0]
+    dev::col_mcon [lindex [dict get $D(MNB) li] 0] $x_f2b $y_T4             ;# F2 on T4
+    dev::m1_h $y_T4 [expr {$x_f2 - $ext}] [expr {$x_f2b + $ext}] $track_w
+    # C3: the S1/S2 latch stack; S1 column down to T1, pads S2 (T2), S3 (T1), Y (T3), VGND column up
+    set sc [dict get $D(MNS1) cols]; set sg [dict get $D(MNS1) gates]
+    set yb3 [dict get $D(MNS1) yb]
+    lsclk::li_to [lindex [dict get $D(MNS1) li] 0] [lindex $sc 0] $y_T1
+    dev::mcon [lindex $sc 0] $y_T1
+    dev::m1_h $y_T1 [expr {$xd1 - $ext}] [expr {[lindex $sc 0] + $ext}] $track_w
+    set c1 [expr {([lindex $sg 0 1] + [lindex $sg 1 0]) / 2.0}]
+    set c2 [expr {([lindex $sg 1 1] + [lindex $sg 2 0]) / 2.0}]
+    lsclk::gate_pad [lindex $sg 0] $yb3 $c1 $y_T2
+    dev::mcon $c1 $y_T2
+    lsclk::gate_pad [lindex $sg 1] $yb3 $c2 $y_T1
+    dev::mcon $c2 $y_T1
+    lsclk::gate_pad [lindex $sg 2] $yb3 [lindex $sc end] $y_T3
+    dev::mcon [lindex $sc end] $y_T3
+    dev::li_v [lindex $sc end] [lindex [dict get $D(MNS1) li] end 1] $H
+    # the R seg's VDDH ntap on the rail under C3
+    dev::tap n $ntR_cx $ntR_cy
+    lappend taps [list n $ntR_cx $ntR_cy]
+    # C4: stage 3's stacks: the Y bar (pad on the source columns' x, on T3), the S2 bar (pad between the gates, on
+    # T3, a met1 jog down to the S2 track on T2), S3 joined through the pad row and on T1
+    set pg4 [dict get $D(MPC) gates]; set ng4 [dict get $D(MNC) gates]
+    set x4l [lindex [dict get $D(MPC) cols] 0]
+    dev::pair_bar [dict replace $D(MPC) gates [lrange $pg4 0 0]] [dict replace $D(MNC) gates [lrange $ng4 0 0]] $x4l $y_T3
+    dev::mcon $x4l $y_T3
+    set c4 [expr {(max([lindex $pg4 0 1], [lindex $ng4 0 1]) + min([lindex $pg4 1 0], [lindex $ng4 1 0])) / 2.0}]
+    dev::pair_bar [dict replace $D(MPC) gates [lrange $pg4 1 1]] [dict replace $D(MNC) gates [lrange $ng4 1 1]] $c4 $y_T3
+    dev::mcon $c4 $y_T3
+    dev::rect metal1 [expr {$c4 - $track_w / 2.0}] [expr {$y_T2 - $track_w / 2.0}] [expr {$c4 + $track_w / 2.0}] [expr {$y_T3 + $ext}]
+    dev::rect locali [expr {$x_s3 - $li_w / 2.0}] [lindex [dict get $D(MPC) li] end 1] [expr {$x_s3 + $li_w / 2.0}] [lindex [dict get $D(MNC) li] end 3]
+    dev::mcon $x_s3 $y_T1
+    dev::li_v $x4l [expr {$vddh_y - $lh}] [lindex [dict get $D(MPC) li] 0 3]
+    dev::li_v [lindex [dict get $D(MNC) cols] 0] [lindex [dict get $D(MNC) li] 0 1] $H
+    # tracks: Y on T3 (jog -> C4's Y pad), S2 on T2 (C2's drain -> C4's S2 pad), S3 on T1 (C3's S3 pad -> MPA3)
+    dev::m1_h $y_T3 [expr {$x_yj - $track_w / 2.0}] [expr {$x4l + $ext}] $track_w
+    dev::m1_h $y_T2 [expr {$xd2 - $ext}] [expr {$c4 + $ext}] $track_w
+    set xa_d [lindex [dict get $D(MPA3) cols] 1]
+    dev::col_mcon [lindex [dict get $D(MPA3) li] 1] $xa_d $y_T1
+    dev::m1_h $y_T1 [expr {$c2 - $ext}] [expr {$xa_d + $ext}] $track_w
+    # D: the latch inverter (S3 row from C4 to its pad), sources to the rails; its drain column S4 drops below
+    dev::pair_bar $D(MPD) $D(MND) [expr {$xdD - $pad_dx}] $y_T3
+    dev::li_h $y_T3 [expr {$x_s3 - $li_w / 2.0}] [expr {$xdD - $pad_dx}]
+    dev::li_v [lindex [dict get $D(MPD) cols] 0] [expr {$vddh_y - $lh}] [lindex [dict get $D(MPD) li] 0 3]
+    dev::li_v [lindex [dict get $D(MND) cols] 0] [lindex [dict get $D(MND) li] 0 1] $H
+    set cyE [dict get $R E cy]
+    dev::rect locali [expr {$xdD - $li_w / 2.0}] [expr {$cyE - $li_w / 2.0}] [expr {$xdD + $li_w / 2.0}] [lindex [dict get $D(MND) li] 1 3]
+    # MPA3: its pad on T3 (S4 row from D's drain), source down to the strip
+    lassign [dev::gate_bar $D(MPA3) n [expr {$xdA - $pad_dx}] [expr {$y_T3 - $con / 2.0 - [dict get $D(MPA3) yt]}] h] cyA li
+    dev::li_h $y_T3 $xdD [expr {$xdA - $pad_dx}]
+    dev::li_v [lindex [dict get $D(MPA3) cols] 0] [expr {$vddh_y - $lh}] [lindex [dict get $D(MPA3) li] 0 3]
+    lappend taps [dev::vgnd_ptap $ptR_cx $ptt_cy]
+    # ---------- R seg bottom half row: S4 row to E's pad, E -> X, the X pin, the VGND ptap ----------
+    dev::li_h $cyE [expr {$xdD - $li_w / 2.0}] [dict get $R E cx]
+    dev::rseg_bottom_wiring D $R $bstages ""
+    set dpx [dict get $R X cx]; set dpy [dict get $R X cy]
+    lassign [dev::x_pin_stub $D(MNX) $D(MPX) $xdL $dpx $dpy [expr {[dict get $R E xd] - $li_w / 2.0}] $X_cands] X_x X_y
+    lappend taps [dev::vgnd_ptap $ptRb_cx $ptb_cy]
+    # the R seg's VDDH strip in two pieces, split where S4 drops
+    dev::strip $vddh_y $xRw [expr {$xdD - $li_w / 2.0 - $li_s}] $W
+    dev::strip $vddh_y [expr {$xdD + $li_w / 2.0 + $li_s}] $W $W
+
+    # ---------- VDDL: the track from MNK1's pad over MNK's and MPA's source to the met2 pin at the centre ----------
+    dev::m1_h $y_VL [expr {$x_n0k - $ext}] [expr {max($xc, $mpa_s) + $ext}] $track_w
+    set m2y1 [dev::vddl_pin $y_VL $xc $mpa_s $ext $track_w]
 
     # ---------- wells ----------
     dev::wells $xLw $xRw $W $xI0 $xI1 $yI1 [dict get $D(MNA) yt]
 
     # ---------- labels and ports ----------
     dev::ports $A_px $A_y $X_x $X_y $xc $m2y1 $W
-    # internal nets: plain (non-port) li1 labels, so extraction keeps their names
-    # (off the rail bands: a port label's box must select that label alone, signoff/damage.tcl pin_swap);
-    # S1 S2 (S3 S4): the drain column of each stage where it meets the next stage's gate pad row
-    set nets [list N1 [list $xq1 [expr {($y_N1t + $y_Yt) / 2.0}]] M [list $mp2_m $y_M] \
-        Y [list $mn2_dl [expr {($y_Yt + [lindex [dict get $D(MN2) li] 1 1]) / 2.0}]] AB [list $ab_x $y_AB]]
-    lappend nets {*}[dev::stage_nets $R $stages]
-    lappend nets SN [list [lindex [dict get $D(MNO2) cols] 1] $y_SN] SP [list [lindex [dict get $D(MPO2) cols] 1] $y_SP]
+    set ymid [expr {($ytp + $nbot) / 2.0}]
+    set nets [list N1 [list $x_n1 [expr {($y_Yt + $y_T1) / 2.0}]] M [list $mp2_m $y_M] \
+        Y [list $mn2_dl [expr {($y_Yt + [lindex [dict get $D(MN2) li] 0 1]) / 2.0}]] AB [list $ab_x $y_AB] \
+        N0 [list $x_n0 [expr {([lindex [dict get $D(MN1) li] 1 1] + [lindex [dict get $D(MN1) li] 1 3]) / 2.0}]] \
+        F0 [list $mnh_f0 $y_f0r] F1 [list $x_r1 [expr {($y_T1 + $y_F1n) / 2.0}]] \
+        F2 [list $x_f2 [expr {([lindex [dict get $D(MNH2) li] 1 1] + [lindex [dict get $D(MNH2) li] 1 3]) / 2.0}]] \
+        S1 [list $xd1 $ymid] S2 [list $xd2 $ymid] S3 [list $x_s3 $ymid] S4 [list $xdD $ymid] \
+        S5 [list [dict get $R E xd] [dict get $R X cy]]]
     dev::net_labels $nets
+    # the stacks' inner nodes on their contacts
+    set inner {}
+    foreach {name d i} {G1 MNS1 1 G2 MNS1 2 H3 MPC 1 F3 MNC 1} {
+        lappend inner $name [list [lindex [dict get $D($d) cols] $i] [expr {([dict get $D($d) yb] + [dict get $D($d) yt]) / 2.0}]]
+    }
+    dev::net_labels $inner
 
     # ---------- implants: hd-style bands at the edges (MASKHINTS), cell-flow.md ----------
     set g $sdm_grow                             ;# Magic's own tap/diff implant growth
-    # nsdm edge bands; L seg: tap-cell profile (psdm around the VGND ptaps) at the bottom/top
     lassign [dev::edge_hints $W $H $ptb_cy $ptt_cy] nd pd
     set hv {}
-    # psdm band 1.355..4.085 (hd logic profile at the edge) with a hole for an ntap's own nsdm
-    # (a side piece narrower than vt_s is dropped: the hole then opens to that side)
+    # L seg: psdm band 1.355..4.085 (hd logic profile at the edge) with a hole for its ntap's own nsdm
     set pL2 [expr {$xLw - $nw_pdiff + $g}]
     lappend pd {*}[dev::band_hole 0 $pL2 $psdm_row_bot [expr {$H - $psdm_row_bot}] \
         [expr {$ntL_cx - $tap_w / 2.0 - $g}] [expr {$ntL_cy - $tap_w / 2.0 - $g}] \
         [expr {$ntL_cx + $tap_w / 2.0 + $g}] [expr {$ntL_cy + $tap_w / 2.0 + $g}] 1]
-    # L seg HVTP band to the left edge when the mirror is hvt (an lvt mirror keeps its LVTN vt_s from the edge)
     if {$fl eq "hvt"} {
         set hvL 0
         foreach n {MP1 MP2 MP3} { set hvL [expr {max($hvL, [lindex [dict get $D($n) gates] end 1] + $vt_gate)}] }
         lappend hv [list 0 $hvtp_row_bot $hvL [expr {$H - $hvtp_row_bot}]]
     }
-    # lvt nfets sit ndiff_lvt_y0 from the edge: their nsdm joins the edge band
-    lappend nd {*}[dev::lvt_nsdm $D(MN1) $D(MNA) $D(MN2) $H]
-    # R seg: logic profile at the bottom, psdm band with the ntap hole, ptap profile at the top
+    # the gap nfets sit ndiff_lvt_y0 from the edges: their nsdm joins the edge band (bottom: MNK1 .. MNA; top: MN2,
+    # MNH2)
+    lappend nd [list [expr {[dict get $D(MNK1) x0] - $g}] [expr {-$nsdm_edge}] [expr {[dict get $D(MNA) x1] + $g}] $ndiff_lvt_y0]
+    lappend nd [list [expr {[dict get $D(MN2) x0] - $g}] [expr {$H - $ndiff_lvt_y0}] [expr {[dict get $D(MNH2) x1] + $g}] [expr {$H + $nsdm_edge}]]
+    # R seg: the bottom row's logic profile (E, X), psdm band with the ntap hole, ptap profiles
     lappend nd {*}[dev::rseg_nsdm D $R $bstages $W]
-    # R seg bands start at its leftmost pfet (top or bottom row)
     set xRp 1e9; set xRg 1e9
-    foreach st $stages {
-        set mp [dict get $R $st p]
+    foreach mp {MPO MPB MPC MPD MPA3 MPE MPX} {
         set xRp [expr {min($xRp, [dict get $D($mp) x0])}]; set xRg [expr {min($xRg, [lindex [dict get $D($mp) gates] 0 0])}]
     }
     lappend pd {*}[dev::band_hole [expr {$xRp - $g}] $W $psdm_row_bot [expr {$H - $psdm_row_bot}] \
         [expr {$ntR_cx - $tap_w / 2.0 - $g}] [expr {$ntR_cy - $tap_w / 2.0 - $g}] \
         [expr {$ntR_cx + $tap_w / 2.0 + $g}] [expr {$ntR_cy + $tap_w / 2.0 + $g}] 1]
-    lappend pd [list [expr {$ptR_cx - $tap_w / 2.0 - $g}] [expr {$ptt_cy - $tap_w / 2.0 - $g}] $W [expr {$H - $nsdm_edge}]]
+    lappend pd [list [expr {$ptR_cx - $tap_w / 2.0 - $g}] [expr {$ptt_cy - $tap_w / 2.0 - $g}] [expr {$ptR_cx + $tap_w / 2.0 + $g}] [expr {$H - $nsdm_edge}]]
+    lappend pd [list [expr {$ptRb_cx - $tap_w / 2.0 - $g}] $nsdm_edge [expr {$ptRb_cx + $tap_w / 2.0 + $g}] [expr {$ptb_cy + $tap_w / 2.0 + $g}]]
     lappend hv [list [expr {$xRg - $vt_gate}] $hvtp_row_bot $W [expr {$H - $hvtp_row_bot}]]
 
     # implants Magic grows itself (diffusion/tap + 0.125; hvt gate + vt_gate)
@@ -942,10 +823,10 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     dev::cell_props $W $H $nd $pd $hv
 
     # ---------- geometry record for sign-off damage cases ----------
-    # y_QBb: centre of the met1 track right below the VDDL track (here N1_bot), the DRC damage case's key
-    set y_QBb $y_N1b
+    # y_QBb: centre of the met1 track right below the VDDL track under its whole length (the F0 link inside MNK, or
+    # the N0 track), the DRC damage case's key
     dev::write_geom $outdir $cell cells/lsclk/lsclk.tcl \
-        {W H xLw xI0 xI1 xRw y_QBb y_N1b y_VL y_Yt y_AB y_N1t xc xq1 A_x A_px A_y X_x X_y track_w} D
+        {W H xLw xI0 xI1 xRw y_QBb y_N0 y_VL y_Yt y_AB y_N1t y_T1 y_T2 y_T3 y_T4 xc A_x A_px A_y X_x X_y track_w} D
 
     # ---------- write ----------
     dev::cell_write $outdir $cell
