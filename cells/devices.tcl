@@ -645,8 +645,8 @@ proc dev::rails {W} {
 # above it, both from x ab_x - s_off (their AB drain column at ab_x), MPA moved up when MNA leaves no room
 # for the A pad between them (licon.9), the VDDL ntap above MPA inside the island well. Returns
 # {A_cy xI0 xI1 mpa_s vt_cx vt_cy vt_li yI1}: the A pad row, the well's x extent, MPA's source column,
-# the ntap centre and li1, the well's top.
-proc dev::island {Dvar ab_x s_off mna mpa} {
+# the ntap centre and li1, the well's top. A_cy0 (optional): the A pad row when it is higher than the lowest one.
+proc dev::island {Dvar ab_x s_off mna mpa {A_cy0 ""}} {
     upvar 1 $Dvar D
     set T [dict get $::template arch]
     set con [r con]; set tap_w [r tap_w]; set nw_pdiff [r nw_pdiff]; set nw_ntap [r nw_ntap]; set diff_s [r diff_s]
@@ -654,6 +654,10 @@ proc dev::island {Dvar ab_x s_off mna mpa} {
     lassign $mna k w l nf
     set D(MNA) [mos $k [expr {$ab_x - $s_off}] [dict get $T ndiff_lvt_y0] $w $l $nf {s}]
     set A_cy [expr {[dict get $D(MNA) yt] + [dict get $T gate_pad_n] + $con / 2.0}]
+    if {$A_cy0 ne ""} {
+        if {$A_cy0 < $A_cy - 1e-9} { error "dev::island: A pad row $A_cy0 under MNA's pad clearance ($A_cy)" }
+        set A_cy $A_cy0
+    }
     set mpa_yb [expr {max([dict get $T pdiff_y0], $A_cy + $con / 2.0 + [r pc_pdiff])}]
     lassign $mpa k w l nf
     set D(MPA) [mos $k [expr {$ab_x - $s_off}] $mpa_yb $w $l $nf {n}]

@@ -6,9 +6,9 @@
 # to an ODD number of sites (the centred VDDL met2 pin then sits on a met2 track). Circuit and net names:
 # cells/lsclk/spec.tcl.
 # Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/lsclk/layout_limits.tsv
-# holds cases just inside and one grid step past several of them): MP1 MP3 MNK1 MN1 MNH MPO MNO MPB MNB MND MPD
-# MPA3 nf = 1, the stacks one finger per gate, MNK MN2 MNH2 MNE MPE MNX MPX nf 1 or 2, MP2 nf <= 4, MNA MPA nf <= 2;
-# MN1 and MNH one width (one diffusion, their VGND column shared); the buffer's pfets hvt, its nfets standard Vt;
+# holds cases just inside and one grid step past several of them): MP1 MP3 MNK1 MN1 MPO MNO MPB MNB MND MPD MPA3
+# nf = 1, the stacks one finger per gate, MNK nf = 2, MN2 MNH2 MNE MPE MNX MPX nf 1 or 2, MP2 nf <= 4, MNA MPA nf <= 2;
+# the buffer's pfets hvt, its nfets standard Vt;
 # the top half row's nfets (MNO MNB the MNS1 stack MNC MNCY MND) w <= 0.67 (ndiff_nw above the VDDH well), its
 # pfets w <= 1.235 less the pad row's room; MP1 in the top row (w <= 0.52).
 #
@@ -19,17 +19,18 @@
 #                         |                     |        |                  | MPO MPB  (ntap)   MPCY-MPC MPD MPA3
 #   y 2.72 ==================================== VDDH ===================================================
 #          MP2 ntap       |                     | MPA    |                  |   (ptap, ntap)          MNE/MPE MNX/MPX
-#          ptap           | MNK1 MNK MNH MN1    | MNA    |                  |                         (S4 drop)
+#          ptap           | MNK1 MNK MN1        | MNA    |                  |                         (S4 drop)
 #   y 0    ==================================== VGND ===================================================
 #          |<- L seg (VDDH well) ->|<- gap1 ->|<- island (VDDL well) ->|<- gap2 ->|<- R seg (VDDH well) ---->|
 #
 #   L seg  the Wilson mirror: MP1 [VDDH | M | N1] and MP3 [M | N1 | Y] in the top row, the diode MP2 in the bottom row
 #          (M: its drain column up through the rail band to the M row under the top pfets), the VDDH ntap, VGND ptaps
 #   gap1   (p substrate, >= nw_s wide) bottom row, left to right: the cascode MNK1 [N1 | VDDL | N0] (its N1 column
-#          rises through the rail band to the N1 top track: the N1 crossing), the foot's cascode MNK [F0 | VDDL | F1
-#          (| VDDL | F0)], then MNH [F0 | A | VGND] and MN1 [VGND | A | N0] on one diffusion (their A pad on the
-#          shared VGND column), the A li1 vertical A_x right of MN1; top row MN2 [VGND | AB | Y | AB | VGND] right
-#          of the N1 crossing. MNK's F1 column rises into the top half to the F1 track.
+#          rises through the rail band to the N1 top track: the N1 crossing), stage 1's cascode MNK [N0 | VDDL | F1 |
+#          VDDL | N0] (one VDDL bar and pad for both), the input device MN1 [N0 | A | VGND] beside MNA: N0 is li1
+#          rows between neighbouring columns; A is one poly bar over MN1, MNA and MPA with one contact, the A pin
+#          (on the hd grid) on it; top row MN2 [VGND | AB | Y | AB | VGND] right of the N1 crossing. MNK's F1
+#          column rises into the top half to the F1 track.
 #   island (own VDDL well): MPA with the single VDDL ntap above it, MNA below (as every shifter of the library)
 #   gap2   (p substrate) top row MNH2 [VGND | AB | F2 (| AB | VGND)] on the AB row; right of it the F1 riser (F1
 #          track -> li1 up to the top nfet row and along it into MNO's F1 column) and the Y jog (met1 from the Y
@@ -40,12 +41,12 @@
 #          n stack [VGND | Y | S2 | S3]), the latch inverter MND/MPD (S3 -> S4) and the keeper MPA3 [VDDH | S4 |
 #          S3]; S4 drops through the rail band (the VDDH strip split there) to the bottom half row: MNE/MPE (S4 -> S5)
 #          and the drive MNX/MPX (S5 -> X).
-# met1 tracks: bottom half (gap1 and the island) N0 (MN1 -> MNK1), the F0 link inside MNK, VDDL (MNK1 MNK MPA ->
-#   the met2 pin at the cell centre); top half Y (just above the rail, L seg -> gap2), N1 top (MP3's pad -> the N1
+# met1 tracks: bottom half (gap1 and the island) VDDL (MNK1 MNK MPA -> the met2 pin at the cell centre), the N0 link
+#   inside MNK; top half Y (just above the rail, L seg -> gap2), N1 top (MP3's pad -> the N1
 #   crossing), F1 (MNK -> the F1 riser), and in the R seg T1 (S1: stage 1 -> the S1/S2 latch; S3: the latch's S3
 #   pad -> stage 3 -> MPA3), T2 (S2), T3 (Y, the pad row), T4 (F2: MNH2 -> MNB). A, AB and every short link are li1.
-#   A's li1 (MN1/MNH pad, the A_x vertical, the island pad, the pin) has only quiet nets beside it: N0 (the cascoded
-#   drain), F0, VDDL, VGND.
+#   A is a poly bar and one contact (the pin): beside it only quiet nets, N0 (the cascoded drain), VDDL, VGND, and
+#   AB (the inverter's own output, crossed once by the bar).
 # Pins: A and X on the hd li1 grid with router access (signoff/pinaccess.py), VDDL met2 inside the cell, VDDH and
 # VGND the met1 rails. Internal nets carry plain li1 labels (as the hand CDL names them) where they have li1.
 set ::lsclk_dir [file dirname [file normalize [info script]]]
@@ -139,7 +140,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     dev::cell_begin $outdir $cell
 
     # ---------- devices ----------
-    set devs {MNA MPA MN1 MNK1 MN2 MP2 MP1 MP3 MPO MNO MNK MNH MPB MNB MNH2 MNS1A MNS1B MNS1C MPCY MPC MNC MNCY
+    set devs {MNA MPA MN1 MNK1 MN2 MP2 MP1 MP3 MPO MNO MNK MPB MNB MNH2 MNS1A MNS1B MNS1C MPCY MPC MNC MNCY
               MPA3 MND MPD MNE MPE MNX MPX}
     foreach n [dict keys [dict get $::sizes $cell]] {
         if {$n ni $devs} { error "lsclk_1 layout draws no device $n (sizes give it)" }
@@ -148,18 +149,18 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         lassign [dev::size $cell $n] kind($n) w($n) l($n) nf($n)
         set wx($n) [dev::mos_width $l($n) $nf($n)]
     }
-    foreach n {MP1 MP3 MNK1 MN1 MNH MPO MNO MPB MNB MND MPD MPA3 MNS1A MNS1B MNS1C MPCY MPC MNC MNCY} {
+    foreach n {MP1 MP3 MNK1 MN1 MPO MNO MPB MNB MND MPD MPA3 MNS1A MNS1B MNS1C MPCY MPC MNC MNCY} {
         if {$nf($n) != 1} { error "lsclk_1 layout supports $n nf=1 (nf=$nf($n))" }
     }
-    foreach n {MNK MN2 MNH2 MNE MPE MNX MPX} {
+    if {$nf(MNK) != 2} { error "lsclk_1 layout supports MNK nf=2 (nf=$nf(MNK))" }
+    foreach n {MN2 MNH2 MNE MPE MNX MPX} {
         if {$nf($n) < 1 || $nf($n) > 2} { error "lsclk_1 layout supports $n nf 1 or 2 (nf=$nf($n))" }
     }
     if {$nf(MP2) > 4} { error "lsclk_1 layout supports MP2 nf<=4 (nf=$nf(MP2))" }
     foreach n {MPA MNA} { if {$nf($n) > 2} { error "lsclk_1 layout supports $n nf<=2 (nf=$nf($n))" } }
-    foreach {a b} {MN1 MNH MNS1A MNS1B MNS1A MNS1C MPCY MPC MNCY MNC} {
+    foreach {a b} {MNS1A MNS1B MNS1A MNS1C MPCY MPC MNCY MNC} {
         if {abs($w($a) - $w($b)) > 1e-9} { error "lsclk_1 layout draws $a and $b on one diffusion: one w (sizes give $w($a), $w($b))" }
     }
-    if {$kind(MN1) ne $kind(MNH)} { error "lsclk_1 layout draws MN1 and MNH on one diffusion: one flavour" }
     foreach n {MPO MPB MPCY MPC MPA3 MPD MPE MPX} {
         if {![string match *hvt $kind($n)]} { error "lsclk_1 layout needs an hvt $n (the R seg HVTP band covers it)" }
     }
@@ -293,43 +294,32 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set ptb_cy [expr {$ptap_edge + $tap_w / 2.0}]
     set ptt_cy [expr {$H - $ptb_cy}]
 
-    # ---------- gap1 (p substrate): bottom row MNK1 MNK MNH|MN1, top row MN2 ----------
+    # ---------- gap1 (p substrate): bottom row MNK1 MNK MN1, top row MN2 ----------
     # every gap1 nfet sits ndiff_lvt_y0 from its edge (an lvt nfet's LVTN stays vt_s/2 from the edge); MNK1 starts
     # ndiff_nw right of the L seg well
     set y0g $ndiff_lvt_y0
     set xg1 [expr {$xLw + $ndiff_nw}]
-    foreach n {MNK1 MNK MNH MN1} {
+    foreach n {MNK1 MNK MN1} {
         if {$y0g + $w($n) > $vddh_y - $rh - 1e-9} { error "$n too wide per finger: ndiff into the VDDH rail band (w/nf <= [format %.3f [expr {$vddh_y - $rh - $y0g}]])" }
     }
     # MNK1 [N1 | VDDL | N0]: its N1 column is the N1 crossing (up through the rail band to the N1 top track)
     set D(MNK1) [dev::mos $kind(MNK1) $xg1 $y0g $w(MNK1) $l(MNK1) 1 {s}]
     set x_n1 [lindex [dict get $D(MNK1) cols] 0]
     set x_n0k [lindex [dict get $D(MNK1) cols] 1]
-    # MNK [F1 | VDDL | F0] (nf 1) or [F0 | VDDL | F1 | VDDL | F0] (nf 2): its F1 column rises into the top half
-    set D(MNK) [dev::mos $kind(MNK) [expr {[dict get $D(MNK1) x1] + $diff_s}] $y0g $w(MNK) $l(MNK) $nf(MNK) {s}]
+    # MNK [N0 | VDDL | F1 | VDDL | N0]: its F1 column rises into the top half
+    set D(MNK) [dev::mos $kind(MNK) [expr {[dict get $D(MNK1) x1] + $diff_s}] $y0g $w(MNK) $l(MNK) 2 {s}]
     set kcols [dict get $D(MNK) cols]
-    if {$nf(MNK) == 1} { set f1i 0; set f0i {1} } else { set f1i 1; set f0i {0 2} }
-    set x_f1 [lindex $kcols $f1i]
-    set x_f0r [lindex $kcols end]
-    # MNH [F0 | A | VGND] and MN1 [VGND | A | N0] on one diffusion (their VGND column shared, the A pad over it)
-    set D(MNH) [dev::mos $kind(MNH) [expr {[dict get $D(MNK) x1] + $diff_s}] $y0g $w(MNH) $l(MNH) 1 {s}]
-    set x_sh [lindex [dict get $D(MNH) cols] 1]
-    set D(MN1) [dev::mos $kind(MN1) [expr {$x_sh - $s_off}] $y0g $w(MN1) $l(MN1) 1 {s}]
-    set x_n0 [lindex [dict get $D(MN1) cols] 1]
-    set A_x [expr {$x_n0 + $lws}]                                       ;# the A li1 vertical
-    set A_py [dev::g [expr {[dict get $D(MN1) yt] + $gate_pad_n + $con / 2.0}]]   ;# the MNH/MN1 A pad row
-    # N0 track (MNK1's N0 column -> MN1's N0 column) and the F0 link inside MNK (nf 2): both inside the contact
-    # columns of every device they join
-    set y_N0 [dev::g [expr {$y0g + [tpl rules con_diff] + $mcon / 2.0 + max(0, [dict get $D(MN1) w] - $con - 2 * [tpl rules con_diff]) / 2.0}]]
-    set y_N0 [expr {max($y_N0, $y_blo)}]
-    set y_F0 [expr {$y_N0 + $tr_s}]
-    # VDDL track: above every gap1 pad (MNK1's and MNK's VDDL pads reach it up), under the rail band
+    set x_f1 [lindex $kcols 1]
+    # MN1 [N0 | A | VGND]
+    set D(MN1) [dev::mos $kind(MN1) [expr {[dict get $D(MNK) x1] + $diff_s}] $y0g $w(MN1) $l(MN1) 1 {s}]
+    set x_n0 [lindex [dict get $D(MN1) cols] 0]
+    # the A row (the hd pin grid's first y clear of MN1's and MNA's pad clearance): one poly bar and contact
+    set A_row [expr {$pin_y0 + $pin_dy * ceil(([dict get $D(MN1) yt] + $gate_pad_n + $con / 2.0 - $pin_y0) / $pin_dy - 1e-9)}]
+    set A_row [expr {max($A_row, $pin_y0 + $pin_dy * ceil(($y0g + $w(MNA) / $nf(MNA) + $gate_pad_n + $con / 2.0 - $pin_y0) / $pin_dy - 1e-9))}]
+    # VDDL track: above the VDDL pad of MNK1 and MNK (their one bar, up to it), under the rail band
     set y_VL [expr {$y_bhi}]
-    foreach n {MNK1 MNK} {
-        set cy [expr {[dict get $D($n) yt] + $gate_pad_n + $con / 2.0}]
-        if {$cy + $con / 2.0 + $li_con1 > $y_VL + $mcon / 2.0 + 1e-9} { error "$n too wide per finger: its VDDL pad passes the VDDL track" }
-    }
-    if {$nf(MNK) == 2 && $y_F0 + $mcon / 2.0 > [lindex [dict get $D(MNK) li] 0 3] - $li_con1 + 1e-9} { error "MNK too narrow for its F0 link" }
+    set cyVp [expr {max([dict get $D(MNK1) yt], [dict get $D(MNK) yt]) + $gate_pad_n + $con / 2.0}]
+    if {$cyVp + $con / 2.0 + $li_con1 > $y_VL + $mcon / 2.0 + 1e-9} { error "MNK or MNK1 too wide per finger: the VDDL pad passes the VDDL track" }
     # MN2 (top row) right of the N1 crossing (its source column li_s clear of the crossing's top pad) and with its
     # drain columns (down to the Y track) li_s clear of MNK's F1 riser
     set D(MN2) ""
@@ -353,26 +343,27 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     }
     # the island well keeps nw_s from the L seg well and ndiff_nw from every gap1 nfet beside it in y
     set xI0 [expr {$xLw + $nw_s}]
-    foreach n {MNK1 MNK MNH MN1} {
+    foreach n {MNK1 MNK MN1} {
         if {[dict get $D($n) yt] + $ndiff_nw > $nw_y0 + 1e-9} { set xI0 [expr {max($xI0, [dict get $D($n) x1] + $ndiff_nw)}] }
     }
 
     # ---------- island: MPA (VDDL pfet) with the VDDL ntap above it, MNA below; AB one li1 column at its left ----------
     set pad_off [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# the island's A pad centre left of the AB column
-    # the A pin: an hd grid x right of A_x whose met1 pad keeps m1_s from the N0 track's end, AB li_w + li_s right
-    # of it
-    set A_px0 [expr {max($A_x, $x_n0 + $ext + $m1s + $ext)}]
-    set A_px0 [expr {$pin_x0 + $site_w * ceil(($A_px0 - $pin_x0) / $site_w - 1e-9)}]
-    set ab_x [expr {max($A_x + $pad_off + $con / 2.0 + [tpl rules pc_poly] + $li_w / 2.0, $A_px0 + $lws, \
-                        [dict get $D(MN1) x1] + $diff_s + $s_off, $xI0 + $nw_pdiff + $s_off, $mn2_dr + $lws)}]
-    lassign [dev::island D $ab_x $s_off [list $kind(MNA) $w(MNA) $l(MNA) $nf(MNA)] [list $kind(MPA) $w(MPA) $l(MPA) $nf(MPA)]] \
+    # MNA beside MN1; the A contact (pad_off left of the AB column) on the hd pin grid: the A pin
+    set ab_x [expr {max([dict get $D(MN1) x1] + $diff_s + $s_off, $xI0 + $nw_pdiff + $s_off, $mn2_dr + $lws)}]
+    # (the contact on the hd grid x at or left of the AB column's pad clearance, right of MN1's gate: the bar's length
+    # is MN1's gate to MNA's either way)
+    set A_cx [expr {$pin_x0 + $site_w * floor(($ab_x - $pad_off - $pin_x0) / $site_w + 1e-9)}]
+    if {$A_cx < [lindex [dict get $D(MN1) gates] 0 1] - 1e-9} {
+        set A_cx [expr {$A_cx + $site_w}]
+        set ab_x [dev::g [expr {$A_cx + $pad_off}]]
+    }
+    lassign [dev::island D $ab_x $s_off [list $kind(MNA) $w(MNA) $l(MNA) $nf(MNA)] [list $kind(MPA) $w(MPA) $l(MPA) $nf(MPA)] $A_row] \
         A_cy xI0 xI1 mpa_s vt_cx vt_cy vt_li yI1
     lappend taps [list n $vt_cx $vt_cy]
-    if {$y_VL < [dict get $D(MPA) yb] + [tpl rules con_diff] + $mcon / 2.0 - $li_con1 - 1e-9 || \
-        $y_VL > [lindex [dict get $D(MPA) li] 1 3] - $mcon / 2.0 + 1e-9} {
-        set y_VL [dev::g [expr {min($y_VL, [lindex [dict get $D(MPA) li] 1 3] - $mcon / 2.0)}]]
-    }
-    if {$y_VL - $track_w / 2.0 < $y_F0 + $track_w / 2.0 + $m1s - 1e-9} { error "MPA too narrow: no room for the VDDL track over the F0 link" }
+    # (the VDDL track on MPA's source column: its met2 pin's via1 stays under the rail band's clearance there)
+    set y_VL [dev::g [expr {min($y_VL, [lindex [dict get $D(MPA) li] 1 3] - $mcon / 2.0)}]]
+    if {$y_VL - $mcon / 2.0 < $cyVp - $con / 2.0 - 1e-9} { error "MPA too narrow: the VDDL track under the VDDL pad" }
     set abR [lindex [dict get $D(MNA) cols] [expr {[llength [dict get $D(MNA) cols]] > 2 ? 2 : 0}]]
     if {$abR > $ab_x + 1e-6 && $abR - $li_w / 2.0 - $li_s < max([lindex [dict get $D(MPA) li] 1 2], $vt_cx + $con / 2.0)} {
         error "MNA l too short for its second drain column beside MPA"
@@ -588,53 +579,35 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     dev::mcon $x_n1 $y_N1t
     dev::mcon $pg(MP3) $y_N1t
     dev::m1_h $y_N1t [expr {$pg(MP3) - $ext}] [expr {$x_n1 + $ext}] $track_w
-    # MNK1's VDDL pad over its N0 column, up to the VDDL track; its N0 column on the N0 track
-    # (both VDDL pads on one row, MNK's: their poly contacts' npc then makes one band, never a sliver)
-    set cyVp [expr {max([dict get $D(MNK1) yt], [dict get $D(MNK) yt]) + $gate_pad_n + $con / 2.0}]
-    lassign [dev::gate_bar $D(MNK1) n $x_n0k [expr {$cyVp - $con / 2.0 - [dict get $D(MNK1) yt]}] h] cyK1 li
-    lsclk::li_to $li $x_n0k $y_VL
-    dev::mcon $x_n0k $y_VL
-    dev::col_mcon [lindex [dict get $D(MNK1) li] 1] $x_n0k $y_N0
-    # MNK: its VDDL pad over an F0 column (left with two fingers, right with one), up to the VDDL track; the F1
-    # column up into the top half to the F1 track (T1); two F0 columns joined by the F0 link; the right F0 column
-    # to MNH's F0 column by one li1 row
-    set kpad [lindex $kcols [expr {$nf(MNK) == 1 ? 1 : 0}]]
-    lassign [dev::gate_bar $D(MNK) n $kpad [expr {$cyVp - $con / 2.0 - [dict get $D(MNK) yt]}] h] cyK li
+    # MNK1's and MNK's gates on one VDDL bar, its pad over MNK's left N0 column, up to the VDDL track; MNK's F1
+    # column up into the top half to the F1 track (T1); N0: li1 rows joining MNK1's, MNK's and MN1's N0 columns
+    set kpad [lindex $kcols 0]
+    set dV [dict create gates [concat [dict get $D(MNK1) gates] [dict get $D(MNK) gates]] yt [dict get $D(MNK) yt] yb [dict get $D(MNK) yb]]
+    lassign [dev::gate_bar $dV n $kpad [expr {$cyVp - $con / 2.0 - [dict get $D(MNK) yt]}] h] cyK li
+    dev::rect poly [lindex [dict get $D(MNK1) gates] 0 0] [dict get $D(MNK1) yt] [lindex [dict get $D(MNK1) gates] 0 1] $cyK
     lsclk::li_to $li $kpad $y_VL
     dev::mcon $kpad $y_VL
-    dev::li_v $x_f1 [lindex [dict get $D(MNK) li] $f1i 1] [expr {$y_T1 + $mcon / 2.0}]
+    dev::li_v $x_f1 [lindex [dict get $D(MNK) li] 1 1] [expr {$y_T1 + $mcon / 2.0}]
     dev::mcon $x_f1 $y_T1
-    if {$nf(MNK) == 2} {
-        foreach i {0 2} { dev::col_mcon [lindex [dict get $D(MNK) li] $i] [lindex $kcols $i] $y_F0 }
-        dev::m1_h $y_F0 [expr {[lindex $kcols 0] - $ext}] [expr {[lindex $kcols 2] + $ext}] $track_w
-        set y_QBb $y_F0
-    } else {
-        set y_QBb $y_N0
+    set y_n0 [expr {$y0g + [tpl rules con_diff] + $li_w / 2.0}]
+    dev::li_h $y_n0 $x_n0k [lindex $kcols 0]
+    dev::li_h $y_n0 [lindex $kcols 2] $x_n0
+    # (MNK's two N0 columns by a met1 link over its F1 column, inside its contact columns, m1_s under the VDDL track)
+    set y_lk [dev::g [expr {min($y_VL - $tr_s, [lindex [dict get $D(MNK) li] 0 3] - $li_con1 - $mcon / 2.0)}]]
+    if {$y_lk - $track_w / 2.0 < $vgnd_y0 + $rh + $m1s - 1e-9 || $y_lk - $mcon / 2.0 < [dict get $D(MNK) yb] + [tpl rules con_diff] - $li_con1 - 1e-9} {
+        error "MNK too narrow per finger for its N0 link"
     }
-    set mnh_f0 [lindex [dict get $D(MNH) cols] 0]
-    set y_f0r [expr {([lindex [dict get $D(MNH) li] 0 1] + [lindex [dict get $D(MNH) li] 0 3]) / 2.0}]
-    dev::li_h $y_f0r $x_f0r $mnh_f0
-    # MNH and MN1: one gate bar over both gates, the A pad on the shared VGND column (down to the rail); MN1's N0
-    # column on the N0 track
-    set dA [dict create gates [concat [dict get $D(MNH) gates] [dict get $D(MN1) gates]] yt [dict get $D(MN1) yt] yb [dict get $D(MN1) yb]]
-    lassign [dev::gate_bar $dA n $x_sh [expr {$A_py - $con / 2.0 - [dict get $D(MN1) yt]}] h] A_py li
-    dev::li_v $x_sh 0 [lindex [dict get $D(MN1) li] 0 3]
-    dev::col_mcon [lindex [dict get $D(MN1) li] 1] $x_n0 $y_N0
-    dev::m1_h $y_N0 [expr {$x_n0k - $ext}] [expr {$x_n0 + $ext}] $track_w
-    # A: the pad row to the A_x vertical, which runs down to the pin row (the pin point on the hd grid) and up to
-    # the island's pad row; the island's A pad between MNA and MPA, left of the AB column
-    set A_y [expr {$pin_y0 + $pin_dy * ceil(($vgnd_y0 + $rh + $m1s + $mcon / 2.0 + [tpl rules m1_mcon] - $pin_y0) / $pin_dy - 1e-9)}]
-    if {$A_y + $mcon / 2.0 + [tpl rules m1_mcon] + $m1s > $y_N0 - $track_w / 2.0 + 1e-9 && $A_px0 - $ext < $x_n0 + $ext + $m1s - 1e-9} {
-        error "no room for the A pin pad beside the N0 track"
-    }
-    set A_px $A_px0
-    if {$A_px > $ab_x - $lws + 1e-9} { error "no hd grid x for the A pin between MN1 and the AB column" }
-    set A_cx [expr {$ab_x - $pad_off}]
+    foreach i {0 2} { dev::col_mcon [lindex [dict get $D(MNK) li] $i] [lindex $kcols $i] $y_lk }
+    dev::m1_h $y_lk [expr {[lindex $kcols 0] - $ext}] [expr {[lindex $kcols 2] + $ext}] $track_w
+    # MN1: its VGND column down to the rail; A: one poly bar over MN1's, MNA's and MPA's gates, its one contact at
+    # the A pin (A_cx, A_row: pad_off left of the AB column, on the hd grid)
+    set mn1_vg [lindex [dict get $D(MN1) cols] 1]
+    dev::li_v $mn1_vg 0 [lindex [dict get $D(MN1) li] 1 3]
+    set A_px $A_cx; set A_y $A_cy
+    set h [expr {$con / 2.0 + [tpl rules pc_poly1]}]
+    foreach gt [dict get $D(MN1) gates] { dev::rect poly [lindex $gt 0] [dict get $D(MN1) yt] [lindex $gt 1] [expr {$A_cy - $h}] }
+    dev::rect poly [lindex [dict get $D(MN1) gates] 0 0] [expr {$A_cy - $h}] $A_cx [expr {$A_cy + $h}]
     dev::pair_bar $D(MNA) $D(MPA) $A_cx $A_cy
-    dev::li_h $A_py $x_sh $A_x
-    dev::li_v $A_x [expr {$A_y - $li_w / 2.0}] [expr {max($A_py, $A_cy) + $li_w / 2.0}]
-    dev::li_h $A_y [expr {$A_x - $li_w / 2.0}] [expr {$A_px + $li_w / 2.0}]
-    dev::li_h $A_cy [expr {$A_x - $li_w / 2.0}] $A_cx
     # MN2: sources up to VGND, drains down to the Y track; its AB pad under its right source column
     set cols [dict get $D(MN2) cols]
     set mn2_dl ""
@@ -761,8 +734,8 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set ymid [expr {($ytp + $nbot) / 2.0}]
     set nets [list N1 [list $x_n1 [expr {($y_Yt + $y_T1) / 2.0}]] M [list $mp2_m $y_M] \
         Y [list $mn2_dl [expr {($y_Yt + [lindex [dict get $D(MN2) li] 0 1]) / 2.0}]] AB [list $ab_x $y_AB] \
-        N0 [list $x_n0 [expr {([lindex [dict get $D(MN1) li] 1 1] + [lindex [dict get $D(MN1) li] 1 3]) / 2.0}]] \
-        F0 [list $mnh_f0 $y_f0r] F1 [list $x_r1 [expr {($y_T1 + $y_F1n) / 2.0}]] \
+        N0 [list $x_n0 [expr {([lindex [dict get $D(MN1) li] 0 1] + [lindex [dict get $D(MN1) li] 0 3]) / 2.0}]] \
+        F1 [list $x_r1 [expr {($y_T1 + $y_F1n) / 2.0}]] \
         F2 [list $x_f2 [expr {([lindex [dict get $D(MNH2) li] 1 1] + [lindex [dict get $D(MNH2) li] 1 3]) / 2.0}]] \
         S1 [list $xd1 $ymid] S2 [list $xd2 $ymid] S3 [list $x_s3 $ymid] S4 [list $xdD $ymid] \
         S5 [list [dict get $R E xd] [dict get $R X cy]]]
@@ -823,10 +796,9 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     dev::cell_props $W $H $nd $pd $hv
 
     # ---------- geometry record for sign-off damage cases ----------
-    # y_QBb: centre of the met1 track right below the VDDL track under its whole length (the F0 link inside MNK, or
-    # the N0 track), the DRC damage case's key
+    # (no met1 under the VDDL track: the DRC damage case widens it towards the nearest met1, the VDDH rail)
     dev::write_geom $outdir $cell cells/lsclk/lsclk.tcl \
-        {W H xLw xI0 xI1 xRw y_QBb y_N0 y_VL y_Yt y_AB y_N1t y_T1 y_T2 y_T3 y_T4 xc A_x A_px A_y X_x X_y track_w} D
+        {W H xLw xI0 xI1 xRw y_VL y_Yt y_AB y_N1t y_T1 y_T2 y_T3 y_T4 xc A_px A_y X_x X_y track_w} D
 
     # ---------- write ----------
     dev::cell_write $outdir $cell

@@ -2,16 +2,17 @@
 # One `lib::def <family|cell> key value` per entry, a comment per entry; a drive's own entries
 # (lib::def lsclk_2 ...) are laid over the family's.
 # Circuit (device names as in cells/lsclk/lsclk_1.sizes.tcl and the hand CDL; the form B2 of cells/lsclk/study.md,
-# its input cascoded; why this form: the study):
+# its input device cascoded and shared by the mirror and stage 1's foot; why this form: the study):
 #   MNA/MPA  VDDL inverter A -> AB (MPA in its own VDDL well)
-#   MN1      small lvt input nfet, gate A, drain N0; MNK1 (gate VDDL) cascodes it: N0 -> N1 (the mirror's input
-#            branch), so N1's 1.8 V swing never reaches A through MN1's overlap
+#   MN1      small lvt input nfet, gate A, drain N0 (with the VDDL inverter, the only gates on A); the cascodes
+#            MNK1 (N0 -> N1, the mirror's input branch) and MNK (N0 -> F1, stage 1's foot), gates VDDL, keep the
+#            1.8 V swings of N1 and F1 off A
 #   MN2      lvt nfet, gate AB, drain Y (pulls Y down while A is low)
 #   MP2      diode-connected pfet, VDDH -> M (gate = drain = M)
 #   MP1      pfet, gate M, VDDH -> N1 (mirrors MP2's current into the input branch)
 #   MP3      pfet, gate N1, M -> Y (the Wilson feedback: once Y has switched no branch current flows)
-#   buffer   no VDDH stage conducts through while its input moves slowly: stage 1 Y -> S1 (MPO; MNO footed by MNH,
-#            gate A, through the cascode MNK, gate VDDL: its only crowbar path carries the input's own nA), stage 2
+#   buffer   no VDDH stage conducts through while its input moves slowly: stage 1 Y -> S1 (MPO; MNO footed by MN1
+#            through the cascode MNK: its only crowbar path carries the input's own nA), stage 2
 #            S1 -> S2 (MPB; MNB footed by MNH2, gate AB), the S1/S2 latch MNS1A-C (gates S2, S3, Y), stage 3
 #            S2 -> S3 clocked by Y (head MPCY, foot MNCY), the S3/S4 latch (MND/MPD, keeper MPA3 gate S4), then
 #            MNE/MPE (S4 -> S5) and the drive MNX/MPX (S5 -> X). X = A
@@ -29,7 +30,19 @@ lib::def lsclk damages {only_contact_poly only_contact_diff only_contact_mcon ta
                                                      ;# damaged copies made from the .mag, each must fail LVS
                                                      ;# (feedback_cut also the sign-off sim)
 lib::def lsclk block_role clock                      ;# what the block sends through it (block/)
-lib::def lsclk ic_low {}                             ;# one stable state per input level: no .nodeset needed
+lib::def lsclk ic_low {
+    {Y  Y  gnd}
+    {N1 N1 vddh}
+    {S1 S1 vddh}
+    {S2 S2 gnd}
+    {S3 S3 vddh}
+    {S4 S4 gnd}
+    {S5 S5 vddh}
+    {X  X  gnd}
+}                                                    ;# the state with the input low (char/config.tcl says how each
+                                                     ;# node is found; here by its net name): the mirror's Y and N1
+                                                     ;# move at nA with no DC path once switched, and S1/S2, S3/S4
+                                                     ;# are latches, so the operating point is picked by .nodeset
 lib::def lsclk targets {
     {cin_fF       *                 <= 2.0}
     {static_pA    tt_027C_1v80_0v30 <= 100}
