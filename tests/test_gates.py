@@ -12,7 +12,7 @@ GATES = Path(__file__).resolve().parent / "gates"
 
 def _case_verdict(report_path, case_name):
     """The (expected, got) verdict pairs a case report gives case_name, one per line naming it (a line per cell,
-    corner or Liberty; `case_<name>`, `<name>` or `<name>@<cell>`); lines saying the case does not apply (n/a)
+    corner or Liberty; `case_<name>`, `<name>`, `<name>@<cell>` or `case_<name>@<corner>`); lines saying the case does not apply (n/a)
     are left out. Formats: `... verdict G expect E`, `... met G expect E`, `... expect E ... got G`,
     `... cmp G cdl G expect E`, `... ref G expect <recross> E`, or tab columns `... <name> ... E G ...`."""
     words = ("PASS", "FAIL", "ok", "ERROR", "NOEDIT", "yes", "no")
@@ -21,7 +21,8 @@ def _case_verdict(report_path, case_name):
         if not line.strip() or line.startswith(("#", "RESULT")):
             continue
         t = line.split()
-        i = next((k for k, w in enumerate(t) if w in (case_name, "case_" + case_name) or w.startswith(case_name + "@")), None)
+        i = next((k for k, w in enumerate(t) if w in (case_name, "case_" + case_name)
+                  or w.startswith((case_name + "@", "case_" + case_name + "@"))), None)
         if i is None or "n/a" in t:
             continue
         r = t[i + 1:]

@@ -1,6 +1,7 @@
 """The one list of what is not met (tests/UNMET.tsv) against the requirements (../shared/requirements.tsv, committed
 copy in tests/fixtures/requirements.tsv), the list of what is met (tests/met.tsv) and the cells' figure targets
-(build/signoff/targets/<cell>.rpt, signoff/targets.mk). Thin: reads files and reports."""
+(build/signoff/targets/<cell>.rpt, signoff/targets.mk: figures of the sign-off sim, the LEF and the Liberty, e.g.
+slew_energy_ratio per Liberty corner; every `target` line met no is a row here alike). Thin: reads files and reports."""
 import ast
 import re
 
