@@ -8,9 +8,9 @@
 # Limits of this floorplan (the proc stops with a message naming the limit; tests/cases/lsclk/layout_limits.tsv
 # holds cases just inside and one grid step past several of them): MP1 MP3 MNK1 MN1 MPO MNO MPB MNB MND MPD MPA3
 # nf = 1, the stacks one finger per gate, MNK nf = 2, MN2 MNH2 MNE MPE MNX MPX nf 1 or 2, MP2 nf <= 4, MNA MPA nf <= 2;
-# the buffer's pfets hvt, its nfets standard Vt;
-# the top half row's nfets (MNO MNB the MNS1 stack MNC MNCY MND) w <= 0.67 (ndiff_nw above the VDDH well), its
-# pfets w <= 1.235 less the pad row's room; MP1 in the top row (w <= 0.52).
+# the buffer's pfets hvt, its nfets standard Vt; the top half row's nfets (MNO MNB the MNS1 stack MNC MNCY MND)
+# w <= 0.525 (the tracks T1, T2 and the pad row between the Y track and them), its pfets w <= 1.235; MP1 in the top
+# row (w <= 0.52); MNK and MNK1 per finger under the VDDL track's reach of their pad.
 #
 # Floorplan (x left to right; y: VGND rail 0, VDDH rail 2.72, VGND rail 5.44):
 #
@@ -319,7 +319,6 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # VDDL track: above the VDDL pad of MNK1 and MNK (their one bar, up to it), under the rail band
     set y_VL [expr {$y_bhi}]
     set cyVp [expr {max([dict get $D(MNK1) yt], [dict get $D(MNK) yt]) + $gate_pad_n + $con / 2.0}]
-    if {$cyVp + $con / 2.0 + $li_con1 > $y_VL + $mcon / 2.0 + 1e-9} { error "MNK or MNK1 too wide per finger: the VDDL pad passes the VDDL track" }
     # MN2 (top row) right of the N1 crossing (its source column li_s clear of the crossing's top pad) and with its
     # drain columns (down to the Y track) li_s clear of MNK's F1 riser
     set D(MN2) ""
@@ -363,6 +362,8 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     lappend taps [list n $vt_cx $vt_cy]
     # (the VDDL track on MPA's source column: its met2 pin's via1 stays under the rail band's clearance there)
     set y_VL [dev::g [expr {min($y_VL, [lindex [dict get $D(MPA) li] 1 3] - $mcon / 2.0)}]]
+    # (MNK1's and MNK's VDDL pad, gate_pad_n over the taller, reaches the track from under it)
+    if {$cyVp + $con / 2.0 + $li_con1 > $y_VL + $mcon / 2.0 + 1e-9} { error "MNK or MNK1 too wide per finger: the VDDL pad passes the VDDL track" }
     if {$y_VL - $mcon / 2.0 < $cyVp - $con / 2.0 - 1e-9} { error "MPA too narrow: the VDDL track under the VDDL pad" }
     set abR [lindex [dict get $D(MNA) cols] [expr {[llength [dict get $D(MNA) cols]] > 2 ? 2 : 0}]]
     if {$abR > $ab_x + 1e-6 && $abR - $li_w / 2.0 - $li_s < max([lindex [dict get $D(MPA) li] 1 2], $vt_cx + $con / 2.0)} {
@@ -403,7 +404,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set y_T3 [dev::g [expr {$nbot - $gate_pad_n - $con / 2.0}]]
     set ytp [expr {min($pt_top, $y_T3 - $con / 2.0 - $pcp)}]
     set y_T2 [expr {$y_T3 - $tr_s}]
-    if {$y_T2 < $y_T1 + $tr_s - 1e-9} { error "top R seg nfets too wide: no room for the T2 track" }
+    if {$y_T2 < $y_T1 + $tr_s - 1e-9} { error "top R seg nfets too wide: no room for the T2 track between T1 and the pad row (w <= [format %.3f [expr {$ynt - ($y_T1 + 2 * $tr_s + $gate_pad_n + $con / 2.0)}]])" }
     set y_T4 [dev::g [expr {min($ynt - [tpl rules con_diff] - $mcon / 2.0 - $m1_mcon1, $H - $rh - $m1s - $track_w / 2.0)}]]
     if {$y_T4 - $track_w / 2.0 < $y_T3 + $track_w / 2.0 + $m1s - 1e-9} { error "top R seg nfets too narrow for the T4 track" }
     foreach n {MPO MPB MPCY MPD MPA3} {
