@@ -31,7 +31,8 @@
 #          rows between neighbouring columns; A is one poly bar over MN1, MNA and MPA with one contact, the A pin
 #          (on the hd grid) on it; top row MN2 [VGND | AB | Y | AB | VGND] right of the N1 crossing. MNK's F1
 #          column rises into the top half to the F1 track.
-#   island (own VDDL well): MPA with the single VDDL ntap above it, MNA below (as every shifter of the library)
+#   island (own VDDL well): MPA [VDDL | A | AB] with the single VDDL ntap above it; MNA [VGND | A | AB] below it, on
+#          MN1's diffusion (the VGND column shared, the A contact over it)
 #   gap2   (p substrate) top row MNH2 [VGND | AB | F2 (| AB | VGND)] on the AB row; right of it the F1 riser (F1
 #          track -> li1 up to the top nfet row and along it into MNO's F1 column) and the Y jog (met1 from the Y
 #          track up to the top pad row)
@@ -310,12 +311,26 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set D(MNK) [dev::mos $kind(MNK) [expr {[dict get $D(MNK1) x1] + $diff_s}] $y0g $w(MNK) $l(MNK) 2 {s}]
     set kcols [dict get $D(MNK) cols]
     set x_f1 [lindex $kcols 1]
-    # MN1 [N0 | A | VGND]
-    set D(MN1) [dev::mos $kind(MN1) [expr {[dict get $D(MNK) x1] + $diff_s}] $y0g $w(MN1) $l(MN1) 1 {s}]
+    # MN1 [N0 | A | VGND] and MNA [VGND | A | AB] on one diffusion, their VGND column shared and on the hd pin grid
+    # (the A contact, the pin, over it); MPA [VDDL | A | AB] above MNA in its own VDDL well, the AB columns on one x.
+    # MN1 as far left as MNK and the VDDL well (nw_s from the L seg's, ndiff_nw right of MNK1/MNK where they reach
+    # its height) allow
+    if {$nf(MNA) != 1 || $nf(MPA) != 1} { error "lsclk_1 layout supports MNA and MPA nf=1 (nf=$nf(MNA), $nf(MPA))" }
+    if {abs($w(MN1) - $w(MNA)) > 1e-9 || $kind(MN1) ne $kind(MNA)} {
+        error "lsclk_1 layout draws MN1 and MNA on one diffusion: one w and flavour (sizes give $kind(MN1) $w(MN1), $kind(MNA) $w(MNA))"
+    }
+    set sh_off [expr {$wx(MN1) - $s_off}]                                 ;# MN1's x0 -> the shared column
+    set pA [expr {$l(MNA) + 2 * $cg + $con}]                              ;# shared column -> the AB column
+    set wI [expr {$pA - ($wx(MPA) - $s_off) - $nw_pdiff}]                 ;# shared column -> the VDDL well's left edge
+    set xsh [expr {max([dict get $D(MNK) x1] + $diff_s + $sh_off, $xLw + $nw_s - $wI)}]
+    foreach n {MNK1 MNK} {
+        if {[dict get $D($n) yt] + $ndiff_nw > $nw_y0 + 1e-9} { set xsh [expr {max($xsh, [dict get $D($n) x1] + $ndiff_nw - $wI)}] }
+    }
+    set xsh [expr {$pin_x0 + $site_w * ceil(($xsh - $pin_x0) / $site_w - 1e-9)}]
+    set D(MN1) [dev::mos $kind(MN1) [dev::g [expr {$xsh - $sh_off}]] $y0g $w(MN1) $l(MN1) 1 {s}]
     set x_n0 [lindex [dict get $D(MN1) cols] 0]
     # the A row (the hd pin grid's first y clear of MN1's and MNA's pad clearance): one poly bar and contact
     set A_row [expr {$pin_y0 + $pin_dy * ceil(([dict get $D(MN1) yt] + $gate_pad_n + $con / 2.0 - $pin_y0) / $pin_dy - 1e-9)}]
-    set A_row [expr {max($A_row, $pin_y0 + $pin_dy * ceil(($y0g + $w(MNA) / $nf(MNA) + $gate_pad_n + $con / 2.0 - $pin_y0) / $pin_dy - 1e-9))}]
     # VDDL track: above the VDDL pad of MNK1 and MNK (their one bar, up to it), under the rail band
     set y_VL [expr {$y_bhi}]
     set cyVp [expr {max([dict get $D(MNK1) yt], [dict get $D(MNK) yt]) + $gate_pad_n + $con / 2.0}]
@@ -340,35 +355,26 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     for {set i 0} {$i < [llength [dict get $D(MN2) cols]]} {incr i} {
         if {![lsclk::is_src $D(MN2) $i]} { set mn2_dr [expr {max($mn2_dr, [lindex [dict get $D(MN2) cols] $i])}] }
     }
-    # the island well keeps nw_s from the L seg well and ndiff_nw from every gap1 nfet beside it in y
-    set xI0 [expr {$xLw + $nw_s}]
-    foreach n {MNK1 MNK MN1} {
-        if {[dict get $D($n) yt] + $ndiff_nw > $nw_y0 + 1e-9} { set xI0 [expr {max($xI0, [dict get $D($n) x1] + $ndiff_nw)}] }
-    }
-
-    # ---------- island: MPA (VDDL pfet) with the VDDL ntap above it, MNA below; AB one li1 column at its left ----------
-    set pad_off [expr {$li_w / 2.0 + $li_s + $con / 2.0 + $li_con1}]  ;# the island's A pad centre left of the AB column
-    # MNA beside MN1; the A contact (pad_off left of the AB column) on the hd pin grid: the A pin
-    set ab_x [expr {max([dict get $D(MN1) x1] + $diff_s + $s_off, $xI0 + $nw_pdiff + $s_off, $mn2_dr + $lws)}]
-    # (the contact on the hd grid x at or left of the AB column's pad clearance, right of MN1's gate: the bar's length
-    # is MN1's gate to MNA's either way)
-    set A_cx [expr {$pin_x0 + $site_w * floor(($ab_x - $pad_off - $pin_x0) / $site_w + 1e-9)}]
-    if {$A_cx < [lindex [dict get $D(MN1) gates] 0 1] - 1e-9} {
-        set A_cx [expr {$A_cx + $site_w}]
-        set ab_x [dev::g [expr {$A_cx + $pad_off}]]
-    }
-    lassign [dev::island D $ab_x $s_off [list $kind(MNA) $w(MNA) $l(MNA) $nf(MNA)] [list $kind(MPA) $w(MPA) $l(MPA) $nf(MPA)] $A_row] \
-        A_cy xI0 xI1 mpa_s vt_cx vt_cy vt_li yI1
+    # ---------- island: MNA beside MN1 (shared VGND column), MPA above it in its own VDDL well, the VDDL ntap above ----------
+    set D(MNA) [dev::mos $kind(MNA) [expr {$xsh - $s_off}] $y0g $w(MNA) $l(MNA) 1 {s}]
+    set ab_x [lindex [dict get $D(MNA) cols] 1]
+    if {$ab_x < $mn2_dr + $lws - 1e-9} { error "lsclk_1 layout: MN2's drain columns meet the AB column" }
+    set A_cx $xsh; set A_cy $A_row
+    set D(MPA) [dev::mos $kind(MPA) [expr {$ab_x + $s_off - $wx(MPA)}] [expr {max($pdiff_y0, $A_cy + $con / 2.0 + $pcp)}] \
+                    $w(MPA) $l(MPA) 1 {n}]
+    set mpa_s [lindex [dict get $D(MPA) cols] 0]
+    set xI0 [expr {[dict get $D(MPA) x0] - $nw_pdiff}]
+    set xI1 [expr {[dict get $D(MPA) x1] + $nw_pdiff}]
+    set vt_cx [expr {min(max($mpa_s, $xI0 + $nw_ntap + $th), $xI1 - $nw_ntap - $th)}]
+    set vt_cy [expr {max([dict get $D(MPA) yt] + $diff_s, $vddh_y - $th) + $th}]
+    set vt_li [dev::tap n $vt_cx $vt_cy]
+    set yI1 [expr {$vt_cy + $th + $nw_ntap}]
     lappend taps [list n $vt_cx $vt_cy]
     # (the VDDL track on MPA's source column: its met2 pin's via1 stays under the rail band's clearance there)
-    set y_VL [dev::g [expr {min($y_VL, [lindex [dict get $D(MPA) li] 1 3] - $mcon / 2.0)}]]
+    set y_VL [dev::g [expr {min($y_VL, [lindex [dict get $D(MPA) li] 0 3] - $mcon / 2.0)}]]
     # (MNK1's and MNK's VDDL pad, gate_pad_n over the taller, reaches the track from under it)
     if {$cyVp + $con / 2.0 + $li_con1 > $y_VL + $mcon / 2.0 + 1e-9} { error "MNK or MNK1 too wide per finger: the VDDL pad passes the VDDL track" }
     if {$y_VL - $mcon / 2.0 < $cyVp - $con / 2.0 - 1e-9} { error "MPA too narrow: the VDDL track under the VDDL pad" }
-    set abR [lindex [dict get $D(MNA) cols] [expr {[llength [dict get $D(MNA) cols]] > 2 ? 2 : 0}]]
-    if {$abR > $ab_x + 1e-6 && $abR - $li_w / 2.0 - $li_s < max([lindex [dict get $D(MPA) li] 1 2], $vt_cx + $con / 2.0)} {
-        error "MNA l too short for its second drain column beside MPA"
-    }
     # MN2's gate pad (AB) under its right source column; MN2 clear of the island well's top
     set mn2_sr [lindex [dict get $D(MN2) cols] end]
     if {[dict get $D(MN2) yb] - $ndiff_nw < $yI1 - 1e-9 && [dict get $D(MN2) x1] + $ndiff_nw > $xI0} {
@@ -389,7 +395,7 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     # the F1 riser (li1 from the F1 track up to the top nfet row) li_s right of MNH2's right column, the Y jog (met1
     # from the Y track up to the pad row) m1_s right of the F1 track's end
     # (and li_s right of the AB row: MN2's pad, the island's AB columns, MNH2's pad)
-    set ab_x2 [expr {max($ab_x, $abR, [lindex [dict get $D(MPA) cols] [expr {$nf(MPA) > 1 ? 2 : 0}]], $mn2_sr, $mh2_pad) + $li_w / 2.0}]
+    set ab_x2 [expr {max($ab_x, $mn2_sr, $mh2_pad) + $li_w / 2.0}]
     set x_r1 [dev::g [expr {max([lindex [dict get $D(MNH2) li] end 2], $ab_x2) + $li_s + $li_w / 2.0}]]
     set x_yj [dev::g [expr {$x_r1 + $ext + $m1s + $track_w / 2.0}]]
     # top half row of the R seg: nfets hang from nt_top, one pad row (T3) under them, pfets hang from ytp under it
@@ -600,15 +606,11 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     }
     foreach i {0 2} { dev::col_mcon [lindex [dict get $D(MNK) li] $i] [lindex $kcols $i] $y_lk }
     dev::m1_h $y_lk [expr {[lindex $kcols 0] - $ext}] [expr {[lindex $kcols 2] + $ext}] $track_w
-    # MN1: its VGND column down to the rail; A: one poly bar over MN1's, MNA's and MPA's gates, its one contact at
-    # the A pin (A_cx, A_row: pad_off left of the AB column, on the hd grid)
-    set mn1_vg [lindex [dict get $D(MN1) cols] 1]
-    dev::li_v $mn1_vg 0 [lindex [dict get $D(MN1) li] 1 3]
+    # the shared VGND column (MN1, MNA) down to the rail; A: one poly bar over MN1's, MNA's and MPA's gates, its one
+    # contact over the shared column at the A pin (A_cx, A_row on the hd grid)
+    dev::li_v $xsh 0 [lindex [dict get $D(MN1) li] 1 3]
     set A_px $A_cx; set A_y $A_cy
-    set h [expr {$con / 2.0 + [tpl rules pc_poly1]}]
-    foreach gt [dict get $D(MN1) gates] { dev::rect poly [lindex $gt 0] [dict get $D(MN1) yt] [lindex $gt 1] [expr {$A_cy - $h}] }
-    dev::rect poly [lindex [dict get $D(MN1) gates] 0 0] [expr {$A_cy - $h}] $A_cx [expr {$A_cy + $h}]
-    dev::pair_bar $D(MNA) $D(MPA) $A_cx $A_cy
+    dev::pair_bar [dict replace $D(MNA) gates [concat [dict get $D(MN1) gates] [dict get $D(MNA) gates]]] $D(MPA) $A_cx $A_cy
     # MN2: sources up to VGND, drains down to the Y track; its AB pad under its right source column
     set cols [dict get $D(MN2) cols]
     set mn2_dl ""
@@ -619,18 +621,16 @@ proc lsclk_1 {outdir {sizes_file ""}} {
         dev::col_mcon [lindex [dict get $D(MN2) li] $i] $x $y_Yt
     }
     lassign [dev::gate_bar $D(MN2) s $mn2_sr $gate_pad_n] y_AB li
-    # ---------- island wiring ----------
-    set mcols [dict get $D(MNA) cols]
-    for {set i 1} {$i < [llength $mcols]} {incr i 2} { dev::li_v [lindex $mcols $i] 0 [lindex [dict get $D(MNA) li] $i 3] }
-    if {$abR > $ab_x + 1e-6} { dev::li_v $abR [lindex [dict get $D(MNA) li] 2 1] [expr {$y_AB + $li_w / 2.0}] }
-    dev::vddl_source $D(MPA) $mpa_s $vt_li $y_VL
-    dev::li_v $ab_x [lindex [dict get $D(MNA) li] 0 1] [expr {$y_AB + $li_w / 2.0}]
-    set abP [lindex [dict get $D(MPA) cols] [expr {$nf(MPA) > 1 ? 2 : 0}]]
-    if {$abP > $ab_x + 1e-6} { dev::li_v $abP [lindex [dict get $D(MPA) li] 2 1] [expr {$y_AB + $li_w / 2.0}] }
+    # ---------- island wiring: MPA's source up to the VDDL ntap (and the VDDL track), AB one column up to the AB row ----------
+    dev::li_v $mpa_s [lindex [dict get $D(MPA) li] 0 1] [lindex $vt_li 3]
+    dev::rect locali [expr {min($mpa_s - $li_w / 2.0, [lindex $vt_li 0])}] [lindex $vt_li 1] \
+        [expr {max($mpa_s + $li_w / 2.0, [lindex $vt_li 2])}] [lindex $vt_li 3]
+    dev::col_mcon [lindex [dict get $D(MPA) li] 0] $mpa_s $y_VL
+    dev::li_v $ab_x [lindex [dict get $D(MNA) li] 1 1] [expr {$y_AB + $li_w / 2.0}]
     # ---------- MNH2 and the AB row (MN2's pad, the island's AB columns, MNH2's pad) ----------
     lassign [dev::gate_bar $D(MNH2) s $mh2_pad $gate_pad_n] y_AB2 li
     if {abs($y_AB2 - $y_AB) > 1e-6} { error "lsclk_1 layout: MN2 and MNH2 need one width per finger (their AB pads on one row)" }
-    set ab_x1 [expr {min($ab_x, $mn2_sr, $mh2_pad) - $li_w / 2.0}]; set ab_x2 [expr {max($ab_x, $abR, $abP, $mn2_sr, $mh2_pad) + $li_w / 2.0}]
+    set ab_x1 [expr {min($ab_x, $mn2_sr, $mh2_pad) - $li_w / 2.0}]; set ab_x2 [expr {max($ab_x, $mn2_sr, $mh2_pad) + $li_w / 2.0}]
     if {[lindex $vt_li 0] < $ab_x2 && [lindex $vt_li 2] > $ab_x1 && [lindex $vt_li 3] + $li_s > $y_AB - $li_w / 2.0 + 1e-9} {
         error "MPA too wide: the VDDL ntap's li1 meets the AB row"
     }
