@@ -31,7 +31,6 @@ lib::def lsclk damages {only_contact_poly only_contact_diff only_contact_mcon ta
                                                      ;# (feedback_cut also the sign-off sim)
 lib::def lsclk block_role clock                      ;# what the block sends through it (block/)
 lib::def lsclk ic_low {
-    {Y  Y  gnd}
     {N1 N1 vddh}
     {S1 S1 vddh}
     {S2 S2 gnd}
@@ -40,9 +39,12 @@ lib::def lsclk ic_low {
     {S5 S5 vddh}
     {X  X  gnd}
 }                                                    ;# the state with the input low (char/config.tcl says how each
-                                                     ;# node is found; here by its net name): the mirror's Y and N1
-                                                     ;# move at nA with no DC path once switched, and S1/S2, S3/S4
-                                                     ;# are latches, so the operating point is picked by .nodeset
+                                                     ;# node is found; here by its net name): N1 moves at nA with no
+                                                     ;# DC path once switched and S1/S2, S3/S4 are latches, so the
+                                                     ;# operating point is picked by .nodeset. Y is left out: with A
+                                                     ;# high it sits at the mirror's M (1.48 V at ss 0.3 V), not at
+                                                     ;# VDDH, and a .nodeset of VDDH on it made the characterization
+                                                     ;# decks' operating point fail (gmin and source stepping)
 lib::def lsclk targets {
     {cin_fF       *                 <= 2.0}
     {static_pA    tt_027C_1v80_0v30 <= 100}

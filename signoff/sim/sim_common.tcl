@@ -25,12 +25,13 @@ namespace eval sim {
     # ss 0.5 V 3.4 us, tt 0.3 V 30 us, ss 0.3 V 76 us; A edges at the cell (20-80 %) 0.28, 0.55, 3.7,
     # 9.5 us; worst cell delay 0.43, 0.86, 14, 79 us. T is about 5x the worst delay (room for the
     # extracted parasitics); a window too short shows up as an unsettled window (a failure), never as a
-    # silent pass.
+    # silent pass. ss 0.3 V: 1 ms since the cut-path lsclk_1 (extracted, 27 C: rise 204 us, where 400 us
+    # left two windows unsettled).
     variable window [dict create \
         tt,0.5 {T 2.5e-6 L 5e-6   hold 10e-3} \
         ss,0.5 {T 5e-6   L 10e-6  hold 10e-3} \
         tt,0.3 {T 75e-6  L 100e-6 hold 100e-3} \
-        ss,0.3 {T 400e-6 L 250e-6 hold 100e-3} ]
+        ss,0.3 {T 1e-3   L 250e-6 hold 100e-3} ]
     # Max step of run 1: T/steps. Fast latch flips are not caught by ngspice's step control (measured:
     # with a max step of T/200 the X edge took one whole step and a 100 us max step put the output
     # edge on a step boundary); at 0.3 V ss 27 C on a 2 ms input ramp a max step of 1/1300 of the
