@@ -25,7 +25,9 @@
 #                      50 % recross, the reference limit)
 #   make libcheck      build/signoff/libcheck/<cell>/libcheck.rpt: every Liberty entry type of the cell at two
 #                      table points per corner, one ngspice run per corner (signoff/sim/libcheck_run.tcl),
-#                      against own decks (each Liberty holds every cell: the cell's own entries)
+#                      against own decks (each Liberty holds every cell: the cell's own entries); a cell of
+#                      `tclsh signoff/targets.tcl libcells` (a Liberty figure among its targets) at two more, the
+#                      entries its slew_energy_ratio reads (first and last slew, first load), and that ratio
 #   make resim         build/signoff/resim/<cell>/resim.rpt: one arc per corner re-simulated, 5 % or 2 ps
 # Reports end in RESULT PASS / RESULT FAIL <why>; recipes exit 0 once a report is written (tests read it).
 .PHONY: acceptance acceptance-check signoff-sim sim-damage sim-cases sim-kickback-ref libcheck resim
@@ -222,7 +224,9 @@ LC_DIR      := $(BUILD)/signoff/libcheck
 RS_DIR      := $(BUILD)/signoff/resim
 LC_CORNERS  := $(SIM_RUN_CONDS)
 LC_LIB       = $(BUILD)/views/relay_shift__$(1).lib
-LC_SRC      := signoff/sim/sim_common.tcl signoff/sim/libread.tcl tech/spiceinit tech/corners.tcl cells/library.tcl
+# (libcheck_pts.tcl: the points of each cell, chosen by `targets.tcl libcells`)
+LC_SRC      := signoff/sim/sim_common.tcl signoff/sim/libread.tcl signoff/sim/libcheck_pts.tcl signoff/targets.tcl \
+               tech/spiceinit tech/corners.tcl cells/library.tcl
 # $(1) cell
 LC_PAIRS     = $(foreach k,$(LC_CORNERS),$(call LC_LIB,$(k)) $(LC_DIR)/$(1)/$(k)/meas.tsv)
 LC_TRIPLES   = $(foreach k,$(LC_CORNERS),$(k) $(call LC_LIB,$(k)) $(LC_DIR)/$(1)/$(k)/meas.tsv)

@@ -3,7 +3,11 @@
 # and reads the verdict of one report line.
 # usage: tclsh libcases.tcl <libcheck|resim> <cases.tsv> <outdir> <cell> <corner> <lib> <meas> [...]
 # cases.tsv (tab separated): name, corner, modification, report line key, expected verdict
-#   points are named as the measurement names them (libcheck_run.tcl: off, mid)
+#   points are named as the measurement names them (libcheck_run.tcl: off, mid; first, last for a cell of
+#   `targets.tcl libcells`, libcheck_pts.tcl). A case that names first or last (in its modification or its
+#   report key, or keys a slew_energy_ratio line) applies to those cells only: for another cell its line says
+#   n/a and it is not counted (the points are not measured there by design); for a listed cell it runs as
+#   any case, and a point missing from the measurement stops the cases (no report: a failure)
 #   modifications: none | set_meas <table> <point> <factor> (entry at the point = measured x factor) |
 #   set_lim <table> <point> <f> (entry at the point = measured + f x the check's limit there, relative or floor) |
 #   pin_meas <attr> <factor> | leak_meas <%IN%|!%IN%> <factor> (%IN% = the cell's input pin) | scale_mid <table> <factor> |
@@ -11,9 +15,17 @@
 #   meas_from <key> <other key> <factor> (the measurement copy's key set to a value / to the other key's
 #   value x factor; the Liberty unchanged: cases of the measurement's own validity checks) |
 #   meas_drop <key> (the measurement copy without that line: a garbled measurement) |
+#   scale_pt <table> <point> <factor> (the entry at the point's index x factor) |
+#   set_pt <table> <point> <value> (the entry at the point's index set to value, Liberty units) |
+#   swap_pts <table> <pointA> <pointB> (the entries at the two points' indices exchanged: min for max) |
+#   swap_col <tableA> <tableB> <point> (the load column of the point's index exchanged between the two tables) |
+#   set_ratio <table> <f> (the entry at last set so that the Liberty's last / first ratio = the measured one +
+#   f x the ratio's limit there: the slew_energy_ratio check just past / inside its tolerance) |
 #   any libmod.tcl operation;
 #   prefixed by "clean " the modification applies to a clean copy whose checked entries equal the
-#   measurement (so the verdict shows the damage alone, not the Liberty's own error)
+#   measurement (so the verdict shows the damage alone, not the Liberty's own error);
+#   prefixed by "every_corner " (before "clean ") the checker runs on every corner, the case's corner modified and
+#   each other corner as it is (its clean copy for a clean case): one corner damaged while the other passes
 #   expected verdict: ok | FAIL | DISTINCT <tableA> <tableB> <pK> <pL>: FAIL when the swapped / moved
 #   values (tableA at pK, measured, against tableB at pL) differ by more than the tolerance of the
 #   line, else ok (a swap or move of equal values is no error); pL a point: tableB measured there; pL
@@ -30,6 +42,17 @@ set rest [lassign $argv gate casesf outdir cell]
 # every Liberty edit applies inside this cell's group (libmod.tcl -cell)
 set pin_in [sim::pin $cell input]
 set positive [sim::positive $cell]
+source [file join [file dirname [info script]] libcheck_pts.tcl]
+set ratio_cell [lcpts::ratio_cell $cell]
+# 1 when a case names a point or line of the slew_energy_ratio check (first, last, slew_energy_ratio*)
+proc names_ratio_item {mod key} {
+    foreach w [concat $mod [split $key .]] {
+        foreach x [split $w .] {
+            if {$x in $lcpts::ratio_points || [string match {slew_energy_ratio*} $x]} { return 1 }
+        }
+    }
+    return 0
+}
 file mkdir $outdir
 set libs [dict create]; set meas [dict create]
 foreach {c l m} $rest { dict set libs $c $l; dict set meas $c $m }
@@ -59,7 +82,7 @@ proc pin_caps {m} {
     set cr [dict get $m $cp.rise.cin]; set cf [dict get $m $cp.fall.cin]
     return [list rise_capacitance $cr fall_capacitance $cf capacitance [expr {($cr+$cf)/2}]]
 }
-# the value (SI) of table t of the cell in Liberty file lib at point p's index moved by how (T S L)
+# the value (SI) of table t of the cell in Liberty file lib at point p's index moved by how (T S L; = not moved)
 proc moved_value {lib m p t how ts es} {
     global cell
     set lk [lib::kids [lindex [lib::groups [lib::kids [lib::read $lib]] library] 0]]
@@ -74,6 +97,7 @@ proc moved_value {lib m p t how ts es} {
     set n1 [llength [dict get $tab index_1]]; set n2 [llength [dict get $tab index_2]]
     lassign [split [dict get $m $p.index] ,] i j
     switch -- $how {
+        = { }
         T { lassign [list $j $i] i j }
         S { set i [expr {$n1-1-$i}] }
         L { set j [expr {$n2-1-$j}] }
@@ -85,6 +109,24 @@ proc moved_value {lib m p t how ts es} {
 set er [expr {$positive ? "rise" : "fall"}]; set ef [expr {$positive ? "fall" : "rise"}]
 set tabkey [list cell_rise $er.delay cell_fall $ef.delay rise_transition $er.transition fall_transition $ef.transition rise_power $er.energy fall_power $ef.energy]
 set f [open $casesf]; set rows [split [string trim [read $f]] \n]; close $f
+# the units of a corner's Liberty: ts (time), cs (capacitance), ls (leakage power), es (energy) in SI
+proc units {lib} {
+    set lk [lib::kids [lindex [lib::groups [lib::kids [lib::read $lib]] library] 0]]
+    set ts [dict get {1ns 1e-9 1ps 1e-12 1us 1e-6} [string map {\" ""} [lib::attr $lk time_unit]]]
+    set cu [lib::attr $lk capacitive_load_unit]
+    set cs [expr {[lindex $cu 0]*[dict get {pf 1e-12 ff 1e-15} [string tolower [lindex $cu 1]]]}]
+    set ls [dict get {1nW 1e-9 1pW 1e-12 1uW 1e-6} [string map {\" ""} [lib::attr $lk leakage_power_unit]]]
+    return [list $ts $cs $ls $cs]
+}
+# one clean copy per corner serves every clean case of it
+proc cleaned {corner} {
+    global cleaned libs meas outdir
+    if {![dict exists $cleaned $corner]} {
+        lassign [units [dict get $libs $corner]] ts cs ls es
+        dict set cleaned $corner [clean_copy [dict get $libs $corner] [sim::read_kv [dict get $meas $corner]] $outdir/clean_$corner.lib $ts $es $cs $ls]
+    }
+    return [dict get $cleaned $corner]
+}
 set cleaned [dict create]
 puts "# $gate gate cases ($casesf): modified Liberty copies made now, verdict of one report line each"
 set n 0; set bad 0
@@ -93,21 +135,19 @@ foreach row $rows {
     lassign [split $row \t] name corner mod key expect
     set mod [string map [list %IN% $pin_in] $mod]; set key [string map [list %IN% $pin_in] $key]
     set mod0 $mod
+    if {!$ratio_cell && [names_ratio_item $mod $key]} {
+        puts "case $name $corner \"$mod0\" $key n/a ($cell is not in targets.tcl libcells: no first / last points, no slew_energy_ratio line)"
+        continue
+    }
     set lib [dict get $libs $corner]; set m [sim::read_kv [dict get $meas $corner]]
-    set lk [lib::kids [lindex [lib::groups [lib::kids [lib::read $lib]] library] 0]]
-    set ts [dict get {1ns 1e-9 1ps 1e-12 1us 1e-6} [string map {\" ""} [lib::attr $lk time_unit]]]
-    set cu [lib::attr $lk capacitive_load_unit]
-    set cs [expr {[lindex $cu 0]*[dict get {pf 1e-12 ff 1e-15} [string tolower [lindex $cu 1]]]}]
-    set ls [dict get {1nW 1e-9 1pW 1e-12 1uW 1e-6} [string map {\" ""} [lib::attr $lk leakage_power_unit]]]
-    set es $cs
+    lassign [units $lib] ts cs ls es
     set out $outdir/$name.lib
-    if {[lindex $mod 0] eq "clean"} {
+    set every 0
+    if {[lindex $mod 0] eq "every_corner"} { set every 1; set mod [lrange $mod 1 end] }
+    set isclean [expr {[lindex $mod 0] eq "clean"}]
+    if {$isclean} {
         set mod [lrange $mod 1 end]
-        # one clean copy per corner serves every clean case of it
-        if {![dict exists $cleaned $corner]} {
-            dict set cleaned $corner [clean_copy $lib $m $outdir/clean_$corner.lib $ts $es $cs $ls]
-        }
-        set lib [dict get $cleaned $corner]
+        set lib [cleaned $corner]
     }
     # DISTINCT expectation (and ".auto" point)
     if {[lindex $expect 0] eq "DISTINCT"} {
@@ -144,7 +184,7 @@ foreach row $rows {
         none { file copy -force $lib $out }
         meas_set - meas_from - meas_drop {
             file copy -force $lib $out
-            if {$op eq "meas_set"} { lassign $mod - mk v } elseif {$op eq "meas_from"} { lassign $mod - mk src k; set v [expr {[dict get $m $src]*$k}] } else { lassign $mod - mk }
+            if {$op eq "meas_set"} { lassign $mod - mk; set v [join [lrange $mod 2 end] " "] } elseif {$op eq "meas_from"} { lassign $mod - mk src k; set v [expr {[dict get $m $src]*$k}] } else { lassign $mod - mk }
             if {![dict exists $m $mk]} { error "case $name: no $mk in $measf" }
             set fi [open $measf]; set lines [split [read $fi] \n]; close $fi
             set measf $outdir/$name.meas.tsv
@@ -184,14 +224,49 @@ foreach row $rows {
             lassign [split [dict get $m mid.index] ,] i j
             exec tclsh $here/libmod.tcl $lib $out -cell $cell scale_at $t $i $j $k
         }
+        scale_pt - set_pt {
+            lassign $mod - t p k
+            lassign [split [dict get $m $p.index] ,] i j
+            exec tclsh $here/libmod.tcl $lib $out -cell $cell [expr {$op eq "scale_pt" ? "scale_at" : "set_at"}] $t $i $j $k
+        }
+        swap_pts {
+            lassign $mod - t pa pb
+            lassign [split [dict get $m $pa.index] ,] i1 j1
+            lassign [split [dict get $m $pb.index] ,] i2 j2
+            exec tclsh $here/libmod.tcl $lib $out -cell $cell swap_at $t $i1 $j1 $i2 $j2
+        }
+        swap_col {
+            lassign $mod - ta tb p
+            lassign [split [dict get $m $p.index] ,] i j
+            exec tclsh $here/libmod.tcl $lib $out -cell $cell swap_col $ta $tb $j
+        }
+        set_ratio {
+            lassign $mod - t f
+            set ek [dict get $tabkey $t]
+            set rm [expr {[dict get $m last.$ek]/[dict get $m first.$ek]}]
+            set lim [tol::limit ratio $rm 0]
+            # the Liberty's own entry at first (the clean copy's: the measured energy), in Liberty units
+            set e0 [expr {[moved_value $lib $m first $t = $ts $es]/$es}]
+            lassign [split [dict get $m last.index] ,] i j
+            exec tclsh $here/libmod.tcl $lib $out -cell $cell set_at $t $i $j [expr {$e0*($rm + $f*$lim)}]
+        }
         file { file copy -force [dict get $libs [lindex $mod 1]] $out }
         default { exec tclsh $here/libmod.tcl $lib $out -cell $cell {*}$mod }
     }
     set rpt $outdir/$name.rpt
+    # the checker's corners: this one modified; with every_corner each other one as it is (clean for a clean case)
+    set pairs [list $out $measf]
+    if {$every} {
+        set pairs {}
+        dict for {c l} $libs {
+            if {$c eq $corner} { lappend pairs $out $measf; continue }
+            lappend pairs [expr {$isclean ? [cleaned $c] : $l}] [dict get $meas $c]
+        }
+    }
     if {$gate eq "resim"} {
-        exec tclsh $here/resim_check.tcl $rpt $cell $out $measf
+        exec tclsh $here/resim_check.tcl $rpt $cell {*}$pairs
     } else {
-        exec tclsh $here/libcheck_check.tcl $rpt $cell $out $measf
+        exec tclsh $here/libcheck_check.tcl $rpt $cell {*}$pairs
     }
     set got "missing"
     set fr [open $rpt]

@@ -1,11 +1,20 @@
 # Checks Liberty entries against the independent measurements of libcheck_run.tcl.
 # usage: tclsh libcheck_check.tcl <report> <cell> <liberty> <meas.tsv> [<liberty> <meas.tsv> ...]
 # Every entry type: cell_rise, cell_fall, rise_transition, fall_transition (2 table points per corner:
-# off = (1, n2-2) and mid = the middle, libcheck_run.tcl says why), rise_power, fall_power (same
-# points), pin A rise/fall/average capacitance, leakage_power per state (when A, when !A) and
-# cell_leakage_power (their mean), timing_sense and function; and the measurement's own validity: each
-# output edge resolved (time points inside its 20-80 %), the meter on its reference capacitor, the
-# leakage settled, the copies' leakage agreeing.
+# off = (1, n2-2) and mid = the middle, libcheck_run.tcl says why; 4 for a cell of `targets.tcl libcells`:
+# also first = (0, 0) and last = (n1-1, 0)), rise_power, fall_power (same points), pin A rise/fall/average
+# capacitance, leakage_power per state (when A, when !A) and cell_leakage_power (their mean), timing_sense
+# and function; and the measurement's own validity: the points the cell must have measured, each output
+# edge resolved (time points inside its 20-80 %), the meter on its reference capacitor, the leakage
+# settled, the copies' leakage agreeing.
+# slew_energy_ratio (a cell of `targets.tcl libcells`: its spec's target {slew_energy_ratio lib <= 3}, which
+# signoff/targets.tcl reads from the Liberty as the energy at the last index_1 over that at the first): per
+# corner and per power table (rise_power, fall_power) at load index 0, the ratio of the measured energies
+# last / first against the ratio of the Liberty's entries at those two points. The two points must be the
+# table's own first and last index_1 at its first index_2 (else the ratio compared would not be the
+# target's); an energy at the first point <= 0 (Liberty or measured) gives no ratio: a failure. The line
+# slew_energy_ratio_greatest gives the greater of the two edges (the target's figure at load index 0; it is
+# within the tolerance whenever both edges are).
 #
 # Tolerances (a value passes when |lib - measured| <= max(rel * |measured|, floor)). Noise of the
 # measurement: the one-run method of libcheck_run.tcl (trtol 1, reltol 1e-6, every edge resolved by
@@ -25,7 +34,19 @@
 # differ by 48 % / 89 % at tt / ss for lsup_1), a transposed table or one read from the wrong end of an
 # axis (min for max: the off point sits off the diagonal and off the middle of both axes) or another
 # corner's values (the corners differ by orders of magnitude).
+# At the points first and last (the slowest slew's edge comes inside its ramp: libcheck_run.tcl) the same
+# one-run method against a reference run (trtol 0.05, reltol 1e-7, maximum step / 10, 69-499 points per output
+# edge), lsup_1 ss and lsclk_1 tt and ss: delays within 0.19 % (but lsclk_1's last fall at ss, -51 us: 0.27 us off,
+# judged on its floor of 50 us, 1 % of its 5 ms input transition), transitions 0.39 %, energies 0.53 %, the ratios
+# last / first 0.29 %: each tolerance is 9.4x that or more.
+# The ratio's tolerance (libcheck_tol.tcl, rel ratio): 10 %. Its noise is that of two energies (0.53 % each
+# at worst, above: 1.06 %; measured 0.29 %), so 10 % is 9.4x the noise; the two energy tolerances together let a ratio move by
+# up to 1.05 / 0.95 - 1 = 10.5 %, so the ratio check is no looser than its two points; and it is far inside
+# what must be caught: a factor of 2 in either entry (the ratio x2 or /2), the two entries swapped (the
+# ratio r read as 1 / r: caught where r is off 1 by more than ~10 %; the entries' own checks catch the swap
+# wherever they differ by more than 5 %), rise and fall swapped (where their ratios differ by > 10 %).
 source [file join [file dirname [info script]] libcheck_tol.tcl]
+source [file join [file dirname [info script]] libcheck_pts.tcl]
 source [file join [file dirname [info script]] sim_common.tcl]
 source [file join [file dirname [info script]] libread.tcl]
 set args [lassign $argv rpt cell]
@@ -36,11 +57,14 @@ set positive [sim::positive $cell]
 set func [dict get [lib::spec $cell function] $pin_out]
 set sense_exp [expr {$positive ? "positive_unate" : "negative_unate"}]
 set aedge [expr {$positive ? {rise rise fall fall} : {rise fall fall rise}}]
+# the points this cell must have measured (libcheck_pts.tcl: first and last for a cell of targets.tcl libcells)
+set ratio_cell [lcpts::ratio_cell $cell]
+set need_pts [lcpts::labels $cell]
 set o [open $rpt.tmp w]
 puts $o "# independent check of every Liberty entry type of $cell against own ngspice decks (signoff/sim/libcheck_run.tcl)"
 puts $o "# tolerance per entry type: rel [dict get $tol::rel delay] delay (floor [expr {$tol::floor_delay_frac_of_slew*100}] % of the input transition), \
 [dict get $tol::rel transition] transition (floor 2 ps), [dict get $tol::rel power] internal energy (floor [expr {$tol::floor_power_frac_of_cv2*100}] % of C_load VOUT^2), \
-[dict get $tol::rel capacitance] capacitance, [dict get $tol::rel leakage] leakage"
+[dict get $tol::rel capacitance] capacitance, [dict get $tol::rel leakage] leakage[expr {$ratio_cell ? ", [dict get $tol::rel ratio] slew_energy_ratio" : ""}]"
 set nbad 0; set nchk 0
 set fails {}
 proc judge {name type libv measv slew {escale 0}} {
@@ -98,6 +122,11 @@ foreach {libf measf} $args {
     set ok [expr {$sense eq $sense_exp && $simok && $lfunc eq [string map {" " ""} $func] && [lib::attr [lib::kids $tg] related_pin] eq $pin_in}]
     puts $o "$corner.timing_sense lib $sense function [lib::attr [lib::kids $px] function] spec $pin_out = $func measured [expr {$simok ? "$sense_exp ($pin_out follows $func at every point)" : "not $sense_exp: $simsense"}] [expr {$ok ? "ok" : "FAIL"}]"
     if {!$ok} { incr nbad; lappend fails $corner.timing_sense }
+    # the measurement holds every point the cell must have
+    incr nchk
+    set miss [lmap p $need_pts {expr {$p in $pts ? [continue] : $p}}]
+    puts $o "$corner.points measured [join $pts { }] needed [join $need_pts { }][expr {$ratio_cell ? " (slew_energy_ratio: targets.tcl libcells)" : ""}] [expr {[llength $miss] ? "missing [join $miss { }] FAIL" : "ok"}]"
+    if {[llength $miss]} { incr nbad; lappend fails $corner.points }
     # tables at the measured points (bilinear in the table's own axes and variable order)
     lassign $aedge - er - ef
     foreach {tn key type grp} [list cell_rise $er.delay delay tg cell_fall $ef.delay delay tg \
@@ -112,6 +141,53 @@ foreach {libf measf} $args {
             set sc [expr {$type eq "power" ? $es : $ts}]
             set libv [expr {$v eq "" ? "NA" : $v*$sc}]
             judge "$corner.$tn.$k\[[dict get $m $k.index]\]" $type $libv [dict get $m $k.$key] $slew [tol::escale $m $k]
+        }
+    }
+    # slew_energy_ratio at load index 0 (a cell of targets.tcl libcells): measured last / first against the
+    # Liberty's entries at the same two points, per power table
+    if {$ratio_cell} {
+        set greatest [dict create lib {} measured {}]
+        foreach {tn key} [list rise_power $er.energy fall_power $ef.energy] {
+            incr nchk
+            set name $corner.slew_energy_ratio.$tn
+            set g [lindex [lib::groups [lib::kids $ip] $tn] 0]
+            if {$g eq ""} { puts $o "$name no table: the Liberty gives no ratio FAIL"; incr nbad; lappend fails $name; continue }
+            if {"first" ni $pts || "last" ni $pts} { puts $o "$name points first and last not measured FAIL"; incr nbad; lappend fails $name; continue }
+            set tab [lib::table $lk $g]
+            set sa [expr {[string match *transition* [dict get $tab variable_1]] ? "index_1" : "index_2"}]
+            set la [expr {$sa eq "index_1" ? "index_2" : "index_1"}]
+            set n1 [llength [dict get $tab $sa]]
+            # each point on the table's own grid: first at (first slew, first load), last at (last slew, first load)
+            set where {}
+            foreach {p iw} [list first 0 last [expr {$n1-1}]] {
+                set x [expr {[dict get $m $p.slew]/$ts}]; set y [expr {[dict get $m $p.load]/$cs}]
+                lassign [lib::bracket [dict get $tab $sa] $x] i fi
+                lassign [lib::bracket [dict get $tab $la] $y] j fj
+                if {$i ne $iw || $fi != 0 || $j ne 0 || $fj != 0} { lappend where "$p at slew [format %.6g $x] load [format %.6g $y] is not the table's index ($iw, 0)" }
+                set E($p) [lib::interp $tab $x $y]
+                set M($p) [dict get $m $p.$key]
+            }
+            if {[llength $where]} { puts $o "$name [join $where {; }] FAIL"; incr nbad; lappend fails $name; continue }
+            if {![string is double -strict $E(first)] || ![string is double -strict $E(last)] || $E(first) <= 0} {
+                puts $o "$name lib energy at the first slew '$E(first)' (last '$E(last)'): no ratio (<= 0 or not a number) FAIL"
+                incr nbad; lappend fails $name; continue
+            }
+            if {!($M(first) > 0)} {
+                puts $o "$name measured energy at the first slew [format %.6g $M(first)] J: no ratio (<= 0) FAIL"
+                incr nbad; lappend fails $name; continue
+            }
+            set rl [expr {double($E(last))/$E(first)}]; set rm [expr {$M(last)/$M(first)}]
+            dict lappend greatest lib $rl; dict lappend greatest measured $rm
+            set lim [tol::limit ratio $rm 0]
+            set d [expr {$rl-$rm}]
+            set ok [expr {abs($d) <= $lim}]
+            puts $o [format "%s lib %.6g (%s / %s) measured %.6g (%.6g / %.6g fJ) diff %+.2f %% limit %.3g %s" $name $rl $E(last) $E(first) \
+                $rm [expr {$M(last)*1e15}] [expr {$M(first)*1e15}] [expr {$d/$rm*100}] $lim [expr {$ok ? "ok" : "FAIL"}]]
+            if {!$ok} { incr nbad; lappend fails $name }
+        }
+        if {[llength [dict get $greatest lib]] == 2} {
+            puts $o [format "%s.slew_energy_ratio_greatest lib %.6g measured %.6g (load index 0, the greater edge; judged by its two edges above)" \
+                $corner [tcl::mathfunc::max {*}[dict get $greatest lib]] [tcl::mathfunc::max {*}[dict get $greatest measured]]]
         }
     }
     # the measurement resolved every output edge: enough time points inside its 20-80 % crossings

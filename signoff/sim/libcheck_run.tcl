@@ -19,10 +19,22 @@
 #   The old points (0, n2/2) and (n1-2, 1) add nothing the two above do not catch (every fault listed
 #   in tests/cases/libcheck_cases.tsv is caught at off or mid, or is no error); each point costs one
 #   cell copy in the circuit, and the copies share the time steps (cost grows faster than linearly).
+#   first = (0, 0) and last = (n1-1, 0): for the cells of `tclsh signoff/targets.tcl libcells` only (libcheck_pts.tcl:
+#         a cell whose spec has a Liberty figure among its targets; lsclk_1: {slew_energy_ratio lib <= 3}). That
+#         target is read from the Liberty (signoff/targets.tcl): energy per edge at the last index_1 (the slowest
+#         input slew) over that at the first (the fastest), every power table and load, every corner. Neither off
+#         nor mid reads those entries, so without these copies the judged figure had no independent check; the
+#         checker compares rise_power and fall_power at both (as at the other points) and the ratio last / first of
+#         the measured energies with the Liberty's at load index 0. Each copy gives the other entries at its point
+#         for free (delays, transitions, sense, edge resolution, its leakage against mid's), judged as at the
+#         other points. Cost (CPU-s per corner, one ngspice thread, this shared machine; two runs each, the
+#         spread is the machine's): lsclk_1 tt 12.0-12.5 -> 31.7-36.4, ss 9.8-13.9 -> 33.9-42.4 (4 copies instead
+#         of 2; time points 13300 -> 30700 at tt, 12900 -> 29900 at ss); every other cell unchanged (its deck is
+#         the 2-copy deck, byte for byte).
 # Entry types and why each is covered
 #   cell_rise / cell_fall, rise_transition / fall_transition, rise_power / fall_power: every table at
-#     both points, each from the A edge the cell's function gives (X's rise of a buffer from A's rise).
-#   timing_sense / function: X's direction against A's at every measured edge of both points.
+#     every point, each from the A edge the cell's function gives (X's rise of a buffer from A's rise).
+#   timing_sense / function: X's direction against A's at every measured edge of every point.
 #   pin capacitance (rise, fall, mean): the input charge of the off copy's rise and fall edges / VDDL
 #     (the Liberty reads it at slew index 0; it moved by < 0.1 % between the four old points, 3 % tolerance).
 #   leakage per input state (VDDH + VDDL power, A high and A low) and cell_leakage_power: the last 10 %
@@ -59,7 +71,22 @@
 #    which itself agreed within 0.1 % with breakpoints every 0.3 ns / 5 ns over the whole windows):
 #    delays within 0.24 %, transitions 0.18 %, energies 0.52 %, capacitance 0.13 %, leakage 0.015 %
 #    (reltol 1e-5: 0.34 / 0.71 / 1.06 / 0.13 %; 1000 instead of 200 breakpoints per edge changed
-#    nothing but the cost). The run costs ~13 CPU-s per corner, about 8 of them loading the models.
+#    nothing but the cost). The run costs ~13 CPU-s per corner, about 8 of them loading the models
+#    (two copies; with first and last ~32-42, above).
+#  - The slowest slew (last): its ramp is longer than `fine` (ss: 5 ms 20-80 %, a full ramp of 8.3 ms; tt: 10 us,
+#    16.7 us), and X's edge comes inside the ramp, not after it (ss: lsclk_1 rise 2.57 ms after A's 50 %, fall 51 us
+#    before it; lsup_1 0.68 / 1.30 ms after), where no geometric breakpoint falls: the edge is resolved by the step
+#    control alone (11-16 points inside its 20-80 %, checked against tol::min_edge_points), and the contention
+#    current over the ramp by `bp_win_slow` breakpoints over [ramp start, ramp end + fine] (1000: 8.7 us apart at
+#    ss, against 44 us with bp_win, where lsclk_1's last falling energy read 0.67 % high; a copy whose ramp is
+#    shorter than fine, every off, mid and first copy of both corners, keeps bp_win). The settle after the ramp
+#    (the energy window's end, 20 ms) and the leakage holds (100 ms) are the other points' (they start at the ramp
+#    end). Validated against a reference run of the same decks (trtol 0.05, reltol 1e-7, maximum step / 10, 2000
+#    breakpoints over each ramp, 69-499 points inside each output edge), lsup_1 ss, lsclk_1 tt and ss (lsclk_1's ss
+#    runs on lsup_1's ss table axes, the same for every VDDL input: lsclk_1's ss characterization stopped at its
+#    operating point when this was measured): first and last within 0.085 / 0.036 / 0.53 % (delays; lsclk_1's last fall: 0.27 us
+#    of a -51 us delay, its tolerance's floor is 50 us), 0.39 % (transitions), 0.32 / 0.05 / 0.53 % (energies),
+#    0.24 / 0.03 / 0.29 % (the ratios last / first); off and mid within 0.04 / 0.25 / 0.27 % there.
 #    The geometric breakpoints (bp_log) moved lsup_1's and lsclk_1's figures by 0.2 % at most (transitions; delays
 #    0.15 %, energies 0.15 %, capacitance 0.01 %, leakage 1e-5) and brought lsdn_1's fast edges from 5 to 300-500
 #    points; lsdn_1's Liberty (char/) agrees with this deck within 0.06 % (energies near zero: 0.02 % of C_load VOUT^2).
@@ -73,6 +100,7 @@
 #    10 % before.
 source [file join [file dirname [info script]] sim_common.tcl]
 source [file join [file dirname [info script]] libread.tcl]
+source [file join [file dirname [info script]] libcheck_pts.tcl]
 lassign $argv libf netlist cell corner outdir
 file mkdir $outdir
 set netlist [file normalize $netlist]
@@ -93,6 +121,7 @@ namespace eval lc {
         tt_027C_1v80_0v50 {fine 3e-6   settle 20e-3  hold 100e-3} \
         ss_027C_1v80_0v30 {fine 400e-6 settle 20e-3  hold 100e-3} ]
     variable bp_win 200        ;# breakpoints over [ramp start, ramp end + fine] of each measured edge
+    variable bp_win_slow 1000  ;# ... of a copy whose ramp is longer than fine (X's edge and the contention inside the ramp)
     variable bp_log 200        ;# ... and geometrically spaced over the bp_decades decades before ramp end + fine
     variable bp_decades 4
     variable sparse 200        ;# max step = settle / sparse
@@ -151,9 +180,10 @@ if {[string match *transition* [dict get $tab variable_1]]} {
 }
 set n1 [llength $slews]; set n2 [llength $loads]
 if {$n1 < 3 || $n2 < 3} { error "$cell: a ${n1}x$n2 table has no off-diagonal inner point" }
-# label -> {i j} (reasons in the header); the first copy carries the reference capacitor and gives Cin,
-# the mid copy gives the leakage
-set pts [list off [list 1 [expr {$n2-2}]] mid [list [expr {$n1/2}] [expr {$n2/2}]]]
+# label -> {i j} (reasons in the header; libcheck_pts.tcl): off and mid, and first and last for a cell of
+# `targets.tcl libcells`; the first copy (off) carries the reference capacitor and gives Cin, the mid copy gives
+# the leakage
+set pts [lcpts::points $cell $n1 $n2]
 set lo [expr {$corners::slew_lower_pct/100.0}]; set hi [expr {$corners::slew_upper_pct/100.0}]
 set derate [lib::attr $lk slew_derate_from_library 1]
 
@@ -201,8 +231,9 @@ proc write_deck {path} {
         # dense breakpoints over each measured edge
         foreach e {t_f t_r} {
             set t0 [dict get $c $e]; set t1 [expr {$t0+$tr+$fine}]
-            set d [expr {($t1-$t0)/$lc::bp_win}]
-            for {set m 0} {$m <= $lc::bp_win} {incr m} { lappend bts [expr {$t0+$m*$d}] }
+            set nw [expr {$tr > $fine ? $lc::bp_win_slow : $lc::bp_win}]
+            set d [expr {($t1-$t0)/$nw}]
+            for {set m 0} {$m <= $nw} {incr m} { lappend bts [expr {$t0+$m*$d}] }
             set te [expr {$t0+$tr}]
             for {set m 0} {$m <= $lc::bp_log} {incr m} {
                 lappend bts [expr {$te+$fine*pow(10.0, -$lc::bp_decades*(1.0-double($m)/$lc::bp_log))}]

@@ -1,6 +1,6 @@
 # Tolerances of the independent Liberty check (reasons in libcheck_check.tcl); shared with libcases.tcl.
 namespace eval tol {
-    variable rel   [dict create delay 0.03 transition 0.05 power 0.05 capacitance 0.03 leakage 0.03]
+    variable rel   [dict create delay 0.03 transition 0.05 power 0.05 capacitance 0.03 leakage 0.03 ratio 0.10]
     # floors: delays near zero (an output that switches near the input's 50 % point) are judged on
     # 1 % of the input transition; transitions 2 ps; capacitance 0.01 fF; leakage 0.1 fW; energies near zero
     # (an edge whose supply energy nearly equals the C_load * VOUT^2 / 2 taken off it) on 1 % of the point's
@@ -12,7 +12,9 @@ namespace eval tol {
     variable floor_power_frac_of_cv2 0.01
     # leakage 0.1 fW (was 1 fW: lsdn_1's A-high leakage at ss is 21 fW, where 1 fW is 4.7 % and a case 3.1 % past
     # the relative limit passed; its two independent measurements agree within 0.01 %, 0.002 fW)
-    variable floor [dict create transition 2e-12 capacitance 1e-17 leakage 1e-16]
+    # the slew_energy_ratio (last / first energy of a power table at load index 0; reasons in libcheck_check.tcl):
+    # no floor (a ratio is only formed from energies > 0)
+    variable floor [dict create transition 2e-12 capacitance 1e-17 leakage 1e-16 ratio 0.0]
 }
 # the allowed |lib - measured| for an entry of this type (slew: the point's input transition, for delays;
 # escale: the point's C_load * VOUT^2, for energies)

@@ -6,6 +6,10 @@
 #   scale_at <table> <i> <j> <factor>       one entry x factor (i = row of index_1, j = index_2)
 #   set_at <table> <i> <j> <value>          one entry set to value (Liberty units)
 #   swap <tableA> <tableB>                  values of two tables exchanged
+#   swap_at <table> <i1> <j1> <i2> <j2>     two entries of one table exchanged (e.g. the first and last index_1 of
+#                                           one load column: min for max)
+#   swap_col <tableA> <tableB> <j>          column j (index_2) exchanged between two tables (e.g. rise and fall
+#                                           power at one load only)
 #   transpose <table>                       values[i][j] <- values[j][i] (square tables)
 #   flip <table> <1|2>                      values read from the other end of index_1 (rows reversed) or
 #                                           of index_2 (each row reversed): min for max on that axis
@@ -102,6 +106,26 @@ switch -- $op {
     swap {
         lassign $args a b
         set text [swap_spans $text [tables_values $text $a] [tables_values $text $b]]
+    }
+    swap_at {
+        lassign $args t i1 j1 i2 j2
+        set text [with_rows $text $t "set a \[lindex \$rows $i1 $j1\]; lset rows $i1 $j1 \[lindex \$rows $i2 $j2\]; lset rows $i2 $j2 \$a; set rows"]
+    }
+    swap_col {
+        lassign $args ta tb j
+        lassign [tables_values $text $ta] sa ea
+        lassign [tables_values $text $tb] sb eb
+        set ra [rows_of [string range $text $sa $ea]]; set rb [rows_of [string range $text $sb $eb]]
+        if {[llength $ra] != [llength $rb]} { error "swap_col: $ta and $tb have different row counts" }
+        for {set i 0} {$i < [llength $ra]} {incr i} {
+            set a [lindex $ra $i $j]; lset ra $i $j [lindex $rb $i $j]; lset rb $i $j $a
+        }
+        # replace the later span first so the earlier offsets stay valid
+        if {$sa > $sb} {
+            set text [string replace $text $sa $ea [emit $ra]]; set text [string replace $text $sb $eb [emit $rb]]
+        } else {
+            set text [string replace $text $sb $eb [emit $rb]]; set text [string replace $text $sa $ea [emit $ra]]
+        }
     }
     transpose {
         lassign $args t
