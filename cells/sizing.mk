@@ -28,10 +28,11 @@ SIZING_DIR := $(BUILD)/sizing
 SIZING_FAMILIES := $(sort $(foreach c,$(LOGIC_CELLS),$(call family_of,$(c))))
 
 # everything a family's sweep reads besides its own sweep.tcl and spec.tcl: the sizing engine every sweep sources
-# (cells/sizing.tcl), every sweep.tcl, the library list (it reads the specs), the VDDL chain, the corners, the ngspice
+# (cells/sizing.tcl), every sweep.tcl, the library list (it reads the specs), the VDDL chain, the corners, the Liberty
+# set-up (char/config.tcl: the input slews and settle window of the slew-energy benches, cells/lsclk), the ngspice
 # set-up, and the kit's models (the combined library and its continuous models, where the devices it sizes live) and
 # the hd cells (the chain's load)
-SWEEP_COMMON := cells/sizing.tcl $(wildcard cells/*/sweep.tcl) cells/library.tcl char/vddl_chain.sp tech/corners.tcl tech/spiceinit
+SWEEP_COMMON := cells/sizing.tcl $(wildcard cells/*/sweep.tcl) cells/library.tcl char/config.tcl char/vddl_chain.sp tech/corners.tcl tech/spiceinit
 SWEEP_KIT := $(KIT_MODELS) $(HD)/spice/sky130_fd_sc_hd.spice
 sweep_inputs = $(sort cells/$(1)/sweep.tcl cells/$(1)/spec.tcl $(SWEEP_COMMON) $(SWEEP_KIT))
 family_sizes = $(strip $(foreach c,$(LOGIC_CELLS),$(if $(filter $(1),$(call family_of,$(c))),cells/$(1)/$(c).sizes.tcl)))

@@ -237,7 +237,7 @@ def test_sizing_report_fresh(family):
     assert d["inputs_fresh"] == "yes" and d["inputs_sha256"] == d["committed_inputs_sha256"]
     names = [l.split()[2] for l in (SIZING / family / "hash.rpt").read_text().splitlines() if l.startswith("input ")]
     for f in (f"cells/{family}/sweep.tcl", f"cells/{family}/spec.tcl", "cells/sizing.tcl", "cells/lsup/sweep.tcl", "cells/library.tcl",
-              "char/vddl_chain.sp", "tech/corners.tcl", "tech/spiceinit"):
+              "char/vddl_chain.sp", "char/config.tcl", "tech/corners.tcl", "tech/spiceinit"):
         assert f in names, f"{f} not among the hashed inputs"
     assert any(n.startswith("PDK_ROOT/") and "models_fet" in n for n in names), "the kit's models not hashed"
 
