@@ -73,7 +73,7 @@ proc cmp_cdl {cdl sizesf cell} {
 }
 
 # ---- figures: the verification lines of a report, {key value} in order
-set FIG_KEYS {switch_ slowslew_ chain_ worst_ target_ vddh_off_ layout_limits_met}
+set FIG_KEYS {switch_ slowslew_ chain_ worst_ target_ vddh_off_ slew_energy_ layout_limits_met}
 proc fig_lines {txt} {
     set out {}
     foreach l [split $txt \n] {
