@@ -40,7 +40,7 @@ lib::def lsclk targets {
     {kickback_pct *                 <= 5}
     {area_um2     -                 <= 40}
     {slew_energy_ratio lib          <= 3}
-}                                                    ;# issue 5 targets on the extraction, {figure condition op
+}                                                    ;# targets on the extraction, {figure condition op
                                                      ;# limit} (condition: a sign-off condition, * every one, - none):
                                                      ;# Cin 2 fF (stretch 1), static current per input state from
                                                      ;# VDDH and VDDL each, energy per cycle (stretch 50 fJ), delay and
@@ -53,7 +53,8 @@ lib::def lsclk targets {
                                                      ;# slew of the table over that at its fastest
 lib::def lsclk sizing_temps {-40 27 50}              ;# temperatures of the sweep's every-condition check
                                                      ;# (x corners::sizing_sections x corners::vddl_list):
-                                                     ;# issue 5 asks the clock cell to switch at -40 C too
+                                                     ;# the clock cell must switch at -40 C too
 lib::def lsclk sizing_buffer_candidates 9            ;# buffer candidates the sweep simulates and judges at least
-                                                     ;# (4 sharpening/drive sets, 5 Schmitt first stages; a past-limit
-                                                     ;# one never passes, tests/test_sizing.py)
+                                                     ;# (cells/lsclk/sweep.tcl step 3c: 5 sharpening/drive sets, 5
+                                                     ;# stage-1/2 feet, 4 latch keepers MPA3; a past-limit one never
+                                                     ;# passes, tests/test_sizing.py)

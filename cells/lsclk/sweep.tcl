@@ -8,11 +8,13 @@
 # On the sizing engine cells/sizing.tcl (the CLI, settings, ngspice runner, parsers, Ion/Ioff decks, charge-metered
 # benches and judges, merged decks, the slowest-edge passes, the -check head and tail): this file lays the lsclk
 # bench and the VDDL chain bench over it and holds lsclk's search and verification.
-# Circuit (cells/lsclk/spec.tcl; device names fixed, the layout is drawn from them): VDDL inverter MNA/MPA
-# (A -> AB), lvt input nfet MN1 (gate A, drain N1), lvt MN2 (gate AB, drain Y), Wilson mirror MP2 (diode
-# VDDH -> M), MP1 (gate M, VDDH -> N1), MP3 (gate N1, M -> Y); VDDH buffer of four stages, the first
-# (Y -> S1) a Schmitt trigger: stacks MNO/MNO2 (middle SN), MPO/MPO2 (middle SP), feedback MNF (gate S1, VDDH -> SN)
-# and MPF (gate S1, SP -> VGND); MNB/MPB (S1 -> S2), MNC/MPC (S2 -> S3), MNX/MPX (S3 -> X). X = A.
+# Circuit (cells/lsclk/spec.tcl; the form B2 of cells/lsclk/study.md with a cascoded input; device names fixed, the
+# layout is drawn from them): VDDL inverter MNA/MPA (A -> AB); lvt input nfet MN1 (gate A, drain N0) under the cascode
+# MNK1 (gate VDDL, N0 -> N1); lvt MN2 (gate AB, drain Y); Wilson mirror MP2 (diode VDDH -> M), MP1 (gate M, VDDH -> N1),
+# MP3 (gate N1, M -> Y). The cut-path VDDH buffer: stage 1 Y -> S1 (MPO; MNO footed through the cascode MNK, gate
+# VDDL, by MNH, gate A), stage 2 S1 -> S2 (MPB; MNB footed by MNH2, gate AB), the S1/S2 latch MNS1A-C (gates S2, S3,
+# Y), stage 3 S2 -> S3 clocked by Y (head MPCY and MPC, MNC and foot MNCY), the S3/S4 latch (MND/MPD with the keeper
+# MPA3, gate S4), S4 -> S5 (MNE/MPE, the sharpening stage) and the drive S5 -> X (MNX/MPX). X = A.
 # Method (the subthreshold computing thesis, sections "Sizing strategy for the full custom cell library" and
 # "Device sizing", recomputed for SKY130):
 #   1. per device flavour, Ion/Ioff against L at VDDL 0.3 V and VDDH 1.8 V (tt 27 C, W 1 um; the engine's
@@ -20,36 +22,48 @@
 #   2. the VDDL inverter MNA/MPA from the PUN/PDN leakage balance: worst-corner min(Ion_n/Ioff_p, Ion_p/Ioff_n)
 #      over every section, 27/50 C, VDDL 0.3/0.5 V; per MPA geometry the shortest MNA reaching INV_MIN_RATIO
 #      (the smallest gate area: the inverter is most of A's capacitance) goes on to step 3.
-#   3. transient search over a small candidate set, coordinate by coordinate, at the target condition (tt 27 C,
-#      VDDL 0.3 V; 0.5 V for the static and Cin targets). A candidate must switch; it is ranked by the issue-5 targets
-#      it misses (cells/lsclk/spec.tcl: Cin, static current, delay, duty-cycle distortion, kickback), then by the
-#      energy per cycle (charge meters; the first stage's crowbar while Y moves at nA dominates it), then gate area.
-#      3a the input side (inverter candidates x MN1 L): (1) 1 us ramps: static current, Cin from A's charge meter at
-#      tt 27 C and where Cin peaks (ff/fs 50 C); (2) those with the fewest misses behind the VDDL chain
-#      (char/vddl_chain.sp: delay, DCD, kickback, energy with a real VDDL edge). 3b the sharpening stage and drive
-#      (the worst X transition with the slowest input edge), then the mirror (K = MP2/MP1 by MP1's L, MP3 flavour)
-#      behind the chain. 3c the Schmitt first stage (stack flavour/L, pull-up stack L, feedback L): with the slowest input
-#      edge at ss/sf 0.3 V X must cross 50 % once per input edge within X_TRAN, then ranked behind the chain.
+#   3. transient search over small candidate sets, coordinate by coordinate, at the target condition (tt 27 C,
+#      VDDL 0.3 V; 0.5 V too for the static and Cin targets), every other device at the reference REF (the committed
+#      starting point) or at the pick of an earlier coordinate. A candidate must switch; it is ranked by the targets
+#      it misses (cells/lsclk/spec.tcl: Cin, static current, delay, duty-cycle distortion, kickback, energy; a buffer
+#      candidate also the slew-energy ratio), then by the energy per cycle (charge meters), then by gate area.
+#      Candidates past the layout limits (LAY_*, fits) or with a device on a model-bin artefact are never used.
+#      3a the input side: (1) inverter candidates x MN1 L with 1 us ramps: static current, Cin from A's charge meter
+#      at tt 27 C and where Cin peaks (ff/fs 50 C); (2) those with the fewest misses behind the VDDL chain
+#      (char/vddl_chain.sp: delay, DCD, kickback, energy with a real VDDL edge); (3) the input cascode MNK1; (4) the
+#      stage-1 foot MNH (on A) with its cascode MNK; (3) and (4) behind the chain.
+#      3b the Wilson mirror (K = MP2/MP1 by MP1's L, MP3's L; MP3 hvt) behind the chain.
+#      3c the cut-path buffer, each a set of buffer candidates: (1) the sharpening stage MNE/MPE and the drive MNX/MPX,
+#      (2) the stage-1/2 feet (MNH2's W, nf, L; MNO's L), (3) the latch keeper MPA3 (its L). Each candidate with the
+#      slowest input edge (one pass) at SLOW_SECTIONS, VDDL 0.3 V, X into corners::max_capacitance_pf: X crosses 50 %
+#      once per input edge and its 20-80 % transition <= X_TRAN, or it fails; then behind the chain (the targets) and
+#      with ideal ramps of the Liberty table's fastest and slowest input slews (char/config.tcl index_1) at the two
+#      Liberty corners: the energy per edge at the slowest slew over that at the fastest (the spec's
+#      slew_energy_ratio, a miss past its limit).
 #   4. the pick at EVERY sizing condition (tt ss ff sf fs x 27 50 C x VDDL 0.3 0.5, 1 us input edges, X
 #      loaded with 5 fF and corners::max_capacitance_pf): switching, X 20-80 % transition <= X_TRAN, delays,
 #      energy, static current per input state; at COLD_TEMP (-40 C, milliseconds at 0.3 V) switching (X transition
 #      <= X_TRAN too) with a hold COLD_HOLD, X's edges measured in a second pass among breakpoints (as the slowest
-#      edge's); with the slowest input edge corners::max_transition_ns at 27 C (two passes, as cells/lsup step 6); and behind the VDDL driver chain (20 x char/vddl_chain.sp inverters, load 5 fF
-#      + hd inv_1) at all 30 conditions: Cin, kickback (A's reversal while X switches, % of VDDL, and
-#      whether A recrosses 50 %), delays, duty-cycle distortion, energy per cycle. With the slowest edge and
-#      behind the chain X must cross 50 % exactly once per input edge (the characterizer's "extra output crossing").
+#      edge's); with the slowest input edge corners::max_transition_ns at 27 C (two passes, as cells/lsup step 6); behind
+#      the VDDL driver chain (20 x char/vddl_chain.sp inverters, load 5 fF + hd inv_1) at all 30 conditions: Cin,
+#      kickback (A's reversal while X switches, % of VDDL, and whether A recrosses 50 %), delays, duty-cycle
+#      distortion, energy per cycle; with the slowest edge and behind the chain X must cross 50 % exactly once per
+#      input edge (the characterizer's "extra output crossing"); and the energy per edge at the Liberty table's
+#      fastest and slowest input slews at both Liberty corners and their ratio (step 4e).
 # One ngspice thread per run (.spiceinit next to the decks, OMP_NUM_THREADS=1); at most JOBS decks at once.
 
 set CELL lsclk_1
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizing.tcl]
+# the Liberty set-up (index_1: each Liberty corner's input slews; settle_ns: the window after an edge)
+source [file join $TOP char config.tcl]
 
 # ---------------------------------------------------------------- lsclk settings (every number named once)
 set TARGETS   [lib::spec $CELL targets]       ;# {figure condition op limit}: the targets of cells/lsclk/spec.tcl
-set COLD_TEMP -40      ;# C, the schematic-only cold condition of issue 5
-set COLD_HOLD 40e-3    ;# s, hold at COLD_TEMP: 0.3 V fall delays reach 7.7 ms (sf: the VDDL pfet slow)
+set COLD_TEMP -40      ;# C, the schematic-only cold condition of the spec (sizing_temps)
+set COLD_HOLD 40e-3    ;# s, hold at COLD_TEMP: 0.3 V delays reach milliseconds there (sf: the VDDL pfet slow)
 set COLD_MAXSTEP 20e-6 ;# s, max step at COLD_TEMP (X's edges among breakpoints of a second pass, as the slowest edge's)
 set BP_DT_COLD 1e-6    ;# s, breakpoint spacing of that second pass: against 100 ns (BP_DT) X's transitions moved <= 0.25 %,
-                       ;# delays <= 0.02 % (sf -40 C, both VDDL and loads), at a third of the CPU
+                       ;# delays <= 0.02 % (sf -40 C, both VDDL and loads, the earlier form), at a third of the CPU
 set EDGE_TEMPS [list $T_REF $COLD_TEMP]   ;# the pass-1 edges the report records (edges_lines)
 set T_HOLD    1e-3     ;# s, hold at 27/50 C (as cells/lsup: static currents settle)
 set DELAY_MAX [expr {$T_HOLD/4.0}]
@@ -59,33 +73,110 @@ set CHAIN_HOLD 1e-3    ;# s, chain bench hold at 27/50 C: the chain's delay is 3
 set CHAIN_COLD_HOLD 200e-3 ;# s, at COLD_TEMP: the chain takes 23 ms (ss) to 54 ms (sf) at 0.3 V
 set CHAIN_GROUP 2      ;# variants per chain deck
 set CHAIN_STEPS 2000   ;# max step = hold / CHAIN_STEPS (A's reversal is read from these samples)
-set CHAIN_OPTS "gmin=1e-18 method=gear" ;# the chain decks (no sub-ns figure read there; EDGE_OPTS stopped a
-                       ;# deck of 18 chains with 'timestep too small' at an X edge)
+set CHAIN_OPTS $EDGE_OPTS ;# the chain decks: the buffer benches' truncation control (X's 50 % crossings per edge are read
+                       ;# there; with the default control a 0.7 us step over the S3/S4 latch's flip made a false second X
+                       ;# crossing at ss and ff 50 C 0.3 V, gone with EDGE_OPTS and with a 10 x smaller max step alike, the
+                       ;# delays of both within 0.05 %; it costs twice the CPU; decks of 2 variants, CHAIN_GROUP)
+set COLD_CHAIN_OPTS "gmin=1e-18 method=gear chgtol=1e-18 trtol=2 reltol=1e-4 abstol=1e-14"
+                       ;# the chain decks at COLD_TEMP: EDGE_OPTS with chgtol 1e-18 (1e-20 stopped every section's deck
+                       ;# with 'timestep too small' in the reference meter's branch at 0.19 ms, ss -40 C)
 set KICK_START 0.1     ;# A's reversal counts from its 10 % (rise) / 90 % (fall) crossing: the dip before it
                        ;# is the chain's own inverter (its input's Miller charge), not the cell's kickback
 set CIN_REF   2e-15    ;# F, the known capacitor of the chain deck: a copy of V(A) charges it through the
                        ;# same kind of meter (Cin's meter verified at A's own waveform, within METER_TOL)
 set GROUP     4        ;# variants per search deck (decks of many instances cost more than their load time)
-set LGRID {0.15 0.18 0.2 0.25 0.35 0.5 0.75 1.0 1.25 1.5 2.0 4.0}   ;# the engine's grid with 0.2, 1.25 and 4.0 (candidates here:
-                       ;# 4.0 the Schmitt feedback's L, step 3c)
-set LAY_NF_MAX 2        ;# fingers per device (nf 1 or 2: half rows 2.7 um tall; each device's own limits: cells/lsclk/lsclk.tcl)
-set LAY_WF_MAX 1.26      ;# um per finger (this sweep's bound, within the floorplan's limits of cells/lsclk/lsclk.tcl)
-# the sizes within LAY_NF_MAX and LAY_WF_MAX
-proc fits {sz} {
-    dict for {m p} $sz {
-        if {[dict get $p nf] > $::LAY_NF_MAX || [dict get $p w]/double([dict get $p nf]) > $::LAY_WF_MAX + 1e-9} { return 0 }
-    }
-    return 1
+set LGRID {0.15 0.18 0.2 0.25 0.35 0.5 0.75 1.0 1.25 1.5 2.0}   ;# the engine's grid with 0.2 and 1.25 (candidates here)
+# the Liberty corners' slews (step 3c, step 4e): corner -> {section vl slews}; slews = the first and the last point of
+# the cell's index_1 (20-80 % of VDDL, ns: char::slews), the corner's section and VDDL from tech/corners.tcl
+set SLEW_CORNERS [dict create]
+dict for {c cd} $::corners::liberty {
+    set sl [char::slews $c $CELL]
+    dict set SLEW_CORNERS $c [list [dict get $cd section] [dict get $cd vddl] [list [lindex $sl 0] [lindex $sl end]]]
 }
-# extra device geometries of step 1 (the engine's grid plus the small VDDL devices of this cell)
-dict set WCONF pfet_01v8 {{0.42 1} {0.55 1} {0.84 1} {0.84 2} {1.0 1}}
-dict set WCONF nfet_01v8_lvt {{0.42 1} {0.84 2} {1.0 1} {1.68 2} {2.0 2} {2.52 2} {3.36 2}}
-dict set WCONF pfet_01v8_hvt {{0.42 1} {0.55 1} {0.84 1} {0.84 2} {1.0 1} {1.68 2} {2.32 2}}
+set SLEW_HOLD [expr {[lindex [lsort -real [dict values $char::settle_ns]] end]*1e-9}]
+                       ;# s, hold after each ramp of the slew benches: the Liberty bench's settle window (char/config.tcl
+                       ;# settle_ns), over which its internal energy is integrated
+set SLEW_RATIO_FIG slew_energy_ratio   ;# the spec's target it is judged on (condition lib: every Liberty corner)
+
+# ---- layout limits (the floorplan of cells/lsclk/lsclk.tcl draws any sizes inside these; the sweep never picks, and
+# the check fails, sizes past them)
+set LAY_NF_MIN 1        ;# fingers per device: 1 or 2 (half rows 2.7 um tall)
+set LAY_NF_MAX 2
+set LAY_W_MIN  0.42     ;# um per finger, the kit's narrowest for these flavours
+set LAY_BUF_N  {MNO MNB MNS1A MNS1B MNS1C MNC MNCY MND MNE MNX}   ;# the buffer's nfets (stdcell-row nfets) ...
+set LAY_BUF_NWF_MAX 0.65  ;# ... at most this many um per finger (ndiff 0.34 from the VDDH well)
+set LAY_PWF_MAX 1.2     ;# um per finger of every pfet
+set LAY_LVT    {MNA MN1 MNK1 MN2 MNK MNH MNH2}   ;# the only devices that may be lvt (the well-less gaps beside the
+                        ;# VDDL island), nfet_01v8_lvt or nfet_01v8 ...
+set LAY_LVT_WF_MAX 1.2  ;# ... up to this many um per finger there
+set LAY_BUF_P  {MPO MPB MPCY MPC MPA3 MPD MPE MPX}   ;# the buffer's pfets: pfet_01v8_hvt (one HVTP band)
+set LAY_FLAVOUR [dict create MP1 pfet_01v8 MP2 pfet_01v8 MP3 pfet_01v8_hvt MPA pfet_01v8]   ;# the mirror's and the
+                        ;# VDDL inverter's pfets: their flavours are the floorplan's
+set LAY_STACKS {{MNS1A MNS1B MNS1C} {MNC MNCY} {MPCY MPC}}   ;# series devices drawn on one diffusion: one W and nf per stack
+# the reasons sizes sz break the layout limits (empty: within them)
+proc lay_why {sz} {
+    global LAY_NF_MIN LAY_NF_MAX LAY_W_MIN LAY_BUF_N LAY_BUF_NWF_MAX LAY_PWF_MAX LAY_LVT LAY_LVT_WF_MAX LAY_BUF_P LAY_FLAVOUR LAY_STACKS
+    set why {}
+    dict for {m p} $sz {
+        set fl [dict get $p dev]; set nf [dict get $p nf]
+        if {![string is integer -strict $nf] || $nf < $LAY_NF_MIN || $nf > $LAY_NF_MAX} { lappend why "$m nf $nf"; continue }
+        set wf [expr {double([dict get $p w])/$nf}]
+        if {$wf < $LAY_W_MIN - 1e-9} { lappend why "$m w/nf $wf < $LAY_W_MIN" }
+        if {[string match *lvt $fl] && ($m ni $LAY_LVT || ![string match nfet* $fl])} { lappend why "$m $fl (lvt only $LAY_LVT)" }
+        if {[string match p* $fl] && $wf > $LAY_PWF_MAX + 1e-9} { lappend why "$m w/nf $wf > $LAY_PWF_MAX" }
+        if {$m in $LAY_BUF_N && $wf > $LAY_BUF_NWF_MAX + 1e-9} { lappend why "$m w/nf $wf > $LAY_BUF_NWF_MAX" }
+        if {$m in $LAY_LVT && $wf > $LAY_LVT_WF_MAX + 1e-9} { lappend why "$m w/nf $wf > $LAY_LVT_WF_MAX" }
+        if {$m in $LAY_BUF_P && $fl ne "pfet_01v8_hvt"} { lappend why "$m $fl (buffer pfets pfet_01v8_hvt)" }
+        if {[dict exists $LAY_FLAVOUR $m] && $fl ne [dict get $LAY_FLAVOUR $m]} { lappend why "$m $fl (not [dict get $LAY_FLAVOUR $m])" }
+    }
+    foreach st $LAY_STACKS {
+        set ws [lsort -unique [lmap m $st { expr {[dict exists $sz $m] ? "[dict get $sz $m w]/[dict get $sz $m nf]" : "none"} }]]
+        if {[llength $ws] != 1 || $ws eq "none"} { lappend why "stack [join $st =] W/nf [join $ws ,]" }
+    }
+    return $why
+}
+proc fits {sz} { return [expr {![llength [lay_why $sz]]}] }
+# extra device geometries of step 1 (the engine's grid plus this cell's devices)
+dict set WCONF nfet_01v8_lvt {{0.42 1} {0.56 1} {0.84 1} {0.84 2} {1.0 1} {1.12 2} {1.68 2} {2.0 2} {2.24 2} {2.4 2}}
+dict set WCONF nfet_01v8 {{0.42 1} {0.58 1} {0.84 1} {0.84 2} {1.0 1} {1.16 2} {1.3 2}}
+dict set WCONF pfet_01v8 {{0.42 1} {0.55 1} {0.84 1} {0.84 2} {1.0 1} {1.68 2}}
+dict set WCONF pfet_01v8_hvt {{0.42 1} {0.55 1} {0.84 1} {0.84 2} {1.0 1} {1.68 2} {2.32 2} {2.4 2}}
 set INV_MIN_RATIO 2.0  ;# worst-corner min(Ion_n/Ioff_p, Ion_p/Ioff_n) an inverter candidate must reach (step 2)
+
+# ---- the devices: name -> {drain gate source body} (cells/lsclk/spec.tcl), in the sizes file's order
+set NETS {
+    MNA {AB A VGND VGND}   MPA {AB A VDDL VDDL}   MN1 {N0 A VGND VGND}   MNK1 {N1 VDDL N0 VGND}
+    MN2 {Y AB VGND VGND}   MP2 {M M VDDH VDDH}    MP1 {N1 M VDDH VDDH}   MP3 {Y N1 M VDDH}
+    MPO {S1 Y VDDH VDDH}   MNO {S1 Y F1 VGND}     MNK {F1 VDDL F0 VGND}  MNH {F0 A VGND VGND}
+    MPB {S2 S1 VDDH VDDH}  MNB {S2 S1 F2 VGND}    MNH2 {F2 AB VGND VGND}
+    MNS1A {S1 S2 G1 VGND}  MNS1B {G1 S3 G2 VGND}  MNS1C {G2 Y VGND VGND}
+    MPCY {H3 Y VDDH VDDH}  MPC {S3 S2 H3 VDDH}    MNC {S3 S2 F3 VGND}    MNCY {F3 Y VGND VGND}
+    MPA3 {S3 S4 VDDH VDDH} MND {S4 S3 VGND VGND}  MPD {S4 S3 VDDH VDDH}
+    MNE {S5 S4 VGND VGND}  MPE {S5 S4 VDDH VDDH}  MNX {X S5 VGND VGND}   MPX {X S5 VDDH VDDH}
+}
+# the reference sizes {flavour L W nf} while a coordinate is searched: the committed starting point (the study's form B2
+# with the input cascode MNK1, MNH 0.42/0.15, MNA L 0.35; cells/lsclk/study.md) until a step picks
+set REF {
+    MNA {nfet_01v8_lvt 0.35 0.42 1}  MPA {pfet_01v8 0.15 0.42 1}  MN1 {nfet_01v8_lvt 0.2 0.42 1}
+    MNK1 {nfet_01v8_lvt 0.15 0.84 1}  MN2 {nfet_01v8_lvt 0.5 1.68 2}  MP2 {pfet_01v8 0.5 1.68 2}
+    MP1 {pfet_01v8 1.25 0.42 1}  MP3 {pfet_01v8_hvt 0.75 0.42 1}
+    MPO {pfet_01v8_hvt 1.0 0.42 1}  MNO {nfet_01v8 0.5 0.42 1}  MNK {nfet_01v8_lvt 0.15 2.24 2}  MNH {nfet_01v8_lvt 0.15 0.42 1}
+    MPB {pfet_01v8_hvt 0.25 0.42 1}  MNB {nfet_01v8 0.15 0.42 1}  MNH2 {nfet_01v8_lvt 0.2 1.68 2}
+    MNS1A {nfet_01v8 0.18 0.42 1}  MNS1B {nfet_01v8 0.18 0.42 1}  MNS1C {nfet_01v8 0.18 0.42 1}
+    MPCY {pfet_01v8_hvt 0.18 0.42 1}  MPC {pfet_01v8_hvt 0.18 0.42 1}  MNC {nfet_01v8 0.18 0.42 1}  MNCY {nfet_01v8 0.18 0.42 1}
+    MPA3 {pfet_01v8_hvt 1.0 0.42 1}  MND {nfet_01v8 0.5 0.42 1}  MPD {pfet_01v8_hvt 0.5 0.84 1}
+    MNE {nfet_01v8 0.5 0.84 2}  MPE {pfet_01v8_hvt 0.5 1.68 2}  MNX {nfet_01v8 0.18 1.16 2}  MPX {pfet_01v8_hvt 0.2 2.32 2}
+}
+# the sizes dict of geometries g (device -> {flavour L W nf}) with the nets of NETS
+proc lsclk_build {g} {
+    set z [dict create]
+    dict for {m n} $::NETS { dict set z $m [dev {*}[dict get $g $m] {*}$n] }
+    return $z
+}
 
 # ---- the lsclk bench (the engine's buffer bench, cells/sizing.tcl); the Wilson mirror has one state per input level:
 # no .ic but X and the meters; A's meter and X's crossings per input edge read too
-lappend BUF_QS qa0 qa1 qa2 xa1 xa2 xb1 xb2
+lappend BUF_QS qa0 qa1 qa2 xa1 xa2 xb1 xb2 qhm qlm
 proc bench_inst {k vn vl cl tr} {
     global VDDH T_START T_HOLD METER_C
     set t "vh$k hs$k 0 $VDDH\nvmh$k hs$k vh$k 0\nfqh$k 0 qh$k vmh$k 1\ncqh$k qh$k 0 $METER_C\n"
@@ -96,12 +187,14 @@ proc bench_inst {k vn vl cl tr} {
     append t ".ic v(x$k)=0 v(qh$k)=0 v(ql$k)=0 v(qa$k)=0\n"
     return $t
 }
-# the engine's static measures plus A's meter at the window borders (Cin with the ideal ramp: steps 3)
+# the engine's static measures plus A's meter at the window borders (Cin with the ideal ramp: steps 3) and the supply
+# meters where A starts to fall (qhm, qlm: the energy per edge, steps 3c and 4e)
 rename bench_static bench_static_base
 proc bench_static {k t1 tend w} {
     global T_START
     set t [bench_static_base $k $t1 $tend $w]
     append t "meas tran qa0_$k find v(qa$k) at=$T_START\nmeas tran qa1_$k find v(qa$k) at=$t1\nmeas tran qa2_$k find v(qa$k) at=$tend\n"
+    append t "meas tran qhm_$k find v(qh$k) at=$t1\nmeas tran qlm_$k find v(ql$k) at=$t1\n"
     append t [crossings $k $T_START $t1 $tend]
     return $t
 }
@@ -122,13 +215,15 @@ proc once_ok {d} {
 # the slowest-edge judge (slow_judge) with the extra-crossing judge
 proc slow_once {d} { return [expr {[slow_judge $d] && [once_ok $d]}] }
 
+
 # ---------------------------------------------------------------- targets (cells/lsclk/spec.tcl)
 # the limit of figure fig at condition cond (a sign-off condition name like tt_027C_1v80_0v30): {op limit}
-# of the first target row whose condition is cond or *, {} when none applies
+# of the first target row whose condition is cond, * (every condition) or lib (cond one of the Liberty corners of
+# tech/corners.tcl), {} when none applies
 proc target_of {fig cond} {
     foreach t $::TARGETS {
         lassign $t f c op lim
-        if {$f eq $fig && ($c eq "*" || $c eq $cond)} { return [list $op $lim] }
+        if {$f eq $fig && ($c eq "*" || $c eq $cond || ($c eq "lib" && [dict exists $::corners::liberty $cond]))} { return [list $op $lim] }
     }
     return {}
 }
@@ -324,16 +419,94 @@ proc chain_ok {d} {
     return [expr {[dict get $d xh] >= $SWING_HI*$VDDH && [dict get $d xl] <= $SWING_LO*$VDDH && [once_ok $d]}]
 }
 
-# ---- step 4 of sizes sz (the sweep's pick, or -check's committed file), in global variables res4a-res4f: per section
+
+# ---------------------------------------------------------------- energy per edge against the input slew (steps 3c, 4e)
+# At each Liberty corner (SLEW_CORNERS: its section and VDDL, 27 C) the buffer bench with ideal ramps of the corner's
+# fastest and slowest index_1 slew (20-80 %: full ramp = slew / 0.6), a hold of SLEW_HOLD after each ramp, X loaded
+# with CLOAD; max step MAXSTEP, or MAXSTEP_SLOW for the slowest Liberty edge (T_SLOW_RAMP: the charge meters integrate
+# the supplies, no X edge is read there). Writes the decks: returns dict {corner fast|slow} -> buf_make records.
+proc slew_make {tag variants} {
+    global SLEW_CORNERS SECTIONS T_HOLD SLEW_HOLD SWING_HI SWING_LO CLOAD T_REF MAXSTEP MAXSTEP_SLOW T_SLOW_RAMP
+    set keep [list $SECTIONS $T_HOLD]
+    set T_HOLD $SLEW_HOLD
+    set recs [dict create]
+    dict for {c cd} $SLEW_CORNERS {
+        lassign $cd sec vl slews
+        set SECTIONS [list $sec]
+        foreach which {fast slow} s $slews {
+            set tr [expr {$s*1e-9/($SWING_HI-$SWING_LO)}]
+            set ms [expr {$tr >= $T_SLOW_RAMP*(1-1e-9) ? $MAXSTEP_SLOW : $MAXSTEP}]
+            dict set recs [list $c $which] [buf_make $tag[string index $which 0] $variants [list $vl] [list $CLOAD] [list $T_REF] $tr $ms]
+        }
+    }
+    lassign $keep SECTIONS T_HOLD
+    return $recs
+}
+# reads them (out: run_decks' or run_merged's output): dict "vn corner" -> {er_fast ef_fast er_slow ef_slow ratio_r
+# ratio_f ratio} (J, the ratios slowest over fastest, ratio the worse edge; a figure not measured: NA) and the meter
+# readings as buf_read gives them ("meter ..." keys, for meters)
+proc slew_read {out recs} {
+    global T_HOLD SLEW_HOLD SWING_HI SWING_LO
+    set keep $T_HOLD; set T_HOLD $SLEW_HOLD
+    set res [dict create]; set m [dict create]
+    dict for {cw rc} $recs {
+        lassign $cw c which
+        set s [lindex [dict get $::SLEW_CORNERS $c] 2 [expr {$which eq "fast" ? 0 : 1}]]
+        set tr [expr {$s*1e-9/($SWING_HI-$SWING_LO)}]
+        dict for {key d} [buf_read $out $rc] {
+            if {[lindex $key 0] eq "meter"} { dict set m [concat $key $which] $d; continue }
+            lassign [edge_energy $d $tr $SLEW_HOLD] er ef
+            dict set res [list [lindex $key 0] $c] er_$which $er
+            dict set res [list [lindex $key 0] $c] ef_$which $ef
+        }
+    }
+    set T_HOLD $keep
+    dict for {k x} $res {
+        foreach e {r f} {
+            set a [dict get $x e${e}_fast]; set b [dict get $x e${e}_slow]
+            dict set res $k ratio_$e [expr {$a eq "NA" || $b eq "NA" || $a <= 0 ? "NA" : $b/$a}]
+        }
+        set rr [dict get $res $k ratio_r]; set rf [dict get $res $k ratio_f]
+        dict set res $k ratio [expr {$rr eq "NA" || $rf eq "NA" ? "NA" : max($rr,$rf)}]
+    }
+    return [list $res $m]
+}
+# the energy per edge (J) of one bench record d with full ramp tr and hold: the supplies' charge from A's start of
+# rise to its start of fall (rise) and from there to the end (fall), each less the static power of the state before
+# A's 50 % point and of the state after it (ih/ilh: A high, il/ill: A low, over the last 10 % of each hold)
+proc edge_energy {d tr hold} {
+    global METER_C VDDH
+    foreach q {qh0 qhm qh1 ql0 qlm ql1 ih il ilh ill vl} { if {![dict exists $d $q]} { return {NA NA} } }
+    foreach q {qh0 qhm qh1 ql0 qlm ql1 ih il ilh ill vl} { set $q [dict get $d $q] }
+    set p1 [expr {$VDDH*abs($ih) + $vl*abs($ilh)}]
+    set p0 [expr {$VDDH*abs($il) + $vl*abs($ill)}]
+    set er [expr {$METER_C*($VDDH*($qhm-$qh0) + $vl*($qlm-$ql0)) - $p0*$tr/2 - $p1*($tr/2+$hold)}]
+    set ef [expr {$METER_C*($VDDH*($qh1-$qhm) + $vl*($ql1-$qlm)) - $p1*$tr/2 - $p0*($tr/2+$hold)}]
+    return [list $er $ef]
+}
+# the worst slew-energy ratio of variant vn over the Liberty corners: {ratio corner} (NA when one was not measured)
+proc slew_worst {res vn} {
+    set w ""; set wc none
+    dict for {c cd} $::SLEW_CORNERS {
+        set r [expr {[dict exists $res [list $vn $c]] ? [dict get $res [list $vn $c] ratio] : "NA"}]
+        if {$r eq "NA"} { return [list NA $c] }
+        if {$w eq "" || $r > $w} { set w $r; set wc $c }
+    }
+    return [list [expr {$w eq "" ? "NA" : $w}] $wc]
+}
+
+# ---- step 4 of sizes sz (the sweep's pick, or -check's committed file), in global variables res4a-res4g: per section
 # one deck of the buffer benches (merge_decks: 4a ideal edges at 27/50 C; 4b the same at COLD_TEMP (hold COLD_HOLD);
-# 4c the slowest input edge pass 1; 4f its pass 2) and one of the VDDL chain (4d at 27/50 C, 4e at COLD_TEMP). 4b and
+# 4c the slowest input edge pass 1; 4f its pass 2), two of the VDDL chain (4d at 27/50 C, 4e at COLD_TEMP with its own
+# step control COLD_CHAIN_OPTS) and, per
+# Liberty corner, one of the slew benches (4g: the energy per edge at the fastest and the slowest index_1 slew). 4b and
 # 4f run among breakpoints BP_DT apart over +- BP_WIN around X's edges of a pass 1 (`edges`; the sweep: {} = pass-1 runs
 # of its own first; -check: the committed report's): at COLD_TEMP with its max step of COLD_MAXSTEP, X's sub-ns fall
 # at sf 0.3 V (5 ms after A) was stepped over as in the slow-edge pass 1 (a 106 ns 'transition' once a flat extra source
 # was in the netlist, 0.096 ns without: the edge sat at the step control's mercy)
 proc lsclk_verify {sz edges} {
     global VDDLS CLOAD CMAX TEMPS T_REF T_SLOW_RAMP MAXSTEP_SLOW T_HOLD COLD_HOLD COLD_TEMP COLD_MAXSTEP BP_DT_COLD CHAIN_HOLD \
-        CHAIN_COLD_HOLD CHAIN_STEPS res4a res4b res4c res4d res4e res4f
+        CHAIN_COLD_HOLD CHAIN_STEPS res4a res4b res4c res4d res4e res4f res4g meter4g
     set fin [dict create final $sz]; set loads [list $CLOAD $CMAX]
     set ::BP_ALWAYS 1
     if {![llength $edges]} {
@@ -356,10 +529,13 @@ proc lsclk_verify {sz edges} {
     set T_HOLD $keep_hold
     set rec4c [buf_make s4c $fin $VDDLS $loads [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW]
     set rec4f [buf_make s4f $fin $VDDLS $loads [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW $bps]
+    set rec4g [slew_make s4g $fin]
     unset ::BP_ALWAYS
     set inf4d [chain_make s4d $fin $VDDLS $TEMPS $CHAIN_HOLD $CHAIN_STEPS]
+    set keep_opts $::CHAIN_OPTS; set ::CHAIN_OPTS $::COLD_CHAIN_OPTS
     set inf4e [chain_make s4e $fin $VDDLS [list $COLD_TEMP] $CHAIN_COLD_HOLD $CHAIN_STEPS]
-    set out4 [run_merged [list v [list $rec4a $rec4b $rec4c $rec4f] w [list $inf4d $inf4e]]]
+    set ::CHAIN_OPTS $keep_opts
+    set out4 [run_merged [list v [list $rec4a $rec4b $rec4c $rec4f] w [list $inf4d] x [list $inf4e] y [dict values $rec4g]]]
     set res4a [buf_read $out4 $rec4a]
     set T_HOLD $COLD_HOLD
     set res4b [buf_read $out4 $rec4b]
@@ -368,8 +544,9 @@ proc lsclk_verify {sz edges} {
     set res4f [buf_read $out4 $rec4f]
     set res4d [chain_read $out4 $inf4d]
     set res4e [chain_read $out4 $inf4e]
+    lassign [slew_read $out4 $rec4g] res4g meter4g
 }
-# the report lines of step 4 from res4a-res4f and SZ (run at global level: sets failed, cbad; the meter counts
+# the report lines of step 4 from res4a-res4g and SZ (run at global level: sets failed, cbad; the meter counts
 # nmeter, ncmeter go on from the search's)
 # one switch_ line of the verification report (steps 4a and 4b): X past both slew thresholds, transitions and
 # energies measured at both loads; cold = 1 also needs X's edges among the second pass's breakpoints
@@ -390,7 +567,7 @@ proc switch_line {res s T V cold} {
     if {!$ok} { lappend failed [cname $s $T $V] } else { set maxs [expr {max($maxs,[dict get $d sr],[dict get $d sf],[dict get $dm sr],[dict get $dm sf])}]; worst_add $d }
 }
 proc lsclk_verify_report {} { uplevel #0 {
-    foreach res [list $res4a $res4b $res4c $res4f] { meters $res }
+    foreach res [list $res4a $res4b $res4c $res4f $meter4g] { meters $res }
     set cbad [concat $cmeter_fails [chain_meter_bad $res4d] [chain_meter_bad $res4e]]
     incr ncmeter [expr {2*([dict size $res4d] + [dict size $res4e])}]
 
@@ -415,8 +592,7 @@ proc lsclk_verify_report {} { uplevel #0 {
     r "# step 4b: $COLD_TEMP C (schematic only; 0.3 V edges take milliseconds): hold [fmt [expr {$COLD_HOLD*1e3}]] ms, max step\
      [fmt [expr {$COLD_MAXSTEP*1e6}]] us, X's edges among breakpoints [fmt [expr {$BP_DT_COLD*1e9}]] ns apart over +- [fmt [expr {$BP_WIN*1e6}]] us around those of\
      a first pass (pass1_edges_*_m40C_* lines); pass = as step 4a (X past both slew thresholds, X 20-80 % transitions <= X_TRAN,"
-    r "# static settled) with delays <= a quarter of this hold (the Schmitt first stage keeps X's cold edges sharp: the"
-    r "# plain inverter there gave up to 3.8 ns at sf 0.3 V)"
+    r "# static settled) with delays <= a quarter of this hold"
     set DELAY_MAX [expr {$COLD_HOLD/4.0}]
     set keep_hold $T_HOLD; set T_HOLD $COLD_HOLD
     foreach s $SECTIONS { foreach V $VDDLS { switch_line $res4b $s $COLD_TEMP $V 1 }}
@@ -446,7 +622,8 @@ proc lsclk_verify_report {} { uplevel #0 {
     }}
     r "worst_x_transition_slowslew_ns [fmt [expr {$maxss*1e9}]] limit [fmt [expr {$X_TRAN*1e9}]]"
     r "# step 4d: behind the VDDL driver chain (char/vddl_chain.sp: an ideal [fmt [expr {$CHAIN_IN_EDGE*1e6}]] us edge into 20 inverters on their own VDDL),"
-    r "# X loaded with $cl fF + one sky130_fd_sc_hd__inv_1; hold [fmt [expr {$CHAIN_HOLD*1e3}]] ms at $TEMPS C, [fmt [expr {$CHAIN_COLD_HOLD*1e3}]] ms at $COLD_TEMP C, max step hold/$CHAIN_STEPS."
+    r "# X loaded with $cl fF + one sky130_fd_sc_hd__inv_1; hold [fmt [expr {$CHAIN_HOLD*1e3}]] ms at $TEMPS C, [fmt [expr {$CHAIN_COLD_HOLD*1e3}]] ms at $COLD_TEMP C, max step hold/$CHAIN_STEPS,"
+    r "# step control CHAIN_OPTS ($CHAIN_OPTS) at $TEMPS C, COLD_CHAIN_OPTS ($COLD_CHAIN_OPTS) at $COLD_TEMP C."
     r "# cin = charge into A over A's edge / A's swing (A's meter; a copy of V(A) read [fmt [expr {$CIN_REF*1e15}]] fF through the same kind of meter within"
     r "# [fmt [expr {$METER_TOL*100}]] %: $ncmeter readings, [llength $cbad] off); kickback = A's largest reversal after its [expr {int($KICK_START*100)}] % crossing, % of VDDL;"
     r "# recross = A back through 50 % after crossing it; energy as step 4a (energy_switch less 2 holds of static power; at $COLD_TEMP C"
@@ -468,16 +645,44 @@ proc lsclk_verify_report {} { uplevel #0 {
         if {!$ok} { lappend failed chain_[cname $s $T $V] }
     }}}
 
-    # ---- the issue-5 targets (cells/lsclk/spec.tcl) on these schematic figures: the worst over the conditions each
+    # ---- step 4e: the energy per edge against the input slew at the Liberty corners
+    r "# step 4e: energy per edge at each Liberty corner's fastest and slowest input slew (char/config.tcl index_1, 20-80 % of VDDL;"
+    r "# ideal ramps, $T_REF C, X loaded with $cl fF, a [fmt [expr {$SLEW_HOLD*1e3}]] ms hold after each ramp = the Liberty bench's settle window): the"
+    r "# supplies' charge over each edge's window less the static power of the states before and after A's 50 % point;"
+    r "# ratio = slowest over fastest, the worse edge (the spec's $SLEW_RATIO_FIG, judged on the extraction's Liberty; here a schematic figure)"
+    set SLEWW [dict create]
+    dict for {c cd} $SLEW_CORNERS {
+        lassign $cd sec vl slews
+        set x [expr {[dict exists $res4g [list final $c]] ? [dict get $res4g [list final $c]] : {}}]
+        set line "slew_energy_$c fast_slew_ns [fmt [lindex $slews 0]] slow_slew_ns [fmt [lindex $slews 1]]"
+        foreach {q lab} {er_fast energy_rise_fast_fJ ef_fast energy_fall_fast_fJ er_slow energy_rise_slow_fJ ef_slow energy_fall_slow_fJ} {
+            append line " $lab [expr {[dict exists $x $q] && [dict get $x $q] ne "NA" ? [fmt [expr {[dict get $x $q]*1e15}]] : "NA"}]"
+        }
+        foreach {q lab} {ratio_r ratio_rise ratio_f ratio_fall ratio ratio} {
+            append line " $lab [expr {[dict exists $x $q] && [dict get $x $q] ne "NA" ? [format %.3f [dict get $x $q]] : "NA"}]"
+        }
+        r $line
+        dict set SLEWW $c [expr {[dict exists $x ratio] ? [dict get $x ratio] : "NA"}]
+    }
+
+    # ---- the targets (cells/lsclk/spec.tcl) on these schematic figures: the worst over the conditions each
     # applies to (* = every condition of step 4d); cin, kickback, delay, dcd and energy behind the chain, static from step 4a
     r "# targets of cells/lsclk/spec.tcl on the schematic (the sign-off sim measures them again on the extraction): worst value"
-    r "# over the conditions a target names (* = all [dict size $CH] chain conditions); static current = the largest of VDDH/VDDL x A=0/1"
+    r "# over the conditions a target names (* = all [dict size $CH] chain conditions; lib = the Liberty corners, step 4e); static current ="
+    r "# the largest of VDDH/VDDL x A=0/1"
     set misses {}
     foreach tg $TARGETS {
         lassign $tg fig cond op lim
         if {$cond eq "-"} { r "target_$fig - not a schematic figure (layout)"; continue }
         set worst ""; set wc ""
-        dict for {c x} $CH {
+        if {$fig eq $SLEW_RATIO_FIG} {
+            dict for {c v} $SLEWW {
+                if {![llength [target_of $fig $c]]} continue
+                if {$v eq "NA"} { set worst NA; set wc $c; break }
+                if {$worst eq "" || $v > $worst} { set worst $v; set wc $c }
+            }
+        }
+        dict for {c x} [expr {$fig eq $SLEW_RATIO_FIG ? {} : $CH}] {
             if {$cond ne "*" && $c ne $cond} continue
             lassign [split $c _] s tp
             set v NA
@@ -510,8 +715,11 @@ proc lsclk_verify_report {} { uplevel #0 {
     set wmax 0
     dict for {m p} $SZ { set wmax [expr {max($wmax,[dict get $p w])}] }
     r "max_device_w_um $wmax"
-    r "layout_limits nf_max $LAY_NF_MAX w_per_finger_max $LAY_WF_MAX"
-    r "layout_limits_met [expr {[fits $SZ] ? "yes" : "no"}]"
+    r "layout_limits nf $LAY_NF_MIN-$LAY_NF_MAX w_per_finger_min $LAY_W_MIN buffer_nfets [join $LAY_BUF_N ,] buffer_nfet_w_per_finger_max $LAY_BUF_NWF_MAX\
+ pfet_w_per_finger_max $LAY_PWF_MAX lvt_only [join $LAY_LVT ,] lvt_w_per_finger_max $LAY_LVT_WF_MAX buffer_pfets_hvt [join $LAY_BUF_P ,]\
+ flavours [join [lmap {m f} $LAY_FLAVOUR {list $m=$f}] ,] one_w_per_stack [join [lmap s $LAY_STACKS {join $s =}] ,]"
+    set lw [lay_why $SZ]
+    r "layout_limits_met [expr {[llength $lw] ? "no" : "yes"}][expr {[llength $lw] ? " past [join $lw {; }]" : ""}]"
     edges_lines $edges
 }}
 # the charge-meter readings of a bench result counted (nmeter) and the bad ones kept (meter_fails)
@@ -520,9 +728,10 @@ set nmeter 0
 proc meters {res} { incr ::nmeter [meters_of [list $res]] }
 # ---------------------------------------------------------------- the -cases mode: every judge on synthetic records
 # TSV: name judge fields expect; judge = fast (buf_judge: 1 us edges at 27/50 C), slow (slow_judge: the slowest
-# input edge), cold (buf_judge at COLD_TEMP with its longer delay limit), chain (chain_ok), or
-# target:<figure>:<condition> (the issue-5 target of cells/lsclk/spec.tcl; fields: value, and rx for kickback);
-# fields = k=v pairs separated by spaces (NA = not measured)
+# input edge), cold (buf_judge at COLD_TEMP with its longer delay limit), chain (chain_ok),
+# target:<figure>:<condition> (the target of cells/lsclk/spec.tcl; fields: value, and rx for kickback), or layout
+# (fits: the layout limits LAY_* on the reference sizes REF with the fields' changes, DEV.key=value, key dev w l nf;
+# no fields: REF itself); fields = k=v pairs separated by spaces (NA = not measured)
 if {[info exists CASES]} {
     set DELAY_MAX_COLD [expr {$COLD_HOLD/4.0}]
     set out {}; set fails {}; set n 0
@@ -537,6 +746,14 @@ if {[info exists CASES]} {
             slow  { set ok [slow_once $d] }
             cold  { set DELAY_MAX $DELAY_MAX_COLD; set ok [buf_judge $d]; set DELAY_MAX [expr {$T_HOLD/4.0}] }
             chain { set ok [chain_ok $d] }
+            layout {
+                set sz [lsclk_build $REF]
+                dict for {k v} $d {
+                    if {![regexp {^(\w+)\.(dev|w|l|nf)$} $k -> m q] || ![dict exists $sz $m]} { error "case $name: field $k" }
+                    dict set sz $m $q $v
+                }
+                set ok [fits $sz]
+            }
             target:* {
                 lassign [split $jd :] - fig cond
                 set v [expr {[dict exists $d value] ? [dict get $d value] : "NA"}]
@@ -555,7 +772,10 @@ if {[info exists CASES]} {
  delays <= [fmt $DELAY_MAX] s (fast), <= [fmt $DELAY_MAX_COLD] s (cold), none (slow); static drift <= [expr {int($DRIFT_MAX*100)}] %;\
  X 20-80 % transitions <= [fmt $X_TRAN] s (fast, slow, cold); chain: X switched, delays, Cin and A's reversal measured;\
  X crosses 50 % exactly once per input edge (slow, chain);\
- targets: cells/lsclk/spec.tcl [join $TARGETS {; }] (kickback also: A never recrosses 50 %)"
+ targets: cells/lsclk/spec.tcl [join $TARGETS {; }] (kickback also: A never recrosses 50 %; lib = the Liberty corners\
+ [join [dict keys $::corners::liberty] {, }]); layout: nf $LAY_NF_MIN-$LAY_NF_MAX, w/nf >= $LAY_W_MIN, buffer nfets\
+ [join $LAY_BUF_N ,] w/nf <= $LAY_BUF_NWF_MAX, pfets w/nf <= $LAY_PWF_MAX, lvt only [join $LAY_LVT ,] (w/nf <= $LAY_LVT_WF_MAX),\
+ buffer pfets [join $LAY_BUF_P ,] pfet_01v8_hvt, [join [lmap {m f} $LAY_FLAVOUR {list $m $f}] {, }], one W per stack [join [lmap s $LAY_STACKS {join $s =}] {, }]"
     lappend out "cases $n"
     if {$n == 0} { lappend fails "no cases" }
     lappend out [expr {[llength $fails] ? "RESULT FAIL [join $fails ,]" : "RESULT PASS"}]
@@ -619,127 +839,88 @@ foreach c $INVS {
  Ion_p_nA_tt_0.3V [fmt [expr {1e9*[cur tt $T_REF $VDDL_LOW {*}$p on]}]]"
 }
 
+
 # ---- step 3: transient search (tt 27 C; the cell at VDDL 0.3 and 0.5 V, 1 us input edges, and behind the chain)
-# devices of the cell: {flavour L W nf} each; outputs: the buffer stages {nfet pfet} O B C X
-proc lsclk_build {n p mn1 mn2 mp2 mp1 mp3 stages} {
-    set z [dict create]
-    dict set z MNA [dev {*}$n   AB A  VGND VGND]
-    dict set z MPA [dev {*}$p   AB A  VDDL VDDL]
-    dict set z MN1 [dev {*}$mn1 N1 A  VGND VGND]
-    dict set z MN2 [dev {*}$mn2 Y  AB VGND VGND]
-    dict set z MP2 [dev {*}$mp2 M  M  VDDH VDDH]
-    dict set z MP1 [dev {*}$mp1 N1 M  VDDH VDDH]
-    dict set z MP3 [dev {*}$mp3 Y  N1 M    VDDH]
-    # the Schmitt first stage Y -> S1: stacks MNO/MNO2 (middle SN) and MPO/MPO2 (middle SP), feedback MNF (gate S1,
-    # VDDH -> SN) and MPF (gate S1, SP -> VGND)
-    lassign [lindex $stages 0] mno mno2 mnf mpo mpo2 mpf
-    dict set z MNO  [dev {*}$mno  SN   Y  VGND VGND]
-    dict set z MNO2 [dev {*}$mno2 S1   Y  SN   VGND]
-    dict set z MNF  [dev {*}$mnf  VDDH S1 SN   VGND]
-    dict set z MPO  [dev {*}$mpo  SP   Y  VDDH VDDH]
-    dict set z MPO2 [dev {*}$mpo2 S1   Y  SP   VDDH]
-    dict set z MPF  [dev {*}$mpf  VGND S1 SP   VDDH]
-    set in S1
-    foreach st {B C X} o {S2 S3 X} sd [lrange $stages 1 end] {
-        lassign $sd sn sp
-        dict set z MN$st [dev {*}$sn $o $in VGND VGND]
-        dict set z MP$st [dev {*}$sp $o $in VDDH VDDH]
-        set in $o
-    }
-    return $z
-}
 set nsd nfet_01v8; set phv pfet_01v8_hvt; set pst pfet_01v8; set nlvt nfet_01v8_lvt
 set LKN $KNEE($nsd,$VDDH); set LKP $KNEE($phv,$VDDH)
-# the VDDH buffer: the first stage's L by step 3c; B, C and the drive as cells/lsup's buffer search found them
-# (cells/lsup/sizing.rpt steps 4b-4d: middle stage L 0.5, sharpening stage at the minimum L, the drive at the
-# VDDH knees, 2:1 pfet:nfet); one sharpening stage fewer (Y = A: four inversions)
-set MB_L 0.5
-# buffer configurations {C-stage L, nfet W, nf; drive nfet W, nf} (2:1 pfet:nfet): the cells/lsup sharpening stage at
-# its minimum L, at L 0.5, and at L 0.5 doubled with a stronger drive (step 3d)
-set BUFS [dict create \
-    c0.15 [list [dict get $LMIN $nsd] $WMIN 1 0.84 2] \
-    c0.5  [list 0.5 $WMIN 1 0.84 2] \
-    c0.5w [list 0.5 0.84 2 1.16 2] \
-    c0.15n [list [dict get $LMIN $nsd] $WMIN 1 $WMIN 1] ]   ;# the minimum drive: the judge on a real past-limit candidate
-set BUF [dict get $BUFS c0.15]                   ;# reference while steps 3a runs
-set BUF_MARGIN 0.8                               ;# step 3b reads X in one pass (max step MAXSTEP_SLOW): a margin against
-                                                 ;# step 4 (pass 2, 1 us edges at 50 C), which decides
-set SLOW_SECTIONS {ss sf}                        ;# the slowest X edges with the slowest input edge (hand runs)
+set BUF_MARGIN 0.8                               ;# step 3c reads X in one pass (max step MAXSTEP_SLOW): a buffer candidate is
+                                                 ;# picked only with X's transition <= BUF_MARGIN x X_TRAN, a margin against
+                                                 ;# step 4 (pass 2 among breakpoints), which decides
+set SLOW_SECTIONS {ss sf}                        ;# the slowest X edges with the slowest input edge (the earlier form's runs)
 set CIN_SECTIONS {ff fs}; set CIN_TEMP 50; set CIN_HOLD 100e-6   ;# step 3a: where A's capacitance peaked (the fast pfet)
 set CIN_OPTS "gmin=1e-18 method=gear reltol=1e-4" ;# those Cin runs read no sub-ns edge: A's charge moved < 1e-5 against EDGE_OPTS
 set CIN_GROUP 6                                  ;# variants per Cin deck (18 in one deck took twice the time of 2 x 9: every instance
                                                  ;# sets the time steps of the whole deck)
-# the Schmitt first stage {nfet-stack flavour, its L, MPO L, MPO2 L, feedback L}: every device W = WMIN, nf 1 (Y, its
-# input, moves at nA: the narrowest gates), pfets hvt, MNF nfet_01v8; as {MNO MNO2 MNF MPO MPO2 MPF} {flavour L W nf}
-proc schmitt {c} {
-    global WMIN phv nsd
-    lassign $c nfl nl pl1 pl2 fbl
-    return [list [list $nfl $nl $WMIN 1] [list $nfl $nl $WMIN 1] [list $nsd $fbl $WMIN 1] \
-        [list $phv $pl1 $WMIN 1] [list $phv $pl2 $WMIN 1] [list $phv $fbl $WMIN 1]]
-}
-proc stages {sch} {
-    global nsd phv WMIN MB_L BUF LKN LKP LMIN
-    lassign $BUF cl cw cnf xw xnf
-    return [list \
-        [schmitt $sch] \
-        [list [list $nsd $MB_L $WMIN 1] [list $phv $MB_L [expr {2*$WMIN}] 1]] \
-        [list [list $nsd $cl $cw $cnf] [list $phv $cl [expr {2*$cw}] $cnf]] \
-        [list [list $nsd $LKN $xw $xnf] [list $phv $LKP [expr {2*$xw}] $xnf]]]
-}
-# reference mirror and first stage while the input side is searched (3a): K = 8, hvt MP3, MN2 3.36 um
-# the reference Schmitt first stage while steps 3a and 3b run (a hand check on the extracted netlist switched
-# cleanly with feedback L 0.15 to 4 um, longer L using less energy; pfet_01v8_hvt W 0.42 at L 0.35 and 0.5 is a
-# model-bin artefact of step 1, hence MPO2 L 0.75)
-set SCH_REF [list $nsd 0.15 1.0 0.75 4.0]
-set MN1_LS  {0.2 0.25 0.35}                       ;# MN1 L, W = WMIN: A's load; the lvt 0.3 V current falls at
-                                                 ;# shorter L (halo: 0.33 nA at 0.15, 1.2 nA at 0.35), longer L adds gate area
-                                                 ;# (0.15 dropped: the slowest rise and the most energy with every inverter
-                                                 ;# candidate, behind the plain first stage and the Schmitt alike)
-set MP2_REF [list $pst 0.5 1.68 2]
-set MP1_LS  {1.0 1.25}                         ;# MP1 L (W WMIN): K = MP2/MP1 = 8, 10 (4 was slower and costlier, 16
-                                                 ;# slowed the fall: N1 charges at 1/K of MN2's current; 12 missed the
-                                                 ;# delay and DCD targets behind both first stages, plain and Schmitt)
-set MP3_CONF [list [list $pst 0.5 $WMIN 1] [list $phv 0.75 $WMIN 1]]   ;# (hvt W 0.42 at L 0.35-0.5: bin artefacts)
-set MN2_CONF {{1.68 2}}                          ;# MN2 W nf at L 0.5 (2.52/2 was slower: AB, its gate, is driven by nA)
-set MN2_L   0.5
-set REF_MIRROR [list [list $nlvt $MN2_L 1.68 2] $MP2_REF [list $pst 1.0 $WMIN 1] [list $phv 0.75 $WMIN 1]]
-# step 3c: the Schmitt candidates {nfet stack flavour, L; MPO L, MPO2 L; feedback L}. While Y rises (nA from the mirror,
-# microseconds at 0.3 V) MNO drags SN down against MNF (gate S1 at VDDH): that crowbar, up to MNF's current, flows until
-# S1 flips and is most of the cell's energy (a hand run at tt 27 C 0.3 V, 1 us edges: VDDH charge on Y's rise 4.5 pC with
-# feedback L 2, 2.6 pC with L 4, 1.55 pC with L 8, against 0.29 pC for the plain inverter MPO L 1.5). So: the feedback L
-# (MNF's current), the stack's L and flavour (a weaker stack trips with SN higher: less MNF current; lvt trips lower), the
-# pull-up stack (the falling trip point; MPF hvt is weak, Y falls fast: a small crowbar)
-set SCH_CONF [list \
-    [list $nsd 0.15 1.0 0.75 2.0] [list $nsd 0.15 1.0 0.75 4.0] [list $nsd 0.15 1.0 0.25 4.0] \
-    [list $nsd 0.5 1.0 0.75 4.0] [list $nlvt 0.15 1.0 0.75 4.0] ]   ;# (stack L 1.0 ran slower, costlier, missed delay
-                                                                   ;# and DCD in a trial: not searched)
-set SCH_SECTIONS {ss sf}                         ;# the slow-edge check of step 3c (the extra crossings: ss 0.3 V)
+set MN1_LS  {0.15 0.2 0.25}                      ;# MN1 L, W = WMIN: A's load; the lvt 0.3 V current per um rises with L from
+                                                 ;# 0.15 (halo) while the gate area on A grows
+set MNK1_CONF {{0.42 1} {0.84 1} {1.68 2}}       ;# the input cascode MNK1 (nfet_01v8_lvt, L LMIN, gate VDDL: not on A) W nf
+set MNH_WS  {0.42 0.56 0.84}                     ;# the stage-1 foot MNH (nfet_01v8_lvt, L LMIN: the most Ion per gate area on A) W
+set MNK_CONF {{1.12 2} {2.24 2}}                 ;# its cascode MNK (nfet_01v8_lvt, L LMIN, gate VDDL) W nf
+set MP1_LS  {1.0 1.25 1.5}                       ;# MP1 L (pfet_01v8 W WMIN): K = MP2/MP1 = 8, 10, 12 with MP2 1.68/0.5 x 2
+set MP3_LS  {0.75 1.0}                           ;# MP3 L (pfet_01v8_hvt W WMIN; hvt W 0.42 at L 0.35-0.5: bin artefacts)
+set MPA3_LS {0.75 1.0 1.5 2.0}                   ;# the S3/S4 latch keeper MPA3 L (pfet_01v8_hvt W WMIN: a keeper against nA)
 set COND0 [cname tt $T_REF $VDDL_LOW]             ;# the target condition
-set COND1 [cname tt $T_REF [lindex $VDDLS 0]]
-# the search benches at tt T_REF, both VDDL: ideal edges (3a: energy, static, Cin from A's meter over the ramp) or
-# the VDDL chain (3b, 3c: the targets' own bench: Cin, static, delays, DCD, kickback, energy)
+set COLD_SEARCH_SECTIONS {ss sf fs}              ;# step 3's cold conditions (COLD_TEMP, VDDL_LOW): where the committed starting
+                                                 ;# point's 0.3 V delays were the longest (pass 1 of step 4b: fs rise 9.95 ms, sf
+                                                 ;# fall 5.88 ms, ss rise 5.15 ms against a limit of 10 ms)
+# the reference geometries while a coordinate is searched (REF, then each step's pick); CH: variant -> its changes
+set CUR $REF
+set CH [dict create]
+# the sizes of variant vn with changes ch (device -> {flavour L W nf}) on CUR
+proc variant {vn ch} {
+    dict set ::CH $vn $ch
+    set g $::CUR
+    dict for {m x} $ch { dict set g $m $x }
+    return [lsclk_build $g]
+}
+# a pick's changes made the reference
+proc take {vn} { dict for {m x} [dict get $::CH $vn] { dict set ::CUR $m $x } }
+proc geo {m} { return [dict get $::CUR $m] }
+proc gs {g} { return [join $g /] }
 proc search_run {tag vars chain} {
-    global SECTIONS VDDLS CLOAD T_REF CHAIN_HOLD CHAIN_STEPS
+    global SECTIONS VDDLS VDDL_LOW CLOAD T_REF CHAIN_HOLD CHAIN_STEPS COLD_SEARCH_SECTIONS COLD_TEMP COLD_HOLD COLD_MAXSTEP \
+        CIN_SECTIONS CIN_TEMP CIN_HOLD T_HOLD EDGE_OPTS CIN_OPTS GROUP CIN_GROUP
     set keep $SECTIONS; set SECTIONS {tt}
+    set decks {}
     if {$chain} {
-        set info [chain_make $tag $vars [list $::VDDL_LOW] [list $T_REF] $CHAIN_HOLD $CHAIN_STEPS]
-        set res [chain_read [run_decks [dict keys $info]] $info]
+        set info [chain_make $tag $vars [list $VDDL_LOW] [list $T_REF] $CHAIN_HOLD $CHAIN_STEPS]
+        lappend decks {*}[dict keys $info]
+    } else {
+        set rec [buf_make $tag $vars $VDDLS [list $CLOAD] [list $T_REF]]
+        # A's capacitance also where it is largest (fast devices, 50 C: step 4d of earlier runs), short holds
+        set SECTIONS $CIN_SECTIONS
+        set keepc [list $T_HOLD $EDGE_OPTS $GROUP]
+        set T_HOLD $CIN_HOLD; set EDGE_OPTS $CIN_OPTS; set GROUP $CIN_GROUP
+        set recc [buf_make ${tag}cin $vars $VDDLS [list $CLOAD] [list $CIN_TEMP]]
+        lassign $keepc T_HOLD EDGE_OPTS GROUP
+        lappend decks {*}[dict keys $rec] {*}[dict keys $recc]
+    }
+    # the cold search conditions (step 4b's bench, one pass): the candidate must switch there within step 4b's delay limit
+    set SECTIONS $COLD_SEARCH_SECTIONS
+    set keeph $T_HOLD; set T_HOLD $COLD_HOLD
+    set recq [buf_make ${tag}q $vars [list $VDDL_LOW] [list $CLOAD] [list $COLD_TEMP] "" $COLD_MAXSTEP]
+    set T_HOLD $keeph
+    lappend decks {*}[dict keys $recq]
+    set out [run_decks $decks]
+    if {$chain} {
+        set res [chain_read $out $info]
         set bad [chain_meter_bad $res]
         if {[llength $bad]} { lappend ::cmeter_fails {*}$bad }
         incr ::ncmeter [expr {2*[dict size $res]}]
     } else {
-        set res [buf_run $tag $vars $VDDLS [list $CLOAD] [list $T_REF]]
+        set res [buf_read $out $rec]
         meters $res
-        # A's capacitance also where it is largest (fast devices, 50 C: step 4d of earlier runs), short holds
-        global CIN_SECTIONS CIN_TEMP CIN_HOLD T_HOLD EDGE_OPTS CIN_OPTS GROUP CIN_GROUP
-        set SECTIONS $CIN_SECTIONS
-        set keepc [list $T_HOLD $EDGE_OPTS $GROUP]
-        set T_HOLD $CIN_HOLD; set EDGE_OPTS $CIN_OPTS; set GROUP $CIN_GROUP
-        set rc [buf_run ${tag}cin $vars $VDDLS [list $CLOAD] [list $CIN_TEMP]]
-        lassign $keepc T_HOLD EDGE_OPTS GROUP
+        set T_HOLD $CIN_HOLD
+        set rc [buf_read $out $recc]
+        set T_HOLD $keeph
         meters $rc
         set res [dict merge $res $rc]
     }
+    set T_HOLD $COLD_HOLD
+    set rq [buf_read $out $recq]
+    set T_HOLD $keeph
+    meters $rq
+    set res [dict merge $res $rq]
     set SECTIONS $keep
     return $res
 }
@@ -781,17 +962,31 @@ proc search_eval {vn res chain} {
             append line " delay_rise_us [fm [dict get $d tr] 1e6] delay_fall_us [fm [dict get $d tf] 1e6] energy_switch_fJ [fm $E]"
         }
     }
+    # the cold search conditions: switched (step 4b's judge but X's transitions, which need its second pass) with delays
+    # within a quarter of COLD_HOLD
+    set keepd $::DELAY_MAX; set ::DELAY_MAX [expr {$::COLD_HOLD/4.0}]
+    set wd 0; set wc ""
+    foreach s $::COLD_SEARCH_SECTIONS {
+        set d [dict get $res [list $vn $s $::COLD_TEMP $VDDL_LOW $CLOAD]]
+        if {![judge $d]} { set ok 0; append line " switch_[cname $s $::COLD_TEMP $VDDL_LOW] no"; continue }
+        set dl [expr {max([dict get $d tr],[dict get $d tf])}]
+        if {$dl > $wd} { set wd $dl; set wc [cname $s $::COLD_TEMP $VDDL_LOW] }
+    }
+    set ::DELAY_MAX $keepd
+    append line " delay_cold_max_us [fm $wd 1e6] at $wc"
     if {!$ok} { set E 1e99 }
     return [list $ok $miss $E $line]
 }
-# runs and reports one search step: rows {vn ok nmisses energy_fJ area}; extra: dict vn -> misses found before
-# (added to the count); variants with a device on a model-bin artefact (step 1) are never used
+# runs and reports one search step: rows {vn ok nmisses energy_fJ area misses}; extra: dict vn -> misses found before
+# (added to the count); variants with a device on a model-bin artefact (step 1) or past the layout limits are never used
 proc search_rows {tag title vars chain {extra {}}} {
     set use [dict create]
     dict for {vn sz} $vars {
         set c 1
         dict for {m p} $sz { if {![clean [dict get $p dev] [dict get $p l] [dict get $p w] [dict get $p nf]]} { set c 0 } }
-        if {$c} { dict set use $vn $sz } else { r "candidate_$vn skipped: a device on a model-bin artefact" }
+        if {!$c} { r "candidate_$vn skipped: a device on a model-bin artefact"; continue }
+        if {![fits $sz]} { r "candidate_$vn skipped: past the layout limits ([join [lay_why $sz] {; }])"; continue }
+        dict set use $vn $sz
     }
     set res [search_run $tag $use $chain]
     r "# $title ([dict size $use] variants)"
@@ -817,20 +1012,70 @@ proc choose {rows} {
     return [lindex $best 0]
 }
 proc search_pick {tag title vars chain} { return [choose [search_rows $tag $title $vars $chain]] }
-# 3a: the input side (inverter x MN1 L), the reference mirror and first stage
+# one step of the buffer search (3c): each candidate (vars: variant -> sizes) with the slowest input edge, one pass, at
+# SLOW_SECTIONS, T_REF, VDDL_LOW, X into CMAX: pass = X crossed 50 % once per input edge, switched and its 20-80 %
+# transition <= X_TRAN (buffer_candidate_ lines); the slew benches at the Liberty corners (the slew-energy ratio, a miss
+# past the spec's limit); then behind the chain (search_rows). A candidate is picked only when it passed with X's
+# transition <= BUF_MARGIN x X_TRAN; among those, fewest misses, lowest energy, then smallest gate area (choose)
+proc buffer_step {tag title vars} {
+    global SECTIONS SLOW_SECTIONS VDDL_LOW CMAX T_REF T_SLOW_RAMP MAXSTEP_SLOW X_TRAN BUF_MARGIN SLEW_RATIO_FIG
+    set use [dict create]
+    dict for {vn sz} $vars {
+        set c 1
+        dict for {m p} $sz { if {![clean [dict get $p dev] [dict get $p l] [dict get $p w] [dict get $p nf]]} { set c 0 } }
+        if {!$c} { r "candidate_$vn skipped: a device on a model-bin artefact"; continue }
+        if {![fits $sz]} { r "candidate_$vn skipped: past the layout limits ([join [lay_why $sz] {; }])"; continue }
+        dict set use $vn $sz
+    }
+    set keep $SECTIONS; set SECTIONS $SLOW_SECTIONS
+    set recs [buf_make ${tag}x $use [list $VDDL_LOW] [list $CMAX] [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW]
+    set SECTIONS $keep
+    set srecs [slew_make ${tag}y $use]
+    set out [run_decks [concat [dict keys $recs] [join [lmap rc [dict values $srecs] {dict keys $rc}]]]]
+    set res [buf_read $out $recs]
+    meters $res
+    lassign [slew_read $out $srecs] sres smet
+    meters $smet
+    r "# $title; slowest input edge ([fmt [expr {$::T_SLOW*1e3}]] ms 20-80 %, one pass, max step [fmt [expr {$MAXSTEP_SLOW*1e6}]] us) at $SLOW_SECTIONS\
+ $T_REF C $VDDL_LOW V, X load [fmt [expr {$CMAX*1e15}]] fF: pass = X crosses 50 % once per input edge and its 20-80 % transition <= X_TRAN\
+ ([fmt [expr {$X_TRAN*1e9}]] ns); slew_energy_ratio = energy per edge at the slowest over the fastest index_1 slew, the worse edge and\
+ Liberty corner (step 4e's bench; a miss past the spec's limit); ([dict size $use] candidates)"
+    set extra [dict create]; set elig [dict create]
+    dict for {vn sz} $use {
+        set w 0; set o 1; set sw 1
+        foreach s $SLOW_SECTIONS {
+            set d [dict get $res [list $vn $s $T_REF $VDDL_LOW $CMAX]]
+            if {![slow_once $d]} { set sw 0 }
+            if {![once_ok $d]} { set o 0 }
+            foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
+        }
+        set pass [expr {$sw && $w <= $X_TRAN}]
+        lassign [slew_worst $sres $vn] ratio rc
+        if {![target_ok $SLEW_RATIO_FIG lib $ratio]} { dict set extra $vn [list $SLEW_RATIO_FIG] }
+        dict set elig $vn [expr {$pass && $w <= $BUF_MARGIN*$X_TRAN}]
+        r "buffer_candidate_$vn pass $pass worst_x_transition_ns [fmt [expr {$w*1e9}]] one_crossing_per_edge [expr {$o ? "yes" : "no"}]\
+ slew_energy_ratio [expr {$ratio eq "NA" ? "NA" : [format %.3f $ratio]}] at $rc gate_area_um2 [format %.3f [area $sz]]"
+    }
+    set rows [search_rows $tag "$title: behind the VDDL chain, tt $T_REF C VDDL $VDDL_LOW V (slew-energy misses carried)" $use 1 $extra]
+    set rows [lmap row $rows { lassign $row vn ok; if {![dict get $elig $vn]} { lset row 1 0 }; set row }]
+    return [choose $rows]
+}
+
+# 3a (1): the input side (inverter x MN1 L) on the reference mirror and buffer
 set vars [dict create]
 set i 0
 foreach c $INVS {
     lassign $c sc n p
     incr i
     foreach l $MN1_LS {
-        dict set vars inv${i}_mn1L$l [lsclk_build $n $p [list $nlvt $l $WMIN 1] {*}$REF_MIRROR [stages $SCH_REF]]
+        set vn inv${i}_mn1L$l
+        dict set vars $vn [variant $vn [list MNA $n MPA $p MN1 [list $nlvt $l $WMIN 1]]]
     }
 }
 set ncmeter 0; set cmeter_fails {}
-set rows [search_rows s3a "step 3a (1): input side: inverter candidate x MN1 (nfet_01v8_lvt W $WMIN, L $MN1_LS), reference mirror\
- MN2 [join [lindex $REF_MIRROR 0] /] MP2 [join [lindex $REF_MIRROR 1] /] MP1 [join [lindex $REF_MIRROR 2] /] MP3 [join [lindex $REF_MIRROR 3] /],\
- Schmitt first stage [join $SCH_REF /]; tt $T_REF C, VDDL $VDDLS, ideal [fmt [expr {$T_EDGE*1e6}]] us edges; Cin = A's charge over the 1 us ramp / VDDL,\
+set rows [search_rows s3a "step 3a (1): input side: inverter candidate x MN1 (nfet_01v8_lvt W $WMIN, L $MN1_LS), every other device\
+ at REF (the committed starting point: MNK1 [gs [geo MNK1]], mirror MN2 [gs [geo MN2]] MP2 [gs [geo MP2]] MP1 [gs [geo MP1]] MP3 [gs [geo MP3]],\
+ the cut-path buffer as REF); tt $T_REF C, VDDL $VDDLS, ideal [fmt [expr {$T_EDGE*1e6}]] us edges; Cin = A's charge over the 1 us ramp / VDDL,\
  the largest of tt $T_REF C and $CIN_SECTIONS $CIN_TEMP C (hold [fmt [expr {$CIN_HOLD*1e6}]] us); misses counted on Cin and static current" $vars 0]
 # (2): the variants with the fewest misses of (1) behind the VDDL chain (delay, DCD, kickback, energy: the chain's edges)
 set nmin 1000
@@ -843,92 +1088,82 @@ foreach row $rows {
 set p3a [choose [search_rows s3a2 "step 3a (2): those with the fewest misses of (1) behind the VDDL chain, tt $T_REF C, VDDL $VDDL_LOW V\
  (misses of (1) carried)" $vars2 1 $extra]]
 r "input_pick $p3a"
-set Z [dict get $vars $p3a]
-proc devof {m} { set p [dict get $::Z $m]; return [list [dict get $p dev] [dict get $p l] [dict get $p w] [dict get $p nf]] }
-# 3b (first): the sharpening stage and the drive for the slowest input edge: with a 5 ms ramp Y crosses the first stage's threshold at
-# V/tau (tau = n kT/q / (dA/dt), ~1 ms), a thousand times slower than with 1 us edges; four inversions must sharpen that
-# into X's edge (cells/lsup needed five). Cost: the worst X 20-80 % transition at SLOW_SECTIONS, T_REF, VDDL_LOW, CMAX
+take $p3a
+# (3): the input cascode MNK1 (N0 -> N1, gate VDDL): N1's 1.8 V swing kept off A (MN1's overlap); its width sets how
+# little of MN1's drain voltage it takes (the input branch's current, so Y's rise)
 set vars [dict create]
-dict for {bn b} $BUFS {
-    set BUF $b
-    dict set vars $bn [lsclk_build [devof MNA] [devof MPA] [devof MN1] [devof MN2] [devof MP2] [devof MP1] [devof MP3] [stages $SCH_REF]]
+foreach c $MNK1_CONF {
+    lassign $c w nf
+    set vn mnk1w${w}x$nf
+    dict set vars $vn [variant $vn [list MNK1 [list $nlvt [dict get $LMIN $nlvt] $w $nf]]]
 }
-set keep $SECTIONS; set SECTIONS $SLOW_SECTIONS
-set res [buf_run s3b0 $vars [list $VDDL_LOW] [list $CMAX] [list $T_REF] [expr {$T_SLOW/($SWING_HI-$SWING_LO)}] $MAXSTEP_SLOW]
-set SECTIONS $keep
-meters $res
-r "# step 3b: sharpening stage MNC/MPC and drive MNX/MPX: {C L, nfet W, nf, drive nfet W, nf} [join [lmap {k v} $BUFS {list $k: $v}] {, }] with the slowest input edge ([fmt [expr {$T_SLOW*1e3}]] ms 20-80 %),\
- $SLOW_SECTIONS, $T_REF C, VDDL $VDDL_LOW V, X load [fmt [expr {$CMAX*1e15}]] fF, one pass (max step [fmt [expr {$MAXSTEP_SLOW*1e6}]] us)"
-set best ""; set brows {}
-dict for {vn sz} $vars {
-    set w 0
-    foreach s $SLOW_SECTIONS {
-        set d [dict get $res [list $vn $s $T_REF $VDDL_LOW $CMAX]]
-        foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
-    }
-    r "buffer_candidate_$vn pass [expr {$w <= $X_TRAN ? 1 : 0}] worst_x_transition_ns [fmt [expr {$w*1e9}]] gate_area_um2 [format %.3f [area $sz]]"
-    lappend brows [list $vn $w [area $sz]]
-}
-# the smallest gate area (its switching charge) within BUF_MARGIN x X_TRAN; none: the fastest
-foreach row [lsort -real -index 2 $brows] {
-    lassign $row vn w a
-    if {$w <= $BUF_MARGIN*$X_TRAN} { set best $vn; break }
-}
-if {$best eq ""} { set best [lindex [lsort -real -index 1 $brows] 0 0] }
-r "buffer_pick $best (the smallest gate area with X's transition <= [fmt $BUF_MARGIN] x X_TRAN)"
-r "drive_pick $best"
-set BUF [dict get $BUFS $best]
-# 3b: the mirror
+set p [choose [search_rows s3k "step 3a (3): input cascode MNK1 ($nlvt L [dict get $LMIN $nlvt], W/nf [join [lmap c $MNK1_CONF {join $c /}] {, }])\
+ behind the VDDL chain, tt $T_REF C, VDDL $VDDL_LOW V" $vars 1]]
+r "input_cascode_pick $p"
+take $p
+# (4): the stage-1 foot MNH (gate A: on A's capacitance; its nA is the rise's S1 pull-down until the S1/S2 latch takes over)
+# with its cascode MNK (gate VDDL: F0 kept still when the latch snaps)
 set vars [dict create]
-foreach l1 $MP1_LS { foreach m3 $MP3_CONF { foreach m2 $MN2_CONF {
-    set mp1 [list $pst $l1 $WMIN 1]
-    set mn2 [list $nlvt $MN2_L {*}$m2]
-    set vn k[format %.0f [expr {[lindex $MP2_REF 2]/[lindex $MP2_REF 1]/($WMIN/$l1)}]]_mp3[lindex [split [lindex $m3 0] _] end]_mn2w[lindex $m2 0]
-    dict set vars $vn [lsclk_build [devof MNA] [devof MPA] [devof MN1] $mn2 $MP2_REF $mp1 $m3 [stages $SCH_REF]]
-}}}
-# (no separate X-transition check of the mirror variants: behind the Schmitt first stage X's edge no longer follows
-# Y's speed; with 1 us edges at ss/fs 0.3 V 50 fF all six variants of a trial read 0.3424-0.3428 ns; step 4 checks the pick)
-set rows [search_rows s3b "step 3b: Wilson mirror: MP2 [join $MP2_REF /] diode, MP1 ($pst W $WMIN) L $MP1_LS (K = MP2/MP1 W/L),\
- MP3 [join [lmap m $MP3_CONF {join $m /}] { or }], MN2 ($nlvt L $MN2_L) W/nf [join [lmap m $MN2_CONF {join $m /}] { or }]; behind the VDDL chain at tt $T_REF C\
- VDDL $VDDL_LOW V (every target's bench)" $vars 1]
-set p3b [choose $rows]
-r "mirror_pick $p3b"
-set Z [dict get $vars $p3b]
-# 3c: the Schmitt first stage Y -> S1. Y moves at nA: a plain inverter's crowbar was most of the energy and, with
-# slow falling inputs (>= 0.3 ms 20-80 % at ss 0.3 V), its own coupling pushed Y back across its threshold (S1 and X
-# crossed twice). Each candidate with the slowest input edge (one pass) at SCH_SECTIONS, T_REF, VDDL_LOW, CMAX: X once
-# per input edge and its transition within X_TRAN, or it counts as not switched; then behind the VDDL chain (targets)
+foreach w $MNH_WS { foreach c $MNK_CONF {
+    lassign $c kw knf
+    set vn mnhw${w}_mnkw${kw}x$knf
+    dict set vars $vn [variant $vn [list MNH [list $nlvt [dict get $LMIN $nlvt] $w 1] MNK [list $nlvt [dict get $LMIN $nlvt] $kw $knf]]]
+}}
+set p [choose [search_rows s3f "step 3a (4): stage-1 foot MNH ($nlvt L [dict get $LMIN $nlvt], W $MNH_WS, nf 1) x its cascode MNK ($nlvt L\
+ [dict get $LMIN $nlvt], W/nf [join [lmap c $MNK_CONF {join $c /}] {, }]) behind the VDDL chain, tt $T_REF C, VDDL $VDDL_LOW V" $vars 1]]
+r "foot_pick $p"
+take $p
+# 3b: the Wilson mirror: K = MP2/MP1 by MP1's L (Y charges at K x MN1's current, N1 at 1/K of MN2's), MP3's L
 set vars [dict create]
-foreach c $SCH_CONF {
-    lassign $c nfl nl pl1 pl2 fbl
-    set vn sch_n[lindex [split $nfl _] end]L${nl}_p${pl1}_${pl2}_fb$fbl
-    dict set vars $vn [lsclk_build [devof MNA] [devof MPA] [devof MN1] [devof MN2] [devof MP2] [devof MP1] [devof MP3] [stages $c]]
+set mp2 [geo MP2]
+foreach l1 $MP1_LS { foreach l3 $MP3_LS {
+    if {$l3 != [lindex $MP3_LS 0] && $l1 != [lindex $MP1_LS 1]} continue   ;# MP3's longer L at the middle K only
+    set vn k[format %.0f [expr {([lindex $mp2 2]/[lindex $mp2 1])/($WMIN/$l1)}]]_mp3L$l3
+    dict set vars $vn [variant $vn [list MP1 [list $pst $l1 $WMIN 1] MP3 [list $phv $l3 $WMIN 1]]]
+}}
+set p [choose [search_rows s3b "step 3b: Wilson mirror: MP2 [gs $mp2] diode, MP1 ($pst W $WMIN) L $MP1_LS (K = MP2/MP1 W/L), MP3 ($phv W\
+ $WMIN) L $MP3_LS (the longer at the middle K), MN2 [gs [geo MN2]]; behind the VDDL chain at tt $T_REF C VDDL $VDDL_LOW V (every target's bench)" $vars 1]]
+r "mirror_pick $p"
+take $p
+# 3c (1): the sharpening stage MNE/MPE (S4 -> S5) and the drive MNX/MPX (S5 -> X): the drive at the VDDH knees (nfet LKN,
+# hvt pfet LKP), pfet:nfet 2:1 where the pfet's finger limit allows (LAY_PWF_MAX); the sharpening stage at L 0.5 (low
+# leakage: its input S4 is the latch's edge) or at the knees; a minimum drive (the judge on a real past-limit candidate)
+set BUFS [dict create \
+    d_e05w084_x116 [list MNE [list $nsd 0.5 0.84 2] MPE [list $phv 0.5 1.68 2] MNX [list $nsd $LKN 1.16 2] MPX [list $phv $LKP 2.32 2]] \
+    d_eknee_x116   [list MNE [list $nsd $LKN $WMIN 1] MPE [list $phv $LKP 0.84 1] MNX [list $nsd $LKN 1.16 2] MPX [list $phv $LKP 2.32 2]] \
+    d_e05w084_x130 [list MNE [list $nsd 0.5 0.84 2] MPE [list $phv 0.5 1.68 2] MNX [list $nsd $LKN 1.3 2] MPX [list $phv $LKP 2.4 2]] \
+    d_e05w084_x084 [list MNE [list $nsd 0.5 0.84 2] MPE [list $phv 0.5 1.68 2] MNX [list $nsd $LKN 0.84 2] MPX [list $phv $LKP 1.68 2]] \
+    d_e05w042_x042 [list MNE [list $nsd 0.5 $WMIN 1] MPE [list $phv 0.5 0.84 1] MNX [list $nsd $LKN $WMIN 1] MPX [list $phv $LKP 0.84 1]] ]
+set vars [dict create]
+dict for {vn ch} $BUFS { dict set vars $vn [variant $vn $ch] }
+set p [buffer_step s3d "step 3c (1): sharpening stage MNE/MPE and drive MNX/MPX ([join [lmap {k v} $BUFS {list $k: [join [lmap {m g} $v {list $m [gs $g]}] { }]}] {, }])" $vars]
+r "drive_pick $p"
+take $p
+# 3c (2): the stage-1/2 feet: MNH2 (gate AB: cuts stage 2's pull-down while A is high; its width sets the 0.3 V fall,
+# a load on AB, not on A) and MNO's L (stage 1's pull-down on Y, stacked on the foot)
+set mnh2 [geo MNH2]; set mno [geo MNO]
+set FEET [dict create \
+    f_h2w[lindex $mnh2 2]x[lindex $mnh2 3]L[lindex $mnh2 1]_moL[lindex $mno 1] {} \
+    f_h2w0.84x1L0.2_moL[lindex $mno 1]  [list MNH2 [list $nlvt 0.2 0.84 1]] \
+    f_h2w2.4x2L0.2_moL[lindex $mno 1]   [list MNH2 [list $nlvt 0.2 2.4 2]] \
+    f_h2w1.68x2L0.15_moL[lindex $mno 1] [list MNH2 [list $nlvt 0.15 1.68 2]] \
+    f_h2w[lindex $mnh2 2]x[lindex $mnh2 3]L[lindex $mnh2 1]_moL0.25 [list MNO [list $nsd 0.25 $WMIN 1]] ]
+set vars [dict create]
+dict for {vn ch} $FEET { dict set vars $vn [variant $vn $ch] }
+set p [buffer_step s3e "step 3c (2): stage-1/2 feet: MNH2 ($nlvt) W x nf L and MNO ($nsd W $WMIN) L: [join [dict keys $FEET] {, }]" $vars]
+r "first_stage_pick $p"
+take $p
+# 3c (3): the S3/S4 latch keeper MPA3 (gate S4, VDDH -> S3): holds S3 high through A's rise until S2 has switched;
+# stage 3's pull-down must overcome it
+set vars [dict create]
+foreach l $MPA3_LS {
+    set vn k_mpa3L$l
+    dict set vars $vn [variant $vn [list MPA3 [list $phv $l $WMIN 1]]]
 }
-set keep $SECTIONS; set SECTIONS $SCH_SECTIONS
-set ress [buf_run s3cs $vars [list $VDDL_LOW] [list $CMAX] [list $T_REF] [expr {$T_SLOW/($SWING_HI-$SWING_LO)}] $MAXSTEP_SLOW]
-set SECTIONS $keep
-meters $ress
-set sbad [dict create]
-r "# step 3c: Schmitt first stage {MNO/MNO2 flavour L, MPO L, MPO2 L ($phv), feedback MNF ($nsd)/MPF ($phv) L}, every W $WMIN nf 1:\
- [join [lmap c $SCH_CONF {join $c /}] {, }]; slowest input edge ([fmt [expr {$T_SLOW*1e3}]] ms 20-80 %, one pass) at $SCH_SECTIONS $T_REF C\
- $VDDL_LOW V [fmt [expr {$CMAX*1e15}]] fF: X crosses 50 % once per input edge and its transition <= X_TRAN, or not switched"
-dict for {vn sz} $vars {
-    set w 0; set o 1
-    foreach s $SCH_SECTIONS {
-        set d [dict get $ress [list $vn $s $T_REF $VDDL_LOW $CMAX]]
-        if {![slow_once $d]} { dict set sbad $vn 1 }
-        if {![once_ok $d]} { set o 0 }
-        foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
-    }
-    r "buffer_candidate_$vn pass [expr {[dict exists $sbad $vn] || $w > $X_TRAN ? 0 : 1}] worst_x_transition_ns [fmt [expr {$w*1e9}]]\
- one_crossing_per_edge [expr {$o ? "yes" : "no"}] (slowest input edge)"
-}
-set rows [search_rows s3c "step 3c: the Schmitt candidates behind the VDDL chain, tt $T_REF C VDDL $VDDL_LOW V" $vars 1]
-set rows [lmap row $rows { lassign $row vn ok; if {[dict exists $sbad $vn]} { lset row 1 0 }; set row }]
-set p3c [choose $rows]
-r "first_stage_pick $p3c"
-set SZ [dict get $vars $p3c]
-
+set p [buffer_step s3g "step 3c (3): S3/S4 latch keeper MPA3 ($phv W $WMIN) L $MPA3_LS" $vars]
+r "latch_stage_pick $p"
+take $p
+set SZ [lsclk_build $CUR]
 
 # ---- the chosen devices with their Ion/Ioff (tt T_REF C, at VDDL_LOW and VDDH)
 r "# chosen devices: Ion/Ioff of the device as sized, tt $T_REF C, at VDDL=$VDDL_LOW V and at VDDH=$VDDH V"
@@ -950,19 +1185,19 @@ lsclk_verify_report
 # ---- the sizes file (the committed cells/lsclk/lsclk_1.sizes.tcl must equal this)
 set K [expr {([dict get $SZ MP2 w]/[dict get $SZ MP2 l])/([dict get $SZ MP1 w]/[dict get $SZ MP1 l])}]
 write_sizes lsclk_1 $SZ [list \
-    {lsclk_1 device sizes (um). GENERATED by cells/lsclk/sweep.tcl (make sizing), do not edit by hand: the sizing} \
-    {test regenerates this file and compares. Why each size: cells/lsclk/sizing.rpt.} \
+    {lsclk_1 device sizes (um). GENERATED by cells/lsclk/sweep.tcl on the sizing engine cells/sizing.tcl (make sizing), do not} \
+    {edit by hand: the sizing test regenerates this file and compares. Why each size: cells/lsclk/sizing.rpt; the engine's} \
+    {constants (X_TRAN, EXT_RATIO, the benches' edges, holds and step control) live in cells/sizing.tcl, lsclk's own (the} \
+    {layout limits LAY_*, the candidate sets, the chain and cold benches) in cells/lsclk/sweep.tcl.} \
     {w is the total width, nf the number of fingers (w/nf per finger).} \
-    {Circuit (Wilson current mirror, cells/lsclk/spec.tcl): VDDL inverter MNA/MPA makes AB (MPA in its own VDDL} \
-    {well); small lvt input nfet MN1 (gate A) pulls N1; lvt MN2 (gate AB) pulls Y down; MP2 diode VDDH -> M, MP1 (gate} \
-    {M) mirrors it into N1, MP3 (gate N1) M -> Y: once Y has switched no branch current flows (static = leakage).} \
-    {The inverter candidates from the leakage balance (step 2); the input side with A's capacitance within its target} \
-    "at the fast corners, then delay, DCD and energy behind the VDDL chain (step 3a); MP2/MP1 = K = [format %.3g $K]:" \
-    {Y charges at K x MN1's current, N1 at 1/K of MN2's (step 3b); standard-Vt mirror pfets (lvt ones leaked past} \
-    {MN2 at fs 0.3 V). Output: four stages. The first (Y -> S1) a Schmitt trigger (Y moves at nA; a plain inverter} \
-    {there made S1 and X cross twice on slow falling inputs): stacks MNO/MNO2 (middle SN) and MPO/MPO2 (middle SP),} \
-    {feedback MNF (gate S1, VDDH -> SN) and MPF (gate S1, SP -> VGND), narrow, hvt pfets (step 3c); MNB/MPB (S1 -> S2),} \
-    {MNC/MPC (S2 -> S3) and the drive MNX/MPX (S3 -> X) for the slowest input edge (step 3b). X = A.}]
+    {Circuit (cut-path Wilson-mirror shifter, form B2 of cells/lsclk/study.md with a cascoded input, cells/lsclk/spec.tcl):} \
+    {VDDL inverter MNA/MPA makes AB (MPA in its own VDDL well); lvt input nfet MN1 (gate A) pulls N1 through the cascode} \
+    {MNK1 (gate VDDL); lvt MN2 (gate AB) pulls Y down; MP2 diode VDDH -> M, MP1 (gate M) mirrors it into N1, MP3 (gate} \
+    "N1) M -> Y (K = MP2/MP1 = [format %.3g $K]). Buffer, every stage cut while its input moves slowly: stage 1 Y -> S1 (MPO; MNO footed" \
+    {through the cascode MNK by MNH, gate A), stage 2 S1 -> S2 (MPB; MNB footed by MNH2, gate AB), the S1/S2 latch MNS1A-C} \
+    {(gates S2, S3, Y), stage 3 S2 -> S3 clocked by Y (MPCY/MPC, MNC/MNCY), the S3/S4 latch (MND/MPD, keeper MPA3), then} \
+    {S4 -> S5 (MNE/MPE) and the drive S5 -> X (MNX/MPX). X = A. Steps: the VDDL inverter from the leakage balance (2), the} \
+    {input side, cascodes and foot (3a), the mirror (3b), the buffer for the slowest input edge and the targets (3c).}]
 
 finish [verdict_why $SZ [chain_why]]
 puts [join $rpt \n]
