@@ -64,6 +64,10 @@ set COLD_HOLD 40e-3    ;# s, hold at COLD_TEMP: 0.3 V delays reach milliseconds 
 set COLD_MAXSTEP 20e-6 ;# s, max step at COLD_TEMP (X's edges among breakpoints of a second pass, as the slowest edge's)
 set BP_DT_COLD 1e-6    ;# s, breakpoint spacing of that second pass: against 100 ns (BP_DT) X's transitions moved <= 0.25 %,
                        ;# delays <= 0.02 % (sf -40 C, both VDDL and loads, the earlier form), at a third of the CPU
+set BP_WIN_COLD 100e-6 ;# s, half width of that second pass's breakpoint windows (the engine's BP_WIN at 27 C): at COLD_TEMP
+                       ;# the rise at ss 0.3 V moved by 20.5 us between the passes (a trial pick, MNA 0.5 MPA 0.42/0.15: pass 1
+                       ;# 5.1577 ms at 5 fF and 5.1704 ms at 50 fF, pass 2 5.1782 ms at both), past BP_WIN; X's edges are
+                       ;# still measured among breakpoints BP_DT_COLD apart
 set EDGE_TEMPS [list $T_REF $COLD_TEMP]   ;# the pass-1 edges the report records (edges_lines)
 set T_HOLD    1e-3     ;# s, hold at 27/50 C (as cells/lsup: static currents settle)
 set DELAY_MAX [expr {$T_HOLD/4.0}]
@@ -500,7 +504,7 @@ proc slew_worst {res vn} {
 # 4c the slowest input edge pass 1; 4f its pass 2), two of the VDDL chain (4d at 27/50 C, 4e at COLD_TEMP with its own
 # step control COLD_CHAIN_OPTS) and, per
 # Liberty corner, one of the slew benches (4g: the energy per edge at the fastest and the slowest index_1 slew). 4b and
-# 4f run among breakpoints BP_DT apart over +- BP_WIN around X's edges of a pass 1 (`edges`; the sweep: {} = pass-1 runs
+# 4f run among breakpoints (BP_DT_COLD apart over +- BP_WIN_COLD, BP_DT apart over +- BP_WIN) around X's edges of a pass 1 (`edges`; the sweep: {} = pass-1 runs
 # of its own first; -check: the committed report's): at COLD_TEMP with its max step of COLD_MAXSTEP, X's sub-ns fall
 # at sf 0.3 V (5 ms after A) was stepped over as in the slow-edge pass 1 (a 106 ns 'transition' once a flat extra source
 # was in the netlist, 0.096 ns without: the edge sat at the step control's mercy)
@@ -522,7 +526,9 @@ proc lsclk_verify {sz edges} {
     set ::edges $edges
     set ::wins [dict create]
     set bps [edge_windows $edges $T_REF]
+    set keepw $::BP_WIN; set ::BP_WIN $::BP_WIN_COLD
     set bpc [edge_windows $edges $COLD_TEMP $BP_DT_COLD]
+    set ::BP_WIN $keepw
     set rec4a [buf_make s4a $fin $VDDLS $loads $TEMPS]
     set keep_hold $T_HOLD; set T_HOLD $COLD_HOLD
     set rec4b [buf_make s4b $fin $VDDLS $loads [list $COLD_TEMP] "" $COLD_MAXSTEP $bpc]
@@ -590,7 +596,7 @@ proc lsclk_verify_report {} { uplevel #0 {
     set maxs 0
     foreach s $SECTIONS { foreach T $TEMPS { foreach V $VDDLS { switch_line $res4a $s $T $V 0 }}}
     r "# step 4b: $COLD_TEMP C (schematic only; 0.3 V edges take milliseconds): hold [fmt [expr {$COLD_HOLD*1e3}]] ms, max step\
-     [fmt [expr {$COLD_MAXSTEP*1e6}]] us, X's edges among breakpoints [fmt [expr {$BP_DT_COLD*1e9}]] ns apart over +- [fmt [expr {$BP_WIN*1e6}]] us around those of\
+     [fmt [expr {$COLD_MAXSTEP*1e6}]] us, X's edges among breakpoints [fmt [expr {$BP_DT_COLD*1e9}]] ns apart over +- [fmt [expr {$BP_WIN_COLD*1e6}]] us around those of\
      a first pass (pass1_edges_*_m40C_* lines); pass = as step 4a (X past both slew thresholds, X 20-80 % transitions <= X_TRAN,"
     r "# static settled) with delays <= a quarter of this hold"
     set DELAY_MAX [expr {$COLD_HOLD/4.0}]
