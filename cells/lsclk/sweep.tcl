@@ -1019,8 +1019,10 @@ proc choose {rows} {
 }
 proc search_pick {tag title vars chain} { return [choose [search_rows $tag $title $vars $chain]] }
 # one step of the buffer search (3c): each candidate (vars: variant -> sizes) with the slowest input edge, one pass, at
-# SLOW_SECTIONS, T_REF, VDDL_LOW, X into CMAX: pass = X crossed 50 % once per input edge, switched and its 20-80 %
-# transition <= X_TRAN (buffer_candidate_ lines); the slew benches at the Liberty corners (the slew-energy ratio, a miss
+# SLOW_SECTIONS, T_REF, VDDL_LOW, and with step 4b's cold bench in two passes at COLD_SEARCH_SECTIONS, COLD_TEMP, VDDL_LOW,
+# X into CMAX: pass = X crossed 50 % once per slowest input edge, switched at both and its 20-80 % transitions <= X_TRAN
+# (buffer_candidate_ lines; the sharpening stage at the VDDH knees gave X a 0.58 ns fall into 50 fF at ss -40 C 0.3 V,
+# 0.34 ns at most with the slowest edge at 27 C); the slew benches at the Liberty corners (the slew-energy ratio, a miss
 # past the spec's limit); then behind the chain (search_rows). A candidate is picked only when it passed with X's
 # transition <= BUF_MARGIN x X_TRAN; among those, fewest misses, lowest energy, then smallest gate area (choose)
 proc buffer_step {tag title vars} {
@@ -1033,18 +1035,41 @@ proc buffer_step {tag title vars} {
         if {![fits $sz]} { r "candidate_$vn skipped: past the layout limits ([join [lay_why $sz] {; }])"; continue }
         dict set use $vn $sz
     }
+    global COLD_SEARCH_SECTIONS COLD_TEMP COLD_HOLD COLD_MAXSTEP BP_WIN_COLD BP_DT_COLD T_HOLD DELAY_MAX
     set keep $SECTIONS; set SECTIONS $SLOW_SECTIONS
     set recs [buf_make ${tag}x $use [list $VDDL_LOW] [list $CMAX] [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW]
-    set SECTIONS $keep
+    # the cold conditions as step 4b judges them: 1 us edges, hold COLD_HOLD, pass 1 (X's edges located), then pass 2
+    # among breakpoints BP_DT_COLD apart over +- BP_WIN_COLD around them
+    set SECTIONS $COLD_SEARCH_SECTIONS
+    set keeph $T_HOLD; set T_HOLD $COLD_HOLD
+    set ::BP_ALWAYS 1
+    set recc1 [buf_make ${tag}c $use [list $VDDL_LOW] [list $CMAX] [list $COLD_TEMP] "" $COLD_MAXSTEP]
+    unset ::BP_ALWAYS
+    set T_HOLD $keeph; set SECTIONS $keep
     set srecs [slew_make ${tag}y $use]
-    set out [run_decks [concat [dict keys $recs] [join [lmap rc [dict values $srecs] {dict keys $rc}]]]]
+    set out [run_decks [concat [dict keys $recs] [dict keys $recc1] [join [lmap rc [dict values $srecs] {dict keys $rc}]]]]
     set res [buf_read $out $recs]
     meters $res
     lassign [slew_read $out $srecs] sres smet
     meters $smet
+    set T_HOLD $COLD_HOLD
+    set resc1 [buf_read $out $recc1]
+    meters $resc1
+    set ::wins [dict create]
+    set keepw $::BP_WIN; set ::BP_WIN $BP_WIN_COLD
+    set bpc [edge_windows [pass1_edges $resc1] $COLD_TEMP $BP_DT_COLD]
+    set ::BP_WIN $keepw
+    set SECTIONS $COLD_SEARCH_SECTIONS
+    set ::BP_ALWAYS 1
+    set recc2 [buf_make ${tag}w $use [list $VDDL_LOW] [list $CMAX] [list $COLD_TEMP] "" $COLD_MAXSTEP $bpc]
+    unset ::BP_ALWAYS
+    set resc [buf_read [run_decks [dict keys $recc2]] $recc2]
+    set T_HOLD $keeph; set SECTIONS $keep
+    meters $resc
     r "# $title; slowest input edge ([fmt [expr {$::T_SLOW*1e3}]] ms 20-80 %, one pass, max step [fmt [expr {$MAXSTEP_SLOW*1e6}]] us) at $SLOW_SECTIONS\
- $T_REF C $VDDL_LOW V, X load [fmt [expr {$CMAX*1e15}]] fF: pass = X crosses 50 % once per input edge and its 20-80 % transition <= X_TRAN\
- ([fmt [expr {$X_TRAN*1e9}]] ns); slew_energy_ratio = energy per edge at the slowest over the fastest index_1 slew, the worse edge and\
+ $T_REF C $VDDL_LOW V, and step 4b's cold bench (1 us edges, two passes) at $COLD_SEARCH_SECTIONS $COLD_TEMP C $VDDL_LOW V, X load\
+ [fmt [expr {$CMAX*1e15}]] fF: pass = X crosses 50 % once per slowest input edge, switches at both (cold: step 4b's judge, edges\
+ resolved) and its 20-80 % transitions <= X_TRAN ([fmt [expr {$X_TRAN*1e9}]] ns); slew_energy_ratio = energy per edge at the slowest over the fastest index_1 slew, the worse edge and\
  Liberty corner (step 4e's bench; a miss past the spec's limit); ([dict size $use] candidates)"
     set extra [dict create]; set elig [dict create]
     dict for {vn sz} $use {
@@ -1055,11 +1080,23 @@ proc buffer_step {tag title vars} {
             if {![once_ok $d]} { set o 0 }
             foreach q {sr sf} { set w [expr {[dict exists $d $q] ? max($w,[dict get $d $q]) : 1e99}] }
         }
-        set pass [expr {$sw && $w <= $X_TRAN}]
+        # the cold conditions (step 4b's judge with its delay limit, X's edges resolved in pass 2)
+        set keepd $DELAY_MAX; set DELAY_MAX [expr {$COLD_HOLD/4.0}]
+        set wc 0; set cw 1
+        foreach s $COLD_SEARCH_SECTIONS {
+            set key [list $vn $s $COLD_TEMP $VDDL_LOW $CMAX]
+            set d [dict get $resc $key]
+            if {![buf_judge $d] || ![resolved $key $d]} { set cw 0 }
+            foreach q {sr sf} { set wc [expr {[dict exists $d $q] ? max($wc,[dict get $d $q]) : 1e99}] }
+        }
+        set DELAY_MAX $keepd
+        set pass [expr {$sw && $cw && max($w,$wc) <= $X_TRAN}]
+        set w27 $w; set w [expr {max($w,$wc)}]
         lassign [slew_worst $sres $vn] ratio rc
         if {![target_ok $SLEW_RATIO_FIG lib $ratio]} { dict set extra $vn [list $SLEW_RATIO_FIG] }
         dict set elig $vn [expr {$pass && $w <= $BUF_MARGIN*$X_TRAN}]
-        r "buffer_candidate_$vn pass $pass worst_x_transition_ns [fmt [expr {$w*1e9}]] one_crossing_per_edge [expr {$o ? "yes" : "no"}]\
+        r "buffer_candidate_$vn pass $pass worst_x_transition_ns [fmt [expr {$w*1e9}]] slowest_edge_x_transition_ns [fmt [expr {$w27*1e9}]]\
+ cold_x_transition_ns [fmt [expr {$wc*1e9}]] cold_switched [expr {$cw ? "yes" : "no"}] one_crossing_per_edge [expr {$o ? "yes" : "no"}]\
  slew_energy_ratio [expr {$ratio eq "NA" ? "NA" : [format %.3f $ratio]}] at $rc gate_area_um2 [format %.3f [area $sz]]"
     }
     set rows [search_rows $tag "$title: behind the VDDL chain, tt $T_REF C VDDL $VDDL_LOW V (slew-energy misses carried)" $use 1 $extra]
