@@ -20,7 +20,7 @@
 *     drive S5 -> X      MNX/MPX (X = A)
 .SUBCKT lsclk_1 A VDDL VDDH VGND X
 *.PININFO A:I VDDL:I VDDH:I VGND:I X:O
-MMNA AB A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.35 mult=1
+MMNA AB A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.5 mult=1
 MMPA AB A VDDL VDDL pfet_01v8 m=1 w=0.42 l=0.15 mult=1
 MMN1 N0 A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.2 mult=1
 MMNK1 N1 VDDL N0 VGND nfet_01v8_lvt m=1 w=0.84 l=0.15 mult=1
@@ -29,7 +29,7 @@ MMP2 M M VDDH VDDH pfet_01v8 m=2 w=0.84 l=0.5 mult=1
 MMP1 N1 M VDDH VDDH pfet_01v8 m=1 w=0.42 l=1.25 mult=1
 MMP3 Y N1 M VDDH pfet_01v8_hvt m=1 w=0.42 l=0.75 mult=1
 MMPO S1 Y VDDH VDDH pfet_01v8_hvt m=1 w=0.42 l=1.0 mult=1
-MMNO S1 Y F1 VGND nfet_01v8 m=1 w=0.42 l=0.5 mult=1
+MMNO S1 Y F1 VGND nfet_01v8 m=1 w=0.42 l=0.25 mult=1
 MMNK F1 VDDL F0 VGND nfet_01v8_lvt m=2 w=1.12 l=0.15 mult=1
 MMNH F0 A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.15 mult=1
 MMPB S2 S1 VDDH VDDH pfet_01v8_hvt m=1 w=0.42 l=0.25 mult=1
@@ -42,7 +42,7 @@ MMPCY H3 Y VDDH VDDH pfet_01v8_hvt m=1 w=0.42 l=0.18 mult=1
 MMPC S3 S2 H3 VDDH pfet_01v8_hvt m=1 w=0.42 l=0.18 mult=1
 MMNC S3 S2 F3 VGND nfet_01v8 m=1 w=0.42 l=0.18 mult=1
 MMNCY F3 Y VGND VGND nfet_01v8 m=1 w=0.42 l=0.18 mult=1
-MMPA3 S3 S4 VDDH VDDH pfet_01v8_hvt m=1 w=0.42 l=1.0 mult=1
+MMPA3 S3 S4 VDDH VDDH pfet_01v8_hvt m=1 w=0.42 l=0.75 mult=1
 MMND S4 S3 VGND VGND nfet_01v8 m=1 w=0.42 l=0.5 mult=1
 MMPD S4 S3 VDDH VDDH pfet_01v8_hvt m=1 w=0.84 l=0.5 mult=1
 MMNE S5 S4 VGND VGND nfet_01v8 m=2 w=0.42 l=0.5 mult=1
