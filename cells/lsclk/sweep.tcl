@@ -8,11 +8,11 @@
 # On the sizing engine cells/sizing.tcl (the CLI, settings, ngspice runner, parsers, Ion/Ioff decks, charge-metered
 # benches and judges, merged decks, the slowest-edge passes, the -check head and tail): this file lays the lsclk
 # bench and the VDDL chain bench over it and holds lsclk's search and verification.
-# Circuit (cells/lsclk/spec.tcl; the form B2 of cells/lsclk/study.md with a cascoded input; device names fixed, the
-# layout is drawn from them): VDDL inverter MNA/MPA (A -> AB); lvt input nfet MN1 (gate A, drain N0) under the cascode
-# MNK1 (gate VDDL, N0 -> N1); lvt MN2 (gate AB, drain Y); Wilson mirror MP2 (diode VDDH -> M), MP1 (gate M, VDDH -> N1),
-# MP3 (gate N1, M -> Y). The cut-path VDDH buffer: stage 1 Y -> S1 (MPO; MNO footed through the cascode MNK, gate
-# VDDL, by MNH, gate A), stage 2 S1 -> S2 (MPB; MNB footed by MNH2, gate AB), the S1/S2 latch MNS1A-C (gates S2, S3,
+# Circuit (cells/lsclk/spec.tcl; the form B2 of cells/lsclk/study.md, its input device cascoded and shared by the
+# mirror and stage 1's foot; device names fixed, the layout is drawn from them): VDDL inverter MNA/MPA (A -> AB); lvt
+# input nfet MN1 (gate A, drain N0) under the cascodes MNK1 (gate VDDL, N0 -> N1) and MNK (gate VDDL, N0 -> F1); lvt
+# MN2 (gate AB, drain Y); Wilson mirror MP2 (diode VDDH -> M), MP1 (gate M, VDDH -> N1), MP3 (gate N1, M -> Y). The
+# cut-path VDDH buffer: stage 1 Y -> S1 (MPO; MNO footed by MN1 through the cascode MNK), stage 2 S1 -> S2 (MPB; MNB footed by MNH2, gate AB), the S1/S2 latch MNS1A-C (gates S2, S3,
 # Y), stage 3 S2 -> S3 clocked by Y (head MPCY and MPC, MNC and foot MNCY), the S3/S4 latch (MND/MPD with the keeper
 # MPA3, gate S4), S4 -> S5 (MNE/MPE, the sharpening stage) and the drive S5 -> X (MNX/MPX). X = A.
 # Method (the subthreshold computing thesis, sections "Sizing strategy for the full custom cell library" and
@@ -30,8 +30,8 @@
 #      Candidates past the layout limits (LAY_*, fits) or with a device on a model-bin artefact are never used.
 #      3a the input side: (1) inverter candidates x MN1 L with 1 us ramps: static current, Cin from A's charge meter
 #      at tt 27 C and where Cin peaks (ff/fs 50 C); (2) those with the fewest misses behind the VDDL chain
-#      (char/vddl_chain.sp: delay, DCD, kickback, energy with a real VDDL edge); (3) the input cascode MNK1; (4) the
-#      stage-1 foot MNH (on A) with its cascode MNK; (3) and (4) behind the chain.
+#      (char/vddl_chain.sp: delay, DCD, kickback, energy with a real VDDL edge); (3) the input cascode MNK1; (4) stage
+#      1's cascode MNK (its foot is MN1); (3) and (4) behind the chain.
 #      3b the Wilson mirror (K = MP2/MP1 by MP1's L, MP3's L; MP3 hvt) behind the chain.
 #      3c the cut-path buffer, each a set of buffer candidates: (1) the sharpening stage MNE/MPE and the drive MNX/MPX,
 #      (2) the stage-1/2 feet (MNH2's W, nf, L; MNO's L), (3) the latch keeper MPA3 (its L). Each candidate with the
@@ -107,10 +107,19 @@ set SLEW_RATIO_FIG slew_energy_ratio   ;# the spec's target it is judged on (con
 set LAY_NF_MIN 1        ;# fingers per device: 1 or 2 (half rows 2.7 um tall)
 set LAY_NF_MAX 2
 set LAY_W_MIN  0.42     ;# um per finger, the kit's narrowest for these flavours
-set LAY_BUF_N  {MNO MNB MNS1A MNS1B MNS1C MNC MNCY MND MNE MNX}   ;# the buffer's nfets (stdcell-row nfets) ...
+set LAY_BUF_N  {MNE MNX}   ;# the bottom half row's buffer nfets ...
 set LAY_BUF_NWF_MAX 0.65  ;# ... at most this many um per finger (ndiff 0.34 from the VDDH well)
+set LAY_TOP_N  {MNO MNB MNS1A MNS1B MNS1C MNC MNCY MND}   ;# the top half row's nfets ...
+set LAY_TOP_NWF_MAX 0.525 ;# ... at most this (the tracks T1, T2 and the pad row between the Y track and them)
+set LAY_NF_ONE {MNA MPA MN1 MNK1 MP1 MP3 MPO MNO MPB MNB MNS1A MNS1B MNS1C MPCY MPC MNC MNCY MPA3 MND MPD}   ;# one finger
+set LAY_NF_TWO {MNK}      ;# two fingers (its N0 columns on both sides of F1)
+set LAY_CASC   {MNK1 MNK} ;# the cascodes: their VDDL pad under the VDDL track ...
+set LAY_CASC_WF_MAX 1.14  ;# ... at most this many um per finger
+set LAY_TOPLVT {MN2 MNH2} ;# the top row's lvt nfets beside the VDDL well: one w per finger (their AB pads on one row) ...
+set LAY_TOPLVT_WF_MAX 0.84 ;# ... at most this (the widest drawn and checked)
+set LAY_PAIRS  {{MN1 MNA}} ;# two devices on one diffusion: one W and flavour
 set LAY_PWF_MAX 1.2     ;# um per finger of every pfet
-set LAY_LVT    {MNA MN1 MNK1 MN2 MNK MNH MNH2}   ;# the only devices that may be lvt (the well-less gaps beside the
+set LAY_LVT    {MNA MN1 MNK1 MN2 MNK MNH2}   ;# the only devices that may be lvt (the well-less gaps beside the
                         ;# VDDL island), nfet_01v8_lvt or nfet_01v8 ...
 set LAY_LVT_WF_MAX 1.2  ;# ... up to this many um per finger there
 set LAY_BUF_P  {MPO MPB MPCY MPC MPA3 MPD MPE MPX}   ;# the buffer's pfets: pfet_01v8_hvt (one HVTP band)
@@ -120,6 +129,7 @@ set LAY_STACKS {{MNS1A MNS1B MNS1C} {MNC MNCY} {MPCY MPC}}   ;# series devices d
 # the reasons sizes sz break the layout limits (empty: within them)
 proc lay_why {sz} {
     global LAY_NF_MIN LAY_NF_MAX LAY_W_MIN LAY_BUF_N LAY_BUF_NWF_MAX LAY_PWF_MAX LAY_LVT LAY_LVT_WF_MAX LAY_BUF_P LAY_FLAVOUR LAY_STACKS
+    global LAY_TOP_N LAY_TOP_NWF_MAX LAY_NF_ONE LAY_NF_TWO LAY_CASC LAY_CASC_WF_MAX LAY_TOPLVT LAY_TOPLVT_WF_MAX LAY_PAIRS
     set why {}
     dict for {m p} $sz {
         set fl [dict get $p dev]; set nf [dict get $p nf]
@@ -130,12 +140,25 @@ proc lay_why {sz} {
         if {[string match p* $fl] && $wf > $LAY_PWF_MAX + 1e-9} { lappend why "$m w/nf $wf > $LAY_PWF_MAX" }
         if {$m in $LAY_BUF_N && $wf > $LAY_BUF_NWF_MAX + 1e-9} { lappend why "$m w/nf $wf > $LAY_BUF_NWF_MAX" }
         if {$m in $LAY_LVT && $wf > $LAY_LVT_WF_MAX + 1e-9} { lappend why "$m w/nf $wf > $LAY_LVT_WF_MAX" }
+        if {$m in $LAY_TOP_N && $wf > $LAY_TOP_NWF_MAX + 1e-9} { lappend why "$m w/nf $wf > $LAY_TOP_NWF_MAX" }
+        if {$m in $LAY_NF_ONE && $nf != 1} { lappend why "$m nf $nf (one finger)" }
+        if {$m in $LAY_NF_TWO && $nf != 2} { lappend why "$m nf $nf (two fingers)" }
+        if {$m in $LAY_CASC && $wf > $LAY_CASC_WF_MAX + 1e-9} { lappend why "$m w/nf $wf > $LAY_CASC_WF_MAX" }
+        if {$m in $LAY_TOPLVT && $wf > $LAY_TOPLVT_WF_MAX + 1e-9} { lappend why "$m w/nf $wf > $LAY_TOPLVT_WF_MAX" }
         if {$m in $LAY_BUF_P && $fl ne "pfet_01v8_hvt"} { lappend why "$m $fl (buffer pfets pfet_01v8_hvt)" }
         if {[dict exists $LAY_FLAVOUR $m] && $fl ne [dict get $LAY_FLAVOUR $m]} { lappend why "$m $fl (not [dict get $LAY_FLAVOUR $m])" }
     }
     foreach st $LAY_STACKS {
         set ws [lsort -unique [lmap m $st { expr {[dict exists $sz $m] ? "[dict get $sz $m w]/[dict get $sz $m nf]" : "none"} }]]
         if {[llength $ws] != 1 || $ws eq "none"} { lappend why "stack [join $st =] W/nf [join $ws ,]" }
+    }
+    foreach pr [concat $LAY_PAIRS [list $LAY_TOPLVT]] {
+        set ws [lsort -unique [lmap m $pr { expr {[dict exists $sz $m] ? [format %.4f [expr {double([dict get $sz $m w])/[dict get $sz $m nf]}]] : "none"} }]]
+        if {[llength $ws] != 1 || $ws eq "none"} { lappend why "one row or diffusion [join $pr =] w/nf [join $ws ,]" }
+    }
+    foreach pr $LAY_PAIRS {
+        set fs [lsort -unique [lmap m $pr { expr {[dict exists $sz $m] ? [dict get $sz $m dev] : "none"} }]]
+        if {[llength $fs] != 1} { lappend why "one diffusion [join $pr =] flavours [join $fs ,]" }
     }
     return $why
 }
@@ -151,24 +174,24 @@ set INV_MIN_RATIO 2.0  ;# worst-corner min(Ion_n/Ioff_p, Ion_p/Ioff_n) an invert
 set NETS {
     MNA {AB A VGND VGND}   MPA {AB A VDDL VDDL}   MN1 {N0 A VGND VGND}   MNK1 {N1 VDDL N0 VGND}
     MN2 {Y AB VGND VGND}   MP2 {M M VDDH VDDH}    MP1 {N1 M VDDH VDDH}   MP3 {Y N1 M VDDH}
-    MPO {S1 Y VDDH VDDH}   MNO {S1 Y F1 VGND}     MNK {F1 VDDL F0 VGND}  MNH {F0 A VGND VGND}
+    MPO {S1 Y VDDH VDDH}   MNO {S1 Y F1 VGND}     MNK {F1 VDDL N0 VGND}
     MPB {S2 S1 VDDH VDDH}  MNB {S2 S1 F2 VGND}    MNH2 {F2 AB VGND VGND}
     MNS1A {S1 S2 G1 VGND}  MNS1B {G1 S3 G2 VGND}  MNS1C {G2 Y VGND VGND}
     MPCY {H3 Y VDDH VDDH}  MPC {S3 S2 H3 VDDH}    MNC {S3 S2 F3 VGND}    MNCY {F3 Y VGND VGND}
     MPA3 {S3 S4 VDDH VDDH} MND {S4 S3 VGND VGND}  MPD {S4 S3 VDDH VDDH}
     MNE {S5 S4 VGND VGND}  MPE {S5 S4 VDDH VDDH}  MNX {X S5 VGND VGND}   MPX {X S5 VDDH VDDH}
 }
-# the reference sizes {flavour L W nf} while a coordinate is searched: the committed starting point (the study's form B2
-# with the input cascode MNK1, MNH 0.42/0.15, MNA L 0.35; cells/lsclk/study.md) until a step picks
+# the reference sizes {flavour L W nf} while a coordinate is searched: the starting point until a step picks (this
+# sweep's picks for the earlier form with a separate foot MNH on A, its MNH taken out and MNK's source on N0)
 set REF {
-    MNA {nfet_01v8_lvt 0.35 0.42 1}  MPA {pfet_01v8 0.15 0.42 1}  MN1 {nfet_01v8_lvt 0.2 0.42 1}
+    MNA {nfet_01v8_lvt 0.5 0.42 1}  MPA {pfet_01v8 0.15 0.42 1}  MN1 {nfet_01v8_lvt 0.2 0.42 1}
     MNK1 {nfet_01v8_lvt 0.15 0.84 1}  MN2 {nfet_01v8_lvt 0.5 1.68 2}  MP2 {pfet_01v8 0.5 1.68 2}
     MP1 {pfet_01v8 1.25 0.42 1}  MP3 {pfet_01v8_hvt 0.75 0.42 1}
-    MPO {pfet_01v8_hvt 1.0 0.42 1}  MNO {nfet_01v8 0.5 0.42 1}  MNK {nfet_01v8_lvt 0.15 2.24 2}  MNH {nfet_01v8_lvt 0.15 0.42 1}
+    MPO {pfet_01v8_hvt 1.0 0.42 1}  MNO {nfet_01v8 0.25 0.42 1}  MNK {nfet_01v8_lvt 0.15 2.24 2}
     MPB {pfet_01v8_hvt 0.25 0.42 1}  MNB {nfet_01v8 0.15 0.42 1}  MNH2 {nfet_01v8_lvt 0.2 1.68 2}
     MNS1A {nfet_01v8 0.18 0.42 1}  MNS1B {nfet_01v8 0.18 0.42 1}  MNS1C {nfet_01v8 0.18 0.42 1}
     MPCY {pfet_01v8_hvt 0.18 0.42 1}  MPC {pfet_01v8_hvt 0.18 0.42 1}  MNC {nfet_01v8 0.18 0.42 1}  MNCY {nfet_01v8 0.18 0.42 1}
-    MPA3 {pfet_01v8_hvt 1.0 0.42 1}  MND {nfet_01v8 0.5 0.42 1}  MPD {pfet_01v8_hvt 0.5 0.84 1}
+    MPA3 {pfet_01v8_hvt 0.75 0.42 1}  MND {nfet_01v8 0.5 0.42 1}  MPD {pfet_01v8_hvt 0.5 0.84 1}
     MNE {nfet_01v8 0.5 0.84 2}  MPE {pfet_01v8_hvt 0.5 1.68 2}  MNX {nfet_01v8 0.18 1.16 2}  MPX {pfet_01v8_hvt 0.2 2.32 2}
 }
 # the sizes dict of geometries g (device -> {flavour L W nf}) with the nets of NETS
@@ -723,7 +746,10 @@ proc lsclk_verify_report {} { uplevel #0 {
     r "max_device_w_um $wmax"
     r "layout_limits nf $LAY_NF_MIN-$LAY_NF_MAX w_per_finger_min $LAY_W_MIN buffer_nfets [join $LAY_BUF_N ,] buffer_nfet_w_per_finger_max $LAY_BUF_NWF_MAX\
  pfet_w_per_finger_max $LAY_PWF_MAX lvt_only [join $LAY_LVT ,] lvt_w_per_finger_max $LAY_LVT_WF_MAX buffer_pfets_hvt [join $LAY_BUF_P ,]\
- flavours [join [lmap {m f} $LAY_FLAVOUR {list $m=$f}] ,] one_w_per_stack [join [lmap s $LAY_STACKS {join $s =}] ,]"
+ flavours [join [lmap {m f} $LAY_FLAVOUR {list $m=$f}] ,] one_w_per_stack [join [lmap s $LAY_STACKS {join $s =}] ,]\
+ top_nfets [join $LAY_TOP_N ,] top_nfet_w_per_finger_max $LAY_TOP_NWF_MAX one_finger [join $LAY_NF_ONE ,] two_fingers [join $LAY_NF_TWO ,]\
+ cascodes [join $LAY_CASC ,] cascode_w_per_finger_max $LAY_CASC_WF_MAX top_lvt [join $LAY_TOPLVT =] top_lvt_w_per_finger_max $LAY_TOPLVT_WF_MAX\
+ one_diffusion [join [lmap s $LAY_PAIRS {join $s =}] ,]"
     set lw [lay_why $SZ]
     r "layout_limits_met [expr {[llength $lw] ? "no" : "yes"}][expr {[llength $lw] ? " past [join $lw {; }]" : ""}]"
     edges_lines $edges
@@ -781,7 +807,9 @@ if {[info exists CASES]} {
  targets: cells/lsclk/spec.tcl [join $TARGETS {; }] (kickback also: A never recrosses 50 %; lib = the Liberty corners\
  [join [dict keys $::corners::liberty] {, }]); layout: nf $LAY_NF_MIN-$LAY_NF_MAX, w/nf >= $LAY_W_MIN, buffer nfets\
  [join $LAY_BUF_N ,] w/nf <= $LAY_BUF_NWF_MAX, pfets w/nf <= $LAY_PWF_MAX, lvt only [join $LAY_LVT ,] (w/nf <= $LAY_LVT_WF_MAX),\
- buffer pfets [join $LAY_BUF_P ,] pfet_01v8_hvt, [join [lmap {m f} $LAY_FLAVOUR {list $m $f}] {, }], one W per stack [join [lmap s $LAY_STACKS {join $s =}] {, }]"
+ buffer pfets [join $LAY_BUF_P ,] pfet_01v8_hvt, [join [lmap {m f} $LAY_FLAVOUR {list $m $f}] {, }], one W per stack [join [lmap s $LAY_STACKS {join $s =}] {, }],\
+ top-row nfets [join $LAY_TOP_N ,] w/nf <= $LAY_TOP_NWF_MAX, one finger [join $LAY_NF_ONE ,], two fingers [join $LAY_NF_TWO ,], cascodes\
+ [join $LAY_CASC ,] w/nf <= $LAY_CASC_WF_MAX, [join $LAY_TOPLVT =] one w/nf <= $LAY_TOPLVT_WF_MAX, one W and flavour [join [lmap s $LAY_PAIRS {join $s =}] {, }]"
     lappend out "cases $n"
     if {$n == 0} { lappend fails "no cases" }
     lappend out [expr {[llength $fails] ? "RESULT FAIL [join $fails ,]" : "RESULT PASS"}]
@@ -859,9 +887,8 @@ set CIN_GROUP 6                                  ;# variants per Cin deck (18 in
                                                  ;# sets the time steps of the whole deck)
 set MN1_LS  {0.15 0.2 0.25}                      ;# MN1 L, W = WMIN: A's load; the lvt 0.3 V current per um rises with L from
                                                  ;# 0.15 (halo) while the gate area on A grows
-set MNK1_CONF {{0.42 1} {0.84 1} {1.68 2}}       ;# the input cascode MNK1 (nfet_01v8_lvt, L LMIN, gate VDDL: not on A) W nf
-set MNH_WS  {0.42 0.56 0.84}                     ;# the stage-1 foot MNH (nfet_01v8_lvt, L LMIN: the most Ion per gate area on A) W
-set MNK_CONF {{1.12 2} {2.24 2}}                 ;# its cascode MNK (nfet_01v8_lvt, L LMIN, gate VDDL) W nf
+set MNK1_CONF {{0.42 1} {0.84 1} {1.12 1}}       ;# the input cascode MNK1 (nfet_01v8_lvt, L LMIN, gate VDDL: not on A) W nf
+set MNK_CONF {{1.12 2} {1.68 2} {2.24 2}}        ;# stage 1's cascode MNK (nfet_01v8_lvt, L LMIN, gate VDDL: not on A) W nf
 set MP1_LS  {1.0 1.25 1.5}                       ;# MP1 L (pfet_01v8 W WMIN): K = MP2/MP1 = 8, 10, 12 with MP2 1.68/0.5 x 2
 set MP3_LS  {0.75 1.0}                           ;# MP3 L (pfet_01v8_hvt W WMIN; hvt W 0.42 at L 0.35-0.5: bin artefacts)
 set MPA3_LS {0.75 1.0 1.5 2.0}                   ;# the S3/S4 latch keeper MPA3 L (pfet_01v8_hvt W WMIN: a keeper against nA)
@@ -1144,17 +1171,17 @@ set p [choose [search_rows s3k "step 3a (3): input cascode MNK1 ($nlvt L [dict g
  behind the VDDL chain, tt $T_REF C, VDDL $VDDL_LOW V" $vars 1]]
 r "input_cascode_pick $p"
 take $p
-# (4): the stage-1 foot MNH (gate A: on A's capacitance; its nA is the rise's S1 pull-down until the S1/S2 latch takes over)
-# with its cascode MNK (gate VDDL: F0 kept still when the latch snaps)
+# (4): stage 1's cascode MNK (N0 -> F1, gate VDDL): its foot is MN1 itself, so F1 pulls S1 down at MN1's nA shared with
+# the mirror's branch until the S1/S2 latch takes over; a wider cascode keeps N0 lower
 set vars [dict create]
-foreach w $MNH_WS { foreach c $MNK_CONF {
+foreach c $MNK_CONF {
     lassign $c kw knf
-    set vn mnhw${w}_mnkw${kw}x$knf
-    dict set vars $vn [variant $vn [list MNH [list $nlvt [dict get $LMIN $nlvt] $w 1] MNK [list $nlvt [dict get $LMIN $nlvt] $kw $knf]]]
-}}
-set p [choose [search_rows s3f "step 3a (4): stage-1 foot MNH ($nlvt L [dict get $LMIN $nlvt], W $MNH_WS, nf 1) x its cascode MNK ($nlvt L\
- [dict get $LMIN $nlvt], W/nf [join [lmap c $MNK_CONF {join $c /}] {, }]) behind the VDDL chain, tt $T_REF C, VDDL $VDDL_LOW V" $vars 1]]
-r "foot_pick $p"
+    set vn mnkw${kw}x$knf
+    dict set vars $vn [variant $vn [list MNK [list $nlvt [dict get $LMIN $nlvt] $kw $knf]]]
+}
+set p [choose [search_rows s3f "step 3a (4): stage 1's cascode MNK ($nlvt L [dict get $LMIN $nlvt], W/nf [join [lmap c $MNK_CONF {join $c /}] {, }]),\
+ its foot MN1, behind the VDDL chain, tt $T_REF C, VDDL $VDDL_LOW V" $vars 1]]
+r "stage1_cascode_pick $p"
 take $p
 # 3b: the Wilson mirror: K = MP2/MP1 by MP1's L (Y charges at K x MN1's current, N1 at 1/K of MN2's), MP3's L
 set vars [dict create]
@@ -1188,7 +1215,7 @@ set mnh2 [geo MNH2]; set mno [geo MNO]
 set FEET [dict create \
     f_h2w[lindex $mnh2 2]x[lindex $mnh2 3]L[lindex $mnh2 1]_moL[lindex $mno 1] {} \
     f_h2w0.84x1L0.2_moL[lindex $mno 1]  [list MNH2 [list $nlvt 0.2 0.84 1]] \
-    f_h2w2.4x2L0.2_moL[lindex $mno 1]   [list MNH2 [list $nlvt 0.2 2.4 2]] \
+    f_h2w1.68x2L0.25_moL[lindex $mno 1] [list MNH2 [list $nlvt 0.25 1.68 2]] \
     f_h2w1.68x2L0.15_moL[lindex $mno 1] [list MNH2 [list $nlvt 0.15 1.68 2]] \
     f_h2w[lindex $mnh2 2]x[lindex $mnh2 3]L[lindex $mnh2 1]_moL0.25 [list MNO [list $nsd 0.25 $WMIN 1]] ]
 set vars [dict create]
@@ -1233,14 +1260,15 @@ write_sizes lsclk_1 $SZ [list \
     {constants (X_TRAN, EXT_RATIO, the benches' edges, holds and step control) live in cells/sizing.tcl, lsclk's own (the} \
     {layout limits LAY_*, the candidate sets, the chain and cold benches) in cells/lsclk/sweep.tcl.} \
     {w is the total width, nf the number of fingers (w/nf per finger).} \
-    {Circuit (cut-path Wilson-mirror shifter, form B2 of cells/lsclk/study.md with a cascoded input, cells/lsclk/spec.tcl):} \
-    {VDDL inverter MNA/MPA makes AB (MPA in its own VDDL well); lvt input nfet MN1 (gate A) pulls N1 through the cascode} \
-    {MNK1 (gate VDDL); lvt MN2 (gate AB) pulls Y down; MP2 diode VDDH -> M, MP1 (gate M) mirrors it into N1, MP3 (gate} \
-    "N1) M -> Y (K = MP2/MP1 = [format %.3g $K]). Buffer, every stage cut while its input moves slowly: stage 1 Y -> S1 (MPO; MNO footed" \
-    {through the cascode MNK by MNH, gate A), stage 2 S1 -> S2 (MPB; MNB footed by MNH2, gate AB), the S1/S2 latch MNS1A-C} \
+    {Circuit (cut-path Wilson-mirror shifter, form B2 of cells/lsclk/study.md with a cascoded input device shared by the mirror} \
+    {and stage 1's foot, cells/lsclk/spec.tcl): VDDL inverter MNA/MPA makes AB (MPA in its own VDDL well); lvt input nfet} \
+    {MN1 (gate A, drain N0) pulls N1 through the cascode MNK1 and F1 through the cascode MNK (gates VDDL); lvt MN2 (gate AB)} \
+    {pulls Y down; MP2 diode VDDH -> M, MP1 (gate M) mirrors it into N1, MP3 (gate N1) M -> Y} \
+    "(K = MP2/MP1 = [format %.3g $K]). Buffer, every stage cut while its input moves slowly: stage 1 Y -> S1 (MPO; MNO footed" \
+    {by MN1 through MNK), stage 2 S1 -> S2 (MPB; MNB footed by MNH2, gate AB), the S1/S2 latch MNS1A-C} \
     {(gates S2, S3, Y), stage 3 S2 -> S3 clocked by Y (MPCY/MPC, MNC/MNCY), the S3/S4 latch (MND/MPD, keeper MPA3), then} \
     {S4 -> S5 (MNE/MPE) and the drive S5 -> X (MNX/MPX). X = A. Steps: the VDDL inverter from the leakage balance (2), the} \
-    {input side, cascodes and foot (3a), the mirror (3b), the buffer for the slowest input edge and the targets (3c).}]
+    {input side and cascodes (3a), the mirror (3b), the buffer for the slowest input edge and the targets (3c).}]
 
 finish [verdict_why $SZ [chain_why]]
 puts [join $rpt \n]
