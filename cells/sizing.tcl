@@ -639,6 +639,8 @@ proc merge_decks {deck subs} {
 # sets: prefix {recs ...} ...; recs: dict sub-deck -> records (buf_make, chain_make). The sub-decks of one prefix named
 # <tag>_<section>_<i>.sp are merged into <prefix>_<section>.sp; all run (JOBS at once) and their output is split:
 # returns dict sub-deck -> its output
+set RETRY_DIVS {1.1 1.2 1.3 1.4}   ;# run_merged: a stopped merged deck runs again at max step / each of these, in turn
+set RETRIES {}
 proc run_merged {sets} {
     set groups [dict create]
     foreach {prefix recs} $sets { foreach rc $recs { foreach d [dict keys $rc] {
@@ -647,7 +649,34 @@ proc run_merged {sets} {
     }}}
     dict for {m subs} $groups { merge_decks $m $subs }
     set out [dict create]
-    dict for {m txt} [run_decks [dict keys $groups]] {
+    set runs [run_decks [dict keys $groups]]
+    # a merged deck ngspice stopped ("timestep too small" at a latch's sub-ns flip under the finer truncation control)
+    # runs again with every tran line's maximum step divided by RETRY_DIVS[i], in turn (a count, not a time), until one
+    # finishes; the finished run replaces it and ::RETRIES records it (the report's retried_deck lines); none: its
+    # measurements stay missing (a failure, never a pass)
+    dict for {m txt} $runs {
+        if {![regexp {Timestep too small|simulation\(s\) aborted} $txt]} continue
+        set f [open [file join $::OUT $m]]; set deck [read $f]; close $f
+        set fixed 0
+        foreach k $::RETRY_DIVS {
+            set lines {}
+            foreach l [split $deck \n] {
+                if {[regexp {^(\s*\.?tran)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $l -> w a b c d rest]} {
+                    set l "$w [expr {$a/$k}] $b $c [expr {$d/$k}]$rest"
+                }
+                lappend lines $l
+            }
+            set m2 [file rootname $m]_retry.sp
+            set f [open [file join $::OUT $m2] w]; puts -nonewline $f [join $lines \n]; close $f
+            set t2 [dict get [run_decks [list $m2]] $m2]
+            if {[regexp {Timestep too small|simulation\(s\) aborted} $t2]} { lappend ::RETRIES "$m max_step/$k stopped"; continue }
+            dict set runs $m $t2
+            lappend ::RETRIES "$m max_step/$k finished"
+            set fixed 1
+            break
+        }
+    }
+    dict for {m txt} $runs {
         set cur ""
         foreach l [split $txt \n] {
             if {[regexp {^@@@ (\S+)$} $l -> s]} { set cur $s; dict set out $s ""; continue }
@@ -888,6 +917,7 @@ proc write_sizes {cell sz head} {
 }
 # the sweep's end: the verdict line, OUT/sizing.rpt, OUT/runtime.rpt (wall time since ::t_start, JOBS)
 proc finish {why} {
+    foreach rt $::RETRIES { r "retried_deck $rt" }
     r [verdict $why]
     file delete [file join $::OUT sizing.rpt.partial]
     set f [open [file join $::OUT sizing.rpt] w]; puts $f [join $::rpt \n]; close $f
