@@ -370,8 +370,9 @@ proc lsclk_1 {outdir {sizes_file ""}} {
     set vt_li [dev::tap n $vt_cx $vt_cy]
     set yI1 [expr {$vt_cy + $th + $nw_ntap}]
     lappend taps [list n $vt_cx $vt_cy]
-    # (the VDDL track on MPA's source column: its met2 pin's via1 stays under the rail band's clearance there)
-    set y_VL [dev::g [expr {min($y_VL, [lindex [dict get $D(MPA) li] 0 3] - $mcon / 2.0)}]]
+    # (the VDDL track on MPA's source column, no higher than the region cells' (its met2 pin's via1 and the pin's
+    # enclosure of it stay clear of the rail band))
+    set y_VL [dev::g [expr {min($y_VL, [lindex [dict get $D(MPA) li] 0 3] - $mcon / 2.0, [tpl region vddl_y])}]]
     # (MNK1's and MNK's VDDL pad, gate_pad_n over the taller, reaches the track from under it)
     if {$cyVp + $con / 2.0 + $li_con1 > $y_VL + $mcon / 2.0 + 1e-9} { error "MNK or MNK1 too wide per finger: the VDDL pad passes the VDDL track" }
     if {$y_VL - $mcon / 2.0 < $cyVp - $con / 2.0 - 1e-9} { error "MPA too narrow: the VDDL track under the VDDL pad" }
