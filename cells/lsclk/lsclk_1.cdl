@@ -3,14 +3,15 @@
 * kit CDL style: w and l in um, m = fingers, w per finger. Sizes: cells/lsclk/lsclk_1.sizes.tcl
 * (cells/lsclk/sweep.tcl); `tclsh cells/sizes_check.tcl cdl` checks every device against it.
 *   VDDL inverter        MNA/MPA   A -> AB (VDDL pfet in its own VDDL well)
-*   input nfet (lvt)     MN1       gate A, drain N0; cascode MNK1 (gate VDDL) N0 -> N1 keeps N1's 1.8 V
-*                                  swing off A (no Miller charge through MN1's overlap)
+*   input nfet (lvt)     MN1       gate A, drain N0 (with the VDDL inverter, the only gates on A); cascodes
+*                                  MNK1 (N0 -> N1) and MNK (N0 -> F1), gates VDDL, keep the 1.8 V swings of N1 and
+*                                  F1 off A (no Miller charge through MN1's overlap)
 *   pull-down (lvt)      MN2       gate AB, pulls Y down while A is low
 *   Wilson mirror        MP2       diode VDDH -> M (gate = drain = M)
 *                        MP1       gate M, VDDH -> N1: mirrors MP2's current into the input branch
 *                        MP3       gate N1, M -> Y: the feedback; once Y has switched no branch current flows
 *   buffer (no stage conducts through while its input moves slowly):
-*     stage 1 Y -> S1    MPO (pull-up); MNO (pull-down) footed by MNH (gate A) through the cascode MNK (gate VDDL)
+*     stage 1 Y -> S1    MPO (pull-up); MNO (pull-down) through the cascode MNK to N0: footed by MN1 itself
 *     stage 2 S1 -> S2   MPB; MNB footed by MNH2 (gate AB): cut while A is high
 *     S1/S2 latch        MNS1A (gate S2) - MNS1B (gate S3) - MNS1C (gate Y): S1 -> VGND only between S2's rise
 *                        and S3's fall on A's rise
@@ -20,9 +21,9 @@
 *     drive S5 -> X      MNX/MPX (X = A)
 .SUBCKT lsclk_1 A VDDL VDDH VGND X
 *.PININFO A:I VDDL:I VDDH:I VGND:I X:O
-MMNA AB A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.5 mult=1
-MMPA AB A VDDL VDDL pfet_01v8 m=1 w=0.42 l=0.15 mult=1
-MMN1 N0 A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.2 mult=1
+MMNA AB A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.25 mult=1
+MMPA AB A VDDL VDDL pfet_01v8 m=1 w=0.84 l=0.18 mult=1
+MMN1 N0 A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.25 mult=1
 MMNK1 N1 VDDL N0 VGND nfet_01v8_lvt m=1 w=0.84 l=0.15 mult=1
 MMN2 Y AB VGND VGND nfet_01v8_lvt m=2 w=0.84 l=0.5 mult=1
 MMP2 M M VDDH VDDH pfet_01v8 m=2 w=0.84 l=0.5 mult=1
@@ -30,8 +31,7 @@ MMP1 N1 M VDDH VDDH pfet_01v8 m=1 w=0.42 l=1.25 mult=1
 MMP3 Y N1 M VDDH pfet_01v8_hvt m=1 w=0.42 l=0.75 mult=1
 MMPO S1 Y VDDH VDDH pfet_01v8_hvt m=1 w=0.42 l=1.0 mult=1
 MMNO S1 Y F1 VGND nfet_01v8 m=1 w=0.42 l=0.25 mult=1
-MMNK F1 VDDL F0 VGND nfet_01v8_lvt m=2 w=1.12 l=0.15 mult=1
-MMNH F0 A VGND VGND nfet_01v8_lvt m=1 w=0.42 l=0.15 mult=1
+MMNK F1 VDDL N0 VGND nfet_01v8_lvt m=2 w=0.56 l=0.15 mult=1
 MMPB S2 S1 VDDH VDDH pfet_01v8_hvt m=1 w=0.42 l=0.25 mult=1
 MMNB S2 S1 F2 VGND nfet_01v8 m=1 w=0.42 l=0.15 mult=1
 MMNH2 F2 AB VGND VGND nfet_01v8_lvt m=2 w=0.84 l=0.2 mult=1

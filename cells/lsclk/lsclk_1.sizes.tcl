@@ -3,18 +3,19 @@
 # constants (X_TRAN, EXT_RATIO, the benches' edges, holds and step control) live in cells/sizing.tcl, lsclk's own (the
 # layout limits LAY_*, the candidate sets, the chain and cold benches) in cells/lsclk/sweep.tcl.
 # w is the total width, nf the number of fingers (w/nf per finger).
-# Circuit (cut-path Wilson-mirror shifter, form B2 of cells/lsclk/study.md with a cascoded input, cells/lsclk/spec.tcl):
-# VDDL inverter MNA/MPA makes AB (MPA in its own VDDL well); lvt input nfet MN1 (gate A) pulls N1 through the cascode
-# MNK1 (gate VDDL); lvt MN2 (gate AB) pulls Y down; MP2 diode VDDH -> M, MP1 (gate M) mirrors it into N1, MP3 (gate
-# N1) M -> Y (K = MP2/MP1 = 10). Buffer, every stage cut while its input moves slowly: stage 1 Y -> S1 (MPO; MNO footed
-# through the cascode MNK by MNH, gate A), stage 2 S1 -> S2 (MPB; MNB footed by MNH2, gate AB), the S1/S2 latch MNS1A-C
+# Circuit (cut-path Wilson-mirror shifter, form B2 of cells/lsclk/study.md with a cascoded input device shared by the mirror
+# and stage 1's foot, cells/lsclk/spec.tcl): VDDL inverter MNA/MPA makes AB (MPA in its own VDDL well); lvt input nfet
+# MN1 (gate A, drain N0) pulls N1 through the cascode MNK1 and F1 through the cascode MNK (gates VDDL); lvt MN2 (gate AB)
+# pulls Y down; MP2 diode VDDH -> M, MP1 (gate M) mirrors it into N1, MP3 (gate N1) M -> Y
+# (K = MP2/MP1 = 10). Buffer, every stage cut while its input moves slowly: stage 1 Y -> S1 (MPO; MNO footed
+# by MN1 through MNK), stage 2 S1 -> S2 (MPB; MNB footed by MNH2, gate AB), the S1/S2 latch MNS1A-C
 # (gates S2, S3, Y), stage 3 S2 -> S3 clocked by Y (MPCY/MPC, MNC/MNCY), the S3/S4 latch (MND/MPD, keeper MPA3), then
 # S4 -> S5 (MNE/MPE) and the drive S5 -> X (MNX/MPX). X = A. Steps: the VDDL inverter from the leakage balance (2), the
-# input side, cascodes and foot (3a), the mirror (3b), the buffer for the slowest input edge and the targets (3c).
+# input side and cascodes (3a), the mirror (3b), the buffer for the slowest input edge and the targets (3c).
 dict set ::sizes lsclk_1 {
-    MNA {dev nfet_01v8_lvt w 0.42 l 0.5  nf 1 d AB g A  s VGND b VGND}
-    MPA {dev pfet_01v8     w 0.42 l 0.15 nf 1 d AB g A  s VDDL b VDDL}
-    MN1 {dev nfet_01v8_lvt w 0.42 l 0.2  nf 1 d N0 g A  s VGND b VGND}
+    MNA {dev nfet_01v8_lvt w 0.42 l 0.25 nf 1 d AB g A  s VGND b VGND}
+    MPA {dev pfet_01v8     w 0.84 l 0.18 nf 1 d AB g A  s VDDL b VDDL}
+    MN1 {dev nfet_01v8_lvt w 0.42 l 0.25 nf 1 d N0 g A  s VGND b VGND}
     MNK1 {dev nfet_01v8_lvt w 0.84 l 0.15 nf 1 d N1 g VDDL s N0   b VGND}
     MN2 {dev nfet_01v8_lvt w 1.68 l 0.5  nf 2 d Y  g AB s VGND b VGND}
     MP2 {dev pfet_01v8     w 1.68 l 0.5  nf 2 d M  g M  s VDDH b VDDH}
@@ -22,8 +23,7 @@ dict set ::sizes lsclk_1 {
     MP3 {dev pfet_01v8_hvt w 0.42 l 0.75 nf 1 d Y  g N1 s M    b VDDH}
     MPO {dev pfet_01v8_hvt w 0.42 l 1.0  nf 1 d S1 g Y  s VDDH b VDDH}
     MNO {dev nfet_01v8     w 0.42 l 0.25 nf 1 d S1 g Y  s F1   b VGND}
-    MNK {dev nfet_01v8_lvt w 2.24 l 0.15 nf 2 d F1 g VDDL s F0   b VGND}
-    MNH {dev nfet_01v8_lvt w 0.42 l 0.15 nf 1 d F0 g A  s VGND b VGND}
+    MNK {dev nfet_01v8_lvt w 1.12 l 0.15 nf 2 d F1 g VDDL s N0   b VGND}
     MPB {dev pfet_01v8_hvt w 0.42 l 0.25 nf 1 d S2 g S1 s VDDH b VDDH}
     MNB {dev nfet_01v8     w 0.42 l 0.15 nf 1 d S2 g S1 s F2   b VGND}
     MNH2 {dev nfet_01v8_lvt w 1.68 l 0.2  nf 2 d F2 g AB s VGND b VGND}
