@@ -65,7 +65,7 @@ module lsclk_1 (
     buf buf0 (X, A);
 
     specify
-        (A +=> X) = (362.728:362.728:39464.8, 200.637:200.637:18909.9);
+        (A +=> X) = (532.794:532.794:90952.6, 422.375:422.375:28991);
     endspecify
 endmodule
 `endcelldefine

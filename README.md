@@ -44,13 +44,13 @@ up-shifter's study of forms in schematic and writes `build/study/lsclk/study.md`
 | cell | what | views |
 | --- | --- | --- |
 | `lsup_1` | VDDL -> VDDH up-shifter (X = A): diode-limited cross-coupled latch, five-stage VDDH buffer; 33 sites of our double-height site `relay_dh` (0.46 x 5.44 um) | `views/lsup_1.lef`, `views/relay_shift__tt_027C_1v80_0v50.lib`, `views/relay_shift__ss_027C_1v80_0v30.lib`, `views/relay_shift.v`, `views/relay_shift.tlef` (the site), `cells/lsup/lsup_1.cdl`, `cells/lsup/lsup_1.datasheet.md` |
-| `lsclk_1` | VDDL -> VDDH clock up-shifter (X = A) with the lightest VDDL load: Wilson current mirror with a small lvt input nfet, a Schmitt-trigger first VDDH stage (hysteresis: Y moves at nA), four VDDH stages in all; 33 sites | `views/lsclk_1.lef`, the same Liberty and Verilog files, `cells/lsclk/lsclk_1.cdl`, `cells/lsclk/lsclk_1.datasheet.md` |
+| `lsclk_1` | VDDL -> VDDH clock up-shifter (X = A) with the lightest VDDL load: Wilson current mirror whose one small lvt input nfet, cascoded, also foots the first VDDH stage, and a cut-path VDDH buffer (no stage conducts through while its input moves slowly; two latches make X's edges), the form picked in `cells/lsclk/study.md`; 49 sites | `views/lsclk_1.lef`, the same Liberty and Verilog files, `cells/lsclk/lsclk_1.cdl`, `cells/lsclk/lsclk_1.datasheet.md` |
 | `lsdn_1` | VDDH -> VDDL down-shifter (X = A, 0 .. VDDL), powered by VDDL: two VDDL inverters, the first taking the 1.8 V input; a VDDL-region cell (no taps of its own; body pins VPB/VNB as the kit's cells); 3 sites | `views/lsdn_1.lef`, the same Liberty (`level_shifter_type HL`) and Verilog, `cells/lsdn/lsdn_1.cdl`, `cells/lsdn/lsdn_1.datasheet.md` |
 | `tapl_1` | VDDL well tap inside a VDDL region (VDDL ntap, VGND ptaps, no devices; LEF `CLASS CORE WELLTAP`); 1 site | `views/tapl_1.lef`, Liberty (area, pg_pins), Verilog (no signal ports), `cells/tapl/tapl_1.cdl`, `cells/tapl/tapl_1.datasheet.md` |
 | `tapledge_1` | VDDL well tap at a region row's end: its outer side holds the region's one well gap, so hd cells and level shifters may abut it; R0 at the left end, MY at the right; 5 sites | `views/tapledge_1.lef`, as `tapl_1` |
 
 Site counts and sizes above are the committed LEFs' (`views/<cell>.lef`, written by `make views`: lsup_1 at e1237f8,
-lsclk_1 at 405513e, lsdn_1 at bb1a861, tapl_1 and tapledge_1 at 8c41103; `make test` compares them with a fresh build).
+lsclk_1 at c19d284, lsdn_1 at bb1a861, tapl_1 and tapledge_1 at 8c41103; `make test` compares them with a fresh build).
 Every other figure of a cell is on its datasheet and in `reports/acceptance.md`, each naming its run.
 
 ### The VDDL region (`tech/template.tcl`, group `region`)
