@@ -15,7 +15,8 @@
 source [file join [file dirname [info script]] sim_common.tcl]
 
 namespace eval ind {
-    variable fn_steps 4000    ;# function run: max step T / 4000, twice as fine as the session's (T / sim::steps_per_window);
+    variable fn_fine 2        ;# function run: max step T / (fn_fine x the session's steps, sim::fn_steps: T / 4000 where the session
+                              ;# takes T / 2000), twice as fine as the session's;
                               ;# lsclk_1 at tt 0.3 V: energy per cycle 5.84 / 6.31 / 6.49 pJ at T/1000, T/2000, T/4000
     variable st_steps 500     ;# static run: max step hold / 500 ...
     variable idle_bp 400      ;# ... and a breakpoint every T / 400 over L + sim::idle_windows x T after each hold's edge
@@ -32,7 +33,9 @@ namespace eval ind {
     # be ~0; the DCD, a difference of the two delays, gets the delays' tolerance on their sum). The session's own step (T/1000) moved delays 0.15 %, Cin 0.1 %, energy 1.7-2.8 %, kickback 2.3 %
     # against T/10000 (sim_common.tcl); the session integrates charge by meters, this deck by trapezoids. Each
     # stays far below a factor of 2; a swapped edge or input state is caught wherever the two differ by more
-    # than the tolerance (tests/cases/accept_indep_cases.tsv shows both sides).
+    # than the tolerance (tests/cases/accept_indep_cases.tsv shows both sides). The kickback's floor is 0.001 x VDDL
+    # (0.3 mV at 0.3 V): with the cut-path lsclk_1 (a falling kickback of 0.96 mV) 0.002 x VDDL let a halved reading
+    # pass; measured against the session: lsclk_1 0.22 and 0.09 mV, lsup_1 under 0.02 mV.
     variable tol [dict create \
         tpd      {rel 0.02} \
         dcd      {rel_tpd_sum 0.02} \
@@ -40,7 +43,7 @@ namespace eval ind {
         energy   {rel 0.10} \
         idle     {rel 0.03} \
         istat    {rel 0.05 abs 2e-14} \
-        kickback {rel 0.10 abs_va 0.002} \
+        kickback {rel 0.10 abs_va 0.001} \
         swing    {abs_vx 0.02} ]
     variable cref 10e-15      ;# reference capacitor on a copy of V(A): the integration must read it ...
     variable cref_tol 0.005   ;# ... within 0.5 %
@@ -109,7 +112,7 @@ proc ind::integ {ts ys t0 t1} {
 proc ind::mean {ts ys t0 t1} { return [expr {[integ $ts $ys $t0 $t1]/($t1-$t0)}] }
 
 proc ind::run {netlist cell chain cond outdir} {
-    variable fn_steps; variable st_steps; variable idle_bp; variable cref; variable edge_bp_step; variable edge_bp_span
+    variable fn_fine; variable st_steps; variable idle_bp; variable cref; variable edge_bp_step; variable edge_bp_span
     variable settle_bp; variable settle_span
     file mkdir $outdir
     if {![regexp {^([a-z]+)_(\d+)C_(\d)v(\d+)_(\d)v(\d+)$} $cond -> section temp vh1 vh2 vl1 vl2]} { error "condition $cond" }
@@ -175,6 +178,7 @@ proc ind::run {netlist cell chain cond outdir} {
     puts $o "* reference capacitor on a copy of V(A) through its own ammeter\nEr r 0 a 0 1\nVmr r rc 0\nCr rc 0 $cref"
     puts $o "Xd $nets $cell\nCl x 0 5f\nXr x 0 0 [dict get {vddl vlr vddh vhr} $xsup] [dict get {vddl vlr vddh vhr} $xsup] y sky130_fd_sc_hd__inv_1"
     puts $o ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12"
+    set fn_steps [expr {$fn_fine*[sim::fn_steps $section [expr {$vddl}]]}]
     puts $o [format "alter vs dc=1\ntran %.6e %.6e 0 %.6e" [expr {$T/$fn_steps}] $fstop [expr {$T/$fn_steps}]]
     puts $o "wrdata fn.dat v(a) v(x) i(vma) i(vmh) i(vml) i(vmr)\ndestroy all"
     puts $o [format "alter vs dc=0\ntran %.6e %.6e 0 %.6e" [expr {$hold/$st_steps}] $sstop [expr {$hold/$st_steps}]]

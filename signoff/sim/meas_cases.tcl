@@ -140,7 +140,7 @@ proc plan {dir header} {
     set h [open $dir/plan.tsv w]
     puts $h $header
     puts $h "# condition section temp vddh vddl T(s) L(s) hold(s) maxstep_fn maxstep_st fn segments(value,length_s,checked)... st segments..."
-    puts $h "$cond $section $temp $vddh $vddl $T $L $hold [expr {$T/$sim::steps_per_window}] [expr {$hold/$sim::static_steps}] fn [join [lmap s [fn_segs] {join $s ,}] { }] st [join [lmap s [st_segs] {join $s ,}] { }]"
+    puts $h "$cond $section $temp $vddh $vddl $T $L $hold [expr {$T/[sim::fn_steps $section $vddl]}] [expr {$hold/$sim::static_steps}] fn [join [lmap s [fn_segs] {join $s ,}] { }] st [join [lmap s [st_segs] {join $s ,}] { }]"
     close $h
 }
 # the session's tables of a cell (suffix _1 as signoff_deck.tcl names DUT 1's nets; charge meters: qa = Cin x V(A),

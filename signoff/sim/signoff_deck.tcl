@@ -185,7 +185,7 @@ foreach section $corners::signoff_sections {
         foreach v $sim::bits    { lappend fsegs [list $v $T 1] }
         lappend fsegs [list [lindex $sim::bits end] $L 0]
         lassign [pwl_of $fsegs $edge] fpwl ftstop
-        set ftmax [expr {$T/$sim::steps_per_window}]
+        set ftmax [expr {$T/[sim::fn_steps $section $vddl]}]
         # run 2: static holds (coarse steps)
         set Tp [expr {max($T, $hold/20.0)}]
         set ssegs {}

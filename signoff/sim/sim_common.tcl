@@ -31,7 +31,10 @@ namespace eval sim {
         tt,0.5 {T 2.5e-6 L 5e-6   hold 10e-3} \
         ss,0.5 {T 5e-6   L 10e-6  hold 10e-3} \
         tt,0.3 {T 75e-6  L 100e-6 hold 100e-3} \
-        ss,0.3 {T 1e-3   L 250e-6 hold 100e-3} ]
+        ss,0.3 {T 1e-3   L 250e-6 hold 100e-3 steps 5000} ]
+    # (steps: run 1's max step T / steps where a window gives it, else T / steps_per_window: at ss 0.3 V the 1 ms window
+    # keeps the 200 ns max step of the 400 us one; at 500 ns a 4.7 mV kickback spike of lsclk_1 fell between the steps of
+    # the cell's own run and read 0.38 mV)
     # Max step of run 1: T/steps. Fast latch flips are not caught by ngspice's step control (measured:
     # with a max step of T/200 the X edge took one whole step and a 100 us max step put the output
     # edge on a step boundary); at 0.3 V ss 27 C on a 2 ms input ramp a max step of 1/1300 of the
@@ -313,4 +316,10 @@ proc sim::read_kv {path} {
     }
     close $f
     return $d
+}
+
+# run 1's steps per window T of a model section and VDDL (the window's own `steps`, else steps_per_window)
+proc sim::fn_steps {section vddl} {
+    set w [dict get $sim::window $section,$vddl]
+    return [expr {[dict exists $w steps] ? [dict get $w steps] : $sim::steps_per_window}]
 }
