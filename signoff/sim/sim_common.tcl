@@ -31,10 +31,11 @@ namespace eval sim {
         tt,0.5 {T 2.5e-6 L 5e-6   hold 10e-3} \
         ss,0.5 {T 5e-6   L 10e-6  hold 10e-3} \
         tt,0.3 {T 75e-6  L 100e-6 hold 100e-3} \
-        ss,0.3 {T 1e-3   L 250e-6 hold 100e-3 steps 5000} ]
-    # (steps: run 1's max step T / steps where a window gives it, else T / steps_per_window: at ss 0.3 V the 1 ms window
-    # keeps the 200 ns max step of the 400 us one; at 500 ns a 4.7 mV kickback spike of lsclk_1 fell between the steps of
-    # the cell's own run and read 0.38 mV)
+        ss,0.3 {T 1e-3   L 250e-6 hold 100e-3 steps 20000} ]
+    # (steps: run 1's max step T / steps where a window gives it, else T / steps_per_window. At ss 0.3 V 50 ns: lsclk_1's
+    # rising kickback is a spike when its latches snap; its own run (the cell alone) read it on its two rises as 4.70 /
+    # 3.51 mV at 50 ns, 2.33 / 4.54 at 100 ns, 0.59 / 0.33 at 200 ns and 0.38 mV at 500 ns, where the session, whose
+    # other cells add time points, read 4.39 mV at 200 ns)
     # Max step of run 1: T/steps. Fast latch flips are not caught by ngspice's step control (measured:
     # with a max step of T/200 the X edge took one whole step and a 100 us max step put the output
     # edge on a step boundary); at 0.3 V ss 27 C on a 2 ms input ramp a max step of 1/1300 of the
