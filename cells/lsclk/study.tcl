@@ -3,10 +3,12 @@
 #   tclsh cells/lsclk/study.tcl -out DIR ?-jobs N?     (make lsclk-study: -out build/study/lsclk -jobs 4)
 # writes DIR/study.md (committed as cells/lsclk/study.md), DIR/study.tsv (every figure), the decks and logs.
 # Reads, never writes: cells/sizing.tcl (the engine: CLI, ngspice runner, parsers, step-1 Ion/Ioff decks, knee rule,
-# leakage balance), cells/lsclk/lsclk_1.sizes.tcl (form A, exactly), char/vddl_chain.sp, tech/corners.tcl.
+# leakage balance), char/vddl_chain.sp, tech/corners.tcl, cells/lsclk/spec.tcl (the targets) and
+# cells/lsclk/lsclk_1.sizes.tcl (only to say whether lsclk_1 as drawn today is form B2s: no form is read from it).
 # Forms (device tables in study.md; device names of lsclk_1 kept where a device is the same):
-#   A  lsclk_1 as committed: Wilson mirror + Schmitt first stage + three inverters.
-#   B  cut-path buffer: lsclk_1's input side and Wilson mirror; every VDDH stage that sees a slow edge has the network
+#   A  lsclk_1 as drawn before its redraw (commit 2bdd569; its sizes frozen below, SZ_A): Wilson mirror + Schmitt first
+#      stage + three inverters.
+#   B  cut-path buffer: form A's input side and Wilson mirror; every VDDH stage that sees a slow edge has the network
 #      that would oppose that edge cut, either by a VDDL-gated foot (stage 1: A; stage 2: AB, so their only
 #      crowbar path runs through an nfet whose gate is at VDDL: nA, the input's own current scale) or by a series
 #      pair clocked by a node that has settled before the stage's input moves (stage 3 by the mirror output Y, the drive
@@ -14,6 +16,8 @@
 #      a cascode (gate VDDL) keeps the A-gated foot's drain still.
 #   B2 B refined: stages 1-2, the S1/S2 latch and the cascode as B; a small Y-clocked stage 3 into a latch S3/S4 whose
 #      keeper holds S3 until S2 switches; then two plain inverters to X (their input is the latch's edge).
+#   B2c, B2s  B2's input side refined for the Cin target (B2's buffer): B2c cascodes the mirror's input (MNK1) and
+#      shrinks MNH and MNA; B2s is B2c with MN1 as stage 1's foot too (MNH gone), the form lsclk_1 is drawn in now.
 #   D, E  B without the S1/S2 assist, with an hvt (D) or lvt (E) head on the drive: the two sides of one trade-off.
 #   C  hybrid buffer after Luo, Huang and Chu (IEEE TCAS-I 2014, "A wide-range level shifter using a modified Wilson
 #      current mirror hybrid buffer"): the Wilson mirror output Y into a first VDDH gate whose pull-down also needs the
@@ -61,9 +65,30 @@ set JOBS_MAX 4
 if {$JOBS > $JOBS_MAX} { set JOBS $JOBS_MAX }
 
 # ---------------------------------------------------------------- the forms
-source [file join $TOP cells lsclk lsclk_1.sizes.tcl]
-set SZ_A [dict get $::sizes lsclk_1]
-# the input side and the Wilson mirror (lsclk_1's devices, unchanged in every form: the comparison is the buffer)
+# form A: lsclk_1 as drawn before its redraw, frozen here (cells/lsclk/lsclk_1.sizes.tcl at commit 2bdd569, exactly;
+# that file now holds the redrawn cell, form B2s below). Why each size: cells/lsclk/sizing.rpt of that commit.
+set SZ_A_COMMIT 2bdd569
+set SZ_A [dict create \
+    MNA  {dev nfet_01v8_lvt w 0.42 l 0.5  nf 1 d AB g A  s VGND b VGND} \
+    MPA  {dev pfet_01v8     w 0.42 l 0.15 nf 1 d AB g A  s VDDL b VDDL} \
+    MN1  {dev nfet_01v8_lvt w 0.42 l 0.2  nf 1 d N1 g A  s VGND b VGND} \
+    MN2  {dev nfet_01v8_lvt w 1.68 l 0.5  nf 2 d Y  g AB s VGND b VGND} \
+    MP2  {dev pfet_01v8     w 1.68 l 0.5  nf 2 d M  g M  s VDDH b VDDH} \
+    MP1  {dev pfet_01v8     w 0.42 l 1.25 nf 1 d N1 g M  s VDDH b VDDH} \
+    MP3  {dev pfet_01v8_hvt w 0.42 l 0.75 nf 1 d Y  g N1 s M    b VDDH} \
+    MNO  {dev nfet_01v8     w 0.42 l 0.15 nf 1 d SN g Y  s VGND b VGND} \
+    MNO2 {dev nfet_01v8     w 0.42 l 0.15 nf 1 d S1 g Y  s SN   b VGND} \
+    MNF  {dev nfet_01v8     w 0.42 l 4.0  nf 1 d VDDH g S1 s SN b VGND} \
+    MPO  {dev pfet_01v8_hvt w 0.42 l 1.0  nf 1 d SP g Y  s VDDH b VDDH} \
+    MPO2 {dev pfet_01v8_hvt w 0.42 l 0.25 nf 1 d S1 g Y  s SP   b VDDH} \
+    MPF  {dev pfet_01v8_hvt w 0.42 l 4.0  nf 1 d VGND g S1 s SP b VDDH} \
+    MNB  {dev nfet_01v8     w 0.42 l 0.5  nf 1 d S2 g S1 s VGND b VGND} \
+    MPB  {dev pfet_01v8_hvt w 0.84 l 0.5  nf 1 d S2 g S1 s VDDH b VDDH} \
+    MNC  {dev nfet_01v8     w 0.84 l 0.5  nf 2 d S3 g S2 s VGND b VGND} \
+    MPC  {dev pfet_01v8_hvt w 1.68 l 0.5  nf 2 d S3 g S2 s VDDH b VDDH} \
+    MNX  {dev nfet_01v8     w 1.16 l 0.18 nf 2 d X  g S3 s VGND b VGND} \
+    MPX  {dev pfet_01v8_hvt w 2.32 l 0.2  nf 2 d X  g S3 s VDDH b VDDH} ]
+# the input side and the Wilson mirror (form A's devices, unchanged in forms A-E: their comparison is the buffer)
 set CORE [dict create]
 foreach m {MNA MPA MN1 MN2 MP2 MP1 MP3} { dict set CORE $m [dict get $SZ_A $m] }
 proc d {fl w l nf dd g s b} { return [dict create dev $fl w $w l $l nf $nf d $dd g $g s $s b $b] }
@@ -129,13 +154,48 @@ dict set SZ_B2 MNX  [d nfet_01v8     1.16 0.18 2 X  S5 VGND VGND]
 dict set SZ_B2 MPX  [d pfet_01v8_hvt 2.32 0.2  2 X  S5 VDDH VDDH]
 # and a cascode twice B's width (the foot's current, so the rise delay, is less limited by it)
 dict set SZ_B2 MNK  [d nfet_01v8_lvt 2.24 0.15 2 F1 VDDL F0 VGND]
+# B2's input side refined for the spec's Cin target (B2's buffer kept; measured beside B2 in their own section of the
+# report). Form B2c: a cascode MNK1 (gate VDDL) between MN1's drain N0 and the mirror's input N1, so that N1's 1.8 V
+# swing no longer reaches A through MN1's gate-drain overlap; the foot MNH and the inverter's MNA smaller (less gate on
+# A); the keeper MPA3 hvt (the layout's buffer has one hvt pfet band).
+proc after_dev {sz after m p} {
+    set o [dict create]
+    dict for {k v} $sz { dict set o $k $v; if {$k eq $after} { dict set o $m $p } }
+    return $o
+}
+set SZ_B2c $SZ_B2
+dict set SZ_B2c MNA  [d nfet_01v8_lvt 0.42 0.35 1 AB A    VGND VGND]
+dict set SZ_B2c MN1  [d nfet_01v8_lvt 0.42 0.2  1 N0 A    VGND VGND]
+set SZ_B2c [after_dev $SZ_B2c MN1 MNK1 [d nfet_01v8_lvt 0.84 0.15 1 N1 VDDL N0 VGND]]
+dict set SZ_B2c MNH  [d nfet_01v8_lvt 0.42 0.15 1 F0 A    VGND VGND]
+dict set SZ_B2c MPA3 [d pfet_01v8_hvt 0.42 1.0  1 S3 S4   VDDH VDDH]
+# form B2s: B2c with MN1 as stage 1's foot too: MNH gone, the cascode MNK's source on N0 (MN1 is the mirror's input
+# device and stage 1's foot, each through its own cascode): one gate on A fewer. The form lsclk_1 is drawn in now.
+set SZ_B2s $SZ_B2c
+dict unset SZ_B2s MNH
+dict set SZ_B2s MNK  [d nfet_01v8_lvt 2.24 0.15 2 F1 VDDL N0 VGND]
 # form D: the cut-path buffer alone (S1 falls at MNH's nA: the drive's head opens late, X rises slowly)
 set SZ_D $CUT
 # form E: D with an lvt head on the drive (opens while S1 is still near 1 V: a fast X rise, crowbar in the drive)
 set SZ_E $CUT
 dict set SZ_E MPXN [d pfet_01v8_lvt 1.68 0.35 2 HX S1 VDDH VDDH]
-set FORMS [dict create A $SZ_A B $SZ_B B2 $SZ_B2 C $SZ_C D $SZ_D E $SZ_E]
-set FORM_NAMES {A B B2 C D E}
+set FORMS [dict create A $SZ_A B $SZ_B B2 $SZ_B2 B2c $SZ_B2c B2s $SZ_B2s C $SZ_C D $SZ_D E $SZ_E]
+set FORM_NAMES {A B B2 B2c B2s C D E}
+set PICK_FORMS {A B B2 C D E}   ;# the buffer's pick is made among these (B2c, B2s: its input side, compared apart)
+set REFINED {B2 B2c B2s}        ;# the pick and its two input-side refinements, side by side
+# lsclk_1 as drawn today against form B2s, device by device (read only for this line of the report)
+set DRAWN_DIFF {}
+if {[catch {read_sizes [file join $TOP cells lsclk lsclk_1.sizes.tcl] lsclk_1} drawn_sz]} {
+    lappend DRAWN_DIFF "cells/lsclk/lsclk_1.sizes.tcl not read: $drawn_sz"
+} else {
+    foreach m [lsort -unique [concat [dict keys $drawn_sz] [dict keys $SZ_B2s]]] {
+        if {![dict exists $drawn_sz $m] || ![dict exists $SZ_B2s $m]} { lappend DRAWN_DIFF "$m only in [expr {[dict exists $drawn_sz $m] ? "lsclk_1" : "B2s"}]"; continue }
+        foreach q {dev w l nf d g s b} {
+            set x [dict get $drawn_sz $m $q]; set y [dict get $SZ_B2s $m $q]
+            if {[string is double -strict $x] && [string is double -strict $y] ? $x != $y : $x ne $y} { lappend DRAWN_DIFF "$m $q: lsclk_1 $x, B2s $y" }
+        }
+    }
+}
 # (exploration only: a Tcl file adding variants to FORMS and FORM_NAMES; the committed study uses none)
 if {[info exists ::env(STUDY_EXTRA)]} { source $::env(STUDY_EXTRA) }
 if {[info exists ::env(STUDY_FORMS)]} { set FORM_NAMES $::env(STUDY_FORMS) }
@@ -403,7 +463,9 @@ if {[info exists ::env(STUDY_REREAD)]} {
     }
 }
 if {!$DRY && ![info exists ::env(STUDY_REPORT_ONLY)]} { step1; knee_lines [list $VDDL_LOW $VDDH]
-set INV_SCORE [inv_score [list nfet_01v8_lvt 0.5 0.42 1] [list pfet_01v8 0.15 0.42 1]] }
+set INV_SCORE [inv_score [list nfet_01v8_lvt 0.5 0.42 1] [list pfet_01v8 0.15 0.42 1]]
+# and the VDDL inverter of forms B2c and B2s (MNA shorter), read from the form
+set INV_SCORE_S [inv_score [lmap q {dev l w nf} {dict get $SZ_B2s MNA $q}] [lmap q {dev l w nf} {dict get $SZ_B2s MPA $q}]] }
 
 set decks {}
 set info [dict create]
@@ -626,8 +688,12 @@ if {![catch {set fh [open /proc/self/stat]; set st [read $fh]; close $fh}]} {
     set cpu [format %.0f [expr {$ticks/100.0}]]
 }
 set commit [exec git -C $TOP rev-parse --short HEAD]
-set dirty [expr {[catch {exec git -C $TOP diff --quiet HEAD -- cells/lsclk/study.tcl cells/lsclk/study.mk cells/sizing.tcl cells/lsclk/lsclk_1.sizes.tcl char/vddl_chain.sp}] ? " (study sources differ from that commit)" : ""}]
-set RUN "commit $commit$dirty, command `make lsclk-study` (tclsh cells/lsclk/study.tcl -out build/study/lsclk -jobs $JOBS), [clock format [clock seconds] -format %Y-%m-%d -gmt 1], [format %.0f $wall] s wall, $cpu CPU-s (ngspice included), $JOBS ngspice at once, one thread each"
+set dirty [expr {[catch {exec git -C $TOP diff --quiet HEAD -- cells/lsclk/study.tcl cells/lsclk/study_report.tcl cells/lsclk/study_text.tcl cells/lsclk/study.mk cells/sizing.tcl cells/lsclk/lsclk_1.sizes.tcl cells/lsclk/spec.tcl char/vddl_chain.sp tech/corners.tcl}] ? " (study sources differ from that commit)" : ""}]
+# the command as it was run (the output folder relative to the work tree when inside it); `make lsclk-study` when make ran it
+set out_rel [expr {[string first "$TOP/" "$OUT/"] == 0 ? [string range $OUT [expr {[string length $TOP]+1}] end] : $OUT}]
+set cmd "tclsh cells/lsclk/study.tcl -out $out_rel -jobs $JOBS"
+set cmd [expr {[info exists ::env(MAKELEVEL)] ? "`make lsclk-study` ($cmd)" : "`$cmd`"}]
+set RUN "commit $commit$dirty, command $cmd, [clock format [clock seconds] -format %Y-%m-%d -gmt 1], [format %.0f $wall] s wall, $cpu CPU-s (ngspice included), $JOBS ngspice at once, one thread each"
 
 # every figure, one line each (study.tsv)
 set tsv [open [file join $OUT study.tsv] w]
@@ -642,6 +708,7 @@ puts $f [list set S0_LINES $S0_LINES]
 puts $f [list set S0_OK $S0_OK]
 puts $f [list set REF_LINES $REF_LINES]
 puts $f [list set INV_SCORE $INV_SCORE]
+puts $f [list set INV_SCORE_S $INV_SCORE_S]
 puts $f [list set RPT $::rpt]
 puts $f [list set RETRIES $RETRIES]
 close $f

@@ -20,9 +20,14 @@ m "# lsclk study: forms of the clock up-shifter at schematic level (issue 14, pa
 m ""
 m "Every figure in this file: $RUN."
 set ca [dict get $R A tt_027C_1v80_0v30 cin_r]; set ta [dict get $R A tt_027C_1v80_0v30 tpr]; set ea [dict get $R A tt_027C_1v80_0v30 e_cyc]
-m "Schematic netlists only (no layout, no extraction: at tt 0.3 V reports/acceptance.md's extracted lsclk_1 has Cin 3.208 fF,"
-m "rise delay 7.638 us and 6303 fJ per cycle, against [format %.3g [expr {$ca*1e15}]] fF, [format %.3g [expr {$ta*1e6}]] us and [format %.0f [expr {$ea*1e15}]] fJ for form A here); ngspice 45, sky130A combined models, VDDH 1.8 V, 27 C. Every figure of the run,"
-m "unrounded: build/study/lsclk/study.tsv. The committed lsclk_1 and its sizes are not changed by this study."
+m "Schematic netlists only (no layout, no extraction: at tt 0.3 V reports/acceptance.md's extracted lsclk_1, the layout before"
+m "the redraw, i.e. form A, has Cin 3.208 fF, rise delay 7.638 us and 6303 fJ per cycle, against [format %.3g [expr {$ca*1e15}]] fF, [format %.3g [expr {$ta*1e6}]] us and [format %.0f [expr {$ea*1e15}]] fJ for"
+m "form A here; the extracted Cin of lsclk_1 as drawn now, form B2s, is quoted, not re-run, in the section on the pick's input side); ngspice 45, sky130A combined models, VDDH 1.8 V, 27 C. Every figure of the run,"
+m "unrounded: build/study/lsclk/study.tsv. This study changes neither lsclk_1 nor its sizes."
+m ""
+m "Form A is lsclk_1 as drawn before its redraw (cells/lsclk/lsclk_1.sizes.tcl at commit $SZ_A_COMMIT, frozen in"
+m "cells/lsclk/study.tcl). lsclk_1 has since been redrawn in form B2s (below); this run compared form B2s with"
+m "cells/lsclk/lsclk_1.sizes.tcl device by device: [expr {[llength $DRAWN_DIFF] ? "they differ: [join $DRAWN_DIFF {; }]" : "equal (every device's flavour, W, L, fingers and nodes)"}]."
 m ""
 m "## Method"
 m ""
@@ -31,10 +36,12 @@ m "  against channel length, a length at the knee, PUN/PDN leakage balance) and 
 m "  the corners), recomputed for SKY130 by the shared engine cells/sizing.tcl: this run re-ran its step 1 (Ion/Ioff of"
 m "  every flavour and L at tt 27 C, W 1 um; knee = the shortest L reaching 80 % of the best ratio for L <= 1 um):"
 foreach l $RPT { if {[string match knee_L_* $l]} { m "  - `$l`" } }
-m "  The VDDL inverter MNA/MPA (lsclk_1's, kept in every form) from the leakage balance: worst-corner"
-m "  min(Ion_n/Ioff_p, Ion_p/Ioff_n) over tt ss ff sf fs x 27/50 C x 0.3/0.5 V = [format %.3g $INV_SCORE] (this run)."
-m "  Every form keeps lsclk_1's input side and Wilson mirror (MNA MPA MN1 MN2 MP2 MP1 MP3, same sizes): the forms"
-m "  differ in the VDDH buffer only, so the comparison is the buffer's."
+m "  The VDDL inverter MNA/MPA (form A's, kept in forms A-E) from the leakage balance: worst-corner"
+m "  min(Ion_n/Ioff_p, Ion_p/Ioff_n) over tt ss ff sf fs x 27/50 C x 0.3/0.5 V = [format %.3g $INV_SCORE] (this run);\
+ forms B2c and B2s (MNA [dict get $FORMS B2s MNA w]/[dict get $FORMS B2s MNA l]): [expr {[info exists INV_SCORE_S] ? [format %.3g $INV_SCORE_S] : "NA"}] (this run)."
+m "  Forms A-E keep form A's input side and Wilson mirror (MNA MPA MN1 MN2 MP2 MP1 MP3, same sizes): they"
+m "  differ in the VDDH buffer only, so their comparison is the buffer's. B2c and B2s keep B2's buffer and change its"
+m "  input side (for the Cin target): they are compared with B2 apart, after the pick."
 m "- Conditions: tt 0.3 V, ss 0.3 V, tt 0.5 V at 27 C (VDDH 1.8 V). Chain bench: an ideal 1 us edge into the 20-inverter"
 m "  chain char/vddl_chain.sp on its own VDDL source, its output into A through A's charge meter; X loaded with 5 fF and one"
 m "  hd inv_1 (the receiver) on its own metered VDDH; holds per condition: [join [lmap {c cd} $STUDY_CONDS {format "%s %s s" $c [dict get $cd hold]}] {, }]."
@@ -61,8 +68,8 @@ m "- Step control: gmin 1e-18, method=gear, explicit maximum step: chain bench h
 m "  slew bench min(hold/$SLEW_STEPS, ramp/20), grid hold/$VMIN_STEPS. The tt 0.3 V chain bench ran again at half its"
 m "  maximum step: the largest change of a delay, Cin or cycle energy of any form is given below."
 m "- Area: gate area = sum of W x L. Sites: proportional to the devices' summed x extent, sum over devices of"
-m "  nf x (L + $PITCH_X um) + $PITCH_X um (gate plus a contacted diffusion per finger), scaled so that lsclk_1 (form A)"
-m "  is its drawn $SITES_A sites of $SITE_W x 5.44 um; a first estimate, not a floorplan."
+m "  nf x (L + $PITCH_X um) + $PITCH_X um (gate plus a contacted diffusion per finger), scaled so that form A (lsclk_1"
+m "  as drawn before the redraw) is its drawn $SITES_A sites of $SITE_W x 5.44 um; a first estimate, not a floorplan."
 m ""
 m "### The measurement method on a known capacitor"
 m ""
@@ -93,12 +100,20 @@ if {[llength $RETRIES]} {
     m "control; cells/sizing.tcl notes the same for its chain decks) and ran again at a smaller maximum step (the nominal one"
     m "divided by the figure given); the figures above and below are those of the run that finished:"
     foreach r $RETRIES { lassign $r n dv st; m "- $n: max step / [format %.3g $dv]: $st" }
+    # a deck none of whose runs finished keeps the stopped run's figures (NA where ngspice had not reached a measurement)
+    set unfinished {}
+    foreach r $RETRIES { set n [lindex $r 0]; if {[lsearch $unfinished $n] < 0} { lappend unfinished $n } }
+    foreach r $RETRIES { if {[lindex $r 2] eq "finished"} { set unfinished [lsearch -all -inline -not -exact $unfinished [lindex $r 0]] } }
+    foreach n $unfinished {
+        m "- $n: NO run finished at any of these steps: its figures are those of the stopped run (NA where ngspice had"
+        m "  not reached a measurement, and a figure measured before the stop is of a run that did not finish)."
+    }
 }
 m ""
 
 # ---------------------------------------------------------------- forms
 set WHY [dict create \
-    MNA "VDDL inverter pull-down (A -> AB), lvt long L: the leakage balance's pick with the smallest gate area (it is most of A's capacitance)" \
+    MNA "VDDL inverter pull-down (A -> AB), form A's: lvt long L, the leakage balance's pick with the smallest gate area (it is most of A's capacitance)" \
     MPA "VDDL inverter pull-up in its own VDDL well; off current matched to MNA's (leakage balance)" \
     MN1 "mirror input, gate A: lvt (at Vgs 0.3 V only lvt gives nA per um); L 0.2 below the 0.3 V knee (0.75) because A's capacitance caps its area" \
     MN2 "pulls Y down while A is low (gate AB, not on A); lvt, L 0.5" \
@@ -106,7 +121,7 @@ set WHY [dict create \
     MP1 "mirrors MP2's current / K into N1" \
     MP3 "Wilson feedback (gate N1, M -> Y): no branch current once Y has switched; hvt" \
     MNO "stage-1 pull-down on Y; L 0.5 for low leakage (stacked on MNH)" \
-    MNO2 "Schmitt stack (lsclk_1)" MPO2 "Schmitt stack (lsclk_1)" MNF "Schmitt feedback, L 4 (lsclk_1)" MPF "Schmitt feedback, L 4 (lsclk_1)" \
+    MNO2 "Schmitt stack (form A)" MPO2 "Schmitt stack (form A)" MNF "Schmitt feedback, L 4 (form A)" MPF "Schmitt feedback, L 4 (form A)" \
     MNH "VDDL-gated foot on A: stage 1's only crowbar path while Y crawls runs through it (nA, the input's own current scale); off, it sits under MNO (both off while A is low), so its Ioff does not count and the shortest L gives the most Ion per gate area (A's capacitance)" \
     MNH2 "VDDL-gated foot on AB: cuts stage 2's pull-down while A is high (S1 falls at nA then); its width sets the 0.3 V fall delay (load on AB, not on A)" \
     MPCY "stage-3 head gated by Y (settled before S2 moves): same size as MPC in series" \
@@ -114,12 +129,12 @@ set WHY [dict create \
     MPA3 "assist gated by X under stage 3's Y head: S3/X regenerate only in the direction the clock allows; minimum W, L at the pfet_01v8 1.8 V knee" \
     MNA3 "assist gated by X above stage 3's Y foot; minimum W, L at the nfet_01v8 1.8 V knee" \
     MNXN "drive foot gated by S1 (low once S1 has fallen on A's rise): no crowbar in the drive on X's rise; L at the nfet_01v8 knee" \
-    MNB "stage 2 pull-down (lsclk_1 size in A and C; 0.42/0.15 in B, B2, D and E to keep S1's load small: S1 falls at nA)" \
-    MPB "stage 2 pull-up (lsclk_1 size in A and C; hvt 0.42/0.25 in B, B2, D and E: S1's load, and hvt W 0.42 avoids the L 0.4-0.5 leakage bin)" \
-    MNC "stage 3 pull-down (lsclk_1's)" MPC "stage 3 pull-up (lsclk_1's)" MNX "drive (lsclk_1's)" MPX "drive (lsclk_1's)" ]
+    MNB "stage 2 pull-down (form A's size in A and C; 0.42/0.15 in B, B2, B2c, B2s, D and E to keep S1's load small: S1 falls at nA)" \
+    MPB "stage 2 pull-up (form A's size in A and C; hvt 0.42/0.25 in B, B2, B2c, B2s, D and E: S1's load, and hvt W 0.42 avoids the L 0.4-0.5 leakage bin)" \
+    MNC "stage 3 pull-down (form A's)" MPC "stage 3 pull-up (form A's)" MNX "drive (form A's)" MPX "drive (form A's)" ]
 set WHY_F [dict create \
-    A,MPO "Schmitt stack (lsclk_1)" \
-    B,MPXN "drive head gated by S1 (high early on A's fall: no crowbar in the drive on X's fall), hvt, L 0.2 (lsclk_1's drive length, at the hvt 1.8 V knee of lsclk_1's grid; this run's coarser grid puts it at 0.18): with the S1/S2 latch S1 falls fast, so the head opens fully before S3 falls" \
+    A,MPO "Schmitt stack (form A)" \
+    B,MPXN "drive head gated by S1 (high early on A's fall: no crowbar in the drive on X's fall), hvt, L 0.2 (form A's drive length, at the hvt 1.8 V knee of form A's sizing grid; this run's coarser grid puts it at 0.18): with the S1/S2 latch S1 falls fast, so the head opens fully before S3 falls" \
     D,MPXN "drive head gated by S1, hvt L 0.2 (as B): opens only as S1 falls at MNH's nA, so X rises slowly (the receiver pays)" \
     E,MPXN "drive head gated by S1, lvt L 0.35: opens while S1 is still near 1 V, a fast X rise, but the drive conducts through while S3 falls" \
     B,MPO "stage-1 pull-up on Y, hvt L 1.0: long L keeps S1-high leakage against the stacked-off MNO/MNH small; hvt W 0.42 avoids the L 0.4-0.5 leakage bin" \
@@ -134,29 +149,41 @@ set WHY_F [dict create \
     B2,MNC "stage 3 pull-down (gate S2); minimum W, L at the nfet_01v8 1.8 V knee (0.18): S2's load kept small (S2 falls at nA)" \
     B2,MNCY "stage-3 foot gated by Y: cuts S3's pull-down while S2 falls at nA on A's fall; minimum W, L at the knee" \
     B2,MPA3 "S3 keeper gated by S4, source on VDDH (not under the Y head): holds S3 high through A's rise until S2 has switched, so S3 cannot droop while S2 creeps at the slowest slews and the S1/S2 latch's S3-clocked assist stays armed; on A's fall the latch's pull-up. Minimum W and a long L (1.0): a keeper against nA that stage 3's pull-down must overcome quickly" \
-    B2,MND "S3 -> S4, the latch's small inverter (lsclk_1's stage-2 nfet size, 0.42/0.5): its input S3 creeps only at the latch's start, where its pull-up is strongly on and its nfet in subthreshold (nA)" \
-    B2,MPD "S3 -> S4 pull-up (lsclk_1's stage-2 pfet size, hvt 0.84/0.5: leakage; hvt W 0.84 is outside the 0.42 / L 0.4-0.5 bin)" \
-    B2,MNE "S4 -> S5 (lsclk_1's stage-3 nfet, 0.84/0.5 x 2): S4 is the latch's edge, so this inverter and the drive see a sharp input and conduct through only for it" \
-    B2,MPE "S4 -> S5 (lsclk_1's stage-3 pfet, hvt 1.68/0.5 x 2)" \
-    B2,MNX "drive (lsclk_1's, gate S5): within X_TRAN into 50 fF at both Liberty corners without series clocks" \
-    B2,MPX "drive (lsclk_1's, gate S5)" \
+    B2,MND "S3 -> S4, the latch's small inverter (form A's stage-2 nfet size, 0.42/0.5): its input S3 creeps only at the latch's start, where its pull-up is strongly on and its nfet in subthreshold (nA)" \
+    B2,MPD "S3 -> S4 pull-up (form A's stage-2 pfet size, hvt 0.84/0.5: leakage; hvt W 0.84 is outside the 0.42 / L 0.4-0.5 bin)" \
+    B2,MNE "S4 -> S5 (form A's stage-3 nfet, 0.84/0.5 x 2): S4 is the latch's edge, so this inverter and the drive see a sharp input and conduct through only for it" \
+    B2,MPE "S4 -> S5 (form A's stage-3 pfet, hvt 1.68/0.5 x 2)" \
+    B2,MNX "drive (form A's, gate S5): within X_TRAN into 50 fF at both Liberty corners without series clocks" \
+    B2,MPX "drive (form A's, gate S5)" \
     B2,MNK "cascode on the foot (gate VDDL), as B's but twice as wide (2.24/0.15 x 2): F0 sits lower, so the foot's nA (and the rise delay) is less limited by it; its gate is on VDDL, not A, so Cin does not grow. B's reason for it holds: without it the S1/S2 latch's snap reaches A through MNH's overlap" \
     B2,MNH "VDDL-gated foot on A, as B (drain F0 under the cascode MNK; lvt, the shortest L: the most Ion per gate area on A)" \
     B2,MPO "stage-1 pull-up on Y, hvt L 1.0 (as B)" \
+    B2c,MNA "VDDL inverter pull-down, lvt 0.42/0.35 (form A's 0.42/0.5 shortened): MNA's gate is part of A's capacitance, L 0.35 takes 30 % of its gate area off A; the leakage balance's score for this pair is printed under Method (this run)" \
+    B2c,MN1 "mirror input, gate A, lvt 0.42/0.2 (form A's size); its drain is now N0, under the cascode MNK1, not N1" \
+    B2c,MNK1 "cascode (gate VDDL) between MN1's drain N0 and the mirror's input N1: N0 cannot rise past VDDL less a threshold, so N1's 1.8 V swing no longer reaches A through MN1's gate-drain overlap (Miller charge on A). lvt (its gate is at VDDL), the shortest L, twice MN1's width so that it limits MN1's nA little; its gate is on VDDL, so it adds nothing to Cin" \
+    B2c,MNH "VDDL-gated foot on A, as B2's but lvt 0.42/0.15 (B2: 0.56/0.15): the minimum width, a quarter less gate on A for a quarter less of the foot's width" \
+    B2c,MPA3 "S3 keeper gated by S4, as B2's but hvt (0.42/1.0): the layout's buffer has one hvt pfet band, and an hvt keeper is weaker still against stage 3's pull-down" \
+    B2s,MN1 "mirror input and stage 1's foot at once, gate A, lvt 0.42/0.2 (form A's size): its drain N0 feeds the mirror's input through MNK1 and stage 1's MNO through MNK. B2c's separate foot MNH is gone: one gate on A fewer" \
+    B2s,MNO "stage-1 pull-down on Y; L 0.5 for low leakage (stacked on the cascode MNK and MN1, its foot)" \
+    B2s,MNK "cascode on stage 1's foot (gate VDDL), B2's size (2.24/0.15 x 2), its source now on N0 (MN1's drain): N0 stays below VDDL less a threshold, so F1's fast fall when the S1/S2 latch snaps does not reach A through MN1's overlap; with MNK1 it also keeps the mirror's N1 and stage 1's F1 apart" \
     B,MNH "VDDL-gated foot on A (drain F0 under the cascode MNK): stage 1's only crowbar path while Y crawls runs through it (nA, the input's own current scale); off, it sits under MNO (both off while A is low), so its Ioff does not count and the shortest L gives the most Ion per gate area (A's capacitance)" ]
 set TOPO [dict create \
-    A "lsclk_1 as committed (cells/lsclk/lsclk_1.sizes.tcl, exactly): the VDDL inverter makes AB; the small lvt MN1 (gate A) pulls N1 and the Wilson mirror (MP2 diode, MP1, MP3) charges Y at K x MN1's current; MN2 (gate AB) pulls Y down. Y feeds a Schmitt trigger (stacks MNO/MNO2, MPO/MPO2, feedback MNF/MPF) and three inverters. While Y crawls at nA through the Schmitt's thresholds its stacks conduct against its own feedback: that is the energy." \
+    A "lsclk_1 as drawn before its redraw (cells/lsclk/lsclk_1.sizes.tcl at commit $SZ_A_COMMIT, exactly; frozen in cells/lsclk/study.tcl, whatever that file holds now): the VDDL inverter makes AB; the small lvt MN1 (gate A) pulls N1 and the Wilson mirror (MP2 diode, MP1, MP3) charges Y at K x MN1's current; MN2 (gate AB) pulls Y down. Y feeds a Schmitt trigger (stacks MNO/MNO2, MPO/MPO2, feedback MNF/MPF) and three inverters. While Y crawls at nA through the Schmitt's thresholds its stacks conduct against its own feedback: that is the energy." \
     B "Ours (the cut-path buffer). The same input side and mirror; then a buffer in which no stage ever has both networks conducting while its input moves slowly. Stage 1 (Y -> S1): pull-up MPO on Y, pull-down MNO on Y in series with the VDDL-gated foot MNH on A, so the only crowbar path while Y rises runs through an nfet at VDDL gate drive (nA, the scale of the current moving Y: it does not grow with the input slew); on A's fall the foot is off before Y moves. Stage 2 (S1 -> S2): pull-down footed by MNH2 on AB, cut while A is high. Stage 3 (S2 -> S3): head MPCY and foot MNCY gated by Y, which has settled before S2 moves in either direction. Drive (S3 -> X): head MPXN and foot MNXN gated by S1. Two latches make the edges: S3/X through MPA3/MNA3 (gated by X, under stage 3's clocks) and, on A's rise, S1/S2 through MNS1A-C (gated by S2, S3 and Y: it conducts only between S2's rise and S3's fall). Each assist acts only in the direction and window its clocks allow, so no latch fights its input. When the S1/S2 latch snaps, S1 and F1 fall fast; the cascode MNK (gate VDDL) keeps the foot's drain F0 still, so that fall does not reach A through MNH's overlap." \
-    C "After Luo, Huang and Chu (IEEE TCAS-I 2014, a wide-range level shifter from a modified Wilson current mirror and a hybrid buffer of generic CMOS gates), recomputed for SKY130 by us: the public abstract gives the structure (a modified Wilson mirror and a hybrid buffer), not the device level, which is our reconstruction. The first VDDH gate is the hybrid: its pull-down needs both Y (VDDH) and the VDDL input A (MNO in series with MNH), its pull-up is MPO on Y; then lsclk_1's three inverters. S1's rise is cut by A directly (the fast edge); its fall moves at MNH's nA into a plain inverter." \
-    B2 "B refined (the X edges). Stages 1 and 2, the S1/S2 latch (MNS1A-C) and the cascode are B's (the cascode twice as wide). Stage 3 (S2 -> S3, head MPCY and foot MNCY gated by Y) is made small (minimum widths, L at the 1.8 V knees) because S3 now drives only a latch: S3 and S4 (MND/MPD, a small inverter) are cross-coupled through the keeper MPA3 (gate S4, from VDDH). Then lsclk_1's last two inverters (S4 -> S5 -> X: MNE/MPE, MNX/MPX) with no series clocks: their input S4 switches only when the S3/S4 latch snaps, so the drive sees a sharp edge in both directions, at every slew. MPA3 also holds S3 high through A's rise until S2 has switched: in B, S3 sat under the Y-gated head, Y turned it off, and at the slowest slews S3 drooped while S2 crept, disarming the S1/S2 latch's S3-clocked assist. B's drive clocks (MPXN, MNXN) and the S3 pull-down assist MNA3 are gone ([dict size [dict get $FORMS B2]] devices against B's [dict size [dict get $FORMS B]])." \
+    C "After Luo, Huang and Chu (IEEE TCAS-I 2014, a wide-range level shifter from a modified Wilson current mirror and a hybrid buffer of generic CMOS gates), recomputed for SKY130 by us: the public abstract gives the structure (a modified Wilson mirror and a hybrid buffer), not the device level, which is our reconstruction. The first VDDH gate is the hybrid: its pull-down needs both Y (VDDH) and the VDDL input A (MNO in series with MNH), its pull-up is MPO on Y; then form A's three inverters. S1's rise is cut by A directly (the fast edge); its fall moves at MNH's nA into a plain inverter." \
+    B2c "B2 with its input side refined for the Cin target (the buffer is B2's). A cascode MNK1 (gate VDDL) now sits between MN1's drain N0 and the mirror's input N1: in B2, MN1's drain was N1 itself, whose 1.8 V swing reached A through MN1's gate-drain overlap (Miller charge, counted in Cin). The foot MNH is narrower (0.42 against 0.56) and the VDDL inverter's MNA shorter (L 0.35 against 0.5): less gate on A. The keeper MPA3 is hvt (B2: standard Vt), because the layout's buffer has one hvt pfet band. Gates on A: MNA, MPA, MN1, MNH, as in B2." \
+    B2s "B2c with MN1 as stage 1's foot too: MNH is gone and the cascode MNK's source moves from F0 to N0, so MN1 (gate A) sinks both the mirror's input current (through MNK1) and stage 1's pull-down (through MNK). Gates on A: MNA, MPA and MN1 only, one fewer than B2 and B2c. The price is that stage 1's pull-down on A's rise shares MN1's nA with the mirror, where B2 and B2c give it a foot of its own. This is the form lsclk_1 is drawn in now (device names as in cells/lsclk/lsclk_1.cdl; the comparison with cells/lsclk/lsclk_1.sizes.tcl is at the top of this file)." \
+    B2 "B refined (the X edges). Stages 1 and 2, the S1/S2 latch (MNS1A-C) and the cascode are B's (the cascode twice as wide). Stage 3 (S2 -> S3, head MPCY and foot MNCY gated by Y) is made small (minimum widths, L at the 1.8 V knees) because S3 now drives only a latch: S3 and S4 (MND/MPD, a small inverter) are cross-coupled through the keeper MPA3 (gate S4, from VDDH). Then form A's last two inverters (S4 -> S5 -> X: MNE/MPE, MNX/MPX) with no series clocks: their input S4 switches only when the S3/S4 latch snaps, so the drive sees a sharp edge in both directions, at every slew. MPA3 also holds S3 high through A's rise until S2 has switched: in B, S3 sat under the Y-gated head, Y turned it off, and at the slowest slews S3 drooped while S2 crept, disarming the S1/S2 latch's S3-clocked assist. B's drive clocks (MPXN, MNXN) and the S3 pull-down assist MNA3 are gone ([dict size [dict get $FORMS B2]] devices against B's [dict size [dict get $FORMS B]])." \
     D "B without the S1/S2 latch (MNS1A-C) and its cascode (MNK): the buffer never conducts through, but S1 falls at MNH's nA, the drive's head opens only as fast, and X rises slowly: the hd receiver conducts through instead. Kept to show that trade-off with measured figures." \
     E "D with an lvt head MPXN (L 0.35) on the drive: the head opens while S1 is still near 1 V, X rises fast, and the drive conducts through while S3 falls. The other side of D's trade-off." ]
 
 m "## The forms"
 m ""
-m "A is lsclk_1; B is ours as first committed (its row kept as measured); B2 is B refined so that X's edges pass the hd"
-m "transition limit; C the published hybrid form recomputed; D and E are B without its S1/S2 latch and cascode, kept because"
-m "they show, with measured figures, the two ways a cut-path buffer fails without it. The pick is below."
+m "A is lsclk_1 as drawn before its redraw; B is ours as first committed (its row kept as measured); B2 is B refined so that"
+m "X's edges pass the hd transition limit; C the published hybrid form recomputed; D and E are B without its S1/S2 latch and"
+m "cascode, kept because they show, with measured figures, the two ways a cut-path buffer fails without it. The pick of the"
+m "buffer is made among A-E (below). B2c and B2s are B2 with its input side refined for the Cin target (B2's buffer); B2s is"
+m "the form lsclk_1 is drawn in now. They are compared with B2 in their own section, after the pick."
 m ""
 foreach f $FORM_NAMES {
     set sz [dict get $FORMS $f]
@@ -168,9 +195,19 @@ foreach f $FORM_NAMES {
     m "|---|---|---|---|---|"
     dict for {dv p} $sz {
         set why [expr {[dict exists $WHY_F $f,$dv] ? [dict get $WHY_F $f,$dv] : ([dict exists $WHY $dv] ? [dict get $WHY $dv] : "")}]
-        # B2 keeps B's devices where it does not name its own reason
-        if {$f eq "B2" && ![dict exists $WHY_F B2,$dv] && [dict exists $WHY_F B,$dv]} { set why "[dict get $WHY_F B,$dv] (as B)" }
-        if {$f eq "A" && [lsearch {MNO MPO MNO2 MPO2 MNF MPF MNB MPB MNC MPC MNX MPX} $dv] >= 0} { set why "lsclk_1 (cells/lsclk/sizing.rpt gives why)" }
+        # a refined form keeps its parent's reason for a device it does not name its own reason for (B2 <- B,
+        # B2c <- B2 <- B, B2s <- B2c <- B2 <- B), said as the form it comes from
+        set anc [expr {[dict exists {B2 B B2c {B2 B} B2s {B2c B2 B}} $f] ? [dict get {B2 B B2c {B2 B} B2s {B2c B2 B}} $f] : {}}]
+        if {![dict exists $WHY_F $f,$dv]} {
+            foreach a $anc {
+                if {![dict exists $WHY_F $a,$dv]} continue
+                set why [dict get $WHY_F $a,$dv]
+                # a reason that already names the form it comes from keeps that name
+                if {![regexp {\(as [A-Za-z0-9]+\)$} $why]} { append why " (as $a)" }
+                break
+            }
+        }
+        if {$f eq "A" && [lsearch {MNO MPO MNO2 MPO2 MNF MPF MNB MPB MNC MPC MNX MPX} $dv] >= 0} { set why "form A (cells/lsclk/sizing.rpt of commit $SZ_A_COMMIT gives why)" }
         m "| $dv | [dict get $p dev] | [dict get $p w]/[dict get $p l] x [dict get $p nf] | [dict get $p d] [dict get $p g] [dict get $p s] [dict get $p b] | $why |"
     }
     m ""
