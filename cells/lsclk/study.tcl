@@ -262,14 +262,17 @@ proc step0_deck {} {
 # ---------------------------------------------------------------- chain bench (delays, Cin, energy per edge, kickback)
 # per condition one deck: every form behind its own 20-inverter chain (own VDDL source), A's meter between the chain's
 # output and A; the reference reads a copy of form 1's A. The chain's input rises at T_ON, falls one hold later.
-proc chain_deck {c cd {div 1}} {
+# forms: the forms of the deck (every form, or one: a deck split per form, named for it)
+proc chain_deck {c cd {div 1} {forms ""}} {
     dict with cd {}
-    set name chain_${c}[expr {$div == 1 ? "" : "_step$div"}].sp
+    set sub [expr {$forms eq "" ? "" : "_[join $forms -]"}]
+    if {$forms eq ""} { set forms $::FORM_NAMES }
+    set name chain_${c}${sub}[expr {$div == 1 ? "" : "_step$div"}].sp
     set t [head "chain bench $c" $sec $::EDGE_OPTS]
     set k 0
     set tend [expr {$::T_ON + 2*$hold + 2*$::CH_EDGE}]
     set b1 [expr {$::T_ON + $::CH_EDGE + $hold}]
-    foreach f $::FORM_NAMES {
+    foreach f $forms {
         incr k
         append t "vc$k lc$k 0 $vl\nvi$k in$k 0 pulse(0 $vl $::T_ON $::CH_EDGE $::CH_EDGE $hold [expr {4*$hold}])\n"
         append t "xch$k in$k ad$k lc$k 0 vddl_chain20\n[cell_inst $k $f $vl ad$k]"
@@ -296,7 +299,7 @@ proc chain_deck {c cd {div 1}} {
     }
     append t "wrdata [file rootname $name].dat [join $vecs { }]\n.endc\n.end\n"
     wdeck $name $t
-    return [list $name [dict create c $c k $k hold $hold vl $vl b1 $b1 tend $tend]]
+    return [list $name [dict create c $c k $k hold $hold vl $vl b1 $b1 tend $tend forms $forms div $div]]
 }
 
 # ---------------------------------------------------------------- static bench (static current per input state)
@@ -339,20 +342,22 @@ proc form_nodes {sz} {
 }
 # ---------------------------------------------------------------- slew bench (energy per edge vs the input slew)
 # ideal A ramps of the given 20-80 % slew (full ramp = slew / 0.6): rises at T_ON, holds, falls, holds
-proc slew_deck {c cd slew_ns {div 1}} {
+proc slew_deck {c cd slew_ns {div 1} {forms ""}} {
     dict with cd {}
+    set sub [expr {$forms eq "" ? "" : "_[join $forms -]"}]
+    if {$forms eq ""} { set forms $::FORM_NAMES }
     set r [expr {$slew_ns*1e-9/($::SWING_HI-$::SWING_LO)}]
     set t [head "slew bench $c $slew_ns ns" $sec $::EDGE_OPTS]
     set t1 [expr {$::T_ON + $r + $hold}]
     set tend [expr {$t1 + $r + $hold}]
     set k 0
-    foreach f $::FORM_NAMES {
+    foreach f $forms {
         incr k
         append t "vsa$k sa$k 0 pwl(0 0 $::T_ON 0 [expr {$::T_ON+$r}] $vl $t1 $vl [expr {$t1+$r}] 0)\n[cell_inst $k $f $vl sa$k]"
     }
     # the same forms again into the Liberty maximum load (CMAX in place of CLOAD, the receiver kept): X's transitions only
-    set n [llength $::FORM_NAMES]
-    foreach f $::FORM_NAMES {
+    set n [llength $forms]
+    foreach f $forms {
         incr k
         append t "vsa$k sa$k 0 pwl(0 0 $::T_ON 0 [expr {$::T_ON+$r}] $vl $t1 $vl [expr {$t1+$r}] 0)\n[cell_inst $k $f $vl sa$k $::CMAX]"
     }
@@ -374,7 +379,7 @@ proc slew_deck {c cd slew_ns {div 1}} {
         # what moves X's edge: the buffer's nodes when X passes its first slew threshold (80 % falling, 20 % rising)
         if {$i <= $n} {
             append t "meas tran sfa_$i trig v(x$i) val=$hi fall=1 targ v(x$i) val=$hh fall=1\n"
-            set nodes [form_nodes [dict get $::FORMS [lindex $::FORM_NAMES [expr {$i-1}]]]]
+            set nodes [form_nodes [dict get $::FORMS [lindex $forms [expr {$i-1}]]]]
             foreach nd {S1 S2 S3 S4 S5} {
                 if {[lsearch $nodes $nd] < 0} continue
                 set ln [string tolower $nd]
@@ -384,9 +389,9 @@ proc slew_deck {c cd slew_ns {div 1}} {
         }
     }
     append t ".endc\n.end\n"
-    set name slew_${c}_$slew_ns[expr {$div == 1 ? "" : "_step$div"}].sp
+    set name slew_${c}_${slew_ns}${sub}[expr {$div == 1 ? "" : "_step$div"}].sp
     wdeck $name $t
-    return [list $name [dict create c $c k $k slew $slew_ns r $r t1 $t1 tend $tend vl $vl]]
+    return [list $name [dict create c $c k $k slew $slew_ns r $r t1 $t1 tend $tend vl $vl forms $forms div $div]]
 }
 
 # ---------------------------------------------------------------- lowest VDDL (grid)
@@ -494,31 +499,50 @@ if {[info exists ::env(STUDY_REPORT_ONLY)]} {
 }
 set OUTS [run_decks $order]
 # a chain or slew deck that stops with "timestep too small" (ngspice's step control at a sub-ns latch edge: the engine notes the
-# same with its finer truncation control) runs again at its maximum step / RETRY_DIVS[i], in turn, until one finishes; the
-# finished deck's figures replace the stopped one's and the report names every such deck and its step
-set RETRIES {}
-foreach n $order {
-    if {![regexp {^(chain|slew)_} $n] || ![regexp {Timestep too small|simulation\(s\) aborted} [dict get $OUTS $n]]} continue
-    set inf [dict get $info $n]
+# same with its finer truncation control; every form's sharp X edge is a chance of it, and one deck holds every form) runs
+# again as one deck per form, with the same options and maximum step, JOBS at once; a per-form deck that stops too runs again
+# at its maximum step / RETRY_DIVS[i], in turn, until one finishes. Each form's figures are then those of its own deck (the
+# one that finished); the report names every such deck, where it stopped and the step it finished at
+set RETRIES {}                ;# {per-form deck, divisor, finished|stopped}: its runs at a smaller maximum step
+set SPLITS [dict create]      ;# stopped deck -> {form per-form-deck ...}
+set STOPS [dict create]       ;# stopped deck -> the simulated time it stopped at (s)
+proc stopped {txt} { return [regexp {Timestep too small|simulation\(s\) aborted} $txt] }
+proc stop_time {n txt} { if {[regexp {Timestep too small; time = ([0-9.eE+-]+)} $txt -> tm]} { dict set ::STOPS $n $tm } }
+proc build_deck {n div forms} {
+    set inf [dict get $::info $n]
     set c [dict get $inf c]
-    set div0 [expr {[regexp {_step([0-9.]+)\.sp$} $n -> dv] ? $dv : 1}]
-    set done 0
-    foreach k $RETRY_DIVS {
-        set div [expr {$div0*$k}]
-        if {[string match chain_* $n]} {
-            lassign [chain_deck $c [dict get $STUDY_CONDS $c] $div] n2 i2
-        } else {
-            lassign [slew_deck $c [dict get $SLEW_CORNERS $c] [dict get $inf slew] $div] n2 i2
+    if {[string match chain_* $n]} { set r [chain_deck $c [dict get $::STUDY_CONDS $c] $div $forms] } else {
+        set r [slew_deck $c [dict get $::SLEW_CORNERS $c] [dict get $inf slew] $div $forms]
+    }
+    dict set ::info [lindex $r 0] [lindex $r 1]
+    return [lindex $r 0]
+}
+foreach n $order {
+    if {![regexp {^(chain|slew)_} $n] || ![stopped [dict get $OUTS $n]]} continue
+    stop_time $n [dict get $OUTS $n]
+    set div0 [dict get $info $n div]
+    set parts {}
+    foreach f [dict get $info $n forms] { lappend parts $f [build_deck $n $div0 [list $f]] }
+    set o [run_decks [dict values $parts]]
+    dict for {f nf} $parts { dict set OUTS $nf [dict get $o $nf] }
+    dict set SPLITS $n $parts
+    dict for {f nf} $parts {
+        if {![stopped [dict get $OUTS $nf]]} continue
+        stop_time $nf [dict get $OUTS $nf]
+        foreach k $RETRY_DIVS {
+            set div [expr {$div0*$k}]
+            set n2 [build_deck $n $div [list $f]]
+            set o2 [run_decks [list $n2]]
+            if {[stopped [dict get $o2 $n2]]} { lappend RETRIES [list $nf $div stopped]; continue }
+            if {[file exists [file join $OUT [file rootname $n2].dat]]} { file copy -force [file join $OUT [file rootname $n2].dat] [file join $OUT [file rootname $nf].dat] }
+            dict set OUTS $nf [dict get $o2 $n2]
+            lappend RETRIES [list $nf $div finished]
+            break
         }
-        set o [run_decks [list $n2]]
-        if {[regexp {Timestep too small|simulation\(s\) aborted} [dict get $o $n2]]} { lappend RETRIES [list $n $div stopped]; continue }
-        if {[file exists [file join $OUT [file rootname $n2].dat]]} { file copy -force [file join $OUT [file rootname $n2].dat] [file join $OUT [file rootname $n].dat] }
-        dict set OUTS $n [dict get $o $n2]
-        lappend RETRIES [list $n $div finished]
-        set done 1
-        break
     }
 }
+# the decks that hold the figures of deck n (itself, or its per-form decks)
+proc decks_of {n} { return [expr {[dict exists $::SPLITS $n] ? [dict values [dict get $::SPLITS $n]] : [list $n]}] }
 
 # ---------------------------------------------------------------- read
 proc blocks_of {n} { set b [parse_blocks [dict get $::OUTS $n]]; return [lindex [dict values $b] 0] }
@@ -570,7 +594,7 @@ proc chain_read {n {tag ""}} {
     lappend ::REF_LINES [list $n $cr $cf]
     lassign [read_dat [file join $::OUT [file rootname $n].dat]] tt av
     set i 0
-    foreach f $::FORM_NAMES {
+    foreach f $forms {
         incr i
         set x [dict create]
         foreach q {ta tfa xr1 xr2 xf1 xf2 sr sf xh xl qa0 qa1 qa2 qh0 qh1 qh2 ql0 ql1 ql2 qr0 qr1 qr2 va0 va1 va2} { dict set x $q [getv $v ${q}_$i] }
@@ -607,26 +631,25 @@ proc chain_read {n {tag ""}} {
         dict for {q val} $o { dict set ::R $f $c$tag $q $val }
     }
 }
-foreach {c cd} $STUDY_CONDS { chain_read chain_$c.sp }
-chain_read chain_tt_027C_1v80_0v30_step2.sp _step2
+foreach {c cd} $STUDY_CONDS { foreach d [decks_of chain_$c.sp] { chain_read $d } }
+foreach d [decks_of chain_tt_027C_1v80_0v30_step2.sp] { chain_read $d _step2 }
 # slew
 foreach {c cd} $SLEW_CORNERS {
-    foreach s [dict get $cd slews] {
-        set n slew_${c}_$s.sp
+    foreach s [dict get $cd slews] { foreach n [decks_of slew_${c}_$s.sp] {
         set inf [dict get $info $n]
         dict with inf {}
         set v [blocks_of $n]
         lassign [ref_read $v] cr cf
         lappend REF_LINES [list $n $cr $cf]
         set i 0
-        foreach f $FORM_NAMES {
+        foreach f $forms {
             incr i
             set x [dict create]
             foreach q {xr1 xr2 xf1 xf2 xh xl qh0 qh1 qh2 ql0 ql1 ql2 qr0 qr1 qr2 sr sf} { dict set x $q [getv $v ${q}_$i] }
             dict with x {}
             dict set R $f $c slew_${s}_sr $sr; dict set R $f $c slew_${s}_sf $sf
             # the same form into CMAX (instance i + the number of forms): X's 20-80 % transitions, its swing and crossings
-            set j [expr {$i + [llength $FORM_NAMES]}]
+            set j [expr {$i + [llength $forms]}]
             foreach q {sr sf xr1 xr2 xf1 xf2 xh xl} { dict set R $f $c slew_${s}_m$q [getv $v ${q}_$j] }
             dict set R $f $c slew_${s}_sfa [getv $v sfa_$i]
             foreach nd {s1 s2 s3 s4 s5} { foreach e {80f 20r} { if {[dict exists $v at${e}_${nd}_$i]} { dict set R $f $c slew_${s}_at${e}_$nd [dict get $v at${e}_${nd}_$i] } } }
@@ -642,7 +665,7 @@ foreach {c cd} $SLEW_CORNERS {
                 dict set R $f $c slew_${s}_rxf [expr {$VDDH*($qr2-$qr1)*$MET_C}]
             }
         }
-    }
+    }}
 }
 # vmin
 foreach sec {tt ss} { foreach fm $FORM_NAMES {
@@ -711,6 +734,8 @@ puts $f [list set INV_SCORE $INV_SCORE]
 puts $f [list set INV_SCORE_S $INV_SCORE_S]
 puts $f [list set RPT $::rpt]
 puts $f [list set RETRIES $RETRIES]
+puts $f [list set SPLITS $SPLITS]
+puts $f [list set STOPS $STOPS]
 close $f
 source [file join $TOP cells lsclk study_report.tcl]
 puts "study: [file join $OUT study.md] ($RUN)"

@@ -94,19 +94,32 @@ foreach f $FORM_NAMES {
 }
 m "Half the maximum step (tt 0.3 V chain bench): largest change [format %.2f [expr {100*$sd}]] % ($sdq)."
 if {![info exists RETRIES]} { set RETRIES {} }
-if {[llength $RETRIES]} {
+if {![info exists SPLITS]} { set SPLITS {} }
+if {![info exists STOPS]} { set STOPS {} }
+proc at_us {n} { return [expr {[dict exists $::STOPS $n] ? " at [format %.4g [expr {[dict get $::STOPS $n]*1e6}]] us" : ""}] }
+if {[dict size $SPLITS]} {
     m ""
     m "Decks that ngspice stopped with \"timestep too small\" at a sub-ns edge (with the engine's finer truncation"
-    m "control; cells/sizing.tcl notes the same for its chain decks) and ran again at a smaller maximum step (the nominal one"
-    m "divided by the figure given); the figures above and below are those of the run that finished:"
-    foreach r $RETRIES { lassign $r n dv st; m "- $n: max step / [format %.3g $dv]: $st" }
-    # a deck none of whose runs finished keeps the stopped run's figures (NA where ngspice had not reached a measurement)
+    m "control; cells/sizing.tcl notes the same for its chain decks) ran again as one deck per form, with the same options and"
+    m "maximum step; a per-form deck that stopped too ran again at a smaller maximum step (the nominal one divided by the"
+    m "figure given) until one finished. Each form's figures above and below are those of its own deck's finished run:"
     set unfinished {}
-    foreach r $RETRIES { set n [lindex $r 0]; if {[lsearch $unfinished $n] < 0} { lappend unfinished $n } }
-    foreach r $RETRIES { if {[lindex $r 2] eq "finished"} { set unfinished [lsearch -all -inline -not -exact $unfinished [lindex $r 0]] } }
+    dict for {n parts} $SPLITS {
+        set pl {}
+        dict for {f nf} $parts {
+            set rr [lsearch -all -inline -index 0 -exact $RETRIES $nf]
+            if {![llength $rr]} { lappend pl "$f finished"; continue }
+            set fin [lsearch -inline -index 2 -exact $rr finished]
+            set tried [join [lmap r $rr {format "/ %.3g %s" [lindex $r 1] [lindex $r 2]}] {, }]
+            lappend pl "$f stopped[at_us $nf], then max step $tried"
+            if {$fin eq ""} { lappend unfinished $nf }
+        }
+        m "- $n (stopped[at_us $n]): one deck per form: [join $pl {; }]."
+    }
+    # a per-form deck none of whose runs finished keeps the stopped run's figures (NA where ngspice had not reached a measurement)
     foreach n $unfinished {
-        m "- $n: NO run finished at any of these steps: its figures are those of the stopped run (NA where ngspice had"
-        m "  not reached a measurement, and a figure measured before the stop is of a run that did not finish)."
+        m "- $n: NO run finished at any of these steps: that form's figures of this bench are those of the stopped run (NA where"
+        m "  ngspice had not reached a measurement, and a figure measured before the stop is of a run that did not finish)."
     }
 }
 m ""
