@@ -4,7 +4,8 @@
 # writes DIR/study.md (committed as cells/lsclk/study.md), DIR/study.tsv (every figure), the decks and logs.
 # Reads, never writes: cells/sizing.tcl (the engine: CLI, ngspice runner, parsers, step-1 Ion/Ioff decks, knee rule,
 # leakage balance), char/vddl_chain.sp, tech/corners.tcl, cells/lsclk/spec.tcl (the targets) and
-# cells/lsclk/lsclk_1.sizes.tcl (only to say whether lsclk_1 as drawn today is form B2s: no form is read from it).
+# cells/lsclk/lsclk_1.sizes.tcl (only to say whether lsclk_1 as drawn today is form B2s: no form is read from it),
+# cells/lsclk/sweep.tcl (only its INV_MIN_RATIO, the leakage-balance limit the report compares the inverters with).
 # Forms (device tables in study.md; device names of lsclk_1 kept where a device is the same):
 #   A  lsclk_1 as drawn before its redraw (commit 2bdd569; its sizes frozen below, SZ_A): Wilson mirror + Schmitt first
 #      stage + three inverters.
@@ -29,6 +30,20 @@
 set CELL lsclk_1
 set T0_WALL [clock milliseconds]
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizing.tcl]
+# the leakage balance's worst condition of a VDDL inverter (the engine's inv_score, and where it is reached)
+proc inv_worst {n p} {
+    set sc 1e99; set at ""
+    foreach s $::SECTIONS { foreach T $::TEMPS { foreach V $::VDDLS {
+        set a [expr {[cur $s $T $V {*}$n on]/[cur $s $T $V {*}$p off]}]
+        set b [expr {[cur $s $T $V {*}$p on]/[cur $s $T $V {*}$n off]}]
+        if {$a < $sc} { set sc $a; set at "$s $T C VDDL $V V, Ion_n/Ioff_p" }
+        if {$b < $sc} { set sc $b; set at "$s $T C VDDL $V V, Ion_p/Ioff_n" }
+    }}}
+    return $at
+}
+# the sizing sweep's limit on that score (cells/lsclk/sweep.tcl step 2, INV_MIN_RATIO), read from the sweep
+set INV_MIN NA
+if {![catch {set fh [open [file join $TOP cells lsclk sweep.tcl]]; set txt [read $fh]; close $fh}]} { regexp {\nset INV_MIN_RATIO ([0-9.]+)} $txt -> INV_MIN }
 
 # ---------------------------------------------------------------- settings (every number named once)
 set STUDY_CONDS {
@@ -469,8 +484,9 @@ if {[info exists ::env(STUDY_REREAD)]} {
 }
 if {!$DRY && ![info exists ::env(STUDY_REPORT_ONLY)]} { step1; knee_lines [list $VDDL_LOW $VDDH]
 set INV_SCORE [inv_score [list nfet_01v8_lvt 0.5 0.42 1] [list pfet_01v8 0.15 0.42 1]]
-# and the VDDL inverter of forms B2c and B2s (MNA shorter), read from the form
-set INV_SCORE_S [inv_score [lmap q {dev l w nf} {dict get $SZ_B2s MNA $q}] [lmap q {dev l w nf} {dict get $SZ_B2s MPA $q}]] }
+# and the VDDL inverter of forms B2c and B2s (MNA shorter), read from the form, with where its worst ratio is
+set INV_SCORE_S [inv_score [lmap q {dev l w nf} {dict get $SZ_B2s MNA $q}] [lmap q {dev l w nf} {dict get $SZ_B2s MPA $q}]]
+set INV_AT_S [inv_worst [lmap q {dev l w nf} {dict get $SZ_B2s MNA $q}] [lmap q {dev l w nf} {dict get $SZ_B2s MPA $q}]] }
 
 set decks {}
 set info [dict create]
@@ -507,7 +523,22 @@ set RETRIES {}                ;# {per-form deck, divisor, finished|stopped}: its
 set SPLITS [dict create]      ;# stopped deck -> {form per-form-deck ...}
 set STOPS [dict create]       ;# stopped deck -> the simulated time it stopped at (s)
 proc stopped {txt} { return [regexp {Timestep too small|simulation\(s\) aborted} $txt] }
-proc stop_time {n txt} { if {[regexp {Timestep too small; time = ([0-9.eE+-]+)} $txt -> tm]} { dict set ::STOPS $n $tm } }
+set STOP_AT [dict create]     ;# stopped deck -> the X edge it stopped at (an X 50 % crossing within STOP_NEAR of the stop)
+set STOP_NEAR 1e-6            ;# s
+proc stop_time {n txt} {
+    if {![regexp {Timestep too small; time = ([0-9.eE+-]+)} $txt -> tm]} return
+    dict set ::STOPS $n $tm
+    set forms [dict get $::info $n forms]
+    set best $::STOP_NEAR; set at ""
+    foreach {- q i x} [regexp -all -inline -line {^(xr1|xf1)_([0-9]+)\s*=\s*(\S+)} $txt] {
+        if {![string is double -strict $x] || abs($x - $tm) > $best} continue
+        set best [expr {abs($x - $tm)}]
+        set nf [llength $forms]
+        set f [lindex $forms [expr {($i-1) % $nf}]]
+        set at "form $f's X [expr {$q eq "xr1" ? "rise" : "fall"}][expr {$i > $nf ? " into [format %g [expr {$::CMAX*1e15}]] fF" : ""}]"
+    }
+    if {$at ne ""} { dict set ::STOP_AT $n $at }
+}
 proc build_deck {n div forms} {
     set inf [dict get $::info $n]
     set c [dict get $inf c]
@@ -676,6 +707,13 @@ foreach sec {tt ss} { foreach fm $FORM_NAMES {
         set xh [getv $v xh_$i]; set xl [getv $v xl_$i]
         set ok [expr {$xh ne "NA" && $xl ne "NA" && $xh >= $SWING_HI*$VDDH && $xl <= $SWING_LO*$VDDH && [getv $v xr2_$i] eq "NA" && [getv $v xf2_$i] eq "NA"}]
         dict set R $f vmin_$sec $vl $ok
+        # which check a point failed
+        set why {}
+        if {$xh eq "NA" || $xh < $SWING_HI*$VDDH} { lappend why "X not past 80 % at the end of A's high hold" }
+        if {$xl eq "NA" || $xl > $SWING_LO*$VDDH} { lappend why "X not below 20 % at the end of A's low hold" }
+        if {[getv $v xr2_$i] ne "NA"} { lappend why "X crossed 50 % twice on A's rise" }
+        if {[getv $v xf2_$i] ne "NA"} { lappend why "X crossed 50 % twice on A's fall" }
+        dict set R $f vmin_why_$sec $vl [join $why ", "]
     }
     }
     foreach f $FORM_NAMES {
@@ -711,7 +749,7 @@ if {![catch {set fh [open /proc/self/stat]; set st [read $fh]; close $fh}]} {
     set cpu [format %.0f [expr {$ticks/100.0}]]
 }
 set commit [exec git -C $TOP rev-parse --short HEAD]
-set dirty [expr {[catch {exec git -C $TOP diff --quiet HEAD -- cells/lsclk/study.tcl cells/lsclk/study_report.tcl cells/lsclk/study_text.tcl cells/lsclk/study.mk cells/sizing.tcl cells/lsclk/lsclk_1.sizes.tcl cells/lsclk/spec.tcl char/vddl_chain.sp tech/corners.tcl}] ? " (study sources differ from that commit)" : ""}]
+set dirty [expr {[catch {exec git -C $TOP diff --quiet HEAD -- cells/lsclk/study.tcl cells/lsclk/study_report.tcl cells/lsclk/study_text.tcl cells/lsclk/study.mk cells/sizing.tcl cells/lsclk/lsclk_1.sizes.tcl cells/lsclk/spec.tcl cells/lsclk/sweep.tcl char/vddl_chain.sp tech/corners.tcl}] ? " (study sources differ from that commit)" : ""}]
 # the command as it was run (the output folder relative to the work tree when inside it); `make lsclk-study` when make ran it
 set out_rel [expr {[string first "$TOP/" "$OUT/"] == 0 ? [string range $OUT [expr {[string length $TOP]+1}] end] : $OUT}]
 set cmd "tclsh cells/lsclk/study.tcl -out $out_rel -jobs $JOBS"
@@ -732,10 +770,12 @@ puts $f [list set S0_OK $S0_OK]
 puts $f [list set REF_LINES $REF_LINES]
 puts $f [list set INV_SCORE $INV_SCORE]
 puts $f [list set INV_SCORE_S $INV_SCORE_S]
+puts $f [list set INV_AT_S $INV_AT_S]
 puts $f [list set RPT $::rpt]
 puts $f [list set RETRIES $RETRIES]
 puts $f [list set SPLITS $SPLITS]
 puts $f [list set STOPS $STOPS]
+puts $f [list set STOP_AT $STOP_AT]
 close $f
 source [file join $TOP cells lsclk study_report.tcl]
 puts "study: [file join $OUT study.md] ($RUN)"

@@ -3,6 +3,7 @@
 # is written against the figures of the run named in the first lines, which it prints beside each claim.
 
 if {![info exists RPT]} { set RPT $::rpt }
+if {![info exists INV_AT_S]} { set INV_AT_S NA }
 proc e_fj {x} { if {$x eq "NA" || $x eq ""} { return NA }; return [format %.0f [expr {$x*1e15}]] }
 proc gg {f c q {k 1} {fm %.3g}} {
     if {![dict exists $::R $f $c $q]} { return NA }
@@ -38,7 +39,8 @@ m "  every flavour and L at tt 27 C, W 1 um; knee = the shortest L reaching 80 %
 foreach l $RPT { if {[string match knee_L_* $l]} { m "  - `$l`" } }
 m "  The VDDL inverter MNA/MPA (form A's, kept in forms A-E) from the leakage balance: worst-corner"
 m "  min(Ion_n/Ioff_p, Ion_p/Ioff_n) over tt ss ff sf fs x 27/50 C x 0.3/0.5 V = [format %.3g $INV_SCORE] (this run);\
- forms B2c and B2s (MNA [dict get $FORMS B2s MNA w]/[dict get $FORMS B2s MNA l]): [expr {[info exists INV_SCORE_S] ? [format %.3g $INV_SCORE_S] : "NA"}] (this run)."
+ forms B2c and B2s (MNA [dict get $FORMS B2s MNA w]/[dict get $FORMS B2s MNA l]): [expr {[info exists INV_SCORE_S] ? [format %.3g $INV_SCORE_S] : "NA"}] (this run; worst at $INV_AT_S),\
+ [expr {[info exists INV_SCORE_S] && $INV_MIN ne "NA" ? ($INV_SCORE_S >= $INV_MIN ? "within" : "below") : "against"}] the sizing sweep's step-2 limit of $INV_MIN (cells/lsclk/sweep.tcl, INV_MIN_RATIO)."
 m "  Forms A-E keep form A's input side and Wilson mirror (MNA MPA MN1 MN2 MP2 MP1 MP3, same sizes): they"
 m "  differ in the VDDH buffer only, so their comparison is the buffer's. B2c and B2s keep B2's buffer and change its"
 m "  input side (for the Cin target): they are compared with B2 apart, after the pick."
@@ -96,7 +98,12 @@ m "Half the maximum step (tt 0.3 V chain bench): largest change [format %.2f [ex
 if {![info exists RETRIES]} { set RETRIES {} }
 if {![info exists SPLITS]} { set SPLITS {} }
 if {![info exists STOPS]} { set STOPS {} }
-proc at_us {n} { return [expr {[dict exists $::STOPS $n] ? " at [format %.4g [expr {[dict get $::STOPS $n]*1e6}]] us" : ""}] }
+if {![info exists STOP_AT]} { set STOP_AT {} }
+proc at_us {n} {
+    set t [expr {[dict exists $::STOPS $n] ? " at [format %.4g [expr {[dict get $::STOPS $n]*1e6}]] us" : ""}]
+    if {[dict exists $::STOP_AT $n]} { append t ", at [dict get $::STOP_AT $n]" }
+    return $t
+}
 if {[dict size $SPLITS]} {
     m ""
     m "Decks that ngspice stopped with \"timestep too small\" at a sub-ns edge (with the engine's finer truncation"

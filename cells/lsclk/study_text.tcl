@@ -326,13 +326,60 @@ m "- Delay: $P2's rise delay against $P0's, [join $dl {; }]; fall at tt 0.3 V\
  $P1 give it a foot of its own (MNH) (the circuit's reason; this run keeps no internal node of the chain bench to show it).\
  The delay target (<= $DLY_LIM us at tt 0.3 V, DCD <= $DCD_LIM us) on the schematic: [expr {[llength $dmiss] ? "missed by [join $dmiss {, }]" : "met by all three"}]\
  (largest delay [join [lmap f $RFORMS {format "%s %s us" $f [expr {[dict exists $SUM $f tpdmax] ? [format %.3g [dict get $SUM $f tpdmax]] : "NA"}]}] {, }])."
-set e0 [e_tot $P0 $C03]; set e2 [e_tot $P2 $C03]
-m "- Energy per cycle (cell + receiver) at tt 0.3 V: $P0 [e_fj $e0], $P1 [e_fj [e_tot $P1 $C03]], $P2 [e_fj $e2] fJ ($P2 [e_fj [expr {abs($e2-$e0)}]] fJ [more_less $e2 $e0] than $P0);\
- slew ratio [join [lmap f $RFORMS {format "%s %s" $f [expr {[dict get $SUM $f wr] eq "NA" ? "NA" : [format %.2f [dict get $SUM $f wr]]}]}] {, }] (<= [format %g $SLEW_RATIO_MAX]);\
- X worst [join [lmap f $RFORMS {format "%s %s ns" $f [fmt3 [dict get $SUM $f xt]]}] {, }] (X_TRAN [format %g [expr {$X_TRAN*1e9}]] ns): the buffer is $P0's in all three.\
- Lowest VDDL (tt/ss): [join [lmap f $RFORMS {format "%s %s/%s V" $f [dict get $R $f vmin lo_tt] [dict get $R $f vmin lo_ss]}] {, }]."
-m "- So $P2 is drawn for the Cin target[expr {[lsearch $meetc $P2] >= 0 && [llength $meetc] == 1 ? ", the one of the three that meets it on the built cell's penalty" : ""}],\
- [expr {$d2 > $d0 ? "and pays in rise delay at 0.3 V ([format %.3g $d0] -> [format %.3g $d2] us at tt 0.3 V, [format %.2f [expr {$d2/$d0}]] x)" : "at no cost in rise delay at tt 0.3 V ([format %.3g $d0] -> [format %.3g $d2] us)"}][expr {[lsearch $dmiss $P0] >= 0 ? ", against a delay target the buffer's pick missed already" : ""}]."
+set el {}; set worstc ""; set worstr 0
+foreach c $CONDS {
+    set a [e_tot $P0 $c]; set b [e_tot $P2 $c]; set b1 [e_tot $P1 $c]
+    if {$a eq "NA" || $b eq "NA"} continue
+    lappend el "$c [e_fj $a] -> [e_fj $b] fJ ([format %.2f [expr {$b/$a}]] x; $P1 [e_fj $b1])"
+    if {$b/$a > $worstr} { set worstr [expr {$b/$a}]; set worstc $c }
+}
+m "- Energy per cycle (cell + receiver), $P0 -> $P2: [join $el {; }]."
+if {$worstc ne "" && $worstr > 1.2} {
+    # the edge that grew most at that condition, behind the chain and on the slew bench's ideal ramps
+    set dr [expr {[gg $P2 $worstc e_r 1 %.10g] - [gg $P0 $worstc e_r 1 %.10g]}]
+    set df [expr {[gg $P2 $worstc e_f 1 %.10g] - [gg $P0 $worstc e_f 1 %.10g]}]
+    set ed [expr {$dr >= $df ? "r" : "f"}]; set edn [expr {$dr >= $df ? "rise" : "fall"}]
+    set t "  At $worstc most of the step is A's $edn: the cell's $edn [e_fj [gg $P0 $worstc e_$ed 1 %.10g]] -> [e_fj [gg $P2 $worstc e_$ed 1 %.10g]] fJ behind the chain"
+    if {[dict exists $SLEW_CORNERS $worstc]} {
+        set sl [dict get $SLEW_CORNERS $worstc slews]
+        set sq [expr {$ed eq "r" ? "er" : "ef"}]
+        append t ", and on the slew bench's ideal ramps [join [lmap sv $sl {format "%s -> %s fJ at %s ns" [e_fj [gg $P0 $worstc slew_${sv}_$sq 1 %.10g]] [e_fj [gg $P2 $worstc slew_${sv}_$sq 1 %.10g]] $sv}] {, }]"
+    }
+    m "$t. What in $P2 spends it is not traced in this study (its benches keep A, X and the supplies' charge, not the internal nodes of the chain bench)."
+}
+m "- Slew ratio [join [lmap f $RFORMS {format "%s %s" $f [expr {[dict get $SUM $f wr] eq "NA" ? "NA" : [format %.2f [dict get $SUM $f wr]]}]}] {, }] (<= [format %g $SLEW_RATIO_MAX]);\
+ X worst [join [lmap f $RFORMS {format "%s %s ns" $f [fmt3 [dict get $SUM $f xt]]}] {, }] (X_TRAN [format %g [expr {$X_TRAN*1e9}]] ns): the buffer is $P0's in all three."
+# the lowest VDDL, and the grid point that set it (the highest one that failed)
+set vl_l {}
+foreach f $RFORMS {
+    set w {}
+    foreach sec {tt ss} {
+        foreach vl $VMIN_GRID {
+            if {![dict get $R $f vmin_$sec $vl]} {
+                set why [expr {[dict exists $R $f vmin_why_$sec $vl] ? [dict get $R $f vmin_why_$sec $vl] : ""}]
+                lappend w "$sec $vl V: $why"
+                break
+            }
+        }
+    }
+    lappend vl_l "$f [dict get $R $f vmin lo_tt]/[dict get $R $f vmin lo_ss] V[expr {[llength $w] ? " (the grid point below it that failed: [join $w {; }])" : ""}]"
+}
+m "- Lowest VDDL on the grid (tt/ss 27 C; the lowest point from which every point up to 0.30 V switches): [join $vl_l {; }]."
+set inv_below [expr {[info exists INV_SCORE_S] && $INV_MIN ne "NA" && $INV_SCORE_S < $INV_MIN}]
+if {[info exists INV_SCORE_S]} {
+    m "- The VDDL inverter: $P1 and $P2's MNA [dict get $FORMS $P2 MNA w]/[dict get $FORMS $P2 MNA l] (with MPA [dict get $FORMS $P2 MPA w]/[dict get $FORMS $P2 MPA l]) scores\
+ [format %.3g $INV_SCORE_S] on the leakage balance (worst at $INV_AT_S), [expr {$inv_below ? "below" : "within"}] the sizing sweep's step-2 limit of $INV_MIN;\
+ form A's MNA [dict get $FORMS A MNA w]/[dict get $FORMS A MNA l], which $P0 keeps, scores [format %.3g $INV_SCORE]."
+}
+set costs {}
+if {$d2 ne "NA" && $d0 ne "NA" && $d2 > $d0} { lappend costs "rise delay at 0.3 V ([format %.3g $d0] -> [format %.3g $d2] us at tt 0.3 V, [format %.2f [expr {$d2/$d0}]] x[expr {[lsearch $dmiss $P0] >= 0 ? ", against a delay target $P0 missed already" : ""}])" }
+if {$worstc ne "" && $worstr > 1.05} { lappend costs "energy at $worstc ([format %.2f $worstr] x)" }
+foreach sec {tt ss} {
+    set a [dict get $R $P0 vmin lo_$sec]; set b [dict get $R $P2 vmin lo_$sec]
+    if {$a ne "NA" && $b ne "NA" && $b > $a} { lappend costs "the lowest VDDL at $sec ($a -> $b V)" }
+}
+if {$inv_below} { lappend costs "a VDDL inverter below the sweep's leakage-balance limit ([format %.3g $INV_SCORE_S] against $INV_MIN)" }
+m "- So $P2 is drawn for the Cin target[expr {[lsearch $meetc $P2] >= 0 && [llength $meetc] == 1 ? ", the one of the three that meets it on the built cell's penalty" : ""}][expr {[llength $costs] ? ", and pays in [join $costs {, }]" : ""}]."
 }
 m ""
 m "## The floor: what no form here reaches in SKY130 at schematic level"
@@ -403,9 +450,10 @@ foreach fm [concat $pick [lsearch -all -inline -not -exact $RFORMS $pick]] { for
     set bad {}
     foreach vl $VMIN_GRID { if {![dict get $R $fm vmin_$sec $vl]} { lappend bad $vl } }
     if {[llength $bad]} {
+        set bw [lmap vl $bad {expr {[dict exists $R $fm vmin_why_$sec $vl] ? "$vl V ([dict get $R $fm vmin_why_$sec $vl])" : "$vl V"}}]
         m "- Form $fm fails the lowest-VDDL grid's test (X past 80 %/20 % with one 50 % crossing per edge) at $sec 27 C, VDDL\
- [join $bad {, }] V (below the Liberty range, [format %g $::corners::vddl_min]-[format %g $::corners::vddl_max] V); why is not traced in this study (the grid's\
- decks keep X only; the logs give which crossing)."
+ [join $bw {, }] (below the Liberty range, [format %g $::corners::vddl_min]-[format %g $::corners::vddl_max] V); why the circuit does so there is not traced in this study (the grid's\
+ decks keep X only)."
     }
 }}
 m "- The lowest VDDL is from ideal ramps on a grid (0.02 V steps, down to [lindex $VMIN_GRID end] V), not behind the driver chain and"
