@@ -9,9 +9,14 @@ set E_EXT_A 6303              ;# fJ, the same
 set cin_sch_a [gg A $C03 cin_r 1e15 %.6g]
 set CIN_ADD [expr {$cin_sch_a eq "NA" ? "NA" : $CIN_EXT_A - $cin_sch_a}]
 # lsclk_1 as drawn now (form B2s) on its extraction: Cin (fF, the larger edge, as the spec's cin_fF reads it) at the two
-# Liberty corners, measured by the sign-off bench of that branch (not by this study, which does not re-run it)
-set CIN_EXT_S {tt_027C_1v80_0v50 1.961 ss_027C_1v80_0v30 1.78}
-set CIN_EXT_S_RUN "the sign-off bench on the extracted lsclk_1 (`make build/signoff/sim/lsclk_1.run.rpt`, its own ngspice run at the Liberty corners), branch lsclk-b4, layout of commit 0366bbf"
+# Liberty corners, measured by the sign-off bench (its own ngspice run; not part of this study's runs): rise and fall
+set CIN_EXT_S_RF {tt_027C_1v80_0v50 {1.96103 1.96122} ss_027C_1v80_0v30 {1.80729 1.80871}}
+set CIN_EXT_S [dict create]
+dict for {c rf} $CIN_EXT_S_RF { dict set CIN_EXT_S $c [tcl::mathfunc::max {*}$rf] }
+set CIN_EXT_S_RUN "the sign-off bench on the extracted lsclk_1 (`make build/signoff/sim/lsclk_1.run.rpt`: its own ngspice run at the Liberty\
+ corners; the Cin figures are those of its measurement step, build/signoff/sim/run/lsclk_1/meas.tsv), branch lsclk-b4, layout of commit\
+ 0366bbf, made for this study by `make build/signoff/sim/run/lsclk_1/meas.tsv` in a work tree whose layout sources are that commit's\
+ (2026-12-18, one ngspice session, one thread)"
 # the forms the pick is made among, and the pick's refinements, as far as this run has them
 set PFORMS {}; foreach f $PICK_FORMS { if {[lsearch $FORM_NAMES $f] >= 0} { lappend PFORMS $f } }
 set RFORMS {}; foreach f $REFINED { if {[lsearch $FORM_NAMES $f] >= 0} { lappend RFORMS $f } }
@@ -188,7 +193,7 @@ m "condition; $P0's schematic Cin alone is [f3 $w0] fF at worst ($w0c, larger ed
 m "Forms $P1 and $P2 keep $P0's buffer and change only"
 m "its input side (device tables under The forms): $P1 cascodes the mirror's input (MNK1) and shrinks MNH and MNA; $P2 is $P1"
 m "with MN1 as stage 1's foot too (MNH gone), the form lsclk_1 is drawn in now. Every figure of this section's tables is"
-m "from this run (the same benches as above); the extracted Cin of the drawn $P2 is quoted from another run, named where it is given."
+m "from this run (the same benches as above); the extracted Cin of the drawn $P2 is from a run of the sign-off bench, named where it is given."
 m ""
 # gates on A per form
 foreach f $RFORMS {
@@ -264,8 +269,8 @@ m ""
 m "- Form A's, for forms A-E, as this study has always used it: reports/acceptance.md tt 0.3 V, lsclk_1 as drawn before the"
 m "  redraw, $CIN_EXT_A fF extracted against this run's [format %.3g $cin_sch_a] fF: +[format %.2f $CIN_ADD] fF (the estimate in the targets table above)."
 set pl {}
-dict for {c x} $CIN_EXT_S { lappend pl "$c: $x fF extracted against this run's schematic [f3 [cinmax $P2 $c]] fF, +[f3 [dict get $PEN_S $c]] fF" }
-m "- Form $P2's, measured on the built cell: lsclk_1 as drawn now (form $P2) on its extraction, measured by $CIN_EXT_S_RUN; not re-run by this study. [join $pl {; }]."
+dict for {c x} $CIN_EXT_S { lappend pl "$c: [f3 $x] fF extracted (rise/fall [join [lmap q [dict get $CIN_EXT_S_RF $c] {f3 $q}] /]) against this run's schematic [f3 [cinmax $P2 $c]] fF, +[f3 [dict get $PEN_S $c]] fF" }
+m "- Form $P2's, measured on the built cell: lsclk_1 as drawn now (form $P2) on its extraction, measured by $CIN_EXT_S_RUN. [join $pl {; }]."
 m "  The larger, +[f3 $pen_s] fF, is what the estimates below add. It is form $P2's own layout's: forms $P0 and $P1 were not drawn,"
 m "  so for them it is an estimate (their layouts would carry one more gate on A, MNH, and its wiring)."
 m ""
@@ -281,7 +286,7 @@ foreach f $RFORMS {
             set sc [cinmax $f $c]
             set e [expr {$sc eq "NA" || $pen eq "NA" ? "NA" : $sc + $pen}]
             # the drawn form at a sign-off condition: the measured figure itself
-            if {$f eq $P2 && $pen eq $pen_s && [dict exists $CIN_EXT_S $c]} { set e [dict get $CIN_EXT_S $c]; append line " [f2 $sc] -> $e (measured) |" } else { append line " [f2 $sc] -> [f2 $e] |" }
+            if {$f eq $P2 && $pen eq $pen_s && [dict exists $CIN_EXT_S $c]} { set e [dict get $CIN_EXT_S $c]; append line " [f2 $sc] -> [f3 $e] (measured) |" } else { append line " [f2 $sc] -> [f2 $e] |" }
             if {$e ne "NA"} { set w [expr {$w eq "NA" ? $e : max($w,$e)}] }
         }
         if {$pen eq $pen_s} { dict set CINV $f $w }
@@ -301,7 +306,7 @@ foreach f $RFORMS { set x [cinmax $f $C03]; if {$x ne "NA" && $CIN_ADD ne "NA" &
 m "- The Cin target: with the drawn cell's own penalty, [expr {[llength $meetc] ? "[join $meetc {, }] [expr {[llength $meetc] == 1 ? "is" : "are"}] within $CIN_LIM fF at every condition of this run" : "no form here is within $CIN_LIM fF at every condition of this run"}]\
  (worst: [join [lmap f $RFORMS {format "%s %s fF" $f [f3 [dict get $CINV $f]]}] {, }]).\
  [expr {$ws ne "NA" && $CIN_LIM ne "NA" ? ($ws <= $CIN_LIM ? "$P2's margin is [f3 [expr {$CIN_LIM - $ws}]] fF." : "$P2 misses by [f3 [expr {$ws - $CIN_LIM}]] fF.") : ""}]\
- With form A's old penalty [expr {[llength $oldok] ? "only [join $oldok {, }]" : "none"}] of the three would be within it even at tt 0.3 V (form A's layout carried [format %.2f $CIN_ADD] fF on A, the redrawn layout [f3 $pen_s] fF)."
+ With form A's old penalty [expr {[llength $oldok] ? "only [join $oldok {, }]" : "none"}] of the three would be within it even at tt 0.3 V (form A's layout carried [format %.2f $CIN_ADD] fF on A, the redrawn layout [join [lmap c [dict keys $PEN_S] {f3 [dict get $PEN_S $c]}] { and }] fF at [join [dict keys $PEN_S] { and }])."
 set c1 [cinmax $P1 $C03]; set c0 [cinmax $P0 $C03]; set c2 [cinmax $P2 $C03]
 m "- Where the schematic Cin went (tt 0.3 V, larger edge): $P0 [f3 $c0] fF; $P1 [f3 $c1] fF ([f3 [expr {abs($c0 - $c1)}]] fF [more_less $c1 $c0], with MN1's drain off N1's\
  1.8 V swing by the cascode MNK1, MNH 0.42 wide instead of 0.56, MNA L 0.35 instead of 0.5); $P2 [f3 $c2] fF ([f3 [expr {abs($c1 - $c2)}]] fF [more_less $c2 $c1] than $P1, with MNH gone).\
@@ -438,7 +443,7 @@ m ""
 m "## Not measured in this study"
 m ""
 m "- No layout, extraction or LVS of forms B-E or B2c: every figure of this run is schematic. B2s is drawn (lsclk_1 now):"
-m "  of its extraction this study quotes two Cin figures of its sign-off run and re-runs nothing. Cin, delay and energy will"
+m "  of its extraction this study uses only Cin at the two Liberty corners, from a sign-off bench run named where it is given. Cin, delay and energy will"
 m "  grow on the extraction (form A, lsclk_1 as drawn before the redraw, in reports/acceptance.md, tt 0.3 V: Cin [format %.2f $CIN_EXT_A] fF, [join $TPD_EXT_A /] us, $E_EXT_A fJ against this run's\
  [gg A $C03 cin_r 1e15] fF, [gg A $C03 tpr 1e6]/[gg A $C03 tpf 1e6] us, [e_fj [gg A $C03 e_cyc 1 %.10g]] fJ)."
 m "- Only tt/ss at 27 C: no 50 C, no -40 C, no ff/sf/fs sections, no mismatch (the sizing check and the acceptance session"
