@@ -1,9 +1,9 @@
 # lsclk study: forms of the clock up-shifter at schematic level (issue 14, part 1)
 
-Every figure in this file: commit 3267055, command `tclsh cells/lsclk/study.tcl -out build/study/lsclk -jobs 3`, 2026-12-18, 840 s wall, 2221 CPU-s (ngspice included), 3 ngspice at once, one thread each.
+Every figure in this file: commit dbf954c, command `tclsh cells/lsclk/study.tcl -out build/study/lsclk -jobs 3`, 2026-12-18, 785 s wall, 2165 CPU-s (ngspice included), 3 ngspice at once, one thread each.
 Schematic netlists only (no layout, no extraction: at tt 0.3 V reports/acceptance.md's extracted lsclk_1, the layout before
 the redraw, i.e. form A, has Cin 3.208 fF, rise delay 7.638 us and 6303 fJ per cycle, against 1.72 fF, 3.65 us and 3824 fJ for
-form A here; the extracted Cin of lsclk_1 as drawn now, form B2s, is quoted, not re-run, in the section on the pick's input side); ngspice 45, sky130A combined models, VDDH 1.8 V, 27 C. Every figure of the run,
+form A here; the extracted Cin of lsclk_1 as drawn now, form B2s, from a sign-off bench run, is in the section on the pick's input side); ngspice 45, sky130A combined models, VDDH 1.8 V, 27 C. Every figure of the run,
 unrounded: build/study/lsclk/study.tsv. This study changes neither lsclk_1 nor its sizes.
 
 Form A is lsclk_1 as drawn before its redraw (cells/lsclk/lsclk_1.sizes.tcl at commit 2bdd569, frozen in
@@ -519,7 +519,7 @@ condition; B2's schematic Cin alone is 2.283 fF at worst (tt_027C_1v80_0v50, lar
 Forms B2c and B2s keep B2's buffer and change only
 its input side (device tables under The forms): B2c cascodes the mirror's input (MNK1) and shrinks MNH and MNA; B2s is B2c
 with MN1 as stage 1's foot too (MNH gone), the form lsclk_1 is drawn in now. Every figure of this section's tables is
-from this run (the same benches as above); the extracted Cin of the drawn B2s is quoted from another run, named where it is given.
+from this run (the same benches as above); the extracted Cin of the drawn B2s is from a run of the sign-off bench, named where it is given.
 
 Gates on A: B2 MNA/MPA/MN1/MNH; B2c MNA/MPA/MN1/MNH; B2s MNA/MPA/MN1.
 
@@ -550,22 +550,22 @@ the rise and fall edge, as the spec's cin_fF target reads it):
 
 - Form A's, for forms A-E, as this study has always used it: reports/acceptance.md tt 0.3 V, lsclk_1 as drawn before the
   redraw, 3.208 fF extracted against this run's 1.72 fF: +1.48 fF (the estimate in the targets table above).
-- Form B2s's, measured on the built cell: lsclk_1 as drawn now (form B2s) on its extraction, measured by the sign-off bench on the extracted lsclk_1 (`make build/signoff/sim/lsclk_1.run.rpt`, its own ngspice run at the Liberty corners), branch lsclk-b4, layout of commit 0366bbf; not re-run by this study. tt_027C_1v80_0v50: 1.961 fF extracted against this run's schematic 1.505 fF, +0.456 fF; ss_027C_1v80_0v30: 1.78 fF extracted against this run's schematic 1.302 fF, +0.478 fF.
-  The larger, +0.478 fF, is what the estimates below add. It is form B2s's own layout's: forms B2 and B2c were not drawn,
+- Form B2s's, measured on the built cell: lsclk_1 as drawn now (form B2s) on its extraction, measured by the sign-off bench on the extracted lsclk_1 (`make build/signoff/sim/lsclk_1.run.rpt`: its own ngspice run at the Liberty corners; the Cin figures are those of its measurement step, build/signoff/sim/run/lsclk_1/meas.tsv), branch lsclk-b4, layout of commit 0366bbf, made for this study by `make build/signoff/sim/run/lsclk_1/meas.tsv` in a work tree whose layout sources are that commit's (2026-12-18, one ngspice session, one thread). tt_027C_1v80_0v50: 1.961 fF extracted (rise/fall 1.961/1.961) against this run's schematic 1.505 fF, +0.456 fF; ss_027C_1v80_0v30: 1.809 fF extracted (rise/fall 1.807/1.809) against this run's schematic 1.302 fF, +0.507 fF.
+  The larger, +0.507 fF, is what the estimates below add. It is form B2s's own layout's: forms B2 and B2c were not drawn,
   so for them it is an estimate (their layouts would carry one more gate on A, MNH, and its wiring).
 
 | form | estimate | tt_027C_1v80_0v30 sch -> ext (fF) | ss_027C_1v80_0v30 sch -> ext (fF) | tt_027C_1v80_0v50 sch -> ext (fF) | worst ext (fF) | <= 2.0 |
 |---|---|---|---|---|---|---|
 | B2 | + form A's penalty (+1.48) | 2.23 -> 3.72 | 2.15 -> 3.64 | 2.28 -> 3.77 | 3.767 | no |
-| B2 | + B2s's measured penalty (+0.478) | 2.23 -> 2.71 | 2.15 -> 2.63 | 2.28 -> 2.76 | 2.762 | no |
+| B2 | + B2s's measured penalty (+0.507) | 2.23 -> 2.74 | 2.15 -> 2.66 | 2.28 -> 2.79 | 2.79 | no |
 | B2c | + form A's penalty (+1.48) | 1.76 -> 3.24 | 1.66 -> 3.15 | 1.86 -> 3.35 | 3.347 | no |
-| B2c | + B2s's measured penalty (+0.478) | 1.76 -> 2.24 | 1.66 -> 2.14 | 1.86 -> 2.34 | 2.341 | no |
+| B2c | + B2s's measured penalty (+0.507) | 1.76 -> 2.27 | 1.66 -> 2.17 | 1.86 -> 2.37 | 2.37 | no |
 | B2s | + form A's penalty (+1.48) | 1.38 -> 2.86 | 1.3 -> 2.79 | 1.51 -> 2.99 | 2.989 | no |
-| B2s | + B2s's measured penalty (+0.478) | 1.38 -> 1.86 | 1.3 -> 1.78 (measured) | 1.51 -> 1.961 (measured) | 1.961 | yes |
+| B2s | + B2s's measured penalty (+0.507) | 1.38 -> 1.88 | 1.3 -> 1.809 (measured) | 1.51 -> 1.961 (measured) | 1.961 | yes |
 
 ### Why B2s is the one drawn, and what it costs
 
-- The Cin target: with the drawn cell's own penalty, B2s is within 2.0 fF at every condition of this run (worst: B2 2.762 fF, B2c 2.341 fF, B2s 1.961 fF). B2s's margin is 0.039 fF. With form A's old penalty none of the three would be within it even at tt 0.3 V (form A's layout carried 1.48 fF on A, the redrawn layout 0.478 fF).
+- The Cin target: with the drawn cell's own penalty, B2s is within 2.0 fF at every condition of this run (worst: B2 2.79 fF, B2c 2.37 fF, B2s 1.961 fF). B2s's margin is 0.039 fF. With form A's old penalty none of the three would be within it even at tt 0.3 V (form A's layout carried 1.48 fF on A, the redrawn layout 0.456 and 0.507 fF at tt_027C_1v80_0v50 and ss_027C_1v80_0v30).
 - Where the schematic Cin went (tt 0.3 V, larger edge): B2 2.235 fF; B2c 1.76 fF (0.475 fF less, with MN1's drain off N1's 1.8 V swing by the cascode MNK1, MNH 0.42 wide instead of 0.56, MNA L 0.35 instead of 0.5); B2s 1.377 fF (0.382 fF less than B2c, with MNH gone). Kickback: largest reversal of A B2 2.86 %, B2c 1.02 %, B2s 1.25 % of VDDL.
 - Delay: B2s's rise delay against B2's, tt_027C_1v80_0v30 7.58 -> 18 us (2.37 x); ss_027C_1v80_0v30 39.6 -> 111 us (2.80 x); tt_027C_1v80_0v50 0.339 -> 0.416 us (1.23 x); fall at tt 0.3 V 5.05 -> 6.44 us. DCD at tt 0.3 V 2.53 -> 11.6 us. In B2s stage 1's pull-down on A's rise runs through MN1, which at the same time sinks the mirror's input current, where B2 and B2c give it a foot of its own (MNH) (the circuit's reason; this run keeps no internal node of the chain bench to show it). The delay target (<= 5 us at tt 0.3 V, DCD <= 1 us) on the schematic: missed by B2, B2c, B2s (largest delay B2 7.58 us, B2c 11.9 us, B2s 18 us).
 - Energy per cycle (cell + receiver), B2 -> B2s: tt_027C_1v80_0v30 207 -> 226 fJ (1.09 x; B2c 212); ss_027C_1v80_0v30 221 -> 237 fJ (1.07 x; B2c 225); tt_027C_1v80_0v50 202 -> 325 fJ (1.61 x; B2c 195).
@@ -601,7 +601,7 @@ the rise and fall edge, as the spec's cin_fF target reads it):
 ## Not measured in this study
 
 - No layout, extraction or LVS of forms B-E or B2c: every figure of this run is schematic. B2s is drawn (lsclk_1 now):
-  of its extraction this study quotes two Cin figures of its sign-off run and re-runs nothing. Cin, delay and energy will
+  of its extraction this study uses only Cin at the two Liberty corners, from a sign-off bench run named where it is given. Cin, delay and energy will
   grow on the extraction (form A, lsclk_1 as drawn before the redraw, in reports/acceptance.md, tt 0.3 V: Cin 3.21 fF, 7.638/6.853 us, 6303 fJ against this run's 1.72 fF, 3.65/4.29 us, 3824 fJ).
 - Only tt/ss at 27 C: no 50 C, no -40 C, no ff/sf/fs sections, no mismatch (the sizing check and the acceptance session
   cover those for a cell that is built); the slew test at the two Liberty corners only (tt 0.3 V is not one).
