@@ -1,4 +1,4 @@
-# The lsclk study (issue 14, part 1): forms of the clock up-shifter side by side at schematic level
+# The lsclk study: forms of the clock up-shifter side by side at schematic level
 # (cells/lsclk/study.tcl, its report text cells/lsclk/study_report.tcl and study_text.tcl). Included by
 # cells/sizing.mk; NOT a prerequisite of check or test (a study, not a gate):
 #   make lsclk-study   build/study/lsclk/study.md (committed as cells/lsclk/study.md), study.tsv (every figure),

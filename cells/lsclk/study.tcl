@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# lsclk study (issue 14, part 1): forms of the VDDL -> VDDH clock up-shifter at schematic level, side by side.
+# lsclk study: forms of the VDDL -> VDDH clock up-shifter at schematic level, side by side.
 #   tclsh cells/lsclk/study.tcl -out DIR ?-jobs N?     (make lsclk-study: -out build/study/lsclk -jobs 4)
 # writes DIR/study.md (committed as cells/lsclk/study.md), DIR/study.tsv (every figure), the decks and logs.
 # Reads, never writes: cells/sizing.tcl (the engine: CLI, ngspice runner, parsers, step-1 Ion/Ioff decks, knee rule,

@@ -17,7 +17,7 @@ set CONDS [dict keys $STUDY_CONDS]
 set md {}
 proc m {args} { lappend ::md [join $args " "] }
 
-m "# lsclk study: forms of the clock up-shifter at schematic level (issue 14, part 1)"
+m "# lsclk study: forms of the clock up-shifter at schematic level"
 m ""
 m "Every figure in this file: $RUN."
 set ca [dict get $R A tt_027C_1v80_0v30 cin_r]; set ta [dict get $R A tt_027C_1v80_0v30 tpr]; set ea [dict get $R A tt_027C_1v80_0v30 e_cyc]
