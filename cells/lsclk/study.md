@@ -1,6 +1,6 @@
-# lsclk study: forms of the clock up-shifter at schematic level (issue 14, part 1)
+# lsclk study: forms of the clock up-shifter at schematic level
 
-Every figure in this file: commit dbf954c, command `tclsh cells/lsclk/study.tcl -out build/study/lsclk -jobs 3`, 2026-12-18, 785 s wall, 2165 CPU-s (ngspice included), 3 ngspice at once, one thread each.
+Every figure in this file: commit 6a6e0fd, command `tclsh cells/lsclk/study.tcl -out build/study/lsclk -jobs 3`, 2026-12-18, 744 s wall, 2044 CPU-s (ngspice included), 3 ngspice at once, one thread each.
 Schematic netlists only (no layout, no extraction: at tt 0.3 V reports/acceptance.md's extracted lsclk_1, the layout before
 the redraw, i.e. form A, has Cin 3.208 fF, rise delay 7.638 us and 6303 fJ per cycle, against 1.72 fF, 3.65 us and 3824 fJ for
 form A here; the extracted Cin of lsclk_1 as drawn now, form B2s, from a sign-off bench run, is in the section on the pick's input side); ngspice 45, sky130A combined models, VDDH 1.8 V, 27 C. Every figure of the run,
