@@ -1,12 +1,15 @@
 #!/usr/bin/env tclsh
-# lsclk study (issue 14, part 1): forms of the VDDL -> VDDH clock up-shifter at schematic level, side by side.
+# lsclk study: forms of the VDDL -> VDDH clock up-shifter at schematic level, side by side.
 #   tclsh cells/lsclk/study.tcl -out DIR ?-jobs N?     (make lsclk-study: -out build/study/lsclk -jobs 4)
 # writes DIR/study.md (committed as cells/lsclk/study.md), DIR/study.tsv (every figure), the decks and logs.
 # Reads, never writes: cells/sizing.tcl (the engine: CLI, ngspice runner, parsers, step-1 Ion/Ioff decks, knee rule,
-# leakage balance), cells/lsclk/lsclk_1.sizes.tcl (form A, exactly), char/vddl_chain.sp, tech/corners.tcl.
+# leakage balance), char/vddl_chain.sp, tech/corners.tcl, cells/lsclk/spec.tcl (the targets) and
+# cells/lsclk/lsclk_1.sizes.tcl (only to say whether lsclk_1 as drawn today is form B2s: no form is read from it),
+# cells/lsclk/sweep.tcl (only its INV_MIN_RATIO, the leakage-balance limit the report compares the inverters with).
 # Forms (device tables in study.md; device names of lsclk_1 kept where a device is the same):
-#   A  lsclk_1 as committed: Wilson mirror + Schmitt first stage + three inverters.
-#   B  cut-path buffer: lsclk_1's input side and Wilson mirror; every VDDH stage that sees a slow edge has the network
+#   A  lsclk_1 as drawn before its redraw (commit 2bdd569; its sizes frozen below, SZ_A): Wilson mirror + Schmitt first
+#      stage + three inverters.
+#   B  cut-path buffer: form A's input side and Wilson mirror; every VDDH stage that sees a slow edge has the network
 #      that would oppose that edge cut, either by a VDDL-gated foot (stage 1: A; stage 2: AB, so their only
 #      crowbar path runs through an nfet whose gate is at VDDL: nA, the input's own current scale) or by a series
 #      pair clocked by a node that has settled before the stage's input moves (stage 3 by the mirror output Y, the drive
@@ -14,6 +17,8 @@
 #      a cascode (gate VDDL) keeps the A-gated foot's drain still.
 #   B2 B refined: stages 1-2, the S1/S2 latch and the cascode as B; a small Y-clocked stage 3 into a latch S3/S4 whose
 #      keeper holds S3 until S2 switches; then two plain inverters to X (their input is the latch's edge).
+#   B2c, B2s  B2's input side refined for the Cin target (B2's buffer): B2c cascodes the mirror's input (MNK1) and
+#      shrinks MNH and MNA; B2s is B2c with MN1 as stage 1's foot too (MNH gone), the form lsclk_1 is drawn in now.
 #   D, E  B without the S1/S2 assist, with an hvt (D) or lvt (E) head on the drive: the two sides of one trade-off.
 #   C  hybrid buffer after Luo, Huang and Chu (IEEE TCAS-I 2014, "A wide-range level shifter using a modified Wilson
 #      current mirror hybrid buffer"): the Wilson mirror output Y into a first VDDH gate whose pull-down also needs the
@@ -25,6 +30,20 @@
 set CELL lsclk_1
 set T0_WALL [clock milliseconds]
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizing.tcl]
+# the leakage balance's worst condition of a VDDL inverter (the engine's inv_score, and where it is reached)
+proc inv_worst {n p} {
+    set sc 1e99; set at ""
+    foreach s $::SECTIONS { foreach T $::TEMPS { foreach V $::VDDLS {
+        set a [expr {[cur $s $T $V {*}$n on]/[cur $s $T $V {*}$p off]}]
+        set b [expr {[cur $s $T $V {*}$p on]/[cur $s $T $V {*}$n off]}]
+        if {$a < $sc} { set sc $a; set at "$s $T C VDDL $V V, Ion_n/Ioff_p" }
+        if {$b < $sc} { set sc $b; set at "$s $T C VDDL $V V, Ion_p/Ioff_n" }
+    }}}
+    return $at
+}
+# the sizing sweep's limit on that score (cells/lsclk/sweep.tcl step 2, INV_MIN_RATIO), read from the sweep
+set INV_MIN NA
+if {![catch {set fh [open [file join $TOP cells lsclk sweep.tcl]]; set txt [read $fh]; close $fh}]} { regexp {\nset INV_MIN_RATIO ([0-9.]+)} $txt -> INV_MIN }
 
 # ---------------------------------------------------------------- settings (every number named once)
 set STUDY_CONDS {
@@ -61,9 +80,30 @@ set JOBS_MAX 4
 if {$JOBS > $JOBS_MAX} { set JOBS $JOBS_MAX }
 
 # ---------------------------------------------------------------- the forms
-source [file join $TOP cells lsclk lsclk_1.sizes.tcl]
-set SZ_A [dict get $::sizes lsclk_1]
-# the input side and the Wilson mirror (lsclk_1's devices, unchanged in every form: the comparison is the buffer)
+# form A: lsclk_1 as drawn before its redraw, frozen here (cells/lsclk/lsclk_1.sizes.tcl at commit 2bdd569, exactly;
+# that file now holds the redrawn cell, form B2s below). Why each size: cells/lsclk/sizing.rpt of that commit.
+set SZ_A_COMMIT 2bdd569
+set SZ_A [dict create \
+    MNA  {dev nfet_01v8_lvt w 0.42 l 0.5  nf 1 d AB g A  s VGND b VGND} \
+    MPA  {dev pfet_01v8     w 0.42 l 0.15 nf 1 d AB g A  s VDDL b VDDL} \
+    MN1  {dev nfet_01v8_lvt w 0.42 l 0.2  nf 1 d N1 g A  s VGND b VGND} \
+    MN2  {dev nfet_01v8_lvt w 1.68 l 0.5  nf 2 d Y  g AB s VGND b VGND} \
+    MP2  {dev pfet_01v8     w 1.68 l 0.5  nf 2 d M  g M  s VDDH b VDDH} \
+    MP1  {dev pfet_01v8     w 0.42 l 1.25 nf 1 d N1 g M  s VDDH b VDDH} \
+    MP3  {dev pfet_01v8_hvt w 0.42 l 0.75 nf 1 d Y  g N1 s M    b VDDH} \
+    MNO  {dev nfet_01v8     w 0.42 l 0.15 nf 1 d SN g Y  s VGND b VGND} \
+    MNO2 {dev nfet_01v8     w 0.42 l 0.15 nf 1 d S1 g Y  s SN   b VGND} \
+    MNF  {dev nfet_01v8     w 0.42 l 4.0  nf 1 d VDDH g S1 s SN b VGND} \
+    MPO  {dev pfet_01v8_hvt w 0.42 l 1.0  nf 1 d SP g Y  s VDDH b VDDH} \
+    MPO2 {dev pfet_01v8_hvt w 0.42 l 0.25 nf 1 d S1 g Y  s SP   b VDDH} \
+    MPF  {dev pfet_01v8_hvt w 0.42 l 4.0  nf 1 d VGND g S1 s SP b VDDH} \
+    MNB  {dev nfet_01v8     w 0.42 l 0.5  nf 1 d S2 g S1 s VGND b VGND} \
+    MPB  {dev pfet_01v8_hvt w 0.84 l 0.5  nf 1 d S2 g S1 s VDDH b VDDH} \
+    MNC  {dev nfet_01v8     w 0.84 l 0.5  nf 2 d S3 g S2 s VGND b VGND} \
+    MPC  {dev pfet_01v8_hvt w 1.68 l 0.5  nf 2 d S3 g S2 s VDDH b VDDH} \
+    MNX  {dev nfet_01v8     w 1.16 l 0.18 nf 2 d X  g S3 s VGND b VGND} \
+    MPX  {dev pfet_01v8_hvt w 2.32 l 0.2  nf 2 d X  g S3 s VDDH b VDDH} ]
+# the input side and the Wilson mirror (form A's devices, unchanged in forms A-E: their comparison is the buffer)
 set CORE [dict create]
 foreach m {MNA MPA MN1 MN2 MP2 MP1 MP3} { dict set CORE $m [dict get $SZ_A $m] }
 proc d {fl w l nf dd g s b} { return [dict create dev $fl w $w l $l nf $nf d $dd g $g s $s b $b] }
@@ -129,13 +169,48 @@ dict set SZ_B2 MNX  [d nfet_01v8     1.16 0.18 2 X  S5 VGND VGND]
 dict set SZ_B2 MPX  [d pfet_01v8_hvt 2.32 0.2  2 X  S5 VDDH VDDH]
 # and a cascode twice B's width (the foot's current, so the rise delay, is less limited by it)
 dict set SZ_B2 MNK  [d nfet_01v8_lvt 2.24 0.15 2 F1 VDDL F0 VGND]
+# B2's input side refined for the spec's Cin target (B2's buffer kept; measured beside B2 in their own section of the
+# report). Form B2c: a cascode MNK1 (gate VDDL) between MN1's drain N0 and the mirror's input N1, so that N1's 1.8 V
+# swing no longer reaches A through MN1's gate-drain overlap; the foot MNH and the inverter's MNA smaller (less gate on
+# A); the keeper MPA3 hvt (the layout's buffer has one hvt pfet band).
+proc after_dev {sz after m p} {
+    set o [dict create]
+    dict for {k v} $sz { dict set o $k $v; if {$k eq $after} { dict set o $m $p } }
+    return $o
+}
+set SZ_B2c $SZ_B2
+dict set SZ_B2c MNA  [d nfet_01v8_lvt 0.42 0.35 1 AB A    VGND VGND]
+dict set SZ_B2c MN1  [d nfet_01v8_lvt 0.42 0.2  1 N0 A    VGND VGND]
+set SZ_B2c [after_dev $SZ_B2c MN1 MNK1 [d nfet_01v8_lvt 0.84 0.15 1 N1 VDDL N0 VGND]]
+dict set SZ_B2c MNH  [d nfet_01v8_lvt 0.42 0.15 1 F0 A    VGND VGND]
+dict set SZ_B2c MPA3 [d pfet_01v8_hvt 0.42 1.0  1 S3 S4   VDDH VDDH]
+# form B2s: B2c with MN1 as stage 1's foot too: MNH gone, the cascode MNK's source on N0 (MN1 is the mirror's input
+# device and stage 1's foot, each through its own cascode): one gate on A fewer. The form lsclk_1 is drawn in now.
+set SZ_B2s $SZ_B2c
+dict unset SZ_B2s MNH
+dict set SZ_B2s MNK  [d nfet_01v8_lvt 2.24 0.15 2 F1 VDDL N0 VGND]
 # form D: the cut-path buffer alone (S1 falls at MNH's nA: the drive's head opens late, X rises slowly)
 set SZ_D $CUT
 # form E: D with an lvt head on the drive (opens while S1 is still near 1 V: a fast X rise, crowbar in the drive)
 set SZ_E $CUT
 dict set SZ_E MPXN [d pfet_01v8_lvt 1.68 0.35 2 HX S1 VDDH VDDH]
-set FORMS [dict create A $SZ_A B $SZ_B B2 $SZ_B2 C $SZ_C D $SZ_D E $SZ_E]
-set FORM_NAMES {A B B2 C D E}
+set FORMS [dict create A $SZ_A B $SZ_B B2 $SZ_B2 B2c $SZ_B2c B2s $SZ_B2s C $SZ_C D $SZ_D E $SZ_E]
+set FORM_NAMES {A B B2 B2c B2s C D E}
+set PICK_FORMS {A B B2 C D E}   ;# the buffer's pick is made among these (B2c, B2s: its input side, compared apart)
+set REFINED {B2 B2c B2s}        ;# the pick and its two input-side refinements, side by side
+# lsclk_1 as drawn today against form B2s, device by device (read only for this line of the report)
+set DRAWN_DIFF {}
+if {[catch {read_sizes [file join $TOP cells lsclk lsclk_1.sizes.tcl] lsclk_1} drawn_sz]} {
+    lappend DRAWN_DIFF "cells/lsclk/lsclk_1.sizes.tcl not read: $drawn_sz"
+} else {
+    foreach m [lsort -unique [concat [dict keys $drawn_sz] [dict keys $SZ_B2s]]] {
+        if {![dict exists $drawn_sz $m] || ![dict exists $SZ_B2s $m]} { lappend DRAWN_DIFF "$m only in [expr {[dict exists $drawn_sz $m] ? "lsclk_1" : "B2s"}]"; continue }
+        foreach q {dev w l nf d g s b} {
+            set x [dict get $drawn_sz $m $q]; set y [dict get $SZ_B2s $m $q]
+            if {[string is double -strict $x] && [string is double -strict $y] ? $x != $y : $x ne $y} { lappend DRAWN_DIFF "$m $q: lsclk_1 $x, B2s $y" }
+        }
+    }
+}
 # (exploration only: a Tcl file adding variants to FORMS and FORM_NAMES; the committed study uses none)
 if {[info exists ::env(STUDY_EXTRA)]} { source $::env(STUDY_EXTRA) }
 if {[info exists ::env(STUDY_FORMS)]} { set FORM_NAMES $::env(STUDY_FORMS) }
@@ -202,14 +277,17 @@ proc step0_deck {} {
 # ---------------------------------------------------------------- chain bench (delays, Cin, energy per edge, kickback)
 # per condition one deck: every form behind its own 20-inverter chain (own VDDL source), A's meter between the chain's
 # output and A; the reference reads a copy of form 1's A. The chain's input rises at T_ON, falls one hold later.
-proc chain_deck {c cd {div 1}} {
+# forms: the forms of the deck (every form, or one: a deck split per form, named for it)
+proc chain_deck {c cd {div 1} {forms ""}} {
     dict with cd {}
-    set name chain_${c}[expr {$div == 1 ? "" : "_step$div"}].sp
+    set sub [expr {$forms eq "" ? "" : "_[join $forms -]"}]
+    if {$forms eq ""} { set forms $::FORM_NAMES }
+    set name chain_${c}${sub}[expr {$div == 1 ? "" : "_step$div"}].sp
     set t [head "chain bench $c" $sec $::EDGE_OPTS]
     set k 0
     set tend [expr {$::T_ON + 2*$hold + 2*$::CH_EDGE}]
     set b1 [expr {$::T_ON + $::CH_EDGE + $hold}]
-    foreach f $::FORM_NAMES {
+    foreach f $forms {
         incr k
         append t "vc$k lc$k 0 $vl\nvi$k in$k 0 pulse(0 $vl $::T_ON $::CH_EDGE $::CH_EDGE $hold [expr {4*$hold}])\n"
         append t "xch$k in$k ad$k lc$k 0 vddl_chain20\n[cell_inst $k $f $vl ad$k]"
@@ -236,7 +314,7 @@ proc chain_deck {c cd {div 1}} {
     }
     append t "wrdata [file rootname $name].dat [join $vecs { }]\n.endc\n.end\n"
     wdeck $name $t
-    return [list $name [dict create c $c k $k hold $hold vl $vl b1 $b1 tend $tend]]
+    return [list $name [dict create c $c k $k hold $hold vl $vl b1 $b1 tend $tend forms $forms div $div]]
 }
 
 # ---------------------------------------------------------------- static bench (static current per input state)
@@ -279,20 +357,22 @@ proc form_nodes {sz} {
 }
 # ---------------------------------------------------------------- slew bench (energy per edge vs the input slew)
 # ideal A ramps of the given 20-80 % slew (full ramp = slew / 0.6): rises at T_ON, holds, falls, holds
-proc slew_deck {c cd slew_ns {div 1}} {
+proc slew_deck {c cd slew_ns {div 1} {forms ""}} {
     dict with cd {}
+    set sub [expr {$forms eq "" ? "" : "_[join $forms -]"}]
+    if {$forms eq ""} { set forms $::FORM_NAMES }
     set r [expr {$slew_ns*1e-9/($::SWING_HI-$::SWING_LO)}]
     set t [head "slew bench $c $slew_ns ns" $sec $::EDGE_OPTS]
     set t1 [expr {$::T_ON + $r + $hold}]
     set tend [expr {$t1 + $r + $hold}]
     set k 0
-    foreach f $::FORM_NAMES {
+    foreach f $forms {
         incr k
         append t "vsa$k sa$k 0 pwl(0 0 $::T_ON 0 [expr {$::T_ON+$r}] $vl $t1 $vl [expr {$t1+$r}] 0)\n[cell_inst $k $f $vl sa$k]"
     }
     # the same forms again into the Liberty maximum load (CMAX in place of CLOAD, the receiver kept): X's transitions only
-    set n [llength $::FORM_NAMES]
-    foreach f $::FORM_NAMES {
+    set n [llength $forms]
+    foreach f $forms {
         incr k
         append t "vsa$k sa$k 0 pwl(0 0 $::T_ON 0 [expr {$::T_ON+$r}] $vl $t1 $vl [expr {$t1+$r}] 0)\n[cell_inst $k $f $vl sa$k $::CMAX]"
     }
@@ -314,7 +394,7 @@ proc slew_deck {c cd slew_ns {div 1}} {
         # what moves X's edge: the buffer's nodes when X passes its first slew threshold (80 % falling, 20 % rising)
         if {$i <= $n} {
             append t "meas tran sfa_$i trig v(x$i) val=$hi fall=1 targ v(x$i) val=$hh fall=1\n"
-            set nodes [form_nodes [dict get $::FORMS [lindex $::FORM_NAMES [expr {$i-1}]]]]
+            set nodes [form_nodes [dict get $::FORMS [lindex $forms [expr {$i-1}]]]]
             foreach nd {S1 S2 S3 S4 S5} {
                 if {[lsearch $nodes $nd] < 0} continue
                 set ln [string tolower $nd]
@@ -324,9 +404,9 @@ proc slew_deck {c cd slew_ns {div 1}} {
         }
     }
     append t ".endc\n.end\n"
-    set name slew_${c}_$slew_ns[expr {$div == 1 ? "" : "_step$div"}].sp
+    set name slew_${c}_${slew_ns}${sub}[expr {$div == 1 ? "" : "_step$div"}].sp
     wdeck $name $t
-    return [list $name [dict create c $c k $k slew $slew_ns r $r t1 $t1 tend $tend vl $vl]]
+    return [list $name [dict create c $c k $k slew $slew_ns r $r t1 $t1 tend $tend vl $vl forms $forms div $div]]
 }
 
 # ---------------------------------------------------------------- lowest VDDL (grid)
@@ -403,7 +483,10 @@ if {[info exists ::env(STUDY_REREAD)]} {
     }
 }
 if {!$DRY && ![info exists ::env(STUDY_REPORT_ONLY)]} { step1; knee_lines [list $VDDL_LOW $VDDH]
-set INV_SCORE [inv_score [list nfet_01v8_lvt 0.5 0.42 1] [list pfet_01v8 0.15 0.42 1]] }
+set INV_SCORE [inv_score [list nfet_01v8_lvt 0.5 0.42 1] [list pfet_01v8 0.15 0.42 1]]
+# and the VDDL inverter of forms B2c and B2s (MNA shorter), read from the form, with where its worst ratio is
+set INV_SCORE_S [inv_score [lmap q {dev l w nf} {dict get $SZ_B2s MNA $q}] [lmap q {dev l w nf} {dict get $SZ_B2s MPA $q}]]
+set INV_AT_S [inv_worst [lmap q {dev l w nf} {dict get $SZ_B2s MNA $q}] [lmap q {dev l w nf} {dict get $SZ_B2s MPA $q}]] }
 
 set decks {}
 set info [dict create]
@@ -432,31 +515,65 @@ if {[info exists ::env(STUDY_REPORT_ONLY)]} {
 }
 set OUTS [run_decks $order]
 # a chain or slew deck that stops with "timestep too small" (ngspice's step control at a sub-ns latch edge: the engine notes the
-# same with its finer truncation control) runs again at its maximum step / RETRY_DIVS[i], in turn, until one finishes; the
-# finished deck's figures replace the stopped one's and the report names every such deck and its step
-set RETRIES {}
-foreach n $order {
-    if {![regexp {^(chain|slew)_} $n] || ![regexp {Timestep too small|simulation\(s\) aborted} [dict get $OUTS $n]]} continue
-    set inf [dict get $info $n]
+# same with its finer truncation control; every form's sharp X edge is a chance of it, and one deck holds every form) runs
+# again as one deck per form, with the same options and maximum step, JOBS at once; a per-form deck that stops too runs again
+# at its maximum step / RETRY_DIVS[i], in turn, until one finishes. Each form's figures are then those of its own deck (the
+# one that finished); the report names every such deck, where it stopped and the step it finished at
+set RETRIES {}                ;# {per-form deck, divisor, finished|stopped}: its runs at a smaller maximum step
+set SPLITS [dict create]      ;# stopped deck -> {form per-form-deck ...}
+set STOPS [dict create]       ;# stopped deck -> the simulated time it stopped at (s)
+proc stopped {txt} { return [regexp {Timestep too small|simulation\(s\) aborted} $txt] }
+set STOP_AT [dict create]     ;# stopped deck -> the X edge it stopped at (an X 50 % crossing within STOP_NEAR of the stop)
+set STOP_NEAR 1e-6            ;# s
+proc stop_time {n txt} {
+    if {![regexp {Timestep too small; time = ([0-9.eE+-]+)} $txt -> tm]} return
+    dict set ::STOPS $n $tm
+    set forms [dict get $::info $n forms]
+    set best $::STOP_NEAR; set at ""
+    foreach {- q i x} [regexp -all -inline -line {^(xr1|xf1)_([0-9]+)\s*=\s*(\S+)} $txt] {
+        if {![string is double -strict $x] || abs($x - $tm) > $best} continue
+        set best [expr {abs($x - $tm)}]
+        set nf [llength $forms]
+        set f [lindex $forms [expr {($i-1) % $nf}]]
+        set at "form $f's X [expr {$q eq "xr1" ? "rise" : "fall"}][expr {$i > $nf ? " into [format %g [expr {$::CMAX*1e15}]] fF" : ""}]"
+    }
+    if {$at ne ""} { dict set ::STOP_AT $n $at }
+}
+proc build_deck {n div forms} {
+    set inf [dict get $::info $n]
     set c [dict get $inf c]
-    set div0 [expr {[regexp {_step([0-9.]+)\.sp$} $n -> dv] ? $dv : 1}]
-    set done 0
-    foreach k $RETRY_DIVS {
-        set div [expr {$div0*$k}]
-        if {[string match chain_* $n]} {
-            lassign [chain_deck $c [dict get $STUDY_CONDS $c] $div] n2 i2
-        } else {
-            lassign [slew_deck $c [dict get $SLEW_CORNERS $c] [dict get $inf slew] $div] n2 i2
+    if {[string match chain_* $n]} { set r [chain_deck $c [dict get $::STUDY_CONDS $c] $div $forms] } else {
+        set r [slew_deck $c [dict get $::SLEW_CORNERS $c] [dict get $inf slew] $div $forms]
+    }
+    dict set ::info [lindex $r 0] [lindex $r 1]
+    return [lindex $r 0]
+}
+foreach n $order {
+    if {![regexp {^(chain|slew)_} $n] || ![stopped [dict get $OUTS $n]]} continue
+    stop_time $n [dict get $OUTS $n]
+    set div0 [dict get $info $n div]
+    set parts {}
+    foreach f [dict get $info $n forms] { lappend parts $f [build_deck $n $div0 [list $f]] }
+    set o [run_decks [dict values $parts]]
+    dict for {f nf} $parts { dict set OUTS $nf [dict get $o $nf] }
+    dict set SPLITS $n $parts
+    dict for {f nf} $parts {
+        if {![stopped [dict get $OUTS $nf]]} continue
+        stop_time $nf [dict get $OUTS $nf]
+        foreach k $RETRY_DIVS {
+            set div [expr {$div0*$k}]
+            set n2 [build_deck $n $div [list $f]]
+            set o2 [run_decks [list $n2]]
+            if {[stopped [dict get $o2 $n2]]} { lappend RETRIES [list $nf $div stopped]; continue }
+            if {[file exists [file join $OUT [file rootname $n2].dat]]} { file copy -force [file join $OUT [file rootname $n2].dat] [file join $OUT [file rootname $nf].dat] }
+            dict set OUTS $nf [dict get $o2 $n2]
+            lappend RETRIES [list $nf $div finished]
+            break
         }
-        set o [run_decks [list $n2]]
-        if {[regexp {Timestep too small|simulation\(s\) aborted} [dict get $o $n2]]} { lappend RETRIES [list $n $div stopped]; continue }
-        if {[file exists [file join $OUT [file rootname $n2].dat]]} { file copy -force [file join $OUT [file rootname $n2].dat] [file join $OUT [file rootname $n].dat] }
-        dict set OUTS $n [dict get $o $n2]
-        lappend RETRIES [list $n $div finished]
-        set done 1
-        break
     }
 }
+# the decks that hold the figures of deck n (itself, or its per-form decks)
+proc decks_of {n} { return [expr {[dict exists $::SPLITS $n] ? [dict values [dict get $::SPLITS $n]] : [list $n]}] }
 
 # ---------------------------------------------------------------- read
 proc blocks_of {n} { set b [parse_blocks [dict get $::OUTS $n]]; return [lindex [dict values $b] 0] }
@@ -508,7 +625,7 @@ proc chain_read {n {tag ""}} {
     lappend ::REF_LINES [list $n $cr $cf]
     lassign [read_dat [file join $::OUT [file rootname $n].dat]] tt av
     set i 0
-    foreach f $::FORM_NAMES {
+    foreach f $forms {
         incr i
         set x [dict create]
         foreach q {ta tfa xr1 xr2 xf1 xf2 sr sf xh xl qa0 qa1 qa2 qh0 qh1 qh2 ql0 ql1 ql2 qr0 qr1 qr2 va0 va1 va2} { dict set x $q [getv $v ${q}_$i] }
@@ -545,26 +662,25 @@ proc chain_read {n {tag ""}} {
         dict for {q val} $o { dict set ::R $f $c$tag $q $val }
     }
 }
-foreach {c cd} $STUDY_CONDS { chain_read chain_$c.sp }
-chain_read chain_tt_027C_1v80_0v30_step2.sp _step2
+foreach {c cd} $STUDY_CONDS { foreach d [decks_of chain_$c.sp] { chain_read $d } }
+foreach d [decks_of chain_tt_027C_1v80_0v30_step2.sp] { chain_read $d _step2 }
 # slew
 foreach {c cd} $SLEW_CORNERS {
-    foreach s [dict get $cd slews] {
-        set n slew_${c}_$s.sp
+    foreach s [dict get $cd slews] { foreach n [decks_of slew_${c}_$s.sp] {
         set inf [dict get $info $n]
         dict with inf {}
         set v [blocks_of $n]
         lassign [ref_read $v] cr cf
         lappend REF_LINES [list $n $cr $cf]
         set i 0
-        foreach f $FORM_NAMES {
+        foreach f $forms {
             incr i
             set x [dict create]
             foreach q {xr1 xr2 xf1 xf2 xh xl qh0 qh1 qh2 ql0 ql1 ql2 qr0 qr1 qr2 sr sf} { dict set x $q [getv $v ${q}_$i] }
             dict with x {}
             dict set R $f $c slew_${s}_sr $sr; dict set R $f $c slew_${s}_sf $sf
             # the same form into CMAX (instance i + the number of forms): X's 20-80 % transitions, its swing and crossings
-            set j [expr {$i + [llength $FORM_NAMES]}]
+            set j [expr {$i + [llength $forms]}]
             foreach q {sr sf xr1 xr2 xf1 xf2 xh xl} { dict set R $f $c slew_${s}_m$q [getv $v ${q}_$j] }
             dict set R $f $c slew_${s}_sfa [getv $v sfa_$i]
             foreach nd {s1 s2 s3 s4 s5} { foreach e {80f 20r} { if {[dict exists $v at${e}_${nd}_$i]} { dict set R $f $c slew_${s}_at${e}_$nd [dict get $v at${e}_${nd}_$i] } } }
@@ -580,7 +696,7 @@ foreach {c cd} $SLEW_CORNERS {
                 dict set R $f $c slew_${s}_rxf [expr {$VDDH*($qr2-$qr1)*$MET_C}]
             }
         }
-    }
+    }}
 }
 # vmin
 foreach sec {tt ss} { foreach fm $FORM_NAMES {
@@ -591,6 +707,13 @@ foreach sec {tt ss} { foreach fm $FORM_NAMES {
         set xh [getv $v xh_$i]; set xl [getv $v xl_$i]
         set ok [expr {$xh ne "NA" && $xl ne "NA" && $xh >= $SWING_HI*$VDDH && $xl <= $SWING_LO*$VDDH && [getv $v xr2_$i] eq "NA" && [getv $v xf2_$i] eq "NA"}]
         dict set R $f vmin_$sec $vl $ok
+        # which check a point failed
+        set why {}
+        if {$xh eq "NA" || $xh < $SWING_HI*$VDDH} { lappend why "X not past 80 % at the end of A's high hold" }
+        if {$xl eq "NA" || $xl > $SWING_LO*$VDDH} { lappend why "X not below 20 % at the end of A's low hold" }
+        if {[getv $v xr2_$i] ne "NA"} { lappend why "X crossed 50 % twice on A's rise" }
+        if {[getv $v xf2_$i] ne "NA"} { lappend why "X crossed 50 % twice on A's fall" }
+        dict set R $f vmin_why_$sec $vl [join $why ", "]
     }
     }
     foreach f $FORM_NAMES {
@@ -626,8 +749,12 @@ if {![catch {set fh [open /proc/self/stat]; set st [read $fh]; close $fh}]} {
     set cpu [format %.0f [expr {$ticks/100.0}]]
 }
 set commit [exec git -C $TOP rev-parse --short HEAD]
-set dirty [expr {[catch {exec git -C $TOP diff --quiet HEAD -- cells/lsclk/study.tcl cells/lsclk/study.mk cells/sizing.tcl cells/lsclk/lsclk_1.sizes.tcl char/vddl_chain.sp}] ? " (study sources differ from that commit)" : ""}]
-set RUN "commit $commit$dirty, command `make lsclk-study` (tclsh cells/lsclk/study.tcl -out build/study/lsclk -jobs $JOBS), [clock format [clock seconds] -format %Y-%m-%d -gmt 1], [format %.0f $wall] s wall, $cpu CPU-s (ngspice included), $JOBS ngspice at once, one thread each"
+set dirty [expr {[catch {exec git -C $TOP diff --quiet HEAD -- cells/lsclk/study.tcl cells/lsclk/study_report.tcl cells/lsclk/study_text.tcl cells/lsclk/study.mk cells/sizing.tcl cells/lsclk/lsclk_1.sizes.tcl cells/lsclk/spec.tcl cells/lsclk/sweep.tcl char/vddl_chain.sp tech/corners.tcl}] ? " (study sources differ from that commit)" : ""}]
+# the command as it was run (the output folder relative to the work tree when inside it); `make lsclk-study` when make ran it
+set out_rel [expr {[string first "$TOP/" "$OUT/"] == 0 ? [string range $OUT [expr {[string length $TOP]+1}] end] : $OUT}]
+set cmd "tclsh cells/lsclk/study.tcl -out $out_rel -jobs $JOBS"
+set cmd [expr {[info exists ::env(MAKELEVEL)] ? "`make lsclk-study` ($cmd)" : "`$cmd`"}]
+set RUN "commit $commit$dirty, command $cmd, [clock format [clock seconds] -format %Y-%m-%d -gmt 1], [format %.0f $wall] s wall, $cpu CPU-s (ngspice included), $JOBS ngspice at once, one thread each"
 
 # every figure, one line each (study.tsv)
 set tsv [open [file join $OUT study.tsv] w]
@@ -642,8 +769,13 @@ puts $f [list set S0_LINES $S0_LINES]
 puts $f [list set S0_OK $S0_OK]
 puts $f [list set REF_LINES $REF_LINES]
 puts $f [list set INV_SCORE $INV_SCORE]
+puts $f [list set INV_SCORE_S $INV_SCORE_S]
+puts $f [list set INV_AT_S $INV_AT_S]
 puts $f [list set RPT $::rpt]
 puts $f [list set RETRIES $RETRIES]
+puts $f [list set SPLITS $SPLITS]
+puts $f [list set STOPS $STOPS]
+puts $f [list set STOP_AT $STOP_AT]
 close $f
 source [file join $TOP cells lsclk study_report.tcl]
 puts "study: [file join $OUT study.md] ($RUN)"
