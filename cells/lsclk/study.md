@@ -1,6 +1,6 @@
 # lsclk study: forms of the clock up-shifter at schematic level
 
-Every figure in this file: commit 6a6e0fd, command `tclsh cells/lsclk/study.tcl -out build/study/lsclk -jobs 3`, 2026-12-18, 744 s wall, 2044 CPU-s (ngspice included), 3 ngspice at once, one thread each.
+Every figure in this file: commit fd64774, command `tclsh cells/lsclk/study.tcl -out build/study/lsclk -jobs 3`, 2026-12-18, 842 s wall, 2235 CPU-s (ngspice included), 3 ngspice at once, one thread each.
 Schematic netlists only (no layout, no extraction: at tt 0.3 V reports/acceptance.md's extracted lsclk_1, the layout before
 the redraw, i.e. form A, has Cin 3.208 fF, rise delay 7.638 us and 6303 fJ per cycle, against 1.72 fF, 3.65 us and 3824 fJ for
 form A here; the extracted Cin of lsclk_1 as drawn now, form B2s, from a sign-off bench run, is in the section on the pick's input side); ngspice 45, sky130A combined models, VDDH 1.8 V, 27 C. Every figure of the run,
@@ -8,7 +8,7 @@ unrounded: build/study/lsclk/study.tsv. This study changes neither lsclk_1 nor i
 
 Form A is lsclk_1 as drawn before its redraw (cells/lsclk/lsclk_1.sizes.tcl at commit 2bdd569, frozen in
 cells/lsclk/study.tcl). lsclk_1 has since been redrawn in form B2s (below); this run compared form B2s with
-cells/lsclk/lsclk_1.sizes.tcl device by device: equal (every device's flavour, W, L, fingers and nodes).
+cells/lsclk/lsclk_1.sizes.tcl device by device: they differ: MN1 l: lsclk_1 0.25, B2s 0.2; MNA l: lsclk_1 0.25, B2s 0.35; MNK w: lsclk_1 1.12, B2s 2.24; MNO l: lsclk_1 0.25, B2s 0.5; MPA w: lsclk_1 0.84, B2s 0.42; MPA l: lsclk_1 0.18, B2s 0.15; MPA3 l: lsclk_1 0.75, B2s 1.0.
 
 ## Method
 
