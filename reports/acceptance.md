@@ -1,5 +1,5 @@
 # Acceptance: every cell beside the kit's cells in one ngspice session
-Made by `make acceptance` on commit 99445b2, 2026-12-18, ngspice session 1014 s (one process, one thread)
+Made by `make acceptance` on commit 0591884 with uncommitted changes, 2026-12-18, ngspice session 1712 s (one process, one thread)
 
 Written by `make acceptance` (signoff/sim.mk: signoff/sim/signoff_deck.tcl, signoff_meas.tcl, accept_report.tcl)
 from the extracted netlists (build/signoff/ext/<cell>.spice) and the kit's own spice views. Every device
@@ -48,21 +48,21 @@ both Liberty slew thresholds (20.0 % / 80.0 % of its supply) and follows A in ev
 
 | cell | swing | Cin r/f (fF) | E (fJ) | tpd r/f (us) | DCD (us) | tpd idle r/f (us) | static A=0 VDDH/VDDL (pA) | static A=1 VDDH/VDDL (pA) | kickback r/f (%), recross |
 |---|---|---|---|---|---|---|---|---|---|
-| lsup_1 | yes | 12.07/12.08 | 2166 | 62.16/112 | 49.86 | 62.23/111.1 | 5.811/0.1058 | 3.072/0.05663 | 8.278/1.253, no/no |
-| lsclk_1 | yes | 2.142/2.137 | 2109 | 89.67/29.49 | 60.18 | 92.45/29.17 | 3.124/0.03259 | 4.968/0.08216 | 1.464/0.3107, no/no |
-| lsdn_1 | yes | 1.423/1.422 | 1.182 | 1.954/5.363 | 3.409 | 1.954/5.36 | 2.495e-14/0.8239 | 5.618e-15/0.07805 | n/a (A at VDDH) |
+| lsup_1 | yes | 12.07/12.09 | 2177 | 62.16/112 | 49.88 | 62.23/111.1 | 5.811/0.1058 | 3.072/0.05663 | 8.289/1.227, no/no |
+| lsclk_1 | yes | 2.142/2.142 | 328.9 | 89.65/29.8 | 59.85 | 92.45/29.17 | 3.124/0.03259 | 4.968/0.08216 | 0.2942/0.323, no/no |
+| lsdn_1 | yes | 1.423/1.422 | 1.181 | 1.954/5.362 | 3.409 | 1.954/5.36 | 2.495e-14/0.8239 | 5.618e-15/0.07805 | n/a (A at VDDH) |
 | lsbuf_lh_isowell_4 | no: X 0000 at the window ends for A 1010 (X high min 1.789e-09 V, low max 1.789e-09 V of 1.8 V) | 3.215/3.214 | - | NA/NA | NA | NA/NA | 5.913/0.01008 | 1488/0.01011 | 0/0, no/no |
-| inputiso0p_1 | no: X 0000 at the window ends for A 1010 (X high min -0.001271 V, low max 0.02578 V of 0.3 V) | 0.6334/0.6282 | - | NA/NA | NA | NA/2087 | 0/0.04902 | 0/0.0462 | 0.0001132/2.025e-07, no/no |
+| inputiso0p_1 | no: X 0000 at the window ends for A 1010 (X high min -0.001272 V, low max 0.02577 V of 0.3 V) | 0.6334/0.6283 | - | NA/NA | NA | NA/2087 | 0/0.04902 | 0/0.0462 | 1.923e-06/2.524e-07, no/no |
 
 ## ss_050C_1v80_0v30: section ss (nfet slow pfet slow), 50 C, VDDH 1.8 V, VDDL 0.3 V, window T 1000 us
 
 | cell | swing | Cin r/f (fF) | E (fJ) | tpd r/f (us) | DCD (us) | tpd idle r/f (us) | static A=0 VDDH/VDDL (pA) | static A=1 VDDH/VDDL (pA) | kickback r/f (%), recross |
 |---|---|---|---|---|---|---|---|---|---|
-| lsup_1 | yes | 12.5/12.5 | 1573 | 17.77/31.58 | 13.82 | 17.84/30.91 | 15.68/0.4691 | 7.867/0.5218 | 5.999/1.337, no/no |
-| lsclk_1 | yes | 2.179/2.18 | 309.4 | 32.49/10.93 | 21.56 | 31.35/10.67 | 4.665/0.158 | 7.827/0.7143 | 0.1012/0.1803, no/no |
-| lsdn_1 | yes | 1.416/1.416 | 1.203 | 0.5679/2.019 | 1.451 | 0.5678/2.017 | -5.534e-15/6.43 | -3.12e-14/0.3318 | n/a (A at VDDH) |
-| lsbuf_lh_isowell_4 | no: X 0000 at the window ends for A 1010 (X high min 1.924e-09 V, low max 1.924e-09 V of 1.8 V) | 3.319/3.319 | - | NA/NA | NA | NA/NA | 6.778/0.0106 | 1495/0.01157 | 0.01703/0.015, no/no |
-| inputiso0p_1 | no: X ?0?0 at the window ends for A 1010 (X high min 0.2003 V, low max 1.02e-05 V of 0.3 V) | 0.678/0.678 | 0.8307 | 656.6/354.9 | 301.7 | 657.5/357.8 | 0/0.05209 | 0/0.07311 | 0.03697/0.04695, no/no |
+| lsup_1 | yes | 12.49/12.5 | 1501 | 17.79/31.6 | 13.81 | 17.84/30.91 | 15.68/0.4691 | 7.867/0.5218 | 6.115/1.361, no/no |
+| lsclk_1 | yes | 2.178/2.179 | 347.6 | 32.53/11.19 | 21.34 | 31.35/10.67 | 4.665/0.158 | 7.827/0.7143 | 1.504/0.2335, no/no |
+| lsdn_1 | yes | 1.416/1.416 | 1.203 | 0.5676/2.018 | 1.451 | 0.5678/2.017 | -5.534e-15/6.43 | -3.12e-14/0.3318 | n/a (A at VDDH) |
+| lsbuf_lh_isowell_4 | no: X 0000 at the window ends for A 1010 (X high min 1.924e-09 V, low max 1.924e-09 V of 1.8 V) | 3.319/3.319 | - | NA/NA | NA | NA/NA | 6.778/0.0106 | 1495/0.01157 | 0.0002155/0.0002789, no/no |
+| inputiso0p_1 | no: X ?0?0 at the window ends for A 1010 (X high min 0.2003 V, low max 1.02e-05 V of 0.3 V) | 0.6779/0.678 | 0.8307 | 656.6/354.8 | 301.8 | 657.5/357.8 | 0/0.05209 | 0/0.07311 | 3.397e-05/1.014e-05, no/no |
 
 ## tt_027C_1v80_0v50: section tt (nfet typical pfet typical), 27 C, VDDH 1.8 V, VDDL 0.5 V, window T 2.5 us
 
@@ -103,11 +103,11 @@ both Liberty slew thresholds (20.0 % / 80.0 % of its supply) and follows A in ev
 | lsdn_1 | yes | 1.407/1.406 | 3.229 | 0.04902/0.1026 | 0.05361 | 0.04902/0.1021 | 4.013e-14/10.22 | 1.359e-14/0.3816 | n/a (A at VDDH) |
 | lsbuf_lh_isowell_4 | no: X 1111 at the window ends for A 1010 (X high min 1.8 V, low max 1.8 V of 1.8 V) | 3.231/3.231 | - | NA/NA | NA | NA/NA | 1.499e+05/0.01086 | 4.426/0.01194 | 1.4e-10/0, no/no |
 | inputiso0p_1 | no: X ?0?0 at the window ends for A 1010 (X high min 0.2585 V, low max 0.08727 V of 0.5 V) | 0.6672/0.6672 | 2.208 | 3.688/3.316 | 0.3719 | 3.747/3.44 | 0/0.05338 | 0/0.08582 | 0.0008602/1.133e-05, no/no |
-inputs_sha256 73448e61e9b95711671e75d573f0660d860a42a1acc807f5c0c016b9fb87c87a files 34
-meas_sha256_lsup_1 d98f513bde1a5a3e1a1142ef19213af2547d01c1f8826438ae2a4da035d548b2
-meas_sha256_lsclk_1 342623fb3d20592d58b84065eb713a9d23dfccbae389dd7a7628ab8e6c384702
-meas_sha256_lsdn_1 2632e7ca076f669edd86cfdbff5ae53b43b1ff8b22d3a934a9bad704728c4859
-meas_sha256_lsbuf_lh_isowell_4 27f3101902a6cae6ae065d7264f8e6278cbd0d18bf0bcf9fdd621fc7f326d12a
-meas_sha256_inputiso0p_1 ae9262eb69ebd333fa19015cc628ecfe0e542c30446f332580ee0970a5ef8ff2
-meas_sha256_ref_none 7d7d0548b03bc914d059c4241adc236fe6d539c93a57e63561f3d06cf2ef67df
-meas_sha256_ref_cap 189176e1de487cae1419de805f37582d55bd33970e2c79f3da0100a705849a13
+inputs_sha256 9c46817856edf45b7361a2e60305ec0b5efac6df29c94f97c6c9c765e1d16943 files 34
+meas_sha256_lsup_1 7948d320c562b6918afbd4afeb3dfe4940f917d42eeae23dc7f79bc6cf559815
+meas_sha256_lsclk_1 616c06c1097f819001a7371152d91edd9b93fbd4a2f2b61a8d0b01445c52ecb0
+meas_sha256_lsdn_1 85a3eeb0b4d889837bab60d634f3208cb66b3f40256e769d9a9ec47cff1ccbb6
+meas_sha256_lsbuf_lh_isowell_4 59468a49a78115004d16004a58eb51a1314526eeb8281082dac7e1421ea865bc
+meas_sha256_inputiso0p_1 d4ce35e8b7744bf189f557109e3f62d78b61272871b9e9820c24ac61ea9d6645
+meas_sha256_ref_none 86ac4d47b1f8163a212a9008af0d52527f31787444a5c7d45f822d6f1cbea462
+meas_sha256_ref_cap 410fa35101afd143084fed223017d6799571b9d18727341fd8ac4319ead74221
