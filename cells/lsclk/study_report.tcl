@@ -23,7 +23,7 @@ m "Every figure in this file: $RUN."
 set ca [dict get $R A tt_027C_1v80_0v30 cin_r]; set ta [dict get $R A tt_027C_1v80_0v30 tpr]; set ea [dict get $R A tt_027C_1v80_0v30 e_cyc]
 m "Schematic netlists only (no layout, no extraction: at tt 0.3 V reports/acceptance.md's extracted lsclk_1, the layout before"
 m "the redraw, i.e. form A, has Cin 3.208 fF, rise delay 7.638 us and 6303 fJ per cycle, against [format %.3g [expr {$ca*1e15}]] fF, [format %.3g [expr {$ta*1e6}]] us and [format %.0f [expr {$ea*1e15}]] fJ for"
-m "form A here; the extracted Cin of lsclk_1 as drawn now, form B2s, from a sign-off bench run, is in the section on the pick's input side); ngspice 45, sky130A combined models, VDDH 1.8 V, 27 C. Every figure of the run,"
+m "form A here; the extracted Cin of form B2s as first drawn, from a sign-off bench run, and the sweep-sized lsclk_1's from the committed session, is in the section on the pick's input side); ngspice 45, sky130A combined models, VDDH 1.8 V, 27 C. Every figure of the run,"
 m "unrounded: build/study/lsclk/study.tsv. This study changes neither lsclk_1 nor its sizes."
 m ""
 m "Form A is lsclk_1 as drawn before its redraw (cells/lsclk/lsclk_1.sizes.tcl at commit $SZ_A_COMMIT, frozen in"

@@ -8,7 +8,7 @@ set TPD_EXT_A {7.638 6.853}   ;# us, reports/acceptance.md tt 0.3 V 27 C, lsclk_
 set E_EXT_A 6303              ;# fJ, the same
 set cin_sch_a [gg A $C03 cin_r 1e15 %.6g]
 set CIN_ADD [expr {$cin_sch_a eq "NA" ? "NA" : $CIN_EXT_A - $cin_sch_a}]
-# lsclk_1 as drawn now (form B2s) on its extraction: Cin (fF, the larger edge, as the spec's cin_fF reads it) at the two
+# form B2s as first drawn (this study's sizes) on its extraction: Cin (fF, the larger edge, as the spec's cin_fF reads it) at the two
 # Liberty corners, measured by the sign-off bench (its own ngspice run; not part of this study's runs): rise and fall
 set CIN_EXT_S_RF {tt_027C_1v80_0v50 {1.96103 1.96122} ss_027C_1v80_0v30 {1.80729 1.80871}}
 set CIN_EXT_S [dict create]
@@ -21,6 +21,7 @@ set CIN_EXT_S_RUN "the sign-off bench on the extracted lsclk_1 (`make build/sign
 set PFORMS {}; foreach f $PICK_FORMS { if {[lsearch $FORM_NAMES $f] >= 0} { lappend PFORMS $f } }
 set RFORMS {}; foreach f $REFINED { if {[lsearch $FORM_NAMES $f] >= 0} { lappend RFORMS $f } }
 proc num {x} { return [expr {$x eq "NA" ? 1e99 : $x}] }
+proc slurp_txt {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 # per form: every condition switched, once per edge
 proc all_ok {f} {
     foreach c $::CONDS { if {[gg $f $c ok 1 %d] ne "1"} { return 0 } }
@@ -270,7 +271,7 @@ m "- Form A's, for forms A-E, as this study has always used it: reports/acceptan
 m "  redraw, $CIN_EXT_A fF extracted against this run's [format %.3g $cin_sch_a] fF: +[format %.2f $CIN_ADD] fF (the estimate in the targets table above)."
 set pl {}
 dict for {c x} $CIN_EXT_S { lappend pl "$c: [f3 $x] fF extracted (rise/fall [join [lmap q [dict get $CIN_EXT_S_RF $c] {f3 $q}] /]) against this run's schematic [f3 [cinmax $P2 $c]] fF, +[f3 [dict get $PEN_S $c]] fF" }
-m "- Form $P2's, measured on the built cell: lsclk_1 as drawn now (form $P2) on its extraction, measured by $CIN_EXT_S_RUN. [join $pl {; }]."
+m "- Form $P2's, measured on the built cell: form $P2 as first drawn (this study's sizes) on its extraction, measured by $CIN_EXT_S_RUN. [join $pl {; }]."
 m "  The larger, +[f3 $pen_s] fF, is what the estimates below add. It is form $P2's own layout's: forms $P0 and $P1 were not drawn,"
 m "  so for them it is an estimate (their layouts would carry one more gate on A, MNH, and its wiring)."
 m ""
@@ -385,6 +386,26 @@ foreach sec {tt ss} {
 }
 if {$inv_below} { lappend costs "a VDDL inverter below the sweep's leakage-balance limit ([format %.3g $INV_SCORE_S] against $INV_MIN)" }
 m "- So $P2 is drawn for the Cin target[expr {[lsearch $meetc $P2] >= 0 && [llength $meetc] == 1 ? ", the one of the three that meets it on the built cell's penalty" : ""}][expr {[llength $costs] ? ", and pays in [join $costs {, }]" : ""}]."
+}
+m ""
+# ---- what the sizing sweep then made of it: the committed sizes and the committed session (read, not run here)
+m "### lsclk_1 as sized by the sweep (read from the committed files, not run by this study)"
+m ""
+set szf [file join $TOP cells lsclk lsclk_1.sizes.tcl]; set accf [file join $TOP reports acceptance.md]; set mf [file join $TOP reports acceptance lsclk_1.meas.tsv]
+if {[file exists $szf] && [file exists $accf] && [file exists $mf]} {
+    unset -nocomplain ::sizes; source $szf
+    set zz [dict get $::sizes lsclk_1]
+    set made [lindex [lsearch -all -inline -regexp [split [slurp_txt $accf] \n] {^Made by}] 0]
+    set cins {}
+    foreach l [split [slurp_txt $mf] \n] { if {[regexp {^(\S+)\.cin_(rise|fall)_F\s+(\S+)} $l -> c e v]} { dict lappend cins $c $v } }
+    set cl [lmap {c vs} $cins {format "%s %.3f" $c [expr {[tcl::mathfunc::max {*}$vs]*1e15}]}]
+    m "- The sizing sweep (cells/lsclk/sizing.rpt, the thesis's method) kept form $P2 and sized it; its VDDL inverter from the leakage\
+ balance (>= $INV_MIN; $P2's inverter at this study's sizes scores [format %.3g $INV_SCORE_S]) is MNA [dict get $zz MNA w]/[dict get $zz MNA l] with MPA\
+ [dict get $zz MPA w]/[dict get $zz MPA l], MN1 [dict get $zz MN1 w]/[dict get $zz MN1 l], MNK [dict get $zz MNK w]/[dict get $zz MNK l] x [dict get $zz MNK nf]; the -40 C switching condition ruled out the smaller inverters."
+    m "- Its extracted Cin (reports/acceptance.md, ${made}): [join $cl {; }] fF: over $CIN_LIM fF at every sign-off condition\
+ (tests/UNMET.tsv), where $P2 at this study's sizes, its inverter under the balance limit, measured [f3 $ws] fF at worst."
+} else {
+    m "- (the committed sizes or session could not be read: nothing reported here)"
 }
 m ""
 m "## The floor: what no form here reaches in SKY130 at schematic level"

@@ -3,7 +3,7 @@
 Every figure in this file: commit fd64774, command `tclsh cells/lsclk/study.tcl -out build/study/lsclk -jobs 3`, 2026-12-18, 842 s wall, 2235 CPU-s (ngspice included), 3 ngspice at once, one thread each.
 Schematic netlists only (no layout, no extraction: at tt 0.3 V reports/acceptance.md's extracted lsclk_1, the layout before
 the redraw, i.e. form A, has Cin 3.208 fF, rise delay 7.638 us and 6303 fJ per cycle, against 1.72 fF, 3.65 us and 3824 fJ for
-form A here; the extracted Cin of lsclk_1 as drawn now, form B2s, from a sign-off bench run, is in the section on the pick's input side); ngspice 45, sky130A combined models, VDDH 1.8 V, 27 C. Every figure of the run,
+form A here; the extracted Cin of form B2s as first drawn, from a sign-off bench run, and the sweep-sized lsclk_1's from the committed session, is in the section on the pick's input side); ngspice 45, sky130A combined models, VDDH 1.8 V, 27 C. Every figure of the run,
 unrounded: build/study/lsclk/study.tsv. This study changes neither lsclk_1 nor its sizes.
 
 Form A is lsclk_1 as drawn before its redraw (cells/lsclk/lsclk_1.sizes.tcl at commit 2bdd569, frozen in
@@ -550,7 +550,7 @@ the rise and fall edge, as the spec's cin_fF target reads it):
 
 - Form A's, for forms A-E, as this study has always used it: reports/acceptance.md tt 0.3 V, lsclk_1 as drawn before the
   redraw, 3.208 fF extracted against this run's 1.72 fF: +1.48 fF (the estimate in the targets table above).
-- Form B2s's, measured on the built cell: lsclk_1 as drawn now (form B2s) on its extraction, measured by the sign-off bench on the extracted lsclk_1 (`make build/signoff/sim/lsclk_1.run.rpt`: its own ngspice run at the Liberty corners; the Cin figures are those of its measurement step, build/signoff/sim/run/lsclk_1/meas.tsv), branch lsclk-b4, layout of commit 0366bbf, made for this study by `make build/signoff/sim/run/lsclk_1/meas.tsv` in a work tree whose layout sources are that commit's (2026-12-18, one ngspice session, one thread). tt_027C_1v80_0v50: 1.961 fF extracted (rise/fall 1.961/1.961) against this run's schematic 1.505 fF, +0.456 fF; ss_027C_1v80_0v30: 1.809 fF extracted (rise/fall 1.807/1.809) against this run's schematic 1.302 fF, +0.507 fF.
+- Form B2s's, measured on the built cell: form B2s as first drawn (this study's sizes) on its extraction, measured by the sign-off bench on the extracted lsclk_1 (`make build/signoff/sim/lsclk_1.run.rpt`: its own ngspice run at the Liberty corners; the Cin figures are those of its measurement step, build/signoff/sim/run/lsclk_1/meas.tsv), branch lsclk-b4, layout of commit 0366bbf, made for this study by `make build/signoff/sim/run/lsclk_1/meas.tsv` in a work tree whose layout sources are that commit's (2026-12-18, one ngspice session, one thread). tt_027C_1v80_0v50: 1.961 fF extracted (rise/fall 1.961/1.961) against this run's schematic 1.505 fF, +0.456 fF; ss_027C_1v80_0v30: 1.809 fF extracted (rise/fall 1.807/1.809) against this run's schematic 1.302 fF, +0.507 fF.
   The larger, +0.507 fF, is what the estimates below add. It is form B2s's own layout's: forms B2 and B2c were not drawn,
   so for them it is an estimate (their layouts would carry one more gate on A, MNH, and its wiring).
 
@@ -574,6 +574,11 @@ the rise and fall edge, as the spec's cin_fF target reads it):
 - Lowest VDDL on the grid (tt/ss 27 C; the lowest point from which every point up to 0.30 V switches): B2 0.12/0.08 V (the grid point below it that failed: tt 0.10 V: X crossed 50 % twice on A's fall); B2c 0.14/0.10 V (the grid point below it that failed: tt 0.12 V: X crossed 50 % twice on A's fall; ss 0.08 V: X not past 80 % at the end of A's high hold); B2s 0.20/0.14 V (the grid point below it that failed: tt 0.18 V: X crossed 50 % twice on A's fall; ss 0.12 V: X not past 80 % at the end of A's high hold).
 - The VDDL inverter: B2c and B2s's MNA 0.42/0.35 (with MPA 0.42/0.15) scores 1.37 on the leakage balance (worst at fs 50 C VDDL 0.3 V, Ion_n/Ioff_p), below the sizing sweep's step-2 limit of 2.0; form A's MNA 0.42/0.5, which B2 keeps, scores 2.11.
 - So B2s is drawn for the Cin target, the one of the three that meets it on the built cell's penalty, and pays in rise delay at 0.3 V (7.58 -> 18 us at tt 0.3 V, 2.37 x, against a delay target B2 missed already), energy at tt_027C_1v80_0v50 (1.61 x), the lowest VDDL at tt (0.12 -> 0.20 V), the lowest VDDL at ss (0.08 -> 0.14 V), a VDDL inverter below the sweep's leakage-balance limit (1.37 against 2.0).
+
+### lsclk_1 as sized by the sweep (read from the committed files, not run by this study)
+
+- The sizing sweep (cells/lsclk/sizing.rpt, the thesis's method) kept form B2s and sized it; its VDDL inverter from the leakage balance (>= 2.0; B2s's inverter at this study's sizes scores 1.37) is MNA 0.42/0.25 with MPA 0.84/0.18, MN1 0.42/0.25, MNK 1.12/0.15 x 2; the -40 C switching condition ruled out the smaller inverters.
+- Its extracted Cin (reports/acceptance.md, Made by `make acceptance` on commit 0591884 with uncommitted changes, 2026-12-18, ngspice session 1712 s (one process, one thread)): tt_027C_1v80_0v50 2.280; tt_050C_1v80_0v50 2.341; tt_027C_1v80_0v30 2.197; tt_050C_1v80_0v30 2.244; ss_027C_1v80_0v50 2.192; ss_050C_1v80_0v50 2.244; ss_027C_1v80_0v30 2.142; ss_050C_1v80_0v30 2.179 fF: over 2.0 fF at every sign-off condition (tests/UNMET.tsv), where B2s at this study's sizes, its inverter under the balance limit, measured 1.961 fF at worst.
 
 ## The floor: what no form here reaches in SKY130 at schematic level
 
