@@ -31,11 +31,13 @@ namespace eval sim {
         tt,0.5 {T 2.5e-6 L 5e-6   hold 10e-3} \
         ss,0.5 {T 5e-6   L 10e-6  hold 10e-3} \
         tt,0.3 {T 75e-6  L 100e-6 hold 100e-3} \
-        ss,0.3 {T 1e-3   L 250e-6 hold 100e-3 steps 20000} ]
-    # (steps: run 1's max step T / steps where a window gives it, else T / steps_per_window. At ss 0.3 V 50 ns: lsclk_1's
-    # rising kickback is a spike when its latches snap; its own run (the cell alone) read it on its two rises as 4.70 /
-    # 3.51 mV at 50 ns, 2.33 / 4.54 at 100 ns, 0.59 / 0.33 at 200 ns and 0.38 mV at 500 ns, where the session, whose
-    # other cells add time points, read 4.39 mV at 200 ns)
+        ss,0.3 {T 1e-3   L 250e-6 hold 100e-3 steps 5000} ]
+    # (steps: run 1's max step T / steps where a window gives it, else T / steps_per_window.) ss 0.3 V: T/5000
+    # (200 ns). lsclk_1's rising kickback there is a sub-50 ns spike when its latches snap. With ngspice's default
+    # truncation control its own run (the cell alone) read it on its two rises as 4.70 / 3.51 mV at 50 ns,
+    # 2.33 / 4.54 at 100 ns, 0.59 / 0.33 at 200 ns, where the session, whose other cells add time points, read
+    # 4.39 mV at 200 ns: the step control stepped over the spike or not by chance. With the options below
+    # (reltol 1e-4, trtol 2, chgtol 1e-20) the own run read 4.759 / 4.759 mV at 200 ns, and tt 0.5 V 3.446 / 3.446 mV.
     # Max step of run 1: T/steps. Fast latch flips are not caught by ngspice's step control (measured:
     # with a max step of T/200 the X edge took one whole step and a 100 us max step put the output
     # edge on a step boundary); at 0.3 V ss 27 C on a 2 ms input ramp a max step of 1/1300 of the
@@ -80,8 +82,9 @@ namespace eval sim {
     # --- charge meters: series 0 V source -> current-controlled current into an ideal capacitor
     variable cmeter 1e-12                 ;# V(meter) = Q / 1 pF
     variable cref 10e-15                  ;# reference capacitor on a copy of V(A): checks the meter
-    # ngspice options (notes/ngspice.md)
-    variable options ".option gmin=1e-18 method=gear"
+    # ngspice options (notes/ngspice.md). reltol/trtol/chgtol tighter than ngspice's defaults (1e-3, 7, 1e-14)
+    # so that the step control resolves the fast latch flips' spikes on A by itself (see steps above).
+    variable options ".option gmin=1e-18 method=gear reltol=1e-4 trtol=2 chgtol=1e-20"
 }
 
 # Section name -> device speed words from corners.tcl, e.g. "nfet typical pfet typical"
