@@ -148,7 +148,7 @@ proc run_head {ch section temp vddl what sel tmax tstop} {
     set cond [sim::condname $section $temp $corners::vddh_nom $vddl]
     set sp [dict get [sim::speeds $section] pfet]; set sn [dict get [sim::speeds $section] nfet]
     puts $ch "echo \"condition $cond section $section nfet $sn pfet $sp: $what run\""
-    puts $ch "option temp=$temp"
+    puts $ch "option temp=$temp [join [lmap {k v} [dict get $sim::run_tol $what] {string cat $k = $v}]]"
     puts $ch "alter vsel dc=$sel"
     puts $ch [format "tran %.6e %.6e 0 %.6e" $tmax $tstop $tmax]
     return $cond

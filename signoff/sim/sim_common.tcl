@@ -36,8 +36,8 @@ namespace eval sim {
     # (200 ns). lsclk_1's rising kickback there is a sub-50 ns spike when its latches snap. With ngspice's default
     # truncation control its own run (the cell alone) read it on its two rises as 4.70 / 3.51 mV at 50 ns,
     # 2.33 / 4.54 at 100 ns, 0.59 / 0.33 at 200 ns, where the session, whose other cells add time points, read
-    # 4.39 mV at 200 ns: the step control stepped over the spike or not by chance. With the options below
-    # (reltol 1e-4, trtol 2, chgtol 1e-20) the own run read 4.759 / 4.759 mV at 200 ns, and tt 0.5 V 3.446 / 3.446 mV.
+    # 4.39 mV at 200 ns: the step control stepped over the spike or not by chance. With run_tol's function
+    # values (below) the own run read 4.759 / 4.759 mV at 200 ns, and tt 0.5 V 3.446 / 3.446 mV.
     # Max step of run 1: T/steps. Fast latch flips are not caught by ngspice's step control (measured:
     # with a max step of T/200 the X edge took one whole step and a 100 us max step put the output
     # edge on a step boundary); at 0.3 V ss 27 C on a 2 ms input ramp a max step of 1/1300 of the
@@ -82,9 +82,13 @@ namespace eval sim {
     # --- charge meters: series 0 V source -> current-controlled current into an ideal capacitor
     variable cmeter 1e-12                 ;# V(meter) = Q / 1 pF
     variable cref 10e-15                  ;# reference capacitor on a copy of V(A): checks the meter
-    # ngspice options (notes/ngspice.md). reltol/trtol/chgtol tighter than ngspice's defaults (1e-3, 7, 1e-14)
-    # so that the step control resolves the fast latch flips' spikes on A by itself (see steps above).
-    variable options ".option gmin=1e-18 method=gear reltol=1e-4 trtol=2 chgtol=1e-20"
+    # ngspice options (notes/ngspice.md), the circuit's
+    variable options ".option gmin=1e-18 method=gear"
+    # ... and each run's truncation control (the session's `option` line before each tran). The function runs: tighter
+    # than ngspice's defaults (reltol 1e-3, trtol 7, chgtol 1e-14), so that the step control resolves the fast latch
+    # flips' spikes on A by itself (see steps above). The static runs keep the defaults: with the function runs' values
+    # every 0.3 V static run aborted at its first hold edge (timestep too small, make acceptance 2026-12-18).
+    variable run_tol [dict create function {reltol 1e-4 trtol 2 chgtol 1e-20} static {reltol 1e-3 trtol 7 chgtol 1e-14}]
 }
 
 # Section name -> device speed words from corners.tcl, e.g. "nfet typical pfet typical"
