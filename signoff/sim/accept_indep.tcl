@@ -179,8 +179,15 @@ proc ind::run {netlist cell chain cond outdir} {
     puts $o "Xd $nets $cell\nCl x 0 5f\nXr x 0 0 [dict get {vddl vlr vddh vhr} $xsup] [dict get {vddl vlr vddh vhr} $xsup] y sky130_fd_sc_hd__inv_1"
     puts $o ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12"
     set fn_steps [expr {$fn_fine*[sim::fn_steps $section [expr {$vddl}]]}]
+    # the function run's truncation control: trtol 1, chgtol 1e-20 (ngspice's defaults 7, 1e-14; reltol stays 1e-3), its
+    # own choice, not the session's (sim::run_tol). lsclk_1's rising kickback at tt 0.3 V 27 C is a spike shorter than
+    # the max step when its latches snap: with the defaults this deck read 2.72 mV; with trtol 1 chgtol 1e-20 4.734 mV,
+    # reltol 1e-4 trtol 2 4.734, reltol 1e-5 trtol 1 4.736 (the session 4.732). The static run keeps the defaults
+    # (with chgtol 1e-20 lsdn_1's static run aborted at its first hold edge: timestep too small).
+    puts $o "option trtol=1 chgtol=1e-20"
     puts $o [format "alter vs dc=1\ntran %.6e %.6e 0 %.6e" [expr {$T/$fn_steps}] $fstop [expr {$T/$fn_steps}]]
     puts $o "wrdata fn.dat v(a) v(x) i(vma) i(vmh) i(vml) i(vmr)\ndestroy all"
+    puts $o "option trtol=7 chgtol=1e-14"
     puts $o [format "alter vs dc=0\ntran %.6e %.6e 0 %.6e" [expr {$hold/$st_steps}] $sstop [expr {$hold/$st_steps}]]
     puts $o "wrdata st.dat v(a) v(x) i(vmh) i(vml)\ndestroy all\nquit\n.endc\n.end"
     close $o
