@@ -578,7 +578,7 @@ the rise and fall edge, as the spec's cin_fF target reads it):
 ### lsclk_1 as sized by the sweep (read from the committed files, not run by this study)
 
 - The sizing sweep (cells/lsclk/sizing.rpt, the thesis's method) kept form B2s and sized it; its VDDL inverter from the leakage balance (>= 2.0; B2s's inverter at this study's sizes scores 1.37) is MNA 0.42/0.25 with MPA 0.84/0.18, MN1 0.42/0.25, MNK 1.12/0.15 x 2; the -40 C switching condition ruled out the smaller inverters.
-- Its extracted Cin (reports/acceptance.md, Made by `make acceptance` on commit 0591884 with uncommitted changes, 2026-12-18, ngspice session 1712 s (one process, one thread)): tt_027C_1v80_0v50 2.280; tt_050C_1v80_0v50 2.341; tt_027C_1v80_0v30 2.197; tt_050C_1v80_0v30 2.244; ss_027C_1v80_0v50 2.192; ss_050C_1v80_0v50 2.244; ss_027C_1v80_0v30 2.142; ss_050C_1v80_0v30 2.179 fF: over 2.0 fF at every sign-off condition (tests/UNMET.tsv), where B2s at this study's sizes, its inverter under the balance limit, measured 1.961 fF at worst.
+- Its extracted Cin (reports/acceptance.md, Made by `make acceptance` on commit 0df1ed7, 2026-12-18, ngspice session 1158 s (one process, one thread)): tt_027C_1v80_0v50 2.280; tt_050C_1v80_0v50 2.341; tt_027C_1v80_0v30 2.197; tt_050C_1v80_0v30 2.244; ss_027C_1v80_0v50 2.192; ss_050C_1v80_0v50 2.244; ss_027C_1v80_0v30 2.142; ss_050C_1v80_0v30 2.178 fF: over 2.0 fF at every sign-off condition (tests/UNMET.tsv), where B2s at this study's sizes, its inverter under the balance limit, measured 1.961 fF at worst.
 
 ## The floor: what no form here reaches in SKY130 at schematic level
 
