@@ -1010,9 +1010,9 @@ proc search_eval {vn res chain} {
     if {!$ok} { set E 1e99 }
     return [list $ok $miss $E $line]
 }
-# runs and reports one search step: rows {vn ok nmisses energy_fJ area misses}; extra: dict vn -> misses found before
-# (added to the count); variants with a device on a model-bin artefact (step 1) or past the layout limits are never used
-proc search_rows {tag title vars chain {extra {}}} {
+# the variants (variant -> sizes) a search step may use: none with a device on a model-bin artefact (step 1) or past the
+# layout limits (each skipped one reported)
+proc usable {vars} {
     set use [dict create]
     dict for {vn sz} $vars {
         set c 1
@@ -1021,6 +1021,12 @@ proc search_rows {tag title vars chain {extra {}}} {
         if {![fits $sz]} { r "candidate_$vn skipped: past the layout limits ([join [lay_why $sz] {; }])"; continue }
         dict set use $vn $sz
     }
+    return $use
+}
+# runs and reports one search step: rows {vn ok nmisses energy_fJ area misses}; extra: dict vn -> misses found before
+# (added to the count); variants with a device on a model-bin artefact (step 1) or past the layout limits are never used
+proc search_rows {tag title vars chain {extra {}}} {
+    set use [usable $vars]
     set res [search_run $tag $use $chain]
     r "# $title ([dict size $use] variants)"
     set rows {}
@@ -1054,14 +1060,7 @@ proc search_pick {tag title vars chain} { return [choose [search_rows $tag $titl
 # transition <= BUF_MARGIN x X_TRAN; among those, fewest misses, lowest energy, then smallest gate area (choose)
 proc buffer_step {tag title vars} {
     global SECTIONS SLOW_SECTIONS VDDL_LOW CMAX T_REF T_SLOW_RAMP MAXSTEP_SLOW X_TRAN BUF_MARGIN SLEW_RATIO_FIG
-    set use [dict create]
-    dict for {vn sz} $vars {
-        set c 1
-        dict for {m p} $sz { if {![clean [dict get $p dev] [dict get $p l] [dict get $p w] [dict get $p nf]]} { set c 0 } }
-        if {!$c} { r "candidate_$vn skipped: a device on a model-bin artefact"; continue }
-        if {![fits $sz]} { r "candidate_$vn skipped: past the layout limits ([join [lay_why $sz] {; }])"; continue }
-        dict set use $vn $sz
-    }
+    set use [usable $vars]
     global COLD_SEARCH_SECTIONS COLD_TEMP COLD_HOLD COLD_MAXSTEP BP_WIN_COLD BP_DT_COLD T_HOLD DELAY_MAX
     set keep $SECTIONS; set SECTIONS $SLOW_SECTIONS
     set recs [buf_make ${tag}x $use [list $VDDL_LOW] [list $CMAX] [list $T_REF] $T_SLOW_RAMP $MAXSTEP_SLOW]
