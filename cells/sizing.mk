@@ -27,26 +27,40 @@
 SIZING_DIR := $(BUILD)/sizing
 SIZING_FAMILIES := $(sort $(foreach c,$(LOGIC_CELLS),$(call family_of,$(c))))
 
-# everything a family's sweep reads besides its own sweep.tcl and spec.tcl: the sizing engine every sweep sources
-# (cells/sizing.tcl), every sweep.tcl, the library list (it reads the specs), the VDDL chain, the corners, the Liberty
-# set-up (char/config.tcl: the input slews and settle window of the slew-energy benches, cells/lsclk), the ngspice
-# set-up, and the kit's models (the combined library and its continuous models, where the devices it sizes live) and
-# the hd cells (the chain's load)
-SWEEP_COMMON := cells/sizing.tcl $(wildcard cells/*/sweep.tcl) cells/library.tcl char/config.tcl char/vddl_chain.sp tech/corners.tcl tech/spiceinit
+# everything a family's sweep reads, and nothing else (so adding a family leaves the others' stamps fresh): its own
+# sweep.tcl and spec.tcl; the sizing engine every sweep sources (cells/sizing.tcl) and what the engine reads (the
+# corners, the library's spec reader cells/library.tcl, the ngspice set-up); the files the sweep itself names by
+# `[file join $TOP <dir> <file>]` (cells/lsclk: char/config.tcl, the Liberty set-up's input slews and settle window
+# of its slew-energy benches, and char/vddl_chain.sp, its VDDL chain); the kit's models (the combined library and
+# its continuous models, where the devices it sizes live) and the hd cells (the load). Another family's sweep is not
+# an input. The list of cells (cells/library.tcl's `variable cells` line) is hashed out (tech/stamp.tcl -mask): no
+# sweep nor the engine reads it (SIZING_LIST_USE: the stamp and the hash gate refuse a sweep or engine that calls
+# lib::cells/logic/taps/region; char/config.tcl, sourced by the lsclk sweep, builds its per-cell tables from the
+# list, of which the sweep reads char::slews and char::settle_ns alone), while any other change of
+# cells/library.tcl makes every stamp stale.
+SWEEP_ENGINE := cells/sizing.tcl tech/corners.tcl cells/library.tcl tech/spiceinit
 SWEEP_KIT := $(KIT_MODELS) $(HD)/spice/sky130_fd_sc_hd.spice
-sweep_inputs = $(sort cells/$(1)/sweep.tcl cells/$(1)/spec.tcl $(SWEEP_COMMON) $(SWEEP_KIT))
+sweep_reads = $(filter-out build/%,$(wildcard $(shell grep -o 'file join \$$TOP [A-Za-z0-9_.]* [A-Za-z0-9_.]*\]' cells/$(1)/sweep.tcl 2>/dev/null | sed 's/^file join \$$TOP \([^ ]*\) \([^]]*\)\]$$/\1\/\2/')))
+sweep_inputs = $(sort cells/$(1)/sweep.tcl cells/$(1)/spec.tcl $(SWEEP_ENGINE) $(call sweep_reads,$(1)) $(SWEEP_KIT))
 family_sizes = $(strip $(foreach c,$(LOGIC_CELLS),$(if $(filter $(1),$(call family_of,$(c))),cells/$(1)/$(c).sizes.tcl)))
-
-$(SIZING_DIR)/%/sizing.rpt: $(call sweep_inputs,%) tech/stamp.tcl | $(BUILD)/kit.ok
-	@mkdir -p $(@D)
-	tclsh cells/$*/sweep.tcl -out $(@D) -jobs 2 > $(@D)/sweep.log 2>&1 \
-	  || { tail -20 $(@D)/sweep.log; rm -f $@; exit 1; }
-	tclsh tech/stamp.tcl -run "\`make sizing\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes'), $$(date -u +%F)" \
-	  stamp $@ $(patsubst cells/$*/%,$(@D)/%,$(call family_sizes,$*)) -- $(call sweep_inputs,$*)
-	@tail -1 $@
+SIZING_MASK := -mask 'cells/library.tcl=^\s*variable cells '
+# a sweep (or the engine) that reads the list would make the mask dishonest
+SIZING_LIST_USE = grep -n 'lib::\(cells\|logic\|taps\|region\)\b' cells/sizing.tcl cells/$(1)/sweep.tcl
 
 # $(1) family
 define SIZING_FAMILY_RULES
+$(SIZING_DIR)/$(1)/sizing.rpt: $(call sweep_inputs,$(1)) tech/stamp.tcl | $(BUILD)/kit.ok
+	@mkdir -p $$(@D)
+	@if $(call SIZING_LIST_USE,$(1)); then echo "the sweep or the engine reads the cell list: the -mask of cells/library.tcl's list line does not hold"; exit 1; fi
+	tclsh cells/$(1)/sweep.tcl -out $$(@D) -jobs 2 > $$(@D)/sweep.log 2>&1 \
+	  || { tail -20 $$(@D)/sweep.log; rm -f $$@; exit 1; }
+	tclsh tech/stamp.tcl $(SIZING_MASK) -run "\`make sizing\` on commit $$$$(git rev-parse --short HEAD)$$$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes'), $$$$(date -u +%F)" \
+	  stamp $$@ $(patsubst cells/$(1)/%,$$(@D)/%,$(call family_sizes,$(1))) -- $(call sweep_inputs,$(1))
+	@tail -1 $$@
+$(SIZING_DIR)/$(1)/switch_cases.rpt: tests/cases/$(1)/sizing_switch_cases.tsv $(call sweep_inputs,$(1)) | $(BUILD)/kit.ok
+	@mkdir -p $$(@D)
+	tclsh cells/$(1)/sweep.tcl -out $$(@D) -cases $$<
+	@tail -1 $$@
 $(SIZING_DIR)/$(1)/check.rpt: $(call sweep_inputs,$(1)) $(call family_sizes,$(1)) cells/$(1)/sizing.rpt | $(BUILD)/kit.ok
 	@mkdir -p $$(@D)
 	tclsh cells/$(1)/sweep.tcl -out $$(@D) -check "$(call family_sizes,$(1))" -rpt cells/$(1)/sizing.rpt -jobs 2 > $$(@D)/check.log 2>&1 \
@@ -60,19 +74,15 @@ $(SIZING_DIR)/$(1)/match_cases.rpt: tests/cases/sizing_match_cases.tsv $(SIZING_
 	@tail -1 $$@
 $(SIZING_DIR)/$(1)/hash.rpt: $(call sweep_inputs,$(1)) $(call family_sizes,$(1)) cells/$(1)/sizing.rpt tech/stamp.tcl
 	@mkdir -p $$(@D)
-	tclsh tech/stamp.tcl check cells/$(1)/sizing.rpt $$@ $(call family_sizes,$(1)) -- $(call sweep_inputs,$(1))
+	@if $(call SIZING_LIST_USE,$(1)) > /dev/null; then echo "RESULT FAIL cells/$(1)/sweep.tcl or cells/sizing.tcl reads the cell list: the -mask of cells/library.tcl's list line does not hold" > $$@; else \
+	  tclsh tech/stamp.tcl $(SIZING_MASK) check cells/$(1)/sizing.rpt $$@ $(call family_sizes,$(1)) -- $(call sweep_inputs,$(1)); fi
 	@tail -1 $$@
 $(SIZING_DIR)/$(1)/hash_cases.rpt: tests/cases/sizing_hash_cases.tsv $(call sweep_inputs,$(1)) $(call family_sizes,$(1)) cells/$(1)/sizing.rpt tech/stamp.tcl
 	@rm -rf $$(@D)/hash_cases; mkdir -p $$(@D)/hash_cases
-	tclsh tech/stamp.tcl cases $$< cells/$(1)/sizing.rpt $$(@D)/hash_cases $$@ $(call family_sizes,$(1)) -- $(call sweep_inputs,$(1))
+	tclsh tech/stamp.tcl $(SIZING_MASK) cases $$< cells/$(1)/sizing.rpt $$(@D)/hash_cases $$@ $(call family_sizes,$(1)) -- $(call sweep_inputs,$(1))
 	@tail -1 $$@
 endef
 $(foreach f,$(SIZING_FAMILIES),$(eval $(call SIZING_FAMILY_RULES,$(f))))
-
-$(SIZING_DIR)/%/switch_cases.rpt: tests/cases/%/sizing_switch_cases.tsv cells/%/sweep.tcl cells/%/spec.tcl $(SWEEP_COMMON) | $(BUILD)/kit.ok
-	@mkdir -p $(@D)
-	tclsh cells/$*/sweep.tcl -out $(@D) -cases $<
-	@tail -1 $@
 
 # $(1) cell, $(2) its family
 define SIZING_CELL_RULES

@@ -16,7 +16,10 @@
 #   tclsh tech/stamp.tcl [options] strip <report> <out>
 #       the report less its stamp lines and its `Made by` line (what a regenerated report is compared with)
 # options: -key <word> (the outputs' key, default sizes), -stale <text> (what to do when stale), -run <text> (stamp:
-# a line `Made by <text>` after the report's first line: the run that made it)
+# a line `Made by <text>` after the report's first line: the run that made it), -mask <name>=<regexp> (any number:
+# the lines of input <name> that match <regexp> are left out of its sha256; cells/sizing.mk masks the library's
+# `variable cells` list line in cells/library.tcl, which no sweep reads: adding a cell to the list leaves the
+# sizing stamps fresh, any other change of the file does not; check reports each mask as `input_mask` lines)
 # inputs: files under the build folder ($BUILD, default <repository>/build) are named BUILD/<path>, under the
 # repository by their path from it, files of the kit by their path from PDK_ROOT (PDK_ROOT/...), so that the hash does
 # not depend on where any of them lives. The inputs' hash is the sha256 of the sorted `<sha256>  <name>` lines of the
@@ -54,20 +57,35 @@ proc sha_text {t} {
     set h [lindex [exec sha256sum -- $tmp] 0]; file delete $tmp
     return $h
 }
+# the sha256 of a file less its lines matching re (-mask); an error when no line matches (the mask must name
+# something: a list line moved or renamed would otherwise leave the whole file hashed under a mask that hides nothing)
+proc masked_sum {f re} {
+    set keep {}; set n 0
+    foreach l [split [slurp $f] \n] { if {[regexp -- $re $l]} { incr n } else { lappend keep $l } }
+    if {$n == 0} { error "-mask: no line of $f matches {$re}" }
+    return [sha_text [join $keep \n]]
+}
 # pairs: name path ...; returns {hash lines} (lines: `<sha256>  <name>`, sorted by name)
 proc inputs_hash {pairs} {
     if {![dict size $pairs]} { error "no inputs" }
     set s [sums [dict values $pairs]]
+    dict for {n re} $::MASK {
+        if {[dict exists $pairs $n]} { dict set s [dict get $pairs $n] [masked_sum [dict get $pairs $n] $re] }
+    }
     set lines {}
     foreach n [lsort [dict keys $pairs]] { lappend lines "[dict get $s [dict get $pairs $n]]  $n" }
     return [list [sha_text "[join $lines \n]\n"] $lines]
 }
 # an output's name: its file name up to the first dot (cells/<F>/<cell>.sizes.tcl, reports/acceptance/<tag>.meas.tsv)
 proc cell_of {f} { return [lindex [split [file tail $f] .] 0] }
-set KEY sizes; set STALE "run make sizing and commit cells/<family>/sizing.rpt and the sizes"; set RUN ""
+set KEY sizes; set STALE "run make sizing and commit cells/<family>/sizing.rpt and the sizes"; set RUN ""; set MASK [dict create]
 while {[string match -* [lindex $argv 0]]} {
     set argv [lassign $argv o v]
-    switch -- $o { -key { set KEY $v } -stale { set STALE $v } -run { set RUN $v } default { error "stamp.tcl: unknown option $o" } }
+    switch -- $o {
+        -key { set KEY $v } -stale { set STALE $v } -run { set RUN $v }
+        -mask { if {![regexp {^([^=]+)=(.+)$} $v -> mn mre]} { error "stamp.tcl: -mask wants <name>=<regexp>" }; dict set MASK $mn $mre }
+        default { error "stamp.tcl: unknown option $o" }
+    }
 }
 # the committed report's stamp: dict inputs_sha256 / sizes_sha256_<cell> -> hex
 proc stamp_of {rpt} {
@@ -99,6 +117,7 @@ proc check {rpt sizes pairs} {
         if {![dict exists $st $k]} { lappend why "no $k line in $rpt" } elseif {!$ok} { lappend why "$f is not the file the run wrote" }
     }
     foreach l $lines { lappend out "input $l" }
+    dict for {n re} $::MASK { if {[dict exists $pairs $n]} { lappend out "input_mask $n lines matching {$re} not hashed" } }
     return [list [expr {[llength $why] ? "FAIL" : "PASS"}] $why $out]
 }
 # a report's lines less its stamp and `Made by` lines
@@ -156,6 +175,8 @@ switch -- $mode {
         #   byte <name>     one byte of the input changed (its middle byte, to the next letter)
         #   sizes_byte -    one byte of the first output (a sizes file, a measurement) changed (also: out_byte)
         #   drop <key>      the report's line starting with <key> removed
+        #   masked_line <name>  the first line of the input that its -mask matches gets ` ;# edited` appended
+        # (a case naming an input that is not one of this run's is written `case_<name> n/a`, not judged)
         # (<F> in a name: the family of the sizes files)
         lassign $pos tsv com work rpt
         set sizes [sizes_dict [lrange $pos 4 end]]
@@ -164,6 +185,10 @@ switch -- $mode {
             if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
             lassign [split $line \t] name kind arg expect
             set arg [string map [list <F> [file tail [file dirname [lindex [dict values $sizes] 0]]]] $arg]
+            if {$kind in {touch byte masked_line} && ![dict exists $pairs $arg]} {
+                lappend out "case_$name n/a ($arg is not an input of this run)"
+                continue
+            }
             set d [file join $work $name]
             file delete -force $d; file mkdir $d
             set cp [dict create]
@@ -184,6 +209,15 @@ switch -- $mode {
                     set c [string index $b $i]
                     set c2 [expr {$c eq "a" ? "b" : "a"}]
                     set h [open $t wb]; puts -nonewline $h [string replace $b $i $i $c2]; close $h
+                }
+                masked_line {
+                    # the first line the input's -mask matches gets ` ;# edited` appended: not hashed, stays fresh
+                    if {![dict exists $::MASK $arg]} { error "case $name: $arg has no -mask" }
+                    set t [dict get $cp $arg]; set ls [split [slurp $t] \n]
+                    set i [lsearch -regexp $ls [dict get $::MASK $arg]]
+                    if {$i < 0} { error "case $name: no line of $arg matches its mask" }
+                    lset ls $i "[lindex $ls $i] ;# edited"
+                    spit $t [join $ls \n]
                 }
                 drop {
                     set keep {}

@@ -236,10 +236,17 @@ def test_sizing_report_fresh(family):
     d = _pass(SIZING / family / "hash.rpt", str(SIZING / family / "hash.rpt"))
     assert d["inputs_fresh"] == "yes" and d["inputs_sha256"] == d["committed_inputs_sha256"]
     names = [l.split()[2] for l in (SIZING / family / "hash.rpt").read_text().splitlines() if l.startswith("input ")]
-    for f in (f"cells/{family}/sweep.tcl", f"cells/{family}/spec.tcl", "cells/sizing.tcl", "cells/lsup/sweep.tcl", "cells/library.tcl",
-              "char/vddl_chain.sp", "char/config.tcl", "tech/corners.tcl", "tech/spiceinit"):
+    # its own sweep and spec, the engine and what it reads, what the sweep names itself (lsclk: the Liberty set-up
+    # and the VDDL chain); never another family's sweep (adding a family leaves the others' stamps fresh)
+    own = [f"cells/{family}/sweep.tcl", f"cells/{family}/spec.tcl", "cells/sizing.tcl", "cells/library.tcl",
+           "tech/corners.tcl", "tech/spiceinit"] + (["char/vddl_chain.sp", "char/config.tcl"] if family == "lsclk" else [])
+    for f in own:
         assert f in names, f"{f} not among the hashed inputs"
+    others = [n for n in names if n.startswith("cells/") and n.endswith("/sweep.tcl") and n != f"cells/{family}/sweep.tcl"]
+    assert not others, f"another family's sweep hashed: {others}"
     assert any(n.startswith("PDK_ROOT/") and "models_fet" in n for n in names), "the kit's models not hashed"
+    # the cell list line of cells/library.tcl is the one line hashed out (no sweep reads it)
+    assert d["input_mask"].startswith("cells/library.tcl lines matching {^\\s*variable cells }"), d.get("input_mask")
 
 
 @pytest.mark.parametrize("family", FAMILIES)
@@ -248,8 +255,13 @@ def test_sizing_hash_cases(family):
     # hash lines fails
     d = _pass(SIZING / family / "hash_cases.rpt", str(SIZING / family / "hash_cases.rpt"))
     cases = {k: v for k, v in d.items() if k.startswith("case_")}
-    assert all(v.startswith("ok") for v in cases.values()), cases
-    for c, want in (("unchanged", "PASS"), ("touched_sweep", "PASS"), ("byte_lsup_sweep", "FAIL"), ("byte_sizing_engine", "FAIL"),
+    assert all(v.startswith(("ok", "n/a")) for v in cases.values()), cases
+    # n/a: an input of another family's run only (another family's sweep; the lsclk sweep's Liberty set-up)
+    for k, v in cases.items():
+        if v.startswith("n/a"):
+            assert re.match(r"n/a \((cells/(?!%s/)\w+/sweep\.tcl|char/config\.tcl|char/vddl_chain\.sp) is not an input" % family, v), (k, v)
+    for c, want in (("unchanged", "PASS"), ("touched_sweep", "PASS"), ("byte_family_sweep", "FAIL"), ("byte_sizing_engine", "FAIL"),
+                    ("byte_library", "FAIL"), ("list_line_edited", "PASS"),
                     ("byte_family_spec", "FAIL"), ("byte_corners", "FAIL"), ("byte_kit_models", "FAIL"),
                     ("byte_sizes", "FAIL"), ("no_inputs_hash_line", "FAIL"), ("no_sizes_hash_line", "FAIL")):
         assert re.match(r"ok verdict %s expect %s\b" % (want, want), cases["case_" + c]), (c, cases["case_" + c])
